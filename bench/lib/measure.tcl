@@ -1,0 +1,99 @@
+# waveform measurements shared by the benches
+
+namespace eval measure {}
+
+proc measure::check_series {times values} {
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length"
+    }
+    if {[llength $times] < 2} {
+        error "a waveform needs two points or more"
+    }
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "a waveform holds a non-number ($t $v)"
+        }
+    }
+}
+
+# crossing times of level, by linear interpolation; edge is rise, fall or both
+proc measure::crossings {times values level {edge rise}} {
+    check_series $times $values
+    if {$edge ni {rise fall both}} {
+        error "edge must be rise, fall or both, not $edge"
+    }
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [expr {[lindex $values 0] - $level}]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set v [expr {$v - $level}]
+        set rising [expr {$v0 < 0 && $v >= 0}]
+        set falling [expr {$v0 > 0 && $v <= 0}]
+        if {($rising && $edge ne "fall") || ($falling && $edge ne "rise")} {
+            lappend found [expr {$t0 + ($t - $t0) * (0.0 - $v0) / ($v - $v0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $found
+}
+
+# mean frequency from rising crossings at or after start
+proc measure::frequency {times values level {start 0.0}} {
+    set edges [lmap t [crossings $times $values $level rise] {expr {$t >= $start ? $t : [continue]}}]
+    if {[llength $edges] < 3} {
+        error "too few edges ([llength $edges]) to measure a frequency"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# mean of a waveform over [from, to] by the trapezoid rule
+proc measure::average {times values from to} {
+    check_series $times $values
+    if {$to <= $from} {
+        error "average needs from < to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "average window lies outside the waveform"
+    }
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t, $to)}]
+        if {$b > $a} {
+            set va [expr {$v0 + ($v - $v0) * ($a - $t0) / ($t - $t0)}]
+            set vb [expr {$v0 + ($v - $v0) * ($b - $t0) / ($t - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# smallest and largest of a list of numbers, refusing an empty or garbled one
+proc measure::worst_low {numbers} {
+    if {[llength $numbers] == 0} {
+        error "no numbers to pick from"
+    }
+    foreach n $numbers {
+        if {![string is double -strict $n]} {
+            error "not a number: $n"
+        }
+    }
+    return [tcl::mathfunc::min {*}$numbers]
+}
+
+proc measure::worst_high {numbers} {
+    if {[llength $numbers] == 0} {
+        error "no numbers to pick from"
+    }
+    foreach n $numbers {
+        if {![string is double -strict $n]} {
+            error "not a number: $n"
+        }
+    }
+    return [tcl::mathfunc::max {*}$numbers]
+}

@@ -1,0 +1,132 @@
+# ngspice runs for the command benches
+
+namespace eval hokan {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc hokan::need_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set: run the bench under signoff (signoff sim signoff/hokan_lo.toml BENCH --corner typ)"
+    }
+    return $env($name)
+}
+
+proc hokan::workdir {} {
+    set dir [need_env SIGNOFF_DIR]
+    file mkdir $dir
+    return $dir
+}
+
+proc hokan::corner {} {
+    return [need_env SIGNOFF_CORNER]
+}
+
+# deck head: title, corner models, leaves, the levels above
+proc hokan::head {title args} {
+    variable root
+    set lines [list $title]
+    lappend lines ".include \"[need_env SIGNOFF_HEADER]\""
+    lappend lines ".include \"[need_env SIGNOFF_NETLIST]\""
+    foreach file $args {
+        lappend lines ".include \"[file join $root $file]\""
+    }
+    return [join $lines \n]
+}
+
+# write and run one deck, return its log
+proc hokan::run {name text} {
+    set dir [workdir]
+    set deck [file join $dir $name.spice]
+    set log [file join $dir $name.log]
+    set fh [open $deck w]
+    puts $fh $text
+    close $fh
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set fh [open $log]
+    set output [read $fh]
+    close $fh
+    set bad [regexp -all -inline -line {^.*(?:Error|ERROR|Fatal|Timestep too small|simulation\(s\) aborted).*$} $output]
+    if {$status || [llength $bad]} {
+        set first [expr {[llength $bad] ? [lindex $bad 0] : $message}]
+        error "ngspice $name failed ([string trim $first]); see $log"
+    }
+    return $output
+}
+
+# named values that a deck printed as "name = number"; the last one of a name stands
+proc hokan::values {output} {
+    set found [dict create]
+    foreach {- name value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s|$)} $output] {
+        dict set found [string tolower $name] $value
+    }
+    return $found
+}
+
+proc hokan::value {output name} {
+    set found [values $output]
+    if {![dict exists $found $name]} {
+        error "the run printed no $name"
+    }
+    set value [dict get $found $name]
+    if {![string is double -strict $value]} {
+        error "the run printed $name as $value"
+    }
+    return $value
+}
+
+# columns of a wrdata file written with wr_singlescale and wr_vecnames
+proc hokan::columns {path} {
+    if {![file exists $path]} {
+        error "no data file $path"
+    }
+    set fh [open $path]
+    set header [gets $fh]
+    set names [regexp -all -inline {\S+} $header]
+    set count [llength $names]
+    if {$count < 2} {
+        close $fh
+        error "$path has no column names"
+    }
+    set data [lrepeat $count {}]
+    set row 0
+    while {[gets $fh line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        incr row
+        if {[llength $words] != $count} {
+            close $fh
+            error "$path line [expr {$row + 1}] has [llength $words] fields, not $count"
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            set word [lindex $words $i]
+            if {![string is double -strict $word]} {
+                close $fh
+                error "$path line [expr {$row + 1}] holds $word"
+            }
+            lset data $i end+1 $word
+        }
+    }
+    close $fh
+    if {$row == 0} {
+        error "$path holds no rows"
+    }
+    set result [dict create]
+    foreach name $names column $data {
+        dict set result [string tolower $name] $column
+    }
+    return $result
+}
+
+# cpu time of this process and its finished ngspice runs
+proc hokan::cpu_seconds {} {
+    set fh [open /proc/self/stat]
+    set stat [read $fh]
+    close $fh
+    set fields [regexp -all -inline {\S+} [string range $stat [string last ")" $stat]+2 end]]
+    set ticks 0
+    foreach i {11 12 13 14} {
+        incr ticks [lindex $fields $i]
+    }
+    return [format %.1f [expr {$ticks / 100.0}]]
+}
