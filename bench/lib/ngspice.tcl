@@ -42,7 +42,11 @@ proc hokan::run {name text} {
     set fh [open $deck w]
     puts $fh $text
     close $fh
+    # ngspice writes its data files where it runs
+    set here [pwd]
+    cd $dir
     set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
     set fh [open $log]
     set output [read $fh]
     close $fh

@@ -1,0 +1,276 @@
+# loop bench: the whole transistor loop from preset codes and a phase error
+
+source [file join [file dirname [info script]] loop_measure.tcl]
+
+namespace eval loop {
+    variable fref 200e6
+    variable ratio 32
+    variable start_error 250e-12
+    variable cycles 80
+    variable settle 12e-9
+    variable step 3e-12
+}
+
+proc loop::bits {value count prefix} {
+    set lines {}
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        set level [expr {($value >> $i) & 1 ? "vdd" : "0"}]
+        lappend lines "r$prefix$i $level $prefix$i 1k"
+    }
+    return [join $lines \n]
+}
+
+proc loop::note {text} {
+    set fh [open [file join [hokan::workdir] progress.log] a]
+    puts $fh "[clock format [clock seconds] -format %T] $text"
+    close $fh
+}
+
+# start-up kick: ngspice has no noise, so a symmetric tank never leaves its
+# balance point without one
+proc loop::kick {nodes} {
+    set lines {}
+    set i 0
+    foreach node $nodes {
+        lappend lines "ikick$i $node 0 pwl(0 0 10p 0.5m 60p 0.5m 70p 0)"
+        incr i
+    }
+    return [join $lines \n]
+}
+
+# the oscillator section alone: vco with its loads, ilfd and first divider
+proc loop::oscillator_deck {band offset vctrl stop} {
+    variable step
+    return "[hokan::head {* loop bench oscillator section} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice]
+vdd vdd 0 {vdd}
+[bits 1 1 pd_n]
+[bits $band 4 band]
+[bits $offset 5 offset]
+vtune tune 0 $vctrl
+xr3 tune vctrl 0 rppd w=1u l=3.6u b=0
+xbias vdd 0 pd_n0 ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xvco vdd 0 tankp tankn vctrl band3 band2 band1 band0 ib_vco pd_n0 vco_core
+xcoil_vco tankp tankn vdd coil_vco
+xbuf vdd 0 tankp tankn lo_p lo_n ib_buf pd_n0 cml_buf
+xload_p lo_p 0 cap_cmim w=10u l=10u
+xload_n lo_n 0 cap_cmim w=10u l=10u
+xilfd vdd 0 itankp itankn tankp tankn vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 ib_ilfd pd_n0 iout ioutb ilfd_core
+xcoil_ilfd itankp itankn vdd coil_ilfd
+xdiv1 vdd 0 iout div1 div1b tspc_div2
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
+xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
+[kick {tankp itankp}]
+.tran 1p $stop 0 $step
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata oscillator.dat v(tankp) v(tankn) v(iout)
+.endc
+.end"
+}
+
+# one oscillator-section run: vco frequency, and whether the ilfd divides it exactly by two
+proc loop::oscillator {band offset vctrl} {
+    set stop 16e-9
+    hokan::run oscillator [oscillator_deck $band $offset $vctrl $stop]
+    set data [hokan::columns [file join [hokan::workdir] oscillator.dat]]
+    set time [dict get $data time]
+    set tank [lmap p [dict get $data v(tankp)] n [dict get $data v(tankn)] {expr {$p - $n}}]
+    set from [expr {$stop / 2}]
+    set vco [measure::frequency $time $tank 0 $from]
+    set out [dict get $data v(iout)]
+    set mid [expr {([measure::worst_high $out] + [measure::worst_low $out]) / 2}]
+    set ilfd [measure::frequency $time $out $mid $from]
+    set locked [expr {abs(2 * $ilfd / $vco - 1) < 2e-4}]
+    note "band $band offset $offset vctrl [format %.3f $vctrl]: vco [format %.4f [expr {$vco / 1e9}]] GHz, ilfd [format %.4f [expr {$ilfd / 1e9}]] GHz, locked $locked"
+    return [list $vco $ilfd $locked]
+}
+
+# band at 0.6 V nearest the target, by a binary search and a look at the next band up
+proc loop::find_band {target} {
+    set band 0
+    set measured [dict create]
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set try [expr {$band | (1 << $bit)}]
+        set f [lindex [oscillator $try 16 0.6] 0]
+        dict set measured $try $f
+        if {$f <= $target} {
+            set band $try
+        }
+    }
+    if {![dict exists $measured $band]} {
+        dict set measured $band [lindex [oscillator $band 16 0.6] 0]
+    }
+    if {$band < 15} {
+        set up [expr {$band + 1}]
+        if {![dict exists $measured $up]} {
+            dict set measured $up [lindex [oscillator $up 16 0.6] 0]
+        }
+        if {abs([dict get $measured $up] - $target) < abs([dict get $measured $band] - $target)} {
+            set band $up
+        }
+    }
+    return [list $band [dict get $measured $band]]
+}
+
+# control voltage for the target in one band, by the secant rule
+proc loop::find_vctrl {band f06 target} {
+    set v0 0.6
+    set f0 $f06
+    set v1 [expr {$target > $f06 ? 0.75 : 0.45}]
+    set f1 [lindex [oscillator $band 16 $v1] 0]
+    for {set i 0} {$i < 2} {incr i} {
+        if {$f1 == $f0} {
+            error "the oscillator does not tune in band $band"
+        }
+        set v2 [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
+        set v2 [expr {min(0.95, max(0.25, $v2))}]
+        set f2 [lindex [oscillator $band 16 $v2] 0]
+        lassign [list $v1 $f1 $v2 $f2] v0 f0 v1 f1
+    }
+    return $v1
+}
+
+# offset trim at the operating point: from the centre code outward in steps
+# of four until the ilfd no longer locks, then each edge bisected
+proc loop::trim_offset {band vctrl} {
+    if {![lindex [oscillator $band 16 $vctrl] 2]} {
+        error "the ilfd does not lock at offset 16 in band $band at [format %.3f $vctrl] V"
+    }
+    foreach {edge direction} {low -1 high 1} {
+        set in 16
+        set out [expr {16 + 4 * $direction}]
+        while {$out >= 0 && $out <= 31 && [lindex [oscillator $band $out $vctrl] 2]} {
+            set in $out
+            set out [expr {$out + 4 * $direction}]
+        }
+        set out [expr {min(32, max(-1, $out))}]
+        while {abs($out - $in) > 1} {
+            set middle [expr {($in + $out) / 2}]
+            if {[lindex [oscillator $band $middle $vctrl] 2]} {
+                set in $middle
+            } else {
+                set out $middle
+            }
+        }
+        set $edge $in
+    }
+    return [list [expr {($low + $high + 1) / 2}] $low $high]
+}
+
+# the whole loop: preset holds vctrl while the oscillators and dividers start,
+# then the loop is released one nanosecond before a reference edge
+proc loop::pll_deck {band offset icp vctrl ref_delay release stop} {
+    variable fref
+    variable step
+    set period [expr {1.0 / $fref}]
+    return "[hokan::head {* loop bench whole loop} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
+vdd vdd 0 {vdd}
+* the divider chain of dynamic flops has no operating point without a small
+* conductance on every node; 10 GOhm leaves even the 75 pF node a 0.75 s time constant
+.option rshunt=1e10 klu
+vref_src ref_src 0 pulse(0 {vdd} $ref_delay 50p 50p [expr {$period / 2 - 50e-12}] $period)
+rref ref_src ref 100
+vpreset preset_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)
+rpreset preset_src preset 1k
+vlevel vref 0 $vctrl
+[bits 1 1 pd_n]
+[bits $band 4 band]
+[bits $offset 5 offset]
+[bits $icp 3 icp]
+xpll vdd 0 ref pd_n0 preset vref band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 icp2 icp1 icp0 lo_p lo_n clk_logic fb_half pll_core
+[kick {xpll.tankp xpll.itankp}]
+.tran 1p $stop 0 $step
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(xpll.vctrl) i(vdd)
+.endc
+.end"
+}
+
+proc loop::edges {data name {start 0.0}} {
+    set values [dict get $data $name]
+    set level [expr {([measure::worst_high $values] + [measure::worst_low $values]) / 2}]
+    return [lmap t [measure::crossings [dict get $data time] $values $level rise] {expr {$t >= $start ? $t : [continue]}}]
+}
+
+proc loop::main {} {
+    variable fref
+    variable ratio
+    variable start_error
+    variable cycles
+    variable settle
+    set target [expr {$ratio * $fref}]
+    set period [expr {1.0 / $fref}]
+
+    # operating point from short runs of the oscillator section
+    lassign [find_band $target] band f06
+    set vctrl [find_vctrl $band $f06 $target]
+    lassign [trim_offset $band $vctrl] offset plateau_low plateau_high
+    set icp 3
+
+    # feedback phase while preset holds the loop open
+    hokan::run settle [pll_deck $band $offset $icp $vctrl 0 1 $settle]
+    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
+    set fb [edges $data v(xpll.fb) [expr {$settle - 3 * $period}]]
+    if {[llength $fb] < 2} {
+        error "the dividers give no feedback edges after [expr {$settle * 1e9}] ns of preset"
+    }
+    set edge [lindex $fb end]
+
+    # reference edges start_error ahead of the feedback edges
+    set first [expr {$edge - $start_error}]
+    set ref_delay [expr {fmod($first, $period)}]
+    set release [expr {$first - 1e-9}]
+    set stop [expr {$first + $cycles * $period - 0.5e-9}]
+    hokan::run loop [pll_deck $band $offset $icp $vctrl $ref_delay $release $stop]
+    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
+
+    set ref [edges $data v(ref) [expr {$release}]]
+    set fb [edges $data v(xpll.fb)]
+    set errors [lrange [phase_errors $ref $fb] 0 [expr {$cycles - 1}]]
+    if {[llength $errors] < $cycles} {
+        error "the run holds [llength $errors] reference cycles, not $cycles"
+    }
+    set time [dict get $data time]
+    set tank [lmap p [dict get $data v(xpll.tankp)] n [dict get $data v(xpll.tankn)] {expr {$p - $n}}]
+    set vco [measure::crossings $time $tank 0 rise]
+    set fb_run [lmap t $fb {expr {$t >= $release ? $t : [continue]}}]
+    set tail_from [expr {$stop - 20 * $period}]
+    set current [measure::average $time [dict get $data i(vdd)] $tail_from $stop]
+
+    # per-cycle record for the lock-transient plot
+    set fh [open [file join [hokan::workdir] loop_cycles.csv] w]
+    puts $fh "cycle,ref_ns,error_ps"
+    set cycle 0
+    foreach t [lrange $ref 0 [expr {$cycles - 1}]] e $errors {
+        puts $fh "$cycle,[format %.4f [expr {$t * 1e9}]],[format %.3f [expr {$e * 1e12}]]"
+        incr cycle
+    }
+    close $fh
+
+    puts "lock_cycles = [lock_cycles $errors]"
+    puts "slips = [slips $fb_run $vco $ratio]"
+    set settled [settled_value $errors]
+    if {$settled ne ""} {
+        puts "settled_ps = [format %.2f [expr {$settled * 1e12}]]"
+    }
+    puts "start_error_ps = [format %.1f [expr {[lindex $errors 0] * 1e12}]]"
+    puts "power_mw = [format %.3f [expr {-$current * $::env(SIGNOFF_VDD) * 1e3}]]"
+    puts "edge_gap_ns = [format %.3f [expr {[edge_gap [edges $data v(clk_logic) $tail_from] [concat [edges $data v(fb_half) $tail_from] [falling $data v(fb_half) $tail_from]]] * 1e9}]]"
+    puts "band = $band"
+    puts "offset = $offset"
+    puts "plateau_low = $plateau_low"
+    puts "plateau_high = $plateau_high"
+    puts "vctrl_preset_v = [format %.4f $vctrl]"
+    puts "vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(xpll.vctrl)] $tail_from $stop]]"
+}
+
+proc loop::falling {data name {start 0.0}} {
+    set values [dict get $data $name]
+    set level [expr {([measure::worst_high $values] + [measure::worst_low $values]) / 2}]
+    return [lmap t [measure::crossings [dict get $data time] $values $level fall] {expr {$t >= $start ? $t : [continue]}}]
+}

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Lock transient of a loop bench run: detector phase error per reference cycle and vctrl."""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def read_cycles(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} holds no cycles")
+    return [int(row["cycle"]) for row in rows], [float(row["error_ps"]) for row in rows]
+
+
+def read_vctrl(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        column = names.index("v(xpll.vctrl)")
+        times, values = [], []
+        for line in handle:
+            words = line.split()
+            if words:
+                times.append(float(words[0]) * 1e9)
+                values.append(float(words[column]))
+    return times, values
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    cycles, errors = read_cycles(folder / "loop_cycles.csv")
+    times, vctrl = read_vctrl(folder / "loop.dat")
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=False)
+    top.plot(cycles, errors, marker=".", linewidth=1)
+    top.axhspan(errors[-1] - 25, errors[-1] + 25, color="0.9")
+    top.set_xlabel("reference cycle after release")
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, linewidth=0.3)
+    bottom.plot(times, vctrl, linewidth=0.6)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("vctrl (V)")
+    bottom.grid(True, linewidth=0.3)
+    figure.suptitle("hokan-lo lock transient, transistor loop (schematic)", fontsize=10)
+    figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,108 @@
+# loop measurements on sequences with known answers
+
+source [file join [file dirname [file normalize [info script]]] .. bench loop_measure.tcl]
+
+proc decay {start tau count {final 0.0}} {
+    set list {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend list [expr {$final + $start * exp(-$k / double($tau))}]
+    }
+    return $list
+}
+
+test phase-errors-sign {a late feedback edge reads positive, an early one negative} -body {
+    set late [loop::phase_errors {0 5e-9 10e-9} {0.25e-9 5.25e-9 10.25e-9}]
+    set early [loop::phase_errors {0 5e-9} {-0.1e-9 4.9e-9}]
+    list [lmap e $late {format %.3e $e}] [lmap e $early {format %.3e $e}]
+} -result {{2.500e-10 2.500e-10 2.500e-10} {-1.000e-10 -1.000e-10}}
+
+test phase-errors-nearest {each reference edge pairs with its nearest feedback edge} -body {
+    set errors [loop::phase_errors {5e-9 10e-9} {1e-9 5.2e-9 9.9e-9 14e-9}]
+    lmap e $errors {format %.2e $e}
+} -result {2.00e-10 -1.00e-10}
+
+test phase-errors-garbled {a garbled edge list fails} -body {
+    loop::phase_errors {0 x} {0 1}
+} -returnCodes error -match glob -result {*non-number*}
+
+test lock-decay {an exponential tail of 250 ps and 4 cycles settles after 10 cycles} -body {
+    # 250 exp(-k/4) <= 25 ps from k = 9.2
+    loop::lock_cycles [decay 250e-12 4 80]
+} -result 10
+
+test lock-decay-offset {the band is taken about the settled value, not zero} -body {
+    loop::lock_cycles [decay 250e-12 4 80 30e-12]
+} -result 10
+
+test lock-negative {a start error of either sign settles alike} -body {
+    loop::lock_cycles [decay -250e-12 4 80]
+} -result 10
+
+test lock-long-tail {a 33-cycle tail is unsettled over 80 cycles} -body {
+    # the rejected rule (a 60-cycle run judged against the mean of its cycles
+    # 51 to 60) reads this tail as settled after about 40 cycles
+    set tail [decay 250e-12 33 80]
+    set old [loop::mean [lrange $tail 50 59]]
+    set old_cycles 0
+    for {set k 59} {$k >= 0} {incr k -1} {
+        if {abs([lindex $tail $k] - $old) > 25e-12} {
+            set old_cycles [expr {$k + 1}]
+            break
+        }
+    }
+    list [expr {$old_cycles <= 41}] [loop::lock_cycles $tail]
+} -result {1 81}
+
+test lock-ringing {a ringing response counts its last excursion} -body {
+    set list {}
+    for {set k 0} {$k < 80} {incr k} {
+        lappend list [expr {250e-12 * exp(-$k / 6.0) * cos($k * 0.5)}]
+    }
+    # the last excursion beyond 25 ps is at cycle 13 (-26.5 ps)
+    loop::lock_cycles $list
+} -result 14
+
+test lock-short {a run under 40 cycles can't be judged} -body {
+    loop::lock_cycles [decay 250e-12 4 30]
+} -returnCodes error -match glob -result {*too short*}
+
+test slips-none {32 oscillator periods in every feedback period} -body {
+    set vco {}
+    for {set i 0} {$i < 32 * 10 + 5} {incr i} {
+        lappend vco [expr {$i * 156.25e-12 + 10e-12}]
+    }
+    set fb {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend fb [expr {$k * 5e-9 + 50e-12}]
+    }
+    loop::slips $fb $vco
+} -result 0
+
+test slips-one {a feedback period of 31 oscillator periods is a slip} -body {
+    set vco {}
+    for {set i 0} {$i < 32 * 10 + 5} {incr i} {
+        lappend vco [expr {$i * 156.25e-12 + 10e-12}]
+    }
+    set fb {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend fb [expr {$k * 5e-9 + 50e-12 - ($k >= 5 ? 156.25e-12 : 0)}]
+    }
+    loop::slips $fb $vco
+} -result 1
+
+test slips-span {oscillator edges that end before the feedback edges fail} -body {
+    set vco {}
+    for {set i 0} {$i < 40} {incr i} {
+        lappend vco [expr {$i * 156.25e-12}]
+    }
+    loop::slips {0 5e-9 10e-9} $vco
+} -returnCodes error -result {the oscillator edges do not span the feedback edges}
+
+test edge-gap {a quarter period of fb/2 apart reads 2.5 ns either way round} -body {
+    list [format %.3g [loop::edge_gap {0 10e-9 20e-9} {2.5e-9 7.5e-9 12.5e-9}]] \
+         [format %.3g [loop::edge_gap {2.5e-9 7.5e-9} {0 10e-9 20e-9}]]
+} -result {2.5e-09 2.5e-09}
+
+test edge-gap-empty {no edges fail} -body {
+    loop::edge_gap {} {1}
+} -returnCodes error -match glob -result {no edges*}
