@@ -1,0 +1,177 @@
+# bias bench: output currents, start-up, power-down and supply current of bias_gen
+
+namespace eval bias {
+    variable outputs {ib_cp ib_vco ib_ilfd ib_buf ib_amp}
+    variable ramp 1e-6
+    variable off_at 4e-6
+    variable on_at 6e-6
+    variable stop 9e-6
+    variable window 0.4e-6
+    variable settle_band 0.05
+    variable pins {0.4 0.65 0.9}
+    variable hold 1e-6
+}
+
+# pd_n and the supply both rise over the ramp, so the first start is a power-up;
+# pd_n then falls and rises again through 1 kOhm with 1 ns edges
+proc bias::start_deck {data} {
+    variable outputs
+    variable ramp
+    variable off_at
+    variable on_at
+    variable stop
+    set edge 1e-9
+    set lines [list [hokan::head "* bias_gen start-up and power-down"]]
+    lappend lines "vsupply vdd 0 pwl(0 0 $ramp {vdd})"
+    lappend lines "vpd pd_source 0 pwl(0 0 $ramp {vdd} $off_at {vdd} [expr {$off_at + $edge}] 0 $on_at 0 [expr {$on_at + $edge}] {vdd})"
+    lappend lines "rpd pd_source pd_n 1k"
+    lappend lines "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] bias_gen"
+    set probes {}
+    foreach name $outputs {
+        lappend lines "v$name pin_$name load_$name 0"
+        lappend lines "xload_$name load_$name load_$name 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
+        lappend probes i(v$name)
+    }
+    lappend lines ".tran 1n $stop 0 2n" ".control" "set num_threads=1" "run" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $data v(pd_n) i(vsupply) [join $probes]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# every output held at each pin voltage in turn, after a start with pd_n high
+proc bias::pin_deck {data} {
+    variable outputs
+    variable pins
+    variable ramp
+    variable hold
+    set points [list 0 [lindex $pins 0]]
+    set t [expr {2 * $ramp}]
+    foreach level $pins {
+        lappend points $t $level [expr {$t + $hold}] $level
+        set t [expr {$t + $hold + 1e-9}]
+    }
+    set lines [list [hokan::head "* bias_gen outputs against pin voltage"]]
+    lappend lines "vsupply vdd 0 pwl(0 0 $ramp {vdd})"
+    lappend lines "vpd pd_source 0 pwl(0 0 $ramp {vdd})"
+    lappend lines "rpd pd_source pd_n 1k"
+    lappend lines "vpin pin 0 pwl([join $points])"
+    lappend lines "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] bias_gen"
+    set probes {}
+    foreach name $outputs {
+        lappend lines "v$name pin_$name pin 0"
+        lappend probes i(v$name)
+    }
+    lappend lines ".tran 1n $t 0 2n" ".control" "set num_threads=1" "run" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $data v(pin) [join $probes]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# last time after from at which a waveform lies outside final plus or minus band;
+# from itself when it never leaves the band
+proc bias::settle_time {times values final band from} {
+    measure::check_series $times $values
+    if {$band <= 0} {
+        error "settling needs a positive band"
+    }
+    if {$from < [lindex $times 0] || $from > [lindex $times end]} {
+        error "settling starts outside the waveform"
+    }
+    set limit [expr {abs($final) * $band}]
+    if {abs([lindex $values end] - $final) > $limit} {
+        error "the waveform ends outside its settling band"
+    }
+    set last $from
+    foreach t $times v $values {
+        if {$t > $from && abs($v - $final) > $limit} {
+            set last $t
+        }
+    }
+    return $last
+}
+
+# time from edge until the slowest of several waveforms stays within its band
+proc bias::start_time {times waveforms finals band from edge} {
+    if {[llength $waveforms] == 0 || [llength $waveforms] != [llength $finals]} {
+        error "start time needs one final value for each waveform"
+    }
+    set settled [lmap values $waveforms final $finals {settle_time $times $values $final $band $from}]
+    return [expr {[measure::worst_high $settled] - $edge}]
+}
+
+# mean of a column over the window ending at time
+proc bias::level {data column time width} {
+    if {![dict exists $data $column]} {
+        error "no column $column"
+    }
+    return [measure::average [dict get $data time] [dict get $data $column] [expr {$time - $width}] $time]
+}
+
+proc bias::main {} {
+    variable outputs
+    variable ramp
+    variable off_at
+    variable on_at
+    variable stop
+    variable window
+    variable settle_band
+    variable pins
+    variable hold
+
+    set file [file join [hokan::workdir] start.dat]
+    file delete -force $file
+    hokan::run start [start_deck $file]
+    set data [hokan::columns $file]
+    set time [dict get $data time]
+
+    set running {}
+    set off {}
+    set powerup {}
+    set waveforms {}
+    foreach name $outputs {
+        set column i(v$name)
+        set final [level $data $column $stop $window]
+        lappend running $final
+        lappend off [expr {abs([level $data $column $on_at $window])}]
+        set first [level $data $column $off_at $window]
+        if {abs($first / $final - 1) > $settle_band} {
+            error "$name reads [format %.3g $first] A after power-up and [format %.3g $final] A after restart"
+        }
+        set head [lmap t $time v [dict get $data $column] {expr {$t <= $off_at ? $v : [continue]}}]
+        set head_time [lmap t $time {expr {$t <= $off_at ? $t : [continue]}}]
+        lappend powerup [expr {[settle_time $head_time $head $first $settle_band $ramp] - $ramp}]
+        lappend waveforms [dict get $data $column]
+    }
+
+    set pd_edges [measure::crossings $time [dict get $data v(pd_n)] [expr {0.5 * [hokan::need_env SIGNOFF_VDD]}] rise]
+    set pd_rise [lmap t $pd_edges {expr {$t > $on_at - $window ? $t : [continue]}}]
+    if {[llength $pd_rise] != 1} {
+        error "pd_n rises [llength $pd_rise] times after power-down"
+    }
+    set start [start_time $time $waveforms $running $settle_band $on_at [lindex $pd_rise 0]]
+    set supply [expr {abs([level $data i(vsupply) $stop $window])}]
+    set supply_off [expr {abs([level $data i(vsupply) $on_at $window])}]
+
+    puts [format "ib_ua = %.3f" [expr {1e6 * [tcl::mathop::+ {*}$running] / [llength $running]}]]
+    puts [format "ib_min_ua = %.3f" [expr {1e6 * [measure::worst_low $running]}]]
+    puts [format "ib_max_ua = %.3f" [expr {1e6 * [measure::worst_high $running]}]]
+    puts [format "start_ns = %.1f" [expr {1e9 * $start}]]
+    puts [format "powerup_ns = %.1f" [expr {1e9 * [measure::worst_high $powerup]}]]
+    puts [format "off_ua = %.4f" [expr {1e6 * [measure::worst_high $off]}]]
+    puts [format "off_supply_ua = %.4f" [expr {1e6 * $supply_off}]]
+    puts [format "supply_ma = %.4f" [expr {1e3 * $supply}]]
+
+    set file [file join [hokan::workdir] pins.dat]
+    file delete -force $file
+    hokan::run pins [pin_deck $file]
+    set data [hokan::columns $file]
+    set currents {}
+    set t [expr {2 * $ramp}]
+    foreach level $pins {
+        set t [expr {$t + $hold}]
+        foreach name $outputs {
+            lappend currents [bias::level $data i(v$name) $t $window]
+        }
+        set t [expr {$t + 1e-9}]
+    }
+    puts [format "ib_pin_min_ua = %.3f" [expr {1e6 * [measure::worst_low $currents]}]]
+    puts [format "ib_pin_max_ua = %.3f" [expr {1e6 * [measure::worst_high $currents]}]]
+}

@@ -1,0 +1,220 @@
+# tspc bench: toggle limit, current and clock load of one tspc_div2
+
+namespace eval tspc {
+    variable cycles 40
+    variable settle 12
+    variable slow_cycles 20
+    variable slow_settle 4
+    variable first 2e9
+    variable growth 1.25
+    variable halvings 4
+    variable low_frequency 195e6
+}
+
+# clk comes from a pulse through an inverter sized as the ilfd output stage;
+# q drives a second divider plus the detector's fb input and its wire
+proc tspc::deck {title frequency cycles data} {
+    set period [expr {1.0 / $frequency}]
+    set edge [expr {min(0.2 * $period, 50e-12)}]
+    set width [expr {0.5 * $period - $edge}]
+    set stop [expr {$cycles * $period}]
+    set step [expr {min($period / 100, 20e-12)}]
+    set ramp [expr {min(4 * $period, 2e-9)}]
+    return "[hokan::head "* $title"]
+vsupply vdd 0 pwl(0 0 $ramp {vdd})
+vdut vdd vdd_dut 0
+vin in 0 pulse(0 {vdd} [expr {0.25 * $period}] $edge $edge $width $period)
+xdrivep drive in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xdriven drive in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+vclk drive clk 0
+xdut vdd_dut 0 clk q qb tspc_div2
+xnext vdd 0 q q2 q2b tspc_div2
+cdetector q 0 5f
+cwire q 0 3f
+cqb qb 0 2f
+* the default reltol stops some runs at ff and 125 C with a timestep too small on a clock edge,
+* and the operating point of the divider fails at ss and -40 C, so the supply ramps up from zero
+.option reltol=1e-4
+.tran $step $stop 0 $step uic
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata $data v(clk) v(q) v(qb) v(q2) i(vdut) i(vclk)
+.endc
+.end"
+}
+
+# rising edges that swing from below low to above high, timed where they cross the middle
+proc tspc::rising_edges {times values low high} {
+    measure::check_series $times $values
+    if {$high <= $low} {
+        error "rising edges need low < high"
+    }
+    set middle [expr {0.5 * ($low + $high)}]
+    set found {}
+    set armed 0
+    set pending {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t $times v $values {
+        if {$v < $low} {
+            set armed 1
+            set pending {}
+        } elseif {$armed} {
+            if {$pending eq "" && $v0 < $middle && $v >= $middle} {
+                set pending [expr {$t0 + ($t - $t0) * ($middle - $v0) / ($v - $v0)}]
+            }
+            if {$pending ne "" && $v > $high} {
+                lappend found $pending
+                set armed 0
+                set pending {}
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $found
+}
+
+# 1 when every q period after start holds exactly two clk periods, 0 otherwise;
+# a clock with too few edges is a broken run, not a failing divider
+proc tspc::halves {clk_edges q_edges start {periods 6}} {
+    set clk [lmap t $clk_edges {expr {$t >= $start ? $t : [continue]}}]
+    set q [lmap t $q_edges {expr {$t >= $start ? $t : [continue]}}]
+    if {[llength $clk] < 2 * $periods + 2} {
+        error "the clock has [llength $clk] edges after [format %.3g $start] s, too few to judge"
+    }
+    if {[llength $q] < $periods + 1} {
+        return 0
+    }
+    if {[lindex $q end] < [lindex $clk end-2]} {
+        return 0
+    }
+    foreach a [lrange $q 0 end-1] b [lrange $q 1 end] {
+        set count 0
+        foreach t $clk {
+            if {$t > $a && $t <= $b} {
+                incr count
+            }
+        }
+        if {$count != 2} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# charge carried by the positive part of a current, per period, over [from, to]
+proc tspc::charge_per_period {times current from to periods} {
+    measure::check_series $times $current
+    if {$periods <= 0} {
+        error "charge needs a positive period count"
+    }
+    set positive [lmap i $current {expr {max($i, 0.0)}}]
+    return [expr {[measure::average $times $positive $from $to] * ($to - $from) / $periods}]
+}
+
+# one run at one clock frequency: whether q halves it and the loading divider halves q
+proc tspc::trial {name frequency {cycles 0} {settle 0}} {
+    if {$cycles == 0} {
+        set cycles $tspc::cycles
+        set settle $tspc::settle
+    }
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set file [file join [hokan::workdir] $name.dat]
+    file delete -force $file
+    hokan::run $name [deck "tspc_div2 at [format %.4g [expr {$frequency / 1e9}]] GHz" $frequency $cycles $file]
+    set data [hokan::columns $file]
+    foreach column {time v(clk) v(q) v(q2) i(vdut) i(vclk)} {
+        if {![dict exists $data $column]} {
+            error "$file has no $column"
+        }
+    }
+    set time [dict get $data time]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set clk [rising_edges $time [dict get $data v(clk)] $low $high]
+    set q [rising_edges $time [dict get $data v(q)] $low $high]
+    set next [rising_edges $time [dict get $data v(q2)] $low $high]
+    set start [expr {$settle / $frequency}]
+    set ok [expr {[halves $clk $q $start] && [halves $q $next $start 3]}]
+    return [list $ok $data $clk $q]
+}
+
+# supply current and clk charge over whole q periods after settling
+proc tspc::loads {data q vdd start} {
+    set time [dict get $data time]
+    set edges [lmap t $q {expr {$t >= $start ? $t : [continue]}}]
+    if {[llength $edges] < 3} {
+        error "too few q edges ([llength $edges]) to average over"
+    }
+    set from [lindex $edges 0]
+    set to [lindex $edges end]
+    set periods [expr {[llength $edges] - 1}]
+    set current [measure::average $time [dict get $data i(vdut)] $from $to]
+    set charge [charge_per_period $time [dict get $data i(vclk)] $from $to [expr {2 * $periods}]]
+    return [list $current [expr {$charge / $vdd}]]
+}
+
+# first failing frequency on a geometric ladder, then bisection below it
+proc tspc::max_toggle {} {
+    variable first
+    variable growth
+    variable halvings
+    set pass $first
+    if {![lindex [trial toggle_start $pass] 0]} {
+        error "tspc_div2 does not halve [format %.3g [expr {$pass / 1e9}]] GHz"
+    }
+    set fail {}
+    for {set i 1} {$i <= 12} {incr i} {
+        set frequency [expr {$pass * $growth}]
+        if {[lindex [trial toggle_ladder$i $frequency] 0]} {
+            set pass $frequency
+        } else {
+            set fail $frequency
+            break
+        }
+    }
+    if {$fail eq ""} {
+        error "tspc_div2 still halves [format %.3g [expr {$pass / 1e9}]] GHz at the ladder's end"
+    }
+    for {set i 1} {$i <= $halvings} {incr i} {
+        set frequency [expr {sqrt($pass * $fail)}]
+        if {[lindex [trial toggle_bisect$i $frequency] 0]} {
+            set pass $frequency
+        } else {
+            set fail $frequency
+        }
+    }
+    return $pass
+}
+
+proc tspc::main {} {
+    variable settle
+    variable slow_cycles
+    variable slow_settle
+    variable low_frequency
+    set vdd [hokan::need_env SIGNOFF_VDD]
+
+    lassign [trial working 3.2e9] ok data clk q
+    if {!$ok} {
+        error "tspc_div2 does not halve 3.2 GHz"
+    }
+    lassign [loads $data $q $vdd [expr {$settle / 3.2e9}]] current capacitance
+    puts [format "current_ma = %.4f" [expr {$current * 1e3}]]
+    puts [format "clk_cap_ff = %.3f" [expr {$capacitance * 1e15}]]
+
+    lassign [trial reference 200e6 $slow_cycles $slow_settle] ok data clk q
+    if {!$ok} {
+        error "tspc_div2 does not halve 200 MHz"
+    }
+    lassign [loads $data $q $vdd [expr {$slow_settle / 200e6}]] current capacitance
+    puts [format "current_200mhz_ma = %.4f" [expr {$current * 1e3}]]
+
+    lassign [trial slowest $low_frequency $slow_cycles $slow_settle] ok data clk q
+    puts "toggle_195mhz = $ok"
+
+    puts [format "max_toggle_ghz = %.3f" [expr {[max_toggle] / 1e9}]]
+}

@@ -1,0 +1,380 @@
+Injection-locked divider (ilfd_core)
+====================================
+
+Design
+------
+
+ilfd_core divides the VCO's 6.24 to 6.56 GHz by two. It is the tail-injected NMOS cross-coupled
+divider of "A 5GHz, 1mW CMOS Voltage-Controlled Differential Injection-Locked Frequency Divider"
+(Rategh, Samavati and Lee, section "Voltage-controlled differential ILFD"), with the tracking of its
+section "Tracking ILFD": the varactors sit on the VCO's ``vctrl`` and the band bank follows the
+VCO's band code, so the lock range moves with the VCO. A 5-bit offset bank trims the centre once
+after power-up.
+
+The tank is ``coil_ilfd`` (4 nH, exactly four times ``coil_vco``) in parallel with the pair, two
+varactors, the band and offset banks, a fixed cap_cmim and the buffer input. At half the frequency
+and four times the inductance, the tank carries the same capacitance as the VCO's, so the varactor
+and band bank are the VCO's own units and give the same fractional tuning. The fixed cap_cmim sets
+the free-running frequency at offset code 16 to half the VCO's at the same band and control voltage.
+
+The tail device M3 takes the VCO's ``tankp`` through the 150 fF cap_cmim C1 on its gate. Its bias
+comes from the diode M4 (``ib_ilfd``, 50 uA) through 21 kOhm of rppd (R1), so the tail carries 17
+times the bias current before injection. The 6.4 GHz gate swing mixes with the pair's switching and
+pulls the tank to half the input. ``injb`` takes the VCO's ``tankn`` into an equal dummy (C2, R2 and
+the gate of M5, whose drain and source sit at ``vss``), so both VCO tank nodes see the same load.
+
+The offset bank has binary weights of 16 to 1 units of 15 fF per side. A 1 bit opens its switch and
+removes the pair of caps, in both banks, so a higher code raises the frequency. Each bit has the
+VCO's structure: two cap_cmim in series with an NMOS switch, the switch nodes pulled to the bit
+through rppd (so an open switch sits at ``vdd``) and the gate driven by an inverter of the bit.
+
+The output buffer is AC-coupled (100 fF) into a self-biased inverter (rppd of 21 kOhm from output to
+input) followed by two more inverters, on each side. ``tankp`` drives ``outn`` and ``tankn`` drives
+``outp``. ``outp`` clocks the first tspc_div2. ``outn`` is unused in the loop and exists so that
+both tank nodes see the same buffer.
+
+``pd_n`` low turns M8 on, which pulls the diode node to ``vss`` and stops the tail, and turns the
+buffer's footer M11 off.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - vdd, vss
+     - supply
+     - 1.2 V; the coil's centre tap is returned to ``vdd`` outside the cell
+   * - tankp, tankn
+     - inout
+     - the ILFD's own tank, where ``coil_ilfd`` connects
+   * - inj
+     - input
+     - the VCO's ``tankp``, into the tail gate through C1
+   * - injb
+     - input
+     - the VCO's ``tankn``, into the equal dummy
+   * - vctrl
+     - input
+     - the loop's control voltage, 0.3 to 0.9 V; a higher voltage raises the frequency
+   * - band3 to band0
+     - input
+     - the VCO's band code; band 15 is the highest frequency
+   * - offset4 to offset0
+     - input
+     - trim code, 0.5 % of frequency a step, code 16 central
+   * - ib_ilfd
+     - input
+     - 50 uA sunk into the diode M4
+   * - pd_n
+     - input
+     - 1 is on
+   * - outp, outn
+     - output
+     - rail-to-rail at half the input frequency
+
+Sizes
+-----
+
+Transistors have the minimum length of 0.13 um except the varactors (0.5 um, as in vco_core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - M1, M2 (pair)
+     - 80 um, 40 fingers
+     - about 5 uA/um, near weak inversion, for start-up gm at slow with Q 10
+   * - M3 (tail)
+     - 6 um, 3 fingers
+     - 17 times M4, 0.86 mA before injection; narrow so that its overdrive is high and the
+       injection raises the mean current less
+   * - M4 (diode)
+     - 0.35 um
+     - sets the mirror ratio
+   * - C1, C2
+     - 150 fF
+     - about ten times the tail gate, so most of the VCO swing reaches it
+   * - R1, R2
+     - 0.5 by 40 um, 21 kOhm
+     - isolates the bias from the 6.4 GHz gate swing
+   * - M5 (dummy)
+     - 6 um
+     - the same gate as M3
+   * - M9, M10 (varactors)
+     - 34 by 0.5 um, 17 fingers
+     - the vco_core unit
+   * - band bank
+     - 24.6 fF and a 7 um switch a unit, rppd 0.5 by 10 um
+     - the vco_core unit, for the same fractional step
+   * - offset bank
+     - 15 fF and a 4.3 um switch a unit
+     - 0.5 % of frequency a step (0.51 to 0.55 % in the bench's sweeps, from the locked codes and
+       the lock edges); the switch keeps the band bank's width per fF
+   * - C3 (fixed)
+     - 210 fF across the tank
+     - puts code 16 on the VCO's frequency at band 8 and 0.6 V
+   * - C4, C5
+     - 100 fF
+     - coupling into the buffer, eight times its input
+   * - R3, R4
+     - 0.5 by 40 um, 21 kOhm
+     - self-bias at the trip point
+   * - buffer inverters
+     - 2 um NMOS, 4 um PMOS, three a side
+     - gain at 3 GHz in the slow corner, where a smaller chain dropped edges (see below)
+   * - M11 (footer)
+     - 20 um
+     - 10 mV drop under the buffer's current
+   * - M6 to M8
+     - 1 and 0.5 um
+     - power-down inverter and pull-down
+
+Wire loads are placed on ``tankp`` and ``tankn`` (20 fF each: 14 pins and 60 um), ``tail`` (5 fF),
+the tail gate (3 fF) and ``outp`` and ``outn`` (5 fF each).
+
+Testbench
+---------
+
+The ``ilfd`` command bench runs with ilfd_core, vco_core, cml_buf, tspc_div2 and bias_gen, all
+schematic, with bias_gen feeding every ib pin. Code and band inputs are driven through 1 kOhm of
+rppd, and ``vctrl`` through 1 kOhm of rppd from a bench source. ``outp`` is loaded by a tspc_div2.
+The time step is at most 3 ps, under 1/50 of the 6.4 GHz period. The bench runs in four steps.
+
+1. VCO. vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
+   its tank runs for 8 ns at band 8 and 0.6 V after a 1 mA, 50 ps kick across the tank. The mean
+   frequency of the tank difference over the last 3 ns is ``f_trim_ghz``, and half the peak-to-peak
+   of ``tankp`` over the same time is ``amplitude_v``.
+2. Offset sweep. The ILFD alone is injected at ``f_trim`` with that amplitude, in antiphase on
+   ``inj`` and ``injb``, each from a sine about ``vdd`` behind 160 Ohm (the VCO tank's impedance at
+   resonance from one node). A 0.5 mA, 100 ps kick starts its tank. In one run the code steps from 0
+   to 31, 6 ns for code 0 and 8 ns for each code after it, with 50 ps edges, so the divider runs on
+   through the sweep as it does under the sequencer. Each code is judged on the last 5 ns of its
+   time.
+3. Lock range. At the trimmed code and ``f_trim`` the ILFD must be locked. The input frequency is
+   then bisected five times between ``f_trim`` and 8 % below it, and again above it, with one 11 ns
+   run a point judged on its last 5 ns. The last locked frequency on each side is kept, so the
+   figures are low by at most 0.25 %. An edge beyond 8 % would read as 7.75 %.
+4. Tracking. The band that the search picks for 6.24 GHz and for 6.56 GHz at 0.6 V is found as the
+   sequencer finds it (the highest band at or below the target, then the nearer of it and the next
+   band). At each of those bands, at 0.3 and 0.9 V, the VCO's frequency is measured as in step 1,
+   and the ILFD at the same band, control voltage and trimmed code is bisected four times on each
+   side of it (0.5 % resolution). The margin at a point is the smaller distance to a lock edge, in %
+   of the VCO's frequency, and a point that does not lock has a negative margin.
+
+Lock decision
+~~~~~~~~~~~~~
+
+The phase of every rising ``outp`` edge is taken against the half-rate reference, in output cycles,
+and unwrapped. The drift is the mean of the last five phases less the mean of the first five. A
+window is locked when the drift is under 0.02 cycles and the mean output frequency is within 0.1 %
+of half the input. An unlocked divider slips at a rate of at least its distance past the lock edge,
+so over the 11 or so periods between the two means the threshold confuses only points within about
+0.2 % of an edge, under the bisection's step. A locked divider that is still settling at the end of
+its window reads as unlocked, which errs toward a narrower range.
+
+Count and plateau rule
+~~~~~~~~~~~~~~~~~~~~~~
+
+The controller counts both edges of fb/2 over W = 64 logic cycles at ``f_trim``/32, so a locked
+divider gives exactly 2W = 128. A locked code counts 128. An unlocked code counts
+128 * f_out / (``f_trim``/2), rounded down, where f_out is twice the mean rate of the first
+tspc_div2's output over the window, so an edge that the divider misses is missing from the count.
+
+The plateau is the longest run of codes whose counts lie within 1 of each other and which holds at
+least one count of 128. Of two runs of equal length the lower is taken. The trimmed code is its
+centre, (low + high + 1)/2 rounded down. ``cal_fail`` is 1 when no run holds 128 (the bench
+then stops with an error), when the plateau is under 6 codes, or when it reaches code 0 or 31.
+``plateau_margin`` is the smaller of ``plateau_low`` and 31 - ``plateau_high``.
+
+.. list-table:: Figures of the ilfd bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - lock_pct
+     - the smaller of lock_low_pct and lock_high_pct
+   * - lock_low_pct, lock_high_pct
+     - distance from ``f_trim`` to the lower and upper lock edge at the trimmed code, in %
+   * - plateau_low, plateau_high, centre_code
+     - the plateau's edges and the trimmed code
+   * - plateau_margin
+     - codes between the plateau and code 0 or 31
+   * - track_margin_pct
+     - the least margin of step 4
+   * - power_mw
+     - mean current from the ILFD's supply (core, buffer and coil tap) times ``vdd``, at the
+       trimmed code, locked at ``f_trim``, over the last 5 ns
+   * - f_trim_ghz, amplitude_v
+     - the VCO at band 8 and 0.6 V, and its single-ended tank amplitude
+   * - cal_fail
+     - 1 when the plateau rule fails
+
+Results
+-------
+
+All figures are schematic, from the ilfd bench run by hand with ``signoff sim`` at the corner named
+(runs in a scratch configuration that lists the five cells above). The crossings are the slow corner
+at -40 C (ss, 1.14 V, Q 10) and the fast corner at 1.14 V and 125 C (ff, Q 12).
+
+.. list-table:: ilfd bench, schematic
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow, Q 10
+     - slow, Q 12
+     - fast
+     - ff, 1.14 V, 125 C, Q 12
+   * - lock_pct
+     - 4.25
+     - 3.00
+     - 3.00
+     - 4.75
+     - 4.75
+   * - lock_low_pct
+     - 4.25
+     - 3.00
+     - 3.00
+     - 4.75
+     - 5.00
+   * - lock_high_pct
+     - 4.50
+     - 4.00
+     - 4.25
+     - 5.50
+     - 4.75
+   * - plateau_low, plateau_high
+     - 8, 24
+     - 10, 22
+     - 9, 22
+     - 7, 27
+     - 5, 23
+   * - centre_code
+     - 16
+     - 16
+     - 16
+     - 17
+     - 14
+   * - plateau_margin
+     - 7
+     - 9
+     - 9
+     - 4
+     - 5
+   * - track_margin_pct
+     - 4.0
+     - 3.0
+     - 3.0
+     - 4.5
+     - 4.0
+   * - power_mw
+     - 1.838
+     - 1.576
+     - 1.642
+     - 2.138
+     - 2.312
+   * - f_trim_ghz
+     - 6.3743
+     - 6.1474
+     - 6.1519
+     - 6.5887
+     - 6.4906
+   * - amplitude_v
+     - 0.394
+     - 0.377
+     - 0.444
+     - 0.440
+     - 0.635
+   * - cal_fail
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cpu_seconds
+     - 1008
+     - 791
+     - 816
+     - 1030
+     - 921
+
+The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 1 %. The bands picked
+for tracking were 6 and 11 at typ, 10 and 15 at slow, 1 and 7 at fast and 3 and 9 at the hot
+crossing. At typ the core draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17
+(a scratch copy of a typ bench run at that code, with the coil tap on its own source), so the ILFD's
+1.84 mW misses the stretch row's 1.2 mW. The bench took 13 to 17 CPU minutes a corner on a shared
+machine, against a budget of 10.
+
+At the slow corner with Q 10, scratch copies of the bench's run at the trimmed code, with bias_gen
+replaced by a 35 or 65 uA source, locked at ``f_trim`` and 2 % either side of it, drawing 1.09 and
+1.57 mA.
+
+The slow and cold crossing (ss, 1.14 V, -40 C) fails. The VCO runs (6.183 GHz, 0.19 V a side), and
+in a scratch rerun at code 14 the ILFD locks with 0.15 V a side on its tank, but ``outp`` swings
+only between 0 and about 0.5 V, tspc_div2 stops, and the bench stops in the offset sweep with too
+few output edges. See the design notes.
+
+Design notes
+------------
+
+The first cut used a 2.4 nH coil (four times the 600 pH then planned for the VCO), a 40 um pair and
+0.72 mA of tail current. It did not run free at typ: in a scratch deck the tank's swing decayed to 3
+mV. An AC scratch deck of the tank gave 412 Ohm across it at typ and 355 Ohm at slow, so each pair
+device needed 4.9 and 5.6 mS, and 40 um at 0.36 mA gives about 3.9 mS by the device's DC curves. The
+pair was widened to near weak inversion, and when ``coil_vco`` moved to 1 nH the ILFD coil moved to
+4 nH, which doubles the tank's resistance at 3.2 GHz.
+
+A tail biased at 0.33 mA locked from 6.0 to 6.3 GHz under injection at slow in a scratch sweep, but
+outside lock its tank died (3 to 5 mV) and the buffer toggled on the 6.4 GHz common-mode ripple, so
+an unlocked code's count would have been meaningless to the controller. The mirror ratio was raised
+until the divider runs free at slow (17, 0.86 mA before injection at 50 uA), at the cost of power.
+
+The buffer began as minimum-size self-biased inverters. At ss, 1.14 V and 125 C a self-loaded
+inverter of 1 and 2 um has a gain of 2.1 at 3.1 GHz and unity gain at 7 GHz (scratch AC deck), and
+with the feedback resistor and coupling parasitics each stage gave about 1. The tspc_div2 behind it
+missed edges at slow even in lock, with 0.17 V on the tank. Cross-coupled inverters between the two
+sides latched, and a CML pre-stage still left the last inverters too slow. Three inverters of 2 and
+4 um a side with 100 fF coupling toggle the divider in lock at typ, slow and fast, and draw 0.41 mA
+at typ, twice the budget.
+
+The first version of the bench ran each code for 12 ns from rest. The tank needed 3 ns to grow, the
+buffer meanwhile passed the common-mode ripple, and codes 0 to 8 at typ counted 126 to 167 instead
+of about 120. Points near a lock edge had not settled by the end of the run either: band 6 at 0.3 V
+read a 0 % margin at typ, while a 30 ns scratch rerun of its point 4 % below showed lock settled
+after 12 ns. A kick on the ILFD tank cured both, and the sweep became one run in which the code
+steps. With 5 ns a code, the carry into code 16 (all five bits switch) disturbed the phase for
+longer than the window at slow, so a code now has 8 ns.
+
+At ss, 1.14 V and -40 C the buffer fails (the slow and cold crossing above). A 2 and 4 um inverter
+loaded by its twin has a gain of 1.2 at 3.1 GHz and unity gain at 3.7 GHz there (scratch AC deck),
+because the trip point sits close to both thresholds, and the 0.15 V on the tank never reaches the
+divider. Three scratch attempts on the bench's run at the trimmed code did not mend it: the footer
+removed from the second and third stages; the tail mirror raised to 30 times, which lifted the tank
+to 0.2 V a side; and an NMOS differential pre-amplifier on the tank (12 and 16 um pairs, 200 to 300
+uA, rppd loads), which gained only 1.1 to 1.3 at this corner, feeding the inverters through 100 fF.
+In every case ``outp`` settled to a swing below 0.8 V and tspc_div2 stopped. A buffer for this
+corner needs more gain than trip-point inverters give at 3.1 GHz, for example a chain of
+current-mode stages into a converter built for a 1.14 V supply at -40 C, and more current.
+
+At slow, codes above the plateau count low (99 to 125, where typ counts 132 and more), because the
+divider misses edges while the unlocked ILFD slips and its tank swing dips. The plateau rule was not
+disturbed in these runs, since those counts lie far from 128, but a sequencer that bisects the
+plateau edges must not assume that counts rise with the code.
+
+Open problems
+-------------
+
+- The slow and cold crossing fails in the buffer, as described above.
+- The ILFD draws 1.84 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
+  free-running start-up at slow with Q 10, and the buffer by gain at slow.
+- The bench takes 13 to 17 CPU minutes a corner, against 10.
+
+Not run
+-------
+
+Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The lock
+range was not measured with the VCO itself as the source. The tracking points use the VCO's
+frequency at each band and control voltage, but the ILFD is injected by a sine at that frequency.

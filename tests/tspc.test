@@ -1,0 +1,121 @@
+# tspc bench measurements on waveforms with known answers
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench tspc.tcl]
+
+# square wave of period, from 0 to top, with linear edges of rise, sampled every step
+proc square {period top rise count step {delay 0.0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set phase [expr {fmod($t - $delay + 10 * $period, $period)}]
+        if {$phase < $rise} {
+            set v [expr {$top * $phase / $rise}]
+        } elseif {$phase < 0.5 * $period} {
+            set v $top
+        } elseif {$phase < 0.5 * $period + $rise} {
+            set v [expr {$top * (1 - ($phase - 0.5 * $period) / $rise)}]
+        } else {
+            set v 0.0
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+proc edge_times {period delay rise count} {
+    set times {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {$delay + $i * $period + 0.5 * $rise}]
+    }
+    return $times
+}
+
+proc near {a b {tolerance 1e-15}} {
+    expr {abs($a - $b) < $tolerance}
+}
+
+test rising-edges-timed {rising edges are timed at the middle of a full swing} -body {
+    lassign [square 1e-9 1.2 100e-12 2000 1e-12 0.2e-9] t v
+    set found [tspc::rising_edges $t $v 0.24 0.96]
+    set expected [edge_times 1e-9 0.2e-9 100e-12 2]
+    list [llength $found] [near [lindex $found 0] [lindex $expected 0]] [near [lindex $found 1] [lindex $expected 1]]
+} -result {2 1 1}
+
+test rising-edges-not-falling {a falling edge is never taken for a rising one} -body {
+    lassign [square 1e-9 1.2 100e-12 1000 1e-12 0.2e-9] t v
+    set inverted [lmap x $v {expr {1.2 - $x}}]
+    set found [tspc::rising_edges $t $inverted 0.24 0.96]
+    near [lindex $found 0] 0.75e-9
+} -result 1
+
+test rising-edges-short-swing {a wave that never reaches the high level has no edges} -body {
+    lassign [square 1e-9 0.9 100e-12 3000 1e-12] t v
+    tspc::rising_edges $t $v 0.24 0.96
+} -result {}
+
+test rising-edges-bad-levels {levels in the wrong order fail} -body {
+    tspc::rising_edges {0 1} {0 1} 0.9 0.2
+} -returnCodes error -match glob -result {*low < high*}
+
+test rising-edges-garbled {a garbled sample fails} -body {
+    tspc::rising_edges {0 1 2} {0 x 1} 0.2 0.8
+} -returnCodes error -match glob -result {*non-number*}
+
+test halves-by-two {q edges every two clock periods pass} -body {
+    set clk [edge_times 1e-9 0 0 40]
+    set q [edge_times 2e-9 0.1e-9 0 20]
+    tspc::halves $clk $q 4e-9
+} -result 1
+
+test halves-by-one {q at the clock frequency fails} -body {
+    tspc::halves [edge_times 1e-9 0 0 40] [edge_times 1e-9 0.1e-9 0 40] 4e-9
+} -result 0
+
+test halves-by-four {q at a quarter of the clock fails} -body {
+    tspc::halves [edge_times 1e-9 0 0 40] [edge_times 4e-9 0.1e-9 0 10] 4e-9
+} -result 0
+
+test halves-missed-edge {one q period of three clock periods fails} -body {
+    set q [edge_times 2e-9 0.1e-9 0 20]
+    set q [lreplace $q 8 8 [expr {[lindex $q 8] + 1e-9}]]
+    tspc::halves [edge_times 1e-9 0 0 40] $q 4e-9
+} -result 0
+
+test halves-stopped {q that stops toggling before the end fails} -body {
+    tspc::halves [edge_times 1e-9 0 0 40] [edge_times 2e-9 0.1e-9 0 12] 4e-9
+} -result 0
+
+test halves-short-clock {a clock with too few edges is an error, not a fail} -body {
+    tspc::halves [edge_times 1e-9 0 0 8] [edge_times 2e-9 0.1e-9 0 4] 0
+} -returnCodes error -match glob -result {*too few*}
+
+test charge-pulses {positive current pulses of 10 fC each read 10 fC a period} -body {
+    set t {}
+    set i {}
+    # triangles of 100 uA peak and 200 ps base every ns, with negative returns between
+    for {set k 0} {$k <= 10000} {incr k} {
+        set time [expr {$k * 1e-12}]
+        set phase [expr {fmod($time, 1e-9)}]
+        if {$phase < 200e-12} {
+            set current [expr {100e-6 * (1 - abs($phase - 100e-12) / 100e-12)}]
+        } elseif {$phase >= 500e-12 && $phase < 700e-12} {
+            set current [expr {-100e-6 * (1 - abs($phase - 600e-12) / 100e-12)}]
+        } else {
+            set current 0.0
+        }
+        lappend t $time
+        lappend i $current
+    }
+    set charge [tspc::charge_per_period $t $i 1e-9 9e-9 8]
+    expr {abs($charge / 10e-15 - 1) < 0.005}
+} -result 1
+
+test charge-bad-periods {a period count of zero fails} -body {
+    tspc::charge_per_period {0 1 2} {0 1 0} 0 2 0
+} -returnCodes error -match glob -result {*positive period count*}
+
+test charge-garbled {a garbled current fails} -body {
+    tspc::charge_per_period {0 1 2} {0 nan? 0} 0 2 1
+} -returnCodes error -match glob -result {*non-number*}
