@@ -210,7 +210,7 @@ proc loop::main {} {
     lassign [find_band $target] band f06
     set vctrl [find_vctrl $band $f06 $target]
     lassign [trim_offset $band $vctrl] offset plateau_low plateau_high
-    set icp 3
+    set icp 0
 
     # feedback phase while preset holds the loop open
     hokan::run settle [pll_deck $band $offset $icp $vctrl 0 1 $settle]
@@ -227,15 +227,29 @@ proc loop::main {} {
     set release [expr {$first - 1e-9}]
     set stop [expr {$first + $cycles * $period - 0.5e-9}]
     hokan::run loop [pll_deck $band $offset $icp $vctrl $ref_delay $release $stop]
-    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
+    analyse [hokan::columns [file join [hokan::workdir] loop.dat]] $release
+    puts "band = $band"
+    puts "offset = $offset"
+    puts "plateau_low = $plateau_low"
+    puts "plateau_high = $plateau_high"
+    puts "vctrl_preset_v = [format %.4f $vctrl]"
+}
 
-    set ref [edges $data v(ref) [expr {$release}]]
+# figures of one whole-loop run
+proc loop::analyse {data release} {
+    variable cycles
+    variable ratio
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set time [dict get $data time]
+    set stop [lindex $time end]
+
+    set ref [edges $data v(ref) $release]
     set fb [edges $data v(xpll.fb)]
     set errors [lrange [phase_errors $ref $fb] 0 [expr {$cycles - 1}]]
     if {[llength $errors] < $cycles} {
         error "the run holds [llength $errors] reference cycles, not $cycles"
     }
-    set time [dict get $data time]
     set tank [lmap p [dict get $data v(xpll.tankp)] n [dict get $data v(xpll.tankn)] {expr {$p - $n}}]
     set vco [measure::crossings $time $tank 0 rise]
     set fb_run [lmap t $fb {expr {$t >= $release ? $t : [continue]}}]
@@ -260,12 +274,9 @@ proc loop::main {} {
     }
     puts "start_error_ps = [format %.1f [expr {[lindex $errors 0] * 1e12}]]"
     puts "power_mw = [format %.3f [expr {-$current * $::env(SIGNOFF_VDD) * 1e3}]]"
-    puts "edge_gap_ns = [format %.3f [expr {[edge_gap [edges $data v(clk_logic) $tail_from] [concat [edges $data v(fb_half) $tail_from] [falling $data v(fb_half) $tail_from]]] * 1e9}]]"
-    puts "band = $band"
-    puts "offset = $offset"
-    puts "plateau_low = $plateau_low"
-    puts "plateau_high = $plateau_high"
-    puts "vctrl_preset_v = [format %.4f $vctrl]"
+    set logic [edges $data v(clk_logic) $tail_from]
+    set half [concat [edges $data v(fb_half) $tail_from] [falling $data v(fb_half) $tail_from]]
+    puts "edge_gap_ns = [format %.3f [expr {[edge_gap $logic $half] * 1e9}]]"
     puts "vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(xpll.vctrl)] $tail_from $stop]]"
 }
 
