@@ -3,7 +3,7 @@
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff loop-typ tuning-typ clean
 
 all: netlist
 
@@ -17,6 +17,17 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/hokan_lo.toml
+
+# transistor loop at typical and its lock-transient plot; signoff sim exits
+# non-zero while a row of the bench is open, and the plot still shows the run
+loop-typ: netlist
+	-signoff sim signoff/hokan_lo.toml loop --corner typ
+	python3 scripts/plot_lock.py build/signoff/hokan_lo.sim.loop/spec/loop/typ doc/plots/lock_transient.png
+
+# tuning curves at typical
+tuning-typ: netlist
+	-signoff sim signoff/hokan_lo.toml vco --corner typ
+	python3 scripts/plot_tuning.py build/signoff/hokan_lo.sim.vco/spec/vco/typ/vco_table.txt typ doc/plots/tuning_curves.png
 
 clean:
 	rm -rf build

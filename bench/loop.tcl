@@ -41,7 +41,7 @@ proc loop::kick {nodes} {
 # the oscillator section alone: vco with its loads, ilfd and first divider
 proc loop::oscillator_deck {band offset vctrl stop} {
     variable step
-    return "[hokan::head {* loop bench oscillator section} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice]
+    return "[hokan::head {* loop bench oscillator section} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 vdd vdd 0 {vdd}
 [bits 1 1 pd_n]
 [bits $band 4 band]
@@ -49,14 +49,7 @@ vdd vdd 0 {vdd}
 vtune tune 0 $vctrl
 xr3 tune vctrl 0 rppd w=1u l=3.6u b=0
 xbias vdd 0 pd_n0 ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
-xvco vdd 0 tankp tankn vctrl band3 band2 band1 band0 ib_vco pd_n0 vco_core
-xcoil_vco tankp tankn vdd coil_vco
-xbuf vdd 0 tankp tankn lo_p lo_n ib_buf pd_n0 cml_buf
-xload_p lo_p 0 cap_cmim w=10u l=10u
-xload_n lo_n 0 cap_cmim w=10u l=10u
-xilfd vdd 0 itankp itankn tankp tankn vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 ib_ilfd pd_n0 iout ioutb ilfd_core
-xcoil_ilfd itankp itankn vdd coil_ilfd
-xdiv1 vdd 0 iout div1 div1b tspc_div2
+xosc vdd 0 vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 ib_vco ib_ilfd ib_buf pd_n0 lo_p lo_n tankp tankn itankp itankn iout div1 pll_osc
 xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
 [kick {tankp itankp}]
@@ -70,9 +63,11 @@ wrdata oscillator.dat v(tankp) v(tankn) v(iout)
 .end"
 }
 
-# one oscillator-section run: vco frequency, and whether the ilfd divides it exactly by two
-proc loop::oscillator {band offset vctrl} {
-    set stop 16e-9
+# one oscillator-section run: vco frequency, and whether the ilfd divides it
+# exactly by two; a run for the vco alone is shorter, since the ilfd needs
+# several nanoseconds more to pull in
+proc loop::oscillator {band offset vctrl {ilfd 1}} {
+    set stop [expr {$ilfd ? 16e-9 : 10e-9}]
     hokan::run oscillator [oscillator_deck $band $offset $vctrl $stop]
     set data [hokan::columns [file join [hokan::workdir] oscillator.dat]]
     set time [dict get $data time]
@@ -81,10 +76,10 @@ proc loop::oscillator {band offset vctrl} {
     set vco [measure::frequency $time $tank 0 $from]
     set out [dict get $data v(iout)]
     set mid [expr {([measure::worst_high $out] + [measure::worst_low $out]) / 2}]
-    set ilfd [measure::frequency $time $out $mid $from]
-    set locked [expr {abs(2 * $ilfd / $vco - 1) < 2e-4}]
-    note "band $band offset $offset vctrl [format %.3f $vctrl]: vco [format %.4f [expr {$vco / 1e9}]] GHz, ilfd [format %.4f [expr {$ilfd / 1e9}]] GHz, locked $locked"
-    return [list $vco $ilfd $locked]
+    set half [measure::frequency $time $out $mid $from]
+    set locked [expr {$ilfd && abs(2 * $half / $vco - 1) < 2e-4}]
+    note "band $band offset $offset vctrl [format %.3f $vctrl]: vco [format %.4f [expr {$vco / 1e9}]] GHz, ilfd [format %.4f [expr {$half / 1e9}]] GHz, locked $locked"
+    return [list $vco $half $locked]
 }
 
 # band at 0.6 V nearest the target, by a binary search and a look at the next band up
@@ -93,19 +88,19 @@ proc loop::find_band {target} {
     set measured [dict create]
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set try [expr {$band | (1 << $bit)}]
-        set f [lindex [oscillator $try 16 0.6] 0]
+        set f [lindex [oscillator $try 16 0.6 0] 0]
         dict set measured $try $f
         if {$f <= $target} {
             set band $try
         }
     }
     if {![dict exists $measured $band]} {
-        dict set measured $band [lindex [oscillator $band 16 0.6] 0]
+        dict set measured $band [lindex [oscillator $band 16 0.6 0] 0]
     }
     if {$band < 15} {
         set up [expr {$band + 1}]
         if {![dict exists $measured $up]} {
-            dict set measured $up [lindex [oscillator $up 16 0.6] 0]
+            dict set measured $up [lindex [oscillator $up 16 0.6 0] 0]
         }
         if {abs([dict get $measured $up] - $target) < abs([dict get $measured $band] - $target)} {
             set band $up
@@ -114,49 +109,64 @@ proc loop::find_band {target} {
     return [list $band [dict get $measured $band]]
 }
 
-# control voltage for the target in one band, by the secant rule
-proc loop::find_vctrl {band f06 target} {
-    set v0 0.6
-    set f0 $f06
-    set v1 [expr {$target > $f06 ? 0.75 : 0.45}]
-    set f1 [lindex [oscillator $band 16 $v1] 0]
-    for {set i 0} {$i < 2} {incr i} {
-        if {$f1 == $f0} {
-            error "the oscillator does not tune in band $band"
+# one secant step from two points of the tuning curve toward the target;
+# returns the new control voltage, kept inside 0.25 to 0.95 V, and the slope in Hz/V
+proc loop::secant {v0 f0 v1 f1 target} {
+    foreach x [list $v0 $f0 $v1 $f1 $target] {
+        if {![string is double -strict $x]} {
+            error "secant got a non-number ($x)"
         }
-        set v2 [expr {$v1 + ($target - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
-        set v2 [expr {min(0.95, max(0.25, $v2))}]
-        set f2 [lindex [oscillator $band 16 $v2] 0]
-        lassign [list $v1 $f1 $v2 $f2] v0 f0 v1 f1
     }
-    return $v1
+    if {abs($v1 - $v0) < 1e-6} {
+        error "secant needs two different control voltages, got $v0 twice"
+    }
+    set gain [expr {($f1 - $f0) / ($v1 - $v0)}]
+    if {$gain <= 0} {
+        error "the oscillator does not tune upward between [format %.3f $v0] and [format %.3f $v1] V"
+    }
+    set v [expr {$v1 + ($target - $f1) / $gain}]
+    return [list [expr {min(0.95, max(0.25, $v))}] $gain]
+}
+
+# control voltage for the target in one band, by two secant steps, and the
+# local gain of the oscillator in Hz/V near that voltage
+proc loop::find_vctrl {band f06 target} {
+    set v1 [expr {$target > $f06 ? 0.75 : 0.45}]
+    set f1 [lindex [oscillator $band 16 $v1 0] 0]
+    set v2 [lindex [secant 0.6 $f06 $v1 $f1 $target] 0]
+    if {abs($v2 - $v1) < 1e-3} {
+        return [secant 0.6 $f06 $v1 $f1 $target]
+    }
+    set f2 [lindex [oscillator $band 16 $v2 0] 0]
+    return [secant $v1 $f1 $v2 $f2 $target]
+}
+
+# pump code that holds icp times kvco near 1 mA times 150 MHz/V
+proc loop::icp_code {gain} {
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "no oscillator gain to set the pump from: $gain"
+    }
+    set current [expr {1e-3 * 150e6 / $gain}]
+    set code [expr {round(($current - 0.65e-3) / 0.1e-3)}]
+    return [expr {min(7, max(0, $code))}]
 }
 
 # offset trim at the operating point: from the centre code outward in steps
-# of four until the ilfd no longer locks, then each edge bisected
+# of four while the ilfd locks; the centre of the locked codes is kept
 proc loop::trim_offset {band vctrl} {
     if {![lindex [oscillator $band 16 $vctrl] 2]} {
         error "the ilfd does not lock at offset 16 in band $band at [format %.3f $vctrl] V"
     }
     foreach {edge direction} {low -1 high 1} {
         set in 16
-        set out [expr {16 + 4 * $direction}]
-        while {$out >= 0 && $out <= 31 && [lindex [oscillator $band $out $vctrl] 2]} {
-            set in $out
-            set out [expr {$out + 4 * $direction}]
-        }
-        set out [expr {min(32, max(-1, $out))}]
-        while {abs($out - $in) > 1} {
-            set middle [expr {($in + $out) / 2}]
-            if {[lindex [oscillator $band $middle $vctrl] 2]} {
-                set in $middle
-            } else {
-                set out $middle
-            }
+        set next [expr {16 + 4 * $direction}]
+        while {$next >= 0 && $next <= 31 && [lindex [oscillator $band $next $vctrl] 2]} {
+            set in $next
+            set next [expr {$next + 4 * $direction}]
         }
         set $edge $in
     }
-    return [list [expr {($low + $high + 1) / 2}] $low $high]
+    return [list [expr {($low + $high) / 2}] $low $high]
 }
 
 # the whole loop: preset holds vctrl while the oscillators and dividers start,
@@ -208,9 +218,9 @@ proc loop::main {} {
 
     # operating point from short runs of the oscillator section
     lassign [find_band $target] band f06
-    set vctrl [find_vctrl $band $f06 $target]
-    lassign [trim_offset $band $vctrl] offset plateau_low plateau_high
-    set icp 0
+    lassign [find_vctrl $band $f06 $target] vctrl gain
+    lassign [trim_offset $band $vctrl] offset locked_low locked_high
+    set icp [icp_code $gain]
 
     # feedback phase while preset holds the loop open
     hokan::run settle [pll_deck $band $offset $icp $vctrl 0 1 $settle]
@@ -230,9 +240,11 @@ proc loop::main {} {
     analyse [hokan::columns [file join [hokan::workdir] loop.dat]] $release
     puts "band = $band"
     puts "offset = $offset"
-    puts "plateau_low = $plateau_low"
-    puts "plateau_high = $plateau_high"
+    puts "locked_low = $locked_low"
+    puts "locked_high = $locked_high"
     puts "vctrl_preset_v = [format %.4f $vctrl]"
+    puts "kvco_mhz_v = [format %.1f [expr {$gain / 1e6}]]"
+    puts "icp_code = $icp"
 }
 
 # figures of one whole-loop run

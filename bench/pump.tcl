@@ -11,6 +11,9 @@ namespace eval pump {
     variable cycles_per_offset 2
     variable code 3
     variable lead 1.5e-9
+    # preset for two cycles, then five free cycles
+    variable release_cycles 2
+    variable after_cycles 5
     # an odd maximum step: one that divides the run leaves ngspice a last step too small to take
     variable step 19.7e-12
 }
@@ -150,7 +153,7 @@ proc pump::clock {offsets} {
 }
 
 # detector, pump and bias; the pump output is sensed into node vcp
-proc pump::circuit {fb_offsets} {
+proc pump::circuit {fb_offsets {preset "vpreset preset 0 0"}} {
     variable source_ohm
     variable code
     set bits [lmap bit {2 1 0} {expr {($code >> $bit) & 1 ? "{vdd}" : "0"}}]
@@ -167,7 +170,7 @@ proc pump::circuit {fb_offsets} {
         "vfbsrc fbsrc 0 [clock $fb_offsets]" \
         "rref refsrc ref $source_ohm" \
         "rfb fbsrc fb $source_ohm" \
-        "xpfd vdd 0 ref fb up upb dn dnb refb pfd" \
+        "xpfd vdd 0 ref fb preset up upb dn dnb refb pfd" \
         "* clock input of the ref/2 flop: its gate area and wire" \
         "xtp refb_load refb vdd vdd sg13_lv_pmos w=2.5u l=0.13u" \
         "xtn refb_load refb 0 0 sg13_lv_nmos w=3u l=0.13u" \
@@ -175,7 +178,7 @@ proc pump::circuit {fb_offsets} {
         "vcode2 icp2 0 [lindex $bits 0]" \
         "vcode1 icp1 0 [lindex $bits 1]" \
         "vcode0 icp0 0 [lindex $bits 2]" \
-        "vpreset preset 0 0" \
+        $preset \
         "vvref vref 0 0.6" \
         "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout cp" \
         "vsense cpout vcp 0" \
@@ -315,6 +318,45 @@ proc pump::held_figures {path half} {
     return [list $reset $up_current $dn_current]
 }
 
+# preset holds the detector in reset and vcp at vref for the first cycles, then lets go
+# with fb at the zero-charge offset; returns the charges of the first and last free cycles
+proc pump::release {control offset} {
+    variable period
+    variable release_cycles
+    variable after_cycles
+    set cycles [expr {$release_cycles + $after_cycles}]
+    set release [expr {[edge_time $release_cycles] - $period / 2}]
+    set data [file join [hokan::workdir] release.dat]
+    set stop [edge_time $cycles]
+    set preset "vpreset preset_src 0 pwl(0 {vdd} [format %.4e $release] {vdd} [format %.4e [expr {$release + 50e-12}]] 0)\nrpreset preset_src preset 1k"
+    run release [deck "* pump release at $control V" \
+        "[circuit [lrepeat $cycles $offset] $preset]\n[filter $control]" $data $stop "i(vsense)"]
+    set last [expr {[edge_time [expr {$cycles - 1}]] - $period / 5}]
+    return [release_charges $data $release [expr {[edge_time $release_cycles] + 0.8 * $period}] \
+        $last [expr {$last + $period}]]
+}
+
+# charges of the pump current over the first window and over the last
+proc pump::release_charges {path first_from first_to last_from last_to} {
+    set columns [hokan::columns $path]
+    foreach name {time i(vsense)} {
+        if {![dict exists $columns $name]} {
+            error "$path has no column $name"
+        }
+    }
+    set times [dict get $columns time]
+    set current [dict get $columns i(vsense)]
+    return [list [charge $times $current $first_from $first_to] [charge $times $current $last_from $last_to]]
+}
+
+# the charge that the release adds to the first free cycle, as a phase error at the pump current
+proc pump::release_error {first last current} {
+    if {$current <= 0} {
+        error "the pump current must be positive, not $current"
+    }
+    return [expr {($first - $last) / $current}]
+}
+
 proc pump::main {} {
     variable controls
     variable offsets_ps
@@ -326,6 +368,8 @@ proc pump::main {} {
     lassign $errors low mid high
     set ripple [ripple 0.6 [expr {$mid * 1e-12}]]
     lassign [held 0.6] reset up_current dn_current
+    lassign [release 0.6 [expr {$mid * 1e-12}]] first last
+    set release_error [release_error $first $last [expr {0.5 * ($up_current + $dn_current)}]]
 
     puts [format "spe_ps = %.2f" [worst_magnitude $errors]]
     puts [format "spe_low_ps = %.2f" $low]
@@ -335,4 +379,6 @@ proc pump::main {} {
     puts [format "icp_up_ma = %.4f" [expr {$up_current * 1e3}]]
     puts [format "icp_dn_ma = %.4f" [expr {$dn_current * 1e3}]]
     puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
+    puts [format "release_signed_ps = %.2f" [expr {$release_error * 1e12}]]
+    puts [format "release_ps = %.2f" [expr {abs($release_error) * 1e12}]]
 }

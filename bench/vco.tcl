@@ -102,6 +102,14 @@ proc vco::fundamental {times values frequency from to} {
     return [expr {2 * hypot($in, $quadrature) / $span}]
 }
 
+# common-mode level of a differential pair of waveforms: the mean of (p + n) / 2 over [from, to]
+proc vco::common_mode {times p n from to} {
+    measure::check_series $times $p
+    measure::check_series $times $n
+    set half [lmap a $p b $n {expr {0.5 * ($a + $b)}}]
+    return [measure::average $times $half $from $to]
+}
+
 # frequency, tank amplitude, currents and buffer swing of one run
 proc vco::measure_run {path start} {
     variable periods
@@ -141,7 +149,8 @@ proc vco::measure_run {path start} {
     set buffer [measure::average $time [dict get $data i(vbuffer)] $from $to]
     set output [lmap p [dict get $data v(lo_p)] n [dict get $data v(lo_n)] {expr {$p - $n}}]
     set swing [expr {2 * [fundamental $time $output $frequency $from $to]}]
-    return [dict create frequency $frequency amplitude [measure::worst_low $amplitude] core $core buffer $buffer swing $swing]
+    set common [common_mode $time [dict get $data v(lo_p)] [dict get $data v(lo_n)] $from $to]
+    return [dict create frequency $frequency amplitude [measure::worst_low $amplitude] core $core buffer $buffer swing $swing common $common]
 }
 
 # table of f(band, control): one "band control frequency" line each
@@ -155,32 +164,7 @@ proc vco::write_table {path table} {
 }
 
 proc vco::read_table {path} {
-    variable bands
-    variable controls
-    if {![file exists $path]} {
-        error "no table $path"
-    }
-    set fh [open $path]
-    set lines [split [read $fh] \n]
-    close $fh
-    set table [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        lassign $words band control frequency
-        if {[llength $words] != 3 || ![string is integer -strict $band] || ![string is double -strict $control] || ![string is double -strict $frequency]} {
-            error "$path line $number is not \"band control frequency\": $line"
-        }
-        set key $band,[format %.1f $control]
-        if {[dict exists $table $key]} {
-            error "$path line $number repeats band $band at $control V"
-        }
-        dict set table $key $frequency
-    }
+    set table [hokan::keyed_table $path {band integer control double frequency double} vco::key]
     check_table $table
     return $table
 }
@@ -195,7 +179,7 @@ proc vco::check_table {table} {
     }
     for {set band 0} {$band < $bands} {incr band} {
         foreach control $controls {
-            set key $band,[format %.1f $control]
+            set key [key $band $control]
             if {![dict exists $table $key]} {
                 error "the table has no band $band at $control V"
             }
@@ -207,8 +191,12 @@ proc vco::check_table {table} {
     }
 }
 
+proc vco::key {band control} {
+    return $band,[format %.1f $control]
+}
+
 proc vco::f {table band control} {
-    return [dict get $table $band,[format %.1f $control]]
+    return [dict get $table [key $band $control]]
 }
 
 # tuning figures from the table, frequencies in Hz
@@ -357,11 +345,13 @@ proc vco::main {} {
     set table [dict create]
     set amplitudes {}
     set swings {}
+    set commons {}
     dict for {key file} $runs {
         set result [measure_run $file $settle]
         dict set table $key [dict get $result frequency]
         lappend amplitudes [dict get $result amplitude]
         lappend swings [dict get $result swing]
+        lappend commons [dict get $result common]
         if {$key eq "8,0.6"} {
             set middle $result
         }
@@ -375,4 +365,6 @@ proc vco::main {} {
     puts [format "amplitude_v = %.3f" [measure::worst_low $amplitudes]]
     puts [format "buffer_current = %.3f" [expr {[dict get $middle buffer] * 1e3}]]
     puts [format "buffer_swing_vpp = %.3f" [measure::worst_low $swings]]
+    puts [format "buffer_cm_low_v = %.3f" [measure::worst_low $commons]]
+    puts [format "buffer_cm_high_v = %.3f" [measure::worst_high $commons]]
 }

@@ -31,12 +31,25 @@ def read_vctrl(path):
     return times, values
 
 
+def window_means(times, values, width):
+    """Means over consecutive windows of the given width, which hide the
+    ripple that the tanks leave on vctrl at twice their frequency."""
+    sums = {}
+    for t, v in zip(times, values):
+        key = int(t // width)
+        total, count = sums.get(key, (0.0, 0))
+        sums[key] = (total + v, count + 1)
+    keys = sorted(sums)
+    return [(k + 0.5) * width for k in keys], [sums[k][0] / sums[k][1] for k in keys]
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     cycles, errors = read_cycles(folder / "loop_cycles.csv")
     times, vctrl = read_vctrl(folder / "loop.dat")
+    times, vctrl = window_means(times, vctrl, 5.0)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=False)
     top.plot(cycles, errors, marker=".", linewidth=1)
@@ -44,9 +57,9 @@ def main():
     top.set_xlabel("reference cycle after release")
     top.set_ylabel("phase error (ps)")
     top.grid(True, linewidth=0.3)
-    bottom.plot(times, vctrl, linewidth=0.6)
+    bottom.plot(times, vctrl, marker=".", linewidth=0.8)
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("vctrl (V)")
+    bottom.set_ylabel("vctrl, 5 ns means (V)")
     bottom.grid(True, linewidth=0.3)
     figure.suptitle("hokan-lo lock transient, transistor loop (schematic)", fontsize=10)
     figure.tight_layout()

@@ -13,7 +13,7 @@ cw_ib_buf ib_buf vss 17f
 cw_ib_amp ib_amp vss 22f
 
 * detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb refb pfd
+xpfd vdd vss ref fb preset up upb dn dnb refb pfd
 xcp vdd vss up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp cp
 xfilter vcp vctrl vss loop_filter
 cw_up up vss 4f
@@ -23,28 +23,14 @@ cw_dnb dnb vss 4f
 cw_vcp vcp vss 12f
 cw_vctrl vctrl vss 15f
 
-* oscillator, output buffer and mixer load
-xvco vdd vss tankp tankn vctrl band3 band2 band1 band0 ib_vco pd_n vco_core
-xcoil_vco tankp tankn vdd coil_vco
-xbuf vdd vss tankp tankn lo_p lo_n ib_buf pd_n cml_buf
-xload_p lo_p vss cap_cmim w=10u l=10u
-xload_n lo_n vss cap_cmim w=10u l=10u
-cw_tankp tankp vss 6f
-cw_tankn tankn vss 6f
-
-* tracking divider
-xilfd vdd vss itankp itankn tankp tankn vctrl band3 band2 band1 band0
-+ offset4 offset3 offset2 offset1 offset0 ib_ilfd pd_n iout ioutb ilfd_core
-xcoil_ilfd itankp itankn vdd coil_ilfd
-cw_iout iout vss 4f
-cw_ioutb ioutb vss 3f
+* oscillator section
+xosc vdd vss vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0
++ ib_vco ib_ilfd ib_buf pd_n lo_p lo_n tankp tankn itankp itankn iout div1 pll_osc
 
 * divide by 16
-xdiv1 vdd vss iout div1 div1b tspc_div2
 xdiv2 vdd vss div1 div2 div2b tspc_div2
 xdiv3 vdd vss div2 div3 div3b tspc_div2
 xdiv4 vdd vss div3 fb fbb tspc_div2
-cw_div1 div1 vss 3f
 cw_div2 div2 vss 3f
 cw_div3 div3 vss 3f
 cw_fb fb vss 8f
@@ -56,3 +42,27 @@ cw_refb refb vss 4f
 cw_fb_half fb_half vss 12f
 cw_clk_logic clk_logic vss 12f
 .ends pll_core
+
+* oscillator section on its own, so that the loop bench's short runs see the loop's own loads
+.subckt pll_osc vdd vss vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0
++ ib_vco ib_ilfd ib_buf pd_n lo_p lo_n tankp tankn itankp itankn iout div1
+
+* oscillator, output buffer and mixer load
+xvco vdd vss tankp tankn vctrl band3 band2 band1 band0 ib_vco pd_n vco_core
+xcoil_vco tankp tankn vdd coil_vco
+xbuf vdd vss tankp tankn lo_p lo_n ib_buf pd_n cml_buf
+xload_p lo_p vss cap_cmim w=10u l=10u
+xload_n lo_n vss cap_cmim w=10u l=10u
+cw_tankp tankp vss 6f
+cw_tankn tankn vss 6f
+
+* tracking divider and first flop
+xilfd vdd vss itankp itankn tankp tankn vctrl band3 band2 band1 band0
++ offset4 offset3 offset2 offset1 offset0 ib_ilfd pd_n iout ioutb ilfd_core
+xcoil_ilfd itankp itankn vdd coil_ilfd
+cw_iout iout vss 4f
+cw_ioutb ioutb vss 3f
+xdiv1 vdd vss iout div1 div1b tspc_div2
+cw_div1 div1 vss 3f
+.ends pll_osc
+

@@ -1,6 +1,6 @@
 # loop measurements on sequences with known answers
 
-source [file join [file dirname [file normalize [info script]]] .. bench loop_measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bench loop.tcl]
 
 proc decay {start tau count {final 0.0}} {
     set list {}
@@ -106,3 +106,34 @@ test edge-gap {a quarter period of fb/2 apart reads 2.5 ns either way round} -bo
 test edge-gap-empty {no edges fail} -body {
     loop::edge_gap {} {1}
 } -returnCodes error -match glob -result {no edges*}
+
+test icp-code {the pump code holds icp times kvco near nominal} -body {
+    # 150 MHz/V wants 1 mA (between codes 3 and 4), 300 MHz/V wants 0.5 mA (code 0),
+    # 100 MHz/V wants 1.5 mA (code 7)
+    list [loop::icp_code 150e6] [loop::icp_code 200e6] [loop::icp_code 300e6] [loop::icp_code 100e6]
+} -result {4 1 0 7}
+
+test icp-code-garbled {a missing or negative gain fails} -body {
+    list [catch {loop::icp_code -5e6}] [catch {loop::icp_code {}}]
+} -result {1 1}
+
+test secant-linear {a straight tuning curve of 200 MHz/V reaches its target in one step} -body {
+    # f = 6.38 GHz + 200 MHz/V (v - 0.6): 6.40 GHz at 0.7 V
+    lassign [loop::secant 0.6 6.38e9 0.75 6.41e9 6.40e9] v gain
+    list [format %.4f $v] [format %.4e $gain]
+} -result {0.7000 2.0000e+08}
+
+test secant-order {the two points in either order give the same step} -body {
+    lassign [loop::secant 0.75 6.41e9 0.6 6.38e9 6.40e9] v gain
+    list [format %.4f $v] [format %.4e $gain]
+} -result {0.7000 2.0000e+08}
+
+test secant-downward {a target below both points steps down, and the result is kept above 0.25 V} -body {
+    list [format %.4f [lindex [loop::secant 0.6 6.38e9 0.45 6.35e9 6.36e9] 0]] \
+        [format %.4f [lindex [loop::secant 0.6 6.38e9 0.45 6.35e9 6.0e9] 0]]
+} -result {0.5000 0.2500}
+
+test secant-garbled {equal voltages, a falling curve or a non-number fail} -body {
+    list [catch {loop::secant 0.6 6.38e9 0.6 6.39e9 6.4e9}] [catch {loop::secant 0.6 6.38e9 0.75 6.37e9 6.4e9}] \
+        [catch {loop::secant 0.6 x 0.75 6.41e9 6.4e9}]
+} -result {1 1 1}

@@ -68,3 +68,29 @@ test worst-both-orders {the lowest and highest do not depend on order} -body {
 test worst-empty {no numbers fail} -body {
     measure::worst_low {}
 } -returnCodes error -match glob -result {no numbers*}
+
+test number-rows-known {two rows with a blank line between, line numbers kept} -setup {
+    set path [makeFile "3 0.6 6.4e9\n\n12 0.9 6.5e9" rows.txt]
+} -body {
+    hokan::number_rows $path {band integer control double frequency double}
+} -cleanup {
+    removeFile rows.txt
+} -result {{1 3 0.6 6.4e9} {3 12 0.9 6.5e9}}
+
+test number-rows-garbled {a short row, a fractional band or a word fails} -setup {
+    set short [makeFile "3 0.6" short.txt]
+    set fraction [makeFile "3.5 0.6 6.4e9" fraction.txt]
+    set word [makeFile "3 0.6 fast" word.txt]
+} -body {
+    set fields {band integer control double frequency double}
+    list [catch {hokan::number_rows $short $fields}] [catch {hokan::number_rows $fraction $fields}] \
+        [catch {hokan::number_rows $word $fields}]
+} -cleanup {
+    removeFile short.txt
+    removeFile fraction.txt
+    removeFile word.txt
+} -result {1 1 1}
+
+test number-rows-missing {a missing table fails} -body {
+    hokan::number_rows no_such_table.txt {band integer}
+} -returnCodes error -match glob -result {no table*}

@@ -83,3 +83,23 @@ test pump-swing-known {peak-to-peak within the window only} -body {
 test pump-clock-order {clock edges that would overlap fail} -body {
     pump::clock {0 -3e-9}
 } -returnCodes error -match glob -result {clock edges out of order*}
+
+test pump-release-known {a first cycle of 50 fC against a last of -30 fC is 80 ps at 1 ma} -body {
+    lassign [pump::release_charges [file join $pump_cases pump_sweep.dat] 0 5e-9 5e-9 10e-9] first last
+    list [expr {abs($first - 50e-15) < 1e-19}] [expr {abs($last + 30e-15) < 1e-19}] \
+        [expr {abs([pump::release_error $first $last 1e-3] - 80e-12) < 1e-16}]
+} -result {1 1 1}
+
+test pump-release-swapped {the windows the other way round give the opposite sign} -body {
+    lassign [pump::release_charges [file join $pump_cases pump_sweep.dat] 5e-9 10e-9 0 5e-9] first last
+    expr {abs([pump::release_error $first $last 2e-3] + 40e-12) < 1e-16}
+} -result 1
+
+test pump-release-garbled {a garbled or missing data file fails} -body {
+    list [catch {pump::release_charges [file join $pump_cases pump_sweep_garbled.dat] 0 5e-9 5e-9 10e-9}] \
+        [catch {pump::release_charges [file join $pump_cases pump_no_such.dat] 0 5e-9 5e-9 10e-9}]
+} -result {1 1}
+
+test pump-release-no-current {a pump current of zero fails} -body {
+    pump::release_error 50e-15 -30e-15 0
+} -returnCodes error -match glob -result {*must be positive*}

@@ -56,10 +56,11 @@ test vco-run-known {a 6.4 GHz tank of 0.4 V peak, buffer 1 V pp at the fundament
          [near [dict get $result amplitude] 0.4 1e-3] \
          [near [dict get $result core] 3.6e-3 1e-9] \
          [near [dict get $result buffer] 5e-3 1e-9] \
-         [near [dict get $result swing] 1.0 5e-3]
+         [near [dict get $result swing] 1.0 5e-3] \
+         [near [dict get $result common] 0.9 1e-3]
 } -cleanup {
     removeFile vco_run.dat
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test vco-run-too-few {a start that leaves under 21 rising edges fails} -setup {
     set path [vco_run_file [makeFile {} vco_run.dat] 6.4e9 0.4 2e-12 8e-9]
@@ -99,6 +100,24 @@ test vco-fundamental-known {the fundamental of a sine with a third harmonic} -bo
     }
     near [vco::fundamental $times $values 1e9 0 2e-9] 0.3 1e-4
 } -result 1
+
+test vco-common-mode-known {outputs at 1.0 and 0.7 V with opposite swings have a 0.85 V common mode} -body {
+    set times {}
+    set p {}
+    set n {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set s [expr {0.4 * sin(2 * acos(-1) * 5e9 * $t)}]
+        lappend times $t
+        lappend p [expr {1.0 + $s}]
+        lappend n [expr {0.7 - $s}]
+    }
+    near [vco::common_mode $times $p $n 0 1e-9] 0.85 1e-6
+} -result 1
+
+test vco-common-mode-garbled {a side with a missing sample fails} -body {
+    vco::common_mode {0 1e-12 2e-12} {1.0 1.1 1.0} {0.8 0.7} 0 2e-12
+} -returnCodes error -match glob -result {*differ in length*}
 
 test vco-table-known {figures of the base table} -body {
     set figures [vco::figures [base_table]]
@@ -181,7 +200,7 @@ test vco-table-repeat {a repeated line fails} -setup {
     vco::read_table $path
 } -cleanup {
     removeFile vco_repeat.txt
-} -returnCodes error -match glob -result {*repeats band 3 at 0.6 V}
+} -returnCodes error -match glob -result {*repeats band 3, control 0.6}
 
 test vco-bits {band 9 drives band3 and band0} -body {
     vco::bits 9

@@ -121,23 +121,17 @@ C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=gate_2}
 C {lab_pin.sym} 1220 550 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 520 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=MNGC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sinks off in preset, wide to hold the gates on a steering kick} 1540 450 0 0 0.2 0.2 {}
+T {always on, kilohms with the sink gates keep steering kicks off the diode} 1540 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 490 0 1 {name=l69 lab=ib_cp}
-C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=preset_n}
+C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1520 550 0 1 {name=l71 lab=gate_c}
 C {lab_pin.sym} 1520 520 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPGC l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos of the pass gate} 40 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 750 0 1 {name=l73 lab=ib_cp}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=preset}
+C {lab_pin.sym} -20 780 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 20 810 0 1 {name=l75 lab=gate_c}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MNHC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds them off, static} 340 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 750 0 1 {name=l77 lab=gate_c}
-C {lab_pin.sym} 280 780 0 0 {name=l78 lab=preset}
-C {lab_pin.sym} 320 810 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 320 780 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=MNG0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {code bit connects its segments} 640 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 750 0 1 {name=l81 lab=gate_c}
@@ -193,23 +187,17 @@ C {lab_pin.sym} 1180 1040 0 0 {name=l114 lab=icp2_n}
 C {lab_pin.sym} 1220 1070 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 1040 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=MNPG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {kilohms with cg, keeps steering kicks off the amplifier} 1540 970 0 0 0.2 0.2 {}
+T {always on, kilohms with cg keep steering kicks off the amplifier} 1540 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1010 0 1 {name=l117 lab=pgate}
-C {lab_pin.sym} 1480 1040 0 0 {name=l118 lab=preset_n}
+C {lab_pin.sym} 1480 1040 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1520 1070 0 1 {name=l119 lab=pgate_m}
 C {lab_pin.sym} 1520 1040 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos of the pass gate} 40 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=pgate}
-C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=preset}
+C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=pgate_m}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {main source off in preset, static} 340 1230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 1270 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 280 1300 0 0 {name=l126 lab=preset_n}
-C {lab_pin.sym} 320 1330 0 1 {name=l127 lab=pgate_m}
-C {lab_pin.sym} 320 1300 0 1 {name=l128 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=CG model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 T {4 pf holds the source gate through a steering step} 640 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1270 0 1 {name=l129 lab=pgate_m}
@@ -299,25 +287,25 @@ C {lab_pin.sym} 1220 1820 0 1 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1820 0 0 {name=MNIP l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nmos pair, from about 0.5 v up} 1540 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1790 0 1 {name=l185 lab=amp_a}
-C {lab_pin.sym} 1480 1820 0 0 {name=l186 lab=amp_p}
+C {lab_pin.sym} 1480 1820 0 0 {name=l186 lab=vrep}
 C {lab_pin.sym} 1520 1850 0 1 {name=l187 lab=tail_n}
 C {lab_pin.sym} 1520 1820 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MNIM l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as mnip} 40 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2050 0 1 {name=l189 lab=amp_b}
-C {lab_pin.sym} -20 2080 0 0 {name=l190 lab=amp_m}
+C {lab_pin.sym} -20 2080 0 0 {name=l190 lab=vcp}
 C {lab_pin.sym} 20 2110 0 1 {name=l191 lab=tail_n}
 C {lab_pin.sym} 20 2080 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2080 0 0 {name=MPIP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pmos pair, up to about 0.6 v} 340 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2050 0 1 {name=l193 lab=tail_p}
-C {lab_pin.sym} 280 2080 0 0 {name=l194 lab=amp_p}
+C {lab_pin.sym} 280 2080 0 0 {name=l194 lab=vrep}
 C {lab_pin.sym} 320 2110 0 1 {name=l195 lab=amp_c}
 C {lab_pin.sym} 320 2080 0 1 {name=l196 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2080 0 0 {name=MPIM l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as mpip} 640 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 2050 0 1 {name=l197 lab=tail_p}
-C {lab_pin.sym} 580 2080 0 0 {name=l198 lab=amp_m}
+C {lab_pin.sym} 580 2080 0 0 {name=l198 lab=vcp}
 C {lab_pin.sym} 620 2110 0 1 {name=l199 lab=amp_d}
 C {lab_pin.sym} 620 2080 0 1 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2080 0 0 {name=MPDA l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -372,78 +360,18 @@ C {sg13g2_pr/cap_cmim.sym} 1500 2340 0 0 {name=CC model=cap_cmim w=26u l=26u m=1
 T {1 pf miller capacitor over the replica source} 1540 2270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 2310 0 1 {name=l233 lab=pgate}
 C {lab_pin.sym} 1500 2370 0 1 {name=l234 lab=vrep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {in use the amplifier holds vrep at vcp, gate load only} 40 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2570 0 1 {name=l235 lab=vrep}
-C {lab_pin.sym} -20 2600 0 0 {name=l236 lab=preset_n}
-C {lab_pin.sym} 20 2630 0 1 {name=l237 lab=amp_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNPV l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preset: vref holds vcp, under 4 kohm at ss and -40 c} 40 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2570 0 1 {name=l235 lab=vref}
+C {lab_pin.sym} -20 2600 0 0 {name=l236 lab=preset}
+C {lab_pin.sym} 20 2630 0 1 {name=l237 lab=vcp}
 C {lab_pin.sym} 20 2600 0 1 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2600 0 0 {name=MPPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2600 0 0 {name=MPPV l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos of the pass gate} 340 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2570 0 1 {name=l239 lab=vrep}
-C {lab_pin.sym} 280 2600 0 0 {name=l240 lab=preset}
-C {lab_pin.sym} 320 2630 0 1 {name=l241 lab=amp_p}
+C {lab_pin.sym} 320 2570 0 1 {name=l239 lab=vcp}
+C {lab_pin.sym} 280 2600 0 0 {name=l240 lab=preset_n}
+C {lab_pin.sym} 320 2630 0 1 {name=l241 lab=vref}
 C {lab_pin.sym} 320 2600 0 1 {name=l242 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=MNMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate load only, minimum} 640 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2570 0 1 {name=l243 lab=vcp}
-C {lab_pin.sym} 580 2600 0 0 {name=l244 lab=preset_n}
-C {lab_pin.sym} 620 2630 0 1 {name=l245 lab=amp_m}
-C {lab_pin.sym} 620 2600 0 1 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=MPMN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the nmos of the pass gate} 940 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2570 0 1 {name=l247 lab=vcp}
-C {lab_pin.sym} 880 2600 0 0 {name=l248 lab=preset}
-C {lab_pin.sym} 920 2630 0 1 {name=l249 lab=amp_m}
-C {lab_pin.sym} 920 2600 0 1 {name=l250 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=MNPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {in preset it holds vcp at vref, gate load only} 1240 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2570 0 1 {name=l251 lab=vcp}
-C {lab_pin.sym} 1180 2600 0 0 {name=l252 lab=preset}
-C {lab_pin.sym} 1220 2630 0 1 {name=l253 lab=amp_p}
-C {lab_pin.sym} 1220 2600 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MPPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the nmos of the pass gate} 1540 2530 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 2570 0 1 {name=l255 lab=vcp}
-C {lab_pin.sym} 1480 2600 0 0 {name=l256 lab=preset_n}
-C {lab_pin.sym} 1520 2630 0 1 {name=l257 lab=amp_p}
-C {lab_pin.sym} 1520 2600 0 1 {name=l258 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MNMV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate load only, minimum} 40 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 2830 0 1 {name=l259 lab=vref}
-C {lab_pin.sym} -20 2860 0 0 {name=l260 lab=preset}
-C {lab_pin.sym} 20 2890 0 1 {name=l261 lab=amp_m}
-C {lab_pin.sym} 20 2860 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2860 0 0 {name=MPMV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the nmos of the pass gate} 340 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 2830 0 1 {name=l263 lab=vref}
-C {lab_pin.sym} 280 2860 0 0 {name=l264 lab=preset_n}
-C {lab_pin.sym} 320 2890 0 1 {name=l265 lab=amp_m}
-C {lab_pin.sym} 320 2860 0 1 {name=l266 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2860 0 0 {name=MNSR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica drives vcp in preset, 0.1 ma at low drop} 640 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2830 0 1 {name=l267 lab=vrep}
-C {lab_pin.sym} 580 2860 0 0 {name=l268 lab=preset}
-C {lab_pin.sym} 620 2890 0 1 {name=l269 lab=vcp}
-C {lab_pin.sym} 620 2860 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2860 0 0 {name=MPSR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the nmos of the pass gate} 940 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 2830 0 1 {name=l271 lab=vrep}
-C {lab_pin.sym} 880 2860 0 0 {name=l272 lab=preset_n}
-C {lab_pin.sym} 920 2890 0 1 {name=l273 lab=vcp}
-C {lab_pin.sym} 920 2860 0 1 {name=l274 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2860 0 0 {name=MNPS l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {100 ua sink against it, from ib_amp} 1240 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 2830 0 1 {name=l275 lab=preset_sink}
-C {lab_pin.sym} 1180 2860 0 0 {name=l276 lab=ib_amp}
-C {lab_pin.sym} 1220 2890 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 1220 2860 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2860 0 0 {name=MNPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch, 100 ua at low drop} 1540 2790 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 2830 0 1 {name=l279 lab=vrep}
-C {lab_pin.sym} 1480 2860 0 0 {name=l280 lab=preset}
-C {lab_pin.sym} 1520 2890 0 1 {name=l281 lab=preset_sink}
-C {lab_pin.sym} 1520 2860 0 1 {name=l282 lab=vss}
 C {capa.sym} 0 3120 0 0 {name=cw_vcp m=1 value=10f}
 T {wire, 6 pins and 40 um} 40 3050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 3090 0 1 {name=l283 lab=vcp}

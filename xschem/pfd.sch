@@ -8,6 +8,7 @@ C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 -680 0 0 {name=p4 lab=fb}
+C {ipin.sym} -400 -660 0 0 {name=p10 lab=preset}
 C {opin.sym} -400 -640 0 0 {name=p5 lab=up}
 C {opin.sym} -400 -600 0 0 {name=p6 lab=upb}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=dn}
@@ -350,8 +351,8 @@ C {lab_pin.sym} 280 2340 0 0 {name=l222 lab=rst}
 C {lab_pin.sym} 320 2370 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 320 2340 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2340 0 0 {name=MPD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives six reset inputs} 640 2270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 2310 0 1 {name=l225 lab=vdd}
+T {drives six reset inputs; its rise ends the reset, not the pulse} 640 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2310 0 1 {name=l225 lab=rstd_p}
 C {lab_pin.sym} 580 2340 0 0 {name=l226 lab=rst_1}
 C {lab_pin.sym} 620 2370 0 1 {name=l227 lab=rstd}
 C {lab_pin.sym} 620 2340 0 1 {name=l228 lab=vdd}
@@ -361,6 +362,18 @@ C {lab_pin.sym} 920 2310 0 1 {name=l229 lab=rstd}
 C {lab_pin.sym} 880 2340 0 0 {name=l230 lab=rst_1}
 C {lab_pin.sym} 920 2370 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 920 2340 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPD3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {preset: series with mpd2, twice as wide so mpd2 sets the edge} 1240 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3870 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 1180 3900 0 0 {name=l342 lab=preset}
+C {lab_pin.sym} 1220 3930 0 1 {name=l343 lab=rstd_p}
+C {lab_pin.sym} 1220 3900 0 1 {name=l344 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MND3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preset holds the detector in reset, static} 1540 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3870 0 1 {name=l345 lab=rstd}
+C {lab_pin.sym} 1480 3900 0 0 {name=l346 lab=preset}
+C {lab_pin.sym} 1520 3930 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 1520 3900 0 1 {name=l348 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2340 0 0 {name=MPUA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same first stage on both sides} 1240 2270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2310 0 1 {name=l233 lab=vdd}

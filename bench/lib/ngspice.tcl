@@ -134,3 +134,53 @@ proc hokan::cpu_seconds {} {
     }
     return [format %.1f [expr {$ticks / 100.0}]]
 }
+
+# rows of a whitespace table of numbers: fields is a list of name and type (integer or double);
+# returns one list a row, its line number first; a blank line is skipped and any other misfit fails
+proc hokan::number_rows {path fields} {
+    if {![file exists $path]} {
+        error "no table $path"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set names [dict keys $fields]
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set fits [expr {[llength $words] == [llength $names]}]
+        foreach word $words type [dict values $fields] {
+            if {$fits && ![string is $type -strict $word]} {
+                set fits 0
+            }
+        }
+        if {!$fits} {
+            error "$path line $number is not \"[join $names]\": $line"
+        }
+        lappend rows [list $number {*}$words]
+    }
+    return $rows
+}
+
+# a table whose last field is the value and whose other fields give its key through
+# the command prefix key; a key that comes twice fails
+proc hokan::keyed_table {path fields key} {
+    set names [lrange [dict keys $fields] 0 end-1]
+    set table [dict create]
+    foreach row [number_rows $path $fields] {
+        set number [lindex $row 0]
+        set values [lrange $row 1 end-1]
+        set entry [{*}$key {*}$values]
+        if {[dict exists $table $entry]} {
+            error "$path line $number repeats [join [lmap name $names value $values {string cat $name " " $value}] {, }]"
+        }
+        dict set table $entry [lindex $row end]
+    }
+    return $table
+}
+

@@ -15,7 +15,9 @@ The detector is the nine-gate tristate NAND detector. On each side an input gate
 set the side on the rising input edge, and a three-input output gate asserts its pulse. A four-input
 NAND ends both pulses once both sides are set. Two inverters delay the reset, so the two pulses
 overlap for about 180 ps at typical when the inputs are aligned. The overlap keeps the pump out of the
-dead zone at the fast corner, where it is 124 ps.
+dead zone at the fast corner, where it is 124 ps. The second reset inverter is a NOR with
+``preset``, so that preset holds the detector in reset with both outputs low. Its series PMOS only
+sets the end of the reset, not the pulse.
 
 Each output gate drives two paths of three stages. One path starts with an inverter and the other with
 an always-on pass gate, which has about the delay of an inverter, so that ``up`` and ``upb`` (and
@@ -42,6 +44,9 @@ edge.
    * - ref, fb
      - input
      - 195 to 205 MHz clocks, rising edge active
+   * - preset
+     - input
+     - 1 holds the detector in reset
    * - up, upb
      - output
      - asserted (``up`` high) from the ``ref`` edge to the reset, drive the PMOS steering switches
@@ -73,6 +78,9 @@ edge.
    * - D1, D2
      - 0.5 / 1, 2 / 4
      - reset delay, and the driver of the six reset inputs
+   * - D3
+     - 0.5 / 8
+     - the preset input of the reset NOR, its PMOS twice MPD2 so that MPD2 sets the edge
    * - UA, UT, DA, DT
      - 1 / 2
      - first stages, the same on both sides
@@ -125,11 +133,13 @@ The amplifier has an NMOS pair and a PMOS pair in parallel, each with a 20 uA ta
 so that its input works from 0.3 to 0.9 V at 1.14 V. Diode loads and two cross mirrors add the two
 pairs' currents into one output stage that swings close to both rails.
 
-In preset the main sink's gates are pulled off, the main source's gate is pulled to vdd, the
-amplifier compares ``vcp`` with ``vref`` and the replica node is connected to ``vcp``. The replica
-source then drives ``vcp`` against its own sink and a 100 uA sink from ``ib_amp``. Detector pulses
-still move the switches, but no main current flows, so they only inject the switches' gate charge.
-The replica (0.24 mA) and the amplifier keep running in preset.
+In preset the pump keeps running exactly as in use. The detector is held in reset, so both currents
+flow through the dummy node, and a pass gate (MNPV and MPPV) ties ``vcp`` to ``vref``.
+When preset falls the pass gate opens and the detector leaves reset, and the first edges meet a pump
+that is already balanced. The pass gate charges C1 through R1, so C1 settles to ``vref`` with a time
+constant of 0.73 us at typ and up to about 1.2 us at ss, 1.14 V and -40 C, which the calibration sequence must
+allow for before it trusts a count. At half the present width the pass gate had 7.7 kOhm at ss, 1.14 V
+and -40 C (scratch deck of the plan review), which doubled that time constant.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -148,7 +158,7 @@ The replica (0.24 mA) and the amplifier keep running in preset.
      - static code, current 0.65 + 0.1 x code mA
    * - preset
      - input
-     - 1 switches the main currents off and holds ``vcp`` at ``vref``
+     - 1 holds ``vcp`` at ``vref`` (the detector is held in reset by the same signal)
    * - vref
      - input
      - target voltage in preset (0.6 V in calibration)
@@ -179,7 +189,10 @@ The replica (0.24 mA) and the amplifier keep running in preset.
      - 0.07 to 0.13 V drop at 0.3 V; a 48 um switch raised the error at 0.3 V to 39 ps
    * - CG, CC, CDUM
      - 4, 1, 1 pF
-     - source gate hold, Miller capacitor, dummy node hold
+     - source gate filter behind the always-on pass gate PG, Miller capacitor, dummy node hold
+   * - PV
+     - 8 / 16 (n / p)
+     - preset pass gate, about 0.5 kOhm at typ and 3.8 kOhm at ss, 1.14 V and -40 C
    * - amplifier pairs
      - 4 / 0.5 (n), 8 / 0.5 (p)
      - low gate voltage, so each pair reaches its end of the range
@@ -188,7 +201,7 @@ The replica (0.24 mA) and the amplifier keep running in preset.
      - keep the NMOS pair saturated at 0.9 V and 1.14 V
    * - GC, G0 to G2
      - 4 / 8, 2 / 4
-     - pass gates to the sink gates, wide so that steering kicks do not move them
+     - pass gates to the sink gates, wide so that steering kicks do not move them (GC is always on)
 
 The pump draws 1.36 mA at typical and code 3 with ``vcp`` at 0.6 V, the two 50 uA bias inputs
 included: 0.94 mA of pump current, 0.24 mA of replica and about 0.08 mA in the amplifier. At code 7 it
@@ -198,12 +211,13 @@ Loop filter (loop_filter)
 -------------------------
 
 C2 (0.8 pF, one cap_cmim of 23.09 um square) sits from ``vcp`` to vss. R1 (5.6 kOhm, rppd 1 um by
-21.52 um) and C1 (75 pF) form the zero. C1 is ten cap_cmim cells of 70.71 um square (7.5 pF each,
-under the cell's 8 pF limit, about 0.05 mm2). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
-where the varactors of the VCO and the ILFD form C3. Wire loads of 9, 31 and 5 fF sit on ``vcp``,
+21.52 um) and C1 (120 pF) form the zero. C1 is sixteen cap_cmim cells of 70.71 um square (7.5 pF
+each, under the cell's 8 pF limit, about 0.08 mm2). C1 was 75 pF in the plan; the loop's slow tail
+made it 120 pF (see the loop notes). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
+where the varactors of the VCO and the ILFD form C3. Wire loads of 9, 47 and 5 fF sit on ``vcp``,
 the zero node and ``vctrl``.
 
-.. list-table:: Filter values (scratch ac and dc decks)
+.. list-table:: Filter values (scratch ac and dc decks with ten C1 cells; C1 and the zero scaled to sixteen)
    :header-rows: 1
 
    * - element
@@ -219,17 +233,17 @@ the zero node and ``vctrl``.
      - 1.11
      - 0.90
    * - C1 (pF)
-     - 75.1
-     - 82.6
-     - 67.6
+     - 120.2
+     - 132.2
+     - 108.2
    * - C2 (pF)
      - 0.80
      - 0.88
      - 0.72
    * - zero (MHz)
-     - 0.38
-     - 0.31
-     - 0.47
+     - 0.24
+     - 0.19
+     - 0.29
 
 Testbench
 ---------

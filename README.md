@@ -1,0 +1,76 @@
+# hokan-lo
+
+hokan-lo is a 6.4 GHz integer-N local-oscillator PLL for the 6 GHz band transceiver of a low-power
+wireless chip, on IHP SG13G2 with its 1.2 V devices (sg13_lv). It multiplies a 195 to 205 MHz
+reference by 32 into a differential LO of 6.24 to 6.56 GHz that drives a mixer port of 150 fF a
+side. The first divider is a tail-injected LC divider by two, a tracking ILFD: its varactors share
+the VCO's control voltage and its switched bank follows the VCO's band code plus a trimmed offset,
+so its narrow lock range moves with the VCO. A TSPC chain divides the ILFD output by 16.
+
+```
+ref 200M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--+--> vco_core (band<3:0>) --tank--> cml_buf --> lo_p/lo_n, 150 fF each
+          |    ^                                          |        | tank 6.4G
+          |    | fb 200M                                  |        v
+          |  tspc_div2 x4 <-- ilfd_core (/2, band<3:0> + offset<4:0>) <------+
+          v                                   |
+   tspc_div2 on refb (logic clock, ref/2)     fb --> tspc_div2 (fb/2) --> controller counter
+```
+
+Every analog block is a transistor-level xschem leaf in xschem/. spice/pll_core.spice joins the
+leaves, the two coil pi models and the wire loads. The controller (trim, band search, lock detection
+and registers), the phase-domain model, the layout of the ILFD core and the integration kit are not
+built yet. signoff/pending lists them with every row that is still open.
+
+## Results
+
+Every figure below is a schematic figure from ngspice on the transistor leaves; no figure is from
+the model or from an extracted layout yet. Each names its run: a bench run by `signoff sim` on
+2026-12-20 at the corners given (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V,
+-40 C). Rows marked open are in signoff/pending.
+
+| row | figure | limit | typ / slow / fast | run |
+|---|---|---|---|---|
+| band_low, band_high | VCO range | 6.24 to 6.56 GHz covered | 5.864 to 6.867 GHz at typ | vco bench, typ |
+| band_overlap | least overlap of adjacent bands | at least 45 % | 204 % at typ | vco bench, typ |
+| band_reach | reach beyond half a step and a count | at least 0 MHz | 9.7 MHz at typ | vco bench, typ |
+| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 5.961 and 6.815 GHz at typ | vco bench, typ |
+| lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.991 V at typ | vco bench, typ |
+| lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.913 to 0.917 V at typ | vco bench, typ |
+| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 40.7 / 48.1 / 40.0 ps | pump bench, 10 seeds a corner |
+| pump_release | release disturbance | at most 50 ps | 2.4 / 2.2 / 2.7 ps | pump bench, 10 seeds a corner |
+| lock_typical | cycles to settle within 25 ps | at most 40 | 10 | loop bench, typ |
+| count_typical | slips | 0 | 0 | loop bench, typ |
+| power | whole IP in lock, buffer included | at most 36 mW | 13.4 mW | loop bench, typ |
+| drift_reach (open) | reach left after -40 to 125 C with the band held | at least 0 MHz | -103 / -43 / -144 MHz | drift bench |
+| jitter, phase_margin, cold_start, ref_spur (open) | | | not built yet | model |
+
+The slow and fast corners of the loop and of every other bench run in CI (`signoff run`).
+
+## Running it
+
+The project needs ngspice 45, xschem, Tcl 8.6, Python 3 with matplotlib, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of signoff/hokan_lo.toml. Only
+a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, which is not a sign-off.
+
+| command | what it does |
+|---|---|
+| `make loop-typ` | netlists the leaves, runs the transistor loop at the typical corner (`signoff sim signoff/hokan_lo.toml loop --corner typ`, about 24 CPU-minutes) and writes doc/plots/lock_transient.png |
+| `make tuning-typ` | runs the vco bench at the typical corner and writes doc/plots/tuning_curves.png |
+| `make test` | netlists the leaves and runs the tests of the measurements (`tclsh tests/all.tcl`, ends with `N passed, N failed`) |
+| `make signoff` | `signoff run signoff/hokan_lo.toml`, every bench at every corner |
+
+.ci/run installs what it needs, runs `make test`, then `signoff run` on every configuration in
+signoff/, and prints signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics, one block a file |
+| spice/ | coils, pll_core.spice |
+| bench/ | the bench script (`tclsh bench/run.tcl BENCH`) and its parts |
+| scripts/ | netlisting and plotting |
+| signoff/ | configuration, locked limits, pending list |
+| doc/ | design review, block notes, plots |
+| tests/ | measurement tests, tests/cases/ for inputs written here |
