@@ -8,7 +8,8 @@ namespace eval loop {
     variable start_error 250e-12
     variable cycles 80
     variable settle 12e-9
-    variable step 3e-12
+    # 50 steps a period at 6.45 GHz
+    variable step 3.1e-12
 }
 
 proc loop::bits {value count prefix} {
@@ -151,22 +152,58 @@ proc loop::icp_code {gain} {
     return [expr {min(7, max(0, $code))}]
 }
 
-# offset trim at the operating point: from the centre code outward in steps
-# of four while the ilfd locks; the centre of the locked codes is kept
+# offset trim at the operating point: codes 12, 16 and 20, then every fourth
+# code farther out on each side while the one inside it locked (every one when
+# none of the three did), the span of the codes that lock, and the locked code
+# nearest the middle of that span, since a single code inside the span may fail
+# where the bank's binary steps meet
 proc loop::trim_offset {band vctrl} {
-    if {![lindex [oscillator $band 16 $vctrl] 2]} {
-        error "the ilfd does not lock at offset 16 in band $band at [format %.3f $vctrl] V"
+    set tried [dict create]
+    foreach code {12 16 20} {
+        dict set tried $code [lindex [oscillator $band $code $vctrl] 2]
     }
-    foreach {edge direction} {low -1 high 1} {
-        set in 16
-        set next [expr {16 + 4 * $direction}]
-        while {$next >= 0 && $next <= 31 && [lindex [oscillator $band $next $vctrl] 2]} {
-            set in $next
-            set next [expr {$next + 4 * $direction}]
+    if {![dict get $tried 12] && ![dict get $tried 16] && ![dict get $tried 20]} {
+        foreach code {8 24 4 28 0} {
+            dict set tried $code [lindex [oscillator $band $code $vctrl] 2]
         }
-        set $edge $in
+    } else {
+        foreach {start direction} {12 -4 20 4} {
+            set code $start
+            while {[dict get $tried $code] && $code + $direction >= 0 && $code + $direction <= 31} {
+                incr code $direction
+                dict set tried $code [lindex [oscillator $band $code $vctrl] 2]
+            }
+        }
     }
-    return [list [expr {($low + $high) / 2}] $low $high]
+    set locked [lsort -integer [dict keys [dict filter $tried value 1]]]
+    if {![llength $locked]} {
+        error "the ilfd locks at no fourth offset code in band $band at [format %.3f $vctrl] V"
+    }
+    set low [lindex $locked 0]
+    set high [lindex $locked end]
+    foreach code [near_codes [expr {($low + $high) / 2}] $low $high] {
+        if {[dict exists $tried $code]} {
+            if {[dict get $tried $code]} {
+                return [list $code $low $high]
+            }
+        } elseif {[lindex [oscillator $band $code $vctrl] 2]} {
+            return [list $code $low $high]
+        }
+    }
+    error "the ilfd locks at no code between $low and $high in band $band at [format %.3f $vctrl] V"
+}
+
+# codes from the middle outward, alternately below and above, inside low to high
+proc loop::near_codes {middle low high} {
+    set codes [list $middle]
+    for {set step 1} {$step <= $high - $low} {incr step} {
+        foreach code [list [expr {$middle - $step}] [expr {$middle + $step}]] {
+            if {$code >= $low && $code <= $high} {
+                lappend codes $code
+            }
+        }
+    }
+    return $codes
 }
 
 # the whole loop: preset holds vctrl while the oscillators and dividers start,
@@ -178,8 +215,9 @@ proc loop::pll_deck {band offset icp vctrl ref_delay release stop} {
     return "[hokan::head {* loop bench whole loop} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 vdd vdd 0 {vdd}
 * the divider chain of dynamic flops has no operating point without a small
-* conductance on every node; 10 GOhm leaves even the 75 pF node a 0.75 s time constant
-.option rshunt=1e10 klu
+* conductance on every node; 1 GOhm leaves even the 120 pF node a 0.12 s time constant,
+* and 10 GOhm was too little for the operating point at the slow corner
+.option rshunt=1e9 klu
 vref_src ref_src 0 pulse(0 {vdd} $ref_delay 50p 50p [expr {$period / 2 - 50e-12}] $period)
 rref ref_src ref 100
 vpreset preset_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)

@@ -209,17 +209,20 @@ proc vco::figures {table} {
     # band steps at 0.6 V
     set steps {}
     for {set band 0} {$band < $last} {incr band} {
-        set step [expr {[f $table [expr {$band + 1}] 0.6] - [f $table $band 0.6]}]
-        if {$step <= 0} {
-            error "band [expr {$band + 1}] is not above band $band at 0.6 V"
-        }
-        lappend steps $step
+        lappend steps [expr {[f $table [expr {$band + 1}] 0.6] - [f $table $band 0.6]}]
     }
 
+    # a pair whose upper code is not above the lower one at 0.6 V is a gap of a
+    # whole step to the band search, so it counts as -100 %
     set overlaps {}
     for {set band 0} {$band < $last} {incr band} {
         set above [expr {$band + 1}]
-        lappend overlaps [expr {100.0 * ([f $table $band 0.9] - [f $table $above 0.3]) / [lindex $steps $band]}]
+        set step [lindex $steps $band]
+        if {$step <= 0} {
+            lappend overlaps -100.0
+        } else {
+            lappend overlaps [expr {100.0 * ([f $table $band 0.9] - [f $table $above 0.3]) / $step}]
+        }
     }
 
     set margins {}
@@ -231,14 +234,14 @@ proc vco::figures {table} {
         if {$band < $last} {
             lappend adjacent [lindex $steps $band]
         }
-        set step [tcl::mathfunc::max {*}$adjacent]
+        set step [tcl::mathfunc::max {*}[lmap x $adjacent {expr {abs($x)}}]]
         set up [expr {[f $table $band 0.9] - [f $table $band 0.6]}]
         set down [expr {[f $table $band 0.6] - [f $table $band 0.3]}]
         lappend margins [expr {min($up, $down) - ($step / 2 + $count)}]
     }
 
-    set first_step [lindex $steps 0]
-    set last_step [lindex $steps end]
+    set first_step [expr {abs([lindex $steps 0])}]
+    set last_step [expr {abs([lindex $steps end])}]
     return [dict create \
         fmin_ghz [expr {[f $table 0 0.3] / 1e9}] \
         fmax_ghz [expr {[f $table $last 0.9] / 1e9}] \

@@ -43,7 +43,8 @@ Findings of the plan review
      - C1 = 75 pF, R3 = 1 kOhm, gain held within 30 % by the icp table. The loop run lasts 80
        cycles and its settled value counts only when the last two 20-cycle means agree within
        5 ps. An unsettled run reads 81.
-     - loop bench (rows lock_typical and lock_corners). Test lock-long-tail in tests/loop.test
+     - loop bench (rows lock_typical and lock_corners); C1 is now 120 pF (B3). Test
+       lock-long-tail in tests/loop.test
        feeds a 33-cycle tail that the rejected rule reads as settled near cycle 40 and the
        bench's rule reads as 81.
    * - DR4
@@ -194,6 +195,17 @@ The first transistor loop showed two faults that no review of the plan had found
        bench, whose short oscillator runs lacked the loop's tank wire loads and so started the
        loop 16 MHz off (loop notes). 120 pF is kept for the corner margin that C5 found.
      - loop bench (rows lock_typical and lock_corners).
+   * - B4
+     - The VCO's local gain at the loop's operating point is 386 MHz/V at typ (loop bench), about
+       2.6 times the plan's 150 MHz/V, so the lowest pump code (0.65 mA) still gives 1.7 times
+       the planned loop gain, beyond the 30 % that the icp table was to hold. The plan review's
+       phase margin reaches 50 degrees at the slow corner at a gain of 1.62.
+     - major
+     - Not made yet. A lower pump current floor, or a smaller varactor with more bands, would
+       restore the gain; the drift case R2-4 asks for more tuning per band, so both must be
+       solved together.
+     - model phase margin over every band and code: *not built yet* (signoff/pending,
+       loop_gain).
 
 Review of the changes
 ---------------------

@@ -137,3 +137,55 @@ test secant-garbled {equal voltages, a falling curve or a non-number fail} -body
     list [catch {loop::secant 0.6 6.38e9 0.6 6.39e9 6.4e9}] [catch {loop::secant 0.6 6.38e9 0.75 6.37e9 6.4e9}] \
         [catch {loop::secant 0.6 x 0.75 6.41e9 6.4e9}]
 } -result {1 1 1}
+
+test near-codes {codes from the middle outward, kept inside the span} -body {
+    list [loop::near_codes 14 8 20] [loop::near_codes 9 8 12]
+} -result {{14 13 15 12 16 11 17 10 18 9 19 8 20} {9 8 10 11 12}}
+
+test trim-centre {a plateau from 8 to 22 keeps code 14, the middle of the fourth codes that lock} -setup {
+    rename loop::oscillator real_oscillator
+    proc loop::oscillator {band offset vctrl {ilfd 1}} {
+        return [list 6.4e9 3.2e9 [expr {$offset >= 8 && $offset <= 22}]]
+    }
+} -body {
+    loop::trim_offset 9 0.55
+} -cleanup {
+    rename loop::oscillator {}
+    rename real_oscillator loop::oscillator
+} -result {14 8 20}
+
+test trim-hole {a plateau from 10 to 22 with code 16 failing keeps code 15} -setup {
+    rename loop::oscillator real_oscillator
+    proc loop::oscillator {band offset vctrl {ilfd 1}} {
+        return [list 6.4e9 3.2e9 [expr {$offset >= 10 && $offset <= 22 && $offset != 16}]]
+    }
+} -body {
+    loop::trim_offset 13 0.52
+} -cleanup {
+    rename loop::oscillator {}
+    rename real_oscillator loop::oscillator
+} -result {15 12 20}
+
+test trim-low-side {a plateau from 2 to 10 keeps code 6} -setup {
+    rename loop::oscillator real_oscillator
+    proc loop::oscillator {band offset vctrl {ilfd 1}} {
+        return [list 6.4e9 3.2e9 [expr {$offset >= 2 && $offset <= 10}]]
+    }
+} -body {
+    loop::trim_offset 9 0.55
+} -cleanup {
+    rename loop::oscillator {}
+    rename real_oscillator loop::oscillator
+} -result {6 4 8}
+
+test trim-none {an ilfd that locks nowhere fails} -setup {
+    rename loop::oscillator real_oscillator
+    proc loop::oscillator {band offset vctrl {ilfd 1}} {
+        return [list 6.4e9 3.1e9 0]
+    }
+} -body {
+    loop::trim_offset 9 0.55
+} -cleanup {
+    rename loop::oscillator {}
+    rename real_oscillator loop::oscillator
+} -returnCodes error -match glob -result {*locks at no fourth offset code*}

@@ -168,9 +168,9 @@ test vco-table-cal-ends {each end uses its own step: 40 MHz at band 0, 70 MHz at
     list [near [figure $table cal_fmin_ghz] 6.0025 1e-9] [near [figure $table cal_fmax_ghz] 6.7925 1e-9]
 } -result {1 1}
 
-test vco-table-not-monotonic {a band below its neighbour at 0.6 V fails} -body {
-    vco::figures [shift [base_table] 9 0.6 -60e6]
-} -returnCodes error -match glob -result {band 9 is not above band 8*}
+test vco-table-not-monotonic {a band below its neighbour at 0.6 V is an overlap of -100 %} -body {
+    figure [shift [base_table] 9 0.6 -60e6] overlap_pct
+} -result -100.0
 
 test vco-table-short {a table with 47 frequencies fails} -body {
     vco::read_table [file join $cases vco_table_short.txt]

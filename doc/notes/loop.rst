@@ -59,10 +59,15 @@ the controller leaves it after calibration, and watches it settle.
    loads, ilfd_core, its coil, the first tspc_div2 and their wire loads), the same instance that
    the loop uses, run with bias_gen and with ``vctrl`` driven through 1 kOhm of rppd. A binary band
    search at 0.6 V is followed by a look at the next band up, two secant steps on ``vctrl`` for
-   6.4 GHz, and an offset trim that walks from code 16 outward in steps of four while the ILFD
-   divides exactly by two, keeping the centre of the locked codes. The last secant step also gives
+   6.4 GHz, and an offset trim. The trim tries codes 12, 16 and 20, then every fourth code farther
+   out on each side while the one inside it divided exactly by two, takes the span of the codes
+   that lock, and keeps the locked code nearest the middle of that span. The last secant step also gives
    the oscillator's local gain, from which the pump code is chosen so that the pump current times
    the gain stays near 1 mA times 150 MHz/V.
+
+   The trim does not insist on code 16. At the slow corner the ILFD fails at code 16 alone, inside
+   a plateau from 10 to 22 (ilfd bench, slow, CI run), where the five offset bits all change; the
+   trim then keeps code 15 or 17.
 2. A 12 ns run of the whole loop with ``preset`` held gives the phase of the feedback edges.
 3. The whole loop is run again from the same start, with the reference placed 250 ps ahead of the
    feedback. ``preset`` falls one nanosecond before the first such reference edge, and the run
@@ -100,11 +105,15 @@ last 20 cycles. ``power_mw`` is the mean supply current over the last 20 cycles 
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~
 
-Every whole-loop run uses a 3 ps maximum step (52 steps a VCO period) and the KLU solver. The
+Every whole-loop run uses a 3.1 ps maximum step (50 steps a VCO period at 6.45 GHz) and the KLU
+solver. The
 divider chain of dynamic flops has no DC operating point on its own: ngspice's gmin and source
-stepping both failed on five tspc_div2 in a chain. A shunt of 10 GOhm on every node
-(``.option rshunt=1e10``) lets the operating point converge. It gives the 120 pF node of the filter
-a time constant of 1.2 s, which is negligible over a 0.4 us run. ngspice has no noise, so each
+stepping both failed on five tspc_div2 in a chain. A shunt of 1 GOhm on every node
+(``.option rshunt=1e9``) lets the operating point converge. It gives the 120 pF node of the filter
+a time constant of 0.12 s, which is negligible over a 0.4 us run. A 10 GOhm shunt served at typ but
+not at the slow corner, where gmin and source stepping failed with the pump of this issue (loop
+bench, slow); 1 GOhm converged there in a scratch operating-point run, as did the default sparse
+solver in place of KLU. ngspice has no noise, so each
 tank starts from a 0.5 mA kick of 60 ps from a bench source.
 
 Each MOSFET of the kit costs about 33 us of CPU for each time step of a transient (a scratch deck of
@@ -167,3 +176,6 @@ Design failures
   step from 0.6 V also gave a gain of 247 MHz/V where the loop ran at about 150 MHz/V. The oscillator
   section is now the subcircuit pll_osc, used by both, and a second secant step takes the gain near
   the operating point. C1 stays at 120 pF (design review B3 and C5).
+- At the slow corner the first trim started from code 16, found it unlocked and stopped the run
+  (loop bench, slow, CI run). The ILFD fails at code 16 alone there, inside its plateau. The trim
+  now takes the span of the fourth codes that lock and keeps the locked code nearest its middle.

@@ -180,7 +180,8 @@ above 1.
    * - fmin_ghz, fmax_ghz
      - band 0 at 0.3 V, band 15 at 0.9 V
    * - overlap_pct
-     - least over adjacent bands of f(b, 0.9) - f(b+1, 0.3), as a share of their step at 0.6 V
+     - least over adjacent bands of f(b, 0.9) - f(b+1, 0.3), as a share of their step at 0.6 V;
+       a pair whose upper code is not above the lower one at 0.6 V counts as -100 %
    * - reach_margin_mhz
      - least over bands of the smaller reach from 0.6 V toward 0.3 and 0.9 V, less half the larger
        adjacent step and one count of a 256-cycle window (12.5 MHz)

@@ -24,27 +24,32 @@ built yet. signoff/pending lists them with every row that is still open.
 ## Results
 
 Every figure below is a schematic figure from ngspice on the transistor leaves; no figure is from
-the model or from an extracted layout yet. Each names its run: a bench run by `signoff sim` on
-2026-12-20 at the corners given (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V,
+the model or from an extracted layout yet. Unless a row says otherwise, the figures are from
+`.ci/run` on a clean clone of the commit "Pump runs unchanged in preset, C1 at 120 pF" (2026-12-20),
+which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V,
 -40 C). Rows marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | run |
 |---|---|---|---|---|
-| band_low, band_high | VCO range | 6.24 to 6.56 GHz covered | 5.864 to 6.867 GHz at typ | vco bench, typ |
-| band_overlap | least overlap of adjacent bands | at least 45 % | 204 % at typ | vco bench, typ |
-| band_reach | reach beyond half a step and a count | at least 0 MHz | 9.7 MHz at typ | vco bench, typ |
-| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 5.961 and 6.815 GHz at typ | vco bench, typ |
-| lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.991 V at typ | vco bench, typ |
-| lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.913 to 0.917 V at typ | vco bench, typ |
-| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 40.7 / 48.1 / 40.0 ps | pump bench, 10 seeds a corner |
-| pump_release | release disturbance | at most 50 ps | 2.4 / 2.2 / 2.7 ps | pump bench, 10 seeds a corner |
-| lock_typical | cycles to settle within 25 ps | at most 40 | 10 | loop bench, typ |
-| count_typical | slips | 0 | 0 | loop bench, typ |
-| power | whole IP in lock, buffer included | at most 36 mW | 13.4 mW | loop bench, typ |
+| band_low, band_high | VCO range, band 0 at 0.3 V to band 15 at 0.9 V | 6.24 to 6.56 GHz covered | 5.864-6.867 / 5.655-6.634 / 6.072-7.085 GHz | vco bench |
+| band_overlap | least overlap of adjacent bands | at least 45 % | 204 / 152 / 284 % | vco bench |
+| band_reach | reach beyond half a step and a count | at least 0 MHz | 9.7 / 4.9 / 21.3 MHz | vco bench |
+| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 5.961-6.815 / 5.732-6.590 / 6.188-7.018 GHz | vco bench |
+| lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.991 / 0.902 / 1.007 V | vco bench |
+| lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.913-0.917 / 0.807-0.817 / 1.006-1.010 V | vco bench |
+| ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 4.25 / 3.00 / 4.75 % | ilfd bench (slow: coil Q 10 and 12) |
+| ilfd_tracking | least lock margin away from the trim point | at least 1 % | 4.0 / 3.0 / 4.5 % | ilfd bench |
+| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.84 / 1.58 / 2.14 mW | ilfd bench |
+| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 41.1 / 48.5 / 40.3 ps | pump bench, 10 seeds a corner |
+| pump_release | release disturbance | at most 50 ps | 4.3 / 3.8 / 4.7 ps | pump bench, 10 seeds a corner |
+| lock_typical, lock_corners | cycles to settle within 25 ps | at most 40 | 10 / see below / 10 | loop bench |
+| count_typical, count_corners | slips | 0 | 0 / see below / 0 | loop bench |
+| power | whole IP in lock, buffer included | at most 36 mW | 13.4 mW at typ | loop bench |
 | drift_reach (open) | reach left after -40 to 125 C with the band held | at least 0 MHz | -103 / -43 / -144 MHz | drift bench |
-| jitter, phase_margin, cold_start, ref_spur (open) | | | not built yet | model |
+| jitter, phase_margin, cold_start, ref_spur, model_agreement (open) | | | not built yet | model |
 
-The slow and fast corners of the loop and of every other bench run in CI (`signoff run`).
+The loop bench at slow stopped in that run before its main run (its offset trim insisted on code 16,
+where the ILFD fails at slow); the loop notes give the run that followed the fix.
 
 ## Running it
 
