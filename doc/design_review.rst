@@ -262,8 +262,8 @@ simulated the project's circuits.
      - major
      - The plan's loop at 75 pF reads settled at nominal gain in the reviewer's model, but
        unsettled at the fast corner with low gain at 195 MHz (gap 5.4 ps), where 120 pF gives
-       1.0 ps. The typical transistor loop with 120 pF and the corrected bench locks in 10 cycles
-       (loop bench, typ), and the corners run in CI.
+       1.0 ps. With 120 pF and the corrected bench the transistor loop locks in 10, 8 and 10
+       cycles at typ, slow and fast (loop bench, CI run of 2026-12-20).
      - loop bench at every corner (rows lock_typical, lock_corners).
    * - C6
      - The 250 ps late start lifts vcp by up to 0.5 V through C2 at high gain, so at the slow

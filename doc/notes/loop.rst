@@ -152,7 +152,50 @@ Results
 
 doc/plots/lock_transient.png shows this run. The error falls from 224 ps to within 25 ps of its
 settled value by cycle 10 and stays there; the loop settles with ``fb`` 15 ps ahead of ``ref``.
-The slow and fast corners run in CI. ``vctrl`` carries about 160 mV peak to peak at twice the VCO
+.. list-table:: Loop bench at every corner (CI run of 2026-12-20, commit "Loop bench: offset trim from the span of locked codes", schematic)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - lock_cycles
+     - 10
+     - 8
+     - 10
+   * - slips
+     - 0
+     - 0
+     - 0
+   * - settled_ps
+     - -14.9
+     - -20.2
+     - -10.3
+   * - power_mw
+     - 13.43
+     - 13.62
+     - 13.97
+   * - edge_gap_ns
+     - 2.38
+     - 2.34
+     - 2.41
+   * - band, offset
+     - 9, 14
+     - 13, 12
+     - 5, 16
+   * - kvco_mhz_v, icp_code
+     - 385, 0
+     - 359, 0
+     - 428, 0
+   * - cpu_seconds
+     - 1802
+     - 1729
+     - 1861
+
+The CI runs the three corners side by side with the other benches, which costs about a quarter
+more CPU than a run alone (1415 s at typ alone), and puts typ and fast over 30 minutes. At slow
+only code 12 of the fourth codes divided exactly by two in band 13; codes 16 and 20 ran 0.8 MHz
+from half the VCO frequency at the end of their 16 ns runs. ``vctrl`` carries about 160 mV peak to peak at twice the VCO
 frequency, the common-mode swing of the tanks coupled through the varactors, so the plot shows
 5 ns means.
 

@@ -320,10 +320,12 @@ The pump current follows bias_gen's output, which is 50.8 uA at typ, 62.3 at slo
 31.6 at cold and 87.0 at hot (scratch operating point of bias_gen with diode loads). With an ideal 50 uA bias at typical, 35 uA gave spe_ps 11.4 and 65 uA gave 14.2 (pump
 bench, earlier sizes with a 2 pF source-gate capacitor).
 
-Mismatch was run with ``signoff sim`` on a scratch configuration, ten samples at each corner, two
-runs at a time. The row static_phase_error was met at all three: the largest spe_ps was 41.04 ps at
-typ, 42.37 ps at slow and 44.14 ps at fast (sample 7 each time, at 0.3 V), and the standard deviation
-was 12.8, 11.8 and 13.5 ps. The detector dominates: with the pump's switch-gate loads alone, its up-minus-down pulse
+Mismatch runs ten samples at each corner in CI. In the CI run of 2026-12-20 (commit "Pump runs
+unchanged in preset, C1 at 120 pF") the row static_phase_error was met at all three: the largest
+spe_ps was 41.1 ps at typ, 48.5 ps at slow and 40.3 ps at fast (sample 7 each time, at 0.3 V). The
+row pump_release was met with 4.3, 3.8 and 4.7 ps, and the largest reset overlap was 190, 265 and
+133 ps. Before the preset change the largest spe_ps was 41.0, 42.4 and 44.1 ps; removing devices
+reorders the mismatch draws, so the samples are not the same circuits. The detector dominates: with the pump's switch-gate loads alone, its up-minus-down pulse
 width has a standard deviation of 9.5 ps over 12 seeds (scratch deck, typ), shared about equally by
 the input gates and latches, the output gates and the output stages. Widening those gates four
 times and the stages three times brought it to 7.0 ps at 0.44 mA of detector current; this was not
@@ -384,6 +386,11 @@ Design failures
 - In preset the first design held ``vrep`` and let ``vcp`` sag 17 mV across the pass gate while C1
   charged, and detector pulses moved ``vcp`` by 150 mV through the dummy short. The amplifier now
   reads ``vcp`` in preset, and the main currents are switched off.
+- The preset of the first design, with the main currents off and the source gate parked at vdd
+  behind CG, recovered in tens of nanoseconds after release while the sink recovered at once, so the
+  whole loop saw a pump that sank current on every up pulse (loop bench, typ). The pump now runs
+  unchanged in preset, the detector is held in reset, and a pass gate ties ``vcp`` to ``vref``. The
+  row pump_release guards it.
 - A series switch to turn the main sink off in preset cost 16 % of the pump current through source
   degeneration (pump bench, typ). Gate switching replaced it.
 - Minimum pass gates on the sink gates let the dummy node's swing after long pulses raise the down
@@ -397,5 +404,6 @@ Design failures
 Not run
 -------
 
-The whole loop, the ILFD and VCO varactors on ``vctrl`` and the tspc_div2 leaf on ``refb`` were not
-simulated with these cells here. Noise was not simulated.
+The pump bench stands a capacitor in for the varactors on ``vctrl`` and gate loads for the tspc_div2
+on ``refb``; the whole loop with these cells is run by the loop bench (loop notes). Noise was not
+simulated.

@@ -24,10 +24,10 @@ built yet. signoff/pending lists them with every row that is still open.
 ## Results
 
 Every figure below is a schematic figure from ngspice on the transistor leaves; no figure is from
-the model or from an extracted layout yet. Unless a row says otherwise, the figures are from
-`.ci/run` on a clean clone of the commit "Pump runs unchanged in preset, C1 at 120 pF" (2026-12-20),
-which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V,
--40 C). Rows marked open are in signoff/pending.
+the model or from an extracted layout yet. The figures are from `.ci/run` on a clean clone of the
+commit "Loop bench: offset trim from the span of locked codes" (2026-12-20), which ran every bench
+at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) and ended in
+SIGNOFF OPEN. Rows marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | run |
 |---|---|---|---|---|
@@ -42,14 +42,17 @@ which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fas
 | ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.84 / 1.58 / 2.14 mW | ilfd bench |
 | static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 41.1 / 48.5 / 40.3 ps | pump bench, 10 seeds a corner |
 | pump_release | release disturbance | at most 50 ps | 4.3 / 3.8 / 4.7 ps | pump bench, 10 seeds a corner |
-| lock_typical, lock_corners | cycles to settle within 25 ps | at most 40 | 10 / see below / 10 | loop bench |
-| count_typical, count_corners | slips | 0 | 0 / see below / 0 | loop bench |
-| power | whole IP in lock, buffer included | at most 36 mW | 13.4 mW at typ | loop bench |
+| lock_typical, lock_corners | cycles to settle within 25 ps | at most 40 | 10 / 8 / 10 | loop bench |
+| count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench |
+| power | whole IP in lock, buffer included | at most 36 mW | 13.4 mW at typ (13.6 / 14.0 at slow / fast) | loop bench |
+| (open) | CPU of the loop bench, three corners at once in CI | 30 minutes a corner | 1802 / 1729 / 1861 s | loop bench |
 | drift_reach (open) | reach left after -40 to 125 C with the band held | at least 0 MHz | -103 / -43 / -144 MHz | drift bench |
 | jitter, phase_margin, cold_start, ref_spur, model_agreement (open) | | | not built yet | model |
 
-The loop bench at slow stopped in that run before its main run (its offset trim insisted on code 16,
-where the ILFD fails at slow); the loop notes give the run that followed the fix.
+The loop locks at every corner from a 224 ps start error, with the detector's settled error at
+-14.9 / -20.2 / -10.3 ps (fb ahead of ref). doc/plots/lock_transient.png is a typical run of
+`make loop-typ` and doc/plots/tuning_curves.png a typical run of `make tuning-typ`, both of
+2026-12-20.
 
 ## Running it
 
