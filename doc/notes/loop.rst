@@ -111,7 +111,7 @@ divider chain of dynamic flops has no DC operating point on its own: ngspice's g
 stepping both failed on five tspc_div2 in a chain. A shunt of 1 GOhm on every node
 (``.option rshunt=1e9``) lets the operating point converge. It gives the 120 pF node of the filter
 a time constant of 0.12 s, which is negligible over a 0.4 us run. A 10 GOhm shunt served at typ but
-not at the slow corner, where gmin and source stepping failed with the pump of this issue (loop
+not at the slow corner, where gmin and source stepping failed with the present pump (loop
 bench, slow); 1 GOhm converged there in a scratch operating-point run, as did the default sparse
 solver in place of KLU. ngspice has no noise, so each
 tank starts from a 0.5 mA kick of 60 ps from a bench source.
