@@ -19,6 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=src}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as m1} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=src}
@@ -40,6 +41,7 @@ T {load: 120 ohm, pole near 7.6 ghz with 150 ff} 1080 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=outn}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R2 w=10u l=4.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same as r1} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 30 0 1 {name=l20 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,6 +57,7 @@ C {lab_pin.sym} 240 220 0 0 {name=l26 lab=pd_n}
 C {lab_pin.sym} 280 190 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 220 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pd_n inverter, half the pmos} 560 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 190 0 1 {name=l29 lab=pd}
 C {lab_pin.sym} 500 220 0 0 {name=l30 lab=pd_n}
 C {lab_pin.sym} 540 250 0 1 {name=l31 lab=vss}

@@ -22,6 +22,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tankn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as m1} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=tankn}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=tankp}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=tail}
@@ -51,6 +52,7 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=pd_n}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pd_n inverter, half the pmos} 40 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=pd}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=pd_n}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=vss}
@@ -62,6 +64,7 @@ C {lab_pin.sym} 240 220 0 0 {name=l30 lab=tankp}
 C {lab_pin.sym} 280 190 0 1 {name=l31 lab=vctrl}
 C {lab_pin.sym} 280 220 0 1 {name=l32 lab=vctrl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=M9 l=0.5u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as m8} 560 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 250 0 1 {name=l33 lab=vctrl}
 C {lab_pin.sym} 500 220 0 0 {name=l34 lab=tankn}
 C {lab_pin.sym} 540 190 0 1 {name=l35 lab=vctrl}
@@ -71,6 +74,7 @@ T {bank: 8 units of 24.6 ff a side} 820 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 190 0 1 {name=l37 lab=tankp}
 C {lab_pin.sym} 780 250 0 1 {name=l38 lab=bp3}
 C {sg13g2_pr/cap_cmim.sym} 1040 220 0 0 {name=C3N model=cap_cmim w=11.45u l=11.45u m=1 spiceprefix=X}
+T {same as c3p} 1080 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 190 0 1 {name=l39 lab=tankn}
 C {lab_pin.sym} 1040 250 0 1 {name=l40 lab=bn3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M130 l=0.13u w=56u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -84,6 +88,7 @@ T {bottom plates to band bit, so off means reverse bias} 40 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 410 0 1 {name=l45 lab=bp3}
 C {lab_pin.sym} 0 470 0 1 {name=l46 lab=band3}
 C {sg13g2_pr/rppd.sym} 260 440 0 0 {name=R3N w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same as r3p} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 410 0 1 {name=l47 lab=bn3}
 C {lab_pin.sym} 260 470 0 1 {name=l48 lab=band3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M131 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -93,87 +98,109 @@ C {lab_pin.sym} 500 440 0 0 {name=l50 lab=band3}
 C {lab_pin.sym} 540 410 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 540 440 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=M132 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 inverter, half the pmos} 820 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 410 0 1 {name=l53 lab=on3}
 C {lab_pin.sym} 760 440 0 0 {name=l54 lab=band3}
 C {lab_pin.sym} 800 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 800 440 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1040 440 0 0 {name=C2P model=cap_cmim w=8.10u l=8.10u m=1 spiceprefix=X}
+T {bank bit 2: half of bit 3} 1080 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 410 0 1 {name=l57 lab=tankp}
 C {lab_pin.sym} 1040 470 0 1 {name=l58 lab=bp2}
 C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=C2N model=cap_cmim w=8.10u l=8.10u m=1 spiceprefix=X}
+T {same as c2p} 1340 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 410 0 1 {name=l59 lab=tankn}
 C {lab_pin.sym} 1300 470 0 1 {name=l60 lab=bn2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M120 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: half of bit 3} 40 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 630 0 1 {name=l61 lab=bp2}
 C {lab_pin.sym} -20 660 0 0 {name=l62 lab=on2}
 C {lab_pin.sym} 20 690 0 1 {name=l63 lab=bn2}
 C {lab_pin.sym} 20 660 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=R2P w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bottom-plate bias, as r3p} 300 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 630 0 1 {name=l65 lab=bp2}
 C {lab_pin.sym} 260 690 0 1 {name=l66 lab=band2}
 C {sg13g2_pr/rppd.sym} 520 660 0 0 {name=R2N w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same as r2p} 560 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 630 0 1 {name=l67 lab=bn2}
 C {lab_pin.sym} 520 690 0 1 {name=l68 lab=band2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=M121 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2 inverter, minimum} 820 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 690 0 1 {name=l69 lab=on2}
 C {lab_pin.sym} 760 660 0 0 {name=l70 lab=band2}
 C {lab_pin.sym} 800 630 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 800 660 0 1 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M122 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2 inverter, half the pmos} 1080 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 630 0 1 {name=l73 lab=on2}
 C {lab_pin.sym} 1020 660 0 0 {name=l74 lab=band2}
 C {lab_pin.sym} 1060 690 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1060 660 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 660 0 0 {name=C1P model=cap_cmim w=5.73u l=5.73u m=1 spiceprefix=X}
+T {bank bit 1: a quarter of bit 3} 1340 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 630 0 1 {name=l77 lab=tankp}
 C {lab_pin.sym} 1300 690 0 1 {name=l78 lab=bp1}
 C {sg13g2_pr/cap_cmim.sym} 0 880 0 0 {name=C1N model=cap_cmim w=5.73u l=5.73u m=1 spiceprefix=X}
+T {same as c1p} 40 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 850 0 1 {name=l79 lab=tankn}
 C {lab_pin.sym} 0 910 0 1 {name=l80 lab=bn1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=M110 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: a quarter of bit 3} 300 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 850 0 1 {name=l81 lab=bp1}
 C {lab_pin.sym} 240 880 0 0 {name=l82 lab=on1}
 C {lab_pin.sym} 280 910 0 1 {name=l83 lab=bn1}
 C {lab_pin.sym} 280 880 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/rppd.sym} 520 880 0 0 {name=R1P w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bottom-plate bias, as r3p} 560 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 850 0 1 {name=l85 lab=bp1}
 C {lab_pin.sym} 520 910 0 1 {name=l86 lab=band1}
 C {sg13g2_pr/rppd.sym} 780 880 0 0 {name=R1N w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same as r1p} 820 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 850 0 1 {name=l87 lab=bn1}
 C {lab_pin.sym} 780 910 0 1 {name=l88 lab=band1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=M111 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1 inverter, minimum} 1080 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 910 0 1 {name=l89 lab=on1}
 C {lab_pin.sym} 1020 880 0 0 {name=l90 lab=band1}
 C {lab_pin.sym} 1060 850 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1060 880 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 0 {name=M112 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1 inverter, half the pmos} 1340 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 850 0 1 {name=l93 lab=on1}
 C {lab_pin.sym} 1280 880 0 0 {name=l94 lab=band1}
 C {lab_pin.sym} 1320 910 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1320 880 0 1 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C0P model=cap_cmim w=4.05u l=4.05u m=1 spiceprefix=X}
+T {bank bit 0: an eighth of bit 3} 40 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1070 0 1 {name=l97 lab=tankp}
 C {lab_pin.sym} 0 1130 0 1 {name=l98 lab=bp0}
 C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=C0N model=cap_cmim w=4.05u l=4.05u m=1 spiceprefix=X}
+T {same as c0p} 300 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 1070 0 1 {name=l99 lab=tankn}
 C {lab_pin.sym} 260 1130 0 1 {name=l100 lab=bn0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=M100 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: an eighth of bit 3} 560 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 1070 0 1 {name=l101 lab=bp0}
 C {lab_pin.sym} 500 1100 0 0 {name=l102 lab=on0}
 C {lab_pin.sym} 540 1130 0 1 {name=l103 lab=bn0}
 C {lab_pin.sym} 540 1100 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/rppd.sym} 780 1100 0 0 {name=R0P w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bottom-plate bias, as r3p} 820 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 1070 0 1 {name=l105 lab=bp0}
 C {lab_pin.sym} 780 1130 0 1 {name=l106 lab=band0}
 C {sg13g2_pr/rppd.sym} 1040 1100 0 0 {name=R0N w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same as r0p} 1080 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 1070 0 1 {name=l107 lab=bn0}
 C {lab_pin.sym} 1040 1130 0 1 {name=l108 lab=band0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=M101 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0 inverter, minimum} 1340 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1130 0 1 {name=l109 lab=on0}
 C {lab_pin.sym} 1280 1100 0 0 {name=l110 lab=band0}
 C {lab_pin.sym} 1320 1070 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1320 1100 0 1 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M102 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0 inverter, half the pmos} 40 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1290 0 1 {name=l113 lab=on0}
 C {lab_pin.sym} -20 1320 0 0 {name=l114 lab=band0}
 C {lab_pin.sym} 20 1350 0 1 {name=l115 lab=vss}

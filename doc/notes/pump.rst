@@ -391,6 +391,10 @@ Design failures
   whole loop saw a pump that sank current on every up pulse (loop bench, typ). The pump now runs
   unchanged in preset, the detector is held in reset, and a pass gate ties ``vcp`` to ``vref``. The
   row pump_release guards it.
+- The first preset NOR doubled the reset driver's PMOS to 8 um, which loaded the first reset inverter
+  and lengthened the reset overlap from about 177 to 230 ps at typ; the worst static phase error over
+  ten seeds rose to 48.7 ps (pump bench, typ). MPD2 went back to 4 um with the series MPD3 at 8 um,
+  which gave 164 to 190 ps and 40.7 ps.
 - A series switch to turn the main sink off in preset cost 16 % of the pump current through source
   degeneration (pump bench, typ). Gate switching replaced it.
 - Minimum pass gates on the sink gates let the dummy node's swing after long pulses raise the down

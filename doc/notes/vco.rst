@@ -386,3 +386,12 @@ ideal bias) the reach margin of band 0 was -14.8, -13.5, -10.4 and -6.9 MHz at 3
 1.14 V and 125 C the bias of 84 uA gives a 0.55 to 0.65 V swing, which drives the varactors into
 inversion at 0.9 V. Both cases come from a swing set by a bias that moves by a factor of 2.7 over
 the crossings, and from a varactor whose step lies outside the middle of the control range.
+
+A bank whose band order is broken (the planted fault vco_band_msb_polarity, which wires the band-3
+switch to the uninverted bit) first stopped the bench with an error, because the overlap took each
+pair's step as its denominator. A check that cannot run is a fail, but the fault check needs a
+failing figure, so the first fault run read "no item went from pass to fail" (CI run of commit
+"Pump runs unchanged in preset, C1 at 120 pF"). A pair whose upper code is not above the lower one
+at 0.6 V now counts as an overlap of -100 %, a gap of a whole step to the band search; the fault
+then reads -100 % at every corner, and the clean bank's figures are unchanged.
+
