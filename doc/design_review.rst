@@ -153,7 +153,8 @@ shortest simulation that shows it, where the part exists.
 Findings of the build
 ---------------------
 
-The first transistor loop showed two faults that no review of the plan had found.
+The first transistor loop showed faults that no review of the plan had found. Every figure in this
+section is a schematic figure from ngspice, from the bench run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +213,7 @@ Review of the changes
 
 The changes B1 (preset) and B3 (C1) were each reviewed by a reviewer who had only the
 specification, the plan and the change. The findings that held are below, with the project's
-answer. Both reviews worked their cases in numpy scratch models and short pass-gate runs; neither
+answer. Their figures are the reviewers' model figures unless a bench run is named. Both reviews worked their cases in numpy scratch models and short pass-gate runs; neither
 simulated the project's circuits.
 
 .. list-table::
