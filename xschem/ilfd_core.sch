@@ -69,18 +69,18 @@ C {lab_pin.sym} 880 220 0 0 {name=l38 lab=pd}
 C {lab_pin.sym} 920 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 220 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=M9 l=0.5u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {varactor, as the vco unit} 1240 140 0 0 0.2 0.2 {}
+T {accumulation half of the varactor, as the vco's m8} 1240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 190 0 1 {name=l41 lab=vctrl}
 C {lab_pin.sym} 1180 220 0 0 {name=l42 lab=tankp}
 C {lab_pin.sym} 1220 250 0 1 {name=l43 lab=vctrl}
 C {lab_pin.sym} 1220 220 0 1 {name=l44 lab=vctrl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=M10 l=0.5u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {varactor, as the vco unit} 1540 140 0 0 0.2 0.2 {}
+T {as m9} 1540 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 190 0 1 {name=l45 lab=vctrl}
 C {lab_pin.sym} 1480 220 0 0 {name=l46 lab=tankn}
 C {lab_pin.sym} 1520 250 0 1 {name=l47 lab=vctrl}
 C {lab_pin.sym} 1520 220 0 1 {name=l48 lab=vctrl}
-C {sg13g2_pr/cap_cmim.sym} 1800 220 0 0 {name=C3 model=cap_cmim w=11.83e-6 l=11.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 220 0 0 {name=C3 model=cap_cmim w=9.99e-6 l=9.99e-6 m=1 spiceprefix=X}
 T {sets the code-16 centre on the vco band} 1840 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 190 0 1 {name=l49 lab=tankp}
 C {lab_pin.sym} 1800 250 0 1 {name=l50 lab=tankn}
@@ -528,3 +528,15 @@ C {ipin.sym} -400 -280 0 0 {name=p17 lab=ib_ilfd}
 C {ipin.sym} -400 -260 0 0 {name=p18 lab=pd_n}
 C {opin.sym} -400 -240 0 0 {name=p19 lab=outp}
 C {opin.sym} -400 -220 0 0 {name=p20 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2640 0 0 {name=M12 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inversion half of the varactor, as the vco's m10} 1540 2560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 2610 0 1 {name=l303 lab=vctrl}
+C {lab_pin.sym} 1480 2640 0 0 {name=l304 lab=tankp}
+C {lab_pin.sym} 1520 2670 0 1 {name=l305 lab=vctrl}
+C {lab_pin.sym} 1520 2640 0 1 {name=l306 lab=vctrl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2640 0 0 {name=M13 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as m12} 1840 2560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 2610 0 1 {name=l307 lab=vctrl}
+C {lab_pin.sym} 1780 2640 0 0 {name=l308 lab=tankn}
+C {lab_pin.sym} 1820 2670 0 1 {name=l309 lab=vctrl}
+C {lab_pin.sym} 1820 2640 0 1 {name=l310 lab=vctrl}

@@ -58,7 +58,7 @@ C {lab_pin.sym} -20 220 0 0 {name=l26 lab=pd_n}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=M8 l=0.5u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {varactor: 0.3 to 0.9 v reaches half a step plus a count} 300 140 0 0 0.2 0.2 {}
+T {accumulation half of the varactor, steepest near 0.35 v} 300 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 250 0 1 {name=l29 lab=vctrl}
 C {lab_pin.sym} 240 220 0 0 {name=l30 lab=tankp}
 C {lab_pin.sym} 280 190 0 1 {name=l31 lab=vctrl}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 20 1290 0 1 {name=l113 lab=on0}
 C {lab_pin.sym} -20 1320 0 0 {name=l114 lab=band0}
 C {lab_pin.sym} 20 1350 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 20 1320 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1320 0 0 {name=C4 model=cap_cmim w=15.64u l=15.64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1320 0 0 {name=C4 model=cap_cmim w=14.30u l=14.30u m=1 spiceprefix=X}
 T {fixed tank capacitance, sets the band centre} 300 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 1290 0 1 {name=l117 lab=tankp}
 C {lab_pin.sym} 260 1350 0 1 {name=l118 lab=tankn}
@@ -228,3 +228,19 @@ C {devices/capa.sym} 0 1540 0 0 {name=cw_ib_vco value=5f m=1}
 T {4 pins, 10 um} 40 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1510 0 1 {name=l127 lab=ib_vco}
 C {lab_pin.sym} 0 1570 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M10 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inversion half of the varactor, steepest near 0.9 v; 34:20 with m8 keeps the local gain within 1.25:1} 300 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1510 0 1 {name=l129 lab=vctrl}
+C {lab_pin.sym} 240 1540 0 0 {name=l130 lab=tankp}
+C {lab_pin.sym} 280 1570 0 1 {name=l131 lab=vctrl}
+C {lab_pin.sym} 280 1540 0 1 {name=l132 lab=vctrl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M11 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as m10} 560 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1510 0 1 {name=l133 lab=vctrl}
+C {lab_pin.sym} 500 1540 0 0 {name=l134 lab=tankn}
+C {lab_pin.sym} 540 1570 0 1 {name=l135 lab=vctrl}
+C {lab_pin.sym} 540 1540 0 1 {name=l136 lab=vctrl}
+C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=C5 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+T {0.73 pf on vctrl: holds down the 2f ripple, which bends the curve at both ends} 1080 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 1510 0 1 {name=l140 lab=vctrl}
+C {lab_pin.sym} 1040 1570 0 1 {name=l141 lab=vss}
