@@ -7,41 +7,49 @@ namespace eval drift {
     variable hot 125
     variable controls {0.3 0.6 0.9}
     variable bands {0 1 8 9 14 15}
+    variable order {0 1 9 8 14 15}
+    variable low 0.2
+    variable high 1.0
     # each judged band with the pair of bands whose step sets its tolerance
     variable judged {0 {0 1} 8 {8 9} 15 {14 15}}
     variable tolerance 0.01
 }
 
-# the vco bench's deck at a temperature of its own, with a thermometer
-proc drift::deck {band temperature files} {
-    set text [vco::deck $band $files]
-    regsub {^[^\n]*} $text "* drift band $band at $temperature C" text
+# the vco bench's sweep at a temperature of its own, with a thermometer
+proc drift::deck {temperature file} {
+    variable order
+    variable low
+    variable high
+    lassign [vco::deck "drift sweep at $temperature C" $order $low $high $file] text legs
 
     # ngspice keeps the last .temp card, so this one, placed after the corner's header, wins
     set at [string first "\n.control\n" $text]
     if {$at < 0} {
-        error "the vco deck of band $band has no .control line"
+        error "the vco deck has no .control line"
     }
     set thermometer "\n.temp $temperature\nbthermometer thermometer 0 v=temper"
     set text [string range $text 0 $at-1]$thermometer[string range $text $at end]
 
     set count [regsub -all -line {^(wrdata \S+) } $text {\1 v(thermometer) } text]
-    if {$count != [llength $files]} {
-        error "the vco deck of band $band writes $count data files, not [llength $files]"
+    if {$count != 1} {
+        error "the vco deck writes $count data files, not 1"
     }
-    return $text
+    return [list $text $legs]
 }
 
 # every sample of the thermometer must read the temperature asked for
 proc drift::check_temperature {path temperature} {
+    check_thermometer [hokan::columns $path] $temperature $path
+}
+
+proc drift::check_thermometer {data temperature name} {
     variable tolerance
-    set data [hokan::columns $path]
     if {![dict exists $data v(thermometer)]} {
-        error "$path has no v(thermometer)"
+        error "$name has no v(thermometer)"
     }
     foreach value [dict get $data v(thermometer)] {
         if {abs($value - $temperature) > $tolerance} {
-            error "$path ran at $value C, not $temperature C"
+            error "$name ran at $value C, not $temperature C"
         }
     }
 }
@@ -150,39 +158,38 @@ proc drift::figures {table} {
 }
 
 proc drift::main {} {
-    variable bands
     variable cold
     variable hot
     variable controls
     set dir [hokan::workdir]
 
     set decks [dict create]
-    set runs [dict create]
-    foreach band $bands {
-        foreach temperature [list $cold $hot] {
-            set files {}
-            foreach control $controls {
-                set file [file join $dir band${band}_at${temperature}_$control.dat]
-                file delete -force $file
-                lappend files $file
-                dict set runs [key $band $temperature $control] $file
-            }
-            dict set decks band${band}_at$temperature [deck $band $temperature $files]
-        }
+    set files [dict create]
+    set plans [dict create]
+    foreach temperature [list $cold $hot] {
+        set name sweep_at$temperature
+        set file [file join $dir $name.dat]
+        file delete -force $file
+        lassign [deck $temperature $file] text legs
+        dict set decks $name $text
+        dict set files $temperature $file
+        dict set plans $temperature $legs
     }
-    set limit [vco::jobs]
-    if {$limit > 1} {
-        vco::run_parallel $decks $limit
-    } else {
-        dict for {name text} $decks {
-            hokan::run $name $text
-        }
-    }
+    vco::run_decks $decks
 
     set table [dict create]
-    dict for {key file} $runs {
-        check_temperature $file [lindex [split $key ,] 1]
-        dict set table $key [dict get [vco::measure_run $file $vco::settle] frequency]
+    dict for {temperature file} $files {
+        set data [hokan::columns $file]
+        check_thermometer $data $temperature $file
+        set records [vco::periods $data]
+        dict for {band runs} [vco::by_band $records [dict get $plans $temperature]] {
+            foreach control $controls {
+                if {[catch {vco::at $runs $control} frequency]} {
+                    error "band $band at $temperature C: $frequency"
+                }
+                dict set table [key $band $temperature $control] $frequency
+            }
+        }
     }
     write_table [file join $dir drift_table.txt] $table
 

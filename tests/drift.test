@@ -191,19 +191,28 @@ test drift-thermometer-no-file {a run that wrote nothing fails} -body {
     drift::check_temperature [file join $drift_cases no_such_run.dat] 125
 } -returnCodes error -match glob -result {no data file*}
 
-test drift-deck-temperature {the deck sets its temperature after the corner's header and logs it in every run} -setup {
+test drift-deck-temperature {the deck sets its temperature after the corner's header and logs it} -setup {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) /corner/header.spice
     set ::env(SIGNOFF_NETLIST) /corner/cells.spice
 } -body {
-    set text [drift::deck 8 -40 {a.dat b.dat c.dat}]
+    lassign [drift::deck -40 sweep.dat] text legs
     set header [string first /corner/header.spice $text]
     set cards [regexp -all -inline -line {^\.temp.*$} $text]
     set last [string last \n.temp $text]
     list [lindex [split $text \n] 0] $cards [expr {$last > $header}] \
-         [llength [regexp -all -inline -line {^wrdata \S+ v\(thermometer\) v\(tankp\)} $text]] \
-         [regexp -line {^bthermometer thermometer 0 v=temper$} $text]
+         [llength [regexp -all -inline -line {^wrdata sweep.dat v\(thermometer\) v\(tankp\)} $text]] \
+         [regexp -line {^bthermometer thermometer 0 v=temper$} $text] \
+         [lsort -unique -integer [lmap leg $legs {lindex $leg 0}]]
 } -cleanup {
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
     array set ::env $saved
-} -result {{* drift band 8 at -40 C} {{.temp -40}} 1 3 1}
+} -result {{* drift sweep at -40 C} {{.temp -40}} 1 1 1 {0 1 8 9 14 15}}
+
+test drift-order-covers-bands {the sweep visits every band of the table once} -body {
+    lsort -integer $drift::order
+} -result [lsort -integer $drift::bands]
+
+test drift-thermometer-in-data {the thermometer of a run read once is checked from its columns} -body {
+    drift::check_thermometer [dict create time {0 1e-12} v(thermometer) {125 124.9}] 125 sweep
+} -returnCodes error -result {sweep ran at 124.9 C, not 125 C}
