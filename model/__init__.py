@@ -1,0 +1,2 @@
+class ModelError(Exception):
+    """A plant or a run that the model cannot use."""
