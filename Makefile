@@ -3,7 +3,7 @@
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist test signoff loop-typ tuning-typ clean
+.PHONY: all netlist test test-model signoff loop-typ tuning-typ clean
 
 all: netlist
 
@@ -14,6 +14,10 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
 
 test: netlist
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory test-model
+
+test-model:
+	python3 -m unittest discover -s tests/model -t .
 
 signoff: netlist
 	signoff run signoff/hokan_lo.toml
