@@ -88,7 +88,7 @@ Time-stepped loop (stepped.py)
 
    The sub-step is at most 1/32 of the reference period (156 ps at 200 MHz), and a pulse is cut
    into sub-steps no longer. On the typical test plant (250 ps step, 80 cycles) halving it moved
-   no cycle by more than 3e-5 ps, and 1/16 against 1/32 moved none by more than 6e-4 ps.
+   no cycle by more than 3e-5 ps, and 1/16 against 1/32 moved none by more than 7e-4 ps.
 
 Settling
    ``settled_ps`` and ``lock_cycles`` follow the loop bench. The settled value is the mean of the
@@ -170,8 +170,9 @@ figure, and exits non-zero with one line on stderr on any error.
        error at every reference edge, cycle 0 first and equal to S. Band, ``vctrl`` and code default
        to the operating point and its icp table code.
 
-On the typical test plant, ``figures`` took 1.6 to 2.5 CPU-seconds and ``step`` with 80 cycles 1.7
-to 2.5, of which about 1.3 is loading numpy and scipy (this machine, under the load of other jobs).
+On the typical test plant, ``figures`` took 1.3 to 1.9 CPU-seconds and ``step`` with 80 cycles 2.3,
+of which 1.0 to 1.5 is loading numpy and scipy (this machine, under the load of other jobs).
+``python3 -m model`` limits the BLAS to one thread unless the environment sets it.
 
 Tests
 -----
@@ -214,5 +215,7 @@ Design failures
 - With python-control imported at load, ``figures`` took about 4.5 CPU-seconds on the typical
   test plant, three of them in the import. The linear loop now evaluates its polynomials with numpy,
   and control is imported only by the step responses that the tests use.
+- With OpenBLAS free to start a thread a core, ``figures`` took 2.3 to 2.7 CPU-seconds on this
+  8-core machine, against 1.3 to 1.9 with one thread, for 3 by 3 matrices.
 - A phase step of 2.4 ns, just under half a period, did not fail on the linear plant, because the
   first cycle was not checked. A start error of half a period or more is now refused.
