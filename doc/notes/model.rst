@@ -179,9 +179,9 @@ Tests
 
 ``make test-model`` (also run by ``make test``) runs the tests in tests/model/. Their plant files are
 in tests/cases/model_*.json, written by tests/model/make_cases.py, and a test checks that the files
-match it. model_typical.json has sixteen bands about 180 MHz/V at their steepest and a pump like the
-first cut's. model_linear.json has one straight band of 300 MHz/V and a pump of 0.5 mA slope at every
-phase. model_dead_zone.json gives no charge from -20 to +20 ps.
+match it. model_typical.json has sixteen bands of 150 to 205 MHz/V at their steepest and a pump
+like the first cut's. model_linear.json has one straight band of 300 MHz/V and a pump of 0.5 mA
+slope at every phase. model_dead_zone.json gives no charge from -20 to +20 ps.
 
 On model_linear.json the stepped loop follows the edge-by-edge linear loop within 6e-5 of a 10 ps
 step and 1.5e-3 of a 250 ps step. It leads the continuous linear loop by about one cycle: half a
