@@ -10,12 +10,29 @@ namespace eval bias {
     variable settle_band 0.05
     variable pins {0.4 0.65 0.9}
     variable hold 1e-6
+    variable temperatures {-40 27 125}
+    variable room 27
+    variable settled 3e-6
+    variable steady_band 0.002
+    variable tolerance 0.01
+}
+
+# each output into an sg13_lv_nmos diode through a current probe
+proc bias::loaded {} {
+    variable outputs
+    set lines [list "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] bias_gen"]
+    set probes {}
+    foreach name $outputs {
+        lappend lines "v$name pin_$name load_$name 0"
+        lappend lines "xload_$name load_$name load_$name 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
+        lappend probes i(v$name)
+    }
+    return [list $lines $probes]
 }
 
 # pd_n and the supply both rise over the ramp, so the first start is a power-up;
 # pd_n then falls and rises again through 1 kOhm with 1 ns edges
 proc bias::start_deck {data} {
-    variable outputs
     variable ramp
     variable off_at
     variable on_at
@@ -25,13 +42,8 @@ proc bias::start_deck {data} {
     lappend lines "vsupply vdd 0 pwl(0 0 $ramp {vdd})"
     lappend lines "vpd pd_source 0 pwl(0 0 $ramp {vdd} $off_at {vdd} [expr {$off_at + $edge}] 0 $on_at 0 [expr {$on_at + $edge}] {vdd})"
     lappend lines "rpd pd_source pd_n 1k"
-    lappend lines "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] bias_gen"
-    set probes {}
-    foreach name $outputs {
-        lappend lines "v$name pin_$name load_$name 0"
-        lappend lines "xload_$name load_$name load_$name 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
-        lappend probes i(v$name)
-    }
+    lassign [loaded] body probes
+    lappend lines {*}$body
     lappend lines ".tran 1n $stop 0 2n" ".control" "set num_threads=1" "run" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $data v(pd_n) i(vsupply) [join $probes]" ".endc" ".end"
     return [join $lines \n]
@@ -62,6 +74,23 @@ proc bias::pin_deck {data} {
     }
     lappend lines ".tran 1n $t 0 2n" ".control" "set num_threads=1" "run" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $data v(pin) [join $probes]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# the loaded outputs at one temperature with pd_n high from the start; ngspice keeps
+# the last .temp card, so this one, placed after the corner's header, wins
+proc bias::temperature_deck {temperature data} {
+    variable ramp
+    variable settled
+    set lines [list [hokan::head "* bias_gen outputs at $temperature C"]]
+    lappend lines ".temp $temperature" "bthermometer thermometer 0 v=temper"
+    lappend lines "vsupply vdd 0 pwl(0 0 $ramp {vdd})"
+    lappend lines "vpd pd_source 0 pwl(0 0 $ramp {vdd})"
+    lappend lines "rpd pd_source pd_n 1k"
+    lassign [loaded] body probes
+    lappend lines {*}$body
+    lappend lines ".tran 1n $settled 0 2n" ".control" "set num_threads=1" "run" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $data v(thermometer) [join $probes]" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -105,6 +134,63 @@ proc bias::level {data column time width} {
     return [measure::average [dict get $data time] [dict get $data $column] [expr {$time - $width}] $time]
 }
 
+# the mean over the window ending at time, refused while it still moves by more than
+# band against the window before
+proc bias::steady_level {data column time width band} {
+    set last [level $data $column $time $width]
+    set before [level $data $column [expr {$time - $width}] $width]
+    if {abs($last - $before) > $band * abs($last)} {
+        error "$column still moves from [format %.4g $before] to [format %.4g $last]"
+    }
+    return $last
+}
+
+# every sample of the thermometer must read the temperature asked for
+proc bias::check_temperature {data temperature} {
+    variable tolerance
+    if {![dict exists $data v(thermometer)]} {
+        error "the run at $temperature C has no v(thermometer)"
+    }
+    foreach value [dict get $data v(thermometer)] {
+        if {abs($value - $temperature) > $tolerance} {
+            error "the run at $temperature C read [format %g $value] C"
+        }
+    }
+}
+
+proc bias::mean {numbers} {
+    measure::worst_high $numbers
+    return [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+}
+
+# largest deviation of any output at any temperature from the same output at room,
+# in percent; levels holds one current an output for each temperature
+proc bias::deviation_pct {levels room} {
+    if {![dict exists $levels $room]} {
+        error "no currents at $room C"
+    }
+    if {[dict size $levels] < 2} {
+        error "no currents at a temperature other than $room C"
+    }
+    set reference [dict get $levels $room]
+    if {[measure::worst_low $reference] <= 0} {
+        error "an output carries no current at $room C"
+    }
+    set deviations {}
+    dict for {temperature currents} $levels {
+        if {[llength $currents] != [llength $reference]} {
+            error "$temperature C holds [llength $currents] currents, not [llength $reference]"
+        }
+        foreach current $currents base $reference {
+            if {![string is double -strict $current]} {
+                error "not a current at $temperature C: $current"
+            }
+            lappend deviations [expr {100 * abs($current / $base - 1)}]
+        }
+    }
+    return [measure::worst_high $deviations]
+}
+
 proc bias::main {} {
     variable outputs
     variable ramp
@@ -115,6 +201,10 @@ proc bias::main {} {
     variable settle_band
     variable pins
     variable hold
+    variable temperatures
+    variable room
+    variable settled
+    variable steady_band
 
     set file [file join [hokan::workdir] start.dat]
     file delete -force $file
@@ -150,7 +240,7 @@ proc bias::main {} {
     set supply [expr {abs([level $data i(vsupply) $stop $window])}]
     set supply_off [expr {abs([level $data i(vsupply) $on_at $window])}]
 
-    puts [format "ib_ua = %.3f" [expr {1e6 * [tcl::mathop::+ {*}$running] / [llength $running]}]]
+    puts [format "ib_ua = %.3f" [expr {1e6 * [mean $running]}]]
     puts [format "ib_min_ua = %.3f" [expr {1e6 * [measure::worst_low $running]}]]
     puts [format "ib_max_ua = %.3f" [expr {1e6 * [measure::worst_high $running]}]]
     puts [format "start_ns = %.1f" [expr {1e9 * $start}]]
@@ -174,4 +264,18 @@ proc bias::main {} {
     }
     puts [format "ib_pin_min_ua = %.3f" [expr {1e6 * [measure::worst_low $currents]}]]
     puts [format "ib_pin_max_ua = %.3f" [expr {1e6 * [measure::worst_high $currents]}]]
+
+    set levels [dict create]
+    foreach temperature $temperatures {
+        set file [file join [hokan::workdir] at$temperature.dat]
+        file delete -force $file
+        hokan::run at$temperature [temperature_deck $temperature $file]
+        set data [hokan::columns $file]
+        check_temperature $data $temperature
+        dict set levels $temperature [lmap name $outputs {steady_level $data i(v$name) $settled $window $steady_band}]
+    }
+    foreach temperature $temperatures name {ib_cold_ua ib_room_ua ib_hot_ua} {
+        puts [format "%s = %.3f" $name [expr {1e6 * [mean [dict get $levels $temperature]]}]]
+    }
+    puts [format "ib_tc_pct = %.3f" [deviation_pct $levels $room]]
 }
