@@ -4,22 +4,41 @@ Bias generator (bias_gen)
 Design
 ------
 
-bias_gen is a beta-multiplier (constant-gm) reference. MN1 is a diode-connected NMOS, and MN2, four
-times wider, carries the same current with R1 in its source. The PMOS mirror MP1 and MP2 forces the
-two currents equal, so the difference of their gate-source voltages drops across R1 and sets the
-current near 25 uA a branch. Five PMOS mirrors of twice the width of MP2 (MO1 to MO5) source
-50 uA each out of the ``ib_*`` pins into the diode-connected NMOS of each block.
+bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. The
+first comes from a beta multiplier in weak inversion and rises with temperature. The second is the
+gate-source voltage of an NMOS across an rppd resistor and falls with temperature. At typ the outputs
+carry 50 uA each, and from -40 to 125 C they stay within 1.9 % of their own 27 C value at every
+corner and crossing that was run.
 
-The core is kept in moderate inversion (``nb`` at 0.46 V and ``pb`` at 0.68 V at typ), so the drains
-of MN1 and MN2 sit at similar voltages. This matters because the long sg13_lv_nmos devices have a
-poor output resistance at low drain voltage (see the design notes). The current rises with
-temperature, close to proportional to absolute temperature, as a constant-gm reference does.
+The beta multiplier is the core. MN1 is a diode-connected NMOS, and MN2, eight times wider,
+carries the same current with R1 in its source. The PMOS mirror MP1 and MP2 forces the two
+currents equal, so about 93 mV drops across R1 at typ and sets 5.7 uA a branch. Both NMOS devices
+run in weak inversion, where the voltage across R1 is close to proportional to absolute temperature
+and the current rises almost linearly with it.
+
+MN3 copies MN1 into the summing node ``po``. Its drain sits 0.4 V above that of MN1, so it
+carries 21 % more (6.9 uA at typ), and the weighting below includes that. MP3 feeds half of the
+core current into MC1. The follower MC2 sets the gate of MC1 so that MC1 sinks that current, which
+places the gate-source voltage of MC1 (0.27 V at typ) across R2 and draws 18 uA from ``po``. That voltage falls by 0.33 mV/K, because MC1 also runs in
+weak inversion. MP4 is the diode that takes both currents (25 uA at typ), and the five output
+mirrors MO1 to MO5, twice the width of MP4, source 50 uA each out of the ``ib_*`` pins into the
+diode-connected NMOS of each block.
+
+The weighting is set by R1 and R2. The copy of the core current rises by 73 % from -40 to 125 C
+and the gate-source term falls by 21 %, so at a share of 28 % and 72 % of the sum (typ, 27 C) the
+two slopes cancel. The core current is not exactly linear in temperature, and the sum bows by about
+1 % at typ, with its lowest point near 64 C. Both terms scale with the sheet resistance of rppd, so the resistor corners
+move the level (42 to 59 uA over the corners and crossings) much more than the flatness.
 
 A start-up circuit senses the core. When ``nb`` is low, MS2 is off, the weak MS1 lifts ``su``, and
-MS3 passes current from ``pb`` into ``nb``. Once the core runs, MS2 holds ``su`` near 10 mV and MS3
-is off. In power-down (``pd_n`` low) MD1 pulls ``pb`` to the supply, which turns off the core and
-every output, MD2 empties ``nb``, MS1 is off and MS4 holds ``su`` low, so the start-up circuit
-cannot fight the power-down.
+MS3 passes current from ``pb`` into ``nb``. Once the core runs, MS2 holds ``su`` below 20 mV and MS3
+is off. The gate-source branch has no zero state of its own. It follows the core through MP3.
+
+In power-down (``pd_n`` low) MD1 pulls ``po`` to the supply, which turns every output off. MD2
+empties ``nb``, which stops the core and MN3, and MD3 pulls the gate of MC2 low, so that no current
+flows through R2. MS1 is off and MS4 holds ``su`` low, so the start-up circuit cannot fight the
+power-down. ``pb`` is left to the leakage of the core, which is why the supply current in
+power-down rises with temperature (see the results).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -40,6 +59,9 @@ cannot fight the power-down.
 Sizes
 -----
 
+bias_gen has 23 MOSFETs and two rppd resistors. Every wide device is split into fingers of 5 um
+(see the design notes), and each mirror uses one finger width throughout.
+
 .. list-table::
    :header-rows: 1
 
@@ -47,35 +69,53 @@ Sizes
      - W / L (um)
      - reason
    * - MN1
-     - 5 / 2
-     - long for matching and output resistance, moderate inversion at 25 uA
+     - 10 / 2 (2 fingers)
+     - long for matching, weak inversion at 5.7 uA
    * - MN2
-     - 20 / 2 (4 fingers)
-     - four times MN1, the usual ratio
+     - 80 / 2 (16 fingers)
+     - eight times MN1, for 93 mV across R1
    * - R1
-     - rppd, 1 / 19.2 (5.0 kOhm)
-     - sets 50 uA at the outputs at typ
+     - rppd, 1 / 65.3 (17 kOhm)
+     - sets the core current
    * - MP1, MP2
      - 20 / 1 (4 fingers)
-     - wide for a low overdrive at 25 uA
+     - core mirror
+   * - MN3
+     - 10 / 2 (2 fingers)
+     - as MN1, copies the core current into ``po``
+   * - MP3
+     - 10 / 1 (2 fingers)
+     - half of MP2, 2.8 uA into MC1 at typ
+   * - MC1
+     - 5 / 2
+     - gate-source voltage of 0.27 V at typ, weak inversion
+   * - MC2
+     - 10 / 0.5 (2 fingers)
+     - follower that holds the gate of MC1, 18 uA at typ
+   * - R2
+     - rppd, 1 / 57.3 (15 kOhm)
+     - sets the share of the gate-source term
+   * - MP4
+     - 20 / 1 (4 fingers)
+     - takes the sum, 25 uA at typ
    * - MO1 to MO5
      - 40 / 1 (8 fingers each)
-     - twice MP2, saturated down to 0.24 V across them (pin at 0.9 V on 1.14 V)
+     - twice MP4, saturated down to 0.24 V across them (pin at 0.9 V on 1.14 V)
    * - MS1
      - 0.15 / 10
      - weak pull-up, under 1 uA
    * - MS2
-     - 1 / 1
-     - outweighs MS1 as soon as ``nb`` is up
+     - 5 / 1
+     - outweighs MS1 at the low ``nb`` of the weak-inversion core
    * - MS3
      - 1 / 0.5
      - start-up injection from ``pb`` to ``nb``
-   * - MS4, MD1, MD2, MI1, MI2
+   * - MS4, MD1, MD2, MD3, MI1, MI2
      - 0.5 to 1 / 0.13
      - power-down switches and the ``pd_n`` inverter
 
-Wire loads are 16 fF on ``pb`` (11 pins and 50 um) and 9 fF on ``nb`` (7 pins and 20 um). The
-output nets carry their wire loads at the level above.
+Wire loads are 15 fF on ``po`` (10 pins and 50 um), 9 fF on ``pb`` (7 pins and 20 um) and 10 fF
+on ``nb`` (8 pins and 20 um). The output nets carry their wire loads at the level above.
 
 Testbench
 ---------
@@ -85,39 +125,114 @@ L = 1 um through a current probe. The supply and ``pd_n`` ramp up together over 
 at 4 us and rises again at 6 us (1 kOhm source, 1 ns edges), and the run ends at 9 us. A second run
 holds all five outputs at 0.4, 0.65 and 0.9 V in turn.
 
+Three more runs, at -40, 27 and 125 C, measure the loaded outputs 3 us after a 1 us supply ramp with
+``pd_n`` high, at the corner's own process, supply and passives. Each deck places its ``.temp`` card
+after the corner's header and carries a thermometer (a B source equal to ``temper``). The bench
+stops with an error when any sample of the thermometer is more than 0.01 C off, or when an output
+still moves by more than 0.2 % between the last two 0.4 us windows.
+
 .. list-table:: Figures of the bias bench
    :header-rows: 1
 
    * - figure
      - meaning
    * - ib_ua, ib_min_ua, ib_max_ua
-     - mean, least and largest output current at the end of the run
+     - mean, least and largest output current at the end of the first run
    * - start_ns
      - from the ``pd_n`` rise to the last time any output lies outside 5 % of its final value
    * - powerup_ns
      - the same after the supply ramp ends (0 when the outputs settled during the ramp)
    * - off_ua, off_supply_ua
-     - largest output current and the supply current in power-down
+     - largest output current and the supply current in power-down, 1.6 to 2 us after ``pd_n``
+       fell
    * - supply_ma
      - supply current with the five loads running
    * - ib_pin_min_ua, ib_pin_max_ua
      - least and largest output current over the pins held at 0.4 to 0.9 V
+   * - ib_cold_ua, ib_room_ua, ib_hot_ua
+     - mean output current at -40, 27 and 125 C
+   * - ib_tc_pct
+     - largest deviation of any output at -40 or 125 C from the same output at 27 C, in percent
 
-The bench stops with an error when an output after power-up differs from the same output after
-the restart by more than 5 %.
+The bench also stops with an error when an output after power-up differs from the same output after
+the restart by more than 5 %. The row bias_flat holds ib_tc_pct to at most 3 % at every corner. In the
+drift notes, band 15 at the fast corner drifted 114 MHz more with the old bias_gen than with an
+ideal bias, while the old current moved by 70 % of its 27 C value, which is about 1.6 MHz a percent.
+A limit of 3 % allows a span of 6 % between -40 and 125 C and keeps the bias share of the drift
+within one count of 12.5 MHz.
 
 Results
 -------
 
-All figures are schematic, from the bias bench run by hand with ``signoff sim`` at the corner named.
-ib_min_ua and ib_max_ua equal ib_ua in these runs because the five outputs are identical without
-mismatch, which was not run.
+All figures are schematic, from the bias bench run with ``signoff sim`` at commit 89a2c2a. The
+crossings were run with ``--at``, and the passives at the opposite corner from the transistors with
+a scratch configuration in build/ that has the corners ss with bcs passives at 1.14 V and ff with
+wcs passives at 1.26 V. ib_min_ua and ib_max_ua equal ib_ua in these runs because the five outputs
+are identical without mismatch, which was not run.
 
-.. list-table::
+.. list-table:: Output current over temperature (uA)
+   :header-rows: 1
+
+   * - process, supply, passives
+     - -40 C
+     - 27 C
+     - 125 C
+     - ib_tc_pct
+   * - tt, 1.2 V (typ)
+     - 50.51
+     - 49.98
+     - 50.12
+     - 1.04
+   * - tt, 1.14 V
+     - 49.60
+     - 49.05
+     - 49.13
+     - 1.13
+   * - tt, 1.26 V
+     - 51.36
+     - 50.87
+     - 51.06
+     - 0.96
+   * - ss, 1.14 V, wcs (slow)
+     - 47.90
+     - 47.10
+     - 46.63
+     - 1.68
+   * - ss, 1.26 V, wcs
+     - 49.60
+     - 48.87
+     - 48.50
+     - 1.50
+   * - ff, 1.26 V, bcs (fast)
+     - 53.81
+     - 53.66
+     - 54.63
+     - 1.81
+   * - ff, 1.14 V, bcs
+     - 51.96
+     - 51.74
+     - 52.60
+     - 1.66
+   * - ss, 1.14 V, bcs
+     - 59.67
+     - 59.20
+     - 59.48
+     - 0.80
+   * - ff, 1.26 V, wcs
+     - 43.00
+     - 42.43
+     - 42.44
+     - 1.33
+
+The same circuit swept in 1 C steps (scratch DC decks with the same loads) gave the same currents
+at the three temperatures to 0.01 uA, and no point between them lies further from 27 C than the
+larger of the two ends. Before this design the outputs ran from 38 to 73 uA at typ and from 31 uA
+(ss, 1.14 V, -40 C) to 84 uA (ff, 1.14 V, 125 C).
+
+.. list-table:: Other figures
    :header-rows: 1
 
    * - corner
-     - ib_ua
      - ib_pin_min_ua
      - ib_pin_max_ua
      - start_ns
@@ -125,83 +240,167 @@ mismatch, which was not run.
      - off_supply_ua
      - supply_ma
    * - typ
-     - 50.0
-     - 48.5
-     - 50.8
-     - 140
-     - 0.0004
-     - 0.010
-     - 0.301
+     - 48.48
+     - 50.75
+     - 56
+     - 0.0001
+     - 0.084
+     - 0.289
    * - slow
-     - 60.5
-     - 58.8
-     - 62.4
-     - 175
-     - 0.0068
-     - 0.145
-     - 0.365
+     - 45.17
+     - 47.63
+     - 87
+     - 0.0067
+     - 0.98
+     - 0.274
    * - fast
-     - 46.3
-     - 44.6
-     - 46.7
-     - 113
-     - 0.0003
-     - 0.003
-     - 0.278
+     - 52.02
+     - 54.43
+     - 41
+     - 0.0007
+     - 0.015
+     - 0.309
    * - ss, 1.14 V, -40 C
-     - 31.2
-     - 29.7
-     - 31.7
-     - 143
-     - 0.0004
-     - 0.001
-     - 0.188
+     - 45.95
+     - 48.97
+     - 55
+     - 0.0001
+     - 0.004
+     - 0.273
    * - ff, 1.14 V, 125 C
-     - 84.2
-     - 81.2
-     - 86.8
-     - 146
-     - 0.031
-     - 0.82
-     - 0.508
+     - 50.60
+     - 53.39
+     - 82
+     - 0.032
+     - 4.7
+     - 0.312
+   * - ss, 1.14 V, bcs, 27 C
+     - 57.32
+     - 60.72
+     - 63
+     - 0.0006
+     - 0.025
+     - 0.342
+   * - ff, 1.26 V, wcs, 27 C
+     - 41.15
+     - 42.81
+     - 51
+     - 0.0003
+     - 0.28
+     - 0.247
 
-powerup_ns was 0 at every corner: the outputs settled before the 1 us supply ramp ended. The
-supply current of 0.301 mA at typ is within the budget of 0.35 mA.
+powerup_ns was 0 in every run. The supply current of 0.289 mA at typ is within the budget of
+0.45 mA. The outputs move by under 7 % from 0.4 to 0.9 V on the pin in every run.
 
-The spread follows from the constant-gm principle. At typical process and resistors the current
-falls to 0.76 of its 27 C value at -40 C and rises to 1.46 at 125 C. R1 moves by 10 % between the
-resistor corners, and the current moves against it by 13 % (res_wcs) and 16 % (res_bcs). Process
-alone moves it by about 2 % (ss and ff at 27 C). These ratios come from scratch operating-point
-decks at 1.2 V. The crossings combine the temperature and resistor extremes and give 31 and 84 uA. The three corners stay within 46 to 61 uA, but the crossings lie
-outside the 35 to 65 uA that the blocks were first checked against, so each block that mirrors
-from bias_gen needs a check at 31 and 84 uA.
+The supply current in power-down is higher than before, 0.98 uA at slow and 4.7 uA at ff, 1.14 V
+and 125 C (0.15 and 0.82 uA before). It is the leakage of the wide weak-inversion core, which
+``pb`` mirrors into MP1 and MP3 once the core is off. A second pull-up on ``pb`` would halve it
+(2.5 uA at ff, 1.14 V and 125 C, scratch deck) for one more MOSFET, and was left out because each
+MOSFET of bias_gen costs about 4.5 CPU-seconds of every loop run.
 
-A scratch deck with a 20 us supply ramp and ``pd_n`` tied to the supply, then a 10 ns low pulse on
-``pd_n``, started and restarted the reference at the three corners and at both crossings, with
-``su`` below 13 mV in steady state.
+A 60 mV step on the supply in 1 ns (scratch decks, ss at 1.14 V and -40 C, ff at 1.26 V at -40
+and 125 C) moved the output by 1.6 to 1.8 % and the gate-source voltage by 0.3 to 0.6 %, and both
+settled without ringing, so the loop of MC1 and MC2 is stable at those points.
+
+Effect on the VCO
+-----------------
+
+The vco bench at ss, 1.14 V and -40 C (``--corner slow --at temp=-40``) and the drift bench at typ
+were run on the VCO, buffer and ILFD of commit 21c20d2, once with the old bias_gen (a clone of main
+at f2d0e3a, whose blocks and benches equal 21c20d2) and once with this one (commit 89a2c2a). All
+figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - old bias_gen
+     - this bias_gen
+   * - buffer_swing_vpp, ss, 1.14 V, -40 C
+     - 0.465
+     - 0.870
+   * - reach_margin_mhz, ss, 1.14 V, -40 C
+     - -20.97
+     - -16.79
+   * - current (VCO core, mA), ss, 1.14 V, -40 C
+     - 1.94
+     - 2.97
+   * - buffer_current (mA), ss, 1.14 V, -40 C
+     - 2.82
+     - 4.26
+   * - cpu_seconds of the vco bench
+     - 342
+     - 466
+   * - drift_mhz, typ
+     - 133.1
+     - 53.7
+   * - drift_warm_mhz, typ
+     - -103.0
+     - -14.4
+   * - drift_cool_mhz, typ
+     - -21.9
+     - 32.7
+   * - drift_reach_mhz, typ
+     - -103.0
+     - -14.4
+   * - cpu_seconds of the drift bench
+     - 256
+     - 344
+
+The LO swing at the cold crossing now meets lo_swing, and the drift at typ falls to the 54 MHz that
+the devices make at constant current. The reach rows still miss, by 17 MHz at the cold crossing and
+14 MHz in the drift, and mending them is left to the VCO. The benches take more CPU because every
+deck carries six more MOSFETs and the tank runs at a larger swing in the cold. One deck (band 8 at
+ss, 1.14 V and -40 C) took 32.8 CPU-seconds against 28.5.
 
 Design notes
 ------------
 
 The first scratch decks of the core used single fingers up to 40 um wide (PMOS) and 160 um (NMOS).
 The models are not usable there. At L = 1 um, 0.6 V on the drain, 0.56 V of gate drive on the PMOS
-and 0.4 V on the NMOS (tt, 27 C), the current per um of a single-finger sg13_lv_pmos is 1.8 to 2.0 uA from 2 to 15 um of width, but 0.27 uA at 40 um and
-0.06 uA at 80 um, and that of the sg13_lv_nmos keeps rising with width (4.4 uA at 2 um, 9.6 uA at
-80 um). A weak-inversion core built that way gave 11 uA at an output whose core branches carried
-31 uA each. Every device in bias_gen is therefore split into fingers of 5 um, and each mirror uses
-one finger width throughout.
-
-The core sits in moderate inversion because the long NMOS devices depend strongly on their drain
-voltage. An sg13_lv_nmos of 5 / 2 carries 27 % more from 0.2 to 0.6 V on the drain at 0.25 V on
-the gate, and 13.5 % more at 0.45 V on the gate (scratch DC decks, tt, 27 C). With ``nb`` at
-0.46 V and MN2's drain 0.56 V above its source, the two devices differ by about 0.1 V.
+and 0.4 V on the NMOS (tt, 27 C), the current per um of a single-finger sg13_lv_pmos is 1.8 to
+2.0 uA from 2 to 15 um of width, but 0.27 uA at 40 um and 0.06 uA at 80 um, and that of the
+sg13_lv_nmos keeps rising with width (4.4 uA at 2 um, 9.6 uA at 80 um). A weak-inversion core built
+that way gave 11 uA at an output whose core branches carried 31 uA each. Every device in bias_gen is
+therefore split into fingers of 5 um.
 
 The output mirrors were first 80 / 2 with the core PMOS at 40 / 2, for the best output resistance.
 That put about 13 pF of gate on ``pb``, and the core, charging it with its own current, took 462 ns
-to start after ``pd_n`` rose (bias bench, typ). At 40 / 1 the gate area is a quarter, the start is
-140 ns, and the output still moves by under 7 % from 0.4 to 0.9 V on the pin at every corner.
+to start after ``pd_n`` rose (bias bench, typ). At 40 / 1 the gate area is a quarter and the start
+was 140 ns. The outputs now hang on ``po``, so ``pb`` carries only the core mirror and MP3, and the
+start is 41 to 87 ns.
+
+The plain beta multiplier (MN1 5 / 2, MN2 four times wider, R1 5 kOhm, outputs on ``pb``) ran in
+moderate inversion, where its current grows with temperature faster than linearly. It gave 38, 50
+and 73 uA at -40, 27 and 125 C at typ. With the gate-source branch added to that core, the best
+weighting still left the sum 1.8 % high at both ends at typ and 2.6 % at slow and fast (scratch DC
+sweeps), because the core current bows upward and the gate-source term is nearly straight. The
+core was moved into weak inversion (MN1 10 / 2, ratio 8), which straightens its current. MC1 was
+then narrowed from 20 / 2 to 5 / 2 and given twice the current, which lowers the slope of its
+gate-source voltage relative to its value, gives that term the larger share and shrinks the bow
+that the core leaves. Together they brought the worst case from 2.6 % to 1.8 %.
+
+A resistor across MN1 was tried first as the falling term, because it adds no MOSFET. It gave the
+core a second operating point. With R2 at 40 to 160 um the scratch DC sweeps settled at 15 to 32 uA,
+with ``nb`` at 0.2 to 0.3 V and MN1 nearly off, where MN2 carries the current that the resistor
+sets. The sweeps settled there with the start-up circuit in place, so the resistor was dropped for
+the separate branch of MC1, MC2 and R2, which has no operating point of its own.
+
+With MN1 at 10 / 2 and the old MS2 (1 / 1), ``nb`` at ss, 1.26 V and -40 C sat at 0.37 V, too low
+for MS2 to hold ``su`` against MS1. ``su`` rose to 0.76 V, MS3 passed current into the core, and
+the output at -40 C came out 4 % high (scratch DC sweep). MS2 was widened to 5 / 1, which holds
+``su`` below 20 mV from -40 to 125 C at tt, ss and ff with either passive corner, at 1.14 and
+1.26 V (scratch DC sweeps).
+
+In the first power-down, MD1 pulled ``pb`` up and a PMOS pulled ``po`` up, and the gate of MC2 was
+left floating. MC1 discharged it only through its own falling current, so MC2 kept drawing a
+current through R2 that decayed slowly, 0.31 uA at typ and 2.6 uA at fast 2 us after ``pd_n`` fell
+(bias bench). MD1 now pulls ``po`` up and MD3 pulls the gate of MC2 low, which brought the fast
+corner to 0.015 uA without another MOSFET.
 
 Not run
 -------
 
-Mismatch between the outputs, supply noise rejection and an extracted view were not run.
+Mismatch between the outputs and between the two terms, supply noise rejection and an extracted
+view were not run. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
+MN2 than the moderate-inversion core it replaces.
