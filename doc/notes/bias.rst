@@ -289,7 +289,7 @@ larger of the two ends. Before this design the outputs ran from 38 to 73 uA at t
      - 0.28
      - 0.247
 
-powerup_ns was 0 in every run. The supply current of 0.289 mA at typ is within the budget of
+powerup_ns was 0 in every run, and each run took 8.5 to 13.2 CPU-seconds. The supply current of 0.289 mA at typ is within the budget of
 0.45 mA. The outputs move by under 7 % from 0.4 to 0.9 V on the pin in every run.
 
 The supply current in power-down is higher than before, 0.98 uA at slow and 4.7 uA at ff, 1.14 V
@@ -347,11 +347,11 @@ figures are schematic.
      - 256
      - 344
 
-The LO swing at the cold crossing now meets lo_swing, and the drift at typ falls to the 54 MHz that
-the devices make at constant current. The reach rows still miss, by 17 MHz at the cold crossing and
-14 MHz in the drift, and mending them is left to the VCO. The benches take more CPU because every
-deck carries six more MOSFETs and the tank runs at a larger swing in the cold. One deck (band 8 at
-ss, 1.14 V and -40 C) took 32.8 CPU-seconds against 28.5.
+The LO swing at the cold crossing now meets lo_swing, and the drift at typ falls from 133 to
+54 MHz. The reach rows still miss, by 17 MHz at the cold crossing and 14 MHz in the drift, and
+mending them is left to the VCO. The benches take more CPU. Every deck carries six more MOSFETs,
+and one deck (band 8 at ss, 1.14 V and -40 C, run alone from each bench's folder) took 32.8
+CPU-seconds against 28.5.
 
 Design notes
 ------------
