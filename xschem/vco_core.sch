@@ -28,7 +28,7 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=tankp}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.5u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail: 64 x ib_vco, swing kept under varactor inversion} 560 -80 0 0 0.2 0.2 {}
+T {tail: 64 x ib_vco, the least that keeps the lo swing at slow} 560 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ib_vco}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
@@ -229,7 +229,7 @@ T {4 pins, 10 um} 40 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1510 0 1 {name=l127 lab=ib_vco}
 C {lab_pin.sym} 0 1570 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M10 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inversion half of the varactor, steepest near 0.9 v; 34:20 with m8 keeps the local gain within 1.25:1} 300 1460 0 0 0.2 0.2 {}
+T {inversion half of the varactor, steepest near 0.93 v. 20 um against 34 of m8 keeps the local gain within 1.25 to 1} 300 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 1510 0 1 {name=l129 lab=vctrl}
 C {lab_pin.sym} 240 1540 0 0 {name=l130 lab=tankp}
 C {lab_pin.sym} 280 1570 0 1 {name=l131 lab=vctrl}
@@ -241,6 +241,6 @@ C {lab_pin.sym} 500 1540 0 0 {name=l134 lab=tankn}
 C {lab_pin.sym} 540 1570 0 1 {name=l135 lab=vctrl}
 C {lab_pin.sym} 540 1540 0 1 {name=l136 lab=vctrl}
 C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=C5 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
-T {0.73 pf on vctrl: holds down the 2f ripple, which bends the curve at both ends} 1080 1460 0 0 0.2 0.2 {}
+T {0.73 pf holds down the second-harmonic ripple on vctrl} 1080 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 1510 0 1 {name=l140 lab=vctrl}
 C {lab_pin.sym} 1040 1570 0 1 {name=l141 lab=vss}
