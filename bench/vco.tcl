@@ -10,25 +10,25 @@ namespace eval vco {
     variable edge 20e-12
 
     # sweep: every band takes vctrl from low to high and back at rate
-    variable low 0.17
-    variable high 1.03
-    variable rate 0.45e9
+    variable low 0.13
+    variable high 1.06
+    variable rate 0.5e9
     variable trips 2
-    variable start 6.5e-9
-    variable half 0.2
+    variable start 5.5e-9
+    variable half 0.3
     variable nearest 3
 
     # The source leads vctrl by rate times lag, because R3 and the capacitance on vctrl
-    # (C5 and the varactors, up to 2 pF) lag a plain ramp by up to 0.9 V. An error in lag
+    # (C5 and the varactors, 1.2 to 2 pF) lag a plain ramp by about 0.9 V. An error in lag
     # bends the sweep a little and moves no figure, since each period is placed at its
     # own mean vctrl.
-    variable lag 2.0e-9
+    variable lag 1.8e-9
 
     # Hold after a band change, by the highest bit that changes. Either way the bottom
     # plates of that bit move through 5 kOhm (1.3 ns for bit 3), and a switch that closes
     # stays lossy until they fall below its threshold, which takes the tank swing down for
     # a while.
-    variable holds {0.8e-9 1.5e-9 3.0e-9 4.5e-9}
+    variable holds {0.6e-9 1.2e-9 2.5e-9 4.0e-9}
 
     # bands in Gray order, so that each change moves one bit
     variable order {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8}
@@ -163,8 +163,9 @@ wrdata $file v(tankp) v(tankn) v(vctrl) v(lo_p) v(lo_n) i(vtap) i(vcore) i(vbuff
 }
 
 # One record a period of the tank, between rising zero crossings of tankp - tankn:
-# from, to, frequency, mean vctrl, least single-ended amplitude, core and buffer
-# currents, buffer swing at the fundamental (peak to peak) and buffer common mode.
+# from, to, frequency, mean vctrl, least single-ended amplitude, lowest tank voltage,
+# core and buffer currents, buffer swing at the fundamental (peak to peak) and buffer
+# common mode.
 proc vco::periods {data} {
     foreach column {time v(tankp) v(tankn) v(vctrl) v(lo_p) v(lo_n) i(vtap) i(vcore) i(vbuffer)} {
         if {![dict exists $data $column]} {
@@ -240,17 +241,19 @@ proc vco::periods {data} {
         set amplitude [expr {0.5 * min([lindex $highs 0] - [lindex $lows 0], [lindex $highs 1] - [lindex $lows 1])}]
         set swing [expr {4 * hypot($in, $quadrature) / $period}]
         lappend records [dict create from $from to $to frequency [expr {1.0 / $period}] \
-            vctrl $vctrl amplitude $amplitude core $current buffer $buffer swing $swing \
-            common $level widest $widest]
+            vctrl $vctrl amplitude $amplitude low [expr {min([lindex $lows 0], [lindex $lows 1])}] \
+            core $current buffer $buffer swing $swing common $level widest $widest]
     }
     return $records
 }
 
-# the records of one leg; a time step over a fiftieth of a period fails
+# the records of one leg, those whose middle lies in it; a time step over a fiftieth of a
+# period fails
 proc vco::leg {records from to} {
     set kept {}
     foreach record $records {
-        if {[dict get $record from] >= $from && [dict get $record to] <= $to} {
+        set middle [expr {0.5 * ([dict get $record from] + [dict get $record to])}]
+        if {$middle >= $from && $middle < $to} {
             if {[dict get $record widest] > 0.02 / [dict get $record frequency] * 1.001} {
                 error "a time step of [format %.3g [dict get $record widest]] s at [format %.4g [dict get $record from]] s exceeds a fiftieth of the period"
             }
@@ -549,6 +552,7 @@ proc vco::main {} {
     set amplitudes {}
     set swings {}
     set commons {}
+    set depths {}
     dict for {band runs} [by_band $records $legs] {
         foreach control $levels {
             if {[catch {at $runs $control} frequency]} {
@@ -562,15 +566,16 @@ proc vco::main {} {
                 lappend amplitudes [dict get $record amplitude]
                 lappend swings [dict get $record swing]
                 lappend commons [dict get $record common]
+                lappend depths [expr {$v - [dict get $record low]}]
             }
-            if {$band == 8 && abs($v - 0.6) <= 0.025} {
+            if {$band == 8 && abs($v - 0.6) <= 0.05} {
                 lappend core [dict get $record core]
                 lappend buffer [dict get $record buffer]
             }
         }
     }
     if {![info exists core]} {
-        error "no period of band 8 lies within 25 mV of 0.6 V"
+        error "no period of band 8 lies within 50 mV of 0.6 V"
     }
     write_table [file join $dir vco_table.txt] $table
 
@@ -583,4 +588,5 @@ proc vco::main {} {
     puts [format "buffer_swing_vpp = %.3f" [measure::worst_low $swings]]
     puts [format "buffer_cm_low_v = %.3f" [measure::worst_low $commons]]
     puts [format "buffer_cm_high_v = %.3f" [measure::worst_high $commons]]
+    puts [format "varactor_depth_v = %.3f" [measure::worst_high $depths]]
 }

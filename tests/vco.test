@@ -102,13 +102,14 @@ test vco-periods-steady {a 6.4 GHz tank of 0.4 V peak, buffer 1 V pp at the fund
          [near [dict get $record frequency] 6.4e9 6.4e5] \
          [near [dict get $record vctrl] 0.6 1e-9] \
          [near [dict get $record amplitude] 0.4 2e-3] \
+         [near [dict get $record low] 0.8 2e-3] \
          [near [dict get $record core] 3.6e-3 1e-9] \
          [near [dict get $record buffer] 5e-3 1e-9] \
          [near [dict get $record swing] 1.0 5e-3] \
          [near [dict get $record common] 0.9 1e-6]
 } -cleanup {
     removeFile vco_run.dat
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test vco-periods-follow-vctrl {each period holds the frequency at its own mean vctrl} -setup {
     # 400 MHz/V and a bend of 200 MHz/V^2, vctrl from 0.2 V at 0.25 V/ns
@@ -157,10 +158,11 @@ test vco-periods-no-file {a run that wrote nothing fails} -body {
     vco::periods [hokan::columns [file join $here cases no_such_run.dat]]
 } -returnCodes error -match glob -result {no data file*}
 
-test vco-leg-window {a leg keeps the periods that lie wholly inside it} -body {
+test vco-leg-window {a leg keeps the periods whose middle lies in it} -body {
     set records [lmap from {0 1 2 3} {dict create from $from to [expr {$from + 1}] frequency 1.0 widest 0.01}]
-    lmap record [vco::leg $records 0.5 3.5] {dict get $record from}
-} -result {1 2}
+    list [lmap record [vco::leg $records 0.5 3.5] {dict get $record from}] \
+         [lmap record [vco::leg $records 0.6 3.6] {dict get $record from}]
+} -result {{0 1 2} {1 2 3}}
 
 test vco-leg-coarse {a time step over a fiftieth of the period fails} -body {
     vco::leg [list [dict create from 0 to 1e-10 frequency 1e10 widest 2.1e-12]] 0 1
@@ -201,7 +203,7 @@ test vco-at-too-few {two points within reach of x fail} -body {
 } -returnCodes error -match glob -result {a leg has 2 periods within*}
 
 test vco-at-one-bad-leg {a second leg that misses x fails} -body {
-    vco::at [list [points {0.5 6.0e9 0.55 6.01e9 0.65 6.02e9}] [points {0.2 5.9e9 0.25 5.91e9 0.3 5.92e9}]] 0.6
+    vco::at [list [points {0.5 6.0e9 0.55 6.01e9 0.65 6.02e9}] [points {0.1 5.9e9 0.15 5.91e9 0.2 5.92e9}]] 0.6
 } -returnCodes error -match glob -result {*(0 below, 0 above)*}
 
 test vco-at-no-legs {a band without legs fails} -body {
