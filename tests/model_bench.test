@@ -1,0 +1,621 @@
+# model bench measurements on signals and tables with known answers
+
+source [file join $root bench model.tcl]
+
+set model_cases [file join $here cases]
+set env(SIGNOFF_VDD) 1.2
+
+proc model_near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# waveforms of the oscillator section: a tank whose frequency and control voltage step
+# at the given times, phase continuous, and an ilfd output at half the tank's phase;
+# levels is a list of {start frequency vctrl}
+proc model_oscillator_data {levels step stop {slip_at ""}} {
+    set times {}
+    set tankp {}
+    set tankn {}
+    set vctrl {}
+    set vcp {}
+    set iout {}
+    set phase 0.0
+    set index 0
+    set count [expr {int(round($stop / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        while {$index + 1 < [llength $levels] && $t >= [lindex $levels $index+1 0]} {
+            incr index
+        }
+        lassign [lindex $levels $index] start frequency control
+        if {$i > 0} {
+            set phase [expr {$phase + 2 * acos(-1) * $frequency * $step}]
+        }
+        set half [expr {$phase / 2}]
+        if {$slip_at ne "" && $t > $slip_at} {
+            set half [expr {$half + acos(-1) * ($t - $slip_at) / 1e-9}]
+        }
+        lappend times $t
+        lappend tankp [expr {1.2 + 0.4 * sin($phase)}]
+        lappend tankn [expr {1.2 - 0.4 * sin($phase)}]
+        lappend vctrl [expr {$control + 0.05 * cos(2 * $phase)}]
+        lappend vcp $control
+        lappend iout [expr {0.6 + 0.6 * sin($half)}]
+    }
+    return [dict create time $times v(tankp) $tankp v(tankn) $tankn v(vctrl) $vctrl v(vcp) $vcp v(iout) $iout]
+}
+
+# finite numbers
+
+test model-finite {numbers pass, words and non-finite values fail} -body {
+    list [model::finite 1e-12] [model::finite -3] [model::finite nan] [model::finite Inf] \
+        [model::finite 1e400] [model::finite abc] [catch {model::require_finite "x" 1 NaN}]
+} -result {1 1 0 0 0 0 1}
+
+# waveform spans
+
+test model-span-mean {mean of a ramp over part of it, read from the inside only} -body {
+    set t {0 1 2 3 4}
+    set v {0 10 20 30 40}
+    list [model::span_mean $t $v 1.5 3.5] [catch {model::span_mean $t $v 3 5}] [catch {model::span_mean $t $v 2 2}]
+} -result {25.0 1 1}
+
+test model-span-fundamental {peak amplitude of a sine over whole periods, with an offset} -body {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 1e-12}]
+        lappend t $time
+        lappend v [expr {0.7 + 0.25 * sin(2 * acos(-1) * 1e9 * $time + 0.3)}]
+    }
+    model_near [model::span_fundamental $t $v 1e9 0 4e-9] 0.25 1e-5
+} -result 1
+
+test model-running-integral {integral of a constant and of a ramp} -body {
+    list [model::running_integral {0 1 2} {2 2 2}] [model::running_integral {0 1 2} {0 1 2}]
+} -result {{0.0 2.0 4.0} {0.0 0.5 2.0}}
+
+test model-inside {crossings inside a span, ends included} -body {
+    model::inside {1 2 3 4 5} 2 4
+} -result {2 3 4}
+
+# loop filter
+
+# one ac point of the filter with known parts: admittance at vcp with vctrl held, the
+# current through R3 and the zero node over vcp
+proc model_filter_point {frequency r1 c1 c2 r3} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    # branch R1 + 1/(j w C1): admittance 1 / (R1 - j / (w C1))
+    set a $r1
+    set b [expr {-1.0 / ($w * $c1)}]
+    set magnitude [expr {$a * $a + $b * $b}]
+    set branch_re [expr {$a / $magnitude}]
+    set branch_im [expr {-$b / $magnitude}]
+    # zero node: (1/(j w C1)) / (R1 + 1/(j w C1)) = 1 / (1 + j w R1 C1)
+    set x [expr {$w * $r1 * $c1}]
+    set zero_re [expr {1.0 / (1 + $x * $x)}]
+    set zero_im [expr {-$x / (1 + $x * $x)}]
+    return [list $frequency [expr {$branch_re + 1.0 / $r3}] [expr {$branch_im + $w * $c2}] \
+        [expr {1.0 / $r3}] 0.0 $zero_re $zero_im]
+}
+
+test model-filter-known {R1, C1, C2 and R3 back from an ac point, at two sets of values} -body {
+    set result {}
+    foreach parts {{5600 120e-12 0.83e-12 1000} {6270 132e-12 0.9e-12 1110}} {
+        set values [model::filter_values {*}[model_filter_point 4e6 {*}$parts]]
+        foreach key {r1_ohm c1_f c2_f r3_ohm} expected $parts {
+            lappend result [model_near [dict get $values $key] $expected [expr {1e-9 * $expected}]]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test model-filter-bad {a garbled number, no current through R3 or a zero node that leads fail} -body {
+    set point [model_filter_point 4e6 5600 120e-12 0.83e-12 1000]
+    list [catch {model::filter_values {*}[lreplace $point 1 1 x]}] \
+        [catch {model::filter_values {*}[lreplace $point 3 3 0.0]}] \
+        [catch {model::filter_values {*}[lreplace $point 6 6 0.1]}]
+} -result {1 1 1}
+
+# oscillator section
+
+test model-code-sources {a change from band 7 to band 8 moves every bit once, through 1 kOhm} -body {
+    set text [model::code_sources band 4 {0 7 1e-9 8}]
+    list [regexp {vband3 band3_drive 0 pwl\(0 0 1.00000e-09 0 1.05000e-09 \{vdd\}\)} $text] \
+        [regexp {vband0 band0_drive 0 pwl\(0 \{vdd\} 1.00000e-09 \{vdd\} 1.05000e-09 0\)} $text] \
+        [regexp {rband2 band2_drive band2 1k} $text]
+} -result {1 1 1}
+
+test model-window-figures {frequency and mean control voltage of each level of a staircase} -body {
+    set levels {{0 6.3e9 0.35} {2e-9 6.35e9 0.45} {4e-9 6.41e9 0.55}}
+    set data [model_oscillator_data $levels 2e-12 6e-9]
+    set figures [model::window_figures $data {{0.5e-9 2e-9} {2.3e-9 4e-9 2} {4.3e-9 6e-9 4}}]
+    set result {}
+    foreach figure $figures level $levels {
+        lappend result [model_near [dict get $figure frequency] [lindex $level 1] 10e3] \
+            [model_near [dict get $figure vctrl] [lindex $level 2] 1e-4] \
+            [model_near [dict get $figure amplitude] 0.4 1e-3]
+    }
+    lappend result [dict get [lindex $figures 1] periods] [dict get [lindex $figures 2] periods]
+} -result {1 1 1 1 1 1 1 1 1 2 4}
+
+test model-window-charge {charge into vctrl through R3 follows the difference of vcp and vctrl} -body {
+    set data [model_oscillator_data {{0 6.4e9 0.6}} 2e-12 2e-9]
+    # vcp 10 mV above vctrl's mean through 1 kOhm puts 10 uA in, 1e-14 C a nanosecond,
+    # and the windows' mean charges lie as far apart as their starts
+    dict set data v(vcp) [lmap v [dict get $data v(vcp)] {expr {$v + 0.01}}]
+    lassign [model::window_figures $data {{0.2e-9 0.7e-9 2} {1.2e-9 1.7e-9 2}} 1000.0] a b
+    set expected [expr {1e-5 * ([dict get $b from] - [dict get $a from])}]
+    list [model_near [expr {[dict get $b charge] - [dict get $a charge]}] $expected 1e-17] \
+        [model_near $expected 0.94e-14 0.01e-14]
+} -result {1 1}
+
+test model-window-coarse {a time step over a fiftieth of the vco period fails} -body {
+    model::window_figures [model_oscillator_data {{0 6.4e9 0.6}} 4e-12 2e-9] {{0.2e-9 1.8e-9}}
+} -returnCodes error -match glob -result {*over a fiftieth*}
+
+test model-window-missing {a missing column or too short a window fails} -body {
+    set data [model_oscillator_data {{0 6.4e9 0.6}} 2e-12 2e-9]
+    list [catch {model::window_figures [dict remove $data v(iout)] {{0.2e-9 1.8e-9}}}] \
+        [catch {model::window_figures $data {{0.2e-9 0.4e-9}}}] \
+        [catch {model::window_figures $data {{0.2e-9 0.5e-9 6}}}]
+} -result {1 1 1}
+
+test model-ilfd-slips {an ilfd at half the tank slips nothing, one that drifts half a cycle a nanosecond slips} -body {
+    set locked [model_oscillator_data {{0 6.4e9 0.6}} 2e-12 8e-9]
+    set slipping [model_oscillator_data {{0 6.4e9 0.6}} 2e-12 8e-9 1e-9]
+    list [model::ilfd_slips $locked 0.5e-9 8e-9] [expr {[model::ilfd_slips $slipping 0.5e-9 8e-9] > 0}]
+} -result {0 1}
+
+# band search: 16 bands with the given frequencies, counting the bands asked for
+proc model_band_table {frequencies bands} {
+    global model_asked
+    lappend model_asked {*}$bands
+    set result [dict create]
+    foreach band $bands {
+        dict set result $band [lindex $frequencies $band]
+    }
+    return $result
+}
+
+proc model_rising_bands {} {
+    set frequencies {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend frequencies [expr {5.9e9 + 60e6 * $band}]
+    }
+    return $frequencies
+}
+
+test model-search-known {binary search, then the nearer of the band found and the next} -body {
+    set ::model_asked {}
+    set frequencies [model_rising_bands]
+    # band 5 is 6.2 GHz and band 6 6.26 GHz: 6.24 is nearer 6; 6.55 lies between 10 and 11
+    lassign [model::search_bands [list model_band_table $frequencies] {6.24e9 6.4e9 6.55e9}] bands known
+    list $bands [lsort -integer -unique $::model_asked]
+} -result {{6 8 11} {4 5 6 8 9 10 11 12}}
+
+test model-search-broken-bank {a bank whose top bit falls misleads the binary search as it would the sequencer} -body {
+    set frequencies [model_rising_bands]
+    # bands 8 to 15 swapped with 0 to 7: the search climbs to band 15 at 6.32 GHz while
+    # band 0 at 6.38 GHz is nearer
+    set swapped [concat [lrange $frequencies 8 end] [lrange $frequencies 0 7]]
+    lindex [model::search_bands [list model_band_table $swapped] {6.4e9}] 0
+} -result 15
+
+test model-search-garbled {a band that the measure leaves out or reads as a word fails} -body {
+    set frequencies [lreplace [model_rising_bands] 8 8 fast]
+    list [catch {model::search_bands [list model_band_table $frequencies] {6.4e9}}] \
+        [catch {model::search_bands {apply {{bands} {return {}}}} {6.4e9}}]
+} -result {1 1}
+
+test model-change-settle {the largest bit that turns on sets the wait} -body {
+    list [model::change_settle 6 7] [model::change_settle 9 10] [model::change_settle 11 12] \
+        [model::change_settle 7 8] [model::change_settle 8 7]
+} -result {0.8e-9 3.5e-9 6.5e-9 8e-9 8e-9}
+
+test model-staircase-plan {serpentine levels: up, then down after the band change, times rising} -body {
+    set plan [model::staircase_plan {6 7} {6 6.25e9 7 6.3e9}]
+    set order [lmap segment $plan {string cat [dict get $segment band] : [dict get $segment level]}]
+    set rising 1
+    set previous -1
+    foreach segment $plan {
+        if {[dict get $segment start] <= $previous || [dict get $segment from] >= [dict get $segment to]} {
+            set rising 0
+        }
+        set previous [dict get $segment start]
+    }
+    list [lrange $order 6 9] $rising [dict get [lindex $plan 0] from] \
+        [model_near [expr {[dict get [lindex $plan 8] from] - [dict get [lindex $plan 8] start]}] 8e-10 1e-15]
+} -result {{6:0.85 6:0.95 7:0.95 7:0.85} 1 8e-9 1}
+
+test model-staircase-sources {the vcp source steps at each level through twice the step, and the band changes once} -body {
+    set plan [model::staircase_plan {6 7} {6 6.25e9 7 6.3e9}]
+    lassign [model::staircase_sources $plan] source changes
+    # 0.45 is the boost of the step up to 0.35 and of the step down to 0.55, and 0.15 that
+    # of the step down to 0.25, each at the start and the end of the boost
+    set tokens [regexp -all -inline {[^ ()]+} $source]
+    list [llength [lsearch -all -exact $tokens 0.35]] [llength [lsearch -all -exact $tokens 0.4500]] \
+        [llength [lsearch -all -exact $tokens 0.1500]] [llength $changes] [lindex $changes 3]
+} -result {4 4 2 4 7}
+
+test model-level-frequencies {a cubic curve comes back exactly from windows that missed their levels} -body {
+    set levels {0.25 0.35 0.45 0.55 0.65}
+    set controls {0.25 0.33 0.44 0.53 0.66}
+    set curve {v {expr {6.2e9 + 4.5e8 * $v - 2.5e8 * $v * $v + 1e8 * $v * $v * $v}}}
+    set measured [lmap v $controls {apply $curve $v}]
+    set result {}
+    foreach level $levels f [model::level_frequencies $levels $controls $measured] {
+        lappend result [model_near $f [apply $curve $level] 1e-3]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test model-level-frequencies-bad {falling controls, too few levels or a word fail} -body {
+    list [catch {model::level_frequencies {0.25 0.35 0.45 0.55} {0.25 0.34 0.33 0.55} {1 2 3 4}}] \
+        [catch {model::level_frequencies {0.25 0.35 0.45} {0.25 0.34 0.45} {1 2 3}}] \
+        [catch {model::level_frequencies {0.25 0.35 0.45 0.55} {0.25 0.34 0.45 0.55} {1 x 3 4}}]
+} -result {1 1 1}
+
+test model-peak-resistance {the largest resistance of a sweep and where it lies} -body {
+    set path [makeFile "frequency resistance reactance\n6.3e9 70 10\n6.4e9 89 1\n6.5e9 80 -9" model_tank.dat]
+    model::peak_resistance $path
+} -cleanup {
+    removeFile model_tank.dat
+} -result {89 6.4e9}
+
+test model-peak-resistance-bad {a peak at the end of the sweep, a missing column or file fail} -body {
+    set edge [makeFile "frequency resistance reactance\n6.3e9 70 10\n6.4e9 80 1\n6.5e9 89 -9" model_tank_edge.dat]
+    set columns [makeFile "frequency reactance\n6.3e9 10\n6.4e9 1" model_tank_columns.dat]
+    list [catch {model::peak_resistance $edge}] [catch {model::peak_resistance $columns}] \
+        [catch {model::peak_resistance [file join $model_cases model_no_such.dat]}]
+} -cleanup {
+    removeFile model_tank_edge.dat
+    removeFile model_tank_columns.dat
+} -result {1 1 1}
+
+# figures of the tuning curves
+
+test model-local-gains {secants between neighbouring levels} -body {
+    lmap gain [model::local_gains {0.25 0.35 0.45} {6.2e9 6.25e9 6.28e9}] {format %.6g $gain}
+} -result {5e+08 3e+08}
+
+test model-kvco-orders {smallest and largest gain and the worst ratio's band, in both orders of the bands} -body {
+    set levels {0.25 0.35 0.45}
+    set steady {6.2e9 6.24e9 6.28e9}
+    set bent {6.3e9 6.36e9 6.38e9}
+    set a [model::kvco_figures $levels [dict create 4 $steady 5 $bent]]
+    set b [model::kvco_figures $levels [dict create 5 $bent 4 $steady]]
+    lmap figures [list $a $b] {
+        list [expr {round([dict get $figures kvco_min] / 1e6)}] [expr {round([dict get $figures kvco_max] / 1e6)}] \
+            [expr {round([dict get $figures ratio_max] * 10)}] [dict get $figures ratio_band]
+    }
+} -result {{200 600 30 5} {200 600 30 5}}
+
+test model-kvco-falling {a band whose curve falls somewhere fails} -body {
+    model::kvco_figures {0.25 0.35 0.45} [dict create 4 {6.2e9 6.24e9 6.23e9}]
+} -returnCodes error -match glob -result {*does not tune upward*}
+
+test model-operating-vctrl {the control voltage for a target by linear interpolation} -body {
+    list [model_near [model::operating_vctrl {0.45 0.55 0.65} {6.36e9 6.39e9 6.42e9} 6.4e9] [expr {0.55 + 0.1 / 3}] 1e-12] \
+        [catch {model::operating_vctrl {0.45 0.55 0.65} {6.36e9 6.39e9 6.42e9} 6.45e9}] \
+        [catch {model::operating_vctrl {0.45 0.55 0.65} {6.36e9 6.35e9 6.42e9} 6.4e9}]
+} -result {1 1 1}
+
+test model-bracket-capacitance {charge over voltage between the windows around a voltage, in any order} -body {
+    set windows [list [dict create vctrl 0.55 charge 1e-13] [dict create vctrl 0.45 charge 3e-14] \
+        [dict create vctrl 0.65 charge 1.6e-13]]
+    list [model_near [model::bracket_capacitance $windows 0.5] 7e-13 1e-25] \
+        [model_near [model::bracket_capacitance $windows 0.6] 6e-13 1e-25] \
+        [catch {model::bracket_capacitance $windows 0.7}]
+} -result {1 1 1}
+
+test model-window-value {a window figure at a voltage between windows} -body {
+    set windows [list [dict create vctrl 0.45 amplitude 0.40] [dict create vctrl 0.55 amplitude 0.38]]
+    model_near [model::window_value $windows amplitude 0.5] 0.39 1e-12
+} -result 1
+
+# detector and pump
+
+test model-reference-source {rising edges at their mid-points, 50 ps long, half a period high} -body {
+    model::reference_source {1e-9}
+} -result "pwl(0 0 9.75000e-10 0 1.02500e-09 {vdd} 3.47500e-09 {vdd} 3.52500e-09 0)"
+
+test model-fb-edge {fb on every second clock edge, from the second or the third} -body {
+    list [format %.4g [model::fb_edge 0 0 0]] [format %.4g [model::fb_edge 1 1 100e-12]]
+} -result {3e-09 1.06e-08}
+
+# a run of two reference cycles: ref at 2 and 7 ns, fb 20 ps late and then 30 ps early;
+# up and down pulses that overlap for 150 ps and a 1 mA pulse for 20 ps and -1 mA for 30 ps
+proc model_pump_file {name {pulses 1}} {
+    set lines [list "time v(ref) v(fb) v(up) v(dn) i(vsense)"]
+    set points {
+        0          0   0   0   0   0
+        1.9999e-9  0   0   0   0   0
+        2.0000e-9  1.2 0   1.2 0   1e-3
+        2.0199e-9  1.2 0   1.2 0   1e-3
+        2.0200e-9  1.2 1.2 1.2 1.2 0
+        2.17e-9    1.2 1.2 1.2 1.2 0
+        2.171e-9   1.2 1.2 0   0   0
+        4.5e-9     0   1.2 0   0   0
+        4.6e-9     0   0   0   0   0
+        6.9699e-9  0   0   0   0   0
+        6.9700e-9  0   1.2 0   1.2 -1e-3
+        6.9999e-9  0   1.2 0   1.2 -1e-3
+        7.0000e-9  1.2 1.2 1.2 1.2 0
+        7.15e-9    1.2 1.2 1.2 1.2 0
+        7.151e-9   1.2 1.2 0   0   0
+        9.5e-9     0   1.2 0   0   0
+        9.6e-9     0   0   0   0   0
+        12e-9      0   0   0   0   0
+    }
+    foreach {t ref fb up dn current} $points {
+        if {!$pulses && $t > 6.9e-9} {
+            set up 0
+            set dn 0
+        }
+        lappend lines "$t $ref $fb $up $dn $current"
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+test model-cycle-figures {phase and charge of each cycle: 20 ps and 20 fC, then -30 ps and -30 fC} -body {
+    set result {}
+    foreach pair [model::cycle_figures [model_pump_file model_pump.dat] {0 1} 0.6] expected {{20e-12 2e-14} {-30e-12 -3e-14}} {
+        lappend result [model_near [lindex $pair 0] [lindex $expected 0] 0.2e-12] \
+            [model_near [lindex $pair 1] [lindex $expected 1] 0.6e-15]
+    }
+    set result
+} -cleanup {
+    removeFile model_pump.dat
+} -result {1 1 1 1}
+
+test model-cycle-figures-bad {a cycle without its pulses, a missing column or a cycle past the end fail} -body {
+    set path [model_pump_file model_pump_nopulse.dat 0]
+    set columns [makeFile "time v(ref) v(fb)\n0 0 0\n1e-9 1.2 1.2" model_pump_columns.dat]
+    list [catch {model::cycle_figures $path {0 1} 0.6} message] [string match *pulse* $message] \
+        [catch {model::cycle_figures $columns {0} 0.6}] \
+        [catch {model::cycle_figures [model_pump_file model_pump_short.dat] {0 1 2} 0.6}]
+} -cleanup {
+    removeFile model_pump_nopulse.dat
+    removeFile model_pump_columns.dat
+    removeFile model_pump_short.dat
+} -result {1 1 1 1}
+
+test model-fb-misses {fb edges less their expected places} -body {
+    set path [model_pump_file model_pump_misses.dat]
+    # the expected edge of cycle 0 with parity 0 is 3 ns plus the delay
+    lmap miss [model::fb_misses $path {0} 0 -1e-9] {format %.4g $miss}
+} -cleanup {
+    removeFile model_pump_misses.dat
+} -result {1.995e-11}
+
+# charge rising through zero at zero_ps with the given slope
+proc model_charges {phases zero slope} {
+    lmap phase $phases {expr {$slope * ($phase - $zero)}}
+}
+
+test model-zero-phase {the zero of a rising charge, on either side of the origin} -body {
+    set phases {-60e-12 -20e-12 20e-12 60e-12}
+    list [model_near [model::zero_phase $phases [model_charges $phases -14e-12 1e-3]] -14e-12 1e-18] \
+        [model_near [model::zero_phase $phases [model_charges $phases 31e-12 0.6e-3]] 31e-12 1e-18]
+} -result {1 1}
+
+test model-zero-phase-bad {a falling charge, no zero inside the phases or a word fail} -body {
+    set phases {-60e-12 -20e-12 20e-12 60e-12}
+    list [catch {model::zero_phase $phases [model_charges $phases 0 -1e-3]} message] [string match *falls* $message] \
+        [catch {model::zero_phase $phases [model_charges $phases 80e-12 1e-3]}] \
+        [catch {model::zero_phase $phases {1 x 2 3}}]
+} -result {1 1 1 1}
+
+test model-charge-slope {the secant across the zero, in A} -body {
+    set phases {-60e-12 -20e-12 20e-12 60e-12}
+    # 0.8 mA below -20 ps and 1.2 mA above: the zero at -14 ps lies in the upper part
+    set charges {-36.8e-15 -4.8e-15 43.2e-15 91.2e-15}
+    model_near [model::charge_slope $phases $charges] 1.2e-3 1e-12
+} -result 1
+
+test model-interpolate {inside, just beyond the end within reach, and too far} -body {
+    list [model::interpolate {0.3 0.6 0.9} {1 2 4} 0.75] [format %.6f [model::interpolate {0.3 0.6 0.9} {1 2 4} 0.95 0.05]] \
+        [catch {model::interpolate {0.3 0.6 0.9} {1 2 4} 1.0 0.05}]
+} -result {3.0 4.333333 1}
+
+test model-ripple-fundamental {a 100 uV sine at fref comes back from under a ramp of 1 mV a cycle} -body {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set time [expr {$i * 5e-12}]
+        lappend t $time
+        lappend v [expr {0.56 + 1e-3 * $time / 5e-9 + 100e-6 * sin(2 * acos(-1) * 200e6 * $time + 1)}]
+    }
+    list [model_near [model::ripple_fundamental $t $v 200e6 2e-9 7e-9] 100e-6 0.5e-6] \
+        [expr {[model::span_fundamental $t $v 200e6 2e-9 7e-9] > 200e-6}]
+} -result {1 1}
+
+test model-held-currents {currents at each control voltage of a dc sweep} -body {
+    model::held_currents [file join $model_cases model_currents_up.dat] {0.3 0.6 0.9}
+} -result {9.00000000e-04 1.00000000e-03 1.02000000e-03}
+
+test model-held-currents-bad {too few points, other voltages or a missing file fail} -body {
+    list [catch {model::held_currents [file join $model_cases model_currents_short.dat] {0.3 0.6 0.9}}] \
+        [catch {model::held_currents [file join $model_cases model_currents_up.dat] {0.3 0.7 0.9}}] \
+        [catch {model::held_currents [file join $model_cases model_no_such.dat] {0.3 0.6 0.9}}]
+} -result {1 1 1}
+
+# injection-locked divider
+
+test model-input-phase {phase of an input that steps from 6.4 to 6.2 GHz at 1 ns} -body {
+    set plan {0 6.4e9 1e-9 6.2e9}
+    list [model_near [model::input_phase $plan 0.5e-9] [expr {2 * acos(-1) * 3.2}] 1e-9] \
+        [model_near [model::input_phase $plan 2e-9] [expr {2 * acos(-1) * 12.6}] 1e-9]
+} -result {1 1}
+
+test model-phase-source {the phase source holds its value across the step} -body {
+    model::phase_source {0 1e9 1e-9 2e9} 2e-9
+} -result "pwl(0 0 1.000000e-09 6.283185307180e+00 2.000000e-09 1.884955592154e+01)"
+
+# rising edges of an ilfd output at the given rate, phase locked or not
+proc model_ilfd_output {rate stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= int($stop / 2e-12)} {incr i} {
+        set t [expr {$i * 2e-12}]
+        lappend times $t
+        lappend values [expr {0.6 + 0.6 * sin(2 * acos(-1) * $rate * $t)}]
+    }
+    return [list $times $values]
+}
+
+test model-ilfd-state {half the input locks, 0.6 % off does not and counts the sequencer's window} -body {
+    lassign [model_ilfd_output 3.2e9 3e-9] t v
+    set locked [model::ilfd_state $t $v {0 6.4e9} 1e-9 3e-9]
+    lassign [model_ilfd_output [expr {3.2e9 * 0.994}] 3e-9] t v
+    set slipping [model::ilfd_state $t $v {0 6.4e9} 1e-9 3e-9]
+    list [dict get $locked locked] [dict get $locked count] [dict get $slipping locked] [dict get $slipping count]
+} -result {1 128 0 127}
+
+test model-ilfd-state-short {a window with fewer than three edges fails} -body {
+    lassign [model_ilfd_output 3.2e9 3e-9] t v
+    model::ilfd_state $t $v {0 6.4e9} 1e-9 1.4e-9
+} -returnCodes error -match glob -result {*edges between*}
+
+test model-plateau {the longest run within 1 that holds the lock count, the lower of two equal runs} -body {
+    # 127 128 128 and 128 128 129 are equally long, and 127 128 128 129 spans 2
+    list [model::plateau {120 127 128 128 129 135} 128] [model::plateau {128 128 140 128 128} 128] \
+        [model::plateau {120 125 135} 128]
+} -result {{1 3} {0 1} {}}
+
+test model-plateau-garbled {no counts or a fraction fail} -body {
+    list [catch {model::plateau {} 128}] [catch {model::plateau {127 128.5} 128}]
+} -result {1 1}
+
+test model-bisection-code {the middle of two codes, nothing when they are adjacent} -body {
+    list [model::bisection_code 8 4] [model::bisection_code 24 28] [model::bisection_code 6 4] [model::bisection_code 5 4]
+} -result {6 26 5 {}}
+
+test model-code-settle {a turned-on switch of bit 3 or 4 waits longer} -body {
+    list [model::code_settle 0 4] [model::code_settle 16 20] [model::code_settle 12 16] [model::code_settle 16 12]
+} -result {2.5e-9 2.5e-9 4e-9 4e-9}
+
+# states of an ilfd that locks from code first to code last, counting 126 below and
+# 131 above, with the codes that a run asked for
+proc model_codes {first last {hole ""}} {
+    return [list apply {{first last hole name codes} {
+        global model_runs
+        lappend model_runs $codes
+        lmap code $codes {
+            set locked [expr {$code >= $first && $code <= $last && $code != $hole}]
+            dict create code $code locked $locked count [expr {$locked ? 128 : ($code < $first ? 126 : 131)}]
+        }
+    }} $first $last $hole]
+}
+
+test model-trim-known {plateau 9 to 24: the fourth codes, two bisection rounds and the centre} -body {
+    set ::model_runs {}
+    list [model::trim [model_codes 9 24]] $::model_runs
+} -result {{low 9 high 24 code 17} {{0 4 8 12 16 20 24 28} {10 26} {9 25}}}
+
+test model-trim-ends {a plateau that reaches code 0 or 31 is bisected only where it can be} -body {
+    list [model::trim [model_codes 0 13]] [model::trim [model_codes 19 31]]
+} -result {{low 0 high 13 code 7} {low 19 high 31 code 25}}
+
+test model-trim-hole {a code that fails inside the plateau splits it as it splits the sequencer's} -body {
+    model::trim [model_codes 10 22 16]
+} -result {low 10 high 15 code 13}
+
+test model-trim-none {no fourth code locked fails} -body {
+    model::trim [model_codes 9 11]
+} -returnCodes error -match glob -result {no offset code*}
+
+# a divider that locks between edge_low and edge_high, stepped as edge_run steps it
+proc model_edges {frequency edge_low edge_high} {
+    return [list apply {{frequency edge_low edge_high name side first} {
+        global model_runs
+        lappend model_runs [list $side $first]
+        set sign [expr {$side eq "low" ? -1 : 1}]
+        set result {}
+        for {set i 0} {$i < $model::edge_levels} {incr i} {
+            set steps [expr {$first + $i}]
+            set f [expr {$frequency * (1 + $sign * $steps * $model::edge_step)}]
+            lappend result [list $steps [expr {$f >= $edge_low && $f <= $edge_high}]]
+        }
+        return $result
+    }} $frequency $edge_low $edge_high]
+}
+
+test model-lock-edges-known {the last locked step on each side of a known boundary} -body {
+    set ::model_runs {}
+    set edges [model::lock_edges [model_edges 6.4e9 6.11e9 6.725e9] 6.4e9 17 9 24]
+    list [lmap f $edges {format %.4g $f}] $::model_runs
+} -result {{6.112e+09 6.72e+09} {{low 7} {high 8}}}
+
+test model-lock-edges-far {edges outside the first steps are found by further runs, in and out} -body {
+    set ::model_runs {}
+    set edges [model::lock_edges [model_edges 6.4e9 6.25e9 6.9e9] 6.4e9 17 9 24]
+    list [lmap f $edges {format %.4g $f}] $::model_runs
+} -result {{6.272e+09 6.88e+09} {{low 7} {low 3} {high 8} {high 12}}}
+
+test model-lock-edges-unlocked {a divider that fails one step from its trimmed input fails} -body {
+    model::lock_edges [model_edges 6.4e9 6.39e9 6.41e9] 6.4e9 17 9 24
+} -returnCodes error -match glob -result {*does not lock*}
+
+test model-ilfd-figures {output-referred half-range and detuning} -body {
+    lassign [model::ilfd_figures 6.4e9 6.112e9 6.72e9] half detuning
+    list [format %.4g $half] [format %.4g $detuning]
+} -result {1.52e+08 -8e+06}
+
+test model-ilfd-figures-outside {an input outside its lock range fails} -body {
+    model::ilfd_figures 6.8e9 6.112e9 6.72e9
+} -returnCodes error -match glob -result {*outside its lock range*}
+
+# plant file
+
+test model-icp-table {sixteen bands with their codes, comments skipped} -body {
+    set table [model::read_icp_table [file join $model_cases model_icp_table.txt]]
+    list [dict size $table] [dict get $table 0] [dict get $table 9] [dict get $table 15]
+} -result {16 7 2 0}
+
+test model-icp-table-bad {a missing band, a repeated band, a third word, a code out of range or no file fail} -body {
+    lmap name {model_icp_table_short.txt model_icp_table_repeated.txt model_icp_table_garbled.txt model_icp_table_range.txt model_no_such.txt} {
+        catch {model::read_icp_table [file join $model_cases $name]}
+    }
+} -result {1 1 1 1 1}
+
+proc model_plant {} {
+    set levels {0.25 0.35 0.45}
+    return [dict create corner typ fref_hz 2e8 divide 32 \
+        filter [dict create r1_ohm 5600.0 c1_f 1.2e-10 c2_f 8.3e-13 r3_ohm 1000.0 c3_f 7e-13] \
+        vco [dict create bands [dict create 9 [dict create vctrl_v $levels freq_hz {6.26e9 6.31e9 6.35e9}] \
+            10 [dict create vctrl_v $levels freq_hz {6.32e9 6.37e9 6.41e9}]]] \
+        pump [dict create code 3 vcp_v {0.3 0.6 0.9} phase_s {-6e-11 2e-11} \
+            charge_c {{-5e-14 3e-14} {-6e-14 4e-14} {-5.5e-14 3.5e-14}} codes {0 1} \
+            current_a {{6e-4 6.6e-4 6.8e-4} {7e-4 7.6e-4 7.8e-4}}] \
+        icp_table [dict create 0 3 1 3] \
+        ilfd [dict create band 9 code 14 input_hz 6.4e9 lock_low_hz 6.112e9 lock_high_hz 6.72e9] \
+        ripple [dict create vctrl_v 0.564 fundamental_v 1e-4] \
+        operating_point [dict create band 9 vctrl_v 0.564]]
+}
+
+# cases/model_plant.json was checked field by field against this plant and parses as JSON
+test model-plant-text {the plant file of a known plant} -body {
+    set fh [open [file join $model_cases model_plant.json]]
+    set expected [string trimright [read $fh]]
+    close $fh
+    expr {[model::plant_text [model_plant]] eq $expected}
+} -result 1
+
+test model-plant-bad {a missing part, a non-finite number or a string that needs escaping fail} -body {
+    set plant [model_plant]
+    list [catch {model::plant_text [dict remove $plant ripple]}] \
+        [catch {model::plant_text [dict set plant ripple fundamental_v NaN]}] \
+        [catch {model::plant_text [dict set plant corner {ty"p}]}]
+} -result {1 1 1}
+
+test model-figures-known {every line of the model, as numbers} -body {
+    model::model_figures "pm_deg = 41.2\nbandwidth_mhz = 7.5\n\nspur_dbc = -61.3\npm_band = 12"
+} -result {pm_deg 41.2 bandwidth_mhz 7.5 spur_dbc -61.3 pm_band 12}
+
+test model-figures-bad {a stray line, a non-number or a missing locked figure fail} -body {
+    list [catch {model::model_figures "pm_deg = 41.2\nwarning: slow\nbandwidth_mhz = 7.5\nspur_dbc = -61"}] \
+        [catch {model::model_figures "pm_deg = nan\nbandwidth_mhz = 7.5\nspur_dbc = -61"}] \
+        [catch {model::model_figures "pm_deg = 41.2\nbandwidth_mhz = 7.5"}]
+} -result {1 1 1}
