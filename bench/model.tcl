@@ -20,7 +20,7 @@ namespace eval model {
     # its end of the range from one side only, and a band change waits for its bank,
     # longest where a large bank switch turns on
     variable stair_start 8e-9
-    variable stair_settle 0.45e-9
+    variable stair_settle 0.35e-9
     variable stair_end_settle 0.9e-9
     variable boost_time 0.3e-9
     variable stair_periods 2
@@ -41,7 +41,7 @@ namespace eval model {
     variable cycles_per_phase 2
     variable ripple_cycles 1
     variable tspc_delay 200e-12
-    variable tspc_parity 1
+    variable tspc_parity 0
     # an odd maximum step: one that divides the run leaves ngspice a last step too small to take
     variable pump_step 19.7e-12
 
@@ -773,7 +773,9 @@ proc model::pump_circuit {code ref_edges control c3} {
     variable fref
     set clock_period [expr {0.5 / $fref}]
     set release [expr {[lindex $ref_edges 0] - 1e-9}]
-    set text ".option klu
+    # a 1 GOhm shunt on every node gives the dynamic divider flops an operating point at
+    # once; without it ngspice stepped gmin and then the sources for seconds a run
+    set text ".option klu rshunt=1e9
 vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 vpreset preset_source 0 pwl(0 {vdd} [format %.5e $release] {vdd} [format %.5e [expr {$release + $pump_edge}]] 0)
@@ -1313,30 +1315,33 @@ proc model::trim {run_codes} {
     return [dict create low $low high $high code [expr {($low + $high + 1) / 2}]]
 }
 
-# lowest and highest input frequencies that still lock at one code: on each side the
-# input starts at the trimmed point, which must lock, jumps to one step inside the edge
-# that the plateau's width suggests and then steps outward; a side whose first step
-# fails or whose last step still locks is run again further in or out; run_edge is a
-# command prefix that takes a run name, a side and a first step and returns the step
-# number and lock state of each step
+# lowest and highest input frequencies that still lock at one code: the input starts at
+# the trimmed point, which must lock, then jumps to one step inside the low edge that the
+# plateau's width suggests and steps outward, and then does the same on the high side; a
+# side whose first step fails or whose last step still locks is run again further in or
+# out; run_edge is a command prefix that takes a run name and a dict of the first step of
+# each side, and returns a dict of each side's steps and lock states
 proc model::lock_edges {run_edge frequency code low high} {
     variable offset_fraction
     variable edge_step
     variable edge_levels
-    set found [dict create]
+    set first [dict create]
     foreach side {low high} width [list [expr {$high - $code}] [expr {$code - $low}]] {
         set guess [expr {int(round($offset_fraction * ($width + 0.5) / $edge_step))}]
-        set first [expr {max(1, $guess - 1)}]
-        for {set attempt 0} {![dict exists $found $side]} {incr attempt} {
-            if {$attempt > 3} {
-                error "no $side lock edge within [expr {4 * $edge_levels}] steps of the guess at code $code"
-            }
-            set levels [{*}$run_edge lock_${side}_$attempt $side $first]
+        dict set first $side [expr {max(1, $guess - 1)}]
+    }
+    set found [dict create]
+    for {set attempt 0} {[dict size $first] > 0} {incr attempt} {
+        if {$attempt > 3} {
+            error "no lock edge within [expr {4 * $edge_levels}] steps of the guess at code $code"
+        }
+        dict for {side levels} [{*}$run_edge lock_edges_$attempt $first] {
+            set start [dict get $first $side]
             if {![lindex $levels 0 1]} {
-                if {$first == 1} {
+                if {$start == 1} {
                     error "the ilfd does not lock [expr {100 * $edge_step}] % from its trimmed input on the $side side"
                 }
-                set first [expr {max(1, $first - $edge_levels + 1)}]
+                dict set first $side [expr {max(1, $start - $edge_levels + 1)}]
                 continue
             }
             set last {}
@@ -1347,19 +1352,19 @@ proc model::lock_edges {run_edge frequency code low high} {
                 set last [lindex $level 0]
             }
             if {$last == [lindex $levels end 0]} {
-                set first $last
+                dict set first $side $last
                 continue
             }
             set sign [expr {$side eq "low" ? -1 : 1}]
             dict set found $side [expr {$frequency * (1 + $sign * $last * $edge_step)}]
+            dict unset first $side
         }
     }
     return [list [dict get $found low] [dict get $found high]]
 }
 
-# one run of lock_edges: the trimmed input, then one side's steps outward; returns the
-# step number and lock state of each step
-proc model::edge_run {band vctrl source frequency code name side first} {
+# one run of lock_edges: the trimmed input, then each side's steps outward in turn
+proc model::edge_run {band vctrl source frequency code name first} {
     variable ilfd_start
     variable jump_time
     variable frequency_time
@@ -1367,33 +1372,37 @@ proc model::edge_run {band vctrl source frequency code name side first} {
     variable edge_step
     variable edge_levels
     variable ilfd_step
-    set sign [expr {$side eq "low" ? -1 : 1}]
     set plan [list 0 $frequency]
     set time $ilfd_start
-    set windows [list [list 0 [expr {$time - $judge_time}] $time]]
-    for {set i 0} {$i < $edge_levels} {incr i} {
-        set steps [expr {$first + $i}]
-        lappend plan $time [expr {$frequency * (1 + $sign * $steps * $edge_step)}]
-        set time [expr {$time + ($i == 0 ? $jump_time : $frequency_time)}]
-        lappend windows [list $steps [expr {$time - $judge_time}] $time]
+    set windows [list [list centre 0 [expr {$time - $judge_time}] $time]]
+    dict for {side start} $first {
+        set sign [expr {$side eq "low" ? -1 : 1}]
+        for {set i 0} {$i < $edge_levels} {incr i} {
+            set steps [expr {$start + $i}]
+            lappend plan $time [expr {$frequency * (1 + $sign * $steps * $edge_step)}]
+            set time [expr {$time + ($i == 0 ? $jump_time : $frequency_time)}]
+            lappend windows [list $side $steps [expr {$time - $judge_time}] $time]
+        }
     }
     set data [file join [hokan::workdir] $name.dat]
-    hokan::run $name [ilfd_deck "model bench: ilfd $side lock edge at code $code" $band $vctrl $source \
+    hokan::run $name [ilfd_deck "model bench: ilfd lock edges at code $code" $band $vctrl $source \
         [list 0 $code] $plan $time $ilfd_step $data]
     set columns [hokan::columns $data]
-    set result {}
+    set result [dict create]
     foreach window $windows {
-        lassign $window steps from to
+        lassign $window side steps from to
         set locked [dict get [ilfd_state [dict get $columns time] [dict get $columns v(iout)] $plan $from $to] locked]
-        if {$steps == 0} {
+        if {$side eq "centre"} {
             if {!$locked} {
                 error "the ilfd does not lock at its trimmed code $code and [format %.6g $frequency] Hz"
             }
             continue
         }
-        lappend result [list $steps $locked]
+        dict lappend result $side [list $steps $locked]
     }
-    note "ilfd $side side, steps of [expr {100 * $edge_step}] % locked: [join [lmap level $result {format %d:%d {*}$level}] {, }]"
+    dict for {side levels} $result {
+        note "ilfd $side side, steps of [expr {100 * $edge_step}] % locked: [join [lmap level $levels {format %d:%d {*}$level}] {, }]"
+    }
     return $result
 }
 
@@ -1641,11 +1650,16 @@ proc model::plant_text {plant} {
     return [join $lines \n]
 }
 
-# the model's figures: "name = number" lines, every one a finite number
-proc model::model_figures {output} {
+# the model's figures: its corner's name, then "name = number" lines, every one a finite number
+proc model::model_figures {output corner} {
     set figures [dict create]
+    set echoed {}
     foreach line [split $output \n] {
         if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^corner:\s*(\S+)\s*$} $line - name]} {
+            set echoed $name
             continue
         }
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line - name value]} {
@@ -1655,6 +1669,9 @@ proc model::model_figures {output} {
             error "the model printed $name as $value"
         }
         dict set figures $name $value
+    }
+    if {$echoed ne $corner} {
+        error "the model read corner \"$echoed\", not $corner"
     }
     foreach name {pm_deg bandwidth_mhz spur_dbc} {
         if {![dict exists $figures $name]} {
@@ -1681,7 +1698,7 @@ proc model::run_model {plant_path} {
     if {$complaint ne ""} {
         note "the model wrote on stderr: $complaint"
     }
-    return [model_figures $output]
+    return [model_figures $output [hokan::corner]]
 }
 
 # figures of the measured blocks

@@ -528,31 +528,33 @@ test model-trim-none {no fourth code locked fails} -body {
 
 # a divider that locks between edge_low and edge_high, stepped as edge_run steps it
 proc model_edges {frequency edge_low edge_high} {
-    return [list apply {{frequency edge_low edge_high name side first} {
+    return [list apply {{frequency edge_low edge_high name first} {
         global model_runs
-        lappend model_runs [list $side $first]
-        set sign [expr {$side eq "low" ? -1 : 1}]
-        set result {}
-        for {set i 0} {$i < $model::edge_levels} {incr i} {
-            set steps [expr {$first + $i}]
-            set f [expr {$frequency * (1 + $sign * $steps * $model::edge_step)}]
-            lappend result [list $steps [expr {$f >= $edge_low && $f <= $edge_high}]]
+        lappend model_runs $first
+        set result [dict create]
+        dict for {side start} $first {
+            set sign [expr {$side eq "low" ? -1 : 1}]
+            for {set i 0} {$i < $model::edge_levels} {incr i} {
+                set steps [expr {$start + $i}]
+                set f [expr {$frequency * (1 + $sign * $steps * $model::edge_step)}]
+                dict lappend result $side [list $steps [expr {$f >= $edge_low && $f <= $edge_high}]]
+            }
         }
         return $result
     }} $frequency $edge_low $edge_high]
 }
 
-test model-lock-edges-known {the last locked step on each side of a known boundary} -body {
+test model-lock-edges-known {the last locked step on each side of a known boundary, in one run} -body {
     set ::model_runs {}
     set edges [model::lock_edges [model_edges 6.4e9 6.11e9 6.725e9] 6.4e9 17 9 24]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.112e+09 6.72e+09} {{low 7} {high 8}}}
+} -result {{6.112e+09 6.72e+09} {{low 7 high 8}}}
 
 test model-lock-edges-far {edges outside the first steps are found by further runs, in and out} -body {
     set ::model_runs {}
     set edges [model::lock_edges [model_edges 6.4e9 6.25e9 6.9e9] 6.4e9 17 9 24]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.272e+09 6.88e+09} {{low 7} {low 3} {high 8} {high 12}}}
+} -result {{6.272e+09 6.88e+09} {{low 7 high 8} {low 3 high 12}}}
 
 test model-lock-edges-unlocked {a divider that fails one step from its trimmed input fails} -body {
     model::lock_edges [model_edges 6.4e9 6.39e9 6.41e9] 6.4e9 17 9 24
@@ -610,12 +612,14 @@ test model-plant-bad {a missing part, a non-finite number or a string that needs
         [catch {model::plant_text [dict set plant corner {ty"p}]}]
 } -result {1 1 1}
 
-test model-figures-known {every line of the model, as numbers} -body {
-    model::model_figures "pm_deg = 41.2\nbandwidth_mhz = 7.5\n\nspur_dbc = -61.3\npm_band = 12"
+test model-figures-known {every line of the model after its corner, as numbers} -body {
+    model::model_figures "corner: slow\npm_deg = 41.2\nbandwidth_mhz = 7.5\n\nspur_dbc = -61.3\npm_band = 12" slow
 } -result {pm_deg 41.2 bandwidth_mhz 7.5 spur_dbc -61.3 pm_band 12}
 
-test model-figures-bad {a stray line, a non-number or a missing locked figure fail} -body {
-    list [catch {model::model_figures "pm_deg = 41.2\nwarning: slow\nbandwidth_mhz = 7.5\nspur_dbc = -61"}] \
-        [catch {model::model_figures "pm_deg = nan\nbandwidth_mhz = 7.5\nspur_dbc = -61"}] \
-        [catch {model::model_figures "pm_deg = 41.2\nbandwidth_mhz = 7.5"}]
-} -result {1 1 1}
+test model-figures-bad {a stray line, a non-number, a missing locked figure or another corner fail} -body {
+    list [catch {model::model_figures "corner: typ\npm_deg = 41.2\nwarning: slow\nbandwidth_mhz = 7.5\nspur_dbc = -61" typ}] \
+        [catch {model::model_figures "corner: typ\npm_deg = nan\nbandwidth_mhz = 7.5\nspur_dbc = -61" typ}] \
+        [catch {model::model_figures "corner: typ\npm_deg = 41.2\nbandwidth_mhz = 7.5" typ}] \
+        [catch {model::model_figures "corner: typ\npm_deg = 41.2\nbandwidth_mhz = 7.5\nspur_dbc = -61" fast}] \
+        [catch {model::model_figures "pm_deg = 41.2\nbandwidth_mhz = 7.5\nspur_dbc = -61" fast}]
+} -result {1 1 1 1 1}
