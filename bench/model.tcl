@@ -40,8 +40,8 @@ namespace eval model {
     variable settle_cycles 1
     variable cycles_per_phase 2
     variable ripple_cycles 1
-    variable tspc_delay 200e-12
-    variable tspc_parity 0
+    variable tspc_delay 205e-12
+    variable tspc_parity 1
     # an odd maximum step: one that divides the run leaves ngspice a last step too small to take
     variable pump_step 19.7e-12
 
@@ -1315,12 +1315,12 @@ proc model::trim {run_codes} {
     return [dict create low $low high $high code [expr {($low + $high + 1) / 2}]]
 }
 
-# lowest and highest input frequencies that still lock at one code: the input starts at
-# the trimmed point, which must lock, then jumps to one step inside the low edge that the
-# plateau's width suggests and steps outward, and then does the same on the high side; a
-# side whose first step fails or whose last step still locks is run again further in or
-# out; run_edge is a command prefix that takes a run name and a dict of the first step of
-# each side, and returns a dict of each side's steps and lock states
+# lowest and highest input frequencies that still lock at one code: for each side the
+# input holds the trimmed point, which must lock, then jumps to two steps inside the edge
+# that the plateau's width suggests and steps outward; a side whose first step fails or
+# whose last step still locks is run again further in or out; run_edge is a command
+# prefix that takes a run name and a dict of the first step of each side, and returns a
+# dict of each side's steps and lock states
 proc model::lock_edges {run_edge frequency code low high} {
     variable offset_fraction
     variable edge_step
@@ -1328,7 +1328,7 @@ proc model::lock_edges {run_edge frequency code low high} {
     set first [dict create]
     foreach side {low high} width [list [expr {$high - $code}] [expr {$code - $low}]] {
         set guess [expr {int(round($offset_fraction * ($width + 0.5) / $edge_step))}]
-        dict set first $side [expr {max(1, $guess - 1)}]
+        dict set first $side [expr {max(1, $guess - 2)}]
     }
     set found [dict create]
     for {set attempt 0} {[dict size $first] > 0} {incr attempt} {
@@ -1363,7 +1363,8 @@ proc model::lock_edges {run_edge frequency code low high} {
     return [list [dict get $found low] [dict get $found high]]
 }
 
-# one run of lock_edges: the trimmed input, then each side's steps outward in turn
+# one run of lock_edges: for each side in turn, the trimmed input and then the side's
+# steps outward
 proc model::edge_run {band vctrl source frequency code name first} {
     variable ilfd_start
     variable jump_time
@@ -1372,10 +1373,13 @@ proc model::edge_run {band vctrl source frequency code name first} {
     variable edge_step
     variable edge_levels
     variable ilfd_step
-    set plan [list 0 $frequency]
-    set time $ilfd_start
-    set windows [list [list centre 0 [expr {$time - $judge_time}] $time]]
+    set plan {}
+    set time 0.0
+    set windows {}
     dict for {side start} $first {
+        lappend plan $time $frequency
+        set time [expr {$time + $ilfd_start}]
+        lappend windows [list centre 0 [expr {$time - $judge_time}] $time]
         set sign [expr {$side eq "low" ? -1 : 1}]
         for {set i 0} {$i < $edge_levels} {incr i} {
             set steps [expr {$start + $i}]

@@ -548,13 +548,13 @@ test model-lock-edges-known {the last locked step on each side of a known bounda
     set ::model_runs {}
     set edges [model::lock_edges [model_edges 6.4e9 6.11e9 6.725e9] 6.4e9 17 9 24]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.112e+09 6.72e+09} {{low 7 high 8}}}
+} -result {{6.112e+09 6.72e+09} {{low 6 high 7}}}
 
 test model-lock-edges-far {edges outside the first steps are found by further runs, in and out} -body {
     set ::model_runs {}
     set edges [model::lock_edges [model_edges 6.4e9 6.25e9 6.9e9] 6.4e9 17 9 24]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.272e+09 6.88e+09} {{low 7 high 8} {low 3 high 12}}}
+} -result {{6.272e+09 6.88e+09} {{low 6 high 7} {low 2 high 11} {high 15}}}
 
 test model-lock-edges-unlocked {a divider that fails one step from its trimmed input fails} -body {
     model::lock_edges [model_edges 6.4e9 6.39e9 6.41e9] 6.4e9 17 9 24
