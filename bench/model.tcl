@@ -40,8 +40,6 @@ namespace eval model {
     variable settle_cycles 1
     variable cycles_per_phase 2
     variable ripple_cycles 1
-    variable tspc_delay 205e-12
-    variable tspc_parity 1
     # an odd maximum step: one that divides the run leaves ngspice a last step too small to take
     variable pump_step 19.7e-12
 
@@ -958,6 +956,68 @@ proc model::interpolate {xs ys x {reach 0.0}} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
+# the divider's state and delay from its rising fb edges: the clock edge before each,
+# and which of the clock edges, odd or even, turns fb on
+proc model::timing_from_edges {edges} {
+    variable fref
+    set clock_period [expr {0.5 / $fref}]
+    if {[llength $edges] < 2} {
+        error "the divider gave [llength $edges] fb edges, not two or more"
+    }
+    set delays {}
+    set parities {}
+    foreach edge $edges {
+        set index [expr {int(floor(($edge - [clock_edge 0]) / $clock_period))}]
+        if {$index < 0} {
+            error "an fb edge at [format %.4g $edge] s comes before the first clock edge"
+        }
+        lappend delays [expr {$edge - [clock_edge $index]}]
+        lappend parities [expr {($index - 1) % 2}]
+    }
+    if {[llength [lsort -unique $parities]] != 1} {
+        error "the divider's fb edges follow both odd and even clock edges"
+    }
+    return [list [lindex $parities 0] [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]]
+}
+
+# the divider that makes fb, with its loads and the detector held in preset, from the
+# same operating point as the pump decks
+proc model::divider_timing {} {
+    variable pump_edge
+    variable pump_source_ohm
+    variable fref
+    set clock_period [expr {0.5 / $fref}]
+    set stop [expr {[clock_edge 4] + 0.5e-9}]
+    set data [file join [hokan::workdir] divider.dat]
+    run_checked divider "[hokan::head {* model bench: feedback divider}]
+.option klu rshunt=1e9
+vdd vdd 0 {vdd}
+rpreset vdd preset 1k
+rref 0 ref 1k
+vclock clock_source 0 pulse(0 {vdd} [format %.4e [expr {[clock_edge 0] - $pump_edge / 2}]] $pump_edge $pump_edge [format %.4e [expr {$clock_period / 2 - $pump_edge}]] [format %.4e $clock_period])
+rclock clock_source clock $pump_source_ohm
+xdiv vdd 0 clock fb fbb tspc_div2
+cw_clock clock 0 3f
+cw_fb fb 0 8f
+xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
+xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
+cw_fb_half fb_half 0 12f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5e-12 [format %.5e $stop] 0 19.7e-12
+wrdata $data v(fb)
+.endc
+.end"
+    set columns [hokan::columns $data]
+    set half [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
+    set edges [measure::crossings [dict get $columns time] [dict get $columns v(fb)] $half rise]
+    lassign [timing_from_edges [lmap edge $edges {expr {$edge > [clock_edge 0] ? $edge : [continue]}}]] parity delay
+    note "divider: fb on clock edges of parity $parity, [format %.1f [expr {$delay * 1e12}]] ps behind them"
+    return [list $parity $delay]
+}
+
 # fb edges less the expected ones, for the listed cycles
 proc model::fb_misses {path cycles parity delay} {
     set data [hokan::columns $path]
@@ -1020,16 +1080,13 @@ proc model::sweep_figures {control data measured} {
 }
 
 # charge against phase at every control voltage, on one list of phases; the first
-# sweep finds the divider's state and delay, and runs again when its fb edges missed
-# their places by more than a quarter of the phase spacing
+# sweep runs again when its fb edges missed the places that divider_timing gave them by
+# more than a quarter of the phase spacing
 proc model::pump_sweeps {code c3} {
     variable phases
     variable controls
-    variable tspc_delay
-    variable tspc_parity
     variable fref
-    set parity $tspc_parity
-    set delay $tspc_delay
+    lassign [divider_timing] parity delay
     set spacing [expr {([lindex $phases end] - [lindex $phases 0]) / ([llength $phases] - 1)}]
     set clock_period [expr {0.5 / $fref}]
     for {set attempt 0} {1} {incr attempt} {

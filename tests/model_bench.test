@@ -324,6 +324,21 @@ test model-fb-edge {fb on every second clock edge, from the second or the third}
     list [format %.4g [model::fb_edge 0 0 0]] [format %.4g [model::fb_edge 1 1 100e-12]]
 } -result {3e-09 1.06e-08}
 
+test model-timing-known {fb 200 ps behind the even clock edges, which is parity 1} -body {
+    # clock edges at 0.5 ns and every 2.5 ns after
+    set edges {0.7e-9 5.7e-9 10.7e-9}
+    lmap value [model::timing_from_edges $edges] {format %.4g $value}
+} -result {1 2e-10}
+
+test model-timing-odd {fb behind the odd clock edges is parity 0} -body {
+    lmap value [model::timing_from_edges {3.15e-9 8.15e-9}] {format %.4g $value}
+} -result {0 1.5e-10}
+
+test model-timing-bad {mixed parities, one edge or an edge before the clock fail} -body {
+    list [catch {model::timing_from_edges {0.7e-9 3.2e-9}}] [catch {model::timing_from_edges {0.7e-9}}] \
+        [catch {model::timing_from_edges {0.2e-9 5.2e-9}}]
+} -result {1 1 1}
+
 # a run of two reference cycles: ref at 2 and 7 ns, fb 20 ps late and then 30 ps early;
 # up and down pulses that overlap for 150 ps and a 1 mA pulse for 20 ps and -1 mA for 30 ps
 proc model_pump_file {name {pulses 1}} {
