@@ -47,8 +47,8 @@ namespace eval model {
     # the end of its time; a switch of offset bit 3 or 4 that turns on is slow to settle
     variable ilfd_start 3.5e-9
     variable jump_time 3.5e-9
-    variable code_time 2.5e-9
-    variable slow_code_time 4e-9
+    variable code_time 3e-9
+    variable slow_code_time 4.5e-9
     variable frequency_time 2e-9
     variable judge_time 1.25e-9
     variable ilfd_step 3e-12

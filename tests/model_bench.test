@@ -509,7 +509,7 @@ test model-bisection-code {the middle of two codes, nothing when they are adjace
 
 test model-code-settle {a turned-on switch of bit 3 or 4 waits longer} -body {
     list [model::code_settle 0 4] [model::code_settle 16 20] [model::code_settle 12 16] [model::code_settle 16 12]
-} -result {2.5e-9 2.5e-9 4e-9 4e-9}
+} -result {3e-9 3e-9 4.5e-9 4.5e-9}
 
 # states of an ilfd that locks from code first to code last, counting 126 below and
 # 131 above, with the codes that a run asked for

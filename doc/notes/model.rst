@@ -219,3 +219,174 @@ Design failures
   8-core machine, against 1.3 to 1.9 with one thread, for 3 by 3 matrices.
 - A phase step of 2.4 ns, just under half a period, did not fail on the linear plant, because the
   first cycle was not checked. A start error of half a period or more is now refused.
+
+Model bench
+-----------
+
+The model bench (``tclsh bench/run.tcl model``, bench ``model`` of signoff/hokan_lo.toml) measures
+the blocks at one corner on the schematic leaves, through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, writes ``plant.json`` in its run folder, runs ``python3 -m model figures`` on
+it and prints the model's figures with its own. It uses no result of another bench or corner. The
+runs, in their order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - run
+     - gives
+   * - filter
+     - one ac point at 4 MHz of loop_filter, ``vcp`` driven and ``vctrl`` held, with pll_core's
+       12 fF at ``vcp``
+     - R1, C1, C2 (with the wires at ``vcp``), R3
+   * - band search
+     - pll_osc at ``vcp`` = 0.6 V, one 1.3 ns run a band, the frequency from 0.5 ns on
+     - the bands for 6.24, 6.56 and 6.4 GHz
+   * - staircase
+     - pll_osc with ``vcp`` stepped through 0.25 to 0.95 V in every band from the first to the last
+     - the tuning curves, C3, the tank's swing and common mode at the operating point
+   * - tank
+     - ac sweep of the VCO tank (vco_core powered down, coil, cml_buf and its loads)
+     - the source impedance for the ILFD
+   * - divider and pump sweeps
+     - pfd, cp, loop_filter and bias_gen, fb from a tspc_div2 clocked at 400 MHz, at ``vcp`` 0.3,
+       0.6 and 0.9 V
+     - net charge against phase at the operating band's pump code
+   * - pump currents
+     - dc sweeps of cp with the steering switches held
+     - the mean of the up and down currents of every code at the three ``vcp``
+   * - ripple
+     - as the sweeps, at the zero-charge phase and the operating ``vctrl``
+     - the fref component of ``vctrl``
+   * - ILFD trim and lock edges
+     - ilfd_core with its coil and first tspc_div2, injected by sines
+     - the trimmed offset code, lock_low_hz and lock_high_hz
+   * - model
+     - ``python3 -m model figures plant.json``
+     - the model's figures
+
+Oscillator section
+~~~~~~~~~~~~~~~~~~
+
+Every oscillator run is pll_osc with bias_gen, and ``vctrl`` is driven through the loop filter: a
+bench source sets ``vcp``, so ``vctrl`` sees R3 and its wires as in the loop. Driving ``vctrl``
+through 10 Ohm instead raised band 9 at 0.6 V by 13.7 MHz (scratch runs, typ), because the
+varactors then lose the ripple at twice the VCO frequency that R3 lets through. The offset code is
+16, the sequencer's start, and a staircase in which the ILFD slips against the VCO fails. Both
+tanks are kicked at the start (8 mA for 60 ps across the VCO's, 1 mA for 100 ps across the
+ILFD's). A run's time step is at most a fiftieth of the period at 3 % above the highest band's
+frequency at 0.6 V, and every measuring window checks it.
+
+The band search is the sequencer's: a binary search for the highest band at or below the target,
+then the nearer of that band and the next. It runs for the two ends of the channel range and for
+6.4 GHz side by side. The bands that calibration can pick are those from the first end's band to
+the other's.
+
+The staircase steps ``vcp`` by 0.1 V, up through one band, down through the next and so on, and
+each step goes to twice its size for the first 0.3 ns, so that ``vctrl`` (R3 against about
+0.4 pF) arrives in about one time constant. A level is measured over two VCO periods, one ILFD
+period, from the first rising edge 0.35 ns after its step (0.9 ns for the last level of a band):
+the frequency, and the mean ``vctrl`` over the same periods. ``vctrl`` is then still 10 to 40 mV
+short of the level, so the frequency at the level is read off the cubic through the window, the one
+before it and the two after it, against the measured mean ``vctrl``. The VCO's swing settles for
+about 8 ns after start-up (a time constant near 2 ns, worth about 1 MHz), so the first level of a
+run waits 8 ns. A band change that only opens bank switches waits 0.8 ns. One that closes the
+switch of bank bit 0 waits 3.5 ns and of bit 1 6.5 ns, because a closing switch waits for its
+nodes to discharge through the bank's resistors. One that closes bit 2 or 3 starts a new run.
+All runs of a bench use one time step, so that every band carries the same integration error.
+
+The local Kvco at 0.3 to 0.9 V is the secant over the two neighbouring levels. C3 is the charge
+into ``vctrl`` between the two levels of the operating band that bracket the operating ``vctrl``,
+over the difference of their mean ``vctrl``, with the charge the integral of (``vcp`` - ``vctrl``)
+/ R3. It holds both tanks' varactors at their swing and the 20 fF of wire at ``vctrl``. The
+operating point is the band that the search gives for 6.4 GHz and the ``vctrl`` where its curve,
+taken linearly between levels, reaches 6.4 GHz.
+
+Detector and pump
+~~~~~~~~~~~~~~~~~
+
+``ref`` comes through 100 Ohm with 50 ps edges. ``fb`` is the output of a tspc_div2 clocked at
+400 MHz through 100 Ohm, loaded by the detector, the fb/2 flop and 8 fF as in pll_core, and
+``refb`` by the ref/2 flop. The filter carries the wires of pll_core and a capacitor equal to the
+measured C3 at ``vctrl``. ``preset`` holds the detector in reset and ``vcp`` at ``vref``, which is
+set to the run's ``vcp``, until 1 ns before the first reference edge: the detector's operating
+point otherwise started it with ``dn`` asserted. A 1 GOhm shunt on every node gives the dynamic
+flops an operating point at once. A short run of the divider alone with its loads first finds
+which clock edges turn ``fb`` on and its delay (206 ps at typ), so that the reference edges can be
+placed against the ``fb`` edges.
+
+Each sweep is one settling cycle at the first phase and two cycles at each of -60, -20, 20 and
+60 ps. The fb/2 and ref/2 flops make the pump repeat every two cycles (the charge alternates by
+about 4 fC at 20 ps, typ), so a phase's charge and its phase, measured at the detector's pins,
+are each the mean of its two cycles. A cycle's charge is the integral of the pump current into
+``vcp`` from a fifth of a period before the reference edge over one period, and the cycle must
+hold one ``up`` and one ``dn`` pulse that overlap. The phases of the three sweeps differ by well
+under a picosecond, and every row is interpolated onto their mean. The zero-charge phase is
+interpolated between the two phases that bracket it, and must exist in every row.
+
+The ripple run holds the phase at the zero-charge phase, interpolated in ``vcp`` to the operating
+``vctrl``, for two cycles, and the fundamental at fref of ``vctrl`` is taken over the second after
+the straight line between its ends is removed.
+
+ILFD
+~~~~
+
+The ILFD is injected by sines, not by the VCO. The lock edges must be found at one ILFD tuning,
+and pll_osc cannot move the VCO's frequency without moving the ILFD's through the shared ``vctrl``;
+within one band the VCO also spans less than the ILFD's lock range. The sines have the VCO's
+swing (the fundamental of ``tankp``) and common mode at the operating point, from the staircase,
+and come through the tank's impedance, the peak resistance of its ac sweep with the pair off
+(89 Ohm at typ), which is what a small in-phase current meets while the tail current sets the
+swing. The swing was measured with the ILFD on the tank, so the ILFD sees a little less than in the
+loop. The input's phase is a piecewise-linear source, so a step in frequency keeps it continuous.
+The ILFD runs at the operating band, with ``vctrl`` at the operating point through the filter.
+
+A code is locked when the ILFD output's mean frequency over the last 1.25 ns of its time lies
+within 1/256 of half the input's, half a count of the sequencer's 64-cycle window. Its count is
+128 when locked, and 128 times that ratio, rounded down, when not. The trim is the sequencer's:
+every fourth code from 0 to 28 in one run, 3.5 ns for the first and 3 ns for each after it (4.5 ns
+where offset bit 3 or 4 closes its switch); the plateau is the longest run of these codes whose
+counts lie within 1 of each other and which holds 128, the lower of two equal runs; each of its
+edges is bisected in two steps, both edges in one run a step, a code joining when its count lies
+within 1 of the plateau's; the trimmed code is (low + high + 1) / 2 rounded down.
+
+For each side the input holds 6.4 GHz for 3.5 ns, where the ILFD must lock, then jumps to two
+steps of 0.5 % inside the edge that the plateau suggests (0.53 % of frequency a code) and steps
+outward five times, 3.5 ns for the first step and 2 ns for each after it. lock_low_hz and
+lock_high_hz are the last locked steps, so each is up to 0.5 % inside the true edge. A side whose
+first step fails, or whose last still locks, is run again further in or out.
+
+Figures of the bench
+~~~~~~~~~~~~~~~~~~~~
+
+The bench prints the model's figures unchanged, and these of its own (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - kvco_min_mhz_v, kvco_max_mhz_v
+     - least and largest local Kvco over the bands and 0.3 to 0.9 V
+   * - kvco_ratio_max, kvco_ratio_band
+     - largest ratio of the largest to the least local Kvco within one band, and that band
+   * - pump_slope_low_ma, _mid_ma, _high_ma
+     - charge slope across the zero-charge phase at ``vcp`` 0.3, 0.6 and 0.9 V
+   * - pump_zero_low_ps, _mid_ps, _high_ps
+     - zero-charge phase (fb minus ref) at the three ``vcp``
+   * - pump_code
+     - the operating band's code in model/icp_table.txt, at which the pump is swept
+   * - ilfd_half_range_mhz, ilfd_detuning_mhz
+     - output-referred lock half-range and detuning, as the model takes them
+   * - ilfd_lock_low_ghz, ilfd_lock_high_ghz, ilfd_code, ilfd_plateau_low, ilfd_plateau_high
+     - the lock edges, the trimmed code and the plateau's edges
+   * - ilfd_source_swing_v, ilfd_source_ohm
+     - the injecting sines' amplitude and source resistance
+   * - ripple_uv, c3_ff
+     - peak fref component of ``vctrl`` at lock, and C3
+   * - r1_kohm, c1_pf, c2_pf, r3_kohm
+     - the filter at the corner
+   * - band_first, band_last, op_band, op_vctrl_v
+     - the bands that calibration can pick, and the operating point
+   * - cpu_PART_s
+     - CPU seconds of each part, ngspice included
