@@ -45,7 +45,7 @@ namespace eval model {
 
     # ilfd: offset codes and input frequencies stepped within a run, each judged over
     # the end of its time; a switch of offset bit 3 or 4 that turns on is slow to settle
-    variable ilfd_start 3.5e-9
+    variable ilfd_start 4.5e-9
     variable jump_time 3.5e-9
     variable code_time 3e-9
     variable slow_code_time 4.5e-9

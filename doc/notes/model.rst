@@ -344,13 +344,13 @@ The ILFD runs at the operating band, with ``vctrl`` at the operating point throu
 A code is locked when the ILFD output's mean frequency over the last 1.25 ns of its time lies
 within 1/256 of half the input's, half a count of the sequencer's 64-cycle window. Its count is
 128 when locked, and 128 times that ratio, rounded down, when not. The trim is the sequencer's:
-every fourth code from 0 to 28 in one run, 3.5 ns for the first and 3 ns for each after it (4.5 ns
+every fourth code from 0 to 28 in one run, 4.5 ns for the first and 3 ns for each after it (4.5 ns
 where offset bit 3 or 4 closes its switch); the plateau is the longest run of these codes whose
 counts lie within 1 of each other and which holds 128, the lower of two equal runs; each of its
 edges is bisected in two steps, both edges in one run a step, a code joining when its count lies
 within 1 of the plateau's; the trimmed code is (low + high + 1) / 2 rounded down.
 
-For each side the input holds 6.4 GHz for 3.5 ns, where the ILFD must lock, then jumps to two
+For each side the input holds 6.4 GHz for 4.5 ns, where the ILFD must lock, then jumps to two
 steps of 0.5 % inside the edge that the plateau suggests (0.53 % of frequency a code) and steps
 outward five times, 3.5 ns for the first step and 2 ns for each after it. lock_low_hz and
 lock_high_hz are the last locked steps, so each is up to 0.5 % inside the true edge. A side whose
