@@ -11,8 +11,8 @@ namespace eval model {
     variable fit_frequency 4e6
 
     # band search runs at 0.6 V
-    variable probe_stop 1.3e-9
-    variable probe_from 0.5e-9
+    variable probe_stop 1.0e-9
+    variable probe_from 0.4e-9
     variable probe_step 2.75e-12
 
     # staircase of the bands in use: two vco periods a level after a short settling time;
@@ -1321,8 +1321,9 @@ proc model::code_run {band vctrl source frequency name codes} {
 }
 
 # the sequencer's offset trim: every fourth code, the plateau of their counts, each of its
-# edges bisected, and the centre of the plateau; run_codes is a command prefix that takes
-# a run name and a list of codes and returns their states
+# edges bisected, and the centre of the plateau, with the lowest and highest code that
+# counted exactly the lock count; run_codes is a command prefix that takes a run name and
+# a list of codes and returns their states
 proc model::trim {run_codes} {
     variable count_window
     set target [expr {2 * $count_window}]
@@ -1359,6 +1360,7 @@ proc model::trim {run_codes} {
         set states [{*}$run_codes ilfd_edges_$round [dict values $tries]]
         foreach {side code} $tries state $states {
             lassign [dict get $edges $side] inside outside
+            dict set counts $code [dict get $state count]
             if {[joins $members [dict get $state count]]} {
                 lappend members [dict get $state count]
                 dict set edges $side [list $code $outside]
@@ -1369,12 +1371,16 @@ proc model::trim {run_codes} {
     }
     set low [lindex [dict get $edges low] 0]
     set high [lindex [dict get $edges high] 0]
-    return [dict create low $low high $high code [expr {($low + $high + 1) / 2}]]
+
+    # the codes that counted exactly the lock count, for the lock-edge search's guess
+    set held [lsort -integer [dict keys [dict filter $counts value $target]]]
+    return [dict create low $low high $high code [expr {($low + $high + 1) / 2}] \
+        held_low [lindex $held 0] held_high [lindex $held end]]
 }
 
 # lowest and highest input frequencies that still lock at one code: for each side the
 # input holds the trimmed point, which must lock, then jumps to two steps inside the edge
-# that the plateau's width suggests and steps outward; a side whose first step fails or
+# that the span of codes from low to high suggests and steps outward; a side whose first step fails or
 # whose last step still locks is run again further in or out; run_edge is a command
 # prefix that takes a run name and a dict of the first step of each side, and returns a
 # dict of each side's steps and lock states
@@ -1910,7 +1916,7 @@ proc model::main {} {
     set trimmed [part ilfd_trim {trim [list model::code_run $operating $vctrl $source $target]}]
     set ilfd_code [dict get $trimmed code]
     lassign [part ilfd_edges {lock_edges [list model::edge_run $operating $vctrl $source $target $ilfd_code] \
-        $target $ilfd_code [dict get $trimmed low] [dict get $trimmed high]}] lock_low lock_high
+        $target $ilfd_code [dict get $trimmed held_low] [dict get $trimmed held_high]}] lock_low lock_high
     lassign [ilfd_figures $target $lock_low $lock_high] half_range detuning
 
     # plant and model

@@ -527,15 +527,26 @@ proc model_codes {first last {hole ""}} {
 test model-trim-known {plateau 9 to 24: the fourth codes, two bisection rounds and the centre} -body {
     set ::model_runs {}
     list [model::trim [model_codes 9 24]] $::model_runs
-} -result {{low 9 high 24 code 17} {{0 4 8 12 16 20 24 28} {10 26} {9 25}}}
+} -result {{low 9 high 24 code 17 held_low 9 held_high 24} {{0 4 8 12 16 20 24 28} {10 26} {9 25}}}
 
 test model-trim-ends {a plateau that reaches code 0 or 31 is bisected only where it can be} -body {
     list [model::trim [model_codes 0 13]] [model::trim [model_codes 19 31]]
-} -result {{low 0 high 13 code 7} {low 19 high 31 code 25}}
+} -result {{low 0 high 13 code 7 held_low 0 held_high 13} {low 19 high 31 code 25 held_low 19 held_high 31}}
 
 test model-trim-hole {a code that fails inside the plateau splits it as it splits the sequencer's} -body {
     model::trim [model_codes 10 22 16]
-} -result {low 10 high 15 code 13}
+} -result {low 10 high 15 code 13 held_low 10 held_high 20}
+
+test model-trim-near {codes that miss the lock count by one join the plateau but not the span that counted it} -body {
+    # locked from 12 to 20, and 21 to 23 one count over
+    set run [list apply {{name codes} {
+        lmap code $codes {
+            set count [expr {$code >= 12 && $code <= 20 ? 128 : ($code >= 21 && $code <= 23 ? 129 : 135)}]
+            dict create code $code locked [expr {$count == 128}] count $count
+        }
+    }}]
+    model::trim $run
+} -result {low 12 high 23 code 18 held_low 12 held_high 20}
 
 test model-trim-none {no fourth code locked fails} -body {
     model::trim [model_codes 9 11]

@@ -240,7 +240,7 @@ runs, in their order:
        12 fF at ``vcp``
      - R1, C1, C2 (with the wires at ``vcp``), R3
    * - band search
-     - pll_osc at ``vcp`` = 0.6 V, one 1.3 ns run a band, the frequency from 0.5 ns on
+     - pll_osc at ``vcp`` = 0.6 V, one 1 ns run a band, the frequency from 0.4 ns on
      - the bands for 6.24, 6.56 and 6.4 GHz
    * - staircase
      - pll_osc with ``vcp`` stepped through 0.25 to 0.95 V in every band from the first to the last
@@ -351,8 +351,8 @@ edges is bisected in two steps, both edges in one run a step, a code joining whe
 within 1 of the plateau's; the trimmed code is (low + high + 1) / 2 rounded down.
 
 For each side the input holds 6.4 GHz for 4.5 ns, where the ILFD must lock, then jumps to two
-steps of 0.5 % inside the edge that the plateau suggests (0.53 % of frequency a code) and steps
-outward five times, 3.5 ns for the first step and 2 ns for each after it. lock_low_hz and
+steps of 0.5 % inside the edge that the span of codes which counted exactly 128 suggests (0.53 %
+of frequency a code) and steps outward five times, 3.5 ns for the first step and 2 ns for each after it. lock_low_hz and
 lock_high_hz are the last locked steps, so each is up to 0.5 % inside the true edge. A side whose
 first step fails, or whose last still locks, is run again further in or out.
 
