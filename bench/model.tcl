@@ -797,13 +797,12 @@ xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp_sense cp
 vsense vcp_sense vcp 0
 xfilter vcp vctrl 0 loop_filter
-* loads and wires as in pll_core, the varactors as their measured capacitance
+* loads and wires as in pll_core; at vctrl the measured C3, which holds the wires there
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
 cw_dnb dnb 0 4f
 cw_vcp vcp 0 12f
-cw_vctrl vctrl 0 15f
 cvaractors vctrl 0 [format %.4g $c3]
 cw_fb fb 0 8f
 xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
@@ -1380,10 +1379,12 @@ proc model::trim {run_codes} {
 
 # lowest and highest input frequencies that still lock at one code: for each side the
 # input holds the trimmed point, which must lock, then jumps to two steps inside the edge
-# that the span of codes from low to high suggests and steps outward; a side whose first step fails or
-# whose last step still locks is run again further in or out; run_edge is a command
-# prefix that takes a run name and a dict of the first step of each side, and returns a
-# dict of each side's steps and lock states
+# that the span of codes from low to high suggests and steps outward, and the edge is the
+# last step of the locked steps from the first; a side whose first step fails runs again
+# four steps further in, and one whose steps all lock runs again from two steps inside
+# its last, since a jump close to the edge pulls in slowly; run_edge is a command prefix
+# that takes a run name and a dict of the first step of each side, and returns a dict of
+# each side's steps and lock states
 proc model::lock_edges {run_edge frequency code low high} {
     variable offset_fraction
     variable edge_step
@@ -1395,8 +1396,8 @@ proc model::lock_edges {run_edge frequency code low high} {
     }
     set found [dict create]
     for {set attempt 0} {[dict size $first] > 0} {incr attempt} {
-        if {$attempt > 3} {
-            error "no lock edge within [expr {4 * $edge_levels}] steps of the guess at code $code"
+        if {$attempt > 5} {
+            error "no lock edge found in six runs at code $code"
         }
         dict for {side levels} [{*}$run_edge lock_edges_$attempt $first] {
             set start [dict get $first $side]
@@ -1404,7 +1405,7 @@ proc model::lock_edges {run_edge frequency code low high} {
                 if {$start == 1} {
                     error "the ilfd does not lock [expr {100 * $edge_step}] % from its trimmed input on the $side side"
                 }
-                dict set first $side [expr {max(1, $start - $edge_levels + 1)}]
+                dict set first $side [expr {max(1, $start - 4)}]
                 continue
             }
             set last {}
@@ -1415,7 +1416,7 @@ proc model::lock_edges {run_edge frequency code low high} {
                 set last [lindex $level 0]
             }
             if {$last == [lindex $levels end 0]} {
-                dict set first $side $last
+                dict set first $side [expr {max(1, $last - 2)}]
                 continue
             }
             set sign [expr {$side eq "low" ? -1 : 1}]

@@ -580,7 +580,31 @@ test model-lock-edges-far {edges outside the first steps are found by further ru
     set ::model_runs {}
     set edges [model::lock_edges [model_edges 6.4e9 6.25e9 6.9e9] 6.4e9 17 9 24]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.272e+09 6.88e+09} {{low 6 high 7} {low 2 high 11} {high 15}}}
+} -result {{6.272e+09 6.88e+09} {{low 6 high 7} {low 2 high 9} {high 11} {high 13}}}
+
+# a divider that misses a step it jumps to near the low edge, but holds it when stepped to
+proc model_sticky_edges {frequency} {
+    return [list apply {{frequency name first} {
+        global model_runs
+        lappend model_runs $first
+        set result [dict create]
+        dict for {side start} $first {
+            set sign [expr {$side eq "low" ? -1 : 1}]
+            for {set i 0} {$i < $model::edge_levels} {incr i} {
+                set steps [expr {$start + $i}]
+                set locked [expr {$steps <= 6 && !($i == 0 && $steps >= 5)}]
+                dict lappend result $side [list $steps $locked]
+            }
+        }
+        return $result
+    }} $frequency]
+}
+
+test model-lock-edges-sticky {a side that misses its first step near the edge but holds it when stepped to is run in and then out again} -body {
+    set ::model_runs {}
+    set edges [model::lock_edges [model_sticky_edges 6.4e9] 6.4e9 19 13 20]
+    list [lmap f $edges {format %.4g $f}] $::model_runs
+} -result {{6.208e+09 6.592e+09} {{low 1 high 5} {low 3 high 1} {high 3}}}
 
 test model-lock-edges-unlocked {a divider that fails one step from its trimmed input fails} -body {
     model::lock_edges [model_edges 6.4e9 6.39e9 6.41e9] 6.4e9 17 9 24

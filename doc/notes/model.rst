@@ -307,8 +307,8 @@ Detector and pump
 
 ``ref`` comes through 100 Ohm with 50 ps edges. ``fb`` is the output of a tspc_div2 clocked at
 400 MHz through 100 Ohm, loaded by the detector, the fb/2 flop and 8 fF as in pll_core, and
-``refb`` by the ref/2 flop. The filter carries the wires of pll_core and a capacitor equal to the
-measured C3 at ``vctrl``. ``preset`` holds the detector in reset and ``vcp`` at ``vref``, which is
+``refb`` by the ref/2 flop. The filter carries the wires of pll_core at ``vcp`` and a capacitor
+equal to the measured C3 at ``vctrl``, which holds the wires there. ``preset`` holds the detector in reset and ``vcp`` at ``vref``, which is
 set to the run's ``vcp``, until 1 ns before the first reference edge: the detector's operating
 point otherwise started it with ``dn`` asserted. A 1 GOhm shunt on every node gives the dynamic
 flops an operating point at once. A short run of the divider alone with its loads first finds
@@ -390,3 +390,47 @@ The bench prints the model's figures unchanged, and these of its own (schematic)
      - the bands that calibration can pick, and the operating point
    * - cpu_PART_s
      - CPU seconds of each part, ngspice included
+
+Design failures of the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- All sixteen bands stepped through in one run at 0.6 V, 0.85 ns a band, read band 6 at 6074 MHz
+  and band 12 at 6151 MHz (scratch run, typ), below bands 3 and 4. A bank switch that closes waits
+  for its nodes to discharge through the bank's resistors, which takes nanoseconds. The search now
+  runs each band on its own.
+- With ``vctrl`` driven through 10 Ohm the VCO ran 13.7 MHz above the same run through 1 kOhm
+  (band 9, 0.6 V, scratch runs, typ). ``vctrl`` now comes through the filter's own R3.
+- With 1 ns levels and no correction the staircase read up to 4 MHz low (scratch run, typ). A
+  quadratic correction on the mean ``vctrl`` left up to 0.5 MHz at the last level of a band, which
+  is approached from one side only. The boosted step, the cubic and the longer last level brought
+  the worst to 0.15 MHz.
+- Band changes that close bank switches left a slow drift: band 10 read 0.87 MHz low at 0.25 V after
+  1 ns from band 9, band 12 1.4 MHz low after 2 ns from band 11, and band 8 0.5 MHz low after 7 ns
+  from band 7 (scratch runs, typ). The waits are now 3.5 and 6.5 ns, and a change that closes bit
+  2 or 3 starts a new run.
+- Separate runs at a 2.85 ps step read about 0.4 MHz above a staircase at 2.95 ps. This is the
+  trapezoidal rule's own slowing of an oscillator, (w h)^2 / 12 of its frequency, about 0.12 % at a
+  fiftieth of a period, which every oscillator figure of the project carries. Staircase and
+  separate runs are compared at the same step.
+- The detector's operating point started it with ``dn`` asserted, so that the first cycles of a
+  sweep carried a large down charge and the ripple read 4 mV (typ). Preset now holds the detector
+  until a nanosecond before the first reference edge.
+- Without a shunt the pump decks' operating point took 6 to 8 CPU-seconds of gmin and source
+  stepping each, because of the dynamic nodes of the three tspc_div2. The shunt also changed which
+  clock edges the divider follows, which made the first sweep miss its phases by a clock period;
+  the divider's own run now finds that first.
+- An ILFD lock rule of 0.1 % in frequency over 1.25 ns read the ILFD at its trimmed code as unlocked
+  while it was still pulling in, 2.5 ns after its start (typ). The rule is now half a count.
+- With both lock-edge sides in one run, the high side started from the low side's unlocked end and
+  did not pull in within 3.5 ns, and at another trim the return to the trimmed input did not lock
+  within 3.5 ns either (typ). Each side now starts from the trimmed input held for 4.5 ns.
+
+Not run
+~~~~~~~
+
+The bench was run at typ, slow and fast only, without mismatch, and not at the crossings. The
+staircase was compared with separate runs at typ alone. The pump is swept at the operating band's
+code only, and the other codes enter through their dc currents. The ILFD is injected by sines, and
+each offset code is judged over nanoseconds where the sequencer counts over 640 ns, so a code that
+is still pulling in, or one that slips slowly near an edge, may read otherwise than the sequencer
+would read it. The model's ``step`` command, jitter and the cold start are not run by this bench.
