@@ -308,9 +308,9 @@ Detector and pump
 ``ref`` comes through 100 Ohm with 50 ps edges. ``fb`` is the output of a tspc_div2 clocked at
 400 MHz through 100 Ohm, loaded by the detector, the fb/2 flop and 8 fF as in pll_core, and
 ``refb`` by the ref/2 flop. The filter carries the wires of pll_core at ``vcp`` and a capacitor
-equal to the measured C3 at ``vctrl``, which holds the wires there. ``preset`` holds the detector in reset and ``vcp`` at ``vref``, which is
-set to the run's ``vcp``, until 1 ns before the first reference edge: the detector's operating
-point otherwise started it with ``dn`` asserted. A 1 GOhm shunt on every node gives the dynamic
+equal to the measured C3 at ``vctrl``, which holds the wires there. ``preset`` holds the detector
+in reset and ``vcp`` at ``vref``, which is set to the run's ``vcp``, until 1 ns before the first
+reference edge, because the detector's operating point otherwise started it with ``dn`` asserted. A 1 GOhm shunt on every node gives the dynamic
 flops an operating point at once. A short run of the divider alone with its loads first finds
 which clock edges turn ``fb`` on and its delay (206 ps at typ), so that the reference edges can be
 placed against the ``fb`` edges.
@@ -332,8 +332,8 @@ ILFD
 ~~~~
 
 The ILFD is injected by sines, not by the VCO. The lock edges must be found at one ILFD tuning,
-and pll_osc cannot move the VCO's frequency without moving the ILFD's through the shared ``vctrl``;
-within one band the VCO also spans less than the ILFD's lock range. The sines have the VCO's
+and pll_osc cannot move the VCO's frequency without moving the ILFD's through the shared ``vctrl``.
+Within one band the VCO also spans less than the ILFD's lock range. The sines have the VCO's
 swing (the fundamental of ``tankp``) and common mode at the operating point, from the staircase,
 and come through the tank's impedance, the peak resistance of its ac sweep with the pair off
 (89 Ohm at typ), which is what a small in-phase current meets while the tail current sets the
@@ -343,18 +343,20 @@ The ILFD runs at the operating band, with ``vctrl`` at the operating point throu
 
 A code is locked when the ILFD output's mean frequency over the last 1.25 ns of its time lies
 within 1/256 of half the input's, half a count of the sequencer's 64-cycle window. Its count is
-128 when locked, and 128 times that ratio, rounded down, when not. The trim is the sequencer's:
-every fourth code from 0 to 28 in one run, 4.5 ns for the first and 3 ns for each after it (4.5 ns
-where offset bit 3 or 4 closes its switch); the plateau is the longest run of these codes whose
-counts lie within 1 of each other and which holds 128, the lower of two equal runs; each of its
-edges is bisected in two steps, both edges in one run a step, a code joining when its count lies
-within 1 of the plateau's; the trimmed code is (low + high + 1) / 2 rounded down.
+128 when locked, and 128 times that ratio, rounded down, when not. The trim is the sequencer's.
+Every fourth code from 0 to 28 runs in one run, 4.5 ns for the first and 3 ns for each after it
+(4.5 ns where offset bit 3 or 4 closes its switch). The plateau is the longest run of these codes
+whose counts lie within 1 of each other and which holds 128, the lower of two equal runs. Each of
+its edges is bisected in two steps, both edges in one run a step, and a code joins when its count
+lies within 1 of the plateau's. The trimmed code is (low + high + 1) / 2 rounded down.
 
 For each side the input holds 6.4 GHz for 4.5 ns, where the ILFD must lock, then jumps to two
 steps of 0.5 % inside the edge that the span of codes which counted exactly 128 suggests (0.53 %
-of frequency a code) and steps outward five times, 3.5 ns for the first step and 2 ns for each after it. lock_low_hz and
-lock_high_hz are the last locked steps, so each is up to 0.5 % inside the true edge. A side whose
-first step fails, or whose last still locks, is run again further in or out.
+of frequency a code) and steps outward five times, 3.5 ns for the first step and 2 ns for each
+after it. lock_low_hz and lock_high_hz are the last steps of the locked steps from the first, so
+each is up to 0.5 % inside the edge. A side whose first step fails runs again four steps further
+in. One whose steps all lock runs again from two steps inside its last, because a jump close to
+the edge pulls in slowly: at slow a step 2.5 % out failed when jumped to and held when stepped to.
 
 Figures of the bench
 ~~~~~~~~~~~~~~~~~~~~
@@ -390,6 +392,153 @@ The bench prints the model's figures unchanged, and these of its own (schematic)
      - the bands that calibration can pick, and the operating point
    * - cpu_PART_s
      - CPU seconds of each part, ngspice included
+
+Results
+~~~~~~~
+
+The runs below are ``signoff sim signoff/hokan_lo.toml model`` at each corner, on the commit "Model
+bench: lock edges from steps approached from inside", run one after another on a machine shared with
+other jobs (load 3 to 6 on 8 threads). The block figures are schematic and the first six rows are
+model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - pm_deg (band, vctrl)
+     - 58.0 (12, 0.5 V)
+     - 47.1 (15, 0.4 V)
+     - 60.7 (7, 0.5 V)
+   * - pm_nominal_deg
+     - 60.2
+     - 61.6
+     - 63.1
+   * - bandwidth_mhz
+     - 7.27
+     - 5.48
+     - 7.10
+   * - gain_spread
+     - 4.11
+     - 4.61
+     - 3.27
+   * - spur_dbc
+     - -77.8
+     - -70.3
+     - -63.3
+   * - ilfd_corner_mhz
+     - 140
+     - 55
+     - 168
+   * - bands in use, operating band and vctrl
+     - 6 to 12, 9 at 0.565 V
+     - 10 to 15, 12 at 0.685 V
+     - 2 to 8, 5 at 0.610 V
+   * - kvco_min / kvco_max (MHz/V)
+     - 92 / 492
+     - 96 / 475
+     - 107 / 493
+   * - kvco_ratio_max (band)
+     - 4.94 (7)
+     - 4.58 (11)
+     - 4.32 (3)
+   * - pump_slope at 0.3 / 0.6 / 0.9 V (mA), code 0
+     - 0.52 / 0.84 / 0.80
+     - 0.62 / 0.84 / 0.72
+     - 0.58 / 0.90 / 0.96
+   * - zero-charge phase at 0.3 / 0.6 / 0.9 V (ps)
+     - -11.1 / -12.6 / -16.4
+     - -22.9 / -22.6 / -31.2
+     - -2.0 / -6.8 / -9.2
+   * - ripple_uv
+     - 149
+     - 534
+     - 824
+   * - c3_ff
+     - 409
+     - 350
+     - 444
+   * - R1 / C1 / C2 / R3
+     - 5.60 k / 120.2 p / 0.83 p / 1.00 k
+     - 6.27 k / 132.3 p / 0.91 p / 1.11 k
+     - 5.00 k / 108.2 p / 0.75 p / 0.90 k
+   * - ILFD code (plateau)
+     - 18 (9 to 27)
+     - 17 (10 to 23)
+     - 17 (6 to 27)
+   * - lock_low / lock_high (GHz)
+     - 6.176 / 6.752
+     - 6.304 / 6.528
+     - 6.080 / 6.752
+   * - ilfd_half_range_mhz / ilfd_detuning_mhz
+     - 144 / -32
+     - 56 / -8
+     - 168 / -8
+   * - ilfd_source_swing_v / ilfd_source_ohm
+     - 0.380 / 89
+     - 0.313 / 84
+     - 0.449 / 94
+   * - cpu_seconds
+     - 303
+     - 346
+     - 359
+
+The row phase_margin fails at slow, at band 15 and 0.4 V, where the local Kvco of the top band is
+near its largest and the ILFD's measured half-range is 56 MHz. The pump runs at code 0, the
+provisional table's code for every band, with a charge slope of 0.52 to 0.96 mA, and the gain
+spread of 3.3 to 4.6 comes from the varactors, whose local Kvco varies by up to 4.9 to 1 within a
+band. At slow the lock steps near the low edge read locked, unlocked and locked again (steps of
+1.5, 2 and 2.5 %), so lock_low_hz there is the first edge met and the half-range is narrower than
+the ilfd bench's.
+
+Against 12 ns runs of each band and level alone at the staircase's own time step, measured over
+their last 3 ns, the staircase of the typ run above was within 0.20 MHz at all 56 points (worst band
+11 at 0.35 V), and that of an earlier typ run with the same settings within 0.15 MHz (scratch
+comparisons). The small shifts of each window between runs move a point by up to 0.1 MHz.
+
+.. list-table:: CPU seconds of each part
+   :header-rows: 1
+
+   * - part
+     - typ
+     - slow
+     - fast
+   * - band search
+     - 26
+     - 27
+     - 34
+   * - staircase
+     - 112
+     - 98
+     - 120
+   * - pump sweeps, with the divider run
+     - 67
+     - 68
+     - 75
+   * - pump currents and ripple
+     - 11
+     - 14
+     - 13
+   * - ILFD trim
+     - 47
+     - 58
+     - 53
+   * - ILFD lock edges
+     - 38
+     - 78
+     - 61
+   * - filter, tank and model
+     - 3
+     - 2
+     - 3
+
+The bench takes 300 to 360 CPU-seconds a corner, over its bound of 240. A reference deck of the
+oscillator section ran 9 to 45 % slower than its best during the day's runs, so the bench alone
+would take some 210 to 330 seconds. The VCO's tuning curves dominate: 56 levels in 77 ns of pll_osc
+at 50 steps a period took 112 CPU-seconds at typ. The ILFD's lock edges take a
+second or third run where the first steps miss the edge, as at slow and fast.
 
 Design failures of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
