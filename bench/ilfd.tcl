@@ -3,29 +3,41 @@
 namespace eval ilfd {
     variable window 64
     variable codes 32
-    variable centre_code 16
+    variable coarse_step 4
+    variable start_code 16
     variable trim_band 8
     variable trim_control 0.6
     variable targets {6.24e9 6.56e9}
     variable track_controls {0.3 0.9}
     variable source_ohms 160
-    variable vco_stop 8e-9
+    variable vco_start 8e-9
     variable vco_observe 3e-9
-    variable stop 11e-9
+    variable band_settle 2.5e-9
+    variable control_settle 3e-9
+    variable vco_sample 1e-9
+    variable vco_highest 6.9e9
+    variable kick_settle 1e-9
+    variable code_settle 3e-9
+    variable approach_settle 5e-9
+    variable early_settle 2e-9
+    variable centre_settle 2e-9
+    variable point_settle 3e-9
     variable observe 5e-9
-    variable first_code 6e-9
-    variable code_time 8e-9
-    variable code_observe 5e-9
     variable code_edge 50e-12
-    variable step 3e-12
+    variable max_step 3e-12
+    variable steps_per_period 50
     variable drift_limit 0.02
     variable frequency_limit 1e-3
     variable span 0.08
-    variable lock_steps 5
-    variable track_steps 4
+    variable lock_grid 0.0025
+    variable track_grid 0.005
+    variable bracket 4
+    variable code_step 0.005
     variable kick 1e-3
     variable ilfd_kick 0.5e-3
-    variable runs 0
+    variable horizon 2e-6
+    variable session
+    variable sequence 0
 }
 
 # bits of a code, most significant first
@@ -37,26 +49,25 @@ proc ilfd::bits {value width} {
     return $result
 }
 
-# alterparam lines for a band and an offset code
-proc ilfd::code_params {band code} {
-    set lines {}
-    foreach bit {3 2 1 0} value [bits $band 4] {
-        lappend lines "alterparam band$bit=$value"
+# pin names and values of a code: band3 1 band2 0 ...
+proc ilfd::pins {stem value width} {
+    set result {}
+    set shift [expr {$width - 1}]
+    foreach bit [bits $value $width] {
+        lappend result $stem$shift $bit
+        incr shift -1
     }
-    foreach bit {4 3 2 1 0} value [bits $code 5] {
-        lappend lines "alterparam offset$bit=$value"
-    }
-    return [join $lines \n]
+    return $result
 }
 
-# static code inputs through 1 kohm of rppd
-proc ilfd::code_sources {} {
-    set text ".param band3=1 band2=0 band1=0 band0=0 offset4=1 offset3=0 offset2=0 offset1=0 offset0=0\n"
-    foreach name {band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0} {
-        append text "v$name ${name}_drive 0 {vdd*$name}\n"
-        append text "xr$name ${name}_drive $name 0 rppd w=0.5u l=2u m=1 b=0\n"
+# time step for at least steps_per_period steps in a period of the highest frequency
+proc ilfd::time_step {highest} {
+    variable max_step
+    variable steps_per_period
+    if {![string is double -strict $highest] || $highest <= 0} {
+        error "no time step for a highest frequency of $highest"
     }
-    return $text
+    return [expr {min($max_step, 1.0 / ($steps_per_period * $highest))}]
 }
 
 proc ilfd::bias {} {
@@ -80,20 +91,21 @@ proc ilfd::divider_kick {} {
     return "ikick_ilfd itankp itankn pulse(0 $ilfd_kick 10p 10p 10p 100p)"
 }
 
-proc ilfd::control_source {} {
-    return ".param control=0.6
-vcontrol control 0 {control}
-xrcontrol control vctrl 0 rppd w=1u l=3.62u m=1 b=0"
+# control voltage and code inputs through rppd, each a source that a session can alter
+proc ilfd::input_sources {band code control} {
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set text "vcontrol control 0 dc $control
+xrcontrol control vctrl 0 rppd w=1u l=3.62u m=1 b=0
+"
+    foreach {pin value} [concat [pins band $band 4] [pins offset $code 5]] {
+        append text "v$pin ${pin}_drive 0 pwl(0 [expr {$value * $vdd}])\n"
+        append text "xr$pin ${pin}_drive $pin 0 rppd w=0.5u l=2u m=1 b=0\n"
+    }
+    return $text
 }
 
-proc ilfd::data_file {name} {
-    return [file join [hokan::workdir] $name.txt]
-}
-
-# vco runs with the ilfd as load
-proc ilfd::vco_deck {title runs code} {
-    variable vco_stop
-    variable step
+# vco loaded by its buffer and a whole ilfd
+proc ilfd::vco_deck {title band control code} {
     variable kick
     set text [hokan::head "* $title" spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice]
     append text "
@@ -107,80 +119,274 @@ xload_n lo_n 0 cap_cmim w=10u l=10u m=1
 vinj tankp inj 0
 vinjb tankn injb 0
 [divider]
-[control_source]
-[code_sources]
+[input_sources $band $code $control]
 * start-up kick, since ngspice devices are silent
 ikick tankp tankn pulse(0 $kick 10p 10p 10p 50p)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+.end
 "
-    foreach run $runs {
-        lassign $run name band control
-        append text "[code_params $band $code]
-alterparam control=$control
-reset
-tran $step $vco_stop 0 $step
-wrdata [data_file $name] v(tankp) v(tankn)
-"
-    }
-    append text ".endc\n.end\n"
     return $text
 }
 
-# ilfd runs under sines behind the vco tank's impedance at resonance
-proc ilfd::ilfd_deck {title runs} {
-    variable stop
-    variable step
+# ilfd under antiphase sines behind the vco tank's impedance at resonance
+proc ilfd::ilfd_deck {title frequency amplitude band code control} {
     variable source_ohms
+    set vdd [hokan::need_env SIGNOFF_VDD]
     set text [hokan::head "* $title" spice/coil.spice spice/coil_ilfd.spice]
     append text "
-.param frequency=6.4g amplitude=0.4
 vsupply vdd 0 {vdd}
 [bias]
 xib_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xib_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-vtank_p tank_p 0 dc {vdd} sin({vdd} {amplitude} {frequency} 0 0 0)
-vtank_n tank_n 0 dc {vdd} sin({vdd} {amplitude} {frequency} 0 0 180)
+vtank_p tank_p 0 dc $vdd sin($vdd $amplitude $frequency 0 0 0)
+vtank_n tank_n 0 dc $vdd sin($vdd $amplitude $frequency 0 0 180)
 rtank_p tank_p inj $source_ohms
 rtank_n tank_n injb $source_ohms
 [divider]
 [divider_kick]
-[control_source]
-[code_sources]
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+[input_sources $band $code $control]
+.end
 "
-    foreach run $runs {
-        lassign $run name frequency amplitude band code control
-        append text "[code_params $band $code]
-alterparam control=$control
-alterparam frequency=$frequency
-alterparam amplitude=$amplitude
-reset
-tran $step $stop 0 $step
-wrdata [data_file $name] v(outp) i(vilfd)
-"
-    }
-    append text ".endc\n.end\n"
     return $text
 }
 
-# vco frequency and tank amplitude
-proc ilfd::vco_measure {name} {
-    variable vco_observe
-    set data [hokan::columns [data_file $name]]
+# sessions: ngspice held open on a pipe, so that one transient stops, takes new inputs and
+# goes on from where it stopped
+
+proc ilfd::session_open {name text step saved band code} {
+    variable session
+    set dir [hokan::workdir]
+    set deck [file join $dir $name.spice]
+    set fh [open $deck w]
+    puts $fh $text
+    close $fh
+    set here [pwd]
+    cd $dir
+    set status [catch {open [list |ngspice -p $deck 2>@1] r+} channel]
+    cd $here
+    if {$status} {
+        error "ngspice $name did not start: $channel"
+    }
+    fconfigure $channel -buffering line
+    set session($name,channel) $channel
+    set session($name,log) [open [file join $dir $name.log] w]
+    set session($name,step) $step
+    set session($name,time) 0.0
+    set session($name,index) 0
+    set session($name,running) 0
+    foreach {pin value} [concat [pins band $band 4] [pins offset $code 5]] {
+        set session($name,pin,$pin) $value
+    }
+    session_command $name "set num_threads=1"
+    session_command $name "set wr_singlescale"
+    session_command $name "set wr_vecnames"
+    session_command $name "save $saved"
+}
+
+# one command and its output; any error that ngspice reports stops the bench
+proc ilfd::session_command {name text} {
+    variable session
+    variable sequence
+    incr sequence
+    set channel $session($name,channel)
+    set log $session($name,log)
+    set mark "@@done$sequence"
+    puts $channel $text
+    puts $channel "echo $mark"
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            flush $log
+            error "ngspice $name ended during \"$text\"; see [file join [hokan::workdir] $name.log]"
+        }
+        puts $log $line
+        if {$line eq $mark} {
+            break
+        }
+        lappend output $line
+    }
+    set bad [lsearch -all -inline -regexp $output {(?i)error|fatal|timestep too small|aborted|too few|no such|not found|unknown}]
+    if {[llength $bad]} {
+        flush $log
+        error "ngspice $name failed on \"$text\" ([string trim [lindex $bad 0]]); see [file join [hokan::workdir] $name.log]"
+    }
+    return $output
+}
+
+proc ilfd::session_value {name expression} {
+    foreach line [session_command $name "print $expression"] {
+        if {[regexp {=\s*(\S+)\s*$} $line - value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "ngspice $name printed no value for $expression"
+}
+
+# run on for a time, then stop
+proc ilfd::session_run {name duration} {
+    variable session
+    variable horizon
+    set until [expr {$session($name,time) + $duration}]
+    if {$until >= $horizon} {
+        error "session $name would run past [expr {$horizon * 1e9}] ns"
+    }
+    session_command $name "delete all"
+    session_command $name "stop when time > $until"
+    if {$session($name,running)} {
+        set output [session_command $name resume]
+    } else {
+        set step $session($name,step)
+        set output [session_command $name "tran $step $horizon 0 $step"]
+        set session($name,running) 1
+    }
+    if {[lsearch -glob $output "*condition met*"] < 0} {
+        error "ngspice $name did not reach [expr {$until * 1e9}] ns"
+    }
+    set session($name,index) [expr {int([session_value $name "length(time)"]) - 1}]
+    set session($name,time) [session_value $name "time\[$session($name,index)\]"]
+}
+
+proc ilfd::session_mark {name} {
+    variable session
+    return $session($name,index)
+}
+
+# vectors from a mark to now, read back under their short names
+proc ilfd::session_window {name from vectors} {
+    variable session
+    set to $session($name,index)
+    if {$to - $from < 2} {
+        error "session $name has no window from point $from"
+    }
+    session_command $name "let wtime = time\[$from,$to\]"
+    set written {}
+    foreach {vector short} $vectors {
+        session_command $name "let w$short = $vector\[$from,$to\]"
+        session_command $name "setscale w$short wtime"
+        lappend written w$short
+    }
+    set file [file join [hokan::workdir] $name.window.txt]
+    file delete $file
+    session_command $name "wrdata $file [join $written]"
+    return [read_window $file $vectors]
+}
+
+# a window file that wrdata wrote, under the vectors' short names
+proc ilfd::read_window {file vectors} {
+    set data [hokan::columns $file]
+    if {![dict exists $data wtime]} {
+        error "$file has no wtime column"
+    }
+    set result [dict create time [dict get $data wtime]]
+    foreach {vector short} $vectors {
+        if {![dict exists $data w$short]} {
+            error "$file has no w$short column for $vector"
+        }
+        dict set result $short [dict get $data w$short]
+    }
+    return $result
+}
+
+# new code bits with edges of code_edge from now
+proc ilfd::session_pins {name stem value width} {
+    variable session
+    variable code_edge
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set start [expr {$session($name,time) + 1e-12}]
+    foreach {pin bit} [pins $stem $value $width] {
+        set old $session($name,pin,$pin)
+        if {$old == $bit} {
+            continue
+        }
+        session_command $name "alter @v$pin\[pwl\] = \[ 0 [expr {$old * $vdd}] $start [expr {$old * $vdd}] [expr {$start + $code_edge}] [expr {$bit * $vdd}] \]"
+        set session($name,pin,$pin) $bit
+    }
+}
+
+proc ilfd::session_control {name value} {
+    session_command $name "alter vcontrol = $value"
+}
+
+# new injected frequency, with the phase carried on so that the sines stay continuous
+proc ilfd::session_frequency {name frequency} {
+    variable session
+    variable steps_per_period
+    if {$frequency * $session($name,step) * $steps_per_period > 1.0 + 1e-9} {
+        error "[format %.4f [expr {$frequency / 1e9}]] GHz would have fewer than $steps_per_period steps a period"
+    }
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set phase [continued_phase $session($name,phase) $session($name,frequency) $frequency $session($name,time)]
+    set amplitude $session($name,amplitude)
+    session_command $name "alter @vtank_p\[sin\] = \[ $vdd $amplitude [format %.6f $frequency] 0 0 [format %.9f $phase] \]"
+    session_command $name "alter @vtank_n\[sin\] = \[ $vdd $amplitude [format %.6f $frequency] 0 0 [format %.9f [expr {$phase + 180.0}]] \]"
+    set session($name,frequency) [format %.6f $frequency]
+    set session($name,phase) [format %.9f $phase]
+}
+
+# sine phase in degrees that keeps sin(2 pi f t + phase) continuous at time when f changes
+proc ilfd::continued_phase {phase old new time} {
+    return [expr {fmod($phase + 360.0 * ($old - $new) * $time, 360.0)}]
+}
+
+proc ilfd::session_close {name} {
+    variable session
+    if {![info exists session($name,channel)]} {
+        return
+    }
+    set channel $session($name,channel)
+    catch {puts $channel quit}
+    catch {flush $channel}
+    catch {
+        while {[gets $channel line] >= 0} {
+            puts $session($name,log) $line
+        }
+    }
+    set status [catch {close $channel} message]
+    close $session($name,log)
+    array unset session $name,*
+    if {$status} {
+        error "ngspice $name ended badly: $message"
+    }
+}
+
+# cpu seconds of a session's ngspice so far, or nothing where /proc does not tell
+proc ilfd::session_cpu {name} {
+    variable session
+    set process [lindex [pid $session($name,channel)] 0]
+    if {[catch {open /proc/$process/stat} fh]} {
+        return ""
+    }
+    set stat [read $fh]
+    close $fh
+    set fields [regexp -all -inline {\S+} [string range $stat [string last ")" $stat]+2 end]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
+}
+
+proc ilfd::close_logged {name} {
+    puts stderr "session $name: [session_cpu $name] CPU seconds, [format %.1f [expr {[session_time $name] * 1e9}]] ns"
+    session_close $name
+}
+
+proc ilfd::session_time {name} {
+    variable session
+    return $session($name,time)
+}
+
+proc ilfd::close_sessions {} {
+    variable session
+    set names [lsort -unique [lmap key [array names session *,channel] {lindex [split $key ,] 0}]]
+    foreach name $names {
+        catch {session_close $name}
+    }
+}
+
+# vco frequency and tank amplitude over a window
+proc ilfd::vco_measure {data} {
     set times [dict get $data time]
-    set positive [dict get $data v(tankp)]
-    set negative [dict get $data v(tankn)]
-    set from [expr {[lindex $times end] - $vco_observe}]
+    set positive [dict get $data tankp]
+    set negative [dict get $data tankn]
     set difference [lmap p $positive n $negative {expr {$p - $n}}]
-    set frequency [measure::frequency $times $difference 0.0 $from]
-    set window [lmap t $times v $positive {expr {$t >= $from ? $v : [continue]}}]
-    set amplitude [expr {([measure::worst_high $window] - [measure::worst_low $window]) / 2.0}]
+    set frequency [measure::frequency $times $difference 0.0]
+    set amplitude [expr {([measure::worst_high $positive] - [measure::worst_low $positive]) / 2.0}]
     return [dict create frequency $frequency amplitude $amplitude]
 }
 
@@ -221,6 +427,18 @@ proc ilfd::locked {track output frequency} {
     return [expr {abs([drift $track]) < $drift_limit && abs($ratio - 1.0) < $frequency_limit}]
 }
 
+# lock state of a train of rising output edges
+proc ilfd::edge_lock {edges frequency} {
+    if {[llength $edges] < 10} {
+        error "a lock decision needs ten output edges or more, not [llength $edges]"
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    set rate [expr {([llength $edges] - 1) / ($last - $first)}]
+    set track [phase_track $edges $frequency]
+    return [dict create locked [locked $track $rate $frequency] output $rate drift [drift $track] first $first last $last]
+}
+
 # lock state in a window
 proc ilfd::window_state {times output frequency from to} {
     set level [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
@@ -228,94 +446,7 @@ proc ilfd::window_state {times output frequency from to} {
     if {[llength $edges] < 10} {
         error "the ilfd output has [llength $edges] edges from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns"
     }
-    set rate [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-    set track [phase_track $edges $frequency]
-    return [dict create locked [locked $track $rate $frequency] output $rate]
-}
-
-# lock state and supply current of a run
-proc ilfd::ilfd_measure {name frequency} {
-    variable observe
-    set data [hokan::columns [data_file $name]]
-    set times [dict get $data time]
-    set end [lindex $times end]
-    set from [expr {$end - $observe}]
-    set result [window_state $times [dict get $data v(outp)] $frequency $from $end]
-    dict set result current [measure::average $times [dict get $data i(vilfd)] $from $end]
-    return $result
-}
-
-# code segments of the sweep
-proc ilfd::segments {} {
-    variable codes
-    variable first_code
-    variable code_time
-    set result [list [list 0.0 $first_code]]
-    for {set code 1} {$code < $codes} {incr code} {
-        set start [expr {$first_code + ($code - 1) * $code_time}]
-        lappend result [list $start [expr {$start + $code_time}]]
-    }
-    return $result
-}
-
-# stepping offset inputs
-proc ilfd::sweep_sources {} {
-    variable code_edge
-    set segments [segments]
-    set text ""
-    foreach bit {4 3 2 1 0} {
-        set points [list 0 [expr {(0 >> $bit) & 1}]]
-        for {set code 1} {$code < [llength $segments]} {incr code} {
-            set start [lindex $segments $code 0]
-            lappend points $start [expr {(($code - 1) >> $bit) & 1}]
-            lappend points [expr {$start + $code_edge}] [expr {($code >> $bit) & 1}]
-        }
-        set pwl {}
-        foreach {t v} $points {
-            lappend pwl [format %.4e $t] [expr {$v ? "{vdd}" : 0}]
-        }
-        append text "voffset$bit offset${bit}_drive 0 pwl($pwl)\n"
-        append text "xroffset$bit offset${bit}_drive offset$bit 0 rppd w=0.5u l=2u m=1 b=0\n"
-    }
-    return $text
-}
-
-# the offset sweep: the ilfd runs on while the code steps up, as under the sequencer
-proc ilfd::sweep_deck {title name frequency amplitude band control} {
-    variable step
-    variable source_ohms
-    set stop [lindex [segments] end 1]
-    set text [hokan::head "* $title" spice/coil.spice spice/coil_ilfd.spice]
-    append text "
-.param frequency=$frequency amplitude=$amplitude control=$control
-vsupply vdd 0 {vdd}
-[bias]
-xib_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xib_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-vtank_p tank_p 0 dc {vdd} sin({vdd} {amplitude} {frequency} 0 0 0)
-vtank_n tank_n 0 dc {vdd} sin({vdd} {amplitude} {frequency} 0 0 180)
-rtank_p tank_p inj $source_ohms
-rtank_n tank_n injb $source_ohms
-[divider]
-[divider_kick]
-vcontrol control 0 {control}
-xrcontrol control vctrl 0 rppd w=1u l=3.62u m=1 b=0
-"
-    foreach bit {3 2 1 0} value [bits $band 4] {
-        append text "vband$bit band${bit}_drive 0 [expr {$value ? "{vdd}" : 0}]\n"
-        append text "xrband$bit band${bit}_drive band$bit 0 rppd w=0.5u l=2u m=1 b=0\n"
-    }
-    append text [sweep_sources]
-    append text ".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran $step $stop 0 $step
-wrdata [data_file $name] v(outp) v(div)
-.endc
-.end
-"
-    return $text
+    return [edge_lock $edges $frequency]
 }
 
 # clock rate seen by the first divider
@@ -328,21 +459,15 @@ proc ilfd::divided_rate {times values from to} {
     return [expr {2.0 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# every code of the sweep
-proc ilfd::sweep_measure {name frequency} {
-    variable code_observe
-    set data [hokan::columns [data_file $name]]
+# lock state, first divider rate and supply current of a window; the current is averaged
+# over whole output periods, since its ripple at the output rate is large
+proc ilfd::window_measure {data frequency} {
     set times [dict get $data time]
-    set output [dict get $data v(outp)]
-    set divided [dict get $data v(div)]
-    set result {}
-    foreach segment [segments] {
-        set end [lindex $segment 1]
-        set from [expr {$end - $code_observe}]
-        set state [window_state $times $output $frequency $from $end]
-        dict set state divided [divided_rate $times $divided $from $end]
-        lappend result $state
-    }
+    set from [lindex $times 0]
+    set to [lindex $times end]
+    set result [window_state $times [dict get $data outp] $frequency $from $to]
+    dict set result divided [divided_rate $times [dict get $data div] $from $to]
+    dict set result current [measure::average $times [dict get $data current] [dict get $result first] [dict get $result last]]
     return $result
 }
 
@@ -355,9 +480,9 @@ proc ilfd::count {locked output trim} {
     return [expr {int(floor(2 * $window * $output / ($trim / 2.0)))}]
 }
 
-# the sequencer's plateau: the longest run of codes whose counts lie within 1 of each
-# other and hold the lock count; on equal length the lower run stands
-proc ilfd::plateau {counts target} {
+# the plateau rule: the longest run of counts that lie within 1 of each other and hold
+# the lock count, as first and last index; on equal length the lower run stands
+proc ilfd::plateau_run {counts target} {
     set total [llength $counts]
     if {$total == 0} {
         error "no counts"
@@ -388,68 +513,246 @@ proc ilfd::plateau {counts target} {
             set best [list $low $high]
         }
     }
-    if {$best eq ""} {
-        return [dict create found 0 fail 1]
-    }
-    lassign $best low high
-    set centre [expr {($low + $high + 1) / 2}]
-    set fail [expr {$high - $low + 1 < 6 || $low == 0 || $high == $total - 1}]
-    set margin [expr {min($low, $total - 1 - $high)}]
-    return [dict create found 1 fail $fail low $low high $high centre $centre margin $margin]
+    return $best
 }
 
-# bisection between a passing and a failing point, returning the last passing point;
-# unchecked, an edge beyond the outside point reads as the last step inside it
-proc ilfd::bisect {test inside outside steps {check 1}} {
-    if {$check && ![{*}$test $inside]} {
-        error "bisection: the inside point $inside fails"
+# holes as the sequencer sees them: codes whose count lies more than 1 from the lock count
+# while codes below and above them count within 1 of it
+proc ilfd::holes {visits target} {
+    set near {}
+    foreach visit $visits {
+        if {abs([dict get $visit count] - $target) <= 1} {
+            lappend near [dict get $visit code]
+        }
     }
-    if {$check && [{*}$test $outside]} {
-        error "bisection: the outside point $outside passes"
+    if {[llength $near] < 2} {
+        return {}
     }
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [expr {($inside + $outside) / 2.0}]
-        if {[{*}$test $middle]} {
+    set low [tcl::mathfunc::min {*}$near]
+    set high [tcl::mathfunc::max {*}$near]
+    set result {}
+    foreach visit $visits {
+        set code [dict get $visit code]
+        if {abs([dict get $visit count] - $target) > 1 && $code > $low && $code < $high} {
+            lappend result $code
+        }
+    }
+    return [lsort -integer -unique $result]
+}
+
+# the sequencer's offset trim: every fourth code, the plateau rule on those, each plateau
+# edge bisected, the centre taken and confirmed by one more window; visit is a command
+# that runs one window at a code and returns its count and lock state
+proc ilfd::calibrate {visit} {
+    variable codes
+    variable coarse_step
+    variable window
+    set target [expr {2 * $window}]
+    set visits {}
+
+    # coarse sweep
+    set coarse {}
+    for {set code 0} {$code < $codes} {incr code $coarse_step} {
+        lappend coarse $code
+    }
+    set counts {}
+    foreach code $coarse {
+        set result [calibration_window $visit $code]
+        lappend visits $result
+        lappend counts [dict get $result count]
+    }
+    set run [plateau_run $counts $target]
+    if {$run eq ""} {
+        return [dict create found 0 fail 1 visits $visits holes [holes $visits $target]]
+    }
+    lassign $run first last
+    set low [lindex $coarse $first]
+    set high [lindex $coarse $last]
+    set least [tcl::mathfunc::min {*}[lrange $counts $first $last]]
+    set most [tcl::mathfunc::max {*}[lrange $counts $first $last]]
+
+    # lower edge
+    set outside [expr {$first > 0 ? [lindex $coarse [expr {$first - 1}]] : -1}]
+    while {$low - $outside > 1} {
+        set middle [expr {($low + $outside) / 2}]
+        set result [calibration_window $visit $middle]
+        lappend visits $result
+        set count [dict get $result count]
+        if {max($most, $count) - min($least, $count) <= 1} {
+            set low $middle
+            set least [expr {min($least, $count)}]
+            set most [expr {max($most, $count)}]
+        } else {
+            set outside $middle
+        }
+    }
+
+    # upper edge
+    set outside [expr {$last + 1 < [llength $coarse] ? [lindex $coarse [expr {$last + 1}]] : $codes}]
+    while {$outside - $high > 1} {
+        set middle [expr {($high + $outside) / 2}]
+        set result [calibration_window $visit $middle]
+        lappend visits $result
+        set count [dict get $result count]
+        if {max($most, $count) - min($least, $count) <= 1} {
+            set high $middle
+            set least [expr {min($least, $count)}]
+            set most [expr {max($most, $count)}]
+        } else {
+            set outside $middle
+        }
+    }
+
+    # centre and its confirming window
+    set centre [expr {($low + $high + 1) / 2}]
+    set confirm [calibration_window $visit $centre]
+    lappend visits $confirm
+    set fail [expr {$high - $low + 1 < 6 || $low == 0 || $high == $codes - 1 || [dict get $confirm count] != $target}]
+    set margin [expr {min($low, $codes - 1 - $high)}]
+    return [dict create found 1 fail $fail low $low high $high centre $centre margin $margin \
+        confirm $confirm visits $visits holes [holes $visits $target]]
+}
+
+proc ilfd::calibration_window {visit code} {
+    set result [{*}$visit $code]
+    foreach key {count locked} {
+        if {![dict exists $result $key] || ![string is integer -strict [dict get $result $key]]} {
+            error "the window at code $code gave no $key"
+        }
+    }
+    dict set result code $code
+    return $result
+}
+
+# the last grid step that locks, by bisection between estimate - width, taken as locked, and
+# estimate + width, taken as unlocked; when the answer lands on an end that was only assumed,
+# that end is tried and the search walks on from it a step at a time. Step 0 counts as locked
+# and an edge beyond limit reads as limit.
+proc ilfd::edge_search {probe estimate width limit} {
+    set low [expr {max(0, min($estimate, $limit) - $width)}]
+    set high [expr {min($limit + 1, max($estimate, 1) + $width)}]
+    set inside $low
+    set outside $high
+    while {$outside - $inside > 1} {
+        set middle [expr {($inside + $outside) / 2}]
+        if {[{*}$probe $middle]} {
             set inside $middle
         } else {
             set outside $middle
         }
     }
+    if {$inside == $low && $low > 0 && ![{*}$probe $low]} {
+        set inside [expr {$low - 1}]
+        while {$inside > 0 && ![{*}$probe $inside]} {
+            incr inside -1
+        }
+    } elseif {$outside == $high && $high <= $limit && [{*}$probe $high]} {
+        set inside $high
+        while {$inside < $limit && [{*}$probe [expr {$inside + 1}]]} {
+            incr inside
+        }
+    }
     return $inside
 }
 
-proc ilfd::run_name {stem} {
-    variable runs
-    incr runs
-    return [format "%s_%03d" $stem $runs]
-}
-
-# one ilfd run, remembered
-proc ilfd::probe {frequency amplitude band code control} {
-    variable probe_cache
-    set key [list $frequency $amplitude $band $code $control]
-    if {![info exists probe_cache($key)]} {
-        set name [run_name ilfd]
-        hokan::run $name [ilfd_deck "ilfd $name" [list [list $name $frequency $amplitude $band $code $control]]]
-        set probe_cache($key) [ilfd_measure $name $frequency]
+# the least edge over several edges, each probed by {*}$probe EDGE STEP: every edge is tried
+# at the running least and, until one edge has failed just past it, one step further; an
+# edge that fails at the running least is walked inward to its own last locking step
+proc ilfd::least_edge {probe edges guess limit} {
+    set least [expr {max(0, min($guess, $limit))}]
+    set bounded [expr {$least == $limit}]
+    foreach edge $edges {
+        if {$least > 0 && ![{*}$probe $edge $least]} {
+            set step [expr {$least - 1}]
+            while {$step > 0 && ![{*}$probe $edge $step]} {
+                incr step -1
+            }
+            set least $step
+            set bounded 1
+        } elseif {!$bounded && ![{*}$probe $edge [expr {$least + 1}]]} {
+            set bounded 1
+        }
     }
-    return $probe_cache($key)
+
+    # every edge locked one step past the guess, so raise it
+    while {!$bounded} {
+        incr least
+        if {$least == $limit} {
+            break
+        }
+        foreach edge $edges {
+            if {![{*}$probe $edge [expr {$least + 1}]]} {
+                set bounded 1
+                break
+            }
+        }
+    }
+    return $least
 }
 
-proc ilfd::locks_at {amplitude band code control frequency} {
-    return [dict get [probe $frequency $amplitude $band $code $control] locked]
-}
-
-# vco frequency, remembered
-proc ilfd::vco_frequency {band control code} {
+# vco session: the trim point from the kick, then one setting after another
+proc ilfd::vco_open {} {
+    variable trim_band
+    variable trim_control
+    variable start_code
+    variable vco_start
+    variable vco_observe
+    variable vco_highest
+    variable vco_state
     variable vco_cache
-    set key $band,$control
-    if {![info exists vco_cache($key)]} {
-        set name [run_name vco]
-        hokan::run $name [vco_deck "vco $name" [list [list $name $band $control]] $code]
-        set vco_cache($key) [vco_measure $name]
+    array unset vco_cache
+    set text [vco_deck "ilfd bench vco" $trim_band $trim_control $start_code]
+    session_open vco $text [time_step $vco_highest] "v(tankp) v(tankn)" $trim_band $start_code
+    set vco_state [dict create band $trim_band control $trim_control code $start_code]
+    session_run vco [expr {$vco_start - $vco_observe}]
+    set from [session_mark vco]
+    session_run vco $vco_observe
+    set result [vco_checked [session_window vco $from {v(tankp) tankp v(tankn) tankn}]]
+    set vco_cache($trim_band,$trim_control) $result
+    return $result
+}
+
+proc ilfd::vco_checked {data} {
+    variable session
+    variable steps_per_period
+    set result [vco_measure $data]
+    if {[dict get $result frequency] * $session(vco,step) * $steps_per_period > 1.0 + 1e-9} {
+        error "the vco at [format %.4f [expr {[dict get $result frequency] / 1e9}]] GHz has fewer than $steps_per_period steps a period"
     }
-    return $vco_cache($key)
+    return $result
+}
+
+# vco frequency at a band and control voltage, the ilfd load at code; remembered
+proc ilfd::vco_frequency {band control code} {
+    variable vco_state
+    variable vco_cache
+    variable band_settle
+    variable control_settle
+    variable vco_sample
+    if {[info exists vco_cache($band,$control)]} {
+        return $vco_cache($band,$control)
+    }
+    set settle 0.0
+    if {$code != [dict get $vco_state code]} {
+        session_pins vco offset $code 5
+        set settle $band_settle
+    }
+    if {$band != [dict get $vco_state band]} {
+        session_pins vco band $band 4
+        set settle $band_settle
+    }
+    if {$control != [dict get $vco_state control]} {
+        session_control vco $control
+        set settle [expr {max($settle, $control_settle)}]
+    }
+    set vco_state [dict create band $band control $control code $code]
+    if {$settle > 0} {
+        session_run vco $settle
+    }
+    set from [session_mark vco]
+    session_run vco $vco_sample
+    set vco_cache($band,$control) [vco_checked [session_window vco $from {v(tankp) tankp v(tankn) tankn}]]
+    return $vco_cache($band,$control)
 }
 
 # the band a search lands on: the highest band at or below target, then the nearer of it and the next
@@ -475,82 +778,257 @@ proc ilfd::search_band {target code} {
     return $low
 }
 
-# lock edges as fractions of the frequency
-proc ilfd::lock_edges {amplitude band code control frequency steps} {
+# one window of an ilfd session after a settling time
+proc ilfd::ilfd_window {name settle frequency} {
+    variable observe
+    if {$settle > 0} {
+        session_run $name $settle
+    }
+    set from [session_mark $name]
+    session_run $name $observe
+    return [window_measure [session_window $name $from {v(outp) outp v(div) div i(vilfd) current}] $frequency]
+}
+
+proc ilfd::ilfd_open {name frequency amplitude band code control highest} {
+    variable session
+    set text [ilfd_deck "ilfd bench $name" $frequency $amplitude $band $code $control]
+    session_open $name $text [time_step $highest] "v(outp) v(div) i(vilfd)" $band $code
+    set session($name,frequency) $frequency
+    set session($name,phase) 0.0
+    set session($name,amplitude) $amplitude
+}
+
+# lock after a change of frequency: a window early_settle after the change, and when that one
+# is not locked, a second one approach_settle after it; one grid step past an edge the divider
+# slips faster than the rule allows in either window
+proc ilfd::settled_window {name frequency} {
+    variable early_settle
+    variable approach_settle
+    variable observe
+    session_run $name $early_settle
+    set early [session_mark $name]
+    session_run $name [expr {$approach_settle - $early_settle}]
+    set late [session_mark $name]
+    session_run $name [expr {$observe - $approach_settle + $early_settle}]
+    set vectors {v(outp) outp v(div) div i(vilfd) current}
+    set state [window_measure [session_window $name $early $vectors] $frequency]
+    if {![dict get $state locked]} {
+        session_run $name [expr {$approach_settle - $early_settle}]
+        set state [window_measure [session_window $name $late $vectors] $frequency]
+    }
+    return $state
+}
+
+# one sequencer window at a code of the trim session
+proc ilfd::trim_window {trim code} {
+    variable session
+    variable kick_settle
+    variable code_settle
+    if {$session(trim,running)} {
+        session_pins trim offset $code 5
+        set state [ilfd_window trim $code_settle $trim]
+    } else {
+        set state [ilfd_window trim $kick_settle $trim]
+    }
+    set divided [dict get $state divided]
+    if {[dict get $state locked] && abs(2 * $divided / $trim - 1) > 1e-3} {
+        puts stderr "code $code: locked, but the first divider runs at [expr {$divided / 2e9}] GHz"
+    }
+    dict set state count [count [dict get $state locked] $divided $trim]
+    puts stderr "code $code: count [dict get $state count], locked [dict get $state locked], drift [format %+.3f [dict get $state drift]]"
+    return $state
+}
+
+# lock at a grid step from a centre frequency; a step is reached straight from the last
+# step read when that one locked nearer the centre on the same side, and otherwise by way of
+# the centre, so every step is approached from lock
+proc ilfd::edge_probe {name centre grid side step} {
+    variable probe_state
+    variable centre_settle
+    set frequency [expr {$centre * (1 + $side * $step * $grid)}]
+    set last $probe_state($name)
+    set straight [expr {[dict get $last centre] == $centre && [dict get $last locked]
+        && ([dict get $last step] == 0 || ([dict get $last side] == $side && [dict get $last step] < $step))}]
+    if {!$straight} {
+        session_frequency $name $centre
+        session_run $name $centre_settle
+    }
+    session_frequency $name $frequency
+    set state [settled_window $name $frequency]
+    set locked [dict get $state locked]
+    set probe_state($name) [dict create centre $centre side $side step $step locked $locked]
+    puts stderr "$name: [format %+.2f [expr {100 * $side * $step * $grid}]] % of [format %.4f [expr {$centre / 1e9}]] GHz, locked $locked, drift [format %+.3f [dict get $state drift]]"
+    return $locked
+}
+
+# tracking: one edge is a point and a side
+proc ilfd::track_probe {points edge step} {
+    variable track_point
+    variable track_grid
+    variable point_settle
+    variable probe_state
+    lassign $edge index side
+    lassign [lindex $points $index] band control frequency
+    if {$track_point != $index} {
+        session_pins track band $band 4
+        session_control track $control
+        session_frequency track $frequency
+        session_run track $point_settle
+        set track_point $index
+        array unset probe_state track
+        set probe_state(track) [dict create centre $frequency side 0 step 0 locked 1]
+    }
+    return [edge_probe track $frequency $track_grid $side $step]
+}
+
+# distance from an unlocked frequency to the nearest lock, in 1 % steps and then by bisection
+proc ilfd::unlock_distance {name frequency} {
     variable span
-    set test [list ilfd::locks_at $amplitude $band $code $control]
-    set lower [bisect $test $frequency [expr {$frequency * (1 - $span)}] $steps 0]
-    set upper [bisect $test $frequency [expr {$frequency * (1 + $span)}] $steps 0]
-    return [list [expr {1 - $lower / $frequency}] [expr {$upper / $frequency - 1}]]
+    variable track_grid
+    set test [list ilfd::unlocked_at $name]
+    for {set k 1} {$k <= 100 * $span} {incr k} {
+        foreach sign {-1 1} {
+            set probe [expr {$frequency * (1 + $sign * 0.01 * $k)}]
+            if {![{*}$test $probe]} {
+                set inside $frequency
+                set outside $probe
+                while {abs($outside - $inside) > $track_grid * $frequency * 1.001} {
+                    set middle [expr {($inside + $outside) / 2.0}]
+                    if {[{*}$test $middle]} {
+                        set inside $middle
+                    } else {
+                        set outside $middle
+                    }
+                }
+                return [expr {abs($inside / $frequency - 1)}]
+            }
+        }
+    }
+    error "no lock within [expr {100 * $span}] % of [expr {$frequency / 1e9}] GHz"
+}
+
+proc ilfd::unlocked_at {name frequency} {
+    session_frequency $name $frequency
+    set locked [dict get [settled_window $name $frequency] locked]
+    puts stderr "$name: [format %.4f [expr {$frequency / 1e9}]] GHz, locked $locked"
+    return [expr {!$locked}]
+}
+
+# a lock edge in grid steps from the codes that lock on that side of the centre, at the
+# bank's nominal step
+proc ilfd::plateau_estimate {codes} {
+    variable code_step
+    variable lock_grid
+    return [expr {int(round($codes * $code_step / $lock_grid))}]
 }
 
 proc ilfd::main {} {
-    variable centre_code
+    try {
+        measure_all
+    } finally {
+        close_sessions
+    }
+}
+
+proc ilfd::measure_all {} {
     variable trim_band
     variable trim_control
     variable targets
     variable track_controls
-    variable window
-    variable lock_steps
-    variable track_steps
+    variable span
+    variable lock_grid
+    variable track_grid
+    variable track_point
+    variable probe_state
+    variable point_settle
+    variable kick_settle
+    variable bracket
+    variable approach_settle
+    array unset probe_state
 
     # vco at the trim point
-    set trim [vco_frequency $trim_band $trim_control $centre_code]
+    set trim [vco_open]
     set ftrim [dict get $trim frequency]
     set amplitude [dict get $trim amplitude]
 
-    # offset sweep in one run
-    hokan::run sweep [sweep_deck "ilfd offset sweep" sweep $ftrim $amplitude $trim_band $trim_control]
-    # the controller counts behind the tspc chain, so an edge that the first divider
-    # misses is missing from its count too
-    set counts {}
-    set locked {}
-    set code 0
-    foreach state [sweep_measure sweep $ftrim] {
-        set divided [dict get $state divided]
-        if {[dict get $state locked] && abs(2 * $divided / $ftrim - 1) > 1e-3} {
-            puts stderr "code $code: locked, but the first divider runs at [expr {$divided / 2e9}] GHz"
-        }
-        lappend counts [count [dict get $state locked] $divided $ftrim]
-        lappend locked [dict get $state locked]
-        incr code
-    }
-    puts stderr "counts: $counts"
-    puts stderr "locked: $locked"
-    set trimmed [plateau $counts [expr {2 * $window}]]
+    # offset trim as the sequencer runs it
+    ilfd_open trim $ftrim $amplitude $trim_band 0 $trim_control [expr {$ftrim * (1 + $span)}]
+    set trimmed [calibrate [list ilfd::trim_window $ftrim]]
+    set holes [dict get $trimmed holes]
+    puts stderr "visited: [lmap visit [dict get $trimmed visits] {list [dict get $visit code] [dict get $visit count] [dict get $visit locked]}]"
     if {![dict get $trimmed found]} {
+        puts "plateau_holes = [llength $holes]"
         puts "cal_fail = 1"
         error "no plateau in the offset sweep"
     }
     set centre [dict get $trimmed centre]
 
-    # lock edges at the trimmed code
-    set point [probe $ftrim $amplitude $trim_band $centre $trim_control]
+    # the confirming window can end inside the pull-in after the sequencer's step to the
+    # centre, so an unlocked one is read again after the probes' settling time
+    set point [dict get $trimmed confirm]
+    if {![dict get $point locked]} {
+        set point [ilfd_window trim $approach_settle $ftrim]
+        puts stderr "code $centre read again at f_trim: locked [dict get $point locked], drift [format %+.3f [dict get $point drift]]"
+    }
     set power [expr {1e3 * [dict get $point current] * [hokan::need_env SIGNOFF_VDD]}]
+
+    # lock edges at the trimmed code, by bisection about the plateau's estimate
+    set limit [expr {int(round($span / $lock_grid)) - 1}]
     if {[dict get $point locked]} {
-        lassign [lock_edges $amplitude $trim_band $centre $trim_control $ftrim $lock_steps] low high
+        set probe_state(trim) [dict create centre $ftrim side 0 step 0 locked 1]
+        set below [plateau_estimate [expr {[dict get $trimmed high] - $centre}]]
+        set above [plateau_estimate [expr {$centre - [dict get $trimmed low]}]]
+        set low [expr {$lock_grid * [edge_search [list ilfd::edge_probe trim $ftrim $lock_grid -1] $below $bracket $limit]}]
+        set high [expr {$lock_grid * [edge_search [list ilfd::edge_probe trim $ftrim $lock_grid 1] $above $bracket $limit]}]
     } else {
         puts stderr "the trimmed code $centre does not lock at f_trim"
         set low 0.0
         set high 0.0
     }
+    close_logged trim
 
     # tracking over the bands that the search picks for the ends of the range
-    set margins {}
+    set points {}
+    set controls $track_controls
     foreach target $targets {
         set band [search_band $target $centre]
-        foreach control $track_controls {
+        # the second band takes the control voltages in reverse, so the control steps once less
+        foreach control $controls {
             set frequency [dict get [vco_frequency $band $control $centre] frequency]
-            if {[locks_at $amplitude $band $centre $control $frequency]} {
-                lassign [lock_edges $amplitude $band $centre $control $frequency $track_steps] below above
-                set margin [expr {100 * min($below, $above)}]
-            } else {
-                set margin [expr {-100 * [unlock_distance $amplitude $band $centre $control $frequency]}]
-            }
-            puts stderr "band $band at $control V: [format %.4f [expr {$frequency / 1e9}]] GHz, margin [format %.2f $margin] %"
-            lappend margins $margin
+            puts stderr "band $band at $control V: [format %.4f [expr {$frequency / 1e9}]] GHz"
+            lappend points [list $band $control $frequency]
         }
+        set controls [lreverse $controls]
     }
+    close_logged vco
+    set highest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 2}]]
+    lassign [lindex $points 0] band control frequency
+    ilfd_open track $frequency $amplitude $band $centre $control [expr {$highest * (1 + $span)}]
+    session_run track [expr {$kick_settle + $point_settle}]
+    set track_point 0
+    set probe_state(track) [dict create centre $frequency side 0 step 0 locked 1]
+    set edges {}
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        lappend edges [list $index -1] [list $index 1]
+    }
+    set limit [expr {int(round($span / $track_grid)) - 1}]
+    set guess [expr {int(floor(min($low, $high) / $track_grid + 1e-9))}]
+    set least [least_edge [list ilfd::track_probe $points] $edges $guess $limit]
+    set margin [expr {100 * $least * $track_grid}]
+    if {$least == 0} {
+        # a point that does not lock at the vco's frequency has a negative margin
+        set margins {}
+        for {set index 0} {$index < [llength $points]} {incr index} {
+            lassign [lindex $points $index] band control frequency
+            if {[track_probe $points [list $index 1] 0]} {
+                lappend margins 0.0
+            } else {
+                lappend margins [expr {-100 * [unlock_distance track $frequency]}]
+            }
+        }
+        set margin [measure::worst_low $margins]
+    }
+    close_logged track
 
     puts "lock_pct = [format %.3f [expr {100 * min($low, $high)}]]"
     puts "lock_low_pct = [format %.3f [expr {100 * $low}]]"
@@ -559,30 +1037,10 @@ proc ilfd::main {} {
     puts "plateau_high = [dict get $trimmed high]"
     puts "centre_code = $centre"
     puts "plateau_margin = [dict get $trimmed margin]"
-    puts "track_margin_pct = [format %.3f [measure::worst_low $margins]]"
+    puts "plateau_holes = [llength $holes]"
+    puts "track_margin_pct = [format %.3f $margin]"
     puts "power_mw = [format %.3f $power]"
     puts "f_trim_ghz = [format %.4f [expr {$ftrim / 1e9}]]"
     puts "amplitude_v = [format %.3f $amplitude]"
     puts "cal_fail = [dict get $trimmed fail]"
-}
-
-proc ilfd::unlocked_at {amplitude band code control frequency} {
-    return [expr {![locks_at $amplitude $band $code $control $frequency]}]
-}
-
-# distance from an unlocked frequency to the nearest lock edge, by 1 % steps and bisection
-proc ilfd::unlock_distance {amplitude band code control frequency} {
-    variable span
-    variable track_steps
-    set test [list ilfd::unlocked_at $amplitude $band $code $control]
-    for {set k 1} {$k <= 100 * $span} {incr k} {
-        foreach sign {-1 1} {
-            set probe [expr {$frequency * (1 + $sign * 0.01 * $k)}]
-            if {![{*}$test $probe]} {
-                set edge [bisect $test $frequency $probe $track_steps]
-                return [expr {abs($edge / $frequency - 1)}]
-            }
-        }
-    }
-    error "no lock within [expr {100 * $span}] % of [expr {$frequency / 1e9}] GHz"
 }

@@ -10,6 +10,72 @@ proc edge_train {period count {wobble 0.0}} {
     return $edges
 }
 
+# a rail-to-rail square with 20 ps edges through the given rising-edge times
+proc square {rises period stop} {
+    set times {0.0}
+    set values {0.0}
+    foreach rise $rises {
+        set fall [expr {$rise + $period / 2.0}]
+        foreach {t v} [list [expr {$rise - 10e-12}] 0.0 [expr {$rise + 10e-12}] 1.2 \
+                [expr {$fall - 10e-12}] 1.2 [expr {$fall + 10e-12}] 0.0] {
+            if {$t > [lindex $times end] && $t < $stop} {
+                lappend times $t
+                lappend values $v
+            }
+        }
+    }
+    lappend times $stop
+    lappend values [lindex $values end]
+    return [list $times $values]
+}
+
+# samples of a square at the given times, so that several squares share one time axis
+proc resample {times square} {
+    lassign $square from values
+    set result {}
+    set i 0
+    foreach t $times {
+        while {$i + 1 < [llength $from] && [lindex $from [expr {$i + 1}]] <= $t} {
+            incr i
+        }
+        if {$i + 1 < [llength $from]} {
+            set t0 [lindex $from $i]
+            set t1 [lindex $from [expr {$i + 1}]]
+            set v0 [lindex $values $i]
+            set v1 [lindex $values [expr {$i + 1}]]
+            lappend result [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        } else {
+            lappend result [lindex $values end]
+        }
+    }
+    return $result
+}
+
+# a window as a session reads it: outp with rising edges at rises, div at half its rate
+proc window_data {rises period stop current} {
+    set times {}
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 3e-12}]} {
+        lappend times $t
+    }
+    set outp [resample $times [square $rises $period $stop]]
+    set slow [lmap {a b} $rises {set a}]
+    set div [resample $times [square $slow [expr {2 * $period}] $stop]]
+    return [dict create time $times outp $outp div $div current [lrepeat [llength $times] $current]]
+}
+
+proc with_vdd {body} {
+    global env
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_VDD) 1.2
+    set env(SIGNOFF_DIR) [file join $::root tests cases]
+    try {
+        uplevel 1 $body
+    } finally {
+        unset -nocomplain env(SIGNOFF_VDD) env(SIGNOFF_DIR)
+        array set env $saved
+    }
+}
+
 # lock decision
 test ilfd-track-bounded {edges at exactly half the input rate, with phase wobble, are locked} -body {
     set track [ilfd::phase_track [edge_train [expr {2 / 6.4e9}] 22 0.005] 6.4e9]
@@ -41,52 +107,64 @@ test ilfd-locked-ratio {a steady phase at the wrong rate is not lock} -body {
     ilfd::locked {0 0 0 0 0 0 0 0 0 0} 3.3e9 6.4e9
 } -result 0
 
-# measurement from a data file
-test ilfd-measure-locked {a square at half of 6.4 GHz is locked, with its supply current} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_DIR) [file join $root tests cases]
-    set env(SIGNOFF_VDD) 1.2
-} -body {
-    set result [ilfd::ilfd_measure ilfd_locked 6.4e9]
-    list [dict get $result locked] [format %.4f [expr {[dict get $result output] / 1e9}]] [format %.2e [dict get $result current]]
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_VDD)
-    array set env $saved
-} -result {1 3.2000 1.50e-03}
+# one window of a session
+test ilfd-window-locked {a square at half of 6.4 GHz is locked, with its divider rate and current} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [dict get $result locked] [format %.4f [expr {[dict get $result output] / 1e9}]] \
+            [format %.4f [expr {[dict get $result divided] / 1e9}]] [format %.2e [dict get $result current]]
+    }
+} -result {1 3.2000 3.2000 1.50e-03}
 
-test ilfd-measure-slipping {a square 1 % fast is not locked and counts 129} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_DIR) [file join $root tests cases]
-    set env(SIGNOFF_VDD) 1.2
-} -body {
-    set result [ilfd::ilfd_measure ilfd_slipping 6.4e9]
-    list [dict get $result locked] [ilfd::count 0 [dict get $result output] 6.4e9]
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_VDD)
-    array set env $saved
+test ilfd-window-ripple {current with a ripple at the output rate averages to its mean over whole periods} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        # 21.5 periods in the window, 18 between the first and last rising edge
+        set data [window_data [edge_train $period 19] $period 6.72e-9 0.0]
+        set pi [expr {acos(-1)}]
+        dict set data current [lmap t [dict get $data time] {expr {1.5e-3 + 1e-3 * sin(2 * $pi * $t / $period)}}]
+        set result [ilfd::window_measure $data 6.4e9]
+        set times [dict get $data time]
+        set plain [measure::average $times [dict get $data current] [lindex $times 0] [lindex $times end]]
+        list [format %.3e [dict get $result current]] [expr {abs($plain - 1.5e-3) > 5e-6}]
+    }
+} -result {1.500e-03 1}
+
+test ilfd-window-slipping {a square 1 % fast is not locked and counts 129} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9 / 1.01}]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [dict get $result locked] [ilfd::count 0 [dict get $result divided] 6.4e9]
+    }
 } -result {0 129}
 
-test ilfd-measure-missing {a missing data file fails} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_DIR) [file join $root tests cases]
-    set env(SIGNOFF_VDD) 1.2
-} -body {
-    ilfd::ilfd_measure ilfd_absent 6.4e9
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_VDD)
-    array set env $saved
+test ilfd-window-no-divider {a window without the divider's output fails} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set data [dict remove [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3] div]
+        ilfd::window_measure $data 6.4e9
+    }
+} -returnCodes error -match glob -result {*div*}
+
+test ilfd-window-file {a window file reads back under the short names} -body {
+    set data [ilfd::read_window [file join $root tests cases ilfd_window.txt] {v(outp) outp v(div) div i(vilfd) current}]
+    list [lsort [dict keys $data]] [llength [dict get $data time]] [format %.2e [lindex [dict get $data current] 0]]
+} -result {{current div outp time} 6 1.50e-03}
+
+test ilfd-window-file-missing {a missing window file fails} -body {
+    ilfd::read_window [file join $root tests cases ilfd_absent.txt] {v(outp) outp}
 } -returnCodes error -match glob -result {no data file*}
 
-test ilfd-measure-garbled {a short row fails} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_DIR) [file join $root tests cases]
-    set env(SIGNOFF_VDD) 1.2
-} -body {
-    ilfd::ilfd_measure ilfd_garbled 6.4e9
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_VDD)
-    array set env $saved
+test ilfd-window-file-garbled {a window file with a short row fails} -body {
+    ilfd::read_window [file join $root tests cases ilfd_window_garbled.txt] {v(outp) outp v(div) div i(vilfd) current}
 } -returnCodes error -match glob -result {*fields*}
+
+test ilfd-window-file-column {a window file without an asked vector fails} -body {
+    ilfd::read_window [file join $root tests cases ilfd_window.txt] {v(outp) outp v(outn) outn}
+} -returnCodes error -match glob -result {*woutn*}
 
 # count
 test ilfd-count {lock gives 2W, and an unlocked output rounds down} -body {
@@ -94,151 +172,326 @@ test ilfd-count {lock gives 2W, and an unlocked output rounds down} -body {
          [ilfd::count 0 [expr {3.2e9 * 0.99}] 6.4e9] [ilfd::count 0 [expr {3.2e9 * 1.5}] 6.4e9]
 } -result {128 129 126 192}
 
-# plateau rule
-test ilfd-plateau-normal {a plateau of nine codes centred on 15} -body {
-    set counts {100 102 104 106 108 110 112 114 117 120 124 127 128 128 128 128 128 128 128 129 131 133 135 137 139 141 143 145 147 149 151 153}
-    dict get [ilfd::plateau $counts 128]
-} -result {found 1 fail 0 low 11 high 18 centre 15 margin 11}
+# plateau rule on a list of counts
+test ilfd-plateau-normal {a run of eight codes from 11 to 18} -body {
+    ilfd::plateau_run {100 102 104 106 108 110 112 114 117 120 124 127 128 128 128 128 128 128 128 129 131 133 135 137 139 141 143 145 147 149 151 153} 128
+} -result {11 18}
 
 test ilfd-plateau-upper-side {the 129 side wins when it is the longer} -body {
-    set counts {100 102 104 106 108 110 112 114 117 120 124 126 128 128 128 128 129 129 130 131 133 135 137 139 141 143 145 147 149 151 153 155}
-    set result [ilfd::plateau $counts 128]
-    list [dict get $result low] [dict get $result high] [dict get $result centre]
-} -result {12 17 15}
+    ilfd::plateau_run {100 102 104 106 108 110 112 114 117 120 124 126 128 128 128 128 129 129 130 131 133 135 137 139 141 143 145 147 149 151 153 155} 128
+} -result {12 17}
 
 test ilfd-plateau-lower-side {the 127 side wins when it is the longer} -body {
-    set counts {100 102 104 106 108 110 112 114 117 120 124 127 127 128 128 128 128 130 131 133 135 137 139 141 143 145 147 149 151 153 155 157}
-    set result [ilfd::plateau $counts 128]
-    list [dict get $result low] [dict get $result high] [dict get $result centre]
-} -result {11 16 14}
+    ilfd::plateau_run {100 102 104 106 108 110 112 114 117 120 124 127 127 128 128 128 128 130 131 133 135 137 139 141 143 145 147 149 151 153 155 157} 128
+} -result {11 16}
 
 test ilfd-plateau-tie {of two runs of equal length the lower stands} -body {
-    set counts {100 102 104 106 128 128 128 128 128 128 128 140 142 144 146 148 150 152 154 128 128 128 128 128 128 128 160 162 164 166 168 170}
-    set result [ilfd::plateau $counts 128]
-    list [dict get $result low] [dict get $result high] [dict get $result centre] [dict get $result fail]
-} -result {4 10 7 0}
+    ilfd::plateau_run {100 102 104 106 128 128 128 128 128 128 128 140 142 144 146 148 150 152 154 128 128 128 128 128 128 128 160 162 164 166 168 170} 128
+} -result {4 10}
 
-test ilfd-plateau-code-0 {a plateau that reaches code 0 fails} -body {
-    set counts {128 128 128 128 128 128 128 129 131 133 135 137 139 141 143 145 147 149 151 153 155 157 159 161 163 165 167 169 171 173 175 177}
-    set result [ilfd::plateau $counts 128]
-    list [dict get $result low] [dict get $result fail] [dict get $result margin]
-} -result {0 1 0}
-
-test ilfd-plateau-code-31 {a plateau that reaches code 31 fails} -body {
-    set counts {80 82 84 86 88 90 92 94 96 98 100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 128 128 128 128 128 128 128}
-    set result [ilfd::plateau $counts 128]
-    list [dict get $result high] [dict get $result fail]
-} -result {31 1}
-
-test ilfd-plateau-narrow {a plateau of five codes fails} -body {
-    set counts {100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 128 128 128 128 130 132 134 136 138 140 142 144 146 148 150 152 154}
-    set result [ilfd::plateau $counts 128]
-    list [dict get $result low] [dict get $result high] [dict get $result fail]
-} -result {14 18 1}
-
-test ilfd-plateau-six {a plateau of six codes passes} -body {
-    set counts {100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 128 128 128 128 128 131 134 136 138 140 142 144 146 148 150 152 154}
-    dict get [ilfd::plateau $counts 128] fail
-} -result 0
-
-test ilfd-plateau-none {without the lock count no plateau is found} -body {
-    set counts {100 102 104 106 108 110 112 114 116 118 120 122 124 126 127 127 130 130 132 134 136 138 140 142 144 146 148 150 152 154 156 158}
-    dict get [ilfd::plateau $counts 128]
-} -result {found 0 fail 1}
+test ilfd-plateau-none {without the lock count no run is found} -body {
+    ilfd::plateau_run {100 102 104 106 108 110 112 114 116 118 120 122 124 126 127 127 130 130 132 134 136 138 140 142 144 146 148 150 152 154 156 158} 128
+} -result {}
 
 test ilfd-plateau-garbled {a count that is not an integer fails} -body {
-    ilfd::plateau {126 127 128 12x8 128 129} 128
+    ilfd::plateau_run {126 127 128 12x8 128 129} 128
 } -returnCodes error -match glob -result {*not an integer*}
 
 test ilfd-plateau-empty {an empty list fails} -body {
-    ilfd::plateau {} 128
+    ilfd::plateau_run {} 128
 } -returnCodes error -result {no counts}
 
-# bisection
-proc below {limit x} {
-    return [expr {$x < $limit}]
+# the sequencer's offset trim on tables of counts and lock states
+proc code_table {counts locked code} {
+    global visited
+    lappend visited $code
+    return [dict create count [lindex $counts $code] locked [lindex $locked $code]]
 }
 
-proc above {limit x} {
-    return [expr {$x > $limit}]
+proc trim_summary {result} {
+    if {![dict get $result found]} {
+        return [list found 0 fail [dict get $result fail]]
+    }
+    return [list [dict get $result low] [dict get $result high] [dict get $result centre] \
+        [dict get $result fail] [dict get $result margin] [dict get $result holes]]
 }
 
-test ilfd-bisect-rising {the edge of a step at 3.3 is found from below, on its passing side} -body {
-    set edge [ilfd::bisect {below 3.3} 0.0 10.0 20]
-    list [expr {$edge < 3.3}] [expr {3.3 - $edge < 1e-5}]
-} -result {1 1}
+# the counts and lock states of the slow corner's 32-code sweep (ilfd bench, slow, scratch run)
+set slow_counts {109 119 120 120 121 122 123 123 126 119 128 128 128 128 128 128 128 128 128 128 128 128 128 131 113 122 124 103 110 124 107 99}
+set slow_locked {0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0}
 
-test ilfd-bisect-falling {the same step is found from above} -body {
-    set edge [ilfd::bisect {above 3.3} 10.0 0.0 20]
-    list [expr {$edge > 3.3}] [expr {$edge - 3.3 < 1e-5}]
-} -result {1 1}
+test ilfd-trim-slow {the slow sweep trims to 16 from the plateau 10 to 22 in 13 windows} -body {
+    set visited {}
+    set result [ilfd::calibrate [list code_table $slow_counts $slow_locked]]
+    list [trim_summary $result] $visited
+} -result {{10 22 16 0 9 {}} {0 4 8 12 16 20 24 28 10 9 22 23 16}}
 
-test ilfd-bisect-steps {six steps over 10 leave the answer within 10/64} -body {
-    set edge [ilfd::bisect {below 3.3} 0.0 10.0 6]
-    expr {3.3 - $edge < 10.0 / 64 && $edge < 3.3}
+test ilfd-trim-hole {a hole at 16 splits the coarse run, the lower half is taken and the hole is seen} -body {
+    set counts $slow_counts
+    lset counts 16 120
+    set visited {}
+    set result [ilfd::calibrate [list code_table $counts $slow_locked]]
+    list [trim_summary $result] $visited
+} -result {{10 15 13 0 10 16} {0 4 8 12 16 20 24 28 10 9 14 15 13}}
+
+test ilfd-trim-hidden-hole {a hole that only the confirming window meets fails the trim} -body {
+    set counts $slow_counts
+    lset counts 17 118
+    lset counts 23 128
+    set result [ilfd::calibrate [list code_table $counts $slow_locked]]
+    trim_summary $result
+} -result {10 23 17 1 8 17}
+
+test ilfd-trim-code-0 {a plateau that reaches code 0 fails, 129 at code 7 still joining it} -body {
+    set counts {128 128 128 128 128 128 128 129 131 133 135 137 139 141 143 145 147 149 151 153 155 157 159 161 163 165 167 169 171 173 175 177}
+    trim_summary [ilfd::calibrate [list code_table $counts [lrepeat 32 0]]]
+} -result {0 7 4 1 0 {}}
+
+test ilfd-trim-code-31 {a plateau that runs past code 28 is bisected up to 31 and fails} -body {
+    set counts {80 82 84 86 88 90 92 94 96 98 100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 128 128 128 128 128 128 128}
+    set visited {}
+    set result [ilfd::calibrate [list code_table $counts [lrepeat 32 0]]]
+    list [trim_summary $result] [lrange $visited 8 end]
+} -result {{24 31 28 1 0 {}} {22 23 30 31 28}}
+
+test ilfd-trim-narrow {a plateau of five codes fails} -body {
+    set counts {100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 128 128 128 128 130 132 134 136 138 140 142 144 146 148 150 152 154}
+    trim_summary [ilfd::calibrate [list code_table $counts [lrepeat 32 0]]]
+} -result {14 18 16 1 13 {}}
+
+test ilfd-trim-six {a plateau of six codes passes} -body {
+    set counts {100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 128 128 128 128 128 131 134 136 138 140 142 144 146 148 150 152 154}
+    trim_summary [ilfd::calibrate [list code_table $counts [lrepeat 32 0]]]
+} -result {14 19 17 0 12 {}}
+
+test ilfd-trim-none {without the lock count at any coarse code no plateau is found} -body {
+    set counts {100 102 104 106 108 110 112 114 116 118 120 122 124 126 127 127 130 130 132 134 136 138 140 142 144 146 148 150 152 154 156 158}
+    trim_summary [ilfd::calibrate [list code_table $counts [lrepeat 32 0]]]
+} -result {found 0 fail 1}
+
+proc no_count {code} {
+    return [dict create locked 1]
+}
+
+test ilfd-trim-garbled {a window that returns no count fails} -body {
+    ilfd::calibrate no_count
+} -returnCodes error -match glob -result {*gave no count*}
+
+test ilfd-holes-order {holes do not depend on the order of the visits} -body {
+    set visits {}
+    foreach {code count} {4 110 8 127 12 128 16 121 20 129 24 140 14 128 18 100} {
+        lappend visits [dict create code $code count $count locked 0]
+    }
+    list [ilfd::holes $visits 128] [ilfd::holes [lreverse $visits] 128]
+} -result {{16 18} {16 18}}
+
+# lock edges on a grid of steps
+proc lock_below {edge step} {
+    global probes
+    lappend probes $step
+    return [expr {$step <= $edge}]
+}
+
+test ilfd-edge-bracket {an edge inside the bracket is found in three probes} -body {
+    set probes {}
+    list [ilfd::edge_search {lock_below 13} 12 4 31] $probes
+} -result {13 {12 14 13}}
+
+test ilfd-edge-below {an edge below the bracket walks down from its lower end} -body {
+    set probes {}
+    list [ilfd::edge_search {lock_below 5} 12 4 31] $probes
+} -result {5 {12 10 9 8 7 6 5}}
+
+test ilfd-edge-above {an edge above the bracket walks up from its upper end} -body {
+    set probes {}
+    list [ilfd::edge_search {lock_below 19} 12 4 31] $probes
+} -result {19 {12 14 15 16 17 18 19 20}}
+
+test ilfd-edge-limit {an edge past the span reads as the last step} -body {
+    ilfd::edge_search {lock_below 40} 29 4 31
+} -result 31
+
+test ilfd-edge-none {an edge under the first step reads 0} -body {
+    ilfd::edge_search {lock_below 0} 3 4 31
+} -result 0
+
+test ilfd-plateau-estimate {six codes at 0.5 % a code are twelve steps of 0.25 %} -body {
+    ilfd::plateau_estimate 6
+} -result 12
+
+proc edge_table {edges edge step} {
+    global probes
+    lappend probes [list $edge $step]
+    return [expr {$step <= [dict get $edges $edge]}]
+}
+
+test ilfd-least-known {the least of four edges, guessed right, in five probes} -body {
+    set probes {}
+    list [ilfd::least_edge {edge_table {a 6 b 7 c 9 d 6}} {a b c d} 6 15] [llength $probes]
+} -result {6 5}
+
+test ilfd-least-orders {the least edge is the same in both orders, with unequal edges} -body {
+    set edges {a 9 b 8 c 3 d 12}
+    list [ilfd::least_edge [list edge_table $edges] {a b c d} 6 15] \
+         [ilfd::least_edge [list edge_table $edges] {d c b a} 6 15]
+} -result {3 3}
+
+test ilfd-least-low-guess {a guess below the least is raised until an edge fails} -body {
+    ilfd::least_edge {edge_table {a 9 b 11 c 10}} {a b c} 4 15
+} -result 9
+
+test ilfd-least-limit {edges past the span read as the last step} -body {
+    ilfd::least_edge {edge_table {a 20 b 30}} {a b} 6 15
+} -result 15
+
+test ilfd-least-zero {an edge under the first step gives 0} -body {
+    ilfd::least_edge {edge_table {a 0 b 5}} {a b} 3 15
+} -result 0
+
+# a stepped input frequency, read one window a step
+test ilfd-stepped-trace {a divider that holds lock to 3.25 % below and slips past it reads its edge there} -body {
+    with_vdd {
+        set f0 6.4e9
+        set dwell 8e-9
+        set rises {}
+        set t 0.0
+        set edge 13
+        # the input steps down 0.25 % every dwell; the output follows at half of it, with
+        # its phase carried on, until the step past the edge, where it slips at 0.5 %
+        set phase 0.0
+        set windows {}
+        for {set step 0} {$step <= 16} {incr step} {
+            set input [expr {$f0 * (1 - 0.0025 * $step)}]
+            set output [expr {$step <= $edge ? $input / 2 : $input / 2 * 1.005}]
+            set start [expr {$step * $dwell}]
+            set edges {}
+            for {set k 0} {1} {incr k} {
+                set rise [expr {$start + ($k + $phase) / $output}]
+                if {$rise >= $start + $dwell} {
+                    set phase [expr {($rise - $start - $dwell) * $output}]
+                    break
+                }
+                lappend edges $rise
+            }
+            set window [lmap rise $edges {expr {$rise >= $start + $dwell - 5e-9 ? $rise : [continue]}}]
+            set states($step) [ilfd::edge_lock $window $input]
+        }
+        set probes {}
+        proc stepped {step} {
+            upvar #0 states states
+            lappend ::probes $step
+            return [dict get $states($step) locked]
+        }
+        list [ilfd::edge_search stepped 12 4 16] $probes
+    }
+} -result {13 {12 14 13}}
+
+# phase carried across a change of frequency
+test ilfd-phase-continued {the sine keeps its value and slope sign where its frequency changes} -body {
+    set time 37.123e-9
+    set phase [ilfd::continued_phase 30.0 6.4e9 6.3e9 $time]
+    set pi [expr {acos(-1)}]
+    set before [expr {sin(2 * $pi * 6.4e9 * $time + 30.0 * $pi / 180)}]
+    set after [expr {sin(2 * $pi * 6.3e9 * $time + $phase * $pi / 180)}]
+    expr {abs($before - $after) < 1e-6}
 } -result 1
 
-test ilfd-bisect-bad-inside {an inside point that fails is refused} -body {
-    ilfd::bisect {below 3.3} 5.0 10.0 6
-} -returnCodes error -match glob -result {*inside point*}
+# time step
+test ilfd-time-step {at least fifty steps a period, and never over 3 ps} -body {
+    list [format %.3e [ilfd::time_step 6.0e9]] [format %.3e [ilfd::time_step 7.2e9]]
+} -result {3.000e-12 2.778e-12}
 
-test ilfd-bisect-bad-outside {an outside point that passes is refused} -body {
-    ilfd::bisect {below 3.3} 0.0 1.0 6
-} -returnCodes error -match glob -result {*outside point*}
+test ilfd-time-step-garbled {a frequency that is not a number fails} -body {
+    ilfd::time_step 7.2x9
+} -returnCodes error -match glob -result {no time step*}
 
-test ilfd-bisect-unchecked {without checks an edge beyond the outside point reads as the last inner step} -body {
-    ilfd::bisect {below 30.0} 0.0 8.0 3 0
-} -result 7.0
-
-# offset sweep timing
-test ilfd-segments {code 0 gets the start-up time, then every code gets one step} -body {
-    set segments [ilfd::segments]
-    set ns [lmap point [concat {*}[lrange $segments 0 1] [lindex $segments end 1]] {format %.1f [expr {$point * 1e9}]}]
-    list [llength $segments] $ns
-} -result {32 {0.0 6.0 6.0 14.0 254.0}}
-
-test ilfd-sweep-sources {the msb rises at code 16 and the lsb toggles at every code} -body {
-    set text [ilfd::sweep_sources]
-    regexp {voffset4 \S+ 0 pwl\(([^)]*)\)} $text - msb
-    regexp {voffset0 \S+ 0 pwl\(([^)]*)\)} $text - lsb
-    set rise [lsearch -exact $msb {{vdd}}]
-    list [lindex $msb [expr {$rise - 1}]] [expr {[llength $lsb] / 2}] [join [lrange $lsb 0 5]]
-} -result {1.2605e-07 63 {0.0000e+00 0 6.0000e-09 0 6.0500e-09 {vdd}}}
-
-test ilfd-vco-measure {a 6.4 GHz tank of 0.4 V a side reads as such} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_DIR) [file join $root tests cases]
-} -body {
-    set result [ilfd::vco_measure ilfd_vco]
+# vco window
+test ilfd-vco-measure {a 6.4 GHz tank of 0.4 V a side reads as such} -body {
+    set data [hokan::columns [file join $root tests cases ilfd_vco.txt]]
+    set result [ilfd::vco_measure [dict create time [dict get $data time] tankp [dict get $data v(tankp)] tankn [dict get $data v(tankn)]]]
     list [format %.4f [expr {[dict get $result frequency] / 1e9}]] [format %.3f [dict get $result amplitude]]
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_DIR)
-    array set env $saved
 } -result {6.4000 0.400}
 
-test ilfd-divided-rate {a divider output at 1.6 GHz means a 3.2 GHz clock} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_VDD) 1.2
-} -body {
-    set times {}
-    set values {}
-    for {set i 0} {$i <= 2000} {incr i} {
-        set t [expr {$i * 5e-12}]
-        lappend times $t
-        lappend values [expr {0.6 + 0.6 * sin(2 * acos(-1) * 1.6e9 * $t)}]
+test ilfd-divided-rate {a divider output at 1.6 GHz means a 3.2 GHz clock} -body {
+    with_vdd {
+        set times {}
+        set values {}
+        for {set i 0} {$i <= 2000} {incr i} {
+            set t [expr {$i * 5e-12}]
+            lappend times $t
+            lappend values [expr {0.6 + 0.6 * sin(2 * acos(-1) * 1.6e9 * $t)}]
+        }
+        format %.4f [expr {[ilfd::divided_rate $times $values 2e-9 10e-9] / 1e9}]
     }
-    format %.4f [expr {[ilfd::divided_rate $times $values 2e-9 10e-9] / 1e9}]
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_VDD)
-    array set env $saved
 } -result {3.2000}
 
-test ilfd-divided-stopped {a divider that does not toggle fails} -setup {
-    set saved [array get env SIGNOFF_*]
-    set env(SIGNOFF_VDD) 1.2
-} -body {
-    ilfd::divided_rate {0 1e-9 2e-9 3e-9} {0 0 1.2 1.2} 0 3e-9
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_VDD)
-    array set env $saved
+test ilfd-divided-stopped {a divider that does not toggle fails} -body {
+    with_vdd {
+        ilfd::divided_rate {0 1e-9 2e-9 3e-9} {0 0 1.2 1.2} 0 3e-9
+    }
 } -returnCodes error -match glob -result {*only 1 rising edges*}
+
+# sessions, against a stand-in that answers as ngspice does in pipe mode
+set standin_channel [file tempfile standin ilfd_standin.tcl]
+puts $standin_channel {
+    fconfigure stdout -buffering line
+    while {[gets stdin line] >= 0} {
+        puts "ngspice 1 -> $line"
+        switch -glob -- $line {
+            "echo *" {puts [string range $line 5 end]}
+            "*broken*" {puts "Error: no such device or model name broken"}
+            "resume" {puts "simulation interrupted"}
+            "crash" {exit 3}
+            "quit" {puts "ngspice-45 done"; exit 0}
+        }
+    }
+}
+close $standin_channel
+
+proc standin_session {} {
+    set ilfd::session(standin,channel) [open [list | [info nameofexecutable] $::standin] r+]
+    fconfigure $ilfd::session(standin,channel) -buffering line
+    set ilfd::session(standin,log) [file tempfile ::standin_log ilfd_standin.log]
+    set ilfd::session(standin,time) 0.0
+    set ilfd::session(standin,running) 1
+    set ilfd::session(standin,step) 3e-12
+}
+
+proc standin_close {} {
+    catch {with_vdd {ilfd::session_close standin}}
+    file delete $::standin_log
+}
+
+test ilfd-session-answer {a command returns what ngspice printed before the mark} -setup {
+    standin_session
+} -body {
+    ilfd::session_command standin "print something"
+} -cleanup {
+    standin_close
+} -result {{ngspice 1 -> print something} {ngspice 1 -> echo @@done*}} -match glob
+
+test ilfd-session-error {an error that ngspice prints fails the command} -setup {
+    standin_session
+} -body {
+    with_vdd {ilfd::session_command standin "alter broken = 1"}
+} -cleanup {
+    standin_close
+} -returnCodes error -match glob -result {*failed on "alter broken = 1"*no such device*}
+
+test ilfd-session-ended {ngspice that ends mid-command fails the command} -setup {
+    standin_session
+} -body {
+    with_vdd {ilfd::session_command standin crash}
+} -cleanup {
+    standin_close
+} -returnCodes error -match glob -result {ngspice standin ended during "crash"*}
+
+test ilfd-session-short {a run that stops short of its time fails} -setup {
+    standin_session
+} -body {
+    with_vdd {ilfd::session_run standin 5e-9}
+} -cleanup {
+    standin_close
+} -returnCodes error -match glob -result {ngspice standin did not reach 5.0 ns}
+
+file delete $standin
