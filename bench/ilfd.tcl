@@ -31,7 +31,7 @@ namespace eval ilfd {
     variable span 0.08
     variable lock_grid 0.0025
     variable track_grid 0.005
-    variable bracket 4
+    variable lead 2
     variable code_step 0.005
     variable kick 1e-3
     variable ilfd_kick 0.5e-3
@@ -624,35 +624,18 @@ proc ilfd::calibration_window {visit code} {
     return $result
 }
 
-# the last grid step that locks, by bisection between estimate - width, taken as locked, and
-# estimate + width, taken as unlocked; when the answer lands on an end that was only assumed,
-# that end is tried and the search walks on from it a step at a time. Step 0 counts as locked
-# and an edge beyond limit reads as limit.
-proc ilfd::edge_search {probe estimate width limit} {
-    set low [expr {max(0, min($estimate, $limit) - $width)}]
-    set high [expr {min($limit + 1, max($estimate, 1) + $width)}]
-    set inside $low
-    set outside $high
-    while {$outside - $inside > 1} {
-        set middle [expr {($inside + $outside) / 2}]
-        if {[{*}$probe $middle]} {
-            set inside $middle
-        } else {
-            set outside $middle
-        }
+# the last grid step that locks as the frequency steps out one grid step at a time from start;
+# a start that does not lock moves inward until one does. Step 0 counts as locked and an edge
+# beyond limit reads as limit.
+proc ilfd::edge_staircase {probe start limit} {
+    set step [expr {max(0, min($start, $limit))}]
+    while {$step > 0 && ![{*}$probe $step]} {
+        incr step -1
     }
-    if {$inside == $low && $low > 0 && ![{*}$probe $low]} {
-        set inside [expr {$low - 1}]
-        while {$inside > 0 && ![{*}$probe $inside]} {
-            incr inside -1
-        }
-    } elseif {$outside == $high && $high <= $limit && [{*}$probe $high]} {
-        set inside $high
-        while {$inside < $limit && [{*}$probe [expr {$inside + 1}]]} {
-            incr inside
-        }
+    while {$step < $limit && [{*}$probe [expr {$step + 1}]]} {
+        incr step
     }
-    return $inside
+    return $step
 }
 
 # the least edge over several edges, each probed by {*}$probe EDGE STEP: every edge is tried
@@ -942,7 +925,7 @@ proc ilfd::measure_all {} {
     variable probe_state
     variable point_settle
     variable kick_settle
-    variable bracket
+    variable lead
     variable approach_settle
     array unset probe_state
 
@@ -972,14 +955,14 @@ proc ilfd::measure_all {} {
     }
     set power [expr {1e3 * [dict get $point current] * [hokan::need_env SIGNOFF_VDD]}]
 
-    # lock edges at the trimmed code, by bisection about the plateau's estimate
+    # lock edges at the trimmed code, stepped out from two steps inside the plateau's estimate
     set limit [expr {int(round($span / $lock_grid)) - 1}]
     if {[dict get $point locked]} {
         set probe_state(trim) [dict create centre $ftrim side 0 step 0 locked 1]
         set below [plateau_estimate [expr {[dict get $trimmed high] - $centre}]]
         set above [plateau_estimate [expr {$centre - [dict get $trimmed low]}]]
-        set low [expr {$lock_grid * [edge_search [list ilfd::edge_probe trim $ftrim $lock_grid -1] $below $bracket $limit]}]
-        set high [expr {$lock_grid * [edge_search [list ilfd::edge_probe trim $ftrim $lock_grid 1] $above $bracket $limit]}]
+        set low [expr {$lock_grid * [edge_staircase [list ilfd::edge_probe trim $ftrim $lock_grid -1] [expr {$below - $lead}] $limit]}]
+        set high [expr {$lock_grid * [edge_staircase [list ilfd::edge_probe trim $ftrim $lock_grid 1] [expr {$above - $lead}] $limit]}]
     } else {
         puts stderr "the trimmed code $centre does not lock at f_trim"
         set low 0.0

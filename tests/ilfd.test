@@ -292,28 +292,25 @@ proc lock_below {edge step} {
     return [expr {$step <= $edge}]
 }
 
-test ilfd-edge-bracket {an edge inside the bracket is found in three probes} -body {
+test ilfd-edge-steps {an edge above the start is reached one step at a time} -body {
     set probes {}
-    list [ilfd::edge_search {lock_below 13} 12 4 31] $probes
-} -result {13 {12 14 13}}
+    list [ilfd::edge_staircase {lock_below 13} 10 31] $probes
+} -result {13 {10 11 12 13 14}}
 
-test ilfd-edge-below {an edge below the bracket walks down from its lower end} -body {
+test ilfd-edge-inward {a start past the edge moves inward to a locked step and steps out again} -body {
     set probes {}
-    list [ilfd::edge_search {lock_below 5} 12 4 31] $probes
-} -result {5 {12 10 9 8 7 6 5}}
-
-test ilfd-edge-above {an edge above the bracket walks up from its upper end} -body {
-    set probes {}
-    list [ilfd::edge_search {lock_below 19} 12 4 31] $probes
-} -result {19 {12 14 15 16 17 18 19 20}}
+    list [ilfd::edge_staircase {lock_below 5} 8 31] $probes
+} -result {5 {8 7 6 5 6}}
 
 test ilfd-edge-limit {an edge past the span reads as the last step} -body {
-    ilfd::edge_search {lock_below 40} 29 4 31
-} -result 31
+    set probes {}
+    list [ilfd::edge_staircase {lock_below 40} 29 31] $probes
+} -result {31 {29 30 31}}
 
 test ilfd-edge-none {an edge under the first step reads 0} -body {
-    ilfd::edge_search {lock_below 0} 3 4 31
-} -result 0
+    set probes {}
+    list [ilfd::edge_staircase {lock_below 0} 3 31] $probes
+} -result {0 {3 2 1 1}}
 
 test ilfd-plateau-estimate {six codes at 0.5 % a code are twelve steps of 0.25 %} -body {
     ilfd::plateau_estimate 6
@@ -382,9 +379,9 @@ test ilfd-stepped-trace {a divider that holds lock to 3.25 % below and slips pas
             lappend ::probes $step
             return [dict get $states($step) locked]
         }
-        list [ilfd::edge_search stepped 12 4 16] $probes
+        list [ilfd::edge_staircase stepped 10 16] $probes
     }
-} -result {13 {12 14 13}}
+} -result {13 {10 11 12 13 14}}
 
 # phase carried across a change of frequency
 test ilfd-phase-continued {the sine keeps its value and slope sign where its frequency changes} -body {
