@@ -807,11 +807,13 @@ proc ilfd::trim_window {trim code} {
     variable session
     variable kick_settle
     variable code_settle
+    set settle $kick_settle
     if {$session(trim,running)} {
         session_pins trim offset $code 5
-        set state [ilfd_window trim $code_settle $trim]
-    } else {
-        set state [ilfd_window trim $kick_settle $trim]
+        set settle $code_settle
+    }
+    if {[catch {ilfd_window trim $settle $trim} state]} {
+        error "offset code $code: $state"
     }
     set divided [dict get $state divided]
     if {[dict get $state locked] && abs(2 * $divided / $trim - 1) > 1e-3} {
@@ -933,6 +935,8 @@ proc ilfd::measure_all {} {
     set trim [vco_open]
     set ftrim [dict get $trim frequency]
     set amplitude [dict get $trim amplitude]
+    puts "f_trim_ghz = [format %.4f [expr {$ftrim / 1e9}]]"
+    puts "amplitude_v = [format %.3f $amplitude]"
 
     # offset trim as the sequencer runs it
     ilfd_open trim $ftrim $amplitude $trim_band 0 $trim_control [expr {$ftrim * (1 + $span)}]
@@ -1023,7 +1027,5 @@ proc ilfd::measure_all {} {
     puts "plateau_holes = [llength $holes]"
     puts "track_margin_pct = [format %.3f $margin]"
     puts "power_mw = [format %.3f $power]"
-    puts "f_trim_ghz = [format %.4f [expr {$ftrim / 1e9}]]"
-    puts "amplitude_v = [format %.3f $amplitude]"
     puts "cal_fail = [dict get $trimmed fail]"
 }

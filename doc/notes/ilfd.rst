@@ -140,39 +140,83 @@ Testbench
 
 The ``ilfd`` command bench runs with ilfd_core, vco_core, cml_buf, tspc_div2 and bias_gen, all
 schematic, with bias_gen feeding every ib pin. Code and band inputs are driven through 1 kOhm of
-rppd, and ``vctrl`` through 1 kOhm of rppd from a bench source. ``outp`` is loaded by a tspc_div2.
-The time step is at most 3 ps, under 1/50 of the 6.4 GHz period. The bench runs in four steps.
+rppd with 50 ps edges, and ``vctrl`` through 1 kOhm of rppd from a bench source. ``outp`` is loaded
+by a tspc_div2.
 
-1. VCO. vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
-   its tank runs for 8 ns at band 8 and 0.6 V after a 1 mA, 50 ps kick across the tank. The mean
-   frequency of the tank difference over the last 3 ns is ``f_trim_ghz``, and half the peak-to-peak
-   of ``tankp`` over the same time is ``amplitude_v``.
-2. Offset sweep. The ILFD alone is injected at ``f_trim`` with that amplitude, in antiphase on
-   ``inj`` and ``injb``, each from a sine about ``vdd`` behind 160 Ohm (the VCO tank's impedance at
-   resonance from one node). A 0.5 mA, 100 ps kick starts its tank. In one run the code steps from 0
-   to 31, 6 ns for code 0 and 8 ns for each code after it, with 50 ps edges, so the divider runs on
-   through the sweep as it does under the sequencer. Each code is judged on the last 5 ns of its
-   time.
-3. Lock range. At the trimmed code and ``f_trim`` the ILFD must be locked. The input frequency is
-   then bisected five times between ``f_trim`` and 8 % below it, and again above it, with one 11 ns
-   run a point judged on its last 5 ns. The last locked frequency on each side is kept, so the
-   figures are low by at most 0.25 %. An edge beyond 8 % would read as 7.75 %.
+The bench keeps each ngspice run open on a pipe (``ngspice -p``) and stops the transient wherever it
+needs a decision. At a stop it writes the last window of the waveforms, reads it back, and then
+alters the code, band, control voltage or injected frequency and resumes. A run is therefore one
+transient from one kick, and every setting starts from the state that the one before it left, as it
+does under the sequencer. When the injected frequency changes, the phase of both sines is changed
+with it, so the injection stays continuous. The bench makes three such runs.
+
+.. list-table:: Runs of the ilfd bench
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - time step
+     - content
+   * - vco
+     - vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
+       its tank
+     - 2.9 ps (50 steps of 6.9 GHz)
+     - the trim point, then the band search and the tracking points
+   * - trim
+     - ilfd_core injected at ``f_trim``
+     - 50 steps a period of ``f_trim`` plus 8 %, at most 3 ps
+     - the offset trim, then the lock edges at the trimmed code
+   * - track
+     - ilfd_core injected at the VCO's frequency at each tracking point
+     - 50 steps a period of the highest point plus 8 %, at most 3 ps
+     - the tracking margin
+
+A frequency that would get fewer than 50 steps a period stops the bench with an error. The bench
+runs in four steps.
+
+1. VCO. After a 1 mA, 50 ps kick across the tank, the VCO runs for 8 ns at band 8 and 0.6 V with its
+   ILFD load at code 16. The mean frequency of the tank difference over the last 3 ns is
+   ``f_trim_ghz``, and half the peak-to-peak of ``tankp`` over the same time is ``amplitude_v``.
+   Every later setting is read from a 1 ns sample, taken 2.5 ns after a change of band or code and
+   3 ns after a step of the control voltage.
+2. Offset trim. The ILFD is injected at ``f_trim`` with that amplitude, in antiphase on ``inj`` and
+   ``injb``, each from a sine about ``vdd`` behind 160 Ohm (the VCO tank's impedance at resonance
+   from one node). A 0.5 mA, 100 ps kick starts its tank. The codes are visited as the sequencer
+   visits them. Every fourth code from 0 to 28 is read, the plateau rule is applied to those, each
+   edge of the plateau is bisected to one code, and the centre gets one confirming window, 13
+   windows in all. A window is 5 ns long and begins 3 ns after the code changes (1 ns after the
+   kick for code 0).
+3. Lock range. The ILFD must lock at ``f_trim`` in the confirming window, which is read once more
+   after 5 ns if it does not. Each lock edge is then found on a grid of 0.25 % of ``f_trim`` by a
+   staircase. The frequency jumps from ``f_trim`` to two steps inside an estimate (the codes between
+   the centre and that side's plateau edge, at 0.5 % a code) and then moves out one step at a time
+   while the ILFD stays locked. A start that does not lock moves inward, by way of ``f_trim`` (2 ns
+   there), until one does. The lock rule is applied to the window from 2 to 7 ns after each change
+   of frequency, and when that one is not locked, to the window from 5 to 10 ns. The last locked
+   step is kept, so the figures are low by at most 0.25 %. An edge beyond 8 % reads as 7.75 %.
 4. Tracking. The band that the search picks for 6.24 GHz and for 6.56 GHz at 0.6 V is found as the
-   sequencer finds it (the highest band at or below the target, then the nearer of it and the next
-   band). At each of those bands, at 0.3 and 0.9 V, the VCO's frequency is measured as in step 1,
-   and the ILFD at the same band, control voltage and trimmed code is bisected four times on each
-   side of it (0.5 % resolution). The margin at a point is the smaller distance to a lock edge, in %
-   of the VCO's frequency, and a point that does not lock has a negative margin.
+   sequencer finds it (a binary search for the highest band at or below the target, then the nearer
+   of it and the next band). The VCO's frequency is read at both bands at 0.3 and 0.9 V, and the
+   track run injects the ILFD at the same band, control voltage and trimmed code at each of those
+   frequencies in turn, with 3 ns of settling after a change of point. Only the least margin is
+   found, on a grid of 0.5 %. Every edge (a point and a side) is read at the running least, which
+   starts from the smaller lock edge of step 3 rounded down to the grid, and one step further until
+   some edge has failed there. An edge that fails at the running least is walked inward to its own
+   last locked step, which becomes the running least. The frequency jumps to each edge's first step
+   from the point's own frequency, and a step out from a locked one is taken straight. Windows are
+   read as in step 3. When the least
+   is 0, a point that does not lock at its own frequency gets a negative margin, its distance to
+   the nearest lock (1 % steps, then bisection to 0.5 %).
 
 Lock decision
 ~~~~~~~~~~~~~
 
 The phase of every rising ``outp`` edge is taken against the half-rate reference, in output cycles,
 and unwrapped. The drift is the mean of the last five phases less the mean of the first five. A
-window is locked when the drift is under 0.02 cycles and the mean output frequency is within 0.1 %
-of half the input. An unlocked divider slips at a rate of at least its distance past the lock edge,
-so over the 11 or so periods between the two means the threshold confuses only points within about
-0.2 % of an edge, under the bisection's step. A locked divider that is still settling at the end of
+5 ns window is locked when the drift is under 0.02 cycles and the mean output frequency is within
+0.1 % of half the input. An unlocked divider slips at a rate of at least its distance past the lock
+edge, so over the 11 or so periods between the two means the threshold confuses only points within
+about 0.2 % of an edge, under the grid's step. A locked divider that is still settling at the end of
 its window reads as unlocked, which errs toward a narrower range.
 
 Count and plateau rule
@@ -183,11 +227,18 @@ divider gives exactly 2W = 128. A locked code counts 128. An unlocked code count
 128 * f_out / (``f_trim``/2), rounded down, where f_out is twice the mean rate of the first
 tspc_div2's output over the window, so an edge that the divider misses is missing from the count.
 
-The plateau is the longest run of codes whose counts lie within 1 of each other and which holds at
-least one count of 128. Of two runs of equal length the lower is taken. The trimmed code is its
-centre, (low + high + 1)/2 rounded down. ``cal_fail`` is 1 when no run holds 128 (the bench
-then stops with an error), when the plateau is under 6 codes, or when it reaches code 0 or 31.
-``plateau_margin`` is the smaller of ``plateau_low`` and 31 - ``plateau_high``.
+Among the coarse codes the plateau is the longest run of visited codes whose counts lie within 1
+of each other and which holds at least one count of 128. Of two runs of equal length the lower is
+taken. A bisected code joins the plateau when its count keeps the plateau's counts within 1 of each
+other. The trimmed code is the centre, (low + high + 1)/2 rounded down. ``cal_fail`` is 1 when no
+run holds 128 (the bench then stops with an error), when the plateau is under 6 codes, when it
+reaches code 0 or 31, or when the confirming window does not count 128. ``plateau_margin`` is the
+smaller of ``plateau_low`` and 31 - ``plateau_high``.
+
+A hole is a visited code whose count lies more than 1 from 128 while visited codes below and above
+it count within 1 of 128. These are the holes that the sequencer sees, which split its plateau or
+fail its confirming window (design review, R3-2). A code that fails the lock rule in its window but
+counts 128 is no hole to the sequencer, and the bench lists it only in its log.
 
 .. list-table:: Figures of the ilfd bench
    :header-rows: 1
@@ -202,11 +253,14 @@ then stops with an error), when the plateau is under 6 codes, or when it reaches
      - the plateau's edges and the trimmed code
    * - plateau_margin
      - codes between the plateau and code 0 or 31
+   * - plateau_holes
+     - the number of holes
    * - track_margin_pct
-     - the least margin of step 4
+     - the least margin of step 4, in % of the VCO's frequency at the point
    * - power_mw
-     - mean current from the ILFD's supply (core, buffer and coil tap) times ``vdd``, at the
-       trimmed code, locked at ``f_trim``, over the last 5 ns
+     - mean current from the ILFD's supply (core, buffer and coil tap) times ``vdd`` in the window
+       that shows the trimmed code locked at ``f_trim``, averaged between its first and last
+       rising ``outp`` edge
    * - f_trim_ghz, amplitude_v
      - the VCO at band 8 and 0.6 V, and its single-ended tank amplitude
    * - cal_fail
