@@ -866,11 +866,11 @@ proc ilfd::track_probe {points edge step} {
     return [edge_probe track $frequency $track_grid $side $step]
 }
 
-# distance from an unlocked frequency to the nearest lock, in 1 % steps and then by bisection
-proc ilfd::unlock_distance {name frequency} {
+# distance from an unlocked frequency to the nearest lock, in 1 % steps and then by bisection;
+# {*}$test FREQUENCY is 1 where the divider does not lock
+proc ilfd::unlock_distance {test frequency} {
     variable span
     variable track_grid
-    set test [list ilfd::unlocked_at $name]
     for {set k 1} {$k <= 100 * $span} {incr k} {
         foreach sign {-1 1} {
             set probe [expr {$frequency * (1 + $sign * 0.01 * $k)}]
@@ -1010,7 +1010,7 @@ proc ilfd::measure_all {} {
             if {[track_probe $points [list $index 1] 0]} {
                 lappend margins 0.0
             } else {
-                lappend margins [expr {-100 * [unlock_distance track $frequency]}]
+                lappend margins [expr {-100 * [unlock_distance {ilfd::unlocked_at track} $frequency]}]
             }
         }
         set margin [measure::worst_low $margins]

@@ -345,6 +345,23 @@ test ilfd-least-zero {an edge under the first step gives 0} -body {
     ilfd::least_edge {edge_table {a 0 b 5}} {a b} 3 15
 } -result 0
 
+# negative margins
+proc unlocked_outside {low high frequency} {
+    return [expr {$frequency < $low || $frequency > $high}]
+}
+
+test ilfd-unlock-above {lock from 2.3 % above reads 2.25 % away} -body {
+    format %.4f [ilfd::unlock_distance [list unlocked_outside 6.547e9 6.784e9] 6.4e9]
+} -result 0.0225
+
+test ilfd-unlock-below {lock up to 2.3 % below reads the same distance from the other side} -body {
+    format %.4f [ilfd::unlock_distance [list unlocked_outside 6.0e9 6.2528e9] 6.4e9]
+} -result 0.0225
+
+test ilfd-unlock-none {no lock within the span fails} -body {
+    ilfd::unlock_distance {unlocked_outside 1e9 2e9} 6.4e9
+} -returnCodes error -match glob -result {no lock within 8.0 %*}
+
 # a stepped input frequency, read one window a step
 test ilfd-stepped-trace {a divider that holds lock to 3.25 % below and slips past it reads its edge there} -body {
     with_vdd {

@@ -269,9 +269,9 @@ counts 128 is no hole to the sequencer, and the bench lists it only in its log.
 Results
 -------
 
-All figures are schematic, from the ilfd bench run by hand with ``signoff sim`` at the corner named
-(runs in a scratch configuration that lists the five cells above). The crossings are the slow corner
-at -40 C (ss, 1.14 V, Q 10) and the fast corner at 1.14 V and 125 C (ff, Q 12).
+All figures are schematic, from the ilfd bench at commit ebcdd70 run by hand with
+``signoff sim signoff/hokan_lo.toml ilfd`` at the corner named (``--at coil_q`` for the corner's own
+Q, and ``--at coil_q=10,12`` at slow). The slow corner is the same run as slow at Q 10.
 
 .. list-table:: ilfd bench, schematic
    :header-rows: 1
@@ -281,95 +281,260 @@ at -40 C (ss, 1.14 V, Q 10) and the fast corner at 1.14 V and 125 C (ff, Q 12).
      - slow, Q 10
      - slow, Q 12
      - fast
-     - ff, 1.14 V, 125 C, Q 12
    * - lock_pct
-     - 4.25
+     - 4.50
      - 3.00
-     - 3.00
-     - 4.75
-     - 4.75
+     - 3.25
+     - 5.00
    * - lock_low_pct
-     - 4.25
+     - 4.50
      - 3.00
-     - 3.00
-     - 4.75
+     - 3.25
      - 5.00
    * - lock_high_pct
      - 4.50
      - 4.00
      - 4.25
      - 5.50
-     - 4.75
    * - plateau_low, plateau_high
      - 8, 24
-     - 10, 22
      - 9, 22
-     - 7, 27
-     - 5, 23
+     - 8, 23
+     - 6, 27
    * - centre_code
      - 16
      - 16
      - 16
      - 17
-     - 14
    * - plateau_margin
      - 7
      - 9
-     - 9
+     - 8
      - 4
-     - 5
+   * - plateau_holes
+     - 0
+     - 0
+     - 0
+     - 0
    * - track_margin_pct
      - 4.0
      - 3.0
      - 3.0
      - 4.5
-     - 4.0
    * - power_mw
-     - 1.838
-     - 1.576
-     - 1.642
-     - 2.138
-     - 2.312
+     - 1.849
+     - 1.566
+     - 1.628
+     - 2.153
    * - f_trim_ghz
-     - 6.3743
-     - 6.1474
-     - 6.1519
-     - 6.5887
-     - 6.4906
+     - 6.3748
+     - 6.1478
+     - 6.1523
+     - 6.5892
    * - amplitude_v
      - 0.394
      - 0.377
      - 0.444
      - 0.440
-     - 0.635
    * - cal_fail
      - 0
      - 0
      - 0
      - 0
-     - 0
    * - cpu_seconds
-     - 1008
-     - 791
-     - 816
-     - 1030
-     - 921
+     - 425
+     - 404
+     - 372
+     - 381
 
-The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 1 %. The bands picked
-for tracking were 6 and 11 at typ, 10 and 15 at slow, 1 and 7 at fast and 3 and 9 at the hot
-crossing. At typ the core draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17
-(a scratch copy of a typ bench run at that code, with the coil tap on its own source), so the ILFD's
-1.84 mW misses the stretch row's 1.2 mW. The bench took 13 to 17 CPU minutes a corner on a shared
-machine, against a budget of 10.
+The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 1 % or more. The bands
+picked for tracking were 6 and 11 at typ, 10 and 15 at slow and 1 and 7 at fast. At typ the core
+draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17 (a scratch copy of a typ
+bench run at that code, with the coil tap on its own source), so the ILFD's 1.85 mW misses the
+stretch row's 1.2 mW.
 
 At the slow corner with Q 10, scratch copies of the bench's run at the trimmed code, with bias_gen
 replaced by a 35 or 65 uA source, locked at ``f_trim`` and 2 % either side of it, drawing 1.09 and
 1.57 mA.
 
-The slow and cold crossing (ss, 1.14 V, -40 C) fails. The VCO runs (6.183 GHz, 0.19 V a side), and
-in a scratch rerun at code 14 the ILFD locks with 0.15 V a side on its tank, but ``outp`` swings
-only between 0 and about 0.5 V, tspc_div2 stops, and the bench stops in the offset sweep with too
-few output edges. See the design notes.
+Comparison with the previous bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The previous bench (commit 21c20d2) swept all 32 codes in one 254 ns run, found each lock edge by
+five bisection steps of one 11 ns run each, started from a kick, and found all eight tracking edges
+the same way with four steps, about 47 ILFD runs and 8 VCO runs. The table sets it against the
+present bench, both run as scratch runs on the same day and shared machine. Figures that did not
+change are left blank in the columns of the present bench.
+
+.. list-table:: previous and present ilfd bench, schematic
+   :header-rows: 1
+
+   * - figure
+     - typ, before
+     - typ, now
+     - slow Q 10, before
+     - slow Q 10, now
+     - slow Q 12, before
+     - slow Q 12, now
+     - fast, before
+     - fast, now
+   * - lock_low_pct
+     - 4.25
+     - 4.50
+     - 3.00
+     -
+     - 3.00
+     - 3.25
+     - 4.75
+     - 5.00
+   * - lock_high_pct
+     - 4.50
+     -
+     - 4.00
+     -
+     - 4.25
+     -
+     - 5.50
+     -
+   * - plateau_low, plateau_high
+     - 8, 24
+     -
+     - 10, 22
+     - 9, 22
+     - 9, 22
+     - 8, 23
+     - 7, 27
+     - 6, 27
+   * - centre_code
+     - 16
+     -
+     - 16
+     -
+     - 16
+     -
+     - 17
+     -
+   * - track_margin_pct
+     - 4.0
+     -
+     - 3.0
+     -
+     - 3.0
+     -
+     - 4.5
+     -
+   * - power_mw
+     - 1.838
+     - 1.849
+     - 1.576
+     - 1.566
+     - 1.642
+     - 1.628
+     - 2.138
+     - 2.153
+   * - f_trim_ghz
+     - 6.3743
+     - 6.3748
+     - 6.1474
+     - 6.1478
+     - 6.1519
+     - 6.1523
+     - 6.5887
+     - 6.5892
+   * - amplitude_v
+     - 0.394
+     -
+     - 0.377
+     -
+     - 0.444
+     -
+     - 0.440
+     -
+   * - cpu_seconds
+     - 1075
+     - 425
+     - 967
+     - 404
+     - 980
+     - 372
+     - 1030
+     - 381
+
+Four figures moved by more than their resolution.
+
+- The lower lock edge is one grid step (0.25 %) wider at typ, at slow with Q 12 and at fast. The
+  previous bench started every probe from a kick, so a point near the edge had to pull in within
+  6 ns, while the staircase reaches each step from the locked step below it and so finds the edge
+  that the ILFD holds as the VCO moves. A staircase with twice the time a step (windows from 7 to
+  12 and from 10 to 15 ns after each step) found the same edges at slow (3.00 and 4.00 %) and at fast
+  (5.00 and 5.50 %) in scratch runs, so the edge does not move with the rate at this step.
+- A plateau edge moved by one code at slow and fast, and the centres did not move. The codes at a
+  plateau edge slip slowly, and a slipping code counts 128 * f_out / (``f_trim``/2) over its window.
+  In the sequencer's order code 9 at slow with Q 10 comes from code 10, slips by 0.03 cycles a window
+  and counts 127, while the 32-code sweep came to it from the unlocked code 8, whose divider was
+  still missing edges, and counted 119.
+- ``power_mw`` moved by 0.6 to 0.9 %. The current is now averaged over the whole output periods of
+  the window. In a 30 ns scratch run at slow, locked at code 16, the plain average of successive
+  5 ns windows read 1.342 to 1.385 mA, because the supply current has a large ripple at the output
+  rate, and the average over whole periods read 1.3740 to 1.3743 mA.
+- ``f_trim_ghz`` rose by 0.4 to 0.5 MHz, because the vco run now steps 2.9 ps instead of 3 ps. The
+  band search and the tracking points take the VCO up to 6.63 GHz, where 3 ps gives only 50.3 steps
+  a period. Trapezoidal integration reads an LC tank low by about (2 pi f h)^2 / 12, which is
+  0.112 % at 3 ps and 6.15 GHz and 0.105 % at 2.9 ps.
+
+The CPU time fell by 2.5 to 2.7 times. Of the 372 to 425 CPU-seconds of a run, the trim run took 169
+to 197 ns of simulated time (104 ns of it in the 13 windows of the offset trim), the vco run 42 to
+46 ns and the track run 105 to 114 ns. On this shared machine a nanosecond cost about 1.0 to 1.2
+CPU-seconds in the ILFD runs and 1.5 to 1.8 in the vco run, whose circuit is larger and whose step is
+finer.
+
+Offset trim in the sequencer's order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer steps the code by four, then by two and one, so the tank jumps by up to 2 % at each
+step where the 32-code sweep moved it by 0.5 %. A scratch run at slow that gave each code 10 ns in
+the sequencer's order shows how long the ILFD takes to pull in after each step.
+
+.. list-table:: Pull-in after a code step at slow, Q 10 (scratch run)
+   :header-rows: 1
+
+   * - code
+     - from code
+     - first locked 5 ns window begins after
+   * - 12
+     - 8
+     - 1.5 ns
+   * - 16
+     - 12
+     - 4.0 ns
+   * - 20
+     - 16
+     - 1.0 ns
+   * - 10
+     - 28
+     - 4.0 ns, unlocked again from 4.5 ns
+   * - 22
+     - 10
+     - 3.0 ns
+   * - 16
+     - 23
+     - 1.5 ns
+
+A window therefore still begins 3 ns after the code changes, as before. A wait of 2 ns would change
+the lock decision at code 22, and one of 1 ns at code 12 as well. With 5 ns of waiting (a scratch
+run), codes 12, 16 and 22 lock at slow, code 23 joins the plateau with a count of 128, and the
+centre stays at 16, at a cost of 26 ns a run.
+
+Code 16 at slow (design review, F5) still reads unlocked in its coarse window, 3 ns after the step
+from code 12, with a drift of 0.015 cycles. It counts 128, as it did in the 32-code sweep, so the
+sequencer does not see a hole there, and the bench lists it only in its log. A code whose count is
+off by more than 1 between two codes that count within 1 of 128 is counted in ``plateau_holes``
+(test ilfd-trim-hole, which reproduces the split plateau of R3-2).
+
+Crossings
+~~~~~~~~~
+
+CROSSINGS
 
 Design notes
 ------------
@@ -402,6 +567,16 @@ after 12 ns. A kick on the ILFD tank cured both, and the sweep became one run in
 steps. With 5 ns a code, the carry into code 16 (all five bits switch) disturbed the phase for
 longer than the window at slow, so a code now has 8 ns.
 
+The first cut of the present bench jumped from ``f_trim`` to each edge step and read it 2 ns later.
+At slow it read the upper lock edge at 2.50 % and the tracking margin at 2.0 %, against 4.00 and
+3.0 % before. Near the upper edge the ILFD's phase settles for 4 to 6 ns after any change of
+frequency, whether the frequency jumps or ramps at 0.5 or 1 % a ns (scratch runs at slow, to 3.5 %),
+so a step is now read from 2 to 7 ns and, when not locked there, from 5 to 10 ns. A bisection with
+such jumps then read the upper edge at fast at 5.25 %, where the previous bench read 5.50 %. A jump
+of 5.5 % from lock at ``f_trim`` slips (0.3 cycles a window) and does not pull in within 10 ns,
+while a run that starts at that frequency from a kick does. The edges at the trimmed code are
+therefore found by the staircase, which reaches every step from the locked step below it.
+
 At ss, 1.14 V and -40 C the buffer fails (the slow and cold crossing above). A 2 and 4 um inverter
 loaded by its twin has a gain of 1.2 at 3.1 GHz and unity gain at 3.7 GHz there (scratch AC deck),
 because the trip point sits close to both thresholds, and the 0.15 V on the tank never reaches the
@@ -424,11 +599,17 @@ Open problems
 - The slow and cold crossing fails in the buffer, as described above.
 - The ILFD draws 1.84 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
   free-running start-up at slow with Q 10, and the buffer by gain at slow.
-- The bench takes 13 to 17 CPU minutes a corner, against 10.
+- The bench takes 372 to 425 CPU-seconds a run, against 150 for the CI's budget. The 13 windows
+  of the offset trim take 104 ns of simulation on their own, over 100 CPU-seconds on this machine.
+  Each window is the lock rule's 5 ns after the settling that its decision needs (3 ns after a
+  code step, 2 to 5 ns near a lock edge), and the vco run must read the trim point, the band
+  search and four tracking points. No cut of that size was found that keeps the rule and the
+  figures.
 
 Not run
 -------
 
-Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The lock
+Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The present
+bench has not run in CI. The lock
 range was not measured with the VCO itself as the source. The tracking points use the VCO's
 frequency at each band and control voltage, but the ILFD is injected by a sine at that frequency.
