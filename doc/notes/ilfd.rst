@@ -187,13 +187,15 @@ runs in four steps.
    windows in all. A window is 5 ns long and begins 3 ns after the code changes (1 ns after the
    kick for code 0).
 3. Lock range. The ILFD must lock at ``f_trim`` in the confirming window, which is read once more
-   after 5 ns if it does not. Each lock edge is then found on a grid of 0.25 % of ``f_trim`` by a
-   staircase. The frequency jumps from ``f_trim`` to two steps inside an estimate (the codes between
-   the centre and that side's plateau edge, at 0.5 % a code) and then moves out one step at a time
-   while the ILFD stays locked. A start that does not lock moves inward, by way of ``f_trim`` (2 ns
-   there), until one does. The lock rule is applied to the window from 2 to 7 ns after each change
-   of frequency, and when that one is not locked, to the window from 5 to 10 ns. The last locked
-   step is kept, so the figures are low by at most 0.25 %. An edge beyond 8 % reads as 7.75 %.
+   after 5 ns if it does not, and both edges read 0 when it still does not. Each lock edge is then
+   found on a grid of 0.25 % of ``f_trim`` by a staircase. The frequency jumps from ``f_trim`` to
+   two steps inside an estimate (the codes between the centre and that side's plateau edge, at 0.5 %
+   a code) and then moves out one step at a time while the ILFD stays locked. A start that does not
+   lock moves inward, by way of ``f_trim`` (2 ns there), until one does. The lock rule is applied to
+   the window from 2 to 7 ns after each change of frequency, and when that one is not locked, to the
+   window from 5 to 10 ns, so a step far inside the edge costs 7 ns and one near it 10 ns. The last
+   locked step is kept, so the figures are low by at most 0.25 %. An edge beyond 8 % reads as
+   7.75 %.
 4. Tracking. The band that the search picks for 6.24 GHz and for 6.56 GHz at 0.6 V is found as the
    sequencer finds it (a binary search for the highest band at or below the target, then the nearer
    of it and the next band). The VCO's frequency is read at both bands at 0.3 and 0.9 V, and the
@@ -204,9 +206,8 @@ runs in four steps.
    some edge has failed there. An edge that fails at the running least is walked inward to its own
    last locked step, which becomes the running least. The frequency jumps to each edge's first step
    from the point's own frequency, and a step out from a locked one is taken straight. Windows are
-   read as in step 3. When the least
-   is 0, a point that does not lock at its own frequency gets a negative margin, its distance to
-   the nearest lock (1 % steps, then bisection to 0.5 %).
+   read as in step 3. When the least is 0, a point that does not lock at its own frequency gets a
+   negative margin, its distance to the nearest lock (1 % steps, then bisection to 0.5 %).
 
 Lock decision
 ~~~~~~~~~~~~~
@@ -457,22 +458,23 @@ change are left blank in the columns of the present bench.
      - 404
      - 980
      - 372
-     - 1030
+     - 1019
      - 381
 
-Four figures moved by more than their resolution.
+These figures moved by more than their resolution, with ``lock_pct`` and ``plateau_margin``
+following them.
 
 - The lower lock edge is one grid step (0.25 %) wider at typ, at slow with Q 12 and at fast. The
-  previous bench started every probe from a kick, so a point near the edge had to pull in within
-  6 ns, while the staircase reaches each step from the locked step below it and so finds the edge
-  that the ILFD holds as the VCO moves. A staircase with twice the time a step (windows from 7 to
-  12 and from 10 to 15 ns after each step) found the same edges at slow (3.00 and 4.00 %) and at fast
-  (5.00 and 5.50 %) in scratch runs, so the edge does not move with the rate at this step.
-- A plateau edge moved by one code at slow and fast, and the centres did not move. The codes at a
-  plateau edge slip slowly, and a slipping code counts 128 * f_out / (``f_trim``/2) over its window.
-  In the sequencer's order code 9 at slow with Q 10 comes from code 10, slips by 0.03 cycles a window
-  and counts 127, while the 32-code sweep came to it from the unlocked code 8, whose divider was
-  still missing edges, and counted 119.
+  previous bench started every probe from a kick, so a point near the edge had to pull in within 6
+  ns, while the staircase reaches each step from the locked step below it and so finds the edge that
+  the ILFD holds as the VCO moves. A staircase with twice the time a step (windows from 7 to 12 and
+  from 10 to 15 ns after each step) found the same edges at slow (3.00 and 4.00 %) and at fast (5.00
+  and 5.50 %) in scratch runs, so the edge does not move with the rate at this step.
+- The plateau moved out by one code at one edge at slow with Q 10 and at fast, and at both edges at
+  slow with Q 12, and no centre moved. The codes at a plateau edge slip slowly, and a slipping code
+  counts 128 * f_out / (``f_trim``/2) over its window. In the sequencer's order code 9 at slow with
+  Q 10 comes from code 10, drifts by 0.026 cycles in its window and counts 127, while the 32-code
+  sweep came to it from the unlocked code 8, whose divider was still missing edges, and counted 119.
 - ``power_mw`` moved by 0.6 to 0.9 %. The current is now averaged over the whole output periods of
   the window. In a 30 ns scratch run at slow, locked at code 16, the plain average of successive
   5 ns windows read 1.342 to 1.385 mA, because the supply current has a large ripple at the output
@@ -485,8 +487,8 @@ Four figures moved by more than their resolution.
 The CPU time fell by 2.5 to 2.7 times. Of the 372 to 425 CPU-seconds of a run, the trim run took 169
 to 197 ns of simulated time (104 ns of it in the 13 windows of the offset trim), the vco run 42 to
 46 ns and the track run 105 to 114 ns. On this shared machine a nanosecond cost about 1.0 to 1.2
-CPU-seconds in the ILFD runs and 1.5 to 1.8 in the vco run, whose circuit is larger and whose step is
-finer.
+CPU-seconds in the ILFD runs and 1.5 to 1.8 in the vco run, whose circuit is larger and whose step
+is finer.
 
 Offset trim in the sequencer's order
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -526,15 +528,109 @@ run), codes 12, 16 and 22 lock at slow, code 23 joins the plateau with a count o
 centre stays at 16, at a cost of 26 ns a run.
 
 Code 16 at slow (design review, F5) still reads unlocked in its coarse window, 3 ns after the step
-from code 12, with a drift of 0.015 cycles. It counts 128, as it did in the 32-code sweep, so the
-sequencer does not see a hole there, and the bench lists it only in its log. A code whose count is
-off by more than 1 between two codes that count within 1 of 128 is counted in ``plateau_holes``
-(test ilfd-trim-hole, which reproduces the split plateau of R3-2).
+from code 12, with a drift of 0.015 cycles and its rate more than 0.1 % from half the input. It
+counts 128, as it did in the 32-code sweep, so the sequencer does not see a hole there, and the
+bench lists it only in its log. A code whose count is off by more than 1 between two codes that
+count within 1 of 128 is counted in ``plateau_holes`` (test ilfd-trim-hole, which reproduces the
+split plateau of R3-2).
 
 Crossings
 ~~~~~~~~~
 
-CROSSINGS
+The crossings were run once each with the present bench (commits b7efa45 and b893799, which differ
+from ebcdd70 only in the order of printing, the error messages and a test hook). They are the slow
+corner at -40 C (ss, 1.14 V, ``--at temp=-40``) and the fast corner at 1.14 V and 125 C (ff,
+``--at vdd=1.14 --at temp=125``), each at Q 10 and Q 12, and the passives against the transistors,
+in a scratch configuration under build/ with ss transistors and the fast passives (bcs, Q 12) and ff
+transistors and the slow passives (wcs, Q 10), each at its transistors' supply and temperature.
+
+.. list-table:: ilfd bench at the crossings, schematic
+   :header-rows: 1
+
+   * - figure
+     - ff, 1.14 V, 125 C, Q 12
+     - ff, 1.14 V, 125 C, Q 10
+     - ss, bcs, Q 12
+     - ff, wcs, Q 10
+   * - lock_pct
+     - 4.75
+     - 5.00
+     - 4.50
+     - 3.75
+   * - lock_low_pct
+     - 5.00
+     - 5.25
+     - 5.00
+     - 3.75
+   * - lock_high_pct
+     - 4.75
+     - 5.00
+     - 4.50
+     - 3.75
+   * - plateau_low, plateau_high
+     - 5, 23
+     - 5, 24
+     - 6, 23
+     - 9, 23
+   * - centre_code
+     - 14
+     - 15
+     - 15
+     - 16
+   * - plateau_margin
+     - 5
+     - 5
+     - 6
+     - 8
+   * - plateau_holes
+     - 0
+     - 0
+     - 0
+     - 0
+   * - track_margin_pct
+     - 4.0
+     - 4.0
+     - 3.5
+     - 3.5
+   * - power_mw
+     - 2.340
+     - 2.306
+     - 1.860
+     - 1.576
+   * - f_trim_ghz
+     - 6.4912
+     - 6.5037
+     - 6.5683
+     - 6.1324
+   * - amplitude_v
+     - 0.635
+     - 0.566
+     - 0.629
+     - 0.243
+   * - cal_fail
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cpu_seconds
+     - 395
+     - 428
+     - 413
+     - 391
+
+The bands picked for tracking were 3 and 9 (Q 12) and 2 and 9 (Q 10) at the hot crossing, 1 and 8
+with ss transistors and fast passives, and 10 and 15 with ff transistors and slow passives. At the
+hot crossing with Q 12 the previous bench gave the same lock edges, plateau, centre and tracking
+margin, with 2.312 mW and 6.4906 GHz.
+
+The slow and cold crossing (ss, 1.14 V, -40 C) fails, at Q 10 and Q 12 alike. The VCO runs at 6.1837
+GHz with 0.192 V a side, and the bench prints those two figures. In the first window of the offset
+trim (code 0) ``outp`` swings only between 0.40 and 0.80 V and crosses its mid level six times in 5
+ns, so the bench stops with "offset code 0: the ilfd output has 6 edges from 1.0000707709 to
+6.0003702424 ns" and exits with 1 after 21 to 23 CPU-seconds. The previous bench stopped in its
+offset sweep in the same way, and a scratch run at code 14 locked the ILFD with 0.15 V a side on its
+tank while ``outp`` swung only between 0 and about 0.5 V and tspc_div2 stopped (design review, F6;
+see the design notes).
 
 Design notes
 ------------
@@ -597,7 +693,7 @@ Open problems
 -------------
 
 - The slow and cold crossing fails in the buffer, as described above.
-- The ILFD draws 1.84 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
+- The ILFD draws 1.85 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
   free-running start-up at slow with Q 10, and the buffer by gain at slow.
 - The bench takes 372 to 425 CPU-seconds a run, against 150 for the CI's budget. The 13 windows
   of the offset trim take 104 ns of simulation on their own, over 100 CPU-seconds on this machine.
@@ -610,6 +706,6 @@ Not run
 -------
 
 Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The present
-bench has not run in CI. The lock
-range was not measured with the VCO itself as the source. The tracking points use the VCO's
-frequency at each band and control voltage, but the ILFD is injected by a sine at that frequency.
+bench has not run in CI. The lock range was not measured with the VCO itself as the source. The
+tracking points use the VCO's frequency at each band and control voltage, but the ILFD is injected
+by a sine at that frequency.
