@@ -216,7 +216,7 @@ proc trim_summary {result} {
         [dict get $result fail] [dict get $result margin] [dict get $result holes]]
 }
 
-# the counts and lock states of the slow corner's 32-code sweep (ilfd bench, slow, scratch run)
+# counts and lock states of the 32-code sweep of the previous bench at slow (commit 21c20d2, scratch run)
 set slow_counts {109 119 120 120 121 122 123 123 126 119 128 128 128 128 128 128 128 128 128 128 128 128 128 131 113 122 124 103 110 124 107 99}
 set slow_locked {0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0}
 
