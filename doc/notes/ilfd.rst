@@ -140,39 +140,84 @@ Testbench
 
 The ``ilfd`` command bench runs with ilfd_core, vco_core, cml_buf, tspc_div2 and bias_gen, all
 schematic, with bias_gen feeding every ib pin. Code and band inputs are driven through 1 kOhm of
-rppd, and ``vctrl`` through 1 kOhm of rppd from a bench source. ``outp`` is loaded by a tspc_div2.
-The time step is at most 3 ps, under 1/50 of the 6.4 GHz period. The bench runs in four steps.
+rppd with 50 ps edges, and ``vctrl`` through 1 kOhm of rppd from a bench source. ``outp`` is loaded
+by a tspc_div2.
 
-1. VCO. vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
-   its tank runs for 8 ns at band 8 and 0.6 V after a 1 mA, 50 ps kick across the tank. The mean
-   frequency of the tank difference over the last 3 ns is ``f_trim_ghz``, and half the peak-to-peak
-   of ``tankp`` over the same time is ``amplitude_v``.
-2. Offset sweep. The ILFD alone is injected at ``f_trim`` with that amplitude, in antiphase on
-   ``inj`` and ``injb``, each from a sine about ``vdd`` behind 160 Ohm (the VCO tank's impedance at
-   resonance from one node). A 0.5 mA, 100 ps kick starts its tank. In one run the code steps from 0
-   to 31, 6 ns for code 0 and 8 ns for each code after it, with 50 ps edges, so the divider runs on
-   through the sweep as it does under the sequencer. Each code is judged on the last 5 ns of its
-   time.
-3. Lock range. At the trimmed code and ``f_trim`` the ILFD must be locked. The input frequency is
-   then bisected five times between ``f_trim`` and 8 % below it, and again above it, with one 11 ns
-   run a point judged on its last 5 ns. The last locked frequency on each side is kept, so the
-   figures are low by at most 0.25 %. An edge beyond 8 % would read as 7.75 %.
+The bench keeps each ngspice run open on a pipe (``ngspice -p``) and stops the transient wherever it
+needs a decision. At a stop it writes the last window of the waveforms, reads it back, and then
+alters the code, band, control voltage or injected frequency and resumes. A run is therefore one
+transient from one kick, and every setting starts from the state that the one before it left, as it
+does under the sequencer. When the injected frequency changes, the phase of both sines is changed
+with it, so the injection stays continuous. The bench makes three such runs.
+
+.. list-table:: Runs of the ilfd bench
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - time step
+     - content
+   * - vco
+     - vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
+       its tank
+     - 2.9 ps (50 steps of 6.9 GHz)
+     - the trim point, then the band search and the tracking points
+   * - trim
+     - ilfd_core injected at ``f_trim``
+     - 50 steps a period of ``f_trim`` plus 8 %, at most 3 ps
+     - the offset trim, then the lock edges at the trimmed code
+   * - track
+     - ilfd_core injected at the VCO's frequency at each tracking point
+     - 50 steps a period of the highest point plus 8 %, at most 3 ps
+     - the tracking margin
+
+A frequency that would get fewer than 50 steps a period stops the bench with an error. The bench
+runs in four steps.
+
+1. VCO. After a 1 mA, 50 ps kick across the tank, the VCO runs for 8 ns at band 8 and 0.6 V with its
+   ILFD load at code 16. The mean frequency of the tank difference over the last 3 ns is
+   ``f_trim_ghz``, and half the peak-to-peak of ``tankp`` over the same time is ``amplitude_v``.
+   Every later setting is read from a 1 ns sample, taken 2.5 ns after a change of band or code and
+   3 ns after a step of the control voltage.
+2. Offset trim. The ILFD is injected at ``f_trim`` with that amplitude, in antiphase on ``inj`` and
+   ``injb``, each from a sine about ``vdd`` behind 160 Ohm (the VCO tank's impedance at resonance
+   from one node). A 0.5 mA, 100 ps kick starts its tank. The codes are visited as the sequencer
+   visits them. Every fourth code from 0 to 28 is read, the plateau rule is applied to those, each
+   edge of the plateau is bisected to one code, and the centre gets one confirming window, 13
+   windows in all. A window is 5 ns long and begins 3 ns after the code changes (1 ns after the
+   kick for code 0).
+3. Lock range. The ILFD must lock at ``f_trim`` in the confirming window, which is read once more
+   after 5 ns if it does not, and both edges read 0 when it still does not. Each lock edge is then
+   found on a grid of 0.25 % of ``f_trim`` by a staircase. The frequency jumps from ``f_trim`` to
+   two steps inside an estimate (the codes between the centre and that side's plateau edge, at 0.5 %
+   a code) and then moves out one step at a time while the ILFD stays locked. A start that does not
+   lock moves inward, by way of ``f_trim`` (2 ns there), until one does. The lock rule is applied to
+   the window from 2 to 7 ns after each change of frequency, and when that one is not locked, to the
+   window from 5 to 10 ns, so a step far inside the edge costs 7 ns and one near it 10 ns. The last
+   locked step is kept, so the figures are low by at most 0.25 %. An edge beyond 8 % reads as
+   7.75 %.
 4. Tracking. The band that the search picks for 6.24 GHz and for 6.56 GHz at 0.6 V is found as the
-   sequencer finds it (the highest band at or below the target, then the nearer of it and the next
-   band). At each of those bands, at 0.3 and 0.9 V, the VCO's frequency is measured as in step 1,
-   and the ILFD at the same band, control voltage and trimmed code is bisected four times on each
-   side of it (0.5 % resolution). The margin at a point is the smaller distance to a lock edge, in %
-   of the VCO's frequency, and a point that does not lock has a negative margin.
+   sequencer finds it (a binary search for the highest band at or below the target, then the nearer
+   of it and the next band). The VCO's frequency is read at both bands at 0.3 and 0.9 V, and the
+   track run injects the ILFD at the same band, control voltage and trimmed code at each of those
+   frequencies in turn, with 3 ns of settling after a change of point. Only the least margin is
+   found, on a grid of 0.5 %. Every edge (a point and a side) is read at the running least, which
+   starts from the smaller lock edge of step 3 rounded down to the grid, and one step further until
+   some edge has failed there. An edge that fails at the running least is walked inward to its own
+   last locked step, which becomes the running least. The frequency jumps to each edge's first step
+   from the point's own frequency, and a step out from a locked one is taken straight. Windows are
+   read as in step 3. When the least is 0, a point that does not lock at its own frequency gets a
+   negative margin, its distance to the nearest lock (1 % steps, then bisection to 0.5 %).
 
 Lock decision
 ~~~~~~~~~~~~~
 
 The phase of every rising ``outp`` edge is taken against the half-rate reference, in output cycles,
 and unwrapped. The drift is the mean of the last five phases less the mean of the first five. A
-window is locked when the drift is under 0.02 cycles and the mean output frequency is within 0.1 %
-of half the input. An unlocked divider slips at a rate of at least its distance past the lock edge,
-so over the 11 or so periods between the two means the threshold confuses only points within about
-0.2 % of an edge, under the bisection's step. A locked divider that is still settling at the end of
+5 ns window is locked when the drift is under 0.02 cycles and the mean output frequency is within
+0.1 % of half the input. An unlocked divider slips at a rate of at least its distance past the lock
+edge, so over the 11 or so periods between the two means the threshold confuses only points within
+about 0.2 % of an edge, under the grid's step. A locked divider that is still settling at the end of
 its window reads as unlocked, which errs toward a narrower range.
 
 Count and plateau rule
@@ -183,11 +228,18 @@ divider gives exactly 2W = 128. A locked code counts 128. An unlocked code count
 128 * f_out / (``f_trim``/2), rounded down, where f_out is twice the mean rate of the first
 tspc_div2's output over the window, so an edge that the divider misses is missing from the count.
 
-The plateau is the longest run of codes whose counts lie within 1 of each other and which holds at
-least one count of 128. Of two runs of equal length the lower is taken. The trimmed code is its
-centre, (low + high + 1)/2 rounded down. ``cal_fail`` is 1 when no run holds 128 (the bench
-then stops with an error), when the plateau is under 6 codes, or when it reaches code 0 or 31.
-``plateau_margin`` is the smaller of ``plateau_low`` and 31 - ``plateau_high``.
+Among the coarse codes the plateau is the longest run of visited codes whose counts lie within 1
+of each other and which holds at least one count of 128. Of two runs of equal length the lower is
+taken. A bisected code joins the plateau when its count keeps the plateau's counts within 1 of each
+other. The trimmed code is the centre, (low + high + 1)/2 rounded down. ``cal_fail`` is 1 when no
+run holds 128 (the bench then stops with an error), when the plateau is under 6 codes, when it
+reaches code 0 or 31, or when the confirming window does not count 128. ``plateau_margin`` is the
+smaller of ``plateau_low`` and 31 - ``plateau_high``.
+
+A hole is a visited code whose count lies more than 1 from 128 while visited codes below and above
+it count within 1 of 128. These are the holes that the sequencer sees, which split its plateau or
+fail its confirming window (design review, R3-2). A code that fails the lock rule in its window but
+counts 128 is no hole to the sequencer, and the bench lists it only in its log.
 
 .. list-table:: Figures of the ilfd bench
    :header-rows: 1
@@ -202,11 +254,14 @@ then stops with an error), when the plateau is under 6 codes, or when it reaches
      - the plateau's edges and the trimmed code
    * - plateau_margin
      - codes between the plateau and code 0 or 31
+   * - plateau_holes
+     - the number of holes
    * - track_margin_pct
-     - the least margin of step 4
+     - the least margin of step 4, in % of the VCO's frequency at the point
    * - power_mw
-     - mean current from the ILFD's supply (core, buffer and coil tap) times ``vdd``, at the
-       trimmed code, locked at ``f_trim``, over the last 5 ns
+     - mean current from the ILFD's supply (core, buffer and coil tap) times ``vdd`` in the window
+       that shows the trimmed code locked at ``f_trim``, averaged between its first and last
+       rising ``outp`` edge
    * - f_trim_ghz, amplitude_v
      - the VCO at band 8 and 0.6 V, and its single-ended tank amplitude
    * - cal_fail
@@ -215,9 +270,9 @@ then stops with an error), when the plateau is under 6 codes, or when it reaches
 Results
 -------
 
-All figures are schematic, from the ilfd bench run by hand with ``signoff sim`` at the corner named
-(runs in a scratch configuration that lists the five cells above). The crossings are the slow corner
-at -40 C (ss, 1.14 V, Q 10) and the fast corner at 1.14 V and 125 C (ff, Q 12).
+All figures are schematic, from the ilfd bench at commit ebcdd70 run by hand with
+``signoff sim signoff/hokan_lo.toml ilfd`` at the corner named (``--at coil_q`` for the corner's own
+Q, and ``--at coil_q=10,12`` at slow). The slow corner is the same run as slow at Q 10.
 
 .. list-table:: ilfd bench, schematic
    :header-rows: 1
@@ -227,95 +282,355 @@ at -40 C (ss, 1.14 V, Q 10) and the fast corner at 1.14 V and 125 C (ff, Q 12).
      - slow, Q 10
      - slow, Q 12
      - fast
-     - ff, 1.14 V, 125 C, Q 12
    * - lock_pct
-     - 4.25
+     - 4.50
      - 3.00
-     - 3.00
-     - 4.75
-     - 4.75
+     - 3.25
+     - 5.00
    * - lock_low_pct
-     - 4.25
+     - 4.50
      - 3.00
-     - 3.00
-     - 4.75
+     - 3.25
      - 5.00
    * - lock_high_pct
      - 4.50
      - 4.00
      - 4.25
      - 5.50
-     - 4.75
    * - plateau_low, plateau_high
      - 8, 24
-     - 10, 22
      - 9, 22
-     - 7, 27
-     - 5, 23
+     - 8, 23
+     - 6, 27
    * - centre_code
      - 16
      - 16
      - 16
      - 17
-     - 14
    * - plateau_margin
      - 7
      - 9
-     - 9
+     - 8
      - 4
-     - 5
+   * - plateau_holes
+     - 0
+     - 0
+     - 0
+     - 0
    * - track_margin_pct
      - 4.0
      - 3.0
      - 3.0
      - 4.5
-     - 4.0
    * - power_mw
-     - 1.838
-     - 1.576
-     - 1.642
-     - 2.138
-     - 2.312
+     - 1.849
+     - 1.566
+     - 1.628
+     - 2.153
    * - f_trim_ghz
-     - 6.3743
-     - 6.1474
-     - 6.1519
-     - 6.5887
-     - 6.4906
+     - 6.3748
+     - 6.1478
+     - 6.1523
+     - 6.5892
    * - amplitude_v
      - 0.394
      - 0.377
      - 0.444
      - 0.440
-     - 0.635
    * - cal_fail
      - 0
      - 0
      - 0
      - 0
-     - 0
    * - cpu_seconds
-     - 1008
-     - 791
-     - 816
-     - 1030
-     - 921
+     - 425
+     - 404
+     - 372
+     - 381
 
-The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 1 %. The bands picked
-for tracking were 6 and 11 at typ, 10 and 15 at slow, 1 and 7 at fast and 3 and 9 at the hot
-crossing. At typ the core draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17
-(a scratch copy of a typ bench run at that code, with the coil tap on its own source), so the ILFD's
-1.84 mW misses the stretch row's 1.2 mW. The bench took 13 to 17 CPU minutes a corner on a shared
-machine, against a budget of 10.
+The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 1 % or more. The bands
+picked for tracking were 6 and 11 at typ, 10 and 15 at slow and 1 and 7 at fast. At typ the core
+draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17 (a scratch copy of a typ
+bench run at that code, with the coil tap on its own source), so the ILFD's 1.85 mW misses the
+stretch row's 1.2 mW.
 
 At the slow corner with Q 10, scratch copies of the bench's run at the trimmed code, with bias_gen
 replaced by a 35 or 65 uA source, locked at ``f_trim`` and 2 % either side of it, drawing 1.09 and
 1.57 mA.
 
-The slow and cold crossing (ss, 1.14 V, -40 C) fails. The VCO runs (6.183 GHz, 0.19 V a side), and
-in a scratch rerun at code 14 the ILFD locks with 0.15 V a side on its tank, but ``outp`` swings
-only between 0 and about 0.5 V, tspc_div2 stops, and the bench stops in the offset sweep with too
-few output edges. See the design notes.
+Comparison with the previous bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The previous bench (commit 21c20d2) swept all 32 codes in one 254 ns run, found each lock edge by
+five bisection steps of one 11 ns run each, started from a kick, and found all eight tracking edges
+the same way with four steps, about 47 ILFD runs and 8 VCO runs. The table sets it against the
+present bench, both run as scratch runs on the same day and shared machine. Figures that did not
+change are left blank in the columns of the present bench.
+
+.. list-table:: previous and present ilfd bench, schematic
+   :header-rows: 1
+
+   * - figure
+     - typ, before
+     - typ, now
+     - slow Q 10, before
+     - slow Q 10, now
+     - slow Q 12, before
+     - slow Q 12, now
+     - fast, before
+     - fast, now
+   * - lock_low_pct
+     - 4.25
+     - 4.50
+     - 3.00
+     -
+     - 3.00
+     - 3.25
+     - 4.75
+     - 5.00
+   * - lock_high_pct
+     - 4.50
+     -
+     - 4.00
+     -
+     - 4.25
+     -
+     - 5.50
+     -
+   * - plateau_low, plateau_high
+     - 8, 24
+     -
+     - 10, 22
+     - 9, 22
+     - 9, 22
+     - 8, 23
+     - 7, 27
+     - 6, 27
+   * - centre_code
+     - 16
+     -
+     - 16
+     -
+     - 16
+     -
+     - 17
+     -
+   * - track_margin_pct
+     - 4.0
+     -
+     - 3.0
+     -
+     - 3.0
+     -
+     - 4.5
+     -
+   * - power_mw
+     - 1.838
+     - 1.849
+     - 1.576
+     - 1.566
+     - 1.642
+     - 1.628
+     - 2.138
+     - 2.153
+   * - f_trim_ghz
+     - 6.3743
+     - 6.3748
+     - 6.1474
+     - 6.1478
+     - 6.1519
+     - 6.1523
+     - 6.5887
+     - 6.5892
+   * - amplitude_v
+     - 0.394
+     -
+     - 0.377
+     -
+     - 0.444
+     -
+     - 0.440
+     -
+   * - cpu_seconds
+     - 1075
+     - 425
+     - 967
+     - 404
+     - 980
+     - 372
+     - 1019
+     - 381
+
+These figures moved by more than their resolution, with ``lock_pct`` and ``plateau_margin``
+following them.
+
+- The lower lock edge is one grid step (0.25 %) wider at typ, at slow with Q 12 and at fast. The
+  previous bench started every probe from a kick, so a point near the edge had to pull in within 6
+  ns, while the staircase reaches each step from the locked step below it and so finds the edge that
+  the ILFD holds as the VCO moves. A staircase with twice the time a step (windows from 7 to 12 and
+  from 10 to 15 ns after each step) found the same edges at slow (3.00 and 4.00 %) and at fast (5.00
+  and 5.50 %) in scratch runs, so the edge does not move with the rate at this step.
+- The plateau moved out by one code at one edge at slow with Q 10 and at fast, and at both edges at
+  slow with Q 12, and no centre moved. The codes at a plateau edge slip slowly, and a slipping code
+  counts 128 * f_out / (``f_trim``/2) over its window. In the sequencer's order code 9 at slow with
+  Q 10 comes from code 10, drifts by 0.026 cycles in its window and counts 127, while the 32-code
+  sweep came to it from the unlocked code 8, whose divider was still missing edges, and counted 119.
+- ``power_mw`` moved by 0.6 to 0.9 %. The current is now averaged over the whole output periods of
+  the window. In a 30 ns scratch run at slow, locked at code 16, the plain average of successive
+  5 ns windows read 1.342 to 1.385 mA, because the supply current has a large ripple at the output
+  rate, and the average over whole periods read 1.3740 to 1.3743 mA.
+- ``f_trim_ghz`` rose by 0.4 to 0.5 MHz, because the vco run now steps 2.9 ps instead of 3 ps. The
+  band search and the tracking points take the VCO up to 6.63 GHz, where 3 ps gives only 50.3 steps
+  a period. Trapezoidal integration reads an LC tank low by about (2 pi f h)^2 / 12, which is
+  0.112 % at 3 ps and 6.15 GHz and 0.105 % at 2.9 ps.
+
+The CPU time fell by 2.5 to 2.7 times. Of the 372 to 425 CPU-seconds of a run, the trim run took 169
+to 197 ns of simulated time (104 ns of it in the 13 windows of the offset trim), the vco run 42 to
+46 ns and the track run 105 to 114 ns. On this shared machine a nanosecond cost about 1.0 to 1.2
+CPU-seconds in the ILFD runs and 1.5 to 1.8 in the vco run, whose circuit is larger and whose step
+is finer.
+
+Offset trim in the sequencer's order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer steps the code by four, then by two and one, so the tank jumps by up to 2 % at each
+step where the 32-code sweep moved it by 0.5 %. A scratch run at slow that gave each code 10 ns in
+the sequencer's order shows how long the ILFD takes to pull in after each step.
+
+.. list-table:: Pull-in after a code step at slow, Q 10 (scratch run)
+   :header-rows: 1
+
+   * - code
+     - from code
+     - first locked 5 ns window begins after
+   * - 12
+     - 8
+     - 1.5 ns
+   * - 16
+     - 12
+     - 4.0 ns
+   * - 20
+     - 16
+     - 1.0 ns
+   * - 10
+     - 28
+     - 4.0 ns, unlocked again from 4.5 ns
+   * - 22
+     - 10
+     - 3.0 ns
+   * - 16
+     - 23
+     - 1.5 ns
+
+A window therefore still begins 3 ns after the code changes, as before. A wait of 2 ns would change
+the lock decision at code 22, and one of 1 ns at code 12 as well. With 5 ns of waiting (a scratch
+run), codes 12, 16 and 22 lock at slow, code 23 joins the plateau with a count of 128, and the
+centre stays at 16, at a cost of 26 ns a run.
+
+Code 16 at slow (design review, F5) still reads unlocked in its coarse window, 3 ns after the step
+from code 12, with a drift of 0.015 cycles and its rate more than 0.1 % from half the input. It
+counts 128, as it did in the 32-code sweep, so the sequencer does not see a hole there, and the
+bench lists it only in its log. A code whose count is off by more than 1 between two codes that
+count within 1 of 128 is counted in ``plateau_holes`` (test ilfd-trim-hole, which reproduces the
+split plateau of R3-2).
+
+Crossings
+~~~~~~~~~
+
+The crossings were run once each with the present bench (commits b7efa45 and b893799, which differ
+from ebcdd70 only in the order of printing, the error messages and a test hook). They are the slow
+corner at -40 C (ss, 1.14 V, ``--at temp=-40``) and the fast corner at 1.14 V and 125 C (ff,
+``--at vdd=1.14 --at temp=125``), each at Q 10 and Q 12, and the passives against the transistors,
+in a scratch configuration under build/ with ss transistors and the fast passives (bcs, Q 12) and ff
+transistors and the slow passives (wcs, Q 10), each at its transistors' supply and temperature.
+
+.. list-table:: ilfd bench at the crossings, schematic
+   :header-rows: 1
+
+   * - figure
+     - ff, 1.14 V, 125 C, Q 12
+     - ff, 1.14 V, 125 C, Q 10
+     - ss, bcs, Q 12
+     - ff, wcs, Q 10
+   * - lock_pct
+     - 4.75
+     - 5.00
+     - 4.50
+     - 3.75
+   * - lock_low_pct
+     - 5.00
+     - 5.25
+     - 5.00
+     - 3.75
+   * - lock_high_pct
+     - 4.75
+     - 5.00
+     - 4.50
+     - 3.75
+   * - plateau_low, plateau_high
+     - 5, 23
+     - 5, 24
+     - 6, 23
+     - 9, 23
+   * - centre_code
+     - 14
+     - 15
+     - 15
+     - 16
+   * - plateau_margin
+     - 5
+     - 5
+     - 6
+     - 8
+   * - plateau_holes
+     - 0
+     - 0
+     - 0
+     - 0
+   * - track_margin_pct
+     - 4.0
+     - 4.0
+     - 3.5
+     - 3.5
+   * - power_mw
+     - 2.340
+     - 2.306
+     - 1.860
+     - 1.576
+   * - f_trim_ghz
+     - 6.4912
+     - 6.5037
+     - 6.5683
+     - 6.1324
+   * - amplitude_v
+     - 0.635
+     - 0.566
+     - 0.629
+     - 0.243
+   * - cal_fail
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cpu_seconds
+     - 395
+     - 428
+     - 413
+     - 391
+
+The bands picked for tracking were 3 and 9 (Q 12) and 2 and 9 (Q 10) at the hot crossing, 1 and 8
+with ss transistors and fast passives, and 10 and 15 with ff transistors and slow passives. At the
+hot crossing with Q 12 the previous bench gave the same lock edges, plateau, centre and tracking
+margin, with 2.312 mW and 6.4906 GHz.
+
+The slow and cold crossing (ss, 1.14 V, -40 C) fails, at Q 10 and Q 12 alike. The VCO runs at 6.1837
+GHz with 0.192 V a side, and the bench prints those two figures. In the first window of the offset
+trim (code 0) ``outp`` swings only between 0.40 and 0.80 V and crosses its mid level six times in 5
+ns, so the bench stops with "offset code 0: the ilfd output has 6 edges from 1.0000707709 to
+6.0003702424 ns" and exits with 1 after 21 to 23 CPU-seconds. The previous bench stopped in its
+offset sweep in the same way, and a scratch run at code 14 locked the ILFD with 0.15 V a side on its
+tank while ``outp`` swung only between 0 and about 0.5 V and tspc_div2 stopped (design review, F6;
+see the design notes).
 
 Design notes
 ------------
@@ -348,6 +663,16 @@ after 12 ns. A kick on the ILFD tank cured both, and the sweep became one run in
 steps. With 5 ns a code, the carry into code 16 (all five bits switch) disturbed the phase for
 longer than the window at slow, so a code now has 8 ns.
 
+The first cut of the present bench jumped from ``f_trim`` to each edge step and read it 2 ns later.
+At slow it read the upper lock edge at 2.50 % and the tracking margin at 2.0 %, against 4.00 and
+3.0 % before. Near the upper edge the ILFD's phase settles for 4 to 6 ns after any change of
+frequency, whether the frequency jumps or ramps at 0.5 or 1 % a ns (scratch runs at slow, to 3.5 %),
+so a step is now read from 2 to 7 ns and, when not locked there, from 5 to 10 ns. A bisection with
+such jumps then read the upper edge at fast at 5.25 %, where the previous bench read 5.50 %. A jump
+of 5.5 % from lock at ``f_trim`` slips (0.3 cycles a window) and does not pull in within 10 ns,
+while a run that starts at that frequency from a kick does. The edges at the trimmed code are
+therefore found by the staircase, which reaches every step from the locked step below it.
+
 At ss, 1.14 V and -40 C the buffer fails (the slow and cold crossing above). A 2 and 4 um inverter
 loaded by its twin has a gain of 1.2 at 3.1 GHz and unity gain at 3.7 GHz there (scratch AC deck),
 because the trip point sits close to both thresholds, and the 0.15 V on the tank never reaches the
@@ -368,13 +693,19 @@ Open problems
 -------------
 
 - The slow and cold crossing fails in the buffer, as described above.
-- The ILFD draws 1.84 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
+- The ILFD draws 1.85 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
   free-running start-up at slow with Q 10, and the buffer by gain at slow.
-- The bench takes 13 to 17 CPU minutes a corner, against 10.
+- The bench takes 372 to 425 CPU-seconds a run, against 150 for the CI's budget. The 13 windows
+  of the offset trim take 104 ns of simulation on their own, over 100 CPU-seconds on this machine.
+  Each window is the lock rule's 5 ns after the settling that its decision needs (3 ns after a
+  code step, 2 to 5 ns near a lock edge), and the vco run must read the trim point, the band
+  search and four tracking points. No cut of that size was found that keeps the rule and the
+  figures.
 
 Not run
 -------
 
-Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The lock
-range was not measured with the VCO itself as the source. The tracking points use the VCO's
-frequency at each band and control voltage, but the ILFD is injected by a sine at that frequency.
+Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The present
+bench has not run in CI. The lock range was not measured with the VCO itself as the source. The
+tracking points use the VCO's frequency at each band and control voltage, but the ILFD is injected
+by a sine at that frequency.
