@@ -3,6 +3,9 @@
 source [file join $root bench model.tcl]
 
 set model_cases [file join $here cases]
+
+# the level that the crossings use, put back at the end of the file
+set model_saved_vdd [expr {[info exists env(SIGNOFF_VDD)] ? [list $env(SIGNOFF_VDD)] : {}}]
 set env(SIGNOFF_VDD) 1.2
 
 proc model_near {value expected tolerance} {
@@ -673,3 +676,9 @@ test model-figures-bad {a stray line, a non-number, a missing locked figure or a
         [catch {model::model_figures "corner: typ\npm_deg = 41.2\nbandwidth_mhz = 7.5\nspur_dbc = -61" fast}] \
         [catch {model::model_figures "pm_deg = 41.2\nbandwidth_mhz = 7.5\nspur_dbc = -61" fast}]
 } -result {1 1 1 1 1}
+
+if {$model_saved_vdd eq ""} {
+    unset env(SIGNOFF_VDD)
+} else {
+    set env(SIGNOFF_VDD) [lindex $model_saved_vdd 0]
+}
