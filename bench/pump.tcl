@@ -1,18 +1,25 @@
-# pump bench: static phase error, ripple, pump currents and reset pulse of the detector, pump and filter
+# pump bench: static phase error, charge slope, ripple, pump currents, reset pulse and release
 
 namespace eval pump {
     variable period 5e-9
-    variable first_edge 1e-9
+    variable first_edge 0.6e-9
     variable edge 50e-12
     variable source_ohm 100
     variable controls {0.3 0.6 0.9}
-    variable offsets_ps {-60 -20 20 60}
-    variable settle_cycles 1
-    variable cycles_per_offset 2
-    variable code 3
-    variable lead 1.5e-9
-    # preset for two cycles, then five free cycles
-    variable release_cycles 2
+    # fb phase at the detector's inputs in the three swept cycles, about a guess of the zero
+    variable targets_ps {-30 0 30}
+    variable code 0
+    # charge windows run from before to tail about the reference edge
+    variable before 0.5e-9
+    variable tail 1e-9
+    # fb ahead or behind by lead for the pump currents
+    variable lead 0.8e-9
+    # clock to fb of the tspc stage by process, only to place the first run's edges; the
+    # bench measures it there and uses the measured delay from then on
+    variable flop_guess {tt 205e-12 ss 280e-12 ff 155e-12}
+    variable flop_delay 205e-12
+    # preset lets go this long before the first of five free cycles
+    variable release_lead 1e-9
     variable after_cycles 5
     # an odd maximum step: one that divides the run leaves ngspice a last step too small to take
     variable step 19.7e-12
@@ -23,15 +30,15 @@ proc pump::charge {times currents from to} {
     return [expr {[measure::average $times $currents $from $to] * ($to - $from)}]
 }
 
-# offset at which the charge crosses zero, by linear interpolation between
-# the two offsets that bracket it; the charge must rise with the offset
-proc pump::zero_offset {offsets charges} {
+# index of the first pair of neighbouring offsets whose charges bracket zero;
+# offsets and charges must both rise
+proc pump::bracket {offsets charges} {
     if {[llength $offsets] != [llength $charges] || [llength $offsets] < 2} {
-        error "zero_offset needs two offsets or more, each with a charge"
+        error "need two offsets or more, each with a charge"
     }
     foreach x $offsets q $charges {
         if {![string is double -strict $x] || ![string is double -strict $q]} {
-            error "zero_offset got a non-number ($x $q)"
+            error "got a non-number ($x $q)"
         }
     }
     set found {}
@@ -46,14 +53,31 @@ proc pump::zero_offset {offsets charges} {
         if {$q1 <= $q0} {
             error "charge falls from $q0 to $q1 between offsets $x0 and $x1"
         }
-        if {$q0 <= 0 && $q1 >= 0} {
-            lappend found [expr {$x0 + ($x1 - $x0) * (0.0 - $q0) / ($q1 - $q0)}]
+        if {$q0 <= 0 && $q1 >= 0 && $found eq ""} {
+            set found [expr {$i - 1}]
         }
     }
-    if {[llength $found] == 0} {
+    if {$found eq ""} {
         error "the charge does not cross zero between offsets [lindex $offsets 0] and [lindex $offsets end]"
     }
-    return [lindex $found 0]
+    return $found
+}
+
+# offset at which the charge crosses zero, by linear interpolation between
+# the two offsets that bracket it
+proc pump::zero_offset {offsets charges} {
+    set i [bracket $offsets $charges]
+    lassign [lrange $offsets $i $i+1] x0 x1
+    lassign [lrange $charges $i $i+1] q0 q1
+    return [expr {$x0 + ($x1 - $x0) * (0.0 - $q0) / ($q1 - $q0)}]
+}
+
+# charge per unit of offset between the two offsets that bracket the zero
+proc pump::zero_slope {offsets charges} {
+    set i [bracket $offsets $charges]
+    lassign [lrange $offsets $i $i+1] x0 x1
+    lassign [lrange $charges $i $i+1] q0 q1
+    return [expr {($q1 - $q0) / ($x1 - $x0)}]
 }
 
 # the value of largest magnitude, returned as a magnitude
@@ -66,6 +90,14 @@ proc pump::worst_magnitude {values} {
         lappend magnitudes [expr {abs($v)}]
     }
     return [measure::worst_high $magnitudes]
+}
+
+# largest departure of any value from the reference, as a share of the reference
+proc pump::spread {values reference} {
+    if {![string is double -strict $reference] || $reference <= 0} {
+        error "the reference must be a positive number, not $reference"
+    }
+    return [worst_magnitude [lmap v $values {expr {$v / $reference - 1}}]]
 }
 
 # time within [from, to] when both signals are above level
@@ -81,12 +113,30 @@ proc pump::overlap {times first second level from to} {
 
 # rise and fall of the one pulse within [from, to]
 proc pump::pulse {times values level from to} {
-    set rises [lmap t [measure::crossings $times $values $level rise] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
-    set falls [lmap t [measure::crossings $times $values $level fall] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+    set rises [within [measure::crossings $times $values $level rise] $from $to]
+    set falls [within [measure::crossings $times $values $level fall] $from $to]
     if {[llength $rises] != 1 || [llength $falls] != 1 || [lindex $falls 0] <= [lindex $rises 0]} {
         error "expected one pulse between $from and $to, found [llength $rises] rises and [llength $falls] falls"
     }
     return [list [lindex $rises 0] [lindex $falls 0]]
+}
+
+proc pump::within {times from to} {
+    return [lmap t $times {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+}
+
+# the one rising crossing of level within [from, to]
+proc pump::rise_time {times values level from to name} {
+    set rises [within [measure::crossings $times $values $level rise] $from $to]
+    if {[llength $rises] != 1} {
+        error "expected one rising edge of $name between $from and $to, found [llength $rises]"
+    }
+    return [lindex $rises 0]
+}
+
+# delay of the second signal's rising edge behind the first one's within [from, to]
+proc pump::phase {times first second level from to} {
+    return [expr {[rise_time $times $second $level $from $to second] - [rise_time $times $first $level $from $to first]}]
 }
 
 # peak-to-peak of the samples within [from, to]
@@ -118,11 +168,22 @@ proc pump::value_at {times values t} {
 
 # the signal must stay on one side of level over [from, to]
 proc pump::require_level {times values level side from to name} {
-    set crossed [lmap t [measure::crossings $times $values $level both] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+    set crossed [within [measure::crossings $times $values $level both] $from $to]
     set start [value_at $times $values $from]
     if {[llength $crossed] || ($side eq "high" && $start <= $level) || ($side eq "low" && $start >= $level)} {
         error "$name is not $side between $from and $to"
     }
+}
+
+# columns of a data file, each of the names required
+proc pump::data {path names} {
+    set columns [hokan::columns $path]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            error "$path has no column $name"
+        }
+    }
+    return $columns
 }
 
 proc pump::edge_time {cycle} {
@@ -131,50 +192,75 @@ proc pump::edge_time {cycle} {
     return [expr {$first_edge + $cycle * $period}]
 }
 
-# piecewise-linear clock with one rising edge a cycle, each shifted by its own offset
-proc pump::clock {offsets} {
-    variable period
+# piecewise-linear clock that rises at each of the given times and falls halfway to the next
+# rise, or after high for the last one
+proc pump::clock {rises high} {
     variable edge
     set points [list 0 0]
-    set cycle 0
     set last 0.0
-    foreach offset $offsets {
-        set rise [expr {[edge_time $cycle] + $offset}]
-        if {$rise <= $last} {
-            error "clock edges out of order at cycle $cycle"
+    set count [llength $rises]
+    for {set i 0} {$i < $count} {incr i} {
+        set rise [lindex $rises $i]
+        set fall [expr {$i + 1 < $count ? 0.5 * ($rise + [lindex $rises $i+1]) : $rise + $high}]
+        if {$rise <= $last || $fall <= $rise + $edge} {
+            error "clock edges out of order at edge $i"
         }
-        set fall [expr {$rise + $period / 2}]
-        lappend points [format %.4e $rise] 0 [format %.4e [expr {$rise + $edge}]] "{vdd}" \
-            [format %.4e $fall] "{vdd}" [format %.4e [expr {$fall + $edge}]] 0
+        lappend points [format %.5e $rise] 0 [format %.5e [expr {$rise + $edge}]] "{vdd}" \
+            [format %.5e $fall] "{vdd}" [format %.5e [expr {$fall + $edge}]] 0
         set last [expr {$fall + $edge}]
-        incr cycle
     }
     return "pwl([join $points { }])"
 }
 
-# detector, pump and bias; the pump output is sensed into node vcp
-proc pump::circuit {fb_offsets {preset "vpreset preset 0 0"}} {
+# the tspc stage toggles on every rising clock edge, so fb rises on every second one
+proc pump::divider_clock {fb_rises} {
+    variable period
+    variable flop_delay
+    set rises {}
+    set count [llength $fb_rises]
+    for {set i 0} {$i < $count} {incr i} {
+        set rise [expr {[lindex $fb_rises $i] - $flop_delay}]
+        set next [expr {$i + 1 < $count ? [lindex $fb_rises $i+1] - $flop_delay : $rise + $period}]
+        lappend rises $rise [expr {0.5 * ($rise + $next)}]
+    }
+    return [clock $rises [expr {$period / 4}]]
+}
+
+# detector, pump, bias and the loop's loads on them, with reference and fb edges at the
+# given times; the pump output is sensed into node vcp
+proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"}} {
+    variable period
     variable source_ohm
     variable code
     set bits [lmap bit {2 1 0} {expr {($code >> $bit) & 1 ? "{vdd}" : "0"}}]
-    set cycles [llength $fb_offsets]
     set vdd [hokan::need_env SIGNOFF_VDD]
     return [join [list \
         "vdd vdd 0 {vdd}" \
         "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen" \
-        "* the other blocks' bias diodes" \
-        "xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=8u l=1u ng=4" \
-        "xdilfd ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=8u l=1u ng=4" \
-        "xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=8u l=1u ng=4" \
-        "vrefsrc refsrc 0 [clock [lrepeat $cycles 0]]" \
-        "vfbsrc fbsrc 0 [clock $fb_offsets]" \
+        "* the other blocks' bias inputs" \
+        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
+        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
+        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
+        "cw_ib_cp ib_cp 0 22f" \
+        "cw_ib_amp ib_amp 0 22f" \
+        "vrefsrc refsrc 0 [clock $ref_rises [expr {$period / 2}]]" \
         "rref refsrc ref $source_ohm" \
-        "rfb fbsrc fb $source_ohm" \
+        "* fb from the last stage of the divider, clocked at twice the reference" \
+        "vclksrc clksrc 0 [divider_clock $fb_rises]" \
+        "rclk clksrc div3 $source_ohm" \
+        "cw_div3 div3 0 3f" \
+        "xdiv4 vdd 0 div3 fb fbb tspc_div2" \
+        "cw_fb fb 0 8f" \
+        "xfb_half vdd 0 fb fb_half fb_halfb tspc_div2" \
+        "cw_fb_half fb_half 0 12f" \
         "xpfd vdd 0 ref fb preset up upb dn dnb refb pfd" \
-        "* clock input of the ref/2 flop: its gate area and wire" \
-        "xtp refb_load refb vdd vdd sg13_lv_pmos w=2.5u l=0.13u" \
-        "xtn refb_load refb 0 0 sg13_lv_nmos w=3u l=0.13u" \
-        "cw_refb refb 0 5f" \
+        "cw_up up 0 4f" \
+        "cw_upb upb 0 4f" \
+        "cw_dn dn 0 4f" \
+        "cw_dnb dnb 0 4f" \
+        "xref_half vdd 0 refb clk_logic clk_logicb tspc_div2" \
+        "cw_refb refb 0 4f" \
+        "cw_clk_logic clk_logic 0 12f" \
         "vcode2 icp2 0 [lindex $bits 0]" \
         "vcode1 icp1 0 [lindex $bits 1]" \
         "vcode0 icp0 0 [lindex $bits 2]" \
@@ -182,8 +268,26 @@ proc pump::circuit {fb_offsets {preset "vpreset preset 0 0"}} {
         "vvref vref 0 0.6" \
         "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout cp" \
         "vsense cpout vcp 0" \
-        "* start the detector idle: its latches would otherwise settle either way" \
-        ".ic v(xpfd.ra)=0 v(xpfd.rc)=0 v(xpfd.upi_b)=$vdd v(xpfd.fa)=0 v(xpfd.fc)=0 v(xpfd.dni_b)=$vdd"] \n]
+        "cw_vcp vcp 0 12f" \
+        "* start the detector idle, fb low and the two logic flops in one state, so that" \
+        "* every run starts alike: latches and dynamic nodes would otherwise settle either way" \
+        ".ic v(xpfd.ra)=0 v(xpfd.rc)=0 v(xpfd.upi_b)=$vdd v(xpfd.fa)=0 v(xpfd.fc)=0 v(xpfd.dni_b)=$vdd" \
+        ".ic v(xdiv4.n3)=0 v(xdiv4.a)=$vdd v(xdiv4.b)=$vdd v(fb)=0" \
+        ".ic v(xfb_half.n3)=0 v(xfb_half.a)=$vdd v(xfb_half.b)=$vdd" \
+        ".ic v(xref_half.n3)=0 v(xref_half.a)=$vdd v(xref_half.b)=$vdd"] \n]
+}
+
+# reference edges one a period from first_edge, with fb at the given phase in each
+proc pump::cycle_edges {phases} {
+    set ref_rises {}
+    set fb_rises {}
+    set cycle 0
+    foreach phase $phases {
+        lappend ref_rises [edge_time $cycle]
+        lappend fb_rises [expr {[edge_time $cycle] + $phase}]
+        incr cycle
+    }
+    return [list $ref_rises $fb_rises]
 }
 
 # the filter, its varactor load and its starting voltage
@@ -192,20 +296,32 @@ proc pump::filter {control} {
         "xlf vcp vctrl 0 loop_filter" \
         "* varactors of the vco and ilfd on vctrl" \
         "xc3 vctrl 0 cap_cmim w=21.6u l=21.6u" \
+        "cw_vctrl vctrl 0 15f" \
         ".ic v(vcp)=$control v(vctrl)=$control v(xlf.zero)=$control"] \n]
 }
 
 proc pump::control {data stop vectors} {
+    return [analyses [list [list {} $data]] $stop $vectors]
+}
+
+# one transient for each pair of parameter settings and data file
+proc pump::analyses {runs stop vectors} {
     variable step
-    return [join [list \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran [format %.4e [expr {$step / 4}]] [format %.4e $stop] 0 [format %.4e $step]" \
-        "wrdata $data $vectors" \
-        ".endc" \
-        ".end"] \n]
+    set lines [list ".control" "set num_threads=1" "option noopiter" "set wr_singlescale" "set wr_vecnames"]
+    set first 1
+    foreach run $runs {
+        lassign $run settings data
+        foreach setting $settings {
+            lappend lines "alterparam $setting"
+        }
+        if {!$first} {
+            lappend lines "reset"
+        }
+        lappend lines "tran [format %.4e [expr {$step / 4}]] [format %.4e $stop] 0 [format %.4e $step]" \
+            "wrdata $data $vectors"
+        set first 0
+    }
+    return [join [concat $lines [list ".endc" ".end"]] \n]
 }
 
 # ngspice only warns about an initial condition on a missing node
@@ -221,129 +337,219 @@ proc pump::deck {title body data stop vectors} {
     return [join [list [hokan::head $title] $body [control $data $stop $vectors]] \n]
 }
 
-# net charge of each offset's last cycle, at one control voltage
-proc pump::sweep {control} {
-    variable offsets_ps
-    variable settle_cycles
-    variable cycles_per_offset
-    set offsets [lrepeat $settle_cycles [expr {[lindex $offsets_ps 0] * 1e-12}]]
-    set measured {}
-    foreach offset $offsets_ps {
-        lappend offsets {*}[lrepeat $cycles_per_offset [expr {$offset * 1e-12}]]
-        lappend measured [expr {[llength $offsets] - 1}]
-    }
-    set name [format "sweep_%.0fmv" [expr {$control * 1000}]]
-    set data [file join [hokan::workdir] $name.dat]
-    set stop [edge_time [llength $offsets]]
-    run $name [deck "* pump sweep at $control V" "[circuit $offsets]\n[filter $control]" \
-        $data $stop "i(vsense) v(up) v(dn)"]
-    return [cycle_charges $data $measured [expr {[hokan::need_env SIGNOFF_VDD] / 2}]]
-}
-
-# net charge of each listed cycle from a sweep's data file
-proc pump::cycle_charges {path cycles half} {
-    variable period
-    set columns [hokan::columns $path]
-    foreach name {time i(vsense) v(up) v(dn)} {
-        if {![dict exists $columns $name]} {
-            error "$path has no column $name"
-        }
-    }
+# phase at the detector's inputs and net charge of each listed cycle
+proc pump::cycle_figures {path cycles half} {
+    variable before
+    variable tail
+    set columns [data $path {time i(vsense) v(up) v(dn) v(ref) v(fb)}]
     set times [dict get $columns time]
     set current [dict get $columns i(vsense)]
-    set charges {}
+    set figures {}
     foreach cycle $cycles {
-        set from [expr {[edge_time $cycle] - $period / 5}]
-        set to [expr {$from + $period}]
+        set from [expr {[edge_time $cycle] - $before}]
+        set to [expr {[edge_time $cycle] + $tail}]
         # one up and one down pulse that overlap, else the detector slipped or lost them
         overlap $times [dict get $columns v(up)] [dict get $columns v(dn)] $half $from $to
-        lappend charges [charge $times $current $from $to]
+        set phase [phase $times [dict get $columns v(ref)] [dict get $columns v(fb)] $half $from $to]
+        lappend figures [list $phase [charge $times $current $from $to]]
     }
-    return $charges
+    return $figures
 }
 
-# ripple on vctrl over the last cycle, with fb at the zero-charge offset
-proc pump::ripple {control offset} {
-    variable period
-    set cycles 3
-    set data [file join [hokan::workdir] ripple.dat]
-    set stop [edge_time $cycles]
-    run ripple [deck "* pump ripple at $control V" \
-        "[circuit [lrepeat $cycles $offset]]\n[filter $control]" $data $stop "v(vctrl)"]
-    set columns [hokan::columns $data]
-    set from [expr {[edge_time [expr {$cycles - 1}]] - $period / 5}]
-    return [swing [dict get $columns time] [dict get $columns v(vctrl)] $from [expr {$from + $period}]]
+# mean offset of the dummy node from vcp over [from, to]
+proc pump::dummy_offset {path from to} {
+    set columns [data $path {time v(xcp.vdum) v(vcp)}]
+    set offset [lmap a [dict get $columns v(xcp.vdum)] b [dict get $columns v(vcp)] {expr {$a - $b}}]
+    return [measure::average [dict get $columns time] $offset $from $to]
 }
 
-# pump currents and reset pulse with vcp held at the middle control voltage
-proc pump::held {control} {
-    variable lead
-    set offsets [list $lead $lead 0 [expr {-$lead}] [expr {-$lead}]]
-    set data [file join [hokan::workdir] held.dat]
-    set stop [edge_time [llength $offsets]]
-    run held [deck "* pump currents at $control V" \
-        "[circuit $offsets]\nvhold hold 0 $control\nrhold hold vcp 1" $data $stop "v(up) v(dn) i(vsense)"]
-    return [held_figures $data [expr {[hokan::need_env SIGNOFF_VDD] / 2}]]
-}
-
-# reset overlap in the aligned cycle 2, up current in cycle 1 (ref leads),
-# down current in cycle 4 (fb leads), each over a window inside its pulse
-proc pump::held_figures {path half} {
-    variable lead
-    set columns [hokan::columns $path]
-    foreach name {time i(vsense) v(up) v(dn)} {
-        if {![dict exists $columns $name]} {
-            error "$path has no column $name"
+# the part of three cycles' charges that alternates from cycle to cycle, with the slope taken
+# from the first and last cycle, which share their parity; the logic flops toggle every cycle
+# and load fb and refb differently in their two states
+proc pump::parity {phases charges} {
+    if {[llength $phases] != 3 || [llength $charges] != 3} {
+        error "the parity needs three cycles, each with a phase and a charge"
+    }
+    foreach x $phases q $charges {
+        if {![string is double -strict $x] || ![string is double -strict $q]} {
+            error "the parity got a non-number ($x $q)"
         }
     }
+    lassign $phases x0 x1 x2
+    lassign $charges q0 q1 q2
+    if {!($x0 < $x1 && $x1 < $x2)} {
+        error "phases must rise ($x0 $x1 $x2)"
+    }
+    if {$q2 <= $q0} {
+        error "charge falls from $q0 to $q2 between phases $x0 and $x2"
+    }
+    set slope [expr {($q2 - $q0) / ($x2 - $x0)}]
+    return [expr {0.5 * (($q0 - $slope * $x0) - ($q1 - $slope * $x1))}]
+}
+
+# one cycle at each fb phase with vcp held at each control voltage through 1 Ohm, one
+# transient a control voltage, and with currents set a section in which ref leads by lead
+# and then fb leads by lead; returns for each control voltage the cycles' phases and
+# charges, the dummy node's offset at the operating point and the held figures
+proc pump::sweep {controls phases {currents 0}} {
+    variable period
+    variable lead
+    variable tail
+    variable first_edge
+    set cycles [llength $phases]
+    lassign [cycle_edges $phases] ref_rises fb_rises
+    set stop [expr {[edge_time [expr {$cycles - 1}]] + $tail + 0.05e-9}]
+    if {$currents} {
+        set start [expr {[edge_time [expr {$cycles - 1}]] + 1.2e-9}]
+        set again [expr {$start + $lead + 1.2e-9}]
+        lappend ref_rises $start [expr {$again + $lead}]
+        lappend fb_rises [expr {$start + $lead}] $again
+        set stop [expr {$again + $lead + 1.05e-9}]
+    }
+    set name [join [lmap control $controls {format "sweep_%.0fmv" [expr {$control * 1000}]}] _]
+    set runs [lmap control $controls {
+        list [list "hold=$control"] [file join [hokan::workdir] [format "sweep_%.0fmv.dat" [expr {$control * 1000}]]]
+    }]
+    set text [join [list [hokan::head "* pump sweep at [join $controls {, }] V"] \
+        [circuit $ref_rises $fb_rises] ".param hold=[lindex $controls 0]" "vhold hold 0 {hold}" "rhold hold vcp 1" \
+        [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(div3) v(xcp.vdum) v(vcp)"]] \n]
+    run $name $text
+    set half [expr {[hokan::need_env SIGNOFF_VDD] / 2}]
+    set swept {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend swept $cycle
+    }
+    set results {}
+    foreach run $runs {
+        set data [lindex $run 1]
+        set figures [list [cycle_figures $data $swept $half]]
+        # before the first edge the pump idles at its operating point
+        lappend figures [dummy_offset $data 0 [expr {$first_edge - 0.2e-9}]]
+        if {$currents} {
+            lappend figures [held_figures $data $half $start]
+        }
+        lappend results $figures
+    }
+    return $results
+}
+
+# the three cycles' phases, their charges with the alternating part taken out, and whether
+# those charges cross zero between the first and last phase
+proc pump::even_charges {figures} {
+    set measured [lmap figure $figures {lindex $figure 0}]
+    set charges [lmap figure $figures {lindex $figure 1}]
+    set alternating [parity $measured $charges]
+    set even [lmap q $charges sign {1 -1 1} {expr {$q - $sign * $alternating}}]
+    return [list $measured $even [expr {![catch {bracket $measured $even}]}]]
+}
+
+# static phase error, charge slope at it and dummy-node offset at each control voltage, with
+# the held figures when currents is set; the three cycles are placed about guess, and a
+# control voltage whose cycles miss the zero is run once more about the fitted zero
+proc pump::errors_at {controls {guess 0.0} {currents 0}} {
+    variable targets_ps
+    set phases [lmap target $targets_ps {expr {$guess + $target * 1e-12}}]
+    set results {}
+    foreach control $controls result [sweep $controls $phases $currents] {
+        lassign [even_charges [lindex $result 0]] measured even crossed
+        if {!$crossed} {
+            # the fb stage's delay moves every measured phase alike, so shift the placement
+            # by the distance from the middle cycle to the fitted zero
+            set slope [expr {([lindex $even end] - [lindex $even 0]) / ([lindex $measured end] - [lindex $measured 0])}]
+            set moved [expr {$guess - [lindex $even 1] / $slope}]
+            set phases_again [lmap target $targets_ps {expr {$moved + $target * 1e-12}}]
+            set result [lindex [sweep [list $control] $phases_again $currents] 0]
+            lassign [even_charges [lindex $result 0]] measured even crossed
+            if {!$crossed} {
+                error "the charge at $control V does not cross zero between phases [lindex $measured 0] and [lindex $measured end]"
+            }
+        }
+        lappend results [list [zero_offset $measured $even] [zero_slope $measured $even] {*}[lrange $result 1 end]]
+    }
+    return $results
+}
+
+# static phase error, charge slope at it and dummy-node offset at one control voltage
+proc pump::error_at {control {guess 0.0}} {
+    return [lindex [errors_at [list $control] $guess] 0]
+}
+
+# reset overlap (the shorter of the two), up current while ref leads, down current while fb
+# leads, each over a window inside its pulse, and the mean delay from the divider clock to fb,
+# for the section in which ref rises at start and fb lead later, and fb rises again 1.2 ns
+# after that with ref lead behind it
+proc pump::held_figures {path half start} {
+    variable lead
+    set columns [data $path {time i(vsense) v(up) v(dn) v(div3) v(fb)}]
     set times [dict get $columns time]
     set up [dict get $columns v(up)]
     set dn [dict get $columns v(dn)]
     set current [dict get $columns i(vsense)]
 
-    set from [expr {[edge_time 2] - 0.5e-9}]
-    set reset [overlap $times $up $dn $half $from [expr {$from + 2.5e-9}]]
+    set ahead $start
+    set behind [expr {$start + $lead + 1.2e-9}]
+    set resets {}
+    set delays {}
+    foreach first [list $ahead $behind] {
+        set from [expr {$first - 0.2e-9}]
+        set to [expr {$first + $lead + 1e-9}]
+        lappend resets [overlap $times $up $dn $half $from $to]
+    }
+    foreach fb_edge [list [expr {$ahead + $lead}] $behind] {
+        set from [expr {$fb_edge - 0.45e-9}]
+        set to [expr {$fb_edge + 0.2e-9}]
+        lappend delays [phase $times [dict get $columns v(div3)] [dict get $columns v(fb)] $half $from $to]
+    }
 
-    set from [expr {[edge_time 1] + 0.6e-9}]
-    set to [expr {[edge_time 1] + 1.2e-9}]
+    set from [expr {$ahead + 0.6e-9}]
+    set to [expr {$ahead + 0.8e-9}]
     require_level $times $up $half high $from $to up
     require_level $times $dn $half low $from $to dn
     set up_current [measure::average $times $current $from $to]
 
-    set from [expr {[edge_time 4] - $lead + 0.6e-9}]
-    set to [expr {[edge_time 4] - $lead + 1.2e-9}]
+    set from [expr {$behind + 0.6e-9}]
+    set to [expr {$behind + 0.8e-9}]
     require_level $times $dn $half high $from $to dn
     require_level $times $up $half low $from $to up
     set dn_current [expr {-[measure::average $times $current $from $to]}]
-    return [list $reset $up_current $dn_current]
+    return [list [measure::worst_low $resets] $up_current $dn_current \
+        [expr {0.5 * ([lindex $delays 0] + [lindex $delays 1])}]]
 }
 
-# preset holds the detector in reset and vcp at vref for the first cycles, then lets go
-# with fb at the zero-charge offset; returns the charges of the first and last free cycles
-proc pump::release {control offset} {
-    variable period
-    variable release_cycles
+# preset holds the detector in reset and vcp at vref from the operating point until
+# release_lead before the first of the free cycles, which run with fb at the zero-charge
+# phase and the filter on vcp; returns the charges of the first and last free cycles and
+# the ripple on vctrl over the last
+proc pump::release {control phase} {
+    variable first_edge
+    variable release_lead
     variable after_cycles
-    set cycles [expr {$release_cycles + $after_cycles}]
-    set release [expr {[edge_time $release_cycles] - $period / 2}]
+    variable before
+    variable tail
+    set saved $first_edge
+    set first_edge [expr {$release_lead + 0.2e-9}]
+    set release [expr {$first_edge - $release_lead}]
+    set last [expr {[edge_time [expr {$after_cycles - 1}]] - $before}]
+    set stop [expr {[edge_time [expr {$after_cycles - 1}]] + $tail + 0.05e-9}]
     set data [file join [hokan::workdir] release.dat]
-    set stop [edge_time $cycles]
     set preset "vpreset preset_src 0 pwl(0 {vdd} [format %.4e $release] {vdd} [format %.4e [expr {$release + 50e-12}]] 0)\nrpreset preset_src preset 1k"
-    run release [deck "* pump release at $control V" \
-        "[circuit [lrepeat $cycles $offset] $preset]\n[filter $control]" $data $stop "i(vsense)"]
-    set last [expr {[edge_time [expr {$cycles - 1}]] - $period / 5}]
-    return [release_charges $data $release [expr {[edge_time $release_cycles] + 0.8 * $period}] \
-        $last [expr {$last + $period}]]
+    set status [catch {
+        run release [deck "* pump release at $control V" \
+            "[circuit {*}[cycle_edges [lrepeat $after_cycles $phase]] $preset]\n[filter $control]" \
+            $data $stop "i(vsense) v(vctrl)"]
+        set charges [release_charges $data $release [expr {[edge_time 0] + $tail}] $last $stop]
+    } message options]
+    set first_edge $saved
+    if {$status} {
+        return -options $options $message
+    }
+    set columns [data $data {time v(vctrl)}]
+    return [list {*}$charges [swing [dict get $columns time] [dict get $columns v(vctrl)] $last $stop]]
 }
 
 # charges of the pump current over the first window and over the last
 proc pump::release_charges {path first_from first_to last_from last_to} {
-    set columns [hokan::columns $path]
-    foreach name {time i(vsense)} {
-        if {![dict exists $columns $name]} {
-            error "$path has no column $name"
-        }
-    }
+    set columns [data $path {time i(vsense)}]
     set times [dict get $columns time]
     set current [dict get $columns i(vsense)]
     return [list [charge $times $current $first_from $first_to] [charge $times $current $last_from $last_to]]
@@ -359,26 +565,44 @@ proc pump::release_error {first last current} {
 
 proc pump::main {} {
     variable controls
-    variable offsets_ps
-    set errors {}
-    foreach control $controls {
-        set charges [sweep $control]
-        lappend errors [zero_offset $offsets_ps $charges]
+    variable flop_guess
+    variable flop_delay
+    set process [hokan::need_env SIGNOFF_PROCESS]
+    if {[dict exists $flop_guess $process]} {
+        set flop_delay [dict get $flop_guess $process]
     }
-    lassign $errors low mid high
-    set ripple [ripple 0.6 [expr {$mid * 1e-12}]]
-    lassign [held 0.6] reset up_current dn_current
-    lassign [release 0.6 [expr {$mid * 1e-12}]] first last
+    lassign [lindex [errors_at {0.6} 0.0 1] 0] mid mid_slope mid_dummy held
+    lassign $held reset up_current dn_current flop_delay
+    set others [lmap control $controls {expr {$control == 0.6 ? [continue] : $control}}]
+    set found [dict create 0.6 [list $mid $mid_slope $mid_dummy]]
+    foreach control $others result [errors_at $others $mid] {
+        dict set found $control $result
+    }
+    set errors {}
+    set slopes {}
+    set dummies {}
+    foreach control $controls {
+        lassign [dict get $found $control] error slope dummy
+        lappend errors $error
+        lappend slopes $slope
+        lappend dummies $dummy
+    }
+    lassign [release 0.6 $mid] first last ripple
     set release_error [release_error $first $last [expr {0.5 * ($up_current + $dn_current)}]]
 
-    puts [format "spe_ps = %.2f" [worst_magnitude $errors]]
-    puts [format "spe_low_ps = %.2f" $low]
-    puts [format "spe_mid_ps = %.2f" $mid]
-    puts [format "spe_high_ps = %.2f" $high]
+    puts [format "spe_ps = %.2f" [expr {[worst_magnitude $errors] * 1e12}]]
+    foreach name {low mid high} error $errors slope $slopes dummy $dummies {
+        puts [format "spe_%s_ps = %.2f" $name [expr {$error * 1e12}]]
+        puts [format "slope_%s_ma = %.4f" $name [expr {$slope * 1e3}]]
+        puts [format "dummy_%s_mv = %.2f" $name [expr {$dummy * 1e3}]]
+    }
+    puts [format "slope_spread_pct = %.1f" [expr {[spread $slopes [lindex $slopes 1]] * 100}]]
+    puts [format "dummy_mv = %.2f" [expr {[worst_magnitude $dummies] * 1e3}]]
     puts [format "ripple_mv = %.3f" [expr {$ripple * 1e3}]]
     puts [format "icp_up_ma = %.4f" [expr {$up_current * 1e3}]]
     puts [format "icp_dn_ma = %.4f" [expr {$dn_current * 1e3}]]
     puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
+    puts [format "fb_delay_ps = %.1f" [expr {$flop_delay * 1e12}]]
     puts [format "release_signed_ps = %.2f" [expr {$release_error * 1e12}]]
     puts [format "release_ps = %.2f" [expr {abs($release_error) * 1e12}]]
 }
