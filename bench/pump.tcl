@@ -7,7 +7,10 @@ namespace eval pump {
     variable source_ohm 100
     variable controls {0.3 0.6 0.9}
     # fb phase at the detector's inputs in the three swept cycles, about a guess of the zero
-    variable targets_ps {-30 0 30}
+    variable targets_ps {-20 0 20}
+    # a control voltage whose zero lies farther than this from its middle cycle is run again
+    # about the zero, because the charge is not a straight line over the three cycles
+    variable centre_ps 8
     variable code 0
     # charge windows run from before to tail about the reference edge
     variable before 0.5e-9
@@ -307,7 +310,7 @@ proc pump::control {data stop vectors} {
 # one transient for each pair of parameter settings and data file
 proc pump::analyses {runs stop vectors} {
     variable step
-    set lines [list ".control" "set num_threads=1" "option noopiter" "set wr_singlescale" "set wr_vecnames"]
+    set lines [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
     set first 1
     foreach run $runs {
         lassign $run settings data
@@ -387,32 +390,21 @@ proc pump::parity {phases charges} {
     return [expr {0.5 * (($q0 - $slope * $x0) - ($q1 - $slope * $x1))}]
 }
 
-# one cycle at each fb phase with vcp held at each control voltage through 1 Ohm, one
-# transient a control voltage, and with currents set a section in which ref leads by lead
-# and then fb leads by lead; returns for each control voltage the cycles' phases and
-# charges, the dummy node's offset at the operating point and the held figures
-proc pump::sweep {controls phases {currents 0}} {
-    variable period
-    variable lead
+# one cycle at each fb phase with the filter on vcp, one transient a control voltage; returns
+# for each control voltage the cycles' phases and charges and the dummy node's offset at the
+# operating point
+proc pump::sweep {controls phases} {
     variable tail
     variable first_edge
     set cycles [llength $phases]
-    lassign [cycle_edges $phases] ref_rises fb_rises
     set stop [expr {[edge_time [expr {$cycles - 1}]] + $tail + 0.05e-9}]
-    if {$currents} {
-        set start [expr {[edge_time [expr {$cycles - 1}]] + 1.2e-9}]
-        set again [expr {$start + $lead + 1.2e-9}]
-        lappend ref_rises $start [expr {$again + $lead}]
-        lappend fb_rises [expr {$start + $lead}] $again
-        set stop [expr {$again + $lead + 1.05e-9}]
-    }
     set name [join [lmap control $controls {format "sweep_%.0fmv" [expr {$control * 1000}]}] _]
     set runs [lmap control $controls {
         list [list "hold=$control"] [file join [hokan::workdir] [format "sweep_%.0fmv.dat" [expr {$control * 1000}]]]
     }]
     set text [join [list [hokan::head "* pump sweep at [join $controls {, }] V"] \
-        [circuit $ref_rises $fb_rises] ".param hold=[lindex $controls 0]" "vhold hold 0 {hold}" "rhold hold vcp 1" \
-        [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(div3) v(xcp.vdum) v(vcp)"]] \n]
+        [circuit {*}[cycle_edges $phases]] ".param hold=[lindex $controls 0]" [filter {{hold}}] \
+        [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(xcp.vdum) v(vcp)"]] \n]
     run $name $text
     set half [expr {[hokan::need_env SIGNOFF_VDD] / 2}]
     set swept {}
@@ -422,15 +414,25 @@ proc pump::sweep {controls phases {currents 0}} {
     set results {}
     foreach run $runs {
         set data [lindex $run 1]
-        set figures [list [cycle_figures $data $swept $half]]
         # before the first edge the pump idles at its operating point
-        lappend figures [dummy_offset $data 0 [expr {$first_edge - 0.2e-9}]]
-        if {$currents} {
-            lappend figures [held_figures $data $half $start]
-        }
-        lappend results $figures
+        lappend results [list [cycle_figures $data $swept $half] [dummy_offset $data 0 [expr {$first_edge - 0.2e-9}]]]
     }
     return $results
+}
+
+# pump currents, reset pulse and the fb stage's delay with vcp held at the control voltage
+# through 1 Ohm: ref leads by lead from first_edge, then fb leads by lead 1.2 ns later
+proc pump::held {control} {
+    variable lead
+    variable first_edge
+    set start $first_edge
+    set again [expr {$start + $lead + 1.2e-9}]
+    set stop [expr {$again + $lead + 1.05e-9}]
+    set data [file join [hokan::workdir] held.dat]
+    run held [deck "* pump currents at $control V" \
+        "[circuit [list $start [expr {$again + $lead}]] [list [expr {$start + $lead}] $again]]\nvhold hold 0 $control\nrhold hold vcp 1" \
+        $data $stop "i(vsense) v(up) v(dn) v(div3) v(fb)"]
+    return [held_figures $data [expr {[hokan::need_env SIGNOFF_VDD] / 2}] $start]
 }
 
 # the three cycles' phases, their charges with the alternating part taken out, and whether
@@ -443,30 +445,42 @@ proc pump::even_charges {figures} {
     return [list $measured $even [expr {![catch {bracket $measured $even}]}]]
 }
 
-# static phase error, charge slope at it and dummy-node offset at each control voltage, with
-# the held figures when currents is set; the three cycles are placed about guess, and a
-# control voltage whose cycles miss the zero is run once more about the fitted zero
-proc pump::errors_at {controls {guess 0.0} {currents 0}} {
+# static phase error, charge slope at it and dummy-node offset at each control voltage; the
+# three cycles are placed about guess, and a control voltage whose zero they miss or do not
+# centre is run once more about the zero
+proc pump::errors_at {controls {guess 0.0}} {
     variable targets_ps
     set phases [lmap target $targets_ps {expr {$guess + $target * 1e-12}}]
     set results {}
-    foreach control $controls result [sweep $controls $phases $currents] {
-        lassign [even_charges [lindex $result 0]] measured even crossed
-        if {!$crossed} {
-            # the fb stage's delay moves every measured phase alike, so shift the placement
-            # by the distance from the middle cycle to the fitted zero
-            set slope [expr {([lindex $even end] - [lindex $even 0]) / ([lindex $measured end] - [lindex $measured 0])}]
-            set moved [expr {$guess - [lindex $even 1] / $slope}]
+    foreach control $controls result [sweep $controls $phases] {
+        lassign [fit [lindex $result 0] $guess] zero slope moved
+        if {$moved ne ""} {
             set phases_again [lmap target $targets_ps {expr {$moved + $target * 1e-12}}]
-            set result [lindex [sweep [list $control] $phases_again $currents] 0]
-            lassign [even_charges [lindex $result 0]] measured even crossed
-            if {!$crossed} {
-                error "the charge at $control V does not cross zero between phases [lindex $measured 0] and [lindex $measured end]"
+            set result [lindex [sweep [list $control] $phases_again] 0]
+            lassign [fit [lindex $result 0] $moved] zero slope moved
+            if {$zero eq ""} {
+                error "the charge at $control V does not cross zero between the phases of its cycles"
             }
         }
-        lappend results [list [zero_offset $measured $even] [zero_slope $measured $even] {*}[lrange $result 1 end]]
+        lappend results [list $zero $slope [lindex $result 1]]
     }
     return $results
+}
+
+# zero and slope of three cycles placed about guess, and the placement for another run when
+# they miss the zero or do not centre it; the zero is empty when they miss it
+proc pump::fit {figures guess} {
+    variable centre_ps
+    lassign [even_charges $figures] measured even crossed
+    set slope [expr {([lindex $even end] - [lindex $even 0]) / ([lindex $measured end] - [lindex $measured 0])}]
+    # the fb stage's delay moves every measured phase alike, so the placement moves by the
+    # distance from the middle cycle to the fitted zero
+    set offset [expr {-[lindex $even 1] / $slope}]
+    set moved [expr {abs($offset) > $centre_ps * 1e-12 || !$crossed ? $guess + $offset : ""}]
+    if {!$crossed} {
+        return [list {} {} $moved]
+    }
+    return [list [zero_offset $measured $even] [zero_slope $measured $even] $moved]
 }
 
 # static phase error, charge slope at it and dummy-node offset at one control voltage
@@ -571,8 +585,8 @@ proc pump::main {} {
     if {[dict exists $flop_guess $process]} {
         set flop_delay [dict get $flop_guess $process]
     }
-    lassign [lindex [errors_at {0.6} 0.0 1] 0] mid mid_slope mid_dummy held
-    lassign $held reset up_current dn_current flop_delay
+    lassign [held 0.6] reset up_current dn_current flop_delay
+    lassign [lindex [errors_at {0.6}] 0] mid mid_slope mid_dummy
     set others [lmap control $controls {expr {$control == 0.6 ? [continue] : $control}}]
     set found [dict create 0.6 [list $mid $mid_slope $mid_dummy]]
     foreach control $others result [errors_at $others $mid] {

@@ -139,6 +139,32 @@ test pump-parity-garbled {a wrong count, a non-number, falling phases or a falli
         [catch {pump::parity {0 2 1} {0 1 2}}] [catch {pump::parity {0 1 2} {2 1 0}}]
 } -result {1 1 1 1}
 
+# three cycles at -20, 0 and 20 ps about a guess, with slope, zero and parity as given
+proc pump_three {zero slope alternating} {
+    lmap x {-20e-12 0 20e-12} sign {1 -1 1} {list $x [expr {$slope * ($x - $zero) + $sign * $alternating}]}
+}
+
+test pump-fit-centred {a zero near the middle cycle needs no second run} -body {
+    lassign [pump::fit [pump_three -3e-12 0.2e-3 1e-15] 0] zero slope moved
+    list [format %.3e $zero] [format %.3e $slope] $moved
+} -result {-3.000e-12 2.000e-04 {}}
+
+test pump-fit-off-centre {a zero 12 ps from the middle cycle moves the placement by 12 ps, either side} -body {
+    set late [pump::fit [pump_three 12e-12 0.2e-3 -1e-15] 5e-12]
+    set early [pump::fit [pump_three -12e-12 0.2e-3 1e-15] 5e-12]
+    list [format %.3e [lindex $late 0]] [format %.3e [lindex $late 2]] \
+        [format %.3e [lindex $early 0]] [format %.3e [lindex $early 2]]
+} -result {1.200e-11 1.700e-11 -1.200e-11 -7.000e-12}
+
+test pump-fit-missed {a zero outside the cycles gives no zero and a placement about it} -body {
+    lassign [pump::fit [pump_three 30e-12 0.2e-3 0] 0] zero slope moved
+    list $zero $slope [format %.3e $moved]
+} -result {{} {} 3.000e-11}
+
+test pump-fit-garbled {a garbled charge fails} -body {
+    pump::fit {{-20e-12 x} {0 1e-15} {20e-12 2e-15}} 0
+} -returnCodes error -match glob -result {*non-number*}
+
 test pump-phase-known {the delay of fb behind ref at the detector's inputs, both signs} -body {
     set t {0 1e-9 1.04e-9 1.07e-9 1.11e-9 2e-9}
     set early {0 0 1.2 1.2 1.2 1.2}
