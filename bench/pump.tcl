@@ -2,7 +2,7 @@
 
 namespace eval pump {
     variable period 5e-9
-    variable first_edge 0.6e-9
+    variable first_edge 0.8e-9
     variable edge 50e-12
     variable source_ohm 100
     variable controls {0.3 0.6 0.9}
@@ -21,6 +21,8 @@ namespace eval pump {
     # bench measures it there and uses the measured delay from then on
     variable flop_guess {tt 205e-12 ss 280e-12 ff 155e-12}
     variable flop_delay 205e-12
+    # fb falls this long before its first rising edge
+    variable toggle_lead 0.4e-9
     # preset lets go this long before the first of five free cycles
     variable release_lead 1e-9
     variable after_cycles 5
@@ -215,11 +217,14 @@ proc pump::clock {rises high} {
     return "pwl([join $points { }])"
 }
 
-# the tspc stage toggles on every rising clock edge, so fb rises on every second one
+# the tspc stage toggles on every rising clock edge, so fb rises on every second one; an extra
+# edge toggle_lead ahead of the first lets fb fall first, because the stage's first edge out of
+# its initial condition comes about 10 ps later than the ones that follow a toggle
 proc pump::divider_clock {fb_rises} {
     variable period
     variable flop_delay
-    set rises {}
+    variable toggle_lead
+    set rises [list [expr {[lindex $fb_rises 0] - $flop_delay - $toggle_lead}]]
     set count [llength $fb_rises]
     for {set i 0} {$i < $count} {incr i} {
         set rise [expr {[lindex $fb_rises $i] - $flop_delay}]
@@ -272,10 +277,10 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"}} {
         "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout cp" \
         "vsense cpout vcp 0" \
         "cw_vcp vcp 0 12f" \
-        "* start the detector idle, fb low and the two logic flops in one state, so that" \
+        "* start the detector idle, fb high and the two logic flops in one state, so that" \
         "* every run starts alike: latches and dynamic nodes would otherwise settle either way" \
-        ".ic v(xpfd.ra)=0 v(xpfd.rc)=0 v(xpfd.upi_b)=$vdd v(xpfd.fa)=0 v(xpfd.fc)=0 v(xpfd.dni_b)=$vdd" \
-        ".ic v(xdiv4.n3)=0 v(xdiv4.a)=$vdd v(xdiv4.b)=$vdd v(fb)=0" \
+        ".ic v(xpfd.ra)=0 v(xpfd.rc)=0 v(xpfd.upi_b)=$vdd v(xpfd.fa)=$vdd v(xpfd.fc)=$vdd v(xpfd.dni_b)=$vdd" \
+        ".ic v(xdiv4.n3)=$vdd v(xdiv4.a)=0 v(xdiv4.b)=$vdd v(fb)=$vdd" \
         ".ic v(xfb_half.n3)=0 v(xfb_half.a)=$vdd v(xfb_half.b)=$vdd" \
         ".ic v(xref_half.n3)=0 v(xref_half.a)=$vdd v(xref_half.b)=$vdd"] \n]
 }
@@ -400,10 +405,10 @@ proc pump::sweep {controls phases} {
     set stop [expr {[edge_time [expr {$cycles - 1}]] + $tail + 0.05e-9}]
     set name [join [lmap control $controls {format "sweep_%.0fmv" [expr {$control * 1000}]}] _]
     set runs [lmap control $controls {
-        list [list "hold=$control"] [file join [hokan::workdir] [format "sweep_%.0fmv.dat" [expr {$control * 1000}]]]
+        list [list "control=$control"] [file join [hokan::workdir] [format "sweep_%.0fmv.dat" [expr {$control * 1000}]]]
     }]
     set text [join [list [hokan::head "* pump sweep at [join $controls {, }] V"] \
-        [circuit {*}[cycle_edges $phases]] ".param hold=[lindex $controls 0]" [filter {{hold}}] \
+        [circuit {*}[cycle_edges $phases]] ".param control=[lindex $controls 0]" [filter {{control}}] \
         [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(xcp.vdum) v(vcp)"]] \n]
     run $name $text
     set half [expr {[hokan::need_env SIGNOFF_VDD] / 2}]
@@ -536,12 +541,15 @@ proc pump::held_figures {path half start} {
 # the ripple on vctrl over the last
 proc pump::release {control phase} {
     variable first_edge
+    variable toggle_lead
     variable release_lead
     variable after_cycles
     variable before
     variable tail
-    set saved $first_edge
-    set first_edge [expr {$release_lead + 0.2e-9}]
+    # fb falls in preset, before the release
+    set saved [list $first_edge $toggle_lead]
+    set toggle_lead [expr {$release_lead + 0.3e-9}]
+    set first_edge [expr {$toggle_lead + 0.4e-9}]
     set release [expr {$first_edge - $release_lead}]
     set last [expr {[edge_time [expr {$after_cycles - 1}]] - $before}]
     set stop [expr {[edge_time [expr {$after_cycles - 1}]] + $tail + 0.05e-9}]
@@ -553,7 +561,7 @@ proc pump::release {control phase} {
             $data $stop "i(vsense) v(vctrl)"]
         set charges [release_charges $data $release [expr {[edge_time 0] + $tail}] $last $stop]
     } message options]
-    set first_edge $saved
+    lassign $saved first_edge toggle_lead
     if {$status} {
         return -options $options $message
     }

@@ -277,7 +277,7 @@ test pump-clock-order {clock edges that would overlap fail} -body {
     pump::clock {1e-9 0.9e-9} 1e-9
 } -returnCodes error -match glob -result {clock edges out of order*}
 
-test pump-divider-clock {the divider clock rises a flop delay ahead of each fb edge and halfway between} -body {
+test pump-divider-clock {the divider clock rises a flop delay ahead of each fb edge, halfway between and once before} -body {
     set pump::flop_delay 0.2e-9
     set points [regexp -all -inline {\S+} [string map {pwl( "" ) "" "{vdd}" 1} [pump::divider_clock {1e-9 6e-9}]]]
     set rises {}
@@ -289,7 +289,7 @@ test pump-divider-clock {the divider clock rises a flop delay ahead of each fb e
         set last $v
     }
     set rises
-} -result {8.000e-10 3.300e-09 5.800e-09 8.300e-09}
+} -result {4.000e-10 8.000e-10 3.300e-09 5.800e-09 8.300e-09}
 
 test pump-release-known {a first cycle of 50 fC against a last of -30 fC is 80 ps at 1 ma} -body {
     lassign [pump::release_charges [file join $pump_cases pump_sweep.dat] 0 5e-9 5e-9 10e-9] first last
