@@ -3,34 +3,39 @@ Detector, charge pump and loop filter (pfd, cp, loop_filter)
 
 The detector compares ``ref`` with ``fb`` and drives a current-steering charge pump, which charges
 the third-order passive filter on ``vcp``. The filter's output ``vctrl`` tunes the VCO and the ILFD.
-Every figure below is a schematic figure from ngspice. The runs are named by deck and corner, and the
-corners are those of the configuration: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, res and cap
-wcs), fast (ff, 1.26 V, -40 C, res and cap bcs), cold (ss, 1.14 V, -40 C, wcs) and hot (ff, 1.14 V,
-125 C, bcs). Unless a line says otherwise, bias came from the bias_gen leaf and the pump code was 3.
+The dummy node of the pump is held at ``vcp`` by an amplifier whose output stage is the pump's own up
+source, so the same loop buffers ``vcp`` onto the dummy node and matches the up current to the down
+current. Together the two cells hold 102 MOSFETs (72 in the detector and 30 in the pump), against
+141 in the first cut.
+
+Every figure below is a schematic figure from ngspice, and each names its run. The corners are those
+of the configuration: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, res and cap wcs) and fast (ff,
+1.26 V, -40 C, res and cap bcs). The crossings are cold (ss, 1.14 V, -40 C, wcs), hot (ff, 1.14 V,
+125 C, bcs), ss_bcs (the slow corner with bcs passives) and ff_wcs (the fast corner with wcs
+passives). Bias comes from the bias_gen leaf, and the pump code is 0 unless a line says otherwise.
 
 Phase-frequency detector (pfd)
 ------------------------------
 
 The detector is the nine-gate tristate NAND detector. On each side an input gate and a two-gate latch
 set the side on the rising input edge, and a three-input output gate asserts its pulse. A four-input
-NAND ends both pulses once both sides are set. Two inverters delay the reset, so the two pulses
-overlap for about 180 ps at typical when the inputs are aligned. The overlap keeps the pump out of the
-dead zone at the fast corner, where it is 124 ps. The second reset inverter is a NOR with
-``preset``, so that preset holds the detector in reset with both outputs low. Its series PMOS only
-sets the end of the reset, not the pulse.
+NAND ends both pulses once both sides are set. Two stages delay the reset: an inverter whose output
+carries a small cap_cmim, and a NOR with ``preset``, so that preset holds the detector in reset with
+both outputs low. The pulses overlap for about 185 ps at typical and 120 ps at the fast corner, which
+keeps the pump out of the dead zone.
 
-Each output gate drives two paths of three stages. One path starts with an inverter and the other with
+Each output gate drives two paths of two stages. One path starts with an inverter and the other with
 an always-on pass gate, which has about the delay of an inverter, so that ``up`` and ``upb`` (and
-``dn`` and ``dnb``) switch together. The last stages are deliberately skewed. The ``up`` and ``upb``
-drivers have a strong pull-down, so that their crossing is low and the two PMOS steering switches are
-never off together. The ``dn`` and ``dnb`` drivers have a strong pull-up for the NMOS switches. With
-symmetric drivers both PMOS switches were nearly off at the crossing, the source node of the pump
-jumped by 0.2 V on every edge and the kick reached the source gate.
+``dn`` and ``dnb``) switch together. The main switches are driven through the same number of stages
+on both sides: ``upb`` through two inverters and ``dn`` through the pass gate and one inverter. The
+last stages of the down side are skewed to a strong pull-up for the NMOS switches.
 
-``ref`` and ``fb`` each enter through one inverter, so that the two sides see the same input. The
-buffered reference for the ref/2 flop (``refb``) has its own three inverters from the ``ref`` pin, so
-its load is not on the detector's signal path. It rises about 100 ps after the falling reference
-edge.
+The two input inverters are sized apart on purpose. ``ref`` arrives with a sharp edge (40 ps from
+10 to 90 % in the bench), while ``fb`` comes from a tspc_div2 stage with about 95 ps edges. The
+``fb`` inverter has a low threshold (2 um NMOS) so that it switches early on the slow edge, and the
+``ref`` inverter a high one (4 um PMOS). With equal inverters the bench put the zero 24 ps early at
+typical (design failures below). ``refb`` has its own inverter from the ``ref`` pin, so the ref/2
+flop's load is not on the detector's signal path.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -55,7 +60,7 @@ edge.
      - asserted (``dn`` high) from the ``fb`` edge to the reset, drive the NMOS steering switches
    * - refb
      - output
-     - inverted, buffered ``ref`` for the tspc_div2 that makes the logic clock
+     - inverted ``ref`` for the tspc_div2 that makes the logic clock
 
 .. list-table:: Sizes (all lengths 0.13 um)
    :header-rows: 1
@@ -63,83 +68,89 @@ edge.
    * - devices
      - width n / p (um)
      - reason
-   * - IR, IF
+   * - IR
+     - 1 / 4
+     - high threshold for the sharp reference edge
+   * - IF
+     - 2 / 2
+     - low threshold for the slower edge of the tspc stage
+   * - B
      - 1 / 2
-     - input inverters, the same on both sides so that the pins match
-   * - RA to RC, FA to FC
+     - ``refb`` from the pin, drives the flop's clock input
+   * - RA, FA
+     - 2 / 2
+     - input gates, each drives four gate inputs
+   * - RB, RC, FB, FC
      - 1 / 1
-     - input gates and latches, small and fast
+     - latches, small and fast
    * - RU, FD
      - 3 / 2
      - output gates, three-high stack, drive both output paths
    * - RS
      - 4 / 2
-     - reset gate, four-high stack, fast enough for a short reset
-   * - D1, D2
-     - 0.5 / 1, 2 / 4
-     - reset delay, and the driver of the six reset inputs
-   * - D3
-     - 0.5 / 8
-     - the preset input of the reset NOR, its PMOS twice MPD2 so that MPD2 sets the edge
-   * - UA, UT, DA, DT
+     - reset gate, four-high stack
+   * - D1, CRD
+     - 0.5 / 1, 2 um square cap_cmim
+     - reset delay
+   * - D2, D3
+     - 2 / 4, 0.5 / 8
+     - reset NOR with ``preset``, D3's PMOS twice D2's so that D2 sets the edge
+   * - UA, DA, UT, DT
      - 1 / 2
-     - first stages, the same on both sides
-   * - UB, UE, DB, DE
-     - 1.5 / 3
-     - taper to the last stage
-   * - UC, UF
-     - 6 / 6
-     - drive the 32 um PMOS switches, strong pull-down for a low crossing
-   * - DC, DF
-     - 2 / 12
-     - drive the 16 um NMOS switches, strong pull-up for a high crossing
-   * - B1 to B3
-     - 0.5 / 1 to 2 / 4
-     - ``refb`` chain, light on the ``ref`` pin, drives the flop's clock input
+     - first stages and pass gates, the same on both sides
+   * - UB, UE
+     - 4 / 4
+     - drive the 16 um PMOS switches
+   * - DB, DE
+     - 1.5 / 6
+     - drive the 20 um NMOS switches, strong pull-up
 
 Wire loads of 1 fF a pin plus 0.1 fF per um are placed on ``rstd`` (6.5 fF) and on the five outputs
-(3 fF each). The detector draws 0.16 mA from the supply at 200 MHz with the pump's switch gates as its
-load (scratch deck, typ), against a budget of 0.15 mA.
+(3 fF each). The detector draws 0.124 mA at 200 MHz with aligned inputs and the pump as its load
+(scratch deck, typ), within its budget of 0.15 mA.
 
 Charge pump (cp)
 ----------------
 
-The pump steers two fixed currents. A PMOS source (MPU) feeds node ``src_up``, from which MSU passes
-it to ``vcp`` while ``upb`` is low and MSUD passes it to the dummy node ``vdum`` otherwise. An NMOS
-sink (MNS) pulls node ``snk_dn`` through MSD from ``vcp`` while ``dn`` is high, and through MSDD from
-``vdum`` otherwise. Outside the pulses both currents flow through ``vdum``.
+The pump steers two currents. A PMOS source (MPU) feeds node ``src_up``, from which MSU passes it to
+``vcp`` while ``upb`` is low and MSUD passes it to the dummy node ``vdum`` otherwise. An NMOS sink
+pulls node ``snk_dn`` through MSD from ``vcp`` while ``dn`` is high, and through MSDD from ``vdum``
+otherwise. Outside the pulses both currents flow through ``vdum``.
 
-The sink is mirrored from ``ib_cp``. The diode MN0 takes the 50 uA in eight fingers, and the sink is
-built from the same fingers: 104 for the 0.65 mA base and 16, 32 and 64 for the three code bits (0.1,
-0.2 and 0.4 mA). The code switches the gates of the bit segments (pass gate to the bias line, or a
-pull-down), so no switch sits in series with the output current and the headroom at 0.3 V is kept.
+The sink is mirrored from ``ib_cp``. The diode MN0 takes the 50 uA in seven fingers of 1.5 um by
+2 um, and the sink is built from the same fingers: 19 for the base and 7, 14 and 28 for the three code
+bits. Each bit segment reaches ``snk_dn`` through its own switch in the drain (MSW0 to MSW2), which
+the code drives directly, so no inverter or pass gate decodes the code. When ``vcp`` is high the
+switch works as a cascode for its segment. The 2 um channel keeps the sink's output conductance low
+enough that the current at 0.3 V stays within 5 % of that at 0.6 V at typical, while the 1.5 um
+finger leaves it saturated at 0.3 V on the slow corner. RG, 5 kOhm of rppd, with the sink gates keeps
+steering kicks off the diode.
 
-The source is not mirrored. A replica branch, a quarter of the main branch, holds MPR, an always-on
-copy of MSU, an always-on copy of MSD and a quarter of every sink segment. Its middle node is
-``vrep``. An amplifier compares ``vrep`` with ``vcp`` and drives the gate of MPR and, through a pass
-gate of some kilohms and a 4 pF capacitor to vdd, the gate of MPU. The loop sets the source current
-equal to the sink current at the output voltage, so up and down match at every control voltage and
-corner, also where MPU leaves saturation at 0.9 V on the slow corner. A 1 pF Miller capacitor from the
-amplifier output to ``vrep`` compensates the loop. The pass gate and the 4 pF capacitor keep the
-switching kicks of ``src_up`` away from the amplifier, which otherwise took more than eight reference
-cycles to settle from them.
+The amplifier compares ``vdum`` with ``vcp`` and drives the gate of MPU (``pgate``). Between pulses
+both currents flow through ``vdum``, so ``vdum`` integrates their difference, and the amplifier,
+MPU and the sink form a two-stage amplifier in unity-gain feedback whose output node is ``vdum``.
+It holds ``vdum`` at ``vcp``, and at that point the up current equals the down current at the output
+voltage. No replica branch is needed, so replica mismatch does not enter the static phase error. The
+amplifier has an NMOS pair with a 50 uA tail mirrored from the sink bias and a PMOS pair whose tail
+is the ``ib_amp`` current itself, so that its input works from 0.3 to 0.9 V at 1.14 V. Diode loads
+and two cross mirrors add the two pairs' currents, and an output stage at an eighth of the diodes
+drives ``pgate``.
 
-The dummy node is not driven. Because both currents flow through it and they match at ``vcp``, it
-settles at ``vcp`` by itself, with a time constant of a few nanoseconds set by its 1 pF capacitor and
-the output conductance of the two branches. The amplifier therefore holds the replica node, not the
-dummy node, at the output voltage.
-
-The amplifier has an NMOS pair and a PMOS pair in parallel, each with a 20 uA tail from ``ib_amp``,
-so that its input works from 0.3 to 0.9 V at 1.14 V. Diode loads and two cross mirrors add the two
-pairs' currents into one output stage that swings close to both rails.
+The loop is slow on purpose. A phase error of one cycle leaves ``vdum`` with the opposite of the
+charge given to ``vcp``, and a fast loop answered by changing the up current within the next pulse,
+which raised the charge per cycle and carried it into the next cycle. With the output stage at an
+eighth, 5 pF of Miller capacitance (CC) from ``pgate`` to ``vdum``, 10 pF from ``pgate`` to vdd (CG1,
+CG2) and 20 pF on ``vdum`` (CDUM1 to CDUM3), a 20 ps phase error moves ``vdum`` by about 0.15 mV at
+code 0. From the output stage's transconductance and these capacitors the loop should cross near
+1 MHz, which was estimated and not simulated as a loop gain. CG also keeps the switching kicks of
+``src_up`` off the source gate, and it cuts the share of a ``vdum`` step that CC couples onto
+``pgate`` to a third.
 
 In preset the pump keeps running exactly as in use. The detector is held in reset, so both currents
-flow through the dummy node, and a pass gate (MNPV and MPPV) ties ``vcp`` to ``vref``.
-When preset falls the pass gate opens and the detector leaves reset, and the first edges meet a pump
-that is already balanced. The pass gate charges C1 through R1, so C1 settles to ``vref`` with a time
-constant of 0.73 us at typ and up to about 1.2 us at ss, 1.14 V and -40 C, which the calibration sequence must
-allow for before it trusts a count. At half the present width the pass gate had 7.7 kOhm at ss, 1.14 V
-and -40 C (scratch deck of the plan review), which doubled that time constant.
+flow through the dummy node, and a pass gate (MNPV and MPPV) ties ``vcp`` to ``vref``. When preset
+falls the pass gate opens and the detector leaves reset, and the first edges meet a pump that is
+already balanced. The two pass-gate devices have equal widths, so that their channel and overlap
+charges cancel at release.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -155,16 +166,19 @@ and -40 C (scratch deck of the plan review), which doubled that time constant.
      - from the detector
    * - icp2, icp1, icp0
      - input
-     - static code, current 0.65 + 0.1 x code mA
+     - static code, sink current 0.14 + 0.05 x code mA at typical
    * - preset
      - input
      - 1 holds ``vcp`` at ``vref`` (the detector is held in reset by the same signal)
    * - vref
      - input
      - target voltage in preset (0.6 V in calibration)
-   * - ib_cp, ib_amp
+   * - ib_cp
      - bias
-     - 50 uA each from bias_gen, sunk by the diodes MN0 and MNA
+     - 50 uA from bias_gen, sunk by the diode MN0
+   * - ib_amp
+     - bias
+     - 50 uA from bias_gen, the tail of the amplifier's PMOS pair
    * - vcp
      - output
      - pump output to the loop filter
@@ -175,45 +189,149 @@ and -40 C (scratch deck of the plan review), which doubled that time constant.
    * - devices
      - size (um)
      - reason
-   * - MN0, MNS, MNR
-     - fingers of 1.5 / 0.5
-     - 6.25 uA a finger, low saturation voltage for 0.3 V, long for matching
-   * - MPU, MPR
-     - 128 / 0.26, 32 / 0.26
-     - 1.35 mA at 0.9 V on the slow corner with the gate near 0.3 V
-   * - MSU, MSUD, MSUR
-     - 32, 32, 8 / 0.13
-     - 0.14 V drop at 1.35 mA on the slow corner
-   * - MSD, MSDD, MSDR
-     - 16, 16, 4 / 0.13
-     - 0.07 to 0.13 V drop at 0.3 V; a 48 um switch raised the error at 0.3 V to 39 ps
-   * - CG, CC, CDUM
-     - 4, 1, 1 pF
-     - source gate filter behind the always-on pass gate PG, Miller capacitor, dummy node hold
-   * - PV
-     - 8 / 16 (n / p)
-     - preset pass gate, about 0.5 kOhm at typ and 3.8 kOhm at ss, 1.14 V and -40 C
-   * - amplifier pairs
-     - 4 / 0.5 (n), 8 / 0.5 (p)
-     - low gate voltage, so each pair reaches its end of the range
-   * - amplifier PMOS loads
+   * - MN0, MNS, MNS0 to MNS2, MNT
+     - 7, 19, 7, 14, 28 and 7 fingers of 1.5 / 2
+     - 7.1 uA a finger, low output conductance at 0.3 V and saturated there on the slow corner
+   * - MSW0 to MSW2
+     - 8, 16, 32 / 0.13
+     - code switches, 2 um a finger of their segment
+   * - MPU
+     - 64 / 0.26
+     - room for 0.5 mA at 0.9 V on the slow corner, where 1.14 V leaves 0.24 V for MPU and MSU
+   * - MSU, MSUD
+     - 16 / 0.13
+     - low drop at 0.9 V on the slow corner, MSUD as MSU so that ``src_up`` stays put
+   * - MSD, MSDD
+     - 20 / 0.13
+     - low drop at 0.3 V, where 12 um left the slope 14 % low at code 7 and slow with vcp held
+   * - MNIP, MNIM
+     - 4 / 0.5
+     - NMOS pair, from about 0.45 V up
+   * - MPIP, MPIM
      - 16 / 0.5
-     - keep the NMOS pair saturated at 0.9 V and 1.14 V
-   * - GC, G0 to G2
-     - 4 / 8, 2 / 4
-     - pass gates to the sink gates, wide so that steering kicks do not move them (GC is always on)
+     - PMOS pair, up to about 0.6 V
+   * - MPDA, MPDB, MPXB, MNDC, MNDD, MNXD
+     - 32 / 2 (p), 16 / 2 (n)
+     - diode loads and cross mirrors, long against mirror offset
+   * - MPO, MNO
+     - 4 / 2, 2 / 2
+     - an eighth of the diodes, the slow loop
+   * - CC, CG1 and CG2, CDUM1 to CDUM3
+     - 5 pF, 2 x 5 pF, 3 x 6.7 pF
+     - loop compensation and the dummy node's hold, each cell under 8 pF
+   * - MNPV, MPPV
+     - 8 / 0.13 each
+     - preset pass gate, 0.61 kOhm at typ and 4.8 kOhm at cold
+   * - MPPR, MNPR
+     - 1 / 0.5 (p / n)
+     - ``preset_n`` for the pass gate
 
-The pump draws 1.36 mA at typical and code 3 with ``vcp`` at 0.6 V, the two 50 uA bias inputs
-included: 0.94 mA of pump current, 0.24 mA of replica and about 0.08 mA in the amplifier. At code 7 it
-draws 1.80 mA (scratch dc deck, ideal 50 uA bias).
+The pump draws 0.235 mA from its supply at code 0 and 0.585 mA at code 7 (scratch deck, typ, vcp
+held at 0.6 V, 200 MHz), besides the two 50 uA bias inputs.
+
+Preset charges C1 through the pass gate and R1. From the pass gate's resistance (scratch dc deck)
+and the filter values below, the time constant is 0.75 us at typ and 1.46 us at cold (4.8 kOhm plus
+6.27 kOhm, times 132 pF), against 1.35 us with the first cut's 16 um PMOS.
+
+Pump code
+---------
+
+The code adds 7 sink fingers a step to a base of 19, so the sink current rises in equal steps of
+0.05 mA from 0.14 mA. The detector turns that into 0.18 to 0.60 mA of small-signal charge slope at
+0.6 V and typical, and 0.21 to 0.71 mA at slow (table below). The loop gain is the slope times the
+local Kvco, and a Kvco of 250 to 500 MHz/V needs 0.6 to 0.3 mA of slope for 150 mA MHz/V. Over that
+range adjacent codes differ in slope by a factor of 1.24 (codes 1 and 2) to 1.11 (codes 6 and 7), so a
+band's code can be chosen within 11 % of its target at 500 MHz/V and within 6 % at 250 MHz/V. Only
+the steepest bands use the coarsest step (1.36, codes 0 and 1). A geometric law would give 9.4 %
+everywhere, but it needs a switched mirror ratio in front of the sink and a decoder, which cost
+devices and add a mismatch stage. Three binary segments switched in their drains give the linear law
+with no decoding.
+
+.. list-table:: Idle up and down currents in mA (scratch dc deck, typ, bias_gen, detector idle, vcp held)
+   :header-rows: 1
+
+   * - code
+     - 0.3 V
+     - 0.6 V
+     - 0.9 V
+   * - 0
+     - 0.131
+     - 0.139
+     - 0.140
+   * - 1
+     - 0.178
+     - 0.189
+     - 0.190
+   * - 2
+     - 0.226
+     - 0.239
+     - 0.240
+   * - 3
+     - 0.273
+     - 0.288
+     - 0.290
+   * - 4
+     - 0.320
+     - 0.337
+     - 0.340
+   * - 5
+     - 0.366
+     - 0.386
+     - 0.389
+   * - 6
+     - 0.413
+     - 0.435
+     - 0.438
+   * - 7
+     - 0.459
+     - 0.484
+     - 0.487
+
+At the operating point the loop makes the up current equal the down current, and the two agree to
+the last digit shown, so each column gives both. During the 0.8 ns pulses of the bench's current run
+at code 0 and typical the up current is 0.141 mA and the down current 0.140 mA.
+
+.. list-table:: Small-signal charge slope in mA at 0.3 / 0.6 / 0.9 V by code (pump bench, scratch runs at commit 691f44a, one run a code)
+   :header-rows: 1
+
+   * - code
+     - typ
+     - slow
+   * - 0
+     - 0.175 / 0.184 / 0.184
+     - 0.191 / 0.207 / 0.204
+   * - 1
+     - 0.236 / 0.250 / 0.242
+     - 0.252 / 0.280 / 0.272
+   * - 2
+     - 0.297 / 0.309 / 0.301
+     - 0.308 / 0.353 / 0.334
+   * - 3
+     - 0.350 / 0.361 / 0.368
+     - 0.362 / 0.426 / 0.390
+   * - 4
+     - 0.405 / 0.421 / 0.434
+     - 0.413 / 0.499 / 0.437
+   * - 5
+     - 0.458 / 0.481 / 0.472
+     - 0.462 / 0.571 / 0.478
+   * - 6
+     - 0.507 / 0.540 / 0.527
+     - 0.507 / 0.645 / 0.513
+   * - 7
+     - 0.557 / 0.600 / 0.578
+     - 0.549 / 0.712 / 0.544
+
+At slow the slope at 0.6 V stands above those at 0.3 and 0.9 V from code 3 up, by 15 % at code 3
+and 24 % at code 7 (see Results).
 
 Loop filter (loop_filter)
 -------------------------
 
 C2 (0.8 pF, one cap_cmim of 23.09 um square) sits from ``vcp`` to vss. R1 (5.6 kOhm, rppd 1 um by
 21.52 um) and C1 (120 pF) form the zero. C1 is sixteen cap_cmim cells of 70.71 um square (7.5 pF
-each, under the cell's 8 pF limit, about 0.08 mm2). C1 was 75 pF in the plan; the loop's slow tail
-made it 120 pF (see the loop notes). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
+each, under the cell's 8 pF limit, about 0.08 mm2). C1 was 75 pF in the plan, and the loop's slow
+tail made it 120 pF (see the loop notes). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
 where the varactors of the VCO and the ILFD form C3. Wire loads of 9, 47 and 5 fF sit on ``vcp``,
 the zero node and ``vctrl``.
 
@@ -248,166 +366,343 @@ the zero node and ``vctrl``.
 Testbench
 ---------
 
-``tclsh bench/run.tcl pump`` runs the detector, pump, filter and bias_gen. ``ref`` and ``fb`` are
-200 MHz piecewise-linear clocks with 50 ps edges through 100 Ohm. The ``refb`` output is loaded with
-the gate area of the tspc_div2 clock input and 5 fF, and the unused bias outputs with NMOS diodes.
-The pump code is 3 (0.95 mA nominal). The detector's latches are started idle by initial conditions
-on their nodes, because the operating point otherwise picks either state.
+``tclsh bench/run.tcl pump`` runs the detector, pump, filter and bias_gen with the loads of
+spice/pll_core.spice. ``ref`` is a 200 MHz piecewise-linear clock with 50 ps edges through 100 Ohm.
+``fb`` comes from a tspc_div2 stage clocked at twice the reference by such a clock, and it carries
+the detector's input, 8 fF of wire and the clock input of a second tspc_div2 (the fb/2 flop, its
+output on 12 fF). ``refb`` drives a third tspc_div2 (the ref/2 flop) and 4 fF of wire. The other
+bias outputs end in rppd resistors, and ``vctrl`` carries a 0.7 pF cap_cmim in place of the
+varactors. Initial conditions start the detector idle, the fb stage high and both logic flops in one
+state, so that every run starts alike. A 0 V source senses the pump output current into ``vcp``.
 
-The filter is held at each control voltage by initial conditions on its three nodes, and ``vctrl``
-carries a 0.7 pF cap_cmim in place of the varactors. Running the VCO and ILFD would cost far more
-than the bench's CPU budget, and the charge per cycle near the zero offset moves ``vctrl`` by well
-under 1 mV over the run. A 0 V source senses the pump output current.
+The static phase error is the phase of ``fb`` behind ``ref`` at the detector's inputs, both taken at
+vdd/2, at which the net charge of a cycle is zero. It is positive when ``fb`` lags. The stage's
+clock edges are placed from its measured delay, and the phases are always measured, never taken from
+the source. The stage's first edge out of its initial condition comes about 10 ps late, so one extra
+clock edge lets ``fb`` fall 0.4 ns before its first measured edge. At each control voltage the bench
+runs three cycles with the filter on ``vcp``, started from its initial conditions. The cycles are
+placed 20 ps before, at and 20 ps after a guess of the zero, and each one's charge is integrated
+from 0.5 ns before to 1 ns after its reference edge. The logic flops toggle every cycle and load
+``fb`` and ``refb`` differently in their two states, so consecutive cycles alternate by about 1.7 fC
+at typical. The first and third cycles share a parity and give the slope, the second gives the
+alternating part, and the zero and the slope come from the charges with that part taken out. A
+control voltage whose zero lies more than 8 ps from its middle cycle, or outside its cycles, is run
+once more about the fitted zero, because the charge bends over the three cycles. The 0.6 V run comes
+first, and its zero places the cycles at 0.3 and 0.9 V, which share one ngspice run through
+``alterparam``. ``pump::error_at`` runs this sweep at any control voltage.
 
-At each of 0.3, 0.6 and 0.9 V the ``fb`` edge is offset by -60, -20, +20 and +60 ps, each for two
-cycles after one settling cycle. The pump charge of each offset's second cycle is integrated over a
-window from 1 ns before the reference edge to 4 ns after it, and the cycle must show exactly one
-``up`` and one ``dn`` pulse that overlap. The zero-charge offset is interpolated between the two
-offsets that bracket it. The static phase error is that offset: it is the delay of ``fb`` behind
-``ref`` at lock, positive when ``fb`` lags. spe_ps is the largest magnitude of the three.
+The dummy node's offset is the mean of ``vdum`` minus ``vcp`` from the start of each sweep to 0.2 ns
+before its first edge, where the pump idles at its operating point.
 
-The ripple (peak to peak on ``vctrl`` over the third cycle) is taken at 0.6 V with ``fb`` at the
-zero-charge offset. The pump currents and the reset overlap come from a run with ``vcp`` held at 0.6 V
-by a source through 1 Ohm: ``ref`` leads by 1.5 ns for two cycles, the inputs are aligned for one
-and ``fb`` leads by 1.5 ns for two. The current is averaged from 0.6 to 1.2 ns after the leading edge,
-and the reset overlap is the time both ``up`` and ``dn`` are above vdd/2. One run takes 42 to 65 CPU
-seconds.
+A short run with ``vcp`` held at 0.6 V through 1 Ohm gives the pump currents, the reset pulse and the
+fb stage's delay: ``ref`` leads by 0.8 ns, and 1.2 ns later ``fb`` leads by 0.8 ns. The currents are
+averaged from 0.6 to 0.8 ns after the leading edge, and the reset is the shorter of the two times
+both ``up`` and ``dn`` are above vdd/2.
+
+The release run starts in preset at 0.6 V, lets ``fb`` fall while preset holds, and lets go 1 ns
+before the first of five free cycles with ``fb`` at the zero-charge phase. The release error is the
+charge of the first cycle, from the release to 1 ns after its edge, less that of the fifth, at the
+mean pump current. The ripple is the peak-to-peak of ``vctrl`` over the fifth cycle's window.
+
+.. list-table:: Figures of the pump bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - spe_ps
+     - largest static phase error over 0.3, 0.6 and 0.9 V, as a magnitude (row static_phase_error)
+   * - spe_low_ps, spe_mid_ps, spe_high_ps
+     - static phase error at 0.3, 0.6 and 0.9 V, signed
+   * - slope_low_ma, slope_mid_ma, slope_high_ma
+     - small-signal charge slope at the zero, fC per ps
+   * - slope_spread_pct
+     - largest departure of the three slopes from the one at 0.6 V
+   * - dummy_low_mv, dummy_mid_mv, dummy_high_mv, dummy_mv
+     - offset of ``vdum`` from ``vcp`` at 0.3, 0.6 and 0.9 V, and the largest magnitude
+   * - ripple_mv
+     - peak-to-peak ``vctrl`` over the last free cycle at 0.6 V
+   * - icp_up_ma, icp_dn_ma
+     - pump currents during long pulses at 0.6 V
+   * - reset_ps
+     - time both ``up`` and ``dn`` are asserted
+   * - fb_delay_ps
+     - delay of the fb stage from its clock
+   * - release_signed_ps, release_ps
+     - the charge that the release adds to the first free cycle, as a phase error (row pump_release)
+   * - cpu_seconds
+     - CPU time of the bench and its ngspice runs
+
+The bench measures at code 0. In a sweep over the codes (pump bench, one scratch run a code at
+commit 691f44a), code 0 has the largest static phase error at typ, 17.4 ps at 0.3 V against 11.7 ps
+for code 1 and at most 8.7 ps for the others. At slow the codes lie within 3.6 ps of each other, and
+code 2 is the largest at 14.2 ps, 1.1 ps above code 0. The charge that the switches inject at each
+edge is a fixed charge, which weighs most against the smallest current.
 
 Results
 -------
 
-.. list-table:: pump bench, one run per corner
+.. list-table:: Pump bench, ten mismatch seeds a corner (scratch configuration with tspc_div2 in the bench's cells, commit 691f44a, schematic)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - spe_ps, worst seed
+     - 25.7 (seed 6, 0.3 V)
+     - 21.4 (seed 2, 0.6 V)
+     - 35.9 (seed 6, 0.3 V)
+   * - spe_ps, all seeds
+     - 8.4 to 25.7
+     - 11.3 to 21.4
+     - 17.9 to 35.9
+   * - slope_low / mid / high_ma
+     - 0.173 to 0.187 / 0.176 to 0.191 / 0.174 to 0.194
+     - 0.185 to 0.198 / 0.200 to 0.214 / 0.197 to 0.211
+     - 0.160 to 0.186 / 0.170 to 0.193 / 0.185 to 0.201
+   * - slope_spread_pct
+     - 0.8 to 7.1
+     - 4.4 to 8.5
+     - 3.4 to 16.1
+   * - dummy_mv
+     - 2.5 to 21.0
+     - 2.2 to 23.0
+     - 2.9 to 18.5
+   * - release_ps
+     - 7.3 to 8.5
+     - 5.2 to 8.6
+     - 9.5 to 10.9
+   * - ripple_mv
+     - 0.58 to 0.84
+     - 0.37 to 0.55
+     - 0.84 to 1.01
+   * - icp_up_ma, icp_dn_ma
+     - 0.136 to 0.146, 0.135 to 0.145
+     - 0.163 to 0.172, 0.162 to 0.171
+     - 0.129 to 0.140, 0.127 to 0.137
+   * - reset_ps
+     - 177 to 189
+     - 251 to 269
+     - 112 to 122
+   * - fb_delay_ps
+     - 199 to 206
+     - 272 to 281
+     - 152 to 156
+
+The rows static_phase_error and pump_release are met at every corner, and the worst seed keeps
+14.1 ps of margin against the 50 ps row (fast, seed 6). The ten seeds spread the error at one control
+voltage over 10 to 18 ps. At 0.3 V the error is more positive than at 0.6 V at every corner, by 17 ps
+at typ and 16 ps at slow, and widening the down switch from 12 to 20 um added 5 ps of it at typ
+(design failures).
+
+The dummy node's offset is up to 11 mV at 0.9 V without mismatch (typ and slow), where only the
+amplifier's NMOS pair works, and mismatch moves it by up to 12 mV more. Up to 0.6 V it stays within
+6 mV without mismatch. Whatever charge it shares at the steering edges is inside the static phase
+error above.
+
+.. list-table:: Pump bench without mismatch at the crossings (scratch runs at commit 691f44a)
+   :header-rows: 1
+
+   * - case
+     - spe low / mid / high (ps)
+     - slope low / mid / high (mA)
+     - slope_spread_pct
+     - release_ps
+     - dummy_mv
+   * - typ
+     - 17.4 / 0.0 / 1.0
+     - 0.175 / 0.184 / 0.184
+     - 4.9
+     - 8.1
+     - 11.2
+   * - slow
+     - 3.1 / -13.1 / -9.5
+     - 0.191 / 0.207 / 0.204
+     - 8.0
+     - 5.7
+     - 11.3
+   * - fast
+     - 25.2 / 14.8 / 11.6
+     - 0.172 / 0.189 / 0.193
+     - 9.1
+     - 10.4
+     - 10.3
+   * - cold (ss, 1.14 V, -40 C)
+     - 20.2 / -14.8 / -1.1
+     - 0.105 / 0.114 / 0.112
+     - 7.8
+     - 13.0
+     - 7.0
+   * - hot (ff, 1.14 V, 125 C)
+     - 9.7 / 3.8 / 1.2
+     - 0.268 / 0.303 / 0.297
+     - 11.7
+     - 3.0
+     - 17.0
+   * - ss_bcs (slow with bcs passives)
+     - -1.5 / -12.3 / -9.6
+     - 0.243 / 0.279 / 0.272
+     - 12.8
+     - 4.5
+     - 9.8
+   * - ff_wcs (fast with wcs passives)
+     - 33.3 / 19.8 / 16.0
+     - 0.119 / 0.139 / 0.147
+     - 14.0
+     - 13.1
+     - 10.4
+
+Every crossing meets both rows without mismatch. ff_wcs comes closest at 33.3 ps. Its wcs resistors
+lower bias_gen's current, so the pump runs at 0.10 mA, and the error grows as the current falls (see
+the code sweep). With the fast corner's spread over seeds it would come near 40 ps. The slope follows bias_gen's
+current, which falls to 0.09 mA of pump current at cold and rises to 0.24 mA at hot.
+
+The lean sweep was checked against steady runs with the filter: eight cycles at one phase, with the
+charge and phase of cycles 4 to 7 averaged, at five phases 6 ps apart about the bench's zero, and a
+straight line through them (scratch runs at commit 691f44a, code 0).
+
+.. list-table:: Zero and slope of the bench against the steady runs
+   :header-rows: 1
+
+   * - corner and control
+     - bench zero (ps)
+     - steady zero (ps)
+     - bench slope (mA)
+     - steady slope (mA)
+   * - typ, 0.3 V
+     - 17.39
+     - 17.51
+     - 0.175
+     - 0.177
+   * - typ, 0.6 V
+     - 0.02
+     - 0.43
+     - 0.184
+     - 0.200
+   * - typ, 0.9 V
+     - 0.99
+     - 1.64
+     - 0.184
+     - 0.191
+   * - slow, 0.3 V
+     - 3.07
+     - 4.69
+     - 0.191
+     - 0.189
+   * - slow, 0.6 V
+     - -13.10
+     - -12.66
+     - 0.207
+     - 0.230
+   * - slow, 0.9 V
+     - -9.50
+     - -9.00
+     - 0.204
+     - 0.201
+
+spe_ps agrees within 0.5 ps: 17.39 against 17.51 ps at typ and 13.10 against 12.66 ps at slow. The
+zero at one control voltage differs by up to 0.65 ps at typ and 1.6 ps at slow (0.3 V, where the
+charge bends most over the three cycles). The steady runs put the slope at 0.6 V 8 to 10 % above the
+bench's, and their spread at slow is 18 % (0.3 V against 0.6 V) against the bench's 8 %. The cause
+was not isolated. A phase error held over many cycles leaves ``vdum`` a charge that the amplifier
+answers by moving the up current, which would raise the charge of later cycles.
+
+With ``vcp`` held at its voltage through 1 Ohm the same bench had given a zero 2 ps earlier and a
+slope 14 % higher at 0.3 V and typ (steady runs at code 0), and a slope spread of 10.6 % at slow and
+code 7, against 23.5 % with the filter. So the filter moves both figures at the ends of the range.
+
+.. list-table:: CPU seconds of one pump bench run without mismatch, one run at a time on a shared machine with a load of about 6 (scratch runs)
    :header-rows: 1
 
    * - corner
-     - spe_ps
-     - low / mid / high (ps)
-     - ripple_mv
-     - icp_up_ma / icp_dn_ma
-     - reset_ps
+     - first cut (commit 21c20d2)
+     - this design (commit 691f44a)
    * - typ
-     - 9.7
-     - 9.7 / 5.6 / 2.1
-     - 0.86
-     - 0.949 / 0.955
-     - 177
+     - 71.7
+     - 34.5
    * - slow
-     - 11.8
-     - 11.8 / 9.4 / 1.9
-     - 1.78
-     - 1.090 / 1.103
-     - 248
+     - 74.6
+     - 45.8
    * - fast
-     - 11.0
-     - 11.0 / 4.8 / 2.2
-     - 1.65
-     - 0.920 / 0.927
-     - 124
-   * - cold
-     - 6.6
-     - 3.9 / 6.6 / 3.7
-     - 1.09
-     - 0.548 / 0.562
-     - 239
-   * - hot
-     - 19.2
-     - 19.2 / 8.5 / 3.4
-     - 2.00
-     - 1.602 / 1.621
-     - 156
+     - 64.0
+     - 43.4
 
-The pump current follows bias_gen's output, which is 50.8 uA at typ, 62.3 at slow, 46.8 at fast,
-31.6 at cold and 87.0 at hot (scratch operating point of bias_gen with diode loads). With an ideal 50 uA bias at typical, 35 uA gave spe_ps 11.4 and 65 uA gave 14.2 (pump
-bench, earlier sizes with a 2 pF source-gate capacitor).
-
-Mismatch runs ten samples at each corner in CI. In the CI run of 2026-12-20 (commit "Pump runs
-unchanged in preset, C1 at 120 pF") the row static_phase_error was met at all three: the largest
-spe_ps was 41.1 ps at typ, 48.5 ps at slow and 40.3 ps at fast (sample 7 each time, at 0.3 V). The
-row pump_release was met with 4.3, 3.8 and 4.7 ps, and the largest reset overlap was 190, 265 and
-133 ps. Before the preset change the largest spe_ps was 41.0, 42.4 and 44.1 ps; removing devices
-reorders the mismatch draws, so the samples are not the same circuits. The detector dominates: with the pump's switch-gate loads alone, its up-minus-down pulse
-width has a standard deviation of 9.5 ps over 12 seeds (scratch deck, typ), shared about equally by
-the input gates and latches, the output gates and the output stages. Widening those gates four
-times and the stages three times brought it to 7.0 ps at 0.44 mA of detector current; this was not
-adopted.
-
-.. list-table:: Pump current in mA by code, dc with an ideal 50 uA bias (scratch dc deck)
-   :header-rows: 1
-
-   * - code
-     - typ 0.3 / 0.6 / 0.9 V
-     - slow 0.6 V
-     - fast 0.6 V
-   * - 0
-     - 0.591 / 0.662 / 0.674
-     - 0.636
-     - 0.696
-   * - 3
-     - 0.850 / 0.943 / 0.960
-     - 0.902
-     - 0.994
-   * - 7
-     - 1.184 / 1.301 / 1.325
-     - 1.238
-     - 1.376
-
-The steps at 0.6 V and typical are 0.091 to 0.095 mA, and code 7 is 4 % short of 1.35 mA because of
-the down switch's drop. At 0.3 V the sink is partly in triode and gives 10 % less.
-
-Up and down currents match within 0.6 % from 0.3 to 0.9 V at typ, slow, fast and cold for codes 3
-and 7, except 1.7 % at slow, code 7 and 0.9 V, and 1.5 % at hot, code 3 and 0.9 V. The replica
-node follows ``vcp`` within 9 mV (scratch dc deck, static switches). At slow, code 7 and 0.9 V the
-source node is at 1.041 V: MPU has 0.10 V and MSU 0.14 V, and the amplifier holds the source gate at
-0.32 V.
-
-Near the zero offset the pump charge rises 0.7 to 1.4 fC per ps of offset, against 0.95 mA of dc
-current: about 0.73 at 0.3 V, 1.2 at 0.6 V and 1.1 at 0.9 V at typical (pump bench sweeps, typ, slow
-and fast). The switching edges, not the dc current, set the gain for small phase errors.
-
-Preset was run with the detector clocked at 200 and 190 MHz, code 3, and ``vcp`` started at 0.3 or
-0.9 V (scratch deck, ideal 50 uA bias). 100 ns after preset rises, the mean of ``vctrl`` over a
-reference cycle is within 3.3 mV of a 0.6 V ``vref`` at typ, slow and fast, from either end. The
-switches' gate charge leaves 11 to 16 mV peak to peak on ``vctrl`` while the detector runs. A 0.9 V
-``vref`` is reached within 9 mV at typ and fast and 23 mV at slow by 100 ns, and 0.3 V within 1 mV.
+The ten-seed runs (two at a time) took 29 to 48 CPU-seconds a seed. The bench simulates 75 ns in
+five ngspice runs, against 215 ns in six for the first cut. Each run costs about 1.4 s to load the
+models and find its operating point, and the 0.3 V sweep is run a second time at every corner
+because its zero lies more than 8 ps from the 0.6 V zero.
 
 Design failures
 ---------------
+These were met while cutting the pump and detector to 102 devices.
+
+- With the amplifier holding ``vdum`` through the up source and fast compensation (1 pF Miller
+  capacitor, 2 pF on ``vdum``), the up current followed the dummy node within a pulse. The long
+  pulses of the current run read 0.80 mA up against 0.42 mA down, and the charge slope at code 3
+  rose by about 40 % (pump bench, typ). A slow loop fixed it: the output stage at an eighth of the diode loads,
+  5 pF Miller, 10 pF on ``pgate`` and 20 pF on ``vdum``.
+- With 10 kOhm and 4 pF between the amplifier and the source gate, as in the first cut, the loop
+  did not settle, and ``vdum`` wandered by 100 mV over 13 ns (pump bench, typ). The source gate now
+  sits on the amplifier output with CC and CG.
+- Output mirrors of 0.5 um width against diodes of 4 um fingers left ``vdum`` 30 mV below ``vcp``,
+  because narrow devices do not mirror by width (scratch sweep, typ). Every mirror now uses one
+  finger width.
+- Two output stages a side, with the dummy switch driven one stage before the main one, made both
+  steering switches of a side briefly off at every pulse. The static phase error then ran from 12 ps
+  at 0.3 V to 53 ps at 0.9 V at typ (pump bench, code 3). The pass-gate paths came back.
+- With equal input inverters (n 1 / p 2 um) the zero lay 24 ps early at typ and 33 ps early at
+  slow, because the tspc stage's edge is slower than the reference's, more so at slow (pump bench,
+  code 3). Input gates of 2 um and a 2 um NMOS in the fb inverter brought it to 11 ps at typ and
+  14 ps at slow, and a 4 um PMOS in the ref inverter to 5 ps at typ.
+- Sink fingers of 6 by 2 um, in weak inversion, lost 12 % of their current at 0.3 V against 0.6 V
+  through drain-induced barrier lowering, and 2 by 4 um fingers lost 13 % at slow through headroom
+  (scratch dc sweeps of one finger, pump bench). 1.5 by 2 um fingers lose 5 % at typ and 9 % at slow.
+- A 12 um down switch left the slope at code 7, slow and 0.3 V 14 % below that at 0.6 V (pump bench
+  at commit 5665e84, which held vcp in its sweeps). At 20 um it is 10 %, and the static phase error at code 0 and 0.3 V rose by 5 ps
+  at typ from the larger switch's charge.
+- The preset pass gate's PMOS at twice the NMOS put 7.6 fC into ``vcp`` at release, 41 ps of
+  release error at cold with its 0.19 mA (pump bench, code 3). Equal widths gave 20 ps there and 6 ps
+  at typ.
+- The pump bench with the filter on ``vcp`` and cycles of ±40 ps moved ``vcp`` by up to 30 mV a
+  cycle, and with the fast loop each cycle's charge carried 2 to 5 fC of the last (pump bench,
+  typ). Holding ``vcp`` cured that, but it left out the filter's own dynamics, which move the zero at
+  0.3 V by 2 ps and the slope by 14 % (steady runs, typ). With the slow loop and ±20 ps cycles about
+  the zero the filter stays on ``vcp``.
+- Cycles at one phase alternated by 2.9 fC at code 3 with the state of the logic flops (pump bench,
+  typ), so a sweep of one cycle a phase read it as 2 to 4 ps of phase. The bench fits the alternating
+  part.
+- The tspc stage's first edge out of its initial condition came 6 to 12 ps later than the following
+  ones, which put the first two cycles of a sweep out of order at cold and added about 28 ps to the
+  release error there (pump bench). The stage now toggles once before its first measured edge.
+- ``option noopiter`` saved 100 iterations an operating point but made gmin stepping fail in the
+  release run at cold (pump bench). It was taken out.
+
+The first cut met these.
 
 - A PMOS source mirrored from the bias gave 0.56 mA up against 0.83 mA down at slow, 0.9 V and
-  code 7 (scratch dc deck), because 1.14 V leaves it no headroom. The replica loop replaced the
-  mirror.
-- With the up source's gate tied to the amplifier, the switching kicks of ``src_up`` moved it by
-  30 mV and the charge per cycle was still drifting after eight cycles (pump bench, typ). The pass
-  gate and the capacitor on the source gate fixed it, and raising that capacitor from 2 to 4 pF took
-  the typical error at 0.3 V from 13.1 to 9.7 ps.
+  code 7 (scratch dc deck), because 1.14 V leaves it no headroom. A replica loop replaced the
+  mirror, and the amplifier on the dummy node now does its work.
 - Four weak inverters in the reset path gave 550 ps of overlap. Two minimum inverters gave a 100 ps
-  internal pulse that the output stages lost, a dead zone at typical. Larger output gates and a
-  stronger reset driver gave 177 ps.
-- In preset the first design held ``vrep`` and let ``vcp`` sag 17 mV across the pass gate while C1
-  charged, and detector pulses moved ``vcp`` by 150 mV through the dummy short. The amplifier now
-  reads ``vcp`` in preset, and the main currents are switched off.
-- The preset of the first design, with the main currents off and the source gate parked at vdd
-  behind CG, recovered in tens of nanoseconds after release while the sink recovered at once, so the
-  whole loop saw a pump that sank current on every up pulse (loop bench, typ). The pump now runs
-  unchanged in preset, the detector is held in reset, and a pass gate ties ``vcp`` to ``vref``. The
-  row pump_release guards it.
+  internal pulse that the output stages lost, a dead zone at typical.
+- In preset the first design held the replica node and let ``vcp`` sag 17 mV across the pass gate
+  while C1 charged. The preset of the second design, with the main currents off and the source gate
+  parked at vdd, recovered in tens of nanoseconds after release while the sink recovered at once, so
+  the loop saw a pump that sank current on every up pulse (loop bench, typ). The pump now runs
+  unchanged in preset, the detector is held in reset, and a pass gate ties ``vcp`` to ``vref``.
 - The first preset NOR doubled the reset driver's PMOS to 8 um, which loaded the first reset inverter
-  and lengthened the reset overlap from about 177 to 230 ps at typ; the worst static phase error over
-  ten seeds rose to 48.7 ps (pump bench, typ). MPD2 went back to 4 um with the series MPD3 at 8 um,
-  which gave 164 to 190 ps and 40.7 ps.
+  and lengthened the reset overlap from about 177 to 230 ps at typ. D2 went back to 4 um with the
+  series D3 at 8 um.
 - A series switch to turn the main sink off in preset cost 16 % of the pump current through source
-  degeneration (pump bench, typ). Gate switching replaced it.
-- Minimum pass gates on the sink gates let the dummy node's swing after long pulses raise the down
-  current in the held run by 10 % (pump bench, typ). Wider pass gates brought the
-  up and down currents within 1.2 %.
+  degeneration (pump bench, typ).
 - At the fast corner the operating point started the detector with both outputs asserted, one cycle
-  out of step. The bench now sets the latch nodes by initial conditions and checks each measured cycle.
+  out of step. The bench sets the latch nodes by initial conditions and checks each measured cycle.
 - ngspice failed with a time step too small at the end of some runs when the maximum step divided
   the run. The bench uses a maximum step of 19.7 ps.
 
 Not run
 -------
 
-The pump bench stands a capacitor in for the varactors on ``vctrl`` and gate loads for the tspc_div2
-on ``refb``; the whole loop with these cells is run by the loop bench (loop notes). Noise was not
-simulated.
+The bench stands a capacitor in for the varactors on ``vctrl``. The loop's settled phase error was
+not compared with ``pump::error_at`` at the loop's own control voltage, and the loop bench was not
+run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
+not simulated, and the pump's supply current at cold and hot was not measured.
