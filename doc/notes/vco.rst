@@ -436,10 +436,14 @@ ILFD tracking
 
 ilfd_core carries the same varactor change, M12 and M13 beside its M9 and M10, and its fixed C3
 shrank from 11.83 to 9.99 um square by the same capacitance as C4, which keeps its trimmed code near
-16. The ilfd bench (``signoff sim``, schematic) reads track_margin_pct = 4.0 % at typ with the
-plateau from code 8 to 25 and the trim at 17, and 4.5 % with coil Q at 10 and at 12 (trim at 16).
-At slow (coil Q at 10) it reads 2.5 % with the plateau from code 10 to 21, the trim at 16 and a
-lock range of 2.75 %.
+16. The ilfd bench as it stood before the ILFD's faster bench (``signoff sim``, schematic) read
+track_margin_pct = 4.0 % at typ with the plateau from code 8 to 25 and the trim at 17, 4.5 % with
+coil Q at 10 and at 12 (trim at 16), and 2.5 % at slow with Q at 10 (plateau 10 to 21, trim at 16,
+lock range 2.75 %). The faster ilfd bench reads 4 % at typ (plateau 8 to 24, trim at 16). At slow it
+stops at offset code 10, between the unlocked code 8 and the locked code 12, because the first TSPC
+stage gives no edge in its 5 ns window while the ILFD output swings only from 0.07 to 0.78 V. The
+same bench passes at slow with the first-cut varactor (ILFD notes), so the new varactor moves the
+ILFD at the lock edge of the slow corner, and this case is open.
 
 Accuracy of the sweep
 ~~~~~~~~~~~~~~~~~~~~~
