@@ -1,15 +1,30 @@
-# loop bench: the whole transistor loop from preset codes and a phase error
+# loop bench: the blocks at the operating point, the loop from a phase error, and the model on the same start
 
+source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] loop_measure.tcl]
 
 namespace eval loop {
     variable fref 200e6
     variable ratio 32
+    variable target 6.4e9
     variable start_error 250e-12
     variable cycles 80
     variable settle 12e-9
     # 50 steps a period at 6.45 GHz
     variable step 3.1e-12
+
+    # ten cycles on transistors from lock: fb late by more than the static phase error
+    # of any corner, so that the correction has a direction to read
+    variable short_error 50e-12
+    variable short_cycles 10
+
+    # settling run: the leaves of the detector, pump, filter and bias, with the
+    # oscillator and dividers behavioural up to the last flop of the chain
+    variable stand_in_settle 9e-9
+    variable stand_in_step 19.7e-12
+    variable clock_edge 50e-12
+    variable clock_ohm 100
+    variable check_limit 0.5e-12
 }
 
 proc loop::bits {value count prefix} {
@@ -19,12 +34,6 @@ proc loop::bits {value count prefix} {
         lappend lines "r$prefix$i $level $prefix$i 1k"
     }
     return [join $lines \n]
-}
-
-proc loop::note {text} {
-    set fh [open [file join [hokan::workdir] progress.log] a]
-    puts $fh "[clock format [clock seconds] -format %T] $text"
-    close $fh
 }
 
 # start-up kick: ngspice has no noise, so a symmetric tank never leaves its
@@ -39,175 +48,94 @@ proc loop::kick {nodes} {
     return [join $lines \n]
 }
 
-# the oscillator section alone: vco with its loads, ilfd and first divider
-proc loop::oscillator_deck {band offset vctrl stop} {
-    variable step
-    return "[hokan::head {* loop bench oscillator section} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
-vdd vdd 0 {vdd}
-[bits 1 1 pd_n]
-[bits $band 4 band]
-[bits $offset 5 offset]
-vtune tune 0 $vctrl
-xr3 tune vctrl 0 rppd w=1u l=3.6u b=0
-xbias vdd 0 pd_n0 ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
-xosc vdd 0 vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 ib_vco ib_ilfd ib_buf pd_n0 lo_p lo_n tankp tankn itankp itankn iout div1 pll_osc
-xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
-xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
-[kick {tankp itankp}]
-.tran 1p $stop 0 $step
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata oscillator.dat v(tankp) v(tankn) v(iout)
-.endc
-.end"
+# block runs
+
+# the model bench's block runs, with the vco's tuning curve taken in the operating band
+# alone; returns the operating point and the plant file's path
+proc loop::blocks {} {
+    variable target
+    variable fref
+    variable ratio
+    set filter [model::part filter {model::measure_filter}]
+
+    # operating band and its tuning curve
+    array unset model::probes
+    set band [lindex [model::part band_search {model::search_bands model::probe [list $target]}] 0 0]
+    set curves [model::part staircase {model::staircase [list $band] [dict get $filter r3_ohm]}]
+    set levels $model::levels
+    set frequencies [dict get $curves $band freq_hz]
+    set vctrl [model::operating_vctrl $levels $frequencies $target]
+    set windows [dict get $curves $band windows]
+    set c3 [model::bracket_capacitance $windows $vctrl]
+    set swing [model::window_value $windows amplitude $vctrl]
+    set common [model::window_value $windows common $vctrl]
+    lassign [model::part tank {model::tank_impedance $band $vctrl}] resistance
+
+    # detector and pump at the band's code
+    set table [model::read_icp_table [file join $hokan::root model icp_table.txt]]
+    set code [dict get $table $band]
+    set sweeps [model::part pump_sweeps {model::pump_sweeps $code $c3}]
+    set currents [model::part pump_currents {sink_currents}]
+    set zero [model::interpolate $model::controls [dict get $sweeps zeros] $vctrl]
+    set ripple [model::part ripple {model::ripple $code $vctrl $c3 $zero [dict get $sweeps parity] [dict get $sweeps delay]}]
+
+    # ilfd trim and lock edges at the operating point
+    set source [list $swing $common $resistance]
+    set trimmed [model::part ilfd_trim {model::trim [list model::code_run $band $vctrl $source $target]}]
+    set offset [dict get $trimmed code]
+    lassign [model::part ilfd_edges {model::lock_edges [list model::edge_run $band $vctrl $source $target $offset] \
+        $target $offset [dict get $trimmed held_low] [dict get $trimmed held_high]}] lock_low lock_high
+    lassign [model::ilfd_figures $target $lock_low $lock_high] half_range detuning
+
+    dict set filter c3_f $c3
+    set plant [dict create corner [hokan::corner] fref_hz $fref divide $ratio filter $filter \
+        vco [dict create bands [dict create $band [dict create vctrl_v $levels freq_hz $frequencies]]] \
+        pump [dict create code $code vcp_v $model::controls phase_s [dict get $sweeps phase_s] \
+            charge_c [dict get $sweeps charge_c] codes {0 1 2 3 4 5 6 7} current_a $currents] \
+        icp_table $table \
+        ilfd [dict create band $band code $offset input_hz $target lock_low_hz $lock_low lock_high_hz $lock_high] \
+        ripple [dict create vctrl_v $vctrl fundamental_v $ripple] \
+        operating_point [dict create band $band vctrl_v $vctrl]]
+    set path [file join [hokan::workdir] plant.json]
+    set fh [open $path w]
+    puts $fh [model::plant_text $plant]
+    close $fh
+
+    return [dict create plant $path band $band vctrl $vctrl offset $offset code $code c3 $c3 \
+        levels $levels frequencies $frequencies zero $zero \
+        corner [expr {sqrt($half_range * $half_range - $detuning * $detuning)}] \
+        plateau_low [dict get $trimmed low] plateau_high [dict get $trimmed high]]
 }
 
-# one oscillator-section run: vco frequency, and whether the ilfd divides it
-# exactly by two; a run for the vco alone is shorter, since the ilfd needs
-# several nanoseconds more to pull in
-proc loop::oscillator {band offset vctrl {ilfd 1}} {
-    set stop [expr {$ilfd ? 16e-9 : 10e-9}]
-    hokan::run oscillator [oscillator_deck $band $offset $vctrl $stop]
-    set data [hokan::columns [file join [hokan::workdir] oscillator.dat]]
-    set time [dict get $data time]
-    set tank [lmap p [dict get $data v(tankp)] n [dict get $data v(tankn)] {expr {$p - $n}}]
-    set from [expr {$stop / 2}]
-    set vco [measure::frequency $time $tank 0 $from]
-    set out [dict get $data v(iout)]
-    set mid [expr {([measure::worst_high $out] + [measure::worst_low $out]) / 2}]
-    set half [measure::frequency $time $out $mid $from]
-    set locked [expr {$ilfd && abs(2 * $half / $vco - 1) < 2e-4}]
-    note "band $band offset $offset vctrl [format %.3f $vctrl]: vco [format %.4f [expr {$vco / 1e9}]] GHz, ilfd [format %.4f [expr {$half / 1e9}]] GHz, locked $locked"
-    return [list $vco $half $locked]
+# the pump's current of every code at each control voltage, from the sink's runs of the
+# model bench's held currents; the source is regulated to the sink through the dummy
+# branch, so with its steering switch held on it runs to its rail (1.8 mA at 0.6 V, typ)
+# and the mean of the two held currents overstates the pump about sevenfold
+proc loop::sink_currents {} {
+    model::pump_currents
+    set rows {}
+    for {set code 0} {$code < 8} {incr code} {
+        set path [file join [hokan::workdir] current_${code}_down.dat]
+        lappend rows [lmap i [model::held_currents $path $model::controls] {expr {-$i}}]
+    }
+    return $rows
 }
 
-# band at 0.6 V nearest the target, by a binary search and a look at the next band up
-proc loop::find_band {target} {
-    set band 0
-    set measured [dict create]
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set try [expr {$band | (1 << $bit)}]
-        set f [lindex [oscillator $try 16 0.6 0] 0]
-        dict set measured $try $f
-        if {$f <= $target} {
-            set band $try
+# local gain of the tuning curve on the interval that holds v, in Hz/V
+proc loop::local_gain {levels frequencies v} {
+    set gains [model::local_gains $levels $frequencies]
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        if {$v <= [lindex $levels $i]} {
+            break
         }
     }
-    if {![dict exists $measured $band]} {
-        dict set measured $band [lindex [oscillator $band 16 0.6 0] 0]
-    }
-    if {$band < 15} {
-        set up [expr {$band + 1}]
-        if {![dict exists $measured $up]} {
-            dict set measured $up [lindex [oscillator $up 16 0.6 0] 0]
-        }
-        if {abs([dict get $measured $up] - $target) < abs([dict get $measured $band] - $target)} {
-            set band $up
-        }
-    }
-    return [list $band [dict get $measured $band]]
+    return [lindex $gains [expr {min($i, [llength $gains]) - 1}]]
 }
 
-# one secant step from two points of the tuning curve toward the target;
-# returns the new control voltage, kept inside 0.25 to 0.95 V, and the slope in Hz/V
-proc loop::secant {v0 f0 v1 f1 target} {
-    foreach x [list $v0 $f0 $v1 $f1 $target] {
-        if {![string is double -strict $x]} {
-            error "secant got a non-number ($x)"
-        }
-    }
-    if {abs($v1 - $v0) < 1e-6} {
-        error "secant needs two different control voltages, got $v0 twice"
-    }
-    set gain [expr {($f1 - $f0) / ($v1 - $v0)}]
-    if {$gain <= 0} {
-        error "the oscillator does not tune upward between [format %.3f $v0] and [format %.3f $v1] V"
-    }
-    set v [expr {$v1 + ($target - $f1) / $gain}]
-    return [list [expr {min(0.95, max(0.25, $v))}] $gain]
-}
+# whole transistor loop
 
-# control voltage for the target in one band, by two secant steps, and the
-# local gain of the oscillator in Hz/V near that voltage
-proc loop::find_vctrl {band f06 target} {
-    set v1 [expr {$target > $f06 ? 0.75 : 0.45}]
-    set f1 [lindex [oscillator $band 16 $v1 0] 0]
-    set v2 [lindex [secant 0.6 $f06 $v1 $f1 $target] 0]
-    if {abs($v2 - $v1) < 1e-3} {
-        return [secant 0.6 $f06 $v1 $f1 $target]
-    }
-    set f2 [lindex [oscillator $band 16 $v2 0] 0]
-    return [secant $v1 $f1 $v2 $f2 $target]
-}
-
-# pump code that holds icp times kvco near 1 mA times 150 MHz/V
-proc loop::icp_code {gain} {
-    if {![string is double -strict $gain] || $gain <= 0} {
-        error "no oscillator gain to set the pump from: $gain"
-    }
-    set current [expr {1e-3 * 150e6 / $gain}]
-    set code [expr {round(($current - 0.65e-3) / 0.1e-3)}]
-    return [expr {min(7, max(0, $code))}]
-}
-
-# offset trim at the operating point: codes 12, 16 and 20, then every fourth
-# code farther out on each side while the one inside it locked (every one when
-# none of the three did), the span of the codes that lock, and the locked code
-# nearest the middle of that span, since a single code inside the span may fail
-# where the bank's binary steps meet
-proc loop::trim_offset {band vctrl} {
-    set tried [dict create]
-    foreach code {12 16 20} {
-        dict set tried $code [lindex [oscillator $band $code $vctrl] 2]
-    }
-    if {![dict get $tried 12] && ![dict get $tried 16] && ![dict get $tried 20]} {
-        foreach code {8 24 4 28 0} {
-            dict set tried $code [lindex [oscillator $band $code $vctrl] 2]
-        }
-    } else {
-        foreach {start direction} {12 -4 20 4} {
-            set code $start
-            while {[dict get $tried $code] && $code + $direction >= 0 && $code + $direction <= 31} {
-                incr code $direction
-                dict set tried $code [lindex [oscillator $band $code $vctrl] 2]
-            }
-        }
-    }
-    set locked [lsort -integer [dict keys [dict filter $tried value 1]]]
-    if {![llength $locked]} {
-        error "the ilfd locks at no fourth offset code in band $band at [format %.3f $vctrl] V"
-    }
-    set low [lindex $locked 0]
-    set high [lindex $locked end]
-    foreach code [near_codes [expr {($low + $high) / 2}] $low $high] {
-        if {[dict exists $tried $code]} {
-            if {[dict get $tried $code]} {
-                return [list $code $low $high]
-            }
-        } elseif {[lindex [oscillator $band $code $vctrl] 2]} {
-            return [list $code $low $high]
-        }
-    }
-    error "the ilfd locks at no code between $low and $high in band $band at [format %.3f $vctrl] V"
-}
-
-# codes from the middle outward, alternately below and above, inside low to high
-proc loop::near_codes {middle low high} {
-    set codes [list $middle]
-    for {set step 1} {$step <= $high - $low} {incr step} {
-        foreach code [list [expr {$middle - $step}] [expr {$middle + $step}]] {
-            if {$code >= $low && $code <= $high} {
-                lappend codes $code
-            }
-        }
-    }
-    return $codes
-}
-
-# the whole loop: preset holds vctrl while the oscillators and dividers start,
-# then the loop is released one nanosecond before a reference edge
+# preset holds vctrl while the oscillators and dividers start, then the loop is
+# released one nanosecond before a reference edge
 proc loop::pll_deck {band offset icp vctrl ref_delay release stop} {
     variable fref
     variable step
@@ -231,6 +159,7 @@ xpll vdd 0 ref pd_n0 preset vref band3 band2 band1 band0 offset4 offset3 offset2
 [kick {xpll.tankp xpll.itankp}]
 .tran 1p $stop 0 $step
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
@@ -245,93 +174,392 @@ proc loop::edges {data name {start 0.0}} {
     return [lmap t [measure::crossings [dict get $data time] $values $level rise] {expr {$t >= $start ? $t : [continue]}}]
 }
 
-proc loop::main {} {
-    variable fref
-    variable ratio
-    variable start_error
-    variable cycles
-    variable settle
-    set target [expr {$ratio * $fref}]
-    set period [expr {1.0 / $fref}]
-
-    # operating point from short runs of the oscillator section
-    lassign [find_band $target] band f06
-    lassign [find_vctrl $band $f06 $target] vctrl gain
-    lassign [trim_offset $band $vctrl] offset locked_low locked_high
-    set icp [icp_code $gain]
-
-    # feedback phase while preset holds the loop open
-    hokan::run settle [pll_deck $band $offset $icp $vctrl 0 1 $settle]
-    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
-    set fb [edges $data v(xpll.fb) [expr {$settle - 3 * $period}]]
-    if {[llength $fb] < 2} {
-        error "the dividers give no feedback edges after [expr {$settle * 1e9}] ns of preset"
-    }
-    set edge [lindex $fb end]
-
-    # reference edges start_error ahead of the feedback edges
-    set first [expr {$edge - $start_error}]
-    set ref_delay [expr {fmod($first, $period)}]
-    set release [expr {$first - 1e-9}]
-    set stop [expr {$first + $cycles * $period - 0.5e-9}]
-    hokan::run loop [pll_deck $band $offset $icp $vctrl $ref_delay $release $stop]
-    analyse [hokan::columns [file join [hokan::workdir] loop.dat]] $release
-    puts "band = $band"
-    puts "offset = $offset"
-    puts "locked_low = $locked_low"
-    puts "locked_high = $locked_high"
-    puts "vctrl_preset_v = [format %.4f $vctrl]"
-    puts "kvco_mhz_v = [format %.1f [expr {$gain / 1e6}]]"
-    puts "icp_code = $icp"
+proc loop::falling {data name {start 0.0}} {
+    set values [dict get $data $name]
+    set level [expr {([measure::worst_high $values] + [measure::worst_low $values]) / 2}]
+    return [lmap t [measure::crossings [dict get $data time] $values $level fall] {expr {$t >= $start ? $t : [continue]}}]
 }
 
-# figures of one whole-loop run
-proc loop::analyse {data release} {
-    variable cycles
-    variable ratio
+# the last feedback edge of a run with preset held, from the data file of the run
+proc loop::preset_edge {path name from} {
+    set data [hokan::columns $path]
+    set fb [edges $data $name $from]
+    if {[llength $fb] < 1} {
+        error "the feedback divider gives no edge after [format %.1f [expr {$from * 1e9}]] ns of preset"
+    }
+    return [lindex $fb end]
+}
+
+# reference delay, release and stop of a run whose first reference edge leads the
+# feedback edge by error and which then runs for count cycles; the source starts its
+# 50 ps ramp half of it ahead of the edge, so that the edge falls at its middle
+proc loop::placement {edge error count} {
     variable fref
     set period [expr {1.0 / $fref}]
-    set time [dict get $data time]
-    set stop [lindex $time end]
+    set first [expr {$edge - $error}]
+    return [list [expr {fmod($first - 25e-12, $period)}] [expr {$first - 1e-9}] [expr {$first + $count * $period - 0.5e-9}]]
+}
 
-    set ref [edges $data v(ref) $release]
-    set fb [edges $data v(xpll.fb)]
-    set errors [lrange [phase_errors $ref $fb] 0 [expr {$cycles - 1}]]
-    if {[llength $errors] < $cycles} {
-        error "the run holds [llength $errors] reference cycles, not $cycles"
+# phase errors of count reference cycles from the release, with the edges they came from
+proc loop::errors_from {data ref_name fb_name release count} {
+    set ref [edges $data $ref_name $release]
+    set fb [edges $data $fb_name]
+    set errors [lrange [phase_errors $ref $fb] 0 [expr {$count - 1}]]
+    if {[llength $errors] < $count} {
+        error "the run holds [llength $errors] reference cycles, not $count"
     }
-    set tank [lmap p [dict get $data v(xpll.tankp)] n [dict get $data v(xpll.tankn)] {expr {$p - $n}}]
-    set vco [measure::crossings $time $tank 0 rise]
-    set fb_run [lmap t $fb {expr {$t >= $release ? $t : [continue]}}]
-    set tail_from [expr {$stop - 20 * $period}]
-    set current [measure::average $time [dict get $data i(vdd)] $tail_from $stop]
+    return [list $errors [lrange $ref 0 [expr {$count - 1}]] $fb]
+}
 
-    # per-cycle record for the lock-transient plot
-    set fh [open [file join [hokan::workdir] loop_cycles.csv] w]
+proc loop::write_cycles {path refs errors} {
+    set fh [open $path w]
     puts $fh "cycle,ref_ns,error_ps"
     set cycle 0
-    foreach t [lrange $ref 0 [expr {$cycles - 1}]] e $errors {
+    foreach t $refs e $errors {
         puts $fh "$cycle,[format %.4f [expr {$t * 1e9}]],[format %.3f [expr {$e * 1e12}]]"
         incr cycle
     }
     close $fh
+}
+
+# vco edges and the feedback edges after the release, for the slip count
+proc loop::slip_count {data fb release} {
+    variable ratio
+    set time [dict get $data time]
+    set tank [lmap p [dict get $data v(xpll.tankp)] n [dict get $data v(xpll.tankn)] {expr {$p - $n}}]
+    set vco [measure::crossings $time $tank 0 rise]
+    set fb_run [lmap t $fb {expr {$t >= $release ? $t : [continue]}}]
+    return [slips $fb_run $vco $ratio]
+}
+
+# power and the logic clocks' edge gap over [from, stop]
+proc loop::tail_figures {data from} {
+    set time [dict get $data time]
+    set stop [lindex $time end]
+    set current [measure::average $time [dict get $data i(vdd)] $from $stop]
+    set logic [edges $data v(clk_logic) $from]
+    set half [concat [edges $data v(fb_half) $from] [falling $data v(fb_half) $from]]
+    return [list [expr {-$current * $::env(SIGNOFF_VDD)}] [edge_gap $logic $half]]
+}
+
+# fb phase while preset holds the loop open, then the run from that start
+proc loop::whole_run {point error count} {
+    variable settle
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set band [dict get $point band]
+    set offset [dict get $point offset]
+    set code [dict get $point code]
+    set vctrl [dict get $point vctrl]
+    hokan::run preset [pll_deck $band $offset $code $vctrl 0 1 $settle]
+    set edge [preset_edge [file join [hokan::workdir] loop.dat] v(xpll.fb) [expr {$settle - 3 * $period}]]
+    lassign [placement $edge $error $count] ref_delay release stop
+    hokan::run loop [pll_deck $band $offset $code $vctrl $ref_delay $release $stop]
+    return [list [hokan::columns [file join [hokan::workdir] loop.dat]] $release]
+}
+
+# the whole loop for the full run; returns the phase errors
+proc loop::whole_loop {point} {
+    variable cycles
+    variable fref
+    set period [expr {1.0 / $fref}]
+    lassign [whole_run $point $loop::start_error $cycles] data release
+    lassign [errors_from $data v(ref) v(xpll.fb) $release $cycles] errors refs fb
+    write_cycles [file join [hokan::workdir] loop_cycles.csv] $refs $errors
+    set time [dict get $data time]
+    set tail_from [expr {[lindex $time end] - 20 * $period}]
+    lassign [tail_figures $data $tail_from] power gap
 
     puts "lock_cycles = [lock_cycles $errors]"
-    puts "slips = [slips $fb_run $vco $ratio]"
+    puts "slips = [slip_count $data $fb $release]"
     set settled [settled_value $errors]
     if {$settled ne ""} {
         puts "settled_ps = [format %.2f [expr {$settled * 1e12}]]"
     }
     puts "start_error_ps = [format %.1f [expr {[lindex $errors 0] * 1e12}]]"
-    puts "power_mw = [format %.3f [expr {-$current * $::env(SIGNOFF_VDD) * 1e3}]]"
-    set logic [edges $data v(clk_logic) $tail_from]
-    set half [concat [edges $data v(fb_half) $tail_from] [falling $data v(fb_half) $tail_from]]
-    puts "edge_gap_ns = [format %.3f [expr {[edge_gap $logic $half] * 1e9}]]"
-    puts "vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(xpll.vctrl)] $tail_from $stop]]"
+    puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
+    puts "edge_gap_ns = [format %.3f [expr {$gap * 1e9}]]"
+    puts "vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(xpll.vctrl)] $tail_from [lindex $time end]]]"
+    return $errors
 }
 
-proc loop::falling {data name {start 0.0}} {
-    set values [dict get $data $name]
-    set level [expr {([measure::worst_high $values] + [measure::worst_low $values]) / 2}]
-    return [lmap t [measure::crossings [dict get $data time] $values $level fall] {expr {$t >= $start ? $t : [continue]}}]
+# ten cycles on transistors from lock: the slip count and the sign of the correction
+proc loop::short_run {point} {
+    variable short_error
+    variable short_cycles
+    variable fref
+    set period [expr {1.0 / $fref}]
+    lassign [whole_run $point $short_error $short_cycles] data release
+    lassign [errors_from $data v(ref) v(xpll.fb) $release $short_cycles] errors refs fb
+    write_cycles [file join [hokan::workdir] ten_cycles.csv] $refs $errors
+
+    set time [dict get $data time]
+    set vctrl [dict get $data v(xpll.vctrl)]
+    set before [measure::average $time $vctrl [expr {$release - $period}] $release]
+    set during [measure::average $time $vctrl [lindex $refs 0] [lindex $refs end]]
+    set start [lindex $errors 0]
+    set change [expr {[mean [lrange $errors end-2 end]] - $start}]
+    lassign [tail_figures $data [lindex $refs 0]] power gap
+
+    puts "slips = [slip_count $data $fb $release]"
+    puts "correction_sign = [correction_sign $start $change [expr {$during - $before}]]"
+    puts "ten_cycle_start_error_ps = [format %.1f [expr {$start * 1e12}]]"
+    puts "ten_cycle_error_change_ps = [format %.2f [expr {$change * 1e12}]]"
+    puts "ten_cycle_vctrl_change_mv = [format %.3f [expr {($during - $before) * 1e3}]]"
+    puts "ten_cycle_power_mw = [format %.3f [expr {$power * 1e3}]]"
+    puts "ten_cycle_edge_gap_ns = [format %.3f [expr {$gap * 1e9}]]"
+}
+
+# behavioural oscillator and dividers
+
+# vco phase in cycles from the measured tuning curve, less the nominal frequency so
+# that the node holds a few cycles rather than thousands; ilfd phase behind its low-pass;
+# the last divider's clock at twice the reference with clock_edge ramps, phase
+# continuous through its source resistance into div3
+proc loop::oscillator_lines {levels frequencies corner} {
+    variable fref
+    variable ratio
+    variable clock_edge
+    variable clock_ohm
+    set nominal [expr {$ratio * $fref}]
+    set table {}
+    foreach level $levels frequency $frequencies {
+        lappend table [format %.6g $level] [format %.10g [expr {$frequency - $nominal}]]
+    }
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set twopi [expr {2 * acos(-1)}]
+    # the ramp spans clock_edge where the sine of the clock phase is near its zero
+    set width [expr {$twopi * 2 * $fref * $clock_edge}]
+    return "bvco 0 vco_phase i = 1e-9 * pwl(v(vctrl), [join $table {, }])
+cvco vco_phase 0 1n
+bilfd 0 ilfd_phase i = [format %.10g [expr {1e-9 * $twopi * $corner}]] * (v(vco_phase) / 2 - v(ilfd_phase))
+cilfd ilfd_phase 0 1n
+bclock clock_source 0 v = $vdd * min(1, max(0, 0.5 + sin([format %.12g $twopi] * ([format %.10g [expr {2 * $fref}]] * time + v(ilfd_phase) / 8)) / [format %.10g $width]))
+rclock clock_source div3 $clock_ohm"
+}
+
+# the detector, pump, filter and bias as pll_core joins them, the measured C3 at
+# vctrl, and fb from the last tspc_div2 of the chain clocked by the behavioural dividers
+proc loop::stand_in_deck {point ref_delay release stop} {
+    variable fref
+    variable stand_in_step
+    set period [expr {1.0 / $fref}]
+    set vctrl [dict get $point vctrl]
+    return "[hokan::head "* loop bench settling run, behavioural oscillator and dividers at [hokan::corner]"]
+* a 1 GOhm shunt on every node gives the dynamic flops an operating point
+.option klu rshunt=1e9
+vdd vdd 0 {vdd}
+rpd_n vdd pd_n 1k
+vpreset preset_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)
+rpreset preset_src preset 1k
+vlevel vref 0 $vctrl
+[model::code_sources icp 3 [list 0 [dict get $point code]]]
+vref_src ref_src 0 pulse(0 {vdd} $ref_delay 50p 50p [expr {$period / 2 - 50e-12}] $period)
+rref ref_src ref 100
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+cw_ib_cp ib_cp 0 22f
+cw_ib_vco ib_vco 0 17f
+cw_ib_ilfd ib_ilfd 0 17f
+cw_ib_buf ib_buf 0 17f
+cw_ib_amp ib_amp 0 22f
+xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+xilfd_load ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=2u l=1u
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
+xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp cp
+xfilter vcp vctrl 0 loop_filter
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
+cw_vcp vcp 0 12f
+cvaractors vctrl 0 [format %.4g [dict get $point c3]]
+[oscillator_lines [dict get $point levels] [dict get $point frequencies] [dict get $point corner]]
+cw_div3 div3 0 3f
+xdiv4 vdd 0 div3 fb fbb tspc_div2
+cw_fb fb 0 8f
+xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
+cw_fb_half fb_half 0 12f
+xref_half vdd 0 refb clk_logic clk_logicb tspc_div2
+cw_refb refb 0 4f
+cw_clk_logic clk_logic 0 12f
+.ic v(vcp)=$vctrl v(vctrl)=$vctrl v(xfilter.zero)=$vctrl v(vco_phase)=0 v(ilfd_phase)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p [format %.5e $stop] 0 $stand_in_step
+wrdata stand_in.dat v(ref) v(fb) v(vctrl) v(vco_phase) v(ilfd_phase)
+.endc
+.end"
+}
+
+# the behavioural oscillator alone, with vctrl swept from the level below the operating
+# point to the level above it over the run's length, against the closed form of its
+# divided clock; returns the worst gap and the drift of the last edge from nominal
+proc loop::oscillator_check {point} {
+    variable cycles
+    variable fref
+    variable ratio
+    variable stand_in_step
+    set levels [dict get $point levels]
+    set frequencies [dict get $point frequencies]
+    set stop [expr {($cycles + 0.25) / $fref}]
+    set i [lsearch -sorted -real -bisect $levels [dict get $point vctrl]]
+    set i [expr {max(0, min($i, [llength $levels] - 2))}]
+    set nominal [expr {$ratio * $fref}]
+    set offset [expr {[lindex $frequencies $i] - $nominal}]
+    set slope [expr {([lindex $frequencies $i+1] - [lindex $frequencies $i]) / $stop}]
+    hokan::run check "* loop bench behavioural oscillator check
+vcontrol vctrl 0 pwl(0 [lindex $levels $i] [format %.5e $stop] [lindex $levels $i+1])
+[oscillator_lines $levels $frequencies [dict get $point corner]]
+cw_div3 div3 0 3f
+.ic v(vco_phase)=0 v(ilfd_phase)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p [format %.5e $stop] 0 $stand_in_step
+wrdata check.dat v(clock_source)
+.endc
+.end"
+    set data [hokan::columns [file join [hokan::workdir] check.dat]]
+    set half [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
+    set first [expr {0.5 / (2 * $fref)}]
+    set measured [lmap t [measure::crossings [dict get $data time] [dict get $data v(clock_source)] $half rise] {
+        expr {$t >= $first ? $t : [continue]}
+    }]
+    set expected [closed_form_edges $offset $slope [dict get $point corner] $fref [llength $measured]]
+    if {[lindex $expected end] < $stop - 1.0 / $fref} {
+        error "the check's clock stops [format %.2f [expr {($stop - [lindex $expected end]) * 1e9}]] ns before its end"
+    }
+    set gap [lindex [worst_gap $measured $expected] 0]
+    set drift [expr {[lindex $expected end] - [llength $expected] / (2 * $fref)}]
+    return [list $gap $drift]
+}
+
+# the settling run from the same start as the whole loop; returns the phase errors
+proc loop::settling {point} {
+    variable stand_in_settle
+    variable start_error
+    variable cycles
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set data [file join [hokan::workdir] stand_in.dat]
+    hokan::run stand_in_preset [stand_in_deck $point 0 1 $stand_in_settle]
+    set edge [preset_edge $data v(fb) [expr {$stand_in_settle - 1.2 * $period}]]
+    lassign [placement $edge $start_error $cycles] ref_delay release stop
+    hokan::run stand_in [stand_in_deck $point $ref_delay $release $stop]
+    set columns [hokan::columns $data]
+    lassign [errors_from $columns v(ref) v(fb) $release $cycles] errors refs
+    write_cycles [file join [hokan::workdir] settling_cycles.csv] $refs $errors
+    set time [dict get $columns time]
+    set tail_from [expr {[lindex $time end] - 20 * $period}]
+
+    puts "lock_cycles = [lock_cycles $errors]"
+    set settled [settled_value $errors]
+    if {$settled ne ""} {
+        puts "settling_settled_ps = [format %.2f [expr {$settled * 1e12}]]"
+    }
+    puts "settling_start_error_ps = [format %.1f [expr {[lindex $errors 0] * 1e12}]]"
+    puts "settling_vctrl_final_v = [format %.4f [measure::average $time [dict get $columns v(vctrl)] $tail_from [lindex $time end]]]"
+    return $errors
+}
+
+# the model
+
+# the model's stepped loop from the transistor run's start; returns its phase errors
+proc loop::model_run {point start} {
+    variable cycles
+    set out [file join [hokan::workdir] model_cycles.csv]
+    set messages [file join [hokan::workdir] model_step.err]
+    file delete -force $out
+    set here [pwd]
+    cd $hokan::root
+    set status [catch {exec python3 -m model step [dict get $point plant] --start-error [format %.6e $start] \
+        --cycles $cycles --vctrl [format %.6f [dict get $point vctrl]] --band [dict get $point band] \
+        --code [dict get $point code] --out $out 2> $messages} output]
+    cd $here
+    set fh [open $messages]
+    set complaint [string trim [read $fh]]
+    close $fh
+    if {$status} {
+        error "the model's step run failed: [expr {$complaint ne "" ? $complaint : $output}]"
+    }
+    set figures [hokan::values $output]
+    if {![dict exists $figures lock_cycles]} {
+        error "the model's step run printed no lock_cycles"
+    }
+    puts "model_lock_cycles = [dict get $figures lock_cycles]"
+    if {[dict exists $figures settled_ps]} {
+        puts "model_settled_ps = [dict get $figures settled_ps]"
+    }
+    return [model_cycles $out $cycles]
+}
+
+# an unsettled run has no settled value to take the gap from, so the figure is left
+# out and its row reads as not measured
+proc loop::compare {point errors} {
+    set start [lindex $errors 0]
+    set model [model::part model {model_run $point $start}]
+    foreach {name run} [list transistor $errors model $model] {
+        if {[settled_value $run] eq ""} {
+            puts "not compared: the $name run did not settle within $loop::cycles cycles"
+            return
+        }
+    }
+    lassign [model_error $errors $model $start] percent cycle
+    puts "model_error_pct = [format %.2f $percent]"
+    puts "model_error_cycle = $cycle"
+}
+
+proc loop::main {} {
+    set model::cpu {}
+    file delete -force [file join [hokan::workdir] progress.log]
+    set corner [hokan::corner]
+    model::note "corner $corner"
+
+    set point [blocks]
+    puts "run: block runs of the model bench at $corner, the vco's tuning curve in the operating band alone"
+    puts "band = [dict get $point band]"
+    puts "offset = [dict get $point offset]"
+    puts "offset_plateau_low = [dict get $point plateau_low]"
+    puts "offset_plateau_high = [dict get $point plateau_high]"
+    puts "icp_code = [dict get $point code]"
+    puts "vctrl_preset_v = [format %.4f [dict get $point vctrl]]"
+    puts "kvco_mhz_v = [format %.1f [expr {[local_gain [dict get $point levels] [dict get $point frequencies] [dict get $point vctrl]] / 1e6}]]"
+    puts "c3_ff = [format %.1f [expr {[dict get $point c3] * 1e15}]]"
+    puts "ilfd_corner_mhz = [format %.1f [expr {[dict get $point corner] / 1e6}]]"
+    puts "pump_zero_ps = [format %.2f [expr {[dict get $point zero] * 1e12}]]"
+
+    if {$corner eq "typ"} {
+        puts "run: whole transistor loop at typ"
+        set errors [model::part whole_loop {whole_loop $point}]
+        puts "run: model against the whole transistor loop at typ"
+        set failure [catch {compare $point $errors} message options]
+    } else {
+        # the check's verdict waits for the end, so that a stray oscillator still
+        # leaves the transistor run's figures
+        puts "run: behavioural oscillator check, vctrl swept across the operating point's interval of the tuning curve"
+        lassign [model::part oscillator_check {oscillator_check $point}] gap drift
+        puts "oscillator_phase_error_ps = [format %.4f [expr {$gap * 1e12}]]"
+        puts "oscillator_drift_ps = [format %.1f [expr {$drift * 1e12}]]"
+        puts "run: settling, behavioural oscillator and dividers fitted at $corner"
+        set errors [model::part settling {settling $point}]
+        puts "run: ten cycles on transistors alone, started in lock, at $corner"
+        model::part ten_cycles {short_run $point}
+        puts "run: model against the settling run at $corner"
+        set failure [catch {compare $point $errors} message options]
+    }
+
+    puts "run: whole bench"
+    dict for {name seconds} $model::cpu {
+        puts [format "cpu_%s_s = %.1f" $name $seconds]
+    }
+    if {$failure} {
+        return -options $options $message
+    }
+    if {$corner ne "typ" && $gap > $loop::check_limit} {
+        error "the behavioural oscillator strays [format %.3f [expr {$gap * 1e12}]] ps from its closed form, so the settling run does not stand"
+    }
 }

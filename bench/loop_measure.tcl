@@ -119,3 +119,142 @@ proc loop::edge_gap {logic_edges fb2_edges} {
     }
     return $gap
 }
+
+# largest gap between two runs' phase errors, each taken from its own settled value,
+# as a percentage of the start error; returns it with the cycle where it falls
+proc loop::model_error {transistor model start} {
+    numbers "transistor errors" $transistor
+    numbers "model errors" $model
+    numbers "start error" [list $start]
+    if {[llength $transistor] != [llength $model]} {
+        error "the transistor run holds [llength $transistor] cycles and the model [llength $model]"
+    }
+    if {$start == 0} {
+        error "a start error of zero gives no scale to the gap"
+    }
+    set transistor_settled [settled_value $transistor]
+    set model_settled [settled_value $model]
+    foreach {name value} [list transistor $transistor_settled model $model_settled] {
+        if {$value eq ""} {
+            error "the $name run is unsettled, so it has no settled value to compare from"
+        }
+    }
+    set worst -1.0
+    set cycle 0
+    foreach t $transistor m $model {
+        set gap [expr {abs(($t - $transistor_settled) - ($m - $model_settled))}]
+        if {$gap > $worst} {
+            set worst $gap
+            set at $cycle
+        }
+        incr cycle
+    }
+    return [list [expr {100.0 * $worst / abs($start)}] $at]
+}
+
+# sign of the correction from a start error: 1 when the control voltage and the phase
+# error both move to reduce it, or one does and the other moves too little to read, -1
+# when either moves the wrong way; a late feedback edge must raise vctrl
+proc loop::correction_sign {start error_change vctrl_change {error_floor 2e-12} {vctrl_floor 0.5e-3}} {
+    numbers "correction" [list $start $error_change $vctrl_change]
+    if {$start == 0} {
+        error "a start error of zero has no direction to correct"
+    }
+    set direction [expr {$start > 0 ? 1 : -1}]
+    set votes {}
+    if {abs($error_change) >= $error_floor} {
+        lappend votes [expr {$error_change * $direction < 0 ? 1 : -1}]
+    }
+    if {abs($vctrl_change) >= $vctrl_floor} {
+        lappend votes [expr {$vctrl_change * $direction > 0 ? 1 : -1}]
+    }
+    if {![llength $votes]} {
+        error "neither the phase error ([format %.2f [expr {$error_change * 1e12}]] ps) nor vctrl ([format %.3f [expr {$vctrl_change * 1e3}]] mV) moved enough to read"
+    }
+    return [expr {-1 in $votes ? -1 : 1}]
+}
+
+# rising edges of the divided clock, phase 2 fref t + theta / 8, where the ilfd phase
+# theta follows half of the vco's through a low-pass of corner hertz from rest at t = 0,
+# with the vco offset + slope t hertz off nominal; edges 1 to count, by Newton steps
+proc loop::closed_form_edges {offset slope corner fref count} {
+    numbers "closed form" [list $offset $slope $corner $fref $count]
+    if {$corner <= 0 || $fref <= 0 || $count < 1} {
+        error "the closed form needs a positive corner, reference and count"
+    }
+    set tau [expr {1.0 / (2 * acos(-1) * $corner)}]
+    set rate [expr {2.0 * $fref}]
+    set edges {}
+    for {set n 1} {$n <= $count} {incr n} {
+        set t [expr {$n / $rate}]
+        for {set i 0} {$i < 50} {incr i} {
+            set lag [expr {1 - exp(-$t / $tau)}]
+            # the low-pass of t and of t squared
+            set linear [expr {$t - $tau * $lag}]
+            set square [expr {$t * $t - 2 * $tau * $t + 2 * $tau * $tau * $lag}]
+            set phase [expr {$rate * $t + ($offset * $linear + $slope * $square / 2) / 16.0}]
+            set speed [expr {$rate + ($offset * $lag + $slope * $linear) / 16.0}]
+            set move [expr {($phase - $n) / $speed}]
+            set t [expr {$t - $move}]
+            if {abs($move) < 1e-18} {
+                break
+            }
+        }
+        lappend edges $t
+    }
+    return $edges
+}
+
+# largest distance between measured and expected edges, paired in order; returns it
+# with the index of the pair
+proc loop::worst_gap {measured expected} {
+    numbers "measured edges" $measured
+    numbers "expected edges" $expected
+    if {[llength $expected] == 0} {
+        error "no expected edges"
+    }
+    if {[llength $measured] != [llength $expected]} {
+        error "[llength $measured] edges measured where [llength $expected] were expected"
+    }
+    set worst -1.0
+    set index 0
+    foreach m $measured e $expected {
+        if {abs($m - $e) > $worst} {
+            set worst [expr {abs($m - $e)}]
+            set at $index
+        }
+        incr index
+    }
+    return [list $worst $at]
+}
+
+# phase errors of the model's step file: a "cycle,error_s" header, then cycles from 0
+proc loop::model_cycles {path count} {
+    if {![file exists $path]} {
+        error "no model output $path"
+    }
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[string trim [lindex $lines 0]] ne "cycle,error_s"} {
+        error "$path does not begin with cycle,error_s"
+    }
+    set errors {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        lassign $fields cycle value
+        if {[llength $fields] != 2 || ![string is integer -strict $cycle] || ![string is double -strict $value]} {
+            error "$path line $number is not \"cycle,error_s\": $line"
+        }
+        if {$cycle != [llength $errors]} {
+            error "$path line $number holds cycle $cycle where [llength $errors] belongs"
+        }
+        lappend errors $value
+    }
+    if {[llength $errors] != $count} {
+        error "$path holds [llength $errors] cycles, not $count"
+    }
+    return $errors
+}

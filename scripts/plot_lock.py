@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lock transient of a loop bench run: detector phase error per reference cycle and vctrl."""
+"""Lock transient of a loop bench run at typ: detector phase error per reference cycle of the
+transistor loop and of the model on the same start, and vctrl."""
 import csv
 import sys
 from pathlib import Path
@@ -16,6 +17,14 @@ def read_cycles(path):
     if not rows:
         raise SystemExit(f"{path} holds no cycles")
     return [int(row["cycle"]) for row in rows], [float(row["error_ps"]) for row in rows]
+
+
+def read_model(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} holds no cycles")
+    return [int(row["cycle"]) for row in rows], [float(row["error_s"]) * 1e12 for row in rows]
 
 
 def read_vctrl(path):
@@ -48,12 +57,16 @@ def main():
         raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     cycles, errors = read_cycles(folder / "loop_cycles.csv")
+    model_cycles, model_errors = read_model(folder / "model_cycles.csv")
     times, vctrl = read_vctrl(folder / "loop.dat")
     times, vctrl = window_means(times, vctrl, 5.0)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=False)
-    top.plot(cycles, errors, marker=".", linewidth=1)
-    top.axhspan(errors[-1] - 25, errors[-1] + 25, color="0.9")
+    top.plot(cycles, errors, marker=".", linewidth=1, label="transistors (schematic)")
+    top.plot(model_cycles, model_errors, linewidth=1, linestyle="--", label="model")
+    tail = sum(errors[-20:]) / len(errors[-20:])
+    top.axhspan(tail - 25, tail + 25, color="0.9")
+    top.legend(fontsize=8)
     top.set_xlabel("reference cycle after release")
     top.set_ylabel("phase error (ps)")
     top.grid(True, linewidth=0.3)
@@ -61,7 +74,7 @@ def main():
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl, 5 ns means (V)")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("hokan-lo lock transient, transistor loop (schematic)", fontsize=10)
+    figure.suptitle("hokan-lo lock transient at typ, whole transistor loop and model", fontsize=10)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

@@ -107,85 +107,117 @@ test edge-gap-empty {no edges fail} -body {
     loop::edge_gap {} {1}
 } -returnCodes error -match glob -result {no edges*}
 
-test icp-code {the pump code holds icp times kvco near nominal} -body {
-    # 150 MHz/V wants 1 mA (between codes 3 and 4), 300 MHz/V wants 0.5 mA (code 0),
-    # 100 MHz/V wants 1.5 mA (code 7)
-    list [loop::icp_code 150e6] [loop::icp_code 200e6] [loop::icp_code 300e6] [loop::icp_code 100e6]
-} -result {4 1 0 7}
+# the same decay with one cycle moved by each of the given amounts
+proc bumped {list changes} {
+    foreach {cycle amount} $changes {
+        lset list $cycle [expr {[lindex $list $cycle] + $amount}]
+    }
+    return $list
+}
 
-test icp-code-garbled {a missing or negative gain fails} -body {
-    list [catch {loop::icp_code -5e6}] [catch {loop::icp_code {}}]
-} -result {1 1}
+test model-error-offset {runs that differ only in their settled values agree} -body {
+    lassign [loop::model_error [decay 250e-12 4 80] [decay 250e-12 4 80 -12e-12] 250e-12] percent
+    format %.3f $percent
+} -result 0.000
 
-test secant-linear {a straight tuning curve of 200 MHz/V reaches its target in one step} -body {
-    # f = 6.38 GHz + 200 MHz/V (v - 0.6): 6.40 GHz at 0.7 V
-    lassign [loop::secant 0.6 6.38e9 0.75 6.41e9 6.40e9] v gain
-    list [format %.4f $v] [format %.4e $gain]
-} -result {0.7000 2.0000e+08}
+test model-error-gap {a gap of 25 ps at cycle 3 is 10 % of a 250 ps step} -body {
+    set transistor [decay 250e-12 4 80]
+    lassign [loop::model_error $transistor [bumped $transistor {3 25e-12}] 250e-12] percent cycle
+    list [format %.2f $percent] $cycle
+} -result {10.00 3}
 
-test secant-order {the two points in either order give the same step} -body {
-    lassign [loop::secant 0.75 6.41e9 0.6 6.38e9 6.40e9] v gain
-    list [format %.4f $v] [format %.4e $gain]
-} -result {0.7000 2.0000e+08}
+test model-error-worst {the larger of two gaps stands, in either order and either way round} -body {
+    set transistor [decay 250e-12 4 80]
+    set first [bumped $transistor {3 25e-12 10 -40e-12}]
+    set second [bumped $transistor {3 -40e-12 10 25e-12}]
+    lmap pair [list [loop::model_error $transistor $first 250e-12] [loop::model_error $first $transistor 250e-12] \
+        [loop::model_error $transistor $second -250e-12] [loop::model_error $second $transistor 250e-12]] {
+        format "%.1f %d" {*}$pair
+    }
+} -result {{16.0 10} {16.0 10} {16.0 3} {16.0 3}}
 
-test secant-downward {a target below both points steps down, and the result is kept above 0.25 V} -body {
-    list [format %.4f [lindex [loop::secant 0.6 6.38e9 0.45 6.35e9 6.36e9] 0]] \
-        [format %.4f [lindex [loop::secant 0.6 6.38e9 0.45 6.35e9 6.0e9] 0]]
-} -result {0.5000 0.2500}
+test model-error-unsettled {an unsettled run has nothing to compare from} -body {
+    loop::model_error [decay 250e-12 4 80] [decay 250e-12 33 80] 250e-12
+} -returnCodes error -match glob -result {the model run is unsettled*}
 
-test secant-garbled {equal voltages, a falling curve or a non-number fail} -body {
-    list [catch {loop::secant 0.6 6.38e9 0.6 6.39e9 6.4e9}] [catch {loop::secant 0.6 6.38e9 0.75 6.37e9 6.4e9}] \
-        [catch {loop::secant 0.6 x 0.75 6.41e9 6.4e9}]
+test model-error-garbled {unequal lengths, a non-number or a zero start fail} -body {
+    set run [decay 250e-12 4 80]
+    list [catch {loop::model_error $run [lrange $run 0 end-1] 250e-12}] \
+        [catch {loop::model_error $run [lreplace $run 5 5 x] 250e-12}] \
+        [catch {loop::model_error $run $run 0}]
 } -result {1 1 1}
 
-test near-codes {codes from the middle outward, kept inside the span} -body {
-    list [loop::near_codes 14 8 20] [loop::near_codes 9 8 12]
-} -result {{14 13 15 12 16 11 17 10 18 9 19 8 20} {9 8 10 11 12}}
+test correction-right {a late fb corrected by a rising vctrl and a falling error reads 1, and so does an early one mirrored} -body {
+    list [loop::correction_sign 50e-12 -20e-12 3e-3] [loop::correction_sign -50e-12 20e-12 -3e-3]
+} -result {1 1}
 
-test trim-centre {a plateau from 8 to 22 keeps code 14, the middle of the fourth codes that lock} -setup {
-    rename loop::oscillator real_oscillator
-    proc loop::oscillator {band offset vctrl {ilfd 1}} {
-        return [list 6.4e9 3.2e9 [expr {$offset >= 8 && $offset <= 22}]]
-    }
-} -body {
-    loop::trim_offset 9 0.55
-} -cleanup {
-    rename loop::oscillator {}
-    rename real_oscillator loop::oscillator
-} -result {14 8 20}
+test correction-wrong {a wrong move of either the error or vctrl reads -1} -body {
+    list [loop::correction_sign 50e-12 20e-12 -3e-3] [loop::correction_sign 50e-12 -20e-12 -3e-3] \
+        [loop::correction_sign 50e-12 20e-12 3e-3] [loop::correction_sign -50e-12 -20e-12 -3e-3]
+} -result {-1 -1 -1 -1}
 
-test trim-hole {a plateau from 10 to 22 with code 16 failing keeps code 15} -setup {
-    rename loop::oscillator real_oscillator
-    proc loop::oscillator {band offset vctrl {ilfd 1}} {
-        return [list 6.4e9 3.2e9 [expr {$offset >= 10 && $offset <= 22 && $offset != 16}]]
-    }
-} -body {
-    loop::trim_offset 13 0.52
-} -cleanup {
-    rename loop::oscillator {}
-    rename real_oscillator loop::oscillator
-} -result {15 12 20}
+test correction-one-reading {one readable move decides when the other is below its floor} -body {
+    list [loop::correction_sign 50e-12 -20e-12 0.1e-3] [loop::correction_sign 50e-12 1e-12 3e-3] \
+        [loop::correction_sign 50e-12 1e-12 -3e-3]
+} -result {1 1 -1}
 
-test trim-low-side {a plateau from 2 to 10 keeps code 6} -setup {
-    rename loop::oscillator real_oscillator
-    proc loop::oscillator {band offset vctrl {ilfd 1}} {
-        return [list 6.4e9 3.2e9 [expr {$offset >= 2 && $offset <= 10}]]
-    }
-} -body {
-    loop::trim_offset 9 0.55
-} -cleanup {
-    rename loop::oscillator {}
-    rename real_oscillator loop::oscillator
-} -result {6 4 8}
+test correction-unreadable {neither move readable, a zero start or a non-number fails} -body {
+    list [catch {loop::correction_sign 50e-12 1e-12 0.1e-3} message] [string match {neither*} $message] \
+        [catch {loop::correction_sign 0 -20e-12 3e-3}] [catch {loop::correction_sign 50e-12 x 3e-3}]
+} -result {1 1 1 1}
 
-test trim-none {an ilfd that locks nowhere fails} -setup {
-    rename loop::oscillator real_oscillator
-    proc loop::oscillator {band offset vctrl {ilfd 1}} {
-        return [list 6.4e9 3.1e9 0]
-    }
-} -body {
-    loop::trim_offset 9 0.55
-} -cleanup {
-    rename loop::oscillator {}
-    rename real_oscillator loop::oscillator
-} -returnCodes error -match glob -result {*locks at no fourth offset code*}
+test closed-form-nominal {with no offset the clock edges fall every 2.5 ns} -body {
+    lmap t [loop::closed_form_edges 0.0 0.0 100e6 200e6 3] {format %.6f [expr {$t * 1e9}]}
+} -result {2.500000 5.000000 7.500000}
+
+test closed-form-offset {16 MHz at the vco moves the 160th edge by 1 MHz of the clock, and the ilfd lag of 1 ns delays it by 2.49 ps} -body {
+    # 160 / 401 MHz = 399.0025 ns; the low-pass with tau = 1 ns leaves tau * 1 MHz / 401 MHz behind
+    set fast [lindex [loop::closed_form_edges 16e6 0.0 1e15 200e6 160] end]
+    set lagged [lindex [loop::closed_form_edges 16e6 0.0 [expr {1 / (2 * acos(-1) * 1e-9)}] 200e6 160] end]
+    list [format %.4f [expr {$fast * 1e9}]] [format %.3f [expr {($lagged - $fast) * 1e12}]]
+} -result {399.0025 2.494}
+
+test closed-form-ramp {a vco rising at 80 MHz in 400 ns gains 16 cycles and 2 of them reach the clock} -body {
+    # theta = 0.5 * 2e14 * t^2 = 16 vco cycles at 400 ns, 8 at the ilfd and 1 at the clock, so the
+    # 161st clock edge falls at 400 ns; the low-pass leaves (2e14 / 4) (2 tau t - 2 tau^2) ilfd
+    # cycles behind, an eighth of that at the clock, which then runs at 405 MHz: 12.32 ps
+    set fast [lindex [loop::closed_form_edges 0.0 2e14 1e15 200e6 161] end]
+    set lagged [lindex [loop::closed_form_edges 0.0 2e14 [expr {1 / (2 * acos(-1) * 1e-9)}] 200e6 161] end]
+    list [format %.3f [expr {$fast * 1e9}]] [format %.2f [expr {($lagged - $fast) * 1e12}]]
+} -result {400.000 12.32}
+
+test closed-form-garbled {a zero corner or a non-number fails} -body {
+    list [catch {loop::closed_form_edges 1e6 0.0 0 200e6 3}] [catch {loop::closed_form_edges x 0.0 1e8 200e6 3}]
+} -result {1 1}
+
+test worst-gap {the largest gap stands in either order} -body {
+    list [loop::worst_gap {1.0 2.3 3.1} {1.0 2.0 3.0}] [loop::worst_gap {1.1 2.0 3.3} {1.0 2.0 3.0}]
+} -match glob -result {{0.2999* 1} {0.2999* 2}}
+
+test worst-gap-garbled {a missing edge or a non-number fails} -body {
+    list [catch {loop::worst_gap {1.0 2.0} {1.0 2.0 3.0}}] [catch {loop::worst_gap {1.0 y} {1.0 2.0}}] \
+        [catch {loop::worst_gap {} {}}]
+} -result {1 1 1}
+
+test model-cycles {the model's step file reads back in order} -body {
+    lmap e [loop::model_cycles [file join $here cases loop_model_cycles.csv] 4] {format %.1f [expr {$e * 1e12}]}
+} -result {250.0 180.0 -30.0 1.0}
+
+test model-cycles-garbled {a garbled value, a missing cycle, a short file or no file fails} -body {
+    list [catch {loop::model_cycles [file join $here cases loop_model_cycles_garbled.csv] 4}] \
+        [catch {loop::model_cycles [file join $here cases loop_model_cycles_gap.csv] 4} message] \
+        [string match {*holds cycle 3 where 2 belongs*} $message] \
+        [catch {loop::model_cycles [file join $here cases loop_model_cycles.csv] 80}] \
+        [catch {loop::model_cycles [file join $here cases loop_model_cycles_none.csv] 4}]
+} -result {1 1 1 1 1}
+
+test local-gain {the interval that holds the voltage gives the gain} -body {
+    set levels {0.25 0.35 0.45}
+    set frequencies {6.30e9 6.34e9 6.39e9}
+    lmap v {0.30 0.35 0.40 0.45} {format %.0f [expr {[loop::local_gain $levels $frequencies $v] / 1e6}]}
+} -result {400 400 500 500}
+
+test placement {the reference ramp starts 25 ps ahead of the edge it places, a nanosecond after the release} -body {
+    # fb at 12.3 ns less 250 ps puts the edge at 12.05 ns; its ramp starts at 12.025 ns, 2.025 ns into a period
+    lmap t [loop::placement 12.3e-9 250e-12 80] {format %.4f [expr {$t * 1e9}]}
+} -result {2.0250 11.0500 411.5500}
