@@ -28,7 +28,9 @@ namespace eval model {
     variable code_edge 50e-12
     variable vcp_edge 10e-12
     variable steps_per_period 50
-    variable frequency_margin 1.03
+    # the step is set from the band's frequency at 0.6 V; at 0.95 V a band runs up to
+    # 0.35 V times about 700 MHz/V higher, 4 % at the slow corner
+    variable frequency_margin 1.06
 
     # detector and pump: fb from a tspc_div2 clocked at twice the reference
     variable phases {-60e-12 -20e-12 20e-12 60e-12}
