@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from model import ModelError, plant as plant_file
+from model import ModelError, plant as plant_file, table
 from model.divider import Divider
 from model.figures import figures, ilfd_corner_hz
 from model.settling import lock_cycles, settled_value
@@ -41,6 +41,11 @@ def parser():
     command.add_argument("--code", type=int, metavar="C")
     command.add_argument("--divider-delay", type=finite, default=0.0, metavar="S")
     command.add_argument("--out", metavar="FILE")
+
+    command = commands.add_parser("table", help="pump-code table by band, fitted to plant files")
+    command.add_argument("plants", nargs="+", metavar="PLANT")
+    command.add_argument("--target", type=finite, required=True, metavar="A_HZ_PER_V")
+    command.add_argument("--out", required=True, metavar="FILE")
     return top
 
 
@@ -90,10 +95,18 @@ def run_step(plant, arguments):
     print(f"lock_cycles = {cycles}")
 
 
+def run_table(arguments):
+    plants = [plant_file.load(path) for path in arguments.plants]
+    fitted = table.fit(plants, arguments.target)
+    table.write(arguments.out, fitted, arguments.plants, arguments.target)
+    for band, code in fitted.items():
+        print(f"band_{band}_code = {code}")
+
+
 def joined(argv):
     """argparse reads a value such as -2.5e-10 as an option, so every option
     that takes a value is joined to it."""
-    options = {"--start-error", "--cycles", "--vctrl", "--band", "--code", "--divider-delay", "--out"}
+    options = {"--start-error", "--cycles", "--vctrl", "--band", "--code", "--divider-delay", "--out", "--target"}
     words = []
     index = 0
     while index < len(argv):
@@ -109,6 +122,9 @@ def joined(argv):
 def main(argv):
     try:
         arguments = parser().parse_args(joined(argv))
+        if arguments.command == "table":
+            run_table(arguments)
+            return 0
         plant = plant_file.load(arguments.plant)
         if arguments.command == "figures":
             run_figures(plant, arguments)

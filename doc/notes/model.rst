@@ -169,6 +169,12 @@ figure, and exits non-zero with one line on stderr on any error.
      - settled_ps and lock_cycles of the stepped loop; with ``--out``, a CSV ``cycle,error_s`` of the
        error at every reference edge, cycle 0 first and equal to S. Band, ``vctrl`` and code default
        to the operating point and its icp table code.
+   * - ``python3 -m model table PLANT... --target G --out FILE``
+     - the pump code of each band, band_N_code; writes FILE as the controller's table (model/icp_table.txt
+       is made this way). For each band it takes the code whose worst \|ln(slope K / G)\| over
+       ``vctrl`` 0.3 to 0.9 V and over every plant that measured the band is least. A band that no
+       plant measured takes the code of the nearest measured band, the lower of two equally near. G
+       is in A Hz/V (150 mA MHz/V is 1.5e5).
 
 On the typical test plant, ``figures`` took 1.3 to 1.9 CPU-seconds and ``step`` with 80 cycles 2.3,
 of which 1.0 to 1.5 is loading numpy and scipy (this machine, under the load of other jobs).
