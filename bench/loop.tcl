@@ -410,7 +410,7 @@ proc loop::oscillator_check {point} {
     set nominal [expr {$ratio * $fref}]
     set offset [expr {[lindex $frequencies $i] - $nominal}]
     set slope [expr {([lindex $frequencies $i+1] - [lindex $frequencies $i]) / $stop}]
-    hokan::run check "* loop bench behavioural oscillator check
+    model::run_checked check "* loop bench behavioural oscillator check
 vcontrol vctrl 0 pwl(0 [lindex $levels $i] [format %.5e $stop] [lindex $levels $i+1])
 [oscillator_lines $levels $frequencies [dict get $point corner]]
 cw_div3 div3 0 3f
@@ -446,10 +446,10 @@ proc loop::settling {point} {
     variable fref
     set period [expr {1.0 / $fref}]
     set data [file join [hokan::workdir] stand_in.dat]
-    hokan::run stand_in_preset [stand_in_deck $point 0 1 $stand_in_settle]
+    model::run_checked stand_in_preset [stand_in_deck $point 0 1 $stand_in_settle]
     set edge [preset_edge $data v(fb) [expr {$stand_in_settle - 1.2 * $period}]]
     lassign [placement $edge $start_error $cycles] ref_delay release stop
-    hokan::run stand_in [stand_in_deck $point $ref_delay $release $stop]
+    model::run_checked stand_in [stand_in_deck $point $ref_delay $release $stop]
     set columns [hokan::columns $data]
     lassign [errors_from $columns v(ref) v(fb) $release $cycles] errors refs
     write_cycles [file join [hokan::workdir] settling_cycles.csv] $refs $errors
