@@ -439,24 +439,53 @@ proc ilfd::edge_lock {edges frequency} {
     return [dict create locked [locked $track $rate $frequency] output $rate drift [drift $track] first $first last $last]
 }
 
-# lock state in a window
-proc ilfd::window_state {times output frequency from to} {
+# crossings of half the supply from a time to another
+proc ilfd::crossings_between {times values edge from to} {
     set level [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
-    set edges [lmap t [measure::crossings $times $output $level rise] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
-    if {[llength $edges] < 10} {
-        error "the ilfd output has [llength $edges] edges from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns"
-    }
-    return [edge_lock $edges $frequency]
+    return [lmap t [measure::crossings $times $values $level $edge] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
 }
 
-# clock rate seen by the first divider
-proc ilfd::divided_rate {times values from to} {
-    set level [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
-    set edges [lmap t [measure::crossings $times $values $level rise] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
-    if {[llength $edges] < 4} {
-        error "the first divider has only [llength $edges] rising edges from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns"
+# lock state in a window; an output with too few edges for the drift rule is not locked
+proc ilfd::window_state {times output frequency from to} {
+    set edges [crossings_between $times $output rise $from $to]
+    if {[llength $edges] >= 10} {
+        return [edge_lock $edges $frequency]
     }
-    return [expr {2.0 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    set result [dict create locked 0 output 0.0 drift "" edges [llength $edges]]
+    if {[llength $edges] >= 2} {
+        set first [lindex $edges 0]
+        set last [lindex $edges end]
+        dict set result output [expr {([llength $edges] - 1) / ($last - $first)}]
+        dict set result first $first
+        dict set result last $last
+    }
+    return $result
+}
+
+proc ilfd::drift_text {state} {
+    if {[dict get $state drift] eq ""} {
+        return "none, [dict get $state edges] output edges"
+    }
+    return [format %+.3f [dict get $state drift]]
+}
+
+# clock rate that the first divider takes from the window, twice its own rate: rising edges
+# are interpolated, and the time before the first and after the last counts at most one mean
+# period, so a stretch without edges counts as clocks missed
+proc ilfd::divided_rate {times values from to} {
+    if {$to <= $from} {
+        error "the divider window from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns is empty"
+    }
+    set rises [crossings_between $times $values rise $from $to]
+    if {[llength $rises] < 2} {
+        # too few periods to interpolate, so each toggle is one clock taken
+        return [expr {[llength [crossings_between $times $values both $from $to]] / ($to - $from)}]
+    }
+    set first [lindex $rises 0]
+    set last [lindex $rises end]
+    set period [expr {($last - $first) / ([llength $rises] - 1)}]
+    set periods [expr {[llength $rises] - 1 + min(1.0, ($first - $from) / $period) + min(1.0, ($to - $last) / $period)}]
+    return [expr {2.0 * $periods / ($to - $from)}]
 }
 
 # lock state, first divider rate and supply current of a window; the current is averaged
@@ -467,7 +496,9 @@ proc ilfd::window_measure {data frequency} {
     set to [lindex $times end]
     set result [window_state $times [dict get $data outp] $frequency $from $to]
     dict set result divided [divided_rate $times [dict get $data div] $from $to]
-    dict set result current [measure::average $times [dict get $data current] [dict get $result first] [dict get $result last]]
+    if {[dict exists $result first]} {
+        dict set result current [measure::average $times [dict get $data current] [dict get $result first] [dict get $result last]]
+    }
     return $result
 }
 
@@ -478,6 +509,22 @@ proc ilfd::count {locked output trim} {
         return [expr {2 * $window}]
     }
     return [expr {int(floor(2 * $window * $output / ($trim / 2.0)))}]
+}
+
+# the count of a window as the controller's counter sees it behind the first divider, so a
+# locked output that the divider does not follow counts what the divider takes
+proc ilfd::window_count {state trim} {
+    variable frequency_limit
+    set divided [dict get $state divided]
+    set follows [expr {abs(2 * $divided / $trim - 1) < $frequency_limit}]
+    return [count [expr {[dict get $state locked] && $follows}] $divided $trim]
+}
+
+proc ilfd::power_mw {point code} {
+    if {![dict exists $point current]} {
+        error "the trimmed code $code gives no output at f_trim"
+    }
+    return [expr {1e3 * [dict get $point current] * [hokan::need_env SIGNOFF_VDD]}]
 }
 
 # the plateau rule: the longest run of counts that lie within 1 of each other and hold
@@ -807,6 +854,7 @@ proc ilfd::trim_window {trim code} {
     variable session
     variable kick_settle
     variable code_settle
+    variable window
     set settle $kick_settle
     if {$session(trim,running)} {
         session_pins trim offset $code 5
@@ -815,12 +863,11 @@ proc ilfd::trim_window {trim code} {
     if {[catch {ilfd_window trim $settle $trim} state]} {
         error "offset code $code: $state"
     }
-    set divided [dict get $state divided]
-    if {[dict get $state locked] && abs(2 * $divided / $trim - 1) > 1e-3} {
-        puts stderr "code $code: locked, but the first divider runs at [expr {$divided / 2e9}] GHz"
+    dict set state count [window_count $state $trim]
+    if {[dict get $state locked] && [dict get $state count] != 2 * $window} {
+        puts stderr "code $code: locked, but the first divider runs at [expr {[dict get $state divided] / 2e9}] GHz"
     }
-    dict set state count [count [dict get $state locked] $divided $trim]
-    puts stderr "code $code: count [dict get $state count], locked [dict get $state locked], drift [format %+.3f [dict get $state drift]]"
+    puts stderr "code $code: count [dict get $state count], locked [dict get $state locked], drift [drift_text $state]"
     return $state
 }
 
@@ -842,7 +889,7 @@ proc ilfd::edge_probe {name centre grid side step} {
     set state [settled_window $name $frequency]
     set locked [dict get $state locked]
     set probe_state($name) [dict create centre $centre side $side step $step locked $locked]
-    puts stderr "$name: [format %+.2f [expr {100 * $side * $step * $grid}]] % of [format %.4f [expr {$centre / 1e9}]] GHz, locked $locked, drift [format %+.3f [dict get $state drift]]"
+    puts stderr "$name: [format %+.2f [expr {100 * $side * $step * $grid}]] % of [format %.4f [expr {$centre / 1e9}]] GHz, locked $locked, drift [drift_text $state]"
     return $locked
 }
 
@@ -955,9 +1002,9 @@ proc ilfd::measure_all {} {
     set point [dict get $trimmed confirm]
     if {![dict get $point locked]} {
         set point [ilfd_window trim $approach_settle $ftrim]
-        puts stderr "code $centre read again at f_trim: locked [dict get $point locked], drift [format %+.3f [dict get $point drift]]"
+        puts stderr "code $centre read again at f_trim: locked [dict get $point locked], drift [drift_text $point]"
     }
-    set power [expr {1e3 * [dict get $point current] * [hokan::need_env SIGNOFF_VDD]}]
+    set power [power_mw $point $centre]
 
     # lock edges at the trimmed code, stepped out from two steps inside the plateau's estimate
     set limit [expr {int(round($span / $lock_grid)) - 1}]

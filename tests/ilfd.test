@@ -51,10 +51,11 @@ proc resample {times square} {
     return $result
 }
 
-# a window as a session reads it: outp with rising edges at rises, div at half its rate
-proc window_data {rises period stop current} {
+# a window as a session reads it, from start to stop: outp with rising edges at rises, div at
+# half its rate
+proc window_data {rises period stop current {start 0.0}} {
     set times {}
-    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 3e-12}]} {
+    for {set t $start} {$t <= $stop} {set t [expr {$t + 3e-12}]} {
         lappend times $t
     }
     set outp [resample $times [square $rises $period $stop]]
@@ -111,7 +112,7 @@ test ilfd-locked-ratio {a steady phase at the wrong rate is not lock} -body {
 test ilfd-window-locked {a square at half of 6.4 GHz is locked, with its divider rate and current} -body {
     with_vdd {
         set period [expr {2 / 6.4e9}]
-        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9]
         set result [ilfd::window_measure $data 6.4e9]
         list [dict get $result locked] [format %.4f [expr {[dict get $result output] / 1e9}]] \
             [format %.4f [expr {[dict get $result divided] / 1e9}]] [format %.2e [dict get $result current]]
@@ -135,7 +136,7 @@ test ilfd-window-ripple {current with a ripple at the output rate averages to it
 test ilfd-window-slipping {a square 1 % fast is not locked and counts 129} -body {
     with_vdd {
         set period [expr {2 / 6.4e9 / 1.01}]
-        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9]
         set result [ilfd::window_measure $data 6.4e9]
         list [dict get $result locked] [ilfd::count 0 [dict get $result divided] 6.4e9]
     }
@@ -225,6 +226,19 @@ test ilfd-trim-slow {the slow sweep trims to 16 from the plateau 10 to 22 in 13 
     set result [ilfd::calibrate [list code_table $slow_counts $slow_locked]]
     list [trim_summary $result] $visited
 } -result {{10 22 16 0 9 {}} {0 4 8 12 16 20 24 28 10 9 22 23 16}}
+
+# the slow sweep with the new varactor, in which code 10 slips and its divider takes few
+# clocks (scratch run of the ilfd bench at slow, Q 10, with the divider count)
+set weak_counts [lrepeat 32 100]
+foreach {code count} {0 85 4 121 8 124 10 8 11 84 12 128 16 128 17 128 20 128 21 128 22 107 24 92 28 109} {
+    lset weak_counts $code $count
+}
+
+test ilfd-trim-weak-edge {a code whose divider takes few clocks lies outside the plateau} -body {
+    set visited {}
+    set result [ilfd::calibrate [list code_table $weak_counts [lrepeat 32 0]]]
+    list [trim_summary $result] $visited
+} -result {{12 21 17 0 10 {}} {0 4 8 12 16 20 24 28 10 11 22 21 17}}
 
 test ilfd-trim-hole {a hole at 16 splits the coarse run, the lower half is taken and the hole is seen} -body {
     set counts $slow_counts
@@ -439,11 +453,97 @@ test ilfd-divided-rate {a divider output at 1.6 GHz means a 3.2 GHz clock} -body
     }
 } -result {3.2000}
 
-test ilfd-divided-stopped {a divider that does not toggle fails} -body {
-    with_vdd {
-        ilfd::divided_rate {0 1e-9 2e-9 3e-9} {0 0 1.2 1.2} 0 3e-9
+# a divider output as a rail square from a time to another: count rising edges every period
+proc divider_square {first period count from to} {
+    set rises {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend rises [expr {$first + $k * $period}]
     }
-} -returnCodes error -match glob -result {*only 1 rising edges*}
+    lassign [square $rises $period $to] times values
+    set index [lsearch -exact [lmap t $times {expr {$t > $from}}] 1]
+    return [list [concat $from [lrange $times $index end]] [concat 0.0 [lrange $values $index end]]]
+}
+
+test ilfd-divided-stops-late {a divider that stops toggling halfway counts only the clocks it took} -body {
+    with_vdd {
+        # seven rises 625 ps apart from 2 ns, then low to 10 ns: 6 periods, 0.32 of one before
+        # the first rise and one after the last, over 8.2 ns
+        lassign [divider_square 2.0e-9 625e-12 7 1.8e-9 10e-9] times values
+        format %.4f [expr {[ilfd::divided_rate $times $values 1.8e-9 10e-9] / 1e9}]
+    }
+} -result {1.7854}
+
+test ilfd-divided-starts-late {a divider that starts toggling halfway reads the same as one that stops} -body {
+    with_vdd {
+        lassign [divider_square 6.05e-9 625e-12 7 1.8e-9 10e-9] times values
+        format %.4f [expr {[ilfd::divided_rate $times $values 1.8e-9 10e-9] / 1e9}]
+    }
+} -result {1.7854}
+
+test ilfd-divided-one-period {a divider that toggles twice in 10 ns takes two clocks} -body {
+    with_vdd {
+        format %.4f [expr {[ilfd::divided_rate {0 3e-9 3.02e-9 3.3e-9 3.32e-9 10e-9} {0 0 1.2 1.2 0 0} 0 10e-9] / 1e9}]
+    }
+} -result 0.2000
+
+test ilfd-divided-stopped {a divider that does not toggle takes no clock} -body {
+    with_vdd {
+        ilfd::divided_rate {0 1e-9 2e-9 3e-9} {0 0 0 0} 0 3e-9
+    }
+} -result 0.0
+
+test ilfd-divided-empty {a window of no length fails} -body {
+    with_vdd {
+        ilfd::divided_rate {0 1e-9 2e-9 3e-9} {0 0 1.2 1.2} 2e-9 2e-9
+    }
+} -returnCodes error -match glob -result {*is empty}
+
+test ilfd-divided-garbled {a divider sample that is not a number fails} -body {
+    with_vdd {
+        ilfd::divided_rate {0 1e-9 2e-9 3e-9} {0 0 1.x2 1.2} 0 3e-9
+    }
+} -returnCodes error -match glob -result {*non-number*}
+
+# windows whose output does not clock the divider
+test ilfd-window-weak {an output at half the input that the divider does not follow is locked and counts 0} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9]
+        dict set data div [lrepeat [llength [dict get $data time]] 0.0]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [dict get $result locked] [ilfd::window_count $result 6.4e9]
+    }
+} -result {1 0}
+
+test ilfd-window-few-edges {an output with six edges is not locked, and its divider counts what it takes} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set data [window_data [edge_train $period 6] $period 6.9e-9 1.5e-3 0.9e-9]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [dict get $result locked] [ilfd::drift_text $result] [ilfd::window_count $result 6.4e9] \
+            [format %.3f [ilfd::power_mw $result 16]]
+    }
+} -result {0 {none, 6 output edges} 42 1.800}
+
+test ilfd-window-silent {an output that never crosses half the supply counts 0 and gives no power} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9]
+        dict set data outp [lmap v [dict get $data outp] {expr {0.1 + 0.4 * $v / 1.2}}]
+        dict set data div [lrepeat [llength [dict get $data time]] 0.0]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [dict get $result locked] [ilfd::window_count $result 6.4e9] [catch {ilfd::power_mw $result 16} message] $message
+    }
+} -result {0 0 1 {the trimmed code 16 gives no output at f_trim}}
+
+test ilfd-window-count-locked {a locked window that the divider follows counts 2W} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set data [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [ilfd::window_count $result 6.4e9] [format %.3f [ilfd::power_mw $result 16]]
+    }
+} -result {128 1.800}
 
 # sessions, against a stand-in that answers as ngspice does in pipe mode
 set standin_channel [file tempfile standin ilfd_standin.tcl]
