@@ -528,15 +528,15 @@ C {ipin.sym} -400 -280 0 0 {name=p17 lab=ib_ilfd}
 C {ipin.sym} -400 -260 0 0 {name=p18 lab=pd_n}
 C {opin.sym} -400 -240 0 0 {name=p19 lab=outp}
 C {opin.sym} -400 -220 0 0 {name=p20 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2640 0 0 {name=M12 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2640 0 0 {name=M12 l=1.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inversion half of the varactor, as the vco's m10} 1540 2560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2610 0 1 {name=l303 lab=vctrl}
 C {lab_pin.sym} 1480 2640 0 0 {name=l304 lab=tankp}
 C {lab_pin.sym} 1520 2670 0 1 {name=l305 lab=vctrl}
-C {lab_pin.sym} 1520 2640 0 1 {name=l306 lab=vctrl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2640 0 0 {name=M13 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2640 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2640 0 0 {name=M13 l=1.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as m12} 1840 2560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2610 0 1 {name=l307 lab=vctrl}
 C {lab_pin.sym} 1780 2640 0 0 {name=l308 lab=tankn}
 C {lab_pin.sym} 1820 2670 0 1 {name=l309 lab=vctrl}
-C {lab_pin.sym} 1820 2640 0 1 {name=l310 lab=vctrl}
+C {lab_pin.sym} 1820 2640 0 1 {name=l310 lab=vss}

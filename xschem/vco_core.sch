@@ -228,18 +228,18 @@ C {devices/capa.sym} 0 1540 0 0 {name=cw_ib_vco value=5f m=1}
 T {4 pins, 10 um} 40 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1510 0 1 {name=l127 lab=ib_vco}
 C {lab_pin.sym} 0 1570 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M10 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inversion half of the varactor, steepest near 0.93 v. 20 um against 34 of m8 keeps the local gain within 1.25 to 1} 300 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M10 l=1.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inversion half of the varactor, body on vss. 1.5 um lifts its step to about 0.85 v, and 5 um against 34 of m8 keeps the local gain within 1.27 to 1} 300 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 1510 0 1 {name=l129 lab=vctrl}
 C {lab_pin.sym} 240 1540 0 0 {name=l130 lab=tankp}
 C {lab_pin.sym} 280 1570 0 1 {name=l131 lab=vctrl}
-C {lab_pin.sym} 280 1540 0 1 {name=l132 lab=vctrl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M11 l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1540 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M11 l=1.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as m10} 560 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 1510 0 1 {name=l133 lab=vctrl}
 C {lab_pin.sym} 500 1540 0 0 {name=l134 lab=tankn}
 C {lab_pin.sym} 540 1570 0 1 {name=l135 lab=vctrl}
-C {lab_pin.sym} 540 1540 0 1 {name=l136 lab=vctrl}
+C {lab_pin.sym} 540 1540 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=C5 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 T {0.73 pf holds down the second-harmonic ripple on vctrl} 1080 1460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 1510 0 1 {name=l140 lab=vctrl}
