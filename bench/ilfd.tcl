@@ -496,6 +496,8 @@ proc ilfd::window_measure {data frequency} {
     set to [lindex $times end]
     set result [window_state $times [dict get $data outp] $frequency $from $to]
     dict set result divided [divided_rate $times [dict get $data div] $from $to]
+    dict set result clocks [llength [crossings_between $times [dict get $data div] both $from $to]]
+    dict set result edges [llength [crossings_between $times [dict get $data outp] rise $from $to]]
     if {[dict exists $result first]} {
         dict set result current [measure::average $times [dict get $data current] [dict get $result first] [dict get $result last]]
     }
@@ -512,12 +514,12 @@ proc ilfd::count {locked output trim} {
 }
 
 # the count of a window as the controller's counter sees it behind the first divider, so a
-# locked output that the divider does not follow counts what the divider takes
+# locked output that the divider does not follow counts what the divider takes. The divider
+# follows when it toggles once for every rising output edge, give or take the one edge that
+# its delay moves across a window boundary; its rate over a few periods is too coarse a test.
 proc ilfd::window_count {state trim} {
-    variable frequency_limit
-    set divided [dict get $state divided]
-    set follows [expr {abs(2 * $divided / $trim - 1) < $frequency_limit}]
-    return [count [expr {[dict get $state locked] && $follows}] $divided $trim]
+    set follows [expr {abs([dict get $state clocks] - [dict get $state edges]) <= 1}]
+    return [count [expr {[dict get $state locked] && $follows}] [dict get $state divided] $trim]
 }
 
 proc ilfd::power_mw {point code} {
@@ -865,7 +867,7 @@ proc ilfd::trim_window {trim code} {
     }
     dict set state count [window_count $state $trim]
     if {[dict get $state locked] && [dict get $state count] != 2 * $window} {
-        puts stderr "code $code: locked, but the first divider runs at [expr {[dict get $state divided] / 2e9}] GHz"
+        puts stderr "code $code: locked, but the first divider toggles [dict get $state clocks] times for [dict get $state edges] output edges"
     }
     puts stderr "code $code: count [dict get $state count], locked [dict get $state locked], drift [drift_text $state]"
     return $state

@@ -536,6 +536,32 @@ test ilfd-window-silent {an output that never crosses half the supply counts 0 a
     }
 } -result {0 0 1 {the trimmed code 16 gives no output at f_trim}}
 
+test ilfd-window-skipped {a locked window whose divider misses two clocks counts what it takes} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set rises [edge_train $period 19]
+        set data [window_data $rises $period 6.9e-9 1.5e-3 0.9e-9]
+        set slow [lreplace [lmap {a b} $rises {set a}] 4 4]
+        dict set data div [resample [dict get $data time] [square $slow [expr {2 * $period}] 6.9e-9]]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [dict get $result locked] [dict get $result clocks] [dict get $result edges] [ilfd::window_count $result 6.4e9]
+    }
+} -result {1 17 19 113}
+
+test ilfd-window-wobble {a locked window whose divider edges wobble by a few picoseconds counts 2W} -body {
+    with_vdd {
+        set period [expr {2 / 6.4e9}]
+        set rises [edge_train $period 19]
+        set data [window_data $rises $period 6.9e-9 1.5e-3 0.9e-9]
+        # the last divider period 8 ps long, which takes 0.14 % off the rate over the window
+        set slow [lmap {a b} $rises {set a}]
+        lset slow end [expr {[lindex $slow end] + 8e-12}]
+        dict set data div [resample [dict get $data time] [square $slow [expr {2 * $period}] 6.9e-9]]
+        set result [ilfd::window_measure $data 6.4e9]
+        list [expr {abs([dict get $result divided] / 3.2e9 - 1) > 1e-3}] [ilfd::window_count $result 6.4e9]
+    }
+} -result {1 128}
+
 test ilfd-window-count-locked {a locked window that the divider follows counts 2W} -body {
     with_vdd {
         set period [expr {2 / 6.4e9}]
