@@ -11,8 +11,10 @@ section "Tracking ILFD": the varactors sit on the VCO's ``vctrl`` and the band b
 VCO's band code, so the lock range moves with the VCO. A 5-bit offset bank trims the centre once
 after power-up.
 
-The tank is ``coil_ilfd`` (4 nH, exactly four times ``coil_vco``) in parallel with the pair, two
-varactors, the band and offset banks, a fixed cap_cmim and the buffer input. At half the frequency
+The tank is ``coil_ilfd`` (4 nH, exactly four times ``coil_vco``) in parallel with the pair, the
+varactor, the band and offset banks, a fixed cap_cmim and the buffer input. The varactor on each
+tank node has the two halves of vco_core's, a PMOS (M9, M10) with its well on ``vctrl`` and an NMOS
+(M12, M13) with its body on ``vss``. At half the frequency
 and four times the inductance, the tank carries the same capacitance as the VCO's, so the varactor
 and band bank are the VCO's own units and give the same fractional tuning. The fixed cap_cmim sets
 the free-running frequency at offset code 16 to half the VCO's at the same band and control voltage.
@@ -76,7 +78,8 @@ buffer's footer M11 off.
 Sizes
 -----
 
-Transistors have the minimum length of 0.13 um except the varactors (0.5 um, as in vco_core).
+Transistors have the minimum length of 0.13 um except the varactors, which have the lengths of
+vco_core's (0.5 um for the PMOS half and 1.5 um for the NMOS half).
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +106,12 @@ Transistors have the minimum length of 0.13 um except the varactors (0.5 um, as 
    * - M5 (dummy)
      - 6 um
      - the same gate as M3
-   * - M9, M10 (varactors)
-     - 34 by 0.5 um, 17 fingers
-     - the vco_core unit
+   * - M9, M10 (varactor, PMOS half)
+     - 34 by 0.5 um, 17 fingers, well on ``vctrl``
+     - vco_core's M8 and M9
+   * - M12, M13 (varactor, NMOS half)
+     - 5 by 1.5 um, 2 fingers, body on ``vss``
+     - vco_core's M10 and M11
    * - band bank
      - 24.6 fF and a 7 um switch a unit, rppd 0.5 by 10 um
      - the vco_core unit, for the same fractional step
@@ -114,7 +120,7 @@ Transistors have the minimum length of 0.13 um except the varactors (0.5 um, as 
      - 0.5 % of frequency a step (0.51 to 0.55 % in the bench's sweeps, from the locked codes and
        the lock edges); the switch keeps the band bank's width per fF
    * - C3 (fixed)
-     - 210 fF across the tank
+     - 9.99 um square, about 150 fF across the tank
      - puts code 16 on the VCO's frequency at band 8 and 0.6 V
    * - C4, C5
      - 100 fF
@@ -218,15 +224,24 @@ and unwrapped. The drift is the mean of the last five phases less the mean of th
 0.1 % of half the input. An unlocked divider slips at a rate of at least its distance past the lock
 edge, so over the 11 or so periods between the two means the threshold confuses only points within
 about 0.2 % of an edge, under the grid's step. A locked divider that is still settling at the end of
-its window reads as unlocked, which errs toward a narrower range.
+its window reads as unlocked, which errs toward a narrower range. A window with fewer than ten rising
+``outp`` edges at half the supply is unlocked.
 
 Count and plateau rule
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The controller counts both edges of fb/2 over W = 64 logic cycles at ``f_trim``/32, so a locked
-divider gives exactly 2W = 128. A locked code counts 128. An unlocked code counts
-128 * f_out / (``f_trim``/2), rounded down, where f_out is twice the mean rate of the first
-tspc_div2's output over the window, so an edge that the divider misses is missing from the count.
+divider gives exactly 2W = 128. The bench counts what the counter would see behind the first
+tspc_div2 (``div``). A locked code whose divider runs within 0.1 % of half the input counts 128.
+Every other code counts 128 * f_div / (``f_trim``/2), rounded down, where f_div is the rate of
+clocks that the divider takes in the window. It is twice the number of ``div`` periods in the
+window over its length: the periods between the first and last rising edge, plus the time before
+the first and after the last edge at their mean period, each end counting at most one period. A
+divider that stops for part of the window therefore counts only the clocks it took. With fewer
+than two rising edges, each crossing of ``div`` counts as one clock, so a divider that does not
+toggle counts 0. A code whose output stops the divider is an unlocked code with a low count, as it
+is to the controller, and the bench fails only when the trimmed code gives no ``outp`` edges at
+``f_trim``, when no plateau is found, or when ngspice fails.
 
 Among the coarse codes the plateau is the longest run of visited codes whose counts lie within 1
 of each other and which holds at least one count of 128. Of two runs of equal length the lower is
@@ -688,6 +703,33 @@ At slow, codes above the plateau count low (99 to 125, where typ counts 132 and 
 divider misses edges while the unlocked ILFD slips and its tank swing dips. The plateau rule was not
 disturbed in these runs, since those counts lie far from 128, but a sequencer that bisects the
 plateau edges must not assume that counts rise with the code.
+
+With the two-half varactor the bench stopped at slow with Q 10, at offset code 10, the first code
+of the lower edge's bisection, which the sequencer reaches from code 28 ("the first divider has only
+0 rising edges"). A scratch run of the trim session's order at slow (Q 10, injected at the bench's
+6.2211 GHz and 0.309 V, read in 1 ns pieces, the NMOS half's body then on ``vctrl``) showed the
+cause. For about 9 ns after the step from code 28 the ILFD slips with 0.05 to 0.08 V a side on its
+tank, ``outp`` swings only between 0.07 and 0.78 V, and tspc_div2 does not toggle. The tank then
+recovers to 0.15 V, but its phase keeps drifting by about 0.01 cycles a nanosecond for the
+remaining 18 ns, and it drifts in the same way when code 10 is reached from code 11. Code 9 slips
+every 6 ns, its tank dipping to 0.07 V at each slip. Codes 12 and 11, reached from above, lock with
+0.18 and 0.16 V a side, and inside the plateau ``outp`` runs from rail to rail and the divider
+toggles. The same run with M12 and M13 removed and C3 back at 11.83 um square stopped the divider
+at code 10 for 5 ns as well and locked with 0.14 to 0.20 V a side, so the NMOS half does not lower
+the ILFD's swing. Code 10 is an unlocked code at the lower plateau edge, which the controller's
+counter would count low, and the bench stopped only because it needed ten ``outp`` edges for its
+lock rule and four ``div`` edges for its rate. A window now counts the clocks that the divider
+takes (see the count and plateau rule). The same bench run at slow with Q 10 then counted 8 at code
+10 and 84 at code 11 (reached from code 10 while still slipping) and found the plateau 12 to 21,
+the trim at 17, lock_pct = 2.25 % and track_margin_pct = 1.5 % (358 CPU-seconds).
+
+The first version of that count took a locked window's divider as following when its rate lay
+within 0.1 % of half the input. At typ, code 24 locked with the divider toggling on every edge, but
+a few picoseconds of wobble on its eight periods read 0.107 % off, so the code counted 127. The
+divider now follows when it toggles once for every rising ``outp`` edge, give or take one.
+With that rule the bench at typ (Q 11, NMOS body on ``vss``) reads lock_pct = 4.5 %, the plateau
+from 8 to 24, the trim at 16 and track_margin_pct = 4.0 % (313 CPU-seconds, ``signoff sim`` on
+commit 66530e5).
 
 Open problems
 -------------

@@ -26,16 +26,18 @@ biases its drain junctions and keeps the residual capacitance low. When a bit is
 ``vss`` with the switch. No static current flows in either state.
 
 The varactor on each tank node has two halves in parallel, both with the gate on the tank node and
-everything else on ``vctrl``. M8 and M9 are sg13_lv_pmos devices with source, drain and n-well on
-``vctrl``. Their gate lies 0.3 to 0.9 V above the well, where the device moves from depletion
-toward accumulation, and their capacitance falls fastest near 0.35 V of ``vctrl``. M10 and M11 are
-sg13_lv_nmos devices with source, drain and body on ``vctrl``, so they sit in an isolated p-well.
-They leave inversion as ``vctrl`` rises and fall fastest near 0.93 V (near 0.83 V with the body on
-``vss``, where the body effect pulls the step down). Both halves lower the capacitance as ``vctrl``
-rises, so the gain is positive, and the tank swing spreads each step over about 0.8 V. With 34 um
-of PMOS to 20 um of NMOS the two steps add to a local gain that stays within 1.24 to 1 from 0.3 to
-0.9 V in every band at typ, slow and fast (see the results). The design review's F1 and R3-3 ask
-for 1.3 to 1.
+source and drain on ``vctrl``. M8 and M9 are sg13_lv_pmos devices whose n-well is on ``vctrl`` as
+well. Their gate lies 0.3 to 0.9 V above the well, where the device moves from depletion toward
+accumulation, and their capacitance falls fastest near 0.35 V of ``vctrl``. M10 and M11 are
+sg13_lv_nmos devices with the body on ``vss``, so they sit in the substrate and need no isolated
+p-well. They leave inversion as ``vctrl`` rises, and their capacitance falls fastest near 0.875 V
+at typ, 0.825 V at slow and 0.925 V at fast (small-signal C-V with the gate at the supply, scratch
+deck). The body effect pulls the step 0.1 V below that of the same device with its body on
+``vctrl``, and the channel of 1.5 um wins half of it back. Both halves lower the capacitance as
+``vctrl`` rises, so the gain is positive, and the tank swing spreads each step over about 0.8 V.
+With 34 um of PMOS to 5 um of NMOS the two steps add to a local gain that stays within 1.22, 1.27
+and 1.23 to 1 from 0.3 to 0.9 V in every band at typ, slow and fast (see the varactor body in the
+design notes). The design review's F1 and R3-3 ask for 1.3 to 1.
 
 C5 decouples ``vctrl`` to ``vss`` inside the cell. The varactors pump a second-harmonic current
 into ``vctrl``, and behind the 1 kOhm of R3 the node rippled by 0.18 V peak to peak in the first cut
@@ -91,8 +93,9 @@ output then flows into M5.
      - 34 / 0.5 (17 fingers)
      - accumulation half, the gain from 0.25 to 0.6 V
    * - M10, M11
-     - 20 / 0.5 (10 fingers), body on ``vctrl``
-     - inversion half, the gain from 0.6 to 0.95 V. 34 to 20 gives the flattest gain over the corners
+     - 5 / 1.5 (2 fingers), body on ``vss``
+     - inversion half, the gain from 0.6 to 0.95 V. The length lifts the step with the body on
+       ``vss``, and 5 um against 34 gives the flattest gain at slow
    * - C5
      - cap_cmim, 22 um square (0.73 pF)
      - holds down the second-harmonic ripple on ``vctrl``
@@ -113,9 +116,8 @@ output then flows into M5.
      - logic and the power-down clamp
 
 vco_core holds 23 MOSFETs, two of them added for the flatter gain, and ilfd_core gets the same two
-(M12 and M13 beside its M9 and M10). The isolated p-well of M10 and M11 is not in the schematic,
-which models it by the body connection alone (see the design notes). The layout must place M10
-and M11 in an isolbox whose n-well ring is tied to ``vdd``.
+(M12 and M13 beside its M9 and M10, of the same size and with the same body). The NMOS half sits in
+the substrate, so neither layout needs an isolated p-well.
 
 Wire loads are 20 fF on each tank node (9 pins and 100 um), 5 fF on the tail node and on
 ``ib_vco``, and 6 fF on ``vctrl``.
@@ -439,11 +441,11 @@ shrank from 11.83 to 9.99 um square by the same capacitance as C4, which keeps i
 16. The ilfd bench as it stood before the ILFD's faster bench (``signoff sim``, schematic) read
 track_margin_pct = 4.0 % at typ with the plateau from code 8 to 25 and the trim at 17, 4.5 % with
 coil Q at 10 and at 12 (trim at 16), and 2.5 % at slow with Q at 10 (plateau 10 to 21, trim at 16,
-lock range 2.75 %). The faster ilfd bench reads 4 % at typ (plateau 8 to 24, trim at 16). At slow it
-stops at offset code 10, between the unlocked code 8 and the locked code 12, because the first TSPC
-stage gives no edge in its 5 ns window while the ILFD output swings only from 0.07 to 0.78 V. The
-same bench passes at slow with the first-cut varactor (ILFD notes), so the new varactor moves the
-ILFD at the lock edge of the slow corner, and this case is open.
+lock range 2.75 %). The faster ilfd bench first stopped at slow at offset code 10, a slipping code
+at the plateau's lower edge whose output does not clock the first TSPC stage. The bench now counts
+such a code low, as the controller does (ILFD notes). With the NMOS half's body on ``vss`` the
+ilfd bench reads track_margin_pct = 4.0, 2.0, 2.0 and 4.5 % at typ, slow with Q 10, slow with Q 12
+and fast, with the trim at 16, 16, 16 and 17 (results in the ILFD notes).
 
 Accuracy of the sweep
 ~~~~~~~~~~~~~~~~~~~~~
@@ -461,8 +463,8 @@ Not run
 
 The start-up margin of the pair (33 uA against 60 uA of bias at slow in the first cut) was not
 checked again with the new varactor and bias. Every bench run starts the tank with a kick, which
-says nothing about start-up from noise. Mismatch, the coil Q values other than each corner's, the
-isolated p-well's junction and the kit's RF models were not in any run of the tables.
+says nothing about start-up from noise. Mismatch, the coil Q values other than each corner's and
+the kit's RF models were not in any run of the tables.
 
 Design notes
 ------------
@@ -531,11 +533,13 @@ then reads -100 % at every corner, and the clean bank's figures are unchanged.
 The first cut's gain fell from about 460 MHz/V at 0.3 V to about 100 MHz/V at 0.9 V inside a band
 (4.5 to 1 at typ, band 8, sweep of a scratch deck), because the PMOS step lies at the low end of
 the range. No bias of M8 and M9 moves it up, since their gate cannot sit above ``vdd``. An NMOS in
-inversion, gate on the tank and source and drain on ``vctrl``, steps near the top. With its body on
-``vss`` the pair flattened the gain to 1.16 to 1.35 at typ and fast but left 1.40 to 1.47 at slow,
-band 0, whatever the ratio of widths (scratch decks, 35 to 48 um of PMOS, 18 to 24 um of NMOS),
-because the slow corner's 1.14 V moves both steps down by 60 mV. With the body on ``vctrl`` the
-NMOS step rises by 0.1 V, and slow, band 0 came to 1.22. A thick-oxide NMOS (step near 0.47 V) and
+inversion, gate on the tank and source and drain on ``vctrl``, steps near the top. At 0.5 um and
+with its body on ``vss`` the pair flattened the gain to 1.16 to 1.35 at typ and fast but left 1.40
+to 1.47 at slow, band 0, whatever the ratio of widths (scratch decks, 35 to 48 um of PMOS, 18 to 24
+um of NMOS), because the slow corner's 1.14 V moves both steps down by 60 mV. With the body on
+``vctrl`` the NMOS step rises by 0.1 V, and slow, band 0 came to 1.22, which made the first two-half
+varactor. The body has since moved back to ``vss`` with a longer channel (see below). A thick-oxide
+NMOS (step near 0.47 V) and
 an NMOS of 0.13 um (step near 0.7 V, a capacitance ratio of 1.7) gave no flatter curve in a
 model of their small-signal C-V.
 
@@ -543,9 +547,187 @@ The isolated p-well of M10 and M11 was first drawn as the kit's isolbox device f
 ``vdd``. Its diode model converges to a breakdown solution when the p-well is fed through a
 resistor: a scratch operating point at 0.6 V through 1 kOhm put the node at -3.7 V with 4.3 mA in
 the model's edge diode, and every bench deck started with ``vctrl`` near -5.4 V. With the node held
-by a source the model draws picoamperes. The isolbox was taken out of the schematic, so its
-junction (about 0.1 pF to ``vdd``) is not simulated. The layout must still draw it, and the
-schematic then needs the device and a way past the convergence failure.
+by a source the model draws picoamperes. The isolbox was taken out of the schematic, and the
+layout would still have had to draw it, with its junction of about 0.1 pF to ``vdd`` unsimulated.
+
+The body of the NMOS half was then moved to ``vss``, which needs no isolated p-well, and the half
+was resized on the vco bench at slow, the corner that had limited every earlier attempt. Each run
+changed M10 and M11 and ilfd_core's M12 and M13 alike, and used a scratch configuration that
+differs from signoff/hokan_lo.toml only in the folder of its netlists. The slow run of the vco
+bench also runs the slow and cold crossing.
+
+.. list-table:: kvco_ratio_max with the NMOS body on vss (vco bench, scratch runs, schematic)
+   :header-rows: 1
+
+   * - NMOS W / L (um)
+     - body
+     - slow
+     - ss, 1.14 V, -40 C
+   * - 20 / 0.5
+     - ``vctrl``
+     - 1.22
+     - 1.43
+   * - 14 / 0.5
+     - ``vss``
+     - 1.57
+     - 2.73
+   * - 20 / 0.5
+     - ``vss``
+     - 1.48
+     - 2.44
+   * - 26 / 0.5
+     - ``vss``
+     - 1.74
+     - 2.46
+   * - 8 / 1
+     - ``vss``
+     - 1.32
+     - 1.95
+   * - 8 / 1.5
+     - ``vss``
+     - 1.77
+     - 1.65
+   * - 5 / 1.5
+     - ``vss``
+     - 1.27
+     - 1.72
+
+At 0.5 um the gain with the body on ``vss`` is a hump that peaks near 0.7 V and falls toward both
+ends. With 20 um, band 0 at slow reads 399 MHz/V at 0.3 V, 583 MHz/V at 0.7 V and 395 MHz/V at
+0.9 V, so no ratio of widths flattens it: more NMOS raises the hump and less NMOS lowers the top
+end. A longer channel steps higher and more steeply. In small-signal C-V at slow (gate at the
+supply, scratch deck) the step lies at 0.775 V for 0.5 um, 0.825 V for 1 and 1.5 um, and 0.875 V
+for 0.5 um with the body on ``vctrl``. With 5 by 1.5 um the gain at slow stays within 1.27 to 1
+(band 0: 390 MHz/V at 0.3 V, 494 MHz/V at 0.75 V), and every row of the vco bench and the drift
+bench holds at typ, slow and fast (results below).
+
+Under the kit's RF models (``rfmode=1``) at 6.4 GHz the 5 by 1.5 um device loses about as much as
+the 20 by 0.5 um device it replaces, because it needs a quarter of the width for the same tuning.
+From 0.2 to 0.6 V of ``vctrl`` its parallel conductance seen from the gate is 1.17 to 1.72 mS
+against 1.47 to 1.48 mS at slow, and 1.62 to 1.77 mS against 1.50 to 1.55 mS at typ, and from
+0.7 V up it is lower (scratch small-signal deck, source and drain held by a source). The default
+models, which every bench uses, give neither device its channel resistance.
+
+The new half moves the whole tank up by about 1 %, since it adds less capacitance than the old one,
+and C4 was not changed. cal_fmin_ghz at fast rose from 6.137 to 6.208 GHz, 32 MHz inside the
+cal_reach_low row. The gain ratio of the slow and cold crossing, which no row holds, rose from 1.43
+to 1.72 (band 0, where the gain falls from 0.85 V on).
+
+.. list-table:: vco bench with the NMOS body on vss (scratch runs, schematic)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - ss, 1.14 V, -40 C
+   * - fmin_ghz
+     - 5.910
+     - 5.732
+     - 6.070
+     - 5.764
+   * - fmax_ghz
+     - 7.105
+     - 6.940
+     - 7.238
+     - 6.997
+   * - overlap_pct
+     - 441
+     - 373
+     - 507
+     - 375
+   * - reach_margin_mhz
+     - 102.7
+     - 85.2
+     - 113.3
+     - 95.3
+   * - kvco_mhz_v
+     - 562
+     - 526
+     - 583
+     - 543
+   * - kvco_ratio_max
+     - 1.22
+     - 1.27
+     - 1.23
+     - 1.72
+   * - kvco_min_mhz_v
+     - 497
+     - 418
+     - 534
+     - 491
+   * - kvco_max_mhz_v
+     - 701
+     - 667
+     - 735
+     - 687
+   * - cal_fmin_ghz
+     - 6.038
+     - 5.842
+     - 6.208
+     - 5.887
+   * - cal_fmax_ghz
+     - 6.928
+     - 6.767
+     - 7.054
+     - 6.834
+   * - current (mA)
+     - 3.26
+     - 3.00
+     - 3.62
+     - 2.90
+   * - amplitude_v
+     - 0.340
+     - 0.225
+     - 0.443
+     - 0.262
+   * - buffer_current (mA)
+     - 4.70
+     - 4.09
+     - 5.27
+     - 4.22
+   * - buffer_swing_vpp
+     - 0.990
+     - 0.661
+     - 1.104
+     - 0.880
+   * - buffer_cm_low_v
+     - 0.916
+     - 0.864
+     - 0.973
+     - 0.858
+   * - buffer_cm_high_v
+     - 0.919
+     - 0.870
+     - 0.976
+     - 0.867
+   * - varactor_depth_v
+     - 0.175
+     - 0.127
+     - 0.196
+     - 0.152
+   * - cpu_seconds
+     - 110
+     - 131
+     - 140
+     - 127
+
+The drift bench (``signoff sim signoff/hokan_lo.toml drift``, schematic) reads drift_reach_mhz =
+65.1, 52.4 and 69.7 MHz at typ, slow and fast (drift_mhz 69.6, 66.8 and 72.1 MHz, 94, 110 and 97
+CPU-seconds). These runs replace the typ, slow, fast and ss, 1.14 V, -40 C columns of the results
+above, which were taken with the body on ``vctrl``. The ff, 1.14 V, 125 C crossing was not run
+again.
+
+With the passives at the opposite corner (the scratch configuration of the results, here with the
+passives' own coil Q, 12 with bcs and 10 with wcs) the change costs flatness. With ff and wcs the
+gain ratio rose from 1.20 to 1.34 (band reach 92 MHz, cal_fmin_ghz 5.784, cal_fmax_ghz 6.680,
+91 CPU-seconds). With ss and bcs the raised tank put band 15 above 7.4 GHz near 0.95 V, where the
+bench's 2.7 ps step gives fewer than 50 steps a period, and the bench stopped after 95
+CPU-seconds. A scratch netlist with C4 at 14.62 um and ilfd_core's C3 at 10.45 um square (each
+about 9 um2 larger) puts the tank back where it was, with cal_fmin_ghz 5.978 and cal_fmax_ghz 6.837 at
+typ (gain ratio 1.23, 124 CPU-seconds). With ss and bcs it then reads cal_fmin_ghz 6.234, 6 MHz
+inside the row, and a gain ratio of 1.38, against 6.222 and 1.30 with the body on ``vctrl``
+(123 CPU-seconds). C4 was left at 14.30 um.
 
 Under the kit's RF models (``rfmode=1``, which adds gate, well and substrate resistance and a
 non-quasi-static channel) both halves of the varactor change. At 6.4 GHz the PMOS with tied source,
