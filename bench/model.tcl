@@ -10,21 +10,25 @@ namespace eval model {
     variable start_offset 16
     variable fit_frequency 4e6
 
-    # band search runs at 0.6 V
-    variable probe_stop 1.0e-9
-    variable probe_from 0.4e-9
+    # band search runs at 0.6 V: two vco periods from 0.1 ns after the kick, within
+    # 0.15 MHz of those from 0.4 ns
+    variable probe_stop 0.65e-9
+    variable probe_from 0.1e-9
     variable probe_step 2.75e-12
 
-    # staircase of the bands in use: two vco periods a level after a short settling time;
-    # the first level waits for the vco's bias to settle, the last of a band approaches
-    # its end of the range from one side only, and a band change waits for its bank,
-    # longest where a large bank switch turns on
-    variable stair_start 8e-9
-    variable stair_settle 0.35e-9
-    variable stair_end_settle 0.9e-9
-    variable boost_time 0.3e-9
-    variable stair_periods 2
-    variable band_settle {off 0.8e-9 0 3.5e-9 1 6.5e-9 2 8e-9 3 8e-9}
+    # tuning curves: every band in use swept up to the high end and back, vcp leading vctrl
+    # by the rate times R3 times about C3, which a plain ramp would lag by; each period is
+    # placed at its own mean vctrl, so an error in the lead only narrows the range swept
+    variable sweep_low 0.10
+    variable sweep_high 1.06
+    variable sweep_rate 0.5e9
+    variable sweep_capacitance 1.55e-12
+    # the first band waits for the vco's bias and swing to settle, and each change of band
+    # by the highest bank bit that it moves
+    variable sweep_start 3.5e-9
+    variable sweep_holds {0.6e-9 1.2e-9 2.5e-9 4.0e-9}
+    variable sweep_nearest 3
+    variable sweep_half 0.3
     variable code_edge 50e-12
     variable vcp_edge 10e-12
     variable steps_per_period 50
@@ -44,6 +48,13 @@ namespace eval model {
     variable ripple_cycles 1
     # an odd maximum step: one that divides the run leaves ngspice a last step too small to take
     variable pump_step 19.7e-12
+    # pump currents: pulses of 1.2 ns, the last 0.2 ns of them in the reset overlap, read
+    # from 0.6 to 0.8 ns after their leading edge
+    variable current_start 0.2e-9
+    variable current_width 1.2e-9
+    variable current_overlap 0.2e-9
+    variable current_window {0.6e-9 0.8e-9}
+    variable current_drive_ohm 1000
 
     # ilfd: offset codes and input frequencies stepped within a run, each judged over
     # the end of its time; a switch of offset bit 3 or 4 that turns on is slow to settle
@@ -54,16 +65,23 @@ namespace eval model {
     variable frequency_time 2e-9
     variable judge_time 1.25e-9
     variable ilfd_step 3e-12
+    # the session's step keeps 50 a period up to this share above the injected frequency
+    variable ilfd_reach 0.08
+    variable ilfd_horizon 1e-6
     # locked within half a count of the sequencer's 64-cycle window, which a divider
     # still pulling in meets after about two of its time constants
     variable ratio_limit [expr {1.0 / 256}]
     variable count_window 64
     variable offset_fraction 0.0053
     variable edge_step 0.005
-    variable edge_levels 5
+    variable edge_levels 8
 
     variable kick 8e-3
     variable ilfd_kick 1e-3
+    variable oscillator_nodeset ""
+    variable sessions [dict create]
+    variable session_marks 0
+    variable ilfd {}
     variable cpu {}
 }
 
@@ -73,15 +91,32 @@ proc model::note {text} {
     close $fh
 }
 
-# run a part of the bench and keep its cpu time
+# run a part of the bench and keep its cpu time, with that of any open session
 proc model::part {name script} {
     variable cpu
-    set before [hokan::cpu_seconds]
+    set before [expr {[hokan::cpu_seconds] + [session_cpu]}]
     set result [uplevel 1 $script]
-    set spent [expr {[hokan::cpu_seconds] - $before}]
+    set spent [expr {[hokan::cpu_seconds] + [session_cpu] - $before}]
     lappend cpu $name $spent
     note "$name: [format %.1f $spent] CPU s"
     return $result
+}
+
+# cpu seconds of the open sessions' ngspice so far
+proc model::session_cpu {} {
+    variable sessions
+    set total 0.0
+    dict for {name session} $sessions {
+        set process [lindex [pid [dict get $session channel]] 0]
+        if {[catch {open /proc/$process/stat} fh]} {
+            error "no cpu time for session $name"
+        }
+        set stat [read $fh]
+        close $fh
+        set fields [regexp -all -inline {\S+} [string range $stat [string last ")" $stat]+2 end]]
+        set total [expr {$total + ([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
+    }
+    return $total
 }
 
 proc model::finite {value} {
@@ -291,17 +326,20 @@ proc model::code_sources {prefix width changes} {
     return $text
 }
 
-# pll_osc with vctrl behind the loop filter, whose vcp follows the bench source and whose
-# band follows a list of (time, band) changes
-proc model::oscillator_deck {title band_changes vcp_source stop step data} {
+# pll_osc with vctrl behind the loop filter, whose vcp follows the bench source, and the
+# band inputs of band_text; the operating point starts from the first probe's where
+# there is one
+proc model::oscillator_circuit {title band_text vcp_source} {
     variable start_offset
     variable kick
     variable ilfd_kick
+    variable oscillator_nodeset
     return "[hokan::head "* $title" spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 .option klu
+$oscillator_nodeset
 vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
-[code_sources band 4 $band_changes][code_sources offset 5 [list 0 $start_offset]]
+$band_text[code_sources offset 5 [list 0 $start_offset]]
 vstair vcp 0 $vcp_source
 xfilter vcp vctrl 0 loop_filter
 * wires at vcp and vctrl in pll_core
@@ -315,7 +353,12 @@ xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
 * both tanks are kicked, since ngspice has no noise to start them; 8 mA for 60 ps
 * starts the vco near its full swing
 ikick_vco tankp tankn pwl(0 0 10p $kick 60p $kick 70p 0)
-ikick_ilfd itankp itankn pwl(0 0 10p $ilfd_kick 110p $ilfd_kick 120p 0)
+ikick_ilfd itankp itankn pwl(0 0 10p $ilfd_kick 110p $ilfd_kick 120p 0)"
+}
+
+# pll_osc whose band follows a list of (time, band) changes, in one transient
+proc model::oscillator_deck {title band_changes vcp_source stop step data} {
+    return "[oscillator_circuit $title [code_sources band 4 $band_changes] $vcp_source]
 .control
 set num_threads=1
 set wr_singlescale
@@ -324,6 +367,31 @@ tran 1p [format %.5e $stop] 0 [format %.4e $step]
 wrdata $data v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)
 .endc
 .end"
+}
+
+# .nodeset lines from the node voltages that ngspice's wrnodev wrote
+proc model::nodeset_lines {path} {
+    if {![file exists $path]} {
+        error "no operating point file $path"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set result {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line - node value] || ![finite $value]} {
+            error "$path holds a line that is not \".ic v(node) = value\": $line"
+        }
+        lappend result ".nodeset v($node)=$value"
+    }
+    if {[llength $result] == 0} {
+        error "$path holds no node voltage"
+    }
+    return [join $result \n]
 }
 
 # frequency, mean control voltage and tank figures of each window {from to ?periods?}:
@@ -446,18 +514,50 @@ proc model::search_bands {measure targets} {
     return [list $bands $known]
 }
 
-# a short run of each band at 0.6 V
+# band inputs of the probe runs, each bit a dc source through 1 kOhm
+proc model::probe_inputs {} {
+    set text ""
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        append text "vband$bit band${bit}_drive 0 dc 0\nrband$bit band${bit}_drive band$bit 1k\n"
+    }
+    return $text
+}
+
+# the oscillator's operating point, from which every later oscillator run starts, because
+# ngspice otherwise steps gmin for about a second a run
+proc model::oscillator_operating_point {} {
+    variable oscillator_nodeset
+    variable search_control
+    set path [file join [hokan::workdir] oscillator_op.txt]
+    file delete -force $path
+    set oscillator_nodeset ""
+    hokan::run oscillator_op "[oscillator_circuit {model bench: oscillator operating point} [probe_inputs] "dc $search_control"]
+.control
+set num_threads=1
+op
+wrnodev $path
+.endc
+.end"
+    set oscillator_nodeset [nodeset_lines $path]
+}
+
+# a short run of each band at 0.6 V, each from its own operating point, in the probe session
 proc model::probe {bands} {
     variable probes
     variable probe_stop
     variable probe_from
     variable probe_step
     variable search_control
+    set vdd [hokan::need_env SIGNOFF_VDD]
     set result [dict create]
     foreach band $bands {
         set data [file join [hokan::workdir] probe_$band.dat]
-        hokan::run probe_$band [oscillator_deck "model bench: band $band at $search_control V" \
-            [list 0 $band] "dc $search_control" $probe_stop $probe_step $data]
+        file delete -force $data
+        foreach bit {3 2 1 0} value [bits $band 4] {
+            session_command probe "alter vband$bit dc = [expr {$value * $vdd}]"
+        }
+        session_command probe "tran 1p [format %.5e $probe_stop] 0 [format %.4e $probe_step]"
+        session_command probe "wrdata $data v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)"
         set figures [window_figures [hokan::columns $data] [list [list $probe_from $probe_stop]]]
         set probes($band) [dict get [lindex $figures 0] frequency]
         dict set result $band $probes($band)
@@ -495,8 +595,20 @@ proc model::find_bands {} {
     variable channels
     variable target
     variable probes
+    variable search_control
     array unset probes
-    lassign [search_bands model::probe [list {*}$channels $target]] picked table
+    oscillator_operating_point
+    session_open probe "[oscillator_circuit {model bench: band search} [probe_inputs] "dc $search_control"]\n.end"
+    set status [catch {
+        session_command probe "save v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)"
+        search_bands model::probe [list {*}$channels $target]
+    } found options]
+    if {$status} {
+        catch {session_close probe}
+        return -options $options $found
+    }
+    session_close probe
+    lassign $found picked table
     lassign $picked first last operating
     if {$first > $operating || $operating > $last} {
         error "the band search is not monotonic: bands $first, $operating and $last for [join $channels { and }] and $target Hz"
@@ -504,128 +616,242 @@ proc model::find_bands {} {
     return [dict create first $first last $last operating $operating table $table]
 }
 
-# band change settling: the largest bank bit whose switch turns on (bit 1 to 0) sets it
-proc model::change_settle {from to} {
-    variable band_settle
-    set slowest off
-    for {set bit 0} {$bit < 4} {incr bit} {
-        if {(($from >> $bit) & 1) && !(($to >> $bit) & 1)} {
-            set slowest $bit
-        }
-    }
-    return [dict get $band_settle $slowest]
-}
-
-# serpentine staircase over the bands: up in the first, down in the next and so on;
-# returns one segment a level: band, level, step time, window start and end, where a
-# level lasts long enough for its settling time and three periods of the band's lowest
-# frequency; rates holds each band's frequency at 0.6 V
-proc model::staircase_plan {bands rates} {
-    variable levels
-    variable stair_start
-    variable stair_settle
-    variable stair_end_settle
-    variable stair_periods
-    set plan {}
-    set time 0.0
-    set previous {}
-    set up 1
+# bands in Gray order, so that a band change moves as few bank bits as the set allows
+proc model::gray_order {bands} {
+    set ranked {}
     foreach band $bands {
-        set order [expr {$up ? $levels : [lreverse $levels]}]
-        set span [expr {($stair_periods + 1) / (0.95 * [dict get $rates $band])}]
-        set index 0
-        foreach level $order {
-            if {$previous eq ""} {
-                set settle $stair_start
-            } elseif {$index == 0} {
-                set settle [change_settle $previous $band]
-            } elseif {$index == [llength $order] - 1} {
-                set settle $stair_end_settle
-            } else {
-                set settle $stair_settle
-            }
-            set from [expr {$time + $settle}]
-            set to [expr {$from + $span}]
-            lappend plan [dict create band $band level $level start $time from $from to $to]
-            set time $to
-            incr index
-            set previous $band
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} {
+            error "no band $band"
         }
-        set up [expr {!$up}]
+        lappend ranked [list [expr {$band ^ ($band >> 1) ^ ($band >> 2) ^ ($band >> 3)}] $band]
     }
-    return $plan
+    return [lmap pair [lsort -integer -unique -index 0 $ranked] {lindex $pair 1}]
 }
 
-# vcp source and band changes of a plan
-proc model::staircase_sources {plan} {
+# wait after a band change, set by the highest bank bit that changes; either way that
+# bit's bottom plates move through the bank's resistors, and a switch that closes loads
+# the tank until they have fallen below its threshold
+proc model::band_hold {from to} {
+    variable sweep_holds
+    set changed [expr {$from ^ $to}]
+    if {$changed == 0} {
+        error "band $to follows itself in the sweep"
+    }
+    for {set bit 3} {!(($changed >> $bit) & 1)} {incr bit -1} {}
+    return [lindex $sweep_holds $bit]
+}
+
+# timing of the tuning sweep: each band waits at the low end, then vcp takes vctrl up to
+# the high end and back, leading it by the rate times R3 C3; returns the legs {band from to},
+# the vcp source, the band changes and the stop time
+proc model::sweep_plan {order r3} {
+    variable sweep_low
+    variable sweep_high
+    variable sweep_rate
+    variable sweep_capacitance
+    variable sweep_start
     variable vcp_edge
-    variable boost_time
-    set first [lindex $plan 0]
-    set points [list 0 [dict get $first level]]
-    set changes [list 0 [dict get $first band]]
-    set level [dict get $first level]
-    set band [dict get $first band]
-    foreach segment [lrange $plan 1 end] {
-        set start [dict get $segment start]
-        set next [dict get $segment level]
-        if {$next != $level} {
-            # twice the step for boost_time, so that vctrl behind R3 and the varactors
-            # arrives in about one time constant rather than three
-            set boost [format %.4f [expr {2 * $next - $level}]]
-            set end [expr {$start + $boost_time}]
-            lappend points [format %.5e $start] $level [format %.5e [expr {$start + $vcp_edge}]] $boost \
-                [format %.5e $end] $boost [format %.5e [expr {$end + $vcp_edge}]] $next
-            set level $next
-        }
-        if {[dict get $segment band] != $band} {
-            lappend changes $start [dict get $segment band]
-            set band [dict get $segment band]
-        }
+    if {[llength $order] == 0} {
+        error "a sweep needs one band or more"
     }
-    return [list "pwl([join $points])" $changes]
+    require_finite "R3" $r3
+    set ramp [expr {($sweep_high - $sweep_low) / $sweep_rate}]
+    set lead [expr {$sweep_rate * $r3 * $sweep_capacitance}]
+    set legs {}
+    set points [list 0 $sweep_low]
+    set changes [list 0 [lindex $order 0]]
+    set time 0.0
+    set level $sweep_low
+    set previous {}
+    foreach band $order {
+        if {$previous eq ""} {
+            set hold $sweep_start
+        } else {
+            set hold [band_hold $previous $band]
+            lappend changes $time $band
+        }
+        set from [expr {$time + $hold}]
+        lappend points $from $level
+        foreach target [list $sweep_high $sweep_low] {
+            set to [expr {$from + $ramp}]
+            set sign [expr {$target > $level ? 1 : -1}]
+            lappend points [expr {$from + $vcp_edge}] [expr {$level + $sign * $lead}] $to [expr {$target + $sign * $lead}]
+            lappend legs [list $band $from $to]
+            set from $to
+            set level $target
+        }
+        lappend points [expr {$from + $vcp_edge}] $level
+        set time [expr {$from + $vcp_edge}]
+        set previous $band
+    }
+    set pairs [lmap {t v} $points {format "%.6g %.6g" $t $v}]
+    return [dict create legs $legs source "pwl([join $pairs])" changes $changes stop $time]
 }
 
-# f at the exact levels from windows whose mean control voltage missed them a little:
-# the cubic through each window, the one before it and the two after it, evaluated at the level
-proc model::level_frequencies {levels controls frequencies} {
-    set count [llength $levels]
-    if {$count < 4 || [llength $controls] != $count || [llength $frequencies] != $count} {
-        error "level_frequencies needs four levels or more, each with a control voltage and a frequency"
-    }
-    require_finite "levels" {*}$levels {*}$controls {*}$frequencies
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $controls $i] <= [lindex $controls $i-1]} {
-            error "the measured control voltages do not rise ([lindex $controls $i-1] then [lindex $controls $i])"
+# one record a vco period, between rising zero crossings of tankp - tankn: its span, its
+# frequency, the means of vctrl, tankp and the charge into vctrl through R3, the peak
+# amplitude of tankp at the period's frequency and the widest time step inside it
+proc model::period_records {data r3} {
+    foreach name {time v(tankp) v(tankn) v(vctrl) v(vcp)} {
+        if {![dict exists $data $name]} {
+            error "the oscillator data have no $name"
         }
     }
-    set result {}
-    for {set i 0} {$i < $count} {incr i} {
-        set first [expr {min(max($i - 1, 0), $count - 4)}]
-        set xs [lrange $controls $first $first+3]
-        set fs [lrange $frequencies $first $first+3]
-        set x [lindex $levels $i]
-        set sum 0.0
-        for {set j 0} {$j < 4} {incr j} {
-            set term [lindex $fs $j]
-            for {set k 0} {$k < 4} {incr k} {
-                if {$k != $j} {
-                    set term [expr {$term * ($x - [lindex $xs $k]) / ([lindex $xs $j] - [lindex $xs $k])}]
-                }
+    set times [dict get $data time]
+    set tankp [dict get $data v(tankp)]
+    set vctrl [dict get $data v(vctrl)]
+    set difference [lmap p $tankp n [dict get $data v(tankn)] {expr {$p - $n}}]
+    set edges [measure::crossings $times $difference 0 rise]
+    if {[llength $edges] < 2} {
+        error "the oscillator data hold [llength $edges] rising edges, too few for a period"
+    }
+    set current [lmap a [dict get $data v(vcp)] b $vctrl {expr {($a - $b) / $r3}}]
+    set series [list $vctrl $tankp [running_integral $times $current]]
+
+    set records {}
+    set index 0
+    set count [llength $times]
+    foreach from [lrange $edges 0 end-1] to [lrange $edges 1 end] {
+        set period [expr {$to - $from}]
+        set w [expr {2 * acos(-1) / $period}]
+        while {$index < $count - 1 && [lindex $times $index+1] <= $from} {
+            incr index
+        }
+        set sums {0.0 0.0 0.0}
+        set in 0.0
+        set quadrature 0.0
+        set widest 0.0
+        for {set i $index} {$i < $count - 1 && [lindex $times $i] < $to} {incr i} {
+            set t0 [lindex $times $i]
+            set t1 [lindex $times $i+1]
+            set widest [expr {max($widest, $t1 - $t0)}]
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            if {$b <= $a} {
+                continue
             }
-            set sum [expr {$sum + $term}]
+            set fa [expr {($a - $t0) / ($t1 - $t0)}]
+            set fb [expr {($b - $t0) / ($t1 - $t0)}]
+            set k 0
+            foreach values $series {
+                set v0 [lindex $values $i]
+                set v1 [lindex $values $i+1]
+                set va [expr {$v0 + ($v1 - $v0) * $fa}]
+                set vb [expr {$v0 + ($v1 - $v0) * $fb}]
+                lset sums $k [expr {[lindex $sums $k] + 0.5 * ($va + $vb) * ($b - $a)}]
+                if {$k == 1} {
+                    set pa [expr {$w * ($a - $from)}]
+                    set pb [expr {$w * ($b - $from)}]
+                    set in [expr {$in + 0.5 * ($va * cos($pa) + $vb * cos($pb)) * ($b - $a)}]
+                    set quadrature [expr {$quadrature + 0.5 * ($va * sin($pa) + $vb * sin($pb)) * ($b - $a)}]
+                }
+                incr k
+            }
         }
-        lappend result $sum
+        lassign [lmap sum $sums {expr {$sum / $period}}] mean_vctrl common charge
+        lappend records [dict create from $from to $to frequency [expr {1.0 / $period}] \
+            vctrl $mean_vctrl common $common charge $charge \
+            amplitude [expr {2 * hypot($in, $quadrature) / $period}] widest $widest]
     }
-    return $result
+    return $records
 }
 
-# the tuning curves of the bands, with the window figures of every level
-proc model::staircase {bands r3} {
+# the records whose middle lies in [from, to]; a time step over a fiftieth of the period
+# of a record kept fails
+proc model::leg_records {records from to} {
+    variable steps_per_period
+    set kept {}
+    foreach record $records {
+        set middle [expr {0.5 * ([dict get $record from] + [dict get $record to])}]
+        if {$middle < $from || $middle >= $to} {
+            continue
+        }
+        if {[dict get $record widest] * [dict get $record frequency] * $steps_per_period > 1.0001} {
+            error "a time step of [format %.3g [dict get $record widest]] s at [format %.4g [dict get $record from]] s is over a fiftieth of the vco period"
+        }
+        lappend kept $record
+    }
+    return $kept
+}
+
+# a figure of one leg at control voltage x: the least-squares parabola in vctrl - x through
+# the nearest periods, at least one of them on each side of x and none further than
+# sweep_half
+proc model::leg_value {records key x} {
+    variable sweep_nearest
+    variable sweep_half
+    set close {}
+    foreach record $records {
+        set u [expr {[dict get $record vctrl] - $x}]
+        if {abs($u) <= $sweep_half} {
+            lappend close [list [expr {abs($u)}] $u [dict get $record $key]]
+        }
+    }
+    set close [lrange [lsort -real -index 0 $close] 0 $sweep_nearest-1]
+    set below 0
+    set above 0
+    foreach item $close {
+        if {[lindex $item 1] < 0} {
+            incr below
+        } elseif {[lindex $item 1] > 0} {
+            incr above
+        }
+    }
+    if {[llength $close] < $sweep_nearest || $below == 0 || $above == 0} {
+        error "a leg has [llength $close] periods within $sweep_half V of $x V ($below below, $above above), not $sweep_nearest with both sides"
+    }
+    return [parabola [concat {*}[lmap item $close {lrange $item 1 2}]]]
+}
+
+# value at 0 of the least-squares parabola through u and y pairs
+proc model::parabola {points} {
+    set s [lrepeat 5 0.0]
+    set r [lrepeat 3 0.0]
+    foreach {u y} $points {
+        require_finite "parabola" $u $y
+        for {set k 0} {$k < 5} {incr k} {
+            lset s $k [expr {[lindex $s $k] + pow($u, $k)}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset r $k [expr {[lindex $r $k] + $y * pow($u, $k)}]
+        }
+    }
+    lassign $s s0 s1 s2 s3 s4
+    lassign $r r0 r1 r2
+    # Cramer's rule on the normal equations, for the constant term only
+    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
+    if {abs($det) <= 1e-9 * abs($s0 * $s2 * $s4)} {
+        error "the points do not fix a parabola"
+    }
+    set top [expr {$r0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($r1 * $s4 - $s3 * $r2) + $s2 * ($r1 * $s3 - $s2 * $r2)}]
+    return [expr {$top / $det}]
+}
+
+# figures of one band at every level from its legs: frequency, amplitude and common mode
+# as the mean over the legs, which takes out the ilfd's lag behind the sweep, and the
+# charge into vctrl from the first level on
+proc model::level_figures {band legs levels} {
+    set rows {}
+    foreach level $levels {
+        set figures [dict create band $band level $level vctrl $level]
+        foreach key {frequency amplitude common} {
+            set values [lmap records $legs {leg_value $records $key $level}]
+            dict set figures $key [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        }
+        set charges [lmap records $legs {
+            expr {[leg_value $records charge $level] - [leg_value $records charge [lindex $levels 0]]}
+        }]
+        dict set figures charge [expr {[tcl::mathop::+ {*}$charges] / [llength $charges]}]
+        lappend rows $figures
+    }
+    return $rows
+}
+
+# the tuning curves of the bands in one sweep, with the figures of every level
+proc model::tuning_curves {bands r3} {
     variable levels
     variable frequency_margin
     variable steps_per_period
-    variable stair_periods
-    variable stair_start
     set rates [dict create]
     foreach band $bands {
         dict set rates $band [rate_estimate $band]
@@ -634,47 +860,35 @@ proc model::staircase {bands r3} {
     set highest [tcl::mathfunc::max {*}[dict values $rates]]
     set step [expr {1.0 / ($steps_per_period * $highest * $frequency_margin)}]
 
-    # a band change that waits as long as a fresh start begins a run of its own
-    set groups [list [list [lindex $bands 0]]]
-    foreach previous [lrange $bands 0 end-1] band [lrange $bands 1 end] {
-        if {[change_settle $previous $band] >= $stair_start} {
-            lappend groups [list $band]
-        } else {
-            lset groups end end+1 $band
-        }
-    }
+    set order [gray_order $bands]
+    set plan [sweep_plan $order $r3]
+    set data [file join [hokan::workdir] tuning.dat]
+    hokan::run tuning [oscillator_deck "model bench: tuning curves of bands [join $order {, }]" \
+        [dict get $plan changes] [dict get $plan source] [dict get $plan stop] $step $data]
+    set columns [hokan::columns $data]
+    set records [period_records $columns $r3]
 
-    set rows [dict create]
-    set index 0
-    foreach group $groups {
-        set plan [staircase_plan $group $rates]
-        lassign [staircase_sources $plan] vcp_source changes
-        set stop [dict get [lindex $plan end] to]
-        set name staircase_$index
-        set data [file join [hokan::workdir] $name.dat]
-        hokan::run $name [oscillator_deck "model bench: tuning curves of bands [join $group {, }]" \
-            $changes $vcp_source $stop $step $data]
-        set columns [hokan::columns $data]
-        set windows [lmap segment $plan {list [dict get $segment from] [dict get $segment to] $stair_periods}]
-        set figures [window_figures $columns $windows $r3]
-        set slips [ilfd_slips $columns [dict get [lindex $plan 0] from] $stop]
+    set legs [dict create]
+    foreach leg [dict get $plan legs] {
+        lassign $leg band from to
+        set slips [ilfd_slips $columns $from $to]
         if {$slips > 0} {
-            error "the ilfd slipped $slips cycles against the vco in bands [join $group {, }], so the vco was not loaded as in lock"
+            error "the ilfd slipped $slips cycles against the vco in band $band, so the vco was not loaded as in lock"
         }
-        foreach segment $plan figure $figures {
-            dict lappend rows [dict get $segment band] [dict merge $segment $figure]
-        }
-        incr index
+        dict lappend legs $band [leg_records $records $from $to]
     }
-
     set curves [dict create]
     foreach band $bands {
-        set sorted [lsort -command {apply {{a b} {expr {[dict get $a level] < [dict get $b level] ? -1 : 1}}}} [dict get $rows $band]]
-        set controls [lmap row $sorted {dict get $row vctrl}]
-        set measured [lmap row $sorted {dict get $row frequency}]
-        dict set curves $band [dict create freq_hz [level_frequencies $levels $controls $measured] windows $sorted]
+        set rows [level_figures $band [dict get $legs $band] $levels]
+        dict set curves $band [dict create freq_hz [lmap row $rows {dict get $row frequency}] windows $rows]
+        note "band $band: [join [lmap row $rows {format %.2f [expr {[dict get $row frequency] / 1e6}]}] {, }] MHz"
     }
     return $curves
+}
+
+# the tuning curves under their former name
+proc model::staircase {bands r3} {
+    return [tuning_curves $bands $r3]
 }
 
 # vco tank seen from one node with the pair off: what a small in-phase current into the
@@ -812,8 +1026,16 @@ cw_fb_half fb_half 0 12f
 xref_half vdd 0 refb clk_logic clk_logicb tspc_div2
 cw_refb refb 0 4f
 cw_clk_logic clk_logic 0 12f
-.ic v(vcp)=$control v(vctrl)=$control v(xfilter.zero)=$control"
+.ic v(vcp)=$control v(vctrl)=$control v(xfilter.zero)=$control
+[divider_start]"
     return $text
+}
+
+# the fb divider starts with fb high, so that it falls on the first clock edge and rises on
+# the second; the first run of a sweep then needs no more than one clock period before it
+proc model::divider_start {} {
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    return ".ic v(xdiv.n3)=$vdd v(xdiv.a)=0 v(xdiv.b)=$vdd v(fb)=$vdd"
 }
 
 # ngspice only warns about an initial condition on a missing node
@@ -831,8 +1053,9 @@ proc model::fb_edge {cycle parity delay} {
     return [expr {[clock_edge [expr {1 + 2 * $cycle + $parity}]] + $delay}]
 }
 
-# one run of the detector and pump with one phase a cycle
-proc model::pump_run {name code control c3 phases parity delay vectors} {
+# one ngspice run of the detector and pump with one phase a cycle, one transient for each
+# control voltage; returns the data file of each
+proc model::pump_run {name code controls c3 phases parity delay vectors} {
     variable pump_step
     set edges {}
     set cycle 0
@@ -841,18 +1064,27 @@ proc model::pump_run {name code control c3 phases parity delay vectors} {
         incr cycle
     }
     set stop [expr {[lindex $edges end] + 4.5e-9}]
-    set data [file join [hokan::workdir] $name.dat]
-    run_checked $name "[hokan::head "* model bench: detector and pump at $control V"]
-[pump_circuit $code $edges $control $c3]
+    set lines [list "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+    set files {}
+    foreach control $controls {
+        set data [file join [hokan::workdir] [format "%s_%.0fmv.dat" $name [expr {$control * 1000}]]]
+        file delete -force $data
+        if {[llength $files]} {
+            lappend lines "alterparam control=$control" "reset"
+        }
+        lappend lines "tran [format %.4e [expr {$pump_step / 4}]] [format %.5e $stop] 0 [format %.4e $pump_step]" \
+            "wrdata $data $vectors"
+        lappend files $data
+    }
+    run_checked [join [concat $name [lmap control $controls {format %.0fmv [expr {$control * 1000}]}]] _] \
+        "[hokan::head "* model bench: detector and pump at [join $controls {, }] V"]
+.param control=[lindex $controls 0]
+[pump_circuit $code $edges {{control}} $c3]
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran [format %.4e [expr {$pump_step / 4}]] [format %.5e $stop] 0 [format %.4e $pump_step]
-wrdata $data $vectors
+[join $lines \n]
 .endc
 .end"
-    return $data
+    return $files
 }
 
 # rise and fall of the one pulse of a signal within [from, to]
@@ -1003,6 +1235,7 @@ cw_fb fb 0 8f
 xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
 xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
 cw_fb_half fb_half 0 12f
+[divider_start]
 .control
 set num_threads=1
 set wr_singlescale
@@ -1046,9 +1279,10 @@ proc model::fb_misses {path cycles parity delay} {
     return $misses
 }
 
-# the phase sweep at one control voltage: settling cycles, then each phase for two
-# cycles; returns the data file and the cycles of each phase
-proc model::phase_sweep {code control c3 phases parity delay} {
+# the phase sweep at each control voltage, in one ngspice run: settling cycles, then each
+# phase for two cycles; returns the data file of each control voltage and the cycles of
+# each phase
+proc model::phase_sweep {code controls c3 phases parity delay} {
     variable settle_cycles
     variable cycles_per_phase
     set sequence [lrepeat $settle_cycles [lindex $phases 0]]
@@ -1061,9 +1295,8 @@ proc model::phase_sweep {code control c3 phases parity delay} {
         }
         lappend measured $cycles
     }
-    set name [format "sweep_%.0fmv" [expr {$control * 1000}]]
-    set data [pump_run $name $code $control $c3 $sequence $parity $delay "v(ref) v(fb) v(up) v(dn) i(vsense)"]
-    return [list $data $measured]
+    set files [pump_run sweep $code $controls $c3 $sequence $parity $delay "v(ref) v(fb) v(up) v(dn) i(vsense)"]
+    return [list $files $measured]
 }
 
 # mean phase and charge of each phase's cycles
@@ -1091,7 +1324,8 @@ proc model::pump_sweeps {code c3} {
     set spacing [expr {([lindex $phases end] - [lindex $phases 0]) / ([llength $phases] - 1)}]
     set clock_period [expr {0.5 / $fref}]
     for {set attempt 0} {1} {incr attempt} {
-        lassign [phase_sweep $code 0.6 $c3 $phases $parity $delay] data measured
+        lassign [phase_sweep $code 0.6 $c3 $phases $parity $delay] files measured
+        set data [lindex $files 0]
         set misses [fb_misses $data [concat {*}$measured] $parity $delay]
         set miss [expr {[tcl::mathop::+ {*}$misses] / [llength $misses]}]
         if {abs($miss) <= $spacing / 4} {
@@ -1109,10 +1343,10 @@ proc model::pump_sweeps {code c3} {
         set delay [expr {$delay + $miss}]
     }
     set rows [dict create 0.6 [sweep_figures 0.6 $data $measured]]
-    foreach control $controls {
-        if {$control != 0.6} {
-            dict set rows $control [sweep_figures $control {*}[phase_sweep $code $control $c3 $phases $parity $delay]]
-        }
+    set others [lmap control $controls {expr {$control != 0.6 ? $control : [continue]}}]
+    lassign [phase_sweep $code $others $c3 $phases $parity $delay] files measured
+    foreach control $others data $files {
+        dict set rows $control [sweep_figures $control $data $measured]
     }
 
     # one list of phases for every row: their mean, each row interpolated onto it
@@ -1139,8 +1373,8 @@ proc model::pump_sweeps {code c3} {
 
 # the ilfd alone with its first divider, injected in antiphase on inj and injb by sines
 # with the vco tank's swing, common mode and impedance; code_changes and
-# frequency_changes are lists of (time, value)
-proc model::ilfd_deck {title band vctrl source code_changes frequency_changes stop step data} {
+# frequency_changes are lists of (time, value), the latter's phase laid out up to stop
+proc model::ilfd_circuit {title band vctrl source code_changes frequency_changes stop} {
     variable ilfd_kick
     lassign $source amplitude common resistance
     return "[hokan::head "* $title" spice/coil.spice spice/coil_ilfd.spice]
@@ -1169,7 +1403,11 @@ cw_iout iout 0 4f
 cw_ioutb ioutb 0 3f
 xdiv1 vdd 0 iout div1 div1b tspc_div2
 cw_div1 div1 0 3f
-ikick_ilfd itankp itankn pwl(0 0 10p $ilfd_kick 110p $ilfd_kick 120p 0)
+ikick_ilfd itankp itankn pwl(0 0 10p $ilfd_kick 110p $ilfd_kick 120p 0)"
+}
+
+proc model::ilfd_deck {title band vctrl source code_changes frequency_changes stop step data} {
+    return "[ilfd_circuit $title $band $vctrl $source $code_changes $frequency_changes $stop]
 .control
 set num_threads=1
 set wr_singlescale
@@ -1476,6 +1714,276 @@ proc model::edge_run {band vctrl source frequency code name first} {
     return $result
 }
 
+# ngspice sessions: ngspice held open on a pipe, so that one transient stops, takes new
+# inputs and goes on from where it stopped
+
+proc model::session_open {name text} {
+    variable sessions
+    set dir [hokan::workdir]
+    set deck [file join $dir $name.spice]
+    set fh [open $deck w]
+    puts $fh $text
+    close $fh
+    set here [pwd]
+    cd $dir
+    set status [catch {open [list |ngspice -p $deck 2>@1] r+} channel]
+    cd $here
+    if {$status} {
+        error "ngspice $name did not start: $channel"
+    }
+    fconfigure $channel -buffering line
+    dict set sessions $name [dict create channel $channel log [open [file join $dir $name.log] w] \
+        time 0.0 index 0 running 0]
+    session_command $name "set num_threads=1"
+    session_command $name "set wr_singlescale"
+    session_command $name "set wr_vecnames"
+}
+
+# one command and its output, read up to an echoed mark; any error that ngspice reports
+# stops the bench
+proc model::session_command {name text} {
+    variable sessions
+    variable session_marks
+    incr session_marks
+    set channel [dict get $sessions $name channel]
+    set log [dict get $sessions $name log]
+    set mark "@@done$session_marks"
+    puts $channel $text
+    puts $channel "echo $mark"
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            flush $log
+            error "ngspice $name ended during \"$text\"; see [file join [hokan::workdir] $name.log]"
+        }
+        puts $log $line
+        if {$line eq $mark} {
+            break
+        }
+        lappend output $line
+    }
+    set bad [lsearch -all -inline -regexp $output {(?i)error|fatal|timestep too small|aborted|no such|not found|unknown}]
+    if {[llength $bad]} {
+        flush $log
+        error "ngspice $name failed on \"$text\" ([string trim [lindex $bad 0]]); see [file join [hokan::workdir] $name.log]"
+    }
+    return $output
+}
+
+proc model::session_value {name expression} {
+    foreach line [session_command $name "print $expression"] {
+        if {[regexp {=\s*(\S+)\s*$} $line - value] && [finite $value]} {
+            return $value
+        }
+    }
+    error "ngspice $name printed no value for $expression"
+}
+
+# run the transient on to until, then stop
+proc model::session_run {name until step horizon} {
+    variable sessions
+    if {$until >= $horizon} {
+        error "session $name would run past [format %.4g $horizon] s"
+    }
+    session_command $name "delete all"
+    session_command $name "stop when time > $until"
+    if {[dict get $sessions $name running]} {
+        set output [session_command $name resume]
+    } else {
+        set output [session_command $name "tran [format %.4e $step] [format %.5e $horizon] 0 [format %.4e $step]"]
+        dict set sessions $name running 1
+    }
+    if {[lsearch -glob $output "*condition met*"] < 0} {
+        error "ngspice $name did not stop at [format %.4g $until] s"
+    }
+    set index [expr {int([session_value $name "length(time)"]) - 1}]
+    dict set sessions $name index $index
+    dict set sessions $name time [session_value $name "time\[$index\]"]
+    return [dict get $sessions $name time]
+}
+
+# time and the named vectors from point from to the present, under their own names
+proc model::session_window {name from vectors} {
+    variable sessions
+    set to [dict get $sessions $name index]
+    if {$to - $from < 2} {
+        error "session $name has no window from point $from"
+    }
+    session_command $name "let wtime = time\[$from,$to\]"
+    set written {}
+    set index 0
+    foreach vector $vectors {
+        session_command $name "let w$index = $vector\[$from,$to\]"
+        session_command $name "setscale w$index wtime"
+        lappend written w$index
+        incr index
+    }
+    set file [file join [hokan::workdir] $name.window.dat]
+    file delete -force $file
+    session_command $name "wrdata $file [join $written]"
+    set data [hokan::columns $file]
+    set result [dict create time [dict get $data wtime]]
+    set index 0
+    foreach vector $vectors {
+        if {![dict exists $data w$index]} {
+            error "$file has no column for $vector"
+        }
+        dict set result $vector [dict get $data w$index]
+        incr index
+    }
+    return $result
+}
+
+# the session's ngspice is ended and waited for, so that its cpu time counts
+proc model::session_close {name} {
+    variable sessions
+    if {![dict exists $sessions $name]} {
+        return
+    }
+    set channel [dict get $sessions $name channel]
+    set log [dict get $sessions $name log]
+    catch {puts $channel quit}
+    catch {flush $channel}
+    catch {
+        while {[gets $channel line] >= 0} {
+            puts $log $line
+        }
+    }
+    set status [catch {close $channel} message]
+    close $log
+    dict unset sessions $name
+    if {$status} {
+        error "ngspice $name ended badly: $message"
+    }
+}
+
+# the ilfd in one session for the trim and the lock edges; the step keeps 50 a period up to
+# ilfd_reach above the injected frequency, and no input above that is taken
+proc model::ilfd_open {band vctrl source frequency code} {
+    variable ilfd
+    variable ilfd_step
+    variable ilfd_reach
+    variable ilfd_horizon
+    variable steps_per_period
+    set highest [expr {$frequency * (1 + $ilfd_reach)}]
+    set step [expr {min($ilfd_step, 1.0 / ($steps_per_period * $highest))}]
+    set plan [list 0 $frequency]
+    session_open ilfd "[ilfd_circuit "model bench: ilfd trim and lock edges" $band $vctrl $source \
+        [list 0 $code] $plan $ilfd_horizon]\n.end"
+    session_command ilfd "save v(iout)"
+    set ilfd [dict create code $code plan $plan highest $highest step $step centre $frequency]
+}
+
+proc model::ilfd_close {} {
+    session_close ilfd
+}
+
+# a new offset code from now, with edges as from a logic driver
+proc model::ilfd_code {code} {
+    variable ilfd
+    variable sessions
+    variable code_edge
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set old [dict get $ilfd code]
+    set start [expr {[dict get $sessions ilfd time] + 1e-12}]
+    foreach bit {4 3 2 1 0} before [bits $old 5] after [bits $code 5] {
+        if {$before != $after} {
+            session_command ilfd "alter @voffset$bit\[pwl\] = \[ 0 [expr {$before * $vdd}] [format %.6e $start] [expr {$before * $vdd}] [format %.6e [expr {$start + $code_edge}]] [expr {$after * $vdd}] \]"
+        }
+    }
+    dict set ilfd code $code
+}
+
+# a new injected frequency from now, the input's phase carried on
+proc model::ilfd_input {frequency} {
+    variable ilfd
+    variable sessions
+    variable ilfd_horizon
+    if {$frequency > [dict get $ilfd highest] * (1 + 1e-9)} {
+        error "[format %.6g $frequency] Hz lies above the [format %.6g [dict get $ilfd highest]] Hz that the ilfd session's step allows"
+    }
+    set plan [dict get $ilfd plan]
+    lappend plan [expr {[dict get $sessions ilfd time] + 1e-12}] $frequency
+    set points [regexp -all -inline {[^ ()]+} [string range [phase_source $plan $ilfd_horizon] 3 end]]
+    session_command ilfd "alter @vphase\[pwl\] = \[ [join $points] \]"
+    dict set ilfd plan $plan
+}
+
+# hold the present inputs for a time and return the lock state over its last judge_time
+proc model::ilfd_hold {duration} {
+    variable ilfd
+    variable sessions
+    variable judge_time
+    variable ilfd_horizon
+    set step [dict get $ilfd step]
+    set now [dict get $sessions ilfd time]
+    set from [session_run ilfd [expr {$now + $duration - $judge_time}] $step $ilfd_horizon]
+    set mark [dict get $sessions ilfd index]
+    set to [session_run ilfd [expr {$now + $duration}] $step $ilfd_horizon]
+    set window [session_window ilfd $mark {v(iout)}]
+    return [ilfd_state [dict get $window time] [dict get $window v(iout)] [dict get $ilfd plan] $from $to]
+}
+
+# the steps of lock_edges in the session, each side from its first step outward up to its
+# first step that does not lock; the session's fresh start goes straight to the first
+# side's first step, and every later side starts from the trimmed code at the centre
+# frequency, which must lock, because a jump from an unlocked edge does not pull in
+proc model::session_edges {code name first} {
+    variable ilfd
+    variable sessions
+    variable ilfd_start
+    variable jump_time
+    variable frequency_time
+    variable edge_step
+    variable edge_levels
+    set centre [dict get $ilfd centre]
+    set result [dict create]
+    dict for {side start} $first {
+        set sign [expr {$side eq "low" ? -1 : 1}]
+        set fresh [expr {[dict get $sessions ilfd time] == 0}]
+        ilfd_code $code
+        if {!$fresh} {
+            ilfd_input $centre
+            if {![dict get [ilfd_hold $ilfd_start] locked]} {
+                error "the ilfd does not lock at its trimmed code $code and [format %.6g $centre] Hz"
+            }
+        }
+        for {set i 0} {$i < $edge_levels} {incr i} {
+            set steps [expr {$start + $i}]
+            ilfd_input [expr {$centre * (1 + $sign * $steps * $edge_step)}]
+            if {$i > 0} {
+                set hold $frequency_time
+            } elseif {$fresh} {
+                set hold $ilfd_start
+            } else {
+                set hold $jump_time
+            }
+            set locked [dict get [ilfd_hold $hold] locked]
+            dict lappend result $side [list $steps $locked]
+            if {!$locked} {
+                break
+            }
+        }
+        note "ilfd $side side, steps of [expr {100 * $edge_step}] % locked: [join [lmap level [dict get $result $side] {format %d:%d {*}$level}] {, }]"
+    }
+    return $result
+}
+
+# lock edges at the trimmed code in one session, which is closed whatever happens
+proc model::ilfd_edges {band vctrl source frequency code trimmed} {
+    ilfd_open $band $vctrl $source $frequency $code
+    set status [catch {
+        lock_edges [list model::session_edges $code] $frequency $code \
+            [dict get $trimmed held_low] [dict get $trimmed held_high]
+    } result options]
+    if {$status} {
+        catch {ilfd_close}
+        return -options $options $result
+    }
+    ilfd_close
+    return $result
+}
+
 # ripple and pump currents
 
 # peak amplitude of the component at frequency over [from, to] of a waveform less the
@@ -1511,8 +2019,8 @@ proc model::ripple {code control c3 phase parity delay} {
     variable ripple_cycles
     variable fref
     set period [expr {1.0 / $fref}]
-    set data [pump_run ripple $code $control $c3 [lrepeat [expr {$settle_cycles + $ripple_cycles}] $phase] \
-        $parity $delay "v(ref) v(vctrl)"]
+    set data [lindex [pump_run ripple $code [list $control] $c3 [lrepeat [expr {$settle_cycles + $ripple_cycles}] $phase] \
+        $parity $delay "v(ref) v(vctrl)"] 0]
     set columns [hokan::columns $data]
     foreach name {time v(ref) v(vctrl)} {
         if {![dict exists $columns $name]} {
@@ -1526,84 +2034,187 @@ proc model::ripple {code control c3 phase parity delay} {
     return [ripple_fundamental $times [dict get $columns v(vctrl)] $fref $from [expr {$from + $period}]]
 }
 
-# mean of the up and down currents of every code at each control voltage, from dc
-# sweeps with the steering switches held; returns one row a code
-proc model::pump_currents {} {
-    variable controls
+# pump currents as the loop sees them: the pump idles with both currents in its dummy node,
+# then takes an up pulse, and a down pulse takes over in the up pulse's reset overlap, as
+# a cycle with fb early follows one with fb late; vcp is held through 1 Ohm, and each
+# current is read inside its own pulse as pump::held reads it
+proc model::current_plan {} {
+    variable current_start
+    variable current_width
+    variable current_overlap
+    variable current_window
+    set up $current_start
+    set down [expr {$up + $current_width - $current_overlap}]
+    lassign $current_window from to
+    return [dict create \
+        up [list $up [expr {$up + $current_width}]] \
+        down [list $down [expr {$down + $current_width}]] \
+        up_window [list [expr {$up + $from}] [expr {$up + $to}]] \
+        down_window [list [expr {$down + $from}] [expr {$down + $to}]] \
+        stop [expr {$down + $to + 0.05e-9}]]
+}
+
+# switch drive of the current runs: each pulse asserts its own side for its width and the
+# other side for the overlap at its end; returns the pwl of up, upb, dn and dnb
+proc model::current_switches {plan} {
+    variable current_overlap
+    variable pump_edge
+    lassign [dict get $plan up] up_on up_off
+    lassign [dict get $plan down] down_on down_off
+    set asserted [dict create \
+        up [list [list $up_on $up_off] [list [expr {$down_off - $current_overlap}] $down_off]] \
+        dn [list [list [expr {$up_off - $current_overlap}] $up_off] [list $down_on $down_off]]]
+    set result [dict create]
+    dict for {name spans} $asserted {
+        # spans that touch or overlap are one pulse
+        set merged {}
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span on off
+            if {[llength $merged] && $on <= [lindex $merged end 1] + $pump_edge} {
+                lset merged end 1 [expr {max([lindex $merged end 1], $off)}]
+            } else {
+                lappend merged [list $on $off]
+            }
+        }
+        set high {0 0}
+        set low [list 0 "{vdd}"]
+        foreach span $merged {
+            foreach time $span rising {1 0} {
+                set a [format %.5e [expr {$time - $pump_edge / 2}]]
+                set b [format %.5e [expr {$time + $pump_edge / 2}]]
+                lappend high $a [expr {$rising ? 0 : "{vdd}"}] $b [expr {$rising ? "{vdd}" : 0}]
+                lappend low $a [expr {$rising ? "{vdd}" : 0}] $b [expr {$rising ? 0 : "{vdd}"}]
+            }
+        }
+        dict set result $name "pwl([join $high])"
+        dict set result ${name}b "pwl([join $low])"
+    }
+    return $result
+}
+
+# one operating point for every code and control voltage, because the amplifier that sets
+# the up source answers a change of code or of vcp over microseconds; returns the data
+# file of each code and control voltage
+proc model::current_runs {controls} {
+    variable pump_step
+    variable current_drive_ohm
     set vdd [hokan::need_env SIGNOFF_VDD]
+    set plan [current_plan]
+    set switches [current_switches $plan]
+    # every operating point here fails its direct Newton iterations and steps gmin, so
+    # noopiter goes to gmin stepping at once
     set text "[hokan::head {* model bench: pump currents}]
+.option klu noopiter
 vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 rpreset 0 preset 1k
-vvref vref 0 0.6
+vvref vref 0 dc 0.6
 xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
 xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
 xilfd_load ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=2u l=1u
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+cw_ib_cp ib_cp 0 22f
+cw_ib_amp ib_amp 0 22f
 "
-    foreach name {up upb dn dnb icp2 icp1 icp0} {
+    foreach name {up upb dn dnb} {
+        append text "v$name ${name}_drive 0 [dict get $switches $name]\nr$name ${name}_drive $name $current_drive_ohm\n"
+    }
+    foreach name {icp2 icp1 icp0} {
         append text "v$name ${name}_drive 0 dc 0\nr$name ${name}_drive $name 1k\n"
     }
-    set low [lindex $controls 0]
-    set high [lindex $controls end]
-    set step [expr {[lindex $controls 1] - $low}]
-    append text "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp cp
-vhold vcp 0 dc 0.6
+    append text "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout cp
+vsense cpout vcp 0
+cw_vcp vcp 0 12f
+vhold hold 0 dc 0.6
+rhold hold vcp 1
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 "
-    set files {}
+    set files [dict create]
     for {set code 0} {$code < 8} {incr code} {
         foreach bit {2 1 0} value [bits $code 3] {
             append text "alter vicp$bit dc = [expr {$value * $vdd}]\n"
         }
-        # up alone steers the source into vcp, down alone the sink
-        foreach state {up down} levels {{1 0 0 1} {0 1 1 0}} {
-            set file [file join [hokan::workdir] current_${code}_$state.dat]
+        foreach control $controls {
+            set file [file join [hokan::workdir] [format "current_%d_%.0fmv.dat" $code [expr {$control * 1000}]]]
             file delete -force $file
-            foreach name {up upb dn dnb} level $levels {
-                append text "alter v$name dc = [expr {$level * $vdd}]\n"
-            }
-            append text "dc vhold $low [expr {$high + $step / 10}] $step\nwrdata $file i(vhold)\n"
-            dict set files $code,$state $file
+            append text "alter vhold dc = $control\nalter vvref dc = $control\n"
+            append text "tran [format %.4e [expr {$pump_step / 4}]] [format %.4e [dict get $plan stop]] 0 [format %.4e $pump_step]\n"
+            append text "wrdata $file i(vsense) v(up) v(dn)\n"
+            dict set files $code,$control $file
         }
     }
     append text ".endc\n.end"
     hokan::run currents $text
-    set rows {}
-    for {set code 0} {$code < 8} {incr code} {
-        set up [held_currents [dict get $files $code,up] $controls]
-        set down [lmap i [held_currents [dict get $files $code,down] $controls] {expr {-$i}}]
-        foreach a $up b $down control $controls {
-            if {$a <= 0 || $b <= 0} {
-                error "code $code at $control V gives an up current of $a A and a down current of $b A"
-            }
-        }
-        lappend rows [lmap a $up b $down {expr {0.5 * ($a + $b)}}]
-    }
-    return $rows
+    return $files
 }
 
-# current into the holding source at each control voltage of a dc sweep
-proc model::held_currents {path controls} {
+# up and down currents of one run, each the mean over its window, which must lie inside
+# its own pulse alone
+proc model::pulse_currents {path plan half} {
     set data [hokan::columns $path]
-    foreach name {v-sweep i(vhold)} {
+    foreach name {time i(vsense) v(up) v(dn)} {
         if {![dict exists $data $name]} {
             error "$path has no column $name"
         }
     }
-    set sweep [dict get $data v-sweep]
-    if {[llength $sweep] != [llength $controls]} {
-        error "$path holds [llength $sweep] points, not [llength $controls]"
-    }
-    foreach value $sweep control $controls {
-        if {abs($value - $control) > 1e-6} {
-            error "$path was swept at $value V where $control V was expected"
+    set times [dict get $data time]
+    set current [dict get $data i(vsense)]
+    set result {}
+    foreach window {up_window down_window} on {v(up) v(dn)} off {v(dn) v(up)} sign {1 -1} {
+        lassign [dict get $plan $window] from to
+        if {$to > [lindex $times end]} {
+            error "$path ends before its [lindex [split $window _] 0] window"
         }
+        foreach name [list $on $off] side {high low} {
+            set values [dict get $data $name]
+            set crossed [inside [measure::crossings $times $values $half both] $from $to]
+            set level [interpolate_waveform $times $values $from]
+            if {[llength $crossed] || ($side eq "high") != ($level > $half)} {
+                error "$path: $name is not $side from [format %.4g $from] to [format %.4g $to] s"
+            }
+        }
+        lappend result [expr {$sign * [span_mean $times $current $from $to]}]
     }
-    return [dict get $data i(vhold)]
+    return $result
+}
+
+# mean of the up and down currents of every code at each control voltage, from the current
+# runs' files; returns one row a code
+proc model::current_rows {files plan half controls} {
+    set rows {}
+    for {set code 0} {$code < 8} {incr code} {
+        set row {}
+        foreach control $controls {
+            if {![dict exists $files $code,$control]} {
+                error "no current run for code $code at $control V"
+            }
+            lassign [pulse_currents [dict get $files $code,$control] $plan $half] up down
+            if {$up <= 0 || $down <= 0} {
+                error "code $code at $control V gives an up current of $up A and a down current of $down A"
+            }
+            lappend row [expr {0.5 * ($up + $down)}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc model::pump_currents {} {
+    variable controls
+    set rows [current_rows [current_runs $controls] [current_plan] [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}] $controls]
+    set code 0
+    foreach row $rows {
+        note "pump currents of code $code: [join [lmap i $row {format %.4f [expr {$i * 1e3}]}] {, }] mA"
+        incr code
+    }
+    return $rows
 }
 
 # plant file
@@ -1893,7 +2504,7 @@ proc model::main {} {
     for {set band $first} {$band <= $last} {incr band} {
         lappend bands $band
     }
-    set curves [part staircase {staircase $bands [dict get $filter r3_ohm]}]
+    set curves [part tuning {tuning_curves $bands [dict get $filter r3_ohm]}]
     set frequencies [dict create]
     dict for {band curve} $curves {
         dict set frequencies $band [dict get $curve freq_hz]
@@ -1918,8 +2529,7 @@ proc model::main {} {
     set source [list $swing $common $resistance]
     set trimmed [part ilfd_trim {trim [list model::code_run $operating $vctrl $source $target]}]
     set ilfd_code [dict get $trimmed code]
-    lassign [part ilfd_edges {lock_edges [list model::edge_run $operating $vctrl $source $target $ilfd_code] \
-        $target $ilfd_code [dict get $trimmed held_low] [dict get $trimmed held_high]}] lock_low lock_high
+    lassign [part ilfd_edges {ilfd_edges $operating $vctrl $source $target $ilfd_code $trimmed}] lock_low lock_high
     lassign [ilfd_figures $target $lock_low $lock_high] half_range detuning
 
     # plant and model

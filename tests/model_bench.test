@@ -211,53 +211,114 @@ test model-search-garbled {a band that the measure leaves out or reads as a word
         [catch {model::search_bands {apply {{bands} {return {}}}} {6.4e9}}]
 } -result {1 1}
 
-test model-change-settle {the largest bit that turns on sets the wait} -body {
-    list [model::change_settle 6 7] [model::change_settle 9 10] [model::change_settle 11 12] \
-        [model::change_settle 7 8] [model::change_settle 8 7]
-} -result {0.8e-9 3.5e-9 6.5e-9 8e-9 8e-9}
+test model-gray-order {bands in Gray order whatever order they come in, a band outside 0 to 15 fails} -body {
+    list [model::gray_order {6 7 8 9 10 11}] [model::gray_order {11 10 9 8 7 6}] [model::gray_order {2 3 4 5 6 7 8 9}] \
+        [catch {model::gray_order {15 16}}] [catch {model::gray_order {3 x}}]
+} -result {{6 7 10 11 9 8} {6 7 10 11 9 8} {3 2 6 7 5 4 9 8} 1 1}
 
-test model-staircase-plan {serpentine levels: up, then down after the band change, times rising} -body {
-    set plan [model::staircase_plan {6 7} {6 6.25e9 7 6.3e9}]
-    set order [lmap segment $plan {string cat [dict get $segment band] : [dict get $segment level]}]
-    set rising 1
-    set previous -1
-    foreach segment $plan {
-        if {[dict get $segment start] <= $previous || [dict get $segment from] >= [dict get $segment to]} {
-            set rising 0
+test model-band-hold {the highest bit that changes sets the wait, in either direction} -body {
+    list [model::band_hold 6 7] [model::band_hold 7 6] [model::band_hold 11 9] [model::band_hold 2 6] \
+        [model::band_hold 7 10] [model::band_hold 10 7] [catch {model::band_hold 8 8}]
+} -result {0.6e-9 0.6e-9 1.2e-9 2.5e-9 4.0e-9 4.0e-9 1}
+
+test model-sweep-plan {each band waits, then vcp runs up and back leading vctrl, and the band changes once} -body {
+    set plan [model::sweep_plan {6 7} 1000.0]
+    set legs [lmap leg [dict get $plan legs] {list [lindex $leg 0] [format %.4g [lindex $leg 1]] [format %.4g [lindex $leg 2]]}]
+    # 0.96 V at 0.5 V/ns is 1.92 ns a leg, and the lead is 0.5 V/ns times 1 kOhm times 1.55 pF
+    set tokens [regexp -all -inline {[^ ()]+} [string range [dict get $plan source] 3 end]]
+    list $legs [lrange $tokens 0 5] [lrange $tokens 8 9] [lmap value [dict get $plan changes] {format %.4g $value}] \
+        [format %.4g [dict get $plan stop]] [lindex [regexp -all -inline {[^ ()]+} [dict get [model::sweep_plan {6} 1110.0] source]] 6]
+} -result {{{6 3.5e-09 5.42e-09} {6 5.42e-09 7.34e-09} {7 7.95e-09 9.87e-09} {7 9.87e-09 1.179e-08}} {0 0.1 3.5e-09 0.1 3.51e-09 0.875} {5.43e-09 0.285} {0 6 7.35e-09 7} 1.18e-08 0.96025}
+
+test model-sweep-plan-bad {no bands or a garbled R3 fail} -body {
+    list [catch {model::sweep_plan {} 1000.0}] [catch {model::sweep_plan {6 7} x}]
+} -result {1 1}
+
+# a tank swept in vctrl at a constant rate from low, whose frequency is f0 + slope (v - 0.6)
+# + lag, with vcp leading vctrl by rate times tau; returns the columns of an oscillator run
+proc model_sweep_data {f0 slope low rate tau step stop {lag 0.0}} {
+    set times {}
+    set tankp {}
+    set tankn {}
+    set vctrl {}
+    set vcp {}
+    set iout {}
+    set phase 0.0
+    set count [expr {int(round($stop / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        set v [expr {$low + $rate * $t}]
+        if {$i > 0} {
+            set middle [expr {$v - 0.5 * $rate * $step}]
+            set phase [expr {$phase + 2 * acos(-1) * ($f0 + $slope * ($middle - 0.6) + $lag) * $step}]
         }
-        set previous [dict get $segment start]
+        lappend times $t
+        lappend tankp [expr {1.2 + 0.4 * sin($phase)}]
+        lappend tankn [expr {1.2 - 0.4 * sin($phase)}]
+        lappend vctrl $v
+        lappend vcp [expr {$v + $rate * $tau}]
+        lappend iout [expr {0.6 + 0.6 * sin($phase / 2)}]
     }
-    list [lrange $order 6 9] $rising [dict get [lindex $plan 0] from] \
-        [model_near [expr {[dict get [lindex $plan 8] from] - [dict get [lindex $plan 8] start]}] 8e-10 1e-15]
-} -result {{6:0.85 6:0.95 7:0.95 7:0.85} 1 8e-9 1}
+    return [dict create time $times v(tankp) $tankp v(tankn) $tankn v(vctrl) $vctrl v(vcp) $vcp v(iout) $iout]
+}
 
-test model-staircase-sources {the vcp source steps at each level through twice the step, and the band changes once} -body {
-    set plan [model::staircase_plan {6 7} {6 6.25e9 7 6.3e9}]
-    lassign [model::staircase_sources $plan] source changes
-    # 0.45 is the boost of the step up to 0.35 and of the step down to 0.55, and 0.15 that
-    # of the step down to 0.25, each at the start and the end of the boost
-    set tokens [regexp -all -inline {[^ ()]+} $source]
-    list [llength [lsearch -all -exact $tokens 0.35]] [llength [lsearch -all -exact $tokens 0.4500]] \
-        [llength [lsearch -all -exact $tokens 0.1500]] [llength $changes] [lindex $changes 3]
-} -result {4 4 2 4 7}
-
-test model-level-frequencies {a cubic curve comes back exactly from windows that missed their levels} -body {
-    set levels {0.25 0.35 0.45 0.55 0.65}
-    set controls {0.25 0.33 0.44 0.53 0.66}
-    set curve {v {expr {6.2e9 + 4.5e8 * $v - 2.5e8 * $v * $v + 1e8 * $v * $v * $v}}}
-    set measured [lmap v $controls {apply $curve $v}]
+test model-period-records {frequency, mean vctrl, amplitude, common mode and charge of each period of a ramp} -body {
+    # 500 MHz/V from 6.4 GHz at 0.6 V, swept up at 0.5 V/ns with 15 uA through R3
+    set data [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 2e-12 1e-9]
+    set records [model::period_records $data 2000.0]
     set result {}
-    foreach level $levels f [model::level_frequencies $levels $controls $measured] {
-        lappend result [model_near $f [apply $curve $level] 1e-3]
+    foreach record [lrange $records 1 3] {
+        set v [dict get $record vctrl]
+        lappend result [model_near [dict get $record frequency] [expr {6.4e9 + 5e8 * ($v - 0.6)}] 30e3] \
+            [model_near [dict get $record amplitude] 0.4 1e-3] [model_near [dict get $record common] 1.2 1e-3] \
+            [model_near [dict get $record charge] [expr {7.5e-6 * 0.5 * ([dict get $record from] + [dict get $record to])}] 1e-18]
     }
-    set result
-} -result {1 1 1 1 1}
+    lappend result [llength $records] [expr {[dict get [lindex $records 1] widest] < 2.001e-12}]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 5 1}
 
-test model-level-frequencies-bad {falling controls, too few levels or a word fail} -body {
-    list [catch {model::level_frequencies {0.25 0.35 0.45 0.55} {0.25 0.34 0.33 0.55} {1 2 3 4}}] \
-        [catch {model::level_frequencies {0.25 0.35 0.45} {0.25 0.34 0.45} {1 2 3}}] \
-        [catch {model::level_frequencies {0.25 0.35 0.45 0.55} {0.25 0.34 0.45 0.55} {1 x 3 4}}]
-} -result {1 1 1}
+test model-period-records-bad {a missing column or a waveform with one edge fails} -body {
+    set data [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 2e-12 1e-9]
+    list [catch {model::period_records [dict remove $data v(vcp)] 1000.0}] \
+        [catch {model::period_records [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 2e-12 0.1e-9] 1000.0}]
+} -result {1 1}
+
+test model-leg-records {the records of a leg by their middle, and a time step over a fiftieth of a period failing} -body {
+    set fine [model::period_records [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 2e-12 1e-9] 1000.0]
+    set coarse [model::period_records [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 4e-12 1e-9] 1000.0]
+    list [llength [model::leg_records $fine 0.3e-9 0.7e-9]] [catch {model::leg_records $coarse 0 1e-9} message] \
+        [string match *fiftieth* $message]
+} -result {3 1 1}
+
+test model-parabola {the value at 0 of a parabola through three or more points, exact for a parabola} -body {
+    set points {}
+    foreach u {-0.1 -0.02 0.05 0.12} {
+        lappend points $u [expr {3.0 + 2.0 * $u - 7.0 * $u * $u}]
+    }
+    list [model_near [model::parabola $points] 3.0 1e-12] [model_near [model::parabola [lrange $points 0 5]] 3.0 1e-12] \
+        [catch {model::parabola {0.1 1 0.1 2 0.1 3}}] [catch {model::parabola {0.1 1 x 2 0.3 3}}]
+} -result {1 1 1 1}
+
+test model-leg-value {a leg's figure at a level from the nearest periods, which must lie on both sides} -body {
+    set records [model::period_records [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 2e-12 1e-9] 1000.0]
+    list [model_near [model::leg_value $records frequency 0.65] [expr {6.4e9 + 5e8 * 0.05}] 20e3] \
+        [catch {model::leg_value $records frequency 0.45} message] [string match *both* $message] \
+        [catch {model::leg_value $records nothing 0.65}]
+} -result {1 1 1 1}
+
+test model-level-figures {the mean over the legs takes out a lag of opposite sign, and the charge gives C3} -body {
+    set levels {0.55 0.65 0.75}
+    # the up leg reads 2 MHz high and the down leg, swept the other way, 2 MHz low
+    set up [model::period_records [model_sweep_data 6.4e9 5e8 0.4 0.5e9 1.5e-9 2e-12 1e-9 2e6] 1000.0]
+    set down [model::period_records [model_sweep_data 6.4e9 5e8 0.9 -0.5e9 1.5e-9 2e-12 1e-9 -2e6] 1000.0]
+    set rows [model::level_figures 9 [list $up $down] $levels]
+    set result {}
+    foreach row $rows level $levels {
+        lappend result [model_near [dict get $row frequency] [expr {6.4e9 + 5e8 * ($level - 0.6)}] 30e3]
+    }
+    # 0.75 uA of charge current per V/ns of rate against 1 kOhm is 1.5 pF
+    lappend result [model_near [model::bracket_capacitance $rows 0.7] 1.5e-12 1e-15] [dict get [lindex $rows 1] band] \
+        [dict get [lindex $rows 1] vctrl]
+} -result {1 1 1 1 9 0.65}
 
 test model-peak-resistance {the largest resistance of a sweep and where it lies} -body {
     set path [makeFile "frequency resistance reactance\n6.3e9 70 10\n6.4e9 89 1\n6.5e9 80 -9" model_tank.dat]
@@ -449,15 +510,65 @@ test model-ripple-fundamental {a 100 uV sine at fref comes back from under a ram
         [expr {[model::span_fundamental $t $v 200e6 2e-9 7e-9] > 200e-6}]
 } -result {1 1}
 
-test model-held-currents {currents at each control voltage of a dc sweep} -body {
-    model::held_currents [file join $model_cases model_currents_up.dat] {0.3 0.6 0.9}
-} -result {9.00000000e-04 1.00000000e-03 1.02000000e-03}
+test model-current-plan {windows inside their own pulse, each 0.6 to 0.8 ns after its leading edge} -body {
+    set plan [model::current_plan]
+    lmap key {up down up_window down_window} {lmap value [dict get $plan $key] {format %.3g $value}}
+} -result {{2e-10 1.4e-09} {1.2e-09 2.4e-09} {8e-10 1e-09} {1.8e-09 2e-09}}
 
-test model-held-currents-bad {too few points, other voltages or a missing file fail} -body {
-    list [catch {model::held_currents [file join $model_cases model_currents_short.dat] {0.3 0.6 0.9}}] \
-        [catch {model::held_currents [file join $model_cases model_currents_up.dat] {0.3 0.7 0.9}}] \
-        [catch {model::held_currents [file join $model_cases model_no_such.dat] {0.3 0.6 0.9}}]
-} -result {1 1 1}
+test model-current-switches {each side asserted for its pulse and for the other's overlap, its complement opposite} -body {
+    set switches [model::current_switches [model::current_plan]]
+    list [dict get $switches dn] [dict get $switches upb]
+} -result {{pwl(0 0 1.17500e-09 0 1.22500e-09 {vdd} 2.37500e-09 {vdd} 2.42500e-09 0)} {pwl(0 {vdd} 1.75000e-10 {vdd} 2.25000e-10 0 1.37500e-09 0 1.42500e-09 {vdd} 2.17500e-09 {vdd} 2.22500e-09 0 2.37500e-09 0 2.42500e-09 {vdd})}}
+
+# a current run with up asserted from 0.2 to 1.4 ns and dn from 1.2 to 2.4 ns, 0.2 mA into
+# vcp while up is alone and 0.15 mA out while dn is alone
+proc model_current_file {name {up_level 1.2} {columns "time i(vsense) v(up) v(dn)"}} {
+    set lines [list $columns]
+    foreach {t current up dn} [list 0 0 0 0  0.19e-9 0 0 0  0.21e-9 2e-4 $up_level 0  1.19e-9 2e-4 $up_level 0 \
+            1.21e-9 0 $up_level 1.2  1.39e-9 0 $up_level 1.2  1.41e-9 -1.5e-4 0 1.2  2.3e-9 -1.5e-4 0 1.2] {
+        lappend lines [join [lrange [list $t $current $up $dn] 0 [expr {[llength $columns] - 1}]]]
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+test model-pulse-currents {up and down currents, each the mean over its window} -body {
+    lmap value [model::pulse_currents [model_current_file model_current.dat] [model::current_plan] 0.6] {format %.4g $value}
+} -cleanup {
+    removeFile model_current.dat
+} -result {0.0002 0.00015}
+
+test model-pulse-currents-bad {a switch not asserted in its window, a missing column, a short run or no file fail} -body {
+    set plan [model::current_plan]
+    set short [makeFile "time i(vsense) v(up) v(dn)\n0 0 0 0\n1.5e-9 0 0 0" model_current_short.dat]
+    list [catch {model::pulse_currents [model_current_file model_current_low.dat 0.3] $plan 0.6} message] \
+        [string match {*v(up) is not high*} $message] \
+        [catch {model::pulse_currents [model_current_file model_current_columns.dat 1.2 "time i(vsense) v(up)"] $plan 0.6}] \
+        [catch {model::pulse_currents $short $plan 0.6}] \
+        [catch {model::pulse_currents [file join $model_cases model_no_such.dat] $plan 0.6}]
+} -cleanup {
+    removeFile model_current_low.dat
+    removeFile model_current_columns.dat
+    removeFile model_current_short.dat
+} -result {1 1 1 1 1}
+
+test model-current-rows {one row a code of the mean current at each control voltage; a run missing or reversed fails} -body {
+    set path [model_current_file model_current_rows.dat]
+    set files [dict create]
+    for {set code 0} {$code < 8} {incr code} {
+        foreach control {0.3 0.9} {
+            dict set files $code,$control $path
+        }
+    }
+    set rows [model::current_rows $files [model::current_plan] 0.6 {0.3 0.9}]
+    set reversed [makeFile [string map {2e-4 -2e-4} [viewFile model_current_rows.dat]] model_current_reversed.dat]
+    list [llength $rows] [lmap value [lindex $rows 7] {format %.4g $value}] \
+        [catch {model::current_rows [dict remove $files 3,0.9] [model::current_plan] 0.6 {0.3 0.9}}] \
+        [catch {model::current_rows [dict replace $files 2,0.3 $reversed] [model::current_plan] 0.6 {0.3 0.9}} message] \
+        [string match {code 2 at 0.3 V*} $message]
+} -cleanup {
+    removeFile model_current_rows.dat
+    removeFile model_current_reversed.dat
+} -result {8 {0.000175 0.000175} 1 1 1}
 
 # injection-locked divider
 
@@ -583,7 +694,7 @@ test model-lock-edges-far {edges outside the first steps are found by further ru
     set ::model_runs {}
     set edges [model::lock_edges [model_edges 6.4e9 6.25e9 6.9e9] 6.4e9 17 9 24]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.272e+09 6.88e+09} {{low 6 high 7} {low 2 high 9} {high 11} {high 13}}}
+} -result {{6.272e+09 6.88e+09} {{low 6 high 7} {low 2 high 12}}}
 
 # a divider that misses a step it jumps to near the low edge, but holds it when stepped to
 proc model_sticky_edges {frequency} {
@@ -603,11 +714,11 @@ proc model_sticky_edges {frequency} {
     }} $frequency]
 }
 
-test model-lock-edges-sticky {a side that misses its first step near the edge but holds it when stepped to is run in and then out again} -body {
+test model-lock-edges-sticky {a side that misses its first step near the edge but holds it when stepped to is run again further in} -body {
     set ::model_runs {}
     set edges [model::lock_edges [model_sticky_edges 6.4e9] 6.4e9 19 13 20]
     list [lmap f $edges {format %.4g $f}] $::model_runs
-} -result {{6.208e+09 6.592e+09} {{low 1 high 5} {low 3 high 1} {high 3}}}
+} -result {{6.208e+09 6.592e+09} {{low 1 high 5} {high 1}}}
 
 test model-lock-edges-unlocked {a divider that fails one step from its trimmed input fails} -body {
     model::lock_edges [model_edges 6.4e9 6.39e9 6.41e9] 6.4e9 17 9 24
