@@ -17,12 +17,14 @@ namespace eval model {
     variable probe_step 2.75e-12
 
     # tuning curves: every band in use swept up to the high end and back, vcp leading vctrl
-    # by the rate times R3 times about C3, which a plain ramp would lag by; each period is
-    # placed at its own mean vctrl, so an error in the lead only narrows the range swept
+    # by the rate times R3 times 1.75 pF, which a plain ramp would lag by; each period is
+    # placed at its own mean vctrl, so an error in the lead only moves the ends of the range
+    # swept. The lead is taken above C3, because 1.55 pF left the slow corner's down legs
+    # 0.15 V short of the low end
     variable sweep_low 0.10
     variable sweep_high 1.06
     variable sweep_rate 0.5e9
-    variable sweep_capacitance 1.55e-12
+    variable sweep_capacitance 1.75e-12
     # the first band waits for the vco's bias and swing to settle, and each change of band
     # by the highest bank bit that it moves
     variable sweep_start 3.5e-9

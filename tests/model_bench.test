@@ -224,11 +224,11 @@ test model-band-hold {the highest bit that changes sets the wait, in either dire
 test model-sweep-plan {each band waits, then vcp runs up and back leading vctrl, and the band changes once} -body {
     set plan [model::sweep_plan {6 7} 1000.0]
     set legs [lmap leg [dict get $plan legs] {list [lindex $leg 0] [format %.4g [lindex $leg 1]] [format %.4g [lindex $leg 2]]}]
-    # 0.96 V at 0.5 V/ns is 1.92 ns a leg, and the lead is 0.5 V/ns times 1 kOhm times 1.55 pF
+    # 0.96 V at 0.5 V/ns is 1.92 ns a leg, and the lead is 0.5 V/ns times 1 kOhm times 1.75 pF
     set tokens [regexp -all -inline {[^ ()]+} [string range [dict get $plan source] 3 end]]
     list $legs [lrange $tokens 0 5] [lrange $tokens 8 9] [lmap value [dict get $plan changes] {format %.4g $value}] \
         [format %.4g [dict get $plan stop]] [lindex [regexp -all -inline {[^ ()]+} [dict get [model::sweep_plan {6} 1110.0] source]] 6]
-} -result {{{6 3.5e-09 5.42e-09} {6 5.42e-09 7.34e-09} {7 7.95e-09 9.87e-09} {7 9.87e-09 1.179e-08}} {0 0.1 3.5e-09 0.1 3.51e-09 0.875} {5.43e-09 0.285} {0 6 7.35e-09 7} 1.18e-08 0.96025}
+} -result {{{6 3.5e-09 5.42e-09} {6 5.42e-09 7.34e-09} {7 7.95e-09 9.87e-09} {7 9.87e-09 1.179e-08}} {0 0.1 3.5e-09 0.1 3.51e-09 0.975} {5.43e-09 0.185} {0 6 7.35e-09 7} 1.18e-08 1.07125}
 
 test model-sweep-plan-bad {no bands or a garbled R3 fail} -body {
     list [catch {model::sweep_plan {} 1000.0}] [catch {model::sweep_plan {6 7} x}]
