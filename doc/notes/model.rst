@@ -147,7 +147,14 @@ ignored.
      - a band in vco.bands, vctrl inside the tuning points
 
 model/icp_table.txt holds the pump code for each band, which the model bench copies into the plant
-file. It is provisional, code 0 for every band, until it is fitted to the measured charge slope.
+file. It is made by ``python3 -m model table`` with G = 1.2e5 from the plant files of three model
+bench runs (typ, slow and fast, ``signoff sim signoff/hokan_lo.toml model`` and a scratch copy of that
+configuration, schematic, on the commit "Model bench: sweep lead taken from 1.75 pF", with the table
+then all code 0). It gives code 1 for every band. The target of 1.5e5 lies between codes 1 and 2
+(their charge slopes are about 0.26 and 0.33 mA at 0.6 V, typ) and picks code 2, for a bandwidth of
+4.83 MHz at the operating point at typ (model on the same plant files), well above the 4 MHz that
+the loop is designed for. Any G from 1.1e5 to 1.3e5 picks code 1, for 3.91 MHz at typ, so the table
+uses G = 1.2e5.
 
 Command line
 ------------
