@@ -51,12 +51,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=C19 model=cap_cmim w=70.71u l=70.7
 T {7.5 pf, a sixteenth of c1} 1240 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 230 0 1 {name=l21 lab=zero}
 C {lab_pin.sym} 1200 290 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 260 0 0 {name=C2 model=cap_cmim w=23.09u l=23.09u m=1 spiceprefix=X}
-T {0.8 pf} 1540 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 260 0 0 {name=C2 model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
+T {0.2 pf, small beside c3, which already loads vcp through r3} 1540 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 230 0 1 {name=l23 lab=vcp}
 C {lab_pin.sym} 1500 290 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3 w=1u l=3.62u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1 kohm, pole with the varactors near 230 mhz} 40 450 0 0 0.2 0.2 {}
+T {1 kohm, pole with the varactors and c5 near 100 mhz} 40 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 490 0 1 {name=l25 lab=vcp}
 C {lab_pin.sym} 0 550 0 1 {name=l26 lab=vctrl}
 C {capa.sym} 300 520 0 0 {name=cw_vcp m=1 value=9f}

@@ -328,11 +328,16 @@ and 24 % at code 7 (see Results).
 Loop filter (loop_filter)
 -------------------------
 
-C2 (0.8 pF, one cap_cmim of 23.09 um square) sits from ``vcp`` to vss. R1 (5.6 kOhm, rppd 1 um by
+C2 (0.2 pF, one cap_cmim of 11.55 um square) sits from ``vcp`` to vss. R1 (5.6 kOhm, rppd 1 um by
 21.52 um) and C1 (120 pF) form the zero. C1 is sixteen cap_cmim cells of 70.71 um square (7.5 pF
 each, under the cell's 8 pF limit, about 0.08 mm2). C1 was 75 pF in the plan, and the loop's slow
 tail made it 120 pF (see the loop notes). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
-where the varactors of the VCO and the ILFD form C3. Wire loads of 9, 47 and 5 fF sit on ``vcp``,
+where the varactors of the VCO and the ILFD and the VCO's C5 form C3 (1.47 to 1.54 pF in the model
+bench's fits). At 4 MHz C3 is 27 kOhm against R3's 1 kOhm, so it loads ``vcp`` almost as C2 does, and
+C2 was cut from 0.8 to 0.2 pF once C3 had doubled with the two-half varactor (design review, V1). In
+the model the slow corner's phase margin at 1.3 times the nominal loop gain rose from 49.5 to 54.2
+degrees (scratch evaluation of the model on the plant files of the model bench's typ, slow and fast
+runs on main before the change). Wire loads of 9, 47 and 5 fF sit on ``vcp``,
 the zero node and ``vctrl``.
 
 .. list-table:: Filter values (scratch ac and dc decks with ten C1 cells; C1 and the zero scaled to sixteen)
@@ -354,10 +359,10 @@ the zero node and ``vctrl``.
      - 120.2
      - 132.2
      - 108.2
-   * - C2 (pF)
-     - 0.80
-     - 0.88
-     - 0.72
+   * - C2 (pF), scaled from the 0.8 pF cell to 0.2 pF
+     - 0.20
+     - 0.22
+     - 0.18
    * - zero (MHz)
      - 0.24
      - 0.19
