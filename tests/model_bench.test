@@ -262,6 +262,19 @@ proc model_sweep_data {f0 slope low rate tau step stop {lag 0.0}} {
     return [dict create time $times v(tankp) $tankp v(tankn) $tankn v(vctrl) $vctrl v(vcp) $vcp v(iout) $iout]
 }
 
+test model-nodeset-lines {wrnodev's lines become nodesets, comments skipped; a garbled line, no node or no file fails} -body {
+    set good [makeFile "* operating point\n.ic v(vctrl) = 6.000000e-01\n.ic v(xvco.tail)= 1.5e-1\n" model_op_good.txt]
+    set garbled [makeFile ".ic v(vctrl) = 6.0e-01\n.ic v(tankp) = high\n" model_op_garbled.txt]
+    set empty [makeFile "* nothing\n" model_op_empty.txt]
+    list [model::nodeset_lines $good] [catch {model::nodeset_lines $garbled}] [catch {model::nodeset_lines $empty}] \
+        [catch {model::nodeset_lines [file join $model_cases model_no_such.txt]}]
+} -cleanup {
+    removeFile model_op_good.txt
+    removeFile model_op_garbled.txt
+    removeFile model_op_empty.txt
+} -result {{.nodeset v(vctrl)=6.000000e-01
+.nodeset v(xvco.tail)=1.5e-1} 1 1 1}
+
 test model-period-records {frequency, mean vctrl, amplitude, common mode and charge of each period of a ramp} -body {
     # 500 MHz/V from 6.4 GHz at 0.6 V, swept up at 0.5 V/ns with 15 uA through R3
     set data [model_sweep_data 6.4e9 5e8 0.5 0.5e9 30e-12 2e-12 1e-9]
@@ -510,6 +523,11 @@ test model-ripple-fundamental {a 100 uV sine at fref comes back from under a ram
         [expr {[model::span_fundamental $t $v 200e6 2e-9 7e-9] > 200e-6}]
 } -result {1 1}
 
+test model-interpolate-waveform {linear between samples, exact at a sample; a time outside fails} -body {
+    list [format %.6g [model::interpolate_waveform {0 1e-9 3e-9} {0.2 0.4 1.0} 2e-9]] [model::interpolate_waveform {0 1e-9 3e-9} {0.2 0.4 1.0} 1e-9] \
+        [catch {model::interpolate_waveform {0 1e-9 3e-9} {0.2 0.4 1.0} 4e-9}]
+} -result {0.7 0.4 1}
+
 test model-current-plan {windows inside their own pulse, each 0.6 to 0.8 ns after its leading edge} -body {
     set plan [model::current_plan]
     lmap key {up down up_window down_window} {lmap value [dict get $plan $key] {format %.3g $value}}
@@ -719,6 +737,62 @@ test model-lock-edges-sticky {a side that misses its first step near the edge bu
     set edges [model::lock_edges [model_sticky_edges 6.4e9] 6.4e9 19 13 20]
     list [lmap f $edges {format %.4g $f}] $::model_runs
 } -result {{6.208e+09 6.592e+09} {{low 1 high 5} {high 1}}}
+
+# the ilfd session's steps stood in for: a divider that locks from low to high and
+# records each input it is given, with the hold it got
+proc model_session_stubs {low high {centre_locks 1}} {
+    set ::model_session {}
+    set ::model_session_input 6.4e9
+    set ::model_session_low $low
+    set ::model_session_high $high
+    set ::model_session_centre $centre_locks
+    dict set model::sessions ilfd time 0.0
+    dict set model::ilfd centre 6.4e9
+    foreach name {ilfd_code ilfd_input ilfd_hold note} {
+        rename model::$name model::saved_$name
+    }
+    proc model::note {text} {}
+    proc model::ilfd_code {code} {
+        lappend ::model_session code $code
+    }
+    proc model::ilfd_input {frequency} {
+        set ::model_session_input $frequency
+    }
+    proc model::ilfd_hold {duration} {
+        set f $::model_session_input
+        lappend ::model_session [format %.4g $f] [format %.3g $duration]
+        dict set model::sessions ilfd time [expr {[dict get $model::sessions ilfd time] + $duration}]
+        if {$f == 6.4e9} {
+            return [dict create locked $::model_session_centre]
+        }
+        return [dict create locked [expr {$f >= $::model_session_low && $f <= $::model_session_high}]]
+    }
+}
+
+proc model_session_restore {} {
+    foreach name {ilfd_code ilfd_input ilfd_hold note} {
+        rename model::$name {}
+        rename model::saved_$name model::$name
+    }
+    set model::sessions [dict create]
+    set model::ilfd {}
+}
+
+test model-session-edges {fresh start straight to the first step, the next side from the locked centre, each side up to its first miss} -setup {
+    model_session_stubs 6.25e9 6.53e9
+} -body {
+    list [model::session_edges 17 lock_edges_0 {low 2 high 3}] $::model_session
+} -cleanup {
+    model_session_restore
+} -result {{low {{2 1} {3 1} {4 1} {5 0}} high {{3 1} {4 1} {5 0}}} {code 17 6.336e+09 4.5e-09 6.304e+09 2e-09 6.272e+09 2e-09 6.24e+09 2e-09 code 17 6.4e+09 4.5e-09 6.496e+09 3.5e-09 6.528e+09 2e-09 6.56e+09 2e-09}}
+
+test model-session-edges-centre {a centre that does not lock before the second side fails} -setup {
+    model_session_stubs 6.25e9 6.53e9 0
+} -body {
+    model::session_edges 17 lock_edges_0 {low 2 high 3}
+} -cleanup {
+    model_session_restore
+} -returnCodes error -match glob -result {the ilfd does not lock at its trimmed code 17*}
 
 test model-lock-edges-unlocked {a divider that fails one step from its trimmed input fails} -body {
     model::lock_edges [model_edges 6.4e9 6.39e9 6.41e9] 6.4e9 17 9 24
