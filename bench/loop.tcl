@@ -59,9 +59,8 @@ proc loop::blocks {} {
     set filter [model::part filter {model::measure_filter}]
 
     # operating band and its tuning curve
-    array unset model::probes
-    set band [lindex [model::part band_search {model::search_bands model::probe [list $target]}] 0 0]
-    set curves [model::part staircase {model::staircase [list $band] [dict get $filter r3_ohm]}]
+    set band [dict get [model::part band_search {model::find_bands}] operating]
+    set curves [model::part tuning {model::tuning_curves [list $band] [dict get $filter r3_ohm]}]
     set levels $model::levels
     set frequencies [dict get $curves $band freq_hz]
     set vctrl [model::operating_vctrl $levels $frequencies $target]
@@ -75,7 +74,7 @@ proc loop::blocks {} {
     set table [model::read_icp_table [file join $hokan::root model icp_table.txt]]
     set code [dict get $table $band]
     set sweeps [model::part pump_sweeps {model::pump_sweeps $code $c3}]
-    set currents [model::part pump_currents {sink_currents}]
+    set currents [model::part pump_currents {model::pump_currents}]
     set zero [model::interpolate $model::controls [dict get $sweeps zeros] $vctrl]
     set ripple [model::part ripple {model::ripple $code $vctrl $c3 $zero [dict get $sweeps parity] [dict get $sweeps delay]}]
 
@@ -83,8 +82,7 @@ proc loop::blocks {} {
     set source [list $swing $common $resistance]
     set trimmed [model::part ilfd_trim {model::trim [list model::code_run $band $vctrl $source $target]}]
     set offset [dict get $trimmed code]
-    lassign [model::part ilfd_edges {model::lock_edges [list model::edge_run $band $vctrl $source $target $offset] \
-        $target $offset [dict get $trimmed held_low] [dict get $trimmed held_high]}] lock_low lock_high
+    lassign [model::part ilfd_edges {model::ilfd_edges $band $vctrl $source $target $offset $trimmed}] lock_low lock_high
     lassign [model::ilfd_figures $target $lock_low $lock_high] half_range detuning
 
     dict set filter c3_f $c3
@@ -105,20 +103,6 @@ proc loop::blocks {} {
         levels $levels frequencies $frequencies zero $zero \
         corner [expr {sqrt($half_range * $half_range - $detuning * $detuning)}] \
         plateau_low [dict get $trimmed low] plateau_high [dict get $trimmed high]]
-}
-
-# the pump's current of every code at each control voltage, from the sink's runs of the
-# model bench's held currents; the source is regulated to the sink through the dummy
-# branch, so with its steering switch held on it runs to its rail (1.8 mA at 0.6 V, typ)
-# and the mean of the two held currents overstates the pump about sevenfold
-proc loop::sink_currents {} {
-    model::pump_currents
-    set rows {}
-    for {set code 0} {$code < 8} {incr code} {
-        set path [file join [hokan::workdir] current_${code}_down.dat]
-        lappend rows [lmap i [model::held_currents $path $model::controls] {expr {-$i}}]
-    }
-    return $rows
 }
 
 # local gain of the tuning curve on the interval that holds v, in Hz/V
