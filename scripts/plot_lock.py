@@ -48,7 +48,8 @@ def window_means(times, values, width):
         key = int(t // width)
         total, count = sums.get(key, (0.0, 0))
         sums[key] = (total + v, count + 1)
-    keys = sorted(sums)
+    # a last window cut short by the end of the run is left out
+    keys = [k for k in sorted(sums) if (k + 1) * width <= times[-1]]
     return [(k + 0.5) * width for k in keys], [sums[k][0] / sums[k][1] for k in keys]
 
 
@@ -74,7 +75,7 @@ def main():
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl, 5 ns means (V)")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("hokan-lo lock transient at typ, whole transistor loop and model", fontsize=10)
+    figure.suptitle("hokan-lo lock transient at typ, loop bench: whole transistor loop (schematic) and model", fontsize=10)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)
