@@ -277,19 +277,15 @@ proc loop::short_run {point} {
     lassign [errors_from $data v(ref) v(xpll.fb) $release $short_cycles] errors refs fb
     write_cycles [file join [hokan::workdir] ten_cycles.csv] $refs $errors
 
-    set time [dict get $data time]
-    set vctrl [dict get $data v(xpll.vctrl)]
-    set before [measure::average $time $vctrl [expr {$release - $period}] $release]
-    set during [measure::average $time $vctrl [lindex $refs 0] [lindex $refs end]]
-    set start [lindex $errors 0]
-    set change [expr {[mean [lrange $errors end-2 end]] - $start}]
+    lassign [correction_moves $errors $refs [dict get $data time] [dict get $data v(xpll.vctrl)] $release $period] \
+        start change rise
     lassign [tail_figures $data [lindex $refs 0]] power gap
 
     puts "slips = [slip_count $data $fb $release]"
-    puts "correction_sign = [correction_sign $start $change [expr {$during - $before}]]"
+    puts "correction_sign = [correction_sign $start $change $rise]"
     puts "ten_cycle_start_error_ps = [format %.1f [expr {$start * 1e12}]]"
     puts "ten_cycle_error_change_ps = [format %.2f [expr {$change * 1e12}]]"
-    puts "ten_cycle_vctrl_change_mv = [format %.3f [expr {($during - $before) * 1e3}]]"
+    puts "ten_cycle_vctrl_change_mv = [format %.3f [expr {$rise * 1e3}]]"
     puts "ten_cycle_power_mw = [format %.3f [expr {$power * 1e3}]]"
     puts "ten_cycle_edge_gap_ns = [format %.3f [expr {$gap * 1e9}]]"
 }

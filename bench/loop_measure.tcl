@@ -152,6 +152,24 @@ proc loop::model_error {transistor model start} {
     return [list [expr {100.0 * $worst / abs($start)}] $at]
 }
 
+# the start error and the two moves that the correction's sign reads: the phase error from the
+# first cycle to the mean of the last three, and vctrl's mean from the first to the last
+# reference edge less its mean over the period before the release
+proc loop::correction_moves {errors refs times vctrl release period} {
+    numbers "phase errors" $errors
+    numbers "reference edges" $refs
+    if {[llength $errors] < 4} {
+        error "[llength $errors] cycles are too few to read a correction (4 needed)"
+    }
+    if {[llength $refs] != [llength $errors]} {
+        error "[llength $refs] reference edges for [llength $errors] cycles"
+    }
+    set before [measure::average $times $vctrl [expr {$release - $period}] $release]
+    set during [measure::average $times $vctrl [lindex $refs 0] [lindex $refs end]]
+    set start [lindex $errors 0]
+    return [list $start [expr {[mean [lrange $errors end-2 end]] - $start}] [expr {$during - $before}]]
+}
+
 # sign of the correction from a start error: 1 when the control voltage and the phase
 # error both move to reduce it, or one does and the other moves too little to read, -1
 # when either moves the wrong way; a late feedback edge must raise vctrl

@@ -166,6 +166,47 @@ test correction-unreadable {neither move readable, a zero start or a non-number 
         [catch {loop::correction_sign 0 -20e-12 3e-3}] [catch {loop::correction_sign 50e-12 x 3e-3}]
 } -result {1 1 1 1}
 
+# ten cycles from a release at 6 ns: errors moving by slope ps a cycle from 50 ps, and vctrl
+# flat at 0.6 V until the release and then moving by rate V a ns
+proc ten_cycles {slope rate} {
+    set errors {}
+    set refs {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend errors [expr {(50 + $slope * $k) * 1e-12}]
+        lappend refs [expr {(7 + 5 * $k) * 1e-9}]
+    }
+    set times {}
+    set vctrl {}
+    for {set i 0} {$i <= 120} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        lappend times $t
+        lappend vctrl [expr {0.6 + ($t > 6e-9 ? $rate * ($t - 6e-9) * 1e9 : 0.0)}]
+    }
+    return [list $errors $refs $times $vctrl]
+}
+
+test correction-moves-right {a falling error and a rising vctrl read as moves of -32 ps and +23.5 mV, sign 1} -body {
+    lassign [ten_cycles -4 1e-3] errors refs times vctrl
+    lassign [loop::correction_moves $errors $refs $times $vctrl 6e-9 5e-9] start change rise
+    list [format %.1f [expr {$start * 1e12}]] [format %.2f [expr {$change * 1e12}]] \
+        [format %.2f [expr {$rise * 1e3}]] [loop::correction_sign $start $change $rise]
+} -result {50.0 -32.00 23.50 1}
+
+test correction-moves-wrong {a growing error and a falling vctrl read -1} -body {
+    lassign [ten_cycles 4 -1e-3] errors refs times vctrl
+    lassign [loop::correction_moves $errors $refs $times $vctrl 6e-9 5e-9] start change rise
+    list [format %.2f [expr {$change * 1e12}]] [format %.2f [expr {$rise * 1e3}]] \
+        [loop::correction_sign $start $change $rise]
+} -result {32.00 -23.50 -1}
+
+test correction-moves-garbled {too few cycles, unpaired edges, a window off the waveform or a non-number fail} -body {
+    lassign [ten_cycles -4 1e-3] errors refs times vctrl
+    list [catch {loop::correction_moves [lrange $errors 0 2] [lrange $refs 0 2] $times $vctrl 6e-9 5e-9}] \
+        [catch {loop::correction_moves $errors [lrange $refs 0 end-1] $times $vctrl 6e-9 5e-9}] \
+        [catch {loop::correction_moves $errors $refs $times $vctrl 3e-9 5e-9}] \
+        [catch {loop::correction_moves [lreplace $errors 4 4 nan?] $refs $times $vctrl 6e-9 5e-9}]
+} -result {1 1 1 1}
+
 test closed-form-nominal {with no offset the clock edges fall every 2.5 ns} -body {
     lmap t [loop::closed_form_edges 0.0 0.0 100e6 200e6 3] {format %.6f [expr {$t * 1e9}]}
 } -result {2.500000 5.000000 7.500000}
