@@ -543,8 +543,34 @@ wrnodev $path
     set oscillator_nodeset [nodeset_lines $path]
 }
 
-# a short run of each band at 0.6 V, each from its own operating point, in the probe session
+# a short run of each band at 0.6 V, each from the oscillator's operating point, in the
+# probe session; a call with no session open opens one for itself
 proc model::probe {bands} {
+    variable sessions
+    variable oscillator_nodeset
+    if {[dict exists $sessions probe]} {
+        return [probe_runs $bands]
+    }
+    if {$oscillator_nodeset eq ""} {
+        oscillator_operating_point
+    }
+    probe_open
+    set status [catch {probe_runs $bands} result options]
+    if {$status} {
+        catch {session_close probe}
+        return -options $options $result
+    }
+    session_close probe
+    return $result
+}
+
+proc model::probe_open {} {
+    variable search_control
+    session_open probe "[oscillator_circuit {model bench: band search} [probe_inputs] "dc $search_control"]\n.end"
+    session_command probe "save v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)"
+}
+
+proc model::probe_runs {bands} {
     variable probes
     variable probe_stop
     variable probe_from
@@ -597,12 +623,10 @@ proc model::find_bands {} {
     variable channels
     variable target
     variable probes
-    variable search_control
     array unset probes
     oscillator_operating_point
-    session_open probe "[oscillator_circuit {model bench: band search} [probe_inputs] "dc $search_control"]\n.end"
+    probe_open
     set status [catch {
-        session_command probe "save v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)"
         search_bands model::probe [list {*}$channels $target]
     } found options]
     if {$status} {
@@ -2217,6 +2241,27 @@ proc model::pump_currents {} {
         incr code
     }
     return $rows
+}
+
+# current into the holding source at each control voltage of a dc sweep, as the former
+# held-switch runs wrote it
+proc model::held_currents {path controls} {
+    set data [hokan::columns $path]
+    foreach name {v-sweep i(vhold)} {
+        if {![dict exists $data $name]} {
+            error "$path has no column $name"
+        }
+    }
+    set sweep [dict get $data v-sweep]
+    if {[llength $sweep] != [llength $controls]} {
+        error "$path holds [llength $sweep] points, not [llength $controls]"
+    }
+    foreach value $sweep control $controls {
+        if {abs($value - $control) > 1e-6} {
+            error "$path was swept at $value V where $control V was expected"
+        }
+    }
+    return [dict get $data i(vhold)]
 }
 
 # plant file

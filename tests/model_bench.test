@@ -528,6 +528,16 @@ test model-interpolate-waveform {linear between samples, exact at a sample; a ti
         [catch {model::interpolate_waveform {0 1e-9 3e-9} {0.2 0.4 1.0} 4e-9}]
 } -result {0.7 0.4 1}
 
+test model-held-currents {currents at each control voltage of a dc sweep} -body {
+    model::held_currents [file join $model_cases model_currents_up.dat] {0.3 0.6 0.9}
+} -result {9.00000000e-04 1.00000000e-03 1.02000000e-03}
+
+test model-held-currents-bad {too few points, other voltages or a missing file fail} -body {
+    list [catch {model::held_currents [file join $model_cases model_currents_short.dat] {0.3 0.6 0.9}}] \
+        [catch {model::held_currents [file join $model_cases model_currents_up.dat] {0.3 0.7 0.9}}] \
+        [catch {model::held_currents [file join $model_cases model_no_such.dat] {0.3 0.6 0.9}}]
+} -result {1 1 1}
+
 test model-current-plan {windows inside their own pulse, each 0.6 to 0.8 ns after its leading edge} -body {
     set plan [model::current_plan]
     lmap key {up down up_window down_window} {lmap value [dict get $plan $key] {format %.3g $value}}

@@ -253,10 +253,11 @@ runs, in their order:
        12 fF at ``vcp``
      - R1, C1, C2 (with the wires at ``vcp``), R3
    * - band search
-     - pll_osc at ``vcp`` = 0.6 V, one 1 ns run a band, the frequency from 0.4 ns on
+     - pll_osc at ``vcp`` = 0.6 V, 0.65 ns a band from one operating point, in one ngspice session
      - the bands for 6.24, 6.56 and 6.4 GHz
-   * - staircase
-     - pll_osc with ``vcp`` stepped through 0.25 to 0.95 V in every band from the first to the last
+   * - tuning
+     - pll_osc in one transient, ``vctrl`` swept up and back through 0.25 to 0.95 V in every band
+       from the first to the last
      - the tuning curves, C3, the tank's swing and common mode at the operating point
    * - tank
      - ac sweep of the VCO tank (vco_core powered down, coil, cml_buf and its loads)
@@ -266,13 +267,14 @@ runs, in their order:
        0.6 and 0.9 V
      - net charge against phase at the operating band's pump code
    * - pump currents
-     - dc sweeps of cp with the steering switches held
+     - cp and bias_gen with one short up and one short down pulse, every code at each ``vcp``
      - the mean of the up and down currents of every code at the three ``vcp``
    * - ripple
      - as the sweeps, at the zero-charge phase and the operating ``vctrl``
      - the fref component of ``vctrl``
    * - ILFD trim and lock edges
-     - ilfd_core with its coil and first tspc_div2, injected by sines
+     - ilfd_core with its coil and first tspc_div2, injected by sines, the lock edges in one
+       ngspice session
      - the trimmed offset code, lock_low_hz and lock_high_hz
    * - model
      - ``python3 -m model figures plant.json``
@@ -285,35 +287,45 @@ Every oscillator run is pll_osc with bias_gen, and ``vctrl`` is driven through t
 bench source sets ``vcp``, so ``vctrl`` sees R3 and its wires as in the loop. Driving ``vctrl``
 through 10 Ohm instead raised band 9 at 0.6 V by 13.7 MHz (scratch runs, typ), because the
 varactors then lose the ripple at twice the VCO frequency that R3 lets through. The offset code is
-16, the sequencer's start, and a staircase in which the ILFD slips against the VCO fails. Both
+16, the sequencer's start, and a sweep in which the ILFD slips against the VCO fails. Both
 tanks are kicked at the start (8 mA for 60 ps across the VCO's, 1 mA for 100 ps across the
-ILFD's). A run's time step is at most a fiftieth of the period at 3 % above the highest band's
-frequency at 0.6 V, and every measuring window checks it.
+ILFD's). Every oscillator run starts from one operating point, found once with the band inputs at
+0 and passed to the later decks as ``.nodeset`` lines, so that ngspice does not step gmin in each.
 
 The band search is the sequencer's: a binary search for the highest band at or below the target,
 then the nearer of that band and the next. It runs for the two ends of the channel range and for
 6.4 GHz side by side. The bands that calibration can pick are those from the first end's band to
-the other's.
+the other's. Its runs share one ngspice session, ngspice held open on a pipe: between runs the
+band inputs (dc sources through 1 kOhm) are altered, and each run is a fresh 0.65 ns transient from
+the operating point at a step of 2.75 ps. The frequency is taken over the two VCO periods from
+0.1 ns on, which read within 0.15 MHz of those from 0.4 ns (scratch runs, typ).
 
-The staircase steps ``vcp`` by 0.1 V, up through one band, down through the next and so on, and
-each step goes to twice its size for the first 0.3 ns, so that ``vctrl`` (R3 against about
-0.4 pF) arrives in about one time constant. A level is measured over two VCO periods, one ILFD
-period, from the first rising edge 0.35 ns after its step (0.9 ns for the last level of a band):
-the frequency, and the mean ``vctrl`` over the same periods. ``vctrl`` is then still 10 to 40 mV
-short of the level, so the frequency at the level is read off the cubic through the window, the one
-before it and the two after it, against the measured mean ``vctrl``. The VCO's swing settles for
-about 8 ns after start-up (a time constant near 2 ns, worth about 1 MHz), so the first level of a
-run waits 8 ns. A band change that only opens bank switches waits 0.8 ns. One that closes the
-switch of bank bit 0 waits 3.5 ns and of bit 1 6.5 ns, because a closing switch waits for its
-nodes to discharge through the bank's resistors. One that closes bit 2 or 3 starts a new run.
-All runs of a bench use one time step, so that every band carries the same integration error.
+The tuning curves come from one transient of every band in use. The bands run in the order that
+sorts them by the inverse Gray code of their band code, so that most band changes move one bank
+bit (6, 7, 5, 4, 10, 9, 8 for bands 4 to 10). Each band holds ``vcp`` at 0.1 V, then ``vcp``
+takes ``vctrl`` up to 1.06 V and back to 0.1 V at 0.5 V/ns. ``vcp`` leads the ramp by the rate
+times R3 times 1.75 pF, since a plain ramp through R3 and C3 would lag by the rate times R3 C3.
+The lead is taken above C3 (1.43 to 1.50 pF), so ``vctrl`` passes both ends of the range by about
+0.1 V (0.09 to 1.18 V at typ). The first band waits 3.5 ns for the VCO's bias and swing to settle,
+and a band change waits 0.6, 1.2, 2.5 or 4 ns by the highest bank bit that it moves.
+
+Every VCO period, between rising zero crossings of ``tankp`` - ``tankn``, is a record of its
+frequency, the means over it of ``vctrl``, of ``tankp`` and of the charge into ``vctrl`` through
+R3, and the amplitude of ``tankp``'s fundamental. A leg is one ramp of one band, and a figure of a
+leg at a level is the least-squares parabola in ``vctrl`` through the three periods nearest the
+level, with at least one on each side and none further than 0.3 V, at the level. The frequency,
+swing and common mode at a level are the means of the up and down legs, which takes out the
+ILFD's lag behind the sweep, since its sign is opposite on the two legs. Every period that a leg
+keeps must have a time step of at most a fiftieth of its own period. The step is set from the
+highest band's frequency at 0.6 V with 6 % for the reach above 0.95 V, and one step serves every
+band, so that every band carries the same integration error.
 
 The local Kvco at 0.3 to 0.9 V is the secant over the two neighbouring levels. C3 is the charge
 into ``vctrl`` between the two levels of the operating band that bracket the operating ``vctrl``,
-over the difference of their mean ``vctrl``, with the charge the integral of (``vcp`` - ``vctrl``)
-/ R3. It holds both tanks' varactors at their swing and the 20 fF of wire at ``vctrl``. The
-operating point is the band that the search gives for 6.4 GHz and the ``vctrl`` where its curve,
-taken linearly between levels, reaches 6.4 GHz.
+over the difference of the levels, with the charge the integral of (``vcp`` - ``vctrl``) / R3. It
+holds both tanks' varactors at their swing and the 20 fF of wire at ``vctrl``. The operating point
+is the band that the search gives for 6.4 GHz and the ``vctrl`` where its curve, taken linearly
+between levels, reaches 6.4 GHz.
 
 Detector and pump
 ~~~~~~~~~~~~~~~~~
@@ -341,13 +353,24 @@ The ripple run holds the phase at the zero-charge phase, interpolated in ``vcp``
 ``vctrl``, for two cycles, and the fundamental at fref of ``vctrl`` is taken over the second after
 the straight line between its ends is removed.
 
+The pump currents that scale the swept charge to other codes are measured as the loop draws them.
+cp and bias_gen hold ``vcp`` through 1 Ohm at 0.3, 0.6 or 0.9 V, with ``vref`` at the same voltage,
+and the switch inputs come through 1 kOhm with 50 ps edges. The pump idles, then takes a 1.2 ns
+``up`` pulse, and a 1.2 ns ``dn`` pulse starts in the last 0.2 ns of it, where both are asserted
+as in the detector's reset. Each current is the mean from 0.6 to 0.8 ns after its pulse's leading
+edge, a window in which its own switch alone is asserted. A code's current at a ``vcp`` is the mean
+of the two. Every code and ``vcp`` is its own transient from its own operating point, 24 in one
+ngspice run, because the amplifier that sets the up source follows a change of code or of ``vcp``
+over microseconds. These operating points go straight to gmin stepping (``noopiter``), because
+every one of them failed its direct Newton iterations.
+
 ILFD
 ~~~~
 
 The ILFD is injected by sines, not by the VCO. The lock edges must be found at one ILFD tuning,
 and pll_osc cannot move the VCO's frequency without moving the ILFD's through the shared ``vctrl``.
 Within one band the VCO also spans less than the ILFD's lock range. The sines have the VCO's
-swing (the fundamental of ``tankp``) and common mode at the operating point, from the staircase,
+swing (the fundamental of ``tankp``) and common mode at the operating point, from the tuning sweep,
 and come through the tank's impedance, the peak resistance of its ac sweep with the pair off
 (89 Ohm at typ), which is what a small in-phase current meets while the tail current sets the
 swing. The swing was measured with the ILFD on the tank, so the ILFD sees a little less than in the
@@ -363,13 +386,18 @@ whose counts lie within 1 of each other and which holds 128, the lower of two eq
 its edges is bisected in two steps, both edges in one run a step, and a code joins when its count
 lies within 1 of the plateau's. The trimmed code is (low + high + 1) / 2 rounded down.
 
-For each side the input holds 6.4 GHz for 4.5 ns, where the ILFD must lock, then jumps to two
-steps of 0.5 % inside the edge that the span of codes which counted exactly 128 suggests (0.53 %
-of frequency a code) and steps outward five times, 3.5 ns for the first step and 2 ns for each
-after it. lock_low_hz and lock_high_hz are the last steps of the locked steps from the first, so
-each is up to 0.5 % inside the edge. A side whose first step fails runs again four steps further
-in. One whose steps all lock runs again from two steps inside its last, because a jump close to
-the edge pulls in slowly: at slow a step 2.5 % out failed when jumped to and held when stepped to.
+The lock edges run at the trimmed code in one ngspice session, in which the transient stops,
+takes a new input frequency or code and goes on. Each side starts two steps of 0.5 % inside the
+edge that the span of codes which counted exactly 128 suggests (0.53 % of frequency a code) and
+steps outward, up to eight steps, until a step does not lock. The first side starts the session
+at its first step and holds it for 4.5 ns. The second side first returns to 6.4 GHz for 4.5 ns,
+where the ILFD must lock, because a jump from an unlocked edge does not pull in, then jumps to its
+first step for 3.5 ns. Each later step lasts 2 ns. lock_low_hz and lock_high_hz are the last steps
+of the locked steps from the first, so each is up to 0.5 % inside the edge. A side whose first
+step fails runs again four steps further in. One whose steps all lock runs again from two steps
+inside its last, because a jump close to the edge pulls in slowly: at slow a step 2.5 % out failed
+when jumped to and held when stepped to. The session's step keeps 50 a period up to 8 % above
+6.4 GHz.
 
 Figures of the bench
 ~~~~~~~~~~~~~~~~~~~~
