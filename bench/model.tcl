@@ -20,7 +20,7 @@ namespace eval model {
     # by the rate times R3 times 1.75 pF, which a plain ramp would lag by; each period is
     # placed at its own mean vctrl, so an error in the lead only moves the ends of the range
     # swept. The lead is taken above C3, because 1.55 pF left the slow corner's down legs
-    # 0.15 V short of the low end
+    # up to 0.18 V short of the low end
     variable sweep_low 0.10
     variable sweep_high 1.06
     variable sweep_rate 0.5e9

@@ -437,10 +437,10 @@ The bench prints the model's figures unchanged, and these of its own (schematic)
 Results
 ~~~~~~~
 
-The runs below are ``signoff sim signoff/hokan_lo.toml model`` at each corner, on the commit "Model
-bench: lock edges from steps approached from inside", run one after another on a machine shared with
-other jobs (load 3 to 6 on 8 threads). The block figures are schematic and the first six rows are
-model figures.
+The runs below are ``signoff sim signoff/hokan_lo.toml model`` at each corner (slow and fast under
+scratch copies of that configuration, so that two could run side by side), on commit "Model bench: the band search's probe opens its own session when called alone",
+with model/icp_table.txt at code 1 for every band and the loop filter's C2 at 0.2 pF. The block
+figures are schematic and the first six rows are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -450,94 +450,125 @@ model figures.
      - slow
      - fast
    * - pm_deg (band, vctrl)
-     - 58.0 (12, 0.5 V)
-     - 47.1 (15, 0.4 V)
-     - 60.7 (7, 0.5 V)
+     - 66.2 (10, 0.6 V)
+     - 62.3 (13, 0.6 V)
+     - 69.2 (7, 0.6 V)
    * - pm_nominal_deg
-     - 60.2
-     - 61.6
-     - 63.1
+     - 67.0
+     - 63.8
+     - 69.8
    * - bandwidth_mhz
-     - 7.27
-     - 5.48
-     - 7.10
+     - 3.84
+     - 3.86
+     - 3.33
    * - gain_spread
-     - 4.11
-     - 4.61
-     - 3.27
+     - 1.52
+     - 1.72
+     - 1.76
    * - spur_dbc
-     - -77.8
-     - -70.3
-     - -63.3
+     - -70.5
+     - -73.2
+     - -73.3
    * - ilfd_corner_mhz
-     - 140
-     - 55
+     - 143
+     - 72
      - 168
    * - bands in use, operating band and vctrl
-     - 6 to 12, 9 at 0.565 V
-     - 10 to 15, 12 at 0.685 V
-     - 2 to 8, 5 at 0.610 V
+     - 4 to 10, 7 at 0.622 V
+     - 7 to 13, 10 at 0.614 V
+     - 1 to 7, 4 at 0.618 V
    * - kvco_min / kvco_max (MHz/V)
-     - 92 / 492
-     - 96 / 475
-     - 107 / 493
+     - 458 / 621
+     - 451 / 640
+     - 448 / 616
    * - kvco_ratio_max (band)
-     - 4.94 (7)
-     - 4.58 (11)
-     - 4.32 (3)
-   * - pump_slope at 0.3 / 0.6 / 0.9 V (mA), code 0
-     - 0.52 / 0.84 / 0.80
-     - 0.62 / 0.84 / 0.72
-     - 0.58 / 0.90 / 0.96
+     - 1.21 (8)
+     - 1.27 (12)
+     - 1.21 (1)
+   * - pump_slope at 0.3 / 0.6 / 0.9 V (mA), code 1
+     - 0.214 / 0.246 / 0.236
+     - 0.183 / 0.227 / 0.202
+     - 0.179 / 0.237 / 0.256
    * - zero-charge phase at 0.3 / 0.6 / 0.9 V (ps)
-     - -11.1 / -12.6 / -16.4
-     - -22.9 / -22.6 / -31.2
-     - -2.0 / -6.8 / -9.2
+     - 13.7 / -1.1 / -1.6
+     - 3.3 / -12.7 / -11.5
+     - 19.3 / 8.9 / 5.3
+   * - pump current at 0.6 V, code 0 / code 7 (mA)
+     - 0.141 / 0.498
+     - 0.130 / 0.456
+     - 0.154 / 0.550
    * - ripple_uv
-     - 149
-     - 534
-     - 824
+     - 204
+     - 151
+     - 150
    * - c3_ff
-     - 409
-     - 350
-     - 444
+     - 1450
+     - 1499
+     - 1430
    * - R1 / C1 / C2 / R3
-     - 5.60 k / 120.2 p / 0.83 p / 1.00 k
-     - 6.27 k / 132.3 p / 0.91 p / 1.11 k
-     - 5.00 k / 108.2 p / 0.75 p / 0.90 k
+     - 5.60 k / 120.2 p / 0.22 p / 1.00 k
+     - 6.27 k / 132.3 p / 0.24 p / 1.11 k
+     - 5.00 k / 108.2 p / 0.20 p / 0.90 k
    * - ILFD code (plateau)
      - 18 (9 to 27)
-     - 17 (10 to 23)
+     - 16 (10 to 22)
      - 17 (6 to 27)
    * - lock_low / lock_high (GHz)
-     - 6.176 / 6.752
-     - 6.304 / 6.528
+     - 6.144 / 6.720
+     - 6.272 / 6.560
      - 6.080 / 6.752
    * - ilfd_half_range_mhz / ilfd_detuning_mhz
-     - 144 / -32
-     - 56 / -8
+     - 144 / -16
+     - 72 / -8
      - 168 / -8
    * - ilfd_source_swing_v / ilfd_source_ohm
-     - 0.380 / 89
-     - 0.313 / 84
-     - 0.449 / 94
+     - 0.357 / 86
+     - 0.294 / 83
+     - 0.445 / 96
    * - cpu_seconds
-     - 303
-     - 346
-     - 359
+     - 211
+     - 224
+     - 196
 
-The row phase_margin fails at slow, at band 15 and 0.4 V, where the local Kvco of the top band is
-near its largest and the ILFD's measured half-range is 56 MHz. The pump runs at code 0, the
-provisional table's code for every band, with a charge slope of 0.52 to 0.96 mA, and the gain
-spread of 3.3 to 4.6 comes from the varactors, whose local Kvco varies by up to 4.9 to 1 within a
-band. At slow the lock steps near the low edge read locked, unlocked and locked again (steps of
-1.5, 2 and 2.5 %), so lock_low_hz there is the first edge met and the half-range is narrower than
-the ilfd bench's.
+The phase margin is at least 62 degrees at every corner, least at slow in band 13 at 0.6 V, where
+the ILFD's half-range is narrowest (72 MHz). With the varactors' NMOS half on vss the local Kvco
+varies by at most 1.27 to 1 within a band. The gain spread of 1.5 to 1.8 over every band and
+``vctrl`` comes from that and from the pump's charge slope, which is 13 to 25 % lower at 0.3 V
+than at 0.6 V. The pump currents of codes 0 to 7 at 0.6 V are 0.13 to 0.55 mA over the corners, as the
+pump's own bench gives them.
 
-Against 12 ns runs of each band and level alone at the staircase's own time step, measured over
-their last 3 ns, the staircase of the typ run above was within 0.20 MHz at all 56 points (worst band
-11 at 0.35 V), and that of an earlier typ run with the same settings within 0.15 MHz (scratch
-comparisons). The small shifts of each window between runs move a point by up to 0.1 MHz.
+The tuning sweep of the typ run on the commit "Model bench: sweep lead taken from 1.75 pF" (the
+same oscillator decks) was compared with 12 ns runs of bands 4, 7 and 10 at each level alone, at
+the sweep's time step and measured over their last 3 ns (scratch runs, typ). Every local Kvco of
+the sweep lies within 1.1 % of the separate runs' (worst band 7 between 0.55 and 0.65 V). Bands 4
+and 7 read within 1.1 MHz at every level, lowest at 0.85 and 0.95 V. Band 10, which follows band 4
+after the 4 ns wait of a change that moves bank bit 3, reads 1.0 to 2.1 MHz low at every level,
+which points to a slow drift after that change. That offset moves the operating ``vctrl`` by about 4 mV where it
+falls in such a band and leaves the local Kvco as it is.
+
+The charge slope that the model takes for another code is the swept slope times the ratio of the
+pump currents. Sweeps at codes 1 and 2 (scratch runs, typ, with the table at code 0 and C2 at
+0.8 pF) against the code 0 sweep scaled that way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcp
+     - code 1 swept / scaled (mA)
+     - code 2 swept / scaled (mA)
+   * - 0.3 V
+     - 0.230 / 0.238 (+3.5 %)
+     - 0.285 / 0.303 (+6.2 %)
+   * - 0.6 V
+     - 0.257 / 0.257 (0.0 %)
+     - 0.326 / 0.325 (-0.4 %)
+   * - 0.9 V
+     - 0.253 / 0.255 (+0.9 %)
+     - 0.318 / 0.323 (+1.6 %)
+
+At 0.6 and 0.9 V the scaled slope is within 1.6 %. At 0.3 V the swept slope rises less than the
+current, and code 2 reads 6.2 % high there, outside the 5 % aimed at. The table now uses the swept
+code in every band, so no scaled slope enters pm_deg at present.
 
 .. list-table:: CPU seconds of each part
    :header-rows: 1
@@ -546,61 +577,72 @@ comparisons). The small shifts of each window between runs move a point by up to
      - typ
      - slow
      - fast
-   * - band search
-     - 26
-     - 27
-     - 34
-   * - staircase
-     - 112
-     - 98
-     - 120
-   * - pump sweeps, with the divider run
-     - 67
-     - 68
-     - 75
-   * - pump currents and ripple
-     - 11
-     - 14
+   * - band search, with the operating point
      - 13
+     - 15
+     - 12
+   * - tuning sweep
+     - 52
+     - 54
+     - 50
+   * - pump sweeps, with the divider run
+     - 56
+     - 57
+     - 50
+   * - pump currents
+     - 10
+     - 7
+     - 10
+   * - ripple
+     - 5
+     - 5
+     - 6
    * - ILFD trim
+     - 41
      - 47
-     - 58
-     - 53
+     - 40
    * - ILFD lock edges
-     - 38
-     - 78
-     - 61
+     - 32
+     - 36
+     - 24
    * - filter, tank and model
      - 3
      - 2
-     - 3
+     - 2
 
-The bench takes 300 to 360 CPU-seconds a corner, over its bound of 240. A reference deck of the
-oscillator section ran 9 to 45 % slower than its best during the day's runs, so the bench alone
-would take some 210 to 330 seconds. The VCO's tuning curves dominate: 56 levels in 77 ns of pll_osc
-at 50 steps a period took 112 CPU-seconds at typ. The ILFD's lock edges take a
-second or third run where the first steps miss the edge, as at slow and fast.
+The bench takes 196 to 224 CPU-seconds a corner in these runs, two at a time on a machine shared
+with other jobs (load 6 to 7 on 8 threads), which is over the bound of 200 at typ and slow. The CPU
+seconds of a deck depend on that load: a typ run on the commit before, with the same figures, took
+198.2, and the typ runs behind the pump-code table took 180.7 and 218.7 with the same figures. The
+tuning sweep of 7 bands is one transient of 38.7 ns at typ and takes about a quarter of the bench,
+as do the pump sweeps. The ILFD takes a third. Its
+lock edges take a second round where a side's first step misses the edge, as at slow.
 
 Design failures of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+- Pump currents from dc sweeps with ``up`` or ``dn`` held on read 0.7 to 1.8 mA at every code (typ
+  and fast runs on main), where the pump's bench gives 0.13 to 0.49 mA. The amplifier that holds
+  the dummy node at ``vcp`` sets the up source's gate through a slow loop, which a held switch
+  breaks, so the amplifier drives the source to its limit. The currents now come from short pulses
+  with the pump otherwise idle.
+- The staircase of levels took 112 CPU-seconds at typ for 56 levels in 77 ns of pll_osc. The tuning
+  curves now come from one swept transient, which took 50 to 54 CPU-seconds for 56 levels in the
+  runs above.
+- With the sweep's lead taken from 1.55 pF the slow corner's down legs stopped up to 0.18 V short
+  of the low end, so no period lay below 0.25 V and the bench stopped (slow, before the varactors' NMOS
+  half moved its body to vss). The lead is now taken from 1.75 pF, above C3 at every corner.
+- A sweep at 0.6 V/ns moved a local Kvco by up to 1.5 % from the separate runs, against 1.1 % at
+  0.5 V/ns (scratch runs, typ). The rate stays 0.5 V/ns.
 - All sixteen bands stepped through in one run at 0.6 V, 0.85 ns a band, read band 6 at 6074 MHz
   and band 12 at 6151 MHz (scratch run, typ), below bands 3 and 4. A bank switch that closes waits
-  for its nodes to discharge through the bank's resistors, which takes nanoseconds. The search now
-  runs each band on its own.
+  for its nodes to discharge through the bank's resistors, which takes nanoseconds. The search runs
+  each band from the operating point, and the sweep waits after every band change.
 - With ``vctrl`` driven through 10 Ohm the VCO ran 13.7 MHz above the same run through 1 kOhm
   (band 9, 0.6 V, scratch runs, typ). ``vctrl`` now comes through the filter's own R3.
-- With 1 ns levels and no correction the staircase read up to 4 MHz low (scratch run, typ). A
-  quadratic correction on the mean ``vctrl`` left up to 0.5 MHz at the last level of a band, which
-  is approached from one side only. The boosted step, the cubic and the longer last level brought
-  the worst to 0.15 MHz.
-- Band changes that close bank switches left a slow drift: band 10 read 0.87 MHz low at 0.25 V after
-  1 ns from band 9, band 12 1.4 MHz low after 2 ns from band 11, and band 8 0.5 MHz low after 7 ns
-  from band 7 (scratch runs, typ). The waits are now 3.5 and 6.5 ns, and a change that closes bit
-  2 or 3 starts a new run.
 - Separate runs at a 2.85 ps step read about 0.4 MHz above a staircase at 2.95 ps. This is the
   trapezoidal rule's own slowing of an oscillator, (w h)^2 / 12 of its frequency, about 0.12 % at a
-  fiftieth of a period, which every oscillator figure of the project carries. Staircase and
+  fiftieth of a period, which every oscillator figure of the project carries. The sweep and the
   separate runs are compared at the same step.
 - The detector's operating point started it with ``dn`` asserted, so that the first cycles of a
   sweep carried a large down charge and the ripple read 4 mV (typ). Preset now holds the detector
@@ -613,14 +655,15 @@ Design failures of the bench
   while it was still pulling in, 2.5 ns after its start (typ). The rule is now half a count.
 - With both lock-edge sides in one run, the high side started from the low side's unlocked end and
   did not pull in within 3.5 ns, and at another trim the return to the trimmed input did not lock
-  within 3.5 ns either (typ). Each side now starts from the trimmed input held for 4.5 ns.
+  within 3.5 ns either (typ). The second side now starts from the trimmed input held for 4.5 ns.
 
 Not run
 ~~~~~~~
 
 The bench was run at typ, slow and fast only, without mismatch, and not at the crossings. The
-staircase was compared with separate runs at typ alone. The pump is swept at the operating band's
-code only, and the other codes enter through their dc currents. The ILFD is injected by sines, and
-each offset code is judged over nanoseconds where the sequencer counts over 640 ns, so a code that
-is still pulling in, or one that slips slowly near an edge, may read otherwise than the sequencer
-would read it. The model's ``step`` command, jitter and the cold start are not run by this bench.
+tuning sweep was compared with separate runs at typ alone, in three of its seven bands, and the
+scaled charge slope with sweeps at other codes at typ alone, before C2 was cut to 0.2 pF. The ILFD
+is injected by sines, and each offset code is judged over nanoseconds where the sequencer counts
+over 640 ns, so a code that is still pulling in, or one that slips slowly near an edge, may read
+otherwise than the sequencer would read it. The model's ``step`` command, jitter and the cold start
+are not run by this bench.
