@@ -296,9 +296,10 @@ The band search is the sequencer's: a binary search for the highest band at or b
 then the nearer of that band and the next. It runs for the two ends of the channel range and for
 6.4 GHz side by side. The bands that calibration can pick are those from the first end's band to
 the other's. Its runs share one ngspice session, ngspice held open on a pipe: between runs the
-band inputs (dc sources through 1 kOhm) are altered, and each run is a fresh 0.65 ns transient from
-the operating point at a step of 2.75 ps. The frequency is taken over the two VCO periods from
-0.1 ns on, which read within 0.15 MHz of those from 0.4 ns (scratch runs, typ).
+band inputs (dc sources through 1 kOhm) are altered, and each run is a fresh 0.65 ns transient at a
+step of 2.75 ps from its own operating point, which starts from the nodesets. The frequency is
+taken over the two VCO periods from 0.1 ns on, which read within 0.15 MHz of those from 0.4 ns
+(scratch runs, typ).
 
 The tuning curves come from one transient of every band in use. The bands run in the order that
 sorts them by the inverse Gray code of their band code, so that most band changes move one bank
