@@ -336,8 +336,8 @@ Detector and pump
 ``refb`` by the ref/2 flop. The filter carries the wires of pll_core at ``vcp`` and a capacitor
 equal to the measured C3 at ``vctrl``, which holds the wires there. ``preset`` holds the detector
 in reset and ``vcp`` at ``vref``, which is set to the run's ``vcp``, until 1 ns before the first
-reference edge, because the detector's operating point otherwise started it with ``dn`` asserted. A 1 GOhm shunt on every node gives the dynamic
-flops an operating point at once. A short run of the divider alone with its loads first finds
+reference edge, because the detector's operating point otherwise started it with ``dn`` asserted.
+A 1 GOhm shunt on every node gives the dynamic flops an operating point at once. A short run of the divider alone with its loads first finds
 which clock edges turn ``fb`` on and its delay (206 ps at typ), so that the reference edges can be
 placed against the ``fb`` edges.
 
@@ -439,9 +439,10 @@ Results
 ~~~~~~~
 
 The runs below are ``signoff sim signoff/hokan_lo.toml model`` at each corner (slow and fast under
-scratch copies of that configuration, so that two could run side by side), on commit "Model bench: the band search's probe opens its own session when called alone",
-with model/icp_table.txt at code 1 for every band and the loop filter's C2 at 0.2 pF. The block
-figures are schematic and the first six rows are model figures.
+scratch copies of that configuration, so that two could run side by side), on the commit "Model
+bench: the band search's probe opens its own session when called alone", with model/icp_table.txt
+at code 1 for every band and the loop filter's C2 at 0.2 pF. The block figures are schematic and
+the first six rows are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -544,8 +545,8 @@ the sweep's time step and measured over their last 3 ns (scratch runs, typ). Eve
 the sweep lies within 1.1 % of the separate runs' (worst band 7 between 0.55 and 0.65 V). Bands 4
 and 7 read within 1.1 MHz at every level, lowest at 0.85 and 0.95 V. Band 10, which follows band 4
 after the 4 ns wait of a change that moves bank bit 3, reads 1.0 to 2.1 MHz low at every level,
-which points to a slow drift after that change. That offset moves the operating ``vctrl`` by about 4 mV where it
-falls in such a band and leaves the local Kvco as it is.
+which points to a slow drift after that change. That offset moves the operating ``vctrl`` by
+about 4 mV where it falls in such a band and leaves the local Kvco as it is.
 
 The charge slope that the model takes for another code is the swept slope times the ratio of the
 pump currents. Sweeps at codes 1 and 2 (scratch runs, typ, with the table at code 0 and C2 at
@@ -631,8 +632,8 @@ Design failures of the bench
   curves now come from one swept transient, which took 50 to 54 CPU-seconds for 56 levels in the
   runs above.
 - With the sweep's lead taken from 1.55 pF the slow corner's down legs stopped up to 0.18 V short
-  of the low end, so no period lay below 0.25 V and the bench stopped (slow, before the varactors' NMOS
-  half moved its body to vss). The lead is now taken from 1.75 pF, above C3 at every corner.
+  of the low end, so no period lay below 0.25 V and the bench stopped (slow, before the varactors'
+  NMOS half moved its body to vss). The lead is now taken from 1.75 pF, above C3 at every corner.
 - A sweep at 0.6 V/ns moved a local Kvco by up to 1.5 % from the separate runs, against 1.1 % at
   0.5 V/ns (scratch runs, typ). The rate stays 0.5 V/ns.
 - All sixteen bands stepped through in one run at 0.6 V, 0.85 ns a band, read band 6 at 6074 MHz
