@@ -337,9 +337,9 @@ Detector and pump
 equal to the measured C3 at ``vctrl``, which holds the wires there. ``preset`` holds the detector
 in reset and ``vcp`` at ``vref``, which is set to the run's ``vcp``, until 1 ns before the first
 reference edge, because the detector's operating point otherwise started it with ``dn`` asserted.
-A 1 GOhm shunt on every node gives the dynamic flops an operating point at once. A short run of the divider alone with its loads first finds
-which clock edges turn ``fb`` on and its delay (206 ps at typ), so that the reference edges can be
-placed against the ``fb`` edges.
+A 1 GOhm shunt on every node gives the dynamic flops an operating point at once. A short run of
+the divider alone with its loads first finds which clock edges turn ``fb`` on and its delay
+(206 ps at typ), so that the reference edges can be placed against the ``fb`` edges.
 
 Each sweep is one settling cycle at the first phase and two cycles at each of -60, -20, 20 and
 60 ps. The fb/2 and ref/2 flops make the pump repeat every two cycles (the charge alternates by
