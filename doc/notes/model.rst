@@ -620,6 +620,13 @@ tuning sweep of 7 bands is one transient of 38.7 ns at typ and takes about a qua
 as do the pump sweeps. The ILFD takes a third. Its
 lock edges take a second round where a side's first step misses the edge, as at slow.
 
+At the crossings, on the same bench code (``--at`` runs, schematic), fast at 1.14 V and 125 C gives
+pm_deg 68.6 (band 7, 0.6 V), bandwidth_mhz 3.33 and spur_dbc -71.2, with bands 0 to 7 in use, in
+187 CPU-seconds. Slow at -40 C stops in the tuning sweep. There the ILFD at offset code 16 slips
+against the VCO in band 7, the lowest band in use, by about four cycles a nanosecond at every
+``vctrl``, during the first band's wait as well as during the ramps, so no tuning curve is taken.
+The tuning run would need each band's own trimmed offset code to cover that crossing.
+
 Design failures of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -662,7 +669,7 @@ Design failures of the bench
 Not run
 ~~~~~~~
 
-The bench was run at typ, slow and fast only, without mismatch, and not at the crossings. The
+The bench was run at typ, slow and fast and at the two crossings above, without mismatch. The
 tuning sweep was compared with separate runs at typ alone, in three of its seven bands, and the
 scaled charge slope with sweeps at other codes at typ alone, before C2 was cut to 0.2 pF. The ILFD
 is injected by sines, and each offset code is judged over nanoseconds where the sequencer counts
