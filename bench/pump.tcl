@@ -11,6 +11,14 @@ namespace eval pump {
     # a control voltage whose zero lies farther than this from its middle cycle is run again
     # about the zero, because the charge is not a straight line over the three cycles
     variable centre_ps 8
+    # zero-charge phase by process and control voltage, only to place the first run's cycles
+    # (pump bench at commit 5190c72, without mismatch and seeds 1 and 2); 0.3 and 0.9 V are
+    # placed at the measured 0.6 V zero plus their distance from it here
+    variable zero_guess {
+        tt {0.3 19e-12 0.6 1e-12 0.9 3e-12}
+        ss {0.3 10e-12 0.6 -11e-12 0.9 -6e-12}
+        ff {0.3 25e-12 0.6 14e-12 0.9 12e-12}
+    }
     variable code 0
     # charge windows run from before to tail about the reference edge
     variable before 0.5e-9
@@ -235,8 +243,9 @@ proc pump::divider_clock {fb_rises} {
 }
 
 # detector, pump, bias and the loop's loads on them, with reference and fb edges at the
-# given times; the pump output is sensed into node vcp
-proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"}} {
+# given times, the fb edges delayed by fb_shift (a number or a deck expression); the pump
+# output is sensed into node vcp
+proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0}} {
     variable period
     variable source_ohm
     variable code
@@ -254,7 +263,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"}} {
         "vrefsrc refsrc 0 [clock $ref_rises [expr {$period / 2}]]" \
         "rref refsrc ref $source_ohm" \
         "* fb from the last stage of the divider, clocked at twice the reference" \
-        "vclksrc clksrc 0 [divider_clock $fb_rises]" \
+        "vclksrc clksrc 0 [divider_clock $fb_rises] td=$fb_shift" \
         "rclk clksrc div3 $source_ohm" \
         "cw_div3 div3 0 3f" \
         "xdiv4 vdd 0 div3 fb fbb tspc_div2" \
@@ -395,20 +404,28 @@ proc pump::parity {phases charges} {
     return [expr {0.5 * (($q0 - $slope * $x0) - ($q1 - $slope * $x1))}]
 }
 
-# one cycle at each fb phase with the filter on vcp, one transient a control voltage; returns
-# for each control voltage the cycles' phases and charges and the dummy node's offset at the
-# operating point
-proc pump::sweep {controls phases} {
+# one cycle at each fb phase with the filter on vcp, one transient a control voltage, each
+# control voltage's fb edges moved by its shift (none if shifts is empty); returns for each
+# control voltage the cycles' phases and charges and the dummy node's offset at the operating
+# point
+proc pump::sweep {controls phases {shifts {}}} {
     variable tail
     variable first_edge
+    if {![llength $shifts]} {
+        set shifts [lrepeat [llength $controls] 0.0]
+    }
+    lassign [shift_settings $controls $shifts] earliest settings
+    set phases [lmap phase $phases {expr {$phase + $earliest}}]
     set cycles [llength $phases]
     set stop [expr {[edge_time [expr {$cycles - 1}]] + $tail + 0.05e-9}]
     set name [join [lmap control $controls {format "sweep_%.0fmv" [expr {$control * 1000}]}] _]
-    set runs [lmap control $controls {
-        list [list "control=$control"] [file join [hokan::workdir] [format "sweep_%.0fmv.dat" [expr {$control * 1000}]]]
+    set runs [lmap control $controls setting $settings {
+        list $setting [file join [hokan::workdir] [format "sweep_%.0fmv.dat" [expr {$control * 1000}]]]
     }]
+    # alterparam takes effect at the next reset, so the deck's own parameters are the first run's
     set text [join [list [hokan::head "* pump sweep at [join $controls {, }] V"] \
-        [circuit {*}[cycle_edges $phases]] ".param control=[lindex $controls 0]" [filter {{control}}] \
+        [circuit {*}[cycle_edges $phases] "vpreset preset 0 0" {{fb_shift}}] \
+        ".param [join [lindex $settings 0]]" [filter {{control}}] \
         [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(xcp.vdum) v(vcp)"]] \n]
     run $name $text
     set half [expr {[hokan::need_env SIGNOFF_VDD] / 2}]
@@ -450,18 +467,43 @@ proc pump::even_charges {figures} {
     return [list $measured $even [expr {![catch {bracket $measured $even}]}]]
 }
 
+# one shift for each control voltage, each a number
+proc pump::shift_check {controls shifts} {
+    if {[llength $shifts] != [llength $controls]} {
+        error "[llength $controls] control voltages need as many guesses, not [llength $shifts]"
+    }
+    foreach shift $shifts {
+        if {![string is double -strict $shift]} {
+            error "a guess of the zero must be a number, not $shift"
+        }
+    }
+}
+
+# the earliest shift, and each control voltage's parameters for one deck: a source's delay
+# cannot be negative, so the fb edges are placed at the earliest shift and each run delays
+# them by the rest of its own
+proc pump::shift_settings {controls shifts} {
+    shift_check $controls $shifts
+    set earliest [tcl::mathfunc::min {*}$shifts]
+    set settings [lmap control $controls shift $shifts {
+        list "control=$control" [format "fb_shift=%.4e" [expr {$shift - $earliest}]]
+    }]
+    return [list $earliest $settings]
+}
+
 # static phase error, charge slope at it and dummy-node offset at each control voltage; the
-# three cycles are placed about guess, and a control voltage whose zero they miss or do not
-# centre is run once more about the zero
+# three cycles are placed about guess (one for all or one a control voltage), and a control
+# voltage whose zero they miss or do not centre is run once more about the zero
 proc pump::errors_at {controls {guess 0.0}} {
     variable targets_ps
-    set phases [lmap target $targets_ps {expr {$guess + $target * 1e-12}}]
+    set guesses [expr {[llength $guess] == 1 ? [lrepeat [llength $controls] $guess] : $guess}]
+    shift_check $controls $guesses
+    set phases [lmap target $targets_ps {expr {$target * 1e-12}}]
     set results {}
-    foreach control $controls result [sweep $controls $phases] {
+    foreach control $controls guess $guesses result [sweep $controls $phases $guesses] {
         lassign [fit [lindex $result 0] $guess] zero slope moved
         if {$moved ne ""} {
-            set phases_again [lmap target $targets_ps {expr {$moved + $target * 1e-12}}]
-            set result [lindex [sweep [list $control] $phases_again] 0]
+            set result [lindex [sweep [list $control] $phases [list $moved]] 0]
             lassign [fit [lindex $result 0] $moved] zero slope moved
             if {$zero eq ""} {
                 error "the charge at $control V does not cross zero between the phases of its cycles"
@@ -486,6 +528,24 @@ proc pump::fit {figures guess} {
         return [list {} {} $moved]
     }
     return [list [zero_offset $measured $even] [zero_slope $measured $even] $moved]
+}
+
+# first placement of a control voltage's cycles: the guessed zero for the process, or once
+# the 0.6 V zero (mid) is measured, mid plus the guessed distance from it; 0 or mid for a
+# process without guesses
+proc pump::first_guess {process control {mid ""}} {
+    variable zero_guess
+    if {$mid ne "" && ![string is double -strict $mid]} {
+        error "the 0.6 V zero must be a number, not $mid"
+    }
+    if {![dict exists $zero_guess $process $control] || ![dict exists $zero_guess $process 0.6]} {
+        return [expr {$mid eq "" ? 0.0 : $mid}]
+    }
+    set guess [dict get $zero_guess $process $control]
+    if {$mid eq ""} {
+        return $guess
+    }
+    return [expr {$mid + $guess - [dict get $zero_guess $process 0.6]}]
 }
 
 # static phase error, charge slope at it and dummy-node offset at one control voltage
@@ -594,10 +654,11 @@ proc pump::main {} {
         set flop_delay [dict get $flop_guess $process]
     }
     lassign [held 0.6] reset up_current dn_current flop_delay
-    lassign [lindex [errors_at {0.6}] 0] mid mid_slope mid_dummy
+    lassign [lindex [errors_at {0.6} [first_guess $process 0.6]] 0] mid mid_slope mid_dummy
     set others [lmap control $controls {expr {$control == 0.6 ? [continue] : $control}}]
     set found [dict create 0.6 [list $mid $mid_slope $mid_dummy]]
-    foreach control $others result [errors_at $others $mid] {
+    set guesses [lmap control $others {first_guess $process $control $mid}]
+    foreach control $others result [errors_at $others $guesses] {
         dict set found $control $result
     }
     set errors {}

@@ -310,3 +310,27 @@ test pump-release-garbled {a garbled or missing data file fails} -body {
 test pump-release-no-current {a pump current of zero fails} -body {
     pump::release_error 50e-15 -30e-15 0
 } -returnCodes error -match glob -result {*must be positive*}
+
+test pump-guess-known {the 0.6 V guess by process, and the others at the measured zero plus their distance from it} -body {
+    list [format %.3e [pump::first_guess tt 0.6]] [format %.3e [pump::first_guess ss 0.6]] \
+        [format %.3e [pump::first_guess ss 0.3 -12e-12]] [format %.3e [pump::first_guess ff 0.9 13e-12]] \
+        [format %.3e [pump::first_guess tt 0.3 2e-12]]
+} -result {1.000e-12 -1.100e-11 9.000e-12 1.100e-11 2.000e-11}
+
+test pump-guess-unknown {a process or control voltage without a guess starts at 0, or at the measured zero} -body {
+    list [pump::first_guess sf 0.6] [pump::first_guess sf 0.3 7e-12] [pump::first_guess tt 0.45 -3e-12]
+} -result {0.0 7e-12 -3e-12}
+
+test pump-guess-garbled {a measured zero that is not a number fails} -body {
+    pump::first_guess tt 0.3 x
+} -returnCodes error -match glob -result {*must be a number*}
+
+test pump-shift-settings {each run delays fb by its shift less the earliest, whichever comes first} -body {
+    list [pump::shift_settings {0.3 0.9} {18e-12 2e-12}] [pump::shift_settings {0.9 0.3} {2e-12 18e-12}] \
+        [pump::shift_settings {0.3 0.9} {-5e-12 -15e-12}]
+} -result {{2e-12 {{control=0.3 fb_shift=1.6000e-11} {control=0.9 fb_shift=0.0000e+00}}} {2e-12 {{control=0.9 fb_shift=0.0000e+00} {control=0.3 fb_shift=1.6000e-11}}} {-15e-12 {{control=0.3 fb_shift=1.0000e-11} {control=0.9 fb_shift=0.0000e+00}}}}
+
+test pump-shift-garbled {a missing or garbled shift fails} -body {
+    list [catch {pump::shift_settings {0.3 0.9} {1e-12}}] [catch {pump::shift_settings {0.3 0.9} {1e-12 y}}] \
+        [catch {pump::errors_at {0.3 0.9} {1e-12 2e-12 3e-12}}]
+} -result {1 1 1}
