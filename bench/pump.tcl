@@ -11,13 +11,15 @@ namespace eval pump {
     # a control voltage whose zero lies farther than this from its middle cycle is run again
     # about the zero, because the charge is not a straight line over the three cycles
     variable centre_ps 8
-    # zero-charge phase by process and control voltage, only to place the first run's cycles
-    # (pump bench at commit 5190c72, without mismatch and seeds 1 and 2); 0.3 and 0.9 V are
-    # placed at the measured 0.6 V zero plus their distance from it here
-    variable zero_guess {
-        tt {0.3 19e-12 0.6 1e-12 0.9 3e-12}
-        ss {0.3 10e-12 0.6 -11e-12 0.9 -6e-12}
-        ff {0.3 25e-12 0.6 14e-12 0.9 12e-12}
+    # placement of the middle cycle that centres the 0.6 V zero, by process, and the distance
+    # of the 0.3 and 0.9 V zeros from it (pump bench at commit 69d4ba6, seeds 1 to 10), only to
+    # place the first runs; a placement is the fb phase that the edges are built for, and the
+    # phase measured at the detector comes 1.5 to 5 ps later
+    variable centre_guess {tt -3e-12 ss -18e-12 ff 11e-12}
+    variable zero_distance {
+        tt {0.3 18e-12 0.9 0}
+        ss {0.3 22e-12 0.9 3e-12}
+        ff {0.3 10e-12 0.9 -4e-12}
     }
     variable code 0
     # charge windows run from before to tail about the reference edge
@@ -491,9 +493,10 @@ proc pump::shift_settings {controls shifts} {
     return [list $earliest $settings]
 }
 
-# static phase error, charge slope at it and dummy-node offset at each control voltage; the
-# three cycles are placed about guess (one for all or one a control voltage), and a control
-# voltage whose zero they miss or do not centre is run once more about the zero
+# static phase error, charge slope at it, dummy-node offset and the placement that centres the
+# zero at each control voltage; the three cycles are placed about guess (one for all or one a
+# control voltage), and a control voltage whose zero they miss or do not centre is run once
+# more about the zero
 proc pump::errors_at {controls {guess 0.0}} {
     variable targets_ps
     set guesses [expr {[llength $guess] == 1 ? [lrepeat [llength $controls] $guess] : $guess}]
@@ -501,21 +504,22 @@ proc pump::errors_at {controls {guess 0.0}} {
     set phases [lmap target $targets_ps {expr {$target * 1e-12}}]
     set results {}
     foreach control $controls guess $guesses result [sweep $controls $phases $guesses] {
-        lassign [fit [lindex $result 0] $guess] zero slope moved
+        lassign [fit [lindex $result 0] $guess] zero slope moved centre
         if {$moved ne ""} {
             set result [lindex [sweep [list $control] $phases [list $moved]] 0]
-            lassign [fit [lindex $result 0] $moved] zero slope moved
+            lassign [fit [lindex $result 0] $moved] zero slope moved centre
             if {$zero eq ""} {
                 error "the charge at $control V does not cross zero between the phases of its cycles"
             }
         }
-        lappend results [list $zero $slope [lindex $result 1]]
+        lappend results [list $zero $slope [lindex $result 1] $centre]
     }
     return $results
 }
 
-# zero and slope of three cycles placed about guess, and the placement for another run when
-# they miss the zero or do not centre it; the zero is empty when they miss it
+# zero and slope of three cycles placed about guess, the placement for another run when they
+# miss the zero or do not centre it, and the placement that centres it; the zero is empty when
+# they miss it
 proc pump::fit {figures guess} {
     variable centre_ps
     lassign [even_charges $figures] measured even crossed
@@ -523,32 +527,33 @@ proc pump::fit {figures guess} {
     # the fb stage's delay moves every measured phase alike, so the placement moves by the
     # distance from the middle cycle to the fitted zero
     set offset [expr {-[lindex $even 1] / $slope}]
-    set moved [expr {abs($offset) > $centre_ps * 1e-12 || !$crossed ? $guess + $offset : ""}]
+    set centre [expr {$guess + $offset}]
+    set moved [expr {abs($offset) > $centre_ps * 1e-12 || !$crossed ? $centre : ""}]
     if {!$crossed} {
-        return [list {} {} $moved]
+        return [list {} {} $moved $centre]
     }
-    return [list [zero_offset $measured $even] [zero_slope $measured $even] $moved]
+    return [list [zero_offset $measured $even] [zero_slope $measured $even] $moved $centre]
 }
 
-# first placement of a control voltage's cycles: the guessed zero for the process, or once
-# the 0.6 V zero (mid) is measured, mid plus the guessed distance from it; 0 or mid for a
-# process without guesses
-proc pump::first_guess {process control {mid ""}} {
-    variable zero_guess
-    if {$mid ne "" && ![string is double -strict $mid]} {
-        error "the 0.6 V zero must be a number, not $mid"
+# first placement of a control voltage's cycles: the guessed centre of the 0.6 V zero for the
+# process, or the one that the 0.6 V run found, plus the guessed distance from it; a process
+# without guesses starts at 0, and its distances are 0
+proc pump::first_guess {process control {centre ""}} {
+    variable centre_guess
+    variable zero_distance
+    if {$centre eq ""} {
+        set centre [expr {[dict exists $centre_guess $process] ? [dict get $centre_guess $process] : 0.0}]
+    } elseif {![string is double -strict $centre]} {
+        error "the 0.6 V placement must be a number, not $centre"
     }
-    if {![dict exists $zero_guess $process $control] || ![dict exists $zero_guess $process 0.6]} {
-        return [expr {$mid eq "" ? 0.0 : $mid}]
+    if {![dict exists $zero_distance $process $control]} {
+        return $centre
     }
-    set guess [dict get $zero_guess $process $control]
-    if {$mid eq ""} {
-        return $guess
-    }
-    return [expr {$mid + $guess - [dict get $zero_guess $process 0.6]}]
+    return [expr {$centre + [dict get $zero_distance $process $control]}]
 }
 
-# static phase error, charge slope at it and dummy-node offset at one control voltage
+# static phase error, charge slope at it, dummy-node offset and the placement that centres the
+# zero at one control voltage
 proc pump::error_at {control {guess 0.0}} {
     return [lindex [errors_at [list $control] $guess] 0]
 }
@@ -654,10 +659,10 @@ proc pump::main {} {
         set flop_delay [dict get $flop_guess $process]
     }
     lassign [held 0.6] reset up_current dn_current flop_delay
-    lassign [lindex [errors_at {0.6} [first_guess $process 0.6]] 0] mid mid_slope mid_dummy
+    lassign [lindex [errors_at {0.6} [first_guess $process 0.6]] 0] mid mid_slope mid_dummy centre
     set others [lmap control $controls {expr {$control == 0.6 ? [continue] : $control}}]
     set found [dict create 0.6 [list $mid $mid_slope $mid_dummy]]
-    set guesses [lmap control $others {first_guess $process $control $mid}]
+    set guesses [lmap control $others {first_guess $process $control $centre}]
     foreach control $others result [errors_at $others $guesses] {
         dict set found $control $result
     }

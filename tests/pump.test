@@ -144,22 +144,22 @@ proc pump_three {zero slope alternating} {
     lmap x {-20e-12 0 20e-12} sign {1 -1 1} {list $x [expr {$slope * ($x - $zero) + $sign * $alternating}]}
 }
 
-test pump-fit-centred {a zero near the middle cycle needs no second run} -body {
-    lassign [pump::fit [pump_three -3e-12 0.2e-3 1e-15] 0] zero slope moved
-    list [format %.3e $zero] [format %.3e $slope] $moved
-} -result {-3.000e-12 2.000e-04 {}}
+test pump-fit-centred {a zero near the middle cycle needs no second run, and is centred 3 ps earlier} -body {
+    lassign [pump::fit [pump_three -3e-12 0.2e-3 1e-15] 0] zero slope moved centre
+    list [format %.3e $zero] [format %.3e $slope] $moved [format %.3e $centre]
+} -result {-3.000e-12 2.000e-04 {} -3.000e-12}
 
 test pump-fit-off-centre {a zero 12 ps from the middle cycle moves the placement by 12 ps, either side} -body {
     set late [pump::fit [pump_three 12e-12 0.2e-3 -1e-15] 5e-12]
     set early [pump::fit [pump_three -12e-12 0.2e-3 1e-15] 5e-12]
-    list [format %.3e [lindex $late 0]] [format %.3e [lindex $late 2]] \
-        [format %.3e [lindex $early 0]] [format %.3e [lindex $early 2]]
-} -result {1.200e-11 1.700e-11 -1.200e-11 -7.000e-12}
+    list [format %.3e [lindex $late 0]] [format %.3e [lindex $late 2]] [format %.3e [lindex $late 3]] \
+        [format %.3e [lindex $early 0]] [format %.3e [lindex $early 2]] [format %.3e [lindex $early 3]]
+} -result {1.200e-11 1.700e-11 1.700e-11 -1.200e-11 -7.000e-12 -7.000e-12}
 
 test pump-fit-missed {a zero outside the cycles gives no zero and a placement about it} -body {
-    lassign [pump::fit [pump_three 30e-12 0.2e-3 0] 0] zero slope moved
-    list $zero $slope [format %.3e $moved]
-} -result {{} {} 3.000e-11}
+    lassign [pump::fit [pump_three 30e-12 0.2e-3 0] 0] zero slope moved centre
+    list $zero $slope [format %.3e $moved] [format %.3e $centre]
+} -result {{} {} 3.000e-11 3.000e-11}
 
 test pump-fit-garbled {a garbled charge fails} -body {
     pump::fit {{-20e-12 x} {0 1e-15} {20e-12 2e-15}} 0
@@ -311,17 +311,17 @@ test pump-release-no-current {a pump current of zero fails} -body {
     pump::release_error 50e-15 -30e-15 0
 } -returnCodes error -match glob -result {*must be positive*}
 
-test pump-guess-known {the 0.6 V guess by process, and the others at the measured zero plus their distance from it} -body {
+test pump-guess-known {the 0.6 V placement by process, and the others at a found centre plus their distance} -body {
     list [format %.3e [pump::first_guess tt 0.6]] [format %.3e [pump::first_guess ss 0.6]] \
-        [format %.3e [pump::first_guess ss 0.3 -12e-12]] [format %.3e [pump::first_guess ff 0.9 13e-12]] \
-        [format %.3e [pump::first_guess tt 0.3 2e-12]]
-} -result {1.000e-12 -1.100e-11 9.000e-12 1.100e-11 2.000e-11}
+        [format %.3e [pump::first_guess ss 0.3]] [format %.3e [pump::first_guess ss 0.3 -12e-12]] \
+        [format %.3e [pump::first_guess ff 0.9 13e-12]] [format %.3e [pump::first_guess tt 0.6 5e-12]]
+} -result {-3.000e-12 -1.800e-11 4.000e-12 1.000e-11 9.000e-12 5.000e-12}
 
-test pump-guess-unknown {a process or control voltage without a guess starts at 0, or at the measured zero} -body {
+test pump-guess-unknown {a process or control voltage without a guess starts at 0, or at the found centre} -body {
     list [pump::first_guess sf 0.6] [pump::first_guess sf 0.3 7e-12] [pump::first_guess tt 0.45 -3e-12]
 } -result {0.0 7e-12 -3e-12}
 
-test pump-guess-garbled {a measured zero that is not a number fails} -body {
+test pump-guess-garbled {a found centre that is not a number fails} -body {
     pump::first_guess tt 0.3 x
 } -returnCodes error -match glob -result {*must be a number*}
 
