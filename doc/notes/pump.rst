@@ -387,9 +387,20 @@ from 0.5 ns before to 1 ns after its reference edge. The logic flops toggle ever
 at typical. The first and third cycles share a parity and give the slope, the second gives the
 alternating part, and the zero and the slope come from the charges with that part taken out. A
 control voltage whose zero lies more than 8 ps from its middle cycle, or outside its cycles, is run
-once more about the fitted zero, because the charge bends over the three cycles. The 0.6 V run comes
-first, and its zero places the cycles at 0.3 and 0.9 V, which share one ngspice run through
-``alterparam``. ``pump::error_at`` runs this sweep at any control voltage.
+once more about the fitted zero, because the charge bends over the three cycles.
+
+The first placement comes from two tables by process, taken from the bench with seeds 1 to 10 at
+commit 69d4ba6. A placement is the phase for which the ``fb`` edges are built, and the phase
+measured at the detector lies 2.3 ps later at typ, 4.9 ps at slow and 1.6 ps at fast. The first
+table (``pump::centre_guess``) gives the placement that centres the 0.6 V zero, and the 0.6 V run
+comes first at it. Its fit gives the placement that would have centred its own zero. The second
+table (``pump::zero_distance``) gives the distance of the 0.3 and 0.9 V zeros from the 0.6 V zero,
+and the cycles at 0.3 and 0.9 V are placed at the found centre plus that distance, so a seed that
+moves the whole curve moves them too. These two share one ngspice run through ``alterparam``, and
+each delays the divider clock by its own shift (the source's ``td``). A process without an entry
+starts at 0 and places 0.3 and 0.9 V at the found centre. The tables only save second runs, since
+every phase is measured and a zero off centre is still run again. ``pump::error_at`` runs this sweep
+at any control voltage.
 
 The dummy node's offset is the mean of ``vdum`` minus ``vcp`` from the start of each sweep to 0.2 ns
 before its first edge, where the pump idles at its operating point.
@@ -400,7 +411,9 @@ averaged from 0.6 to 0.8 ns after the leading edge, and the reset is the shorter
 both ``up`` and ``dn`` are above vdd/2.
 
 The release run starts in preset at 0.6 V, lets ``fb`` fall while preset holds, and lets go 1 ns
-before the first of five free cycles with ``fb`` at the zero-charge phase. The release error is the
+before the first of five free cycles with ``fb`` placed at the 0.6 V zero. Because that is a
+placement, the phase measured at the detector lies 1.6 to 4.9 ps after the zero (see the sweep
+above). The release error is the
 charge of the first cycle, from the release to 1 ns after its edge, less that of the fifth, at the
 mean pump current. The ripple is the peak-to-peak of ``vctrl`` over the fifth cycle's window.
 
@@ -441,7 +454,7 @@ edge is a fixed charge, which weighs most against the smallest current.
 Results
 -------
 
-.. list-table:: Pump bench, ten mismatch seeds a corner (scratch configuration with tspc_div2 in the bench's cells, commit 691f44a, schematic)
+.. list-table:: Pump bench, ten mismatch seeds a corner (signoff sim at commit 30279c8, schematic)
    :header-rows: 1
 
    * - figure
@@ -449,51 +462,54 @@ Results
      - slow
      - fast
    * - spe_ps, worst seed
-     - 25.7 (seed 6, 0.3 V)
-     - 21.4 (seed 2, 0.6 V)
-     - 35.9 (seed 6, 0.3 V)
+     - 21.59 (seed 2, 0.3 V)
+     - 18.84 (seed 9, 0.6 V)
+     - 26.37 (seed 2, 0.3 V)
    * - spe_ps, all seeds
-     - 8.4 to 25.7
-     - 11.3 to 21.4
-     - 17.9 to 35.9
+     - 12.16 to 21.59
+     - 10.68 to 18.84
+     - 15.94 to 26.37
    * - slope_low / mid / high_ma
-     - 0.173 to 0.187 / 0.176 to 0.191 / 0.174 to 0.194
-     - 0.185 to 0.198 / 0.200 to 0.214 / 0.197 to 0.211
-     - 0.160 to 0.186 / 0.170 to 0.193 / 0.185 to 0.201
+     - 0.173 to 0.180 / 0.178 to 0.187 / 0.178 to 0.187
+     - 0.151 to 0.158 / 0.157 to 0.166 / 0.153 to 0.163
+     - 0.198 to 0.209 / 0.210 to 0.220 / 0.202 to 0.225
    * - slope_spread_pct
-     - 0.8 to 7.1
-     - 4.4 to 8.5
-     - 3.4 to 16.1
+     - 0.9 to 5.4
+     - 3.1 to 5.4
+     - 3.7 to 9.1
    * - dummy_mv
-     - 2.5 to 21.0
-     - 2.2 to 23.0
-     - 2.9 to 18.5
+     - 4.9 to 20.3
+     - 6.5 to 22.0
+     - 4.5 to 18.2
    * - release_ps
-     - 7.3 to 8.5
-     - 5.2 to 8.6
-     - 9.5 to 10.9
+     - 7.51 to 8.56
+     - 6.38 to 8.33
+     - 8.55 to 9.49
    * - ripple_mv
-     - 0.58 to 0.84
-     - 0.37 to 0.55
-     - 0.84 to 1.01
+     - 0.64 to 0.93
+     - 0.41 to 0.76
+     - 0.86 to 1.11
    * - icp_up_ma, icp_dn_ma
-     - 0.136 to 0.146, 0.135 to 0.145
-     - 0.163 to 0.172, 0.162 to 0.171
-     - 0.129 to 0.140, 0.127 to 0.137
+     - 0.139 to 0.145, 0.138 to 0.143
+     - 0.128 to 0.133, 0.128 to 0.132
+     - 0.153 to 0.159, 0.150 to 0.156
    * - reset_ps
-     - 177 to 189
-     - 251 to 269
-     - 112 to 122
+     - 175 to 194
+     - 250 to 275
+     - 109 to 126
    * - fb_delay_ps
-     - 199 to 206
-     - 272 to 281
-     - 152 to 156
+     - 200 to 208
+     - 273 to 284
+     - 152 to 158
 
-The rows static_phase_error and pump_release are met at every corner, and the worst seed keeps
-14.1 ps of margin against the 50 ps row (fast, seed 6). The ten seeds spread the error at one control
-voltage over 10 to 18 ps. At 0.3 V the error is more positive than at 0.6 V at every corner, by 17 ps
-at typ and 16 ps at slow, and widening the down switch from 12 to 20 um added 5 ps of it at typ
-(design failures).
+The rows static_phase_error and pump_release are met at every corner and seed, and the worst seed
+keeps 23.6 ps of margin against the 50 ps row (fast, seed 2). The ten seeds spread the error at one
+control voltage over 5 to 16 ps. At 0.3 V the error is more positive than at 0.6 V at every corner
+and seed, by 14 to 21 ps at typ, 18 to 26 ps at slow and 5 to 12 ps at fast, and widening the down
+switch from 12 to 20 um added 5 ps of it at typ (design failures). The table at commit 691f44a, with
+a scratch configuration, had put the worst seed at 35.9 ps (fast) and the slow pump current at
+0.163 to 0.172 mA. The bias and the corners have changed since, and main's bench at commit 5190c72
+gives the figures below.
 
 The dummy node's offset is up to 11 mV at 0.9 V without mismatch (typ and slow), where only the
 amplifier's NMOS pair works, and mismatch moves it by up to 12 mV more. Up to 0.6 V it stays within
@@ -611,26 +627,171 @@ With ``vcp`` held at its voltage through 1 Ohm the same bench had given a zero 2
 slope 14 % higher at 0.3 V and typ (steady runs at code 0), and a slope spread of 10.6 % at slow and
 code 7, against 23.5 % with the filter. So the filter moves both figures at the ends of the range.
 
-.. list-table:: CPU seconds of one pump bench run without mismatch, one run at a time on a shared machine with a load of about 6 (scratch runs)
+CPU time
+--------
+
+The first cut of the pump bench took 64 to 75 CPU-seconds without mismatch (commit 21c20d2), and this
+design's bench at commit 691f44a took 34.5 to 45.8 (scratch runs, one at a time, load about 6).
+
+Nearly all of the bench's time goes into ngspice's device evaluation, which is the same for every
+iteration, so the iterations of each run compare two versions of the bench better than CPU seconds.
+On this shared machine an iteration cost from 1.4 to 2.5 ms of CPU by the load, even between two runs
+started together. Each ngspice start also costs about 0.66 s to load and parse the deck at light
+load, and its operating point takes 255 to 624 iterations of dynamic gmin stepping. A second
+transient in the same deck (``alterparam`` and ``reset``) parses the deck again and finds its own
+operating point, so it saves only the 0.2 to 0.4 s of loading.
+
+.. list-table:: Newton iterations of each ngspice run, without mismatch (the bench run outside signoff with ngspice's rusage added, scratch runs; main is commit 5190c72)
+   :header-rows: 1
+
+   * - run
+     - typ, main
+     - typ, 30279c8
+     - slow, main
+     - slow, 30279c8
+     - fast, main
+     - fast, 30279c8
+   * - held
+     - 1352
+     - 1352
+     - 1482
+     - 1482
+     - 1726
+     - 1726
+   * - sweep at 0.6 V
+     - 2796
+     - 2793
+     - 2644 + 2648
+     - 2679
+     - 2767 + 2752
+     - 2753
+   * - sweep at 0.3 and 0.9 V
+     - 5261
+     - 5269
+     - 5320
+     - 5340
+     - 5297
+     - 5298
+   * - sweep at 0.3 V again
+     - 2688
+     - none
+     - 2779
+     - none
+     - none
+     - none
+   * - release
+     - 4681
+     - 4679
+     - 4619
+     - 4615
+     - 4590
+     - 4590
+   * - total
+     - 16778
+     - 14093
+     - 19492
+     - 14116
+     - 17132
+     - 14367
+
+Main's bench placed the first 0.6 V cycles at 0 and the others at the 0.6 V zero, so the 0.6 V
+sweep ran twice at slow and fast and the 0.3 V sweep twice at typ and slow. With the placement
+tables no sweep ran twice at any corner or seed of the runs below, and the bench simulates 63 ns in
+four ngspice starts, against 75 to 87 ns in five or six. That removes 16 % of the iterations at typ
+and fast and 28 % at slow.
+
+.. list-table:: CPU seconds a seed, ten mismatch seeds a corner (signoff sim, two runs at a time on a shared machine with a load of 5 to 9)
    :header-rows: 1
 
    * - corner
-     - first cut (commit 21c20d2)
-     - this design (commit 691f44a)
+     - main (commit 5190c72)
+     - commit 30279c8
    * - typ
-     - 71.7
-     - 34.5
+     - 25.5 to 32.4, mean 28.6
+     - 22.4 to 32.3, mean 26.0
    * - slow
-     - 74.6
-     - 45.8
+     - 30.6 to 42.5, mean 34.6
+     - 21.1 to 32.5, mean 26.8
    * - fast
-     - 64.0
-     - 43.4
+     - 30.8 to 44.3, mean 34.4
+     - 20.1 to 26.8, mean 22.7
 
-The ten-seed runs (two at a time) took 29 to 48 CPU-seconds a seed. The bench simulates 75 ns in
-five ngspice runs, against 215 ns in six for the first cut. Each run costs about 1.4 s to load the
-models and find its operating point, and the 0.3 V sweep is run a second time at every corner
-because its zero lies more than 8 ps from the 0.6 V zero.
+The target of 24 CPU-seconds a seed is met on average only at fast on this machine. At 1.45 ms an
+iteration, the rate of an unloaded run, the iterations above come to about 23 s a seed at every
+corner against 27 to 32 s for main. Two runs of main's and this bench started together without
+mismatch took 27.5 and 27.2 s at typ, 30.1 and 24.2 s at slow and 31.3 and 27.0 s at fast.
+
+These were tried and not kept, because they saved nothing or failed (scratch decks of the bench's
+runs, operating point only, at typ, slow and cold):
+
+- ``option gminfactor=100`` took more operating-point iterations in 9 of 12 runs.
+- ``option gminsteps=10`` (stepping as in spice3) failed in every run and fell back on source
+  stepping, with as many iterations in all.
+- ``option itl1=50`` changed nothing.
+- ``option noopiter`` made gmin stepping fail in the sweeps at every corner and in the release at
+  typ and cold, which then took up to 9,200 iterations of source stepping.
+- ``.nodeset`` on every node from a converged operating point made every stepping method fail.
+- The filter alone adds about 270 iterations to an operating point (606 against 333 at typ), and it
+  must stay.
+
+Every device of the deck is either measured or a load of the loop, and the time step, the cycles,
+the seeds, the control voltages and the corners are those of main's bench.
+
+Figures against main's bench
+----------------------------
+
+The measurements are unchanged, and only the placement of the sweep cycles has moved. The held run
+and the operating point are the same, so icp_up_ma, icp_dn_ma, reset_ps, fb_delay_ps and the dummy
+offsets agree to the last digit at every corner and seed. The other figures move with the placement.
+
+.. list-table:: Largest change of a figure over ten seeds a corner, commit 30279c8 against main (signoff sim at each)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - spe_ps (row static_phase_error), worst seed
+     - 21.53 to 21.59
+     - 19.03 to 18.84
+     - 26.69 to 26.37
+   * - spe_low / mid / high_ps, any seed
+     - +0.72 / +0.12 / +0.24
+     - +0.47 / -0.33 / -0.12
+     - +1.17 / +0.83 / -1.02
+   * - slope_low / mid / high_ma, any seed
+     - -2.3 / -2.9 / -1.8 %
+     - +0.8 / +2.1 / -0.7 %
+     - -8.4 / -3.2 / -4.3 %
+   * - ripple_mv, any seed
+     - +0.004
+     - -0.015
+     - +0.041
+   * - release_ps (row pump_release), worst seed
+     - 8.51 to 8.56
+     - 8.12 to 8.33
+     - 9.35 to 9.49
+   * - release_ps, any seed
+     - -0.11
+     - +1.30
+     - +0.16
+
+Each zero comes from three cycles within 8 ps of it, over which the charge bends, so the zero and
+the slope depend on where the cycles sit. Main's bench shows the same spread when only its placement
+moves. At typ without mismatch, placements of -4 to 4 ps gave 0.6 V zeros of -0.29 to 0.43 ps and
+slopes of 0.180 to 0.191 mA (scratch runs of main's bench). The largest change above, fast seed 3
+at 0.3 V, is main's placement at the 0.6 V zero, whose middle cycle lay 6.7 ps from the 0.3 V zero.
+Main's bench gives 21.99 ps and 0.219 mA at that placement, and 22.80 to 23.67 ps and 0.193 to
+0.204 mA at placements from 20 to 26 ps (scratch runs), against 23.16 ps and 0.200 mA for this
+bench.
+
+The release run places ``fb`` at the 0.6 V zero, and its figures jump with the time grid as that
+phase moves by a fraction of a picosecond. At slow seed 10, main's release run at -17.81, -17.85,
+-17.90 and -17.95 ps gave -7.03, -6.95, -7.92 and -9.34 ps of release error (scratch runs), so the
+1.3 ps change in the table comes from the 0.09 ps shift of the zero. Without mismatch, a shift of
+0.02 ps moved it from -7.17 to -6.71 ps at slow. The ripple moves by up to 0.06 mV in the same runs.
+The zeros, slopes and release errors of this bench therefore hold about 1 ps, 8 % and 1.5 ps of
+placement and grid error, which main's bench had as well.
 
 Design failures
 ---------------
@@ -676,6 +837,10 @@ These were met while cutting the pump and detector to 102 devices.
   release error there (pump bench). The stage now toggles once before its first measured edge.
 - ``option noopiter`` saved 100 iterations an operating point but made gmin stepping fail in the
   release run at cold (pump bench). It was taken out.
+- The first shared deck for 0.3 and 0.9 V set each run's ``fb`` shift by ``alterparam``, which
+  takes effect only at the next ``reset``. The first run kept the deck's own shift of 0, so the
+  0.3 V sweep missed its centre and ran again at typ and slow (pump bench, scratch runs). The deck's
+  own parameters are now those of its first run.
 
 The first cut met these.
 
@@ -706,3 +871,7 @@ The bench stands a capacitor in for the varactors on ``vctrl``. The loop's settl
 not compared with ``pump::error_at`` at the loop's own control voltage, and the loop bench was not
 run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
 not simulated, and the pump's supply current at cold and hot was not measured.
+
+The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
+above is still that of commit 691f44a. A crossing uses its process's table, and a zero that lies
+away from it costs a second sweep, not a wrong figure. The code sweep was not run again either.
