@@ -14,7 +14,7 @@ namespace eval pump {
     # placement of the middle cycle that centres the 0.6 V zero, by process, and the distance
     # of the 0.3 and 0.9 V zeros from it (pump bench at commit 69d4ba6, seeds 1 to 10), only to
     # place the first runs; a placement is the fb phase that the edges are built for, and the
-    # phase measured at the detector comes 1.5 to 5 ps later
+    # phase measured at the detector comes 1 to 5 ps later
     variable centre_guess {tt -3e-12 ss -18e-12 ff 11e-12}
     variable zero_distance {
         tt {0.3 18e-12 0.9 0}
