@@ -144,22 +144,22 @@ proc pump_three {zero slope alternating} {
     lmap x {-20e-12 0 20e-12} sign {1 -1 1} {list $x [expr {$slope * ($x - $zero) + $sign * $alternating}]}
 }
 
-test pump-fit-centred {a zero near the middle cycle needs no second run} -body {
-    lassign [pump::fit [pump_three -3e-12 0.2e-3 1e-15] 0] zero slope moved
-    list [format %.3e $zero] [format %.3e $slope] $moved
-} -result {-3.000e-12 2.000e-04 {}}
+test pump-fit-centred {a zero near the middle cycle needs no second run, and is centred 3 ps earlier} -body {
+    lassign [pump::fit [pump_three -3e-12 0.2e-3 1e-15] 0] zero slope moved centre
+    list [format %.3e $zero] [format %.3e $slope] $moved [format %.3e $centre]
+} -result {-3.000e-12 2.000e-04 {} -3.000e-12}
 
 test pump-fit-off-centre {a zero 12 ps from the middle cycle moves the placement by 12 ps, either side} -body {
     set late [pump::fit [pump_three 12e-12 0.2e-3 -1e-15] 5e-12]
     set early [pump::fit [pump_three -12e-12 0.2e-3 1e-15] 5e-12]
-    list [format %.3e [lindex $late 0]] [format %.3e [lindex $late 2]] \
-        [format %.3e [lindex $early 0]] [format %.3e [lindex $early 2]]
-} -result {1.200e-11 1.700e-11 -1.200e-11 -7.000e-12}
+    list [format %.3e [lindex $late 0]] [format %.3e [lindex $late 2]] [format %.3e [lindex $late 3]] \
+        [format %.3e [lindex $early 0]] [format %.3e [lindex $early 2]] [format %.3e [lindex $early 3]]
+} -result {1.200e-11 1.700e-11 1.700e-11 -1.200e-11 -7.000e-12 -7.000e-12}
 
 test pump-fit-missed {a zero outside the cycles gives no zero and a placement about it} -body {
-    lassign [pump::fit [pump_three 30e-12 0.2e-3 0] 0] zero slope moved
-    list $zero $slope [format %.3e $moved]
-} -result {{} {} 3.000e-11}
+    lassign [pump::fit [pump_three 30e-12 0.2e-3 0] 0] zero slope moved centre
+    list $zero $slope [format %.3e $moved] [format %.3e $centre]
+} -result {{} {} 3.000e-11 3.000e-11}
 
 test pump-fit-garbled {a garbled charge fails} -body {
     pump::fit {{-20e-12 x} {0 1e-15} {20e-12 2e-15}} 0
@@ -310,3 +310,27 @@ test pump-release-garbled {a garbled or missing data file fails} -body {
 test pump-release-no-current {a pump current of zero fails} -body {
     pump::release_error 50e-15 -30e-15 0
 } -returnCodes error -match glob -result {*must be positive*}
+
+test pump-guess-known {the 0.6 V placement by process, and the others at a found centre plus their distance} -body {
+    list [format %.3e [pump::first_guess tt 0.6]] [format %.3e [pump::first_guess ss 0.6]] \
+        [format %.3e [pump::first_guess ss 0.3]] [format %.3e [pump::first_guess ss 0.3 -12e-12]] \
+        [format %.3e [pump::first_guess ff 0.9 13e-12]] [format %.3e [pump::first_guess tt 0.6 5e-12]]
+} -result {-3.000e-12 -1.800e-11 4.000e-12 1.000e-11 9.000e-12 5.000e-12}
+
+test pump-guess-unknown {a process or control voltage without a guess starts at 0, or at the found centre} -body {
+    list [pump::first_guess sf 0.6] [pump::first_guess sf 0.3 7e-12] [pump::first_guess tt 0.45 -3e-12]
+} -result {0.0 7e-12 -3e-12}
+
+test pump-guess-garbled {a found centre that is not a number fails} -body {
+    pump::first_guess tt 0.3 x
+} -returnCodes error -match glob -result {*must be a number*}
+
+test pump-shift-settings {each run delays fb by its shift less the earliest, whichever comes first} -body {
+    list [pump::shift_settings {0.3 0.9} {18e-12 2e-12}] [pump::shift_settings {0.9 0.3} {2e-12 18e-12}] \
+        [pump::shift_settings {0.3 0.9} {-5e-12 -15e-12}]
+} -result {{2e-12 {{control=0.3 fb_shift=1.6000e-11} {control=0.9 fb_shift=0.0000e+00}}} {2e-12 {{control=0.9 fb_shift=0.0000e+00} {control=0.3 fb_shift=1.6000e-11}}} {-15e-12 {{control=0.3 fb_shift=1.0000e-11} {control=0.9 fb_shift=0.0000e+00}}}}
+
+test pump-shift-garbled {a missing or garbled shift fails} -body {
+    list [catch {pump::shift_settings {0.3 0.9} {1e-12}}] [catch {pump::shift_settings {0.3 0.9} {1e-12 y}}] \
+        [catch {pump::errors_at {0.3 0.9} {1e-12 2e-12 3e-12}}]
+} -result {1 1 1}
