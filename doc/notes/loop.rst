@@ -54,7 +54,7 @@ The loop bench
 The loop bench (``tclsh bench/run.tcl loop``) starts the loop near lock, the way the controller
 leaves it after calibration, and watches it settle from a phase error. At typ the whole transistor
 loop is run. At slow and fast two shorter runs stand in for it, because the whole loop's run alone
-costs about 20 CPU-minutes a corner and the block runs 3 more (see CPU below).
+costs 19 to 20 CPU-minutes a corner and the block runs 2 to 3 more (see CPU below).
 
 Block runs
 ~~~~~~~~~~
@@ -231,7 +231,7 @@ CPU
 
 Each MOSFET of the kit costs about 33 us of CPU for each time step of a transient (a scratch deck of
 50 devices against 50 rppd and 50 cap_cmim), where an rppd costs 5 us and a capacitor almost
-nothing. Every MOSFET in the whole loop costs its run about 4.3 CPU-seconds, and the device count
+nothing. Every MOSFET in the whole loop costs its run about 4 CPU-seconds, and the device count
 of the leaves is a design constraint.
 
 The whole loop takes about 133,000 time steps (413 ns at 3.1 ps). Its deck holds 285 MOSFETs:
@@ -239,7 +239,7 @@ bias_gen 23, pfd 72, cp 30, vco_core 23, ilfd_core 52, six tspc_div2 of 13 and c
 settling run's deck holds 167 (bias_gen, pfd, cp, three tspc_div2 and three bias loads) at a
 19.7 ps step, so it costs about a tenth of the whole loop.
 
-.. list-table:: CPU seconds of each run (loop bench, commit "Loop bench: band search, tuning curve, pump currents and ILFD edges from the model bench's new procedures", schematic)
+.. list-table:: CPU seconds of each run (loop bench, commit "Merge main: band search probes from their own operating point, pump bench placement, filter fault", schematic)
    :header-rows: 1
 
    * - run
@@ -247,45 +247,46 @@ settling run's deck holds 167 (bias_gen, pfd, cp, three tspc_div2 and three bias
      - slow
      - fast
    * - filter, band search, tuning curve, tank
-     - 21.8
-     - 22.1
-     - 17.6
+     - 19.4
+     - 20.4
+     - 23.5
    * - pump sweeps, pump currents, ripple
-     - 72.9
-     - 55.5
-     - 62.0
+     - 52.7
+     - 54.2
+     - 61.5
    * - ILFD trim and lock edges
-     - 78.1
-     - 78.1
-     - 67.8
+     - 56.9
+     - 55.7
+     - 76.8
    * - oscillator check
-     - 
-     - 0.4
+     -
      - 0.5
+     - 0.4
    * - whole loop
-     - 1210.3
-     - 
-     - 
+     - 1117.4
+     -
+     -
    * - settling run
-     - 
-     - 106.7
-     - 112.9
+     -
+     - 98.0
+     - 92.9
    * - ten cycles
-     - 
-     - 221.0
-     - 207.7
+     -
+     - 223.2
+     - 179.0
    * - model
+     - 1.3
      - 2.0
-     - 1.9
      - 1.4
    * - whole bench (cpu_seconds)
-     - 1385.1
-     - 485.7
-     - 469.9
+     - 1247.7
+     - 454.0
+     - 435.5
 
-These runs went two at a time beside other jobs on the machine, so a run alone may take a little
-less. At slow and fast the bench stays near 8 CPU-minutes. At typ it takes 23 CPU-minutes, 3 over
-the aim of 20, and the whole loop's run alone takes 20 of them.
+These runs went two at a time beside other jobs on the machine. Runs at the commit "Loop bench:
+band search, tuning curve, pump currents and ILFD edges from the model bench's new procedures"
+wrote the same plant files and figures in 1385, 486 and 470 CPU-seconds under a heavier load. At slow and fast the bench takes 7 to 8 CPU-minutes. At typ it
+takes 21 CPU-minutes, just over the aim of 20, and the whole loop's run takes 19 of them.
 
 Results
 -------
@@ -408,7 +409,7 @@ Settling run against the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At typ both runs can be made, so the settling run was run there once as a scratch run on the
-operating point and the plant file of the typ run above. It locked in 15 cycles, as the whole loop
+operating point and the plant file of the typ run (the same file at both commits named above). It locked in 15 cycles, as the whole loop
 did, from a start error of 249.2 ps. Cycle by cycle the two phase errors stayed within 8.0 ps of
 each other. The settling run settled at -11.48 ps against -6.82 ps, and the model-error measure
 between the two runs is 3.9 %. The settling run stands for the whole loop's lock well within the
