@@ -31,7 +31,6 @@ namespace eval ilfd {
     variable span 0.08
     variable lock_grid 0.0025
     variable track_grid 0.005
-    variable lead 2
     variable code_step 0.005
     variable kick 1e-3
     variable ilfd_kick 0.5e-3
@@ -76,13 +75,21 @@ xib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xib_amp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"
 }
 
-# divider under test, its coil and the first tspc stage
-proc ilfd::divider {} {
-    return "vilfd vdd vdd_ilfd 0
+# divider under test, its coil and its load on outp: the first tspc stage, or where no session
+# reads the divided clock, a cap_cmim of the charge that the stage's clock input draws (14 fF at
+# typ, clk_cap_ff of the tspc bench), since outp sees only that gate load in the loop
+proc ilfd::divider {load} {
+    set text "vilfd vdd vdd_ilfd 0
 xilfd vdd_ilfd 0 itankp itankn inj injb vctrl band3 band2 band1 band0
 + offset4 offset3 offset2 offset1 offset0 ib_ilfd vdd outp outn ilfd_core
 xcoil_ilfd itankp itankn vdd_ilfd coil_ilfd
-xdiv vdd 0 outp div divb tspc_div2"
+"
+    switch -- $load {
+        tspc {append text "xdiv vdd 0 outp div divb tspc_div2"}
+        cap {append text "xclock outp 0 cap_cmim w=3u l=3u m=1"}
+        default {error "no divider load $load"}
+    }
+    return $text
 }
 
 # a kick starts the ilfd at once instead of after 3 ns of growth from rest
@@ -118,7 +125,7 @@ xload_p lo_p 0 cap_cmim w=10u l=10u m=1
 xload_n lo_n 0 cap_cmim w=10u l=10u m=1
 vinj tankp inj 0
 vinjb tankn injb 0
-[divider]
+[divider cap]
 [input_sources $band $code $control]
 * start-up kick, since ngspice devices are silent
 ikick tankp tankn pulse(0 $kick 10p 10p 10p 50p)
@@ -128,7 +135,7 @@ ikick tankp tankn pulse(0 $kick 10p 10p 10p 50p)
 }
 
 # ilfd under antiphase sines behind the vco tank's impedance at resonance
-proc ilfd::ilfd_deck {title frequency amplitude band code control} {
+proc ilfd::ilfd_deck {title frequency amplitude band code control load} {
     variable source_ohms
     set vdd [hokan::need_env SIGNOFF_VDD]
     set text [hokan::head "* $title" spice/coil.spice spice/coil_ilfd.spice]
@@ -141,7 +148,7 @@ vtank_p tank_p 0 dc $vdd sin($vdd $amplitude $frequency 0 0 0)
 vtank_n tank_n 0 dc $vdd sin($vdd $amplitude $frequency 0 0 180)
 rtank_p tank_p inj $source_ohms
 rtank_n tank_n injb $source_ohms
-[divider]
+[divider $load]
 [divider_kick]
 [input_sources $band $code $control]
 .end
@@ -504,6 +511,15 @@ proc ilfd::window_measure {data frequency} {
     return $result
 }
 
+# lock state of a window that holds outp alone
+proc ilfd::lock_measure {data frequency} {
+    if {![dict exists $data outp]} {
+        error "the window has no outp"
+    }
+    set times [dict get $data time]
+    return [window_state $times [dict get $data outp] $frequency [lindex $times 0] [lindex $times end]]
+}
+
 # the count a window of W logic cycles holds: both edges of fb/2, so 2W in lock
 proc ilfd::count {locked output trim} {
     variable window
@@ -688,8 +704,9 @@ proc ilfd::edge_staircase {probe start limit} {
 }
 
 # the least edge over several edges, each probed by {*}$probe EDGE STEP: every edge is tried
-# at the running least and, until one edge has failed just past it, one step further; an
-# edge that fails at the running least is walked inward to its own last locking step
+# at the running least, and an edge that fails there is walked inward to its own last locking
+# step; when every edge holds the guess, the least is raised until some edge fails one step
+# further
 proc ilfd::least_edge {probe edges guess limit} {
     set least [expr {max(0, min($guess, $limit))}]
     set bounded [expr {$least == $limit}]
@@ -701,22 +718,19 @@ proc ilfd::least_edge {probe edges guess limit} {
             }
             set least $step
             set bounded 1
-        } elseif {!$bounded && ![{*}$probe $edge [expr {$least + 1}]]} {
-            set bounded 1
         }
     }
 
-    # every edge locked one step past the guess, so raise it
-    while {!$bounded} {
-        incr least
-        if {$least == $limit} {
-            break
-        }
+    # every edge held the guess, so raise it
+    while {!$bounded && $least < $limit} {
         foreach edge $edges {
             if {![{*}$probe $edge [expr {$least + 1}]]} {
                 set bounded 1
                 break
             }
+        }
+        if {!$bounded} {
+            incr least
         }
     }
     return $least
@@ -818,13 +832,25 @@ proc ilfd::ilfd_window {name settle frequency} {
     }
     set from [session_mark $name]
     session_run $name $observe
-    return [window_measure [session_window $name $from {v(outp) outp v(div) div i(vilfd) current}] $frequency]
+    return [window_read $name $from $frequency]
 }
 
-proc ilfd::ilfd_open {name frequency amplitude band code control highest} {
+# the window from a mark to now: with the tspc load, lock, divider count and current; with
+# the cap load, lock alone
+proc ilfd::window_read {name from frequency} {
     variable session
-    set text [ilfd_deck "ilfd bench $name" $frequency $amplitude $band $code $control]
-    session_open $name $text [time_step $highest] "v(outp) v(div) i(vilfd)" $band $code
+    if {$session($name,load) eq "tspc"} {
+        return [window_measure [session_window $name $from {v(outp) outp v(div) div i(vilfd) current}] $frequency]
+    }
+    return [lock_measure [session_window $name $from {v(outp) outp}] $frequency]
+}
+
+proc ilfd::ilfd_open {name frequency amplitude band code control highest load} {
+    variable session
+    set text [ilfd_deck "ilfd bench $name" $frequency $amplitude $band $code $control $load]
+    set saved [dict get {tspc "v(outp) v(div) i(vilfd)" cap "v(outp)"} $load]
+    session_open $name $text [time_step $highest] $saved $band $code
+    set session($name,load) $load
     set session($name,frequency) $frequency
     set session($name,phase) 0.0
     set session($name,amplitude) $amplitude
@@ -842,11 +868,10 @@ proc ilfd::settled_window {name frequency} {
     session_run $name [expr {$approach_settle - $early_settle}]
     set late [session_mark $name]
     session_run $name [expr {$observe - $approach_settle + $early_settle}]
-    set vectors {v(outp) outp v(div) div i(vilfd) current}
-    set state [window_measure [session_window $name $early $vectors] $frequency]
+    set state [window_read $name $early $frequency]
     if {![dict get $state locked]} {
         session_run $name [expr {$approach_settle - $early_settle}]
-        set state [window_measure [session_window $name $late $vectors] $frequency]
+        set state [window_read $name $late $frequency]
     }
     return $state
 }
@@ -976,7 +1001,6 @@ proc ilfd::measure_all {} {
     variable probe_state
     variable point_settle
     variable kick_settle
-    variable lead
     variable approach_settle
     array unset probe_state
 
@@ -988,7 +1012,7 @@ proc ilfd::measure_all {} {
     puts "amplitude_v = [format %.3f $amplitude]"
 
     # offset trim as the sequencer runs it
-    ilfd_open trim $ftrim $amplitude $trim_band 0 $trim_control [expr {$ftrim * (1 + $span)}]
+    ilfd_open trim $ftrim $amplitude $trim_band 0 $trim_control [expr {$ftrim * (1 + $span)}] tspc
     set trimmed [calibrate [list ilfd::trim_window $ftrim]]
     set holes [dict get $trimmed holes]
     puts stderr "visited: [lmap visit [dict get $trimmed visits] {list [dict get $visit code] [dict get $visit count] [dict get $visit locked]}]"
@@ -1008,14 +1032,14 @@ proc ilfd::measure_all {} {
     }
     set power [power_mw $point $centre]
 
-    # lock edges at the trimmed code, stepped out from two steps inside the plateau's estimate
+    # lock edges at the trimmed code, stepped out from the plateau's estimate
     set limit [expr {int(round($span / $lock_grid)) - 1}]
     if {[dict get $point locked]} {
         set probe_state(trim) [dict create centre $ftrim side 0 step 0 locked 1]
         set below [plateau_estimate [expr {[dict get $trimmed high] - $centre}]]
         set above [plateau_estimate [expr {$centre - [dict get $trimmed low]}]]
-        set low [expr {$lock_grid * [edge_staircase [list ilfd::edge_probe trim $ftrim $lock_grid -1] [expr {$below - $lead}] $limit]}]
-        set high [expr {$lock_grid * [edge_staircase [list ilfd::edge_probe trim $ftrim $lock_grid 1] [expr {$above - $lead}] $limit]}]
+        set low [expr {$lock_grid * [edge_staircase [list ilfd::edge_probe trim $ftrim $lock_grid -1] $below $limit]}]
+        set high [expr {$lock_grid * [edge_staircase [list ilfd::edge_probe trim $ftrim $lock_grid 1] $above $limit]}]
     } else {
         puts stderr "the trimmed code $centre does not lock at f_trim"
         set low 0.0
@@ -1039,7 +1063,7 @@ proc ilfd::measure_all {} {
     close_logged vco
     set highest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 2}]]
     lassign [lindex $points 0] band control frequency
-    ilfd_open track $frequency $amplitude $band $centre $control [expr {$highest * (1 + $span)}]
+    ilfd_open track $frequency $amplitude $band $centre $control [expr {$highest * (1 + $span)}] cap
     session_run track [expr {$kick_settle + $point_settle}]
     set track_point 0
     set probe_state(track) [dict create centre $frequency side 0 step 0 locked 1]
