@@ -146,8 +146,12 @@ Testbench
 
 The ``ilfd`` command bench runs with ilfd_core, vco_core, cml_buf, tspc_div2 and bias_gen, all
 schematic, with bias_gen feeding every ib pin. Code and band inputs are driven through 1 kOhm of
-rppd with 50 ps edges, and ``vctrl`` through 1 kOhm of rppd from a bench source. ``outp`` is loaded
-by a tspc_div2.
+rppd with 50 ps edges, and ``vctrl`` through 1 kOhm of rppd from a bench source. In the trim run
+``outp`` is loaded by a tspc_div2, whose output the count reads. The vco and track runs read only
+the tanks and ``outp``, so there ``outp`` is loaded by a 3 by 3 um cap_cmim (14 fF) in place of the
+stage. In the loop ``outp`` drives only the stage's clock input, which draws 14.3 fF at typ and
+13.7 fF at slow (``clk_cap_ff`` of the tspc bench). The cap_cmim is 12.6 to 15.3 fF over the
+corners, and the three inverters of the ILFD's buffer lie between that node and the tank.
 
 The bench keeps each ngspice run open on a pipe (``ngspice -p``) and stops the transient wherever it
 needs a decision. At a stop it writes the last window of the waveforms, reads it back, and then
@@ -165,15 +169,16 @@ with it, so the injection stays continuous. The bench makes three such runs.
      - content
    * - vco
      - vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
-       its tank
+       its tank, ``outp`` on the 14 fF cap_cmim
      - 2.9 ps (50 steps of 6.9 GHz)
      - the trim point, then the band search and the tracking points
    * - trim
-     - ilfd_core injected at ``f_trim``
+     - ilfd_core injected at ``f_trim``, ``outp`` on a tspc_div2
      - 50 steps a period of ``f_trim`` plus 8 %, at most 3 ps
      - the offset trim, then the lock edges at the trimmed code
    * - track
-     - ilfd_core injected at the VCO's frequency at each tracking point
+     - ilfd_core injected at the VCO's frequency at each tracking point, ``outp`` on the 14 fF
+       cap_cmim
      - 50 steps a period of the highest point plus 8 %, at most 3 ps
      - the tracking margin
 
@@ -195,10 +200,10 @@ runs in four steps.
 3. Lock range. The ILFD must lock at ``f_trim`` in the confirming window, which is read once more
    after 5 ns if it does not, and both edges read 0 when it still does not. Each lock edge is then
    found on a grid of 0.25 % of ``f_trim`` by a staircase. The frequency jumps from ``f_trim`` to
-   two steps inside an estimate (the codes between the centre and that side's plateau edge, at 0.5 %
-   a code) and then moves out one step at a time while the ILFD stays locked. A start that does not
-   lock moves inward, by way of ``f_trim`` (2 ns there), until one does. The lock rule is applied to
-   the window from 2 to 7 ns after each change of frequency, and when that one is not locked, to the
+   an estimate (the codes between the centre and that side's plateau edge, at 0.5 % a code) and
+   then moves out one step at a time while the ILFD stays locked. A start that does not lock moves
+   inward, by way of ``f_trim`` (2 ns there), until one does. The lock rule is applied to the
+   window from 2 to 7 ns after each change of frequency, and when that one is not locked, to the
    window from 5 to 10 ns, so a step far inside the edge costs 7 ns and one near it 10 ns. The last
    locked step is kept, so the figures are low by at most 0.25 %. An edge beyond 8 % reads as
    7.75 %.
@@ -208,11 +213,12 @@ runs in four steps.
    track run injects the ILFD at the same band, control voltage and trimmed code at each of those
    frequencies in turn, with 3 ns of settling after a change of point. Only the least margin is
    found, on a grid of 0.5 %. Every edge (a point and a side) is read at the running least, which
-   starts from the smaller lock edge of step 3 rounded down to the grid, and one step further until
-   some edge has failed there. An edge that fails at the running least is walked inward to its own
-   last locked step, which becomes the running least. The frequency jumps to each edge's first step
-   from the point's own frequency, and a step out from a locked one is taken straight. Windows are
-   read as in step 3. When the least is 0, a point that does not lock at its own frequency gets a
+   starts from the smaller lock edge of step 3 rounded down to the grid. An edge that fails at the
+   running least is walked inward to its own last locked step, which becomes the running least.
+   When every edge holds the starting guess, the least is raised one step at a time, each edge read
+   one step further until one fails. The frequency jumps to each edge's first step from the
+   point's own frequency, and a step out from a locked one is taken straight. Windows are read as
+   in step 3. When the least is 0, a point that does not lock at its own frequency gets a
    negative margin, its distance to the nearest lock (1 % steps, then bisection to 0.5 %).
 
 Lock decision
@@ -285,9 +291,11 @@ counts 128 is no hole to the sequencer, and the bench lists it only in its log.
 Results
 -------
 
-All figures are schematic, from the ilfd bench at commit ebcdd70 run by hand with
-``signoff sim signoff/hokan_lo.toml ilfd`` at the corner named (``--at coil_q`` for the corner's own
-Q, and ``--at coil_q=10,12`` at slow). The slow corner is the same run as slow at Q 10.
+All figures are schematic, from the ilfd bench at commit 3cf8921 run by hand with
+``signoff sim signoff/hokan_lo.toml ilfd`` at the corner named (``--at coil_q=11`` at typ,
+``--at coil_q=12`` at fast, and ``--corner slow`` alone, which ran slow at Q 10 and Q 12 and the
+slow corner at its own Q of 10, two at a time). The slow corner gave the same figures as slow at
+Q 10.
 
 .. list-table:: ilfd bench, schematic
    :header-rows: 1
@@ -299,23 +307,23 @@ Q, and ``--at coil_q=10,12`` at slow). The slow corner is the same run as slow a
      - fast
    * - lock_pct
      - 4.50
+     - 2.75
      - 3.00
-     - 3.25
      - 5.00
    * - lock_low_pct
      - 4.50
+     - 2.75
      - 3.00
-     - 3.25
      - 5.00
    * - lock_high_pct
-     - 4.50
-     - 4.00
-     - 4.25
-     - 5.50
+     - 4.75
+     - 3.50
+     - 3.75
+     - 6.00
    * - plateau_low, plateau_high
      - 8, 24
-     - 9, 22
-     - 8, 23
+     - 10, 21
+     - 10, 22
      - 6, 27
    * - centre_code
      - 16
@@ -324,8 +332,8 @@ Q, and ``--at coil_q=10,12`` at slow). The slow corner is the same run as slow a
      - 17
    * - plateau_margin
      - 7
+     - 10
      - 9
-     - 8
      - 4
    * - plateau_holes
      - 0
@@ -334,44 +342,147 @@ Q, and ``--at coil_q=10,12`` at slow). The slow corner is the same run as slow a
      - 0
    * - track_margin_pct
      - 4.0
-     - 3.0
-     - 3.0
+     - 2.0
+     - 2.0
      - 4.5
    * - power_mw
-     - 1.849
-     - 1.566
-     - 1.628
-     - 2.153
+     - 1.902
+     - 1.376
+     - 1.443
+     - 2.436
    * - f_trim_ghz
-     - 6.3748
-     - 6.1478
-     - 6.1523
-     - 6.5892
+     - 6.4663
+     - 6.2875
+     - 6.3013
+     - 6.6140
    * - amplitude_v
-     - 0.394
-     - 0.377
-     - 0.444
-     - 0.440
+     - 0.433
+     - 0.315
+     - 0.385
+     - 0.528
    * - cal_fail
      - 0
      - 0
      - 0
      - 0
    * - cpu_seconds
-     - 425
-     - 404
-     - 372
-     - 381
+     - 313
+     - 312
+     - 308
+     - 314
 
-The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 1 % or more. The bands
-picked for tracking were 6 and 11 at typ, 10 and 15 at slow and 1 and 7 at fast. At typ the core
-draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17 (a scratch copy of a typ
-bench run at that code, with the coil tap on its own source), so the ILFD's 1.85 mW misses the
-stretch row's 1.2 mW.
+The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 0.75 % or more. The
+bands picked for tracking were 4 and 10 at typ, 7 and 12 at slow and 1 and 7 at fast. At typ the
+core draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17 (a scratch copy of a
+typ bench run at commit ebcdd70 at that code, with the coil tap on its own source), so the ILFD
+misses the stretch row's 1.2 mW.
 
 At the slow corner with Q 10, scratch copies of the bench's run at the trimmed code, with bias_gen
 replaced by a 35 or 65 uA source, locked at ``f_trim`` and 2 % either side of it, drawing 1.09 and
 1.57 mA.
+
+CPU time
+~~~~~~~~
+
+Nearly all of a run's CPU time goes into evaluating the devices. In a 12 ns scratch run of the trim
+deck at typ, ngspice's own accounting put 90 % of the time in loading the devices and 6 % in
+factoring and solving the matrix, and reading the netlist and finding the operating point took
+about 1 s. The time step stays at the bench's maximum and every step takes three Newton
+iterations, so the cost of a run follows its number of devices times its simulated time. By device
+count (4.5 CPU-seconds a MOSFET against 0.7 an rppd in the loop deck) bias_gen is about a quarter
+of each ILFD run and the tspc_div2 about an eighth of the trim run.
+
+Three changes, at commit 3cf8921, shorten the runs without changing a figure.
+
+- In the vco and track runs ``outp`` carries the 14 fF cap_cmim in place of the tspc_div2 (see
+  the testbench). The stage is 13 % of the run's devices by the weights above, and the track
+  run's cost per simulated nanosecond fell by 5 and 10 % in the pairs of runs made side by side
+  below.
+- Each lock edge of step 3 starts at the plateau's estimate instead of two steps inside it. The
+  estimate lay zero to three steps inside the edge at every corner, so the staircase saves up to
+  two 7 ns steps a side. At fast the jump to the lower estimate (5.00 %) does not pull in, and the
+  start moves inward to 4.75 % and steps out again.
+- The tracking search reads no edge one step past the running least until every edge has been read
+  at it. The smaller lock edge of step 3 lay above the least tracking margin at every corner, so
+  those reads were spent on steps that a later edge failed.
+
+.. list-table:: Simulated time and CPU-seconds of each run, before (commit 5190c72) and after (commit 3cf8921)
+   :header-rows: 1
+
+   * - run
+     - trim
+     - vco
+     - track
+     - cpu_seconds
+   * - typ, before
+     - 201 ns, 233 s
+     - 45.5 ns, 57 s
+     - 111 ns, 119 s
+     - 411
+   * - typ, after
+     - 179 ns, 181 s
+     - 45.5 ns, 48 s
+     - 104 ns, 82 s
+     - 313
+   * - slow Q 10, before
+     - 193 ns, 187 s
+     - 45.5 ns, 58 s
+     - 115 ns, 128 s
+     - 376
+   * - slow Q 10, after
+     - 162 ns, 156 s
+     - 45.5 ns, 58 s
+     - 95 ns, 97 s
+     - 312
+   * - slow Q 12, before
+     - 187 ns, 174 s
+     - 45.5 ns, 69 s
+     - 124 ns, 134 s
+     - 380
+   * - slow Q 12, after
+     - 162 ns, 158 s
+     - 45.5 ns, 60 s
+     - 104 ns, 88 s
+     - 308
+   * - fast, before
+     - 183 ns, 172 s
+     - 45.5 ns, 80 s
+     - 112 ns, 113 s
+     - 367
+   * - fast, after
+     - 174 ns, 189 s
+     - 45.5 ns, 48 s
+     - 95 ns, 75 s
+     - 314
+
+The runs before the change are scratch runs of the bench at commit 5190c72 through a scratch
+configuration that differs from signoff/hokan_lo.toml only in the bench's path. The runs after it
+are those of the results table. All were made on the same day on this shared machine, whose load
+moves the CPU time of one run by 20 % or more: the slow corner at its own Q, the same case as slow
+at Q 10, took 262 CPU-seconds in the same set of runs. Two more pairs of scratch runs, one of each
+bench started side by side, took 322 CPU-seconds before and 270 after at typ (trim 201 ns in 165 s
+against 179 ns in 138 s, vco 54 against 46 s, track 111 ns in 100 s against 104 ns in 84 s), and
+380 before and 305 after at slow with Q 12. The slow Q 12 run before the change in the table is
+that pair's.
+
+Every figure of the results table is the same as the bench at commit 5190c72 gave at typ, at slow
+with Q 10 and Q 12 and at fast, except ``f_trim_ghz`` at fast (6.6140 GHz against 6.6141). There
+the vco run's ILFD carries the cap_cmim in place of the tspc_div2, which moves the VCO by
+0.0015 %.
+
+These were tried and not kept.
+
+- KLU in place of the default solver gave the same iterations, and the matrix takes only 6 % of
+  the time.
+- ``.option bypass=1`` gave the same waveform to the last digit and the same iterations, since
+  the OSDI models are evaluated at every iteration.
+- The vco run's waits cannot be shortened. In a scratch run at typ, after a step of ``vctrl`` from
+  0.6 to 0.9 V at band 12 the 1 ns sample that begins 3 ns after the step read 6.8834 GHz, the
+  one that begins 5 ns after it 6.8920 GHz, and the frequency was still rising. The slow part is
+  probably ``vctrl`` charging the varactors of both tanks through its 1 kOhm of rppd, which was
+  not checked. After a step of band the frequency settled within 0.005 % in 2.5 ns.
+- The lock edges of step 3 in a run of their own without the tspc_div2 would save 5 to 10 ns of
+  simulation, against 4 ns of kick and settling and one more start. It was not built.
 
 Comparison with the previous bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -735,14 +846,17 @@ Open problems
 -------------
 
 - The slow and cold crossing fails in the buffer, as described above.
-- The ILFD draws 1.85 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
+- The ILFD draws 1.90 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
   free-running start-up at slow with Q 10, and the buffer by gain at slow.
-- The bench takes 372 to 425 CPU-seconds a run, against 150 for the CI's budget. The 13 windows
-  of the offset trim take 104 ns of simulation on their own, over 100 CPU-seconds on this machine.
-  Each window is the lock rule's 5 ns after the settling that its decision needs (3 ns after a
-  code step, 2 to 5 ns near a lock edge), and the vco run must read the trim point, the band
-  search and four tracking points. No cut of that size was found that keeps the rule and the
-  figures.
+- The bench takes 260 to 315 CPU-seconds a run on this machine (results table), against an aim
+  of 200 and the CI's 150 CPU-minutes for every bench. The 13 windows of the offset trim take
+  102 ns of simulation, each the lock rule's 5 ns after the settling that its decision needs, and
+  bias_gen is about a quarter of every ILFD run. No further cut was found that keeps the rules and
+  the figures.
+- The vco run reads each tracking point 3 ns after the step of ``vctrl``, before the VCO has
+  settled. The one step measured (0.6 to 0.9 V at band 12, typ, see the CPU time above) read
+  0.12 % low, a quarter of the tracking grid. It is likely larger after a step of 0.6 V, which
+  two of the four points follow.
 
 Not run
 -------
