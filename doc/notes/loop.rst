@@ -283,10 +283,11 @@ settling run's deck holds 167 (bias_gen, pfd, cp, three tspc_div2 and three bias
      - 454.0
      - 435.5
 
-These runs went two at a time beside other jobs on the machine. Runs at the commit "Loop bench:
-band search, tuning curve, pump currents and ILFD edges from the model bench's new procedures"
-wrote the same plant files and figures in 1385, 486 and 470 CPU-seconds under a heavier load. At slow and fast the bench takes 7 to 8 CPU-minutes. At typ it
-takes 21 CPU-minutes, just over the aim of 20, and the whole loop's run takes 19 of them.
+These runs went two at a time beside other jobs on the machine. Runs at the commit "Loop bench: band
+search, tuning curve, pump currents and ILFD edges from the model bench's new procedures" wrote the
+same plant files and figures in 1385, 486 and 470 CPU-seconds under a heavier load. At slow and fast
+the bench takes 7 to 8 CPU-minutes. At typ it takes 21 CPU-minutes, just over the aim of 20, and the
+whole loop's run takes 19 of them.
 
 Results
 -------
@@ -409,11 +410,11 @@ Settling run against the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At typ both runs can be made, so the settling run was run there once as a scratch run on the
-operating point and the plant file of the typ run (the same file at both commits named above). It locked in 15 cycles, as the whole loop
-did, from a start error of 249.2 ps. Cycle by cycle the two phase errors stayed within 8.0 ps of
-each other. The settling run settled at -11.48 ps against -6.82 ps, and the model-error measure
-between the two runs is 3.9 %. The settling run stands for the whole loop's lock well within the
-model's own agreement.
+operating point and the plant file of the typ run (the same file at both commits named above). It
+locked in 15 cycles, as the whole loop did, from a start error of 249.2 ps. Cycle by cycle the two
+phase errors stayed within 8.0 ps of each other. The settling run settled at -11.48 ps against
+-6.82 ps, and the model-error measure between the two runs is 3.9 %. The settling run stands for the whole
+loop's lock well within the model's own agreement.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -422,18 +423,25 @@ At every corner the transistor run overshoots its settled value by more than the
 12.0, 19.2 and 10.8 ps at typ, slow and fast against 2.8, 3.5 and 3.0 ps). At slow the settling run
 reaches -39.5 ps at cycle 24 against its settled -20.3 ps, while the model reaches -25.2 ps against
 -21.8 ps. A scratch rerun of the slow settling run with a probe in the pump's output shows where
-the difference enters. The charge that the pump gives each cycle matches the plant's Q(phase, ``vcp``) within 1.6 fC over the
-first three cycles and within 0.7 fC once the loop has settled (cycles 28 to 39). Between them, in
-cycles 3 to 19, after the long up pulses of the start and while ``vcp`` turns and falls by up to
-4 mV a cycle, the pump gives 1.7 to 5.6 fC more than the plant at the same phase error and
-``vcp``. The pump holds its dummy node at ``vcp`` through a deliberately slow amplifier, and a lag
-of that loop behind a moving ``vcp`` fits such a charge, but the amplifier's nodes were not
-probed. The model
-has no such memory. The gap stays within the row's 20 % at every corner, so nothing was changed
-for it. With pump code 0, before the table was fitted, the disagreement was larger: the model
-locked in 23 cycles at typ and 22 at slow where the whole loop at typ and the settling run at slow
-were still moving at cycle 80 (loop bench, typ and slow, code 0, pump currents from the sink's
-held runs).
+the difference enters. The charge that the pump gives each cycle matches the plant's
+Q(phase, ``vcp``) within 1.6 fC over the first three cycles and within 0.7 fC once the loop has
+settled (cycles 28 to 39). Between them, in cycles 3 to 19, after the long up pulses of the start
+and while ``vcp`` turns and falls by up to 4 mV a cycle, the pump gives 1.7 to 5.6 fC more than
+the plant at the same phase error and ``vcp``.
+
+A second scratch rerun probed the pump's dummy node (``vdum``) and the up source's gate. The pump
+holds ``vdum`` at ``vcp`` through a deliberately slow amplifier that sets that gate. After the
+release ``vcp`` rises by 49 mV from its preset 0.614 V by cycle 5, while ``vdum`` stays near the
+preset level, 51 mV below it. The gate falls by up to 6.4 mV by cycle 11, which raises the up
+current, and is back at its starting level only at cycle 28. ``vdum`` crosses ``vcp`` at cycle 16
+and then stays 22 to 27 mV above it from cycle 24 to 39, while the gate is still rising at cycle 39,
+which fits the slow tail of the settled value. The plant's charge is swept with ``vcp`` held near
+each control voltage from the operating point, where ``vdum`` starts settled, and the model has no
+such memory. The gap stays within the row's 20 % at every corner, so nothing was changed for it.
+
+With pump code 0, before the table was fitted, the disagreement was larger: the model locked in 23
+cycles at typ and 22 at slow where the whole loop at typ and the settling run at slow were still
+moving at cycle 80 (loop bench, typ and slow, code 0, pump currents from the sink's held runs).
 
 Static phase error against the pump bench
 -----------------------------------------
