@@ -286,3 +286,247 @@ simulated the project's circuits.
      - The area is reported from the new value.
      - pump notes.
 
+Findings of the first loop's review
+-----------------------------------
+
+The first transistor loop was reviewed against its netlists, notes and plots, and the linear loop
+was recomputed from its measured figures. The plan carries each fix. A cover marked *later* belongs
+to the controller (the next part) or to the ILFD's layout and repairs, and stands in
+signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The loop gain was 2.5 times the plan's: 386 MHz/V of local Kvco at typ (about 500 MHz/V
+       below 0.6 V in the end bands) with a pump floor of 0.65 mA, so the loop crossed at 6.4 MHz
+       with about 40 degrees where the gain is steepest.
+     - critical
+     - A two-half varactor holds the local Kvco within 1.22, 1.27 and 1.23 to 1 over 0.3 to 0.9 V
+       in every band at typ, slow and fast (vco bench). The pump's range moved down to a charge
+       slope of 0.18 to 0.60 mA, and the icp table is fitted by band to the measured slope and
+       Kvco at 150 mA MHz/V (model notes). With the table at code 1 in every band the model bench gives pm_deg of 66.2, 62.3 and 69.2 degrees and a bandwidth of 3.84, 3.86 and 3.33 MHz at typ, slow and fast (signoff sim, commit 6873a92), and the loop locks in 15, 15 and 17 cycles (loop bench, commit a11eed9).
+     - model bench pm_deg over every band and control voltage at every corner (row
+       phase_margin), bandwidth_mhz (stretch row loop_bandwidth); loop bench at every corner.
+   * - F2
+     - The dummy node was not driven, and the pump bench drove fb with ideal edges, so it judged
+       a detector that the loop does not have (1.5 ps of margin at slow).
+     - major
+     - The pump's amplifier holds the dummy node at vcp through the up source, within 11 mV
+       (23 mV with mismatch), which departs from a separate buffer (see the departures below).
+       The pump bench drives fb from a tspc_div2 stage loaded as in the loop. The worst of ten
+       seeds is 25.7, 21.4 and 35.9 ps at typ, slow and fast, at least 14 ps inside the limit.
+       With C2 at 0.2 pF the bench reads 21.6, 18.8 and 26.4 ps (signoff sim, commit 30279c8 with C2 at 0.8 pF) and 22.1 ps at typ (commit 2ae782c). The loop settles within 1.6, 4.8 and 8.7 ps of this bench at the same vctrl and code (pump and loop notes).
+     - pump bench at every corner and seed (static_phase_error, pump_release); the comparison
+       with the loop in the pump notes.
+   * - F3
+     - CI took about 14,000 CPU-seconds, too long for a 2-core machine.
+     - major
+     - The detector and pump shrank from 141 to 102 MOSFETs, the ilfd bench from about 1000 to
+       262 to 314 CPU-seconds a run, the pump bench from about 72 to 23 to 27 a seed, and the
+       whole loop runs at typ alone with the specification's two stand-in runs at slow and fast.
+       .ci/run prints the CPU of each stage and bench and the total. The loop bench takes 1248, 454 and 436 CPU-seconds at typ, slow and fast, the model bench 196 to 224 (signoff sim runs on this machine under load). The whole loop at typ stays 0.8 CPU-minutes over the 20 of the plan, and the ilfd bench about a minute over its 4 (signoff/pending, bench_cpu).
+     - .ci/run's total; every bench's cpu_seconds.
+   * - F4
+     - Preset needs three time constants of R1 C1, vref comes from a bench source, and the
+       dividers run free through preset.
+     - major
+     - vref from bias_gen, preset on vcp and the C1 node, div_rst from the controller.
+     - *later*: the controller's part (signoff/pending, preset_settling, release_phase,
+       vref_driver).
+   * - F5
+     - At slow the ILFD failed at offset code 16 alone, inside its plateau.
+     - major
+     - The offset bank is made monotonic to one code at every corner.
+     - ilfd bench plateau_holes, printed at every corner (0 at typ, slow and fast with the
+       present varactor); the bank's repair is *later*, with the ILFD layout
+       (signoff/pending, ilfd_offset_carry).
+   * - F6
+     - At ss, 1.14 V and -40 C the ILFD's buffer does not clock the TSPC divider.
+     - critical
+     - The buffer is mended for that crossing and kept as a row.
+     - *later*, with the ILFD's repairs (signoff/pending, crossing_ilfd_ss_cold).
+   * - F7
+     - At ss, 1.14 V, -40 C the VCO's reach margin was -21 MHz and its LO swing 0.47 V; at ff,
+       1.14 V, 125 C its varactors went into inversion at 0.9 V.
+     - major
+     - The flat bias current and the new varactor mend the cold crossing: reach margin 95 MHz
+       and LO swing 0.88 V (vco bench, slow at -40 C). The hot crossing is not mended: the tank
+       troughs sit 0.25 V below vctrl at 0.9 V, where the PMOS half inverts 0.10 V below it.
+       An amplitude loop or an all-NMOS segmented varactor would mend it (VCO notes).
+     - vco bench rows band_reach_cold and lo_swing_cold; the hot crossing stands in
+       signoff/pending (crossing_vco_ff_hot).
+   * - F8
+     - With the band held the VCO drifted 133 / 61 / 172 MHz from -40 to 125 C, leaving
+       -103 / -43 / -144 MHz of reach, half of it from bias_gen's current.
+     - major
+     - bias_gen sums a rising and a falling current and stays within 1.9 % over temperature at
+       every corner (bias bench, row bias_flat). The drift now leaves 65 / 52 / 70 MHz of reach.
+     - drift bench (row drift_reach); bias bench (row bias_flat).
+   * - F9
+     - The ilfd bench injects a sine where the loop injects from the VCO, and at slow the two
+       disagreed on the trim.
+     - major
+     - The ilfd bench injects from the VCO itself or a source with its measured swing and
+       impedance.
+     - *later*, with the ILFD's repairs.
+   * - R3-1
+     - Dividers held in reset through preset would make every calibration window count 0.
+     - critical
+     - div_rst from the controller, released at the end of step 1.
+     - *later*: the controller's part.
+   * - R3-2
+     - A hole at the plateau's centre moves the trim 3 to 4 codes off.
+     - critical
+     - F5's monotonic bank, and a confirming window for the chosen code.
+     - ilfd bench plateau_holes and its confirming window; the logic bench case is *later*.
+   * - R3-3
+     - A band-indexed table cannot hold the gain with 2.27 to 1 of Kvco inside a band and a
+       0.65 mA pump floor.
+     - critical
+     - As F1: Kvco within 1.27 to 1, the pump's slope 0.18 to 0.60 mA, the table fitted to the
+       measured slope.
+     - model bench pm_deg at every corner (row phase_margin).
+   * - R3-4
+     - A lock detector that samples only one sign reads a leading fb edge as clean.
+     - major
+     - lock_det samples up at the delayed reference and dn at the delayed fb.
+     - *later*: the controller's part.
+   * - R3-5
+     - CI at about 14,000 CPU-seconds cannot run on 2 cores within its limit.
+     - major
+     - As F3.
+     - .ci/run's total.
+
+Review of the second loop's changes
+-----------------------------------
+
+The changes made while building the second loop (bias_gen's two-term current, the pump's dummy
+node held through the up source, the new code law, the two-half varactor, the icp table by band,
+C3 near 1.5 pF and the stand-in runs at slow and fast) were reviewed by a reviewer who had only the
+specification and the changed plan with its list of changes. The reviewer worked by reading and
+in numpy and python-control scratch models, and simulated no circuit. The findings are below with
+the project's answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - C3 of about 1.5 pF is 27 kOhm at 4 MHz against R3's 1 kOhm, so it loads vcp almost in
+       parallel with C2 (0.8 pF) and pulls the R1 pole from about 19 to 12 MHz. At the slow
+       corner's R1 and 1.3 times the nominal gain the margin is 49.6 degrees (reviewer's model).
+     - critical
+     - C2 cut to 0.2 pF. The project's model on the model bench's slow plant gave 49.5 degrees
+       at 1.3 times the gain before and 54.2 after (scratch evaluation). The pump bench at typ
+       with the new C2 reads a worst static phase error of 22.1 ps over ten seeds (signoff sim,
+       commit 2ae782c).
+     - model bench pm_deg at every corner (row phase_margin).
+   * - V2
+     - The code law's steps of 20 to 33 % between codes 0 and 3 leave up to 35 % of gain error
+       in some bands before the pump's own spread.
+     - major
+     - The model bench's pm_deg is taken over every band and control voltage with the fitted
+       table and the measured charge slope, so the rounding is inside the judged figure; it also
+       prints gain_spread. With code 1 in every band pm_deg is at least 62.3 degrees, with gain_spread of 1.52, 1.72 and 1.76 at typ, slow and fast (model bench, signoff sim, commit 6873a92).
+     - model bench (rows phase_margin, loop_bandwidth).
+   * - V3
+     - At ss, 1.14 V and -40 C the local Kvco spreads 1.72 to 1, and the margin may fall below
+       50 degrees there.
+     - major
+     - A model bench run at the crossing stops because the ILFD at offset code 16 slips against band 7 (scratch run), which is F6's case; the margin there waits for the ILFD's repair. At ff, 1.14 V and 125 C the model bench reads 68.6 degrees (scratch run).
+     - signoff/pending (crossing_ilfd_ss_cold).
+   * - V4
+     - A loop run started at 0.6 V with a band residual of 10 MHz is still 36 ps off at cycle 80.
+     - major
+     - The loop bench presets vctrl and the C1 node to the operating point measured at that
+       corner (vctrl_preset_v), and the band residual belongs to the model's cold start.
+     - loop bench (rows lock_typical, lock_corners); cold start is *later*.
+   * - V5
+     - 285 MOSFETs at 4.5 CPU-seconds each is 21.4 CPU-minutes, under the specification's 30
+       minutes, so the stand-in runs would not be allowed.
+     - major
+     - The specification counts minutes of the run, and on the 2-core machine that CI may get, under
+       load, a loop run of more than 20 CPU-minutes takes more than 30 minutes (the first CI run
+       took 1800 to 1940 CPU-seconds a corner with eight runs at once). The whole loop's run takes 1117 of the loop bench's 1248 CPU-seconds at typ (loop bench, commit a11eed9).
+     - loop bench cpu_seconds in every CI log.
+   * - V6
+     - vref is an ideal bench source.
+     - major
+     - As F4.
+     - *later*: the controller's part (signoff/pending, vref_driver).
+   * - V7
+     - The static phase error is measured at one code, and charge errors grow as the current
+       falls.
+     - major
+     - The pump bench measures at code 0, the lowest current, where charge errors are largest.
+       The table uses code 1, and at code 1 the pump bench's procedure gives -5.3, -15.5 and 6.8 ps at the loop's vctrl without mismatch (scratch runs, loop notes); the ten-seed runs at code 1 were not made.
+     - pump bench at every corner and seed (row static_phase_error).
+   * - V8
+     - The specification asks for accumulation-mode MOS varactors, and the NMOS half works in
+       inversion.
+     - major
+     - Recorded below as a departure, and listed in signoff/pending (varactor_mode) until an
+       all-accumulation varactor with the same flatness is found or the departure is accepted.
+     - signoff/pending.
+   * - V9
+     - The dummy branch is held by a slow loop through the up source rather than a separate
+       buffer, and C3 is mostly MOS capacitance with C5 inside vco_core.
+     - minor
+     - Recorded below as departures. The pump bench prints the dummy node's error against vcp
+       at 0.3, 0.6 and 0.9 V (dummy_mv).
+     - pump bench; signoff/pending (pump_dummy_buffer).
+   * - V10
+     - The plan gave C1 as both 75 and 120 pF, the R3 C3 lag as 1 degree and the static phase
+       error budget from a 150 ps reset pulse where the detector has 185 ps.
+     - minor
+     - The block notes and this review give the values as built (C1 120 pF, C3 1.5 pF, reset
+       overlap 175 to 194 ps at typ). The plan's budget of 37.8 ps with 185 ps stays under the
+       limit.
+     - pump notes.
+
+The reviewer also raised, without a worked failure: supply pushing of about the local Kvco
+through the tank's common mode; the NMOS half's step moving past 0.9 V at ff, 1.14 V and 125 C;
+the ILFD's sharper C-V at its smaller swing; the dummy loop's slow state after a one-sided
+acquisition, which the model lacks; the Kvco sweep's resolution; bias_gen's start-up at
+ss and -40 C and its power-down leakage; and a gate-to-channel voltage of about 1.24 V on the
+varactors at 0.3 V of vctrl and the largest swing. None of these was run in this part. The
+tracking case is held by the ilfd bench's tracking points at 0.3 and 0.9 V in the end bands (row
+ilfd_tracking), and the dummy loop's state shows in the model's agreement with the loop (row
+model_agreement).
+
+Departures from the specification's words
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - specification
+     - as built
+     - reason
+   * - accumulation-mode MOS varactors
+     - each tank node has an accumulation-mode PMOS half and an inversion-mode NMOS half (body on
+       vss), with C5 on vctrl
+     - The PMOS step lies near 0.35 V of vctrl, and no bias moves it up, because its gate sits on
+       the tank at vdd. An NMOS half steps near 0.85 V and flattens the local Kvco to 1.27 to 1.
+       The kit's svaricap model stops transients above 50 C.
+   * - a current-steering charge pump with a unity-gain dummy branch
+     - the pump's amplifier holds the dummy node at vcp by setting the up source's gate, which
+       also matches the up current to the down current
+     - One amplifier does the work of the buffer and the replica loop, with 30 MOSFETs in the
+       pump against 57, and the dummy node stays within 11 mV of vcp (23 mV with mismatch, pump
+       notes).
+   * - a third-order passive filter in rppd and cap_cmim
+     - R1, C1, C2 and R3 are rppd and cap_cmim; C3 is the varactors and C5
+     - C3 is the tuning capacitance at vctrl, as in the plan.

@@ -632,6 +632,19 @@ With ``vcp`` held at its voltage through 1 Ohm the same bench had given a zero 2
 slope 14 % higher at 0.3 V and typ (steady runs at code 0), and a slope spread of 10.6 % at slow and
 code 7, against 23.5 % with the filter. So the filter moves both figures at the ends of the range.
 
+Against the loop
+----------------
+
+The loop's settled phase error was compared with this bench's static phase error at the loop's own
+``vctrl`` and pump code 1, without mismatch, at every corner (scratch runs of the bench's procedure,
+with the loop bench's runs of the commit named in the loop notes, where the table is given in
+full). The loop read -6.82, -20.30 and -1.90 ps after 80 cycles from a 250 ps step at typ, slow and
+fast (the whole loop at typ, the settling runs at slow and fast), against -5.26, -15.51 and 6.78 ps
+from this bench, so the gaps are 1.6, 4.8 and 8.7 ps. From a start error of zero the settling runs
+settle within 1.4 to 2.4 ps of this bench, and the larger gap at fast after the step is the step's
+slow tail. Every gap is under 10 ps, so this bench judges the detector that the loop has (design
+review, F2). With fb from ideal 50 ps edges the first cut's gap had been about 20 ps.
+
 CPU time
 --------
 
