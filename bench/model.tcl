@@ -826,31 +826,7 @@ proc model::leg_value {records key x} {
     if {[llength $close] < $sweep_nearest || $below == 0 || $above == 0} {
         error "a leg has [llength $close] periods within $sweep_half V of $x V ($below below, $above above), not $sweep_nearest with both sides"
     }
-    return [parabola [concat {*}[lmap item $close {lrange $item 1 2}]]]
-}
-
-# value at 0 of the least-squares parabola through u and y pairs
-proc model::parabola {points} {
-    set s [lrepeat 5 0.0]
-    set r [lrepeat 3 0.0]
-    foreach {u y} $points {
-        require_finite "parabola" $u $y
-        for {set k 0} {$k < 5} {incr k} {
-            lset s $k [expr {[lindex $s $k] + pow($u, $k)}]
-        }
-        for {set k 0} {$k < 3} {incr k} {
-            lset r $k [expr {[lindex $r $k] + $y * pow($u, $k)}]
-        }
-    }
-    lassign $s s0 s1 s2 s3 s4
-    lassign $r r0 r1 r2
-    # Cramer's rule on the normal equations, for the constant term only
-    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
-    if {abs($det) <= 1e-9 * abs($s0 * $s2 * $s4)} {
-        error "the points do not fix a parabola"
-    }
-    set top [expr {$r0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($r1 * $s4 - $s3 * $r2) + $s2 * ($r1 * $s3 - $s2 * $r2)}]
-    return [expr {$top / $det}]
+    return [measure::parabola [concat {*}[lmap item $close {lrange $item 1 2}]]]
 }
 
 # figures of one band at every level from its legs: frequency, amplitude and common mode

@@ -299,32 +299,9 @@ proc vco::at {legs x} {
         if {[llength $close] < $nearest || $below == 0 || $above == 0} {
             error "a leg has [llength $close] periods within $half V of $x V ($below below, $above above), not $nearest on both sides"
         }
-        lappend values [parabola $points]
+        lappend values [measure::parabola $points]
     }
     return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-}
-
-# value at 0 of the least-squares parabola through u and y pairs
-proc vco::parabola {points} {
-    set s [lrepeat 5 0.0]
-    set r [lrepeat 3 0.0]
-    foreach {u y} $points {
-        for {set k 0} {$k < 5} {incr k} {
-            lset s $k [expr {[lindex $s $k] + pow($u, $k)}]
-        }
-        for {set k 0} {$k < 3} {incr k} {
-            lset r $k [expr {[lindex $r $k] + $y * pow($u, $k)}]
-        }
-    }
-    lassign $s s0 s1 s2 s3 s4
-    lassign $r r0 r1 r2
-    # Cramer's rule on the normal equations, first unknown only
-    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
-    if {abs($det) <= 1e-9 * abs($s0 * $s2 * $s4)} {
-        error "the points do not fix a parabola"
-    }
-    set top [expr {$r0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($r1 * $s4 - $s3 * $r2) + $s2 * ($r1 * $s3 - $s2 * $r2)}]
-    return [expr {$top / $det}]
 }
 
 # table of f(band, control): one "band control frequency" line each

@@ -307,8 +307,8 @@ test model-parabola {the value at 0 of a parabola through three or more points, 
     foreach u {-0.1 -0.02 0.05 0.12} {
         lappend points $u [expr {3.0 + 2.0 * $u - 7.0 * $u * $u}]
     }
-    list [model_near [model::parabola $points] 3.0 1e-12] [model_near [model::parabola [lrange $points 0 5]] 3.0 1e-12] \
-        [catch {model::parabola {0.1 1 0.1 2 0.1 3}}] [catch {model::parabola {0.1 1 x 2 0.3 3}}]
+    list [model_near [measure::parabola $points] 3.0 1e-12] [model_near [measure::parabola [lrange $points 0 5]] 3.0 1e-12] \
+        [catch {measure::parabola {0.1 1 0.1 2 0.1 3}}] [catch {measure::parabola {0.1 1 x 2 0.3 3}}]
 } -result {1 1 1 1}
 
 test model-leg-value {a leg's figure at a level from the nearest periods, which must lie on both sides} -body {

@@ -211,7 +211,7 @@ test vco-at-no-legs {a band without legs fails} -body {
 } -returnCodes error -result {no legs at 0.6 V}
 
 test vco-parabola-degenerate {points at two places do not fix a parabola} -body {
-    vco::parabola {-0.05 1.0 -0.05 1.1 0.05 2.0 0.05 2.1}
+    measure::parabola {-0.05 1.0 -0.05 1.1 0.05 2.0 0.05 2.1}
 } -returnCodes error -result {the points do not fix a parabola}
 
 test vco-plan-legs {three bands, two legs each, holds by the bit that changes} -body {
