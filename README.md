@@ -17,59 +17,88 @@ ref 200M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--+--> vco_core (band<3:0
 ```
 
 Every analog block is a transistor-level xschem leaf in xschem/. spice/pll_core.spice joins the
-leaves, the two coil pi models and the wire loads. The controller (trim, band search, lock detection
-and registers), the phase-domain model, the layout of the ILFD core and the integration kit are not
-built yet. signoff/pending lists them with every row that is still open.
+leaves, the two coil pi models and the wire loads; the loop deck holds 285 MOSFETs (bias_gen 23,
+pfd 72, cp 30, vco_core 23, ilfd_core 52, six tspc_div2 of 13, cml_buf 7). model/ is the
+phase-domain model in Python, fitted at each corner to the model bench's block runs; it gives the
+phase margin, bandwidth and reference spur, and the response to a phase step that the loop bench
+compares with the transistors. The pump code for each band comes from model/icp_table.txt, which
+`python3 -m model table` fits to the plant files of three model bench runs. The controller (trim,
+band search, lock detection and registers), the jitter estimate, the layout of the ILFD core and
+the integration kit are not built yet. signoff/pending lists them with every row that is still
+open.
 
 ## Results
 
-Every figure below is a schematic figure from ngspice on the transistor leaves; no figure is from
-the model or from an extracted layout yet. The figures are from `.ci/run` on a clean clone of the
-commit "Loop bench: offset trim from the span of locked codes" (2026-12-20), which ran every bench
-at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) and ended in
-SIGNOFF OPEN. Rows marked open are in signoff/pending.
+Figures marked schematic are from ngspice on the transistor leaves, and figures marked model are
+from the phase-domain model fitted at that corner to the model bench's block runs. No figure is from
+an extracted layout yet. Every figure below is from `.ci/run` on a clean clone of commit 94c00b7
+("Bench library: one least-squares parabola ...", 2026-12-21), which ran every bench at typ (tt,
+1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN and took
+127.6 CPU-minutes (40 minutes on 8 cores). Rows marked open are in signoff/pending.
 
-| row | figure | limit | typ / slow / fast | run |
+| row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
-| band_low, band_high | VCO range, band 0 at 0.3 V to band 15 at 0.9 V | 6.24 to 6.56 GHz covered | 5.864-6.867 / 5.655-6.634 / 6.072-7.085 GHz | vco bench |
-| band_overlap | least overlap of adjacent bands | at least 45 % | 204 / 152 / 284 % | vco bench |
-| band_reach | reach beyond half a step and a count | at least 0 MHz | 9.7 / 4.9 / 21.3 MHz | vco bench |
-| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 5.961-6.815 / 5.732-6.590 / 6.188-7.018 GHz | vco bench |
-| lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.991 / 0.902 / 1.007 V | vco bench |
-| lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.913-0.917 / 0.807-0.817 / 1.006-1.010 V | vco bench |
-| ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 4.25 / 3.00 / 4.75 % | ilfd bench (slow: coil Q 10 and 12) |
-| ilfd_tracking | least lock margin away from the trim point | at least 1 % | 4.0 / 3.0 / 4.5 % | ilfd bench |
-| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.84 / 1.58 / 2.14 mW | ilfd bench |
-| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 41.1 / 48.5 / 40.3 ps | pump bench, 10 seeds a corner |
-| pump_release | release disturbance | at most 50 ps | 4.3 / 3.8 / 4.7 ps | pump bench, 10 seeds a corner |
-| lock_typical, lock_corners | cycles to settle within 25 ps | at most 40 | 10 / 8 / 10 | loop bench |
-| count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench |
-| power | whole IP in lock, buffer included | at most 36 mW | 13.4 mW at typ (13.6 / 14.0 at slow / fast) | loop bench |
-| (open) | CPU of the loop bench, three corners at once in CI | 30 minutes a corner | 1802 / 1729 / 1861 s | loop bench |
-| drift_reach (open) | reach left after -40 to 125 C with the band held | at least 0 MHz | -103 / -43 / -144 MHz | drift bench |
-| jitter, phase_margin, cold_start, ref_spur, model_agreement (open) | | | not built yet | model |
+| band_low, band_high | VCO range, band 0 at 0.3 V to band 15 at 0.9 V | 6.24 to 6.56 GHz covered | 5.910-7.105 / 5.732-6.940 / 6.070-7.238 GHz | vco bench, schematic |
+| band_overlap | least overlap of adjacent bands | at least 45 % | 441 / 373 / 507 % | vco bench, schematic |
+| band_reach | reach beyond half a step and a count | at least 0 MHz | 102.7 / 85.2 / 113.3 MHz | vco bench, schematic |
+| band_reach_cold, lo_swing_cold | reach and LO swing at ss, 1.14 V, -40 C | at least 0 MHz, 0.6 V pp | 95.3 MHz, 0.88 V (slow at -40 C) | vco bench, schematic |
+| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 6.038-6.928 / 5.842-6.767 / 6.208-7.054 GHz | vco bench, schematic |
+| (no row) | local Kvco in a band, 0.3 to 0.9 V | 1.3 to 1 (plan) | 497-701 MHz/V, 1.22 / 418-667, 1.27 / 534-735, 1.23 | vco bench, schematic |
+| lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.990 / 0.661 / 1.104 V | vco bench, schematic |
+| lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.916-0.919 / 0.864-0.870 / 0.973-0.976 V | vco bench, schematic |
+| drift_reach | reach left after -40 to 125 C with the band held | at least 0 MHz | 65.1 / 52.4 / 69.7 MHz | drift bench, schematic |
+| bias_flat | bias current over -40 to 125 C | at most 3 % | 1.04 / 1.68 / 1.81 % | bias bench, schematic |
+| ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 4.5 / 2.75 and 3.0 (coil Q 10 and 12) / 5.0 % | ilfd bench, schematic |
+| ilfd_tracking | least lock margin away from the trim point | at least 1 % | 4.0 / 2.0 / 4.5 % | ilfd bench, schematic |
+| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.90 / 1.38 / 2.44 mW | ilfd bench, schematic |
+| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 22.1 / 19.9 / 28.4 ps | pump bench, schematic, 10 seeds a corner |
+| pump_release | release disturbance | at most 50 ps | 7.4 / 7.9 / 8.4 ps | pump bench, schematic, 10 seeds a corner |
+| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 66.2 / 62.3 / 69.2 deg | model bench, model |
+| loop_bandwidth (stretch) | unity-gain frequency at 6.4 GHz and 0.6 V | about 4 MHz (plan) | 3.84 / 3.86 / 3.33 MHz | model bench, model |
+| ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -70.5 / -73.2 / -73.3 dBc | model bench, model |
+| lock_typical, lock_corners | cycles to settle within 25 ps | at most 40 | 15 / 15 / 17 | loop bench, schematic (slow and fast: settling run) |
+| count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench, schematic (slow and fast: ten cycles) |
+| correction_corners | correction of the right sign | 1 | - / 1 / 1 | loop bench, schematic (ten cycles) |
+| model_agreement | largest gap of model and transistors on the step | at most 20 % | 7.1 / 8.4 / 7.7 % | loop bench, model against schematic |
+| power | whole IP in lock, buffer included | at most 36 mW | 12.6 mW at typ | loop bench, schematic |
+| jitter, cold_start (open) | | | not built yet | model |
 
-The loop locks at every corner from a 224 ps start error, with the detector's settled error at
--14.9 / -20.2 / -10.3 ps (fb ahead of ref). doc/plots/lock_transient.png is a typical run of
-`make loop-typ` and doc/plots/tuning_curves.png a typical run of `make tuning-typ`, both of
-2026-12-20.
+The pump code is 1 in every band (model/icp_table.txt). The loop settles at -6.8 ps at typ
+(whole loop) and at -20.3 and -1.9 ps at slow and fast (settling runs), within 10 ps of the pump
+bench at the same control voltage (pump notes). In the CI run the loop bench took 1704, 478 and
+493 CPU-seconds at typ, slow and fast, the ilfd bench 1672 in its five runs, the pump bench 735 in
+its thirty, the model bench 616, the vco bench 464, the drift bench 229 and the bias bench 22.
+doc/plots/lock_transient.png is the typ run of the loop bench with the model beside it, and
+doc/plots/tuning_curves.png the run of `make tuning-typ` on the same commit.
 
 ## Running it
 
-The project needs ngspice 45, xschem, Tcl 8.6, Python 3 with matplotlib, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of signoff/hokan_lo.toml. Only
-a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, which is not a sign-off.
+The project needs ngspice 45, xschem, Tcl 8.6, Python 3 with the packages of requirements.txt
+(numpy, scipy, python-control and matplotlib), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off tool that judges every row of signoff/hokan_lo.toml. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list, which is not a sign-off.
 
 | command | what it does |
 |---|---|
-| `make loop-typ` | netlists the leaves, runs the transistor loop at the typical corner (`signoff sim signoff/hokan_lo.toml loop --corner typ`, about 24 CPU-minutes) and writes doc/plots/lock_transient.png |
-| `make tuning-typ` | runs the vco bench at the typical corner and writes doc/plots/tuning_curves.png |
-| `make test` | netlists the leaves and runs the tests of the measurements (`tclsh tests/all.tcl`, ends with `N passed, N failed`) |
-| `make signoff` | `signoff run signoff/hokan_lo.toml`, every bench at every corner |
+| `make test` | netlists the leaves and runs the tests of the measurements (`tclsh tests/all.tcl`, ends with `N passed, N failed`) and of the model (`make test-model`, Python unittest) |
+| `make signoff` | `signoff run signoff/hokan_lo.toml`, every bench at every corner, with the planted faults |
+| `signoff sim signoff/hokan_lo.toml BENCH --corner slow` | one bench at one corner; `--at temp=-40` (one value a `--at`, repeated for more) runs a crossing |
+| `make loop-typ` | the loop bench at typ (about 21 CPU-minutes) and doc/plots/lock_transient.png |
+| `make tuning-typ` | the vco bench at typ and doc/plots/tuning_curves.png |
+| `python3 -m model figures PLANT` | phase margin, bandwidth, spur and ILFD corner from a plant file that the model bench wrote |
+| `python3 -m model step PLANT ...` | the stepped loop from a phase step, as the loop bench runs it |
+| `python3 -m model table PLANT... --target G --out model/icp_table.txt` | refits the pump-code table by band |
 
-.ci/run installs what it needs, runs `make test`, then `signoff run` on every configuration in
-signoff/, and prints signoff/pending.
+The loop bench runs the model bench's block runs, then the whole transistor loop at typ. At slow
+and fast the specification's two runs stand in for it, because the whole loop takes over 20
+CPU-minutes a corner: a settling run with a behavioural oscillator and dividers fitted to that
+corner's block runs, and ten reference cycles on transistors alone started in lock. Each printed
+figure names its run.
+
+.ci/run installs what it needs (apt packages and requirements.txt), runs `make test`, then
+`signoff run` on every configuration in signoff/, and prints the CPU of each stage and each bench,
+the total CPU-minutes of the run, and signoff/pending.
 
 ## Layout of the repository
 
@@ -78,7 +107,8 @@ signoff/, and prints signoff/pending.
 | xschem/ | leaf schematics, one block a file |
 | spice/ | coils, pll_core.spice |
 | bench/ | the bench script (`tclsh bench/run.tcl BENCH`) and its parts |
+| model/ | the phase-domain model, one module a block, and the pump-code table |
 | scripts/ | netlisting and plotting |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | design review, block notes, plots |
-| tests/ | measurement tests, tests/cases/ for inputs written here |
+| tests/ | measurement and model tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
