@@ -36,7 +36,6 @@ namespace eval ilfd {
     variable ilfd_kick 0.5e-3
     variable horizon 2e-6
     variable session
-    variable sequence 0
 }
 
 # bits of a code, most significant first
@@ -75,21 +74,13 @@ xib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xib_amp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"
 }
 
-# divider under test, its coil and its load on outp: the first tspc stage, or where no session
-# reads the divided clock, a cap_cmim of the charge that the stage's clock input draws (14 fF at
-# typ, clk_cap_ff of the tspc bench), since outp sees only that gate load in the loop
-proc ilfd::divider {load} {
-    set text "vilfd vdd vdd_ilfd 0
+# divider under test, its coil and the first tspc stage, its load in the loop
+proc ilfd::divider {} {
+    return "vilfd vdd vdd_ilfd 0
 xilfd vdd_ilfd 0 itankp itankn inj injb vctrl band3 band2 band1 band0
 + offset4 offset3 offset2 offset1 offset0 ib_ilfd vdd outp outn ilfd_core
 xcoil_ilfd itankp itankn vdd_ilfd coil_ilfd
-"
-    switch -- $load {
-        tspc {append text "xdiv vdd 0 outp div divb tspc_div2"}
-        cap {append text "xclock outp 0 cap_cmim w=3u l=3u m=1"}
-        default {error "no divider load $load"}
-    }
-    return $text
+xdiv vdd 0 outp div divb tspc_div2"
 }
 
 # a kick starts the ilfd at once instead of after 3 ns of growth from rest
@@ -125,7 +116,7 @@ xload_p lo_p 0 cap_cmim w=10u l=10u m=1
 xload_n lo_n 0 cap_cmim w=10u l=10u m=1
 vinj tankp inj 0
 vinjb tankn injb 0
-[divider cap]
+[divider]
 [input_sources $band $code $control]
 * start-up kick, since ngspice devices are silent
 ikick tankp tankn pulse(0 $kick 10p 10p 10p 50p)
@@ -135,7 +126,7 @@ ikick tankp tankn pulse(0 $kick 10p 10p 10p 50p)
 }
 
 # ilfd under antiphase sines behind the vco tank's impedance at resonance
-proc ilfd::ilfd_deck {title frequency amplitude band code control load} {
+proc ilfd::ilfd_deck {title frequency amplitude band code control} {
     variable source_ohms
     set vdd [hokan::need_env SIGNOFF_VDD]
     set text [hokan::head "* $title" spice/coil.spice spice/coil_ilfd.spice]
@@ -148,7 +139,7 @@ vtank_p tank_p 0 dc $vdd sin($vdd $amplitude $frequency 0 0 0)
 vtank_n tank_n 0 dc $vdd sin($vdd $amplitude $frequency 0 0 180)
 rtank_p tank_p inj $source_ohms
 rtank_n tank_n injb $source_ohms
-[divider $load]
+[divider]
 [divider_kick]
 [input_sources $band $code $control]
 .end
@@ -161,21 +152,7 @@ rtank_n tank_n injb $source_ohms
 
 proc ilfd::session_open {name text step saved band code} {
     variable session
-    set dir [hokan::workdir]
-    set deck [file join $dir $name.spice]
-    set fh [open $deck w]
-    puts $fh $text
-    close $fh
-    set here [pwd]
-    cd $dir
-    set status [catch {open [list |ngspice -p $deck 2>@1] r+} channel]
-    cd $here
-    if {$status} {
-        error "ngspice $name did not start: $channel"
-    }
-    fconfigure $channel -buffering line
-    set session($name,channel) $channel
-    set session($name,log) [open [file join $dir $name.log] w]
+    lassign [hokan::session_start $name $text] session($name,channel) session($name,log)
     set session($name,step) $step
     set session($name,time) 0.0
     set session($name,index) 0
@@ -192,31 +169,8 @@ proc ilfd::session_open {name text step saved band code} {
 # one command and its output; any error that ngspice reports stops the bench
 proc ilfd::session_command {name text} {
     variable session
-    variable sequence
-    incr sequence
-    set channel $session($name,channel)
-    set log $session($name,log)
-    set mark "@@done$sequence"
-    puts $channel $text
-    puts $channel "echo $mark"
-    set output {}
-    while {1} {
-        if {[gets $channel line] < 0} {
-            flush $log
-            error "ngspice $name ended during \"$text\"; see [file join [hokan::workdir] $name.log]"
-        }
-        puts $log $line
-        if {$line eq $mark} {
-            break
-        }
-        lappend output $line
-    }
-    set bad [lsearch -all -inline -regexp $output {(?i)error|fatal|timestep too small|aborted|too few|no such|not found|unknown}]
-    if {[llength $bad]} {
-        flush $log
-        error "ngspice $name failed on \"$text\" ([string trim [lindex $bad 0]]); see [file join [hokan::workdir] $name.log]"
-    }
-    return $output
+    hokan::session_send $name $session($name,channel) $session($name,log) $text \
+        {(?i)error|fatal|timestep too small|aborted|too few|no such|not found|unknown}
 }
 
 proc ilfd::session_value {name expression} {
@@ -509,15 +463,6 @@ proc ilfd::window_measure {data frequency} {
         dict set result current [measure::average $times [dict get $data current] [dict get $result first] [dict get $result last]]
     }
     return $result
-}
-
-# lock state of a window that holds outp alone
-proc ilfd::lock_measure {data frequency} {
-    if {![dict exists $data outp]} {
-        error "the window has no outp"
-    }
-    set times [dict get $data time]
-    return [window_state $times [dict get $data outp] $frequency [lindex $times 0] [lindex $times end]]
 }
 
 # the count a window of W logic cycles holds: both edges of fb/2, so 2W in lock
@@ -835,22 +780,15 @@ proc ilfd::ilfd_window {name settle frequency} {
     return [window_read $name $from $frequency]
 }
 
-# the window from a mark to now: with the tspc load, lock, divider count and current; with
-# the cap load, lock alone
+# lock, divider count and current of the window from a mark to now
 proc ilfd::window_read {name from frequency} {
-    variable session
-    if {$session($name,load) eq "tspc"} {
-        return [window_measure [session_window $name $from {v(outp) outp v(div) div i(vilfd) current}] $frequency]
-    }
-    return [lock_measure [session_window $name $from {v(outp) outp}] $frequency]
+    return [window_measure [session_window $name $from {v(outp) outp v(div) div i(vilfd) current}] $frequency]
 }
 
-proc ilfd::ilfd_open {name frequency amplitude band code control highest load} {
+proc ilfd::ilfd_open {name frequency amplitude band code control highest} {
     variable session
-    set text [ilfd_deck "ilfd bench $name" $frequency $amplitude $band $code $control $load]
-    set saved [dict get {tspc "v(outp) v(div) i(vilfd)" cap "v(outp)"} $load]
-    session_open $name $text [time_step $highest] $saved $band $code
-    set session($name,load) $load
+    set text [ilfd_deck "ilfd bench $name" $frequency $amplitude $band $code $control]
+    session_open $name $text [time_step $highest] "v(outp) v(div) i(vilfd)" $band $code
     set session($name,frequency) $frequency
     set session($name,phase) 0.0
     set session($name,amplitude) $amplitude
@@ -1012,7 +950,7 @@ proc ilfd::measure_all {} {
     puts "amplitude_v = [format %.3f $amplitude]"
 
     # offset trim as the sequencer runs it
-    ilfd_open trim $ftrim $amplitude $trim_band 0 $trim_control [expr {$ftrim * (1 + $span)}] tspc
+    ilfd_open trim $ftrim $amplitude $trim_band 0 $trim_control [expr {$ftrim * (1 + $span)}]
     set trimmed [calibrate [list ilfd::trim_window $ftrim]]
     set holes [dict get $trimmed holes]
     puts stderr "visited: [lmap visit [dict get $trimmed visits] {list [dict get $visit code] [dict get $visit count] [dict get $visit locked]}]"
@@ -1063,7 +1001,7 @@ proc ilfd::measure_all {} {
     close_logged vco
     set highest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 2}]]
     lassign [lindex $points 0] band control frequency
-    ilfd_open track $frequency $amplitude $band $centre $control [expr {$highest * (1 + $span)}] cap
+    ilfd_open track $frequency $amplitude $band $centre $control [expr {$highest * (1 + $span)}]
     session_run track [expr {$kick_settle + $point_settle}]
     set track_point 0
     set probe_state(track) [dict create centre $frequency side 0 step 0 locked 1]

@@ -86,18 +86,8 @@ proc loop::blocks {} {
     lassign [model::ilfd_figures $target $lock_low $lock_high] half_range detuning
 
     dict set filter c3_f $c3
-    set plant [dict create corner [hokan::corner] fref_hz $fref divide $ratio filter $filter \
-        vco [dict create bands [dict create $band [dict create vctrl_v $levels freq_hz $frequencies]]] \
-        pump [dict create code $code vcp_v $model::controls phase_s [dict get $sweeps phase_s] \
-            charge_c [dict get $sweeps charge_c] codes {0 1 2 3 4 5 6 7} current_a $currents] \
-        icp_table $table \
-        ilfd [dict create band $band code $offset input_hz $target lock_low_hz $lock_low lock_high_hz $lock_high] \
-        ripple [dict create vctrl_v $vctrl fundamental_v $ripple] \
-        operating_point [dict create band $band vctrl_v $vctrl]]
-    set path [file join [hokan::workdir] plant.json]
-    set fh [open $path w]
-    puts $fh [model::plant_text $plant]
-    close $fh
+    set path [model::write_plant $fref $ratio $filter $levels [dict create $band $frequencies] $code $sweeps \
+        $currents $table $band $offset $target $lock_low $lock_high $vctrl $ripple]
 
     return [dict create plant $path band $band vctrl $vctrl offset $offset code $code c3 $c3 \
         levels $levels frequencies $frequencies zero $zero \

@@ -82,7 +82,6 @@ namespace eval model {
     variable ilfd_kick 1e-3
     variable oscillator_nodeset ""
     variable sessions [dict create]
-    variable session_marks 0
     variable ilfd {}
     variable cpu {}
 }
@@ -371,14 +370,20 @@ wrdata $data v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)
 .end"
 }
 
-# .nodeset lines from the node voltages that ngspice's wrnodev wrote
-proc model::nodeset_lines {path} {
+# the lines of a file that the bench needs
+proc model::file_lines {path what} {
     if {![file exists $path]} {
-        error "no operating point file $path"
+        error "no $what $path"
     }
     set fh [open $path]
     set lines [split [read $fh] \n]
     close $fh
+    return $lines
+}
+
+# .nodeset lines from the node voltages that ngspice's wrnodev wrote
+proc model::nodeset_lines {path} {
+    set lines [file_lines $path "operating point file"]
     set result {}
     foreach line $lines {
         set line [string trim $line]
@@ -1721,21 +1726,8 @@ proc model::edge_run {band vctrl source frequency code name first} {
 
 proc model::session_open {name text} {
     variable sessions
-    set dir [hokan::workdir]
-    set deck [file join $dir $name.spice]
-    set fh [open $deck w]
-    puts $fh $text
-    close $fh
-    set here [pwd]
-    cd $dir
-    set status [catch {open [list |ngspice -p $deck 2>@1] r+} channel]
-    cd $here
-    if {$status} {
-        error "ngspice $name did not start: $channel"
-    }
-    fconfigure $channel -buffering line
-    dict set sessions $name [dict create channel $channel log [open [file join $dir $name.log] w] \
-        time 0.0 index 0 running 0]
+    lassign [hokan::session_start $name $text] channel log
+    dict set sessions $name [dict create channel $channel log $log time 0.0 index 0 running 0]
     session_command $name "set num_threads=1"
     session_command $name "set wr_singlescale"
     session_command $name "set wr_vecnames"
@@ -1745,31 +1737,8 @@ proc model::session_open {name text} {
 # stops the bench
 proc model::session_command {name text} {
     variable sessions
-    variable session_marks
-    incr session_marks
-    set channel [dict get $sessions $name channel]
-    set log [dict get $sessions $name log]
-    set mark "@@done$session_marks"
-    puts $channel $text
-    puts $channel "echo $mark"
-    set output {}
-    while {1} {
-        if {[gets $channel line] < 0} {
-            flush $log
-            error "ngspice $name ended during \"$text\"; see [file join [hokan::workdir] $name.log]"
-        }
-        puts $log $line
-        if {$line eq $mark} {
-            break
-        }
-        lappend output $line
-    }
-    set bad [lsearch -all -inline -regexp $output {(?i)error|fatal|timestep too small|aborted|no such|not found|unknown}]
-    if {[llength $bad]} {
-        flush $log
-        error "ngspice $name failed on \"$text\" ([string trim [lindex $bad 0]]); see [file join [hokan::workdir] $name.log]"
-    }
-    return $output
+    hokan::session_send $name [dict get $sessions $name channel] [dict get $sessions $name log] $text \
+        {(?i)error|fatal|timestep too small|aborted|no such|not found|unknown}
 }
 
 proc model::session_value {name expression} {
@@ -2244,12 +2213,7 @@ proc model::held_currents {path controls} {
 
 # the controller's pump code for each band: "band code" lines, one a band, and comments
 proc model::read_icp_table {path} {
-    if {![file exists $path]} {
-        error "no icp table $path"
-    }
-    set fh [open $path]
-    set lines [split [read $fh] \n]
-    close $fh
+    set lines [file_lines $path "icp table"]
     set table [dict create]
     set number 0
     foreach line $lines {
@@ -2277,6 +2241,29 @@ proc model::read_icp_table {path} {
         }
     }
     return $table
+}
+
+# the plant file in the run's folder, from the block runs at the operating band and vctrl;
+# frequencies holds a tuning curve over levels for each measured band
+proc model::write_plant {fref divide filter levels frequencies code sweeps currents table band ilfd_code target lock_low lock_high vctrl ripple} {
+    variable controls
+    set vco_bands [dict create]
+    dict for {measured curve} $frequencies {
+        dict set vco_bands $measured [dict create vctrl_v $levels freq_hz $curve]
+    }
+    set plant [dict create corner [hokan::corner] fref_hz $fref divide $divide filter $filter \
+        vco [dict create bands $vco_bands] \
+        pump [dict create code $code vcp_v $controls phase_s [dict get $sweeps phase_s] \
+            charge_c [dict get $sweeps charge_c] codes {0 1 2 3 4 5 6 7} current_a $currents] \
+        icp_table $table \
+        ilfd [dict create band $band code $ilfd_code input_hz $target lock_low_hz $lock_low lock_high_hz $lock_high] \
+        ripple [dict create vctrl_v $vctrl fundamental_v $ripple] \
+        operating_point [dict create band $band vctrl_v $vctrl]]
+    set path [file join [hokan::workdir] plant.json]
+    set fh [open $path w]
+    puts $fh [plant_text $plant]
+    close $fh
+    return $path
 }
 
 proc model::json_real {value} {
@@ -2556,23 +2543,9 @@ proc model::main {} {
     lassign [ilfd_figures $target $lock_low $lock_high] half_range detuning
 
     # plant and model
-    set vco_bands [dict create]
-    dict for {band curve} $frequencies {
-        dict set vco_bands $band [dict create vctrl_v $levels freq_hz $curve]
-    }
     dict set filter c3_f $c3
-    set plant [dict create corner [hokan::corner] fref_hz $fref divide $divide filter $filter \
-        vco [dict create bands $vco_bands] \
-        pump [dict create code $code vcp_v $controls phase_s [dict get $sweeps phase_s] \
-            charge_c [dict get $sweeps charge_c] codes {0 1 2 3 4 5 6 7} current_a $currents] \
-        icp_table $icp_table \
-        ilfd [dict create band $operating code $ilfd_code input_hz $target lock_low_hz $lock_low lock_high_hz $lock_high] \
-        ripple [dict create vctrl_v $vctrl fundamental_v $fundamental] \
-        operating_point [dict create band $operating vctrl_v $vctrl]]
-    set plant_path [file join [hokan::workdir] plant.json]
-    set fh [open $plant_path w]
-    puts $fh [plant_text $plant]
-    close $fh
+    set plant_path [write_plant $fref $divide $filter $levels $frequencies $code $sweeps $currents \
+        $icp_table $operating $ilfd_code $target $lock_low $lock_high $vctrl $fundamental]
     set figures [part model {run_model $plant_path}]
 
     dict for {name value} $figures {

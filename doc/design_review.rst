@@ -309,9 +309,9 @@ signoff/pending until then.
        with about 40 degrees where the gain is steepest.
      - critical
      - A two-half varactor holds the local Kvco within 1.22, 1.27 and 1.23 to 1 over 0.3 to 0.9 V
-       in every band at typ, slow and fast (vco bench). The pump's range moved down to a charge
+       in every band at typ, slow and fast (vco bench, CI run of commit 94c00b7). The pump's range moved down to a charge
        slope of 0.18 to 0.60 mA, and the icp table is fitted by band to the measured slope and
-       Kvco at 150 mA MHz/V (model notes). With the table at code 1 in every band the model bench gives pm_deg of 66.2, 62.3 and 69.2 degrees and a bandwidth of 3.84, 3.86 and 3.33 MHz at typ, slow and fast (signoff sim, commit 6873a92), and the loop locks in 15, 15 and 17 cycles (loop bench, commit a11eed9).
+       Kvco at 120 mA MHz/V, because the plan's 150 picks code 2 and a bandwidth of 4.8 MHz at typ where 120 picks code 1 and about 4 MHz (model notes). With the table at code 1 in every band the model bench gives pm_deg of 66.2, 62.3 and 69.2 degrees and a bandwidth of 3.84, 3.86 and 3.33 MHz at typ, slow and fast (signoff sim, commit 6873a92), and the loop locks in 15, 15 and 17 cycles (loop bench, commit a11eed9).
      - model bench pm_deg over every band and control voltage at every corner (row
        phase_margin), bandwidth_mhz (stretch row loop_bandwidth); loop bench at every corner.
    * - F2
@@ -319,7 +319,7 @@ signoff/pending until then.
        a detector that the loop does not have (1.5 ps of margin at slow).
      - major
      - The pump's amplifier holds the dummy node at vcp through the up source, within 11 mV
-       (23 mV with mismatch), which departs from a separate buffer (see the departures below).
+       (23 mV with mismatch, pump bench, pump notes), which departs from a separate buffer (see the departures below).
        The pump bench drives fb from a tspc_div2 stage loaded as in the loop. The worst of ten
        seeds is 25.7, 21.4 and 35.9 ps at typ, slow and fast, at least 14 ps inside the limit.
        With C2 at 0.2 pF the bench reads 21.6, 18.8 and 26.4 ps (signoff sim, commit 30279c8 with C2 at 0.8 pF) and 22.1 ps at typ (commit 2ae782c). The loop settles within 1.6, 4.8 and 8.7 ps of this bench at the same vctrl and code (pump and loop notes).
@@ -345,7 +345,7 @@ signoff/pending until then.
      - major
      - The offset bank is made monotonic to one code at every corner.
      - ilfd bench plateau_holes, printed at every corner (0 at typ, slow and fast with the
-       present varactor); the bank's repair is *later*, with the ILFD layout
+       present varactor, CI run of commit 94c00b7); the bank's repair is *later*, with the ILFD layout
        (signoff/pending, ilfd_offset_carry).
    * - F6
      - At ss, 1.14 V and -40 C the ILFD's buffer does not clock the TSPC divider.
@@ -357,7 +357,7 @@ signoff/pending until then.
        1.14 V, 125 C its varactors went into inversion at 0.9 V.
      - major
      - The flat bias current and the new varactor mend the cold crossing: reach margin 95 MHz
-       and LO swing 0.88 V (vco bench, slow at -40 C). The hot crossing is not mended: the tank
+       and LO swing 0.88 V (vco bench, slow at -40 C, CI run of commit 94c00b7). The hot crossing is not mended: the tank
        troughs sit 0.25 V below vctrl at 0.9 V, where the PMOS half inverts 0.10 V below it.
        An amplitude loop or an all-NMOS segmented varactor would mend it (VCO notes).
      - vco bench rows band_reach_cold and lo_swing_cold; the hot crossing stands in
@@ -367,7 +367,7 @@ signoff/pending until then.
        -103 / -43 / -144 MHz of reach, half of it from bias_gen's current.
      - major
      - bias_gen sums a rising and a falling current and stays within 1.9 % over temperature at
-       every corner (bias bench, row bias_flat). The drift now leaves 65 / 52 / 70 MHz of reach.
+       every corner (bias bench, row bias_flat). The drift now leaves 65 / 52 / 70 MHz of reach (drift bench, CI run of commit 94c00b7).
      - drift bench (row drift_reach); bias bench (row bias_flat).
    * - F9
      - The ilfd bench injects a sine where the loop injects from the VCO, and at slow the two

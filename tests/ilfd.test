@@ -150,66 +150,11 @@ test ilfd-window-no-divider {a window without the divider's output fails} -body 
     }
 } -returnCodes error -match glob -result {*div*}
 
-# a window of outp alone, as a session with the cap load reads it
-test ilfd-lock-measure-locked {outp at half of 6.4 GHz alone is locked at 3.2 GHz} -body {
-    with_vdd {
-        set period [expr {2 / 6.4e9}]
-        set data [dict remove [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9] div current]
-        set result [ilfd::lock_measure $data 6.4e9]
-        list [dict get $result locked] [format %.4f [expr {[dict get $result output] / 1e9}]]
-    }
-} -result {1 3.2000}
-
-test ilfd-lock-measure-fast {outp 0.5 % fast alone slips 0.07 cycle over 14 periods and is not locked} -body {
-    with_vdd {
-        set period [expr {2 / 6.4e9 / 1.005}]
-        set data [dict remove [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9] div current]
-        set result [ilfd::lock_measure $data 6.4e9]
-        list [dict get $result locked] [ilfd::drift_text $result]
-    }
-} -result {0 -0.070}
-
-test ilfd-lock-measure-slow {outp 0.5 % slow alone drifts the other way} -body {
-    with_vdd {
-        set period [expr {2 / 6.4e9 / 0.995}]
-        set data [dict remove [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3 0.9e-9] div current]
-        ilfd::drift_text [ilfd::lock_measure $data 6.4e9]
-    }
-} -result {+0.070}
-
-test ilfd-lock-measure-few {outp with six edges alone is not locked} -body {
-    with_vdd {
-        set period [expr {2 / 6.4e9}]
-        set data [dict remove [window_data [edge_train $period 6] $period 6.9e-9 1.5e-3 0.9e-9] div current]
-        set result [ilfd::lock_measure $data 6.4e9]
-        list [dict get $result locked] [ilfd::drift_text $result]
-    }
-} -result {0 {none, 6 output edges}}
-
-test ilfd-lock-measure-missing {a window without outp fails} -body {
-    with_vdd {
-        set period [expr {2 / 6.4e9}]
-        ilfd::lock_measure [dict remove [window_data [edge_train $period 19] $period 6.9e-9 1.5e-3] outp] 6.4e9
-    }
-} -returnCodes error -result {the window has no outp}
-
 # the load on outp
-test ilfd-load-tspc {the tspc load is the first divider and no capacitor} -body {
-    set text [ilfd::divider tspc]
+test ilfd-load-tspc {outp carries the first divider and no capacitor} -body {
+    set text [ilfd::divider]
     list [regexp {xdiv vdd 0 outp div divb tspc_div2} $text] [regexp {cap_cmim} $text]
 } -result {1 0}
-
-test ilfd-load-cap {the cap load has no divider and holds the divider's 14 fF clock input within 5 %} -body {
-    set text [ilfd::divider cap]
-    regexp {xclock outp 0 cap_cmim w=([0-9.]+)u l=([0-9.]+)u} $text - w l
-    # kit area and fringe densities, 1.5 fF/um2 and 0.04 fF/um
-    set farads [expr {1.5e-15 * $w * $l + 40e-18 * 2 * ($w + $l)}]
-    list [regexp {tspc_div2} $text] [expr {abs($farads / 14.3e-15 - 1) < 0.05}]
-} -result {0 1}
-
-test ilfd-load-unknown {a load that is neither fails} -body {
-    ilfd::divider nokit
-} -returnCodes error -result {no divider load nokit}
 
 test ilfd-window-file {a window file reads back under the short names} -body {
     set data [ilfd::read_window [file join $root tests cases ilfd_window.txt] {v(outp) outp v(div) div i(vilfd) current}]

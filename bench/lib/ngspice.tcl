@@ -2,6 +2,7 @@
 
 namespace eval hokan {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable session_marks 0
 }
 
 proc hokan::need_env {name} {
@@ -34,14 +35,20 @@ proc hokan::head {title args} {
     return [join $lines \n]
 }
 
-# write and run one deck, return its log
-proc hokan::run {name text} {
-    set dir [workdir]
-    set deck [file join $dir $name.spice]
-    set log [file join $dir $name.log]
+# a deck in the run's folder
+proc hokan::write_deck {name text} {
+    set deck [file join [workdir] $name.spice]
     set fh [open $deck w]
     puts $fh $text
     close $fh
+    return $deck
+}
+
+# write and run one deck, return its log
+proc hokan::run {name text} {
+    set dir [workdir]
+    set deck [write_deck $name $text]
+    set log [file join $dir $name.log]
     # ngspice writes its data files where it runs
     set here [pwd]
     cd $dir
@@ -184,3 +191,46 @@ proc hokan::keyed_table {path fields key} {
     return $table
 }
 
+# ngspice held open on a pipe in the run's folder, so that one transient can stop, take new
+# inputs and go on; returns the channel and the session's log
+proc hokan::session_start {name text} {
+    set dir [workdir]
+    set deck [write_deck $name $text]
+    set here [pwd]
+    cd $dir
+    set status [catch {open [list |ngspice -p $deck 2>@1] r+} channel]
+    cd $here
+    if {$status} {
+        error "ngspice $name did not start: $channel"
+    }
+    fconfigure $channel -buffering line
+    return [list $channel [open [file join $dir $name.log] w]]
+}
+
+# one command and its output, read up to an echoed mark; a line that matches bad (an
+# error that ngspice reports) fails the command
+proc hokan::session_send {name channel log text bad} {
+    variable session_marks
+    incr session_marks
+    set mark "@@done$session_marks"
+    puts $channel $text
+    puts $channel "echo $mark"
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            flush $log
+            error "ngspice $name ended during \"$text\"; see [file join [workdir] $name.log]"
+        }
+        puts $log $line
+        if {$line eq $mark} {
+            break
+        }
+        lappend output $line
+    }
+    set failed [lsearch -all -inline -regexp $output $bad]
+    if {[llength $failed]} {
+        flush $log
+        error "ngspice $name failed on \"$text\" ([string trim [lindex $failed 0]]); see [file join [workdir] $name.log]"
+    }
+    return $output
+}

@@ -146,12 +146,9 @@ Testbench
 
 The ``ilfd`` command bench runs with ilfd_core, vco_core, cml_buf, tspc_div2 and bias_gen, all
 schematic, with bias_gen feeding every ib pin. Code and band inputs are driven through 1 kOhm of
-rppd with 50 ps edges, and ``vctrl`` through 1 kOhm of rppd from a bench source. In the trim run
-``outp`` is loaded by a tspc_div2, whose output the count reads. The vco and track runs read only
-the tanks and ``outp``, so there ``outp`` is loaded by a 3 by 3 um cap_cmim (14 fF) in place of the
-stage. In the loop ``outp`` drives only the stage's clock input, which draws 14.3 fF at typ and
-13.7 fF at slow (``clk_cap_ff`` of the tspc bench). The cap_cmim is 12.6 to 15.3 fF over the
-corners, and the three inverters of the ILFD's buffer lie between that node and the tank.
+rppd with 50 ps edges, and ``vctrl`` through 1 kOhm of rppd from a bench source. In every run
+``outp`` is loaded by a tspc_div2, its next stage in the loop, and the trim run's count reads that
+stage's output.
 
 The bench keeps each ngspice run open on a pipe (``ngspice -p``) and stops the transient wherever it
 needs a decision. At a stop it writes the last window of the waveforms, reads it back, and then
@@ -169,7 +166,7 @@ with it, so the injection stays continuous. The bench makes three such runs.
      - content
    * - vco
      - vco_core with ``coil_vco``, its cml_buf with 150 fF cap_cmim loads and a whole ilfd_core on
-       its tank, ``outp`` on the 14 fF cap_cmim
+       its tank, ``outp`` on a tspc_div2
      - 2.9 ps (50 steps of 6.9 GHz)
      - the trim point, then the band search and the tracking points
    * - trim
@@ -177,8 +174,7 @@ with it, so the injection stays continuous. The bench makes three such runs.
      - 50 steps a period of ``f_trim`` plus 8 %, at most 3 ps
      - the offset trim, then the lock edges at the trimmed code
    * - track
-     - ilfd_core injected at the VCO's frequency at each tracking point, ``outp`` on the 14 fF
-       cap_cmim
+     - ilfd_core injected at the VCO's frequency at each tracking point, ``outp`` on a tspc_div2
      - 50 steps a period of the highest point plus 8 %, at most 3 ps
      - the tracking margin
 
@@ -392,12 +388,14 @@ iterations, so the cost of a run follows its number of devices times its simulat
 count (4.5 CPU-seconds a MOSFET against 0.7 an rppd in the loop deck) bias_gen is about a quarter
 of each ILFD run and the tspc_div2 about an eighth of the trim run.
 
-Three changes, at commit 3cf8921, shorten the runs without changing a figure.
+Three changes, at commit 3cf8921, shortened the runs without changing a figure. The first of them
+was later reverted (below), and the CPU figures of this section include it.
 
-- In the vco and track runs ``outp`` carries the 14 fF cap_cmim in place of the tspc_div2 (see
-  the testbench). The stage is 13 % of the run's devices by the weights above, and the track
-  run's cost per simulated nanosecond fell by 5 and 10 % in the pairs of runs made side by side
-  below.
+- In the vco and track runs ``outp`` carried a 14 fF cap_cmim in place of the tspc_div2, the
+  charge that the stage's clock input draws. The stage is 13 % of the run's devices by the weights
+  above, and the track run's cost per simulated nanosecond fell by 5 and 10 % in the pairs of runs
+  made side by side below. The stage was put back after the CI run of commit 94c00b7, because a
+  bench must load each block with its next stage, so this part of the saving is given up.
 - Each lock edge of step 3 starts at the plateau's estimate instead of two steps inside it. The
   estimate lay zero to three steps inside the edge at every corner, so the staircase saves up to
   two 7 ns steps a side. At fast the jump to the lower estimate (5.00 %) does not pull in, and the
@@ -467,7 +465,7 @@ that pair's.
 
 Every figure of the results table is the same as the bench at commit 5190c72 gave at typ, at slow
 with Q 10 and Q 12 and at fast, except ``f_trim_ghz`` at fast (6.6140 GHz against 6.6141). There
-the vco run's ILFD carries the cap_cmim in place of the tspc_div2, which moves the VCO by
+the vco run's ILFD carried the cap_cmim in place of the tspc_div2, which moved the VCO by
 0.0015 %.
 
 These were tried and not kept.

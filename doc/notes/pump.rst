@@ -246,6 +246,8 @@ the steepest bands use the coarsest step (1.36, codes 0 and 1). A geometric law 
 everywhere, but it needs a switched mirror ratio in front of the sink and a decoder, which cost
 devices and add a mismatch stage. Three binary segments switched in their drains give the linear law
 with no decoding.
+With the two-half varactor the local Kvco is 418 to 735 MHz/V, and the fitted table uses code 1 in
+every band at 120 mA MHz/V (model notes).
 
 .. list-table:: Idle up and down currents in mA (scratch dc deck, typ, bias_gen, detector idle, vcp held)
    :header-rows: 1
