@@ -34,7 +34,10 @@ from the phase-domain model fitted at that corner to the model bench's block run
 an extracted layout yet. Every figure below is from `.ci/run` on a clean clone of commit 94c00b7
 ("Bench library: one least-squares parabola ...", 2026-12-21), which ran every bench at typ (tt,
 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN and took
-127.6 CPU-minutes (40 minutes on 8 cores). Rows marked open are in signoff/pending.
+127.6 CPU-minutes (40 minutes on 8 cores). A second run on a clean clone of commit 61b2613, whose
+benches differ only in the ilfd bench's load on ``outp``, gave the same figures in 171.2
+CPU-minutes (51 minutes), because this virtual machine ran about 1.6 times slower then (the same
+bias bench deck took 7.5 and 12.8 CPU-seconds). Rows marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
@@ -65,9 +68,10 @@ an extracted layout yet. Every figure below is from `.ci/run` on a clean clone o
 
 The pump code is 1 in every band (model/icp_table.txt). The loop settles at -6.8 ps at typ
 (whole loop) and at -20.3 and -1.9 ps at slow and fast (settling runs), within 10 ps of the pump
-bench at the same control voltage (pump notes). In the CI run the loop bench took 1704, 478 and
-493 CPU-seconds at typ, slow and fast, the ilfd bench 1672 in its five runs, the pump bench 735 in
-its thirty, the model bench 616, the vco bench 464, the drift bench 229 and the bias bench 22.
+bench at the same control voltage (pump notes). In the first CI run the loop bench took 1704, 478
+and 493 CPU-seconds at typ, slow and fast, the ilfd bench 1672 in its five runs, the pump bench 735
+in its thirty, the model bench 616, the vco bench 464, the drift bench 229 and the bias bench 22;
+in the second the same benches took 2086, 706 and 730, 2423, 1121, 869, 653, 388 and 38.
 doc/plots/lock_transient.png is the typ run of the loop bench with the model beside it, and
 doc/plots/tuning_curves.png the run of `make tuning-typ` on the same commit.
 
