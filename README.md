@@ -35,9 +35,12 @@ an extracted layout yet. Every figure below is from `.ci/run` on a clean clone o
 ("Bench library: one least-squares parabola ...", 2026-12-21), which ran every bench at typ (tt,
 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN and took
 127.6 CPU-minutes (40 minutes on 8 cores). A second run on a clean clone of commit 61b2613, whose
-benches differ only in the ilfd bench's load on ``outp``, gave the same figures in 171.2
+benches differ only in the ilfd bench's load on `outp`, gave the same figures in 171.2
 CPU-minutes (51 minutes), because this virtual machine ran about 1.6 times slower then (the same
-bias bench deck took 7.5 and 12.8 CPU-seconds). Rows marked open are in signoff/pending.
+bias bench deck took 7.5 and 12.8 CPU-seconds). A third, of commit 34ec737, whose vco fault reruns
+one vco run instead of three, gave the same figures again in 158.5 CPU-minutes (47 minutes, bias
+deck 12.9 CPU-seconds). The total is therefore not held within 150 CPU-minutes on a slow day
+(signoff/pending, bench_cpu). Rows marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
