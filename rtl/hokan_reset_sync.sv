@@ -1,0 +1,17 @@
+module hokan_reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+    logic [1:0] stages;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stages <= 2'b00;
+        end else begin
+            stages <= {stages[0], 1'b1};
+        end
+    end
+
+    assign rst_sync_n = stages[1];
+endmodule
