@@ -3,7 +3,7 @@
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist test test-model signoff loop-typ tuning-typ clean
+.PHONY: all netlist test test-model signoff loop-typ tuning-typ logic-reset lint clean
 
 all: netlist
 
@@ -32,6 +32,16 @@ loop-typ: netlist
 tuning-typ: netlist
 	-signoff sim signoff/hokan_lo.toml vco --corner typ
 	python3 scripts/plot_tuning.py build/signoff/hokan_lo.sim.vco/spec/vco/typ/vco_table.txt typ doc/plots/tuning_curves.png
+
+# controller reset test in Icarus
+logic-reset:
+	tclsh scripts/logic_reset.tcl
+
+# controller lint, and synthesis in Yosys with no latch
+RTL := $(wildcard rtl/*.sv)
+lint:
+	verilator --lint-only -Wall --top-module hokan_ctrl $(RTL)
+	yosys -q -p 'read_slang $(RTL); synth -top hokan_ctrl; select -assert-none t:$$_DLATCH* t:$$dlatch*'
 
 clean:
 	rm -rf build
