@@ -45,7 +45,7 @@ module hokan_band_search #(
     assign half = (state == STEPS) && bit_index[1];
     assign window_log2 = half ? length_log2 - 1'b1 : length_log2;
     assign scaled = half ? {count, 1'b0} : {1'b0, count};
-    assign target = (WIDTH + 1)'(1) << (length_log2 + 1'b1);
+    assign target = (WIDTH + 1)'(1) << (5'(length_log2) + 5'd1);
 
     assign target_signed = (WIDTH + 3)'(target);
     assign below_signed = (WIDTH + 3)'(below);
@@ -88,6 +88,7 @@ module hokan_band_search #(
             end else begin
                 case (state)
                     IDLE: begin
+                        band <= 4'd8;
                         bit_index <= 2'd3;
                         kept <= '0;
                         below <= '0;

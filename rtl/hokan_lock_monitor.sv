@@ -27,6 +27,7 @@ module hokan_lock_monitor #(
     logic [6:0] clean;
     logic [2:0] error_run;
     logic busy;
+    logic count_seen;
     logic slip;
     logic error_loss;
     logic count_loss;
@@ -37,11 +38,11 @@ module hokan_lock_monitor #(
     // samples may still hold the level that fb_half had in reset.
     assign slip = closed && armed && (fb_level != reference);
     assign error_loss = locked && phase_err && (error_run == 3'(ERROR_RUN - 1));
-    assign target = WIDTH'(1) << (length_log2 + 1'b1);
+    assign target = WIDTH'(1) << (5'(length_log2) + 5'd1);
     assign distance = (count > target) ? count - target : target - count;
     assign count_loss = locked && busy && window_done && (distance >= WIDTH'(COUNT_LIMIT));
     assign loss = slip || error_loss || count_loss;
-    assign ready = closed && armed && !slip_seen && (clean == 7'(CLEAN_CYCLES));
+    assign ready = closed && armed && !slip_seen && !count_seen && (clean == 7'(CLEAN_CYCLES));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,6 +52,7 @@ module hokan_lock_monitor #(
             clean <= '0;
             error_run <= '0;
             slip_seen <= 1'b0;
+            count_seen <= 1'b0;
             busy <= 1'b0;
             window_start <= 1'b0;
         end else begin
@@ -61,6 +63,7 @@ module hokan_lock_monitor #(
                 clean <= '0;
                 error_run <= '0;
                 slip_seen <= 1'b0;
+                count_seen <= 1'b0;
                 busy <= 1'b0;
             end else if (!closed) begin
                 armed <= 1'b0;
@@ -91,6 +94,12 @@ module hokan_lock_monitor #(
                     error_run <= '0;
                 end else if (error_run != 3'(ERROR_RUN)) begin
                     error_run <= error_run + 1'b1;
+                end
+
+                // A count this far off with no slip means the level sampling aliases, so it
+                // holds lock low until the loop closes again, as a slip does.
+                if (count_loss) begin
+                    count_seen <= 1'b1;
                 end
 
                 // background windows while locked

@@ -140,6 +140,7 @@ module hokan_trim #(
             end else begin
                 case (state)
                     IDLE: begin
+                        code <= 5'd16;
                         index <= '0;
                         best_found <= 1'b0;
                         pass <= 1'b0;

@@ -21,6 +21,7 @@ module directed_plant (
     int settle_cycles = 150;
     bit reach_short = 1'b0;
     bit polarity = 1'b1;
+    bit double_rate = 1'b0;
     int error_cycles = 0;
 
     int closed_cycles;
@@ -62,7 +63,13 @@ module directed_plant (
             @(div_rst or pd_n);
         end else if (!preset && !reach_short) begin
             @(posedge clk_logic);
-            if (!div_rst && !preset) begin
+            if (!div_rst && !preset && double_rate) begin
+                // twice the rate, low at every logic edge, so only the count sees it
+                #(0.25e6 / reference_mhz) fb_half = 1'b1;
+                #(0.5e6 / reference_mhz) fb_half = 1'b0;
+                #(0.5e6 / reference_mhz) fb_half = 1'b1;
+                #(0.5e6 / reference_mhz) fb_half = 1'b0;
+            end else if (!div_rst && !preset) begin
                 #(0.5e6 / reference_mhz) fb_half = polarity;
                 #(1e6 / reference_mhz) fb_half = !polarity;
             end

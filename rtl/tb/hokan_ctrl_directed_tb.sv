@@ -282,6 +282,19 @@ module hokan_ctrl_directed_tb;
         wait_step(3'd6, 3'd6, 200, cycles);
         check("lock returns after a detector run", lock && cycles > 40);
 
+        // a count off by 4 or more with no slip
+        plant.double_rate = 1'b1;
+        repeat (600) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("count off loses lock", !lock && value[5] && !value[6]);
+        repeat (600) @(posedge clk_logic);
+        check("no lock after a count off", !lock);
+        plant.double_rate = 1'b0;
+        apb_write(4'd0, 8'd2 | 8'd4);
+        wait_step(3'd6, 3'd6, 2000, cycles);
+        apb_read(4'd12, value);
+        check("start clears the flags", lock && value == 8'h06 | 8'h08);
+
         // auto_recal
         apb_write(4'd0, 8'd2 | 8'd8);
         wait_step(3'd6, 3'd6, 2000, cycles);
