@@ -241,6 +241,7 @@ module hokan_ctrl_directed_tb;
         plant.reference_mhz = 195.0;
         calibrate(locked);
         read_data(3'd5, value);
+        $display("search cycles with the fifth window: %0d", step_cycles[3]);
         check("band below reach fails", cal_fail && value == 8'd4 && band == 4'd0 && preset);
         plant.band_low_ghz = 5.95;
         plant.reference_mhz = 200.0;

@@ -1,0 +1,403 @@
+Controller (hokan_ctrl)
+=======================
+
+Design
+------
+
+hokan_ctrl is synthesisable SystemVerilog in ``rtl/``. It runs on ``clk_logic``, which is the
+reference halved by a tspc_div2 stage on the falling reference edge (97.5 to 102.5 MHz). In lock
+every logic edge then sits a quarter of an fb/2 period (2.5 ns) from every ``fb_half`` edge, so the
+level of ``fb_half`` sampled on ``clk_logic`` holds still while the loop is locked.
+
+The feedback count has its own clock domain. Two counters are clocked by ``fb_half``, one on each
+edge, so a window of W logic cycles holds 2W counts when the loop sits on target. Each counter drives
+a register of its value in Gray code, and each Gray register crosses to ``clk_logic`` through a
+two-stage synchroniser. The logic domain converts both back to binary, adds them and keeps the sum
+in a register. Windows are gated from the logic domain: a window's count is the difference of two
+readings of that sum taken W cycles apart, so the count domain needs no control signal from the
+logic. The counters are 17 bits wide, enough for the longest window that the WINDOW register
+allows.
+
+``rst_n`` clears every flop at once. The logic domain leaves reset through a two-flop synchroniser
+on ``clk_logic``, and the count domain through its own on ``fb_half``. Because ``fb_half`` stops
+while ``div_rst`` holds the dividers, the count domain may stay in reset until the dividers first
+run, which costs nothing since every count is a difference.
+
+.. list-table:: Files
+   :header-rows: 1
+
+   * - module
+     - contents
+   * - hokan_ctrl
+     - top level, the window arbitration and the ``fb_half`` level synchroniser
+   * - hokan_sequencer
+     - modes, steps, the analog controls and the stored codes
+   * - hokan_trim
+     - offset trim
+   * - hokan_band_search
+     - band search
+   * - hokan_lock_monitor
+     - lock, slips and loss of lock
+   * - hokan_window
+     - count crossing, Gray to binary, window timer and settling time
+   * - hokan_edge_counter
+     - both-edge counters and Gray registers in the ``fb_half`` domain
+   * - hokan_registers
+     - APB register block
+   * - hokan_sync, hokan_reset_sync
+     - two-stage synchronisers for data and for reset release
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - clk_logic
+     - input
+     - ref/2 from the falling reference edge, clock of everything but the counters
+   * - rst_n
+     - input
+     - asynchronous assert, synchronous release inside
+   * - fb_half
+     - input
+     - fb/2, clock of the count domain
+   * - phase_err
+     - input
+     - lock_det flag, registered on ``clk_logic``
+   * - paddr[3:0], pwdata[7:0], pwrite, psel, penable
+     - input
+     - APB without wait states
+   * - prdata[7:0]
+     - output
+     - read data, valid in the access phase
+   * - pd_n
+     - output
+     - analog blocks on
+   * - preset
+     - output
+     - vcp and the C1 node tied to vref, detector held in reset
+   * - div_rst
+     - output
+     - reset of the four /16 flops and the fb/2 flop
+   * - band[3:0], offset[4:0], icp[2:0]
+     - output
+     - VCO and ILFD band, ILFD offset, pump code
+   * - lock, cal_fail
+     - output
+     - lock and calibration failure
+
+Every output is a flop except ``prdata``, which is a multiplexer of flops selected by ``paddr``.
+After reset the mode is power-down with ``pd_n`` 0, ``preset`` 1, ``div_rst`` 1, band 8, offset 16,
+icp 1 (the reset entry of band 8 in the table), ``lock`` 0 and ``cal_fail`` 0.
+
+Calibration sequence
+--------------------
+
+A write of mode 1, or a write of start with mode 1, runs the calibration below. Every code change
+in steps 2 and 3 is followed by a settling time of 8 logic cycles before the window opens, which is
+ten times the ILFD's re-lock time of about 8 ns after all five offset bits switch. The count path
+adds two to three cycles of latency, and both readings of a window carry the same latency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - action
+   * - 1 preset
+     - ``pd_n`` 1, ``preset`` 1, band 8, offset 16 and ``div_rst`` 1 for 32 cycles, after which
+       ``div_rst`` is released and the dividers run for the counts.
+   * - 2 offset trim
+     - The trim below runs at band 8 with vctrl held at vref.
+   * - 3 band search
+     - The search below runs with the offset held at the trimmed code.
+   * - 4 close
+     - The calibrated band and offset are stored, icp is loaded from the table entry of the band,
+       and ``div_rst`` is asserted. Four cycles later ``preset`` and ``div_rst`` are released on
+       the same edge.
+   * - 5 settle and lock wait
+     - The loop runs closed until the lock rule below is met.
+   * - 6 locked
+     - ``lock`` is asserted and the mode field reads 2.
+
+A failure sets ``cal_fail`` and the cause in READ_DATA, moves to step 7 and asserts ``div_rst``.
+``preset`` stays asserted and the mode field stays 1. After a failed trim the offset output holds
+the plateau centre, or 16 when there is no plateau. After a failed search the band output holds the
+end band. The stored codes are left as they were.
+
+With the use bit of OFFSET_OVR set, the trim is skipped and the override is the offset. With the use
+bit of BAND_OVR set, the search is skipped and the override is the band. The codes that reach step 4
+become the stored codes in either case.
+
+Offset trim
+~~~~~~~~~~~
+
+The trim counts one window of the trim length (64 cycles after reset) at codes 0, 4, 8 and so on up to
+28. The plateau is the longest run of consecutive visited codes whose counts all lie within 1 of
+each other, and of two equal runs the lower one is taken. Codes whose ILFD is locked all count the
+same, while unlocked codes four apart differ by about 2.6 counts at 64 cycles (2 % of 128 counts).
+For that reason the run must hold at least two visited codes, and the trim window must not be set
+below 64 cycles.
+
+Each edge of the run is then bisected between its last inside code and the next visited code
+outside it (code 32 stands outside the top). A code joins the plateau when its count lies within 1
+of every count already in it. Bisection takes two windows an edge, or none when the run starts at
+code 0. The centre is ``(low + high + 1) / 2``, and one more window at the centre confirms it when its
+count also joins the plateau.
+
+.. list-table:: Trim failures
+   :header-rows: 1
+
+   * - cause
+     - rule
+   * - 1 no plateau
+     - no two consecutive visited codes count within 1 of each other
+   * - 2 plateau under 6 codes
+     - ``high - low + 1`` is below 6
+   * - 3 plateau at code 0 or 31
+     - ``low`` is 0 or ``high`` is 31
+   * - 5 confirming window off
+     - the count at the centre does not join the plateau
+
+The causes are checked in that order, so a narrow plateau at an end reads cause 2. A plateau of 6 or
+7 codes that holds only one visited code reads cause 1. Every plateau of 8 codes or more, which is
+the specification's lock range of 2 % at 0.5 % a code, holds two visited codes. A confirming window
+that is off fails at once, and the centre's neighbours are not tried.
+
+Band search
+~~~~~~~~~~~
+
+The target is 2W counts for the search window W (256 cycles after reset). The search is binary on
+bits 3 to 0 and keeps a bit when the count of the trial band is at or below target, which gives the
+highest band that counts at or below target. Bits 3 and 2 are judged on windows of W/2, whose counts
+are doubled, and bits 1 and 0 on windows of W. The last band kept and the last band rejected then
+bracket the target, one band apart, and the band whose count lies nearer the target is taken (the
+lower one on a tie). Band 0 is never visited when every bit is rejected, and only then a fifth
+window of W counts it.
+
+The search fails with cause 4 when it ends at an end band with its count more than half a band step
+from target. At band 15 the step is the count of band 15 less that of band 14, and at band 0 it is the
+count of band 1 less that of band 0. Both come from windows of W.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - entry
+   * - 0 power-down
+     - ``pd_n`` 0, ``preset`` 1, ``div_rst`` 1, the stored codes on the outputs, registers kept
+   * - 1 calibrate
+     - the calibration sequence
+   * - 2 locked
+     - step 1 for 32 cycles on the stored codes, or the overrides whose use bits are set, then
+       steps 4 and 5, with ``div_rst`` held from step 1 to the release
+   * - 3 band hold
+     - the same entry as mode 2
+
+A write to CTRL is a mode write when its mode field differs from the present mode or its start bit
+is 1. A write of the same mode with start 0 changes only auto_recal, so auto_recal can be set during
+a calibration without aborting it. A mode write takes effect on the clock edge of the access phase.
+It clears ``cal_fail``, the fail cause and the loss-of-lock flag, drops ``lock``, asserts ``preset``
+and ``div_rst`` and enters the new mode with whole codes on the outputs (band 8 and offset 16 for a
+calibration, otherwise the stored codes or the overrides). A
+calibration in progress is abandoned in whatever step it is, and because every code is one register
+the outputs never carry part of a search. Codes reach the stored set only in step 4.
+
+Lock and loss of lock
+---------------------
+
+The lock monitor starts when the loop closes. It takes the synchronised ``fb_half`` level as its
+reference 6 cycles after the release, because the first samples may still hold the level that the
+fb/2 flop had in reset. Any later change of the sampled level is a slip.
+
+Lock is asserted after 64 consecutive logic cycles with ``phase_err`` low, counted from the cycle
+after the release, and only when no slip has been seen since the loop closed. The earliest lock is
+therefore on the 66th logic edge after the release.
+
+In steps 5 and 6 a slip raises loss of lock. In step 6, loss of lock is also raised by a run of 4
+consecutive cycles with ``phase_err`` high, and by a background window whose count lies 4 or more
+from 2W. Background windows have the search length (256 cycles after reset) and run back to back
+while locked. A count that far off without a slip means that the level sampling aliases, so it
+holds lock low like a slip.
+
+.. list-table:: On loss of lock
+   :header-rows: 1
+
+   * - mode
+     - action
+   * - 1 (step 5) or 2, auto_recal set
+     - a new calibration starts, the mode field reads 1 until it locks again, and the loss-of-lock
+       flag stays set
+   * - 1 or 2, auto_recal clear
+     - ``lock`` drops, the step returns to 5 and the flag is set
+   * - 3 band hold
+     - ``lock`` drops, the step returns to 5, the flag is set and the codes are held
+
+After a slip, or a count off target, lock stays low until the loop closes again after a new
+calibration or a mode write. After a run of ``phase_err`` alone, lock can assert again after 64
+clean cycles. There is no time-out in step 5, so a loop that never locks leaves the controller in
+step 5 with ``lock`` low, and in a calibration with the mode field at 1.
+
+Register map
+------------
+
+Every register is 8 bits. Bits not listed read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - reset
+     - fields
+   * - 0
+     - CTRL
+     - rw
+     - 0x00
+     - [1:0] mode (0 power-down, 1 calibrate, 2 locked, 3 band hold), [2] start (write 1 to run the
+       mode's entry again, reads 0), [3] auto_recal
+   * - 1
+     - WINDOW
+     - rw
+     - 0x86
+     - [3:0] log2 of the trim window, [7:4] log2 of the search window (the first two search steps
+       use half of it, and 0 acts as 1)
+   * - 2
+     - BAND_OVR
+     - rw
+     - 0x00
+     - [3:0] band, [7] use it
+   * - 3
+     - OFFSET_OVR
+     - rw
+     - 0x00
+     - [4:0] offset, [7] use it
+   * - 4 to 11
+     - ICP_TABLE
+     - rw
+     - 0x11
+     - register 4+k: [2:0] code of band 2k, [6:4] code of band 2k+1
+   * - 12
+     - STATUS
+     - ro
+     - 0x00
+     - [2:0] step (0 idle or power-down, 1 preset, 2 trim, 3 band search, 4 close, 5 settle and lock
+       wait, 6 locked, 7 failed), [3] lock, [4] cal_fail, [5] loss of lock seen since the last mode
+       write, [6] a slip seen since the loop closed
+   * - 13
+     - CODES
+     - ro
+     - 0x18
+     - [3:0] band, [6:4] icp
+   * - 14
+     - READ_SEL
+     - rw
+     - 0x00
+     - [2:0] selects what READ_DATA returns
+   * - 15
+     - READ_DATA
+     - ro
+     - 0x10
+     - by READ_SEL: 0 offset, 1 plateau low code, 2 plateau high code, 3 last window count [7:0],
+       4 last window count [15:8], 5 fail cause (0 none, 1 no plateau, 2 plateau under 6 codes, 3
+       plateau at code 0 or 31, 4 band out of range, 5 confirming window off), 6 and 7 read 0
+
+The last window count is that of any window, including the background windows in lock, and it
+saturates at 0xffff. ICP_TABLE changes reach ``icp`` at the next step 4.
+
+Timing
+------
+
+Cycle counts are exact for the RTL. The figures at 97.5 MHz (195 MHz reference, 10.26 ns a cycle)
+use the reset window lengths of 64 and 256 cycles. Each window costs its length, the 8 settling
+cycles and 3 cycles of handshake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - cycles
+     - time at 97.5 MHz (us)
+   * - 1 preset
+     - 32
+     - 0.33
+   * - 2 offset trim, 13 windows of 75 cycles
+     - 981
+     - 10.06
+   * - 3 band search, 2 windows of 139 and 2 of 267
+     - 815
+     - 8.36
+   * - 3 with the fifth window
+     - 1082
+     - 11.10
+   * - 4 close
+     - 4
+     - 0.04
+   * - 5 lock with ``phase_err`` never high
+     - 66
+     - 0.68
+   * - cold start without the loop's settling
+     - 1898
+     - 19.47
+   * - the same with the fifth window
+     - 2165
+     - 22.20
+
+The loop's own settling from the band residual adds to step 5, and the plan allows up to 2.0 us
+for it with C1 at 120 pF. The cold start is then 21.5 us, or 24.2 us with the fifth window, against
+the specification's 25 us. The model bench's cold start runs this RTL against the model plant and
+gives the figure that counts.
+
+Verification
+------------
+
+``make lint`` runs Verilator 5.046 with ``--lint-only -Wall`` on ``rtl/*.sv``, which reports no
+warning, and no waiver is used. It then reads the same files into Yosys 0.69 with ``read_slang``,
+synthesises ``hokan_ctrl`` and fails on any latch cell. Yosys finds none and maps the design to
+about 4400 generic gates and 620 flops.
+
+``make logic-reset`` runs ``scripts/logic_reset.tcl``, which compiles ``rtl/*.sv`` with
+``rtl/tb/hokan_ctrl_reset_tb.sv`` in Icarus (``iverilog -g2012``) and runs it. The testbench holds
+``rst_n`` low for 8 cycles with both clocks running, then counts the x and z bits of every output and
+of ``prdata`` at all 16 addresses. It counts again 16 cycles after the release and prints the sum as
+``reset_unknowns``. The runner fails when ``iverilog`` or ``vvp`` is missing, when a file is missing
+or does not build, when the simulator prints no count or more than one, and when the count is above
+0. The controller reads ``reset_unknowns = 0``. ``tests/logic_reset.test`` runs it on the controller,
+on a stub with 26 known unknown bits, without a simulator on the path, on a missing folder, on a
+design missing a part and on garbled output.
+
+``rtl/tb/hokan_ctrl_directed_tb.sv`` is a directed bench on a toy plant (``directed_plant.sv``)
+with straight-line tuning curves, an ILFD with a lock range and an ideal closed loop. It is not the
+model plant, and the self-checking bench around the model plant is a separate part. The directed
+bench makes 66 checks, and ``tests/logic_directed.test`` runs it. Its cases are the reset state, a
+cold start at 200 MHz, the five plateau cases of the design review's DR2 and the narrow one, a hole at
+the centre code, a band search at every 0.5 MHz from 195 to 205 MHz (residual at most 41.5 MHz), a
+band below reach, an abort into band hold, a slip in band hold, a detector run, a count off target,
+auto_recal after a slip and a band that falls short. Every check passes.
+
+The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
+lock in band hold. Applied to a copy, it fails two checks of the directed bench (a slip in band hold
+is not flagged, and lock stays asserted after it).
+
+The OpenROAD flow, timing at the kit's corners and the bench on the model plant were not run here.
+
+Design failures
+---------------
+
+- The first lock monitor let lock assert again 64 cycles after a background count off target. In the
+  directed bench's double-rate case, where the sampled level never changes, lock then toggled every
+  background window. A count off target now holds lock low until the loop closes again.
+- The window targets shifted 1 by ``length_log2 + 1`` in four bits, so a window length of 2^15 gave a
+  target of 1. This was found by reading and the shift amount is now five bits wide.
+- The offset output took the previous trim's last code for the first cycles of a new trim, since it
+  follows the trim's code register. That register now returns to 16 whenever the trim is idle.
+- The first checks of the DR2 plateaus in the directed bench put the lock range exactly on a code's
+  edge, where rounding in the toy plant decided the edge code. Each range is now 0.1 % wider than the
+  case, so every code lies clear of an edge.
