@@ -120,7 +120,7 @@ module hokan_sequencer (
             close <= 1'b0;
 
             // mode entry, from the host or from a loss of lock with auto_recal; every code
-            // goes back to a whole stored value, so an abort leaves no half-searched code
+            // takes a whole value here, so an abort leaves no half-searched code
             if (enter) begin
                 mode <= enter_mode;
                 loss_seen <= !mode_write;

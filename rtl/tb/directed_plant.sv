@@ -1,7 +1,6 @@
 `timescale 1ps / 1ps
 
-// toy plant for the directed bench: straight-line tuning curves, an ilfd with a lock range,
-// and a closed loop that is either locked a quarter period from the logic clock or slipping
+// toy plant, not the model plant
 module directed_plant (
     input  logic       pd_n,
     input  logic       preset,
