@@ -376,11 +376,12 @@ design missing a part and on garbled output.
 ``rtl/tb/hokan_ctrl_directed_tb.sv`` is a directed bench on a toy plant (``directed_plant.sv``)
 with straight-line tuning curves, an ILFD with a lock range and an ideal closed loop. It is not the
 model plant, and the self-checking bench around the model plant is a separate part. The directed
-bench makes 66 checks, and ``tests/logic_directed.test`` runs it. Its cases are the reset state, a
+bench makes 72 checks, and ``tests/logic_directed.test`` runs it. Its cases are the reset state, a
 cold start at 200 MHz, the five plateau cases of the design review's DR2 and the narrow one, a hole at
 the centre code, a band search at every 0.5 MHz from 195 to 205 MHz (residual at most 41.5 MHz), a
 band below reach, an abort into band hold, a slip in band hold, a detector run, a count off target,
-auto_recal after a slip and a band that falls short. Every check passes.
+auto_recal after a slip, a band that falls short, the overrides, an icp table entry and a longer
+trim window. Every check passes.
 
 The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
 lock in band hold. Applied to a copy, it fails two checks of the directed bench (a slip in band hold

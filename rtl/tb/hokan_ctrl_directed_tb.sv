@@ -318,6 +318,30 @@ module hokan_ctrl_directed_tb;
         check("short reach never locks", !lock && step_now() == 3'd5);
         plant.reach_short = 1'b0;
 
+        // overrides, the icp table and the window lengths
+        apb_write(4'd0, 8'd0);
+        apb_write(4'd2, 8'h80 | 8'd5);
+        apb_write(4'd6, 8'h53);
+        apb_write(4'd1, 8'h87);
+        calibrate(locked);
+        check("band override skips the search", locked && band == 4'd5 && offset == 5'd16
+              && step_cycles[3] == 0 && icp == 3'd5);
+        check("longer trim window", step_cycles[2] == 13 * 139 + 6);
+        apb_write(4'd3, 8'h80 | 8'd14);
+        calibrate(locked);
+        check("both overrides skip trim and search", locked && band == 4'd5 && offset == 5'd14
+              && step_cycles[2] == 0 && step_cycles[3] == 0);
+        apb_write(4'd2, 8'h00);
+        apb_write(4'd3, 8'h00);
+        apb_write(4'd1, 8'h86);
+        apb_write(4'd0, 8'd3);
+        wait_step(3'd6, 3'd6, 2000, cycles);
+        check("band hold closes on the stored codes", lock && band == 4'd5 && offset == 5'd14);
+        apb_read(4'd0, value);
+        check("start reads 0", value == 8'd3);
+        apb_read(4'd13, value);
+        check("codes register", value == {1'b0, 3'd5, 4'd5});
+
         // power-down keeps the codes
         apb_write(4'd0, 8'd0);
         #1;
