@@ -383,6 +383,14 @@ band below reach, an abort into band hold, a slip in band hold, a detector run, 
 auto_recal after a slip, a band that falls short, the overrides, an icp table entry and a longer
 trim window. Every check passes.
 
+``rtl/tb/hokan_trim_tb.sv`` and ``rtl/tb/hokan_band_search_tb.sv`` run the trim and the band search
+alone against a plain rewrite of their rules, on 3000 random count tables each (ramps with
+plateaus, holes and counting noise, slow walks where runs overlap, and tuning tables whose target
+lies anywhere from below band 0 to above band 15). They also check the number of windows and which
+of them are of half length. Both agree on every table. In scratch runs, a trim that restarts a
+broken run at the breaking code failed 96 of its tables, and a search that halved the windows of
+bits 3 and 1 failed all of them. ``tests/logic_directed.test`` runs both.
+
 The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
 lock in band hold. Applied to a copy, it fails two checks of the directed bench (a slip in band hold
 is not flagged, and lock stays asserted after it).
