@@ -84,14 +84,8 @@ module hokan_sequencer (
     assign enter = mode_write || recalibrate;
     assign enter_mode = mode_write ? write_mode : CALIBRATE;
 
-    always_comb begin
-        enter_band = 4'd8;
-        enter_offset = 5'd16;
-        if (enter_mode != CALIBRATE) begin
-            enter_band = band_override_use ? band_override : stored_band;
-            enter_offset = offset_override_use ? offset_override : stored_offset;
-        end
-    end
+    assign enter_band = (enter_mode == CALIBRATE) ? 4'd8 : stored_band;
+    assign enter_offset = (enter_mode == CALIBRATE) ? 5'd16 : stored_offset;
 
     assign trim_enable = (step == TRIM);
     assign search_enable = (step == SEARCH);

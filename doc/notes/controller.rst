@@ -130,7 +130,9 @@ end band. The stored codes are left as they were.
 
 With the use bit of OFFSET_OVR set, the trim is skipped and the override is the offset. With the use
 bit of BAND_OVR set, the search is skipped and the override is the band. The codes that reach step 4
-become the stored codes in either case.
+become the stored codes in either case. The overrides act on calibration alone, so a band hold on
+chosen codes is set up by a calibration with both use bits set, which goes from step 1 straight to
+step 4.
 
 Offset trim
 ~~~~~~~~~~~
@@ -195,8 +197,8 @@ Modes
    * - 1 calibrate
      - the calibration sequence
    * - 2 locked
-     - step 1 for 32 cycles on the stored codes, or the overrides whose use bits are set, then
-       steps 4 and 5, with ``div_rst`` held from step 1 to the release
+     - step 1 for 32 cycles on the stored codes, then steps 4 and 5, with ``div_rst`` held from
+       step 1 to the release
    * - 3 band hold
      - the same entry as mode 2
 
@@ -205,7 +207,7 @@ is 1. A write of the same mode with start 0 changes only auto_recal, so auto_rec
 a calibration without aborting it. A mode write takes effect on the clock edge of the access phase.
 It clears ``cal_fail``, the fail cause and the loss-of-lock flag, drops ``lock``, asserts ``preset``
 and ``div_rst`` and enters the new mode with whole codes on the outputs (band 8 and offset 16 for a
-calibration, otherwise the stored codes or the overrides). A
+calibration, otherwise the stored codes). A
 calibration in progress is abandoned in whatever step it is, and because every code is one register
 the outputs never carry part of a search. Codes reach the stored set only in step 4.
 
