@@ -23,6 +23,14 @@ on ``clk_logic``, and the count domain through its own on ``fb_half``. Because `
 while ``div_rst`` holds the dividers, the count domain may stay in reset until the dividers first
 run, which costs nothing since every count is a difference.
 
+Three paths cross between the domains and need their own constraints in the flow: the Gray
+registers (``rise_gray``, ``fall_gray``) into the first flops of ``rise_crossing`` and
+``fall_crossing``, ``fb_half`` into ``level_sync``, and ``rst_n`` into both reset synchronisers.
+The Gray paths must be held within one logic period, with a skew between bits below it, so that a
+reading is never more than one count from the truth. The counters use both edges of ``fb_half``, so
+the flow sees a half-period path from the rising-edge reset synchroniser to the falling-edge
+counter's reset.
+
 .. list-table:: Files
    :header-rows: 1
 
