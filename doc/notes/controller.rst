@@ -26,8 +26,8 @@ run, which costs nothing since every count is a difference.
 Three paths cross between the domains and need their own constraints in the flow: the Gray
 registers (``rise_gray``, ``fall_gray``) into the first flops of ``rise_crossing`` and
 ``fall_crossing``, ``fb_half`` into ``level_sync``, and ``rst_n`` into both reset synchronisers.
-The Gray paths must be held within one logic period, with a skew between bits below it, so that a
-reading is never more than one count from the truth. The counters use both edges of ``fb_half``, so
+The Gray paths must arrive within one logic period and with their bits skewed by less than one
+period, so that a reading is never more than one count from the true count. The counters use both edges of ``fb_half``, so
 the flow sees a half-period path from the rising-edge reset synchroniser to the falling-edge
 counter's reset.
 
@@ -173,8 +173,8 @@ count also joins the plateau.
      - the count at the centre does not join the plateau
 
 The causes are checked in that order, so a narrow plateau at an end reads cause 2. A plateau of 6 or
-7 codes that holds only one visited code reads cause 1. Every plateau of 8 codes or more, which is
-the specification's lock range of 2 % at 0.5 % a code, holds two visited codes. A confirming window
+7 codes that holds only one visited code reads cause 1. Every plateau of 8 codes or more, which the
+specification's lock range of ±2 % gives at 0.5 % a code, holds two visited codes. A confirming window
 that is off fails at once, and the centre's neighbours are not tried.
 
 Band search
@@ -215,9 +215,8 @@ is 1. A write of the same mode with start 0 changes only auto_recal, so auto_rec
 a calibration without aborting it. A mode write takes effect on the clock edge of the access phase.
 It clears ``cal_fail``, the fail cause and the loss-of-lock flag, drops ``lock``, asserts ``preset``
 and ``div_rst`` and enters the new mode with whole codes on the outputs (band 8 and offset 16 for a
-calibration, otherwise the stored codes). A
-calibration in progress is abandoned in whatever step it is, and because every code is one register
-the outputs never carry part of a search. Codes reach the stored set only in step 4.
+calibration, otherwise the stored codes). A calibration in progress is abandoned in whatever step
+it is, and because every code is one register the outputs never carry part of a search. Codes reach the stored set only in step 4.
 
 Lock and loss of lock
 ---------------------
@@ -410,13 +409,17 @@ The OpenROAD flow, timing at the kit's corners and the bench on the model plant 
 Design failures
 ---------------
 
-- The first lock monitor let lock assert again 64 cycles after a background count off target. In the
-  directed bench's double-rate case, where the sampled level never changes, lock then toggled every
-  background window. A count off target now holds lock low until the loop closes again.
+- The first lock monitor let lock assert again 64 cycles after a background count off target, so
+  where the sampled level never changes (the directed bench's double-rate case) lock would have
+  toggled with every background window. This was found by reading while that case was written, and
+  a count off target now holds lock low until the loop closes again.
 - The window targets shifted 1 by ``length_log2 + 1`` in four bits, so a window length of 2^15 gave a
   target of 1. This was found by reading and the shift amount is now five bits wide.
 - The offset output took the previous trim's last code for the first cycles of a new trim, since it
-  follows the trim's code register. That register now returns to 16 whenever the trim is idle.
+  follows the trim's code register. This was found by reading, and that register now returns to 16
+  whenever the trim is idle.
 - The first checks of the DR2 plateaus in the directed bench put the lock range exactly on a code's
-  edge, where rounding in the toy plant decided the edge code. Each range is now 0.1 % wider than the
-  case, so every code lies clear of an edge.
+  edge, where rounding in the toy plant decided the edge code. In the first cold start a range of
+  exactly ±2 % left codes 12 and 20 outside, so code 16 was the only visited code in the plateau and
+  the trim failed with cause 1, as the rule above says it must. Each range is now 0.1 % wider than
+  the case, so every code lies clear of an edge.
