@@ -25,6 +25,8 @@ class Ilfd:
     input_hz: float
     lock_low_hz: float
     lock_high_hz: float
+    plateau_low: int = None
+    plateau_high: int = None
 
 
 @dataclass
@@ -41,6 +43,7 @@ class Plant:
     ripple_fundamental_v: float
     operating_band: int
     operating_vctrl_v: float
+    search_hz: dict = None
 
 
 def load(path):
@@ -209,6 +212,30 @@ def parse(data):
     )
     if ilfd.lock_high_hz <= ilfd.lock_low_hz:
         raise PlantError("ilfd.lock_high_hz", "is not above ilfd.lock_low_hz")
+    if "plateau_low" in ilfd_data or "plateau_high" in ilfd_data:
+        ilfd.plateau_low = integer(*field(ilfd_data, "plateau_low", "ilfd"), low=0)
+        ilfd.plateau_high = integer(*field(ilfd_data, "plateau_high", "ilfd"), low=0)
+        if not ilfd.plateau_low <= ilfd.code <= ilfd.plateau_high <= 31:
+            problem = f"plateau {ilfd.plateau_low} to {ilfd.plateau_high} must hold code {ilfd.code} and end by 31"
+            raise PlantError("ilfd.plateau_high", problem)
+
+    # band search at vref, written by newer model benches
+    search_hz = None
+    if "search" in data:
+        search, _ = field(data, "search")
+        search_v = number(*field(search, "vctrl_v", "search"))
+        if abs(search_v - 0.6) > 1e-9:
+            raise PlantError("search.vctrl_v", f"the band search runs at 0.6 V, not {search_v:g} V")
+        probed, probed_name = field(search, "freq_hz", "search")
+        if not isinstance(probed, dict) or not probed:
+            raise PlantError(probed_name, "holds no bands")
+        search_hz = {}
+        for key, value in probed.items():
+            band = band_code(key, probed_name)
+            if band > 15:
+                raise PlantError(probed_name, f"band {band} is beyond 15")
+            search_hz[band] = number(value, f"{probed_name}.{key}", above=0.0)
+        search_hz = dict(sorted(search_hz.items()))
 
     # ripple and operating point
     ripple, _ = field(data, "ripple")
@@ -227,5 +254,5 @@ def parse(data):
 
     return Plant(
         corner, fref, divide, loop_filter, dict(sorted(bands.items())), pump, icp_table, ilfd,
-        ripple_vctrl, fundamental, operating_band, operating_vctrl,
+        ripple_vctrl, fundamental, operating_band, operating_vctrl, search_hz,
     )
