@@ -78,6 +78,9 @@ namespace eval model {
     variable edge_step 0.005
     variable edge_levels 8
 
+    # cold start: the controller RTL in Icarus against the cycle plant at each reference
+    variable coldstart_frefs {195e6 200e6 205e6}
+
     variable kick 8e-3
     variable ilfd_kick 1e-3
     variable oscillator_nodeset ""
@@ -2244,8 +2247,11 @@ proc model::read_icp_table {path} {
 }
 
 # the plant file in the run's folder, from the block runs at the operating band and vctrl;
-# frequencies holds a tuning curve over levels for each measured band
-proc model::write_plant {fref divide filter levels frequencies code sweeps currents table band ilfd_code target lock_low lock_high vctrl ripple} {
+# frequencies holds a tuning curve over levels for each measured band, search the band
+# search's frequency at 0.6 V of each band it ran, and plateau the trim's lowest and
+# highest code, both of which the cold start needs
+proc model::write_plant {fref divide filter levels frequencies code sweeps currents table band ilfd_code target lock_low lock_high vctrl ripple {search {}} {plateau {}}} {
+    variable search_control
     variable controls
     set vco_bands [dict create]
     dict for {measured curve} $frequencies {
@@ -2259,6 +2265,14 @@ proc model::write_plant {fref divide filter levels frequencies code sweeps curre
         ilfd [dict create band $band code $ilfd_code input_hz $target lock_low_hz $lock_low lock_high_hz $lock_high] \
         ripple [dict create vctrl_v $vctrl fundamental_v $ripple] \
         operating_point [dict create band $band vctrl_v $vctrl]]
+    if {[dict size $search]} {
+        dict set plant search [dict create vctrl_v $search_control freq_hz $search]
+    }
+    if {[llength $plateau]} {
+        lassign $plateau low high
+        dict set plant ilfd plateau_low $low
+        dict set plant ilfd plateau_high $high
+    }
     set path [file join [hokan::workdir] plant.json]
     set fh [open $path w]
     puts $fh [plant_text $plant]
@@ -2311,6 +2325,18 @@ proc model::plant_text {plant} {
     dict for {band curve} [dict get $plant vco bands] {
         lappend bands "      \"[json_integer $band]\": {\"vctrl_v\": [json_list real [dict get $curve vctrl_v]], \"freq_hz\": [json_list real [dict get $curve freq_hz]]}"
     }
+    set plateau ""
+    if {[dict exists $ilfd plateau_low]} {
+        set plateau ", \"plateau_low\": [json_integer [dict get $ilfd plateau_low]], \"plateau_high\": [json_integer [dict get $ilfd plateau_high]]"
+    }
+    set search ""
+    if {[dict exists $plant search]} {
+        set probed {}
+        dict for {band frequency} [dict get $plant search freq_hz] {
+            lappend probed "\"[json_integer $band]\": [json_real $frequency]"
+        }
+        set search ",\n  \"search\": \{\"vctrl_v\": [json_real [dict get $plant search vctrl_v]], \"freq_hz\": \{[join $probed {, }]\}\}"
+    }
     set codes {}
     dict for {band code} [dict get $plant icp_table] {
         lappend codes "\"[json_integer $band]\": [json_integer $code]"
@@ -2334,9 +2360,9 @@ proc model::plant_text {plant} {
         "    \"current_a\": \[[join [lmap row [dict get $pump current_a] {json_list real $row}] {, }]\]" \
         "  \}," \
         "  \"icp_table\": \{[join $codes {, }]\}," \
-        "  \"ilfd\": \{\"band\": [json_integer [dict get $ilfd band]], \"code\": [json_integer [dict get $ilfd code]], [join [lmap key {input_hz lock_low_hz lock_high_hz} {string cat "\"$key\": " [json_real [dict get $ilfd $key]]}] {, }]\}," \
+        "  \"ilfd\": \{\"band\": [json_integer [dict get $ilfd band]], \"code\": [json_integer [dict get $ilfd code]], [join [lmap key {input_hz lock_low_hz lock_high_hz} {string cat "\"$key\": " [json_real [dict get $ilfd $key]]}] {, }]$plateau\}," \
         "  \"ripple\": \{[join [lmap key {vctrl_v fundamental_v} {string cat "\"$key\": " [json_real [dict get $ripple $key]]}] {, }]\}," \
-        "  \"operating_point\": \{\"band\": [json_integer [dict get $operating band]], \"vctrl_v\": [json_real [dict get $operating vctrl_v]]\}" \
+        "  \"operating_point\": \{\"band\": [json_integer [dict get $operating band]], \"vctrl_v\": [json_real [dict get $operating vctrl_v]]\}$search" \
         "\}"]
     return [join $lines \n]
 }
@@ -2390,6 +2416,57 @@ proc model::run_model {plant_path} {
         note "the model wrote on stderr: $complaint"
     }
     return [model_figures $output [hokan::corner]]
+}
+
+# cold start
+
+# coldstart_us of one run of python3 -m model coldstart, printed exactly once
+proc model::coldstart_figure {output} {
+    set found [regexp -all -inline -line {^coldstart_us = (\S+)\s*$} $output]
+    if {[llength $found] != 2} {
+        error "the cold start printed [expr {[llength $found] / 2}] coldstart_us lines, not one"
+    }
+    set value [lindex $found 1]
+    if {![finite $value] || $value <= 0} {
+        error "the cold start printed coldstart_us as $value"
+    }
+    return $value
+}
+
+# the longest cold start of a dict of reference and time, and its reference
+proc model::worst_coldstart {times} {
+    if {[dict size $times] == 0} {
+        error "no cold start ran"
+    }
+    set worst {}
+    dict for {fref value} $times {
+        require_finite "cold start at $fref Hz" $value
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $fref $value]
+        }
+    }
+    return $worst
+}
+
+# the controller from power-up at each reference against the plant file; a run that
+# does not lock stops the bench
+proc model::coldstart {plant_path} {
+    variable coldstart_frefs
+    set work [file join [hokan::workdir] coldstart]
+    set times [dict create]
+    set here [pwd]
+    cd $hokan::root
+    foreach fref $coldstart_frefs {
+        set status [catch {exec python3 -m model coldstart $plant_path --fref $fref --work $work 2>@1} output]
+        if {$status} {
+            cd $here
+            error "the cold start at [expr {$fref / 1e6}] MHz failed: [string trim $output]"
+        }
+        dict set times $fref [coldstart_figure $output]
+        note "cold start at [expr {$fref / 1e6}] MHz: [dict get $times $fref] us"
+    }
+    cd $here
+    return $times
 }
 
 # figures of the measured blocks
@@ -2545,8 +2622,10 @@ proc model::main {} {
     # plant and model
     dict set filter c3_f $c3
     set plant_path [write_plant $fref $divide $filter $levels $frequencies $code $sweeps $currents \
-        $icp_table $operating $ilfd_code $target $lock_low $lock_high $vctrl $fundamental]
+        $icp_table $operating $ilfd_code $target $lock_low $lock_high $vctrl $fundamental \
+        [dict get $search table] [list [dict get $trimmed low] [dict get $trimmed high]]]
     set figures [part model {run_model $plant_path}]
+    set coldstart [part coldstart {coldstart $plant_path}]
 
     dict for {name value} $figures {
         puts "$name = $value"
@@ -2579,6 +2658,10 @@ proc model::main {} {
     puts "band_last = $last"
     puts "op_band = $operating"
     puts [format "op_vctrl_v = %.4f" $vctrl]
+    dict for {fref value} $coldstart {
+        puts [format "coldstart_%.0f_us = %.3f" [expr {$fref / 1e6}] $value]
+    }
+    puts [format "coldstart_us = %.3f" [lindex [worst_coldstart $coldstart] 1]]
     dict for {name seconds} $cpu {
         puts [format "cpu_%s_s = %.1f" $name $seconds]
     }

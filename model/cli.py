@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from model import ModelError, plant as plant_file, table
+from model import ModelError, cycle, plant as plant_file, table
 from model.divider import Divider
 from model.figures import figures, ilfd_corner_hz
 from model.settling import lock_cycles, settled_value
@@ -41,6 +41,13 @@ def parser():
     command.add_argument("--code", type=int, metavar="C")
     command.add_argument("--divider-delay", type=finite, default=0.0, metavar="S")
     command.add_argument("--out", metavar="FILE")
+
+    command = commands.add_parser("coldstart", help="cold start of the controller RTL in Icarus against the cycle plant")
+    command.add_argument("plant")
+    command.add_argument("--fref", type=finite, required=True, metavar="HZ")
+    command.add_argument("--work", default="build/coldstart", metavar="DIR")
+    command.add_argument("--vco-table", metavar="FILE")
+    command.add_argument("--seed", type=int, default=1, metavar="N")
 
     command = commands.add_parser("table", help="pump-code table by band, fitted to plant files")
     command.add_argument("plants", nargs="+", metavar="PLANT")
@@ -103,10 +110,27 @@ def run_table(arguments):
         print(f"band_{band}_code = {code}")
 
 
+def run_coldstart(arguments):
+    from model import coldstart
+
+    if not arguments.fref > 0.0:
+        raise ModelError("--fref must be positive")
+    setup = cycle.load_setup(arguments.plant, arguments.fref, vco_table=arguments.vco_table)
+    result = coldstart.run(arguments.plant, arguments.fref, arguments.work, arguments.vco_table, arguments.seed)
+    print(f"corner: {setup.corner}")
+    print(f"fref_mhz = {arguments.fref / 1e6:.3f}")
+    if result.get("band") is not None:
+        print(f"band = {result['band']}")
+        print(f"offset = {result['offset']}")
+        print(f"vctrl_v = {result['vctrl_v']:.4f}")
+    print(f"coldstart_us = {coldstart.lock_time_us(result):.3f}")
+
+
 def joined(argv):
     """argparse reads a value such as -2.5e-10 as an option, so every option
     that takes a value is joined to it."""
-    options = {"--start-error", "--cycles", "--vctrl", "--band", "--code", "--divider-delay", "--out", "--target"}
+    options = {"--start-error", "--cycles", "--vctrl", "--band", "--code", "--divider-delay", "--out", "--target",
+               "--fref", "--work", "--vco-table", "--seed"}
     words = []
     index = 0
     while index < len(argv):
@@ -124,6 +148,9 @@ def main(argv):
         arguments = parser().parse_args(joined(argv))
         if arguments.command == "table":
             run_table(arguments)
+            return 0
+        if arguments.command == "coldstart":
+            run_coldstart(arguments)
             return 0
         plant = plant_file.load(arguments.plant)
         if arguments.command == "figures":

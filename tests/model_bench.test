@@ -877,3 +877,38 @@ if {$model_saved_vdd eq ""} {
 } else {
     set env(SIGNOFF_VDD) [lindex $model_saved_vdd 0]
 }
+
+# cold start
+
+test model-coldstart-figure {the figure of one cold start, printed once and positive} -body {
+    list [model::coldstart_figure "corner: typ\nfref_mhz = 195.000\ncoldstart_us = 19.467\n"] \
+        [catch {model::coldstart_figure "corner: typ\n"}] \
+        [catch {model::coldstart_figure "coldstart_us = 19.4\ncoldstart_us = 19.4"}] \
+        [catch {model::coldstart_figure "coldstart_us = nan"}] \
+        [catch {model::coldstart_figure "coldstart_us = abc"}] \
+        [catch {model::coldstart_figure "coldstart_us = -3"}]
+} -result {19.467 1 1 1 1 1}
+
+test model-worst-coldstart {the longest of three, in either order; none or a garbled one fails} -body {
+    list [model::worst_coldstart {195e6 19.5 200e6 18.9 205e6 18.5}] \
+        [model::worst_coldstart {205e6 18.5 200e6 18.9 195e6 19.5}] \
+        [model::worst_coldstart {195e6 18.5 200e6 21.0 205e6 19.5}] \
+        [catch {model::worst_coldstart {}}] [catch {model::worst_coldstart {195e6 NaN}}]
+} -result {{195e6 19.5} {195e6 19.5} {200e6 21.0} 1 1}
+
+test model-plant-search-plateau {the band search and the plateau go into the plant file as JSON} -body {
+    set plant [model_plant]
+    dict set plant search [dict create vctrl_v 0.6 freq_hz [dict create 8 6.45e9 4 6.23e9]]
+    dict set plant ilfd plateau_low 9
+    dict set plant ilfd plateau_high 27
+    set path [file join [tcltest::temporaryDirectory] model_plant_search.json]
+    set fh [open $path w]
+    puts $fh [model::plant_text $plant]
+    close $fh
+    set here [pwd]
+    cd $root
+    set out [exec python3 -c "import json; d = json.load(open('$path')); print(d\['search'\]\['freq_hz'\]\['4'\], d\['search'\]\['vctrl_v'\], d\['ilfd'\]\['plateau_low'\], d\['ilfd'\]\['plateau_high'\], d\['ilfd'\]\['code'\])"]
+    cd $here
+    file delete $path
+    set out
+} -result {6230000000.0 0.6 9 27 14}
