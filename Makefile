@@ -3,7 +3,7 @@
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist test test-model signoff loop-typ tuning-typ clean
+.PHONY: all netlist test test-model signoff logic loop-typ tuning-typ clean
 
 all: netlist
 
@@ -21,6 +21,10 @@ test-model:
 
 signoff: netlist
 	signoff run signoff/hokan_lo.toml
+
+# controller cases in Icarus around the cycle plant, and the reset test
+logic:
+	tclsh bench/run.tcl logic
 
 # transistor loop at typical and its lock-transient plot; signoff sim exits
 # non-zero while a row of the bench is open, and the plot still shows the run

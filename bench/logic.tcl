@@ -1,0 +1,115 @@
+# logic bench: the controller RTL in Icarus, closed around the cycle plant of the model, and
+# the controller's reset test
+
+namespace eval logic {}
+
+# run folder: signoff's, or build/logic by hand
+proc logic::workdir {} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        return [hokan::workdir]
+    }
+    set dir [file join $hokan::root build logic]
+    file mkdir $dir
+    return $dir
+}
+
+# a command's output; a non-zero exit fails with the command's own complaint
+proc logic::command {what args} {
+    set here [pwd]
+    cd $hokan::root
+    set status [catch {exec {*}$args 2>@1} output options]
+    cd $here
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            error "$what did not run: $output"
+        }
+        return -code error -errorcode $errorcode "$what failed (exit status [lindex $errorcode end]): [string trim $output]"
+    }
+    return $output
+}
+
+# the case lines and the two counts of bench/logic/run.py, which must agree
+proc logic::case_figures {output} {
+    set failed {}
+    set passed 0
+    set counts [dict create]
+    foreach line [split $output \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^case (\S+): FAIL (.*)$} $line - name why]} {
+            lappend failed $name $why
+        } elseif {[regexp {^case (\S+): pass} $line]} {
+            incr passed
+        } elseif {[regexp {^(failures|cases) = (\d+)$} $line - name value]} {
+            if {[dict exists $counts $name]} {
+                error "the logic bench printed $name twice"
+            }
+            dict set counts $name $value
+        } else {
+            error "the logic bench printed a line it should not: $line"
+        }
+    }
+    foreach name {failures cases} {
+        if {![dict exists $counts $name]} {
+            error "the logic bench printed no $name"
+        }
+    }
+    set failures [dict get $counts failures]
+    set cases [dict get $counts cases]
+    if {$failures != [llength $failed] / 2 || $cases != $passed + $failures} {
+        error "the logic bench counted $failures failures of $cases cases, but printed [expr {[llength $failed] / 2}] failed and $passed passed"
+    }
+    if {$cases == 0} {
+        error "the logic bench ran no case"
+    }
+    return [dict create failures $failures cases $cases failed $failed]
+}
+
+# reset_unknowns from the reset test's output, printed exactly once
+proc logic::reset_figure {output} {
+    set found [regexp -all -inline -line {^reset_unknowns = (\S+)\s*$} $output]
+    if {[llength $found] != 2} {
+        error "the reset test printed [expr {[llength $found] / 2}] reset_unknowns lines, not one"
+    }
+    set value [lindex $found 1]
+    if {![string is digit -strict $value]} {
+        error "reset_unknowns is not a count: $value"
+    }
+    return [scan $value %d]
+}
+
+# the reset test exits non-zero when it finds unknown bits, and the count still stands
+proc logic::reset_test {} {
+    global env
+    set script [file join $hokan::root scripts logic_reset.tcl]
+    if {![file exists $script]} {
+        error "the reset test $script is missing"
+    }
+    set design {}
+    if {[info exists env(HOKAN_RTL_DIR)] && $env(HOKAN_RTL_DIR) ne ""} {
+        set design [list $env(HOKAN_RTL_DIR)]
+    }
+    set here [pwd]
+    cd $hokan::root
+    set status [catch {exec [info nameofexecutable] $script {*}$design 2>@1} output options]
+    cd $here
+    if {$status && ![regexp -line {^reset_unknowns = } $output]} {
+        error "the reset test failed: [string trim $output]"
+    }
+    return [reset_figure $output]
+}
+
+proc logic::main {} {
+    set work [workdir]
+    set output [command "bench/logic/run.py" python3 [file join $hokan::root bench logic run.py] --work $work]
+    set figures [case_figures $output]
+    foreach {name why} [dict get $figures failed] {
+        puts "failed case $name: $why"
+    }
+    puts "failures = [dict get $figures failures]"
+    puts "cases = [dict get $figures cases]"
+    puts "reset_unknowns = [reset_test]"
+}

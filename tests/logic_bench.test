@@ -1,0 +1,42 @@
+# logic bench: the case lines of bench/logic/run.py and the reset test's count
+
+source [file join $root bench logic.tcl]
+
+set logic_good "case dr1_typ_195.0: pass band=7 vctrl_v=0.61
+case r2_1_dead_pump: FAIL lock asserted
+case dr5_fb_+0ps: pass lock_us=2.1
+failures = 1
+cases = 3"
+
+test logic-case-figures {counts and the failed case with its reason} -body {
+    set figures [logic::case_figures $logic_good]
+    list [dict get $figures failures] [dict get $figures cases] [dict get $figures failed]
+} -result {1 3 {r2_1_dead_pump {lock asserted}}}
+
+test logic-case-figures-disagree {counts that disagree with the case lines fail, either way} -body {
+    list [catch {logic::case_figures [string map {{failures = 1} {failures = 0}} $logic_good]}] \
+        [catch {logic::case_figures [string map {{cases = 3} {cases = 4}} $logic_good]}] \
+        [catch {logic::case_figures [string map {{: FAIL lock asserted} {: pass}} $logic_good]}]
+} -result {1 1 1}
+
+test logic-case-figures-missing {a missing count, a stray line, a repeated count or no case fail} -body {
+    list [catch {logic::case_figures [string map {{cases = 3} {}} $logic_good]}] \
+        [catch {logic::case_figures [string map {{failures = 1} {}} $logic_good]}] \
+        [catch {logic::case_figures "$logic_good\nTraceback (most recent call last):"}] \
+        [catch {logic::case_figures "$logic_good\nfailures = 1"}] \
+        [catch {logic::case_figures "failures = 0\ncases = 0"}] \
+        [catch {logic::case_figures [string map {{failures = 1} {failures = one}} $logic_good]}]
+} -result {1 1 1 1 1 1}
+
+test logic-reset-figure {the count, once; twice, none or a word fail} -body {
+    list [logic::reset_figure "reset test\nreset_unknowns = 0\n"] [logic::reset_figure "reset_unknowns = 12"] \
+        [catch {logic::reset_figure "reset_unknowns = 0\nreset_unknowns = 0"}] \
+        [catch {logic::reset_figure "vvp failed"}] \
+        [catch {logic::reset_figure "reset_unknowns = x"}] \
+        [catch {logic::reset_figure "reset_unknowns = -1"}]
+} -result {0 12 1 1 1 1}
+
+test logic-command-fails {a command that exits non-zero or cannot start fails} -body {
+    list [catch {logic::command "false" false}] [catch {logic::command "nothing" /nonexistent/tool}] \
+        [string trim [logic::command "echo" echo hello]]
+} -result {1 1 hello}
