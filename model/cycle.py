@@ -137,8 +137,9 @@ class FastFilter:
 @dataclass(frozen=True)
 class Ilfd:
     """Free-running frequency over half the VCO's: 1 + step (code - centre_code),
-    the same in every band and at every vctrl. Locked when that lies within
-    half_range of 1 and the code is no hole."""
+    the same in every band and at every vctrl, and locked when that lies within
+    half_range of 1. A hole is a code whose bank misses its step, as a carry
+    through every bit can, and sits twice the half-range higher."""
 
     half_range: float
     centre_code: float
@@ -166,11 +167,10 @@ class Ilfd:
         return cls(half_range, (plateau_low + plateau_high) / 2.0, 2.0 * half_range / width)
 
     def ratio(self, code):
-        return 1.0 + self.step * (code - self.centre_code)
+        miss = 2.0 * self.half_range if code in self.holes else 0.0
+        return 1.0 + self.step * (code - self.centre_code) + miss
 
     def locks(self, code, vco_over_nominal=1.0):
-        if code in self.holes:
-            return False
         # a plateau edge that falls on a code counts it in
         return abs(1.0 - self.ratio(code) / vco_over_nominal) <= self.half_range + 1e-12
 

@@ -139,6 +139,13 @@ ignored.
    * - ilfd.band, code, input_hz, lock_low_hz, lock_high_hz
      - operating point of the ILFD and its lock edges at the input
      - lock_high_hz above lock_low_hz
+   * - ilfd.plateau_low, plateau_high
+     - the trim's lowest and highest plateau code (optional, the cold start needs them)
+     - integers, both or neither, holding ilfd.code and ending by 31
+   * - search.vctrl_v, search.freq_hz.B
+     - the band search's frequency at 0.6 V of each band B that it ran (optional, the cold start
+       needs it)
+     - vctrl_v 0.6, bands 0 to 15, frequencies above 0
    * - ripple.vctrl_v, fundamental_v
      - ``vctrl`` at lock and the peak fref component on it
      - vctrl inside the tuning points, ripple above 0
@@ -209,7 +216,7 @@ Limits of the model
   MHz/V, 102 MHz ILFD corner) the impulse-invariant loop, whose pump pulses are short, had the
   same phase at the 4.03 MHz crossing as the loop without the delay, within 0.003 degrees, so
   pm_deg is about 3.6 degrees below what short pulses give.
-- No noise. jitter_ps and the cold start are not computed here.
+- No noise, so jitter_ps is not computed here.
 - The ILFD corner is fixed at the measured operating point. Its move with band and ``vctrl``, and
   the ILFD's own amplitude dynamics, are left out.
 - The pump's charge and current hold their end values outside the swept ``vcp``, so a swing of
@@ -232,6 +239,91 @@ Design failures
   8-core machine, against 1.3 to 1.9 with one thread, for 3 by 3 matrices.
 - A phase step of 2.4 ns, just under half a period, did not fail on the linear plant, because the
   first cycle was not checked. A start error of half a period or more is now refused.
+- cocotb installs pytest's assertion rewriting for every module imported under the simulator, which
+  recompiled numpy and scipy in each run and took about 8 CPU-seconds before the first cycle of a
+  cold start. The runs set ``COCOTB_REWRITE_ASSERTION_FILES`` empty.
+- With a ceiling on the VCO alone, the ILFD's free-running frequency went on following ``vctrl``
+  above it, unlocked near the end of its range and let the loop dither at the ceiling instead of
+  slipping. The ceiling now holds the ILFD's tank too, as a band whose reach ends would.
+- The cycle plant first stepped at a quarter period and stopped at every lock_det sample, about
+  500 us of CPU a reference period under cocotb. The samples are now judged when the detector
+  changes state, a step is at most half a period, and an open loop at vref takes its fb edges in
+  closed form.
+
+Cycle plant (cycle.py)
+----------------------
+
+The cycle plant is the loop around the controller RTL, advanced one reference period a step, from
+one falling reference edge (a clk_logic edge) to the next. It reads pd_n, preset, div_rst, band,
+offset and icp at every rising clk_logic edge and returns the fb_half edges of the step and the
+lock_det flag. It is built from the blocks above, so the logic bench and the cold start use the
+model's own pump, filter and tuning curves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - as the cycle plant holds it
+   * - VCO
+     - every band's tuning curve (the VCO's ``TuningCurve``, tabulated every 2 mV for speed). A plant
+       file's unmeasured band takes the shape of the nearest measured band, moved to its frequency
+       at 0.6 V from the band search, or linear in the band code between the searched bands.
+   * - preset
+     - vcp, the C1 node and ``vctrl`` relax to vref (0.6 V) with one time constant, 0.1 us unless
+       given, and the detector is held in reset
+   * - detector and pump
+     - a tristate detector on the ref and fb edges. A pulse flows at the pump's current I(code,
+       vcp), and its end adds what Q(error, vcp) of pump.py holds beyond I times the pulse, so every
+       pulse delivers the measured charge. Beyond the swept phases the charge goes on at the full
+       current. A second ref edge while up is on, or a second fb edge while down is on, is a slip
+   * - loop filter
+     - the exact propagator of loop_filter.py between events
+   * - VCO and ILFD phase
+     - Simpson's rule on each interval between events, at most half a reference period, with
+       ``vctrl`` from the exact filter at its start, middle and end
+   * - ILFD
+     - free-running at (1 + s (code - c0)) times half the band's frequency, in every band and at
+       every ``vctrl``; locked, and then at exactly half the VCO, while that ratio lies within the
+       lock half-range h of 1. A plant file gives h = (lock_high - lock_low) / (lock_high +
+       lock_low), c0 the middle of the trim's plateau and s = 2 h / (plateau width), so that exactly
+       the plateau's codes lock. A code or band change leaves it unlocked for 8 ns
+   * - dividers
+     - held by div_rst with fb_half low. After the release the 8th ILFD rising edge turns fb on,
+       200 ps of chain delay later, and every 16th after it. fb_half toggles 100 ps after fb
+   * - lock_det
+     - up sampled 0.3 ns after each ref edge and dn 0.3 ns after each fb edge, the flag high for a
+       logic cycle in which either sample was high
+   * - scenario
+     - a VCO drift ramp, ``vctrl`` clamped at a level for the VCO and ILFD, a dead pump, a band whose
+       frequency stops at a ceiling (the ILFD's tank follows it), a detector offset that moves the
+       lock point, Gaussian jitter on fb, holes in the offset plateau
+
+The ILFD's phase starts at a random point of its period (seeded), which sets the window phase of
+every count. With the loop open and ``vctrl`` settled at vref, a step takes the fb edges in closed
+form.
+
+The plant's tests in tests/model/test_cycle.py run it without the RTL. Open loop, band 8 at 6.4 GHz
+against 198.02 MHz gives 2020 fb_half edges in 2000 periods, within one. The preset reaches 0.6 (1 -
+1/e) V after one time constant. A pull-in ends within 2 mV of the ``vctrl`` that the tuning curve
+gives for the reference. A VCO clamped 32 MHz short of the target slips once a microsecond, within
+one slip in 10 us, in both directions. lock_det flags every cycle at a lock point 0.4 ns off either
+way and none at 0.2 ns.
+
+Cold start
+----------
+
+``python3 -m model coldstart PLANT --fref HZ [--work DIR] [--vco-table FILE] [--seed N]`` builds
+rtl/ in Icarus (another copy of it where ``HOKAN_RTL_DIR`` names one) and runs it with cocotb against
+the cycle plant of the plant file. It holds rst_n low for four logic cycles, writes mode calibrate
+and prints ``coldstart_us``, the time from that write's clock edge to lock, with the band, offset
+and ``vctrl`` at lock. It exits non-zero, with no ``coldstart_us``, when the controller fails
+calibration, does not lock within 40 us, drives an output unknown, or when Icarus, cocotb or a file
+is missing. The cold start needs the plant file's ``search`` and ``ilfd.plateau_low`` and
+``plateau_high``, which the model bench writes.
+
+The model bench's cold-start part runs it at 195, 200 and 205 MHz against its own plant file and
+prints ``coldstart_195_us``, ``coldstart_200_us``, ``coldstart_205_us`` and ``coldstart_us``, the
+longest, against the specification's 25 us.
 
 Model bench
 -----------
@@ -275,10 +367,13 @@ runs, in their order:
    * - ILFD trim and lock edges
      - ilfd_core with its coil and first tspc_div2, injected by sines, the lock edges in one
        ngspice session
-     - the trimmed offset code, lock_low_hz and lock_high_hz
+     - the trimmed offset code and plateau, lock_low_hz and lock_high_hz
    * - model
      - ``python3 -m model figures plant.json``
      - the model's figures
+   * - cold start
+     - ``python3 -m model coldstart plant.json`` at 195, 200 and 205 MHz
+     - coldstart_us
 
 Oscillator section
 ~~~~~~~~~~~~~~~~~~
@@ -674,5 +769,5 @@ tuning sweep was compared with separate runs at typ alone, in three of its seven
 scaled charge slope with sweeps at other codes at typ alone, before C2 was cut to 0.2 pF. The ILFD
 is injected by sines, and each offset code is judged over nanoseconds where the sequencer counts
 over 640 ns, so a code that is still pulling in, or one that slips slowly near an edge, may read
-otherwise than the sequencer would read it. The model's ``step`` command, jitter and the cold start
-are not run by this bench.
+otherwise than the sequencer would read it. The model's ``step`` command and jitter are not run by
+this bench.

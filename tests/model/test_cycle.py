@@ -185,6 +185,8 @@ class IlfdTest(unittest.TestCase):
         ilfd = Ilfd.from_tank(0.035, 0.0, holes=(16,))
         self.assertFalse(ilfd.locks(16))
         self.assertTrue(ilfd.locks(15) and ilfd.locks(17))
+        # the hole counts off, as a bank step that misses would
+        self.assertAlmostEqual(ilfd.ratio(16), 1.07)
 
     def test_bad_plateau(self):
         with self.assertRaises(ModelError):
