@@ -36,6 +36,12 @@ class Harness:
         self.outputs = {}
         self.changes = []
         self.prdata = None
+        # the simulator's bit string, read without building a LogicArray a bit, which
+        # cost about a third of a run's CPU; cocotb 2.1 keeps it on the private _handle
+        self.handles = [(name, getattr(dut, name)._handle) for name in OUTPUTS]
+        self.clk_logic = dut.clk_logic
+        self.fb_half = dut.fb_half
+        self.phase_err = dut.phase_err
 
     # time
 
@@ -56,11 +62,11 @@ class Harness:
 
     def read_outputs(self):
         values = {}
-        for name in OUTPUTS:
-            value = getattr(self.dut, name).value
-            if not value.is_resolvable:
-                raise ModelError(f"hokan_ctrl drives {name} as {value} at {self.now * 1e6:.4f} us")
-            values[name] = int(value)
+        for name, handle in self.handles:
+            bits = handle.get_signal_val_binstr()
+            if bits.strip("01"):
+                raise ModelError(f"hokan_ctrl drives {name} as {bits} at {self.now * 1e6:.4f} us")
+            values[name] = int(bits, 2)
         for name, value in values.items():
             if self.outputs.get(name) != value:
                 self.changes.append((self.now, name, value))
@@ -77,11 +83,11 @@ class Harness:
         plant = self.plant
         rising = self.boundary % 2 == 0
         self.clock = 1 if rising else 0
-        self.dut.clk_logic.value = self.clock
+        self.clk_logic.value = self.clock
         if rising:
             await Timer(1, unit="step")
             self.read_outputs()
-            self.dut.phase_err.value = int(self.flag)
+            self.phase_err.value = int(self.flag)
             self.flag = False
             plant.apply(self.controls())
         elif self.prdata is not None:
@@ -99,7 +105,7 @@ class Harness:
         while self.pending and self.pending[0][0] < stop:
             when, level = self.pending.pop(0)
             await self.wait_until(when)
-            self.dut.fb_half.value = level
+            self.fb_half.value = level
         await self.wait_until(stop)
         self.boundary += 1
 

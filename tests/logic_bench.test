@@ -40,3 +40,15 @@ test logic-command-fails {a command that exits non-zero or cannot start fails} -
     list [catch {logic::command "false" false}] [catch {logic::command "nothing" /nonexistent/tool}] \
         [string trim [logic::command "echo" echo hello]]
 } -result {1 1 hello}
+
+test logic-missing-rtl {the bench fails when the controller RTL is missing} -body {
+    set saved [array get env]
+    set env(HOKAN_RTL_DIR) [file join [tcltest::temporaryDirectory] no_rtl]
+    set env(SIGNOFF_DIR) [file join [tcltest::temporaryDirectory] logic_missing]
+    set status [catch {exec [info nameofexecutable] [file join $root bench run.tcl] logic 2>@1} output]
+    array unset env HOKAN_RTL_DIR
+    array unset env SIGNOFF_DIR
+    array set env $saved
+    file delete -force [file join [tcltest::temporaryDirectory] logic_missing]
+    list $status [regexp {hokan_ctrl.sv is missing} $output] [regexp {failures =} $output]
+} -result {1 1 0}
