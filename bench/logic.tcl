@@ -105,6 +105,9 @@ proc logic::reset_test {} {
 proc logic::main {} {
     set work [workdir]
     set output [command "bench/logic/run.py" python3 [file join $hokan::root bench logic run.py] --work $work]
+    set fh [open [file join $work cases.txt] w]
+    puts $fh $output
+    close $fh
     set figures [case_figures $output]
     foreach {name why} [dict get $figures failed] {
         puts "failed case $name: $why"

@@ -271,11 +271,9 @@ class CyclePlant:
         self.pulse_duration = 0.0
         self.samples = []
         self.flagged = False
-        self.ref_edges = 0
-        self.fb_edges = 0
         self.slips = []
         self.errors = []
-        self.unlocked_edges = 0
+        self.resets = []
 
     # state
 
@@ -311,6 +309,8 @@ class CyclePlant:
             self.locked = False
             self.relock_until = now + self.ilfd.relock_s
         if controls.div_rst:
+            if self.fb_half:
+                self.resets.append((now + FB_HALF_DELAY_S, 0))
             self.next_fb = None
             self.fb_pending = []
             self.fb_half = 0
@@ -333,7 +333,7 @@ class CyclePlant:
         stop = start + self.period
         ref = start + 0.5 * self.period
         self.flagged = False
-        changes = []
+        changes, self.resets = self.resets, []
         self.check_lock(start)
 
         if not self.controls.pd_n:
@@ -393,7 +393,6 @@ class CyclePlant:
                 self.fb_edge(self.fb_pending.pop(0), changes)
         self.vco_phase += f_vco * duration
         self.ilfd_phase += f_ilfd * duration
-        self.ref_edges += 1
         self.settle_samples(stop)
         return True
 
@@ -500,7 +499,6 @@ class CyclePlant:
         self.state_since = self.pulse_start + abs(error)
 
     def ref_edge(self, t):
-        self.ref_edges += 1
         if self.controls.preset:
             return
         self.samples.append((t + self.setup.lock_det_s, UP))
@@ -517,11 +515,8 @@ class CyclePlant:
         self.next_fb += TSPC_RATIO
         jitter = self.random.gauss(0.0, self.scenario.jitter_s) if self.scenario.jitter_s else 0.0
         self.fb_pending.append(t + DIVIDER_DELAY_S + jitter)
-        if not self.locked:
-            self.unlocked_edges += 1
 
     def fb_edge(self, edge, changes):
-        self.fb_edges += 1
         self.fb_half ^= 1
         changes.append((edge + FB_HALF_DELAY_S, self.fb_half))
         if self.controls.preset:

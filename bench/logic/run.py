@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from model import ModelError  # noqa: E402
-from model.coldstart import simulate  # noqa: E402
+from model import ModelError
+from model.coldstart import simulate
 
 
 def expected_tests():

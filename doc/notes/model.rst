@@ -325,6 +325,35 @@ The model bench's cold-start part runs it at 195, 200 and 205 MHz against its ow
 prints ``coldstart_195_us``, ``coldstart_200_us``, ``coldstart_205_us`` and ``coldstart_us``, the
 longest, against the specification's 25 us.
 
+.. list-table:: Cold start (model), with the controller RTL of this round
+   :header-rows: 1
+
+   * - corner
+     - 195 MHz
+     - 200 MHz
+     - 205 MHz
+     - run
+   * - typ
+     - 19.467 us, band 4
+     - 18.980 us, band 7
+     - 18.517 us, band 10
+     - model bench, ``signoff sim`` at typ, scratch run of this branch (blocks schematic)
+   * - slow
+     - 19.467 us, band 8
+     - 18.980 us, band 10
+     - 18.517 us, band 12
+     - ``coldstart`` on the slow plant file of the CI run of commit 34ec737, with that run's
+       plateau (10 to 22) and band search added
+   * - fast
+     - 19.467 us, band 1
+     - 18.980 us, band 4
+     - 18.517 us, band 7
+     - as slow, fast plant file (plateau 6 to 27)
+
+Every run is the same 1898 logic cycles from the mode write: the sequence's windows and waits are
+fixed counts, and in each run lock asserted after the shortest wait that the controller allows,
+64 clean cycles from the close. The lock time therefore scales with the reference period alone.
+
 Model bench
 -----------
 

@@ -1,4 +1,3 @@
-import json
 import math
 import random
 import subprocess
@@ -91,6 +90,18 @@ class OpenLoopTest(unittest.TestCase):
             ilfd = 2 / 6.4e9
             self.assertGreater(first, 7 * ilfd + 0.2e-9)
             self.assertLessEqual(first, 8 * ilfd + 0.3e-9 + 1e-15)
+
+    def test_reset_drives_fb_half_low(self):
+        plant = CyclePlant(linear_setup(200e6))
+        run(plant, HELD, 400)
+        plant.apply(OPEN)
+        while not plant.fb_half:
+            plant.step()
+        held = plant.time
+        plant.apply(HELD)
+        step = plant.step()
+        self.assertEqual(step.fb_half, [(held + 0.1e-9, 0)])
+        self.assertEqual(plant.step().fb_half, [])
 
     def test_preset_time_constant(self):
         # 100 reference periods are one time constant from 0 V
