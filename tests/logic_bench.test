@@ -52,3 +52,15 @@ test logic-missing-rtl {the bench fails when the controller RTL is missing} -bod
     file delete -force [file join [tcltest::temporaryDirectory] logic_missing]
     list $status [regexp {hokan_ctrl.sv is missing} $output] [regexp {failures =} $output]
 } -result {1 1 0}
+
+test logic-crash {the bench fails when its cases crash on a controller without lock} -body {
+    set saved [array get env]
+    set env(HOKAN_RTL_DIR) [file join $root tests cases logic_rtl_without_lock]
+    set env(SIGNOFF_DIR) [file join [tcltest::temporaryDirectory] logic_crash]
+    set status [catch {exec [info nameofexecutable] [file join $root bench run.tcl] logic 2>@1} output]
+    array unset env HOKAN_RTL_DIR
+    array unset env SIGNOFF_DIR
+    array set env $saved
+    file delete -force [file join [tcltest::temporaryDirectory] logic_crash]
+    list $status [regexp {dr1_typ, dr1_slow, .* crashed or never reported} $output] [regexp {case dr1_typ_195.0: pass} $output]
+} -result {1 1 0}

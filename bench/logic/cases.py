@@ -59,7 +59,10 @@ def bench_test(function):
         try:
             await function(dut, cases)
         except Exception as error:
-            report(function.__name__, cases, f"{type(error).__name__}: {error} ({traceback.format_exc(limit=3)})")
+            crash = f"{type(error).__name__}: {error} ({traceback.format_exc(limit=3)})"
+            if cases:
+                cases[-1].failures.append(f"crashed: {type(error).__name__}: {error}")
+            report(function.__name__, cases, crash)
             return
         report(function.__name__, cases)
 

@@ -22,8 +22,8 @@ def expected_tests():
 
 
 def results(path, tests):
-    """Cases and their failures from the results file; a test that crashed or
-    never reported counts as one failure of its own."""
+    """Cases and their failures from the results file, and the tests that crashed
+    or never reported, each of which counts as one failure of its own."""
     if not path.exists():
         raise ModelError(f"the bench wrote no {path.name}")
     cases, reported = [], {}
@@ -38,12 +38,15 @@ def results(path, tests):
             reported[record["test"]] = record
         else:
             raise ModelError(f"{path.name} line {number} is neither a case nor a test")
+    broken = []
     for test in tests:
         if test not in reported:
+            broken.append(test)
             cases.append((test, ["the test never reported (the simulation stopped)"], {}))
         elif reported[test]["crash"]:
+            broken.append(test)
             cases.append((test, [f"crashed: {reported[test]['crash']}"], {}))
-    return cases
+    return cases, broken
 
 
 def main(argv):
@@ -64,7 +67,7 @@ def main(argv):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
         simulate("bench.logic.cases", tests, {}, work, {"HOKAN_LOGIC_RESULTS": str(path)}, name="logic")
-        cases = results(path, tests)
+        cases, broken = results(path, tests)
     except ModelError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -78,6 +81,9 @@ def main(argv):
             print(f"case {name}: pass {shown}".rstrip())
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
+    if broken:
+        print(f"logic bench: {', '.join(broken)} crashed or never reported", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -29,17 +29,19 @@ class ResultsTest(unittest.TestCase):
             {"case": "b", "failures": ["lock asserted"], "figures": {}},
             {"test": "first", "cases": 2, "crash": None},
         ])
-        cases = logic_run.results(self.path, ["first"])
+        cases, broken = logic_run.results(self.path, ["first"])
         self.assertEqual([(name, problems) for name, problems, _ in cases], [("a", []), ("b", ["lock asserted"])])
+        self.assertEqual(broken, [])
 
     def test_crash_and_silence_count(self):
         self.write([
             {"case": "a", "failures": [], "figures": {}},
             {"test": "first", "cases": 1, "crash": "ValueError: x"},
         ])
-        cases = logic_run.results(self.path, ["first", "second"])
+        cases, broken = logic_run.results(self.path, ["first", "second"])
         failed = [name for name, problems, _ in cases if problems]
         self.assertEqual(failed, ["first", "second"])
+        self.assertEqual(broken, ["first", "second"])
 
     def test_garbled_or_missing(self):
         self.path.write_text('{"case": "a", "failures": []}\nnot json\n')
