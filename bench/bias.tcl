@@ -15,13 +15,25 @@ namespace eval bias {
     variable settled 3e-6
     variable steady_band 0.002
     variable tolerance 0.01
+    # current steps into vref in the second and third pin holds
+    variable vref_step 10e-6
+}
+
+# c1 as the preset ties it to vref: sixteen cells of 7.5 pf
+proc bias::preset_load {} {
+    set lines {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend lines "xc1_$i vref 0 cap_cmim w=70.71u l=70.71u m=1"
+    }
+    return $lines
 }
 
 # each output into an sg13_lv_nmos diode through a current probe
 proc bias::loaded {} {
     variable outputs
-    set lines [list "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] bias_gen"]
-    set probes {}
+    set lines [list "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] vref bias_gen"]
+    lappend lines {*}[preset_load]
+    set probes {v(vref)}
     foreach name $outputs {
         lappend lines "v$name pin_$name load_$name 0"
         lappend lines "xload_$name load_$name load_$name 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1"
@@ -55,10 +67,13 @@ proc bias::pin_deck {data} {
     variable pins
     variable ramp
     variable hold
+    variable vref_step
     set points [list 0 [lindex $pins 0]]
+    set steps [list 0 0]
     set t [expr {2 * $ramp}]
-    foreach level $pins {
+    foreach level $pins current [list 0 $vref_step [expr {-$vref_step}]] {
         lappend points $t $level [expr {$t + $hold}] $level
+        lappend steps $t $current [expr {$t + $hold}] $current
         set t [expr {$t + $hold + 1e-9}]
     }
     set lines [list [hokan::head "* bias_gen outputs against pin voltage"]]
@@ -66,8 +81,11 @@ proc bias::pin_deck {data} {
     lappend lines "vpd pd_source 0 pwl(0 0 $ramp {vdd})"
     lappend lines "rpd pd_source pd_n 1k"
     lappend lines "vpin pin 0 pwl([join $points])"
-    lappend lines "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] bias_gen"
-    set probes {}
+    lappend lines "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] vref bias_gen"
+    lappend lines {*}[preset_load]
+    # current into vref: none in the first hold, then vref_step in and out
+    lappend lines "ivref 0 vref pwl([join $steps])"
+    set probes {v(vref)}
     foreach name $outputs {
         lappend lines "v$name pin_$name pin 0"
         lappend probes i(v$name)
@@ -75,6 +93,25 @@ proc bias::pin_deck {data} {
     lappend lines ".tran 1n $t 0 2n" ".control" "set num_threads=1" "run" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $data v(pin) [join $probes]" ".endc" ".end"
     return [join $lines \n]
+}
+
+# output resistance from the levels with no current, with current step in and with
+# current step out; the worse of the two signs
+proc bias::output_resistance {rest up down step} {
+    foreach value [list $rest $up $down $step] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {$step <= 0} {
+        error "the current step must be positive"
+    }
+    set sourced [expr {($up - $rest) / $step}]
+    set sunk [expr {($rest - $down) / $step}]
+    if {$sourced <= 0 || $sunk <= 0} {
+        error "the output moves against the current ([format %.4g $up], [format %.4g $rest], [format %.4g $down] V)"
+    }
+    return [measure::worst_high [list $sourced $sunk]]
 }
 
 # the loaded outputs at one temperature with pd_n high from the start; ngspice keeps
@@ -205,6 +242,7 @@ proc bias::main {} {
     variable room
     variable settled
     variable steady_band
+    variable vref_step
 
     set file [file join [hokan::workdir] start.dat]
     file delete -force $file
@@ -248,24 +286,29 @@ proc bias::main {} {
     puts [format "off_ua = %.4f" [expr {1e6 * [measure::worst_high $off]}]]
     puts [format "off_supply_ua = %.4f" [expr {1e6 * $supply_off}]]
     puts [format "supply_ma = %.4f" [expr {1e3 * $supply}]]
+    puts [format "vref_v = %.4f" [level $data v(vref) $stop $window]]
 
     set file [file join [hokan::workdir] pins.dat]
     file delete -force $file
     hokan::run pins [pin_deck $file]
     set data [hokan::columns $file]
     set currents {}
+    set vref_levels {}
     set t [expr {2 * $ramp}]
     foreach level $pins {
         set t [expr {$t + $hold}]
         foreach name $outputs {
             lappend currents [bias::level $data i(v$name) $t $window]
         }
+        lappend vref_levels [steady_level $data v(vref) $t $window $steady_band]
         set t [expr {$t + 1e-9}]
     }
     puts [format "ib_pin_min_ua = %.3f" [expr {1e6 * [measure::worst_low $currents]}]]
     puts [format "ib_pin_max_ua = %.3f" [expr {1e6 * [measure::worst_high $currents]}]]
+    puts [format "vref_rout_ohm = %.1f" [output_resistance {*}$vref_levels $vref_step]]
 
     set levels [dict create]
+    set vref_at [dict create]
     foreach temperature $temperatures {
         set file [file join [hokan::workdir] at$temperature.dat]
         file delete -force $file
@@ -273,9 +316,13 @@ proc bias::main {} {
         set data [hokan::columns $file]
         check_temperature $data $temperature
         dict set levels $temperature [lmap name $outputs {steady_level $data i(v$name) $settled $window $steady_band}]
+        dict set vref_at $temperature [steady_level $data v(vref) $settled $window $steady_band]
     }
     foreach temperature $temperatures name {ib_cold_ua ib_room_ua ib_hot_ua} {
         puts [format "%s = %.3f" $name [expr {1e6 * [mean [dict get $levels $temperature]]}]]
     }
     puts [format "ib_tc_pct = %.3f" [deviation_pct $levels $room]]
+    foreach temperature $temperatures name {vref_cold_v vref_room_v vref_hot_v} {
+        puts [format "%s = %.4f" $name [dict get $vref_at $temperature]]
+    }
 }

@@ -255,7 +255,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
     set vdd [hokan::need_env SIGNOFF_VDD]
     return [join [list \
         "vdd vdd 0 {vdd}" \
-        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen" \
+        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
         "* the other blocks' bias inputs" \
         "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
         "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
@@ -284,8 +284,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
         "vcode1 icp1 0 [lindex $bits 1]" \
         "vcode0 icp0 0 [lindex $bits 2]" \
         $preset \
-        "vvref vref 0 0.6" \
-        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout cp" \
+        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout zero cp" \
         "vsense cpout vcp 0" \
         "cw_vcp vcp 0 12f" \
         "* start the detector idle, fb high and the two logic flops in one state, so that" \
@@ -312,11 +311,11 @@ proc pump::cycle_edges {phases} {
 # the filter, its varactor load and its starting voltage
 proc pump::filter {control} {
     return [join [list \
-        "xlf vcp vctrl 0 loop_filter" \
+        "xlf vcp vctrl 0 zero loop_filter" \
         "* varactors of the vco and ilfd on vctrl" \
         "xc3 vctrl 0 cap_cmim w=21.6u l=21.6u" \
         "cw_vctrl vctrl 0 15f" \
-        ".ic v(vcp)=$control v(vctrl)=$control v(xlf.zero)=$control"] \n]
+        ".ic v(vcp)=$control v(vctrl)=$control v(zero)=$control"] \n]
 }
 
 proc pump::control {data stop vectors} {
@@ -445,7 +444,8 @@ proc pump::sweep {controls phases {shifts {}}} {
 }
 
 # pump currents, reset pulse and the fb stage's delay with vcp held at the control voltage
-# through 1 Ohm: ref leads by lead from first_edge, then fb leads by lead 1.2 ns later
+# through 1 Ohm: ref leads by lead from first_edge, then fb leads by lead 1.2 ns later; and
+# the mean of vref over the run
 proc pump::held {control} {
     variable lead
     variable first_edge
@@ -454,9 +454,12 @@ proc pump::held {control} {
     set stop [expr {$again + $lead + 1.05e-9}]
     set data [file join [hokan::workdir] held.dat]
     run held [deck "* pump currents at $control V" \
-        "[circuit [list $start [expr {$again + $lead}]] [list [expr {$start + $lead}] $again]]\nvhold hold 0 $control\nrhold hold vcp 1" \
-        $data $stop "i(vsense) v(up) v(dn) v(div3) v(fb)"]
-    return [held_figures $data [expr {[hokan::need_env SIGNOFF_VDD] / 2}] $start]
+        "[circuit [list $start [expr {$again + $lead}]] [list [expr {$start + $lead}] $again]]\nvhold hold 0 $control\nrhold hold vcp 1\nrhold_zero hold zero 1" \
+        $data $stop "i(vsense) v(up) v(dn) v(div3) v(fb) v(vref)"]
+    set columns [data $data {time v(vref)}]
+    set times [dict get $columns time]
+    set vref [measure::average $times [dict get $columns v(vref)] [lindex $times 0] [lindex $times end]]
+    return [list {*}[held_figures $data [expr {[hokan::need_env SIGNOFF_VDD] / 2}] $start] $vref]
 }
 
 # the three cycles' phases, their charges with the alternating part taken out, and whether
@@ -658,7 +661,7 @@ proc pump::main {} {
     if {[dict exists $flop_guess $process]} {
         set flop_delay [dict get $flop_guess $process]
     }
-    lassign [held 0.6] reset up_current dn_current flop_delay
+    lassign [held 0.6] reset up_current dn_current flop_delay vref
     lassign [lindex [errors_at {0.6} [first_guess $process 0.6]] 0] mid mid_slope mid_dummy centre
     set others [lmap control $controls {expr {$control == 0.6 ? [continue] : $control}}]
     set found [dict create 0.6 [list $mid $mid_slope $mid_dummy]]
@@ -675,7 +678,8 @@ proc pump::main {} {
         lappend slopes $slope
         lappend dummies $dummy
     }
-    lassign [release 0.6 $mid] first last ripple
+    # the filter starts at vref, as a preset held to the end would leave it
+    lassign [release [format %.4f $vref] $mid] first last ripple
     set release_error [release_error $first $last [expr {0.5 * ($up_current + $dn_current)}]]
 
     puts [format "spe_ps = %.2f" [expr {[worst_magnitude $errors] * 1e12}]]
@@ -693,4 +697,5 @@ proc pump::main {} {
     puts [format "fb_delay_ps = %.1f" [expr {$flop_delay * 1e12}]]
     puts [format "release_signed_ps = %.2f" [expr {$release_error * 1e12}]]
     puts [format "release_ps = %.2f" [expr {abs($release_error) * 1e12}]]
+    puts [format "vref_v = %.4f" $vref]
 }

@@ -117,7 +117,7 @@ vsupply vdd 0 {vdd}
 vcore vdd vdd_core 0
 vtap vdd tap 0
 vbuffer vdd vdd_buffer 0
-xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen
 xib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xib_amp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xvco vdd_core 0 tankp tankn vctrl band3 band2 band1 band0 ib_vco vdd vco_core

@@ -170,3 +170,66 @@ C {opin.sym} -300 -220 0 0 {name=p107 lab=ib_vco}
 C {opin.sym} -300 -200 0 0 {name=p108 lab=ib_ilfd}
 C {opin.sym} -300 -180 0 0 {name=p109 lab=ib_buf}
 C {opin.sym} -300 -160 0 0 {name=p110 lab=ib_amp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MV1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as mp4, 25 ua into the replica stack} 40 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l104 lab=po}
+C {lab_pin.sym} 20 1230 0 1 {name=l105 lab=gn}
+C {lab_pin.sym} 20 1200 0 1 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=MRN l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of mfn at its current density, low vgs for headroom at 1.14 v} 300 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1170 0 1 {name=l107 lab=gn}
+C {lab_pin.sym} 240 1200 0 0 {name=l108 lab=gn}
+C {lab_pin.sym} 280 1230 0 1 {name=l109 lab=vr0}
+C {lab_pin.sym} 280 1200 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=R3 w=1u l=103.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {26.8 kohm, 0.6 v at typ} 560 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 1170 0 1 {name=l111 lab=vr0}
+C {lab_pin.sym} 520 1230 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MRP l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of mfp, well on its source as in mfp} 820 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1170 0 1 {name=l113 lab=vr0}
+C {lab_pin.sym} 760 1200 0 0 {name=l114 lab=gp}
+C {lab_pin.sym} 800 1230 0 1 {name=l115 lab=gp}
+C {lab_pin.sym} 800 1200 0 1 {name=l116 lab=vr0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MRS l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.4 ua from the core, its rise offsets that of r3} 1080 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1170 0 1 {name=l117 lab=gp}
+C {lab_pin.sym} 1020 1200 0 0 {name=l118 lab=nb}
+C {lab_pin.sym} 1060 1230 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1060 1200 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MFN l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 31 ua at rest, milliamps from 0 v} 1340 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1170 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1280 1200 0 0 {name=l122 lab=gn}
+C {lab_pin.sym} 1320 1230 0 1 {name=l123 lab=vref}
+C {lab_pin.sym} 1320 1200 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MFP l=0.5u w=220u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower, 22 times mrp, sinks from 0.9 v} 40 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1370 0 1 {name=l125 lab=vref}
+C {lab_pin.sym} -20 1400 0 0 {name=l126 lab=gp}
+C {lab_pin.sym} 20 1430 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l128 lab=vref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=MD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds mfn off in power-down} 300 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1370 0 1 {name=l129 lab=gn}
+C {lab_pin.sym} 240 1400 0 0 {name=l130 lab=pd}
+C {lab_pin.sym} 280 1430 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 280 1400 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CHN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {2 pf, holds gn while vref steps} 560 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 1370 0 1 {name=l133 lab=gn}
+C {lab_pin.sym} 520 1430 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 1400 0 0 {name=CHP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {same for gp} 820 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 1370 0 1 {name=l135 lab=gp}
+C {lab_pin.sym} 780 1430 0 1 {name=l136 lab=vss}
+C {opin.sym} -300 -140 0 0 {name=p111 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 1040 1400 0 0 {name=CV1 model=cap_cmim w=70.71u l=70.71u m=1 spiceprefix=X}
+T {7.5 pf; with cv2 takes the charge of the preset switches at release} 1080 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 1370 0 1 {name=l137 lab=vref}
+C {lab_pin.sym} 1040 1430 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 1400 0 0 {name=CV2 model=cap_cmim w=70.71u l=70.71u m=1 spiceprefix=X}
+T {same as cv1} 1340 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 1370 0 1 {name=l139 lab=vref}
+C {lab_pin.sym} 1300 1430 0 1 {name=l140 lab=vss}

@@ -18,6 +18,7 @@ C {ipin.sym} -400 -400 0 0 {name=p11 lab=vref}
 C {iopin.sym} -400 -360 0 0 {name=p12 lab=ib_cp}
 C {iopin.sym} -400 -320 0 0 {name=p13 lab=ib_amp}
 C {iopin.sym} -400 -280 0 0 {name=p14 lab=vcp}
+C {iopin.sym} -400 -240 0 0 {name=p15 lab=zero}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {static control, minimum size} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -254,3 +255,15 @@ C {sg13g2_pr/rppd.sym} 900 3640 0 0 {name=RG w=1u l=19.2u model=rppd body=vss sp
 T {5 kohm with the sink gates keeps steering kicks off the diode} 940 3570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 3610 0 1 {name=l147 lab=ib_cp}
 C {lab_pin.sym} 900 3670 0 1 {name=l148 lab=gate_c}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=MNPZ l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preset: vref charges c1 directly, not through r1} 640 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2570 0 1 {name=l149 lab=vref}
+C {lab_pin.sym} 580 2600 0 0 {name=l150 lab=preset}
+C {lab_pin.sym} 620 2630 0 1 {name=l151 lab=zero}
+C {lab_pin.sym} 620 2600 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=MPPZ l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as wide as mnpz} 940 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 2570 0 1 {name=l153 lab=zero}
+C {lab_pin.sym} 880 2600 0 0 {name=l154 lab=preset_n}
+C {lab_pin.sym} 920 2630 0 1 {name=l155 lab=vref}
+C {lab_pin.sym} 920 2600 0 1 {name=l156 lab=vdd}

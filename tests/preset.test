@@ -1,0 +1,134 @@
+# preset bench measurements on exponentials with known time constants
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench preset.tcl]
+
+set preset_cases [file join [file dirname [file normalize [info script]]] cases]
+
+# first-order step from start toward target beginning at from, sampled every step
+proc preset_step {start target from tau stop step} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop + 1e-15} {set t [expr {$t + $step}]} {
+        lappend times $t
+        lappend values [expr {$t < $from ? $start : $target + ($start - $target) * exp(-($t - $from) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+# a data file in the bench's layout: preset rises over 50 ps at from, vref sits at
+# target, and zero and vctrl step from start with their own time constants
+proc preset_file {name start target from zero_tau vctrl_tau} {
+    set stop 1.2e-6
+    set step 2e-9
+    lassign [preset_step $start $target $from $zero_tau $stop $step] times zero
+    lassign [preset_step $start $target $from $vctrl_tau $stop $step] - vctrl
+    set lines [list "time v(preset) v(vref) v(vcp) v(zero) v(vctrl)"]
+    foreach t $times z $zero c $vctrl {
+        set p [expr {$t < $from - 25e-12 ? 0.0 : 1.2}]
+        lappend lines [format "%.6e %.6e %.6e %.6e %.6e %.6e" $t $p $target $c $z $c]
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+test tau-rise {a rise from 0 V with a time constant of 80 ns reads 80 ns} -body {
+    lassign [preset_step 0 0.6 20e-9 80e-9 1.2e-6 1e-9] t v
+    set tau [preset::time_constant $t $v 0.6 20e-9 $preset::share 0.02]
+    expr {abs($tau - 80e-9) < 0.5e-9}
+} -result 1
+
+test tau-fall {a fall from 0.9 V with a time constant of 35 ns reads 35 ns} -body {
+    lassign [preset_step 0.9 0.6 20e-9 35e-9 1.2e-6 1e-9] t v
+    set tau [preset::time_constant $t $v 0.6 20e-9 $preset::share 0.02]
+    expr {abs($tau - 35e-9) < 0.5e-9}
+} -result 1
+
+test tau-share {the share is one less 1/e} -body {
+    format %.4f $preset::share
+} -result 0.6321
+
+test tau-short-run {a waveform that ends short of its target fails} -body {
+    lassign [preset_step 0 0.6 20e-9 400e-9 1.2e-6 1e-9] t v
+    preset::time_constant $t $v 0.6 20e-9 $preset::share 0.02
+} -returnCodes error -match glob -result {*short of*}
+
+test tau-no-step {a waveform that starts at its target fails} -body {
+    lassign [preset_step 0.6 0.6 20e-9 40e-9 1e-6 1e-9] t v
+    preset::time_constant $t $v 0.6 20e-9 $preset::share 0.02
+} -returnCodes error -match glob -result {no step*}
+
+test tau-first-crossing {a fall takes its first falling crossing, not a later rise} -body {
+    set tau [preset::time_constant {0 1 2 3} {0.9 0.65 0.8 0.6} 0.6 0 $preset::share 0.02]
+    format %.3f $tau
+} -result 0.759
+
+test settle-known {an exponential from 0 to 0.6 V enters 2 mV after tau ln 300} -body {
+    lassign [preset_step 0 0.6 20e-9 50e-9 1.2e-6 0.5e-9] t v
+    set settle [preset::settle_time $t $v 0.6 20e-9 2e-3]
+    expr {abs($settle - 50e-9 * log(300)) < 1e-9}
+} -result 1
+
+test settle-outside {a waveform that ends outside the band fails} -body {
+    preset::settle_time {0 1 2} {0 0.3 0.59} 0.6 0 2e-3
+} -returnCodes error -match glob -result {*ends outside*}
+
+# whole runs from data files
+
+test run-zero-worse {the slower c1 node sets the run's time constant} -body {
+    set path [preset_file preset_a.dat 0 0.6 20e-9 90e-9 30e-9]
+    set tau [lindex [preset::measure_run $path 1.2] 0]
+    expr {abs($tau - 90e-9) < 2e-9}
+} -result 1
+
+test run-vctrl-worse {the slower vctrl sets it the other way round} -body {
+    set path [preset_file preset_b.dat 0.9 0.6 20e-9 30e-9 90e-9]
+    set tau [lindex [preset::measure_run $path 1.2] 0]
+    expr {abs($tau - 90e-9) < 2e-9}
+} -result 1
+
+test run-target {the target is vref's final value} -body {
+    set path [preset_file preset_c.dat 0 0.58 20e-9 40e-9 40e-9]
+    format %.3f [lindex [preset::measure_run $path 1.2] 2]
+} -result 0.580
+
+test worst-high-start {the start from 0.9 V is the worse when it is slower} -body {
+    set low [preset::measure_run [preset_file preset_low.dat 0 0.6 20e-9 30e-9 30e-9] 1.2]
+    set high [preset::measure_run [preset_file preset_high.dat 0.9 0.6 20e-9 70e-9 30e-9] 1.2]
+    set first [lindex [preset::worst [list $low $high]] 0]
+    set second [lindex [preset::worst [list $high $low]] 0]
+    list [expr {abs($first - 70e-9) < 2e-9}] [expr {$first == $second}]
+} -result {1 1}
+
+test worst-low-start {the start from 0 V is the worse when it is slower} -body {
+    set low [preset::measure_run [preset_file preset_low2.dat 0 0.6 20e-9 60e-9 60e-9] 1.2]
+    set high [preset::measure_run [preset_file preset_high2.dat 0.9 0.6 20e-9 25e-9 25e-9] 1.2]
+    set first [lindex [preset::worst [list $low $high]] 0]
+    set second [lindex [preset::worst [list $high $low]] 0]
+    list [expr {abs($first - 60e-9) < 2e-9}] [expr {$first == $second}]
+} -result {1 1}
+
+test worst-none {no runs fail} -body {
+    preset::worst {}
+} -returnCodes error -match glob -result {no runs*}
+
+test run-missing {a missing data file fails} -body {
+    preset::measure_run [file join $preset_cases no_such_preset.dat] 1.2
+} -returnCodes error -match glob -result {no data file*}
+
+test run-garbled {a garbled data file fails} -body {
+    preset::measure_run [file join $preset_cases preset_garbled.dat] 1.2
+} -returnCodes error -match glob -result {*holds*}
+
+test run-no-column {a data file without vctrl fails} -body {
+    set path [makeFile "time v(preset) v(vref) v(zero)\n0 0 0.6 0\n1e-6 1.2 0.6 0.6" preset_short.dat]
+    preset::measure_run $path 1.2
+} -returnCodes error -match glob -result {*no column v(vctrl)}
+
+test run-no-preset {a run in which preset never rises fails} -body {
+    set path [makeFile "time v(preset) v(vref) v(vcp) v(zero) v(vctrl)\n0 0 0.6 0 0 0\n1e-6 0 0.6 0.6 0.6 0.6" preset_flat.dat]
+    preset::measure_run $path 1.2
+} -returnCodes error -match glob -result {preset rises 0 times*}
+
+foreach name {preset_a.dat preset_b.dat preset_c.dat preset_low.dat preset_high.dat preset_low2.dat
+        preset_high2.dat preset_short.dat preset_flat.dat} {
+    removeFile $name
+}
