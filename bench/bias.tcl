@@ -275,6 +275,8 @@ proc bias::main {} {
         error "pd_n rises [llength $pd_rise] times after power-down"
     }
     set start [start_time $time $waveforms $running $settle_band $on_at [lindex $pd_rise 0]]
+    set vref [level $data v(vref) $stop $window]
+    set vref_start [start_time $time [list [dict get $data v(vref)]] [list $vref] $settle_band $on_at [lindex $pd_rise 0]]
     set supply [expr {abs([level $data i(vsupply) $stop $window])}]
     set supply_off [expr {abs([level $data i(vsupply) $on_at $window])}]
 
@@ -286,7 +288,8 @@ proc bias::main {} {
     puts [format "off_ua = %.4f" [expr {1e6 * [measure::worst_high $off]}]]
     puts [format "off_supply_ua = %.4f" [expr {1e6 * $supply_off}]]
     puts [format "supply_ma = %.4f" [expr {1e3 * $supply}]]
-    puts [format "vref_v = %.4f" [level $data v(vref) $stop $window]]
+    puts [format "vref_v = %.4f" $vref]
+    puts [format "vref_start_ns = %.1f" [expr {1e9 * $vref_start}]]
 
     set file [file join [hokan::workdir] pins.dat]
     file delete -force $file

@@ -186,7 +186,7 @@ C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=R3 w=1u l=103.2u model=rppd body=vss s
 T {26.8 kohm, 0.6 v at typ} 560 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1170 0 1 {name=l111 lab=vr0}
 C {lab_pin.sym} 520 1230 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MRP l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=MRP l=0.3u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica of mfp, well on its source as in mfp} 820 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1170 0 1 {name=l113 lab=vr0}
 C {lab_pin.sym} 760 1200 0 0 {name=l114 lab=gp}
@@ -204,8 +204,8 @@ C {lab_pin.sym} 1320 1170 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1280 1200 0 0 {name=l122 lab=gn}
 C {lab_pin.sym} 1320 1230 0 1 {name=l123 lab=vref}
 C {lab_pin.sym} 1320 1200 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MFP l=0.5u w=220u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {follower, 22 times mrp, sinks from 0.9 v} 40 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MFP l=0.3u w=330u ng=66 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower, 22 times mrp; wide and short for the sink from 0.9 v} 40 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1370 0 1 {name=l125 lab=vref}
 C {lab_pin.sym} -20 1400 0 0 {name=l126 lab=gp}
 C {lab_pin.sym} 20 1430 0 1 {name=l127 lab=vss}
@@ -216,12 +216,12 @@ C {lab_pin.sym} 280 1370 0 1 {name=l129 lab=gn}
 C {lab_pin.sym} 240 1400 0 0 {name=l130 lab=pd}
 C {lab_pin.sym} 280 1430 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 280 1400 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CHN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-T {2 pf, holds gn while vref steps} 560 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CHN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {1 pf, holds gn while vref steps} 560 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1370 0 1 {name=l133 lab=gn}
 C {lab_pin.sym} 520 1430 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1400 0 0 {name=CHP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-T {same for gp} 820 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1400 0 0 {name=CHP model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {2 pf on gp, whose kick weakens the sink; more slows vr0} 820 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 1370 0 1 {name=l135 lab=gp}
 C {lab_pin.sym} 780 1430 0 1 {name=l136 lab=vss}
 C {opin.sym} -300 -140 0 0 {name=p111 lab=vref}
