@@ -193,13 +193,13 @@ C {lab_pin.sym} 760 1200 0 0 {name=l114 lab=gp}
 C {lab_pin.sym} 800 1230 0 1 {name=l115 lab=gp}
 C {lab_pin.sym} 800 1200 0 1 {name=l116 lab=vr0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MRS l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.4 ua from the core, its rise offsets that of r3} 1080 1130 0 0 0.2 0.2 {}
+T {1.9 ua of core current, its rise offsets that of r3} 1080 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 1170 0 1 {name=l117 lab=gp}
 C {lab_pin.sym} 1020 1200 0 0 {name=l118 lab=nb}
 C {lab_pin.sym} 1060 1230 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1060 1200 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MFN l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {follower, 31 ua at rest, milliamps from 0 v} 1340 1130 0 0 0.2 0.2 {}
+T {follower, 44 ua at rest, milliamps from 0 v} 1340 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1170 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1280 1200 0 0 {name=l122 lab=gn}
 C {lab_pin.sym} 1320 1230 0 1 {name=l123 lab=vref}

@@ -4,8 +4,9 @@ Bias generator (bias_gen)
 Design
 ------
 
-bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. The
-first comes from a beta multiplier in weak inversion and rises with temperature. The second is the
+bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. It
+also makes ``vref``, the 0.6 V level to which preset ties ``vcp`` and the C1 node (see Preset level
+below). The first current comes from a beta multiplier in weak inversion and rises with temperature. The second is the
 gate-source voltage of an NMOS across an rppd resistor and falls with temperature. At typ the outputs
 carry 50 uA each, and from -40 to 125 C they stay within 1.9 % of their own 27 C value at every
 corner and crossing that was run.
@@ -40,6 +41,38 @@ flows through R2. MS1 is off and MS4 holds ``su`` low, so the start-up circuit c
 power-down. ``pb`` is left to the leakage of the core, which is why the supply current in
 power-down rises with temperature (see the results).
 
+Preset level
+------------
+
+``vref`` is the summed current times an rppd resistor, buffered by a pair of complementary source
+followers that are biased from replicas. MV1, a copy of MP4, feeds 25 uA into the replica stack.
+The NMOS diode MRN carries it into node ``vr0``, where R3 (26.8 kOhm) takes most of it to ground
+and the PMOS diode MRP passes the rest (1.9 uA at typ) to MRS, a copy of the core current. So
+``vr0`` is (25 uA less the core copy) times R3, and its gate nodes ``gn`` and ``gp`` sit one NMOS
+gate-source voltage above it and one PMOS gate-source voltage below it. The followers MFN and MFP
+repeat those two voltages at the same current density, so their common source ``vref`` lies
+within a few millivolts of ``vr0``, and the same current (44 uA at typ) flows through both from
+vdd to ground. MRP and MFP have their wells on their sources, which removes the body effect from
+the PMOS pair and lets ``gp`` sit 0.17 to 0.35 V above ground.
+
+Preset connects ``vref`` to C1 (120 pF at typ, 132 pF at slow) and to ``vcp``. A node far below
+0.6 V opens MFN, whose gate stays near 0.9 V, and a node far above opens MFP, whose gate stays
+near 0.25 V, so either follower delivers milliamps while the quiescent current stays at 44 uA.
+CHN (1 pF) and CHP (2 pF) hold the gates against the kick that the followers' gate-source
+capacitance couples from a step on ``vref``. They must stay small, because R3 charges them when
+``vr0`` moves. CV1 and CV2 (15 pF) take the charge of the preset pass gates at release, which
+would otherwise kick ``vref`` by 27 mV while the pass gate on ``vcp`` is still closing (design
+failures below).
+
+``vr0`` keeps the temperature slope of rppd (+1.9 % from 27 to 125 C at tt, scratch dc deck), and the
+core copy, which rises with temperature, offsets part of it. Both terms are a current times an rppd
+resistor, so the resistor corner cancels to first order. What is left is the process spread of
+the gate-source voltage in the summed current (MC1), which moves ``vref`` down at ff and up at ss,
+and the supply sensitivity of the summed current itself (3.7 % from 1.14 to 1.26 V at tt).
+
+In power-down MD4 pulls ``gn`` low, which turns MFN off. ``vref`` is then left to MFP and falls
+towards ground.
+
 .. list-table:: Ports
    :header-rows: 1
 
@@ -55,12 +88,15 @@ power-down rises with temperature (see the results).
    * - ib_cp, ib_vco, ib_ilfd, ib_buf, ib_amp
      - output
      - 50 uA at typ each, sourced into the block's own NMOS diode
+   * - vref
+     - output
+     - 0.6 V preset level, able to charge C1 and ``vcp`` (the pass gates are in cp)
 
 Sizes
 -----
 
-bias_gen has 23 MOSFETs and two rppd resistors. Every wide device is split into fingers of 5 um
-(see the design notes), and each mirror uses one finger width throughout.
+bias_gen has 30 MOSFETs, three rppd resistors and four cap_cmim cells. Every wide device is split
+into fingers of 5 um (see the design notes), and each mirror uses one finger width throughout.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +146,37 @@ bias_gen has 23 MOSFETs and two rppd resistors. Every wide device is split into 
    * - MS3
      - 1 / 0.5
      - start-up injection from ``pb`` to ``nb``
-   * - MS4, MD1, MD2, MD3, MI1, MI2
+   * - MS4, MD1, MD2, MD3, MD4, MI1, MI2
      - 0.5 to 1 / 0.13
      - power-down switches and the ``pd_n`` inverter
+   * - MV1
+     - 20 / 1 (4 fingers)
+     - as MP4, 25 uA into the replica stack
+   * - MRN
+     - 80 / 0.5 (16 fingers)
+     - replica of MFN at 0.3 uA/um, a low gate-source voltage that leaves MV1 0.15 V at ss,
+       1.14 V and -40 C
+   * - R3
+     - rppd, 1 / 103.2 (26.8 kOhm)
+     - sets ``vr0`` to 0.6 V at typ
+   * - MRP
+     - 15 / 0.3 (3 fingers)
+     - replica of MFP, well on its source
+   * - MRS
+     - 5 / 4
+     - a quarter of MN1, 1.9 uA of core current whose rise offsets that of R3
+   * - MFN
+     - 100 / 0.5 (20 fingers)
+     - follower, 1.25 times MRN, 44 uA at rest at typ
+   * - MFP
+     - 330 / 0.3 (66 fingers)
+     - follower, 22 times MRP, wide and short for the sink from 0.9 V
+   * - CHN, CHP
+     - cap_cmim, 25.8 and 36 um square (1 and 2 pF)
+     - hold ``gn`` and ``gp`` against the followers' kick
+   * - CV1, CV2
+     - cap_cmim, 70.71 um square (7.5 pF each)
+     - take the pass gates' charge at release
 
 Wire loads are 15 fF on ``po`` (10 pins and 50 um), 9 fF on ``pb`` (7 pins and 20 um) and 10 fF
 on ``nb`` (8 pins and 20 um). The output nets carry their wire loads at the level above.
@@ -121,9 +185,11 @@ Testbench
 ---------
 
 The ``bias`` command bench loads each output with an sg13_lv_nmos diode of W = 2 um and
-L = 1 um through a current probe. The supply and ``pd_n`` ramp up together over 1 us, ``pd_n`` falls
+L = 1 um through a current probe, and ``vref`` with sixteen cap_cmim cells of 7.5 pF, C1 as preset
+ties it there (the pass gate, in cp, is left out). The supply and ``pd_n`` ramp up together over 1 us, ``pd_n`` falls
 at 4 us and rises again at 6 us (1 kOhm source, 1 ns edges), and the run ends at 9 us. A second run
-holds all five outputs at 0.4, 0.65 and 0.9 V in turn.
+holds all five outputs at 0.4, 0.65 and 0.9 V in turn, and drives 0, +10 and -10 uA into ``vref``
+in the same three holds of 1 us.
 
 Three more runs, at -40, 27 and 125 C, measure the loaded outputs 3 us after a 1 us supply ramp with
 ``pd_n`` high, at the corner's own process, supply and passives. Each deck places its ``.temp`` card
@@ -153,6 +219,14 @@ still moves by more than 0.2 % between the last two 0.4 us windows.
      - mean output current at -40, 27 and 125 C
    * - ib_tc_pct
      - largest deviation of any output at -40 or 125 C from the same output at 27 C, in percent
+   * - vref_v
+     - ``vref`` at the end of the first run, at the corner's own temperature
+   * - vref_start_ns
+     - from the ``pd_n`` rise to the last time ``vref`` lies outside 5 % of its final value
+   * - vref_rout_ohm
+     - the larger of the two output resistances from the +10 and -10 uA steps at 0.6 V
+   * - vref_cold_v, vref_room_v, vref_hot_v
+     - ``vref`` at -40, 27 and 125 C
 
 The bench also stops with an error when an output after power-up differs from the same output after
 the restart by more than 5 %. The row bias_flat holds ib_tc_pct to at most 3 % at every corner. In the
@@ -302,6 +376,88 @@ A 60 mV step on the supply in 1 ns (scratch decks, ss at 1.14 V and -40 C, ff at
 and 125 C) moved the output by 1.6 to 1.8 % and the gate-source voltage by 0.3 to 0.6 %, and both
 settled without ringing, so the loop of MC1 and MC2 is stable at those points.
 
+Preset level results
+--------------------
+
+These figures are schematic, from the bias bench run with ``signoff sim`` at commit 85714dc, the
+crossings with ``--at`` and ss_bcs and ff_wcs (27 C) with the scratch configuration above. The
+output currents and ib_tc_pct of that run equal the tables above to the digits shown, so the
+buffer does not load the summed current.
+
+.. list-table:: vref (V) at the corner's temperature and over temperature, output resistance and start
+   :header-rows: 1
+
+   * - case
+     - vref_v
+     - -40 / 27 / 125 C
+     - vref_rout_ohm
+     - vref_start_ns
+     - supply_ma
+     - start_ns
+   * - typ
+     - 0.5958
+     - 0.5967 / 0.5958 / 0.5999
+     - 407
+     - 259
+     - 0.357
+     - 61
+   * - slow
+     - 0.6065
+     - 0.5961 / 0.6010 / 0.6065
+     - 509
+     - 357
+     - 0.342
+     - 95
+   * - fast
+     - 0.5815
+     - 0.5815 / 0.5809 / 0.5899
+     - 323
+     - 199
+     - 0.380
+     - 43
+   * - ss, 1.14 V, -40 C
+     - 0.5961
+     - as slow
+     - 422
+     - 251
+     - 0.327
+     - 57
+   * - ff, 1.14 V, 125 C
+     - 0.5648
+     - 0.5563 / 0.5563 / 0.5648
+     - 410
+     - 316
+     - 0.397
+     - 92
+   * - ss, 1.14 V, bcs, 27 C
+     - 0.6079
+     - 0.5978 / 0.6079 / 0.6249
+     - 393
+     - 207
+     - 0.414
+     - 67
+   * - ff, 1.26 V, wcs, 27 C
+     - 0.5614
+     - 0.5677 / 0.5614 / 0.5591
+     - 425
+     - 305
+     - 0.309
+     - 57
+
+``vref`` lies within 0.565 to 0.607 V at the configuration's corners and the two crossings, and
+within 0.556 to 0.625 V over every case and temperature that was run. The buffer was designed to
+0.55 to 0.65 V and to at most 1 kOhm of output resistance. The spread is the process and supply
+spread described under Preset level. At a local Kvco of 735 MHz/V, 40 mV off 0.6 V moves the
+frequency that the band search reads by 29 MHz, against a reach margin of at least 85 MHz
+(vco bench, row band_reach). The buffer draws 68 uA at typ (24 uA in the replica stack and 44 uA
+in the followers, scratch dc deck), and bias_gen's supply current rose from 0.289 to 0.357 mA at
+typ, within its budget of 0.45 mA. In power-down the supply current is unchanged to two digits.
+
+vref_start_ns runs with the 135 pF of C1 and CV1 and CV2 on ``vref``. It is 199 to 357 ns,
+several times start_ns, so a preset that starts with ``pd_n`` must allow for it on top of the
+preset time constant (pump notes). The bench took 14.1 to 15.5 CPU-seconds a run against 8.5 to
+13.2 before.
+
 Effect on the VCO
 -----------------
 
@@ -398,9 +554,28 @@ current through R2 that decayed slowly, 0.31 uA at typ and 2.6 uA at fast 2 us a
 (bias bench). MD1 now pulls ``po`` up and MD3 pulls the gate of MC2 low, which brought the fast
 corner to 0.015 uA without another MOSFET.
 
+Design failures of the preset level
+-----------------------------------
+
+- The first buffer had MFP at 110 / 0.5 um and 2 pF on each gate. From 0.9 V the preset bench
+  read 95 ns at slow, within 5 % of the limit, because ``vref`` rose to 0.87 V with C1 and MFP
+  sank it slowly while ``gp`` took part of the step through MFP's gate capacitance (preset bench,
+  scratch run).
+- MFP at 220 / 0.5 um with 5 pF on each gate gave 76 ns, but R3 then charged 12 pF whenever
+  ``vr0`` moved, a time constant of about 0.4 us. At slow ``vref`` still moved by 2.1 mV between
+  the last two 0.4 us windows of the first pin hold, 2 to 3 us after power-up, and the bias bench
+  stopped on that check (bias bench, slow, commit 7d25065). MFP went to 330 / 0.3 um with MRP
+  scaled to keep the density, and CHN and CHP down to 1 and 2 pF, which gave 62 ns and a vref_start_ns of 357 ns at slow.
+- Without CV1 and CV2 the release of the 80 um pass gate on the C1 node pulled ``vref`` down by
+  27 mV while the small pass gate on ``vcp`` was still closing, and ``vcp`` ended 1.7 mV below
+  ``vref``. The pump bench's release error at typ went from -7.16 ps (main) to -14.44 ps (pump
+  bench, typ, seed 0, scratch runs). 15 pF on ``vref`` holds the dip to 2 mV, and the release
+  error reads -6.22 ps.
+
 Not run
 -------
 
-Mismatch between the outputs and between the two terms, supply noise rejection and an extracted
-view were not run. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
+Mismatch between the outputs, between the two terms and between the replicas and the followers of
+the preset level, supply noise rejection and an extracted view were not run. The followers' offset
+from mismatch moves ``vref`` and the quiescent current together. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
 MN2 than the moderate-inversion core it replaces.

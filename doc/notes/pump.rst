@@ -5,7 +5,7 @@ The detector compares ``ref`` with ``fb`` and drives a current-steering charge p
 the third-order passive filter on ``vcp``. The filter's output ``vctrl`` tunes the VCO and the ILFD.
 The dummy node of the pump is held at ``vcp`` by an amplifier whose output stage is the pump's own up
 source, so the same loop buffers ``vcp`` onto the dummy node and matches the up current to the down
-current. Together the two cells hold 102 MOSFETs (72 in the detector and 30 in the pump), against
+current. Together the two cells hold 104 MOSFETs (72 in the detector and 32 in the pump), against
 141 in the first cut.
 
 Every figure below is a schematic figure from ngspice, and each names its run. The corners are those
@@ -147,10 +147,12 @@ code 0. From the output stage's transconductance and these capacitors the loop s
 ``pgate`` to a third.
 
 In preset the pump keeps running exactly as in use. The detector is held in reset, so both currents
-flow through the dummy node, and a pass gate (MNPV and MPPV) ties ``vcp`` to ``vref``. When preset
-falls the pass gate opens and the detector leaves reset, and the first edges meet a pump that is
-already balanced. The two pass-gate devices have equal widths, so that their channel and overlap
-charges cancel at release.
+flow through the dummy node, and two pass gates tie the filter to ``vref``, which bias_gen makes. The
+small one (MNPV and MPPV) holds ``vcp``, and the wide one (MNPZ and MPPZ) charges C1 directly at
+the filter's ``zero`` node, so that C1 no longer charges through R1. When preset falls both pass
+gates open and the detector leaves reset, and the first edges meet a pump that is already balanced.
+Each pass gate has equal widths, so that its channel and overlap charges cancel at release. The wide
+gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -169,10 +171,10 @@ charges cancel at release.
      - static code, sink current 0.14 + 0.05 x code mA at typical
    * - preset
      - input
-     - 1 holds ``vcp`` at ``vref`` (the detector is held in reset by the same signal)
+     - 1 holds ``vcp`` and the C1 node at ``vref`` (the detector is held in reset by the same signal)
    * - vref
      - input
-     - target voltage in preset (0.6 V in calibration)
+     - preset level, 0.6 V from bias_gen
    * - ib_cp
      - bias
      - 50 uA from bias_gen, sunk by the diode MN0
@@ -182,6 +184,9 @@ charges cancel at release.
    * - vcp
      - output
      - pump output to the loop filter
+   * - zero
+     - inout
+     - the filter's R1-C1 node, tied to ``vref`` in preset
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -221,17 +226,20 @@ charges cancel at release.
      - loop compensation and the dummy node's hold, each cell under 8 pF
    * - MNPV, MPPV
      - 8 / 0.13 each
-     - preset pass gate, 0.61 kOhm at typ and 4.8 kOhm at cold
+     - preset pass gate on ``vcp``, 0.61 kOhm at typ and 4.8 kOhm at cold
+   * - MNPZ, MPPZ
+     - 80 / 0.13 each (16 fingers)
+     - preset pass gate on C1, ten times MNPV, so that the buffer in bias_gen sets the time constant
    * - MPPR, MNPR
      - 1 / 0.5 (p / n)
-     - ``preset_n`` for the pass gate
+     - ``preset_n`` for both pass gates
 
 The pump draws 0.235 mA from its supply at code 0 and 0.585 mA at code 7 (scratch deck, typ, vcp
 held at 0.6 V, 200 MHz), besides the two 50 uA bias inputs.
 
-Preset charges C1 through the pass gate and R1. From the pass gate's resistance (scratch dc deck)
-and the filter values below, the time constant is 0.75 us at typ and 1.46 us at cold (4.8 kOhm plus
-6.27 kOhm, times 132 pF), against 1.35 us with the first cut's 16 um PMOS.
+Before the pass gate on C1, preset charged C1 through the pass gate on ``vcp`` and R1, with a time
+constant of 0.75 us at typ and 1.46 us at cold (4.8 kOhm plus 6.27 kOhm, times 132 pF). The preset
+bench now reads 28 to 62 ns (see Preset below).
 
 Pump code
 ---------
@@ -333,7 +341,8 @@ Loop filter (loop_filter)
 C2 (0.2 pF, one cap_cmim of 11.55 um square) sits from ``vcp`` to vss. R1 (5.6 kOhm, rppd 1 um by
 21.52 um) and C1 (120 pF) form the zero. C1 is sixteen cap_cmim cells of 70.71 um square (7.5 pF
 each, under the cell's 8 pF limit, about 0.08 mm2). C1 was 75 pF in the plan, and the loop's slow
-tail made it 120 pF (see the loop notes). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
+tail made it 120 pF (see the loop notes). The C1 node is the port ``zero``, which the pump ties
+to ``vref`` in preset (the ports are ``vcp vctrl vss zero``). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
 where the varactors of the VCO and the ILFD and the VCO's C5 form C3 (1.47 to 1.54 pF in the model
 bench's fits). At 4 MHz C3 is 27 kOhm against R3's 1 kOhm, so it loads ``vcp`` almost as C2 does, and
 C2 was cut from 0.8 to 0.2 pF once C3 had doubled with the two-half varactor (design review, V1). In
@@ -415,9 +424,11 @@ before its first edge, where the pump idles at its operating point.
 A short run with ``vcp`` held at 0.6 V through 1 Ohm gives the pump currents, the reset pulse and the
 fb stage's delay: ``ref`` leads by 0.8 ns, and 1.2 ns later ``fb`` leads by 0.8 ns. The currents are
 averaged from 0.6 to 0.8 ns after the leading edge, and the reset is the shorter of the two times
-both ``up`` and ``dn`` are above vdd/2.
+both ``up`` and ``dn`` are above vdd/2. The same run gives the mean of ``vref``, which comes from
+bias_gen (no bench drives it).
 
-The release run starts in preset at 0.6 V, lets ``fb`` fall while preset holds, and lets go 1 ns
+The release run starts in preset with ``vcp``, the C1 node and ``vctrl`` at that ``vref``, as a
+preset held to the end leaves them, lets ``fb`` fall while preset holds, and lets go 1 ns
 before the first of five free cycles with ``fb`` placed at the 0.6 V zero. Because that is a
 placement, the phase measured at the detector lies 1.6 to 4.9 ps after the zero (see the sweep
 above). The release error is the
@@ -449,6 +460,8 @@ mean pump current. The ripple is the peak-to-peak of ``vctrl`` over the fifth cy
      - delay of the fb stage from its clock
    * - release_signed_ps, release_ps
      - the charge that the release adds to the first free cycle, as a phase error (row pump_release)
+   * - vref_v
+     - mean of ``vref`` over the held run
    * - cpu_seconds
      - CPU time of the bench and its ngspice runs
 
@@ -813,6 +826,137 @@ phase moves by a fraction of a picosecond. At slow seed 10, main's release run a
 The zeros, slopes and release errors of this bench therefore hold about 1 ps, 8 % and 1.5 ps of
 placement and grid error, which main's bench had as well.
 
+Preset
+------
+
+The preset bench (``tclsh bench/run.tcl preset``) runs cp, loop_filter and bias_gen, with the
+detector's reset state on ``up``, ``upb``, ``dn`` and ``dnb`` through 1 kOhm each, the pump at
+code 1 and the other bias outputs into rppd loads. ``vctrl`` carries a cap_cmim of 31.6 um square
+(about 1.5 pF) in place of the varactors of the VCO and the ILFD and the VCO's C5, which the model
+bench fits at 1.47 to 1.54 pF. bias_gen runs from the operating point, with ``vcp``, the C1 node and
+``vctrl`` held at the start by initial conditions. Preset rises at 20 ns through 1 kOhm with a
+50 ps edge, and the run ends at 1.2 us. One run starts at 0 V, as after power-down, and one at
+0.9 V, the top of the control range.
+
+The target is the mean of ``vref`` over the last 50 ns. The time constant of a node is the time
+from preset's crossing of vdd/2 until the node has covered 1 - 1/e of its step from its value at
+that crossing toward the target. The C1 node and ``vctrl`` are both measured, and the slower one
+counts. A node that ends further than 2 % of its step from the target stops the bench, since the
+run would then be too short to read it.
+
+.. list-table:: Figures of the preset bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - preset_tau_us
+     - the worse time constant of the two starts
+   * - preset_tau_low_us, preset_tau_high_us
+     - time constant from 0 and from 0.9 V, the slower of the C1 node and ``vctrl``
+   * - preset_settle_us, preset_settle_low_us, preset_settle_high_us
+     - the last time either node lies more than 2 mV from the target, after preset rises
+   * - vctrl_offset_low_mv, vctrl_offset_high_mv
+     - ``vctrl`` less the target at the end of each run
+   * - vref_v
+     - the target
+   * - cpu_seconds
+     - CPU time of the bench and its two ngspice runs
+
+.. list-table:: Preset bench (signoff sim at commit 85714dc, schematic; time constants and settling in ns)
+   :header-rows: 1
+
+   * - case
+     - from 0 V
+     - from 0.9 V
+     - settle from 0 / 0.9 V
+     - vref_v
+     - cpu_seconds
+   * - typ
+     - 16.8
+     - 42.6
+     - 216 / 247
+     - 0.5958
+     - 4.3
+   * - slow
+     - 28.2
+     - 62.4
+     - 332 / 358
+     - 0.6065
+     - 3.2
+   * - fast
+     - 11.2
+     - 28.2
+     - 139 / 167
+     - 0.5815
+     - 3.5
+   * - ss, 1.14 V, -40 C
+     - 16.4
+     - 50.9
+     - 463 / 502
+     - 0.5961
+     - 4.5
+   * - ff, 1.14 V, 125 C
+     - 21.8
+     - 38.6
+     - 193 / 211
+     - 0.5648
+     - 4.0
+   * - ss, 1.14 V, bcs, 27 C (scratch configuration)
+     - 16.1
+     - 43.6
+     - 267 / 280
+     - 0.6079
+     - 4.2
+   * - ff, 1.26 V, wcs, 27 C (scratch configuration)
+     - 18.8
+     - 39.1
+     - 230 / 259
+     - 0.5614
+     - 4.1
+
+The worst time constant is 62 ns, at slow from 0.9 V, against the limit of 0.1 us. The start from
+0.9 V is the slower one everywhere, because the sinking follower in bias_gen has less drive than the
+sourcing one, and C1 pulls ``vref`` up to 0.82 V at the start (slow). ``vctrl`` ends within 0.02 mV of
+``vref`` in every run. Settling within 2 mV takes up to 0.50 us (ss, 1.14 V, -40 C), the tail being
+set by the followers' quiescent current. When preset starts together with ``pd_n``, bias_gen's
+``vref`` needs up to 357 ns more (bias notes), so a preset of about 1 us settles ``vctrl`` within
+2 mV at every case above. The design review's B2 asked for 3.6 us with the old path through R1.
+
+Out of preset the wide pass gate sees 0.3 to 0.9 V on the C1 node against ``vref``, which reverse
+biases the gate of each device by at least 0.24 V. With the C1 node and ``vcp`` held at 0.3 and
+0.9 V (scratch dc decks, preset low), the current into the C1 node is 8.0 and 0.6 nA at ff, 1.14 V
+and 125 C, 6.5 and 1.9 nA at slow and under 0.04 nA at typ, and that into ``vcp`` (the pump and its
+small pass gate) is 2.4 and 0.9 nA at ff, 1.14 V and 125 C. 10 nA against the pump's 0.13 mA at
+code 0 and slow, its smallest current, is 0.4 ps of static phase error.
+
+.. list-table:: Pump bench without mismatch, main (a copy of commit 98970ca in build/, scratch runs) against commit 85714dc (signoff sim, samples 0)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - spe_ps
+     - 18.17 / 18.17
+     - 13.33 / 13.33
+     - 24.09 / 24.09
+   * - release_signed_ps
+     - -7.16 / -6.28
+     - -6.15 / -4.52
+     - -7.86 / -7.49
+   * - ripple_mv
+     - 1.499 / 1.500
+     - 1.098 / 1.104
+     - 2.06 / 2.30
+   * - cpu_seconds
+     - 35.3 / 37.3
+     - 37.1 / 39.1
+     - 38.4 / 39.3
+
+The static phase error, slopes, currents and dummy offsets agree to the digits printed. The release
+error moves by up to 1.6 ps and stays smaller than main's. The release run now starts at ``vref``,
+0.5815 V at fast, and its ripple there rose by 0.24 mV.
+
 Design failures
 ---------------
 These were met while cutting the pump and detector to 102 devices.
@@ -884,6 +1028,19 @@ The first cut met these.
 - ngspice failed with a time step too small at the end of some runs when the maximum step divided
   the run. The bench uses a maximum step of 19.7 ps.
 
+Preset on the C1 node met these.
+
+- At release the 80 um NMOS of the wide pass gate closed first, its PMOS following on the slower
+  ``preset_n`` edge, and its charge pulled ``vref`` down by 27 mV. That reached ``vcp`` through
+  its own pass gate, still closing, and left ``vcp`` 1.7 mV below ``vref``. The release error at
+  typ went from -7.16 to -14.44 ps (pump bench, seed 0, scratch runs). A separate inverter for the
+  wide gate's PMOS, so that both sides closed together, still left a dip of 25 mV (scratch deck of
+  the release run). 15 pF on ``vref`` in bias_gen (CV1 and CV2) cut it to 2 mV, which gave
+  -6.22 ps, and the inverter was left out.
+- The release run first started from 0.6 V while ``vref`` was 0.597 V, so the filter moved during
+  the five free cycles, and the release error at typ read -16.17 ps before the capacitors above.
+  The run now starts at the ``vref`` that the held run measures.
+
 Not run
 -------
 
@@ -891,6 +1048,10 @@ The bench stands a capacitor in for the varactors on ``vctrl``. The loop's settl
 not compared with ``pump::error_at`` at the loop's own control voltage, and the loop bench was not
 run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
 not simulated, and the pump's supply current at cold and hot was not measured.
+
+The preset bench ran without mismatch, and the pump bench after the preset change ran at typ,
+slow and fast without mismatch only, so the ten-seed figures in Results are still those of commit
+30279c8. The loop was not run with the new preset, whose deck the loop bench builds itself.
 
 The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
 above is still that of commit 691f44a. A crossing uses its process's table, and a zero that lies
