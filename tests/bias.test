@@ -162,3 +162,25 @@ test deviation-garbled {a garbled current fails} -body {
 test deviation-dead-output {an output with no current at 27 C fails} -body {
     bias::deviation_pct {-40 {48e-6} 27 {0.0} 125 {52e-6}} 27
 } -returnCodes error -match glob -result {*no current at 27 C}
+
+# output resistance of vref
+
+test rout-sourced-worse {the larger resistance, here with current in, is the figure} -body {
+    format %.1f [bias::output_resistance 0.600 0.605 0.597 10e-6]
+} -result 500.0
+
+test rout-sunk-worse {with the signs the other way the sunk side is the figure} -body {
+    format %.1f [bias::output_resistance 0.600 0.603 0.595 10e-6]
+} -result 500.0
+
+test rout-wrong-sign {an output that moves against the current fails} -body {
+    bias::output_resistance 0.600 0.597 0.595 10e-6
+} -returnCodes error -match glob -result {*against the current*}
+
+test rout-no-step {a step of zero fails} -body {
+    bias::output_resistance 0.600 0.605 0.595 0
+} -returnCodes error -match glob -result {*must be positive}
+
+test rout-garbled {a garbled level fails} -body {
+    bias::output_resistance 0.600 x 0.595 10e-6
+} -returnCodes error -match glob -result {not a number*}
