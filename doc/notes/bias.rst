@@ -451,12 +451,27 @@ spread described under Preset level. At a local Kvco of 735 MHz/V, 40 mV off 0.6
 frequency that the band search reads by 29 MHz, against a reach margin of at least 85 MHz
 (vco bench, row band_reach). The buffer draws 68 uA at typ (24 uA in the replica stack and 44 uA
 in the followers, scratch dc deck), and bias_gen's supply current rose from 0.289 to 0.357 mA at
-typ, within its budget of 0.45 mA. In power-down the supply current is unchanged to two digits.
+typ, within its budget of 0.45 mA. In power-down the supply current moved by under 4 % (0.087 uA
+at typ, 0.98 uA at slow and 4.7 uA at ff, 1.14 V and 125 C).
+
+With mismatch (bias bench, typ, ten seeds, ``signoff sim --samples 10`` at commit 309362b) vref_v
+ranges from 0.5845 to 0.6102 V with a sigma of 7.7 mV, and vref_rout_ohm from 397 to 427. The
+preset bench at slow with ten seeds gave vref_v of 0.5967 to 0.6184 V (sigma 6.4 mV). So three
+sigma of mismatch add about 20 mV to the spread above, and the worst case (ff, 1.14 V, 125 C, at
+0.565 V) would reach about 0.545 V.
 
 vref_start_ns runs with the 135 pF of C1 and CV1 and CV2 on ``vref``. It is 199 to 357 ns,
 several times start_ns, so a preset that starts with ``pd_n`` must allow for it on top of the
 preset time constant (pump notes). The bench took 14.1 to 15.5 CPU-seconds a run against 8.5 to
 13.2 before.
+
+Every deck that holds bias_gen carries the seven MOSFETs of the buffer. The drift bench's 125 C
+deck at typ, rerun from its signoff folder once with main's cells and once with these, one after
+the other, took 37,513 and 37,530 Newton iterations at the same 12,407 time points, and 59.8 and
+64.9 CPU-seconds (8.5 % more). The whole vco bench at typ took 147.9 CPU-seconds on main's copy and
+163.6 with the first cut of the buffer (commit 7d25065, runs under different loads), with the same
+figures to the fourth digit, and the drift bench at typ 97.1 and 116.1 (commit 85714dc) with the same
+drift_reach_mhz (65.14 and 65.13).
 
 Effect on the VCO
 -----------------
@@ -575,7 +590,7 @@ Design failures of the preset level
 Not run
 -------
 
-Mismatch between the outputs, between the two terms and between the replicas and the followers of
-the preset level, supply noise rejection and an extracted view were not run. The followers' offset
-from mismatch moves ``vref`` and the quiescent current together. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
+Mismatch between the outputs and between the two terms was not run beyond the ten seeds at typ
+above, whose output currents were not studied. Mismatch of the preset level ran at typ and slow
+only. Supply noise rejection and an extracted view were not run. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
 MN2 than the moderate-inversion core it replaces.

@@ -914,7 +914,9 @@ run would then be too short to read it.
      - 0.5614
      - 4.1
 
-The worst time constant is 62 ns, at slow from 0.9 V, against the limit of 0.1 us. The start from
+The worst time constant is 62 ns, at slow from 0.9 V, against the limit of 0.1 us. With ten
+mismatch seeds at slow (``signoff sim --samples 10`` at commit 309362b) it ranges from 61.5 to
+63.4 ns. The start from
 0.9 V is the slower one everywhere, because the sinking follower in bias_gen has less drive than the
 sourcing one, and C1 pulls ``vref`` up to 0.82 V at the start (slow). ``vctrl`` ends within 0.02 mV of
 ``vref`` in every run. Settling within 2 mV takes up to 0.50 us (ss, 1.14 V, -40 C), the tail being
@@ -1049,7 +1051,7 @@ not compared with ``pump::error_at`` at the loop's own control voltage, and the 
 run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
 not simulated, and the pump's supply current at cold and hot was not measured.
 
-The preset bench ran without mismatch, and the pump bench after the preset change ran at typ,
+The preset bench ran with mismatch at slow only, and the pump bench after the preset change ran at typ,
 slow and fast without mismatch only, so the ten-seed figures in Results are still those of commit
 30279c8. The loop was not run with the new preset, whose deck the loop bench builds itself.
 
