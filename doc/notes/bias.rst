@@ -4,12 +4,12 @@ Bias generator (bias_gen)
 Design
 ------
 
-bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. It
-also makes ``vref``, the 0.6 V level to which preset ties ``vcp`` and the C1 node (see Preset level
-below). The first current comes from a beta multiplier in weak inversion and rises with temperature. The second is the
-gate-source voltage of an NMOS across an rppd resistor and falls with temperature. At typ the outputs
-carry 50 uA each, and from -40 to 125 C they stay within 1.9 % of their own 27 C value at every
-corner and crossing that was run.
+bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. It also
+makes ``vref``, the 0.6 V level to which preset ties ``vcp`` and the C1 node (see Preset level
+below). The first current comes from a beta multiplier in weak inversion and rises with temperature.
+The second is the gate-source voltage of an NMOS across an rppd resistor and falls with temperature.
+At typ the outputs carry 50 uA each, and from -40 to 125 C they stay within 1.9 % of their own 27 C
+value at every corner and crossing that was run.
 
 The beta multiplier is the core. MN1 is a diode-connected NMOS, and MN2, eight times wider,
 carries the same current with R1 in its source. The PMOS mirror MP1 and MP2 forces the two
@@ -56,22 +56,25 @@ vdd to ground. MRP and MFP have their wells on their sources, which removes the 
 the PMOS pair and lets ``gp`` sit 0.17 to 0.35 V above ground.
 
 Preset connects ``vref`` to C1 (120 pF at typ, 132 pF at slow) and to ``vcp``. A node far below
-0.6 V opens MFN, whose gate stays near 0.9 V, and a node far above opens MFP, whose gate stays
-near 0.25 V, so either follower delivers milliamps while the quiescent current stays at 44 uA.
-CHN (1 pF) and CHP (2 pF) hold the gates against the kick that the followers' gate-source
-capacitance couples from a step on ``vref``. They must stay small, because R3 charges them when
-``vr0`` moves. CV1 and CV2 (15 pF) take the charge of the preset pass gates at release, which
-would otherwise kick ``vref`` by 27 mV while the pass gate on ``vcp`` is still closing (design
-failures below).
+0.6 V opens MFN, whose gate stays near 0.9 V, and a node far above opens MFP, whose gate stays near
+0.25 V, so either follower delivers many times its quiescent current of 44 uA (C1 charges from 0 V
+at 2.7 mA on average over its first time constant at typ). CHN (1 pF) and CHP (2 pF) hold the gates
+against the kick that the followers' gate-source capacitance couples from a step on ``vref``. They
+must stay small, because R3 charges them when ``vr0`` moves. CV1 and CV2 (15 pF) take the charge of
+the preset pass gates at release, which would otherwise kick ``vref`` by 27 mV while the pass gate
+on ``vcp`` is still closing (design failures below).
 
-``vr0`` keeps the temperature slope of rppd (+1.9 % from 27 to 125 C at tt, scratch dc deck), and the
-core copy, which rises with temperature, offsets part of it. Both terms are a current times an rppd
-resistor, so the resistor corner cancels to first order. What is left is the process spread of
-the gate-source voltage in the summed current (MC1), which moves ``vref`` down at ff and up at ss,
-and the supply sensitivity of the summed current itself (3.7 % from 1.14 to 1.26 V at tt).
+``vr0`` keeps the temperature slope of rppd (+1.9 % from 27 to 125 C at tt, scratch dc deck), and
+the core copy, which rises with temperature, offsets part of it. Both terms are a current times an
+rppd resistor, so the resistor corner largely cancels. What is left is the process spread of the
+gate-source voltage in the summed current (MC1) and the supply sensitivity of the summed current
+itself (3.7 % from 1.14 to 1.26 V at tt). Against 0.596 V at typ, ss moves ``vref`` by +31 mV and ff
+by -37 mV, wcs and bcs resistors by -8 and +9 mV, and a supply of 1.14 and 1.26 V by -15 and +13 mV
+(scratch dc decks at 27 C, one change at a time). Removing the process term would take a reference
+on the kit's bipolar transistors, which was not tried.
 
-In power-down MD4 pulls ``gn`` low, which turns MFN off. ``vref`` is then left to MFP and falls
-towards ground.
+In power-down MD4 pulls ``gn`` low, which turns MFN off. ``vref`` is then left to MFP, whose gate
+is no longer held, and drifts down (from 0.60 to 0.50 V in 1 us with C1 on it, bias bench, typ).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -184,12 +187,12 @@ on ``nb`` (8 pins and 20 um). The output nets carry their wire loads at the leve
 Testbench
 ---------
 
-The ``bias`` command bench loads each output with an sg13_lv_nmos diode of W = 2 um and
-L = 1 um through a current probe, and ``vref`` with sixteen cap_cmim cells of 7.5 pF, C1 as preset
-ties it there (the pass gate, in cp, is left out). The supply and ``pd_n`` ramp up together over 1 us, ``pd_n`` falls
-at 4 us and rises again at 6 us (1 kOhm source, 1 ns edges), and the run ends at 9 us. A second run
-holds all five outputs at 0.4, 0.65 and 0.9 V in turn, and drives 0, +10 and -10 uA into ``vref``
-in the same three holds of 1 us.
+The ``bias`` command bench loads each output with an sg13_lv_nmos diode of W = 2 um and L = 1 um
+through a current probe, and ``vref`` with sixteen cap_cmim cells of 7.5 pF, C1 as preset ties it
+there (the pass gate, in cp, is left out). The supply and ``pd_n`` ramp up together over 1 us,
+``pd_n`` falls at 4 us and rises again at 6 us (1 kOhm source, 1 ns edges), and the run ends at
+9 us. A second run holds all five outputs at 0.4, 0.65 and 0.9 V in turn, and drives 0, +10 and
+-10 uA into ``vref`` in the same three holds of 1 us.
 
 Three more runs, at -40, 27 and 125 C, measure the loaded outputs 3 us after a 1 us supply ramp with
 ``pd_n`` high, at the corner's own process, supply and passives. Each deck places its ``.temp`` card
@@ -465,12 +468,12 @@ several times start_ns, so a preset that starts with ``pd_n`` must allow for it 
 preset time constant (pump notes). The bench took 14.1 to 15.5 CPU-seconds a run against 8.5 to
 13.2 before.
 
-Every deck that holds bias_gen carries the seven MOSFETs of the buffer. The drift bench's 125 C
-deck at typ, rerun from its signoff folder once with main's cells and once with these, one after
-the other, took 37,513 and 37,530 Newton iterations at the same 12,407 time points, and 59.8 and
-64.9 CPU-seconds (8.5 % more). The whole vco bench at typ took 147.9 CPU-seconds on main's copy and
-163.6 with the first cut of the buffer (commit 7d25065, runs under different loads), with the same
-figures to the fourth digit, and the drift bench at typ 97.1 and 116.1 (commit 85714dc) with the same
+Every deck that holds bias_gen carries the seven MOSFETs of the buffer. The drift bench's 125 C deck
+at typ, rerun from its signoff folder once with main's cells and once with these, one after the
+other, took 37,513 and 37,530 Newton iterations at the same 12,407 time points, and 59.8 and 64.9
+CPU-seconds (8.5 % more). The whole vco bench at typ took 147.9 CPU-seconds on main's copy and 163.6
+with the first cut of the buffer (commit 7d25065, runs under different loads), with the same figures
+to the fourth digit, and the drift bench at typ 97.1 and 116.1 (commit 85714dc) with the same
 drift_reach_mhz (65.14 and 65.13).
 
 Effect on the VCO
@@ -576,11 +579,12 @@ Design failures of the preset level
   read 95 ns at slow, within 5 % of the limit, because ``vref`` rose to 0.87 V with C1 and MFP
   sank it slowly while ``gp`` took part of the step through MFP's gate capacitance (preset bench,
   scratch run).
-- MFP at 220 / 0.5 um with 5 pF on each gate gave 76 ns, but R3 then charged 12 pF whenever
-  ``vr0`` moved, a time constant of about 0.4 us. At slow ``vref`` still moved by 2.1 mV between
-  the last two 0.4 us windows of the first pin hold, 2 to 3 us after power-up, and the bias bench
-  stopped on that check (bias bench, slow, commit 7d25065). MFP went to 330 / 0.3 um with MRP
-  scaled to keep the density, and CHN and CHP down to 1 and 2 pF, which gave 62 ns and a vref_start_ns of 357 ns at slow.
+- MFP at 220 / 0.5 um with 5 pF on each gate gave 76 ns, but R3 then charged 12 pF whenever ``vr0``
+  moved, a time constant of about 0.4 us. At slow ``vref`` still moved by 2.1 mV between the last
+  two 0.4 us windows of the first pin hold, 2 to 3 us after power-up, and the bias bench stopped on
+  that check (bias bench, slow, commit 7d25065). MFP went to 330 / 0.3 um with MRP scaled to keep
+  the density, and CHN and CHP down to 1 and 2 pF, which gave 62 ns and a vref_start_ns of 357 ns at
+  slow.
 - Without CV1 and CV2 the release of the 80 um pass gate on the C1 node pulled ``vref`` down by
   27 mV while the small pass gate on ``vcp`` was still closing, and ``vcp`` ended 1.7 mV below
   ``vref``. The pump bench's release error at typ went from -7.16 ps (main) to -14.44 ps (pump
@@ -592,5 +596,5 @@ Not run
 
 Mismatch between the outputs and between the two terms was not run beyond the ten seeds at typ
 above, whose output currents were not studied. Mismatch of the preset level ran at typ and slow
-only. Supply noise rejection and an extracted view were not run. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
-MN2 than the moderate-inversion core it replaces.
+only. Supply noise rejection and an extracted view were not run. A weak-inversion core is more
+sensitive to threshold mismatch between MN1 and MN2 than the moderate-inversion core it replaces.

@@ -147,8 +147,8 @@ code 0. From the output stage's transconductance and these capacitors the loop s
 ``pgate`` to a third.
 
 In preset the pump keeps running exactly as in use. The detector is held in reset, so both currents
-flow through the dummy node, and two pass gates tie the filter to ``vref``, which bias_gen makes. The
-small one (MNPV and MPPV) holds ``vcp``, and the wide one (MNPZ and MPPZ) charges C1 directly at
+flow through the dummy node, and two pass gates tie the filter to ``vref``, which bias_gen makes.
+The small one (MNPV and MPPV) holds ``vcp``, and the wide one (MNPZ and MPPZ) charges C1 directly at
 the filter's ``zero`` node, so that C1 no longer charges through R1. When preset falls both pass
 gates open and the detector leaves reset, and the first edges meet a pump that is already balanced.
 Each pass gate has equal widths, so that its channel and overlap charges cancel at release. The wide
@@ -341,15 +341,15 @@ Loop filter (loop_filter)
 C2 (0.2 pF, one cap_cmim of 11.55 um square) sits from ``vcp`` to vss. R1 (5.6 kOhm, rppd 1 um by
 21.52 um) and C1 (120 pF) form the zero. C1 is sixteen cap_cmim cells of 70.71 um square (7.5 pF
 each, under the cell's 8 pF limit, about 0.08 mm2). C1 was 75 pF in the plan, and the loop's slow
-tail made it 120 pF (see the loop notes). The C1 node is the port ``zero``, which the pump ties
-to ``vref`` in preset (the ports are ``vcp vctrl vss zero``). R3 (1 kOhm, rppd 1 um by 3.62 um) leads to ``vctrl``,
-where the varactors of the VCO and the ILFD and the VCO's C5 form C3 (1.47 to 1.54 pF in the model
-bench's fits). At 4 MHz C3 is 27 kOhm against R3's 1 kOhm, so it loads ``vcp`` almost as C2 does, and
-C2 was cut from 0.8 to 0.2 pF once C3 had doubled with the two-half varactor (design review, V1). In
-the model the slow corner's phase margin at 1.3 times the nominal loop gain rose from 49.5 to 54.2
-degrees (scratch evaluation of the model on the plant files of the model bench's typ, slow and fast
-runs on main before the change). Wire loads of 9, 47 and 5 fF sit on ``vcp``,
-the zero node and ``vctrl``.
+tail made it 120 pF (see the loop notes). The C1 node is the port ``zero``, which the pump ties to
+``vref`` in preset (the ports are ``vcp vctrl vss zero``). R3 (1 kOhm, rppd 1 um by 3.62 um) leads
+to ``vctrl``, where the varactors of the VCO and the ILFD and the VCO's C5 form C3 (1.47 to 1.54 pF
+in the model bench's fits). At 4 MHz C3 is 27 kOhm against R3's 1 kOhm, so it loads ``vcp`` almost
+as C2 does, and C2 was cut from 0.8 to 0.2 pF once C3 had doubled with the two-half varactor (design
+review, V1). In the model the slow corner's phase margin at 1.3 times the nominal loop gain rose
+from 49.5 to 54.2 degrees (scratch evaluation of the model on the plant files of the model bench's
+typ, slow and fast runs on main before the change). Wire loads of 9, 47 and 5 fF sit on ``vcp``, the
+zero node and ``vctrl``.
 
 .. list-table:: Filter values (scratch ac and dc decks with ten C1 cells; C1 and the zero scaled to sixteen)
    :header-rows: 1
@@ -914,15 +914,15 @@ run would then be too short to read it.
      - 0.5614
      - 4.1
 
-The worst time constant is 62 ns, at slow from 0.9 V, against the limit of 0.1 us. With ten
-mismatch seeds at slow (``signoff sim --samples 10`` at commit 309362b) it ranges from 61.5 to
-63.4 ns. The start from
-0.9 V is the slower one everywhere, because the sinking follower in bias_gen has less drive than the
-sourcing one, and C1 pulls ``vref`` up to 0.82 V at the start (slow). ``vctrl`` ends within 0.02 mV of
-``vref`` in every run. Settling within 2 mV takes up to 0.50 us (ss, 1.14 V, -40 C), the tail being
-set by the followers' quiescent current. When preset starts together with ``pd_n``, bias_gen's
-``vref`` needs up to 357 ns more (bias notes), so a preset of about 1 us settles ``vctrl`` within
-2 mV at every case above. The design review's B2 asked for 3.6 us with the old path through R1.
+The worst time constant is 62 ns, at slow from 0.9 V, against the limit of 0.1 us. With ten mismatch
+seeds at slow (``signoff sim --samples 10`` at commit 309362b) it ranges from 61.5 to 63.4 ns. The
+start from 0.9 V is the slower one everywhere, because the sinking follower in bias_gen has less
+drive than the sourcing one, and C1 pulls ``vref`` up to 0.82 V at the start (slow). ``vctrl`` ends
+within 0.02 mV of ``vref`` in every run. Settling within 2 mV takes up to 0.50 us (ss, 1.14 V,
+-40 C), the tail being set by the followers' quiescent current. When preset starts together with
+``pd_n``, bias_gen's ``vref`` needs up to 357 ns more (bias notes), so a preset of about 1 us
+settles ``vctrl`` within 2 mV at every case above. The design review's B2 asked for 3.6 us with the
+old path through R1.
 
 Out of preset the wide pass gate sees 0.3 to 0.9 V on the C1 node against ``vref``, which reverse
 biases the gate of each device by at least 0.24 V. With the C1 node and ``vcp`` held at 0.3 and
@@ -1051,9 +1051,9 @@ not compared with ``pump::error_at`` at the loop's own control voltage, and the 
 run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
 not simulated, and the pump's supply current at cold and hot was not measured.
 
-The preset bench ran with mismatch at slow only, and the pump bench after the preset change ran at typ,
-slow and fast without mismatch only, so the ten-seed figures in Results are still those of commit
-30279c8. The loop was not run with the new preset, whose deck the loop bench builds itself.
+The preset bench ran with mismatch at slow only, and the pump bench after the preset change ran at
+typ, slow and fast without mismatch only, so the ten-seed figures in Results are still those of
+commit 30279c8. The loop was not run with the new preset, whose deck the loop bench builds itself.
 
 The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
 above is still that of commit 691f44a. A crossing uses its process's table, and a zero that lies
