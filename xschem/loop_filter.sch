@@ -7,7 +7,6 @@ E {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vcp}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=vctrl}
 C {iopin.sym} -400 -720 0 0 {name=p3 lab=vss}
-C {iopin.sym} -400 -680 0 0 {name=p4 lab=zero}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=21.52u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5.6 kohm, zero at 0.24 mhz} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vcp}
@@ -96,3 +95,4 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -260 0 0 {name=C1F model=cap_cmim w=70.71u l=70.
 T {7.5 pf, a sixteenth of c1} 1540 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -290 0 1 {name=l110 lab=zero}
 C {lab_pin.sym} 1500 -230 0 1 {name=l111 lab=vss}
+C {iopin.sym} -400 -680 0 0 {name=p4 lab=zero}
