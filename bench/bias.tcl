@@ -28,7 +28,7 @@ proc bias::preset_load {} {
     return $lines
 }
 
-# each output into an sg13_lv_nmos diode through a current probe
+# each output into an sg13_lv_nmos diode through a current probe, and vref into c1
 proc bias::loaded {} {
     variable outputs
     set lines [list "xdut vdd 0 pd_n [join [lmap name $outputs {string cat pin_$name}]] vref bias_gen"]
