@@ -16,17 +16,28 @@ namespace eval preset {
     variable nodes {zero vctrl}
 }
 
-# bias, pump with the detector held in reset, filter and the varactors as a capacitor
-proc preset::deck {start data} {
+# bias, pump with the detector held in reset, filter and the varactors as a capacitor; preset
+# rises with bias_gen running, or with powerup set preset is high throughout and pd_n rises
+proc preset::deck {start data {powerup 0}} {
     variable asserted
     variable stop
     variable code
     set bits [lmap bit {2 1 0} {expr {($code >> $bit) & 1 ? "{vdd}" : "0"}}]
     set edge 50e-12
+    set step "pwl(0 0 [format %.4e $asserted] 0 [format %.4e [expr {$asserted + $edge}]] {vdd})"
+    if {$powerup} {
+        set pd $step
+        set held "{vdd}"
+    } else {
+        set pd "{vdd}"
+        set held $step
+    }
     set lines [list [hokan::head "* preset from $start V"]]
     lappend lines \
         "vdd vdd 0 {vdd}" \
-        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
+        "vpd pd_src 0 $pd" \
+        "rpd pd_src pd_n 1k" \
+        "xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
         "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
         "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
         "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
@@ -42,7 +53,7 @@ proc preset::deck {start data} {
         "vcode2 icp2 0 [lindex $bits 0]" \
         "vcode1 icp1 0 [lindex $bits 1]" \
         "vcode0 icp0 0 [lindex $bits 2]" \
-        "vpreset preset_src 0 pwl(0 0 [format %.4e $asserted] 0 [format %.4e [expr {$asserted + $edge}]] {vdd})" \
+        "vpreset preset_src 0 $held" \
         "rpreset preset_src preset 1k" \
         "cw_preset preset 0 10f" \
         "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp zero cp" \
@@ -53,7 +64,7 @@ proc preset::deck {start data} {
         ".ic v(vcp)=$start v(zero)=$start v(vctrl)=$start" \
         ".tran 1n [format %.4e $stop] 0 2n" \
         ".control" "set num_threads=1" "run" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $data v(preset) v(vref) v(vcp) v(zero) v(vctrl)" ".endc" ".end"
+        "wrdata $data v(pd_n) v(preset) v(vref) v(vcp) v(zero) v(vctrl)" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -114,23 +125,23 @@ proc preset::value_at {times values at} {
 }
 
 # one run's data file: the time constant and settling time of each node against vref's
-# final value, from the time preset crosses half the supply
-proc preset::measure_run {path vdd} {
+# final value, from the time that the column edge (preset, or pd_n) crosses half the supply
+proc preset::measure_run {path vdd {edge v(preset)}} {
     variable nodes
     variable window
     variable share
     variable settled_share
     variable band
     set data [hokan::columns $path]
-    foreach column [list time v(preset) v(vref) {*}[lmap node $nodes {string cat v( $node )}]] {
+    foreach column [list time $edge v(vref) {*}[lmap node $nodes {string cat v( $node )}]] {
         if {![dict exists $data $column]} {
             error "$path has no column $column"
         }
     }
     set times [dict get $data time]
-    set edges [measure::crossings $times [dict get $data v(preset)] [expr {0.5 * $vdd}] rise]
+    set edges [measure::crossings $times [dict get $data $edge] [expr {0.5 * $vdd}] rise]
     if {[llength $edges] != 1} {
-        error "preset rises [llength $edges] times in $path"
+        error "$edge rises [llength $edges] times in $path"
     }
     set from [lindex $edges 0]
     set end [lindex $times end]
@@ -176,4 +187,12 @@ proc preset::main {} {
     puts [format "vref_v = %.4f" $target]
     puts [format "preset_tau_us = %.4f" [expr {1e6 * $tau}]]
     puts [format "preset_settle_us = %.4f" [expr {1e6 * $settle}]]
+
+    # out of power-down preset is already high, so vref starts with the nodes at 0 V
+    set file [file join [hokan::workdir] powerup.dat]
+    file delete -force $file
+    hokan::run powerup [deck 0 $file 1]
+    lassign [measure_run $file $vdd v(pd_n)] tau settle
+    puts [format "powerup_tau_us = %.4f" [expr {1e6 * $tau}]]
+    puts [format "powerup_settle_us = %.4f" [expr {1e6 * $settle}]]
 }

@@ -110,6 +110,26 @@ test worst-none {no runs fail} -body {
     preset::worst {}
 } -returnCodes error -match glob -result {no runs*}
 
+# out of power-down: preset high throughout, pd_n rising at 20 ns
+proc powerup_file {name tau} {
+    lassign [preset_step 0 0.6 20e-9 $tau 1.2e-6 2e-9] times values
+    set lines [list "time v(pd_n) v(preset) v(vref) v(vcp) v(zero) v(vctrl)"]
+    foreach t $times v $values {
+        set pd [expr {$t < 20e-9 - 25e-12 ? 0.0 : 1.2}]
+        lappend lines [format "%.6e %.6e 1.2 0.6 %.6e %.6e %.6e" $t $pd $v $v $v]
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+test powerup-edge {the power-up run counts from the pd_n edge} -body {
+    set tau [lindex [preset::measure_run [powerup_file preset_powerup.dat 120e-9] 1.2 v(pd_n)] 0]
+    expr {abs($tau - 120e-9) < 2e-9}
+} -result 1
+
+test powerup-wrong-edge {the same run read from preset, which never rises, fails} -body {
+    preset::measure_run [powerup_file preset_powerup.dat 120e-9] 1.2
+} -returnCodes error -match glob -result {v(preset) rises 0 times*}
+
 test run-missing {a missing data file fails} -body {
     preset::measure_run [file join $preset_cases no_such_preset.dat] 1.2
 } -returnCodes error -match glob -result {no data file*}
@@ -126,9 +146,9 @@ test run-no-column {a data file without vctrl fails} -body {
 test run-no-preset {a run in which preset never rises fails} -body {
     set path [makeFile "time v(preset) v(vref) v(vcp) v(zero) v(vctrl)\n0 0 0.6 0 0 0\n1e-6 0 0.6 0.6 0.6 0.6" preset_flat.dat]
     preset::measure_run $path 1.2
-} -returnCodes error -match glob -result {preset rises 0 times*}
+} -returnCodes error -match glob -result {v(preset) rises 0 times*}
 
 foreach name {preset_a.dat preset_b.dat preset_c.dat preset_low.dat preset_high.dat preset_low2.dat
-        preset_high2.dat preset_short.dat preset_flat.dat} {
+        preset_high2.dat preset_short.dat preset_flat.dat preset_powerup.dat} {
     removeFile $name
 }
