@@ -216,12 +216,8 @@ C {lab_pin.sym} 280 1370 0 1 {name=l129 lab=gn}
 C {lab_pin.sym} 240 1400 0 0 {name=l130 lab=pd}
 C {lab_pin.sym} 280 1430 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 280 1400 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 1400 0 0 {name=CHN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-T {1 pf, holds gn while vref steps} 560 1330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 1370 0 1 {name=l133 lab=gn}
-C {lab_pin.sym} 520 1430 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1400 0 0 {name=CHP model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-T {2 pf on gp, whose kick weakens the sink; more slows vr0} 820 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1400 0 0 {name=CHP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {1 pf on gp, whose kick weakens the sink; more slows vr0 and the start} 820 1330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 1370 0 1 {name=l135 lab=gp}
 C {lab_pin.sym} 780 1430 0 1 {name=l136 lab=vss}
 C {opin.sym} -300 -140 0 0 {name=p111 lab=vref}
