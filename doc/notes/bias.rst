@@ -58,9 +58,10 @@ the PMOS pair and lets ``gp`` sit 0.17 to 0.35 V above ground.
 Preset connects ``vref`` to C1 (120 pF at typ, 132 pF at slow) and to ``vcp``. A node far below
 0.6 V opens MFN, whose gate stays near 0.9 V, and a node far above opens MFP, whose gate stays near
 0.25 V, so either follower delivers many times its quiescent current of 44 uA (C1 charges from 0 V
-at 2.7 mA on average over its first time constant at typ). CHN (1 pF) and CHP (2 pF) hold the gates
-against the kick that the followers' gate-source capacitance couples from a step on ``vref``. They
-must stay small, because R3 charges them when ``vr0`` moves. CV1 and CV2 (15 pF) take the charge of
+at 2.7 mA on average over its first time constant at typ). CHP (1 pF) holds ``gp`` against the kick
+that MFP's gate-source capacitance couples from a step on ``vref``, which would weaken the sink. It
+must stay small, because R3 charges it when ``vr0`` moves, and because MFP conducts hard against MFN
+while ``gp`` is still low at the start. ``gn`` needs no hold. CV1 and CV2 (15 pF) take the charge of
 the preset pass gates at release, which would otherwise kick ``vref`` by 27 mV while the pass gate
 on ``vcp`` is still closing (design failures below).
 
@@ -98,7 +99,7 @@ is no longer held, and drifts down (from 0.60 to 0.50 V in 1 us with C1 on it, b
 Sizes
 -----
 
-bias_gen has 30 MOSFETs, three rppd resistors and four cap_cmim cells. Every wide device is split
+bias_gen has 30 MOSFETs, three rppd resistors and three cap_cmim cells. Every wide device is split
 into fingers of 5 um (see the design notes), and each mirror uses one finger width throughout.
 
 .. list-table::
@@ -174,9 +175,9 @@ into fingers of 5 um (see the design notes), and each mirror uses one finger wid
    * - MFP
      - 330 / 0.3 (66 fingers)
      - follower, 22 times MRP, wide and short for the sink from 0.9 V
-   * - CHN, CHP
-     - cap_cmim, 25.8 and 36 um square (1 and 2 pF)
-     - hold ``gn`` and ``gp`` against the followers' kick
+   * - CHP
+     - cap_cmim, 25.8 um square (1 pF)
+     - holds ``gp`` against MFP's kick
    * - CV1, CV2
      - cap_cmim, 70.71 um square (7.5 pF each)
      - take the pass gates' charge at release
@@ -382,7 +383,7 @@ settled without ringing, so the loop of MC1 and MC2 is stable at those points.
 Preset level results
 --------------------
 
-These figures are schematic, from the bias bench run with ``signoff sim`` at commit 85714dc, the
+These figures are schematic, from the bias bench run with ``signoff sim`` at commit b760757, the
 crossings with ``--at`` and ss_bcs and ff_wcs (27 C) with the scratch configuration above. The
 output currents and ib_tc_pct of that run equal the tables above to the digits shown, so the
 buffer does not load the summed current.
@@ -401,49 +402,49 @@ buffer does not load the summed current.
      - 0.5958
      - 0.5967 / 0.5958 / 0.5999
      - 407
-     - 259
+     - 157
      - 0.357
      - 61
    * - slow
      - 0.6065
      - 0.5961 / 0.6010 / 0.6065
-     - 509
-     - 357
+     - 508
+     - 237
      - 0.342
      - 95
    * - fast
      - 0.5815
      - 0.5815 / 0.5809 / 0.5899
      - 323
-     - 199
+     - 115
      - 0.380
      - 43
    * - ss, 1.14 V, -40 C
      - 0.5961
      - as slow
      - 422
-     - 251
+     - 141
      - 0.327
      - 57
    * - ff, 1.14 V, 125 C
      - 0.5648
      - 0.5563 / 0.5563 / 0.5648
      - 410
-     - 316
+     - 210
      - 0.397
-     - 92
+     - 88
    * - ss, 1.14 V, bcs, 27 C
      - 0.6079
      - 0.5978 / 0.6079 / 0.6249
      - 393
-     - 207
+     - 139
      - 0.414
      - 67
    * - ff, 1.26 V, wcs, 27 C
      - 0.5614
      - 0.5677 / 0.5614 / 0.5591
      - 425
-     - 305
+     - 173
      - 0.309
      - 57
 
@@ -463,9 +464,9 @@ preset bench at slow with ten seeds gave vref_v of 0.5967 to 0.6184 V (sigma 6.4
 sigma of mismatch add about 20 mV to the spread above, and the worst case (ff, 1.14 V, 125 C, at
 0.565 V) would reach about 0.545 V.
 
-vref_start_ns runs with the 135 pF of C1 and CV1 and CV2 on ``vref``. It is 199 to 357 ns,
-several times start_ns, so a preset that starts with ``pd_n`` must allow for it on top of the
-preset time constant (pump notes). The bench took 14.1 to 15.5 CPU-seconds a run against 8.5 to
+vref_start_ns runs with the 135 pF of C1 and CV1 and CV2 on ``vref``. It is 115 to 237 ns, two to
+three times start_ns, so a preset that starts with ``pd_n`` must allow for it on top of the
+preset time constant (pump notes). The bench took 14.2 to 15.7 CPU-seconds a run against 8.5 to
 13.2 before.
 
 Every deck that holds bias_gen carries the seven MOSFETs of the buffer. The drift bench's 125 C deck
@@ -583,8 +584,12 @@ Design failures of the preset level
   moved, a time constant of about 0.4 us. At slow ``vref`` still moved by 2.1 mV between the last
   two 0.4 us windows of the first pin hold, 2 to 3 us after power-up, and the bias bench stopped on
   that check (bias bench, slow, commit 7d25065). MFP went to 330 / 0.3 um with MRP scaled to keep
-  the density, and CHN and CHP down to 1 and 2 pF, which gave 62 ns and a vref_start_ns of 357 ns at
-  slow.
+  the density, and the holds on ``gn`` and ``gp`` (CHN and CHP) down to 1 and 2 pF, which gave 62 ns
+  and a vref_start_ns of 357 ns at slow.
+- With those 1 and 2 pF, ``vref`` out of power-down took 176 ns at slow to cover 63.2 % of its
+  step with C1 on it (preset bench, power-up run, commit cb9c313), because MFP conducted hard
+  against MFN until R3 had charged ``gp``. CHN was taken out and CHP cut to 1 pF, which gave 120 ns
+  there, while the time constant from 0.9 V at slow rose from 62 to 67 ns.
 - Without CV1 and CV2 the release of the 80 um pass gate on the C1 node pulled ``vref`` down by
   27 mV while the small pass gate on ``vcp`` was still closing, and ``vcp`` ended 1.7 mV below
   ``vref``. The pump bench's release error at typ went from -7.16 ps (main) to -14.44 ps (pump

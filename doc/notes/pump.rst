@@ -239,7 +239,7 @@ held at 0.6 V, 200 MHz), besides the two 50 uA bias inputs.
 
 Before the pass gate on C1, preset charged C1 through the pass gate on ``vcp`` and R1, with a time
 constant of 0.75 us at typ and 1.46 us at cold (4.8 kOhm plus 6.27 kOhm, times 132 pF). The preset
-bench now reads 28 to 62 ns (see Preset below).
+bench now reads 33 to 67 ns (see Preset below).
 
 Pump code
 ---------
@@ -836,13 +836,15 @@ code 1 and the other bias outputs into rppd loads. ``vctrl`` carries a cap_cmim 
 bench fits at 1.47 to 1.54 pF. bias_gen runs from the operating point, with ``vcp``, the C1 node and
 ``vctrl`` held at the start by initial conditions. Preset rises at 20 ns through 1 kOhm with a
 50 ps edge, and the run ends at 1.2 us. One run starts at 0 V, as after power-down, and one at
-0.9 V, the top of the control range.
+0.9 V, the top of the control range. A third run starts at 0 V with preset high throughout and
+bias_gen off, and ``pd_n`` rises at 20 ns, as it does when the controller leaves power-down with
+preset already asserted.
 
 The target is the mean of ``vref`` over the last 50 ns. The time constant of a node is the time
-from preset's crossing of vdd/2 until the node has covered 1 - 1/e of its step from its value at
-that crossing toward the target. The C1 node and ``vctrl`` are both measured, and the slower one
-counts. A node that ends further than 2 % of its step from the target stops the bench, since the
-run would then be too short to read it.
+from preset's crossing of vdd/2 (``pd_n``'s in the third run) until the node has covered 1 - 1/e of
+its step from its value at that crossing toward the target. The C1 node and ``vctrl`` are both
+measured, and the slower one counts. A node that ends further than 2 % of its step from the target
+stops the bench, since the run would then be too short to read it.
 
 .. list-table:: Figures of the preset bench
    :header-rows: 1
@@ -850,88 +852,102 @@ run would then be too short to read it.
    * - figure
      - meaning
    * - preset_tau_us
-     - the worse time constant of the two starts
+     - the worse time constant of the runs from 0 and 0.9 V
    * - preset_tau_low_us, preset_tau_high_us
      - time constant from 0 and from 0.9 V, the slower of the C1 node and ``vctrl``
    * - preset_settle_us, preset_settle_low_us, preset_settle_high_us
      - the last time either node lies more than 2 mV from the target, after preset rises
    * - vctrl_offset_low_mv, vctrl_offset_high_mv
      - ``vctrl`` less the target at the end of each run
+   * - powerup_tau_us, powerup_settle_us
+     - time constant and settling of the third run, from the ``pd_n`` edge
    * - vref_v
      - the target
    * - cpu_seconds
-     - CPU time of the bench and its two ngspice runs
+     - CPU time of the bench and its three ngspice runs
 
-.. list-table:: Preset bench (signoff sim at commit 85714dc, schematic; time constants and settling in ns)
+.. list-table:: Preset bench (signoff sim at commit b760757, schematic; time constants and settling in ns)
    :header-rows: 1
 
    * - case
      - from 0 V
      - from 0.9 V
      - settle from 0 / 0.9 V
+     - power-up, settle
      - vref_v
      - cpu_seconds
    * - typ
-     - 16.8
-     - 42.6
-     - 216 / 247
+     - 19.3
+     - 47.2
+     - 180 / 217
+     - 77.3, 309
      - 0.5958
-     - 4.3
+     - 7.2
    * - slow
-     - 28.2
-     - 62.4
-     - 332 / 358
+     - 30.7
+     - 67.0
+     - 305 / 334
+     - 119.5, 450
      - 0.6065
-     - 3.2
+     - 7.6
    * - fast
-     - 11.2
-     - 28.2
-     - 139 / 167
+     - 13.8
+     - 32.6
+     - 235 / 231
+     - 56.7, 208
      - 0.5815
-     - 3.5
+     - 6.7
    * - ss, 1.14 V, -40 C
-     - 16.4
-     - 50.9
-     - 463 / 502
+     - 18.6
+     - 54.2
+     - 468 / 506
+     - 74.3, 524
      - 0.5961
-     - 4.5
+     - 7.5
    * - ff, 1.14 V, 125 C
-     - 21.8
-     - 38.6
-     - 193 / 211
+     - 24.2
+     - 43.4
+     - 282 / 181
+     - 106.0, 314
      - 0.5648
-     - 4.0
+     - 6.5
    * - ss, 1.14 V, bcs, 27 C (scratch configuration)
-     - 16.1
-     - 43.6
-     - 267 / 280
+     - 17.8
+     - 46.4
+     - 266 / 278
+     - 76.4, 344
      - 0.6079
-     - 4.2
+     - 7.2
    * - ff, 1.26 V, wcs, 27 C (scratch configuration)
-     - 18.8
-     - 39.1
-     - 230 / 259
+     - 21.8
+     - 45.1
+     - 311 / 219
+     - 82.1, 351
      - 0.5614
-     - 4.1
+     - 6.5
 
-The worst time constant is 62 ns, at slow from 0.9 V, against the limit of 0.1 us. With ten mismatch
-seeds at slow (``signoff sim --samples 10`` at commit 309362b) it ranges from 61.5 to 63.4 ns. The
-start from 0.9 V is the slower one everywhere, because the sinking follower in bias_gen has less
-drive than the sourcing one, and C1 pulls ``vref`` up to 0.82 V at the start (slow). ``vctrl`` ends
-within 0.02 mV of ``vref`` in every run. Settling within 2 mV takes up to 0.50 us (ss, 1.14 V,
--40 C), the tail being set by the followers' quiescent current. When preset starts together with
-``pd_n``, bias_gen's ``vref`` needs up to 357 ns more (bias notes), so a preset of about 1 us
-settles ``vctrl`` within 2 mV at every case above. The design review's B2 asked for 3.6 us with the
-old path through R1.
+The worst time constant is 67 ns, at slow from 0.9 V, against the limit of 0.1 us. With ten
+mismatch seeds at slow (``signoff sim --samples 10`` at commit b760757) it ranges from 65.9 to
+68.2 ns. The start from 0.9 V is the slower one everywhere, because the sinking follower in
+bias_gen has less drive than the sourcing one, and C1 pulls ``vref`` up to 0.83 V at the start
+(slow). ``vctrl`` ends within 0.02 mV of ``vref`` in every run. Settling within 2 mV takes up to
+0.51 us (ss, 1.14 V, -40 C), the tail being set by the followers' quiescent current.
+
+Out of power-down the time constant also holds bias_gen's start (start_ns of 43 to 95 ns, bias
+notes) and is 57 to 120 ns. It meets 0.1 us at typ, fast, ss, 1.14 V, -40 C and both scratch
+cases, and misses it at slow (120 ns, 118 to 122 ns over the ten seeds) and at ff, 1.14 V and
+125 C (106 ns). ``vctrl`` is within 2 mV of ``vref`` 0.52 us after ``pd_n`` rises in every case, so
+a preset step of 0.6 us from the ``pd_n`` edge covers every case above. The design review's B2 asked
+for 3.6 us with the old path through R1.
 
 Out of preset the wide pass gate sees 0.3 to 0.9 V on the C1 node against ``vref``, which reverse
 biases the gate of each device by at least 0.24 V. With the C1 node and ``vcp`` held at 0.3 and
-0.9 V (scratch dc decks, preset low), the current into the C1 node is 8.0 and 0.6 nA at ff, 1.14 V
-and 125 C, 6.5 and 1.9 nA at slow and under 0.04 nA at typ, and that into ``vcp`` (the pump and its
-small pass gate) is 2.4 and 0.9 nA at ff, 1.14 V and 125 C. 10 nA against the pump's 0.13 mA at
-code 0 and slow, its smallest current, is 0.4 ps of static phase error.
+0.9 V (scratch dc decks at commit 7d25065, preset low), the current into the C1 node is 8.0 and
+0.6 nA at ff, 1.14 V and 125 C, 6.5 and 1.9 nA at slow and under 0.04 nA at typ, and that into
+``vcp`` (the pump and its small pass gate) is 2.4 and 0.9 nA at ff, 1.14 V and 125 C. 10 nA against
+the pump's 0.13 mA at code 0 and slow, its smallest current, is 0.4 ps of static phase error.
 
-.. list-table:: Pump bench without mismatch, main (a copy of commit 98970ca in build/, scratch runs) against commit 85714dc (signoff sim, samples 0)
+.. list-table:: Pump bench without mismatch, main (a copy of commit 98970ca in build/, scratch runs) against commit b760757 (signoff sim, samples 0)
    :header-rows: 1
 
    * - figure
@@ -951,13 +967,14 @@ code 0 and slow, its smallest current, is 0.4 ps of static phase error.
      - 1.098 / 1.104
      - 2.06 / 2.30
    * - cpu_seconds
-     - 35.3 / 37.3
-     - 37.1 / 39.1
-     - 38.4 / 39.3
+     - 35.3 / 34.4
+     - 37.1 / 34.3
+     - 38.4 / 32.8
 
 The static phase error, slopes, currents and dummy offsets agree to the digits printed. The release
 error moves by up to 1.6 ps and stays smaller than main's. The release run now starts at ``vref``,
-0.5815 V at fast, and its ripple there rose by 0.24 mV.
+0.5815 V at fast, and its ripple there rose by 0.24 mV. The same figures came from commit 85714dc,
+whose buffer had holds of 1 and 2 pF.
 
 Design failures
 ---------------
