@@ -95,3 +95,4 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -260 0 0 {name=C1F model=cap_cmim w=70.71u l=70.
 T {7.5 pf, a sixteenth of c1} 1540 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -290 0 1 {name=l110 lab=zero}
 C {lab_pin.sym} 1500 -230 0 1 {name=l111 lab=vss}
+C {iopin.sym} -400 -680 0 0 {name=p4 lab=zero}
