@@ -80,7 +80,7 @@ proc ilfd::divider {} {
 xilfd vdd_ilfd 0 itankp itankn inj injb vctrl band3 band2 band1 band0
 + offset4 offset3 offset2 offset1 offset0 ib_ilfd vdd outp outn ilfd_core
 xcoil_ilfd itankp itankn vdd_ilfd coil_ilfd
-xdiv vdd 0 outp div divb tspc_div2"
+xdiv vdd 0 outp 0 div divb tspc_div2"
 }
 
 # a kick starts the ilfd at once instead of after 3 ns of growth from rest

@@ -268,16 +268,16 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
         "vclksrc clksrc 0 [divider_clock $fb_rises] td=$fb_shift" \
         "rclk clksrc div3 $source_ohm" \
         "cw_div3 div3 0 3f" \
-        "xdiv4 vdd 0 div3 fb fbb tspc_div2" \
+        "xdiv4 vdd 0 div3 0 fb fbb tspc_div2" \
         "cw_fb fb 0 8f" \
-        "xfb_half vdd 0 fb fb_half fb_halfb tspc_div2" \
+        "xfb_half vdd 0 fb 0 fb_half fb_halfb tspc_div2" \
         "cw_fb_half fb_half 0 12f" \
         "xpfd vdd 0 ref fb preset up upb dn dnb refb pfd" \
         "cw_up up 0 4f" \
         "cw_upb upb 0 4f" \
         "cw_dn dn 0 4f" \
         "cw_dnb dnb 0 4f" \
-        "xref_half vdd 0 refb clk_logic clk_logicb tspc_div2" \
+        "xref_half vdd 0 refb 0 clk_logic clk_logicb tspc_div2" \
         "cw_refb refb 0 4f" \
         "cw_clk_logic clk_logic 0 12f" \
         "vcode2 icp2 0 [lindex $bits 0]" \

@@ -153,7 +153,7 @@ test ilfd-window-no-divider {a window without the divider's output fails} -body 
 # the load on outp
 test ilfd-load-tspc {outp carries the first divider and no capacitor} -body {
     set text [ilfd::divider]
-    list [regexp {xdiv vdd 0 outp div divb tspc_div2} $text] [regexp {cap_cmim} $text]
+    list [regexp {xdiv vdd 0 outp 0 div divb tspc_div2} $text] [regexp {cap_cmim} $text]
 } -result {1 0}
 
 test ilfd-window-file {a window file reads back under the short names} -body {

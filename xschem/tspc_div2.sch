@@ -22,11 +22,11 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=a}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=n3}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {precharge has the whole low phase} 820 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge through m15 within the low phase} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=p4}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {fall of b is the critical edge} 1080 -70 0 0 0.2 0.2 {}
@@ -98,8 +98,21 @@ C {devices/capa.sym} 1040 400 0 0 {name=cw_q value=2.5f m=1}
 T {2 pins and 5 um} 1080 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 370 0 1 {name=l59 lab=q}
 C {lab_pin.sym} 1040 430 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds b low in reset, m15 is off so nothing fights it} 1340 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 370 0 1 {name=l61 lab=b}
+C {lab_pin.sym} 1280 400 0 0 {name=l62 lab=rst}
+C {lab_pin.sym} 1320 430 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1320 400 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cuts the precharge in reset, wide so m4 keeps its speed} 40 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 630 0 1 {name=l65 lab=p4}
+C {lab_pin.sym} -20 600 0 0 {name=l66 lab=rst}
+C {lab_pin.sym} 20 570 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l68 lab=vdd}
 C {iopin.sym} -300 -300 0 0 {name=p61 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p62 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p63 lab=clk}
-C {opin.sym} -300 -240 0 0 {name=p64 lab=q}
-C {opin.sym} -300 -220 0 0 {name=p65 lab=qb}
+C {ipin.sym} -300 -240 0 0 {name=p66 lab=rst}
+C {opin.sym} -300 -220 0 0 {name=p64 lab=q}
+C {opin.sym} -300 -200 0 0 {name=p65 lab=qb}
