@@ -17,9 +17,6 @@ T {vdd} 75 4 0 1 0.2 0.2 {}
 L 4 100 30 80 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
 T {vss} 75 24 0 1 0.2 0.2 {}
-L 4 100 50 80 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=phase_err dir=out}
-T {phase_err} 75 44 0 1 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=ref dir=in}
 T {ref} -75 4 0 0 0.2 0.2 {}
@@ -35,5 +32,8 @@ T {dn} -75 64 0 0 0.2 0.2 {}
 L 4 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=clk_logic dir=in}
 T {clk_logic} -75 84 0 0 0.2 0.2 {}
+L 4 100 50 80 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=phase_err dir=out}
+T {phase_err} 75 44 0 1 0.2 0.2 {}
 T {@symname} -40 114 0 0 0.2 0.2 {}
 T {@name} -40 -28 0 0 0.2 0.2 {}
