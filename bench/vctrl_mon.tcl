@@ -8,7 +8,7 @@ namespace eval vctrl_mon {
     variable window_high 0.9
     # ramp of vctrl after a hold at 0.6 V: up to vdd, down to 0 and back to 0.6 V
     variable hold 2e-6
-    variable rate 0.05e6
+    variable rate 0.02e6
     # power-down at the end with vctrl at each rail in turn
     variable off_time 2e-6
     variable ramp_step 20e-9
