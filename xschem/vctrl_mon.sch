@@ -126,23 +126,55 @@ C {lab_pin.sym} 2100 490 0 1 {name=l71 lab=vc_low}
 C {lab_pin.sym} 2060 520 0 0 {name=l72 lab=x}
 C {lab_pin.sym} 2100 550 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 2100 520 0 1 {name=l74 lab=vss}
-C {capa.sym} 0 780 0 0 {name=cw_vctrl m=1 value=2f}
+C {capa.sym} 0 780 0 0 {name=cw_vctrl m=1 value=5f}
 T {wire, 3 pins and 20 um} 40 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 750 0 1 {name=l75 lab=vctrl}
 C {lab_pin.sym} 0 810 0 1 {name=l76 lab=vss}
-C {capa.sym} 260 780 0 0 {name=cw_oh m=1 value=1f}
-T {wire, 3 pins and 10 um} 300 710 0 0 0.2 0.2 {}
+C {capa.sym} 260 780 0 0 {name=cw_oh m=1 value=5f}
+T {wire, 4 pins and 10 um} 300 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 750 0 1 {name=l77 lab=oh}
 C {lab_pin.sym} 260 810 0 1 {name=l78 lab=vss}
-C {capa.sym} 520 780 0 0 {name=cw_ol m=1 value=1f}
+C {capa.sym} 520 780 0 0 {name=cw_ol m=1 value=4f}
 T {wire, 3 pins and 10 um} 560 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 750 0 1 {name=l79 lab=ol}
 C {lab_pin.sym} 520 810 0 1 {name=l80 lab=vss}
-C {capa.sym} 780 780 0 0 {name=cw_nh m=1 value=3f}
-T {wire, 2 pins and 40 um} 820 710 0 0 0.2 0.2 {}
+C {capa.sym} 780 780 0 0 {name=cw_nh m=1 value=7f}
+T {wire, 3 pins and 40 um} 820 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 750 0 1 {name=l81 lab=nh}
 C {lab_pin.sym} 780 810 0 1 {name=l82 lab=vss}
-C {capa.sym} 1040 780 0 0 {name=cw_nl m=1 value=3f}
-T {wire, 2 pins and 40 um} 1080 710 0 0 0.2 0.2 {}
+C {capa.sym} 1040 780 0 0 {name=cw_nl m=1 value=7f}
+T {wire, 3 pins and 40 um} 1080 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 750 0 1 {name=l83 lab=nl}
 C {lab_pin.sym} 1040 810 0 1 {name=l84 lab=vss}
+C {capa.sym} 1300 780 0 0 {name=cw_gh m=1 value=4f}
+T {wire, 3 pins and 10 um} 1340 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 750 0 1 {name=l85 lab=gh}
+C {lab_pin.sym} 1300 810 0 1 {name=l86 lab=vss}
+C {capa.sym} 1560 780 0 0 {name=cw_gl m=1 value=4f}
+T {wire, 3 pins and 10 um} 1600 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 750 0 1 {name=l87 lab=gl}
+C {lab_pin.sym} 1560 810 0 1 {name=l88 lab=vss}
+C {capa.sym} 0 1040 0 0 {name=cw_tail_h m=1 value=4f}
+T {wire, 3 pins and 10 um} 40 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1010 0 1 {name=l89 lab=tail_h}
+C {lab_pin.sym} 0 1070 0 1 {name=l90 lab=vss}
+C {capa.sym} 260 1040 0 0 {name=cw_tail_l m=1 value=4f}
+T {wire, 3 pins and 10 um} 300 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1010 0 1 {name=l91 lab=tail_l}
+C {lab_pin.sym} 260 1070 0 1 {name=l92 lab=vss}
+C {capa.sym} 520 1040 0 0 {name=cw_foot m=1 value=10f}
+T {wire, 6 pins and 40 um} 560 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 1010 0 1 {name=l93 lab=foot}
+C {lab_pin.sym} 520 1070 0 1 {name=l94 lab=vss}
+C {capa.sym} 780 1040 0 0 {name=cw_x m=1 value=5f}
+T {wire, 4 pins and 10 um} 820 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 1010 0 1 {name=l95 lab=x}
+C {lab_pin.sym} 780 1070 0 1 {name=l96 lab=vss}
+C {capa.sym} 1040 1040 0 0 {name=cw_vc_high m=1 value=4f}
+T {wire, 3 pins and 10 um} 1080 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 1010 0 1 {name=l97 lab=vc_high}
+C {lab_pin.sym} 1040 1070 0 1 {name=l98 lab=vss}
+C {capa.sym} 1300 1040 0 0 {name=cw_vc_low m=1 value=4f}
+T {wire, 3 pins and 10 um} 1340 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 1010 0 1 {name=l99 lab=vc_low}
+C {lab_pin.sym} 1300 1070 0 1 {name=l100 lab=vss}
