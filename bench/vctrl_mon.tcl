@@ -240,11 +240,33 @@ proc vctrl_mon::margins {high low rail_high rail_low} {
         [measure::worst_low [list [expr {$high - $window_high}] [expr {$window_low - $low}]]]]
 }
 
+# 1 when the flag named by set is high and the other flag low at the end of a rail run, else 0;
+# a level between the two thirds of the supply fails
+proc vctrl_mon::flagged {high low vdd set} {
+    set states {}
+    foreach level [list $high $low] {
+        if {![string is double -strict $level]} {
+            error "a flag level must be a number, not $level"
+        }
+        if {$level > $vdd / 3 && $level < 2 * $vdd / 3} {
+            error "a flag stands at [format %.3f $level] V, between the logic levels"
+        }
+        lappend states [expr {$level >= 2 * $vdd / 3}]
+    }
+    return [expr {$states eq [dict get {high {1 0} low {0 1}} $set]}]
+}
+
+# settled vctrl of a rail run, and whether the monitor flags it
 proc vctrl_mon::rail {held} {
     variable rail_window
     variable rail_drift
     set columns [hokan::columns [rail_run $held]]
-    return [settled [dict get $columns time] [dict get $columns v(vctrl)] $rail_window $rail_drift]
+    set times [dict get $columns time]
+    set level [settled $times [dict get $columns v(vctrl)] $rail_window $rail_drift]
+    set set [dict get {up high dn low} $held]
+    set flag [flagged [lindex [dict get $columns v(vc_high)] end] [lindex [dict get $columns v(vc_low)] end] \
+        [hokan::need_env SIGNOFF_VDD] $set]
+    return [list $level $flag]
 }
 
 proc vctrl_mon::main {} {
@@ -261,8 +283,8 @@ proc vctrl_mon::main {} {
     set off [off_level $times [dict get $columns v(vc_high)] [dict get $columns v(vc_low)] $off_from [lindex $times end]]
     set off_current [supply_current $times [dict get $columns i(vsense)] $off_from [lindex $times end]]
 
-    set rail_high [rail up]
-    set rail_low [rail dn]
+    lassign [rail up] rail_high flag_high
+    lassign [rail dn] rail_low flag_low
     lassign [margins [dict get $found high] [dict get $found low] $rail_high $rail_low] margin_high margin_low window
 
     puts [format "threshold_high_v = %.4f" [dict get $found high]]
@@ -275,6 +297,7 @@ proc vctrl_mon::main {} {
     puts [format "off_output_mv = %.1f" [expr {$off * 1e3}]]
     puts [format "rail_high_v = %.4f" $rail_high]
     puts [format "rail_low_v = %.4f" $rail_low]
+    puts "rail_flagged = [expr {$flag_high && $flag_low}]"
     puts [format "margin_high_mv = %.1f" [expr {$margin_high * 1e3}]]
     puts [format "margin_low_mv = %.1f" [expr {$margin_low * 1e3}]]
     puts [format "window_margin_mv = %.1f" [expr {$window * 1e3}]]

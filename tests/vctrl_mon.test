@@ -166,3 +166,23 @@ test off-level-window {samples outside the power-down window are left out} -body
 test off-level-empty {a power-down window without samples fails} -body {
     vctrl_mon::off_level {0 1 2 3} {0 0 0 0} {0 0 0 0} 5 6
 } -returnCodes error -match glob -result {*too few samples*}
+
+test flagged-high {the high rail run flags vc_high alone} -body {
+    list [vctrl_mon::flagged 1.19 0.01 1.2 high] [vctrl_mon::flagged 1.19 0.01 1.2 low]
+} -result {1 0}
+
+test flagged-low {the low rail run flags vc_low alone} -body {
+    list [vctrl_mon::flagged 0.01 1.19 1.2 low] [vctrl_mon::flagged 0.01 1.19 1.2 high]
+} -result {1 0}
+
+test flagged-both {both flags set at once is no pass} -body {
+    list [vctrl_mon::flagged 1.19 1.19 1.2 high] [vctrl_mon::flagged 1.19 1.19 1.2 low]
+} -result {0 0}
+
+test flagged-between {a flag halfway between the logic levels fails} -body {
+    vctrl_mon::flagged 0.6 0.01 1.2 high
+} -returnCodes error -match glob -result {*between the logic levels*}
+
+test flagged-garbled {a missing flag level fails} -body {
+    vctrl_mon::flagged {} 0.01 1.2 high
+} -returnCodes error -match glob -result {*must be a number*}
