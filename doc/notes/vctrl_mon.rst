@@ -221,7 +221,8 @@ with ``--at temp=-40`` and with ``--at vdd=1.14 --at temp=125``. rail_flagged wa
      - 9.7
 
 In power-down the cell drew 5 to 39 nA (the most at ff, 1.14 V, 125 C), and neither output rose
-above 4.4 mV.
+above 4.4 mV. A scratch operating point of the cell alone with ``pd_n`` low from the start
+converged at every case with ``vctrl`` at 0 and 0.6 V, with the same output levels and 0.2 to 34 nA.
 
 The pump's held rails sit at the supplies, because nothing draws DC from ``vctrl``, so the held
 pump charges it until its own devices carry no current. The same decks at code 7 (scratch, typ)
