@@ -39,7 +39,7 @@ proc vctrl_mon::control {data stop step vectors} {
         "wrdata $data $vectors" ".endc" ".end"] \n]
 }
 
-# corner points of the vctrl ramp and the pd_n waveform; returns the two pwl lists and the stop
+# corner points of the vctrl ramp and the pd_n waveform, the stop time and the end of the ramp
 proc vctrl_mon::ramp_points {vdd} {
     variable hold
     variable rate
