@@ -3,6 +3,8 @@ module hokan_ctrl (
     input  logic       rst_n,
     input  logic       fb_half,
     input  logic       phase_err,
+    input  logic       vc_high,
+    input  logic       vc_low,
     input  logic [3:0] paddr,
     input  logic [7:0] pwdata,
     input  logic       pwrite,
@@ -24,6 +26,8 @@ module hokan_ctrl (
     logic [COUNT_WIDTH-1:0] rise_gray;
     logic [COUNT_WIDTH-1:0] fall_gray;
     logic fb_level;
+    logic vc_high_sync;
+    logic vc_low_sync;
 
     logic ctrl_write;
     logic [1:0] write_mode;
@@ -99,6 +103,14 @@ module hokan_ctrl (
         .q    (fb_level)
     );
 
+    // control-voltage monitor flags, asynchronous to every clock here
+    hokan_sync #(.WIDTH(2)) vctrl_sync (
+        .clk  (clk_logic),
+        .rst_n(reset_n),
+        .d    ({vc_high, vc_low}),
+        .q    ({vc_high_sync, vc_low_sync})
+    );
+
     hokan_registers registers (
         .clk                (clk_logic),
         .rst_n              (reset_n),
@@ -125,6 +137,8 @@ module hokan_ctrl (
         .cal_fail           (cal_fail),
         .loss_seen          (loss_seen),
         .slip_seen          (slip_seen),
+        .vc_high            (vc_high_sync),
+        .vc_low             (vc_low_sync),
         .band               (band),
         .icp                (icp),
         .offset             (offset),
@@ -196,6 +210,8 @@ module hokan_ctrl (
         .locked      (locked),
         .fb_level    (fb_level),
         .phase_err   (phase_err),
+        .vc_high     (vc_high_sync),
+        .vc_low      (vc_low_sync),
         .length_log2 (search_length),
         .window_start(monitor_window_start),
         .window_done (window_done),

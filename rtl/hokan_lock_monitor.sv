@@ -8,6 +8,8 @@ module hokan_lock_monitor #(
     input  logic             locked,
     input  logic             fb_level,
     input  logic             phase_err,
+    input  logic             vc_high,
+    input  logic             vc_low,
     input  logic [3:0]       length_log2,
     output logic             window_start,
     input  logic             window_done,
@@ -18,6 +20,7 @@ module hokan_lock_monitor #(
 );
     localparam int CLEAN_CYCLES = 64;
     localparam int ERROR_RUN = 4;
+    localparam int VCTRL_RUN = 4;
     localparam int COUNT_LIMIT = 4;
     localparam int ARM_CYCLES = 4;
 
@@ -26,11 +29,15 @@ module hokan_lock_monitor #(
     logic reference;
     logic [6:0] clean;
     logic [2:0] error_run;
+    logic vctrl_out;
+    logic [2:0] vctrl_run;
+    logic vctrl_seen;
     logic busy;
     logic count_seen;
     logic slip;
     logic error_loss;
     logic count_loss;
+    logic vctrl_loss;
     logic [WIDTH-1:0] target;
     logic [WIDTH-1:0] distance;
 
@@ -38,11 +45,14 @@ module hokan_lock_monitor #(
     // samples may still hold the level that fb_half had in reset.
     assign slip = closed && armed && (fb_level != reference);
     assign error_loss = locked && phase_err && (error_run == 3'(ERROR_RUN - 1));
+    assign vctrl_out = vc_high || vc_low;
+    assign vctrl_loss = locked && vctrl_out && (vctrl_run == 3'(VCTRL_RUN - 1));
     assign target = WIDTH'(1) << (5'(length_log2) + 5'd1);
     assign distance = (count > target) ? count - target : target - count;
     assign count_loss = locked && busy && window_done && (distance >= WIDTH'(COUNT_LIMIT));
-    assign loss = slip || error_loss || count_loss;
-    assign ready = closed && armed && !slip_seen && !count_seen && (clean == 7'(CLEAN_CYCLES));
+    assign loss = slip || error_loss || count_loss || vctrl_loss;
+    assign ready = closed && armed && !slip_seen && !count_seen && !vctrl_seen
+                   && (clean == 7'(CLEAN_CYCLES));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,8 +61,10 @@ module hokan_lock_monitor #(
             reference <= 1'b0;
             clean <= '0;
             error_run <= '0;
+            vctrl_run <= '0;
             slip_seen <= 1'b0;
             count_seen <= 1'b0;
+            vctrl_seen <= 1'b0;
             busy <= 1'b0;
             window_start <= 1'b0;
         end else begin
@@ -62,13 +74,16 @@ module hokan_lock_monitor #(
                 armed <= 1'b0;
                 clean <= '0;
                 error_run <= '0;
+                vctrl_run <= '0;
                 slip_seen <= 1'b0;
                 count_seen <= 1'b0;
+                vctrl_seen <= 1'b0;
                 busy <= 1'b0;
             end else if (!closed) begin
                 armed <= 1'b0;
                 clean <= '0;
                 error_run <= '0;
+                vctrl_run <= '0;
                 busy <= 1'b0;
             end else begin
                 // slips
@@ -85,7 +100,7 @@ module hokan_lock_monitor #(
                 end
 
                 // detector flags
-                if (phase_err || loss) begin
+                if (phase_err || vctrl_out || loss) begin
                     clean <= '0;
                 end else if (clean != 7'(CLEAN_CYCLES)) begin
                     clean <= clean + 1'b1;
@@ -94,6 +109,19 @@ module hokan_lock_monitor #(
                     error_run <= '0;
                 end else if (error_run != 3'(ERROR_RUN)) begin
                     error_run <= error_run + 1'b1;
+                end
+
+                // control-voltage monitor flags
+                if (!vctrl_out) begin
+                    vctrl_run <= '0;
+                end else if (vctrl_run != 3'(VCTRL_RUN)) begin
+                    vctrl_run <= vctrl_run + 1'b1;
+                end
+
+                // A vctrl at the pump's rail can leave phase_err low for hundreds of cycles
+                // while the loop drifts, so it holds lock low until the loop closes again.
+                if (vctrl_loss) begin
+                    vctrl_seen <= 1'b1;
                 end
 
                 // A count this far off with no slip means the level sampling aliases, so it

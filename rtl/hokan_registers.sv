@@ -28,6 +28,8 @@ module hokan_registers (
     input  logic             cal_fail,
     input  logic             loss_seen,
     input  logic             slip_seen,
+    input  logic             vc_high,
+    input  logic             vc_low,
     input  logic [3:0]       band,
     input  logic [2:0]       icp,
     input  logic [4:0]       offset,
@@ -110,6 +112,7 @@ module hokan_registers (
             3'd3: read_data = count_low;
             3'd4: read_data = count_high;
             3'd5: read_data = {5'b00000, fail_cause};
+            3'd6: read_data = {6'b000000, vc_high, vc_low};
             default: read_data = 8'h00;
         endcase
     end
@@ -122,7 +125,7 @@ module hokan_registers (
             OFFSET_OVR: prdata = {offset_override_use, 2'b00, offset_override};
             4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11:
                 prdata = {1'b0, icp_table[{table_index, 1'b1}], 1'b0, icp_table[{table_index, 1'b0}]};
-            STATUS: prdata = {1'b0, slip_seen, loss_seen, cal_fail, lock, step};
+            STATUS: prdata = {vc_high || vc_low, slip_seen, loss_seen, cal_fail, lock, step};
             CODES: prdata = {1'b0, icp, band};
             READ_SEL: prdata = {5'b00000, read_select};
             READ_DATA: prdata = read_data;

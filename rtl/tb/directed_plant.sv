@@ -9,7 +9,9 @@ module directed_plant (
     input  logic [4:0] offset,
     output logic       clk_logic,
     output logic       fb_half,
-    output logic       phase_err
+    output logic       phase_err,
+    output logic       vc_high,
+    output logic       vc_low
 );
     real reference_mhz = 200.0;
     real band_low_ghz = 5.95;
@@ -22,6 +24,9 @@ module directed_plant (
     bit polarity = 1'b1;
     bit double_rate = 1'b0;
     int error_cycles = 0;
+    bit vctrl_high = 1'b0;
+    bit vctrl_low = 1'b0;
+    int high_cycles = 0;
 
     int closed_cycles;
 
@@ -89,8 +94,15 @@ module directed_plant (
         if (error_cycles > 0) begin
             error_cycles <= error_cycles - 1;
         end
+        if (high_cycles > 0) begin
+            high_cycles <= high_cycles - 1;
+        end
     end
 
     assign phase_err = !preset && !div_rst &&
                        (closed_cycles < settle_cycles || reach_short || error_cycles > 0);
+
+    // set by the bench in any step, preset included; the monitor is off in power-down
+    assign vc_high = pd_n && (vctrl_high || high_cycles > 0);
+    assign vc_low = pd_n && vctrl_low;
 endmodule

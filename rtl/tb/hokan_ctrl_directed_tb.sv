@@ -19,6 +19,8 @@ module hokan_ctrl_directed_tb;
     logic clk_logic;
     logic fb_half;
     logic phase_err;
+    logic vc_high;
+    logic vc_low;
 
     int failures = 0;
     int checks = 0;
@@ -34,7 +36,9 @@ module hokan_ctrl_directed_tb;
         .offset   (offset),
         .clk_logic(clk_logic),
         .fb_half  (fb_half),
-        .phase_err(phase_err)
+        .phase_err(phase_err),
+        .vc_high  (vc_high),
+        .vc_low   (vc_low)
     );
 
     task automatic check(input string name, input logic ok);
@@ -176,6 +180,8 @@ module hokan_ctrl_directed_tb;
         check("icp table reset", value == 8'h11);
         apb_read(4'd12, value);
         check("status reset", value == 8'h00);
+        read_data(3'd6, value);
+        check("vctrl flags reset", value == 8'h00);
 
         // cold start at 200 MHz
         calibrate(locked);
@@ -296,6 +302,66 @@ module hokan_ctrl_directed_tb;
         apb_read(4'd12, value);
         check("start clears the flags", lock && value == 8'h06 | 8'h08);
 
+        // vctrl monitor flags in locked mode
+        @(posedge clk_logic);
+        #1 plant.high_cycles = 3;
+        repeat (10) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("three vctrl flag cycles keep lock", lock && value == 8'h0e);
+        @(posedge clk_logic);
+        #1 plant.high_cycles = 4;
+        repeat (10) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("four vctrl flag cycles lose lock", !lock && value == 8'h25);
+        plant.vctrl_low = 1'b1;
+        repeat (4) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("status reads a vctrl flag", value[7] && value[2:0] == 3'd5);
+        read_data(3'd6, value);
+        check("read data 6 reads vc_low", value == 8'h01);
+        plant.vctrl_low = 1'b0;
+        plant.vctrl_high = 1'b1;
+        read_data(3'd6, value);
+        check("read data 6 reads vc_high", value == 8'h02);
+        plant.vctrl_high = 1'b0;
+        repeat (200) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("no lock after a vctrl flag", !lock && value == 8'h25);
+
+        // flags in trim and band search are ignored
+        plant.vctrl_high = 1'b1;
+        apb_write(4'd0, 8'd1);
+        wait_step(3'd2, 3'd7, 2000, cycles);
+        apb_read(4'd12, value);
+        check("status reads a vctrl flag in trim", value == 8'h82);
+        wait_step(3'd4, 3'd7, 20000, cycles);
+        plant.vctrl_high = 1'b0;
+        wait_step(3'd6, 3'd7, 2000, cycles);
+        apb_read(4'd12, value);
+        check("calibration ignores the flags in preset", lock && value == 8'h0e
+              && band == 4'(nearest_band(200.0)));
+
+        // vctrl at a rail in band hold from the release on
+        plant.vctrl_low = 1'b1;
+        apb_write(4'd0, 8'd3);
+        repeat (2000) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("vctrl at a rail keeps lock low", !lock && value == 8'h85);
+        plant.vctrl_low = 1'b0;
+        wait_step(3'd6, 3'd6, 200, cycles);
+        check("lock after 64 cycles with the flags low", lock && cycles >= 64);
+        @(posedge clk_logic);
+        #1 plant.high_cycles = 4;
+        repeat (10) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("band hold flags a vctrl loss", !lock && value == 8'h25
+              && band == 4'(nearest_band(200.0)));
+        repeat (200) @(posedge clk_logic);
+        check("band hold stays unlocked after a vctrl loss", !lock);
+        apb_write(4'd0, 8'd2);
+        wait_step(3'd6, 3'd6, 2000, cycles);
+        check("mode write relocks after a vctrl loss", lock);
+
         // auto_recal
         apb_write(4'd0, 8'd2 | 8'd8);
         wait_step(3'd6, 3'd6, 2000, cycles);
@@ -309,6 +375,15 @@ module hokan_ctrl_directed_tb;
         check("recalibration locks", lock && value[1:0] == 2'd2);
         apb_read(4'd12, value);
         check("loss seen stays after recalibration", value[5]);
+        plant.vctrl_low = 1'b1;
+        repeat (10) @(posedge clk_logic);
+        apb_read(4'd0, value);
+        check("vctrl flag starts a calibration", value[1:0] == 2'd1 && preset);
+        wait_step(3'd4, 3'd7, 20000, cycles);
+        plant.vctrl_low = 1'b0;
+        wait_step(3'd6, 3'd7, 2000, cycles);
+        apb_read(4'd0, value);
+        check("recalibration after a vctrl flag locks", lock && value[1:0] == 2'd2);
 
         // band that falls short
         apb_write(4'd0, 8'd0);

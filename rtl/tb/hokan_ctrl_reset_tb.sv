@@ -5,6 +5,8 @@ module hokan_ctrl_reset_tb;
     logic rst_n = 1'b0;
     logic fb_half = 1'b0;
     logic phase_err = 1'b0;
+    logic vc_high = 1'b0;
+    logic vc_low = 1'b0;
     logic [3:0] paddr = '0;
     logic [7:0] pwdata = '0;
     logic pwrite = 1'b0;
