@@ -23,13 +23,16 @@ on ``clk_logic``, and the count domain through its own on ``fb_half``. Because `
 while ``div_rst`` holds the dividers, the count domain may stay in reset until the dividers first
 run, which costs nothing since every count is a difference.
 
-Three paths cross between the domains and need their own constraints in the flow: the Gray
+Four paths cross between the domains and need their own constraints in the flow: the Gray
 registers (``rise_gray``, ``fall_gray``) into the first flops of ``rise_crossing`` and
-``fall_crossing``, ``fb_half`` into ``level_sync``, and ``rst_n`` into both reset synchronisers.
-The Gray paths must arrive within one logic period and with their bits skewed by less than one
-period, so that a reading is never more than one count from the true count. The counters use both edges of ``fb_half``, so
-the flow sees a half-period path from the rising-edge reset synchroniser to the falling-edge
-counter's reset.
+``fall_crossing``, ``fb_half`` into ``level_sync``, ``vc_high`` and ``vc_low`` into
+``vctrl_sync``, and ``rst_n`` into both reset synchronisers. The Gray paths must arrive within
+one logic period and with their bits skewed by less than one period, so that a reading is never
+more than one count from the true count. The counters use both edges of ``fb_half``, so the flow
+sees a half-period path from the rising-edge reset synchroniser to the falling-edge counter's
+reset. The monitor flags come from comparators with no clock, and each bit may resolve a cycle
+apart from the other. The lock monitor uses only their OR and its runs of 4 cycles, so that skew
+does no harm.
 
 .. list-table:: Files
    :header-rows: 1
@@ -37,7 +40,8 @@ counter's reset.
    * - module
      - contents
    * - hokan_ctrl
-     - top level, the window arbitration and the ``fb_half`` level synchroniser
+     - top level, the window arbitration and the synchronisers of the ``fb_half`` level and of the
+       vctrl monitor flags
    * - hokan_sequencer
      - modes, steps, the analog controls and the stored codes
    * - hokan_trim
@@ -76,6 +80,10 @@ Ports
    * - phase_err
      - input
      - lock_det flag, registered on ``clk_logic``
+   * - vc_high, vc_low
+     - input
+     - vctrl_mon flags (vctrl above the high or below the low threshold), asynchronous, each
+       synchronised by two flops
    * - paddr[3:0], pwdata[7:0], pwrite, psel, penable
      - input
      - APB without wait states
@@ -225,15 +233,21 @@ The lock monitor starts when the loop closes. It takes the synchronised ``fb_hal
 reference 6 cycles after the release, because the first samples may still hold the level that the
 fb/2 flop had in reset. Any later change of the sampled level is a slip.
 
-Lock is asserted after 64 consecutive logic cycles with ``phase_err`` low, counted from the cycle
-after the release, and only when no slip has been seen since the loop closed. The earliest lock is
-therefore on the 66th logic edge after the release.
+Lock is asserted after 64 consecutive logic cycles with ``phase_err`` low and both synchronised
+vctrl flags low, counted from the cycle after the release, and only when no slip has been seen
+since the loop closed. The earliest lock is therefore on the 66th logic edge after the release. A
+vctrl flag in step 5 restarts the count, so a loop whose vctrl sits at the pump's rail stays in
+step 5 with ``lock`` low. The flags are needed because of the design review's R2-1. In band hold
+with vctrl at the rail and the VCO 1 MHz short, the phase error drifts so slowly that ``phase_err``
+stays low for a few hundred cycles, and no rule on ``phase_err`` alone keeps lock low.
 
 In steps 5 and 6 a slip raises loss of lock. In step 6, loss of lock is also raised by a run of 4
-consecutive cycles with ``phase_err`` high, and by a background window whose count lies 4 or more
-from 2W. Background windows have the search length (256 cycles after reset) and run back to back
-while locked. A count that far off without a slip means that the level sampling aliases, so it
-holds lock low like a slip.
+consecutive cycles with ``phase_err`` high, by a run of 4 consecutive cycles with either vctrl flag
+high, and by a background window whose count lies 4 or more from 2W. Background windows have the
+search length (256 cycles after reset) and run back to back while locked. A count that far off
+without a slip means that the level sampling aliases, so it holds lock low like a slip. The vctrl
+flags act only while the loop is closed (steps 5 and 6), because ``preset`` holds vctrl at vref in
+every other step.
 
 .. list-table:: On loss of lock
    :header-rows: 1
@@ -248,10 +262,10 @@ holds lock low like a slip.
    * - 3 band hold
      - ``lock`` drops, the step returns to 5, the flag is set and the codes are held
 
-After a slip, or a count off target, lock stays low until the loop closes again after a new
-calibration or a mode write. After a run of ``phase_err`` alone, lock can assert again after 64
-clean cycles. There is no time-out in step 5, so a loop that never locks leaves the controller in
-step 5 with ``lock`` low, and in a calibration with the mode field at 1.
+After a slip, a count off target or a vctrl flag run in step 6, lock stays low until the loop
+closes again after a new calibration or a mode write. After a run of ``phase_err`` alone, lock can
+assert again after 64 clean cycles. There is no time-out in step 5, so a loop that never locks
+leaves the controller in step 5 with ``lock`` low, and in a calibration with the mode field at 1.
 
 Register map
 ------------
@@ -299,7 +313,7 @@ Every register is 8 bits. Bits not listed read 0 and ignore writes.
      - 0x00
      - [2:0] step (0 idle or power-down, 1 preset, 2 trim, 3 band search, 4 close, 5 settle and lock
        wait, 6 locked, 7 failed), [3] lock, [4] cal_fail, [5] loss of lock seen since the last mode
-       write, [6] a slip seen since the loop closed
+       write, [6] a slip seen since the loop closed, [7] either synchronised vctrl flag high
    * - 13
      - CODES
      - ro
@@ -316,7 +330,8 @@ Every register is 8 bits. Bits not listed read 0 and ignore writes.
      - 0x10
      - by READ_SEL: 0 offset, 1 plateau low code, 2 plateau high code, 3 last window count [7:0],
        4 last window count [15:8], 5 fail cause (0 none, 1 no plateau, 2 plateau under 6 codes, 3
-       plateau at code 0 or 31, 4 band out of range, 5 confirming window off), 6 and 7 read 0
+       plateau at code 0 or 31, 4 band out of range, 5 confirming window off), 6 the synchronised
+       vctrl flags ([0] ``vc_low``, [1] ``vc_high``), 7 reads 0
 
 The last window count is that of any window, including the background windows in lock, and it
 saturates at 0xffff. ICP_TABLE changes reach ``icp`` at the next step 4.
@@ -370,7 +385,7 @@ Verification
 ``make lint`` runs Verilator 5.046 with ``--lint-only -Wall`` on ``rtl/*.sv``, which reports no
 warning, and no waiver is used. It then reads the same files into Yosys 0.69 with ``read_slang``,
 synthesises ``hokan_ctrl`` and fails on any latch cell. Yosys finds none and maps the design to
-about 4400 generic gates and 620 flops.
+4461 generic cells, 628 of them flops.
 
 ``make logic-reset`` runs ``scripts/logic_reset.tcl``, which compiles ``rtl/*.sv`` with
 ``rtl/tb/hokan_ctrl_reset_tb.sv`` in Icarus (``iverilog -g2012``) and runs it. The testbench holds
@@ -385,12 +400,14 @@ design missing a part and on garbled output.
 ``rtl/tb/hokan_ctrl_directed_tb.sv`` is a directed bench on a toy plant (``directed_plant.sv``)
 with straight-line tuning curves, an ILFD with a lock range and an ideal closed loop. It is not the
 model plant, and the self-checking bench around the model plant is a separate part. The directed
-bench makes 72 checks, and ``tests/logic_directed.test`` runs it. Its cases are the reset state, a
+bench makes 88 checks, and ``tests/logic_directed.test`` runs it. Its cases are the reset state, a
 cold start at 200 MHz, the five plateau cases of the design review's DR2 and the narrow one, a hole at
 the centre code, a band search at every 0.5 MHz from 195 to 205 MHz (residual at most 41.5 MHz), a
 band below reach, an abort into band hold, a slip in band hold, a detector run, a count off target,
-auto_recal after a slip, a band that falls short, the overrides, an icp table entry and a longer
-trim window. Every check passes.
+auto_recal after a slip, vctrl flag runs of 3 and 4 cycles in locked mode and in band hold, the
+flags read through STATUS and READ_DATA, flags held high through a calibration until step 4, vctrl at
+a rail from the release in band hold, auto_recal after a vctrl flag, a band that falls short, the
+overrides, an icp table entry and a longer trim window. Every check passes.
 
 ``rtl/tb/hokan_trim_tb.sv`` and ``rtl/tb/hokan_band_search_tb.sv`` run the trim and the band search
 alone against a plain rewrite of their rules, on 3000 random count tables each (ramps with
@@ -401,8 +418,8 @@ broken run at the breaking code failed 96 of its tables, and a search that halve
 bits 3 and 1 failed all of them. ``tests/logic_directed.test`` runs both.
 
 The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
-lock in band hold. Applied to a copy, it fails two checks of the directed bench (a slip in band hold
-is not flagged, and lock stays asserted after it).
+lock in band hold. Applied to a copy, it fails four checks of the directed bench (a slip or a vctrl
+flag run in band hold is not flagged, and lock stays asserted after it).
 
 The OpenROAD flow, timing at the kit's corners and the bench on the model plant were not run here.
 
