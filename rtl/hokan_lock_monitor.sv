@@ -118,8 +118,8 @@ module hokan_lock_monitor #(
                     vctrl_run <= vctrl_run + 1'b1;
                 end
 
-                // A vctrl at the pump's rail can leave phase_err low for hundreds of cycles
-                // while the loop drifts, so it holds lock low until the loop closes again.
+                // A flag run holds lock low until the loop closes again, as a slip does, because
+                // with vctrl at the pump's rail phase_err can stay low for hundreds of cycles.
                 if (vctrl_loss) begin
                     vctrl_seen <= 1'b1;
                 end

@@ -440,3 +440,9 @@ Design failures
   exactly ±2 % left codes 12 and 20 outside, so code 16 was the only visited code in the plateau and
   the trim failed with cause 1, as the rule above says it must. Each range is now 0.1 % wider than
   the case, so every code lies clear of an edge.
+- The vctrl flags do not yet keep lock low in the design review's R2-1 case of band hold 1 MHz
+  short. In a scratch copy of the logic bench whose harness drove ``vc_high`` and ``vc_low`` from
+  the present cycle plant's vctrl at 0.95 V and 0.25 V, lock still asserted 1.00 us after the band
+  hold write and held for 0.62 us, until the first slip. vctrl crossed 0.95 V only 2.77 us after
+  the write, so it lay inside the window for the whole of the 64 clean cycles. This is not fixed,
+  and the plant with vctrl clamped at the rail has not been run against this RTL.
