@@ -178,7 +178,7 @@ proc vctrl_mon::rail_run {held} {
     set data [file join [hokan::workdir] rail_$held.dat]
     set text [join [list [hokan::head "* pump rail with $held held on"] \
         "vdd vdd 0 {vdd}" \
-        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen" \
+        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
         "* the other blocks' bias inputs" \
         "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
         "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
@@ -199,17 +199,15 @@ proc vctrl_mon::rail_run {held} {
         "vcode0 icp0 0 [lindex $bits 2]" \
         "vpreset preset_src 0 0" \
         "rpreset preset_src preset $source_ohm" \
-        "* vref stands for bias_gen's buffered output, which the cell on this branch lacks" \
-        "vvref vref 0 0.6" \
-        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp cp" \
+        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp zero cp" \
         "cw_vcp vcp 0 12f" \
-        "xlf vcp vctrl 0 loop_filter" \
+        "xlf vcp vctrl 0 zero loop_filter" \
         "* varactors of the vco and ilfd on vctrl" \
         "xc3 vctrl 0 cap_cmim w=21.6u l=21.6u" \
         "cw_vctrl vctrl 0 15f" \
         "xmon vdd 0 vdd vctrl vc_high vc_low vctrl_mon" \
         [loads] \
-        ".ic v(vcp)=0.6 v(vctrl)=0.6 v(xlf.zero)=0.6" \
+        ".ic v(vcp)=0.6 v(vctrl)=0.6 v(zero)=0.6" \
         [control $data $rail_time $rail_step "v(vctrl) v(vc_high) v(vc_low)"]] \n]
     hokan::run rail_$held $text
     return $data

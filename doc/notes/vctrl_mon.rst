@@ -126,8 +126,8 @@ The rail decks join bias_gen, the pump, the loop filter, the varactors' 21.6 um 
 with its loads. ``up`` and ``upb`` (then ``dn`` and ``dnb``) are held on through 1 kohm with the
 other pair off, at code 1 and with preset low, and ``vctrl`` starts at 0.6 V. The rail is the mean
 of ``vctrl`` over the last 0.5 us of 4 us, which must differ from the mean over the 0.5 us before
-it by less than 2 mV. On this branch bias_gen has no ``vref`` output, so a 0.6 V source stands in
-for it at the pump, as in the pump bench.
+it by less than 2 mV. The pump takes ``vref`` from bias_gen. The figures below were made while a
+0.6 V source stood in for it, and the typ rerun with bias_gen's own ``vref`` gave the same figures.
 
 .. list-table:: Figures of the vctrl_mon bench
    :header-rows: 1
