@@ -17,6 +17,11 @@ OFFSET_CENTRE = 16
 RELOCK_S = 8e-9
 SUBSTEPS = 2
 
+# vctrl_mon's thresholds and the pump's upper rail, until the vctrl_mon bench measures them
+MONITOR_LOW_V = 0.25
+MONITOR_HIGH_V = 0.95
+PUMP_RAIL_V = 1.05
+
 # tuning tables: linear between points 2 mV apart, within 1 kHz of the curve at 2 GHz/V^2
 TABLE_LOW_V = -0.3
 TABLE_HIGH_V = 1.5
@@ -177,7 +182,10 @@ class Ilfd:
 
 @dataclass
 class Scenario:
-    """Faults and conditions laid on the plant."""
+    """Faults and conditions laid on the plant. A clamp holds vctrl itself, as
+    the VCO and vctrl_mon see it; a ceiling caps a band's frequency with vctrl
+    free; a shift moves a band's whole curve, as a tank that moved after the
+    calibration."""
 
     drift_hz: float = 0.0
     drift_start_s: float = 0.0
@@ -186,6 +194,7 @@ class Scenario:
     clamp_high_v: float = math.inf
     dead_pump: bool = False
     ceilings: dict = field(default_factory=dict)
+    shifts: dict = field(default_factory=dict)
     detector_offset_s: float = 0.0
     jitter_s: float = 0.0
 
@@ -208,6 +217,9 @@ class Setup:
     vref_v: float = VREF_V
     lock_det_s: float = LOCK_DET_S
     corner: str = ""
+    monitor_low_v: float = MONITOR_LOW_V
+    monitor_high_v: float = MONITOR_HIGH_V
+    rail_v: float = PUMP_RAIL_V
 
 
 @dataclass
@@ -223,10 +235,13 @@ class Controls:
 @dataclass
 class Step:
     """What one plant step hands to the controller: the fb_half levels and
-    their times, and the lock_det flag of every reference edge inside."""
+    their times, the lock_det flag of every reference edge inside, and
+    vctrl_mon's outputs at the step's end."""
 
     fb_half: list
     flagged: bool
+    vc_high: int = 0
+    vc_low: int = 0
 
 
 class CyclePlant:
@@ -285,12 +300,22 @@ class CyclePlant:
     def vcp(self):
         return self.filter.vcp(self.modes)
 
+    def held(self, v):
+        return min(max(v, self.scenario.clamp_low_v), self.scenario.clamp_high_v)
+
+    def monitor(self):
+        """vctrl_mon's (vc_high, vc_low) on the clamped vctrl; both low while powered down."""
+        if not self.controls.pd_n:
+            return 0, 0
+        v = self.held(self.vctrl)
+        return int(v > self.setup.monitor_high_v), int(v < self.setup.monitor_low_v)
+
     def band_frequency(self, v):
         """The present band's frequency at v, without the drift: what the ILFD's
         tank, which shares vctrl and follows the band, tracks."""
         scenario = self.scenario
         band = self.controls.band
-        f = self.curves[band].frequency(min(max(v, scenario.clamp_low_v), scenario.clamp_high_v))
+        f = self.curves[band].frequency(self.held(v)) + scenario.shifts.get(band, 0.0)
         if band in scenario.ceilings:
             f = min(f, scenario.ceilings[band])
         return f
@@ -345,7 +370,7 @@ class CyclePlant:
             self.relax(stop - start)
             if self.open_loop(start, stop, ref, changes):
                 self.time = stop
-                return Step(changes, self.flagged)
+                return Step(changes, self.flagged, *self.monitor())
 
         pending_ref = ref
         t = start
@@ -373,7 +398,7 @@ class CyclePlant:
                 self.ref_edge(t)
         self.settle_samples(stop)
         self.time = stop
-        return Step(changes, self.flagged)
+        return Step(changes, self.flagged, *self.monitor())
 
     def open_loop(self, start, stop, ref, changes):
         """A step with the loop open and vctrl settled at vref, where every
@@ -626,4 +651,9 @@ def load_setup(plant_path, fref_hz, vco_table=None, ilfd=None, preset_tau_s=PRES
     curves = read_vco_table(vco_table) if vco_table is not None else filled_curves(plant)
     if ilfd is None:
         ilfd = plant_ilfd(plant)
-    return Setup(fref_hz, curves, plant.loop_filter, plant.pump, ilfd, preset_tau_s, corner=plant.corner)
+    setup = Setup(fref_hz, curves, plant.loop_filter, plant.pump, ilfd, preset_tau_s, corner=plant.corner)
+    if plant.monitor is not None:
+        setup.monitor_low_v = plant.monitor["low_v"]
+        setup.monitor_high_v = plant.monitor["high_v"]
+        setup.rail_v = plant.monitor["rail_v"]
+    return setup

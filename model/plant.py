@@ -44,6 +44,7 @@ class Plant:
     operating_band: int
     operating_vctrl_v: float
     search_hz: dict = None
+    monitor: dict = None
 
 
 def load(path):
@@ -252,7 +253,16 @@ def parse(data):
     if not low <= operating_vctrl <= high:
         raise PlantError("operating_point.vctrl_v", f"{operating_vctrl:g} {outside}")
 
+    # vctrl_mon's thresholds and the pump's upper rail, when a bench has measured them
+    monitor = None
+    if "vctrl_mon" in data:
+        section, _ = field(data, "vctrl_mon")
+        monitor = {key: number(*field(section, key, "vctrl_mon"), above=0.0) for key in ("low_v", "high_v", "rail_v")}
+        if not monitor["low_v"] < monitor["high_v"] < monitor["rail_v"]:
+            problem = f"thresholds {monitor['low_v']:g} and {monitor['high_v']:g} V must rise to below the rail {monitor['rail_v']:g} V"
+            raise PlantError("vctrl_mon", problem)
+
     return Plant(
         corner, fref, divide, loop_filter, dict(sorted(bands.items())), pump, icp_table, ilfd,
-        ripple_vctrl, fundamental, operating_band, operating_vctrl, search_hz,
+        ripple_vctrl, fundamental, operating_band, operating_vctrl, search_hz, monitor,
     )

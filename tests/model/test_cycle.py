@@ -178,6 +178,68 @@ class ClosedLoopTest(unittest.TestCase):
         self.assertGreater(plant.vctrl, 0.9)
 
 
+class MonitorTest(unittest.TestCase):
+    def settled(self, target, scenario=None):
+        plant = closed_loop(straight(8).frequency(target) / 32, scenario)
+        plant.apply(CLOSED)
+        for _ in range(3000):
+            step = plant.step()
+        return plant, step
+
+    def test_window_and_both_sides(self):
+        for target, flags in ((0.6, (0, 0)), (0.2, (0, 1)), (1.0, (1, 0)), (0.3, (0, 0)), (0.9, (0, 0))):
+            plant, step = self.settled(target)
+            self.assertAlmostEqual(plant.vctrl, target, delta=2e-3)
+            self.assertEqual((step.vc_high, step.vc_low), flags, f"vctrl {target} V")
+            self.assertEqual(plant.monitor(), flags)
+
+    def test_thresholds_from_the_setup(self):
+        plant, _ = self.settled(0.6)
+        v = plant.vctrl
+        for high, low, flags in ((v + 1e-3, v - 1e-3, (0, 0)), (v - 1e-3, 0.25, (1, 0)), (0.95, v + 1e-3, (0, 1))):
+            plant.setup.monitor_high_v, plant.setup.monitor_low_v = high, low
+            self.assertEqual(plant.monitor(), flags)
+
+    def test_clamp_at_the_rail(self):
+        # 1 MHz beyond the band's reach at the rail: vctrl_mon sees the rail and the VCO sits there
+        rail = 1.05
+        fref = (straight(8).frequency(rail) + 1e6) / 32
+        plant = closed_loop(fref, Scenario(clamp_high_v=rail))
+        run(plant, CLOSED, 2000)
+        step = plant.step()
+        self.assertGreater(plant.vctrl, rail)
+        self.assertEqual((step.vc_high, step.vc_low), (1, 0))
+        self.assertAlmostEqual(plant.vco_frequency(plant.vctrl, plant.time), straight(8).frequency(rail), delta=1.0)
+
+    def test_clamp_inside_the_window_hides_the_filter(self):
+        fref = (straight(8).frequency(0.9) + 32e6) / 32
+        plant = closed_loop(fref, Scenario(clamp_high_v=0.9))
+        run(plant, CLOSED, 2000)
+        self.assertGreater(plant.vctrl, 0.95)
+        self.assertEqual(plant.monitor(), (0, 0))
+
+    def test_off_when_powered_down_and_clear_in_preset(self):
+        plant = CyclePlant(linear_setup(200e6), Scenario(clamp_low_v=0.0, clamp_high_v=0.0))
+        plant.apply(Controls())
+        step = plant.step()
+        self.assertEqual((step.vc_high, step.vc_low), (0, 0))
+        plant.apply(HELD)
+        step = plant.step()
+        self.assertEqual((step.vc_high, step.vc_low), (0, 1))
+        plant = CyclePlant(linear_setup(200e6))
+        plant.apply(HELD)
+        for _ in range(400):
+            step = plant.step()
+        self.assertEqual((step.vc_high, step.vc_low), (0, 0))
+
+    def test_shift_moves_the_whole_band(self):
+        # 20 MHz down at 300 MHz/V puts the lock point 67 mV higher
+        plant, _ = self.settled(0.6, Scenario(shifts={8: -20e6}))
+        self.assertAlmostEqual(plant.vctrl, 0.6 + 20e6 / GAIN, delta=2e-3)
+        plant, _ = self.settled(0.6, Scenario(shifts={9: -20e6}))
+        self.assertAlmostEqual(plant.vctrl, 0.6, delta=2e-3)
+
+
 class IlfdTest(unittest.TestCase):
     def test_plateau_of_lock_range_and_tank(self):
         cases = {(0.035, 0.0): (9, 23), (0.025, 0.0125): (9, 18), (0.02, -0.0175): (16, 23),
@@ -317,6 +379,27 @@ class FilesTest(unittest.TestCase):
         for what, change in changes.items():
             with self.assertRaises(ModelError, msg=what):
                 plant_file.load(self.files.write(modified(self.plant(), change)))
+
+    def test_monitor_from_the_plant_file(self):
+        self.assertEqual(
+            [getattr(load_setup(self.files.write(self.plant()), 200e6), key) for key in ("monitor_low_v", "monitor_high_v", "rail_v")],
+            [0.25, 0.95, 1.05],
+        )
+        data = self.plant()
+        data["vctrl_mon"] = {"low_v": 0.22, "high_v": 0.97, "rail_v": 1.08}
+        setup = load_setup(self.files.write(data), 200e6)
+        self.assertEqual((setup.monitor_low_v, setup.monitor_high_v, setup.rail_v), (0.22, 0.97, 1.08))
+        broken = {
+            "missing rail": {"low_v": 0.22, "high_v": 0.97},
+            "word": {"low_v": "low", "high_v": 0.97, "rail_v": 1.08},
+            "swapped": {"low_v": 0.97, "high_v": 0.22, "rail_v": 1.08},
+            "rail inside": {"low_v": 0.22, "high_v": 0.97, "rail_v": 0.9},
+            "not an object": [0.22, 0.97, 1.08],
+        }
+        for what, section in broken.items():
+            data["vctrl_mon"] = section
+            with self.assertRaises(ModelError, msg=what):
+                plant_file.load(self.files.write(data))
 
     def test_bad_reference(self):
         with self.assertRaises(ModelError):
