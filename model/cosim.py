@@ -33,6 +33,8 @@ class Harness:
         self.clock = 0
         self.pending = []
         self.flag = False
+        self.monitor = (0, 0)
+        self.driven = (0, 0)
         self.outputs = {}
         self.changes = []
         self.prdata = None
@@ -42,6 +44,8 @@ class Harness:
         self.clk_logic = dut.clk_logic
         self.fb_half = dut.fb_half
         self.phase_err = dut.phase_err
+        self.vc_high = dut.vc_high
+        self.vc_low = dut.vc_low
 
     # time
 
@@ -89,6 +93,10 @@ class Harness:
             self.read_outputs()
             self.phase_err.value = int(self.flag)
             self.flag = False
+            # vctrl_mon is microseconds slow, so its outputs change once a logic cycle at most
+            if self.monitor != self.driven:
+                self.vc_high.value, self.vc_low.value = self.monitor
+                self.driven = self.monitor
             plant.apply(self.controls())
         elif self.prdata is not None:
             await Timer(1, unit="step")
@@ -99,6 +107,7 @@ class Harness:
 
         step = plant.step()
         self.flag = self.flag or step.flagged
+        self.monitor = (step.vc_high, step.vc_low)
         self.pending.extend(step.fb_half)
         self.pending.sort()
         stop = plant.time
@@ -123,7 +132,7 @@ class Harness:
 
     async def start(self, reset_cycles=4):
         dut = self.dut
-        for name in ("clk_logic", "fb_half", "phase_err", "psel", "penable", "pwrite"):
+        for name in ("clk_logic", "fb_half", "phase_err", "vc_high", "vc_low", "psel", "penable", "pwrite"):
             getattr(dut, name).value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
