@@ -30,20 +30,31 @@ proc logic::command {what args} {
     return $output
 }
 
-# the case lines and the two counts of bench/logic/run.py, which must agree
+# the case lines, the listed misses and the three counts of bench/logic/run.py, which must agree
 proc logic::case_figures {output} {
     set failed {}
-    set passed 0
+    set results [dict create]
+    set listed [dict create]
     set counts [dict create]
     foreach line [split $output \n] {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[regexp {^case (\S+): FAIL (.*)$} $line - name why]} {
-            lappend failed $name $why
-        } elseif {[regexp {^case (\S+): pass} $line]} {
-            incr passed
-        } elseif {[regexp {^(failures|cases) = (\d+)$} $line - name value]} {
+        if {[regexp {^case (\S+): (?:FAIL (.*)|pass)} $line - name why]} {
+            if {[dict exists $results $name]} {
+                error "the logic bench printed case $name twice"
+            }
+            set broken [regexp {^case \S+: FAIL } $line]
+            dict set results $name $broken
+            if {$broken} {
+                lappend failed $name $why
+            }
+        } elseif {[regexp {^listed miss (\S+): (FAIL|pass)} $line - name result]} {
+            if {[dict exists $listed $name]} {
+                error "the logic bench printed listed miss $name twice"
+            }
+            dict set listed $name [expr {$result eq "FAIL"}]
+        } elseif {[regexp {^(failures|listed_misses|cases) = (\d+)$} $line - name value]} {
             if {[dict exists $counts $name]} {
                 error "the logic bench printed $name twice"
             }
@@ -52,20 +63,44 @@ proc logic::case_figures {output} {
             error "the logic bench printed a line it should not: $line"
         }
     }
-    foreach name {failures cases} {
+    foreach name {failures listed_misses cases} {
         if {![dict exists $counts $name]} {
             error "the logic bench printed no $name"
         }
     }
+
+    # a listed case that fails is a miss, and one that passes counts as a failure
+    set expected 0
+    set misses 0
+    set unlisted {}
+    dict for {name broken} $results {
+        if {![dict exists $listed $name]} {
+            incr expected $broken
+        } elseif {$broken} {
+            incr misses
+        } else {
+            incr expected
+        }
+    }
+    dict for {name broken} $listed {
+        if {![dict exists $results $name] || [dict get $results $name] != $broken} {
+            error "the logic bench printed listed miss $name with another result than its case line"
+        }
+    }
+    foreach {name why} $failed {
+        if {![dict exists $listed $name]} {
+            lappend unlisted $name $why
+        }
+    }
     set failures [dict get $counts failures]
     set cases [dict get $counts cases]
-    if {$failures != [llength $failed] / 2 || $cases != $passed + $failures} {
-        error "the logic bench counted $failures failures of $cases cases, but printed [expr {[llength $failed] / 2}] failed and $passed passed"
+    if {$failures != $expected || [dict get $counts listed_misses] != $misses || $cases != [dict size $results]} {
+        error "the logic bench counted $failures failures, [dict get $counts listed_misses] listed misses and $cases cases, but printed $expected, $misses and [dict size $results]"
     }
     if {$cases == 0} {
         error "the logic bench ran no case"
     }
-    return [dict create failures $failures cases $cases failed $failed]
+    return [dict create failures $failures listed_misses $misses cases $cases failed $unlisted listed $listed]
 }
 
 # reset_unknowns from the reset test's output, printed exactly once
@@ -112,7 +147,11 @@ proc logic::main {} {
     foreach {name why} [dict get $figures failed] {
         puts "failed case $name: $why"
     }
+    dict for {name broken} [dict get $figures listed] {
+        puts "listed miss $name: [expr {$broken ? "fails as listed" : "passes, so it counts as a failure"}]"
+    }
     puts "failures = [dict get $figures failures]"
+    puts "listed_misses = [dict get $figures listed_misses]"
     puts "cases = [dict get $figures cases]"
     puts "reset_unknowns = [reset_test]"
 }

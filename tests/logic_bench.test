@@ -6,12 +6,40 @@ set logic_good "case dr1_typ_195.0: pass band=7 vctrl_v=0.61
 case r2_1_dead_pump: FAIL lock asserted
 case dr5_fb_+0ps: pass lock_us=2.1
 failures = 1
+listed_misses = 0
 cases = 3"
+
+set logic_listed "case dr1_typ_195.0: pass band=7
+case r2_1_dead_pump: FAIL lock asserted
+case r2_1_band_hold_1mhz_short: FAIL lock asserted in band hold
+case r2_1_band_hold_at_rail: pass vctrl_v=1.05
+case dr5_fb_+0ps: FAIL fb sits 12 ps from ref
+listed miss r2_1_band_hold_1mhz_short: FAIL
+listed miss r2_1_band_hold_at_rail: pass, so it counts as a failure until it leaves tests/misses.txt
+failures = 3
+listed_misses = 1
+cases = 5"
 
 test logic-case-figures {counts and the failed case with its reason} -body {
     set figures [logic::case_figures $logic_good]
-    list [dict get $figures failures] [dict get $figures cases] [dict get $figures failed]
-} -result {1 3 {r2_1_dead_pump {lock asserted}}}
+    list [dict get $figures failures] [dict get $figures listed_misses] [dict get $figures cases] [dict get $figures failed]
+} -result {1 0 3 {r2_1_dead_pump {lock asserted}}}
+
+test logic-case-figures-listed {a listed failing case is a miss, an unlisted one and a listed one that passes are failures} -body {
+    set figures [logic::case_figures $logic_listed]
+    list [dict get $figures failures] [dict get $figures listed_misses] [dict get $figures cases] \
+        [dict keys [dict get $figures failed]] [dict get $figures listed]
+} -result {3 1 5 {r2_1_dead_pump dr5_fb_+0ps} {r2_1_band_hold_1mhz_short 1 r2_1_band_hold_at_rail 0}}
+
+test logic-case-figures-listed-disagree {listed misses whose counts or results disagree with the case lines fail} -body {
+    list [catch {logic::case_figures [string map {{failures = 3} {failures = 2}} $logic_listed]}] \
+        [catch {logic::case_figures [string map {{listed_misses = 1} {listed_misses = 2}} $logic_listed]}] \
+        [catch {logic::case_figures [string map {{listed miss r2_1_band_hold_1mhz_short: FAIL} {listed miss r2_1_band_hold_1mhz_short: pass}} $logic_listed]}] \
+        [catch {logic::case_figures [string map {{listed miss r2_1_band_hold_1mhz_short: FAIL} {listed miss r2_1_no_such_case: FAIL}} $logic_listed]}] \
+        [catch {logic::case_figures [string map {{listed_misses = 1} {}} $logic_listed]}] \
+        [catch {logic::case_figures "$logic_listed\nlisted miss r2_1_band_hold_1mhz_short: FAIL"}] \
+        [catch {logic::case_figures "$logic_listed\ncase dr5_fb_+0ps: pass"}]
+} -result {1 1 1 1 1 1 1}
 
 test logic-case-figures-disagree {counts that disagree with the case lines fail, either way} -body {
     list [catch {logic::case_figures [string map {{failures = 1} {failures = 0}} $logic_good]}] \

@@ -2,10 +2,13 @@ import argparse
 import ast
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+MISSES = ROOT / "tests" / "misses.txt"
+BENCH_MARK = "logic bench:"
 sys.path.insert(0, str(ROOT))
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -49,6 +52,69 @@ def results(path, tests):
     return cases, broken
 
 
+def listed_misses(path):
+    """The bench's cases on the list of failing cases kept in, by name with their
+    reasons: the entries whose reason starts "logic bench:". The list is shared
+    with the tcltest files, and a line that is not "name reason" or a name given
+    twice fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"the list of misses {path} cannot be read ({error.strerror})") from None
+    names, listed = set(), {}
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split(None, 1)
+        if len(words) != 2 or not re.fullmatch(r"[\w.+-]+", words[0]):
+            raise ModelError(f"{Path(path).name} line {number} is not \"name reason\": {text}")
+        name, reason = words
+        if name in names:
+            raise ModelError(f"{Path(path).name} line {number} lists {name} a second time")
+        names.add(name)
+        if reason.startswith(BENCH_MARK):
+            listed[name] = reason[len(BENCH_MARK):].strip()
+    return listed
+
+
+def tally(cases, listed, complete=True):
+    """The lines to print and the count of failures: a failing case that is not
+    listed, and a listed case that passes, which must leave the list. On a run of
+    every test, a listed case that the bench does not have fails too."""
+    ran = {name for name, _, _ in cases}
+    if complete:
+        absent = sorted(name for name in listed if name not in ran)
+        if absent:
+            raise ModelError(f"tests/misses.txt lists {', '.join(absent)} as logic bench cases, which the bench does not run")
+    lines, results = [], {}
+    failures = misses = 0
+    for name, problems, figures in cases:
+        if problems:
+            lines.append(f"case {name}: FAIL {'; '.join(problems)}")
+        else:
+            shown = " ".join(f"{key}={value}" for key, value in figures.items())
+            lines.append(f"case {name}: pass {shown}".rstrip())
+        results[name] = bool(problems)
+        if name not in listed:
+            failures += bool(problems)
+        elif problems:
+            misses += 1
+        else:
+            failures += 1
+    for name in listed:
+        if name not in results:
+            continue
+        if results[name]:
+            lines.append(f"listed miss {name}: FAIL")
+        else:
+            lines.append(f"listed miss {name}: pass, so it counts as a failure until it leaves tests/misses.txt")
+    lines.append(f"failures = {failures}")
+    lines.append(f"listed_misses = {misses}")
+    lines.append(f"cases = {len(cases)}")
+    return lines, failures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="bench/logic/run.py")
     parser.add_argument("--work", default=str(ROOT / "build" / "logic"))
@@ -64,23 +130,16 @@ def main(argv):
         tests = arguments.test
     path = work / "logic_results.jsonl"
     try:
+        listed = listed_misses(MISSES)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
         simulate("bench.logic.cases", tests, {}, work, {"HOKAN_LOGIC_RESULTS": str(path)}, name="logic")
         cases, broken = results(path, tests)
+        lines, _ = tally(cases, listed, complete=not arguments.test and not broken)
     except ModelError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    failures = 0
-    for name, problems, figures in cases:
-        if problems:
-            failures += 1
-            print(f"case {name}: FAIL {'; '.join(problems)}")
-        else:
-            shown = " ".join(f"{key}={value}" for key, value in figures.items())
-            print(f"case {name}: pass {shown}".rstrip())
-    print(f"failures = {failures}")
-    print(f"cases = {len(cases)}")
+    print("\n".join(lines))
     if broken:
         print(f"logic bench: {', '.join(broken)} crashed or never reported", file=sys.stderr)
         return 1

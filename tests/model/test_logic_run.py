@@ -53,6 +53,53 @@ class ResultsTest(unittest.TestCase):
         with self.assertRaises(ModelError):
             logic_run.results(Path(self.folder.name) / "none.jsonl", [])
 
+    def test_listed_misses_counted(self):
+        cases = [
+            ("passes", [], {"band": 7}),
+            ("unlisted_fails", ["lock asserted"], {}),
+            ("listed_fails", ["lock asserted in band hold"], {}),
+            ("listed_passes", [], {}),
+        ]
+        listed = {"listed_fails": "lock rule", "listed_passes": "lock rule"}
+        lines, failures = logic_run.tally(cases, listed)
+        self.assertEqual(failures, 2)
+        self.assertIn("case listed_fails: FAIL lock asserted in band hold", lines)
+        self.assertIn("listed miss listed_fails: FAIL", lines)
+        self.assertTrue(any(line.startswith("listed miss listed_passes: pass") for line in lines))
+        self.assertEqual(lines[-3:], ["failures = 2", "listed_misses = 1", "cases = 4"])
+        lines, failures = logic_run.tally(cases, {})
+        self.assertEqual((failures, lines[-2]), (2, "listed_misses = 0"))
+        self.assertFalse(any(line.startswith("listed miss") for line in lines))
+
+    def test_listed_case_the_bench_lacks(self):
+        cases = [("passes", [], {})]
+        with self.assertRaisesRegex(ModelError, "renamed"):
+            logic_run.tally(cases, {"renamed": "lock rule"})
+        lines, failures = logic_run.tally(cases, {"renamed": "lock rule"}, complete=False)
+        self.assertEqual((failures, lines[-2]), (0, "listed_misses = 0"))
+
+    def test_list_of_misses(self):
+        path = Path(self.folder.name) / "misses.txt"
+        path.write_text("# kept in\n\nsome-tcltest-case   the pump table is short\n"
+                        "r2_1_band_hold_1mhz_short  logic bench: lock rule\ndr5_fb_+0ps logic bench: offset\n")
+        self.assertEqual(logic_run.listed_misses(path), {"r2_1_band_hold_1mhz_short": "lock rule", "dr5_fb_+0ps": "offset"})
+        garbled = {
+            "no reason": "r2_1_band_hold_1mhz_short\n",
+            "twice": "a logic bench: one\na logic bench: two\n",
+            "odd name": "case: logic bench: one\n",
+        }
+        for what, text in garbled.items():
+            path.write_text(text)
+            with self.assertRaises(ModelError, msg=what):
+                logic_run.listed_misses(path)
+        with self.assertRaises(ModelError):
+            logic_run.listed_misses(Path(self.folder.name) / "none.txt")
+
+    def test_project_list(self):
+        listed = logic_run.listed_misses(logic_run.MISSES)
+        self.assertIn("r2_1_band_hold_1mhz_short", listed)
+        self.assertNotIn("r2_1_band_hold_at_rail", listed)
+
     def test_every_test_is_listed(self):
         text = (ROOT / "bench" / "logic" / "cases.py").read_text()
         defined = [line.split("(")[0][len("async def "):] for line in text.splitlines()
