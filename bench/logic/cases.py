@@ -22,7 +22,9 @@ PLATEAUS = {"typ": (9, 27), "slow": (10, 22), "fast": (6, 27)}
 CALIBRATION_S = 40e-6
 SETTLE_BUDGET_S = 2.7e-6
 LOSS_AFTER_SLIP_S = 2e-6
+LOSS_AFTER_MONITOR_CYCLES = 10
 READ_CAUSE = 5
+READ_MONITOR = 6
 CAUSES = {"no plateau": 1, "narrow": 2, "end": 3, "band": 4}
 
 TESTS = [
@@ -120,7 +122,7 @@ async def overrides(harness, band, offset):
 async def status(harness):
     value = await harness.read(STATUS)
     return {"step": value & 7, "lock": value >> 3 & 1, "cal_fail": value >> 4 & 1,
-            "loss": value >> 5 & 1, "slip": value >> 6 & 1}
+            "loss": value >> 5 & 1, "slip": value >> 6 & 1, "monitor": value >> 7 & 1}
 
 
 async def held(harness, case, count):
@@ -405,6 +407,79 @@ async def r2_1_no_lock(dut, cases):
             high = (fall if fall is not None else harness.now) - rise
             case.failures[-1] += f" {(rise - held_from) * 1e6:.2f} us after the mode write, for {high * 1e6:.2f} us"
         case.check(harness.outputs["band"] == band, f"band hold moved the band to {harness.outputs['band']}")
+
+    # the same after band 8's tank moved down: its curve, continued smoothly past 0.9 V,
+    # ends at the pump's rail 1 MHz short of the target, so vctrl rests on the rail
+    case = Case("r2_1_band_hold_at_rail")
+    cases.append(case)
+    scenario = Scenario()
+    fref = (at_vref + 20e6) / 32
+    plant = CyclePlant(setup("typ", fref, ilfd), scenario, seed=SEED + 63)
+    harness = await started(dut, plant)
+    await overrides(harness, band, int(round(ilfd.centre_code)))
+    await calibrate(harness)
+    if case.check(harness.outputs["lock"] == 1, "no lock before band hold"):
+        rail = plant.setup.rail_v
+        target = 32 * fref
+        scenario.clamp_high_v = rail
+        scenario.shifts = {band: target - 1e6 - plant.curves[band].frequency(rail)}
+        await harness.write(CTRL, BAND_HOLD)
+        held_from = harness.now
+        await harness.cycles(cycles(plant, 20e-6))
+        short = target - plant.vco_frequency(plant.vctrl, plant.time)
+        case.figures = {"vctrl_v": round(plant.held(plant.vctrl), 3), "short_mhz": round(short / 1e6, 3)}
+        rise = harness.first_change("lock", 1, held_from)
+        if rise is not None:
+            case.check(False, f"lock asserted in band hold {(rise - held_from) * 1e6:.2f} us after the mode write")
+        case.check(abs(short - 1e6) < 1e3, f"the VCO ends {short / 1e6:.3f} MHz short, not 1 MHz at the rail")
+        case.check(harness.outputs["band"] == band, f"band hold moved the band to {harness.outputs['band']}")
+        flags = await status(harness)
+        monitor = await harness.read_data(READ_MONITOR)
+        case.check(flags["monitor"] == 1 and monitor == 2,
+                   f"status bit 7 reads {flags['monitor']} and READ_DATA 6 reads {monitor} with vctrl at the rail")
+
+    # locked in band hold at 0.8 V, then a VCO drift carries vctrl past vc_high to the rail,
+    # where the VCO ends 1 MHz short; lock must fall on the monitor, before lock_det sees it
+    case = Case("r2_1_band_hold_drift_to_rail")
+    cases.append(case)
+    scenario = Scenario()
+    fref = fref_for("typ", band, 0.8)
+    plant = CyclePlant(setup("typ", fref, ilfd), scenario, seed=SEED + 64)
+    harness = await started(dut, plant)
+    await overrides(harness, band, int(round(ilfd.centre_code)))
+    await calibrate(harness)
+    await harness.write(CTRL, BAND_HOLD)
+    locked = await harness.cycles(cycles(plant, 10e-6), until=lambda h: h.outputs["lock"])
+    if case.check(locked, "no lock in band hold before the drift"):
+        rail = plant.setup.rail_v
+        scenario.clamp_high_v = rail
+        scenario.drift_hz = 32 * fref - 1e6 - plant.curves[band].frequency(rail)
+        scenario.drift_start_s = harness.now
+        scenario.drift_duration_s = 10e-6
+        start = harness.now
+        flagged = await harness.cycles(cycles(plant, 12e-6), until=lambda h: h.driven[0] == 1)
+        if case.check(flagged, "vctrl_mon never raised vc_high"):
+            raised = harness.now
+            error = plant.errors[-1][1]
+            fell = await harness.cycles(LOSS_AFTER_MONITOR_CYCLES, until=lambda h: not h.outputs["lock"])
+            case.figures["vc_high_us"] = round((raised - start) * 1e6, 3)
+            case.figures["error_ps"] = round(error * 1e12)
+            if case.check(fell, f"lock still high {LOSS_AFTER_MONITOR_CYCLES} logic cycles after vc_high"):
+                case.figures["loss_cycles"] = round((harness.now - raised) * fref / 2)
+                case.check(abs(error) < plant.setup.lock_det_s,
+                           f"the phase error was {error * 1e12:.0f} ps at vc_high, so lock_det could have caught it")
+            lost = harness.now
+            await harness.cycles(cycles(plant, 10e-6))
+            short = 32 * fref - plant.vco_frequency(plant.vctrl, plant.time)
+            case.figures["short_mhz"] = round(short / 1e6, 3)
+            case.check(abs(short - 1e6) < 1e3, f"the VCO ends {short / 1e6:.3f} MHz short, not 1 MHz at the rail")
+            rise = harness.first_change("lock", 1, lost)
+            if rise is not None:
+                case.check(False, f"lock rose again {(rise - raised) * 1e6:.2f} us after vc_high")
+            flags = await status(harness)
+            case.check(flags["loss"] == 1, "status shows no loss of lock")
+            moved = [name for name in ("band", "offset", "preset") if harness.first_change(name, None, start) is not None]
+            case.check(not moved, f"{', '.join(moved)} changed in band hold")
 
 
 # mode writes and auto_recal
