@@ -146,6 +146,10 @@ ignored.
      - the band search's frequency at 0.6 V of each band B that it ran (optional, the cold start
        needs it)
      - vctrl_v 0.6, bands 0 to 15, frequencies above 0
+   * - vctrl_mon.low_v, high_v, rail_v
+     - vctrl_mon's two thresholds and the pump's upper rail (optional, the cycle plant takes 0.25,
+       0.95 and 1.05 V without it)
+     - each above 0, rising from low_v to rail_v
    * - ripple.vctrl_v, fundamental_v
      - ``vctrl`` at lock and the peak fref component on it
      - vctrl inside the tuning points, ripple above 0
@@ -256,7 +260,7 @@ Cycle plant (cycle.py)
 The cycle plant is the loop around the controller RTL, advanced one reference period a step, from
 one falling reference edge (a clk_logic edge) to the next. It reads pd_n, preset, div_rst, band,
 offset and icp at every rising clk_logic edge and returns the fb_half edges of the step and the
-lock_det flag. It is built from the blocks above, so the logic bench and the cold start use the
+lock_det flag, and vc_high and vc_low at the step's end. It is built from the blocks above, so the logic bench and the cold start use the
 model's own pump, filter and tuning curves.
 
 .. list-table::
@@ -293,10 +297,14 @@ model's own pump, filter and tuning curves.
    * - lock_det
      - up sampled 0.3 ns after each ref edge and dn 0.3 ns after each fb edge, the flag high for a
        logic cycle in which either sample was high
+   * - vctrl_mon
+     - vc_high while ``vctrl`` is above 0.95 V and vc_low while it is below 0.25 V, both low with
+       pd_n low
    * - scenario
-     - a VCO drift ramp, ``vctrl`` clamped at a level for the VCO and ILFD, a dead pump, a band whose
-       frequency stops at a ceiling (the ILFD's tank follows it), a detector offset that moves the
-       lock point, Gaussian jitter on fb, holes in the offset plateau
+     - a VCO drift ramp, ``vctrl`` clamped at a level for the VCO, ILFD and vctrl_mon, a dead pump,
+       a band whose frequency stops at a ceiling or whose whole curve is shifted (the ILFD's tank
+       follows both), a detector offset that moves the lock point, Gaussian jitter on fb, holes in
+       the offset plateau
 
 The ILFD's phase starts at a random point of its period (seeded), which sets the window phase of
 every count. With the loop open and ``vctrl`` settled at vref, a step takes the fb edges in closed
@@ -308,6 +316,33 @@ against 198.02 MHz gives 2020 fb_half edges in 2000 periods, within one. The pre
 gives for the reference. A VCO clamped 32 MHz short of the target slips once a microsecond, within
 one slip in 10 us, in both directions. lock_det flags every cycle at a lock point 0.4 ns off either
 way and none at 0.2 ns.
+
+vctrl_mon is two thresholds on ``vctrl`` as the scenario clamps it, read at the end of every step
+with no delay of its own. The harness (model/cosim.py) drives vc_high and vc_low just after a rising
+clk_logic edge, so they change at most once a logic cycle, which is far faster than the circuit.
+The thresholds and the pump's upper rail are fields of the plant's setup, 0.25, 0.95 and 1.05 V
+until the vctrl_mon bench measures them, and a plant file's ``vctrl_mon`` section replaces them.
+The scenarios do not clamp ``vctrl`` at the rail unless a case asks for it, so in a case with a
+ceiling the filter's ``vctrl`` keeps rising and crosses 0.95 V. In the tests the monitor reads
+both flags low at lock points of 0.3, 0.6 and 0.9 V, vc_low at 0.2 V and vc_high at 1.0 V, and
+vc_high with ``vctrl`` clamped at the rail.
+
+The logic bench's case r2_1_band_hold_at_rail calibrates band 8 at typ 20 MHz above its frequency at
+0.6 V, then shifts band 8's curve down so that, continued smoothly beyond the tuning points
+(460 MHz/V at 0.95 V), it ends 1 MHz short of the target at the rail, clamps ``vctrl`` there and
+writes band hold. Lock must stay low for 20 us, the VCO must end 1 MHz short, and status bit 7 and
+READ_DATA 6 must show vc_high. The pull-in from 0.6 V starts 242 MHz short, so the phase error is
+0.39 ns at the first comparison after the close and never comes back, and ``vctrl`` reaches the
+rail 0.11 us after the close with the phase error at 1.7 ns. The case therefore passes on a controller
+that ignores the monitor as far as lock goes, and only the readback tells the two apart. A loop
+reaches the rail with a small phase error only when it tracks there from lock, and case
+r2_1_band_hold_drift_to_rail does that. It locks band hold at 0.8 V and then drifts the VCO down
+over 10 us until the rail leaves it 1 MHz short. Lock must fall within 10 logic cycles of vc_high
+with the phase error still inside lock_det's 0.3 ns, and stay low for the next 10 us. The flat
+ceiling of r2_1_band_hold_1mhz_short stays a listed miss. Lock asserts there 1.0 us after the mode
+write with ``vctrl`` at 0.68 V, inside the monitor's window, and the phase error at 0.21 ns. These
+figures are from scratch runs of the three cases at typ against the controller RTL with the monitor
+inputs (model).
 
 Cold start
 ----------
