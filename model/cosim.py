@@ -93,7 +93,7 @@ class Harness:
             self.read_outputs()
             self.phase_err.value = int(self.flag)
             self.flag = False
-            # vctrl_mon is microseconds slow, so its outputs change once a logic cycle at most
+            # vctrl_mon responds in microseconds, and its outputs are updated once a logic cycle
             if self.monitor != self.driven:
                 self.vc_high.value, self.vc_low.value = self.monitor
                 self.driven = self.monitor

@@ -182,10 +182,10 @@ class Ilfd:
 
 @dataclass
 class Scenario:
-    """Faults and conditions laid on the plant. A clamp holds vctrl itself, as
-    the VCO and vctrl_mon see it; a ceiling caps a band's frequency with vctrl
-    free; a shift moves a band's whole curve, as a tank that moved after the
-    calibration."""
+    """Faults and conditions laid on the plant. A clamp holds vctrl itself as
+    the VCO and vctrl_mon see it. A ceiling caps a band's frequency and leaves
+    vctrl free. A shift moves a band's whole curve, as a tank that moved after
+    the calibration."""
 
     drift_hz: float = 0.0
     drift_start_s: float = 0.0

@@ -333,16 +333,24 @@ The logic bench's case r2_1_band_hold_at_rail calibrates band 8 at typ 20 MHz ab
 writes band hold. Lock must stay low for 20 us, the VCO must end 1 MHz short, and status bit 7 and
 READ_DATA 6 must show vc_high. The pull-in from 0.6 V starts 242 MHz short, so the phase error is
 0.39 ns at the first comparison after the close and never comes back, and ``vctrl`` reaches the
-rail 0.11 us after the close with the phase error at 1.7 ns. The case therefore passes on a controller
-that ignores the monitor as far as lock goes, and only the readback tells the two apart. A loop
-reaches the rail with a small phase error only when it tracks there from lock, and case
+rail 0.11 us after the close with the phase error at 1.7 ns. Against a copy of the controller
+with the two inputs added and left unused, the case failed only on the readback. A loop reaches
+the rail with a small phase error only when it tracks there from lock, and case
 r2_1_band_hold_drift_to_rail does that. It locks band hold at 0.8 V and then drifts the VCO down
 over 10 us until the rail leaves it 1 MHz short. Lock must fall within 10 logic cycles of vc_high
-with the phase error still inside lock_det's 0.3 ns, and stay low for the next 10 us. The flat
-ceiling of r2_1_band_hold_1mhz_short stays a listed miss. Lock asserts there 1.0 us after the mode
-write with ``vctrl`` at 0.68 V, inside the monitor's window, and the phase error at 0.21 ns. These
-figures are from scratch runs of the three cases at typ against the controller RTL with the monitor
-inputs (model).
+with the phase error still inside lock_det's 0.3 ns, and stay low for the next 10 us. vc_high rose
+6.2 us into the drift with the phase error at 67 ps, and lock fell 6 logic cycles later (two
+synchroniser flops and the 4-cycle run). Against the copy with unused inputs, lock was still high
+10 cycles after vc_high. The flat ceiling of r2_1_band_hold_1mhz_short stays a listed miss. Lock
+asserts there 1.0 us after the mode write with ``vctrl`` at 0.68 V, inside the monitor's window,
+and the phase error at 0.21 ns. These figures are from scratch runs at typ against the controller
+RTL with the monitor inputs (model).
+
+The logic bench reads the entries of tests/misses.txt whose reason starts "logic bench:". A
+failing case on that list is printed as a listed miss and counted in ``listed_misses``, not in
+``failures``. A listed case that passes is counted in ``failures`` until its entry is removed, and
+on a run of every test a listed name that the bench does not run fails the bench, as does a line
+of the list that is not a name and a reason, or a name listed twice.
 
 Cold start
 ----------
@@ -388,6 +396,9 @@ longest, against the specification's 25 us.
 Every run is the same 1898 logic cycles from the mode write: the sequence's windows and waits are
 fixed counts, and in each run lock asserted after the shortest wait that the controller allows,
 64 clean cycles from the close. The lock time therefore scales with the reference period alone.
+With the harness driving vc_high and vc_low and the controller RTL with the monitor inputs,
+``coldstart`` on the typ plant file of the CI run of commit 34ec737 (plateau 9 to 27, band search added) gave
+the same three times and bands, about 5.5 CPU-seconds a run (scratch runs).
 
 Model bench
 -----------
