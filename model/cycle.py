@@ -17,10 +17,11 @@ OFFSET_CENTRE = 16
 RELOCK_S = 8e-9
 SUBSTEPS = 2
 
-# vctrl_mon's thresholds and the pump's upper rail, until the vctrl_mon bench measures them
-MONITOR_LOW_V = 0.25
-MONITOR_HIGH_V = 0.95
-PUMP_RAIL_V = 1.05
+# vctrl_mon's thresholds and the pump's upper rail at typ (vctrl_mon bench, commit b8ad649);
+# the rail is the supply, because nothing draws dc from vctrl
+MONITOR_LOW_V = 0.231
+MONITOR_HIGH_V = 1.015
+PUMP_RAIL_V = 1.2
 
 # tuning tables: linear between points 2 mV apart, within 1 kHz of the curve at 2 GHz/V^2
 TABLE_LOW_V = -0.3

@@ -187,7 +187,7 @@ class MonitorTest(unittest.TestCase):
         return plant, step
 
     def test_window_and_both_sides(self):
-        for target, flags in ((0.6, (0, 0)), (0.2, (0, 1)), (1.0, (1, 0)), (0.3, (0, 0)), (0.9, (0, 0))):
+        for target, flags in ((0.6, (0, 0)), (0.2, (0, 1)), (1.05, (1, 0)), (0.3, (0, 0)), (0.9, (0, 0))):
             plant, step = self.settled(target)
             self.assertAlmostEqual(plant.vctrl, target, delta=2e-3)
             self.assertEqual((step.vc_high, step.vc_low), flags, f"vctrl {target} V")
@@ -383,7 +383,7 @@ class FilesTest(unittest.TestCase):
     def test_monitor_from_the_plant_file(self):
         self.assertEqual(
             [getattr(load_setup(self.files.write(self.plant()), 200e6), key) for key in ("monitor_low_v", "monitor_high_v", "rail_v")],
-            [0.25, 0.95, 1.05],
+            [0.231, 1.015, 1.2],
         )
         data = self.plant()
         data["vctrl_mon"] = {"low_v": 0.22, "high_v": 0.97, "rail_v": 1.08}
