@@ -17,7 +17,7 @@ module hokan_band_search #(
     typedef enum logic [2:0] {
         IDLE,
         STEPS,
-        FIFTH,
+        RECOUNT,
         DECIDE,
         FINISHED
     } state_t;
@@ -114,18 +114,19 @@ module hokan_band_search #(
                                 above <= scaled;
                             end
                             bit_index <= bit_index - 1'b1;
-                            if (bit_index == 2'd0 && scaled > target && kept == 4'd0) begin
-                                state <= FIFTH;
+                            if (bit_index == 2'd0 && scaled > target && kept[1:0] == 2'd0) begin
+                                state <= RECOUNT;
                             end else if (bit_index == 2'd0) begin
                                 state <= DECIDE;
                             end
                         end
                     end
 
-                    // band 0 is measured only when every step rejected its bit
-                    FIFTH: begin
+                    // A kept band of 0, 4, 8 or 12 has no count or only a doubled half-window
+                    // count, which can err by 2 and pick the farther band, so it is counted on W.
+                    RECOUNT: begin
                         if (!waiting) begin
-                            band <= 4'd0;
+                            band <= kept;
                             window_start <= 1'b1;
                             waiting <= 1'b1;
                         end else if (window_done) begin

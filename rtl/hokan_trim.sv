@@ -40,18 +40,26 @@ module hokan_trim #(
     logic [WIDTH-1:0] run_least;
     logic [WIDTH-1:0] run_most;
     logic [2:0] run_first;
+    logic [WIDTH-1:0] run_first_count;
     logic [2:0] tail_first;
     logic [WIDTH-1:0] best_least;
     logic [WIDTH-1:0] best_most;
     logic [2:0] best_first;
     logic [2:0] best_last;
+    logic [1:0] best_rise;
+    logic [3:0] best_distance;
     logic best_found;
 
     logic [WIDTH-1:0] next_least;
     logic [WIDTH-1:0] next_most;
     logic [2:0] next_first;
     logic [2:0] next_tail;
-    logic longer;
+    logic [WIDTH-1:0] next_first_count;
+    logic [1:0] next_rise;
+    logic [3:0] next_distance;
+    logic [3:0] best_span;
+    logic [3:0] next_span;
+    logic better;
 
     // plateau edges and the counts inside it
     logic [4:0] low;
@@ -62,6 +70,13 @@ module hokan_trim #(
     logic joins;
     logic [4:0] centre;
     logic [5:0] width;
+
+    // distance of a run's middle from code 16, in half steps of four codes
+    function automatic logic [3:0] from_centre(input logic [2:0] first, input logic [2:0] last);
+        logic [3:0] sum;
+        sum = 4'(first) + 4'(last);
+        return (sum > 4'd8) ? sum - 4'd8 : 4'd8 - sum;
+    endfunction
 
     function automatic logic within_one(input logic [WIDTH-1:0] bottom, input logic [WIDTH-1:0] top,
                                         input logic [WIDTH-1:0] value);
@@ -79,24 +94,39 @@ module hokan_trim #(
         next_least = (count < run_least) ? count : run_least;
         next_most = (count > run_most) ? count : run_most;
         next_tail = (count == previous) ? tail_first : index;
+        next_first_count = run_first_count;
         if (index == 3'd0) begin
             next_first = 3'd0;
             next_least = count;
             next_most = count;
             next_tail = 3'd0;
+            next_first_count = count;
         end else if (!within_one(run_least, run_most, count)) begin
             if (count == previous + 1'b1 || previous == count + 1'b1) begin
                 next_first = tail_first;
                 next_least = (count < previous) ? count : previous;
                 next_most = (count > previous) ? count : previous;
+                next_first_count = previous;
             end else begin
                 next_first = index;
                 next_least = count;
                 next_most = count;
+                next_first_count = count;
             end
             next_tail = index;
         end
-        longer = (index != next_first) && (!best_found || (index - next_first) > (best_last - best_first));
+
+        // Of two runs of equal length, the one whose count rises less across it wins, then the
+        // one nearer code 16, then the lower. Two unlocked codes can read one count apart, but
+        // only rising along the bank's slope, while a locked run reads -1, 0 or +1.
+        next_rise = (count > next_first_count) ? 2'd2 : ((count == next_first_count) ? 2'd1 : 2'd0);
+        next_distance = from_centre(next_first, index);
+        next_span = 4'(index - next_first);
+        best_span = 4'(best_last - best_first);
+        better = (index != next_first)
+                 && (!best_found || next_span > best_span
+                     || (next_span == best_span
+                         && (next_rise < best_rise || (next_rise == best_rise && next_distance < best_distance))));
     end
 
     assign joins = within_one(least, most, count);
@@ -112,11 +142,14 @@ module hokan_trim #(
             run_least <= '0;
             run_most <= '0;
             run_first <= '0;
+            run_first_count <= '0;
             tail_first <= '0;
             best_least <= '0;
             best_most <= '0;
             best_first <= '0;
             best_last <= '0;
+            best_rise <= '0;
+            best_distance <= '0;
             best_found <= 1'b0;
             low <= '0;
             high <= '0;
@@ -160,13 +193,16 @@ module hokan_trim #(
                             waiting <= 1'b0;
                             previous <= count;
                             run_first <= next_first;
+                            run_first_count <= next_first_count;
                             run_least <= next_least;
                             run_most <= next_most;
                             tail_first <= next_tail;
-                            if (longer) begin
+                            if (better) begin
                                 best_found <= 1'b1;
                                 best_first <= next_first;
                                 best_last <= index;
+                                best_rise <= next_rise;
+                                best_distance <= next_distance;
                                 best_least <= next_least;
                                 best_most <= next_most;
                             end

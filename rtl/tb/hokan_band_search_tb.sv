@@ -21,6 +21,8 @@ module hokan_band_search_tb;
     real ratio[16];
     int measured[16];
     int measured_log2[16];
+    int first[16];
+    int first_log2[16];
     int failures = 0;
     int windows;
     int half_mask;
@@ -37,6 +39,10 @@ module hokan_band_search_tb;
             @(posedge clk);
             measured[band] = int'($floor(ratio[band] * (2.0 ** (int'(window_log2) + 1)) + ($urandom % 1000) / 1000.0));
             measured_log2[band] = int'(window_log2);
+            if (first[band] < 0) begin
+                first[band] = measured[band];
+                first_log2[band] = measured_log2[band];
+            end
             count <= WIDTH'(measured[band]);
             window_done <= 1'b1;
             @(posedge clk);
@@ -44,23 +50,26 @@ module hokan_band_search_tb;
         end
     end
 
-    // reference on the counts the search saw, each scaled to the full window
+    // reference on the counts the search saw, each scaled to the full window; the steps
+    // take each band's first count and the choice its last
     task automatic reference(output int chosen, output int ok, output int fifth);
         int kept;
         int target;
         int scaled[16];
+        int stepped[16];
         target = 2 ** (LENGTH_LOG2 + 1);
         for (int b = 0; b < 16; b++) begin
             scaled[b] = measured[b] * (2 ** (LENGTH_LOG2 - measured_log2[b]));
+            stepped[b] = first[b] * (2 ** (LENGTH_LOG2 - first_log2[b]));
         end
         kept = 0;
         for (int bit_index = 3; bit_index >= 0; bit_index--) begin
             int trial;
             trial = kept | (1 << bit_index);
-            if (scaled[trial] <= target) kept = trial;
+            if (stepped[trial] <= target) kept = trial;
         end
         chosen = kept;
-        fifth = (kept == 0);
+        fifth = (kept % 4 == 0);
         ok = 1;
         if (kept == 15) begin
             ok = !(2 * (target - scaled[15]) > scaled[15] - scaled[14]);
@@ -95,6 +104,8 @@ module hokan_band_search_tb;
                 ratio[b] = start + b * step * (0.8 + ($urandom % 400) / 1000.0);
                 measured[b] = -1;
                 measured_log2[b] = LENGTH_LOG2;
+                first[b] = -1;
+                first_log2[b] = LENGTH_LOG2;
             end
 
             windows = 0;

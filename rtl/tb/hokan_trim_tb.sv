@@ -54,12 +54,16 @@ module hokan_trim_tb;
         int least;
         int most;
         int outside;
+        int best_rise;
+        int best_distance;
         best_first = -1;
         best_last = -1;
         for (int first = 0; first < 8; first++) begin
             int last;
             int run_least;
             int run_most;
+            int rise;
+            int distance;
             last = first;
             run_least = counts[4 * first];
             run_most = run_least;
@@ -68,7 +72,13 @@ module hokan_trim_tb;
                 if (counts[4 * last] < run_least) run_least = counts[4 * last];
                 if (counts[4 * last] > run_most) run_most = counts[4 * last];
             end
-            if (last > first && (best_first < 0 || last - first > best_last - best_first)) begin
+            rise = counts[4 * last] - counts[4 * first];
+            distance = (first + last > 8) ? first + last - 8 : 8 - first - last;
+            if (last > first && (best_first < 0 || last - first > best_last - best_first
+                || (last - first == best_last - best_first
+                    && (rise < best_rise || (rise == best_rise && distance < best_distance))))) begin
+                best_rise = rise;
+                best_distance = distance;
                 best_first = first;
                 best_last = last;
                 least = run_least;
