@@ -36,6 +36,8 @@ module hokan_ctrl (
     logic [3:0] trim_log2;
     logic [3:0] search_log2;
     logic [3:0] search_length;
+    logic [3:0] entry_trim_log2;
+    logic [3:0] entry_search_log2;
     logic band_override_use;
     logic [3:0] band_override;
     logic offset_override_use;
@@ -148,14 +150,16 @@ module hokan_ctrl (
         .fail_cause         (fail_cause)
     );
 
-    // the search halves its window for the first two steps, so it needs at least 2 cycles
-    assign search_length = (search_log2 == 4'd0) ? 4'd1 : search_log2;
+    // The search halves its window for the first two steps, so it needs at least 2 cycles.
+    // WINDOW writes take effect at the next mode entry, so no window changes length or
+    // target while it is open.
+    assign search_length = (entry_search_log2 == 4'd0) ? 4'd1 : entry_search_log2;
 
     // one window at a time: trim, search and the locked background check never overlap
     assign window_clear = !(trim_enable || search_enable || locked);
     assign window_start = trim_window_start || search_window_start || monitor_window_start;
     assign window_settle = trim_enable || search_enable;
-    assign window_log2 = trim_enable ? trim_log2 : (search_enable ? search_window_log2 : search_length);
+    assign window_log2 = trim_enable ? entry_trim_log2 : (search_enable ? search_window_log2 : search_length);
 
     hokan_window #(.WIDTH(COUNT_WIDTH)) window (
         .clk        (clk_logic),
@@ -228,6 +232,8 @@ module hokan_ctrl (
         .write_mode         (write_mode),
         .write_start        (write_start),
         .auto_recal         (auto_recal),
+        .trim_log2          (trim_log2),
+        .search_log2        (search_log2),
         .band_override_use  (band_override_use),
         .band_override      (band_override),
         .offset_override_use(offset_override_use),
@@ -249,6 +255,8 @@ module hokan_ctrl (
         .locked             (locked),
         .lock_ready         (lock_ready),
         .loss               (loss),
+        .entry_trim_log2    (entry_trim_log2),
+        .entry_search_log2  (entry_search_log2),
         .mode               (mode),
         .step               (step),
         .loss_seen          (loss_seen),

@@ -57,7 +57,7 @@ module hokan_registers (
     assign write = psel && penable && pwrite;
     assign table_index = 3'(paddr - 4'd4);
 
-    // the mode itself is the sequencer's state, and it takes the write on the same edge
+    // the requested mode lives in the sequencer, which takes the write on the same edge
     assign ctrl_write = write && (paddr == CTRL);
     assign write_mode = pwdata[1:0];
     assign write_start = pwdata[2];

@@ -7,6 +7,8 @@ module hokan_sequencer (
     input  logic [1:0]       write_mode,
     input  logic             write_start,
     input  logic             auto_recal,
+    input  logic [3:0]       trim_log2,
+    input  logic [3:0]       search_log2,
     input  logic             band_override_use,
     input  logic [3:0]       band_override,
     input  logic             offset_override_use,
@@ -32,6 +34,10 @@ module hokan_sequencer (
     output logic             locked,
     input  logic             lock_ready,
     input  logic             loss,
+
+    // window lengths, taken at each mode entry
+    output logic [3:0]       entry_trim_log2,
+    output logic [3:0]       entry_search_log2,
 
     // state
     output logic [1:0]       mode,
@@ -63,12 +69,17 @@ module hokan_sequencer (
     localparam logic [2:0] FAILED = 3'd7;
 
     localparam logic [2:0] BAND_OUT_OF_RANGE = 3'd4;
+    localparam logic [2:0] NO_LOCK = 3'd6;
 
     // 32 cycles is 0.33 us at a 97.5 MHz logic clock
     localparam int PRESET_CYCLES = 32;
     localparam int CLOSE_CYCLES = 4;
+    // 5.3 us at 97.5 MHz, against about 1.3 us for the slowest healthy lock
+    localparam int LOCK_TIMEOUT_CYCLES = 512;
 
     logic [5:0] timer;
+    logic [9:0] lock_timer;
+    logic calibrating;
     logic [3:0] stored_band;
     logic [4:0] stored_offset;
     logic mode_write;
@@ -78,7 +89,8 @@ module hokan_sequencer (
     logic [3:0] enter_band;
     logic [4:0] enter_offset;
 
-    // A write of the same mode without start only changes auto_recal.
+    // The mode field holds what the host asked for and the hardware never changes it, so a
+    // write of the same mode without start only changes auto_recal.
     assign mode_write = ctrl_write && (write_mode != mode || write_start);
     assign recalibrate = loss && auto_recal && (mode == CALIBRATE || mode == LOCKED_MODE);
     assign enter = mode_write || recalibrate;
@@ -97,6 +109,10 @@ module hokan_sequencer (
             mode <= POWER_DOWN;
             step <= IDLE;
             timer <= '0;
+            lock_timer <= '0;
+            calibrating <= 1'b0;
+            entry_trim_log2 <= 4'd6;
+            entry_search_log2 <= 4'd8;
             stored_band <= 4'd8;
             stored_offset <= 5'd16;
             loss_seen <= 1'b0;
@@ -116,7 +132,12 @@ module hokan_sequencer (
             // mode entry, from the host or from a loss of lock with auto_recal; every code
             // takes a whole value here, so an abort leaves no half-searched code
             if (enter) begin
-                mode <= enter_mode;
+                if (mode_write) begin
+                    mode <= write_mode;
+                end
+                calibrating <= (enter_mode == CALIBRATE);
+                entry_trim_log2 <= trim_log2;
+                entry_search_log2 <= search_log2;
                 loss_seen <= !mode_write;
                 cal_fail <= 1'b0;
                 fail_cause <= '0;
@@ -140,8 +161,8 @@ module hokan_sequencer (
                     PRESET: begin
                         if (timer != 0) begin
                             timer <= timer - 1'b1;
-                        end else if (mode != CALIBRATE || (offset_override_use && band_override_use)) begin
-                            if (mode == CALIBRATE) begin
+                        end else if (!calibrating || (offset_override_use && band_override_use)) begin
+                            if (calibrating) begin
                                 band <= band_override;
                                 offset <= offset_override;
                             end
@@ -197,7 +218,8 @@ module hokan_sequencer (
                     // icp from the band, then preset and div_rst released on one edge
                     CLOSE: begin
                         icp <= icp_table[band];
-                        if (mode == CALIBRATE) begin
+                        lock_timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
+                        if (calibrating) begin
                             stored_band <= band;
                             stored_offset <= offset;
                         end
@@ -211,15 +233,25 @@ module hokan_sequencer (
                         end
                     end
 
+                    // only a calibration times out; a hold on stored codes keeps trying
                     SETTLE: begin
+                        if (lock_timer != 0) begin
+                            lock_timer <= lock_timer - 1'b1;
+                        end
                         if (loss) begin
                             loss_seen <= 1'b1;
                         end else if (lock_ready) begin
                             step <= LOCKED;
                             lock <= 1'b1;
-                            if (mode == CALIBRATE) begin
-                                mode <= LOCKED_MODE;
-                            end
+                            calibrating <= 1'b0;
+                        end
+                        if (calibrating && lock_timer == 0 && !lock_ready) begin
+                            step <= FAILED;
+                            cal_fail <= 1'b1;
+                            fail_cause <= NO_LOCK;
+                            preset <= 1'b1;
+                            div_rst <= 1'b1;
+                            calibrating <= 1'b0;
                         end
                     end
 

@@ -18,7 +18,36 @@ proc directed_bench {root name sources minimum} {
     if {$failed > 0 || $checks < $minimum} {
         error "$failed of $checks checks failed:\n$output"
     }
+    directed_listed $root $name $output
     return $failed
+}
+
+# listed checks must match the bench's entries in tests/misses.txt, and each must still fail
+proc directed_listed {root name output} {
+    set expected [dict create]
+    set fh [open [file join $root tests misses.txt]]
+    foreach line [split [read $fh] \n] {
+        if {[regexp "^(\\S+)\\s+$name bench:" $line -> miss]} {
+            dict set expected $miss 1
+        }
+    }
+    close $fh
+    set printed [regexp -all -inline -line {^listed_check (\S+): (\S+)$} $output]
+    if {[regexp -line "^${name}_listed = (\\d+)\$" $output -> count] && $count != [llength $printed] / 3} {
+        error "the $name bench counted $count listed checks and printed [expr {[llength $printed] / 3}]"
+    }
+    foreach {- miss result} $printed {
+        if {![dict exists $expected $miss]} {
+            error "listed check $miss is not in tests/misses.txt"
+        }
+        if {$result ne "FAIL"} {
+            error "listed check $miss passes, so it must leave tests/misses.txt"
+        }
+        dict unset expected $miss
+    }
+    if {[dict size $expected] > 0} {
+        error "tests/misses.txt lists [join [dict keys $expected] {, }] for the $name bench, which printed no such check"
+    }
 }
 
 test directed-bench {the controller passes every check of its directed bench} -body {
@@ -35,3 +64,22 @@ test search-reference {the band search agrees with the reference rules on 3000 r
     directed_bench $directed_root search [list [file join $directed_rtl hokan_band_search.sv] \
         [file join $directed_rtl tb hokan_band_search_tb.sv]] 3000
 } -result 0
+
+# listed checks against a scratch list of misses
+set directed_scratch [file join $directed_root build tests directed_listed]
+file mkdir [file join $directed_scratch tests]
+set fh [open [file join $directed_scratch tests misses.txt] w]
+puts $fh "edge_case directed bench: fails on the edge"
+puts $fh "other_case logic bench: not this bench's"
+close $fh
+
+test directed-listed-fails {a listed check that fails as listed is accepted} -body {
+    directed_listed $directed_scratch directed "listed_check edge_case: FAIL\ndirected_listed = 1"
+} -result {}
+
+test directed-listed-errors {a listed check that passes, is not listed, is missing or is miscounted fails} -body {
+    list [catch {directed_listed $directed_scratch directed "listed_check edge_case: pass"}] \
+        [catch {directed_listed $directed_scratch directed "listed_check edge_case: FAIL\nlisted_check new_case: FAIL"}] \
+        [catch {directed_listed $directed_scratch directed "directed_listed = 0"}] \
+        [catch {directed_listed $directed_scratch directed "listed_check edge_case: FAIL\ndirected_listed = 2"}]
+} -result {1 1 1 1}

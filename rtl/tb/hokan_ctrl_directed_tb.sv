@@ -24,6 +24,7 @@ module hokan_ctrl_directed_tb;
 
     int failures = 0;
     int checks = 0;
+    int listed = 0;
     int step_cycles[8];
 
     hokan_ctrl dut (.*);
@@ -47,6 +48,12 @@ module hokan_ctrl_directed_tb;
             failures++;
             $display("FAIL %s", name);
         end
+    endtask
+
+    // a case kept in although it fails, each listed in tests/misses.txt with its reason
+    task automatic check_listed(input string name, input logic ok);
+        listed++;
+        $display("listed_check %s: %s", name, (ok === 1'b1) ? "pass" : "FAIL");
     endtask
 
     // apb
@@ -189,7 +196,9 @@ module hokan_ctrl_directed_tb;
                  step_cycles[1], step_cycles[2], step_cycles[3], step_cycles[4], step_cycles[5]);
         check("cold start locks", locked && lock);
         apb_read(4'd0, value);
-        check("mode reads locked", value[1:0] == 2'd2);
+        check("mode reads the requested calibrate", value == 8'h01);
+        apb_read(4'd12, value);
+        check("status reads locked", value == 8'h0e);
         check("cold start band", band == 4'(nearest_band(200.0)));
         check("cold start offset", offset == 5'd16);
         check("loop released", !preset && !div_rst && pd_n);
@@ -220,6 +229,20 @@ module hokan_ctrl_directed_tb;
         end
         plant.lock_half_range = 0.031;
         plant.tank_error = 0.0;
+
+        // Exactly +-2 % on code 16 puts codes 12 and 20 on the lock edges. This is the
+        // specification's minimum and the trim's floor of 8 codes, so it stays in as it is.
+        plant.lock_half_range = 0.02;
+        plant.tank_error = 0.0;
+        calibrate(locked);
+        read_data(3'd1, low);
+        read_data(3'd2, high);
+        read_data(3'd5, value);
+        $display("plateau at exactly 2 %%: %0d to %0d, offset %0d, cal_fail %0d, cause %0d", low, high, offset,
+                 cal_fail, value);
+        check_listed("directed_dr2_2pct_exact_edge", locked && !cal_fail && low == 8'd12 && high == 8'd20
+                     && offset == 5'd16);
+        plant.lock_half_range = 0.031;
 
         // hole at the centre code
         plant.lock_half_range = 0.036;
@@ -302,6 +325,15 @@ module hokan_ctrl_directed_tb;
         apb_read(4'd12, value);
         check("start clears the flags", lock && value == 8'h06 | 8'h08);
 
+        // a WINDOW write in lock waits for the next mode entry
+        apb_write(4'd1, 8'h96);
+        repeat (1200) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("window write keeps lock", lock && value == 8'h0e);
+        apb_read(4'd1, value);
+        check("window reads the write", value == 8'h96);
+        apb_write(4'd1, 8'h86);
+
         // vctrl monitor flags in locked mode
         @(posedge clk_logic);
         #1 plant.high_cycles = 3;
@@ -368,29 +400,54 @@ module hokan_ctrl_directed_tb;
         plant.polarity = 1'b0;
         repeat (10) @(posedge clk_logic);
         apb_read(4'd0, value);
-        check("slip starts a calibration", value[1:0] == 2'd1 && preset);
+        check("slip starts a calibration", value == 8'h0a && preset && step_now() >= 3'd1 && step_now() <= 3'd2);
         plant.polarity = 1'b1;
         wait_step(3'd6, 3'd7, 20000, cycles);
         apb_read(4'd0, value);
-        check("recalibration locks", lock && value[1:0] == 2'd2);
+        check("recalibration locks", lock && value == 8'h0a);
         apb_read(4'd12, value);
         check("loss seen stays after recalibration", value[5]);
         plant.vctrl_low = 1'b1;
         repeat (10) @(posedge clk_logic);
         apb_read(4'd0, value);
-        check("vctrl flag starts a calibration", value[1:0] == 2'd1 && preset);
+        check("vctrl flag starts a calibration", value == 8'h0a && preset && step_now() >= 3'd1 && step_now() <= 3'd2);
         wait_step(3'd4, 3'd7, 20000, cycles);
         plant.vctrl_low = 1'b0;
         wait_step(3'd6, 3'd7, 2000, cycles);
         apb_read(4'd0, value);
-        check("recalibration after a vctrl flag locks", lock && value[1:0] == 2'd2);
+        check("recalibration after a vctrl flag locks", lock && value == 8'h0a);
+
+        // read-modify-write of auto_recal during a recovery leaves the calibration running
+        plant.polarity = 1'b0;
+        repeat (10) @(posedge clk_logic);
+        plant.polarity = 1'b1;
+        apb_read(4'd0, value);
+        wait_step(3'd2, 3'd2, 100, cycles);
+        apb_write(4'd0, value & ~8'h08);
+        #1;
+        check("auto_recal cleared in a recovery keeps the trim", step_now() == 3'd2 && !dut.registers.auto_recal);
+        wait_step(3'd6, 3'd7, 20000, cycles);
+        apb_read(4'd12, value);
+        check("recovery locks after the write", lock && value == 8'h2e);
+
+        // setting auto_recal after a calibration starts none
+        apb_write(4'd0, 8'd1);
+        wait_step(3'd6, 3'd7, 20000, cycles);
+        apb_write(4'd0, 8'd1 | 8'd8);
+        repeat (4) @(posedge clk_logic);
+        apb_read(4'd12, value);
+        check("auto_recal set after a calibration keeps lock", lock && value == 8'h0e);
 
         // band that falls short
         apb_write(4'd0, 8'd0);
         plant.reach_short = 1'b1;
         calibrate(locked);
-        repeat (2000) @(posedge clk_logic);
-        check("short reach never locks", !lock && step_now() == 3'd5);
+        read_data(3'd5, value);
+        $display("cycles in step 5 before the time-out: %0d", step_cycles[5]);
+        check("short reach times out", !lock && cal_fail && value == 8'd6 && step_now() == 3'd7
+              && preset && div_rst && step_cycles[5] == 512);
+        repeat (600) @(posedge clk_logic);
+        check("no lock after the time-out", !lock && step_now() == 3'd7);
         plant.reach_short = 1'b0;
 
         // overrides, the icp table and the window lengths
@@ -422,6 +479,7 @@ module hokan_ctrl_directed_tb;
         #1;
         check("power-down", !pd_n && preset && div_rst && !lock && step_now() == 3'd0);
 
+        $display("directed_listed = %0d", listed);
         $display("directed_checks = %0d", checks);
         $display("directed_failures = %0d", failures);
         $finish;
