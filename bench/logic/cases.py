@@ -1,5 +1,6 @@
 import json
 import os
+import random
 import traceback
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import cocotb
 
 from model.coldstart import close_to_lock_s
 from model.cosim import (
-    AUTO_RECAL, BAND_HOLD, BAND_OVR, CALIBRATE, CTRL, LOCKED, OFFSET_OVR, POWER_DOWN, STATUS, Harness,
+    AUTO_RECAL, BAND_HOLD, BAND_OVR, CALIBRATE, CTRL, LOCKED, OFFSET_OVR, POWER_DOWN, START, STATUS, WINDOW, Harness,
 )
 from model.cycle import CyclePlant, Ilfd, Scenario, load_setup
 
@@ -25,11 +26,14 @@ LOSS_AFTER_SLIP_S = 2e-6
 LOSS_AFTER_MONITOR_CYCLES = 10
 READ_CAUSE = 5
 READ_MONITOR = 6
-CAUSES = {"no plateau": 1, "narrow": 2, "end": 3, "band": 4}
+CAUSES = {"no plateau": 1, "narrow": 2, "end": 3, "band": 4, "no lock": 6}
+LOCK_TIMEOUT_CYCLES = 512
+FALSE_PAIR_SEEDS = 120
 
 TESTS = [
     "dr1_typ", "dr1_slow", "dr1_fast", "dr2_plateaus", "dr2_hole", "cannot_calibrate", "dr5_edges",
     "dr6_drift", "dr6_short_band", "r2_1_no_lock", "mode_write_aborts", "auto_recal_relocks",
+    "v7_1_false_pair", "v7_2_half_window_bracket", "v7_9_auto_recal_write", "v7_10_window_write",
 ]
 
 
@@ -144,6 +148,20 @@ def lock_seen(harness, after=0.0):
     return harness.first_change("lock", 1, after) is not None
 
 
+async def timed_out(harness, case):
+    """A calibration that never locks must end on the step 5 time-out."""
+    outputs = harness.outputs
+    if case.check(outputs["cal_fail"] == 1, f"no cal_fail after the calibration (lock {outputs['lock']})"):
+        cause = await harness.read_data(READ_CAUSE)
+        case.figures["cause"] = cause
+        case.check(cause == CAUSES["no lock"], f"fail cause {cause}, not {CAUSES['no lock']}")
+        case.check(outputs["preset"] == 1, "preset released after the time-out")
+        closed = harness.first_change("preset", 0)
+        failed = harness.first_change("cal_fail", 1)
+        if closed is not None and failed is not None:
+            case.figures["timeout_cycles"] = round((failed - closed) * harness.plant.setup.fref_hz / 2)
+
+
 # DR1: band search against every corner's tuning curves
 
 async def band_search_sweep(dut, cases, corner):
@@ -157,9 +175,11 @@ async def band_search_sweep(dut, cases, corner):
         await calibrate(harness)
         if case.check(harness.outputs["lock"] == 1, f"no lock (cal_fail {harness.outputs['cal_fail']}, "
                                                     f"band {harness.outputs['band']})"):
+            settle = round(close_to_lock_s(harness.changes) * fref / 2)
             await harness.cycles(64)
             vctrl = plant.vctrl
-            case.figures = {"band": harness.outputs["band"], "vctrl_v": round(vctrl, 4)}
+            case.figures = {"band": harness.outputs["band"], "vctrl_v": round(vctrl, 4), "lock_cycles": settle}
+            case.check(settle < LOCK_TIMEOUT_CYCLES // 2, f"lock {settle} cycles after the close, not well inside the time-out")
             case.check(0.3 <= vctrl <= 0.9, f"vctrl {vctrl:.3f} V outside 0.3 to 0.9 V in band {harness.outputs['band']}")
 
 
@@ -336,6 +356,13 @@ async def dr6_drift(dut, cases):
         harness, start = await drifted(dut, case, direction, LOCKED, SEED + 40 + index)
         if harness is not None:
             case.check(harness.first_change("preset", 1, start) is not None, "no calibration started after the loss")
+            ended = await harness.cycles(cycles(harness.plant, CALIBRATION_S),
+                                         until=lambda h: h.outputs["lock"] or h.outputs["cal_fail"])
+            case.check(ended, "the calibration after the loss neither locked nor failed")
+            if ended and harness.outputs["cal_fail"]:
+                case.figures["recalibration_cause"] = await harness.read_data(READ_CAUSE)
+            elif ended:
+                case.figures["recalibration_band"] = harness.outputs["band"]
 
         case = Case(f"dr6_{label}_band_hold")
         cases.append(case)
@@ -360,8 +387,9 @@ async def dr6_short_band(dut, cases):
     plant = CyclePlant(setup("typ", target / 32), Scenario(ceilings={band: target - 20e6}), seed=SEED + 50)
     harness = await started(dut, plant)
     await calibrate(harness)
-    await harness.cycles(cycles(plant, 15e-6))
-    case.figures = {"band": harness.outputs["band"], "short_band": band, "cal_fail": harness.outputs["cal_fail"]}
+    case.figures = {"band": harness.outputs["band"], "short_band": band}
+    await timed_out(harness, case)
+    await harness.cycles(cycles(plant, 5e-6))
     case.check(not lock_seen(harness), f"lock asserted in band {harness.outputs['band']}")
 
 
@@ -384,6 +412,7 @@ async def r2_1_no_lock(dut, cases):
         harness = await started(dut, plant)
         await overrides(harness, band, int(round(ilfd.centre_code)))
         await calibrate(harness, limit_s=15e-6)
+        await timed_out(harness, case)
         await harness.cycles(cycles(plant, 5e-6))
         case.check(not lock_seen(harness), "lock asserted")
 
@@ -540,3 +569,159 @@ async def auto_recal_relocks(dut, cases):
         case.figures = {"band_before": first, "band_after": harness.outputs["band"], "vctrl_v": round(plant.vctrl, 4)}
         case.check(harness.outputs["band"] > first, f"band {harness.outputs['band']} is not above {first}")
         case.check(0.3 <= plant.vctrl <= 0.9, f"vctrl {plant.vctrl:.3f} V outside 0.3 to 0.9 V")
+
+
+# V7-1: two unlocked codes that read one count apart against a plateau of two visited codes
+
+def window_reader(dut):
+    done = dut.window.done._handle
+    count = dut.window.count._handle
+    return lambda: int(count.get_signal_val_binstr(), 2) if done.get_signal_val_binstr() == "1" else None
+
+
+@bench_test
+async def v7_1_false_pair(dut, cases):
+    case = Case("v7_1_false_pair_2p25pct_code_15")
+    cases.append(case)
+    # Codes 11 to 19 lock, and at a locked count of 128 code 0 counts 118.4 and code 4
+    # 120.96. The plant's windows are not independent draws, since one seed's phases fix
+    # every reading, so each seed also moves band 8 by up to half a count either way.
+    ilfd = Ilfd(0.0225, 15.0, 0.005)
+    fref = fref_for("typ", 8, setup("typ", 200e6).vref_v)
+    count_hz = 32 * fref / 128
+    codes = locked_codes(ilfd)
+    pairs = failed = full = 0
+    for index in range(FALSE_PAIR_SEEDS):
+        shift = (random.Random(SEED * 100 + index).random() - 0.5) * count_hz
+        plant = CyclePlant(setup("typ", fref, ilfd), Scenario(shifts={8: shift}), seed=SEED * 100 + index)
+        harness = await started(dut, plant)
+        reader = window_reader(dut)
+        counts = []
+
+        def coarse(h):
+            value = reader()
+            if value is not None:
+                counts.append(value)
+            return len(counts) == 8
+
+        await harness.write(CTRL, CALIBRATE)
+        await harness.cycles(800, until=coarse)
+        if not case.check(len(counts) == 8, f"seed {index}: the trim counted {len(counts)} windows in 800 cycles"):
+            break
+        # two neighbouring visited codes, neither of them locked, read within one count
+        pair = any(abs(counts[i + 1] - counts[i]) <= 1 and 4 * i not in codes and 4 * i + 4 not in codes
+                   for i in range(7))
+        pairs += pair
+        # every seed with the false pair, and the first few without it, run to the end
+        if not pair and full >= 4:
+            continue
+        full += 1
+        await harness.cycles(cycles(plant, CALIBRATION_S), until=lambda h: h.outputs["lock"] or h.outputs["cal_fail"])
+        offset = harness.outputs["offset"]
+        if not (harness.outputs["lock"] and codes[0] + 3 <= offset <= codes[-1] - 3):
+            failed += 1
+            cause = await harness.read_data(READ_CAUSE) if harness.outputs["cal_fail"] else 0
+            case.check(False, f"seed {index} (coarse counts {counts}): lock {harness.outputs['lock']}, "
+                              f"offset {offset}, cause {cause}")
+    case.figures = {"seeds": FALSE_PAIR_SEEDS, "false_pairs": pairs, "run_through": full, "failed": failed}
+    case.check(pairs > 0, "no seed read two unlocked codes one count apart, so the case shows nothing")
+
+
+# V7-2: band 8 kept on a half window, band 9 rejected, 44 and 14 MHz from target
+
+@bench_test
+async def v7_2_half_window_bracket(dut, cases):
+    base = setup("typ", 200e6)
+    target = 32 * 200e6
+    vref = base.vref_v
+    shifts = {8: target - 44e6 - base.curves[8].frequency(vref), 9: target + 14e6 - base.curves[9].frequency(vref)}
+    for index in range(8):
+        case = Case(f"v7_2_band_8_44mhz_low_band_9_14mhz_high_seed_{index}")
+        cases.append(case)
+        plant = CyclePlant(base, Scenario(shifts=dict(shifts)), seed=SEED + 90 + index)
+        harness = await started(dut, plant)
+        await calibrate(harness)
+        band = harness.outputs["band"]
+        case.figures = {"band": band}
+        if case.check(harness.outputs["lock"] == 1, f"no lock (cal_fail {harness.outputs['cal_fail']}, band {band})"):
+            await harness.cycles(64)
+            case.figures["vctrl_v"] = round(plant.vctrl, 4)
+            case.check(band == 9, f"band {band} chosen, 44 MHz from target, not band 9 at 14 MHz")
+
+
+# V7-9: a read-modify-write of CTRL during a recovery, and auto_recal set after a calibration
+
+@bench_test
+async def v7_9_auto_recal_write(dut, cases):
+    case = Case("v7_9_clear_auto_recal_in_recovery")
+    cases.append(case)
+    scenario = Scenario(clamp_high_v=0.9)
+    plant = CyclePlant(setup("typ", 200e6), scenario, seed=SEED + 100)
+    harness = await started(dut, plant)
+    await calibrate(harness)
+    await harness.write(CTRL, LOCKED | AUTO_RECAL)
+    locked = await harness.cycles(cycles(plant, 10e-6), until=lambda h: h.outputs["lock"])
+    if case.check(locked, "no lock in mode 2"):
+        start = harness.now
+        scenario.drift_hz = -120e6
+        scenario.drift_start_s = start
+        scenario.drift_duration_s = 1e-6
+        restarted = await harness.cycles(cycles(plant, 5e-6), until=lambda h: h.outputs["preset"])
+        if case.check(restarted, "no calibration after the loss"):
+            value = await harness.read(CTRL)
+            case.figures["ctrl_read"] = f"0x{value:02x}"
+            case.check(value == LOCKED | AUTO_RECAL, f"CTRL reads 0x{value:02x} in the recovery, not the requested 0x0a")
+            await harness.write(CTRL, value & ~AUTO_RECAL)
+            written = harness.now
+            relocked = await harness.cycles(cycles(plant, CALIBRATION_S),
+                                            until=lambda h: h.outputs["lock"] or h.outputs["cal_fail"])
+            flags = await status(harness)
+            case.figures["band"] = harness.outputs["band"]
+            case.check(relocked and harness.outputs["lock"] == 1, f"no lock after the write (cal_fail {harness.outputs['cal_fail']})")
+            case.check(flags["loss"] == 1, "the loss-of-lock flag was cleared by the write")
+            # an abort into mode 2 would close on the stored codes without a trim
+            case.check(harness.first_change("offset", 0, written) is not None, "no trim after the write, so it aborted the recovery")
+
+    case = Case("v7_9_set_auto_recal_after_calibration")
+    cases.append(case)
+    plant = CyclePlant(setup("typ", 200e6), seed=SEED + 101)
+    harness = await started(dut, plant)
+    await calibrate(harness)
+    if case.check(harness.outputs["lock"] == 1, "no first lock"):
+        value = await harness.read(CTRL)
+        case.check(value == CALIBRATE, f"CTRL reads 0x{value:02x} after the calibration, not the requested 0x01")
+        written = harness.now
+        await harness.write(CTRL, value | AUTO_RECAL)
+        await harness.cycles(200)
+        case.check(harness.first_change("preset", 1, written) is None, "setting auto_recal started a calibration")
+        case.check(harness.first_change("lock", 0, written) is None, "lock fell")
+
+
+# V7-10: a WINDOW write in lock waits for the next mode entry
+
+@bench_test
+async def v7_10_window_write(dut, cases):
+    case = Case("v7_10_window_write_in_lock")
+    cases.append(case)
+    plant = CyclePlant(setup("typ", 200e6), seed=SEED + 110)
+    harness = await started(dut, plant)
+    await calibrate(harness, mode=CALIBRATE | AUTO_RECAL)
+    if case.check(harness.outputs["lock"] == 1, "no first lock"):
+        written = harness.now
+        await harness.write(WINDOW, 0x96)
+        await harness.cycles(3 * 515)
+        flags = await status(harness)
+        case.check(harness.first_change("lock", 0, written) is None, "lock fell after the WINDOW write")
+        case.check(harness.first_change("preset", 1, written) is None, "a calibration started after the WINDOW write")
+        case.check(flags["loss"] == 0, "status shows a loss of lock")
+        await harness.write(CTRL, CALIBRATE | START)
+        entered = harness.now
+        await harness.cycles(cycles(plant, CALIBRATION_S), until=lambda h: h.outputs["lock"] or h.outputs["cal_fail"])
+        case.check(harness.outputs["lock"] == 1, "no lock on the new windows")
+        released = harness.first_change("div_rst", 0, entered)
+        closed = harness.first_change("preset", 0, entered)
+        if released is not None and closed is not None:
+            # the trim's 981 cycles, then 2 search windows of 256 + 11 cycles and 2 of 512 + 11
+            took = round((closed - released) * plant.setup.fref_hz / 2)
+            case.figures["trim_and_search_cycles"] = took
+            case.check(took >= 981 + 2 * 267 + 2 * 523, f"trim and search took {took} cycles, not the written search window")

@@ -135,14 +135,16 @@ adds two to three cycles of latency, and both readings of a window carry the sam
        and ``div_rst`` is asserted. Four cycles later ``preset`` and ``div_rst`` are released on
        the same edge.
    * - 5 settle and lock wait
-     - The loop runs closed until the lock rule below is met.
+     - The loop runs closed until the lock rule below is met, for at most 512 cycles.
    * - 6 locked
-     - ``lock`` is asserted and the mode field reads 2.
+     - ``lock`` is asserted.
 
 A failure sets ``cal_fail`` and the cause in READ_DATA, moves to step 7 and asserts ``div_rst``.
-``preset`` stays asserted and the mode field stays 1. After a failed trim the offset output holds
-the plateau centre, or 16 when there is no plateau. After a failed search the band output holds the
-end band. The stored codes are left as they were.
+``preset`` stays asserted, or is asserted again after a time-out in step 5. After a failed trim the
+offset output holds the plateau centre, or 16 when there is no plateau. After a failed search the
+band output holds the end band. The stored codes are left as they were after a failed trim or
+search. A time-out comes after step 4, so the codes that did not lock are already stored, and a
+band hold or a mode 2 entry that follows uses them.
 
 With the use bit of OFFSET_OVR set, the trim is skipped and the override is the offset. With the use
 bit of BAND_OVR set, the search is skipped and the override is the band. The codes that reach step 4
@@ -155,10 +157,16 @@ Offset trim
 
 The trim counts one window of the trim length (64 cycles after reset) at codes 0, 4, 8 and so on up to
 28. The plateau is the longest run of consecutive visited codes whose counts all lie within 1 of
-each other, and of two equal runs the lower one is taken. Codes whose ILFD is locked all count the
-same, while unlocked codes four apart differ by about 2.6 counts at 64 cycles (2 % of 128 counts).
-For that reason the run must hold at least two visited codes, and the trim window must not be set
-below 64 cycles.
+each other. Codes whose ILFD is locked all count the same, while unlocked codes four apart differ by
+about 2.6 counts at 64 cycles (2 % of 128 counts). For that reason the run must hold at least two
+visited codes, and the trim window must not be set below 64 cycles.
+
+Each reading can lie up to one count from the true count, so a true gap of 2.6 counts between two
+unlocked codes can read as 1, and such a pair forms a run of two like a real plateau of two visited
+codes. Of two runs of equal length, the one whose count rises less from its first code to its last
+is taken, then the one whose middle lies nearer code 16, then the lower one. A false pair reads
+exactly one count higher at its upper code, because the offset bank raises the ILFD's free-running
+frequency with the code, while a locked run reads one lower, the same or one higher.
 
 Each edge of the run is then bisected between its last inside code and the next visited code
 outside it (code 32 stands outside the top). A code joins the plateau when its count lies within 1
@@ -180,10 +188,16 @@ count also joins the plateau.
    * - 5 confirming window off
      - the count at the centre does not join the plateau
 
-The causes are checked in that order, so a narrow plateau at an end reads cause 2. A plateau of 6 or
-7 codes that holds only one visited code reads cause 1. Every plateau of 8 codes or more, which the
-specification's lock range of ±2 % gives at 0.5 % a code, holds two visited codes. A confirming window
-that is off fails at once, and the centre's neighbours are not tried.
+The causes are checked in that order, so a narrow plateau at an end reads cause 2. A confirming
+window that is off fails at once, and the centre's neighbours are not tried.
+
+The trim's effective floor is 8 codes (a lock range of ±2 % at 0.5 % a code), not the 6 of cause 2.
+A plateau of 6 or 7 codes holds two visited codes at some alignments and one at others, and with one
+visited code the locked count cannot be told from the line of unlocked counts, so the trim fails
+with cause 1. Every plateau of 8 codes or more holds two visited codes. Any lock range strictly
+above ±2 % gives at least 8 codes at every alignment, so the specification's minimum of ±2 % sits
+exactly on the floor with no margin for a soft edge code. At exactly ±2 % centred on code 16, codes
+12 and 20 fall on the lock edges, and where they count as unlocked the plateau is codes 13 to 19.
 
 Band search
 ~~~~~~~~~~~
@@ -193,8 +207,12 @@ bits 3 to 0 and keeps a bit when the count of the trial band is at or below targ
 highest band that counts at or below target. Bits 3 and 2 are judged on windows of W/2, whose counts
 are doubled, and bits 1 and 0 on windows of W. The last band kept and the last band rejected then
 bracket the target, one band apart, and the band whose count lies nearer the target is taken (the
-lower one on a tie). Band 0 is never visited when every bit is rejected, and only then a fifth
-window of W counts it.
+lower one on a tie).
+
+When bits 1 and 0 are both rejected, the kept band is 0, 4, 8 or 12. Band 0 was never visited, and
+the count of bands 4, 8 and 12 came from a window of W/2, whose doubled count can err by 2 and pick
+the band 44 MHz from target over one 14 MHz from it. A fifth window of W then counts the kept band
+before the choice, and its count replaces the doubled one.
 
 The search fails with cause 4 when it ends at an end band with its count more than half a band step
 from target. At band 15 the step is the count of band 15 less that of band 14, and at band 0 it is the
@@ -218,9 +236,12 @@ Modes
    * - 3 band hold
      - the same entry as mode 2
 
-A write to CTRL is a mode write when its mode field differs from the present mode or its start bit
-is 1. A write of the same mode with start 0 changes only auto_recal, so auto_recal can be set during
-a calibration without aborting it. A mode write takes effect on the clock edge of the access phase.
+The mode field of CTRL holds the mode that the host last wrote, and the hardware never changes it.
+The state is read from STATUS (the step field and ``lock``). A write to CTRL is a mode write when its
+mode field differs from the requested mode or its start bit is 1. A write of the same mode with start
+0 changes only auto_recal, so a read-modify-write of auto_recal never aborts a calibration, including
+one that auto_recal started in mode 2. A mode write takes effect on the clock edge of the access
+phase.
 It clears ``cal_fail``, the fail cause and the loss-of-lock flag, drops ``lock``, asserts ``preset``
 and ``div_rst`` and enters the new mode with whole codes on the outputs (band 8 and offset 16 for a
 calibration, otherwise the stored codes). A calibration in progress is abandoned in whatever step
@@ -254,9 +275,9 @@ every other step.
 
    * - mode
      - action
-   * - 1 (step 5) or 2, auto_recal set
-     - a new calibration starts, the mode field reads 1 until it locks again, and the loss-of-lock
-       flag stays set
+   * - 1 or 2, auto_recal set
+     - a new calibration starts, the mode field still reads the requested mode, and the
+       loss-of-lock flag stays set
    * - 1 or 2, auto_recal clear
      - ``lock`` drops, the step returns to 5 and the flag is set
    * - 3 band hold
@@ -264,8 +285,13 @@ every other step.
 
 After a slip, a count off target or a vctrl flag run in step 6, lock stays low until the loop
 closes again after a new calibration or a mode write. After a run of ``phase_err`` alone, lock can
-assert again after 64 clean cycles. There is no time-out in step 5, so a loop that never locks
-leaves the controller in step 5 with ``lock`` low, and in a calibration with the mode field at 1.
+assert again after 64 clean cycles.
+
+A calibration must lock within 512 cycles of the close (5.25 us at 97.5 MHz), or it fails with cause
+6, sets ``cal_fail`` and asserts ``preset`` and ``div_rst`` again. The slowest healthy lock in the
+logic bench takes a small fraction of that (see Verification). Band hold, mode 2 and a return to
+step 5 after lock have no time-out, and keep trying with ``lock`` low. Because a calibration that
+times out stops the loop, auto_recal cannot restart it over and over on codes that never lock.
 
 Register map
 ------------
@@ -284,8 +310,8 @@ Every register is 8 bits. Bits not listed read 0 and ignore writes.
      - CTRL
      - rw
      - 0x00
-     - [1:0] mode (0 power-down, 1 calibrate, 2 locked, 3 band hold), [2] start (write 1 to run the
-       mode's entry again, reads 0), [3] auto_recal
+     - [1:0] requested mode (0 power-down, 1 calibrate, 2 locked, 3 band hold), [2] start (write 1
+       to run the mode's entry again, reads 0), [3] auto_recal
    * - 1
      - WINDOW
      - rw
@@ -330,11 +356,14 @@ Every register is 8 bits. Bits not listed read 0 and ignore writes.
      - 0x10
      - by READ_SEL: 0 offset, 1 plateau low code, 2 plateau high code, 3 last window count [7:0],
        4 last window count [15:8], 5 fail cause (0 none, 1 no plateau, 2 plateau under 6 codes, 3
-       plateau at code 0 or 31, 4 band out of range, 5 confirming window off), 6 the synchronised
+       plateau at code 0 or 31, 4 band out of range, 5 confirming window off, 6 no lock), 6 the synchronised
        vctrl flags ([0] ``vc_low``, [1] ``vc_high``), 7 reads 0
 
 The last window count is that of any window, including the background windows in lock, and it
-saturates at 0xffff. ICP_TABLE changes reach ``icp`` at the next step 4.
+saturates at 0xffff. ICP_TABLE changes reach ``icp`` at the next step 4. WINDOW reads back what was
+written, and the lengths take effect at the next mode entry (a mode write or a calibration that
+auto_recal starts), so no window changes length or target while it runs, and the background windows
+in lock keep the length that they were entered with.
 
 Timing
 ------
@@ -358,7 +387,7 @@ cycles and 3 cycles of handshake.
    * - 3 band search, 2 windows of 139 and 2 of 267
      - 815
      - 8.36
-   * - 3 with the fifth window
+   * - 3 with the fifth window (kept band 0, 4, 8 or 12)
      - 1082
      - 11.10
    * - 4 close
@@ -367,6 +396,9 @@ cycles and 3 cycles of handshake.
    * - 5 lock with ``phase_err`` never high
      - 66
      - 0.68
+   * - 5 time-out of a calibration
+     - 512
+     - 5.25
    * - cold start without the loop's settling
      - 1898
      - 19.47
