@@ -92,7 +92,9 @@ module hokan_sequencer (
     // The mode field holds what the host asked for and the hardware never changes it, so a
     // write of the same mode without start only changes auto_recal.
     assign mode_write = ctrl_write && (write_mode != mode || write_start);
-    assign recalibrate = loss && auto_recal && (mode == CALIBRATE || mode == LOCKED_MODE);
+    // A loss in step 5 of a calibration leaves it to lock or time out, so that auto_recal
+    // cannot restart a calibration that never locks again and again.
+    assign recalibrate = loss && auto_recal && !calibrating && (mode == CALIBRATE || mode == LOCKED_MODE);
     assign enter = mode_write || recalibrate;
     assign enter_mode = mode_write ? write_mode : CALIBRATE;
 

@@ -156,10 +156,14 @@ async def timed_out(harness, case):
         case.figures["cause"] = cause
         case.check(cause == CAUSES["no lock"], f"fail cause {cause}, not {CAUSES['no lock']}")
         case.check(outputs["preset"] == 1, "preset released after the time-out")
-        closed = harness.first_change("preset", 0)
         failed = harness.first_change("cal_fail", 1)
-        if closed is not None and failed is not None:
-            case.figures["timeout_cycles"] = round((failed - closed) * harness.plant.setup.fref_hz / 2)
+        closes = [when for when, name, level in harness.changes if name == "preset" and level == 0
+                  and failed is not None and when < failed]
+        closed = closes[-1] if closes else None
+        if case.check(closed is not None, "no close before the time-out"):
+            took = round((failed - closed) * harness.plant.setup.fref_hz / 2)
+            case.figures["timeout_cycles"] = took
+            case.check(abs(took - LOCK_TIMEOUT_CYCLES) <= 2, f"cal_fail {took} cycles after the close, not {LOCK_TIMEOUT_CYCLES}")
 
 
 # DR1: band search against every corner's tuning curves
@@ -358,9 +362,11 @@ async def dr6_drift(dut, cases):
             case.check(harness.first_change("preset", 1, start) is not None, "no calibration started after the loss")
             ended = await harness.cycles(cycles(harness.plant, CALIBRATION_S),
                                          until=lambda h: h.outputs["lock"] or h.outputs["cal_fail"])
+            starts = sum(1 for when, name, level in harness.changes if name == "preset" and level == 1 and when > start)
+            case.figures["preset_rises"] = starts
             case.check(ended, "the calibration after the loss neither locked nor failed")
             if ended and harness.outputs["cal_fail"]:
-                case.figures["recalibration_cause"] = await harness.read_data(READ_CAUSE)
+                await timed_out(harness, case)
             elif ended:
                 case.figures["recalibration_band"] = harness.outputs["band"]
 
@@ -522,7 +528,8 @@ async def mode_write_aborts(dut, cases):
     for new_mode, label in ((LOCKED, "locked"), (POWER_DOWN, "power_down")):
         case = Case(f"mode_write_during_calibration_{label}")
         cases.append(case)
-        await harness.write(CTRL, CALIBRATE)
+        # the requested mode is already 1, so only start makes this a mode write
+        await harness.write(CTRL, CALIBRATE | START)
         await harness.cycles(300)
         flags = await status(harness)
         case.check(flags["step"] == 2, f"calibration is in step {flags['step']}, not the trim, when the mode is written")

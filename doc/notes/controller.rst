@@ -278,6 +278,8 @@ every other step.
    * - 1 or 2, auto_recal set
      - a new calibration starts, the mode field still reads the requested mode, and the
        loss-of-lock flag stays set
+   * - 1 or 2, auto_recal set, in step 5 of a calibration
+     - the flag is set, and the calibration either locks or times out
    * - 1 or 2, auto_recal clear
      - ``lock`` drops, the step returns to 5 and the flag is set
    * - 3 band hold
@@ -290,8 +292,10 @@ assert again after 64 clean cycles.
 A calibration must lock within 512 cycles of the close (5.25 us at 97.5 MHz), or it fails with cause
 6, sets ``cal_fail`` and asserts ``preset`` and ``div_rst`` again. The slowest healthy lock in the
 logic bench takes a small fraction of that (see Verification). Band hold, mode 2 and a return to
-step 5 after lock have no time-out, and keep trying with ``lock`` low. Because a calibration that
-times out stops the loop, auto_recal cannot restart it over and over on codes that never lock.
+step 5 after lock have no time-out, and keep trying with ``lock`` low. A loss in step 5 of a
+calibration does not start another one, and a slip there holds lock low, so that calibration ends on
+the time-out. auto_recal therefore starts at most one calibration for each loss after lock, and
+never restarts one over and over on codes that never lock.
 
 Register map
 ------------
@@ -417,7 +421,7 @@ Verification
 ``make lint`` runs Verilator 5.046 with ``--lint-only -Wall`` on ``rtl/*.sv``, which reports no
 warning, and no waiver is used. It then reads the same files into Yosys 0.69 with ``read_slang``,
 synthesises ``hokan_ctrl`` and fails on any latch cell. Yosys finds none and maps the design to
-4461 generic cells, 628 of them flops.
+4739 generic cells, 670 of them flops.
 
 ``make logic-reset`` runs ``scripts/logic_reset.tcl``, which compiles ``rtl/*.sv`` with
 ``rtl/tb/hokan_ctrl_reset_tb.sv`` in Icarus (``iverilog -g2012``) and runs it. The testbench holds
@@ -432,20 +436,28 @@ design missing a part and on garbled output.
 ``rtl/tb/hokan_ctrl_directed_tb.sv`` is a directed bench on a toy plant (``directed_plant.sv``)
 with straight-line tuning curves, an ILFD with a lock range and an ideal closed loop. It is not the
 model plant, and the self-checking bench around the model plant is a separate part. The directed
-bench makes 88 checks, and ``tests/logic_directed.test`` runs it. Its cases are the reset state, a
-cold start at 200 MHz, the five plateau cases of the design review's DR2 and the narrow one, a hole at
-the centre code, a band search at every 0.5 MHz from 195 to 205 MHz (residual at most 41.5 MHz), a
+bench makes 95 checks and one listed check, and ``tests/logic_directed.test`` runs it. Its cases are
+the reset state, a cold start at 200 MHz with the mode field reading the requested 1, the five
+plateau cases of the design review's DR2 and the narrow one, the plateau at exactly ±2 % on code 16,
+a hole at the centre code, a band search at every 0.5 MHz from 195 to 205 MHz (residual at most 41.5 MHz), a
 band below reach, an abort into band hold, a slip in band hold, a detector run, a count off target,
 auto_recal after a slip, vctrl flag runs of 3 and 4 cycles in locked mode and in band hold, the
 flags read through STATUS and READ_DATA, flags held high through a calibration until step 4, vctrl at
-a rail from the release in band hold, auto_recal after a vctrl flag, a band that falls short, the
-overrides, an icp table entry and a longer trim window. Every check passes.
+a rail from the release in band hold, auto_recal after a vctrl flag with CTRL reading 0x0a throughout, a
+read-modify-write that clears auto_recal during a recovery, auto_recal set after a calibration, a
+WINDOW write in lock, a band that falls short and times out after 512 cycles in step 5 with cause 6,
+the overrides, an icp table entry and a longer trim window. Every check passes. The listed check,
+the plateau at exactly ±2 % on code 16, fails with cause 1 as the floor above says it must, and it
+is kept as a listed miss in ``tests/misses.txt``. The DR2 ranges in the list of plateau cases are
+0.1 % wider than the review's cases, so that no code sits on an edge there.
 
 ``rtl/tb/hokan_trim_tb.sv`` and ``rtl/tb/hokan_band_search_tb.sv`` run the trim and the band search
 alone against a plain rewrite of their rules, on 3000 random count tables each (ramps with
 plateaus, holes and counting noise, slow walks where runs overlap, and tuning tables whose target
 lies anywhere from below band 0 to above band 15). They also check the number of windows and which
-of them are of half length. Both agree on every table. In scratch runs, a trim that restarts a
+of them are of half length. The trim's reference takes equal runs by the same order (rise, then
+nearness to code 16, then the lower), and the search's reference judges the bits on each band's first
+count and the choice on its last. Both agree on every table. In scratch runs, a trim that restarts a
 broken run at the breaking code failed 96 of its tables, and a search that halved the windows of
 bits 3 and 1 failed all of them. ``tests/logic_directed.test`` runs both.
 
@@ -470,8 +482,24 @@ Design failures
 - The first checks of the DR2 plateaus in the directed bench put the lock range exactly on a code's
   edge, where rounding in the toy plant decided the edge code. In the first cold start a range of
   exactly ±2 % left codes 12 and 20 outside, so code 16 was the only visited code in the plateau and
-  the trim failed with cause 1, as the rule above says it must. Each range is now 0.1 % wider than
-  the case, so every code lies clear of an edge.
+  the trim failed with cause 1, as the floor of 8 codes says it must. The ranges were then widened
+  by 0.1 %, which hid the failure. The exact ±2 % case on code 16 is back in the bench as it was and
+  is listed as a miss, and the widened ranges stay as further cases.
+- Of two equal runs the trim took the lower one, so two unlocked codes that read one count apart
+  beat a real plateau of two visited codes (the design review's V7-1). In the logic bench's case of
+  ±2.25 % centred on code 15, the RTL before the fix failed 11 of 120 seeds with cause 2 and offset 6.
+  Ties now go to the smaller rise, then to the run nearer code 16.
+- A kept band whose only count came from a window of W/2 could be chosen 44 MHz from target over a
+  band 14 MHz from it (V7-2). It is now counted again on W before the choice.
+- The mode field changed to 2 after a calibration and to 1 when auto_recal started one, so a
+  read-modify-write of auto_recal aborted a recovery (V7-9). The field now holds the requested mode.
+- WINDOW writes reached the running windows at once, so a write in lock judged the background window
+  against the new target and dropped lock (V7-10). The lengths are now taken at mode entry.
+- A calibration whose band could not lock stayed in step 5 with ``cal_fail`` low, and auto_recal
+  could restart it over and over (V7-11). Step 5 of a calibration now times out after 512 cycles.
+- After the recount was added, the band search's reference in ``hokan_band_search_tb.sv`` replayed
+  the bits on the recounted value and disagreed with the RTL on 61 of 3000 tables. The reference now
+  judges the bits on each band's first count.
 - The vctrl flags do not yet keep lock low in the design review's R2-1 case of band hold 1 MHz
   short. In a scratch copy of the logic bench whose harness drove ``vc_high`` and ``vc_low`` from
   the present cycle plant's vctrl at 0.95 V and 0.25 V, lock still asserted 1.00 us after the band
