@@ -29,6 +29,7 @@ READ_MONITOR = 6
 CAUSES = {"no plateau": 1, "narrow": 2, "end": 3, "band": 4, "no lock": 6}
 LOCK_TIMEOUT_CYCLES = 512
 FALSE_PAIR_SEEDS = 120
+BRACKET_SEEDS = 8
 
 TESTS = [
     "dr1_typ", "dr1_slow", "dr1_fast", "dr2_plateaus", "dr2_hole", "cannot_calibrate", "dr5_edges",
@@ -642,11 +643,14 @@ async def v7_2_half_window_bracket(dut, cases):
     target = 32 * 200e6
     vref = base.vref_v
     shifts = {8: target - 44e6 - base.curves[8].frequency(vref), 9: target + 14e6 - base.curves[9].frequency(vref)}
-    for index in range(8):
+    ilfd = plateau_ilfd("typ")
+    for index in range(BRACKET_SEEDS):
         case = Case(f"v7_2_band_8_44mhz_low_band_9_14mhz_high_seed_{index}")
         cases.append(case)
         plant = CyclePlant(base, Scenario(shifts=dict(shifts)), seed=SEED + 90 + index)
         harness = await started(dut, plant)
+        # the trim plays no part here
+        await harness.write(OFFSET_OVR, 0x80 | int(round(ilfd.centre_code)))
         await calibrate(harness)
         band = harness.outputs["band"]
         case.figures = {"band": band}

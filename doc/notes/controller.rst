@@ -461,6 +461,41 @@ count and the choice on its last. Both agree on every table. In scratch runs, a 
 broken run at the breaking code failed 96 of its tables, and a search that halved the windows of
 bits 3 and 1 failed all of them. ``tests/logic_directed.test`` runs both.
 
+The logic bench (``bench/logic.tcl``, cocotb 2.1.0 on Icarus) closes this RTL around the model's
+cycle plant. In a scratch run at typ of ``signoff sim signoff/hokan_lo.toml logic`` on this branch it
+ran 102 cases with no failure and one listed miss (R2-1 with the band 1 MHz short, in
+``tests/misses.txt``), ``reset_unknowns = 0``, in 191.6 CPU-seconds. The figures below are model
+figures from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+   * - every healthy lock (DR1 at the three corners, 63 calibrations)
+     - lock 66 cycles after the close, against the 512-cycle time-out
+   * - V7-1, ±2.25 % centred on code 15, 120 seeds with band 8 moved by up to half a count
+     - two unlocked neighbours read within one count in 14 seeds, and every calibration run through
+       (those 14 and 1 more) locks inside the plateau
+   * - V7-2, band 8 44 MHz below target and band 9 14 MHz above, 8 seeds
+     - band 9 in every seed, vctrl 0.577 V at lock
+   * - V7-9, CTRL read in a recovery in mode 2 and written back without auto_recal
+     - CTRL reads 0x0a, the calibration goes on and locks, and the loss flag stays set
+   * - V7-10, WINDOW written to 0x96 in lock
+     - lock holds for three background windows, and the next calibration uses W = 512
+   * - DR6 with auto_recal, R2-1 with a dead pump or vctrl at the rail, and a band 20 MHz short
+     - cal_fail with cause 6, 512 cycles after the close
+
+The same V7-1 case on the RTL before the tie rule failed in 11 of the 120 seeds with cause 2. The
+V7-2 case passed on that RTL too in a scratch run of 40 seeds, because the plant's windows are fixed
+by each seed's phase and never read the tie there, so it guards the recount without showing the
+fault.
+
+The model bench's cold start (``python3 -m model coldstart``, seed 1) was run in a scratch run on the
+typ plant of a clean-clone CI run, with the logic bench's plateau (codes 9 to 27) added and
+``tests/cases/logic_vco_typ.txt`` as the tuning curves. It gave 19.467 us (band 4) at 195 MHz,
+18.980 us (band 7) at 200 MHz and 18.517 us (band 10) at 205 MHz, each with offset 18.
+
 The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
 lock in band hold. Applied to a copy, it fails four checks of the directed bench (a slip or a vctrl
 flag run in band hold is not flagged, and lock stays asserted after it).
