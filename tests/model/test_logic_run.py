@@ -99,13 +99,14 @@ class ResultsTest(unittest.TestCase):
         listed = logic_run.listed_misses(logic_run.MISSES)
         self.assertIn("r2_1_band_hold_1mhz_short", listed)
         self.assertNotIn("r2_1_band_hold_at_rail", listed)
+        self.assertNotIn("directed_dr2_2pct_exact_edge", listed)
 
     def test_every_test_is_listed(self):
         text = (ROOT / "bench" / "logic" / "cases.py").read_text()
         defined = [line.split("(")[0][len("async def "):] for line in text.splitlines()
                    if line.startswith("async def ") and "@bench_test" in text.split(line)[0].splitlines()[-1]]
         self.assertEqual(sorted(defined), sorted(logic_run.expected_tests()))
-        self.assertEqual(len(defined), 12)
+        self.assertEqual(len(defined), 16)
 
 
 if __name__ == "__main__":
