@@ -241,8 +241,7 @@ The state is read from STATUS (the step field and ``lock``). A write to CTRL is 
 mode field differs from the requested mode or its start bit is 1. A write of the same mode with start
 0 changes only auto_recal, so a read-modify-write of auto_recal never aborts a calibration, including
 one that auto_recal started in mode 2. A mode write takes effect on the clock edge of the access
-phase.
-It clears ``cal_fail``, the fail cause and the loss-of-lock flag, drops ``lock``, asserts ``preset``
+phase. It clears ``cal_fail``, the fail cause and the loss-of-lock flag, drops ``lock``, asserts ``preset``
 and ``div_rst`` and enters the new mode with whole codes on the outputs (band 8 and offset 16 for a
 calibration, otherwise the stored codes). A calibration in progress is abandoned in whatever step
 it is, and because every code is one register the outputs never carry part of a search. Codes reach the stored set only in step 4.
@@ -497,8 +496,10 @@ typ plant of a clean-clone CI run, with the logic bench's plateau (codes 9 to 27
 18.980 us (band 7) at 200 MHz and 18.517 us (band 10) at 205 MHz, each with offset 18.
 
 The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
-lock in band hold. Applied to a copy, it fails four checks of the directed bench (a slip or a vctrl
-flag run in band hold is not flagged, and lock stays asserted after it).
+lock unless mode 2 is requested. Applied to a copy, it fails four checks of the directed bench (a
+slip or a vctrl flag run in band hold is not flagged, and lock stays asserted after it). In a scratch
+run of the logic bench on such a copy it failed three cases (both DR6 band hold cases and R2-1 with
+the drift to the rail), with the R2-1 listed miss failing as listed.
 
 The OpenROAD flow, timing at the kit's corners and the bench on the model plant were not run here.
 
