@@ -463,8 +463,9 @@ bits 3 and 1 failed all of them. ``tests/logic_directed.test`` runs both.
 The logic bench (``bench/logic.tcl``, cocotb 2.1.0 on Icarus) closes this RTL around the model's
 cycle plant. In a scratch run at typ of ``signoff sim signoff/hokan_lo.toml logic`` on this branch it
 ran 102 cases with no failure and one listed miss (R2-1 with the band 1 MHz short, in
-``tests/misses.txt``), ``reset_unknowns = 0``, in 191.6 CPU-seconds. The figures below are model
-figures from that run.
+``tests/misses.txt``), ``reset_unknowns = 0``, in 182.3 CPU-seconds. The figures below are model
+figures from that run. Cases named V7 come from the round 7 review of the changed plan, and those
+named DR and R from the design review.
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +523,7 @@ Design failures
   by 0.1 %, which hid the failure. The exact ±2 % case on code 16 is back in the bench as it was and
   is listed as a miss, and the widened ranges stay as further cases.
 - Of two equal runs the trim took the lower one, so two unlocked codes that read one count apart
-  beat a real plateau of two visited codes (the design review's V7-1). In the logic bench's case of
+  beat a real plateau of two visited codes (V7-1). In the logic bench's case of
   ±2.25 % centred on code 15, the RTL before the fix failed 11 of 120 seeds with cause 2 and offset 6.
   Ties now go to the smaller rise, then to the run nearer code 16.
 - A kept band whose only count came from a window of W/2 could be chosen 44 MHz from target over a
