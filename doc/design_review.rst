@@ -506,6 +506,148 @@ tracking case is held by the ilfd bench's tracking points at 0.3 and 0.9 V in th
 ilfd_tracking), and the dummy loop's state shows in the model's agreement with the loop (row
 model_agreement).
 
+Review of the controller round
+------------------------------
+
+The controller's round changed the plan in three ways: the controller's interface, register map,
+sequence and lock rules as built, the analog support that it drives (vref from bias_gen, preset
+on the C1 node, the feedback flops' reset and lock_det), and a new control-voltage monitor. The
+monitor was added because the logic bench's case of band hold with the VCO 1 MHz short showed that
+no rule on lock_det's flag alone keeps lock low while vctrl sits at the pump's rail (R2-1). The
+changed plan was reviewed by a reviewer who had only the specification, the locked limits, the plan
+and the list of changes with the controller's design note. The reviewer worked by arithmetic and
+Python scratch models of the search, the trim, the count crossing and a cycle-by-cycle pump loop,
+and simulated no circuit. The findings are below with the project's answer. The reviewer read the
+controller's note from before the monitor was added to the RTL, so V7-3 was already fixed when it
+was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V7-1
+     - Of two plateau runs of equal length the trim took the lower one, so a pair of unlocked codes
+       whose counts read within 1 (codes 0 and 4 at 118.4 and 120.96 counts) beat a real run of two
+       visited codes. A healthy ILFD with a lock range of 2 to 2.75 % then failed calibration in
+       1 to 4.3 % of parts (reviewer's model).
+     - major
+     - A tie goes to the run whose count rises less across it, then to the run nearer code 16.
+       Against the old RTL 11 of 120 seeds failed with cause 2; with the fix none of them did
+       (logic bench, scratch run).
+     - logic bench, case of the false pair over 120 seeds (row logic_bench).
+   * - V7-2
+     - In the 4/5, 8/9 and 12/13 brackets the kept band may hold only a half-window count, and the
+       nearer-band choice can then end 45.5 MHz from target, beyond the 41.5 MHz that band_reach
+       is written for.
+     - major
+     - The kept band is counted again on the full window before the choice. The worst case stays
+       at 1082 cycles. The bench's case did not show the fault on the old RTL either, because each
+       seed's start phase fixes the count readings, so it guards the fix only.
+     - logic bench, half-window bracket case (row logic_bench).
+   * - V7-3
+     - The controller in the note had no monitor inputs, so band hold with vctrl at the rail and
+       the VCO 1 MHz short held lock high for about 1.9 us.
+     - major
+     - The inputs vc_high and vc_low were in the RTL when the review was read: lock waits for both
+       flags low, and a flag for 4 cycles after lock is a loss of lock.
+     - logic bench, cases of band hold at the rail and of a drift to the rail (row logic_bench).
+   * - V7-4
+     - A healthy acquisition toward 0.85 to 0.9 V puts spikes of up to 1.085 V on vctrl every
+       reference cycle, which a fast monitor would take for a rail and latch as a loss of lock.
+     - major
+     - The flags only hold lock off before lock (step 5) and raise a loss of lock only after it.
+       vctrl_mon watches the C1 node, which carries no proportional step, and its comparators
+       take 0.1 to 0.4 us to respond (vctrl_mon bench).
+     - logic bench; vctrl_mon bench (rows monitor_window, monitor_rail_high, monitor_rail_low).
+   * - V7-5
+     - The preset from power-down was not budgeted, and vref had no tolerance.
+     - minor
+     - vref is held within 0.55 to 0.65 V at every corner by a row. Out of power-down the preset
+       time constant is 120 ns at slow and 106 ns at ff, 1.14 V and 125 C (preset bench), so it is
+       listed. With bias_gen running it is 67 ns at worst.
+     - bias bench (rows vref_value, vref_resistance); preset bench (rows preset_time and its
+       crossings); signoff/pending, preset_powerup.
+   * - V7-6
+     - A monitor threshold made as a share of the supply drops with it, so 0.95 V at 1.2 V reads
+       0.9025 V at 1.14 V.
+     - minor
+     - The taps sit at 0.84 and 0.19 of vdd, which give 0.963 V and 0.218 V at 1.14 V and keep
+       58 mV or more outside 0.3 to 0.9 V at every corner and crossing (vctrl_mon bench).
+     - vctrl_mon bench (rows monitor_window, monitor_window_cold, monitor_window_hot).
+   * - V7-7
+     - A plateau that holds only one visited code reads like unlocked codes, so the trim's real
+       floor is 8 codes (2 %), not 6, and the exact 2 % plateau centred on code 16 fails. That
+       case had been widened by 0.1 % in the directed bench.
+     - minor
+     - The exact case is back unchanged and fails with cause 1. It is listed in tests/misses.txt.
+       The controller's note gives the floor as 8 codes. A part at exactly the specification's
+       2 % sits on the floor with no margin.
+     - directed bench, listed miss directed_dr2_2pct_exact_edge.
+   * - V7-8
+     - The note allowed the Gray buses one period of skew, which can spread one frequency's count
+       over 2 to 4 values and break the trim's within-1 rule.
+     - minor
+     - The skew of each Gray bus and between the two buses must be bounded to 0.2 ns in the flow's
+       constraints. The flow is not built yet.
+     - signoff/pending, the flow rows.
+   * - V7-9
+     - The CTRL mode field changed by itself, so a read-modify-write of auto_recal aborted a
+       recovery and cleared the loss-of-lock flag.
+     - minor
+     - The mode field holds the requested mode and the hardware never changes it. The state is
+       read from STATUS.
+     - logic bench and directed bench, read-modify-write during a recovery.
+   * - V7-10
+     - A WINDOW write during lock changed the open window's target, so lock was latched low.
+     - minor
+     - Window lengths are latched at each mode entry.
+     - logic bench, WINDOW write while locked.
+   * - V7-11
+     - A calibration whose band cannot lock never reported a failure.
+     - minor
+     - A calibration that has not locked 512 logic cycles after the close fails with cause 6. A
+       loss of lock during that wait no longer restarts the calibration under auto_recal. Band
+       hold and mode 2 have no time-out and keep lock low.
+     - logic bench, cause 6 on every calibration that cannot lock.
+   * - V7-12
+     - The release of div_rst comes through the controller's own flops and clock tree, whose delay
+       moves with the corner, so the first phase error after the release moves too.
+     - minor
+     - Not made. Retiming div_rst and preset's release in pll_core with a flop on the falling
+       reference edge would fix it. The loop bench releases both through sources at a falling
+       reference edge.
+     - signoff/pending, release_retiming.
+   * - V7-13
+     - The cycle plant counts an unlocked ILFD at its free-running frequency and leaves out
+       injection pulling, so near its edges a narrow plateau reads sharper than in silicon.
+     - minor
+     - Not made. The plant's plateau comes from the ilfd bench's trim, which is a transistor run.
+     - signoff/pending, plant_pulling.
+
+The reviewer also found sound, by its own arithmetic: the cold start of 19.5 us (22.2 us with the
+fifth search window) against 25 us, with 0.7 to 0.9 us of settling over the gain spread; the logic
+edges 2.5 ns from every fb/2 edge; lock_det's threshold of about 0.3 ns against the 50 ps static
+phase error; the pump's rails against the monitor's window; the slip rule and the background count
+on healthy loops; the end-band steps of the search; the mode write's abort; and a hole at a visited
+code, which splits the run and fails safe.
+
+Band hold with a flat ceiling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench's first case of R2-1's band hold holds the VCO 1 MHz short of the target with no
+gain above that frequency. The loop is then open while vctrl is still inside its window (0.68 V when
+lock asserts), and the phase error drifts 0.8 ps a reference cycle. It stays under lock_det's
+threshold for about 380 cycles, so lock asserts 1.0 us after the band hold write and falls 0.62 us
+later at the first error run. No rule on the flag, the count or the monitor sees that drift within
+64 logic cycles. The case is kept as a listed miss. The tuning curves of every corner rise through
+the whole control range, so the VCO of hokan-lo reaches its rail before it runs out of frequency,
+and the cases at the rail and of a drift to the rail pass.
+
 Departures from the specification's words
 -----------------------------------------
 
