@@ -26,16 +26,19 @@ Findings of the plan review
      - Binary search at W = 256, then the nearer of the two bracketing bands (worst residual
        41.5 MHz). Every band spans at least 1.45 steps at every corner.
      - vco bench: reach_margin_mhz and overlap_pct at every corner (rows band_reach and
-       band_overlap). Logic bench sweep of the reference against each corner's tuning curves:
-       *not built yet*.
+       band_overlap). The logic bench calibrates at every 0.5 MHz from 195 to 205 MHz on the
+       typ, slow and fast tuning curves, 63 cases, and each locks with vctrl within 0.3 to 0.9 V
+       (row logic_bench; model, scratch run of the logic bench in the controller notes).
    * - DR2
      - A 4-bit offset bank that fails when the plateau touches an end code rejects a healthy
        part with a tank 2 % high, and fails every part whose lock range exceeds 3.75 %.
      - critical
      - 5-bit offset bank from -8 % to +7.5 %, code 16 central. Failure only for no plateau, a
        plateau under 6 codes, or one that reaches code 0 or 31.
-     - ilfd bench: plateau_low, plateau_high, plateau_margin and cal_fail at every corner. Logic
-       bench plateau cases: *not built yet*.
+     - ilfd bench: plateau_low, plateau_high, plateau_margin and cal_fail at every corner. The
+       logic bench's five plateau cases of this finding each trim to a code at least 3 inside the
+       plateau and lock, and a 1 % range fails with cause 1 or 2 (row logic_bench). The exact 2 %
+       case of the directed bench is a listed miss (V7-7).
    * - DR3
      - With C1 = 37 pF the loop's slow tail keeps a 250 ps step outside 25 ps until cycle 44 or
        later, while a 60-cycle run judged against its own last 10 cycles reads 13.
@@ -53,21 +56,29 @@ Findings of the plan review
      - major
      - The DR3 filter and an ILFD operating point within half its half-range, which gives at
        least 54 degrees at the gain and R1 extremes.
-     - model bench: pm_deg over every band, icp code and control voltage. *not built yet*.
+     - model bench pm_deg over every band and control voltage with the fitted icp table, at every
+       corner (row phase_margin): 66.2, 62.3 and 69.2 degrees at typ, slow and fast (model,
+       signoff sim at commit 6873a92). The other icp codes are not swept.
    * - DR5
      - A lock detector clocked by ref/2 from the rising reference edge samples fb/2 on its own
        transitions, so lock may never assert and window counts move by one.
      - major
      - ref/2 comes from a tspc_div2 on the falling reference edge (refb from the detector's input
        buffer), 2.5 ns from every fb/2 edge in lock.
-     - spice/pll_core.spice, and edge_gap_ns of the loop bench. Logic bench jitter case and the
-       flow's SDC bound: *not built yet*.
+     - spice/pll_core.spice, and edge_gap_ns of the loop bench (2.444 ns at typ, loop bench at
+       commit a11eed9, schematic). The logic bench runs fb 50 ps early, on time and 50 ps late
+       with 2 ps of jitter, and each case locks and holds lock for 1000 cycles with no slip (row
+       logic_bench). The flow's SDC bound is *not built yet* (signoff/pending, the flow rows).
    * - DR6
      - After a slow downward drift with vctrl railed, the loop slips every 1.28 us while the
        count stays within one, so lock stays asserted and no recalibration starts.
      - critical
      - Loss of lock on any change of the sampled fb/2 level and on a count 4 or more from target.
-     - logic bench drift case: *not built yet*.
+     - logic bench drift cases: a 60 MHz drift with vctrl held at 0.9 or 0.3 V, locked with
+       auto_recal and in band hold. Lock falls within 2 us of the first slip, or earlier with the
+       phase error past lock_det's threshold, auto_recal starts a calibration, and band hold keeps
+       its codes. A band 20 MHz short fails with cause 6 (row logic_bench). The fault
+       logic_band_hold_blind fails the logic bench.
    * - DR7
      - A transistor ILFD trim as the sequencer runs it takes about 25 minutes a run, and the whole
        CI run would need about 800 CPU-minutes.
@@ -81,7 +92,9 @@ Findings of the plan review
      - The cold-start sum used a 100 MHz logic clock where a 195 MHz reference gives 97.5 MHz.
      - minor
      - The timeline is stated at 97.5 MHz: 21.0 us, 23.7 us at most.
-     - model bench coldstart_us at 195, 200 and 205 MHz: *not built yet*.
+     - model bench coldstart_us at 195, 200 and 205 MHz (row cold_start): 19.467, 18.980 and
+       18.517 us at typ (model, signoff sim, scratch run), and the same at slow and fast
+       (coldstart on the plant files of the CI run of commit 34ec737, scratch runs, model notes).
 
 Cases of the second review
 --------------------------
@@ -107,8 +120,11 @@ shortest simulation that shows it, where the part exists.
      - The controller must assert lock only when the detector's phase error, sampled each logic
        cycle, stays under 0.3 ns for 64 cycles, and must hold lock low after any slip until a
        new calibration or a new mode write.
-     - logic bench cases of a dead pump, vctrl at a rail and band hold 1 MHz short: *not built
-       yet* (signoff/pending, hokan_ctrl).
+     - logic bench (row logic_bench): a dead pump and vctrl at a rail time out with cause 6 and
+       never lock, and band hold at the rail or with a drift to the rail holds lock low on the
+       vctrl_mon flags. Band hold 1 MHz short under a flat ceiling still asserts lock for 0.62 us
+       and is a listed miss (signoff/pending, r2_1_flat_ceiling). vctrl_mon bench (rows
+       monitor_window, monitor_rail_high, monitor_rail_low).
    * - R2-2
      - The rows band_low and band_high take the end bands at 0.3 and 0.9 V, while the band
        search measures at 0.6 V and fails at band 0 or 15 more than half a step from target. A
@@ -117,8 +133,9 @@ shortest simulation that shows it, where the part exists.
      - The vco bench prints cal_fmin_ghz and cal_fmax_ghz, the ends that calibration can reach
        (end band at 0.6 V, widened by half a step less one count), held by the project's rows
        cal_reach_low and cal_reach_high. The bank was widened to meet them at every corner.
-     - vco bench at every corner (rows cal_reach_low, cal_reach_high). Cold start at 195 and
-       205 MHz at every corner: *not built yet* (signoff/pending, hokan_ctrl).
+     - vco bench at every corner (rows cal_reach_low, cal_reach_high). Cold start at 195, 200 and
+       205 MHz at typ, slow and fast (row cold_start, see DR8), and the logic bench's sweep of
+       the reference on every corner's curves (DR1).
    * - R2-3
      - The ILFD is trimmed at band 8 and 0.6 V, and the offset then stays while the band moves
        up to seven bands. The ilfd bench trimmed and measured at 6.4 GHz only, so a band step of
@@ -136,9 +153,10 @@ shortest simulation that shows it, where the part exists.
      - The drift bench runs bands 0, 8 and 15 at -40 and 125 C with the codes held and prints
        the reach left after the drift, held by the project's row drift_reach at 0 MHz. The case
        holds: the reach left is -103 MHz at typ, -43 at slow and -144 at fast (bench drift,
-       schematic), half of it from bias_gen's current rising with temperature. A flat tail
-       current and a wider varactor span are needed and are not made yet.
-     - drift bench at every corner (row drift_reach), listed in signoff/pending while it fails.
+       schematic), half of it from bias_gen's current rising with temperature. The flat bias
+       current of F8 and the two-half varactor of F1 followed.
+     - drift bench at every corner (row drift_reach): 65, 52 and 70 MHz of reach left at typ,
+       slow and fast (drift bench, CI run of commit 94c00b7, schematic).
    * - R2-5
      - No swing or common-mode level is stated or measured at lo_p and lo_n, so a buffer that
        gives 100 mV into the mixer's 150 fF passes every row.
@@ -184,7 +202,13 @@ section is a schematic figure from ngspice, from the bench run named beside it.
      - minor
      - The sequencer must hold preset for at least three time constants, about 3.6 us, before
        it trusts a count.
-     - logic bench: *not built yet* (signoff/pending, preset_settling).
+     - A second pass gate now ties the C1 node to vref from bias_gen's buffer (pump notes). The
+       preset bench reads at most 67 ns with bias_gen running, at slow from 0.9 V (rows
+       preset_time, preset_time_cold, preset_time_hot; signoff sim at commit b760757,
+       schematic). Out of power-down it reads 120 ns at slow and 106 ns at ff, 1.14 V and 125 C,
+       and vctrl is within 2 mV of vref 0.52 us after pd_n rises, while the first trim window
+       opens about 40 logic cycles (0.41 us at 195 MHz) after it (signoff/pending,
+       preset_powerup). The logic bench's plant presets with a time constant of 0.1 us.
    * - B3
      - With C1 at 75 pF the transistor loop at typ (pump code 0, Kvco 247 MHz/V, started 224 ps
        late) decays smoothly but slowly: 20 ps at cycle 40, 9.3 at cycle 60 and 5.2 at cycle 78.
@@ -202,11 +226,10 @@ section is a schematic figure from ngspice, from the bench run named beside it.
        the planned loop gain, beyond the 30 % that the icp table was to hold. The plan review's
        phase margin reaches 50 degrees at the slow corner at a gain of 1.62.
      - major
-     - Not made yet. A lower pump current floor, or a smaller varactor with more bands, would
-       restore the gain; the drift case R2-4 asks for more tuning per band, so both must be
-       solved together.
-     - model phase margin over every band and code: *not built yet* (signoff/pending,
-       loop_gain).
+     - Made as F1: the pump's charge slope moved down to 0.18 to 0.60 mA, the two-half varactor
+       holds the local Kvco within 1.27 to 1, and the icp table is fitted to the measured slope.
+     - model bench pm_deg over every band and control voltage at every corner (row phase_margin),
+       as DR4.
 
 Review of the changes
 ---------------------
@@ -232,18 +255,25 @@ simulated the project's circuits.
        The cold start then exceeds 25 us.
      - major
      - Hold the feedback dividers in reset with preset and release them on the first reference
-       edge, and declare lock on a settled phase error (as R2-1). Not made yet: the loop bench
-       starts 250 ps late, as the plan verifies.
-     - logic bench and model cold start: *not built yet* (signoff/pending, hokan_ctrl,
-       release_phase).
+       edge, and declare lock on a settled phase error (as R2-1). Made with div_rst from the
+       controller, released with preset on one edge at the close, and lock on lock_det's flag.
+     - tspc bench reset_held reads 1 at every corner and crossing (signoff sim with the cell of
+       commit 44225c1, schematic). The chain from the release put the first fb edge within
+       -0.30 to 0.43 ns of the next reference edge at typ, slow and fast (loop notes, scratch
+       runs at commit 2d2923c, schematic). Logic bench and model cold start (rows logic_bench,
+       cold_start). The loop bench's start from the release is still being merged, and the
+       release's delay through the controller's flops is open (signoff/pending,
+       release_retiming).
    * - C2
      - vref has no driver in the plan, yet it must charge C1 through the pass gate and set the
        control voltage of the band search to within a few millivolts, since a band's reach
        exceeds the worst residual by only 0.55 MHz at the slow corner.
      - major
-     - A buffered vref output of bias_gen, with its value and source resistance as rows. Not
-       made yet: the benches drive vref from a source.
-     - *not built yet* (signoff/pending, vref_driver).
+     - A buffered vref output of bias_gen, with its value and source resistance as rows.
+     - bias bench (rows vref_value, vref_resistance): 0.565 to 0.607 V and at most 508 Ohm at
+       the corners and crossings (signoff sim at commit b760757, schematic). 40 mV off 0.6 V
+       moves the searched frequency by 29 MHz against a reach margin of at least 85 MHz (bias
+       notes).
    * - C3
      - The first pass gate (4 / 8 um) has 7.7 kOhm at ss, 1.14 V and -40 C, which doubles the
        preset time constant.
@@ -256,7 +286,11 @@ simulated the project's circuits.
      - minor
      - Band hold runs the preset step before it closes the loop, and a failed calibration keeps
        preset asserted.
-     - logic bench: *not built yet* (signoff/pending, hokan_ctrl).
+     - logic bench: every calibration that cannot succeed ends with preset asserted (row
+       logic_bench). Directed bench: band hold enters through the 32-cycle preset step, and a
+       failed calibration keeps preset. From power-down, band hold closes about 36 logic cycles
+       (0.37 us at 195 MHz) after pd_n rises, against a power-up time constant of up to 120 ns
+       (signoff/pending, preset_powerup).
    * - C5
      - The transistor tail that motivated B3 fits a C1 of about 40 pF in a linear loop, so 120 pF
        may act like about 60 pF, which would leave the fast corner unsettled.
@@ -272,14 +306,20 @@ simulated the project's circuits.
        underestimates the lock time by 28 to 42 %.
      - major
      - The model must use the pump's output current against vcp from its bench at each corner.
-     - model agreement row: *not built yet* (signoff/pending, model).
+     - The model takes the pump's charge against phase at vcp of 0.3, 0.6 and 0.9 V from its
+       own runs (model notes). Loop bench model_error_pct (row model_agreement): 7.08, 8.40 and
+       7.68 % at typ, slow and fast (loop bench at commit a11eed9, model against schematic).
    * - C7
      - With 120 pF the loop needs 1.45 to 1.98 us to settle within 25 ps from the worst band
        residual, against the plan's 1.1 us for the lock step.
      - minor
      - The lock step is budgeted at 2.0 us; the cold start stays under 25 us only with no other
        slack spent.
-     - model cold start: *not built yet* (signoff/pending, cold_start).
+     - model bench coldstart_us (row cold_start), at most 19.467 us (model, see DR8). Its lock
+       asserts on lock_det's flag 66 cycles after the close, so it does not show settling within
+       25 ps.
+       With the 2.0 us lock step the controller notes give 21.5 us, or 24.2 us with the fifth
+       search window.
    * - C8
      - C1 of sixteen 7.5 pF cells takes about 0.083 mm2, not the plan's 0.05 mm2.
      - minor
@@ -291,8 +331,7 @@ Findings of the first loop's review
 
 The first transistor loop was reviewed against its netlists, notes and plots, and the linear loop
 was recomputed from its measured figures. The plan carries each fix. A cover marked *later* belongs
-to the controller (the next part) or to the ILFD's layout and repairs, and stands in
-signoff/pending until then.
+to the ILFD's layout and repairs, and stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +377,11 @@ signoff/pending until then.
        dividers run free through preset.
      - major
      - vref from bias_gen, preset on vcp and the C1 node, div_rst from the controller.
-     - *later*: the controller's part (signoff/pending, preset_settling, release_phase,
-       vref_driver).
+     - bias bench (rows vref_value, vref_resistance) and preset bench (rows preset_time,
+       preset_time_cold, preset_time_hot), as C2 and B2, with the preset out of power-down open
+       (signoff/pending, preset_powerup). div_rst as C1, with the loop bench's start from the
+       release still being merged and the release's retiming open (signoff/pending,
+       release_retiming).
    * - F5
      - At slow the ILFD failed at offset code 16 alone, inside its plateau.
      - major
@@ -380,12 +422,17 @@ signoff/pending until then.
      - Dividers held in reset through preset would make every calibration window count 0.
      - critical
      - div_rst from the controller, released at the end of step 1.
-     - *later*: the controller's part.
+     - The cycle plant holds fb/2 while div_rst is high, so every calibration of the logic bench
+       and the model cold start counts with the dividers as the controller drives them (rows
+       logic_bench, cold_start).
    * - R3-2
      - A hole at the plateau's centre moves the trim 3 to 4 codes off.
      - critical
      - F5's monotonic bank, and a confirming window for the chosen code.
-     - ilfd bench plateau_holes and its confirming window; the logic bench case is *later*.
+     - ilfd bench plateau_holes and its confirming window. Logic bench case r3_2_hole_at_centre,
+       a hole at code 16 in a lock range of 3.5 %, which must end on a code that locks at least 3
+       inside the plateau or fail (row logic_bench). Directed bench: a hole at the centre code
+       fails with cause 5.
    * - R3-3
      - A band-indexed table cannot hold the gain with 2.27 to 1 of Kvco inside a band and a
        0.65 mA pump floor.
@@ -397,7 +444,9 @@ signoff/pending until then.
      - A lock detector that samples only one sign reads a leading fb edge as clean.
      - major
      - lock_det samples up at the delayed reference and dn at the delayed fb.
-     - *later*: the controller's part.
+     - lock_det bench threshold_lead_ps and threshold_lag_ps, 159 to 338 and 197 to 384 ps over
+       the corners and crossings (signoff sim with the cell of commit 44225c1, schematic), held
+       between 50 and 500 ps by rows lock_det_lead and lock_det_lag.
    * - R3-5
      - CI at about 14,000 CPU-seconds cannot run on 2 cores within its limit.
      - major
@@ -452,7 +501,8 @@ the project's answer.
      - major
      - The loop bench presets vctrl and the C1 node to the operating point measured at that
        corner (vctrl_preset_v), and the band residual belongs to the model's cold start.
-     - loop bench (rows lock_typical, lock_corners); cold start is *later*.
+     - loop bench (rows lock_typical, lock_corners); the band residual in the model bench's cold
+       start (row cold_start, see DR8).
    * - V5
      - 285 MOSFETs at 4.5 CPU-seconds each is 21.4 CPU-minutes, under the specification's 30
        minutes, so the stand-in runs would not be allowed.
@@ -465,7 +515,7 @@ the project's answer.
      - vref is an ideal bench source.
      - major
      - As F4.
-     - *later*: the controller's part (signoff/pending, vref_driver).
+     - bias bench (rows vref_value, vref_resistance), as C2.
    * - V7
      - The static phase error is measured at one code, and charge errors grow as the current
        falls.
