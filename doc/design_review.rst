@@ -431,8 +431,8 @@ to the ILFD's layout and repairs, and stands in signoff/pending until then.
      - F5's monotonic bank, and a confirming window for the chosen code.
      - ilfd bench plateau_holes and its confirming window. Logic bench case r3_2_hole_at_centre,
        a hole at code 16 in a lock range of 3.5 %, which must end on a code that locks at least 3
-       inside the plateau or fail (row logic_bench). Directed bench: a hole at the centre code
-       fails with cause 5.
+       inside the plateau or fail (row logic_bench). It failed the calibration in a scratch run of
+       that test (model). Directed bench: a hole at the centre code fails with cause 5.
    * - R3-3
      - A band-indexed table cannot hold the gain with 2.27 to 1 of Kvco inside a band and a
        0.65 mA pump floor.
@@ -692,11 +692,12 @@ Band hold with a flat ceiling
 The logic bench's first case of R2-1's band hold holds the VCO 1 MHz short of the target with no
 gain above that frequency. The loop is then open while vctrl is still inside its window (0.68 V when
 lock asserts), and the phase error drifts 0.8 ps a reference cycle. It stays under lock_det's
-threshold for about 380 cycles, so lock asserts 1.0 us after the band hold write and falls 0.62 us
-later at the first error run. No rule on the flag, the count or the monitor sees that drift within
-64 logic cycles. The case is kept as a listed miss. The tuning curves of every corner rise through
-the whole control range, so the VCO of hokan-lo reaches its rail before it runs out of frequency,
-and the cases at the rail and of a drift to the rail pass.
+threshold for about 250 reference cycles after the release, so lock asserts 1.0 us after the band
+hold write and falls 0.62 us later at the first error run (logic bench case, scratch run, model). No
+rule on the flag, the count or the monitor sees that drift within 64 logic cycles. The case is kept
+as a listed miss. The tuning curves of every corner rise through the whole control range, so the VCO
+of hokan-lo reaches its rail before it runs out of frequency, and the cases at the rail and of a
+drift to the rail pass.
 
 Departures from the specification's words
 -----------------------------------------
