@@ -74,7 +74,7 @@ Findings of the plan review
        count stays within one, so lock stays asserted and no recalibration starts.
      - critical
      - Loss of lock on any change of the sampled fb/2 level and on a count 4 or more from target.
-     - logic bench drift cases: a 60 MHz drift with vctrl held at 0.9 or 0.3 V, locked with
+     - logic bench drift cases: a 60 MHz drift with vctrl clamped at 0.9 or 0.3 V, locked with
        auto_recal and in band hold. Lock falls within 2 us of the first slip, or earlier with the
        phase error past lock_det's threshold, auto_recal starts a calibration, and band hold keeps
        its codes. A band 20 MHz short fails with cause 6 (row logic_bench). The fault
@@ -121,10 +121,11 @@ shortest simulation that shows it, where the part exists.
        cycle, stays under 0.3 ns for 64 cycles, and must hold lock low after any slip until a
        new calibration or a new mode write.
      - logic bench (row logic_bench): a dead pump and vctrl at a rail time out with cause 6 and
-       never lock, and band hold at the rail or with a drift to the rail holds lock low on the
-       vctrl_mon flags. Band hold 1 MHz short under a flat ceiling still asserts lock for 0.62 us
-       and is a listed miss (signoff/pending, r2_1_flat_ceiling). vctrl_mon bench (rows
-       monitor_window, monitor_rail_high, monitor_rail_low).
+       never lock, band hold at the rail never locks, and a drift to the rail in band hold drops
+       lock 6 logic cycles after vc_high (scratch run, model). Band hold 1 MHz short under a flat
+       ceiling still asserts lock for 0.62 us and is a listed miss (signoff/pending,
+       r2_1_flat_ceiling). vctrl_mon bench (rows monitor_window, monitor_rail_high,
+       monitor_rail_low).
    * - R2-2
      - The rows band_low and band_high take the end bands at 0.3 and 0.9 V, while the band
        search measures at 0.6 V and fails at band 0 or 15 more than half a step from target. A
@@ -287,10 +288,11 @@ simulated the project's circuits.
      - Band hold runs the preset step before it closes the loop, and a failed calibration keeps
        preset asserted.
      - logic bench: every calibration that cannot succeed ends with preset asserted (row
-       logic_bench). Directed bench: band hold enters through the 32-cycle preset step, and a
-       failed calibration keeps preset. From power-down, band hold closes about 36 logic cycles
-       (0.37 us at 195 MHz) after pd_n rises, against a power-up time constant of up to 120 ns
-       (signoff/pending, preset_powerup).
+       logic_bench). Directed bench: the reset state holds preset and div_rst, band hold enters
+       through the 32-cycle preset step, and a failed calibration keeps preset. make logic-reset
+       reads reset_unknowns = 0 (row logic_reset). From power-down, band hold closes about 36 logic
+       cycles (0.37 us at 195 MHz) after pd_n rises, against a power-up time constant of up to
+       120 ns (signoff/pending, preset_powerup).
    * - C5
      - The transistor tail that motivated B3 fits a C1 of about 40 pF in a linear loop, so 120 pF
        may act like about 60 pF, which would leave the fast corner unsettled.
