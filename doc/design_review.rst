@@ -318,9 +318,9 @@ simulated the project's circuits.
      - The lock step is budgeted at 2.0 us; the cold start stays under 25 us only with no other
        slack spent.
      - model bench coldstart_us (row cold_start), at most 19.467 us (model, see DR8). Its lock
-       asserts on lock_det's flag 66 cycles after the close, so it does not show settling within 25
-       ps. With the 2.0 us lock step the controller notes give 21.5 us, or 24.2 us with the fifth
-       search window.
+       asserts on lock_det's flag 66 cycles after the close, so it does not show settling within
+       25 ps. With the 2.0 us lock step the controller notes give 21.5 us, or 24.2 us with the
+       fifth search window.
    * - C8
      - C1 of sixteen 7.5 pF cells takes about 0.083 mm2, not the plan's 0.05 mm2.
      - minor
