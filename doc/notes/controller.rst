@@ -537,9 +537,8 @@ Design failures
 - After the recount was added, the band search's reference in ``hokan_band_search_tb.sv`` replayed
   the bits on the recounted value and disagreed with the RTL on 61 of 3000 tables. The reference now
   judges the bits on each band's first count.
-- The vctrl flags do not yet keep lock low in the design review's R2-1 case of band hold 1 MHz
-  short. In a scratch copy of the logic bench whose harness drove ``vc_high`` and ``vc_low`` from
-  the present cycle plant's vctrl at 0.95 V and 0.25 V, lock still asserted 1.00 us after the band
-  hold write and held for 0.62 us, until the first slip. vctrl crossed 0.95 V only 2.77 us after
-  the write, so it lay inside the window for the whole of the 64 clean cycles. This is not fixed,
-  and the plant with vctrl clamped at the rail has not been run against this RTL.
+- The vctrl flags do not keep lock low in the logic bench's first case of R2-1's band hold, in
+  which the VCO stops 1 MHz short with no gain above that frequency. Lock asserts 1.00 us after the
+  band hold write and falls 0.62 us later at the first run of ``phase_err``, while vctrl is still
+  inside the monitor's window. The case is a listed miss. The cases with vctrl at the rail and with
+  a drift to the rail keep lock low (logic bench).
