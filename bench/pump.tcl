@@ -268,7 +268,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
         "vclksrc clksrc 0 [divider_clock $fb_rises] td=$fb_shift" \
         "rclk clksrc div3 $source_ohm" \
         "cw_div3 div3 0 3f" \
-        "xdiv4 vdd 0 div3 0 fb fbb tspc_div2" \
+        "xdiv4 vdd 0 div3 0 fbb fb tspc_div2" \
         "cw_fb fb 0 8f" \
         "xfb_half vdd 0 fb 0 fb_half fb_halfb tspc_div2" \
         "cw_fb_half fb_half 0 12f" \
@@ -291,7 +291,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
         "* start the detector idle, fb high and the two logic flops in one state, so that" \
         "* every run starts alike: latches and dynamic nodes would otherwise settle either way" \
         ".ic v(xpfd.ra)=0 v(xpfd.rc)=0 v(xpfd.upi_b)=$vdd v(xpfd.fa)=$vdd v(xpfd.fc)=$vdd v(xpfd.dni_b)=$vdd" \
-        ".ic v(xdiv4.n3)=$vdd v(xdiv4.a)=0 v(xdiv4.b)=$vdd v(fb)=$vdd" \
+        ".ic v(xdiv4.n3)=0 v(xdiv4.a)=$vdd v(xdiv4.b)=$vdd v(fb)=$vdd" \
         ".ic v(xfb_half.n3)=0 v(xfb_half.a)=$vdd v(xfb_half.b)=$vdd" \
         ".ic v(xref_half.n3)=0 v(xref_half.a)=$vdd v(xref_half.b)=$vdd"] \n]
 }

@@ -119,3 +119,73 @@ test charge-bad-periods {a period count of zero fails} -body {
 test charge-garbled {a garbled current fails} -body {
     tspc::charge_per_period {0 1 2} {0 nan? 0} 0 2 1
 } -returnCodes error -match glob -result {*non-number*}
+
+# rst high, falling through 0.6 V at 1 ns, and q that holds 1.2 V then falls with a 40 ps
+# edge centred at release plus delay
+proc reset_waves {delay {dip {}}} {
+    set times {}
+    set rst {}
+    set q {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        lappend times $t
+        lappend rst [expr {$t < 0.975e-9 ? 1.2 : ($t < 1.025e-9 ? 1.2 * (1.025e-9 - $t) / 50e-12 : 0.0)}]
+        set centre [expr {1e-9 + $delay}]
+        set v [expr {$t < $centre - 20e-12 ? 1.2 : ($t < $centre + 20e-12 ? 1.2 * ($centre + 20e-12 - $t) / 40e-12 : 0.0)}]
+        if {$dip ne "" && abs($t - $dip) < 10e-12} {
+            set v 0.7
+        }
+        lappend q $v
+    }
+    return [list $times $rst $q]
+}
+
+test release-delay-known {the delay runs from rst through the middle to q through the middle} -body {
+    lassign [reset_waves 350e-12] t rst q
+    format %.1f [expr {[tspc::release_delay $t $rst $q 0.6] * 1e12}]
+} -result 350.0
+
+test release-delay-longer {a later q edge reads longer, not as the first clock edge} -body {
+    lassign [reset_waves 670e-12] t rst q
+    format %.1f [expr {[tspc::release_delay $t $rst $q 0.6] * 1e12}]
+} -result 670.0
+
+test release-delay-rising {a q that rises after the release counts as its first edge} -body {
+    lassign [reset_waves 200e-12] t rst q
+    set inverted [lmap v $q {expr {1.2 - $v}}]
+    format %.1f [expr {[tspc::release_delay $t $rst $inverted 0.6] * 1e12}]
+} -result 200.0
+
+test release-delay-still {q that never moves after the release fails} -body {
+    lassign [reset_waves 5e-9] t rst q
+    tspc::release_delay $t $rst $q 0.6
+} -returnCodes error -match glob -result {*never moves*}
+
+test release-delay-no-release {rst that never falls fails} -body {
+    lassign [reset_waves 350e-12] t rst q
+    tspc::release_delay $t [lrepeat [llength $t] 1.2] $q 0.6
+} -returnCodes error -match glob -result {*0 times*}
+
+test held-high-holds {q at 1.2 V until the release is held} -body {
+    lassign [reset_waves 350e-12] t rst q
+    tspc::held_high $t $q 0.96 0.1e-9 1e-9
+} -result 1
+
+test held-high-dip {a dip to 0.7 V inside the window is not held} -body {
+    lassign [reset_waves 350e-12 0.5e-9] t rst q
+    tspc::held_high $t $q 0.96 0.1e-9 1e-9
+} -result 0
+
+test held-high-dip-outside {a dip after the window does not count} -body {
+    lassign [reset_waves 350e-12 2.5e-9] t rst q
+    tspc::held_high $t $q 0.96 0.1e-9 1e-9
+} -result 1
+
+test held-high-window {a window outside the waveform fails} -body {
+    lassign [reset_waves 350e-12] t rst q
+    tspc::held_high $t $q 0.96 0.1e-9 5e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test held-high-garbled {a garbled sample fails} -body {
+    tspc::held_high {0 1 2} {1.2 x 1.2} 0.96 0 2
+} -returnCodes error -match glob -result {*non-number*}

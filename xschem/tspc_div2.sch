@@ -58,13 +58,13 @@ C {lab_pin.sym} 540 170 0 1 {name=l33 lab=z}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 540 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {half of m12, keeps n3 light} 820 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three quarters of m12, qb clocks the next flop or drives fb} 820 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=qb}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=n3}
 C {lab_pin.sym} 800 170 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M11 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half the pmos width} 1080 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=qb}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=n3}
