@@ -90,14 +90,20 @@ proc flag_list {found} {
 
 test flags-read {the flags come back in order, one a falling clk_logic edge} -body {
     flag_list [lock_det::flags [flag_table flags_read.dat {0 1 1 0}] 1.2]
+} -cleanup {
+    removeFile flags_read.dat
 } -result {0 1 1 0}
 
 test flags-inverse {the inverse sequence reads inverted} -body {
     flag_list [lock_det::flags [flag_table flags_inverse.dat {1 0 0 1}] 1.2]
+} -cleanup {
+    removeFile flags_inverse.dat
 } -result {1 0 0 1}
 
 test flags-edge-times {each flag carries the time of its clk_logic edge} -body {
     lmap {edge flag} [lock_det::flags [flag_table flags_times.dat {0 1}] 1.2] {format %.2f [expr {$edge * 1e9}]}
+} -cleanup {
+    removeFile flags_times.dat
 } -result {8.01 18.01}
 
 # reference edges every 5 ns from 1 ns; clk_logic must fall after the second of each pair
@@ -115,6 +121,8 @@ test cycle-flags-count {a missing edge fails} -body {
 
 test flags-halfway {phase_err halfway between the levels fails} -body {
     lock_det::flags [flag_table flags_halfway.dat {0 1 0} {1 0.6}] 1.2
+} -cleanup {
+    removeFile flags_halfway.dat
 } -returnCodes error -match glob -result {*phase_err is 0.600 V*}
 
 test flags-missing-file {a missing data file fails} -body {
@@ -123,6 +131,8 @@ test flags-missing-file {a missing data file fails} -body {
 
 test flags-missing-column {a data file without phase_err fails} -body {
     lock_det::flags [makeFile "time v(clk_logic)\n0 0\n1e-9 1.2" flags_column.dat] 1.2
+} -cleanup {
+    removeFile flags_column.dat
 } -returnCodes error -match glob -result {*has no v(phase_err)*}
 
 test flags-garbled {a garbled row fails} -body {
@@ -131,4 +141,6 @@ test flags-garbled {a garbled row fails} -body {
     puts $fh "3.0e-8 1.2 nan?"
     close $fh
     lock_det::flags $path 1.2
+} -cleanup {
+    removeFile flags_garbled.dat
 } -returnCodes error -match glob -result {*holds nan?*}
