@@ -89,7 +89,7 @@ C {lab_pin.sym} 240 400 0 0 {name=l54 lab=flag}
 C {lab_pin.sym} 280 430 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPK2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak keeper, the stacks flip it within 50 ps} 560 330 0 0 0.2 0.2 {}
+T {weak, so the stacks flip flag against it} 560 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=flag_b}
 C {lab_pin.sym} 540 430 0 1 {name=l59 lab=flag}
@@ -187,7 +187,7 @@ T {as rrf} 300 930 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 970 0 1 {name=l119 lab=fb_s}
 C {lab_pin.sym} 260 1030 0 1 {name=l120 lab=fb_n}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CRF model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-T {with rrf about 0.45 ns to the middle of the supply} 40 1130 0 0 0.2 0.2 {}
+T {with rrf most of the delay to ref_d} 40 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1170 0 1 {name=l121 lab=ref_n}
 C {lab_pin.sym} 0 1230 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 1200 0 0 {name=CFF model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
@@ -195,15 +195,15 @@ T {as crf} 300 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 1170 0 1 {name=l123 lab=fb_n}
 C {lab_pin.sym} 260 1230 0 1 {name=l124 lab=vss}
 C {capa.sym} 520 1200 0 0 {name=cw_ref_d m=1 value=3f}
-T {wire, 3 pins and 10 um} 560 1130 0 0 0.2 0.2 {}
+T {wire, 2 pins and 10 um} 560 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1170 0 1 {name=l125 lab=ref_d}
 C {lab_pin.sym} 520 1230 0 1 {name=l126 lab=vss}
 C {capa.sym} 780 1200 0 0 {name=cw_fb_d m=1 value=3f}
-T {wire, 3 pins and 10 um} 820 1130 0 0 0.2 0.2 {}
+T {wire, 2 pins and 10 um} 820 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 1170 0 1 {name=l127 lab=fb_d}
 C {lab_pin.sym} 780 1230 0 1 {name=l128 lab=vss}
 C {capa.sym} 1040 1200 0 0 {name=cw_flag m=1 value=4f}
-T {wire, 5 pins and 10 um} 1080 1130 0 0 0.2 0.2 {}
+T {wire, 4 pins, local route} 1080 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 1170 0 1 {name=l129 lab=flag}
 C {lab_pin.sym} 1040 1230 0 1 {name=l130 lab=vss}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}

@@ -102,7 +102,7 @@ Reset in the feedback chain
 
 Every flop resets to ``q`` high. The first rising edge of ``fb`` after the release must come about
 8 ILFD periods (2.5 ns) after ``div_rst`` falls, so that it lands near the next rising reference
-edge. Counted in ILFD edges that includes the ripple through the four flops, about 0.8 ns at typ,
+edge. Counted in ILFD edges that includes the ripple through the four flops, about 0.7 ns at typ,
 so ``fb`` must rise on the sixth ILFD edge after the release. Each flop clocks the next one from
 ``q`` or from ``qb``, and ``fb`` is either output of the fourth flop. With every flop starting from
 ``q`` high, ``fb`` taken from ``q`` of the fourth flop cannot rise before the ninth edge, so ``fb``
@@ -197,14 +197,15 @@ clock states a flop of the chain can rest in during reset are all present in one
      - in the same run, the delay from ``rst`` falling through half the supply to the first crossing
        of ``q`` through half the supply after it (half a clock period plus the clock-to-``q`` delay)
 
-Every run starts from zero with the supply ramping up over four clock periods (at most 2 ns), so
-the divider starts from the state that power-up gives it. The deck sets ``reltol=1e-4``.
+Every run starts from zero with the supply ramping up over four clock periods (at most 2 ns), with
+``rst`` high, so the divider starts from its reset state. The deck sets ``reltol=1e-4``.
 
 Results
 -------
 
-All figures are schematic, from the tspc bench run by hand with ``signoff sim`` at the corner named.
-The crossings are the slow corner at -40 C (ss, 1.14 V) and the fast corner at 1.14 V and 125 C.
+All figures are schematic, from the tspc bench run by ``signoff sim`` at the corner named, with the
+cell of commit 44225c1. The crossings are the slow corner at -40 C (ss, 1.14 V) and the fast corner
+at 1.14 V and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -215,42 +216,93 @@ The crossings are the slow corner at -40 C (ss, 1.14 V) and the fast corner at 1
      - current_200mhz_ma
      - toggle_195mhz
      - clk_cap_ff
+     - reset_held
+     - release_ns
+     - cpu_seconds
    * - typ
-     - 5.94
-     - 0.166
-     - 0.0105
-     - 1
-     - 14.3
-   * - slow
-     - 4.13
-     - 0.151
-     - 0.0098
-     - 1
-     - 13.7
-   * - fast
-     - 8.30
-     - 0.178
-     - 0.0112
+     - 6.02
+     - 0.176
+     - 0.0111
      - 1
      - 15.0
-   * - ss, 1.14 V, -40 C
-     - 4.13
-     - 0.152
-     - 0.0098
      - 1
-     - 14.2
-   * - ff, 1.14 V, 125 C
-     - 6.54
-     - 0.161
+     - 0.366
+     - 109
+   * - slow
+     - 4.19
+     - 0.159
      - 0.0104
      - 1
-     - 14.5
+     - 14.2
+     - 1
+     - 0.454
+     - 99
+   * - fast
+     - 8.41
+     - 0.189
+     - 0.0119
+     - 1
+     - 15.8
+     - 1
+     - 0.311
+     - 132
+   * - ss, 1.14 V, -40 C
+     - 4.13
+     - 0.160
+     - 0.0104
+     - 1
+     - 14.8
+     - 1
+     - 0.439
+     - 100
+   * - ff, 1.14 V, 125 C
+     - 6.45
+     - 0.171
+     - 0.0109
+     - 1
+     - 15.2
+     - 1
+     - 0.350
+     - 89
 
-The first stage therefore has 26 % of margin over 3.28 GHz at the slow corner. The delay from
-``clk`` to ``q`` at 3.2 GHz is 182 to 211 ps at typ and 255 to 290 ps at slow (the two ``q`` edges
-differ), read from the bench's 3.2 GHz runs.
+The first stage therefore has 26 % of margin over 3.28 GHz at the slow and cold crossing, as
+before the reset was added (4.13 GHz), and 28 % at slow. release_ns is half a 3.2 GHz period
+(156 ps) plus the delay from ``clk`` to ``q`` of the first toggle, so the first rising edge after the
+release always toggles the flop in the bench. The reset holds at every corner with the clock
+running, resting high and resting low.
 
-The six dividers draw about 0.33 mA at typ, an estimate that scales the 3.2 GHz current with the
+The start of the feedback chain was run in a scratch deck at typ, slow and fast: the chain of the
+table above with the loop's wire loads, ``iout`` from an inverter of the ILFD output stage's size at
+3.2 GHz, ``fb`` loaded by the detector, lock_det and the fb/2 flop, and ``div_rst`` from a 50 ps
+edge through 100 Ohm. The release was placed at two phases of ``iout``, and the first rising ``fb``
+edge came at the times below after ``div_rst`` fell. Between the two phases the first ILFD edge
+after the release came 86 to 255 ps after it. At slow the edge 93 ps after the release was too
+early to toggle the first flop, which then took the next one, so the first ``fb`` edge can come
+anywhere within one ILFD period (312 ps) of the earliest time.
+
+.. list-table:: First rising fb edge after div_rst falls (scratch deck, commit 44225c1 cell)
+   :header-rows: 1
+
+   * - corner
+     - release 243 to 255 ps before an iout edge
+     - release 73 to 93 ps before an iout edge
+   * - typ
+     - 2.51 ns
+     - 2.35 ns
+   * - slow
+     - 2.78 ns
+     - 2.94 ns
+   * - fast
+     - 2.31 ns
+     - 2.15 ns
+
+Against the rising reference edge 2.5 ns after the falling one, ``fb`` therefore starts between
+0.15 ns early and 0.16 ns late at typ, 0.28 to 0.6 ns late at slow and 0.35 to 0.04 ns early at
+fast, before the controller's own delay from its clock edge to ``div_rst``, which makes it later.
+Taking ``div2`` from ``q`` instead moves ``fb`` to the eighth edge, 0.65 ns later at typ (scratch
+deck with the earlier M10 and M11 of 1.5 and 0.75 um).
+
+The six dividers draw about 0.35 mA at typ, an estimate that scales the 3.2 GHz current with the
 clock of each stage (3.2, 1.6, 0.8 and 0.4 GHz, and two at 0.2 GHz). The dynamic nodes hold for
 much longer than the loop needs: a scratch deck at ff, 1.14 V, 125 C, with the bench's driver and
 loads, halved 100 and 20 MHz correctly.
@@ -269,6 +321,26 @@ loads). Widening M7 to 3 um, M8 and M9 to 1.5 um and the output inverters by hal
 Wider devices than these gained nothing at slow (3.95 to 4.02 GHz in scratch decks), because each
 one adds to the next stage's clock load.
 
+The reset first used M14 alone, one MOSFET on ``b``. The held state then fought M4 whenever the
+clock rested low: 0.17 mA at typ, 0.25 mA at fast and 0.11 mA at slow for each flop (scratch deck,
+``rst`` high, ``clk`` at 0 V), and with M14 at 0.3 um the flop lost its state (``n3`` at 0.5 V). In
+the chain at least two flops rest with their clock low during reset, and the ILFD output may rest
+low in power-down, so M15 was added to cut the precharge and the fight.
+
+With M15 at 2 um in series with a 1 um M4, the slow corner fell to 3.35 GHz (tspc bench). At 3.6 GHz
+``b`` reached only 0.8 V by the end of the low phase, and ``n3`` stalled halfway. A 4 um M15 with the
+1 um M4 still failed at 4.0 GHz, a 2 um M4 failed at 4.15 GHz, and M4 at 1.5 um with M15 at 4 um
+passed 4.15 GHz (scratch decks at slow with the bench's driver and loads), which gave 4.25 GHz in
+the bench.
+
+Taking ``fb`` from ``qb`` of the fourth flop put the detector's input, the fb/2 flop and the route on
+the 1.5 and 0.75 um inverter, and ``fb`` rose in 175 ps from 20 to 80 % at typ and 240 ps at slow
+(scratch deck of the chain with the detector and lock_det as loads), where the detector's ``fb``
+input was sized for the 95 ps of a ``q`` output. M10 and M11 at 2.25 and 1.1 um bring it to 115 ps
+at typ and lower the toggle limit at slow from 4.25 to 4.19 GHz. In scratch decks at slow, 3 and
+1.5 um passed 3.9 GHz and failed 4.2 GHz, and 2.25 and 1.1 um passed 4.05 GHz and failed 4.2 GHz.
+The smaller pair was kept because it loads ``n3`` less.
+
 Two simulator failures were met. With the default ``reltol``, scratch runs at ff, 1.14 V, 125 C
 and 20 and 100 MHz stopped with a timestep too small on a clock edge, and ``reltol=1e-4`` cured
 them. The operating point of the bench at ss, 1.14 V, -40 C did not converge (gmin and source
@@ -277,5 +349,6 @@ stepping both failed), so the bench now ramps the supply from zero with ``uic``.
 Not run
 -------
 
-Mismatch, an extracted view, duty cycles other than 50 % and the six cells together were not run
-here. The chain runs in the loop and ILFD benches.
+Mismatch, an extracted view and duty cycles other than 50 % were not run. The feedback chain with
+the reset ran only in the scratch deck above. pll_core, the loop bench and the model bench still
+instantiate tspc_div2 without ``rst`` in this branch, so neither was run here.
