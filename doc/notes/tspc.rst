@@ -23,7 +23,7 @@ the speed.
 The reset acts on ``b`` alone. M14 pulls ``b`` low while ``rst`` is high, so M7 holds ``n3`` high
 and M9 keeps its pull-down open in both clock phases, and M3 holds ``a`` low. M15, in series with
 the precharge device M4, is off during reset, so nothing fights M14 and the held state draws no
-current whether the clock rests high, rests low or runs. When ``rst`` falls, M15 lets M4 precharge
+static current whether the clock rests high or low. When ``rst`` falls, M15 lets M4 precharge
 ``b`` in the next low phase, and the next rising edge toggles the flop.
 
 .. list-table:: Ports
@@ -157,6 +157,12 @@ its strong ``q`` output.
 
 ``fb_half`` therefore falls on the first ``fb`` edge. The loads stay as they are: ``div2`` and ``fb``
 move to the ``qb`` pins, which M10 and M11 size for them.
+
+The pump bench takes ``fb`` from ``qb`` of its tspc_div2 stage in the same way. At typ this moved the
+static phase error by about -14 ps at each control voltage, and the worst of the ten seeds read
+24.6 ps (at 0.9 V) against 26.1 ps (at 0.3 V) with ``fb`` from ``q`` (pump bench, signoff sim at
+typ with the cell of commit 44225c1, both wirings). The pump bench was not run at slow or fast with
+this wiring.
 
 Testbench
 ---------
