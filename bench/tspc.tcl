@@ -18,8 +18,8 @@ namespace eval tspc {
 # clk comes from a pulse through an inverter sized as the ilfd output stage;
 # q drives a second divider plus the detector's fb input and its wire. rst comes up with
 # the supply and falls at the clock's falling edge of cycle release; the second divider
-# shares it with its clock resting high, and a third flop with its clock tied low
-proc tspc::deck {title frequency cycles data release} {
+# shares it with its clock resting high, and with idle set a third flop with its clock tied low
+proc tspc::deck {title frequency cycles data release {idle 0}} {
     variable rst_edge
     variable rst_ohm
     set period [expr {1.0 / $frequency}]
@@ -29,6 +29,8 @@ proc tspc::deck {title frequency cycles data release} {
     set step [expr {min($period / 100, 20e-12)}]
     set ramp [expr {min(4 * $period, 2e-9)}]
     set fall [expr {$release * $period + 0.5 * $edge - 0.5 * $rst_edge}]
+    set third [expr {$idle ? "xidle vdd 0 0 rst q3 q3b tspc_div2" : "* no flop with its clock tied low"}]
+    set probes [expr {$idle ? "v(q3) " : ""}]
     return "[hokan::head "* $title"]
 vsupply vdd 0 pwl(0 0 $ramp {vdd})
 vdut vdd vdd_dut 0
@@ -41,7 +43,7 @@ rrst rst_source rst $rst_ohm
 cw_rst rst 0 5f
 xdut vdd_dut 0 clk rst q qb tspc_div2
 xnext vdd 0 q rst q2 q2b tspc_div2
-xidle vdd 0 0 rst q3 q3b tspc_div2
+$third
 cdetector q 0 5f
 cwire q 0 3f
 cqb qb 0 2f
@@ -54,7 +56,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $data v(clk) v(rst) v(q) v(qb) v(q2) v(q3) i(vdut) i(vclk)
+wrdata $data v(clk) v(rst) v(q) v(qb) v(q2) ${probes}i(vdut) i(vclk)
 .endc
 .end"
 }
@@ -162,7 +164,7 @@ proc tspc::charge_per_period {times current from to periods} {
 }
 
 # one run at one clock frequency: whether q halves it and the loading divider halves q
-proc tspc::trial {name frequency {cycles 0} {settle 0} {release 0}} {
+proc tspc::trial {name frequency {cycles 0} {settle 0} {release 0} {idle 0}} {
     if {$cycles == 0} {
         set cycles $tspc::cycles
         set settle $tspc::settle
@@ -171,9 +173,9 @@ proc tspc::trial {name frequency {cycles 0} {settle 0} {release 0}} {
     set vdd [hokan::need_env SIGNOFF_VDD]
     set file [file join [hokan::workdir] $name.dat]
     file delete -force $file
-    hokan::run $name [deck "tspc_div2 at [format %.4g [expr {$frequency / 1e9}]] GHz" $frequency $cycles $file $release]
+    hokan::run $name [deck "tspc_div2 at [format %.4g [expr {$frequency / 1e9}]] GHz" $frequency $cycles $file $release $idle]
     set data [hokan::columns $file]
-    foreach column {time v(clk) v(rst) v(q) v(q2) v(q3) i(vdut) i(vclk)} {
+    foreach column [concat {time v(clk) v(rst) v(q) v(q2) i(vdut) i(vclk)} [expr {$idle ? "v(q3)" : ""}]] {
         if {![dict exists $data $column]} {
             error "$file has no $column"
         }
@@ -264,7 +266,7 @@ proc tspc::main {} {
     variable release
     variable slow_release
 
-    lassign [trial working 3.2e9] ok data clk q
+    lassign [trial working 3.2e9 0 0 0 1] ok data clk q
     if {!$ok} {
         error "tspc_div2 does not halve 3.2 GHz"
     }
