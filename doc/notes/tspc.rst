@@ -158,11 +158,31 @@ its strong ``q`` output.
 ``fb_half`` therefore falls on the first ``fb`` edge. The loads stay as they are: ``div2`` and ``fb``
 move to the ``qb`` pins, which M10 and M11 size for them.
 
-The pump bench takes ``fb`` from ``qb`` of its tspc_div2 stage in the same way. At typ this moved the
-static phase error by about -14 ps at each control voltage, and the worst of the ten seeds read
-24.6 ps (at 0.9 V) against 26.1 ps (at 0.3 V) with ``fb`` from ``q`` (pump bench, signoff sim at
-typ with the cell of commit 44225c1, both wirings). The pump bench was not run at slow or fast with
-this wiring.
+The pump bench takes ``fb`` from ``qb`` of its tspc_div2 stage in the same way. The slower edge of
+``qb`` moves the detector's zero, because the detector's ``fb`` input was sized for the edge of a
+``q`` output. The table gives the worst of the ten seeds of row static_phase_error (pump bench,
+signoff sim with one job, the cell of commit 44225c1); the run with ``fb`` from ``q`` at slow is a
+scratch copy of this branch with the two lines of the old wiring.
+
+.. list-table:: Worst static phase error of ten seeds, schematic
+   :header-rows: 1
+
+   * - corner
+     - fb from qb
+     - fb from q
+   * - typ
+     - 24.6 ps (0.9 V)
+     - 26.1 ps (0.3 V)
+   * - slow
+     - 41.9 ps (0.6 V)
+     - 23.7 ps (0.6 V)
+   * - fast
+     - 23.2 ps (0.3 V)
+     - not run
+
+The errors moved by about -14 ps at typ and -18 ps at slow at every control voltage, and at slow
+the row keeps only 8 ps of margin. Re-centring the detector's ``fb`` input for the ``qb`` edge, as
+was done for the ``q`` edge (pump notes), would win it back without a device more.
 
 Testbench
 ---------
@@ -345,7 +365,9 @@ the 1.5 and 0.75 um inverter, and ``fb`` rose in 175 ps from 20 to 80 % at typ a
 input was sized for the 95 ps of a ``q`` output. M10 and M11 at 2.25 and 1.1 um bring it to 115 ps
 at typ and lower the toggle limit at slow from 4.25 to 4.19 GHz. In scratch decks at slow, 3 and
 1.5 um passed 3.9 GHz and failed 4.2 GHz, and 2.25 and 1.1 um passed 4.05 GHz and failed 4.2 GHz.
-The smaller pair was kept because it loads ``n3`` less.
+The smaller pair was kept because it loads ``n3`` less. In the tspc bench, 3 and 1.5 um gave
+3.80 GHz at the cold crossing against 4.13 GHz, and the pump bench's worst seed at slow 33.95 ps
+against 41.9 ps with ``fb`` from ``qb``.
 
 Two simulator failures were met. With the default ``reltol``, scratch runs at ff, 1.14 V, 125 C
 and 20 and 100 MHz stopped with a timestep too small on a clock edge, and ``reltol=1e-4`` cured
