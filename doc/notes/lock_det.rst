@@ -29,15 +29,15 @@ latches ``flag``, so that a window that only just discharges it settles to one l
 resting in between.
 
 A negative-edge TSPC register (MNS1 to MPS5) takes the inverse of ``flag`` on the falling edge of
-``clk_logic``, about 0.25 ns after the falling reference edge and before ``ref_d`` falls to start the
-precharge. ``phase_err`` changes about 0.3 ns after the falling ``clk_logic`` edge, so it is steady
+``clk_logic``, 0.22 ns after the falling reference edge at typ and before ``ref_d`` falls to start
+the precharge. ``phase_err`` changes 0.33 ns after the falling ``clk_logic`` edge, so it is steady
 for 5 ns before the controller's rising edge samples it, and the controller needs no hold margin
 against this cell. ``phase_err`` is driven while ``clk_logic`` is low and held dynamically while it
 is high. MNS5 keeps the register's middle node low while a flagged cycle is held, because at ff,
 1.14 V and 125 C leakage otherwise lifts it within 0.3 ns (design failures).
 
-A flag in the controller's sampling edge k therefore reports the two reference edges that came 12.5
-and 7.5 ns before it (at 200 MHz), each of either sign.
+A flag in the controller's sampling edge therefore reports the two reference edges that came about
+12.7 and 7.7 ns before it (at 200 MHz), each of either sign.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -176,6 +176,12 @@ static phase error of 50 ps and 115 ps below 500 ps. The cold crossing gives the
 thresholds. In a scratch deck with the bench's sources and loads and a 60 um rppd, the delay to
 ``ref_d`` was 850 ps there against 784 ps at slow, while the detector's ``up`` pulse ended 651 ps
 after ``ref`` against 665 ps at slow.
+
+At typ ``ref_d`` rises 588 ps after ``ref``, the reset pulse (206 ps) plus 0.38 ns. Counted from
+the detector's input the pulse itself starts 259 ps after ``ref``, so the window opens 123 ps after
+an ``up`` pulse of zero error has ended, and the discharge of ``flag`` through the stack takes the
+rest of the threshold. These figures come from a scratch deck with the bench's sources and loads
+except the pump's switches; the clk_logic and phase_err delays above come from the same deck.
 
 The lead threshold is lower than the lag threshold by 38 to 47 ps at every corner. The detector's
 ``dn`` pulse ends 45 to 74 ps later after ``fb`` than ``up`` ends after ``ref`` (scratch deck with
