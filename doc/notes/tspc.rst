@@ -231,7 +231,9 @@ Results
 
 All figures are schematic, from the tspc bench run by ``signoff sim`` at the corner named, with the
 cell of commit 44225c1. The crossings are the slow corner at -40 C (ss, 1.14 V) and the fast corner
-at 1.14 V and 125 C.
+at 1.14 V and 125 C. These runs still placed the flop with its clock tied low in every run
+of the bench, not only in the 3.2 GHz run, so their cpu_seconds are high; the bench of commit
+abbe6c2 gave the same figures at typ in 65.3 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
