@@ -17,15 +17,25 @@ ref 200M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--+--> vco_core (band<3:0
 ```
 
 Every analog block is a transistor-level xschem leaf in xschem/. spice/pll_core.spice joins the
-leaves, the two coil pi models and the wire loads; the loop deck holds 285 MOSFETs (bias_gen 23,
-pfd 72, cp 30, vco_core 23, ilfd_core 52, six tspc_div2 of 13, cml_buf 7). model/ is the
-phase-domain model in Python, fitted at each corner to the model bench's block runs; it gives the
-phase margin, bandwidth and reference spur, and the response to a phase step that the loop bench
-compares with the transistors. The pump code for each band comes from model/icp_table.txt, which
-`python3 -m model table` fits to the plant files of three model bench runs. The controller (trim,
-band search, lock detection and registers), the jitter estimate, the layout of the ILFD core and
-the integration kit are not built yet. signoff/pending lists them with every row that is still
-open.
+leaves, the two coil pi models and the wire loads; the loop deck holds 351 MOSFETs (bias_gen 30,
+pfd 72, cp 32, vco_core 23, ilfd_core 52, six tspc_div2 of 15, cml_buf 7, lock_det 29, vctrl_mon
+16). bias_gen makes the preset level vref on chip, and preset ties vcp and the C1 node to it.
+lock_det flags a phase error of either sign above about 0.2 to 0.4 ns, and vctrl_mon flags vctrl
+outside a window that holds 0.3 to 0.9 V. model/ is the phase-domain model in Python, fitted at each
+corner to the model bench's block runs; it gives the phase margin, bandwidth and reference spur,
+the response to a phase step that the loop bench compares with the transistors, and a cycle-level
+plant (model/cycle.py) around which the controller runs. The pump code for each band comes from
+model/icp_table.txt, which `python3 -m model table` fits to the plant files of three model bench
+runs.
+
+The controller hokan_ctrl is synthesisable SystemVerilog in rtl/. It runs on the reference halved
+on its falling edge, trims the ILFD's offset on the plateau of steady counts, searches the band by
+frequency count, releases preset and the feedback dividers' reset on one edge, and watches lock
+through lock_det, the count, the sampled fb/2 level and vctrl_mon. Its register map, sequence and
+timing are in doc/notes/controller.rst. The logic bench runs it in Icarus under cocotb, closed
+around the cycle plant, and the model bench runs the same RTL for the cold start at each corner.
+The jitter estimate, the OpenROAD flow of the controller, the layout of the ILFD core and the
+integration kit are not built yet. signoff/pending lists them with every row that is still open.
 
 ## Results
 
@@ -80,8 +90,9 @@ doc/plots/tuning_curves.png the run of `make tuning-typ` on the same commit.
 
 ## Running it
 
-The project needs ngspice 45, xschem, Tcl 8.6, Python 3 with the packages of requirements.txt
-(numpy, scipy, python-control and matplotlib), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
+The project needs ngspice 45, xschem, Tcl 8.6, Icarus Verilog 13, Verilator, Yosys, Python 3 with
+the packages of requirements.txt (numpy, scipy, python-control, matplotlib and cocotb), the IHP
+SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off tool that judges every row of signoff/hokan_lo.toml. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, which is not a sign-off.
@@ -93,6 +104,10 @@ list, which is not a sign-off.
 | `signoff sim signoff/hokan_lo.toml BENCH --corner slow` | one bench at one corner; `--at temp=-40` (one value a `--at`, repeated for more) runs a crossing |
 | `make loop-typ` | the loop bench at typ (about 21 CPU-minutes) and doc/plots/lock_transient.png |
 | `make tuning-typ` | the vco bench at typ and doc/plots/tuning_curves.png |
+| `make logic` | the logic bench: the controller's cases in Icarus around the cycle plant, and the reset test |
+| `make logic-reset` | the controller's reset test in Icarus (`reset_unknowns = N`) |
+| `make lint` | Verilator lint of rtl/ and a Yosys synthesis that must hold no latch |
+| `python3 -m model coldstart PLANT --fref HZ` | the controller from power-up to lock against a plant file that the model bench wrote |
 | `python3 -m model figures PLANT` | phase margin, bandwidth, spur and ILFD corner from a plant file that the model bench wrote |
 | `python3 -m model step PLANT ...` | the stepped loop from a phase step, as the loop bench runs it |
 | `python3 -m model table PLANT... --target G --out model/icp_table.txt` | refits the pump-code table by band |
@@ -112,8 +127,9 @@ the total CPU-minutes of the run, and signoff/pending.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
+| rtl/ | the controller, one module a file, and its directed and reset testbenches in rtl/tb/ |
 | spice/ | coils, pll_core.spice |
-| bench/ | the bench script (`tclsh bench/run.tcl BENCH`) and its parts |
+| bench/ | the bench script (`tclsh bench/run.tcl BENCH`) and its parts, and the logic bench's cocotb cases in bench/logic/ |
 | model/ | the phase-domain model, one module a block, and the pump-code table |
 | scripts/ | netlisting and plotting |
 | signoff/ | configuration, locked limits, pending list |
