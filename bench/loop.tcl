@@ -1,4 +1,4 @@
-# loop bench: the blocks at the operating point, the loop from a phase error, and the model on the same start
+# loop bench: the blocks at the operating point, the loop from the release of preset, and the model on the same start
 
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] loop_measure.tcl]
@@ -7,9 +7,16 @@ namespace eval loop {
     variable fref 200e6
     variable ratio 32
     variable target 6.4e9
-    variable start_error 250e-12
     variable cycles 80
-    variable settle 12e-9
+    # preset and div_rst fall at this falling reference edge, once both tanks have started
+    variable settle 10e-9
+    # the controller's clock, ref/2 from the falling edge, and a standard-cell flop's
+    # clock-to-output delay
+    variable release_delay 0.3e-9
+    variable release_edge 50e-12
+    variable release_ohm 1k
+    # the fb phase of the ten-cycle run comes from a run with preset held this long
+    variable preset_settle 12e-9
     # 50 steps a period at 6.45 GHz
     variable step 3.1e-12
 
@@ -20,11 +27,15 @@ namespace eval loop {
 
     # settling run: the leaves of the detector, pump, filter and bias, with the
     # oscillator and dividers behavioural up to the last flop of the chain
-    variable stand_in_settle 9e-9
     variable stand_in_step 19.7e-12
     variable clock_edge 50e-12
     variable clock_ohm 100
     variable check_limit 0.5e-12
+    # the behavioural dividers count from the release as if the first ilfd edge came
+    # half an ilfd period after it; fb rises on the ilfd edge first_count, as the
+    # chain in pll_core is wired
+    variable first_ilfd_edge 0.5
+    variable first_count 5
 }
 
 proc loop::bits {value count prefix} {
@@ -108,36 +119,46 @@ proc loop::local_gain {levels frequencies v} {
 
 # whole transistor loop
 
-# preset holds vctrl while the oscillators and dividers start, then the loop is
-# released one nanosecond before a reference edge
-proc loop::pll_deck {band offset icp vctrl ref_delay release stop} {
-    variable fref
+# a control line from the controller: held high, then low from release through the
+# driver's source resistance; never means held low from the start
+proc loop::control_line {name release} {
+    variable release_edge
+    variable release_ohm
+    if {$release eq "never"} {
+        return "r$name 0 $name $release_ohm"
+    }
+    return "v$name ${name}_src 0 pwl(0 {vdd} [format %.5e $release] {vdd} [format %.5e [expr {$release + $release_edge}]] 0)
+r$name ${name}_src $name $release_ohm"
+}
+
+# pll_core on transistors with the reference from ref_delay at the given period;
+# preset falls at release and div_rst at divider_release (never: it stays low)
+proc loop::pll_deck {band offset icp period ref_delay release divider_release stop} {
     variable step
-    set period [expr {1.0 / $fref}]
     return "[hokan::head {* loop bench whole loop} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 vdd vdd 0 {vdd}
 * the divider chain of dynamic flops has no operating point without a small
 * conductance on every node; 1 GOhm leaves even the 120 pF node a 0.12 s time constant,
 * and 10 GOhm was too little for the operating point at the slow corner
 .option rshunt=1e9 klu
-vref_src ref_src 0 pulse(0 {vdd} $ref_delay 50p 50p [expr {$period / 2 - 50e-12}] $period)
+vref_src ref_src 0 pulse(0 {vdd} [format %.5e $ref_delay] 50p 50p [format %.5e [expr {$period / 2 - 50e-12}]] [format %.5e $period])
 rref ref_src ref 100
-vpreset preset_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)
-rpreset preset_src preset 1k
-vlevel vref 0 $vctrl
+[control_line preset $release]
+[control_line div_rst $divider_release]
 [bits 1 1 pd_n]
 [bits $band 4 band]
 [bits $offset 5 offset]
 [bits $icp 3 icp]
-xpll vdd 0 ref pd_n0 preset vref band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 icp2 icp1 icp0 lo_p lo_n clk_logic fb_half pll_core
+xpll vdd 0 ref pd_n0 preset div_rst band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 icp2 icp1 icp0
++ lo_p lo_n clk_logic fb_half phase_err pll_core
 [kick {xpll.tankp xpll.itankp}]
-.tran 1p $stop 0 $step
+.tran 1p [format %.5e $stop] 0 $step
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(xpll.vctrl) i(vdd)
+wrdata loop.dat v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(phase_err) v(xpll.vctrl) v(xpll.vref) i(vdd)
 .endc
 .end"
 }
@@ -155,8 +176,7 @@ proc loop::falling {data name {start 0.0}} {
 }
 
 # the last feedback edge of a run with preset held, from the data file of the run
-proc loop::preset_edge {path name from} {
-    set data [hokan::columns $path]
+proc loop::preset_edge {data name from} {
     set fb [edges $data $name $from]
     if {[llength $fb] < 1} {
         error "the feedback divider gives no edge after [format %.1f [expr {$from * 1e9}]] ns of preset"
@@ -167,9 +187,7 @@ proc loop::preset_edge {path name from} {
 # reference delay, release and stop of a run whose first reference edge leads the
 # feedback edge by error and which then runs for count cycles; the source starts its
 # 50 ps ramp half of it ahead of the edge, so that the edge falls at its middle
-proc loop::placement {edge error count} {
-    variable fref
-    set period [expr {1.0 / $fref}]
+proc loop::placement {edge error count period} {
     set first [expr {$edge - $error}]
     return [list [expr {fmod($first - 25e-12, $period)}] [expr {$first - 1e-9}] [expr {$first + $count * $period - 0.5e-9}]]
 }
@@ -199,11 +217,13 @@ proc loop::write_cycles {path refs errors} {
 # vco edges and the feedback edges after the release, for the slip count
 proc loop::slip_count {data fb release} {
     variable ratio
-    set time [dict get $data time]
-    set tank [lmap p [dict get $data v(xpll.tankp)] n [dict get $data v(xpll.tankn)] {expr {$p - $n}}]
-    set vco [measure::crossings $time $tank 0 rise]
     set fb_run [lmap t $fb {expr {$t >= $release ? $t : [continue]}}]
-    return [slips $fb_run $vco $ratio]
+    return [slips $fb_run [vco_edges $data] $ratio]
+}
+
+proc loop::vco_edges {data} {
+    set tank [lmap p [dict get $data v(xpll.tankp)] n [dict get $data v(xpll.tankn)] {expr {$p - $n}}]
+    return [measure::crossings [dict get $data time] $tank 0 rise]
 }
 
 # power and the logic clocks' edge gap over [from, stop]
@@ -216,33 +236,32 @@ proc loop::tail_figures {data from} {
     return [list [expr {-$current * $::env(SIGNOFF_VDD)}] [edge_gap $logic $half]]
 }
 
-# fb phase while preset holds the loop open, then the run from that start
-proc loop::whole_run {point error count} {
-    variable settle
+# the mean of a node over the reference period before the release
+proc loop::before_release {data name release} {
     variable fref
-    set period [expr {1.0 / $fref}]
-    set band [dict get $point band]
-    set offset [dict get $point offset]
-    set code [dict get $point code]
-    set vctrl [dict get $point vctrl]
-    hokan::run preset [pll_deck $band $offset $code $vctrl 0 1 $settle]
-    set edge [preset_edge [file join [hokan::workdir] loop.dat] v(xpll.fb) [expr {$settle - 3 * $period}]]
-    lassign [placement $edge $error $count] ref_delay release stop
-    hokan::run loop [pll_deck $band $offset $code $vctrl $ref_delay $release $stop]
-    return [list [hokan::columns [file join [hokan::workdir] loop.dat]] $release]
+    return [measure::average [dict get $data time] [dict get $data $name] [expr {$release - 1.0 / $fref}] $release]
 }
 
-# the whole loop for the full run; returns the phase errors
+# the whole loop from the release of preset and div_rst on one falling reference edge,
+# for the full run; returns the phase errors and vctrl at the release
 proc loop::whole_loop {point} {
     variable cycles
     variable fref
+    variable settle
+    variable release_delay
     set period [expr {1.0 / $fref}]
-    lassign [whole_run $point $loop::start_error $cycles] data release
+    lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
+    hokan::run loop [pll_deck [dict get $point band] [dict get $point offset] [dict get $point code] \
+        $period $ref_delay $release $release $stop]
+    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
     lassign [errors_from $data v(ref) v(xpll.fb) $release $cycles] errors refs fb
     write_cycles [file join [hokan::workdir] loop_cycles.csv] $refs $errors
     set time [dict get $data time]
     set tail_from [expr {[lindex $time end] - 20 * $period}]
     lassign [tail_figures $data $tail_from] power gap
+    set vctrl [before_release $data v(xpll.vctrl) $release]
+    set logic [edges $data v(clk_logic) $tail_from]
+    set flags [flags_high $time [dict get $data v(phase_err)] $logic 10 [expr {$::env(SIGNOFF_VDD) / 2}]]
 
     puts "lock_cycles = [lock_cycles $errors]"
     puts "slips = [slip_count $data $fb $release]"
@@ -251,19 +270,42 @@ proc loop::whole_loop {point} {
         puts "settled_ps = [format %.2f [expr {$settled * 1e12}]]"
     }
     puts "start_error_ps = [format %.1f [expr {[lindex $errors 0] * 1e12}]]"
+    puts "first_fb_ns = [format %.3f [expr {([lindex $errors 0] + [lindex $refs 0] - $settle) * 1e9}]]"
+    puts "vref_v = [format %.4f [before_release $data v(xpll.vref) $release]]"
+    puts "vctrl_release_v = [format %.4f $vctrl]"
     puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
     puts "edge_gap_ns = [format %.3f [expr {$gap * 1e9}]]"
+    puts "lock_flags_tail = $flags"
     puts "vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(xpll.vctrl)] $tail_from [lindex $time end]]]"
-    return $errors
+    return [list $errors $vctrl]
 }
 
-# ten cycles on transistors from lock: the slip count and the sign of the correction
+# ten cycles on transistors from lock: the slip count and the sign of the correction.
+# preset holds vctrl at vref, so the reference runs at the oscillator's own frequency
+# there, taken from a run with preset held; the dividers run free (div_rst low), and
+# that run also gives the fb phase on which the reference is placed
 proc loop::short_run {point} {
     variable short_error
     variable short_cycles
+    variable preset_settle
     variable fref
-    set period [expr {1.0 / $fref}]
-    lassign [whole_run $point $short_error $short_cycles] data release
+    variable ratio
+    set band [dict get $point band]
+    set offset [dict get $point offset]
+    set code [dict get $point code]
+    set nominal [expr {1.0 / $fref}]
+    hokan::run preset [pll_deck $band $offset $code $nominal 0 1 never $preset_settle]
+    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
+    set from [expr {$preset_settle - $nominal}]
+    set frequency [reference_from [lmap t [vco_edges $data] {expr {$t >= $from ? $t : [continue]}}] $ratio]
+    if {$frequency < 195e6 || $frequency > 205e6} {
+        error "the oscillator at vref runs at [format %.2f [expr {$frequency * $ratio / 1e9}]] GHz, outside the reference range"
+    }
+    set period [expr {1.0 / $frequency}]
+    set edge [preset_edge $data v(xpll.fb) [expr {$preset_settle - 3 * $nominal}]]
+    lassign [placement $edge $short_error $short_cycles $period] ref_delay release stop
+    hokan::run loop [pll_deck $band $offset $code $period $ref_delay $release never $stop]
+    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
     lassign [errors_from $data v(ref) v(xpll.fb) $release $short_cycles] errors refs fb
     write_cycles [file join [hokan::workdir] ten_cycles.csv] $refs $errors
 
@@ -273,6 +315,7 @@ proc loop::short_run {point} {
 
     puts "slips = [slip_count $data $fb $release]"
     puts "correction_sign = [correction_sign $start $change $rise]"
+    puts "ten_cycle_fref_mhz = [format %.3f [expr {$frequency / 1e6}]]"
     puts "ten_cycle_start_error_ps = [format %.1f [expr {$start * 1e12}]]"
     puts "ten_cycle_error_change_ps = [format %.2f [expr {$change * 1e12}]]"
     puts "ten_cycle_vctrl_change_mv = [format %.3f [expr {$rise * 1e3}]]"
@@ -285,12 +328,17 @@ proc loop::short_run {point} {
 # vco phase in cycles from the measured tuning curve, less the nominal frequency so
 # that the node holds a few cycles rather than thousands; ilfd phase behind its low-pass;
 # the last divider's clock at twice the reference with clock_edge ramps, phase
-# continuous through its source resistance into div3
-proc loop::oscillator_lines {levels frequencies corner} {
+# continuous through its source resistance into div3. With a release time the clock
+# is held high while div_rst is, as the third flop's q is in reset, falls four ilfd
+# edges before its first rise, and rises on the ilfd edge first_count after the release
+proc loop::oscillator_lines {levels frequencies corner {release ""}} {
     variable fref
     variable ratio
     variable clock_edge
     variable clock_ohm
+    variable release_edge
+    variable first_ilfd_edge
+    variable first_count
     set nominal [expr {$ratio * $fref}]
     set table {}
     foreach level $levels frequency $frequencies {
@@ -300,66 +348,83 @@ proc loop::oscillator_lines {levels frequencies corner} {
     set twopi [expr {2 * acos(-1)}]
     # the ramp spans clock_edge where the sine of the clock phase is near its zero
     set width [expr {$twopi * 2 * $fref * $clock_edge}]
+    if {$release eq ""} {
+        set origin 0.0
+        set hold 0
+    } else {
+        set origin [expr {$release + $release_edge / 2 + ($first_ilfd_edge + $first_count - 1) / ($nominal / 2)}]
+        set hold "min(1, max(0, (v(div_rst) - [format %.4g [expr {0.3 * $vdd}]]) / [format %.4g [expr {0.4 * $vdd}]]))"
+    }
+    set phase "[format %.10g [expr {2 * $fref}]] * (time - [format %.10e $origin]) + v(ilfd_phase) / 8"
     return "bvco 0 vco_phase i = 1e-9 * pwl(v(vctrl), [join $table {, }])
 cvco vco_phase 0 1n
 bilfd 0 ilfd_phase i = [format %.10g [expr {1e-9 * $twopi * $corner}]] * (v(vco_phase) / 2 - v(ilfd_phase))
 cilfd ilfd_phase 0 1n
-bclock clock_source 0 v = $vdd * min(1, max(0, 0.5 + sin([format %.12g $twopi] * ([format %.10g [expr {2 * $fref}]] * time + v(ilfd_phase) / 8)) / [format %.10g $width]))
+bclock clock_source 0 v = $vdd * min(1, max($hold, 0.5 + sin([format %.12g $twopi] * ($phase)) / [format %.10g $width]))
 rclock clock_source div3 $clock_ohm"
 }
 
-# the detector, pump, filter and bias as pll_core joins them, the measured C3 at
-# vctrl, and fb from the last tspc_div2 of the chain clocked by the behavioural dividers
+# the detector, pump, filter, bias and lock detector as pll_core joins them, the
+# measured C3 at vctrl, and fb from the last tspc_div2 of the chain clocked by the
+# behavioural dividers; preset and div_rst fall together at release
 proc loop::stand_in_deck {point ref_delay release stop} {
     variable fref
     variable stand_in_step
     set period [expr {1.0 / $fref}]
-    set vctrl [dict get $point vctrl]
     return "[hokan::head "* loop bench settling run, behavioural oscillator and dividers at [hokan::corner]"]
 * a 1 GOhm shunt on every node gives the dynamic flops an operating point
 .option klu rshunt=1e9
 vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
-vpreset preset_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + 50e-12}] 0)
-rpreset preset_src preset 1k
-vlevel vref 0 $vctrl
+[control_line preset $release]
+[control_line div_rst $release]
 [model::code_sources icp 3 [list 0 [dict get $point code]]]
-vref_src ref_src 0 pulse(0 {vdd} $ref_delay 50p 50p [expr {$period / 2 - 50e-12}] $period)
+vref_src ref_src 0 pulse(0 {vdd} [format %.5e $ref_delay] 50p 50p [format %.5e [expr {$period / 2 - 50e-12}]] [format %.5e $period])
 rref ref_src ref 100
-xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen
 cw_ib_cp ib_cp 0 22f
 cw_ib_vco ib_vco 0 17f
 cw_ib_ilfd ib_ilfd 0 17f
 cw_ib_buf ib_buf 0 17f
 cw_ib_amp ib_amp 0 22f
+cw_vref vref 0 10f
 xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
 xilfd_load ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=2u l=1u
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
 xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
-xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp cp
-xfilter vcp vctrl 0 loop_filter
+xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp zero cp
+xfilter vcp vctrl 0 zero loop_filter
 cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
 cw_dnb dnb 0 4f
 cw_vcp vcp 0 12f
+cw_zero zero 0 12f
 cvaractors vctrl 0 [format %.4g [dict get $point c3]]
-[oscillator_lines [dict get $point levels] [dict get $point frequencies] [dict get $point corner]]
+[oscillator_lines [dict get $point levels] [dict get $point frequencies] [dict get $point corner] $release]
 cw_div3 div3 0 3f
-xdiv4 vdd 0 div3 fb fbb tspc_div2
+xdiv4 vdd 0 div3 div_rst fbb fb tspc_div2
 cw_fb fb 0 8f
-xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
+cw_div_rst div_rst 0 30f
+xfb_half vdd 0 fb div_rst fb_half fb_halfb tspc_div2
 cw_fb_half fb_half 0 12f
-xref_half vdd 0 refb clk_logic clk_logicb tspc_div2
+xref_half vdd 0 refb 0 clk_logic clk_logicb tspc_div2
 cw_refb refb 0 4f
 cw_clk_logic clk_logic 0 12f
-.ic v(vcp)=$vctrl v(vctrl)=$vctrl v(xfilter.zero)=$vctrl v(vco_phase)=0 v(ilfd_phase)=0
+xlock vdd 0 ref fb up dn clk_logic phase_err lock_det
+cw_lock_ref ref 0 3f
+cw_lock_fb fb 0 3f
+cw_lock_up up 0 3f
+cw_lock_dn dn 0 3f
+cw_lock_clk clk_logic 0 3f
+cw_phase_err phase_err 0 12f
+.ic v(vco_phase)=0 v(ilfd_phase)=0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p [format %.5e $stop] 0 $stand_in_step
-wrdata stand_in.dat v(ref) v(fb) v(vctrl) v(vco_phase) v(ilfd_phase)
+wrdata stand_in.dat v(ref) v(fb) v(vctrl) v(vref) v(clk_logic) v(phase_err) v(vco_phase) v(ilfd_phase)
 .endc
 .end"
 }
@@ -408,23 +473,24 @@ wrdata check.dat v(clock_source)
     return [list $gap $drift]
 }
 
-# the settling run from the same start as the whole loop; returns the phase errors
+# the settling run from the release, as the whole loop starts; returns the phase
+# errors and vctrl at the release
 proc loop::settling {point} {
-    variable stand_in_settle
-    variable start_error
+    variable settle
+    variable release_delay
     variable cycles
     variable fref
     set period [expr {1.0 / $fref}]
-    set data [file join [hokan::workdir] stand_in.dat]
-    model::run_checked stand_in_preset [stand_in_deck $point 0 1 $stand_in_settle]
-    set edge [preset_edge $data v(fb) [expr {$stand_in_settle - 1.2 * $period}]]
-    lassign [placement $edge $start_error $cycles] ref_delay release stop
+    lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
     model::run_checked stand_in [stand_in_deck $point $ref_delay $release $stop]
-    set columns [hokan::columns $data]
-    lassign [errors_from $columns v(ref) v(fb) $release $cycles] errors refs
+    set data [hokan::columns [file join [hokan::workdir] stand_in.dat]]
+    lassign [errors_from $data v(ref) v(fb) $release $cycles] errors refs
     write_cycles [file join [hokan::workdir] settling_cycles.csv] $refs $errors
-    set time [dict get $columns time]
+    set time [dict get $data time]
     set tail_from [expr {[lindex $time end] - 20 * $period}]
+    set vctrl [before_release $data v(vctrl) $release]
+    set logic [edges $data v(clk_logic) $tail_from]
+    set flags [flags_high $time [dict get $data v(phase_err)] $logic 10 [expr {$::env(SIGNOFF_VDD) / 2}]]
 
     puts "lock_cycles = [lock_cycles $errors]"
     set settled [settled_value $errors]
@@ -432,22 +498,27 @@ proc loop::settling {point} {
         puts "settling_settled_ps = [format %.2f [expr {$settled * 1e12}]]"
     }
     puts "settling_start_error_ps = [format %.1f [expr {[lindex $errors 0] * 1e12}]]"
-    puts "settling_vctrl_final_v = [format %.4f [measure::average $time [dict get $columns v(vctrl)] $tail_from [lindex $time end]]]"
-    return $errors
+    puts "settling_vref_v = [format %.4f [before_release $data v(vref) $release]]"
+    puts "settling_vctrl_release_v = [format %.4f $vctrl]"
+    puts "settling_lock_flags_tail = $flags"
+    puts "settling_vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(vctrl)] $tail_from [lindex $time end]]]"
+    return [list $errors $vctrl]
 }
 
 # the model
 
-# the model's stepped loop from the transistor run's start; returns its phase errors
-proc loop::model_run {point start} {
+# the model's stepped loop from the transistor run's start (phase error and vctrl at the
+# release, with the reference at its nominal frequency); returns its phase errors
+proc loop::model_run {point start vctrl} {
     variable cycles
+    variable fref
     set out [file join [hokan::workdir] model_cycles.csv]
     set messages [file join [hokan::workdir] model_step.err]
     file delete -force $out
     set here [pwd]
     cd $hokan::root
     set status [catch {exec python3 -m model step [dict get $point plant] --start-error [format %.6e $start] \
-        --cycles $cycles --vctrl [format %.6f [dict get $point vctrl]] --band [dict get $point band] \
+        --cycles $cycles --vctrl [format %.6f $vctrl] --fref [format %.6e $fref] --band [dict get $point band] \
         --code [dict get $point code] --out $out 2> $messages} output]
     cd $here
     set fh [open $messages]
@@ -469,9 +540,10 @@ proc loop::model_run {point start} {
 
 # an unsettled run has no settled value to take the gap from, so the figure is left
 # out and its row reads as not measured
-proc loop::compare {point errors} {
+proc loop::compare {point run} {
+    lassign $run errors vctrl
     set start [lindex $errors 0]
-    set model [model::part model {model_run $point $start}]
+    set model [model::part model {model_run $point $start $vctrl}]
     foreach {name run} [list transistor $errors model $model] {
         if {[settled_value $run] eq ""} {
             puts "not compared: the $name run did not settle within $loop::cycles cycles"
@@ -496,17 +568,17 @@ proc loop::main {} {
     puts "offset_plateau_low = [dict get $point plateau_low]"
     puts "offset_plateau_high = [dict get $point plateau_high]"
     puts "icp_code = [dict get $point code]"
-    puts "vctrl_preset_v = [format %.4f [dict get $point vctrl]]"
+    puts "vctrl_operating_v = [format %.4f [dict get $point vctrl]]"
     puts "kvco_mhz_v = [format %.1f [expr {[local_gain [dict get $point levels] [dict get $point frequencies] [dict get $point vctrl]] / 1e6}]]"
     puts "c3_ff = [format %.1f [expr {[dict get $point c3] * 1e15}]]"
     puts "ilfd_corner_mhz = [format %.1f [expr {[dict get $point corner] / 1e6}]]"
     puts "pump_zero_ps = [format %.2f [expr {[dict get $point zero] * 1e12}]]"
 
     if {$corner eq "typ"} {
-        puts "run: whole transistor loop at typ"
-        set errors [model::part whole_loop {whole_loop $point}]
+        puts "run: whole transistor loop at typ from the release of preset and div_rst"
+        set run [model::part whole_loop {whole_loop $point}]
         puts "run: model against the whole transistor loop at typ"
-        set failure [catch {compare $point $errors} message options]
+        set failure [catch {compare $point $run} message options]
     } else {
         # the check's verdict waits for the end, so that a stray oscillator still
         # leaves the transistor run's figures
@@ -514,12 +586,12 @@ proc loop::main {} {
         lassign [model::part oscillator_check {oscillator_check $point}] gap drift
         puts "oscillator_phase_error_ps = [format %.4f [expr {$gap * 1e12}]]"
         puts "oscillator_drift_ps = [format %.1f [expr {$drift * 1e12}]]"
-        puts "run: settling, behavioural oscillator and dividers fitted at $corner"
-        set errors [model::part settling {settling $point}]
+        puts "run: settling from the release of preset and div_rst, behavioural oscillator and dividers fitted at $corner"
+        set run [model::part settling {settling $point}]
         puts "run: ten cycles on transistors alone, started in lock, at $corner"
         model::part ten_cycles {short_run $point}
         puts "run: model against the settling run at $corner"
-        set failure [catch {compare $point $errors} message options]
+        set failure [catch {compare $point $run} message options]
     }
 
     puts "run: whole bench"

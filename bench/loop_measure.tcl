@@ -276,3 +276,74 @@ proc loop::model_cycles {path count} {
     }
     return $errors
 }
+
+# reference placement for a start from the release: a falling reference edge at settle,
+# the release delay after it, and count rising edges from the next one; returns the
+# reference source's delay (its 50 ps ramp starts 25 ps ahead of each edge), the
+# release and the stop
+proc loop::release_plan {settle period delay count} {
+    numbers "release plan" [list $settle $period $delay $count]
+    if {$period <= 0 || $count < 1} {
+        error "a release plan needs a positive period and count"
+    }
+    if {$delay < 0 || $delay >= $period / 2} {
+        error "a release delay of [format %.3g $delay] s does not fall before the next rising edge"
+    }
+    set first [expr {$settle + $period / 2}]
+    set ref_delay [expr {fmod($first - 25e-12, $period)}]
+    if {$ref_delay < 0} {
+        set ref_delay [expr {$ref_delay + $period}]
+    }
+    return [list $ref_delay [expr {$settle + $delay}] [expr {$first + $count * $period - 0.5e-9}]]
+}
+
+# value of a waveform at t, by linear interpolation
+proc loop::value_at {times values t} {
+    measure::check_series $times $values
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "[format %.4g $t] s lies outside the waveform"
+    }
+    set i [lsearch -sorted -real -bisect $times $t]
+    if {$i >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# logic cycles among the last count with the flag high, as the controller reads it:
+# the flag is sampled guard seconds ahead of each rising logic clock edge
+proc loop::flags_high {times flag logic_edges count level {guard 0.1e-9}} {
+    numbers "logic edges" $logic_edges
+    numbers "flag level" [list $level]
+    if {[llength $logic_edges] < $count} {
+        error "[llength $logic_edges] logic clock edges, not the $count needed"
+    }
+    set high 0
+    foreach edge [lrange $logic_edges end-[expr {$count - 1}] end] {
+        if {[value_at $times $flag [expr {$edge - $guard}]] > $level} {
+            incr high
+        }
+    }
+    return $high
+}
+
+# reference frequency that keeps a free-running oscillator in lock: the mean
+# frequency of its edges over the ratio
+proc loop::reference_from {vco_edges ratio} {
+    numbers "oscillator edges" $vco_edges
+    if {[llength $vco_edges] < 3} {
+        error "too few oscillator edges ([llength $vco_edges]) to measure a frequency"
+    }
+    set span [expr {[lindex $vco_edges end] - [lindex $vco_edges 0]}]
+    if {$span <= 0} {
+        error "the oscillator edges are not in time order"
+    }
+    return [expr {([llength $vco_edges] - 1) / $span / $ratio}]
+}

@@ -272,7 +272,7 @@ proc model::filter_deck {} {
     return "[hokan::head {* model bench: loop filter}]
 vdrive vcp 0 dc 0.6 ac 1
 vhold vctrl 0 dc 0.6
-xfilter vcp vctrl 0 loop_filter
+xfilter vcp vctrl 0 zero loop_filter
 * wire at vcp in pll_core
 cw_vcp vcp 0 12f
 .control
@@ -280,7 +280,7 @@ set num_threads=1
 ac lin 1 $fit_frequency $fit_frequency
 let total = -i(vdrive)
 let through = i(vhold)
-let zero = v(xfilter.zero)
+let zero = v(zero)
 let total_re = real(total)
 let total_im = imag(total)
 let r3_re = real(through)
@@ -342,12 +342,12 @@ vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 $band_text[code_sources offset 5 [list 0 $start_offset]]
 vstair vcp 0 $vcp_source
-xfilter vcp vctrl 0 loop_filter
+xfilter vcp vctrl 0 zero loop_filter
 * wires at vcp and vctrl in pll_core
 cw_vcp vcp 0 12f
 cw_vctrl vctrl 0 15f
-xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
-xosc vdd 0 vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 ib_vco ib_ilfd ib_buf pd_n
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen
+xosc vdd 0 vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 ib_vco ib_ilfd ib_buf pd_n 0
 + lo_p lo_n tankp tankn itankp itankn iout div1 pll_osc
 xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
@@ -907,9 +907,9 @@ rpd_n vdd pd_n 1k
 rvco_off 0 vco_pd_n 1k
 [code_sources band 4 [list 0 $band]]
 vcontrol vcp 0 $vctrl
-xfilter vcp vctrl 0 loop_filter
+xfilter vcp vctrl 0 zero loop_filter
 cw_vctrl vctrl 0 15f
-xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen
 xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
 xilfd_load ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=2u l=1u
@@ -1003,7 +1003,7 @@ vpreset preset_source 0 pwl(0 {vdd} [format %.5e $release] {vdd} [format %.5e [e
 rpreset preset_source preset 1k
 vvref vref 0 $control
 [code_sources icp 3 [list 0 $code]]
-xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref_bias bias_gen
 * the oscillator section's bias inputs
 xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
 xilfd_load ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=2u l=1u
@@ -1014,12 +1014,12 @@ vref_source ref_source 0 [reference_source $ref_edges]
 rref ref_source ref $pump_source_ohm
 vclock clock_source 0 pulse(0 {vdd} [format %.4e [expr {[clock_edge 0] - $pump_edge / 2}]] $pump_edge $pump_edge [format %.4e [expr {$clock_period / 2 - $pump_edge}]] [format %.4e $clock_period])
 rclock clock_source clock $pump_source_ohm
-xdiv vdd 0 clock fb fbb tspc_div2
+xdiv vdd 0 clock 0 fb fbb tspc_div2
 cw_clock clock 0 3f
 xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
-xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp_sense cp
+xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp_sense zero cp
 vsense vcp_sense vcp 0
-xfilter vcp vctrl 0 loop_filter
+xfilter vcp vctrl 0 zero loop_filter
 * loads and wires as in pll_core; at vctrl the measured C3, which holds the wires there
 cw_up up 0 4f
 cw_upb upb 0 4f
@@ -1028,12 +1028,12 @@ cw_dnb dnb 0 4f
 cw_vcp vcp 0 12f
 cvaractors vctrl 0 [format %.4g $c3]
 cw_fb fb 0 8f
-xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
+xfb_half vdd 0 fb 0 fb_half fb_halfb tspc_div2
 cw_fb_half fb_half 0 12f
-xref_half vdd 0 refb clk_logic clk_logicb tspc_div2
+xref_half vdd 0 refb 0 clk_logic clk_logicb tspc_div2
 cw_refb refb 0 4f
 cw_clk_logic clk_logic 0 12f
-.ic v(vcp)=$control v(vctrl)=$control v(xfilter.zero)=$control
+.ic v(vcp)=$control v(vctrl)=$control v(zero)=$control
 [divider_start]"
     return $text
 }
@@ -1236,11 +1236,11 @@ rpreset vdd preset 1k
 rref 0 ref 1k
 vclock clock_source 0 pulse(0 {vdd} [format %.4e [expr {[clock_edge 0] - $pump_edge / 2}]] $pump_edge $pump_edge [format %.4e [expr {$clock_period / 2 - $pump_edge}]] [format %.4e $clock_period])
 rclock clock_source clock $pump_source_ohm
-xdiv vdd 0 clock fb fbb tspc_div2
+xdiv vdd 0 clock 0 fb fbb tspc_div2
 cw_clock clock 0 3f
 cw_fb fb 0 8f
 xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
-xfb_half vdd 0 fb fb_half fb_halfb tspc_div2
+xfb_half vdd 0 fb 0 fb_half fb_halfb tspc_div2
 cw_fb_half fb_half 0 12f
 [divider_start]
 .control
@@ -1390,9 +1390,9 @@ vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 [code_sources band 4 [list 0 $band]][code_sources offset 5 $code_changes]
 vcontrol vcp 0 $vctrl
-xfilter vcp vctrl 0 loop_filter
+xfilter vcp vctrl 0 zero loop_filter
 cw_vctrl vctrl 0 15f
-xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen
 xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 xamp_load ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
 xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -1408,7 +1408,7 @@ xilfd vdd 0 itankp itankn inj injb vctrl band3 band2 band1 band0
 xcoil_ilfd itankp itankn vdd coil_ilfd
 cw_iout iout 0 4f
 cw_ioutb ioutb 0 3f
-xdiv1 vdd 0 iout div1 div1b tspc_div2
+xdiv1 vdd 0 iout 0 div1 div1b tspc_div2
 cw_div1 div1 0 3f
 ikick_ilfd itankp itankn pwl(0 0 10p $ilfd_kick 110p $ilfd_kick 120p 0)"
 }
@@ -2080,7 +2080,7 @@ vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 rpreset 0 preset 1k
 vvref vref 0 dc 0.6
-xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp bias_gen
+xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref_bias bias_gen
 xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u
 xilfd_load ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=2u l=1u
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -2093,7 +2093,7 @@ cw_ib_amp ib_amp 0 22f
     foreach name {icp2 icp1 icp0} {
         append text "v$name ${name}_drive 0 dc 0\nr$name ${name}_drive $name 1k\n"
     }
-    append text "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout cp
+    append text "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp cpout hold cp
 vsense cpout vcp 0
 cw_vcp vcp 0 12f
 vhold hold 0 dc 0.6

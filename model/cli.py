@@ -40,6 +40,7 @@ def parser():
     command.add_argument("--band", type=int, metavar="B")
     command.add_argument("--code", type=int, metavar="C")
     command.add_argument("--divider-delay", type=finite, default=0.0, metavar="S")
+    command.add_argument("--fref", type=finite, metavar="HZ")
     command.add_argument("--out", metavar="FILE")
 
     command = commands.add_parser("table", help="pump-code table by band, fitted to plant files")
@@ -73,10 +74,12 @@ def run_step(plant, arguments):
         raise ModelError("--cycles must be at least 1")
     if arguments.divider_delay < 0.0:
         raise ModelError("--divider-delay must not be negative")
+    if arguments.fref is not None and arguments.fref <= 0.0:
+        raise ModelError("--fref must be positive")
 
     divider = Divider(plant.divide, arguments.divider_delay)
     loop = SteppedLoop(plant.loop_filter, curve, plant.pump, code, divider, ilfd_corner_hz(plant))
-    errors = loop.run(arguments.start_error, arguments.cycles, vctrl)
+    errors = loop.run(arguments.start_error, arguments.cycles, vctrl, arguments.fref)
     settled = settled_value(errors)
     cycles = lock_cycles(errors)
 
@@ -106,7 +109,7 @@ def run_table(arguments):
 def joined(argv):
     """argparse reads a value such as -2.5e-10 as an option, so every option
     that takes a value is joined to it."""
-    options = {"--start-error", "--cycles", "--vctrl", "--band", "--code", "--divider-delay", "--out", "--target"}
+    options = {"--start-error", "--cycles", "--vctrl", "--band", "--code", "--divider-delay", "--fref", "--out", "--target"}
     words = []
     index = 0
     while index < len(argv):

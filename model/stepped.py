@@ -27,8 +27,9 @@ class SteppedLoop:
 
     The pump's charge for each cycle flows as a constant current between the
     ref and fb edges. The VCO and ILFD excess phases are in cycles of their own
-    outputs. The reference runs at the VCO's frequency at the start vctrl over
-    the divide ratio, so the run starts in lock apart from the step.
+    outputs. Unless a reference frequency is given, the reference runs at the
+    VCO's frequency at the start vctrl over the divide ratio, so the run starts
+    in lock apart from the step.
     """
 
     def __init__(self, loop_filter, curve, pump, code, divider=None, ilfd_corner_hz=None, substeps=SUBSTEPS):
@@ -40,16 +41,22 @@ class SteppedLoop:
         self.ilfd_rate = None if ilfd_corner_hz is None else 2.0 * math.pi * ilfd_corner_hz
         self.substeps = substeps
 
-    def run(self, start_error_s, cycles, vctrl_v):
-        self.start_frequency = self.curve.frequency(vctrl_v)
-        self.period = self.divider.ratio / self.start_frequency
+    def run(self, start_error_s, cycles, vctrl_v, fref_hz=None):
+        if fref_hz is None:
+            self.nominal = self.curve.frequency(vctrl_v)
+        elif fref_hz > 0.0 and math.isfinite(fref_hz):
+            self.nominal = self.divider.ratio * fref_hz
+        else:
+            raise ModelError(f"reference frequency {fref_hz!r}: must be positive and finite")
+        self.period = self.divider.ratio / self.nominal
         self.substep = self.period / self.substeps
         delay = self.divider.delay_s
         if abs(start_error_s) >= self.period / 2.0:
             raise ModelError("the start error must be under half a reference period")
 
         modes = self.filter.modes([vctrl_v] * 3)
-        state = State(min(0.0, start_error_s), modes, 0.0, 0.0, 0.0)
+        detune = self.curve.frequency(vctrl_v) - self.nominal
+        state = State(min(0.0, start_error_s), modes, 0.0, 0.0, detune)
 
         # cycle 0 is the step itself, and the divided phase's origin is set
         # so that fb crosses at the start error less the divider delay
@@ -138,7 +145,7 @@ class SteppedLoop:
 
     def impulse(self, state, charge):
         modes = self.filter.impulse(state.modes, charge)
-        detune = self.curve.frequency(self.filter.vctrl(modes)) - self.start_frequency
+        detune = self.curve.frequency(self.filter.vctrl(modes)) - self.nominal
         return State(state.time, modes, state.vco, state.ilfd, detune)
 
     def split(self, duration):
@@ -186,8 +193,8 @@ class SteppedLoop:
         (decay_half, held_half), (decay, held) = steps
         middle = decay_half * state.modes + held_half * current
         modes = decay * state.modes + held * current
-        detune_middle = self.curve.frequency(self.filter.vctrl(middle)) - self.start_frequency
-        detune_end = self.curve.frequency(self.filter.vctrl(modes)) - self.start_frequency
+        detune_middle = self.curve.frequency(self.filter.vctrl(middle)) - self.nominal
+        detune_end = self.curve.frequency(self.filter.vctrl(modes)) - self.nominal
 
         vco = state.vco + length / 6.0 * (state.detune + 4.0 * detune_middle + detune_end)
         if self.ilfd_rate is None:

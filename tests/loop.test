@@ -260,5 +260,101 @@ test local-gain {the interval that holds the voltage gives the gain} -body {
 
 test placement {the reference ramp starts 25 ps ahead of the edge it places, a nanosecond after the release} -body {
     # fb at 12.3 ns less 250 ps puts the edge at 12.05 ns; its ramp starts at 12.025 ns, 2.025 ns into a period
-    lmap t [loop::placement 12.3e-9 250e-12 80] {format %.4f [expr {$t * 1e9}]}
+    lmap t [loop::placement 12.3e-9 250e-12 80 5e-9] {format %.4f [expr {$t * 1e9}]}
 } -result {2.0250 11.0500 411.5500}
+
+test placement-period {a longer reference period moves the source delay and the stop} -body {
+    # 12.025 ns is 2.0 ns into a 5.0125 ns period; ten cycles end at 12.05 + 50.125 - 0.5 ns
+    lmap t [loop::placement 12.3e-9 250e-12 10 5.0125e-9] {format %.4f [expr {$t * 1e9}]}
+} -result {2.0000 11.0500 61.6750}
+
+test release-plan {a release 0.3 ns after the falling edge at 10 ns, then 80 rising edges from 12.5 ns} -body {
+    # rising edges at 2.5 + 5k ns, so the ramp starts at 2.475 ns; the 80th edge is at 407.5 ns
+    lmap t [loop::release_plan 10e-9 5e-9 0.3e-9 80] {format %.4f [expr {$t * 1e9}]}
+} -result {2.4750 10.3000 412.0000}
+
+test release-plan-early {a falling edge before the first period wraps the source delay into it} -body {
+    lmap t [loop::release_plan 1e-9 5e-9 0.3e-9 2] {format %.4f [expr {$t * 1e9}]}
+} -result {3.4750 1.3000 13.0000}
+
+test release-plan-garbled {a delay past the next rising edge, a negative delay, no cycles or a non-number fail} -body {
+    list [catch {loop::release_plan 10e-9 5e-9 2.5e-9 80} message] [string match {*before the next rising edge} $message] \
+        [catch {loop::release_plan 10e-9 5e-9 -0.1e-9 80}] [catch {loop::release_plan 10e-9 5e-9 0.3e-9 0}] \
+        [catch {loop::release_plan 10e-9 x 0.3e-9 80}]
+} -result {1 1 1 1 1}
+
+test value-at {linear interpolation between samples, and the ends} -body {
+    set times {0 1e-9 2e-9 4e-9}
+    set values {0 1.2 1.2 0}
+    lmap t {0.25e-9 1.5e-9 3e-9 4e-9} {format %.3f [loop::value_at $times $values $t]}
+} -result {0.300 1.200 0.600 0.000}
+
+test value-at-outside {a time off the waveform or a garbled waveform fails} -body {
+    list [catch {loop::value_at {0 1e-9} {0 1} 2e-9}] [catch {loop::value_at {0 1e-9} {0 y} 0.5e-9}] \
+        [catch {loop::value_at {0} {0} 0}]
+} -result {1 1 1}
+
+# logic clock edges every 10 ns from 10 to 150 ns, and a flag that is high over the
+# given spans, with 20 ps edges
+proc flag_run {spans} {
+    set edges {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend edges [expr {$k * 10e-9}]
+    }
+    set times {0.0}
+    set values {0.0}
+    foreach {rise fall} $spans {
+        lappend times $rise [expr {$rise + 20e-12}] $fall [expr {$fall + 20e-12}]
+        lappend values 0.0 1.2 1.2 0.0
+    }
+    lappend times 160e-9
+    lappend values 0.0
+    return [list $times $values $edges]
+}
+
+test flags-high {a flag registered after the edges at 100, 110 and 120 ns is read high at the edges 110, 120 and 130 ns} -body {
+    lassign [flag_run {100.2e-9 130.2e-9}] times values edges
+    loop::flags_high $times $values $edges 10 0.6
+} -result 3
+
+test flags-window {only the last ten logic cycles count, whichever end the flag sits at} -body {
+    lassign [flag_run {10.2e-9 50.2e-9}] times values edges
+    set early [loop::flags_high $times $values $edges 10 0.6]
+    lassign [flag_run {130.2e-9 159e-9}] times values edges
+    set late [loop::flags_high $times $values $edges 10 0.6]
+    list $early $late
+} -result {0 2}
+
+test flags-sample-point {the flag is read ahead of the edge, so a flag that rises with the edge counts in the next cycle} -body {
+    lassign [flag_run {119.98e-9 120.5e-9}] times values edges
+    list [loop::flags_high $times $values $edges 10 0.6] [loop::flags_high $times $values $edges 10 0.6 0.0]
+} -result {0 1}
+
+test flags-garbled {too few logic edges, a garbled edge or a waveform that misses an edge fails} -body {
+    lassign [flag_run {100.2e-9 130.2e-9}] times values edges
+    list [catch {loop::flags_high $times $values [lrange $edges 0 8] 10 0.6} message] \
+        [string match {9 logic clock edges*} $message] \
+        [catch {loop::flags_high $times $values [lreplace $edges 3 3 z] 10 0.6}] \
+        [catch {loop::flags_high [lrange $times 0 end-1] [lrange $values 0 end-1] [concat $edges 170e-9] 10 0.6}]
+} -result {1 1 1 1}
+
+test reference-from {33 edges of 6.4 GHz give 200 MHz over 32} -body {
+    set edges {}
+    for {set i 0} {$i < 33} {incr i} {
+        lappend edges [expr {1e-9 + $i * 156.25e-12}]
+    }
+    format %.6f [expr {[loop::reference_from $edges 32] / 1e6}]
+} -result 200.000000
+
+test reference-from-slow {an oscillator 0.2 % slow gives a reference 0.2 % slow} -body {
+    set edges {}
+    for {set i 0} {$i < 65} {incr i} {
+        lappend edges [expr {$i * 156.25e-12 * 1.002}]
+    }
+    format %.4f [expr {[loop::reference_from $edges 32] / 1e6}]
+} -result 199.6008
+
+test reference-from-garbled {too few edges, edges out of order or a non-number fail} -body {
+    list [catch {loop::reference_from {0 1e-10} 32}] [catch {loop::reference_from {3e-10 2e-10 1e-10} 32}] \
+        [catch {loop::reference_from {0 1e-10 q} 32}]
+} -result {1 1 1}

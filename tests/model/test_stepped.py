@@ -110,6 +110,44 @@ class NonlinearPumpTest(unittest.TestCase):
         self.assertLess(errors[-1], 10e-12)
 
 
+class ReferenceFrequencyTest(unittest.TestCase):
+    """A reference off the VCO's frequency at the start vctrl moves fb by a
+    fixed step a cycle while the dead zone keeps the pump out of it."""
+
+    def setUp(self):
+        self.plant = plant_file.load(case("model_dead_zone.json"))
+        self.vctrl = self.plant.operating_vctrl_v
+        self.vco = self.plant.bands[9].frequency(self.vctrl)
+
+    def run_at(self, offset):
+        # the start sits at the dead zone's far side, so the drift crosses it
+        fref = self.vco / 32 / (1 + offset)
+        start = 15e-12 if offset > 0 else -15e-12
+        return stepped(self.plant, 9, 3).run(start, 12, self.vctrl, fref), 1 / fref
+
+    def test_step_a_cycle(self):
+        # the vco 4e-4 fast against the reference: fb comes 2.0 ps earlier each cycle,
+        # and 4e-4 slow: 2.0 ps later
+        for offset in (4e-4, -4e-4):
+            with self.subTest(offset=offset):
+                errors, period = self.run_at(offset)
+                steps = np.diff(errors[5:])
+                expected = -offset * period / (1 + offset)
+                self.assertAlmostEqual(expected * 1e12, -2.0 * np.sign(offset), delta=0.01)
+                self.assertLess(np.max(np.abs(steps - expected)), 0.005e-12)
+
+    def test_reference_at_the_vco_is_the_default(self):
+        default = stepped(self.plant, 9, 3).run(15e-12, 12, self.vctrl)
+        given = stepped(self.plant, 9, 3).run(15e-12, 12, self.vctrl, self.vco / 32)
+        self.assertLess(np.max(np.abs(default - given)), 1e-18)
+
+    def test_bad_reference_fails(self):
+        for fref in (0.0, -200e6, float("nan"), float("inf")):
+            with self.subTest(fref=fref):
+                with self.assertRaisesRegex(ModelError, "reference frequency"):
+                    stepped(self.plant, 9, 3).run(15e-12, 12, self.vctrl, fref)
+
+
 class SubstepTest(unittest.TestCase):
     def test_halving_the_substep(self):
         # 250 ps step on the typical plant: no cycle moves by 0.1 ps
