@@ -31,11 +31,10 @@ namespace eval loop {
     variable clock_edge 50e-12
     variable clock_ohm 100
     variable check_limit 0.5e-12
-    # the behavioural dividers count from the release as if the first ilfd edge came
-    # half an ilfd period after it; fb rises on the ilfd edge first_count, as the
-    # chain in pll_core is wired
+    # the first ilfd edge after the release comes half an ilfd period after it in
+    # the chain run, which times the first rise of the third flop's q on transistors
     variable first_ilfd_edge 0.5
-    variable first_count 5
+    variable chain_ohm 100
 }
 
 proc loop::bits {value count prefix} {
@@ -328,17 +327,14 @@ proc loop::short_run {point} {
 # vco phase in cycles from the measured tuning curve, less the nominal frequency so
 # that the node holds a few cycles rather than thousands; ilfd phase behind its low-pass;
 # the last divider's clock at twice the reference with clock_edge ramps, phase
-# continuous through its source resistance into div3. With a release time the clock
-# is held high while div_rst is, as the third flop's q is in reset, falls four ilfd
-# edges before its first rise, and rises on the ilfd edge first_count after the release
-proc loop::oscillator_lines {levels frequencies corner {release ""}} {
+# continuous through its source resistance into div3. With a first rise the clock is
+# held high while div_rst is, as the third flop's q is in reset, and rises first at
+# that time, where the chain run saw q rise
+proc loop::oscillator_lines {levels frequencies corner {first_rise ""}} {
     variable fref
     variable ratio
     variable clock_edge
     variable clock_ohm
-    variable release_edge
-    variable first_ilfd_edge
-    variable first_count
     set nominal [expr {$ratio * $fref}]
     set table {}
     foreach level $levels frequency $frequencies {
@@ -348,11 +344,11 @@ proc loop::oscillator_lines {levels frequencies corner {release ""}} {
     set twopi [expr {2 * acos(-1)}]
     # the ramp spans clock_edge where the sine of the clock phase is near its zero
     set width [expr {$twopi * 2 * $fref * $clock_edge}]
-    if {$release eq ""} {
+    if {$first_rise eq ""} {
         set origin 0.0
         set hold 0
     } else {
-        set origin [expr {$release + $release_edge / 2 + ($first_ilfd_edge + $first_count - 1) / ($nominal / 2)}]
+        set origin $first_rise
         set hold "min(1, max(0, (v(div_rst) - [format %.4g [expr {0.3 * $vdd}]]) / [format %.4g [expr {0.4 * $vdd}]]))"
     }
     set phase "[format %.10g [expr {2 * $fref}]] * (time - [format %.10e $origin]) + v(ilfd_phase) / 8"
@@ -364,10 +360,70 @@ bclock clock_source 0 v = $vdd * min(1, max($hold, 0.5 + sin([format %.12g $twop
 rclock clock_source div3 $clock_ohm"
 }
 
+# the first three feedback flops as pll_core wires and loads them, clocked from the
+# release by a 3.2 GHz source in place of the ilfd, with the last two flops as loads
+proc loop::chain_deck {release stop} {
+    variable fref
+    variable ratio
+    variable step
+    variable release_edge
+    variable first_ilfd_edge
+    variable chain_ohm
+    set period [expr {2.0 / ($ratio * $fref)}]
+    set first [expr {$release + $release_edge / 2 + $first_ilfd_edge * $period}]
+    return "[hokan::head "* loop bench chain run at [hokan::corner]"]
+* a 1 GOhm shunt on every node gives the dynamic flops an operating point
+.option klu rshunt=1e9
+vdd vdd 0 {vdd}
+[control_line div_rst $release]
+vclock iout_src 0 pulse(0 {vdd} [format %.5e [expr {fmod($first - 25e-12, $period)}]] 50p 50p [format %.5e [expr {$period / 2 - 50e-12}]] [format %.5e $period])
+riout iout_src iout $chain_ohm
+cw_iout iout 0 4f
+xdiv1 vdd 0 iout div_rst div1 div1b tspc_div2
+cw_div1b div1b 0 3f
+xdiv2 vdd 0 div1b div_rst div2 div2b tspc_div2
+xdiv3 vdd 0 div2b div_rst div3 div3b tspc_div2
+xdiv4 vdd 0 div3 div_rst fbb fb tspc_div2
+cw_div2b div2b 0 3f
+cw_div3 div3 0 3f
+cw_fb fb 0 8f
+cw_div_rst div_rst 0 30f
+xfb_half vdd 0 fb div_rst fb_half fb_halfb tspc_div2
+cw_fb_half fb_half 0 12f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p [format %.5e $stop] 0 $step
+wrdata chain.dat v(iout) v(div3) v(fb)
+.endc
+.end"
+}
+
+# first rise of the third flop's q after the release, and of fb, from the chain run
+proc loop::chain_times {release} {
+    variable fref
+    set stop [expr {$release + 1.0 / $fref}]
+    model::run_checked chain [chain_deck $release $stop]
+    set data [hokan::columns [file join [hokan::workdir] chain.dat]]
+    set half [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
+    set times {}
+    foreach name {v(div3) v(fb)} {
+        set rises [lmap t [measure::crossings [dict get $data time] [dict get $data $name] $half rise] {
+            expr {$t > $release ? $t : [continue]}
+        }]
+        if {![llength $rises]} {
+            error "the chain run's $name does not rise within a reference period of the release"
+        }
+        lappend times [lindex $rises 0]
+    }
+    return $times
+}
+
 # the detector, pump, filter, bias and lock detector as pll_core joins them, the
 # measured C3 at vctrl, and fb from the last tspc_div2 of the chain clocked by the
-# behavioural dividers; preset and div_rst fall together at release
-proc loop::stand_in_deck {point ref_delay release stop} {
+# behavioural dividers from first_rise; preset and div_rst fall together at release
+proc loop::stand_in_deck {point ref_delay release first_rise stop} {
     variable fref
     variable stand_in_step
     set period [expr {1.0 / $fref}]
@@ -401,7 +457,7 @@ cw_dnb dnb 0 4f
 cw_vcp vcp 0 12f
 cw_zero zero 0 12f
 cvaractors vctrl 0 [format %.4g [dict get $point c3]]
-[oscillator_lines [dict get $point levels] [dict get $point frequencies] [dict get $point corner] $release]
+[oscillator_lines [dict get $point levels] [dict get $point frequencies] [dict get $point corner] $first_rise]
 cw_div3 div3 0 3f
 xdiv4 vdd 0 div3 div_rst fbb fb tspc_div2
 cw_fb fb 0 8f
@@ -482,7 +538,10 @@ proc loop::settling {point} {
     variable fref
     set period [expr {1.0 / $fref}]
     lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
-    model::run_checked stand_in [stand_in_deck $point $ref_delay $release $stop]
+    lassign [chain_times $release] first_rise first_fb
+    puts "chain_div3_ns = [format %.3f [expr {($first_rise - $settle) * 1e9}]]"
+    puts "chain_first_fb_ns = [format %.3f [expr {($first_fb - $settle) * 1e9}]]"
+    model::run_checked stand_in [stand_in_deck $point $ref_delay $release $first_rise $stop]
     set data [hokan::columns [file join [hokan::workdir] stand_in.dat]]
     lassign [errors_from $data v(ref) v(fb) $release $cycles] errors refs
     write_cycles [file join [hokan::workdir] settling_cycles.csv] $refs $errors
