@@ -409,13 +409,8 @@ proc loop::chain_times {release} {
     set half [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
     set times {}
     foreach name {v(div3) v(fb)} {
-        set rises [lmap t [measure::crossings [dict get $data time] [dict get $data $name] $half rise] {
-            expr {$t > $release ? $t : [continue]}
-        }]
-        if {![llength $rises]} {
-            error "the chain run's $name does not rise within a reference period of the release"
-        }
-        lappend times [lindex $rises 0]
+        set rises [measure::crossings [dict get $data time] [dict get $data $name] $half rise]
+        lappend times [first_after $rises $release "rise of the chain run's $name"]
     }
     return $times
 }

@@ -347,3 +347,14 @@ proc loop::reference_from {vco_edges ratio} {
     }
     return [expr {([llength $vco_edges] - 1) / $span / $ratio}]
 }
+
+# first of a list of edges after t
+proc loop::first_after {edges t what} {
+    numbers $what $edges
+    foreach edge $edges {
+        if {$edge > $t} {
+            return $edge
+        }
+    }
+    error "no $what after [format %.3f [expr {$t * 1e9}]] ns"
+}

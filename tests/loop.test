@@ -358,3 +358,12 @@ test reference-from-garbled {too few edges, edges out of order or a non-number f
     list [catch {loop::reference_from {0 1e-10} 32}] [catch {loop::reference_from {3e-10 2e-10 1e-10} 32}] \
         [catch {loop::reference_from {0 1e-10 q} 32}]
 } -result {1 1 1}
+
+test first-after {the first edge after a time, not the nearest} -body {
+    list [loop::first_after {1e-9 2e-9 3e-9} 1.9e-9 edges] [loop::first_after {1e-9 2e-9 3e-9} 2e-9 edges]
+} -result {2e-9 3e-9}
+
+test first-after-none {no edge after the time, or a garbled edge, fails} -body {
+    list [catch {loop::first_after {1e-9 2e-9} 2.5e-9 edges} message] [string match {no edges after 2.500 ns} $message] \
+        [catch {loop::first_after {1e-9 w} 0 edges}]
+} -result {1 1 1}
