@@ -4,12 +4,12 @@ Bias generator (bias_gen)
 Design
 ------
 
-bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. It
-also makes ``vref``, the 0.6 V level to which preset ties ``vcp`` and the C1 node (see Preset level
-below). The first current comes from a beta multiplier in weak inversion and rises with temperature. The second is the
-gate-source voltage of an NMOS across an rppd resistor and falls with temperature. At typ the outputs
-carry 50 uA each, and from -40 to 125 C they stay within 1.9 % of their own 27 C value at every
-corner and crossing that was run.
+bias_gen adds two currents of opposite temperature slope and mirrors the sum to every block. It also
+makes ``vref``, the 0.6 V level to which preset ties ``vcp`` and the C1 node (see Preset level
+below). The first current comes from a beta multiplier in weak inversion and rises with temperature.
+The second is the gate-source voltage of an NMOS across an rppd resistor and falls with temperature.
+At typ the outputs carry 50 uA each, and from -40 to 125 C they stay within 1.9 % of their own 27 C
+value at every corner and crossing that was run.
 
 The beta multiplier is the core. MN1 is a diode-connected NMOS, and MN2, eight times wider,
 carries the same current with R1 in its source. The PMOS mirror MP1 and MP2 forces the two
@@ -56,22 +56,26 @@ vdd to ground. MRP and MFP have their wells on their sources, which removes the 
 the PMOS pair and lets ``gp`` sit 0.17 to 0.35 V above ground.
 
 Preset connects ``vref`` to C1 (120 pF at typ, 132 pF at slow) and to ``vcp``. A node far below
-0.6 V opens MFN, whose gate stays near 0.9 V, and a node far above opens MFP, whose gate stays
-near 0.25 V, so either follower delivers milliamps while the quiescent current stays at 44 uA.
-CHN (1 pF) and CHP (2 pF) hold the gates against the kick that the followers' gate-source
-capacitance couples from a step on ``vref``. They must stay small, because R3 charges them when
-``vr0`` moves. CV1 and CV2 (15 pF) take the charge of the preset pass gates at release, which
-would otherwise kick ``vref`` by 27 mV while the pass gate on ``vcp`` is still closing (design
-failures below).
+0.6 V opens MFN, whose gate stays near 0.9 V, and a node far above opens MFP, whose gate stays near
+0.25 V, so either follower delivers many times its quiescent current of 44 uA (C1 charges from 0 V
+at 2.7 mA on average over its first time constant at typ). CHP (1 pF) holds ``gp`` against the kick
+that MFP's gate-source capacitance couples from a step on ``vref``, which would weaken the sink. It
+must stay small, because R3 charges it when ``vr0`` moves, and because MFP conducts hard against MFN
+while ``gp`` is still low at the start. ``gn`` needs no hold. CV1 and CV2 (15 pF) take the charge of
+the preset pass gates at release, which would otherwise kick ``vref`` by 27 mV while the pass gate
+on ``vcp`` is still closing (design failures below).
 
-``vr0`` keeps the temperature slope of rppd (+1.9 % from 27 to 125 C at tt, scratch dc deck), and the
-core copy, which rises with temperature, offsets part of it. Both terms are a current times an rppd
-resistor, so the resistor corner cancels to first order. What is left is the process spread of
-the gate-source voltage in the summed current (MC1), which moves ``vref`` down at ff and up at ss,
-and the supply sensitivity of the summed current itself (3.7 % from 1.14 to 1.26 V at tt).
+``vr0`` keeps the temperature slope of rppd (+1.9 % from 27 to 125 C at tt, scratch dc deck), and
+the core copy, which rises with temperature, offsets part of it. Both terms are a current times an
+rppd resistor, so the resistor corner largely cancels. What is left is the process spread of the
+gate-source voltage in the summed current (MC1) and the supply sensitivity of the summed current
+itself (3.7 % from 1.14 to 1.26 V at tt). Against 0.596 V at typ, ss moves ``vref`` by +31 mV and ff
+by -37 mV, wcs and bcs resistors by -8 and +9 mV, and a supply of 1.14 and 1.26 V by -15 and +13 mV
+(scratch dc decks at 27 C, one change at a time). Removing the process term would take a reference
+on the kit's bipolar transistors, which was not tried.
 
-In power-down MD4 pulls ``gn`` low, which turns MFN off. ``vref`` is then left to MFP and falls
-towards ground.
+In power-down MD4 pulls ``gn`` low, which turns MFN off. ``vref`` is then left to MFP, whose gate
+is no longer held, and drifts down (from 0.60 to 0.50 V in 1 us with C1 on it, bias bench, typ).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -95,7 +99,7 @@ towards ground.
 Sizes
 -----
 
-bias_gen has 30 MOSFETs, three rppd resistors and four cap_cmim cells. Every wide device is split
+bias_gen has 30 MOSFETs, three rppd resistors and three cap_cmim cells. Every wide device is split
 into fingers of 5 um (see the design notes), and each mirror uses one finger width throughout.
 
 .. list-table::
@@ -171,9 +175,9 @@ into fingers of 5 um (see the design notes), and each mirror uses one finger wid
    * - MFP
      - 330 / 0.3 (66 fingers)
      - follower, 22 times MRP, wide and short for the sink from 0.9 V
-   * - CHN, CHP
-     - cap_cmim, 25.8 and 36 um square (1 and 2 pF)
-     - hold ``gn`` and ``gp`` against the followers' kick
+   * - CHP
+     - cap_cmim, 25.8 um square (1 pF)
+     - holds ``gp`` against MFP's kick
    * - CV1, CV2
      - cap_cmim, 70.71 um square (7.5 pF each)
      - take the pass gates' charge at release
@@ -184,12 +188,12 @@ on ``nb`` (8 pins and 20 um). The output nets carry their wire loads at the leve
 Testbench
 ---------
 
-The ``bias`` command bench loads each output with an sg13_lv_nmos diode of W = 2 um and
-L = 1 um through a current probe, and ``vref`` with sixteen cap_cmim cells of 7.5 pF, C1 as preset
-ties it there (the pass gate, in cp, is left out). The supply and ``pd_n`` ramp up together over 1 us, ``pd_n`` falls
-at 4 us and rises again at 6 us (1 kOhm source, 1 ns edges), and the run ends at 9 us. A second run
-holds all five outputs at 0.4, 0.65 and 0.9 V in turn, and drives 0, +10 and -10 uA into ``vref``
-in the same three holds of 1 us.
+The ``bias`` command bench loads each output with an sg13_lv_nmos diode of W = 2 um and L = 1 um
+through a current probe, and ``vref`` with sixteen cap_cmim cells of 7.5 pF, C1 as preset ties it
+there (the pass gate, in cp, is left out). The supply and ``pd_n`` ramp up together over 1 us,
+``pd_n`` falls at 4 us and rises again at 6 us (1 kOhm source, 1 ns edges), and the run ends at
+9 us. A second run holds all five outputs at 0.4, 0.65 and 0.9 V in turn, and drives 0, +10 and
+-10 uA into ``vref`` in the same three holds of 1 us.
 
 Three more runs, at -40, 27 and 125 C, measure the loaded outputs 3 us after a 1 us supply ramp with
 ``pd_n`` high, at the corner's own process, supply and passives. Each deck places its ``.temp`` card
@@ -379,7 +383,7 @@ settled without ringing, so the loop of MC1 and MC2 is stable at those points.
 Preset level results
 --------------------
 
-These figures are schematic, from the bias bench run with ``signoff sim`` at commit 85714dc, the
+These figures are schematic, from the bias bench run with ``signoff sim`` at commit b760757, the
 crossings with ``--at`` and ss_bcs and ff_wcs (27 C) with the scratch configuration above. The
 output currents and ib_tc_pct of that run equal the tables above to the digits shown, so the
 buffer does not load the summed current.
@@ -398,49 +402,49 @@ buffer does not load the summed current.
      - 0.5958
      - 0.5967 / 0.5958 / 0.5999
      - 407
-     - 259
+     - 157
      - 0.357
      - 61
    * - slow
      - 0.6065
      - 0.5961 / 0.6010 / 0.6065
-     - 509
-     - 357
+     - 508
+     - 237
      - 0.342
      - 95
    * - fast
      - 0.5815
      - 0.5815 / 0.5809 / 0.5899
      - 323
-     - 199
+     - 115
      - 0.380
      - 43
    * - ss, 1.14 V, -40 C
      - 0.5961
      - as slow
      - 422
-     - 251
+     - 141
      - 0.327
      - 57
    * - ff, 1.14 V, 125 C
      - 0.5648
      - 0.5563 / 0.5563 / 0.5648
      - 410
-     - 316
+     - 210
      - 0.397
-     - 92
+     - 88
    * - ss, 1.14 V, bcs, 27 C
      - 0.6079
      - 0.5978 / 0.6079 / 0.6249
      - 393
-     - 207
+     - 139
      - 0.414
      - 67
    * - ff, 1.26 V, wcs, 27 C
      - 0.5614
      - 0.5677 / 0.5614 / 0.5591
      - 425
-     - 305
+     - 173
      - 0.309
      - 57
 
@@ -451,12 +455,27 @@ spread described under Preset level. At a local Kvco of 735 MHz/V, 40 mV off 0.6
 frequency that the band search reads by 29 MHz, against a reach margin of at least 85 MHz
 (vco bench, row band_reach). The buffer draws 68 uA at typ (24 uA in the replica stack and 44 uA
 in the followers, scratch dc deck), and bias_gen's supply current rose from 0.289 to 0.357 mA at
-typ, within its budget of 0.45 mA. In power-down the supply current is unchanged to two digits.
+typ, within its budget of 0.45 mA. In power-down the supply current moved by under 4 % (0.087 uA
+at typ, 0.98 uA at slow and 4.7 uA at ff, 1.14 V and 125 C).
 
-vref_start_ns runs with the 135 pF of C1 and CV1 and CV2 on ``vref``. It is 199 to 357 ns,
-several times start_ns, so a preset that starts with ``pd_n`` must allow for it on top of the
-preset time constant (pump notes). The bench took 14.1 to 15.5 CPU-seconds a run against 8.5 to
+With mismatch (bias bench, typ, ten seeds, ``signoff sim --samples 10`` at commit 309362b) vref_v
+ranges from 0.5845 to 0.6102 V with a sigma of 7.7 mV, and vref_rout_ohm from 397 to 427. The
+preset bench at slow with ten seeds gave vref_v of 0.5967 to 0.6184 V (sigma 6.4 mV). So three
+sigma of mismatch add about 20 mV to the spread above, and the worst case (ff, 1.14 V, 125 C, at
+0.565 V) would reach about 0.545 V.
+
+vref_start_ns runs with the 135 pF of C1 and CV1 and CV2 on ``vref``. It is 115 to 237 ns, two to
+three times start_ns, so a preset that starts with ``pd_n`` must allow for it on top of the
+preset time constant (pump notes). The bench took 14.2 to 15.7 CPU-seconds a run against 8.5 to
 13.2 before.
+
+Every deck that holds bias_gen carries the seven MOSFETs of the buffer. The drift bench's 125 C deck
+at typ, rerun from its signoff folder once with main's cells and once with these, one after the
+other, took 37,513 and 37,530 Newton iterations at the same 12,407 time points, and 59.8 and 64.9
+CPU-seconds (8.5 % more). The whole vco bench at typ took 147.9 CPU-seconds on main's copy and 163.6
+with the first cut of the buffer (commit 7d25065, runs under different loads), with the same figures
+to the fourth digit, and the drift bench at typ 97.1 and 116.1 (commit 85714dc) with the same
+drift_reach_mhz (65.14 and 65.13).
 
 Effect on the VCO
 -----------------
@@ -561,11 +580,16 @@ Design failures of the preset level
   read 95 ns at slow, within 5 % of the limit, because ``vref`` rose to 0.87 V with C1 and MFP
   sank it slowly while ``gp`` took part of the step through MFP's gate capacitance (preset bench,
   scratch run).
-- MFP at 220 / 0.5 um with 5 pF on each gate gave 76 ns, but R3 then charged 12 pF whenever
-  ``vr0`` moved, a time constant of about 0.4 us. At slow ``vref`` still moved by 2.1 mV between
-  the last two 0.4 us windows of the first pin hold, 2 to 3 us after power-up, and the bias bench
-  stopped on that check (bias bench, slow, commit 7d25065). MFP went to 330 / 0.3 um with MRP
-  scaled to keep the density, and CHN and CHP down to 1 and 2 pF, which gave 62 ns and a vref_start_ns of 357 ns at slow.
+- MFP at 220 / 0.5 um with 5 pF on each gate gave 76 ns, but R3 then charged 12 pF whenever ``vr0``
+  moved, a time constant of about 0.4 us. At slow ``vref`` still moved by 2.1 mV between the last
+  two 0.4 us windows of the first pin hold, 2 to 3 us after power-up, and the bias bench stopped on
+  that check (bias bench, slow, commit 7d25065). MFP went to 330 / 0.3 um with MRP scaled to keep
+  the density, and the holds on ``gn`` and ``gp`` (CHN and CHP) down to 1 and 2 pF, which gave 62 ns
+  and a vref_start_ns of 357 ns at slow.
+- With those 1 and 2 pF, ``vref`` out of power-down took 176 ns at slow to cover 63.2 % of its
+  step with C1 on it (preset bench, power-up run, commit cb9c313), because MFP conducted hard
+  against MFN until R3 had charged ``gp``. CHN was taken out and CHP cut to 1 pF, which gave 120 ns
+  there, while the time constant from 0.9 V at slow rose from 62 to 67 ns.
 - Without CV1 and CV2 the release of the 80 um pass gate on the C1 node pulled ``vref`` down by
   27 mV while the small pass gate on ``vcp`` was still closing, and ``vcp`` ended 1.7 mV below
   ``vref``. The pump bench's release error at typ went from -7.16 ps (main) to -14.44 ps (pump
@@ -575,7 +599,7 @@ Design failures of the preset level
 Not run
 -------
 
-Mismatch between the outputs, between the two terms and between the replicas and the followers of
-the preset level, supply noise rejection and an extracted view were not run. The followers' offset
-from mismatch moves ``vref`` and the quiescent current together. A weak-inversion core is more sensitive to threshold mismatch between MN1 and
-MN2 than the moderate-inversion core it replaces.
+Mismatch between the outputs and between the two terms was not run beyond the ten seeds at typ
+above, whose output currents were not studied. Mismatch of the preset level ran at typ and slow
+only. Supply noise rejection and an extracted view were not run. A weak-inversion core is more
+sensitive to threshold mismatch between MN1 and MN2 than the moderate-inversion core it replaces.
