@@ -1014,7 +1014,7 @@ vref_source ref_source 0 [reference_source $ref_edges]
 rref ref_source ref $pump_source_ohm
 vclock clock_source 0 pulse(0 {vdd} [format %.4e [expr {[clock_edge 0] - $pump_edge / 2}]] $pump_edge $pump_edge [format %.4e [expr {$clock_period / 2 - $pump_edge}]] [format %.4e $clock_period])
 rclock clock_source clock $pump_source_ohm
-xdiv vdd 0 clock 0 fb fbb tspc_div2
+xdiv vdd 0 clock 0 fbb fb tspc_div2
 cw_clock clock 0 3f
 xpfd vdd 0 ref fb preset up upb dn dnb refb pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp_sense zero cp
@@ -1042,7 +1042,7 @@ cw_clk_logic clk_logic 0 12f
 # the second; the first run of a sweep then needs no more than one clock period before it
 proc model::divider_start {} {
     set vdd [hokan::need_env SIGNOFF_VDD]
-    return ".ic v(xdiv.n3)=$vdd v(xdiv.a)=0 v(xdiv.b)=$vdd v(fb)=$vdd"
+    return ".ic v(xdiv.n3)=0 v(xdiv.a)=$vdd v(xdiv.b)=$vdd v(fb)=$vdd"
 }
 
 # ngspice only warns about an initial condition on a missing node
@@ -1236,7 +1236,7 @@ rpreset vdd preset 1k
 rref 0 ref 1k
 vclock clock_source 0 pulse(0 {vdd} [format %.4e [expr {[clock_edge 0] - $pump_edge / 2}]] $pump_edge $pump_edge [format %.4e [expr {$clock_period / 2 - $pump_edge}]] [format %.4e $clock_period])
 rclock clock_source clock $pump_source_ohm
-xdiv vdd 0 clock 0 fb fbb tspc_div2
+xdiv vdd 0 clock 0 fbb fb tspc_div2
 cw_clock clock 0 3f
 cw_fb fb 0 8f
 xpfd vdd 0 ref fb preset up upb dn dnb refb pfd

@@ -29,10 +29,10 @@ cw_zero zero vss 12f
 xosc vdd vss vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0
 + ib_vco ib_ilfd ib_buf pd_n div_rst lo_p lo_n tankp tankn itankp itankn iout div1b pll_osc
 
-* divide by 16: div_rst holds every q high, and fb is the last qb. Clocking the second and
-* third flops from qb and the last from q makes fb rise on the fifth ilfd edge after the
-* release, so that with the controller's delay and the chain's own the first fb edge comes
-* about eight ilfd periods after the falling reference edge
+* divide by 16: div_rst holds every q high, and fb is the last qb. The second and third
+* flops are clocked from qb and the last from q, so that fb rises on the fifth ilfd edge after
+* the release; with the controller's delay and the chain's own, that is about eight ilfd
+* periods after the falling reference edge
 xdiv2 vdd vss div1b div_rst div2 div2b tspc_div2
 xdiv3 vdd vss div2b div_rst div3 div3b tspc_div2
 xdiv4 vdd vss div3 div_rst fbb fb tspc_div2
