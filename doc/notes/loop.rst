@@ -4,12 +4,15 @@ Loop level and the loop bench (pll_core, bench loop)
 pll_core
 --------
 
-spice/pll_core.spice joins the eight leaves, the two coil pi models and the wire loads between
+spice/pll_core.spice joins the nine leaves, the two coil pi models and the wire loads between
 blocks. It holds no device of its own other than the two 150 fF cap_cmim loads that stand for the
-mixer's LO port. The reference enters the detector, whose input buffer also gives ``refb``, the
-inverted reference. A tspc_div2 clocked by ``refb`` makes the logic clock, so the controller's clock
-toggles on the falling reference edge and every logic edge sits a quarter of an fb/2 period from
-every fb/2 edge in lock. A second tspc_div2 clocked by ``fb`` makes fb/2 for the controller's counter.
+mixer's LO port. bias_gen makes ``vref`` (0.6 V nominal), to which the pump ties ``vcp`` and the C1
+node ``zero`` while ``preset`` is high. The reference enters the detector, whose input buffer also
+gives ``refb``, the inverted reference. A tspc_div2 clocked by ``refb`` makes the logic clock, so the
+controller's clock toggles on the falling reference edge and every logic edge sits a quarter of an
+fb/2 period from every fb/2 edge in lock. A second tspc_div2 clocked by ``fb`` makes fb/2 for the
+controller's counter. lock_det takes ``ref``, ``fb``, ``up``, ``dn`` and ``clk_logic`` and gives
+``phase_err`` to the controller.
 
 .. list-table:: Ports of pll_core
    :header-rows: 1
@@ -28,10 +31,10 @@ every fb/2 edge in lock. A second tspc_div2 clocked by ``fb`` makes fb/2 for the
      - 1 runs the IP, 0 powers every analog block down
    * - preset
      - input
-     - 1 holds the detector in reset and ``vctrl`` at ``vref``
-   * - vref
+     - 1 holds the detector in reset and ``vcp`` and ``zero`` at ``vref``
+   * - div_rst
      - input
-     - preset level of ``vctrl``, 0.6 V in calibration
+     - 1 holds the four /16 flops and the fb/2 flop in reset
    * - band3 to band0, offset4 to offset0, icp2 to icp0
      - input
      - band, ILFD offset and pump codes from the controller
@@ -44,17 +47,71 @@ every fb/2 edge in lock. A second tspc_div2 clocked by ``fb`` makes fb/2 for the
    * - fb_half
      - output
      - fb/2, counted by the controller
+   * - phase_err
+     - output
+     - lock_det's flag, registered on ``clk_logic``
 
 The wire loads between blocks follow the same rule as those inside the leaves: 1 fF a pin plus
-0.1 fF per um of estimated route.
+0.1 fF per um of estimated route. The new nets carry ``vref`` 10 fF, ``zero`` 12 fF (the route from
+the filter to the pump's pass gate) and ``div_rst`` 30 fF (five pins and 250 um). lock_det adds 3 fF
+to each of its five inputs and drives 12 fF on ``phase_err``.
+
+Feedback divider from reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``div_rst`` holds every feedback flop with ``q`` high and ``qb`` low (tspc notes). The controller
+releases it with ``preset`` on one falling reference edge, and the first rising ``fb`` edge must then
+come near the next rising reference edge, 2.5 ns or 8 ILFD periods later. That time holds the
+controller's own delay, the ILFD edges that the chain counts and the ripple through the chain.
+Each flop is clocked from ``q`` or ``qb`` of the one before, and ``fb`` is ``q`` or ``qb`` of the
+fourth. With every ``q`` starting high, the sixteen choices give a first ``fb`` edge on any ILFD edge
+from the first to the sixteenth, and only ``fb`` on ``qb`` reaches an edge before the ninth.
+
+.. list-table:: Connections of the feedback flops
+   :header-rows: 1
+
+   * - instance
+     - clk
+     - q
+     - qb
+   * - xdiv1 (in pll_osc)
+     - iout
+     - div1
+     - div1b
+   * - xdiv2
+     - div1b
+     - div2
+     - div2b
+   * - xdiv3
+     - div2b
+     - div3
+     - div3b
+   * - xdiv4
+     - div3
+     - fbb
+     - fb
+   * - xfb_half
+     - fb
+     - fb_half
+     - fb_halfb
+
+With these connections ``fb`` rises on the fifth ILFD edge after the release, which leaves about
+three ILFD periods for the release delay and the ripple through the chain. The chain deck of the loop
+bench (see below), with the first ILFD edge placed at seven phases over the ILFD period after the
+release, put the first ``fb`` edge from -0.13 to 0.13 ns about the next rising reference edge at typ,
+-0.30 to -0.03 ns at fast and 0.16 to 0.43 ns at slow (scratch runs at commit 2d2923c, schematic).
+Counting to the sixth edge, as the tspc notes propose, put it 0.53 to 0.79 ns late at slow in the
+same sweep, so pll_core counts to the fifth. It costs the fast 1.6 GHz stage its strong output, since
+``div1b`` is the first flop's ``qb``.
 
 The loop bench
 --------------
 
-The loop bench (``tclsh bench/run.tcl loop``) starts the loop near lock, the way the controller
-leaves it after calibration, and watches it settle from a phase error. At typ the whole transistor
-loop is run. At slow and fast two shorter runs stand in for it, because the whole loop's run alone
-costs 19 to 20 CPU-minutes a corner and the block runs 2 to 3 more (see CPU below).
+The loop bench (``tclsh bench/run.tcl loop``) starts the loop the way the controller closes it after
+calibration: ``preset`` and ``div_rst`` fall together on one falling reference edge, and the loop
+settles from whatever phase and frequency error that leaves. At typ the whole transistor loop is
+run. At slow and fast two shorter runs stand in for it, because the whole loop's run alone costs
+30 CPU-minutes a corner (see CPU below).
 
 Block runs
 ~~~~~~~~~~
@@ -73,46 +130,55 @@ the plant file plant.json in the run folder and the operating point:
      - meaning
    * - band
      - band whose curve holds 6.4 GHz
-   * - vctrl_preset_v
-     - ``vctrl`` for 6.4 GHz on that curve, the preset level of every run
+   * - vctrl_operating_v
+     - ``vctrl`` for 6.4 GHz on that curve
    * - offset, offset_plateau_low, offset_plateau_high
      - trimmed ILFD offset code and the edges of its locked plateau
    * - icp_code
      - pump code of the band, from model/icp_table.txt
    * - kvco_mhz_v
-     - local gain of the tuning curve at ``vctrl_preset_v``
+     - local gain of the tuning curve at ``vctrl_operating_v``
    * - c3_ff
      - capacitance at ``vctrl`` (varactors of the VCO and the ILFD)
    * - ilfd_corner_mhz
      - corner of the ILFD's phase low-pass, from its lock range and detuning
    * - pump_zero_ps
-     - phase at which the pump's charge a cycle is zero, at ``vctrl_preset_v``
+     - phase at which the pump's charge a cycle is zero, at ``vctrl_operating_v``
 
 Whole loop at typ
 ~~~~~~~~~~~~~~~~~
 
-The deck is pll_core from spice/pll_core.spice with every leaf on transistors (285 MOSFETs). A
-12 ns run with ``preset`` held gives the phase of the feedback edges. The whole loop is then run
-again from the same start with the reference placed 250 ps ahead of the feedback edge, at the
-middle of its 50 ps ramp. ``preset`` falls one nanosecond before that reference edge and the run
-goes on for 80 reference cycles.
+The deck is pll_core from spice/pll_core.spice with every leaf on transistors. ``preset`` and
+``div_rst`` are held high from the start, so the operating point already has ``vcp``, ``zero`` and
+``vctrl`` at ``vref`` and every feedback flop in reset. Each comes from a bench source through 1 kOhm
+with a 50 ps edge, as from a logic driver. Both fall 0.3 ns after the falling reference edge at
+10 ns, when both tanks have started from their kicks. The 0.3 ns stands for the logic clock's own
+delay behind the falling edge and a standard-cell flop's clock-to-output delay. The run goes on for
+80 rising reference edges after the release, the first at 12.5 ns. The release falls on a falling
+reference edge whichever way ``clk_logic`` toggles there, because nothing in the analog loop depends
+on that parity.
 
 The phase error of each reference edge is the nearest feedback edge minus it, both taken at the
-detector's inputs, so a late feedback edge reads positive. The settled value is the mean of the
-last 20 cycles. It counts only when it lies within 5 ps of the mean of the 20 before, and otherwise
-the run is unsettled and ``lock_cycles`` reads 81. ``lock_cycles`` is the first cycle after which
-the error stays within 25 ps of the settled value. ``slips`` counts feedback periods that do not
-hold exactly 32 periods of the VCO's differential tank voltage. ``edge_gap_ns`` is the least
-distance from a logic clock edge to either edge of fb/2 over the last 20 cycles, and ``power_mw``
-is the mean supply current over the same cycles times the supply.
+detector's inputs, so a late feedback edge reads positive. ``start_error_ps`` is the first one, the
+error that the release leaves, and ``first_fb_ns`` is the time from the falling reference edge of the
+release to the first ``fb`` edge. The settled value is the mean of the last 20 cycles. It counts only
+when it lies within 5 ps of the mean of the 20 before, and otherwise the run is unsettled and
+``lock_cycles`` reads 81. ``lock_cycles`` is the first cycle after which the error stays within 25 ps
+of the settled value. ``slips`` counts feedback periods from the release that do not hold exactly
+32 periods of the VCO's differential tank voltage. Over the last 20 cycles ``edge_gap_ns`` is the
+least distance from a logic clock edge to either edge of fb/2, ``power_mw`` is the mean supply
+current times the supply, and ``lock_flags_tail`` is the number of the last ten logic cycles in
+which ``phase_err`` read high 0.1 ns before the rising ``clk_logic`` edge, where the controller samples
+it. ``vref_v`` and ``vctrl_release_v`` are the means of ``vref`` and ``vctrl`` over the reference
+period before the release.
 
 Settling run at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector, pump, filter and bias_gen run on transistors as pll_core joins them, with the same
-wire loads, the measured C3 on ``vctrl`` and one diode-connected NMOS on each bias line for the
-mirrors that it feeds. The oscillator and the dividers up to the last flop are behavioural and
-fitted at the corner to the block runs:
+The detector, pump, filter, bias_gen and lock_det run on transistors as pll_core joins them, with the
+same wire loads, the measured C3 on ``vctrl`` and one diode-connected NMOS on each bias line for the
+mirrors that it feeds. ``vref`` comes from bias_gen. The oscillator and the dividers up to the last
+flop are behavioural and fitted at the corner to the block runs:
 
 - The VCO's frequency is the operating band's measured tuning curve f(``vctrl``), interpolated
   linearly between the measured levels.
@@ -123,13 +189,20 @@ fitted at the corner to the block runs:
   ``ilfd_corner_mhz``.
 - The divided clock at 400 MHz is a sine of the ILFD phase over 8, clipped to the rails so that
   its edges take 50 ps. It drives the clock input of a tspc_div2 (``div3``) through 100 Ohm, and
-  that flop gives ``fb`` with real edges into the detector, loaded as in pll_core. The last flop
-  stays on transistors because the detector's zero moves with the shape of the ``fb`` edge (design
-  review, F2).
+  that flop gives ``fb`` from its ``qb`` with real edges into the detector and lock_det, loaded as in
+  pll_core. The last flop stays on transistors because the detector's zero moves with the shape of
+  the ``fb`` edge (design review, F2).
+- While ``div_rst`` is high the divided clock is held high, as ``div3`` is in reset, and its first
+  rising edge comes where the chain run saw ``div3`` rise.
 
-The run starts as the whole loop does (preset, 250 ps start error, 80 cycles) and gives
-``lock_cycles`` under the same rules. Its maximum step is 19.7 ps, as in the model bench's pump
-runs, because no node of the deck rings at the VCO's frequency.
+The chain run times that edge on transistors. It holds the first three feedback flops and the last
+two as loads, wired and loaded as in pll_core, with ``div_rst`` released as in the settling run and
+``iout`` from a 3.2 GHz source through 100 Ohm whose first rising edge comes half an ILFD period
+after the release. It prints ``chain_div3_ns`` and ``chain_first_fb_ns``, the first rises of ``div3``
+and of ``fb`` from the falling reference edge of the release. The settling run itself then starts as
+the whole loop does (the same release, 80 cycles) and gives ``lock_cycles`` under the same rules. Its
+maximum step is 19.7 ps, as in the model bench's pump runs, because no node of the deck rings at the
+VCO's frequency.
 
 Before the settling run the bench checks the behavioural oscillator alone. ``vctrl`` is ramped
 over 80.25 reference periods from the measured level below the operating point to the level
@@ -143,10 +216,14 @@ by hundreds of picoseconds.
 Ten cycles on transistors at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor loop is started in lock: ``vctrl`` preset to ``vctrl_preset_v`` and the
-reference placed 50 ps ahead of the feedback edge, so that ``fb`` is late by more than the static
-phase error of any corner. The run goes on for ten reference cycles after the release. It gives
-``slips``, and ``correction_sign``, which is 1 when the correction has the right sign.
+The whole transistor loop is started in lock. ``div_rst`` stays low, so the dividers run free, and a
+first run of 12 ns with ``preset`` held gives both the phase of ``fb`` and the VCO's frequency at
+``vref``. The reference then runs at that frequency over 32 (``ten_cycle_fref_mhz``), because
+``vref`` is bias_gen's and not the operating point's ``vctrl``, and a reference at 200 MHz would add
+the band residual's drift to the ten cycles. It is placed 50 ps ahead of the feedback edge, so that
+``fb`` is late by more than the static phase error of any corner, and ``preset`` falls one nanosecond
+before that edge. The run goes on for ten reference cycles after the release. It gives ``slips``,
+and ``correction_sign``, which is 1 when the correction has the right sign.
 
 ``correction_sign`` reads two moves. The phase error's change is the mean of the last three
 cycles less the first. ``vctrl``'s change is its mean from the first to the last of the ten
@@ -158,12 +235,14 @@ fails when neither move counts.
 Model on the same start
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench runs ``python3 -m model step plant.json --start-error S --cycles 80 --vctrl V --band B
---code C`` with the transistor run's own measured start error and preset ``vctrl``. At typ the
-transistor run is the whole loop, and at slow and fast it is the settling run.
-``model_error_pct`` is the largest gap over the 80 cycles between the two phase errors, each
-taken from its own settled value, as a share of the start error. When either run is unsettled the
-figure is not printed and the row reads as not measured.
+The bench runs ``python3 -m model step plant.json --start-error S --cycles 80 --vctrl V --fref 200e6
+--band B --code C`` with the transistor run's own start error and ``vctrl_release_v``. With
+``--fref`` the model's reference runs at 200 MHz rather than at the VCO's frequency at the start
+``vctrl``, so the model carries the same band residual as the transistor run. At typ the transistor
+run is the whole loop, and at slow and fast it is the settling run. ``model_error_pct`` is the
+largest gap over the 80 cycles between the two phase errors, each taken from its own settled value,
+as a share of the start error. When either run is unsettled the figure is not printed and the row
+reads as not measured.
 
 Figures
 ~~~~~~~
@@ -184,13 +263,22 @@ read at every corner.
    * - slips
      - whole loop (typ), ten cycles (slow, fast)
      - feedback periods that are not 32 VCO periods
-   * - settled_ps, start_error_ps, vctrl_final_v
+   * - settled_ps, start_error_ps, first_fb_ns
      - whole loop
-     - settled phase error, error at the first cycle, mean ``vctrl`` over the last 20 cycles
-   * - power_mw, edge_gap_ns
+     - settled phase error, error at the first cycle, first ``fb`` edge from the release's falling
+       reference edge
+   * - vref_v, vctrl_release_v, vctrl_final_v
      - whole loop
-     - whole IP in lock with its output buffer, least distance from a logic edge to an fb/2 edge
-   * - settling_settled_ps, settling_start_error_ps, settling_vctrl_final_v
+     - ``vref`` and ``vctrl`` over the period before the release, mean ``vctrl`` over the last 20 cycles
+   * - power_mw, edge_gap_ns, lock_flags_tail
+     - whole loop
+     - whole IP with its output buffer, least distance from a logic edge to an fb/2 edge, logic
+       cycles of the last ten with ``phase_err`` high
+   * - chain_div3_ns, chain_first_fb_ns
+     - chain run
+     - first rises of ``div3`` and ``fb`` from the release's falling reference edge
+   * - settling_settled_ps, settling_start_error_ps, settling_vref_v, settling_vctrl_release_v,
+       settling_lock_flags_tail, settling_vctrl_final_v
      - settling
      - as for the whole loop
    * - oscillator_phase_error_ps, oscillator_drift_ps
@@ -199,6 +287,9 @@ read at every corner.
    * - correction_sign
      - ten cycles
      - 1 for a correction of the right sign, -1 for the wrong sign
+   * - ten_cycle_fref_mhz
+     - ten cycles
+     - reference frequency, the VCO's at ``vref`` over 32
    * - ten_cycle_start_error_ps, ten_cycle_error_change_ps, ten_cycle_vctrl_change_mv
      - ten cycles
      - start error and the two moves that ``correction_sign`` reads
@@ -213,7 +304,7 @@ read at every corner.
      - largest gap as a share of the start error, and the cycle where it falls
    * - cpu_NAME_s, cpu_seconds
      - every run
-     - CPU time of each run and of the whole bench
+     - CPU time of each run and of the whole bench (the settling run's holds its chain run)
 
 Simulation settings
 ~~~~~~~~~~~~~~~~~~~
@@ -224,22 +315,24 @@ source stepping both failed on five tspc_div2 in a chain. A shunt of 1 GOhm on e
 (``.option rshunt=1e9``) lets the operating point converge. It gives the 120 pF node of the filter
 a time constant of 0.12 s, which is negligible over a 0.4 us run. A 10 GOhm shunt served at typ but
 not at the slow corner. ngspice has no noise, so each tank starts from a 0.5 mA kick of 60 ps from
-a bench source. The settling run uses the same shunt for its three flops.
+a bench source. The settling and chain runs use the same shunt for their flops.
 
 CPU
 ~~~
 
 Each MOSFET of the kit costs about 33 us of CPU for each time step of a transient (a scratch deck of
 50 devices against 50 rppd and 50 cap_cmim), where an rppd costs 5 us and a capacitor almost
-nothing. Every MOSFET in the whole loop costs its run about 4 CPU-seconds, and the device count
+nothing. Every MOSFET in the whole loop costs its run about 4.5 CPU-seconds, and the device count
 of the leaves is a design constraint.
 
-The whole loop takes about 133,000 time steps (413 ns at 3.1 ps). Its deck holds 285 MOSFETs:
-bias_gen 23, pfd 72, cp 30, vco_core 23, ilfd_core 52, six tspc_div2 of 13 and cml_buf 7. The
-settling run's deck holds 167 (bias_gen, pfd, cp, three tspc_div2 and three bias loads) at a
-19.7 ps step, so it costs about a tenth of the whole loop.
+The whole loop takes about 133,000 time steps (412 ns at 3.1 ps). Its deck held 285 MOSFETs before
+the reset and lock_det, and holds 335 now: bias_gen 30, pfd 72, cp 32, vco_core 23, ilfd_core 52,
+six tspc_div2 of 15, cml_buf 7 and lock_det 29. The start from the release needs no run with
+preset held before it, which saves the 12 ns run that found the feedback phase. The settling run's
+deck holds 211 (bias_gen, pfd, cp, lock_det, three tspc_div2 and three bias loads) at a 19.7 ps
+step, and its chain run 75 for 5 ns at 3.1 ps.
 
-.. list-table:: CPU seconds of each run (loop bench, commit "Merge main: band search probes from their own operating point, pump bench placement, filter fault", schematic)
+.. list-table:: CPU seconds of each run (loop bench at commit 2d2923c, schematic)
    :header-rows: 1
 
    * - run
@@ -247,55 +340,56 @@ settling run's deck holds 167 (bias_gen, pfd, cp, three tspc_div2 and three bias
      - slow
      - fast
    * - filter, band search, tuning curve, tank
-     - 19.4
-     - 20.4
-     - 23.5
+     - 30.8
+     - 32.7
+     - 21.6
    * - pump sweeps, pump currents, ripple
-     - 52.7
-     - 54.2
-     - 61.5
+     - 85.3
+     - 81.2
+     - 77.1
    * - ILFD trim and lock edges
-     - 56.9
-     - 55.7
-     - 76.8
+     - 72.3
+     - 101.5
+     - 94.3
    * - oscillator check
-     -
+     - 
      - 0.5
-     - 0.4
+     - 0.5
    * - whole loop
-     - 1117.4
-     -
-     -
-   * - settling run
-     -
-     - 98.0
-     - 92.9
-   * - ten cycles
-     -
-     - 223.2
-     - 179.0
+     - 1838.0
+     - 
+     - 
+   * - chain and settling runs
+     - 
+     - 195.7
+     - 189.9
+   * - ten cycles (with its preset run)
+     - 
+     - 319.0
+     - 367.1
    * - model
-     - 1.3
-     - 2.0
+     - 2.5
      - 1.4
+     - 2.6
    * - whole bench (cpu_seconds)
-     - 1247.7
-     - 454.0
-     - 435.5
+     - 2028.9
+     - 732.0
+     - 753.1
 
-These runs went two at a time beside other jobs on the machine. Runs at the commit "Loop bench: band
-search, tuning curve, pump currents and ILFD edges from the model bench's new procedures" wrote the
-same plant files and figures in 1385, 486 and 470 CPU-seconds under a heavier load. At slow and fast
-the bench takes 7 to 8 CPU-minutes. At typ it takes 21 CPU-minutes, just over the aim of 20, and the
-whole loop's run takes 19 of them.
+The runs went two at a time beside other helpers' jobs on the machine. A first run at typ on the
+leaves of commit dc1fe68 (before the tspc cell's wider ``qb`` inverter and the latched lock_det) took
+1804.7 CPU-seconds for the whole loop and 2041.2 for the bench. Before this change the bench took
+1872 CPU-seconds at typ and the whole loop 1659 (CI run of commit 34ec737). At typ the bench now takes
+34 CPU-minutes, above the aim of 20, and the whole loop's run 31 of them; its 50 new MOSFETs account
+for about 225 CPU-seconds.
 
 Results
 -------
 
-Every figure below is a schematic figure (ngspice on the leaves) from the loop bench at the commit
-named in the CPU table, except the model's figures, which are model figures on the plant that the
-same run measured. The runs used the pump-code table of model/icp_table.txt fitted with a target
-of 1.2e5 A Hz/V (code 1 in every band) and the loop filter with C2 of 0.2 pF.
+Every figure below is a schematic figure (ngspice on the leaves) from the loop bench at commit
+2d2923c, except the model's figures, which are model figures on the plant that the same run
+measured. The runs used the pump-code table of model/icp_table.txt (code 1 in every band) and the
+loop filter with C2 of 0.2 pF.
 
 .. list-table:: Operating point by corner
    :header-rows: 1
@@ -306,13 +400,13 @@ of 1.2e5 A Hz/V (code 1 in every band) and the loop filter with C2 of 0.2 pF.
      - fast
    * - band, offset (plateau)
      - 7, 18 (9 to 27)
-     - 10, 17 (10 to 23)
+     - 10, 16 (10 to 22)
      - 4, 17 (6 to 27)
    * - icp_code
      - 1
      - 1
      - 1
-   * - vctrl_preset_v
+   * - vctrl_operating_v
      - 0.6227
      - 0.6140
      - 0.6193
@@ -326,85 +420,121 @@ of 1.2e5 A Hz/V (code 1 in every band) and the loop filter with C2 of 0.2 pF.
      - 1430.1
    * - ilfd_corner_mhz
      - 143.1
-     - 96.0
+     - 78.4
      - 167.8
    * - pump_zero_ps
-     - -1.10
-     - -12.69
-     - 8.66
+     - -14.52
+     - -30.12
+     - 1.12
 
-.. list-table:: Lock by corner (typ: whole transistor loop; slow and fast: settling run, ten cycles on transistors)
+.. list-table:: Lock from the release by corner (typ: whole transistor loop; slow and fast: chain, settling and ten-cycle runs)
    :header-rows: 1
 
    * - figure
      - typ
      - slow
      - fast
+   * - vref_v or settling_vref_v
+     - 0.5960
+     - 0.6065
+     - 0.5816
+   * - vctrl_release_v or settling_vctrl_release_v
+     - 0.5970
+     - 0.6065
+     - 0.5816
+   * - chain_div3_ns, chain_first_fb_ns
+     - 
+     - 2.724, 2.927
+     - 2.096, 2.202
+   * - first_fb_ns
+     - 2.431
+     - 
+     - 
+   * - start_error_ps or settling_start_error_ps
+     - -71.0
+     - 437.7
+     - -250.3
    * - lock_cycles
-     - 15 (whole loop)
-     - 15 (settling)
-     - 17 (settling)
+     - 81 (whole loop)
+     - 29 (settling)
+     - 81 (settling)
+   * - settled_ps or settling_settled_ps
+     - unsettled
+     - -27.51
+     - unsettled
+   * - vctrl_final_v or settling_vctrl_final_v
+     - 0.6244
+     - 0.6141
+     - 0.6220
+   * - lock_flags_tail or settling_lock_flags_tail
+     - 0
+     - 0
+     - 0
    * - slips
      - 0 (whole loop)
      - 0 (ten cycles)
      - 0 (ten cycles)
-   * - settled_ps or settling_settled_ps
-     - -6.82
-     - -20.30
-     - -1.90
-   * - start_error_ps or settling_start_error_ps
-     - 248.8
-     - 244.4
-     - 248.2
-   * - vctrl_final_v or settling_vctrl_final_v
-     - 0.6235
-     - 0.6139
-     - 0.6192
-   * - power_mw
-     - 12.55
-     -
-     -
-   * - edge_gap_ns
-     - 2.444
-     -
-     -
+   * - power_mw, edge_gap_ns
+     - 12.685, 2.470
+     - 
+     - 
    * - oscillator_phase_error_ps, oscillator_drift_ps
-     -
-     - 0.0008, 507.5
-     - 0.0008, 702.2
+     - 
+     - 0.0008, 508.5
+     - 0.0008, 702.0
    * - correction_sign
-     -
+     - 
      - 1
      - 1
+   * - ten_cycle_fref_mhz
+     - 
+     - 199.843
+     - 199.327
    * - ten_cycle_start_error_ps, ten_cycle_error_change_ps
-     -
-     - 48.9, -33.04
-     - 48.7, -24.72
+     - 
+     - 48.4, -44.81
+     - 48.3, -28.60
    * - ten_cycle_vctrl_change_mv
-     -
-     - 8.572
-     - 5.143
+     - 
+     - 13.101
+     - 3.489
    * - ten_cycle_power_mw, ten_cycle_edge_gap_ns
-     -
-     - 10.43, 2.447
-     - 14.90, 2.486
+     - 
+     - 10.556, 2.410
+     - 15.039, 2.472
    * - model_lock_cycles, model_settled_ps (model)
-     - 17, -11.46
-     - 16, -21.77
-     - 19, -4.95
-   * - model_error_pct (model against the run named)
-     - 7.08 (whole loop)
-     - 8.40 (settling)
-     - 7.68 (settling)
-   * - model_error_cycle
-     - 17
-     - 20
-     - 22
+     - 81
+     - 21, -25.52
+     - 81
+   * - model_error_pct, model_error_cycle (model against the run named)
+     - not printed, both unsettled
+     - 8.28, 22 (settling)
+     - not printed, both unsettled
 
 doc/plots/lock_transient.png, made by scripts/plot_lock.py from the run folder, shows the typ
-run. The error falls from 249 ps to within 25 ps of its settled value by cycle 15 and undershoots
-to -18.8 ps near cycle 26. ``vctrl`` carries about 100 mV peak to peak at twice the VCO frequency,
-the common-mode swing of the tanks coupled through the varactors, so the plot shows 5 ns means.
+run. The release leaves ``fb`` 71 ps early, and the first cycles pull ``vctrl`` down to 0.589 V. The
+VCO starts 15.9 MHz slow at ``vref``, so the error then turns, reaches 84 ps near cycle 20 and decays
+only with the zero of R1 and C1: 41 ps at cycle 76, where the mean of the last 20 cycles still moves
+by more than 5 ps against the 20 before. ``vctrl`` has reached 0.624 V by 150 ns and holds it, while
+C1 is still charging. ``vctrl`` carries about 100 mV peak to peak at twice the VCO frequency, the
+common-mode swing of the tanks coupled through the varactors, so the plot shows 5 ns means. The
+model follows the transistor run within 14 ps over the 80 cycles (model_cycles.csv against
+loop_cycles.csv of the same run), and both are unsettled, so ``model_error_pct`` is not printed.
+
+The residual at the release is the VCO's frequency at ``vref`` less 6.4 GHz. ``vref`` lies 27, 8 and
+38 mV below the operating point's ``vctrl`` at typ, slow and fast, which is 16, 4 and 22 MHz at the
+local gain. At slow the loop locks in 29 cycles from the release; at typ and fast the tail outlasts
+the 80-cycle run. ``lock_flags_tail`` is 0 at every corner, because the tail stays under lock_det's
+threshold.
+
+Earlier runs from a 250 ps start
+--------------------------------
+
+The sections below were made before the start from the release, from a 250 ps phase error with
+``vref`` driven by the bench at the operating point's ``vctrl`` (loop bench at the commit "Merge main:
+band search probes from their own operating point, pump bench placement, filter fault" and scratch
+runs on its plant files, schematic). At that start the whole loop at typ locked in 15 cycles and the
+settling runs at slow and fast in 15 and 17.
 
 Settling run against the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -444,7 +574,7 @@ cycles at typ and 22 at slow where the whole loop at typ and the settling run at
 moving at cycle 80 (loop bench, typ and slow, code 0, pump currents from the sink's held runs).
 
 Static phase error against the pump bench
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pump bench's procedure for the static phase error was run once at each corner at the loop's
 ``vctrl`` and pump code 1, without mismatch (scratch runs). The settled value of an 80-cycle run
@@ -486,6 +616,35 @@ slow tail of the step, not a detector difference: from a start of zero the settl
 Design failures
 ---------------
 
+- From the release the whole loop at typ reads unsettled (lock_cycles 81, loop bench at typ, commit dc1fe68, and again at 2d2923c). ``vref`` from
+  bias_gen is 0.596 V at typ where the operating band needs 0.6227 V for 6.4 GHz, so the VCO starts
+  15.9 MHz slow (tank edges over the 5 ns before the release, scratch reading of the same run). The
+  loop has to move C1 by 27 mV, and that tail decays with the zero of R1 and C1 (0.67 us, about 130
+  reference cycles). The error rose from 27 ps to 70 ps by cycle 12 and was still 22 ps at cycle 76.
+  The stepped model on the same start reads the same tail (model_lock_cycles 81, 122 cycles to lock
+  in a scratch 400-cycle model run on the CI plant of commit 34ec737). Nothing in the loop bench can
+  shorten it. The row lock_typical stays unmet from the release while the band residual at ``vref``
+  is a large part of a band step (see Results).
+- The first wiring of the feedback flops assumed a reset to ``q`` low and counted to the eighth ILFD
+  edge, clocking each flop from the ``qb`` before it. The cell resets to ``q`` high, so ``fb`` started
+  high and the first rising edge came half a period late (a settling run on scratch versions of the
+  leaves read a start error of 3.0 ns). Taking ``fb`` from ``qb`` and every clock from ``q`` fixed the
+  polarity, but counting to the eighth edge put the first ``fb`` edge 0.99 ns late at typ (the same
+  scratch leaves, whole loop for four cycles), because the ripple through four flops and the release
+  delay come on top of the count. The chain now counts to the fifth edge.
+- The settling run's behavioural clock first counted the ILFD edges from the release with no ripple
+  delay, so its first ``fb`` edge came 507 ps early at slow (loop bench at slow, commit dc1fe68,
+  lock_cycles 81) where the transistor chain is late by about 0.4 ns. The chain run now times the
+  first rise of ``div3`` on transistors at the corner.
+- ``fb`` is now the last flop's ``qb``, and with lock_det's input on it the edge is slower: 246 ps from
+  20 to 80 % at slow against 86 ps from ``q`` before (scratch settling run at slow before the tspc
+  cell's ``qb`` inverter was widened, against the settling run of the CI run of commit 34ec737). The
+  detector's zero moves with that edge (design review, F2): the model bench's pump_zero_mid_ps moved
+  from -1.06 to -14.51 ps at typ once its pump runs took ``fb`` from ``qb`` (model bench, typ, commit
+  2d2923c, against the CI run of 34ec737), and pump_zero_ps of the loop bench reads -14.52, -30.12 and 1.12 ps at typ, slow and fast against
+  -1.10, -12.69 and 8.66 ps from 250 ps (loop bench at 2d2923c, and the runs named under Earlier runs). Not
+  fixed here. A reset to ``q`` low would let ``fb`` come from ``q`` of the fourth flop with the same
+  count.
 - After the pump was slimmed and the varactor gained its second half, the loop read unsettled at
   typ and slow with pump code 0 (loop bench at typ and slow on the merge of the varactor's NMOS half
   with its body on vss, lock_cycles 81 at both, the settling run at slow). Code 0 gives a charge
