@@ -527,6 +527,13 @@ local gain. At slow the loop locks in 29 cycles from the release; at typ and fas
 the 80-cycle run. ``lock_flags_tail`` is 0 at every corner, because the tail stays under lock_det's
 threshold.
 
+The stepped model on the typ run's plant file shows how small the residual must be for the row's
+40 cycles (model, ``step`` at 200 MHz from ``vctrl`` starts of 0.597 to 0.635 V, start errors of
+-71 and 250 ps). It locks within 40 cycles from both start errors only with ``vctrl`` between 0.613
+and 0.626 V at the release, that is within -10 and +3 mV of the operating point, or about -6 and
++2 MHz at the VCO. The band search leaves a residual of up to half a band step at ``vref``, so a
+start from the release meets the row only when the band happens to sit close to 6.4 GHz at ``vref``.
+
 Earlier runs from a 250 ps start
 --------------------------------
 
