@@ -172,10 +172,11 @@ figure, and exits non-zero with one line on stderr on any error.
        0.3 to 0.9 V in 0.1 V steps, each band at its icp table code, and where it lies),
        bandwidth_mhz and pm_nominal_deg (at the operating point), gain_spread (largest over smallest
        slope times local gain over the same points), spur_dbc, ilfd_corner_mhz
-   * - ``python3 -m model step PLANT --start-error S --cycles N [--vctrl V] [--band B] [--code C] [--divider-delay S] [--out FILE]``
+   * - ``python3 -m model step PLANT --start-error S --cycles N [--vctrl V] [--band B] [--code C] [--divider-delay S] [--fref HZ] [--out FILE]``
      - settled_ps and lock_cycles of the stepped loop; with ``--out``, a CSV ``cycle,error_s`` of the
        error at every reference edge, cycle 0 first and equal to S. Band, ``vctrl`` and code default
-       to the operating point and its icp table code.
+       to the operating point and its icp table code. The reference runs at ``--fref`` when given,
+       and otherwise at the VCO's frequency at the start ``vctrl`` over the divide ratio.
    * - ``python3 -m model table PLANT... --target G --out FILE``
      - the pump code of each band, band_N_code; writes FILE as the controller's table (model/icp_table.txt
        is made this way). For each band it takes the code whose worst \|ln(slope K / G)\| over
