@@ -149,7 +149,7 @@ rref ref_src ref 100
 [bits $offset 5 offset]
 [bits $icp 3 icp]
 xpll vdd 0 ref pd_n0 preset div_rst band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 icp2 icp1 icp0
-+ lo_p lo_n clk_logic fb_half phase_err pll_core
++ lo_p lo_n clk_logic fb_half phase_err vc_high vc_low pll_core
 [kick {xpll.tankp xpll.itankp}]
 .tran 1p [format %.5e $stop] 0 $step
 .control

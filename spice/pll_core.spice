@@ -3,6 +3,7 @@
 
 .subckt pll_core vdd vss ref pd_n preset div_rst band3 band2 band1 band0
 + offset4 offset3 offset2 offset1 offset0 icp2 icp1 icp0 lo_p lo_n clk_logic fb_half phase_err
++ vc_high vc_low
 
 * bias
 xbias vdd vss pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen
@@ -56,6 +57,13 @@ cw_lock_up up vss 3f
 cw_lock_dn dn vss 3f
 cw_lock_clk clk_logic vss 3f
 cw_phase_err phase_err vss 12f
+
+* control-voltage monitor on the C1 node, which follows vctrl without the proportional
+* path's step of every reference cycle
+xmon vdd vss pd_n zero vc_high vc_low vctrl_mon
+cw_mon_zero zero vss 3f
+cw_vc_high vc_high vss 12f
+cw_vc_low vc_low vss 12f
 .ends pll_core
 
 * oscillator section on its own, so that the loop bench's short runs see the loop's own loads
