@@ -491,10 +491,11 @@ V7-2 case passed on that RTL too in a scratch run of 40 seeds, because the plant
 by each seed's phase and never read the tie there, so it guards the recount without showing the
 fault.
 
-The model bench's cold start (``python3 -m model coldstart``, seed 1) was run in a scratch run on the
-typ plant of a clean-clone CI run, with the logic bench's plateau (codes 9 to 27) added and
-``tests/cases/logic_vco_typ.txt`` as the tuning curves. It gave 19.467 us (band 4) at 195 MHz,
-18.980 us (band 7) at 200 MHz and 18.517 us (band 10) at 205 MHz, each with offset 18.
+The model bench runs this RTL from power-up against each corner's fitted plant at 195, 200 and 205
+MHz. In scratch runs of ``signoff sim`` on commit 3228184 it gave 22.205, 18.980 and 18.517 us at
+typ, 19.467, 18.980 and 21.122 us at slow, and 19.467, 21.650 and 18.517 us at fast (model). The
+runs near 22 us take the fifth search window (the recount of V7-2), and every run locks 66 cycles
+after the close.
 
 The logic fault ``tests/faults/logic_band_hold_blind.patch`` makes the locked step ignore a loss of
 lock unless mode 2 is requested. Applied to a copy, it fails four checks of the directed bench (a
