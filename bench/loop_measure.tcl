@@ -297,26 +297,6 @@ proc loop::release_plan {settle period delay count} {
     return [list $ref_delay [expr {$settle + $delay}] [expr {$first + $count * $period - 0.5e-9}]]
 }
 
-# value of a waveform at t, by linear interpolation
-proc loop::value_at {times values t} {
-    measure::check_series $times $values
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "[format %.4g $t] s lies outside the waveform"
-    }
-    set i [lsearch -sorted -real -bisect $times $t]
-    if {$i >= [llength $times] - 1} {
-        return [lindex $values end]
-    }
-    set t0 [lindex $times $i]
-    set t1 [lindex $times $i+1]
-    set v0 [lindex $values $i]
-    set v1 [lindex $values $i+1]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # logic cycles among the last count with the flag high, as the controller reads it:
 # the flag is sampled guard seconds ahead of each rising logic clock edge
 proc loop::flags_high {times flag logic_edges count level {guard 0.1e-9}} {
@@ -327,7 +307,7 @@ proc loop::flags_high {times flag logic_edges count level {guard 0.1e-9}} {
     }
     set high 0
     foreach edge [lrange $logic_edges end-[expr {$count - 1}] end] {
-        if {[value_at $times $flag [expr {$edge - $guard}]] > $level} {
+        if {[measure::value_at $times $flag [expr {$edge - $guard}]] > $level} {
             incr high
         }
     }

@@ -75,7 +75,7 @@ proc preset::time_constant {times values target from share settled} {
     if {$from < [lindex $times 0] || $from >= [lindex $times end]} {
         error "the step starts outside the waveform"
     }
-    set start [value_at $times $values $from]
+    set start [measure::value_at $times $values $from]
     set step [expr {$target - $start}]
     if {abs($step) < 1e-3} {
         error "no step: the waveform starts at [format %.4g $start] V against a target of [format %.4g $target] V"
@@ -106,22 +106,6 @@ proc preset::settle_time {times values target from band} {
         }
     }
     return [expr {$last - $from}]
-}
-
-proc preset::value_at {times values at} {
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t $times v $values {
-        if {$t >= $at} {
-            if {$t == $t0} {
-                return $v
-            }
-            return [expr {$v0 + ($v - $v0) * ($at - $t0) / ($t - $t0)}]
-        }
-        set t0 $t
-        set v0 $v
-    }
-    error "$at lies after the waveform"
 }
 
 # one run's data file: the time constant and settling time of each node against vref's

@@ -163,28 +163,10 @@ proc pump::swing {times values from to} {
     return [expr {[measure::worst_high $inside] - [measure::worst_low $inside]}]
 }
 
-# value of a waveform at time t, by linear interpolation
-proc pump::value_at {times values t} {
-    measure::check_series $times $values
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "time $t lies outside the waveform"
-    }
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        if {$t <= $t1} {
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $v0
-}
-
 # the signal must stay on one side of level over [from, to]
 proc pump::require_level {times values level side from to name} {
     set crossed [within [measure::crossings $times $values $level both] $from $to]
-    set start [value_at $times $values $from]
+    set start [measure::value_at $times $values $from]
     if {[llength $crossed] || ($side eq "high" && $start <= $level) || ($side eq "low" && $start >= $level)} {
         error "$name is not $side between $from and $to"
     }

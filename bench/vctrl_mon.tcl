@@ -84,28 +84,10 @@ proc vctrl_mon::ramp_run {} {
     return [list $data $back]
 }
 
-# value of a waveform at time t, by linear interpolation
-proc vctrl_mon::value_at {times values t} {
-    measure::check_series $times $values
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "time $t lies outside the waveform"
-    }
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        if {$t <= $t1} {
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return [lindex $values end]
-}
-
 # direction of vctrl about time t: 1 rising, -1 falling, from span either side
 proc vctrl_mon::direction {times vctrl t span} {
-    set before [value_at $times $vctrl [expr {max($t - $span, [lindex $times 0])}]]
-    set after [value_at $times $vctrl [expr {min($t + $span, [lindex $times end])}]]
+    set before [measure::value_at $times $vctrl [expr {max($t - $span, [lindex $times 0])}]]
+    set after [measure::value_at $times $vctrl [expr {min($t + $span, [lindex $times end])}]]
     if {$after == $before} {
         error "vctrl stands still at [format %.3g $t] s"
     }
@@ -136,7 +118,7 @@ proc vctrl_mon::edge_levels {times vctrl output level to rise name} {
     if {[direction $inside $vctrl [lindex $falls 0] $span] != -$want} {
         error "$name falls while vctrl moves the wrong way"
     }
-    return [list [value_at $inside $vctrl [lindex $rises 0]] [value_at $inside $vctrl [lindex $falls 0]]]
+    return [list [measure::value_at $inside $vctrl [lindex $rises 0]] [measure::value_at $inside $vctrl [lindex $falls 0]]]
 }
 
 # thresholds from the ramp's columns: the high flag's set level on a rising vctrl and its

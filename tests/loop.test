@@ -286,12 +286,12 @@ test release-plan-garbled {a delay past the next rising edge, a negative delay, 
 test value-at {linear interpolation between samples, and the ends} -body {
     set times {0 1e-9 2e-9 4e-9}
     set values {0 1.2 1.2 0}
-    lmap t {0.25e-9 1.5e-9 3e-9 4e-9} {format %.3f [loop::value_at $times $values $t]}
+    lmap t {0.25e-9 1.5e-9 3e-9 4e-9} {format %.3f [measure::value_at $times $values $t]}
 } -result {0.300 1.200 0.600 0.000}
 
 test value-at-outside {a time off the waveform or a garbled waveform fails} -body {
-    list [catch {loop::value_at {0 1e-9} {0 1} 2e-9}] [catch {loop::value_at {0 1e-9} {0 y} 0.5e-9}] \
-        [catch {loop::value_at {0} {0} 0}]
+    list [catch {measure::value_at {0 1e-9} {0 1} 2e-9}] [catch {measure::value_at {0 1e-9} {0 y} 0.5e-9}] \
+        [catch {measure::value_at {0} {0} 0}]
 } -result {1 1 1}
 
 # logic clock edges every 10 ns from 10 to 150 ns, and a flag that is high over the

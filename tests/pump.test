@@ -31,7 +31,7 @@ proc pump_table {name signals} {
             if {$t >= [lindex $ts end]} {
                 set v [lindex $vs end]
             } else {
-                set v [pump::value_at $ts $vs $t]
+                set v [measure::value_at $ts $vs $t]
             }
             lappend row [format %.6e $v]
         }

@@ -123,3 +123,23 @@ proc measure::parabola {points} {
     set top [expr {$r0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($r1 * $s4 - $s3 * $r2) + $s2 * ($r1 * $s3 - $s2 * $r2)}]
     return [expr {$top / $det}]
 }
+
+# value of a waveform at t, by linear interpolation
+proc measure::value_at {times values t} {
+    measure::check_series $times $values
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "[format %.4g $t] s lies outside the waveform"
+    }
+    set i [lsearch -sorted -real -bisect $times $t]
+    if {$i >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
