@@ -32,8 +32,8 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=fb}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=fb_n}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNIF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {low threshold, early on the slow edge of the tspc stage} 940 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNIF l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low threshold, early on the slow qb edge of the tspc stage} 940 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=fb_n}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=fb}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
