@@ -27,10 +27,10 @@ namespace eval pump {
     variable tail 1e-9
     # fb ahead or behind by lead for the pump currents
     variable lead 0.8e-9
-    # clock to fb of the tspc stage by process, only to place the first run's edges; the
+    # clock to fb (the stage's qb) by process, only to place the first run's edges; the
     # bench measures it there and uses the measured delay from then on
-    variable flop_guess {tt 205e-12 ss 280e-12 ff 155e-12}
-    variable flop_delay 205e-12
+    variable flop_guess {tt 143e-12 ss 192e-12 ff 110e-12}
+    variable flop_delay 143e-12
     # fb falls this long before its first rising edge
     variable toggle_lead 0.4e-9
     # preset lets go this long before the first of five free cycles
