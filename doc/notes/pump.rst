@@ -30,12 +30,14 @@ an always-on pass gate, which has about the delay of an inverter, so that ``up``
 on both sides: ``upb`` through two inverters and ``dn`` through the pass gate and one inverter. The
 last stages of the down side are skewed to a strong pull-up for the NMOS switches.
 
-The two input inverters are sized apart on purpose. ``ref`` arrives with a sharp edge (40 ps from
-10 to 90 % in the bench), while ``fb`` comes from a tspc_div2 stage with about 95 ps edges. The
-``fb`` inverter has a low threshold (2 um NMOS) so that it switches early on the slow edge, and the
-``ref`` inverter a high one (4 um PMOS). With equal inverters the bench put the zero 24 ps early at
-typical (design failures below). ``refb`` has its own inverter from the ``ref`` pin, so the ref/2
-flop's load is not on the detector's signal path.
+The two input inverters are sized apart on purpose. ``ref`` arrives with a sharp edge (40 ps from 10
+to 90 % in the bench), while ``fb`` comes from the ``qb`` output of the last tspc_div2 stage, whose
+rising edge takes about 165 ps at typ, 226 ps at slow and 119 ps at fast (pump bench, sweep at 0.6 V
+without mismatch, commit f065ae6). The ``fb`` inverter has a low threshold (3 um NMOS) so that it
+switches early on the slow edge, and the ``ref`` inverter a high one (4 um PMOS). With equal
+inverters the bench put the zero 24 ps early at typical, and the ``qb`` edge moved it another 14 ps
+at typ and 18 ps at slow (design failures below). ``refb`` has its own inverter from the ``ref``
+pin, so the ref/2 flop's load is not on the detector's signal path.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -72,8 +74,8 @@ flop's load is not on the detector's signal path.
      - 1 / 4
      - high threshold for the sharp reference edge
    * - IF
-     - 2 / 2
-     - low threshold for the slower edge of the tspc stage
+     - 3 / 2
+     - low threshold for the slower ``qb`` edge of the tspc stage
    * - B
      - 1 / 2
      - ``refb`` from the pin, drives the flop's clock input
@@ -108,6 +110,10 @@ flop's load is not on the detector's signal path.
 Wire loads of 1 fF a pin plus 0.1 fF per um are placed on ``rstd`` (6.5 fF) and on the five outputs
 (3 fF each). The detector draws 0.124 mA at 200 MHz with aligned inputs and the pump as its load
 (scratch deck, typ), within its budget of 0.15 mA.
+
+The lock_det bench, which carries its own detector, gives thresholds of 225.0 ps (lead) and
+271.9 ps (lag) at typ with the 3 um fb NMOS, the same as before the change (signoff sim at commit
+4fbbb26, 60.1 CPU-seconds).
 
 Charge pump (cp)
 ----------------
@@ -384,12 +390,13 @@ Testbench
 
 ``tclsh bench/run.tcl pump`` runs the detector, pump, filter and bias_gen with the loads of
 spice/pll_core.spice. ``ref`` is a 200 MHz piecewise-linear clock with 50 ps edges through 100 Ohm.
-``fb`` comes from a tspc_div2 stage clocked at twice the reference by such a clock, and it carries
-the detector's input, 8 fF of wire and the clock input of a second tspc_div2 (the fb/2 flop, its
-output on 12 fF). ``refb`` drives a third tspc_div2 (the ref/2 flop) and 4 fF of wire. The other
-bias outputs end in rppd resistors, and ``vctrl`` carries a 0.7 pF cap_cmim in place of the
-varactors. Initial conditions start the detector idle, the fb stage high and both logic flops in one
-state, so that every run starts alike. A 0 V source senses the pump output current into ``vcp``.
+``fb`` comes from the ``qb`` output of a tspc_div2 stage clocked at twice the reference by such a
+clock, as in the loop's divider chain, and it carries the detector's input, 8 fF of wire and the
+clock input of a second tspc_div2 (the fb/2 flop, its output on 12 fF). ``refb`` drives a third
+tspc_div2 (the ref/2 flop) and 4 fF of wire. The other bias outputs end in rppd resistors, and
+``vctrl`` carries a 0.7 pF cap_cmim in place of the varactors. Initial conditions start the detector
+idle, the fb stage high and both logic flops in one state, so that every run starts alike. A 0 V
+source senses the pump output current into ``vcp``.
 
 The static phase error is the phase of ``fb`` behind ``ref`` at the detector's inputs, both taken at
 vdd/2, at which the net charge of a cycle is zero. It is positive when ``fb`` lags. The stage's
@@ -416,7 +423,11 @@ moves the whole curve moves them too. These two share one ngspice run through ``
 each delays the divider clock by its own shift (the source's ``td``). A process without an entry
 starts at 0 and places 0.3 and 0.9 V at the found centre. The tables only save second runs, since
 every phase is measured and a zero off centre is still run again. ``pump::error_at`` runs this sweep
-at any control voltage.
+at any control voltage. The tables predate ``fb`` from ``qb`` and still fit it with the 3 um fb
+NMOS. Without mismatch the measured 0.6 V zeros are -3.0, -18.2 and 11.4 ps at typ, slow and fast,
+against guessed placements of -3, -18 and 11 ps, and the 0.3 and 0.9 V zeros lie 18.2 and 0.2, 20.6
+and 4.8, and 11.3 and -4.7 ps from them, against the table's 18 and 0, 22 and 3, and 10 and -4 ps
+(scratch runs at commit f065ae6).
 
 The dummy node's offset is the mean of ``vdum`` minus ``vcp`` from the start of each sweep to 0.2 ns
 before its first edge, where the pump idles at its operating point.
@@ -474,62 +485,76 @@ edge is a fixed charge, which weighs most against the smallest current.
 Results
 -------
 
-.. list-table:: Pump bench, ten mismatch seeds a corner (signoff sim at commit 30279c8, schematic)
+.. list-table:: Pump bench, ten mismatch samples a corner (signoff sim at commit 4fbbb26, schematic)
    :header-rows: 1
 
    * - figure
      - typ
      - slow
      - fast
-   * - spe_ps, worst seed
-     - 21.59 (seed 2, 0.3 V)
-     - 18.84 (seed 9, 0.6 V)
-     - 26.37 (seed 2, 0.3 V)
-   * - spe_ps, all seeds
-     - 12.16 to 21.59
-     - 10.68 to 18.84
-     - 15.94 to 26.37
+   * - spe_ps, worst sample
+     - 25.50 (sample 9, 0.3 V)
+     - 26.48 (sample 1, 0.6 V)
+     - 32.13 (sample 10, 0.3 V)
+   * - spe_ps, all samples
+     - 6.88 to 25.50
+     - 10.94 to 26.48
+     - 14.50 to 32.13
+   * - spe_low / mid / high_ps, signed
+     - 6.88 to 25.50 / -9.04 to 6.22 / -9.95 to 6.66
+     - -8.38 to 13.51 / -26.48 to -4.42 / -25.15 to 1.50
+     - 14.50 to 32.13 / 7.19 to 17.29 / 1.91 to 13.56
    * - slope_low / mid / high_ma
-     - 0.173 to 0.180 / 0.178 to 0.187 / 0.178 to 0.187
-     - 0.151 to 0.158 / 0.157 to 0.166 / 0.153 to 0.163
-     - 0.198 to 0.209 / 0.210 to 0.220 / 0.202 to 0.225
+     - 0.153 to 0.170 / 0.165 to 0.176 / 0.160 to 0.175
+     - 0.124 to 0.132 / 0.131 to 0.143 / 0.125 to 0.136
+     - 0.154 to 0.186 / 0.191 to 0.215 / 0.190 to 0.214
    * - slope_spread_pct
-     - 0.9 to 5.4
-     - 3.1 to 5.4
-     - 3.7 to 9.1
+     - 3.1 to 8.8
+     - 4.8 to 7.9
+     - 7.3 to 21.8
    * - dummy_mv
-     - 4.9 to 20.3
-     - 6.5 to 22.0
-     - 4.5 to 18.2
+     - 5.3 to 18.8
+     - 6.3 to 20.2
+     - 5.3 to 17.2
    * - release_ps
-     - 7.51 to 8.56
-     - 6.38 to 8.33
-     - 8.55 to 9.49
+     - 4.13 to 6.24
+     - 1.94 to 4.30
+     - 4.56 to 7.85
    * - ripple_mv
-     - 0.64 to 0.93
-     - 0.41 to 0.76
-     - 0.86 to 1.11
+     - 1.21 to 1.91
+     - 1.07 to 1.54
+     - 1.97 to 2.65
    * - icp_up_ma, icp_dn_ma
-     - 0.139 to 0.145, 0.138 to 0.143
-     - 0.128 to 0.133, 0.128 to 0.132
-     - 0.153 to 0.159, 0.150 to 0.156
+     - 0.138 to 0.144, 0.136 to 0.142
+     - 0.127 to 0.132, 0.127 to 0.132
+     - 0.151 to 0.158, 0.149 to 0.156
    * - reset_ps
-     - 175 to 194
-     - 250 to 275
-     - 109 to 126
+     - 173 to 191
+     - 250 to 273
+     - 110 to 124
    * - fb_delay_ps
-     - 200 to 208
-     - 273 to 284
-     - 152 to 158
+     - 140 to 146
+     - 188 to 196
+     - 108 to 113
+   * - cpu_seconds
+     - 31.9 to 38.8
+     - 35.2 to 48.5
+     - 34.2 to 41.9
 
-The rows static_phase_error and pump_release are met at every corner and seed, and the worst seed
-keeps 23.6 ps of margin against the 50 ps row (fast, seed 2). The ten seeds spread the error at one
-control voltage over 5 to 16 ps. At 0.3 V the error is more positive than at 0.6 V at every corner
-and seed, by 14 to 21 ps at typ, 18 to 26 ps at slow and 5 to 12 ps at fast, and widening the down
-switch from 12 to 20 um added 5 ps of it at typ (design failures). The table at commit 691f44a, with
-a scratch configuration, had put the worst seed at 35.9 ps (fast) and the slow pump current at
-0.163 to 0.172 mA. The bias and the corners have changed since, and main's bench at commit 5190c72
-gives the figures below.
+The rows static_phase_error and pump_release are met at every corner and sample, and the worst
+sample keeps 17.9 ps of margin against the 50 ps row (fast, sample 10, 0.3 V). Slow ran with two
+jobs and typ and fast with one job each, side by side. The ten samples spread the error at one
+control voltage over 10 to 27 ps. At 0.3 V the error is more positive than at 0.6 V at every corner
+and sample, by 13 to 26 ps at typ, 15 to 27 ps at slow and 7 to 21 ps at fast, and widening the
+down switch from 12 to 20 um added 5 ps of it at typ (design failures). The worst sample at slow lies
+at 0.6 V and those at typ and fast at 0.3 V, so a further shift of the zero would trade one corner
+against the other two.
+
+With ``fb`` from ``q`` and the 2 um fb NMOS (signoff sim at commit 30279c8) the worst samples had
+been 21.59, 18.84 and 26.37 ps at typ, slow and fast, with ``fb_delay_ps`` of 200 to 208, 273 to
+284 and 152 to 158 ps. The table at commit 691f44a, with a scratch configuration, had put the worst
+seed at 35.9 ps (fast) and the slow pump current at 0.163 to 0.172 mA. The bias and the corners
+have changed since, and main's bench at commit 5190c72 gives the figures below.
 
 The dummy node's offset is up to 11 mV at 0.9 V without mismatch (typ and slow), where only the
 amplifier's NMOS pair works, and mismatch moves it by up to 12 mV more. Up to 0.6 V it stays within
@@ -998,6 +1023,15 @@ These were met while cutting the pump and detector to 102 devices.
   slow, because the tspc stage's edge is slower than the reference's, more so at slow (pump bench,
   code 3). Input gates of 2 um and a 2 um NMOS in the fb inverter brought it to 11 ps at typ and
   14 ps at slow, and a 4 um PMOS in the ref inverter to 5 ps at typ.
+- Taking ``fb`` from ``qb`` of the last divider stage, so that the loop starts near the reference
+  edge after ``div_rst`` falls (tspc notes), slowed the ``fb`` edge and moved the zero by about
+  -14 ps at typ and -18 ps at slow. The worst of ten seeds at slow read 41.9 ps at 0.6 V, 8 ps
+  inside the row (tspc notes). Without mismatch the slow run read -10.1 / -30.5 / -26.1 ps at 0.3 /
+  0.6 / 0.9 V (pump bench, scratch run at commit c13ac8d). A 3 um NMOS in the fb inverter, in place
+  of 2 um, gave 2.4 / -18.2 / -13.4 ps with the slope at 0.6 V 1 % lower. Halving the fb
+  inverter's PMOS to 1 um moved the zero by only 5.6 ps and cut the slope at 0.6 V by 14 %, and
+  both changes together gave -13.1 ps at 0.6 V with the slope 36 % lower (scratch runs at slow), so
+  the PMOS stayed at 2 um. The cause of the lower slope was not looked into.
 - Sink fingers of 6 by 2 um, in weak inversion, lost 12 % of their current at 0.3 V against 0.6 V
   through drain-induced barrier lowering, and 2 by 4 um fingers lost 13 % at slow through headroom
   (scratch dc sweeps of one finger, pump bench). 1.5 by 2 um fingers lose 5 % at typ and 9 % at slow.
@@ -1068,9 +1102,10 @@ not compared with ``pump::error_at`` at the loop's own control voltage, and the 
 run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
 not simulated, and the pump's supply current at cold and hot was not measured.
 
-The preset bench ran with mismatch at slow only, and the pump bench after the preset change ran at
-typ, slow and fast without mismatch only, so the ten-seed figures in Results are still those of
-commit 30279c8. The loop was not run with the new preset, whose deck the loop bench builds itself.
+The preset bench ran with mismatch at slow only. The loop was not run with the new preset, whose
+deck the loop bench builds itself, nor with ``fb`` from ``qb`` and the 3 um fb NMOS, so the
+comparison with the loop above still stands for ``fb`` from ``q`` and the 2 um NMOS. The ten-sample
+figures in Results are those of commit 4fbbb26.
 
 The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
 above is still that of commit 691f44a. A crossing uses its process's table, and a zero that lies
