@@ -556,6 +556,62 @@ been 21.59, 18.84 and 26.37 ps at typ, slow and fast, with ``fb_delay_ps`` of 20
 seed at 35.9 ps (fast) and the slow pump current at 0.163 to 0.172 mA. The bias and the corners
 have changed since, and main's bench at commit 5190c72 gives the figures below.
 
+.. list-table:: Pump bench without mismatch, fb NMOS of 2 um (commit c13ac8d) against 3 um (commits f065ae6 and 4fbbb26), signoff sim with samples 0, schematic
+   :header-rows: 1
+
+   * - case
+     - spe low / mid / high (ps), 2 um
+     - spe low / mid / high (ps), 3 um
+     - slope_mid_ma, 2 / 3 um
+     - slope_spread_pct, 2 / 3 um
+   * - typ
+     - 5.66 / -12.51 / -12.37
+     - 15.24 / -3.00 / -2.82
+     - 0.172 / 0.171
+     - 8.0 / 7.0
+   * - slow
+     - -10.10 / -30.51 / -26.07
+     - 2.35 / -18.24 / -13.36
+     - 0.142 / 0.140
+     - 6.5 / 10.0
+   * - fast
+     - 16.21 / 4.38 / -0.40
+     - 22.60 / 11.35 / 6.67
+     - 0.191 / 0.200
+     - 6.1 / 11.6
+   * - cold (ss, 1.14 V, -40 C)
+     - -13.19 / -37.35 / -29.39
+     - -2.20 / -26.75 / -18.61
+     - 0.154 / 0.146
+     - 7.2 / 7.6
+   * - hot (ff, 1.14 V, 125 C)
+     - 9.77 / -0.12 / -5.62
+     - 19.44 / 9.73 / 3.90
+     - 0.181 / 0.185
+     - 7.0 / 8.2
+   * - ss_bcs (slow with bcs passives)
+     - -14.13 / -29.99 / -26.49
+     - -1.93 / -17.77 / -13.85
+     - 0.185 / 0.183
+     - 11.3 / 15.0
+   * - ff_wcs (fast with wcs passives)
+     - 21.21 / 8.36 / 2.12
+     - 28.20 / 15.03 / 9.32
+     - 0.152 / 0.159
+     - 10.0 / 12.7
+
+The 2 um runs are of commit c13ac8d, and the 3 um runs at typ, slow and fast are of scratch copies
+of that commit with the 3 um NMOS, the same detector as commit f065ae6. The other 3 um runs are of
+commit 4fbbb26. ss_bcs and ff_wcs come from a scratch configuration whose slow and fast corners swap
+their res, cap and hbt settings. The wider NMOS moves every zero later, by 6.7 ps at ff_wcs, 7.0 ps
+at fast, 9.5 ps at typ, 9.9 ps at hot, 10.6 ps at cold, 12.2 ps at ss_bcs and 12.3 ps at slow (0.6
+V), so it moves most where the ``qb`` edge is slowest. Without mismatch ff_wcs is now the worst case
+at 28.20 ps (0.3 V), and cold follows at 26.75 ps (0.6 V). With the spread that ten samples add at
+fast (9.5 ps above the run without mismatch) ff_wcs would come near 38 ps, and cold with that of
+slow (8.2 ps) near 35 ps. No row holds the crossings. The slope spread at fast rose from 6.1 to 11.6
+% without mismatch and reaches 21.8 % over the ten samples. The cause was not isolated, and no row
+is set on it. Each run took 31.6 to 45.6 CPU-seconds.
+
 The dummy node's offset is up to 11 mV at 0.9 V without mismatch (typ and slow), where only the
 amplifier's NMOS pair works, and mismatch moves it by up to 12 mV more. Up to 0.6 V it stays within
 6 mV without mismatch. Whatever charge it shares at the steering edges is inside the static phase
@@ -1024,14 +1080,16 @@ These were met while cutting the pump and detector to 102 devices.
   code 3). Input gates of 2 um and a 2 um NMOS in the fb inverter brought it to 11 ps at typ and
   14 ps at slow, and a 4 um PMOS in the ref inverter to 5 ps at typ.
 - Taking ``fb`` from ``qb`` of the last divider stage, so that the loop starts near the reference
-  edge after ``div_rst`` falls (tspc notes), slowed the ``fb`` edge and moved the zero by about
-  -14 ps at typ and -18 ps at slow. The worst of ten seeds at slow read 41.9 ps at 0.6 V, 8 ps
-  inside the row (tspc notes). Without mismatch the slow run read -10.1 / -30.5 / -26.1 ps at 0.3 /
-  0.6 / 0.9 V (pump bench, scratch run at commit c13ac8d). A 3 um NMOS in the fb inverter, in place
-  of 2 um, gave 2.4 / -18.2 / -13.4 ps with the slope at 0.6 V 1 % lower. Halving the fb
-  inverter's PMOS to 1 um moved the zero by only 5.6 ps and cut the slope at 0.6 V by 14 %, and
-  both changes together gave -13.1 ps at 0.6 V with the slope 36 % lower (scratch runs at slow), so
-  the PMOS stayed at 2 um. The cause of the lower slope was not looked into.
+  edge after ``div_rst`` falls (tspc notes), slowed the ``fb`` edge and moved the zero by about -14
+  ps at typ and -18 ps at slow. The worst of ten samples at slow read 41.9 ps at 0.6 V, which left
+  8.1 ps of margin against the 50 ps row where the design review (F2) asks for 10 ps (tspc notes).
+  Without mismatch the slow run read -10.1 / -30.5 / -26.1 ps at 0.3 / 0.6 / 0.9 V (pump bench,
+  scratch run at commit c13ac8d). A 3 um NMOS in the fb inverter, in place of 2 um, gave 2.4 / -18.2
+  / -13.4 ps with the slope at 0.6 V 1 % lower, and the worst sample at slow now reads 26.5 ps
+  (Results). Halving the fb inverter's PMOS to 1 um moved the zero by only 5.6 ps and cut the slope
+  at 0.6 V by 14 %, and both changes together gave -13.1 ps at 0.6 V with the slope 36 % lower
+  (scratch runs at slow), so the PMOS stayed at 2 um. The cause of the lower slope was not looked
+  into.
 - Sink fingers of 6 by 2 um, in weak inversion, lost 12 % of their current at 0.3 V against 0.6 V
   through drain-induced barrier lowering, and 2 by 4 um fingers lost 13 % at slow through headroom
   (scratch dc sweeps of one finger, pump bench). 1.5 by 2 um fingers lose 5 % at typ and 9 % at slow.
@@ -1108,5 +1166,6 @@ comparison with the loop above still stands for ``fb`` from ``q`` and the 2 um N
 figures in Results are those of commit 4fbbb26.
 
 The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
-above is still that of commit 691f44a. A crossing uses its process's table, and a zero that lies
+above is still that of commit 691f44a. All four ran again without mismatch with ``fb`` from ``qb``
+(Results), and none of them with mismatch. A crossing uses its process's table, and a zero that lies
 away from it costs a second sweep, not a wrong figure. The code sweep was not run again either.
