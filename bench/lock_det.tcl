@@ -18,18 +18,7 @@ namespace eval lock_det {
 proc lock_det::clock {rises} {
     variable period
     variable edge
-    set points [list 0 0]
-    set last 0.0
-    foreach rise $rises {
-        if {$rise <= $last} {
-            error "clock edges out of order at [format %.4g $rise] s"
-        }
-        set fall [expr {$rise + 0.5 * $period}]
-        lappend points [format %.5e $rise] 0 [format %.5e [expr {$rise + $edge}]] "{vdd}" \
-            [format %.5e $fall] "{vdd}" [format %.5e [expr {$fall + $edge}]] 0
-        set last [expr {$fall + $edge}]
-    }
-    return "pwl([join $points { }])"
+    return [hokan::pwl_clock $rises [lmap rise $rises {expr {$rise + 0.5 * $period}}] $edge]
 }
 
 # reference and fb rises for one fb offset a logic cycle (two reference cycles); a negative

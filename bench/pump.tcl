@@ -193,20 +193,13 @@ proc pump::edge_time {cycle} {
 # rise, or after high for the last one
 proc pump::clock {rises high} {
     variable edge
-    set points [list 0 0]
-    set last 0.0
+    set falls {}
     set count [llength $rises]
     for {set i 0} {$i < $count} {incr i} {
         set rise [lindex $rises $i]
-        set fall [expr {$i + 1 < $count ? 0.5 * ($rise + [lindex $rises $i+1]) : $rise + $high}]
-        if {$rise <= $last || $fall <= $rise + $edge} {
-            error "clock edges out of order at edge $i"
-        }
-        lappend points [format %.5e $rise] 0 [format %.5e [expr {$rise + $edge}]] "{vdd}" \
-            [format %.5e $fall] "{vdd}" [format %.5e [expr {$fall + $edge}]] 0
-        set last [expr {$fall + $edge}]
+        lappend falls [expr {$i + 1 < $count ? 0.5 * ($rise + [lindex $rises $i+1]) : $rise + $high}]
     }
-    return "pwl([join $points { }])"
+    return [hokan::pwl_clock $rises $falls $edge]
 }
 
 # the tspc stage toggles on every rising clock edge, so fb rises on every second one; an extra
@@ -237,13 +230,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
     set vdd [hokan::need_env SIGNOFF_VDD]
     return [join [list \
         "vdd vdd 0 {vdd}" \
-        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
-        "* the other blocks' bias inputs" \
-        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
-        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
-        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
-        "cw_ib_cp ib_cp 0 22f" \
-        "cw_ib_amp ib_amp 0 22f" \
+        {*}[hokan::bias_lines] \
         "vrefsrc refsrc 0 [clock $ref_rises [expr {$period / 2}]]" \
         "rref refsrc ref $source_ohm" \
         "* fb from the last stage of the divider, clocked at twice the reference" \

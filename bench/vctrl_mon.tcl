@@ -160,13 +160,7 @@ proc vctrl_mon::rail_run {held} {
     set data [file join [hokan::workdir] rail_$held.dat]
     set text [join [list [hokan::head "* pump rail with $held held on"] \
         "vdd vdd 0 {vdd}" \
-        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
-        "* the other blocks' bias inputs" \
-        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
-        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
-        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
-        "cw_ib_cp ib_cp 0 22f" \
-        "cw_ib_amp ib_amp 0 22f" \
+        {*}[hokan::bias_lines] \
         "* detector outputs held through the detector's output resistance" \
         "vup_src up_src 0 [lindex $levels 0]" \
         "rup up_src up $source_ohm" \

@@ -234,3 +234,32 @@ proc hokan::session_send {name channel log text bad} {
     }
     return $output
 }
+
+# piecewise-linear clock from 0 V, rising at each of rises and falling at the matching fall,
+# each edge taking edge seconds
+proc hokan::pwl_clock {rises falls edge} {
+    set points [list 0 0]
+    set last 0.0
+    foreach rise $rises fall $falls {
+        if {$rise eq "" || $fall eq "" || $rise <= $last || $fall <= $rise + $edge} {
+            error "clock edges out of order at [format %.4g $rise] s"
+        }
+        lappend points [format %.5e $rise] 0 [format %.5e [expr {$rise + $edge}]] "{vdd}" \
+            [format %.5e $fall] "{vdd}" [format %.5e [expr {$fall + $edge}]] 0
+        set last [expr {$fall + $edge}]
+    }
+    return "pwl([join $points { }])"
+}
+
+# bias_gen with the bias inputs of the blocks that a bench leaves out loaded as in the loop
+proc hokan::bias_lines {} {
+    return [list \
+        "xbias vdd 0 vdd ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
+        "* the other blocks' bias inputs" \
+        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
+        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
+        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
+        "cw_ib_cp ib_cp 0 22f" \
+        "cw_ib_amp ib_amp 0 22f"]
+}
+
