@@ -157,7 +157,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(phase_err) v(xpll.vctrl) v(xpll.vref) i(vdd)
+wrdata loop.dat v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(phase_err) v(vc_high) v(vc_low) v(xpll.vctrl) v(xpll.vref) i(vdd)
 .endc
 .end"
 }
@@ -242,13 +242,12 @@ proc loop::before_release {data name release} {
 }
 
 # the whole loop from the release of preset and div_rst on one falling reference edge,
-# for the full run; returns the phase errors and vctrl at the release
-proc loop::whole_loop {point} {
+# with the reference at frequency; returns the phase errors and vctrl at the release
+proc loop::whole_loop {point frequency} {
     variable cycles
-    variable fref
     variable settle
     variable release_delay
-    set period [expr {1.0 / $fref}]
+    set period [expr {1.0 / $frequency}]
     lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
     hokan::run loop [pll_deck [dict get $point band] [dict get $point offset] [dict get $point code] \
         $period $ref_delay $release $release $stop]
@@ -260,7 +259,9 @@ proc loop::whole_loop {point} {
     lassign [tail_figures $data $tail_from] power gap
     set vctrl [before_release $data v(xpll.vctrl) $release]
     set logic [edges $data v(clk_logic) $tail_from]
-    set flags [flags_high $time [dict get $data v(phase_err)] $logic 10 [expr {$::env(SIGNOFF_VDD) / 2}]]
+    set half [expr {$::env(SIGNOFF_VDD) / 2}]
+    set flags [flags_high $time [dict get $data v(phase_err)] $logic 10 $half]
+    set monitor [either_high $time [dict get $data v(vc_high)] [dict get $data v(vc_low)] $logic 10 $half]
 
     puts "lock_cycles = [lock_cycles $errors]"
     puts "slips = [slip_count $data $fb $release]"
@@ -275,33 +276,47 @@ proc loop::whole_loop {point} {
     puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
     puts "edge_gap_ns = [format %.3f [expr {$gap * 1e9}]]"
     puts "lock_flags_tail = $flags"
+    puts "monitor_flags_tail = $monitor"
     puts "vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(xpll.vctrl)] $tail_from [lindex $time end]]]"
     return [list $errors $vctrl]
 }
 
-# ten cycles on transistors from lock: the slip count and the sign of the correction.
-# preset holds vctrl at vref, so the reference runs at the oscillator's own frequency
-# there, taken from a run with preset held; the dividers run free (div_rst low), and
-# that run also gives the fb phase on which the reference is placed
-proc loop::short_run {point} {
-    variable short_error
-    variable short_cycles
+# the whole transistor loop with preset held and the dividers free (div_rst low):
+# the oscillator's own frequency at vref over the ratio, vref, and the last fb edge
+proc loop::preset_run {point} {
     variable preset_settle
     variable fref
     variable ratio
-    set band [dict get $point band]
-    set offset [dict get $point offset]
-    set code [dict get $point code]
     set nominal [expr {1.0 / $fref}]
-    hokan::run preset [pll_deck $band $offset $code $nominal 0 1 never $preset_settle]
+    hokan::run preset [pll_deck [dict get $point band] [dict get $point offset] [dict get $point code] \
+        $nominal 0 1 never $preset_settle]
     set data [hokan::columns [file join [hokan::workdir] loop.dat]]
     set from [expr {$preset_settle - $nominal}]
     set frequency [reference_from [lmap t [vco_edges $data] {expr {$t >= $from ? $t : [continue]}}] $ratio]
+    in_range $frequency $ratio
+    set vref [measure::average [dict get $data time] [dict get $data v(xpll.vref)] $from $preset_settle]
+    set edge [preset_edge $data v(xpll.fb) [expr {$preset_settle - 3 * $nominal}]]
+    return [dict create frequency $frequency vref $vref edge $edge]
+}
+
+proc loop::in_range {frequency ratio} {
     if {$frequency < 195e6 || $frequency > 205e6} {
         error "the oscillator at vref runs at [format %.2f [expr {$frequency * $ratio / 1e9}]] GHz, outside the reference range"
     }
+}
+
+# ten cycles on transistors from lock: the slip count and the sign of the correction.
+# preset holds vctrl at vref, so the reference runs at the oscillator's own frequency
+# there, from the preset run, which also gives the fb phase on which the reference is placed
+proc loop::short_run {point preset} {
+    variable short_error
+    variable short_cycles
+    set band [dict get $point band]
+    set offset [dict get $point offset]
+    set code [dict get $point code]
+    set frequency [dict get $preset frequency]
     set period [expr {1.0 / $frequency}]
-    set edge [preset_edge $data v(xpll.fb) [expr {$preset_settle - 3 * $nominal}]]
+    set edge [dict get $preset edge]
     lassign [placement $edge $short_error $short_cycles $period] ref_delay release stop
     hokan::run loop [pll_deck $band $offset $code $period $ref_delay $release never $stop]
     set data [hokan::columns [file join [hokan::workdir] loop.dat]]
@@ -418,10 +433,8 @@ proc loop::chain_times {release} {
 # the detector, pump, filter, bias and lock detector as pll_core joins them, the
 # measured C3 at vctrl, and fb from the last tspc_div2 of the chain clocked by the
 # behavioural dividers from first_rise; preset and div_rst fall together at release
-proc loop::stand_in_deck {point ref_delay release first_rise stop} {
-    variable fref
+proc loop::stand_in_deck {point period ref_delay release first_rise stop} {
     variable stand_in_step
-    set period [expr {1.0 / $fref}]
     return "[hokan::head "* loop bench settling run, behavioural oscillator and dividers at [hokan::corner]"]
 * a 1 GOhm shunt on every node gives the dynamic flops an operating point
 .option klu rshunt=1e9
@@ -469,13 +482,17 @@ cw_lock_up up 0 3f
 cw_lock_dn dn 0 3f
 cw_lock_clk clk_logic 0 3f
 cw_phase_err phase_err 0 12f
+xmon vdd 0 pd_n zero vc_high vc_low vctrl_mon
+cw_mon_zero zero 0 3f
+cw_vc_high vc_high 0 12f
+cw_vc_low vc_low 0 12f
 .ic v(vco_phase)=0 v(ilfd_phase)=0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p [format %.5e $stop] 0 $stand_in_step
-wrdata stand_in.dat v(ref) v(fb) v(vctrl) v(vref) v(clk_logic) v(phase_err) v(vco_phase) v(ilfd_phase)
+wrdata stand_in.dat v(ref) v(fb) v(vctrl) v(vref) v(clk_logic) v(phase_err) v(vc_high) v(vc_low) v(vco_phase) v(ilfd_phase)
 .endc
 .end"
 }
@@ -524,19 +541,18 @@ wrdata check.dat v(clock_source)
     return [list $gap $drift]
 }
 
-# the settling run from the release, as the whole loop starts; returns the phase
-# errors and vctrl at the release
-proc loop::settling {point} {
+# the settling run from the release, as the whole loop starts, with the reference at
+# frequency; returns the phase errors and vctrl at the release
+proc loop::settling {point frequency} {
     variable settle
     variable release_delay
     variable cycles
-    variable fref
-    set period [expr {1.0 / $fref}]
+    set period [expr {1.0 / $frequency}]
     lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
     lassign [chain_times $release] first_rise first_fb
     puts "chain_div3_ns = [format %.3f [expr {($first_rise - $settle) * 1e9}]]"
     puts "chain_first_fb_ns = [format %.3f [expr {($first_fb - $settle) * 1e9}]]"
-    model::run_checked stand_in [stand_in_deck $point $ref_delay $release $first_rise $stop]
+    model::run_checked stand_in [stand_in_deck $point $period $ref_delay $release $first_rise $stop]
     set data [hokan::columns [file join [hokan::workdir] stand_in.dat]]
     lassign [errors_from $data v(ref) v(fb) $release $cycles] errors refs
     write_cycles [file join [hokan::workdir] settling_cycles.csv] $refs $errors
@@ -544,7 +560,9 @@ proc loop::settling {point} {
     set tail_from [expr {[lindex $time end] - 20 * $period}]
     set vctrl [before_release $data v(vctrl) $release]
     set logic [edges $data v(clk_logic) $tail_from]
-    set flags [flags_high $time [dict get $data v(phase_err)] $logic 10 [expr {$::env(SIGNOFF_VDD) / 2}]]
+    set half [expr {$::env(SIGNOFF_VDD) / 2}]
+    set flags [flags_high $time [dict get $data v(phase_err)] $logic 10 $half]
+    set monitor [either_high $time [dict get $data v(vc_high)] [dict get $data v(vc_low)] $logic 10 $half]
 
     puts "lock_cycles = [lock_cycles $errors]"
     set settled [settled_value $errors]
@@ -555,6 +573,7 @@ proc loop::settling {point} {
     puts "settling_vref_v = [format %.4f [before_release $data v(vref) $release]]"
     puts "settling_vctrl_release_v = [format %.4f $vctrl]"
     puts "settling_lock_flags_tail = $flags"
+    puts "settling_monitor_flags_tail = $monitor"
     puts "settling_vctrl_final_v = [format %.4f [measure::average $time [dict get $data v(vctrl)] $tail_from [lindex $time end]]]"
     return [list $errors $vctrl]
 }
@@ -562,10 +581,9 @@ proc loop::settling {point} {
 # the model
 
 # the model's stepped loop from the transistor run's start (phase error and vctrl at the
-# release, with the reference at its nominal frequency); returns its phase errors
-proc loop::model_run {point start vctrl} {
+# release, with the transistor run's reference); returns its phase errors
+proc loop::model_run {point start vctrl fref} {
     variable cycles
-    variable fref
     set out [file join [hokan::workdir] model_cycles.csv]
     set messages [file join [hokan::workdir] model_step.err]
     file delete -force $out
@@ -594,10 +612,10 @@ proc loop::model_run {point start vctrl} {
 
 # an unsettled run has no settled value to take the gap from, so the figure is left
 # out and its row reads as not measured
-proc loop::compare {point run} {
+proc loop::compare {point run frequency} {
     lassign $run errors vctrl
     set start [lindex $errors 0]
-    set model [model::part model {model_run $point $start $vctrl}]
+    set model [model::part model {model_run $point $start $vctrl $frequency}]
     foreach {name run} [list transistor $errors model $model] {
         if {[settled_value $run] eq ""} {
             puts "not compared: the $name run did not settle within $loop::cycles cycles"
@@ -629,10 +647,15 @@ proc loop::main {} {
     puts "pump_zero_ps = [format %.2f [expr {[dict get $point zero] * 1e12}]]"
 
     if {$corner eq "typ"} {
-        puts "run: whole transistor loop at typ from the release of preset and div_rst"
-        set run [model::part whole_loop {whole_loop $point}]
-        puts "run: model against the whole transistor loop at typ"
-        set failure [catch {compare $point $run} message options]
+        puts "run: whole transistor loop at typ with preset held, for the oscillator's frequency at vref"
+        set preset [model::part preset {preset_run $point}]
+        set frequency [dict get $preset frequency]
+        puts "preset_vref_v = [format %.4f [dict get $preset vref]]"
+        puts "run: whole transistor loop at typ from the release of preset and div_rst, the reference at the oscillator's frequency at vref over 32"
+        puts "fref_mhz = [format %.3f [expr {$frequency / 1e6}]]"
+        set run [model::part whole_loop {whole_loop $point $frequency}]
+        puts "run: model against the whole transistor loop at typ, on the same start and reference"
+        set failure [catch {compare $point $run $frequency} message options]
     } else {
         # the check's verdict waits for the end, so that a stray oscillator still
         # leaves the transistor run's figures
@@ -640,12 +663,19 @@ proc loop::main {} {
         lassign [model::part oscillator_check {oscillator_check $point}] gap drift
         puts "oscillator_phase_error_ps = [format %.4f [expr {$gap * 1e12}]]"
         puts "oscillator_drift_ps = [format %.1f [expr {$drift * 1e12}]]"
-        puts "run: settling from the release of preset and div_rst, behavioural oscillator and dividers fitted at $corner"
-        set run [model::part settling {settling $point}]
+        puts "run: whole transistor loop at $corner with preset held, for vref and the oscillator's frequency there"
+        set preset [model::part preset {preset_run $point}]
+        set vref [dict get $preset vref]
+        puts "preset_vref_v = [format %.4f $vref]"
+        set frequency [expr {[model::interpolate [dict get $point levels] [dict get $point frequencies] $vref] / $loop::ratio}]
+        in_range $frequency $loop::ratio
+        puts "run: settling from the release of preset and div_rst, behavioural oscillator and dividers fitted at $corner, the reference at the tuning curve's frequency at vref over 32"
+        puts "fref_mhz = [format %.3f [expr {$frequency / 1e6}]]"
+        set run [model::part settling {settling $point $frequency}]
         puts "run: ten cycles on transistors alone, started in lock, at $corner"
-        model::part ten_cycles {short_run $point}
-        puts "run: model against the settling run at $corner"
-        set failure [catch {compare $point $run} message options]
+        model::part ten_cycles {short_run $point $preset}
+        puts "run: model against the settling run at $corner, on the same start and reference"
+        set failure [catch {compare $point $run $frequency} message options]
     }
 
     puts "run: whole bench"

@@ -334,6 +334,18 @@ proc loop::flags_high {times flag logic_edges count level {guard 0.1e-9}} {
     return $high
 }
 
+# logic cycles among the last count with either of two flags high, sampled as flags_high does
+proc loop::either_high {times first second logic_edges count level {guard 0.1e-9}} {
+    if {[llength $first] != [llength $second]} {
+        error "the two flags hold [llength $first] and [llength $second] samples"
+    }
+    set either [lmap a $first b $second {
+        numbers "flag samples" [list $a $b]
+        expr {max($a, $b)}
+    }]
+    return [flags_high $times $either $logic_edges $count $level $guard]
+}
+
 # reference frequency that keeps a free-running oscillator in lock: the mean
 # frequency of its edges over the ratio
 proc loop::reference_from {vco_edges ratio} {
