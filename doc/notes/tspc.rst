@@ -102,12 +102,12 @@ Reset in the feedback chain
 
 Every flop resets to ``q`` high. The first rising edge of ``fb`` after the release must come about
 8 ILFD periods (2.5 ns) after ``div_rst`` falls, so that it lands near the next rising reference
-edge. Counted in ILFD edges that includes the ripple through the four flops, about 0.7 ns at typ,
-so ``fb`` must rise on the sixth ILFD edge after the release. Each flop clocks the next one from
-``q`` or from ``qb``, and ``fb`` is either output of the fourth flop. With every flop starting from
-``q`` high, ``fb`` taken from ``q`` of the fourth flop cannot rise before the ninth edge, so ``fb``
-is taken from ``qb`` there. The connections below give the sixth edge and leave the 3.2 GHz stage on
-its strong ``q`` output.
+edge. That time holds the controller's own delay, the ILFD edges that the chain counts and the
+ripple through the four flops. Each flop clocks the next one from ``q`` or from ``qb``, and ``fb`` is
+either output of the fourth flop. With every flop starting from ``q`` high, ``fb`` taken from ``q``
+of the fourth flop cannot rise before the ninth edge, so ``fb`` is taken from ``qb`` there. The
+connections below make ``fb`` rise on the fifth ILFD edge after the release. The second flop is
+clocked from ``div1b``, the first flop's ``qb``, so the 1.6 GHz stage runs on the weaker output.
 
 .. list-table:: Connections of the feedback flops in pll_core
    :header-rows: 1
@@ -118,20 +118,20 @@ its strong ``q`` output.
      - q
      - qb
      - level in reset
-   * - xdiv1
+   * - xdiv1 (in pll_osc)
      - iout
      - div_rst
      - div1
      - div1b
-     - div1 high
+     - div1b low
    * - xdiv2
-     - div1
+     - div1b
      - div_rst
+     - div2
      - div2b
-     - div2
-     - div2 low
+     - div2b low
    * - xdiv3
-     - div2
+     - div2b
      - div_rst
      - div3
      - div3b
@@ -155,8 +155,20 @@ its strong ``q`` output.
      - clk_logicb
      - never reset
 
-``fb_half`` therefore falls on the first ``fb`` edge. The loads stay as they are: ``div2`` and ``fb``
-move to the ``qb`` pins, which M10 and M11 size for them.
+The first ILFD edge raises ``div1b`` and ``div2b`` and drops ``div3``. The third raises ``div1b``
+again and drops ``div2b``. The fifth raises ``div1b``, ``div2b`` and ``div3``, and ``div3`` clocks
+the fourth flop, so ``fb`` rises. ``fb_half`` therefore falls on the first ``fb`` edge. The chain
+carries 3 fF on ``div1b``, ``div2b`` and ``div3`` and 8 fF on ``fb``, whose edge comes from the
+``qb`` inverter (M10 and M11).
+
+The loop bench's chain run (loop notes) holds this chain with the loop's wire loads, ``div_rst``
+released 0.3 ns after a falling reference edge and the first ILFD edge half a period later. The
+first ``fb`` edge came 2.927 ns after the falling reference edge at slow and 2.202 ns at fast, and
+the whole transistor loop gave 2.431 ns at typ (loop bench at commit 2d2923c, schematic). Against
+the rising reference edge 2.5 ns after the falling one, ``fb`` is 0.43 ns late at slow, 0.30 ns
+early at fast and 0.07 ns early at typ. Counting to the sixth edge put it 0.53 to 0.79 ns late at
+slow in a sweep of the first ILFD edge's phase (scratch runs of the chain deck, loop notes), so the
+chain counts to the fifth.
 
 The pump bench takes ``fb`` from ``qb`` of its tspc_div2 stage in the same way. The slower edge of
 ``qb`` moves the detector's zero, because the detector's ``fb`` input was sized for the edge of a
@@ -299,36 +311,15 @@ before the reset was added (4.13 GHz), and 28 % at slow. release_ns is half a 3.
 release always toggles the flop in the bench. The reset holds at every corner with the clock
 running, resting high and resting low.
 
-The start of the feedback chain was run in a scratch deck at typ, slow and fast: the chain of the
-table above with the loop's wire loads, ``iout`` from an inverter of the ILFD output stage's size at
-3.2 GHz, ``fb`` loaded by the detector, lock_det and the fb/2 flop, and ``div_rst`` from a 50 ps
-edge through 100 Ohm. The release was placed at two phases of ``iout``, and the first rising ``fb``
-edge came at the times below after ``div_rst`` fell. Between the two phases the first ILFD edge
-after the release came 86 to 255 ps after it. At slow the edge 93 ps after the release was too
+The sixth-edge chain of an earlier wiring (the second flop clocked from ``div1`` with ``div2`` on
+its ``qb``, and the third clocked from ``div2``) was run in a scratch deck at typ, slow and fast, with ``iout`` from an inverter of the ILFD output
+stage's size at 3.2 GHz, ``fb`` loaded by the detector, lock_det and the fb/2 flop, and ``div_rst``
+from a 50 ps edge through 100 Ohm. With the release 73 to 255 ps before an ``iout`` edge, its first
+``fb`` edge came 2.35 to 2.51 ns after ``div_rst`` fell at typ, 2.78 to 2.94 ns at slow and 2.15 to
+2.31 ns at fast (commit 44225c1 cell). At slow an ``iout`` edge 93 ps after the release was too
 early to toggle the first flop, which then took the next one, so the first ``fb`` edge can come
-anywhere within one ILFD period (312 ps) of the earliest time.
-
-.. list-table:: First rising fb edge after div_rst falls (scratch deck, commit 44225c1 cell)
-   :header-rows: 1
-
-   * - corner
-     - release 243 to 255 ps before an iout edge
-     - release 73 to 93 ps before an iout edge
-   * - typ
-     - 2.51 ns
-     - 2.35 ns
-   * - slow
-     - 2.78 ns
-     - 2.94 ns
-   * - fast
-     - 2.31 ns
-     - 2.15 ns
-
-Against the rising reference edge 2.5 ns after the falling one, ``fb`` therefore starts between
-0.15 ns early and 0.16 ns late at typ, 0.28 to 0.6 ns late at slow and 0.35 to 0.04 ns early at
-fast, before the controller's own delay from its clock edge to ``div_rst``, which makes it later.
-Taking ``div2`` from ``q`` instead moves ``fb`` to the eighth edge, 0.65 ns later at typ (scratch
-deck with the earlier M10 and M11 of 1.5 and 0.75 um).
+anywhere within one ILFD period (312 ps) of the earliest time. These times leave out the
+controller's delay from its clock edge to ``div_rst``, which the loop bench's chain run includes.
 
 The six dividers draw about 0.35 mA at typ, an estimate that scales the 3.2 GHz current with the
 clock of each stage (3.2, 1.6, 0.8 and 0.4 GHz, and two at 0.2 GHz). The dynamic nodes hold for
@@ -380,5 +371,5 @@ Not run
 -------
 
 Mismatch, an extracted view and duty cycles other than 50 % were not run. The feedback chain with
-the reset ran only in the scratch deck above. pll_core, the loop bench and the model bench still
-instantiate tspc_div2 without ``rst`` in this branch, so neither was run here.
+the reset runs in pll_core, in the loop bench's whole loop at typ and in its chain run at slow and
+fast.
