@@ -305,6 +305,14 @@ proc loop::in_range {frequency ratio} {
     }
 }
 
+# the reference that keeps the behavioural oscillator in lock at vref: the tuning curve's
+# frequency there over the ratio
+proc loop::curve_reference {levels frequencies vref ratio} {
+    set frequency [expr {[model::interpolate $levels $frequencies $vref] / $ratio}]
+    in_range $frequency $ratio
+    return $frequency
+}
+
 # ten cycles on transistors from lock: the slip count and the sign of the correction.
 # preset holds vctrl at vref, so the reference runs at the oscillator's own frequency
 # there, from the preset run, which also gives the fb phase on which the reference is placed
@@ -667,8 +675,7 @@ proc loop::main {} {
         set preset [model::part preset {preset_run $point}]
         set vref [dict get $preset vref]
         puts "preset_vref_v = [format %.4f $vref]"
-        set frequency [expr {[model::interpolate [dict get $point levels] [dict get $point frequencies] $vref] / $loop::ratio}]
-        in_range $frequency $loop::ratio
+        set frequency [curve_reference [dict get $point levels] [dict get $point frequencies] $vref $loop::ratio]
         puts "run: settling from the release of preset and div_rst, behavioural oscillator and dividers fitted at $corner, the reference at the tuning curve's frequency at vref over 32"
         puts "fref_mhz = [format %.3f [expr {$frequency / 1e6}]]"
         set run [model::part settling {settling $point $frequency}]

@@ -367,3 +367,55 @@ test first-after-none {no edge after the time, or a garbled edge, fails} -body {
     list [catch {loop::first_after {1e-9 2e-9} 2.5e-9 edges} message] [string match {no edges after 2.500 ns} $message] \
         [catch {loop::first_after {1e-9 w} 0 edges}]
 } -result {1 1 1}
+
+# vc_high and vc_low as flag_run makes them, on the union of their time points
+proc monitor_run {high_spans low_spans} {
+    lassign [flag_run $high_spans] high_times high edges
+    lassign [flag_run $low_spans] low_times low
+    set times [lsort -real -unique [concat $high_times $low_times]]
+    return [list $times [lmap t $times {loop::value_at $high_times $high $t}] \
+        [lmap t $times {loop::value_at $low_times $low $t}] $edges]
+}
+
+test either-high {cycles with vc_high or vc_low high count once each, whichever flag is first} -body {
+    # vc_high read at 110 and 120 ns, vc_low at 120, 130 and 140 ns
+    lassign [monitor_run {100.2e-9 120.2e-9} {110.2e-9 140.2e-9}] times high low edges
+    list [loop::either_high $times $high $low $edges 10 0.6] [loop::either_high $times $low $high $edges 10 0.6] \
+        [loop::flags_high $times $high $edges 10 0.6] [loop::flags_high $times $low $edges 10 0.6]
+} -result {4 4 2 3}
+
+test either-high-quiet {both flags low, or high only before the last ten cycles, read 0} -body {
+    lassign [monitor_run {} {}] times high low edges
+    set quiet [loop::either_high $times $high $low $edges 10 0.6]
+    lassign [monitor_run {10.2e-9 30.2e-9} {20.2e-9 50.2e-9}] times high low edges
+    list $quiet [loop::either_high $times $high $low $edges 10 0.6]
+} -result {0 0}
+
+test either-high-garbled {flags of unequal length, a non-number or too few logic edges fail} -body {
+    lassign [monitor_run {100.2e-9 120.2e-9} {110.2e-9 140.2e-9}] times high low edges
+    list [catch {loop::either_high $times $high [lrange $low 0 end-1] $edges 10 0.6} message] \
+        [string match {the two flags hold*} $message] \
+        [catch {loop::either_high $times $high [lreplace $low 2 2 v] $edges 10 0.6}] \
+        [catch {loop::either_high $times $high $low [lrange $edges 0 5] 10 0.6}]
+} -result {1 1 1 1}
+
+test in-range {a reference from 195 to 205 MHz passes, and one just outside fails with the vco frequency} -body {
+    list [catch {loop::in_range 195.0e6 32}] [catch {loop::in_range 205.0e6 32}] \
+        [catch {loop::in_range 194.9e6 32} message] $message [catch {loop::in_range 205.1e6 32}]
+} -result {0 0 1 {the oscillator at vref runs at 6.24 GHz, outside the reference range} 1}
+
+test curve-reference {the tuning curve at vref over 32, interpolated linearly} -body {
+    # 6.38 GHz at 0.60 V and 6.41 GHz at 0.65 V give 6.386 GHz at 0.61 V
+    set levels {0.55 0.60 0.65}
+    set frequencies {6.35e9 6.38e9 6.41e9}
+    list [format %.4f [expr {[loop::curve_reference $levels $frequencies 0.61 32] / 1e6}]] \
+        [format %.4f [expr {[loop::curve_reference $levels $frequencies 0.60 32] / 1e6}]]
+} -result {199.5625 199.3750}
+
+test curve-reference-garbled {a vref off the curve, a curve outside the reference range or a garbled curve fails} -body {
+    set levels {0.55 0.60 0.65}
+    list [catch {loop::curve_reference $levels {6.35e9 6.38e9 6.41e9} 0.70 32}] \
+        [catch {loop::curve_reference $levels {3.175e9 3.19e9 3.205e9} 0.60 32} message] \
+        [string match {*outside the reference range} $message] \
+        [catch {loop::curve_reference $levels {6.35e9 x 6.41e9} 0.60 32}]
+} -result {1 1 1 1}
