@@ -109,9 +109,24 @@ The loop bench
 
 The loop bench (``tclsh bench/run.tcl loop``) starts the loop the way the controller closes it after
 calibration: ``preset`` and ``div_rst`` fall together on one falling reference edge, and the loop
-settles from whatever phase and frequency error that leaves. At typ the whole transistor loop is
-run. At slow and fast two shorter runs stand in for it, because the whole loop's run alone costs
-30 CPU-minutes a corner (see CPU below).
+settles from the phase error that the release leaves. The reference runs at the VCO's own frequency
+at ``vref`` over 32, so the loop starts in frequency lock. The band search leaves a frequency
+residual at ``vref`` of up to half a band step, and the cold start settles that (model notes), so
+the transistor runs judge the phase step alone. At typ the whole transistor loop is run. At slow
+and fast two shorter runs stand in for it, because the whole loop's run alone costs 30 CPU-minutes
+a corner (see CPU below).
+
+Preset run
+~~~~~~~~~~
+
+Every corner first runs the whole transistor loop for 12 ns with ``preset`` held and ``div_rst``
+low, so the dividers run free. Over its last reference period it gives ``vref`` (``preset_vref_v``),
+the VCO's frequency at ``vref`` from the edges of its differential tank voltage, and the phase of the
+last ``fb`` edge. At typ the whole loop's reference runs at that frequency over 32 (``fref_mhz``).
+At slow and fast the settling run's reference is the operating band's measured tuning curve at
+``preset_vref_v`` over 32, because that curve is the settling run's VCO, and the ten-cycle run takes
+the VCO's measured frequency and the ``fb`` phase. A frequency outside 6.24 to 6.56 GHz stops the
+bench, since no reference of the specification could follow it.
 
 Block runs
 ~~~~~~~~~~
@@ -154,7 +169,7 @@ The deck is pll_core from spice/pll_core.spice with every leaf on transistors. `
 with a 50 ps edge, as from a logic driver. Both fall 0.3 ns after the falling reference edge at
 10 ns, when both tanks have started from their kicks. The 0.3 ns stands for the logic clock's own
 delay behind the falling edge and a standard-cell flop's clock-to-output delay. The run goes on for
-80 rising reference edges after the release, the first at 12.5 ns. The release falls on a falling
+80 rising reference edges after the release, the first half a reference period after 10 ns. The release falls on a falling
 reference edge whichever way ``clk_logic`` toggles there, because nothing in the analog loop depends
 on that parity.
 
@@ -169,13 +184,14 @@ of the settled value. ``slips`` counts feedback periods from the release that do
 least distance from a logic clock edge to either edge of fb/2, ``power_mw`` is the mean supply
 current times the supply, and ``lock_flags_tail`` is the number of the last ten logic cycles in
 which ``phase_err`` read high 0.1 ns before the rising ``clk_logic`` edge, where the controller samples
-it. ``vref_v`` and ``vctrl_release_v`` are the means of ``vref`` and ``vctrl`` over the reference
+it. ``monitor_flags_tail`` counts the last ten logic cycles in which ``vc_high`` or ``vc_low`` from
+vctrl_mon read high at the same sample point. Both must read 0 in lock. ``vref_v`` and ``vctrl_release_v`` are the means of ``vref`` and ``vctrl`` over the reference
 period before the release.
 
 Settling run at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector, pump, filter, bias_gen and lock_det run on transistors as pll_core joins them, with the
+The detector, pump, filter, bias_gen, lock_det and vctrl_mon run on transistors as pll_core joins them, with the
 same wire loads, the measured C3 on ``vctrl`` and one diode-connected NMOS on each bias line for the
 mirrors that it feeds. ``vref`` comes from bias_gen. The oscillator and the dividers up to the last
 flop are behavioural and fitted at the corner to the block runs:
@@ -200,7 +216,8 @@ two as loads, wired and loaded as in pll_core, with ``div_rst`` released as in t
 ``iout`` from a 3.2 GHz source through 100 Ohm whose first rising edge comes half an ILFD period
 after the release. It prints ``chain_div3_ns`` and ``chain_first_fb_ns``, the first rises of ``div3``
 and of ``fb`` from the falling reference edge of the release. The settling run itself then starts as
-the whole loop does (the same release, 80 cycles) and gives ``lock_cycles`` under the same rules. Its
+the whole loop does (the same release, 80 cycles, its reference at ``fref_mhz``) and gives
+``lock_cycles`` under the same rules. Its
 maximum step is 19.7 ps, as in the model bench's pump runs, because no node of the deck rings at the
 VCO's frequency.
 
@@ -216,11 +233,9 @@ by hundreds of picoseconds.
 Ten cycles on transistors at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor loop is started in lock. ``div_rst`` stays low, so the dividers run free, and a
-first run of 12 ns with ``preset`` held gives both the phase of ``fb`` and the VCO's frequency at
-``vref``. The reference then runs at that frequency over 32 (``ten_cycle_fref_mhz``), because
-``vref`` is bias_gen's and not the operating point's ``vctrl``, and a reference at 200 MHz would add
-the band residual's drift to the ten cycles. It is placed 50 ps ahead of the feedback edge, so that
+The whole transistor loop is started in lock. ``div_rst`` stays low, so the dividers run free, and
+the reference runs at the preset run's VCO frequency over 32 (``ten_cycle_fref_mhz``). It is placed
+50 ps ahead of the preset run's last feedback edge, so that
 ``fb`` is late by more than the static phase error of any corner, and ``preset`` falls one nanosecond
 before that edge. The run goes on for ten reference cycles after the release. It gives ``slips``,
 and ``correction_sign``, which is 1 when the correction has the right sign.
@@ -235,10 +250,11 @@ fails when neither move counts.
 Model on the same start
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench runs ``python3 -m model step plant.json --start-error S --cycles 80 --vctrl V --fref 200e6
---band B --code C`` with the transistor run's own start error and ``vctrl_release_v``. With
-``--fref`` the model's reference runs at 200 MHz rather than at the VCO's frequency at the start
-``vctrl``, so the model carries the same band residual as the transistor run. At typ the transistor
+The bench runs ``python3 -m model step plant.json --start-error S --cycles 80 --vctrl V --fref F
+--band B --code C`` with the transistor run's own start error, ``vctrl_release_v`` and
+``fref_mhz``, so the model starts from the same phase error on the same reference. At typ the
+whole loop's reference comes from the transistor VCO, so the model's VCO at that ``vctrl`` carries
+whatever small residual its tuning curve leaves against it. At typ the transistor
 run is the whole loop, and at slow and fast it is the settling run. ``model_error_pct`` is the
 largest gap over the 80 cycles between the two phase errors, each taken from its own settled value,
 as a share of the start error. When either run is unsettled the figure is not printed and the row
@@ -263,6 +279,13 @@ read at every corner.
    * - slips
      - whole loop (typ), ten cycles (slow, fast)
      - feedback periods that are not 32 VCO periods
+   * - preset_vref_v
+     - preset run
+     - ``vref`` over the last reference period with ``preset`` held
+   * - fref_mhz
+     - whole loop (typ), settling (slow, fast)
+     - reference frequency, the VCO's at ``vref`` over 32 (typ, measured on transistors; slow and
+       fast, from the tuning curve)
    * - settled_ps, start_error_ps, first_fb_ns
      - whole loop
      - settled phase error, error at the first cycle, first ``fb`` edge from the release's falling
@@ -270,15 +293,15 @@ read at every corner.
    * - vref_v, vctrl_release_v, vctrl_final_v
      - whole loop
      - ``vref`` and ``vctrl`` over the period before the release, mean ``vctrl`` over the last 20 cycles
-   * - power_mw, edge_gap_ns, lock_flags_tail
+   * - power_mw, edge_gap_ns, lock_flags_tail, monitor_flags_tail
      - whole loop
      - whole IP with its output buffer, least distance from a logic edge to an fb/2 edge, logic
-       cycles of the last ten with ``phase_err`` high
+       cycles of the last ten with ``phase_err`` high, and with ``vc_high`` or ``vc_low`` high
    * - chain_div3_ns, chain_first_fb_ns
      - chain run
      - first rises of ``div3`` and ``fb`` from the release's falling reference edge
    * - settling_settled_ps, settling_start_error_ps, settling_vref_v, settling_vctrl_release_v,
-       settling_lock_flags_tail, settling_vctrl_final_v
+       settling_lock_flags_tail, settling_monitor_flags_tail, settling_vctrl_final_v
      - settling
      - as for the whole loop
    * - oscillator_phase_error_ps, oscillator_drift_ps
