@@ -334,11 +334,13 @@ Simulation settings
 
 Every whole-loop run uses a 3.1 ps maximum step (50 steps a VCO period at 6.45 GHz) and the KLU
 solver. The divider chain of dynamic flops has no DC operating point on its own: ngspice's gmin and
-source stepping both failed on five tspc_div2 in a chain. A shunt of 1 GOhm on every node
-(``.option rshunt=1e9``) lets the operating point converge. It gives the 120 pF node of the filter
-a time constant of 0.12 s, which is negligible over a 0.4 us run. A 10 GOhm shunt served at typ but
-not at the slow corner. ngspice has no noise, so each tank starts from a 0.5 mA kick of 60 ps from
-a bench source. The settling and chain runs use the same shunt for their flops.
+source stepping both failed on five tspc_div2 in a chain. A shunt of 0.1 GOhm on every node
+(``.option rshunt=1e8``) lets the operating point converge. It gives the 120 pF node of the filter
+a time constant of 12 ms, which is negligible over a 0.4 us run, and draws 6 nA from a node at
+0.6 V, which the pump makes up with a phase offset well under 1 ps. A 10 GOhm shunt served at typ
+but not at slow, and 1 GOhm served at every corner until vctrl_mon joined pll_core (see Design
+failures). ngspice has no noise, so each tank starts from a 0.5 mA kick of 60 ps from a bench
+source. The settling and chain runs use the same shunt for their flops.
 
 CPU
 ~~~
@@ -349,13 +351,13 @@ nothing. Every MOSFET in the whole loop costs its run about 4.5 CPU-seconds, and
 of the leaves is a design constraint.
 
 The whole loop takes about 133,000 time steps (412 ns at 3.1 ps). Its deck held 285 MOSFETs before
-the reset and lock_det, and holds 335 now: bias_gen 30, pfd 72, cp 32, vco_core 23, ilfd_core 52,
-six tspc_div2 of 15, cml_buf 7 and lock_det 29. The start from the release needs no run with
-preset held before it, which saves the 12 ns run that found the feedback phase. The settling run's
-deck holds 211 (bias_gen, pfd, cp, lock_det, three tspc_div2 and three bias loads) at a 19.7 ps
-step, and its chain run 75 for 5 ns at 3.1 ps.
+the reset and lock_det, and holds 351 now: bias_gen 30, pfd 72, cp 32, vco_core 23, ilfd_core 52,
+six tspc_div2 of 15, cml_buf 7, lock_det 29 and vctrl_mon 16. The preset run, 12 ns of the same
+deck, gives each corner its reference. The settling run's deck holds 227 (bias_gen, pfd, cp,
+lock_det, vctrl_mon, three tspc_div2 and three bias loads) at a 19.7 ps step, and its chain run 75
+for 5 ns at 3.1 ps.
 
-.. list-table:: CPU seconds of each run (loop bench at commit 2d2923c, schematic)
+.. list-table:: CPU seconds of each run (loop bench, typ at commit 3bd8dc8, slow and fast at 530af44, schematic)
    :header-rows: 1
 
    * - run
@@ -363,56 +365,60 @@ step, and its chain run 75 for 5 ns at 3.1 ps.
      - slow
      - fast
    * - filter, band search, tuning curve, tank
-     - 30.8
-     - 32.7
-     - 21.6
+     - 28.9
+     - SLOW_CPU_A
+     - 31.3
    * - pump sweeps, pump currents, ripple
-     - 85.3
-     - 81.2
-     - 77.1
+     - 85.4
+     - SLOW_CPU_B
+     - 87.0
    * - ILFD trim and lock edges
-     - 72.3
-     - 101.5
-     - 94.3
+     - 95.2
+     - SLOW_CPU_C
+     - 104.4
    * - oscillator check
      - 
-     - 0.5
-     - 0.5
+     - SLOW_CPU_D
+     - 0.6
+   * - preset run
+     - 74.2
+     - SLOW_CPU_E
+     - 73.4
    * - whole loop
-     - 1838.0
+     - 2098.6
      - 
      - 
    * - chain and settling runs
      - 
-     - 195.7
-     - 189.9
-   * - ten cycles (with its preset run)
+     - SLOW_CPU_F
+     - 218.6
+   * - ten cycles
      - 
-     - 319.0
-     - 367.1
+     - SLOW_CPU_G
+     - 302.3
    * - model
-     - 2.5
-     - 1.4
-     - 2.6
+     - 2.2
+     - SLOW_CPU_H
+     - 2.3
    * - whole bench (cpu_seconds)
-     - 2028.9
-     - 732.0
-     - 753.1
+     - 2384.5
+     - SLOW_CPU_T
+     - 819.9
 
-The runs went two at a time beside other helpers' jobs on the machine. A first run at typ on the
-leaves of commit dc1fe68 (before the tspc cell's wider ``qb`` inverter and the latched lock_det) took
-1804.7 CPU-seconds for the whole loop and 2041.2 for the bench. Before this change the bench took
-1872 CPU-seconds at typ and the whole loop 1659 (CI run of commit 34ec737). At typ the bench now takes
-34 CPU-minutes, above the aim of 20, and the whole loop's run 31 of them; its 50 new MOSFETs account
-for about 225 CPU-seconds.
+The runs went two at a time beside other helpers' jobs on the machine. The whole loop at typ took
+2098.6 CPU-seconds against 1838.0 at commit 2d2923c. The 16 MOSFETs of vctrl_mon account for about
+70 of the 260 more, and the rest is not accounted for by these runs (the step count was not read).
+At typ the bench now takes 40 CPU-minutes, above the aim of 20, and the whole loop's run 35 of them.
 
 Results
 -------
 
-Every figure below is a schematic figure (ngspice on the leaves) from the loop bench at commit
-2d2923c, except the model's figures, which are model figures on the plant that the same run
-measured. The runs used the pump-code table of model/icp_table.txt (code 1 in every band) and the
-loop filter with C2 of 0.2 pF.
+Every figure below is a schematic figure (ngspice on the leaves) from the loop bench, except the
+model's figures, which are model figures on the plant that the same run measured. The typ run was
+made at commit 3bd8dc8 with the 1 GOhm shunt, and the slow and fast runs at commit 530af44 with the
+0.1 GOhm shunt (``signoff sim`` with one job). The runs used the pump-code table of
+model/icp_table.txt (code 1 in every band) and the loop filter with C2 of 0.2 pF. The block figures
+are those of the runs at commit 2d2923c.
 
 .. list-table:: Operating point by corner
    :header-rows: 1
@@ -450,55 +456,63 @@ loop filter with C2 of 0.2 pF.
      - -30.12
      - 1.12
 
-.. list-table:: Lock from the release by corner (typ: whole transistor loop; slow and fast: chain, settling and ten-cycle runs)
+.. list-table:: Lock from the release in frequency lock (typ: whole transistor loop; slow and fast: chain, settling and ten-cycle runs)
    :header-rows: 1
 
    * - figure
      - typ
      - slow
      - fast
+   * - preset_vref_v
+     - 0.5960
+     - 0.6070
+     - 0.5829
+   * - fref_mhz
+     - 199.494
+     - 199.877
+     - 199.343
    * - vref_v or settling_vref_v
      - 0.5960
-     - 0.6065
-     - 0.5816
+     - 0.6069
+     - 0.5827
    * - vctrl_release_v or settling_vctrl_release_v
      - 0.5970
-     - 0.6065
-     - 0.5816
+     - 0.6069
+     - 0.5826
    * - chain_div3_ns, chain_first_fb_ns
      - 
-     - 2.724, 2.927
+     - 2.724, 2.928
      - 2.096, 2.202
    * - first_fb_ns
      - 2.431
      - 
      - 
    * - start_error_ps or settling_start_error_ps
-     - -71.0
-     - 437.7
-     - -250.3
+     - -77.4
+     - 436.4
+     - -259.5
    * - lock_cycles
-     - 81 (whole loop)
-     - 29 (settling)
-     - 81 (settling)
+     - 9 (whole loop)
+     - 81 (settling, unsettled)
+     - 19 (settling)
    * - settled_ps or settling_settled_ps
+     - -10.19
      - unsettled
-     - -27.51
-     - unsettled
+     - 13.09
    * - vctrl_final_v or settling_vctrl_final_v
-     - 0.6244
-     - 0.6141
-     - 0.6220
-   * - lock_flags_tail or settling_lock_flags_tail
-     - 0
-     - 0
-     - 0
+     - 0.5962
+     - 0.6071
+     - 0.5831
+   * - lock_flags_tail, monitor_flags_tail (settling\_ at slow and fast)
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - slips
      - 0 (whole loop)
-     - 0 (ten cycles)
+     - SLOW_SLIPS (ten cycles)
      - 0 (ten cycles)
    * - power_mw, edge_gap_ns
-     - 12.685, 2.470
+     - 12.685, 2.425
      - 
      - 
    * - oscillator_phase_error_ps, oscillator_drift_ps
@@ -507,55 +521,57 @@ loop filter with C2 of 0.2 pF.
      - 0.0008, 702.0
    * - correction_sign
      - 
-     - 1
+     - SLOW_SIGN
      - 1
    * - ten_cycle_fref_mhz
      - 
-     - 199.843
-     - 199.327
+     - SLOW_TFREF
+     - 199.332
    * - ten_cycle_start_error_ps, ten_cycle_error_change_ps
      - 
-     - 48.4, -44.81
-     - 48.3, -28.60
+     - SLOW_TERR
+     - 48.3, -28.32
    * - ten_cycle_vctrl_change_mv
      - 
-     - 13.101
-     - 3.489
+     - SLOW_TVC
+     - 2.763
    * - ten_cycle_power_mw, ten_cycle_edge_gap_ns
      - 
-     - 10.556, 2.410
-     - 15.039, 2.472
+     - SLOW_TPOW
+     - 15.095, 2.472
    * - model_lock_cycles, model_settled_ps (model)
-     - 81
-     - 21, -25.52
-     - 81
+     - 10, -15.80
+     - SLOW_MODEL
+     - 20, 16.56
    * - model_error_pct, model_error_cycle (model against the run named)
-     - not printed, both unsettled
-     - 8.28, 22 (settling)
-     - not printed, both unsettled
+     - 10.53, 17 (whole loop)
+     - SLOW_MERR (settling)
+     - 4.54, 8 (settling)
 
-doc/plots/lock_transient.png, made by scripts/plot_lock.py from the run folder, shows the typ
-run. The release leaves ``fb`` 71 ps early, and the first cycles pull ``vctrl`` down to 0.589 V. The
-VCO starts 15.9 MHz slow at ``vref``, so the error then turns, reaches 84 ps near cycle 20 and decays
-only with the zero of R1 and C1: 41 ps at cycle 76, where the mean of the last 20 cycles still moves
-by more than 5 ps against the 20 before. ``vctrl`` has reached 0.624 V by 150 ns and holds it, while
-C1 is still charging. ``vctrl`` carries about 100 mV peak to peak at twice the VCO frequency, the
+At slow the settling run does not settle within the 80 cycles from its 436 ps start, and the rows
+lock_corners and model_agreement are missed there (see Design failures). Its error falls through
+zero at cycle 15, reaches -76 ps at cycle 26 and then alternates between -39.9 and -42.4 ps from
+cycle 60 on, from one cycle to the next.
+
+doc/plots/lock_transient.png, made by scripts/plot_lock.py from the typ run's folder, shows the
+whole loop at typ. The release leaves ``fb`` 77 ps early, and the loop pulls it in within 9 cycles
+with almost no overshoot. ``vctrl`` falls to 0.583 V near 35 ns while the pump takes
+the phase back, and returns to ``vref`` (0.596 V) by about 150 ns, because the reference sits at the
+VCO's frequency there. ``vctrl`` carries about 100 mV peak to peak at twice the VCO frequency, the
 common-mode swing of the tanks coupled through the varactors, so the plot shows 5 ns means. The
-model follows the transistor run within 14 ps over the 80 cycles (model_cycles.csv against
-loop_cycles.csv of the same run), and both are unsettled, so ``model_error_pct`` is not printed.
+transistor loop closes the phase faster than the model, whose error still reads -24.0 ps at cycle 17
+against -10.3 ps, and the model settles 5.6 ps further from zero.
 
-The residual at the release is the VCO's frequency at ``vref`` less 6.4 GHz. ``vref`` lies 27, 8 and
-38 mV below the operating point's ``vctrl`` at typ, slow and fast, which is 16, 4 and 22 MHz at the
-local gain. At slow the loop locks in 29 cycles from the release; at typ and fast the tail outlasts
-the 80-cycle run. ``lock_flags_tail`` is 0 at every corner, because the tail stays under lock_det's
-threshold.
+The first ``fb`` edge comes at the same time as in the runs at 200 MHz, since it depends on the
+release and the chain alone, but the reference edge that it is judged against moves with the
+period, so the start errors differ from those runs by 6 to 9 ps. ``lock_flags_tail`` and
+``monitor_flags_tail`` read 0 at every corner.
 
-The stepped model on the typ run's plant file shows how small the residual must be for the row's
-40 cycles (model, ``step`` at 200 MHz from ``vctrl`` starts of 0.597 to 0.635 V, start errors of
--71 and 250 ps). It locks within 40 cycles from both start errors only with ``vctrl`` between 0.613
-and 0.626 V at the release, that is within -10 and +3 mV of the operating point, or about -6 and
-+2 MHz at the VCO. The band search leaves a residual of up to half a band step at ``vref``, so a
-start from the release meets the row only when the band happens to sit close to 6.4 GHz at ``vref``.
+The fast corner was also run at commit 3bd8dc8 with the 1 GOhm shunt. Against the 0.1 GOhm run,
+``vref`` read 0.5818 V rather than 0.5829 V, the settling run's settled value 11.25 ps rather than
+13.09 ps and ``model_error_pct`` 4.26 rather than 4.54, with ``lock_cycles`` 19 in both. At typ the
+whole loop was not rerun with the 0.1 GOhm shunt, so its figures carry that difference of about
+1 mV in ``vref`` and 2 ps in the settled value.
 
 Earlier runs from a 250 ps start
 --------------------------------
@@ -646,15 +662,31 @@ slow tail of the step, not a detector difference: from a start of zero the settl
 Design failures
 ---------------
 
-- From the release the whole loop at typ reads unsettled (lock_cycles 81, loop bench at typ, commit dc1fe68, and again at 2d2923c). ``vref`` from
-  bias_gen is 0.596 V at typ where the operating band needs 0.6227 V for 6.4 GHz, so the VCO starts
-  15.9 MHz slow (tank edges over the 5 ns before the release, scratch reading of the same run). The
-  loop has to move C1 by 27 mV, and that tail decays with the zero of R1 and C1 (0.67 us, about 130
-  reference cycles). The error rose from 27 ps to 70 ps by cycle 12 and was still 22 ps at cycle 76.
-  The stepped model on the same start reads the same tail (model_lock_cycles 81, 122 cycles to lock
-  in a scratch 400-cycle model run on the CI plant of commit 34ec737). Nothing in the loop bench can
-  shorten it. The row lock_typical stays unmet from the release while the band residual at ``vref``
-  is a large part of a band step (see Results).
+- With the reference at 200 MHz the start from the release missed the rows lock_typical and
+  lock_corners: ``lock_cycles`` read 81 (unsettled) at typ and fast and 29 at slow (loop bench at
+  commit 2d2923c, whole loop at typ and settling runs at slow and fast). ``vref`` from bias_gen sits
+  27, 8 and 38 mV below the operating point's ``vctrl`` at typ, slow and fast, so the VCO started 16,
+  4 and 22 MHz off and the loop had to recharge C1 over the tail of R1 and C1 (0.67 us, about 130
+  reference cycles). At typ the error rose from -71 ps to 84 ps near cycle 20 and was still 41 ps at
+  cycle 76. That start is a frequency step, while the rows judge the phase step from a preset band.
+  The stepped model on the typ plant file locked within 40 cycles only with the VCO within about -6
+  and +2 MHz of the reference at the release (model, ``step`` at 200 MHz from ``vctrl`` starts of
+  0.597 to 0.635 V). In the controller's sequence the band search leaves that residual and the cold
+  start settles it (model notes). The reference now runs at the VCO's own frequency at ``vref`` over
+  32, so the transistor runs start in frequency lock with their own phase error from the release,
+  and the loop locks in 9 cycles at typ and 19 at fast. At slow it still misses (see the next item).
+- At slow the settling run in frequency lock reads unsettled (lock_cycles 81, loop bench at slow,
+  commit 530af44). The chain's first ``fb`` edge comes 0.43 ns after the rising reference edge, so
+  the start error is 436 ps. The loop overshoots to -76 ps at cycle 26, and the tail of R1 and C1
+  then decays slowly: the mean of the last 20 cycles (-41.0 ps) lies 5.2 ps from the mean of the 20
+  before, just outside the 5 ps rule. At 200 MHz the VCO's residual of 4 MHz happened to work
+  against that tail. Not fixed here. A first ``fb`` edge nearer the reference edge at slow (the
+  release delay, or the chain's count at that corner) would shrink the step.
+- With vctrl_mon in pll_core the whole loop's operating point at slow failed (``Transient op
+  failed, timestep too small``, every node diverging) in the preset run of the loop bench at commit
+  3bd8dc8, while typ and fast converged. A scratch copy of the same 20 ps deck without vctrl_mon
+  converged with the 1 GOhm shunt, and the full deck converged with a 0.1 GOhm shunt. The three
+  loop decks now carry ``rshunt=1e8`` (see Simulation settings).
 - The first wiring of the feedback flops assumed a reset to ``q`` low and counted to the eighth ILFD
   edge, clocking each flop from the ``qb`` before it. The cell resets to ``q`` high, so ``fb`` started
   high and the first rising edge came half a period late (a settling run on scratch versions of the
