@@ -100,7 +100,7 @@ three ILFD periods for the release delay and the ripple through the chain. The c
 bench (see below), with the first ILFD edge placed at seven phases over the ILFD period after the
 release, put the first ``fb`` edge from -0.13 to 0.13 ns about the next rising reference edge at typ,
 -0.30 to -0.03 ns at fast and 0.16 to 0.43 ns at slow (scratch runs at commit 2d2923c, schematic).
-Counting to the sixth edge, as the tspc notes propose, put it 0.53 to 0.79 ns late at slow in the
+Counting to the sixth edge, as an earlier wiring did (tspc notes), put it 0.53 to 0.79 ns late at slow in the
 same sweep, so pll_core counts to the fifth. It costs the fast 1.6 GHz stage its strong output, since
 ``div1b`` is the first flop's ``qb``.
 
@@ -366,23 +366,23 @@ for 5 ns at 3.1 ps.
      - fast
    * - filter, band search, tuning curve, tank
      - 28.9
-     - SLOW_CPU_A
+     - 31.3
      - 31.3
    * - pump sweeps, pump currents, ripple
      - 85.4
-     - SLOW_CPU_B
+     - 92.1
      - 87.0
    * - ILFD trim and lock edges
      - 95.2
-     - SLOW_CPU_C
+     - 99.7
      - 104.4
    * - oscillator check
      - 
-     - SLOW_CPU_D
+     - 0.4
      - 0.6
    * - preset run
      - 74.2
-     - SLOW_CPU_E
+     - 64.6
      - 73.4
    * - whole loop
      - 2098.6
@@ -390,19 +390,19 @@ for 5 ns at 3.1 ps.
      - 
    * - chain and settling runs
      - 
-     - SLOW_CPU_F
+     - 208.2
      - 218.6
    * - ten cycles
      - 
-     - SLOW_CPU_G
+     - 290.9
      - 302.3
    * - model
      - 2.2
-     - SLOW_CPU_H
+     - 2.2
      - 2.3
    * - whole bench (cpu_seconds)
      - 2384.5
-     - SLOW_CPU_T
+     - 789.4
      - 819.9
 
 The runs went two at a time beside other helpers' jobs on the machine. The whole loop at typ took
@@ -509,7 +509,7 @@ are those of the runs at commit 2d2923c.
      - 0, 0
    * - slips
      - 0 (whole loop)
-     - SLOW_SLIPS (ten cycles)
+     - 0 (ten cycles)
      - 0 (ten cycles)
    * - power_mw, edge_gap_ns
      - 12.685, 2.425
@@ -521,37 +521,38 @@ are those of the runs at commit 2d2923c.
      - 0.0008, 702.0
    * - correction_sign
      - 
-     - SLOW_SIGN
+     - 1
      - 1
    * - ten_cycle_fref_mhz
      - 
-     - SLOW_TFREF
+     - 199.849
      - 199.332
    * - ten_cycle_start_error_ps, ten_cycle_error_change_ps
      - 
-     - SLOW_TERR
+     - 48.5, -49.59
      - 48.3, -28.32
    * - ten_cycle_vctrl_change_mv
      - 
-     - SLOW_TVC
+     - 10.309
      - 2.763
    * - ten_cycle_power_mw, ten_cycle_edge_gap_ns
      - 
-     - SLOW_TPOW
+     - 10.586, 2.442
      - 15.095, 2.472
    * - model_lock_cycles, model_settled_ps (model)
      - 10, -15.80
-     - SLOW_MODEL
+     - 19, -44.10
      - 20, 16.56
    * - model_error_pct, model_error_cycle (model against the run named)
      - 10.53, 17 (whole loop)
-     - SLOW_MERR (settling)
+     - not printed, settling run unsettled
      - 4.54, 8 (settling)
 
 At slow the settling run does not settle within the 80 cycles from its 436 ps start, and the rows
 lock_corners and model_agreement are missed there (see Design failures). Its error falls through
 zero at cycle 15, reaches -76 ps at cycle 26 and then alternates between -39.9 and -42.4 ps from
-cycle 60 on, from one cycle to the next.
+cycle 60 on, from one cycle to the next. The model on the same start and reference locks in 19 cycles and settles
+at -44.10 ps, so it does not show the transistor run's slow tail.
 
 doc/plots/lock_transient.png, made by scripts/plot_lock.py from the typ run's folder, shows the
 whole loop at typ. The release leaves ``fb`` 77 ps early, and the loop pulls it in within 9 cycles
