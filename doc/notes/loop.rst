@@ -418,7 +418,7 @@ model's figures, which are model figures on the plant that the same run measured
 made at commit 3bd8dc8 with the 1 GOhm shunt, and the slow and fast runs at commit 530af44 with the
 0.1 GOhm shunt (``signoff sim`` with one job). The runs used the pump-code table of
 model/icp_table.txt (code 1 in every band) and the loop filter with C2 of 0.2 pF. The block figures
-are those of the runs at commit 2d2923c.
+are the same as in the runs at commit 2d2923c.
 
 .. list-table:: Operating point by corner
    :header-rows: 1
@@ -680,9 +680,9 @@ Design failures
   commit 530af44). The chain's first ``fb`` edge comes 0.43 ns after the rising reference edge, so
   the start error is 436 ps. The loop overshoots to -76 ps at cycle 26, and the tail of R1 and C1
   then decays slowly: the mean of the last 20 cycles (-41.0 ps) lies 5.2 ps from the mean of the 20
-  before, just outside the 5 ps rule. At 200 MHz the VCO's residual of 4 MHz happened to work
-  against that tail. Not fixed here. A first ``fb`` edge nearer the reference edge at slow (the
-  release delay, or the chain's count at that corner) would shrink the step.
+  before, just outside the 5 ps rule. At 200 MHz the same start locked in 29 cycles, with the VCO
+  4 MHz off at the release, and the runs here do not show why. Not fixed here. A first ``fb`` edge
+  nearer the reference edge at slow (the release delay, or the chain's count) could shrink the step.
 - With vctrl_mon in pll_core the whole loop's operating point at slow failed (``Transient op
   failed, timestep too small``, every node diverging) in the preset run of the loop bench at commit
   3bd8dc8, while typ and fast converged. A scratch copy of the same 20 ps deck without vctrl_mon
