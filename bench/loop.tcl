@@ -137,9 +137,10 @@ proc loop::pll_deck {band offset icp period ref_delay release divider_release st
     return "[hokan::head {* loop bench whole loop} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 vdd vdd 0 {vdd}
 * the divider chain of dynamic flops has no operating point without a small
-* conductance on every node; 0.1 GOhm leaves even the 120 pF node a 12 ms time constant.
-* 10 GOhm was too little at the slow corner, and 1 GOhm too once vctrl_mon joined pll_core
-.option rshunt=1e8 klu
+* conductance on every node. 10 MOhm leaves even the 120 pF node a 1.2 ms time constant and
+* draws 60 nA at 0.6 V, about 2 ps of phase offset at code 1. 10 and 1 GOhm were too little at
+* the slow corner once vctrl_mon joined pll_core, and 0.1 GOhm too once pfd's fb input widened
+.option rshunt=1e7 klu
 vref_src ref_src 0 pulse(0 {vdd} [format %.5e $ref_delay] 50p 50p [format %.5e [expr {$period / 2 - 50e-12}]] [format %.5e $period])
 rref ref_src ref 100
 [control_line preset $release]
@@ -395,8 +396,8 @@ proc loop::chain_deck {release stop} {
     set period [expr {2.0 / ($ratio * $fref)}]
     set first [expr {$release + $release_edge / 2 + $first_ilfd_edge * $period}]
     return "[hokan::head "* loop bench chain run at [hokan::corner]"]
-* a 0.1 GOhm shunt on every node gives the dynamic flops an operating point, as in the whole loop
-.option klu rshunt=1e8
+* a 10 MOhm shunt on every node gives the dynamic flops an operating point, as in the whole loop
+.option klu rshunt=1e7
 vdd vdd 0 {vdd}
 [control_line div_rst $release]
 vclock iout_src 0 pulse(0 {vdd} [format %.5e [expr {fmod($first - 25e-12, $period)}]] 50p 50p [format %.5e [expr {$period / 2 - 50e-12}]] [format %.5e $period])
@@ -444,8 +445,8 @@ proc loop::chain_times {release} {
 proc loop::stand_in_deck {point period ref_delay release first_rise stop} {
     variable stand_in_step
     return "[hokan::head "* loop bench settling run, behavioural oscillator and dividers at [hokan::corner]"]
-* a 0.1 GOhm shunt on every node gives the dynamic flops an operating point, as in the whole loop
-.option klu rshunt=1e8
+* a 10 MOhm shunt on every node gives the dynamic flops an operating point, as in the whole loop
+.option klu rshunt=1e7
 vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 [control_line preset $release]
