@@ -373,8 +373,8 @@ proc monitor_run {high_spans low_spans} {
     lassign [flag_run $high_spans] high_times high edges
     lassign [flag_run $low_spans] low_times low
     set times [lsort -real -unique [concat $high_times $low_times]]
-    return [list $times [lmap t $times {loop::value_at $high_times $high $t}] \
-        [lmap t $times {loop::value_at $low_times $low $t}] $edges]
+    return [list $times [lmap t $times {measure::value_at $high_times $high $t}] \
+        [lmap t $times {measure::value_at $low_times $low $t}] $edges]
 }
 
 test either-high {cycles with vc_high or vc_low high count once each, whichever flag is first} -body {
