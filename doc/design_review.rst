@@ -262,9 +262,10 @@ simulated the project's circuits.
        commit 44225c1, schematic). The chain from the release put the first fb edge within
        -0.30 to 0.43 ns of the next reference edge at typ, slow and fast (loop notes, scratch
        runs at commit 2d2923c, schematic). Logic bench and model cold start (rows logic_bench,
-       cold_start). The loop bench's start from the release is still being merged, and the
-       release's delay through the controller's flops is open (signoff/pending,
-       release_retiming).
+       cold_start). The loop bench starts the loop from the release, and locks in 9 cycles at typ
+       and 20 at fast, while at slow its settling run reads unsettled from a start error of 434
+       ps (scratch runs of commit 04c36ba, signoff/pending, lock_corners). The release's delay
+       through the controller's flops is open (signoff/pending, release_retiming).
    * - C2
      - vref has no driver in the plan, yet it must charge C1 through the pass gate and set the
        control voltage of the band search to within a few millivolts, since a band's reach
@@ -380,8 +381,8 @@ to the ILFD's layout and repairs, and stands in signoff/pending until then.
      - vref from bias_gen, preset on vcp and the C1 node, div_rst from the controller.
      - bias bench (rows vref_value, vref_resistance) and preset bench (rows preset_time,
        preset_time_cold, preset_time_hot), as C2 and B2, with the preset out of power-down open
-       (signoff/pending, preset_powerup). div_rst as C1, with the loop bench's start from the
-       release still being merged and the release's retiming open (signoff/pending,
+       (signoff/pending, preset_powerup). div_rst as C1, with the loop from the release unsettled
+       at slow (signoff/pending, lock_corners) and the release's retiming open (signoff/pending,
        release_retiming).
    * - F5
      - At slow the ILFD failed at offset code 16 alone, inside its plateau.
@@ -500,8 +501,10 @@ the project's answer.
    * - V4
      - A loop run started at 0.6 V with a band residual of 10 MHz is still 36 ps off at cycle 80.
      - major
-     - The loop bench presets vctrl and the C1 node to the operating point measured at that
-       corner (vctrl_preset_v), and the band residual belongs to the model's cold start.
+     - Preset now holds vctrl and the C1 node at bias_gen's vref, so the loop bench runs the
+       reference at the oscillator's frequency at vref over 32 in the operating band, which starts
+       the loop in frequency lock with its own phase error from the release. The band residual
+       belongs to the model's cold start.
      - loop bench (rows lock_typical, lock_corners); the band residual in the model bench's cold
        start (row cold_start, see DR8).
    * - V5
