@@ -334,11 +334,13 @@ Simulation settings
 
 Every whole-loop run uses a 3.1 ps maximum step (50 steps a VCO period at 6.45 GHz) and the KLU
 solver. The divider chain of dynamic flops has no DC operating point on its own: ngspice's gmin and
-source stepping both failed on five tspc_div2 in a chain. A shunt of 0.1 GOhm on every node
-(``.option rshunt=1e8``) lets the operating point converge. It gives the 120 pF node of the filter
-a time constant of 12 ms, which is negligible over a 0.4 us run, and draws 6 nA from a node at
-0.6 V, which the pump makes up with a phase offset well under 1 ps. A 10 GOhm shunt served at typ
-but not at slow, and 1 GOhm served at every corner until vctrl_mon joined pll_core (see Design
+source stepping both failed on five tspc_div2 in a chain. A shunt of 10 MOhm on every node
+(``.option rshunt=1e7``) lets the operating point converge. It gives the 120 pF node of the filter
+a time constant of 1.2 ms, which is negligible over a 0.4 us run, and draws 60 nA from a node at
+0.6 V, which the pump makes up with a phase offset of about 2 ps at code 1. A 10 GOhm shunt served
+at typ but not at slow, 1 GOhm served at every corner until vctrl_mon joined pll_core, and 0.1 GOhm
+until pfd's fb input was widened to 3 um, when the whole loop's operating point at slow failed
+again with the timestep too small (scratch run of commit 04c36ba; see Design
 failures). ngspice has no noise, so each tank starts from a 0.5 mA kick of 60 ps from a bench
 source. The settling and chain runs use the same shunt for their flops.
 
@@ -548,7 +550,10 @@ are the same as in the runs at commit 2d2923c.
      - not printed, settling run unsettled
      - 4.54, 8 (settling)
 
-At slow the settling run does not settle within the 80 cycles from its 436 ps start, and the rows
+A rerun at slow on commit 04c36ba, with pfd's 3 um fb input and the 10 MOhm shunt, started at
+434.5 ps, reached -51 ps at cycle 24 and read -13 and -19 ps as the means of its last two 20-cycle
+spans, 6 ps apart, so it is unsettled too (81). At fast the same commit locked in 20 cycles
+(scratch runs). At slow the settling run of commit 530af44 does not settle within the 80 cycles from its 436 ps start, and the rows
 lock_corners and model_agreement are missed there (see Design failures). Its error falls through
 zero at cycle 15, reaches -76 ps at cycle 26 and then alternates between -39.9 and -42.4 ps from
 cycle 60 on, from one cycle to the next. The model on the same start and reference locks in 19 cycles and settles
