@@ -40,17 +40,13 @@ integration kit are not built yet. signoff/pending lists them with every row tha
 ## Results
 
 Figures marked schematic are from ngspice on the transistor leaves, and figures marked model are
-from the phase-domain model fitted at that corner to the model bench's block runs. No figure is from
-an extracted layout yet. Every figure below is from `.ci/run` on a clean clone of commit 94c00b7
-("Bench library: one least-squares parabola ...", 2026-12-21), which ran every bench at typ (tt,
-1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN and took
-127.6 CPU-minutes (40 minutes on 8 cores). A second run on a clean clone of commit 61b2613, whose
-benches differ only in the ilfd bench's load on `outp`, gave the same figures in 171.2
-CPU-minutes (51 minutes), because this virtual machine ran about 1.6 times slower then (the same
-bias bench deck took 7.5 and 12.8 CPU-seconds). A third, of commit 34ec737, whose vco fault reruns
-one vco run instead of three, gave the same figures again in 158.5 CPU-minutes (47 minutes, bias
-deck 12.9 CPU-seconds). The total is therefore not held within 150 CPU-minutes on a slow day
-(signoff/pending, bench_cpu). Rows marked open are in signoff/pending.
+from the phase-domain model fitted at that corner to the model bench's block runs, or from the
+controller's RTL in Icarus around it. No figure is from an extracted layout yet. Every figure below
+is from `.ci/run` on a clean clone of commit 30fa99e ("Pending list: the loop at slow from the
+release reads unsettled ...", 2026-12-21), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
+1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN and took 164.4 CPU-minutes (50
+minutes on 8 cores), over the 150 that CI may use (signoff/pending, bench_cpu). Rows marked open are
+in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
@@ -59,34 +55,44 @@ deck 12.9 CPU-seconds). The total is therefore not held within 150 CPU-minutes o
 | band_reach | reach beyond half a step and a count | at least 0 MHz | 102.7 / 85.2 / 113.3 MHz | vco bench, schematic |
 | band_reach_cold, lo_swing_cold | reach and LO swing at ss, 1.14 V, -40 C | at least 0 MHz, 0.6 V pp | 95.3 MHz, 0.88 V (slow at -40 C) | vco bench, schematic |
 | cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 6.038-6.928 / 5.842-6.767 / 6.208-7.054 GHz | vco bench, schematic |
-| (no row) | local Kvco in a band, 0.3 to 0.9 V | 1.3 to 1 (plan) | 497-701 MHz/V, 1.22 / 418-667, 1.27 / 534-735, 1.23 | vco bench, schematic |
 | lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.990 / 0.661 / 1.104 V | vco bench, schematic |
 | lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.916-0.919 / 0.864-0.870 / 0.973-0.976 V | vco bench, schematic |
 | drift_reach | reach left after -40 to 125 C with the band held | at least 0 MHz | 65.1 / 52.4 / 69.7 MHz | drift bench, schematic |
 | bias_flat | bias current over -40 to 125 C | at most 3 % | 1.04 / 1.68 / 1.81 % | bias bench, schematic |
-| ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 4.5 / 2.75 and 3.0 (coil Q 10 and 12) / 5.0 % | ilfd bench, schematic |
+| vref_value, vref_resistance | vref from bias_gen, loaded with C1 | 0.55 to 0.65 V, at most 1 kOhm | 0.596, 407 / 0.607, 508 / 0.582, 323 V, Ohm | bias bench, schematic |
+| preset_time (and at the crossings) | preset's time constant toward vref, bias_gen running | at most 0.1 us | 47 / 67 / 33 ns; 54 ns cold, 43 ns hot | preset bench, schematic |
+| ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 2.75 and 3.0 % (slow, coil Q 10 and 12) | ilfd bench, schematic |
 | ilfd_tracking | least lock margin away from the trim point | at least 1 % | 4.0 / 2.0 / 4.5 % | ilfd bench, schematic |
-| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.90 / 1.38 / 2.44 mW | ilfd bench, schematic |
-| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 22.1 / 19.9 / 28.4 ps | pump bench, schematic, 10 seeds a corner |
-| pump_release | release disturbance | at most 50 ps | 7.4 / 7.9 / 8.4 ps | pump bench, schematic, 10 seeds a corner |
-| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 66.2 / 62.3 / 69.2 deg | model bench, model |
-| loop_bandwidth (stretch) | unity-gain frequency at 6.4 GHz and 0.6 V | about 4 MHz (plan) | 3.84 / 3.86 / 3.33 MHz | model bench, model |
-| ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -70.5 / -73.2 / -73.3 dBc | model bench, model |
-| lock_typical, lock_corners | cycles to settle within 25 ps | at most 40 | 15 / 15 / 17 | loop bench, schematic (slow and fast: settling run) |
+| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.91 / 1.38 / 2.44 mW | ilfd bench, schematic |
+| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 25.5 / 26.5 / 32.1 ps | pump bench, schematic, 10 seeds a corner |
+| pump_release | release disturbance | at most 50 ps | 6.2 / 4.3 / 7.9 ps | pump bench, schematic, 10 seeds a corner |
+| lock_det_lead, lock_det_lag | smallest flagged fb lead and lag | 50 to 500 ps | 225, 272 / 234, 291 / 206, 244 ps | lock_det bench, schematic |
+| monitor_window, monitor_rail_high, monitor_rail_low | vctrl_mon's window outside 0.3 to 0.9 V, the pump's rails outside the window | at least 0 mV | 69, 185, 230 / 65, 175, 220 / 58, 195, 242 mV | vctrl_mon bench, schematic |
+| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 66.1 / 62.3 / 68.4 deg | model bench, model |
+| loop_bandwidth (stretch) | unity-gain frequency at 6.4 GHz and 0.6 V | about 4 MHz (plan) | 3.85 / 3.83 / 3.54 MHz | model bench, model |
+| ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -70.2 / -73.3 / -73.4 dBc | model bench, model |
+| cold_start | power-up to lock at 195, 200 and 205 MHz, the worst | at most 25 us | 22.2 / 21.1 / 21.7 us | model bench, controller RTL against the model |
+| logic_bench, logic_reset | failed cases of 102 (one listed miss), unknown outputs after reset | 0 | 0, 0 | logic bench, controller RTL against the model |
+| lock_typical, lock_corners (open) | cycles to settle within 25 ps, from the release | at most 40 | 12 / 81 (unsettled) / 20 | loop bench, schematic (slow and fast: settling run) |
 | count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench, schematic (slow and fast: ten cycles) |
 | correction_corners | correction of the right sign | 1 | - / 1 / 1 | loop bench, schematic (ten cycles) |
-| model_agreement | largest gap of model and transistors on the step | at most 20 % | 7.1 / 8.4 / 7.7 % | loop bench, model against schematic |
-| power | whole IP in lock, buffer included | at most 36 mW | 12.6 mW at typ | loop bench, schematic |
-| jitter, cold_start (open) | | | not built yet | model |
+| model_agreement (open) | largest gap of model and transistors from the release | at most 20 % | 33.5 / none / 6.8 % | loop bench, model against schematic |
+| lock_flag_tail, monitor_flag_tail | lock_det's and vctrl_mon's flags over the last ten logic cycles | 0 | 0, 0 at typ | loop bench, schematic |
+| power | whole IP in lock, buffer included | at most 36 mW | 13.1 mW at typ | loop bench, schematic |
+| jitter (open) | | | not built yet | model |
 
-The pump code is 1 in every band (model/icp_table.txt). The loop settles at -6.8 ps at typ
-(whole loop) and at -20.3 and -1.9 ps at slow and fast (settling runs), within 10 ps of the pump
-bench at the same control voltage (pump notes). In the first CI run the loop bench took 1704, 478
-and 493 CPU-seconds at typ, slow and fast, the ilfd bench 1672 in its five runs, the pump bench 735
-in its thirty, the model bench 616, the vco bench 464, the drift bench 229 and the bias bench 22;
-in the second the same benches took 2086, 706 and 730, 2423, 1121, 869, 653, 388 and 38.
-doc/plots/lock_transient.png is the typ run of the loop bench with the model beside it, and
-doc/plots/tuning_curves.png the run of `make tuning-typ` on the same commit.
+The pump code is 1 in every band (model/icp_table.txt). The loop starts from the release of preset
+and div_rst at a falling reference edge, with the reference at the oscillator's frequency at vref
+over 32 (199.57 MHz at typ), so it starts in frequency lock with its own phase error: -82 ps at typ,
+434 ps at slow and -269 ps at fast. At typ it settles at +15.1 ps within 12 cycles. At slow the
+settling run's tail leaves its last two 20-cycle means 6 ps apart, against the 5 ps rule, so the run
+reads unsettled, and the model agreement is not printed there. At typ the model settles at -12.4 ps,
+so the two differ by 27.5 ps at the first cycle, 33.5 % of the small start. The loop bench took
+1847, 636 and 647 CPU-seconds at typ, slow and fast, the ilfd bench 2284 in its five runs, the pump
+bench about 1060 in its thirty, the model bench 868, the vco bench 590, the drift bench 340, the
+logic bench 180, the lock_det bench 162 and the bias bench 39. doc/plots/lock_transient.png is a
+typ run of the loop bench with the model beside it (loop notes), and doc/plots/tuning_curves.png the
+run of `make tuning-typ` of an earlier commit whose vco bench gave the same figures.
 
 ## Running it
 
