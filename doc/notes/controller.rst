@@ -464,7 +464,7 @@ The logic bench (``bench/logic.tcl``, cocotb 2.1.0 on Icarus) closes this RTL ar
 cycle plant. In a scratch run at typ of ``signoff sim signoff/hokan_lo.toml logic`` on this branch it
 ran 102 cases with no failure and one listed miss (R2-1 with the band 1 MHz short, in
 ``tests/misses.txt``), ``reset_unknowns = 0``, in 182.3 CPU-seconds. The figures below are model
-figures from that run. Cases named V7 come from the round 7 review of the changed plan, and those
+figures from that run. Cases named V7 come from the design review's findings on the controller's changes to the plan, and those
 named DR and R from the design review.
 
 .. list-table::

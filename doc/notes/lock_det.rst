@@ -143,6 +143,10 @@ and a side that is never flagged up to 600 ps fails the run. The maximum time st
 Results
 -------
 
+After pfd's fb input NMOS was widened to 3 um, the clean-clone CI run of commit 30fa99e read
+225.0 and 271.9 ps at typ, 234.4 and 290.6 ps at slow and 206.2 and 243.8 ps at fast (lead and lag,
+schematic). The table below is of the earlier cell.
+
 .. list-table:: lock_det bench (schematic, signoff sim at commit 44225c1)
    :header-rows: 1
 
