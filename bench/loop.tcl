@@ -8,6 +8,9 @@ namespace eval loop {
     variable ratio 32
     variable target 6.4e9
     variable cycles 80
+    # the whole loop stops here when it has settled, and runs on to cycles when not
+    variable first_cycles 60
+    variable vectors {v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(phase_err) v(vc_high) v(vc_low) v(xpll.vctrl) v(xpll.vref) i(vdd)}
     # preset and div_rst fall at this falling reference edge, once both tanks have started
     variable settle 10e-9
     # the controller's clock, ref/2 from the falling edge, and a standard-cell flop's
@@ -28,6 +31,7 @@ namespace eval loop {
     # settling run: the leaves of the detector, pump, filter and bias, with the
     # oscillator and dividers behavioural up to the last flop of the chain
     variable stand_in_step 19.7e-12
+    variable stand_in_vectors {v(ref) v(fb) v(vctrl) v(vref) v(clk_logic) v(phase_err) v(vc_high) v(vc_low) v(vco_phase) v(ilfd_phase)}
     variable clock_edge 50e-12
     variable clock_ohm 100
     variable check_limit 0.5e-12
@@ -134,6 +138,20 @@ r$name ${name}_src $name $release_ohm"
 # preset falls at release and div_rst at divider_release (never: it stays low)
 proc loop::pll_deck {band offset icp period ref_delay release divider_release stop} {
     variable step
+    variable vectors
+    return "[pll_circuit $band $offset $icp $period $ref_delay $release $divider_release]
+.tran 1p [format %.5e $stop] 0 $step
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat [join $vectors]
+.endc
+.end"
+}
+
+proc loop::pll_circuit {band offset icp period ref_delay release divider_release} {
     return "[hokan::head {* loop bench whole loop} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 vdd vdd 0 {vdd}
 * the divider chain of dynamic flops has no operating point without a small
@@ -151,16 +169,7 @@ rref ref_src ref 100
 [bits $icp 3 icp]
 xpll vdd 0 ref pd_n0 preset div_rst band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0 icp2 icp1 icp0
 + lo_p lo_n clk_logic fb_half phase_err vc_high vc_low pll_core
-[kick {xpll.tankp xpll.itankp}]
-.tran 1p [format %.5e $stop] 0 $step
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.dat v(ref) v(xpll.fb) v(xpll.tankp) v(xpll.tankn) v(clk_logic) v(fb_half) v(phase_err) v(vc_high) v(vc_low) v(xpll.vctrl) v(xpll.vref) i(vdd)
-.endc
-.end"
+[kick {xpll.tankp xpll.itankp}]"
 }
 
 proc loop::edges {data name {start 0.0}} {
@@ -244,16 +253,53 @@ proc loop::before_release {data name release} {
 
 # the whole loop from the release of preset and div_rst on one falling reference edge,
 # with the reference at frequency; returns the phase errors and vctrl at the release
-proc loop::whole_loop {point frequency} {
+# a run from the release in an ngspice session: first_cycles reference cycles, and on to
+# cycles when those have not settled; the data, with the count of cycles in the key cycles
+proc loop::stepped_run {name deck vectors fb_name step period release} {
     variable cycles
+    variable first_cycles
     variable settle
     variable release_delay
+    set first_stop [lindex [release_plan $settle $period $release_delay $first_cycles] 2]
+    set stop [lindex [release_plan $settle $period $release_delay $cycles] 2]
+    set horizon [expr {$stop + $period}]
+    model::session_open $name $deck
+    set status [catch {
+        model::session_command $name "save [join $vectors]"
+        model::session_run $name $first_stop $step $horizon
+        set data [model::session_window $name 0 $vectors]
+        set errors [lindex [errors_from $data v(ref) $fb_name $release $first_cycles] 0]
+        set count [run_length $errors $first_cycles $cycles]
+        if {$count > $first_cycles} {
+            model::session_run $name $stop $step $horizon
+            set data [model::session_window $name 0 $vectors]
+        }
+    } message options]
+    model::session_close $name
+    if {$status} {
+        return -options $options $message
+    }
+    set fh [open [file join [hokan::workdir] $name.log]]
+    set log [read $fh]
+    close $fh
+    if {[regexp -line {^.*IC on non-existent node.*$} $log line]} {
+        error "ngspice $name: [string trim $line]"
+    }
+    puts "${name}_cycles = $count"
+    return [list $data $count]
+}
+
+proc loop::whole_loop {point frequency} {
+    variable settle
+    variable release_delay
+    variable step
+    variable vectors
     set period [expr {1.0 / $frequency}]
-    lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
-    hokan::run loop [pll_deck [dict get $point band] [dict get $point offset] [dict get $point code] \
-        $period $ref_delay $release $release $stop]
-    set data [hokan::columns [file join [hokan::workdir] loop.dat]]
-    lassign [errors_from $data v(ref) v(xpll.fb) $release $cycles] errors refs fb
+    lassign [release_plan $settle $period $release_delay 1] ref_delay release
+    lassign [stepped_run loop "[pll_circuit [dict get $point band] [dict get $point offset] [dict get $point code] \
+        $period $ref_delay $release $release]
+.end" $vectors v(xpll.fb) $step $period $release] data count
+    lassign [errors_from $data v(ref) v(xpll.fb) $release $count] errors refs fb
     write_cycles [file join [hokan::workdir] loop_cycles.csv] $refs $errors
     set time [dict get $data time]
     set tail_from [expr {[lindex $time end] - 20 * $period}]
@@ -442,8 +488,7 @@ proc loop::chain_times {release} {
 # the detector, pump, filter, bias and lock detector as pll_core joins them, the
 # measured C3 at vctrl, and fb from the last tspc_div2 of the chain clocked by the
 # behavioural dividers from first_rise; preset and div_rst fall together at release
-proc loop::stand_in_deck {point period ref_delay release first_rise stop} {
-    variable stand_in_step
+proc loop::stand_in_deck {point period ref_delay release first_rise} {
     return "[hokan::head "* loop bench settling run, behavioural oscillator and dividers at [hokan::corner]"]
 * a 10 MOhm shunt on every node gives the dynamic flops an operating point, as in the whole loop
 .option klu rshunt=1e7
@@ -496,13 +541,6 @@ cw_mon_zero zero 0 3f
 cw_vc_high vc_high 0 12f
 cw_vc_low vc_low 0 12f
 .ic v(vco_phase)=0 v(ilfd_phase)=0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p [format %.5e $stop] 0 $stand_in_step
-wrdata stand_in.dat v(ref) v(fb) v(vctrl) v(vref) v(clk_logic) v(phase_err) v(vc_high) v(vc_low) v(vco_phase) v(ilfd_phase)
-.endc
 .end"
 }
 
@@ -555,15 +593,16 @@ wrdata check.dat v(clock_source)
 proc loop::settling {point frequency} {
     variable settle
     variable release_delay
-    variable cycles
+    variable stand_in_step
+    variable stand_in_vectors
     set period [expr {1.0 / $frequency}]
-    lassign [release_plan $settle $period $release_delay $cycles] ref_delay release stop
+    lassign [release_plan $settle $period $release_delay 1] ref_delay release
     lassign [chain_times $release] first_rise first_fb
     puts "chain_div3_ns = [format %.3f [expr {($first_rise - $settle) * 1e9}]]"
     puts "chain_first_fb_ns = [format %.3f [expr {($first_fb - $settle) * 1e9}]]"
-    model::run_checked stand_in [stand_in_deck $point $period $ref_delay $release $first_rise $stop]
-    set data [hokan::columns [file join [hokan::workdir] stand_in.dat]]
-    lassign [errors_from $data v(ref) v(fb) $release $cycles] errors refs
+    lassign [stepped_run stand_in [stand_in_deck $point $period $ref_delay $release $first_rise] \
+        $stand_in_vectors v(fb) $stand_in_step $period $release] data count
+    lassign [errors_from $data v(ref) v(fb) $release $count] errors refs
     write_cycles [file join [hokan::workdir] settling_cycles.csv] $refs $errors
     set time [dict get $data time]
     set tail_from [expr {[lindex $time end] - 20 * $period}]
@@ -591,8 +630,7 @@ proc loop::settling {point frequency} {
 
 # the model's stepped loop from the transistor run's start (phase error and vctrl at the
 # release, with the transistor run's reference); returns its phase errors
-proc loop::model_run {point start vctrl fref} {
-    variable cycles
+proc loop::model_run {point start vctrl fref cycles} {
     set out [file join [hokan::workdir] model_cycles.csv]
     set messages [file join [hokan::workdir] model_step.err]
     file delete -force $out
@@ -624,10 +662,11 @@ proc loop::model_run {point start vctrl fref} {
 proc loop::compare {point run frequency} {
     lassign $run errors vctrl
     set start [lindex $errors 0]
-    set model [model::part model {model_run $point $start $vctrl $frequency}]
+    set count [llength $errors]
+    set model [model::part model {model_run $point $start $vctrl $frequency $count}]
     foreach {name run} [list transistor $errors model $model] {
         if {[settled_value $run] eq ""} {
-            puts "not compared: the $name run did not settle within $loop::cycles cycles"
+            puts "not compared: the $name run did not settle within $count cycles"
             return
         }
     }

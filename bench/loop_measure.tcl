@@ -54,6 +54,22 @@ proc loop::settled_value {errors {span 20} {agree 5e-12}} {
     return $last
 }
 
+# cycles the whole loop needs: first when the errors of its first cycles have settled,
+# full when they have not
+proc loop::run_length {errors first full} {
+    numbers "run lengths" [list $first $full]
+    if {$first >= $full} {
+        error "a first length of $first is not shorter than the full $full"
+    }
+    if {[llength $errors] != $first} {
+        error "the first part holds [llength $errors] cycles, not $first"
+    }
+    if {[settled_value $errors] eq ""} {
+        return $full
+    }
+    return $first
+}
+
 # the first cycle after which the error stays within the band of the settled
 # value; an unsettled run reads one more than its length
 proc loop::lock_cycles {errors {band 25e-12}} {

@@ -62,6 +62,27 @@ test lock-ringing {a ringing response counts its last excursion} -body {
     loop::lock_cycles $list
 } -result 14
 
+test run-length-settled {a 4-cycle tail has settled in 60 cycles, so the run stops there} -body {
+    loop::run_length [decay 250e-12 4 60] 60 80
+} -result 60
+
+test run-length-tail {a 33-cycle tail has not settled in 60 cycles, so the run goes on to 80} -body {
+    loop::run_length [decay 250e-12 33 60] 60 80
+} -result 80
+
+test run-length-offset-step {a step of 6 ps between the two halves is unsettled} -body {
+    set list [concat [lrepeat 40 10e-12] [lrepeat 20 16e-12]]
+    loop::run_length $list 60 80
+} -result 80
+
+test run-length-wrong-count {a first part of the wrong length fails} -body {
+    loop::run_length [decay 250e-12 4 59] 60 80
+} -returnCodes error -match glob -result {*59 cycles, not 60*}
+
+test run-length-order {a first length not under the full one fails} -body {
+    loop::run_length [decay 250e-12 4 80] 80 60
+} -returnCodes error -match glob -result {*not shorter*}
+
 test lock-short {a run under 40 cycles can't be judged} -body {
     loop::lock_cycles [decay 250e-12 4 30]
 } -returnCodes error -match glob -result {*too short*}
