@@ -169,7 +169,12 @@ The deck is pll_core from spice/pll_core.spice with every leaf on transistors. `
 with a 50 ps edge, as from a logic driver. Both fall 0.3 ns after the falling reference edge at
 10 ns, when both tanks have started from their kicks. The 0.3 ns stands for the logic clock's own
 delay behind the falling edge and a standard-cell flop's clock-to-output delay. The run goes on for
-80 rising reference edges after the release, the first half a reference period after 10 ns. The release falls on a falling
+60 rising reference edges after the release, the first half a reference period after 10 ns, and
+stops there when those 60 cycles have settled by the rule below. Otherwise the same ngspice session
+resumes to 80 cycles and every figure is taken over the 80. A tail that has settled within 60 cycles
+has also settled within 80, and the settled value then comes from cycles 40 to 59 instead of 60 to
+79. A lock later than about 20 cycles leaves the first 60 unsettled, so such a run always goes on to
+80. ``whole_loop_cycles`` (``stand_in_cycles`` for the settling run) prints the length used. The release falls on a falling
 reference edge whichever way ``clk_logic`` toggles there, because nothing in the analog loop depends
 on that parity.
 
@@ -216,8 +221,8 @@ two as loads, wired and loaded as in pll_core, with ``div_rst`` released as in t
 ``iout`` from a 3.2 GHz source through 100 Ohm whose first rising edge comes half an ILFD period
 after the release. It prints ``chain_div3_ns`` and ``chain_first_fb_ns``, the first rises of ``div3``
 and of ``fb`` from the falling reference edge of the release. The settling run itself then starts as
-the whole loop does (the same release, 80 cycles, its reference at ``fref_mhz``) and gives
-``lock_cycles`` under the same rules. Its
+the whole loop does (the same release, 60 cycles or on to 80, its reference at ``fref_mhz``) and
+gives ``lock_cycles`` under the same rules. Its
 maximum step is 19.7 ps, as in the model bench's pump runs, because no node of the deck rings at the
 VCO's frequency.
 
@@ -250,13 +255,14 @@ fails when neither move counts.
 Model on the same start
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench runs ``python3 -m model step plant.json --start-error S --cycles 80 --vctrl V --fref F
+The bench runs ``python3 -m model step plant.json --start-error S --cycles N --vctrl V --fref F
 --band B --code C`` with the transistor run's own start error, ``vctrl_release_v`` and
-``fref_mhz``, so the model starts from the same phase error on the same reference. At typ the
+``fref_mhz``, so the model starts from the same phase error on the same reference, for the N
+cycles that the transistor run used. At typ the
 whole loop's reference comes from the transistor VCO, so the model's VCO at that ``vctrl`` carries
 whatever small residual its tuning curve leaves against it. At typ the transistor
 run is the whole loop, and at slow and fast it is the settling run. ``model_error_pct`` is the
-largest gap over the 80 cycles between the two phase errors, each taken from its own settled value,
+largest gap over the N cycles between the two phase errors, each taken from its own settled value,
 as a share of the start error. When either run is unsettled the figure is not printed and the row
 reads as not measured.
 
@@ -411,6 +417,13 @@ The runs went two at a time beside other helpers' jobs on the machine. The whole
 2098.6 CPU-seconds against 1838.0 at commit 2d2923c. The 16 MOSFETs of vctrl_mon account for about
 70 of the 260 more, and the rest is not accounted for by these runs (the step count was not read).
 At typ the bench now takes 40 CPU-minutes, above the aim of 20, and the whole loop's run 35 of them.
+
+With the run length rule (scratch runs of commit 4d3beb7, side by side with other jobs) the whole
+loop at typ settled in its first 60 cycles and took 1282.9 CPU-seconds, against 1620.5 for 80 cycles
+in the CI run of commit 30fa99e. It read lock_cycles 11, settled_ps 13.25 and model_error_pct 32.92,
+against 12, 15.08 and 33.5 over 80 cycles. At slow the settling run did not settle in 60 cycles,
+went on to 80 and gave the same figures as before (lock_cycles 81, start error 434.5 ps) in 176.6
+CPU-seconds. The whole bench took 1529.5 CPU-seconds at typ and 680.6 at slow.
 
 Results
 -------
