@@ -310,24 +310,29 @@ proc model::measure_filter {} {
 # piecewise-linear code inputs from a list of (time, code) changes, each bit through
 # 1 kOhm as from a logic driver
 proc model::code_sources {prefix width changes} {
-    variable code_edge
     set text ""
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        set start [lindex $changes 1]
-        set points [list 0 [expr {($start >> $bit) & 1 ? "{vdd}" : 0}]]
-        set level [expr {($start >> $bit) & 1}]
-        foreach {time code} [lrange $changes 2 end] {
-            set next [expr {($code >> $bit) & 1}]
-            if {$next != $level} {
-                lappend points [format %.5e $time] [expr {$level ? "{vdd}" : 0}]
-                lappend points [format %.5e [expr {$time + $code_edge}]] [expr {$next ? "{vdd}" : 0}]
-                set level $next
-            }
-        }
-        append text "v$prefix$bit ${prefix}${bit}_drive 0 pwl([join $points])\n"
+        append text "v$prefix$bit ${prefix}${bit}_drive 0 pwl([join [code_points $changes $bit {{vdd}}]])\n"
         append text "r$prefix$bit ${prefix}${bit}_drive $prefix$bit 1k\n"
     }
     return $text
+}
+
+# pwl points of one bit of a list of (time, code) changes, high at high
+proc model::code_points {changes bit high} {
+    variable code_edge
+    set start [lindex $changes 1]
+    set level [expr {($start >> $bit) & 1}]
+    set points [list 0 [expr {$level ? $high : 0}]]
+    foreach {time code} [lrange $changes 2 end] {
+        set next [expr {($code >> $bit) & 1}]
+        if {$next != $level} {
+            lappend points [format %.5e $time] [expr {$level ? $high : 0}]
+            lappend points [format %.5e [expr {$time + $code_edge}]] [expr {$next ? $high : 0}]
+            set level $next
+        }
+    }
+    return $points
 }
 
 # pll_osc with vctrl behind the loop filter, whose vcp follows the bench source, and the
@@ -367,6 +372,7 @@ proc model::oscillator_deck {title band_changes vcp_source stop step data} {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)
 tran 1p [format %.5e $stop] 0 [format %.4e $step]
 wrdata $data v(tankp) v(tankn) v(vctrl) v(vcp) v(iout)
 .endc
@@ -466,11 +472,21 @@ proc model::window_figures {data windows {r3 ""}} {
 # ilfd slips over [from, to]: the vco's rising edges less twice the ilfd's, beyond one
 # edge of alignment at each end
 proc model::ilfd_slips {data from to} {
+    return [slips_between [slip_edges $data] $from $to]
+}
+
+# rising edges of tankp - tankn and of iout, for slips_between
+proc model::slip_edges {data} {
     set times [dict get $data time]
     set difference [lmap p [dict get $data v(tankp)] n [dict get $data v(tankn)] {expr {$p - $n}}]
-    set vco [llength [inside [measure::crossings $times $difference 0 rise] $from $to]]
     set half [expr {[hokan::need_env SIGNOFF_VDD] / 2.0}]
-    set ilfd [llength [inside [measure::crossings $times [dict get $data v(iout)] $half rise] $from $to]]
+    return [list [measure::crossings $times $difference 0 rise] [measure::crossings $times [dict get $data v(iout)] $half rise]]
+}
+
+proc model::slips_between {edges from to} {
+    lassign $edges vco ilfd
+    set vco [llength [inside $vco $from $to]]
+    set ilfd [llength [inside $ilfd $from $to]]
     return [expr {max(0, abs($vco - 2 * $ilfd) - 2)}]
 }
 
@@ -879,9 +895,10 @@ proc model::tuning_curves {bands r3} {
     set records [period_records $columns $r3]
 
     set legs [dict create]
+    set edges [slip_edges $columns]
     foreach leg [dict get $plan legs] {
         lassign $leg band from to
-        set slips [ilfd_slips $columns $from $to]
+        set slips [slips_between $edges $from $to]
         if {$slips > 0} {
             error "the ilfd slipped $slips cycles against the vco in band $band, so the vco was not loaded as in lock"
         }
@@ -1386,9 +1403,11 @@ proc model::pump_sweeps {code c3} {
 # frequency_changes are lists of (time, value), the latter's phase laid out up to stop
 proc model::ilfd_circuit {title band vctrl source code_changes frequency_changes stop} {
     variable ilfd_kick
+    variable oscillator_nodeset
     lassign $source amplitude common resistance
     return "[hokan::head "* $title" spice/coil.spice spice/coil_ilfd.spice]
 .option klu
+[ilfd_nodeset $oscillator_nodeset]
 vdd vdd 0 {vdd}
 rpd_n vdd pd_n 1k
 [code_sources band 4 [list 0 $band]][code_sources offset 5 $code_changes]
@@ -1416,12 +1435,42 @@ cw_div1 div1 0 3f
 ikick_ilfd itankp itankn pwl(0 0 10p $ilfd_kick 110p $ilfd_kick 120p 0)"
 }
 
+# the oscillator's operating point as .nodeset lines of the ilfd decks, whose operating
+# point otherwise takes about 860 iterations of gmin stepping; the ilfd, its coil and its
+# flop move up from pll_osc, and nodes that the ilfd decks lack are left out
+proc model::ilfd_nodeset {lines} {
+    set top {vdd pd_n vcp vctrl zero vref ib_cp ib_vco ib_ilfd ib_buf ib_amp itankp itankn iout
+        band3_drive band3 band2_drive band2 band1_drive band1 band0_drive band0
+        offset4_drive offset4 offset3_drive offset3 offset2_drive offset2 offset1_drive offset1
+        offset0_drive offset0}
+    set renamed {xosc.ioutb ioutb xosc.div1 div1 div1 div1b}
+    set result {}
+    foreach line [split $lines \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\.nodeset v\(([^()\s]+)\)=(\S+)$} $line - node value] || ![finite $value]} {
+            error "not an oscillator .nodeset line: $line"
+        }
+        if {[dict exists $renamed $node]} {
+            set node [dict get $renamed $node]
+        } elseif {[regexp {^xosc\.((?:xilfd|xcoil_ilfd|xdiv1)\..+)$} $node - inner]} {
+            set node $inner
+        } elseif {$node ni $top && ![regexp {^(?:xbias|xfilter)\.} $node]} {
+            continue
+        }
+        lappend result ".nodeset v($node)=$value"
+    }
+    return [join $result \n]
+}
+
 proc model::ilfd_deck {title band vctrl source code_changes frequency_changes stop step data} {
     return "[ilfd_circuit $title $band $vctrl $source $code_changes $frequency_changes $stop]
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(iout)
 tran [format %.4e $step] [format %.5e $stop] 0 [format %.4e $step]
 wrdata $data v(iout)
 .endc
@@ -1555,9 +1604,15 @@ proc model::code_run {band vctrl source frequency name codes} {
         set previous $code
     }
     set data [file join [hokan::workdir] $name.dat]
+    file delete -force $data
     set plan [list 0 $frequency]
-    hokan::run $name [ilfd_deck "model bench: ilfd codes [join $codes {, }]" $band $vctrl $source \
-        $changes $plan $time $ilfd_step $data]
+
+    # a fresh transient in the ilfd session, as from a deck of its own
+    ilfd_session $band $vctrl $source $frequency
+    ilfd_sources $changes $plan $time
+    session_command ilfd "delete all"
+    session_command ilfd "tran [format %.4e $ilfd_step] [format %.5e $time] 0 [format %.4e $ilfd_step]"
+    session_command ilfd "wrdata $data v(iout)"
     set columns [hokan::columns $data]
     set states {}
     foreach code $codes window $windows {
@@ -1835,6 +1890,7 @@ proc model::session_close {name} {
 # ilfd_reach above the injected frequency, and no input above that is taken
 proc model::ilfd_open {band vctrl source frequency code} {
     variable ilfd
+    variable sessions
     variable ilfd_step
     variable ilfd_reach
     variable ilfd_horizon
@@ -1842,10 +1898,41 @@ proc model::ilfd_open {band vctrl source frequency code} {
     set highest [expr {$frequency * (1 + $ilfd_reach)}]
     set step [expr {min($ilfd_step, 1.0 / ($steps_per_period * $highest))}]
     set plan [list 0 $frequency]
-    session_open ilfd "[ilfd_circuit "model bench: ilfd trim and lock edges" $band $vctrl $source \
-        [list 0 $code] $plan $ilfd_horizon]\n.end"
-    session_command ilfd "save v(iout)"
-    set ilfd [dict create code $code plan $plan highest $highest step $step centre $frequency]
+    set key [list $band $vctrl $source $frequency]
+    if {[dict exists $sessions ilfd] && [dict get $ilfd key] eq $key} {
+        # the trim's session: the next transient starts afresh from the new inputs
+        ilfd_sources [list 0 $code] $plan $ilfd_horizon
+        foreach {name value} {running 0 time 0.0 index 0} {
+            dict set sessions ilfd $name $value
+        }
+    } else {
+        ilfd_close
+        session_open ilfd "[ilfd_circuit "model bench: ilfd trim and lock edges" $band $vctrl $source \
+            [list 0 $code] $plan $ilfd_horizon]\n.end"
+        session_command ilfd "save v(iout)"
+    }
+    set ilfd [dict create key $key code $code plan $plan highest $highest step $step centre $frequency]
+}
+
+# the ilfd session for the trim's runs, opened by the first and kept for the lock edges,
+# which close it; the parse of the kit's models takes about 0.8 CPU-seconds a deck
+proc model::ilfd_session {band vctrl source frequency} {
+    variable ilfd
+    variable sessions
+    if {![dict exists $sessions ilfd] || [dict get $ilfd key] ne [list $band $vctrl $source $frequency]} {
+        ilfd_open $band $vctrl $source $frequency 0
+    }
+}
+
+# offset code and input phase of the session's next transient, laid out up to stop as in
+# a deck of their own
+proc model::ilfd_sources {code_changes frequency_changes stop} {
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        session_command ilfd "alter @voffset$bit\[pwl\] = \[ [join [code_points $code_changes $bit $vdd]] \]"
+    }
+    set points [regexp -all -inline {[^ ()]+} [string range [phase_source $frequency_changes $stop] 3 end]]
+    session_command ilfd "alter @vphase\[pwl\] = \[ [join $points] \]"
 }
 
 proc model::ilfd_close {} {
@@ -2109,6 +2196,7 @@ cw_dnb dnb 0 4f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save i(vsense) v(up) v(dn)
 "
     set files [dict create]
     for {set code 0} {$code < 8} {incr code} {
