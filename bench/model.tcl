@@ -26,9 +26,8 @@ namespace eval model {
     variable sweep_rate 0.5e9
     variable sweep_capacitance 1.75e-12
     # the first band waits for the vco's bias and swing to settle, and each change of band
-    # by the highest bank bit that it moves; after 1.5 ns the first band still read up to
-    # 0.57 MHz off, after 2.5 ns no more than any band of a sweep moved by 1 ns
-    variable sweep_start 2.5e-9
+    # by the highest bank bit that it moves
+    variable sweep_start 3.5e-9
     variable sweep_holds {0.6e-9 1.2e-9 2.5e-9 4.0e-9}
     variable sweep_nearest 3
     variable sweep_half 0.3
