@@ -441,8 +441,8 @@ runs, in their order:
      - as the sweeps, at the zero-charge phase and the operating ``vctrl``
      - the fref component of ``vctrl``
    * - ILFD trim and lock edges
-     - ilfd_core with its coil and first tspc_div2, injected by sines, the lock edges in one
-       ngspice session
+     - ilfd_core with its coil and first tspc_div2, injected by sines, the trim's runs and the lock
+       edges in one ngspice session
      - the trimmed offset code and plateau, lock_low_hz and lock_high_hz
    * - model
      - ``python3 -m model figures plant.json``
@@ -570,6 +570,15 @@ step fails runs again four steps further in. One whose steps all lock runs again
 inside its last, because a jump close to the edge pulls in slowly: at slow a step 2.5 % out failed
 when jumped to and held when stepped to. The session's step keeps 50 a period up to 8 % above
 6.4 GHz.
+
+The trim's runs and the lock edges share that one ngspice session, so the kit's models are read
+once, not four times (0.5 to 0.8 CPU-seconds each). Each trim run is a fresh transient from 0 with
+its offset code and input phase set by ``alter`` as its own deck would set them, and its ``iout``
+was identical to the last digit to that of separate decks from the same operating point (scratch
+runs, typ). The lock edges then start another fresh transient. Every ILFD deck starts its operating
+point from the oscillator's, with the nodes of the ILFD, its coil and its flop renamed and the
+VCO's left out. This takes 20 Newton iterations where gmin stepping took 861, and moved ``iout`` by
+at most 2.5e-8 V over the 27 ns trim run (scratch runs, typ).
 
 Figures of the bench
 ~~~~~~~~~~~~~~~~~~~~
@@ -798,6 +807,136 @@ against the VCO in band 7, the lowest band in use, by about four cycles a nanose
 ``vctrl``, during the first band's wait as well as during the ramps, so no tuning curve is taken.
 The tuning run would need each band's own trimmed offset code to cover that crossing.
 
+CPU of the bench
+~~~~~~~~~~~~~~~~
+
+Nearly all of the bench's CPU is ngspice evaluating the kit's MOSFETs. In every run below the
+matrix load took 85 to 90 % of the analysis, at about three Newton iterations a time point, so a
+transient costs its time points times its MOSFETs: about 1.1 ms an iteration for the 101 MOSFETs of
+the ILFD decks and 1.5 ms for the 129 of pll_osc. Each ngspice process also reads the kit's models
+(0.5 to 0.8 CPU-seconds), and an operating point without nodesets goes to gmin stepping. The
+figures below are from the decks of the typ run on 2c196f1, run again whole or for their first
+8 ns with ``rusage`` (scratch runs), from that run's CPU of each part, and from the data files of
+the slow run on 2c196f1.
+
+.. list-table:: Characterisation runs before the cuts, by ngspice run
+   :header-rows: 1
+
+   * - part
+     - ngspice run
+     - typ
+     - slow
+   * - band search
+     - oscillator operating point, its own process
+     - 865 iterations of gmin stepping, 1.8 s
+     - as typ
+   * - band search
+     - one probe, 0.65 ns at 2.75 ps, in one session
+     - 262 points, about 1 s, 8 bands
+     - 262 points, 9 bands
+   * - tuning
+     - one transient of every band in use
+     - 38.65 ns, 13628 points at 2.87 ps, 3.0 iterations a point, about 60 s
+     - 39.95 ns, 14169 points
+   * - pump currents
+     - 24 operating points and 24 transients of 2.05 ns in one process
+     - 6438 iterations of gmin stepping (3.7 s) and 3240 points (4.8 s)
+     - 3240 points
+   * - ripple
+     - operating point and 12.65 ns
+     - 504 iterations (0.8 s) and 753 points (3.7 s)
+     - 756 points
+   * - ILFD trim
+     - three processes: eight codes in 27 ns, then two codes a bisection round
+     - 861 iterations of gmin stepping each, 9059 and twice 2523 points
+     - 9059 and twice 3023 points
+   * - ILFD lock edges
+     - one session
+     - 861 iterations of gmin stepping, 26.5 ns, 9238 points, about 34 s
+     - 32.5 ns, since the low side ran twice
+
+Three cuts keep every measured waveform to within 2.5e-8 V, and were made on 5eca3b5:
+
+- The ILFD's four processes became one session, and its operating points start from the
+  oscillator's (see ILFD above). This removes three reads of the models and about 3,400 iterations
+  of gmin stepping a bench.
+- The tuning run, the ILFD runs and the pump current runs save only the vectors that the bench
+  reads, where ngspice otherwise keeps every node and branch at every point. This took 2 to 4 % off
+  the analysis of 8 ns of the tuning deck and 4 to 12 % off the 27 ns ILFD run (scratch runs, typ,
+  two of each).
+- The slip check of the tuning run finds the crossings once, not once a leg, which took 0.6
+  CPU-seconds of Tcl at typ.
+
+Every figure that the bench prints was the same to its last digit at typ, slow and fast before and
+after these cuts (runs below). The one difference seen in the logs is code 12 of the slow trim, whose
+ratio lies on the lock rule's bound: it read locked in these runs and 128 unlocked in a scratch
+run of the ILFD parts, and it counts 128 either way, so the plateau does not move.
+
+.. list-table:: CPU seconds of the six parts (band search, tuning, pump currents, ripple, ILFD trim and lock edges), and of the bench
+   :header-rows: 1
+
+   * - run
+     - typ
+     - slow
+     - fast
+   * - CI run of 30fa99e, whose bench code and figures are those of 2c196f1
+     - 205.7, bench 282.2
+     - 217.8, bench 304.0
+     - 204.4, bench 281.8
+   * - 2c196f1, scratch runs at 20:58, typ and slow side by side
+     - 183.6, bench 256.6
+     - 191.9, bench 266.2
+     -
+   * - 2c196f1, scratch runs from 22:00, each beside the run of e1278ed below
+     - 216.8, bench 297.1
+     - 182.4, bench 244.0
+     - 162.2, bench 234.3
+   * - 5eca3b5, scratch runs at 21:29, typ and slow side by side
+     - 160.4, bench 232.5
+     - 186.8, bench 262.9
+     -
+   * - e1278ed (the bench code of 5eca3b5), scratch runs beside those of 2c196f1
+     - 205.0, bench 285.8
+     - 175.2, bench 239.9
+     - 180.4, bench 252.1
+
+The same bench code took 183.6 and 216.8 CPU-seconds for the six parts at typ in two runs an hour
+apart, on this machine shared with other jobs (load 4 to 7.5 on 8 threads), and the band search,
+which these cuts leave as it was, took 13.4 and 16.2 in two runs side by side at slow. Side by side,
+the cuts took 5.4 % off the six parts at typ and 3.9 % at slow, and the fast run of e1278ed took
+11 % more than its neighbour. The ILFD parts alone, run twice side by side on the typ operating
+point of 2c196f1 (scratch runs), took 88.5 and 86.7 CPU-seconds against 89.8 and 99.2 before, 7 %
+less on the mean, which is what the removed work predicts. The cuts are therefore about 5 % of the
+six parts: about 7 CPU-seconds of the ILFD parts in each model bench and each loop bench, and 1 to
+2 of the model bench's tuning run, near 1.2 CPU-minutes over the nine runs of these parts in CI.
+The aim of a third is not met.
+
+Cuts that were tried and not kept:
+
+- A probe run that stops once its two periods are in, through ngspice's ``stop when`` and
+  ``resume``, moved every band by up to 0.6 MHz, because each stop starts the time step afresh, and
+  took 14.8 CPU-seconds for the band search against 13.1 (scratch runs, typ). The third edge after
+  0.1 ns falls at 0.52 to 0.58 ns at every corner, so a shorter fixed stop would save at most a
+  tenth of the probes.
+- Nodesets for the 24 pump current runs, from one operating point, left 14 of them to gmin stepping
+  (4335 iterations against 6438, scratch run, typ), and were not kept.
+- The tuning sweep's first band waiting 2.5 ns instead of 3.5 ns (1 ns of 38.65, and 1 ns of the
+  loop bench's 7.34 ns) read within the spread of a sweep started at 4.5 ns at typ and slow, but at
+  fast left the first band up to 0.53 MHz off the 4.5 ns sweep where every other band lay within
+  0.09 MHz (runs of the tuning part on the operating points of the fast run on 2c196f1, and a
+  scratch run of the bench at fast). A 1.5 ns wait left the first band up to 0.57 MHz off at typ.
+  The wait stays 3.5 ns.
+- A sweep from 0.16 to 0.96 V instead of 0.1 to 1.06 V (11 % fewer points) moved single tuning
+  points by up to 0.87 MHz and local Kvco by up to 7.9 MHz/V, three times what a sweep started
+  1 ns later moves them (0.29 MHz, 4.6 MHz/V, typ), because ``vctrl`` turns closer to the top
+  level. The range stays.
+- The ILFD's code and frequency times leave no margin to cut: in the typ trim, code 12 read locked
+  only in the last 1.25 ns window of its 3 ns, code 16 only from 2.25 ns of its 4.5 ns, and code 28
+  was still moving from 143 to 131 at the end.
+- The band waits of the sweep were not shortened, since band 10 already reads low after the 4 ns
+  wait of a bit 3 change. Every device of the decks is the block measured, its load or its bias as
+  in the loop, so none was taken out.
+
 Design failures of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -836,6 +975,10 @@ Design failures of the bench
 - With both lock-edge sides in one run, the high side started from the low side's unlocked end and
   did not pull in within 3.5 ns, and at another trim the return to the trimmed input did not lock
   within 3.5 ns either (typ). The second side now starts from the trimmed input held for 4.5 ns.
+- A nodeset on the ILFD decks' ``phase`` node stopped ngspice before the operating point, since
+  KLU cannot add the diagonal entry of a node that only a voltage source drives ("The needed
+  element doesn't exist in the matrix"). The ILFD's nodesets now come from the oscillator's
+  operating point, which has no such node.
 
 Not run
 ~~~~~~~
@@ -846,4 +989,5 @@ scaled charge slope with sweeps at other codes at typ alone, before C2 was cut t
 is injected by sines, and each offset code is judged over nanoseconds where the sequencer counts
 over 640 ns, so a code that is still pulling in, or one that slips slowly near an edge, may read
 otherwise than the sequencer would read it. The model's ``step`` command and jitter are not run by
-this bench.
+this bench. The loop bench, which calls the same band search, tuning, trim and lock-edge procedures,
+was not run on the ILFD session and its nodesets.
