@@ -933,6 +933,11 @@ Cuts that were tried and not kept:
 - The ILFD's code and frequency times leave no margin to cut: in the typ trim, code 12 read locked
   only in the last 1.25 ns window of its 3 ns, code 16 only from 2.25 ns of its 4.5 ns, and code 28
   was still moving from 143 to 131 at the end.
+- Every side of the lock edges from a fresh transient at its first step, as the first side already
+  starts, gave the same steps and edges at typ and slow and took 23 ns of ILFD against 26.5 at typ
+  and 25.5 against 32.5 at slow (scratch runs of the ILFD parts on the operating points of the runs
+  on 2c196f1). It drops the return to 6.4 GHz at the trimmed code, which is the bench's only check
+  that this code locks there, so it was not kept.
 - The band waits of the sweep were not shortened, since band 10 already reads low after the 4 ns
   wait of a bit 3 change. Every device of the decks is the block measured, its load or its bias as
   in the loop, so none was taken out.
