@@ -1915,7 +1915,7 @@ proc model::ilfd_open {band vctrl source frequency code} {
 }
 
 # the ilfd session for the trim's runs, opened by the first and kept for the lock edges,
-# which close it; the parse of the kit's models takes about 0.8 CPU-seconds a deck
+# which close it, so that the kit's models are read once (0.5 to 0.8 CPU-seconds a deck)
 proc model::ilfd_session {band vctrl source frequency} {
     variable ilfd
     variable sessions
