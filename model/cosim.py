@@ -18,17 +18,138 @@ START, AUTO_RECAL = 0x4, 0x8
 OUTPUTS = ("pd_n", "preset", "div_rst", "band", "offset", "icp", "lock", "cal_fail")
 
 
+# inputs in the order of their codes in bench/logic/logic_bench_top.sv, less one
+INPUTS = ("clk_logic", "fb_half", "phase_err", "vc_high", "vc_low", "rst_n", "psel", "penable", "pwrite", "paddr", "pwdata")
+CLK, FB_HALF, PHASE_ERR, VC_HIGH, VC_LOW, RST_N, PSEL, PENABLE, PWRITE, PADDR, PWDATA = range(len(INPUTS))
+PLAN_SLOTS = 64
+PLAN_DELAY_BITS = 19
+PLAN_WAIT = 15
+NO_DELAY = 3
+
+
+class Stimulus:
+    """The controller's inputs as writes at steps of simulated time, planned ahead
+    of the simulator and sent only when the harness reads the controller. Writes
+    to one input at one step keep the last, as cocotb's own writes in a step do,
+    and a step's writes all land before any flop samples them. Under the logic
+    bench's top the plan goes to its driver in one write; on hokan_ctrl alone it
+    is played through timers. One stimulus serves every harness on a top."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        try:
+            self.plan = [dut.plan[slot]._handle for slot in range(PLAN_SLOTS)]
+            self.go = dut.go._handle
+            self.ctrl = dut.ctrl
+        except AttributeError:
+            self.plan = None
+            self.ctrl = dut
+        self.handles = [getattr(self.ctrl, name) for name in INPUTS]
+        self.at = get_sim_time("step")
+        self.writes = []
+        self.levels = [None] * len(INPUTS)
+        self.serial = 0
+
+    def write(self, signal, value):
+        self.writes.append((self.at, signal, value))
+
+    def advance(self, step):
+        if step > self.at:
+            self.at = step
+
+    def changes(self):
+        """(step, [(signal, value)...]) for every step whose writes change an input."""
+        groups = []
+        step = None
+        last = {}
+        for when, signal, value in self.writes + [(None, None, None)]:
+            if when != step:
+                if last:
+                    changed = [(s, v) for s, v in last.items() if self.levels[s] != v]
+                    for s, v in changed:
+                        self.levels[s] = v
+                    if changed:
+                        groups.append((step, changed))
+                step = when
+                last = {}
+            last[signal] = value
+        self.writes = []
+        return groups
+
+    async def settle(self, delay=0):
+        """Plan delay steps more, send the plan and wait until the simulator
+        reaches its end."""
+        self.at += delay
+        now = get_sim_time("step")
+        groups = self.changes()
+        if self.plan is None:
+            for step, changed in groups:
+                if step > now:
+                    await Timer(step - now, unit="step")
+                    now = step
+                for signal, value in changed:
+                    self.handles[signal].value = value
+        elif groups:
+            self.send(groups, now)
+        if self.at > now:
+            await Timer(self.at - now, unit="step")
+
+    def send(self, groups, now):
+        entries = []
+        last = now
+        most = (1 << PLAN_DELAY_BITS) - 1
+        for step, changed in groups:
+            delay = step - last
+            while delay > most:
+                entries.append(most << 12 | PLAN_WAIT << 8)
+                delay -= most
+            for signal, value in changed:
+                entries.append(delay << 12 | (signal + 1) << 8 | value)
+                delay = 0
+            last = step
+        if len(entries) >= PLAN_SLOTS:
+            raise ModelError(f"{len(entries)} input changes in one plan, more than the top's {PLAN_SLOTS - 1}")
+        entries.append(0)
+        for handle, entry in zip(self.plan, entries):
+            handle.set_signal_val_int(NO_DELAY, entry)
+        self.serial ^= 1
+        self.go.set_signal_val_int(NO_DELAY, self.serial)
+
+
+def stimulus(dut):
+    """The stimulus of dut, caught up with the simulator after a test ends."""
+    global _stimulus
+    if _stimulus is None or _stimulus.dut is not dut:
+        _stimulus = Stimulus(dut)
+    else:
+        _stimulus.advance(get_sim_time("step"))
+    return _stimulus
+
+
+async def finish(dut):
+    """Send what is planned for dut and wait until the simulator reaches it, so
+    that the next test starts where it would have without the plan."""
+    if _stimulus is not None and _stimulus.dut is dut:
+        await _stimulus.settle()
+
+
+_stimulus = None
+
+
 class Harness:
     """hokan_ctrl closed around the cycle plant. The harness owns the clocks: the
     reference falls at every plant step's boundary, and clk_logic toggles there.
     Test code runs between logic cycles, just after a rising clk_logic edge, where
-    the controller's outputs have settled and APB inputs may change."""
+    the controller's outputs have settled and APB inputs may change. Inputs go
+    through the top's Stimulus, so the simulator runs ahead in one wait a logic
+    cycle, and a test must end with finish(dut) to bring it level."""
 
     def __init__(self, dut, plant):
-        self.dut = dut
         self.plant = plant
+        self.stimulus = stimulus(dut)
+        self.ctrl = self.stimulus.ctrl
         self.step_s = 10.0 ** cocotb.simulator.get_precision()
-        self.origin = get_sim_time("step")
+        self.origin = self.stimulus.at
         self.boundary = 0
         self.clock = 0
         self.pending = []
@@ -40,23 +161,13 @@ class Harness:
         self.prdata = None
         # the simulator's bit string, read without building a LogicArray a bit, which
         # cost about a third of a run's CPU; cocotb 2.1 keeps it on the private _handle
-        self.handles = [(name, getattr(dut, name)._handle) for name in OUTPUTS]
-        self.clk_logic = dut.clk_logic
-        self.fb_half = dut.fb_half
-        self.phase_err = dut.phase_err
-        self.vc_high = dut.vc_high
-        self.vc_low = dut.vc_low
+        self.handles = [(name, getattr(self.ctrl, name)._handle) for name in OUTPUTS]
+        self.prdata_handle = self.ctrl.prdata._handle
 
     # time
 
     def sim_steps(self, plant_time):
         return self.origin + int(round((plant_time + 0.5 * self.plant.period) / self.step_s))
-
-    async def wait_until(self, plant_time):
-        target = self.sim_steps(plant_time)
-        now = get_sim_time("step")
-        if target > now:
-            await Timer(target - now, unit="step")
 
     @property
     def now(self):
@@ -85,25 +196,27 @@ class Harness:
 
     async def tick(self):
         plant = self.plant
+        stimulus = self.stimulus
         rising = self.boundary % 2 == 0
         self.clock = 1 if rising else 0
-        self.clk_logic.value = self.clock
+        stimulus.write(CLK, self.clock)
         if rising:
-            await Timer(1, unit="step")
+            await stimulus.settle(1)
             self.read_outputs()
-            self.phase_err.value = int(self.flag)
+            stimulus.write(PHASE_ERR, int(self.flag))
             self.flag = False
             # vctrl_mon responds in microseconds, and its outputs are updated once a logic cycle
             if self.monitor != self.driven:
-                self.vc_high.value, self.vc_low.value = self.monitor
+                stimulus.write(VC_HIGH, self.monitor[0])
+                stimulus.write(VC_LOW, self.monitor[1])
                 self.driven = self.monitor
             plant.apply(self.controls())
         elif self.prdata is not None:
-            await Timer(1, unit="step")
-            value = self.dut.prdata.value
-            if not value.is_resolvable:
-                raise ModelError(f"hokan_ctrl drives prdata as {value} at {self.now * 1e6:.4f} us")
-            self.prdata = int(value)
+            await stimulus.settle(1)
+            bits = self.prdata_handle.get_signal_val_binstr()
+            if bits.strip("01"):
+                raise ModelError(f"hokan_ctrl drives prdata as {bits} at {self.now * 1e6:.4f} us")
+            self.prdata = int(bits, 2)
 
         step = plant.step()
         self.flag = self.flag or step.flagged
@@ -113,9 +226,9 @@ class Harness:
         stop = plant.time
         while self.pending and self.pending[0][0] < stop:
             when, level = self.pending.pop(0)
-            await self.wait_until(when)
-            self.fb_half.value = level
-        await self.wait_until(stop)
+            stimulus.advance(self.sim_steps(when))
+            stimulus.write(FB_HALF, level)
+        stimulus.advance(self.sim_steps(stop))
         self.boundary += 1
 
     async def cycles(self, count, until=None):
@@ -131,48 +244,45 @@ class Harness:
     # start
 
     async def start(self, reset_cycles=4):
-        dut = self.dut
-        for name in ("clk_logic", "fb_half", "phase_err", "vc_high", "vc_low", "psel", "penable", "pwrite"):
-            getattr(dut, name).value = 0
-        dut.paddr.value = 0
-        dut.pwdata.value = 0
-        dut.rst_n.value = 0
+        stimulus = self.stimulus
+        for signal in (CLK, FB_HALF, PHASE_ERR, VC_HIGH, VC_LOW, PSEL, PENABLE, PWRITE, PADDR, PWDATA, RST_N):
+            stimulus.write(signal, 0)
         await self.tick()
         await self.cycles(reset_cycles)
-        dut.rst_n.value = 1
+        stimulus.write(RST_N, 1)
         await self.cycles(2)
 
     # register port
 
     async def write(self, address, data):
-        dut = self.dut
-        dut.paddr.value = address
-        dut.pwdata.value = data
-        dut.pwrite.value = 1
-        dut.psel.value = 1
-        dut.penable.value = 0
+        stimulus = self.stimulus
+        stimulus.write(PADDR, address)
+        stimulus.write(PWDATA, data)
+        stimulus.write(PWRITE, 1)
+        stimulus.write(PSEL, 1)
+        stimulus.write(PENABLE, 0)
         await self.cycles(1)
-        dut.penable.value = 1
+        stimulus.write(PENABLE, 1)
         await self.cycles(1)
-        dut.psel.value = 0
-        dut.penable.value = 0
-        dut.pwrite.value = 0
+        stimulus.write(PSEL, 0)
+        stimulus.write(PENABLE, 0)
+        stimulus.write(PWRITE, 0)
 
     async def read(self, address):
-        dut = self.dut
-        dut.paddr.value = address
-        dut.pwrite.value = 0
-        dut.psel.value = 1
-        dut.penable.value = 0
+        stimulus = self.stimulus
+        stimulus.write(PADDR, address)
+        stimulus.write(PWRITE, 0)
+        stimulus.write(PSEL, 1)
+        stimulus.write(PENABLE, 0)
         await self.cycles(1)
-        dut.penable.value = 1
+        stimulus.write(PENABLE, 1)
         self.prdata = -1
         await self.tick()
         value = self.prdata
         self.prdata = None
         await self.tick()
-        dut.psel.value = 0
-        dut.penable.value = 0
+        stimulus.write(PSEL, 0)
+        stimulus.write(PENABLE, 0)
         return value
 
     async def read_data(self, select):
@@ -197,6 +307,7 @@ async def cold_start(dut, plant, limit_s):
     cycles = int(limit_s * plant.setup.fref_hz / 2) + 1
     locked = await harness.cycles(cycles, until=lambda h: h.outputs["lock"] or h.outputs["cal_fail"])
     locked = locked and harness.outputs["lock"] == 1
+    await finish(dut)
     return {
         "locked": bool(locked),
         "lock_s": harness.now - written if locked else None,

@@ -1,6 +1,7 @@
 import bisect
 import math
 import random
+import weakref
 from dataclasses import dataclass, field
 
 from model import ModelError
@@ -30,6 +31,9 @@ TABLE_STEP_V = 0.002
 
 IDLE, UP, DOWN = 0, 1, -1
 
+# tables by curve, shared by every plant on the same curves
+TABLES = weakref.WeakKeyDictionary()
+
 
 def interpolate(xs, ys, x):
     """np.interp on lists: linear inside, the end value outside."""
@@ -56,7 +60,10 @@ class FastCurve:
         if position < 0.0 or i >= self.count:
             return self.curve.frequency(v)
         if self.values is None:
-            self.values = [self.curve.frequency(TABLE_LOW_V + k * TABLE_STEP_V) for k in range(self.count + 1)]
+            self.values = TABLES.get(self.curve)
+            if self.values is None:
+                self.values = [self.curve.frequency(TABLE_LOW_V + k * TABLE_STEP_V) for k in range(self.count + 1)]
+                TABLES[self.curve] = self.values
         low = self.values[i]
         return low + (self.values[i + 1] - low) * (position - i)
 

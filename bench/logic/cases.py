@@ -1,4 +1,7 @@
+import dataclasses
+import functools
 import json
+import math
 import os
 import random
 import traceback
@@ -6,9 +9,11 @@ from pathlib import Path
 
 import cocotb
 
+from model import ModelError
 from model.coldstart import close_to_lock_s
 from model.cosim import (
     AUTO_RECAL, BAND_HOLD, BAND_OVR, CALIBRATE, CTRL, LOCKED, OFFSET_OVR, POWER_DOWN, START, STATUS, WINDOW, Harness,
+    finish,
 )
 from model.cycle import CyclePlant, Ilfd, Scenario, load_setup
 
@@ -65,6 +70,7 @@ def bench_test(function):
         cases = []
         try:
             await function(dut, cases)
+            await finish(dut)
         except Exception as error:
             crash = f"{type(error).__name__}: {error} ({traceback.format_exc(limit=3)})"
             if cases:
@@ -86,11 +92,21 @@ def plateau_ilfd(corner):
     return Ilfd.from_plateau(plant["lock_low_hz"], plant["lock_high_hz"], low, high)
 
 
-def setup(corner, fref_hz, ilfd=None):
+@functools.cache
+def corner_setup(corner):
     return load_setup(
-        CASES / f"logic_plant_{corner}.json", fref_hz, vco_table=CASES / f"logic_vco_{corner}.txt",
-        ilfd=ilfd if ilfd is not None else plateau_ilfd(corner),
+        CASES / f"logic_plant_{corner}.json", 200e6, vco_table=CASES / f"logic_vco_{corner}.txt",
+        ilfd=plateau_ilfd(corner),
     )
+
+
+def setup(corner, fref_hz, ilfd=None):
+    """The corner's plant at fref_hz. The plant files are read once a corner, which
+    took about 0.2 CPU-seconds a case, and every case gets its own copy."""
+    if not (math.isfinite(fref_hz) and fref_hz > 0.0):
+        raise ModelError(f"reference {fref_hz!r} Hz must be a positive number")
+    base = corner_setup(corner)
+    return dataclasses.replace(base, fref_hz=fref_hz, ilfd=ilfd if ilfd is not None else base.ilfd)
 
 
 def fref_for(corner, band, vctrl):
@@ -581,9 +597,9 @@ async def auto_recal_relocks(dut, cases):
 
 # V7-1: two unlocked codes that read one count apart against a plateau of two visited codes
 
-def window_reader(dut):
-    done = dut.window.done._handle
-    count = dut.window.count._handle
+def window_reader(harness):
+    done = harness.ctrl.window.done._handle
+    count = harness.ctrl.window.count._handle
     return lambda: int(count.get_signal_val_binstr(), 2) if done.get_signal_val_binstr() == "1" else None
 
 
@@ -603,7 +619,7 @@ async def v7_1_false_pair(dut, cases):
         shift = (random.Random(SEED * 100 + index).random() - 0.5) * count_hz
         plant = CyclePlant(setup("typ", fref, ilfd), Scenario(shifts={8: shift}), seed=SEED * 100 + index)
         harness = await started(dut, plant)
-        reader = window_reader(dut)
+        reader = window_reader(harness)
         counts = []
 
         def coarse(h):

@@ -1,12 +1,15 @@
 import argparse
 import ast
 import json
+import logging
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+TOP = ROOT / "bench" / "logic" / "logic_bench_top.sv"
 MISSES = ROOT / "tests" / "misses.txt"
 BENCH_MARK = "logic bench:"
 sys.path.insert(0, str(ROOT))
@@ -15,7 +18,40 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from model import ModelError
-from model.coldstart import simulate
+from model.coldstart import TIMESCALE, rtl_sources
+
+
+def simulate(tests, work, results_path):
+    """Build hokan_ctrl under the bench's top in Icarus and run the tests of
+    cases.py on it."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on the path")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise ModelError(f"cocotb cannot be imported ({error})") from None
+
+    logging.getLogger("cocotb").setLevel(logging.WARNING)
+    runner = get_runner("icarus")
+    environment = {
+        "HOKAN_LOGIC_RESULTS": str(results_path), "COCOTB_ANSI_OUTPUT": "0", "PYTHONPATH": str(ROOT),
+        "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
+        # pytest's assertion rewriting would recompile numpy and scipy on every import
+        "COCOTB_REWRITE_ASSERTION_FILES": "",
+    }
+    try:
+        runner.build(
+            sources=rtl_sources() + [TOP], hdl_toplevel="logic_bench_top", build_dir=work / "sim_build",
+            timescale=TIMESCALE, log_file=work / "build.log", always=True,
+        )
+        runner.test(
+            test_module="bench.logic.cases", testcase=tests, hdl_toplevel="logic_bench_top",
+            build_dir=work / "sim_build", test_dir=work, results_xml="logic.xml",
+            extra_env=environment, log_file=work / "logic.log", timescale=TIMESCALE,
+        )
+    except (RuntimeError, SystemExit, OSError) as error:
+        raise ModelError(f"the Icarus run failed ({error or 'no message'}); see {work}") from None
 
 
 def expected_tests():
@@ -133,7 +169,7 @@ def main(argv):
         listed = listed_misses(MISSES)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
-        simulate("bench.logic.cases", tests, {}, work, {"HOKAN_LOGIC_RESULTS": str(path)}, name="logic")
+        simulate(tests, work, path)
         cases, broken = results(path, tests)
         lines, _ = tally(cases, listed, complete=not arguments.test and not broken)
     except ModelError as error:
