@@ -143,6 +143,28 @@ class FastFilter:
             result.append(math.exp(z) * mode + held * drive * current)
         return result
 
+    def advance_halves(self, modes, duration, current):
+        """advance() over half of duration and over all of it, as two calls would give."""
+        half = duration / 2.0
+        middle = []
+        end = []
+        exp = math.exp
+        expm1 = math.expm1
+        for rate, mode, drive in zip(self.rates, modes, self.drive):
+            z = -rate * half
+            if abs(z) < 1e-8:
+                held = half * (1.0 + z / 2.0)
+            else:
+                held = half * expm1(z) / z
+            middle.append(exp(z) * mode + held * drive * current)
+            z = -rate * duration
+            if abs(z) < 1e-8:
+                held = duration * (1.0 + z / 2.0)
+            else:
+                held = duration * expm1(z) / z
+            end.append(exp(z) * mode + held * drive * current)
+        return middle, end
+
     def impulse(self, modes, charge):
         return [mode + drive * charge for mode, drive in zip(modes, self.drive)]
 
@@ -323,7 +345,8 @@ class CyclePlant:
         tank, which shares vctrl and follows the band, tracks."""
         scenario = self.scenario
         band = self.controls.band
-        f = self.curves[band].frequency(self.held(v)) + scenario.shifts.get(band, 0.0)
+        f = self.curves[band].frequency(min(max(v, scenario.clamp_low_v), scenario.clamp_high_v))
+        f += scenario.shifts.get(band, 0.0)
         if band in scenario.ceilings:
             f = min(f, scenario.ceilings[band])
         return f
@@ -413,11 +436,12 @@ class CyclePlant:
         frequency holds and the fb edges follow in closed form; declines when
         anything moves inside the step."""
         scenario = self.scenario
-        if self.settled is not True or start < self.relock_until <= stop or scenario.drift(start) != scenario.drift(stop):
+        drift = scenario.drift(start)
+        if self.settled is not True or start < self.relock_until <= stop or drift != scenario.drift(stop):
             return False
-        v = self.vctrl
-        f_vco = self.vco_frequency(v, start)
-        f_ilfd = f_vco / 2.0 if self.locked else self.ilfd_free(v)
+        band = self.band_frequency(self.vctrl)
+        f_vco = band + drift
+        f_ilfd = f_vco / 2.0 if self.locked else self.ilfd.ratio(self.controls.offset) * band / 2.0
         duration = stop - start
         if self.next_fb is not None:
             while self.ilfd_phase + f_ilfd * duration >= self.next_fb:
@@ -454,8 +478,13 @@ class CyclePlant:
             return
         if t < self.relock_until:
             return
-        nominal = self.band_frequency(self.vctrl)
-        locks = self.ilfd.locks(self.controls.offset, (nominal + self.scenario.drift(t)) / nominal)
+        drift = self.scenario.drift(t)
+        if drift == 0.0:
+            # (f + 0) / f is exactly 1
+            locks = self.ilfd.locks(self.controls.offset, 1.0)
+        else:
+            nominal = self.band_frequency(self.vctrl)
+            locks = self.ilfd.locks(self.controls.offset, (nominal + drift) / nominal)
         if locks and not self.locked:
             self.locked = True
         elif not locks:
@@ -472,22 +501,27 @@ class CyclePlant:
         duration = t1 - t0
         current = self.current()
         preset = self.controls.preset
-        v0 = self.vctrl
+        network = self.filter
+        v0 = network.vctrl(self.modes)
         if preset:
             modes_mid, modes_end = self.modes, self.modes
         else:
-            modes_mid = self.filter.advance(self.modes, duration / 2.0, current)
-            modes_end = self.filter.advance(self.modes, duration, current)
-        v_mid = self.filter.vctrl(modes_mid)
-        v_end = self.filter.vctrl(modes_end)
-        f0 = self.vco_frequency(v0, t0)
-        f_mid = self.vco_frequency(v_mid, t0 + duration / 2.0)
-        f1 = self.vco_frequency(v_end, t1)
+            modes_mid, modes_end = network.advance_halves(self.modes, duration, current)
+        v_mid = network.vctrl(modes_mid)
+        v_end = network.vctrl(modes_end)
+        band0 = self.band_frequency(v0)
+        band_mid = self.band_frequency(v_mid)
+        band1 = self.band_frequency(v_end)
+        drift = self.scenario.drift
+        f0 = band0 + drift(t0)
+        f_mid = band_mid + drift(t0 + duration / 2.0)
+        f1 = band1 + drift(t1)
         vco_step = duration / 6.0 * (f0 + 4.0 * f_mid + f1)
         if self.locked:
             ilfd_step = vco_step / 2.0
         else:
-            ilfd_step = duration / 6.0 * (self.ilfd_free(v0) + 4.0 * self.ilfd_free(v_mid) + self.ilfd_free(v_end))
+            ratio = self.ilfd.ratio(self.controls.offset)
+            ilfd_step = duration / 6.0 * (ratio * band0 / 2.0 + 4.0 * (ratio * band_mid / 2.0) + ratio * band1 / 2.0)
 
         if self.next_fb is not None and self.ilfd_phase + ilfd_step >= self.next_fb:
             fraction = (self.next_fb - self.ilfd_phase) / ilfd_step
