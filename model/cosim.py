@@ -45,43 +45,47 @@ class Stimulus:
             self.plan = None
             self.ctrl = dut
         self.handles = [getattr(self.ctrl, name) for name in INPUTS]
-        self.at = get_sim_time("step")
-        self.writes = []
+        self.now = get_sim_time("step")
+        self.at = self.now
+        self.step = None
+        self.written = {}
+        self.groups = []
         self.levels = [None] * len(INPUTS)
         self.serial = 0
 
     def write(self, signal, value):
-        self.writes.append((self.at, signal, value))
+        if self.at != self.step:
+            self.close()
+            self.step = self.at
+        self.written[signal] = value
 
     def advance(self, step):
         if step > self.at:
             self.at = step
 
-    def changes(self):
-        """(step, [(signal, value)...]) for every step whose writes change an input."""
-        groups = []
-        step = None
-        last = {}
-        for when, signal, value in self.writes + [(None, None, None)]:
-            if when != step:
-                if last:
-                    changed = [(s, v) for s, v in last.items() if self.levels[s] != v]
-                    for s, v in changed:
-                        self.levels[s] = v
-                    if changed:
-                        groups.append((step, changed))
-                step = when
-                last = {}
-            last[signal] = value
-        self.writes = []
-        return groups
+    def close(self):
+        """The open step's writes that change an input, as a group of the plan."""
+        if self.written:
+            levels = self.levels
+            changed = [(signal, value) for signal, value in self.written.items() if levels[signal] != value]
+            for signal, value in changed:
+                levels[signal] = value
+            if changed:
+                self.groups.append((self.step, changed))
+            self.written = {}
+
+    def catch_up(self):
+        """Take up the simulator's time after a test has ended, which cocotb moves on."""
+        self.now = get_sim_time("step")
+        self.advance(self.now)
 
     async def settle(self, delay=0):
         """Plan delay steps more, send the plan and wait until the simulator
         reaches its end."""
         self.at += delay
-        now = get_sim_time("step")
-        groups = self.changes()
+        self.close()
+        groups, self.groups = self.groups, []
+        now = self.now
         if self.plan is None:
             for step, changed in groups:
                 if step > now:
@@ -93,6 +97,7 @@ class Stimulus:
             self.send(groups, now)
         if self.at > now:
             await Timer(self.at - now, unit="step")
+        self.now = self.at
 
     def send(self, groups, now):
         entries = []
@@ -122,7 +127,7 @@ def stimulus(dut):
     if _stimulus is None or _stimulus.dut is not dut:
         _stimulus = Stimulus(dut)
     else:
-        _stimulus.advance(get_sim_time("step"))
+        _stimulus.catch_up()
     return _stimulus
 
 
@@ -162,6 +167,7 @@ class Harness:
         # the simulator's bit string, read without building a LogicArray a bit, which
         # cost about a third of a run's CPU; cocotb 2.1 keeps it on the private _handle
         self.handles = [(name, getattr(self.ctrl, name)._handle) for name in OUTPUTS]
+        self.bits = None
         self.prdata_handle = self.ctrl.prdata._handle
 
     # time
@@ -176,16 +182,19 @@ class Harness:
     # outputs
 
     def read_outputs(self):
+        bits = [handle.get_signal_val_binstr() for _, handle in self.handles]
+        if bits == self.bits:
+            return self.outputs
         values = {}
-        for name, handle in self.handles:
-            bits = handle.get_signal_val_binstr()
-            if bits.strip("01"):
-                raise ModelError(f"hokan_ctrl drives {name} as {bits} at {self.now * 1e6:.4f} us")
-            values[name] = int(bits, 2)
+        for (name, _), value in zip(self.handles, bits):
+            if value.strip("01"):
+                raise ModelError(f"hokan_ctrl drives {name} as {value} at {self.now * 1e6:.4f} us")
+            values[name] = int(value, 2)
         for name, value in values.items():
             if self.outputs.get(name) != value:
                 self.changes.append((self.now, name, value))
         self.outputs = values
+        self.bits = bits
         return values
 
     def controls(self):

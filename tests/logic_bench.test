@@ -81,14 +81,39 @@ test logic-missing-rtl {the bench fails when the controller RTL is missing} -bod
     list $status [regexp {hokan_ctrl.sv is missing} $output] [regexp {failures =} $output]
 } -result {1 1 0}
 
-test logic-crash {the bench fails when its cases crash on a controller without lock} -body {
+test logic-without-output {the bench fails when the controller lacks an output that the top connects} -body {
     set saved [array get env]
     set env(HOKAN_RTL_DIR) [file join $root tests cases logic_rtl_without_lock]
+    set env(SIGNOFF_DIR) [file join [tcltest::temporaryDirectory] logic_without]
+    set status [catch {exec [info nameofexecutable] [file join $root bench run.tcl] logic 2>@1} output]
+    array unset env HOKAN_RTL_DIR
+    array unset env SIGNOFF_DIR
+    array set env $saved
+    file delete -force [file join [tcltest::temporaryDirectory] logic_without]
+    list $status [regexp {the Icarus run failed} $output] [regexp {failures =} $output]
+} -result {1 1 0}
+
+test logic-crash {the bench fails when its cases crash on a controller that drives lock unknown} -body {
+    set saved [array get env]
+    set env(HOKAN_RTL_DIR) [file join $root tests cases logic_rtl_lock_unknown]
     set env(SIGNOFF_DIR) [file join [tcltest::temporaryDirectory] logic_crash]
     set status [catch {exec [info nameofexecutable] [file join $root bench run.tcl] logic 2>@1} output]
     array unset env HOKAN_RTL_DIR
     array unset env SIGNOFF_DIR
     array set env $saved
     file delete -force [file join [tcltest::temporaryDirectory] logic_crash]
-    list $status [regexp {dr1_typ, dr1_slow, .* crashed or never reported} $output] [regexp {case dr1_typ_195.0: pass} $output]
-} -result {1 1 0}
+    list $status [regexp {dr1_typ, dr1_slow, .* crashed or never reported} $output] [regexp {case dr1_typ_195.0: pass} $output] \
+        [regexp {drives lock as X} $output]
+} -result {1 1 0 1}
+
+test logic-top-plan {the bench's top plays a plan at its steps, a step's entries before any flop samples} -body {
+    set work [file join [tcltest::temporaryDirectory] logic_top]
+    file mkdir $work
+    set image [file join $work top.vvp]
+    exec iverilog -g2012 -s logic_bench_top -s logic_bench_top_tb -o $image \
+        {*}[lsort [glob -directory [file join $root rtl] *.sv]] [file join $root bench logic logic_bench_top.sv] \
+        [file join $root tests cases logic_bench_top_tb.sv] 2>@1
+    set output [exec vvp -n $image 2>@1]
+    file delete -force $work
+    lrange [split [string trim $output] \n] 0 end-1
+} -result {{0 clk_logic 0} {0 fb_half 0} {1000 clk_logic 1} {2000 clk_logic 0} {3000 clk_logic 1} {4000 clk_logic 0} {5000 clk_logic 1} {5000 fb_half 1} {same step: level 1} {6000 clk_logic 0} {6500 fb_half 0} {7000 clk_logic 1} {7001 fb_half 1} {7400 clk_logic 0} {next step: level 0}}
