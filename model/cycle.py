@@ -351,6 +351,24 @@ class CyclePlant:
             f = min(f, scenario.ceilings[band])
         return f
 
+    def band_frequencies(self, voltages):
+        """band_frequency() at each of voltages."""
+        scenario = self.scenario
+        band = self.controls.band
+        curve = self.curves[band]
+        low = scenario.clamp_low_v
+        high = scenario.clamp_high_v
+        shift = scenario.shifts.get(band, 0.0)
+        ceiling = scenario.ceilings.get(band)
+        frequencies = []
+        for v in voltages:
+            f = curve.frequency(min(max(v, low), high))
+            f += shift
+            if ceiling is not None:
+                f = min(f, ceiling)
+            frequencies.append(f)
+        return frequencies
+
     def vco_frequency(self, v, t):
         return self.band_frequency(v) + self.scenario.drift(t)
 
@@ -502,16 +520,16 @@ class CyclePlant:
         current = self.current()
         preset = self.controls.preset
         network = self.filter
-        v0 = network.vctrl(self.modes)
+        modes = self.modes
         if preset:
-            modes_mid, modes_end = self.modes, self.modes
+            modes_mid, modes_end = modes, modes
         else:
-            modes_mid, modes_end = network.advance_halves(self.modes, duration, current)
-        v_mid = network.vctrl(modes_mid)
-        v_end = network.vctrl(modes_end)
-        band0 = self.band_frequency(v0)
-        band_mid = self.band_frequency(v_mid)
-        band1 = self.band_frequency(v_end)
+            modes_mid, modes_end = network.advance_halves(modes, duration, current)
+        row = network.to_nodes[2]
+        v0 = row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
+        v_mid = row[0] * modes_mid[0] + row[1] * modes_mid[1] + row[2] * modes_mid[2]
+        v_end = row[0] * modes_end[0] + row[1] * modes_end[1] + row[2] * modes_end[2]
+        band0, band_mid, band1 = self.band_frequencies((v0, v_mid, v_end))
         drift = self.scenario.drift
         f0 = band0 + drift(t0)
         f_mid = band_mid + drift(t0 + duration / 2.0)

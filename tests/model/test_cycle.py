@@ -240,6 +240,57 @@ class MonitorTest(unittest.TestCase):
         self.assertAlmostEqual(plant.vctrl, 0.6, delta=2e-3)
 
 
+class SpeedTest(unittest.TestCase):
+    """The plant's shortcuts give what the plain calls give, to the last bit."""
+
+    def test_filter_halves(self):
+        plant = CyclePlant(linear_setup(200e6))
+        network = plant.filter
+        modes = network.modes([0.61, 0.58, 0.6])
+        for duration in (2.5e-9, 1e-12, 1e-22):
+            for current in (0.0, 1.2e-4, -3e-5):
+                self.assertEqual(network.advance_halves(modes, duration, current),
+                                 (network.advance(modes, duration / 2.0, current), network.advance(modes, duration, current)))
+
+    def test_band_frequencies(self):
+        scenario = Scenario(clamp_low_v=0.3, clamp_high_v=0.9, shifts={8: -7e6}, ceilings={8: 6.45e9})
+        plant = CyclePlant(linear_setup(200e6), scenario)
+        plant.apply(CLOSED)
+        voltages = [0.1, 0.3, 0.45, 0.6123, 0.8, 0.95]
+        self.assertEqual(plant.band_frequencies(voltages), [plant.band_frequency(v) for v in voltages])
+        self.assertEqual(plant.band_frequencies([0.95]), [6.45e9])
+
+    def test_lock_without_drift(self):
+        # codes 9 to 23 lock; with no drift the VCO's ratio to nominal is exactly 1
+        plant = CyclePlant(linear_setup(200e6))
+        for code in range(32):
+            plant.apply(Controls(1, 1, 0, 8, code, 0))
+            plant.check_lock(1.0)
+            nominal = plant.band_frequency(plant.vctrl)
+            self.assertEqual(plant.locked, plant.ilfd.locks(code, (nominal + 0.0) / nominal), code)
+            self.assertEqual(plant.locked, 9 <= code <= 23, code)
+
+    def test_lock_with_drift(self):
+        # 4 % of drift moves code 16 off the 3.5 % plateau and code 24 onto it
+        scenario = Scenario(drift_hz=0.04 * 6.4e9, drift_start_s=0.0)
+        plant = CyclePlant(linear_setup(200e6), scenario)
+        plant.apply(Controls(1, 1, 0, 8, 16, 0))
+        plant.check_lock(1.0)
+        self.assertFalse(plant.locked)
+        plant.apply(Controls(1, 1, 0, 8, 24, 0))
+        plant.check_lock(1.0)
+        self.assertTrue(plant.locked)
+
+    def test_tables_shared(self):
+        setup = linear_setup(200e6)
+        first = CyclePlant(setup)
+        second = CyclePlant(setup)
+        self.assertEqual(first.curves[8].frequency(0.61), second.curves[8].frequency(0.61))
+        self.assertIs(first.curves[8].values, second.curves[8].values)
+        fresh = [setup.curves[8].frequency(-0.3 + k * 0.002) for k in range(901)]
+        self.assertEqual(second.curves[8].values, fresh)
+
+
 class IlfdTest(unittest.TestCase):
     def test_plateau_of_lock_range_and_tank(self):
         cases = {(0.035, 0.0): (9, 23), (0.025, 0.0125): (9, 18), (0.02, -0.0175): (16, 23),

@@ -109,5 +109,27 @@ class ResultsTest(unittest.TestCase):
         self.assertEqual(len(defined), 16)
 
 
+class SetupTest(unittest.TestCase):
+    def test_copy_of_the_corner(self):
+        from bench.logic import cases
+        from model.cycle import Ilfd, load_setup
+
+        ilfd = Ilfd.from_tank(0.03, 0.01)
+        for corner, fref, chosen in (("typ", 203.3e6, None), ("slow", 195e6, ilfd)):
+            read = load_setup(cases.CASES / f"logic_plant_{corner}.json", fref, vco_table=cases.CASES / f"logic_vco_{corner}.txt",
+                              ilfd=chosen if chosen is not None else cases.plateau_ilfd(corner))
+            copied = cases.setup(corner, fref, chosen)
+            self.assertEqual((copied.fref_hz, copied.ilfd, copied.corner), (fref, read.ilfd, corner))
+            self.assertEqual((copied.monitor_low_v, copied.monitor_high_v, copied.rail_v),
+                             (read.monitor_low_v, read.monitor_high_v, read.rail_v))
+            self.assertEqual([copied.curves[band].frequency(v) for band in range(16) for v in (0.2, 0.6, 1.1)],
+                             [read.curves[band].frequency(v) for band in range(16) for v in (0.2, 0.6, 1.1)])
+            self.assertEqual(copied.pump.code, read.pump.code)
+        self.assertIsNot(cases.setup("typ", 200e6), cases.setup("typ", 200e6))
+        self.assertEqual(cases.setup("typ", 200e6).fref_hz, 200e6)
+        with self.assertRaises(ModelError):
+            cases.setup("typ", 0.0)
+
+
 if __name__ == "__main__":
     unittest.main()
