@@ -154,6 +154,7 @@ class Harness:
         self.stimulus = stimulus(dut)
         self.ctrl = self.stimulus.ctrl
         self.step_s = 10.0 ** cocotb.simulator.get_precision()
+        self.half_period = 0.5 * plant.period
         self.origin = self.stimulus.at
         self.boundary = 0
         self.clock = 0
@@ -173,7 +174,7 @@ class Harness:
     # time
 
     def sim_steps(self, plant_time):
-        return self.origin + int(round((plant_time + 0.5 * self.plant.period) / self.step_s))
+        return self.origin + round((plant_time + self.half_period) / self.step_s)
 
     @property
     def now(self):

@@ -295,6 +295,7 @@ class CyclePlant:
         self.filter = FastFilter(setup.loop_filter)
         self.pump = FastPump(setup.pump)
         self.ilfd = setup.ilfd
+        self.undrifted = {}
         self.substep = self.period / SUBSTEPS
 
         self.time = -0.5 * self.period
@@ -454,9 +455,14 @@ class CyclePlant:
         frequency holds and the fb edges follow in closed form; declines when
         anything moves inside the step."""
         scenario = self.scenario
-        drift = scenario.drift(start)
-        if self.settled is not True or start < self.relock_until <= stop or drift != scenario.drift(stop):
+        if self.settled is not True or start < self.relock_until <= stop:
             return False
+        if scenario.drift_hz == 0.0:
+            drift = 0.0
+        else:
+            drift = scenario.drift(start)
+            if drift != scenario.drift(stop):
+                return False
         band = self.band_frequency(self.vctrl)
         f_vco = band + drift
         f_ilfd = f_vco / 2.0 if self.locked else self.ilfd.ratio(self.controls.offset) * band / 2.0
@@ -499,7 +505,10 @@ class CyclePlant:
         drift = self.scenario.drift(t)
         if drift == 0.0:
             # (f + 0) / f is exactly 1
-            locks = self.ilfd.locks(self.controls.offset, 1.0)
+            code = self.controls.offset
+            locks = self.undrifted.get(code)
+            if locks is None:
+                locks = self.undrifted[code] = self.ilfd.locks(code, 1.0)
         else:
             nominal = self.band_frequency(self.vctrl)
             locks = self.ilfd.locks(self.controls.offset, (nominal + drift) / nominal)

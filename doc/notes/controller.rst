@@ -503,6 +503,60 @@ slip or a vctrl flag run in band hold is not flagged, and lock stays asserted af
 run of the logic bench on such a copy it failed three cases (both DR6 band hold cases and R2-1 with
 the drift to the rail), with the R2-1 listed miss failing as listed.
 
+The logic bench builds hokan_ctrl under its own top, ``bench/logic/logic_bench_top.sv``, whose one
+driver process sets every input of the controller from a plan of up to 63 entries. Each entry holds
+a delay in simulator steps after the entry before it, an input's code and its value, and code 0
+ends the plan. The harness (``model/cosim.py``) plans the writes of a logic cycle ahead of the
+simulator and waits once a logic cycle, one step after the rising ``clk_logic`` edge, where it reads
+the outputs and runs the plant through the next two reference periods. The stimulus is the one the
+harness gave before the plan, step for step. Of several writes to one input at one step only the
+last is kept, as with cocotb's own writes, and the entries of one step are applied by the driver
+before any flop samples them. APB writes that a case makes after a rising edge still land at the
+next falling edge. The cold start of the model bench builds hokan_ctrl alone, and there the same
+plan is played through cocotb timers.
+
+.. list-table:: Logic bench CPU (model), ``tclsh bench/run.tcl logic`` with ``SIGNOFF_DIR`` under build/
+   :header-rows: 1
+
+   * - run
+     - harness and plant
+     - CPU seconds
+   * - scratch run of commit 2c196f1, alone on a lightly loaded machine
+     - one simulator wait at every clock and fb_half edge, plant files read again for each case
+     - 198.8
+   * - scratch run of commit 86a3dbd under the load of other jobs
+     - plan, plant files read once a corner, tuning tables shared, plant shortcuts
+     - 98.2
+   * - PAIRROWS
+
+Before the change the CPU went to four parts in about equal measure. Icarus itself took about 43
+CPU-seconds, which is what a plain testbench replaying the same inputs took (scratch run), and
+which the harness cannot reduce. Reading the plant files and building 16 tuning curves again for
+each case took 0.22 CPU-seconds a case, about 50 CPU-seconds for the 220 plants of a run. The
+plant's steps took about 46 CPU-seconds, of which the 2 mV tables of the tuning curves, built again
+for every plant, were a large part. The rest was the harness and cocotb, with about five simulator
+waits and five writes a logic cycle. The plant's share is in doc/notes/model.rst.
+
+The results were compared case by case. The bench's results file (``logic_results.jsonl``, every
+case's failures and figures) and its printed case lines were compared with ``diff`` against the run
+of commit 2c196f1 and are the same, byte for byte, for all 102 cases. So are they for a run of each
+on a copy of the RTL with ``tests/faults/logic_band_hold_blind.patch`` (the same three failed cases
+and the listed miss). In five tests (DR2's hole, DR5, DR6's short band, the mode-write aborts and
+V7-9) every change of the controller's inputs and outputs, its Gray counts and its window count was
+traced under both harnesses, and the traces agree at every step after time 0. At time 0 the old
+harness showed one more intermediate value of ``prdata`` while the inputs were first set, with the
+same final value. The same traces through the timer path on hokan_ctrl alone agree with no
+exception, and the cold start printed the same band, offset, ``vctrl`` and time at 195, 200 and 205
+MHz on the typ and slow test plants before and after (scratch runs).
+
+``tests/logic_bench.test`` plays two plans through the top in Icarus (the first written at time 0)
+and checks every edge's step, that a ``fb_half`` edge planned in a rising clock's own step is taken
+by the level flop and one planned a step later is not, that a wait entry only waits and that
+nothing after the end is played. ``tests/model/test_cosim.py`` checks the plan's entries without a
+simulator, the last write of a step winning, unchanged levels left out, long gaps split into waits,
+a plan too long for the top failing and the timer path. A controller that drives lock unknown makes
+every case crash and the bench fail, and one without a lock output fails the build.
+
 The OpenROAD flow, timing at the kit's corners and the bench on the model plant were not run here.
 
 Design failures
@@ -543,3 +597,10 @@ Design failures
   band hold write and falls 0.62 us later at the first run of ``phase_err``, while vctrl is still
   inside the monitor's window. The case is a listed miss. The cases with vctrl at the rail and with
   a drift to the rail keep lock low (logic bench).
+- The logic bench top's driver first waited for a change of the plan. The plan of a run's first
+  harness is written at time 0, before that process first runs, so it was never played and every
+  case read ``pd_n`` as X. The driver now waits for the level of ``go`` to differ from the last plan
+  played.
+- The plan was first one vector of 2049 bits written as a binary string, and Icarus took about 72
+  us for each such write (scratch measurement), 2.5 CPU-seconds of a DR1 corner. It is now 64 words
+  written as integers, about 0.5 us each.

@@ -311,6 +311,18 @@ The ILFD's phase starts at a random point of its period (seeded), which sets the
 every count. With the loop open and ``vctrl`` settled at vref, a step takes the fb edges in closed
 form.
 
+The plant runs on plain floats. The 2 mV table of a tuning curve is built once for each curve
+object and shared by every plant built on it. An interval's three control voltages and band
+frequencies are computed in one pass, and the filter is advanced over the half and the whole
+interval in one call. While nothing drifts, the lock check takes the VCO's ratio to its nominal
+frequency as exactly 1 without the tuning curve, since (f + 0) / f is exactly 1 for every finite f
+other than 0. None of this changes a floating-point result. Every step of a whole logic bench run
+(220 plants, 606,050 steps) was recorded with the controls and scenario changes that the cases
+applied, and replayed on the plant of commit 2c196f1 and on that of 00c3b2a. Both gave the recorded
+fb_half edges, lock_det flags and monitor outputs exactly, and the replay took 55.3 CPU-seconds
+before and 36.9 after, run side by side on a loaded machine (scratch runs, model). The tests in
+tests/model/test_cycle.py check each shortcut against the plain call.
+
 The plant's tests in tests/model/test_cycle.py run it without the RTL. Open loop, band 8 at 6.4 GHz
 against 198.02 MHz gives 2020 fb_half edges in 2000 periods, within one. The preset reaches 0.6 (1 -
 1/e) V after one time constant. A pull-in ends within 2 mV of the ``vctrl`` that the tuning curve
