@@ -169,6 +169,7 @@ class Harness:
         # cost about a third of a run's CPU; cocotb 2.1 keeps it on the private _handle
         self.handles = [(name, getattr(self.ctrl, name)._handle) for name in OUTPUTS]
         self.bits = None
+        self.applied = None
         self.prdata_handle = self.ctrl.prdata._handle
 
     # time
@@ -220,7 +221,10 @@ class Harness:
                 stimulus.write(VC_HIGH, self.monitor[0])
                 stimulus.write(VC_LOW, self.monitor[1])
                 self.driven = self.monitor
-            plant.apply(self.controls())
+            # the plant takes the same outputs again without any change of its state
+            if self.outputs is not self.applied:
+                plant.apply(self.controls())
+                self.applied = self.outputs
         elif self.prdata is not None:
             await stimulus.settle(1)
             bits = self.prdata_handle.get_signal_val_binstr()
@@ -231,8 +235,9 @@ class Harness:
         step = plant.step()
         self.flag = self.flag or step.flagged
         self.monitor = (step.vc_high, step.vc_low)
-        self.pending.extend(step.fb_half)
-        self.pending.sort()
+        if step.fb_half:
+            self.pending.extend(step.fb_half)
+            self.pending.sort()
         stop = plant.time
         while self.pending and self.pending[0][0] < stop:
             when, level = self.pending.pop(0)
