@@ -515,21 +515,40 @@ before any flop samples them. APB writes that a case makes after a rising edge s
 next falling edge. The cold start of the model bench builds hokan_ctrl alone, and there the same
 plan is played through cocotb timers.
 
-.. list-table:: Logic bench CPU (model), ``tclsh bench/run.tcl logic`` with ``SIGNOFF_DIR`` under build/
+The CPU seconds that ``tclsh bench/run.tcl logic`` printed (scratch runs with ``SIGNOFF_DIR``
+under build/, model) are below. Before is commit 2c196f1. The same commit printed figures up to
+about 40 % apart under different loads of other jobs on this machine, and the bench after the change
+lost more to the load than before it, so runs made side by side are listed too.
+
+.. list-table:: Logic bench CPU
    :header-rows: 1
 
-   * - run
-     - harness and plant
-     - CPU seconds
-   * - scratch run of commit 2c196f1, alone on a lightly loaded machine
-     - one simulator wait at every clock and fb_half edge, plant files read again for each case
+   * - runs
+     - before
+     - after
+     - after over before
+   * - each alone, load average 2 before and 4.5 after
      - 198.8
-   * - scratch run of commit 86a3dbd under the load of other jobs
-     - plan, plant files read once a corner, tuning tables shared, plant shortcuts
-     - 98.2
-   * - PAIRROWS
+     - 98.2 (commit 86a3dbd)
+     - 0.49
+   * - side by side, started together, load average 7
+     - 225.2
+     - 141.9 (commit 00c3b2a)
+     - 0.63
+   * - the same again
+     - 208.6
+     - 133.1 (commit 00c3b2a)
+     - 0.64
+   * - one run beside two in turn, load average 5 to 7
+     - 160.2
+     - 91.5 and 110.7 (commit 00c3b2a)
+     - 0.63
+   * - one run beside two in turn, load average 5 to 6.5
+     - 210.0
+     - 115.7 and 121.8 (commit 90f5a47)
+     - 0.57
 
-Before the change the CPU went to four parts in about equal measure. Icarus itself took about 43
+Before the change the CPU went to four parts in about equal measure. Icarus itself took about 44
 CPU-seconds, which is what a plain testbench replaying the same inputs took (scratch run), and
 which the harness cannot reduce. Reading the plant files and building 16 tuning curves again for
 each case took 0.22 CPU-seconds a case, about 50 CPU-seconds for the 220 plants of a run. The
@@ -538,16 +557,18 @@ for every plant, were a large part. The rest was the harness and cocotb, with ab
 waits and five writes a logic cycle. The plant's share is in doc/notes/model.rst.
 
 The results were compared case by case. The bench's results file (``logic_results.jsonl``, every
-case's failures and figures) and its printed case lines were compared with ``diff`` against the run
-of commit 2c196f1 and are the same, byte for byte, for all 102 cases. So are they for a run of each
-on a copy of the RTL with ``tests/faults/logic_band_hold_blind.patch`` (the same three failed cases
-and the listed miss). In five tests (DR2's hole, DR5, DR6's short band, the mode-write aborts and
-V7-9) every change of the controller's inputs and outputs, its Gray counts and its window count was
-traced under both harnesses, and the traces agree at every step after time 0. At time 0 the old
+case's failures and figures) and its printed case lines (``cases.txt``) of every run in the table
+were compared with ``diff`` against the first run of commit 2c196f1, and they are the same, byte for
+byte, for all 102 cases. So are they for runs of 2c196f1 and 90f5a47 on a copy of the RTL with
+``tests/faults/logic_band_hold_blind.patch`` (the same three failed cases and the listed miss). In
+five tests (DR2's hole, DR5, DR6's short band, the mode-write aborts and V7-9) every change of the
+controller's inputs and outputs, its Gray counts and its window count was traced under the harness
+of 2c196f1 and that of 90f5a47, and the traces agree at every step after time 0. At time 0 the old
 harness showed one more intermediate value of ``prdata`` while the inputs were first set, with the
 same final value. The same traces through the timer path on hokan_ctrl alone agree with no
-exception, and the cold start printed the same band, offset, ``vctrl`` and time at 195, 200 and 205
-MHz on the typ and slow test plants before and after (scratch runs).
+exception. The cold start printed the same band, offset, ``vctrl`` and time at 195, 200 and 205
+MHz before and after, on scratch copies of the bench's typ and slow plant files with the trim's
+plateau and a band search added (scratch runs).
 
 ``tests/logic_bench.test`` plays two plans through the top in Icarus (the first written at time 0)
 and checks every edge's step, that a ``fb_half`` edge planned in a rising clock's own step is taken

@@ -318,9 +318,9 @@ interval in one call. While nothing drifts, the lock check takes the VCO's ratio
 frequency as exactly 1 without the tuning curve, since (f + 0) / f is exactly 1 for every finite f
 other than 0. None of this changes a floating-point result. Every step of a whole logic bench run
 (220 plants, 606,050 steps) was recorded with the controls and scenario changes that the cases
-applied, and replayed on the plant of commit 2c196f1 and on that of 00c3b2a. Both gave the recorded
-fb_half edges, lock_det flags and monitor outputs exactly, and the replay took 55.3 CPU-seconds
-before and 36.9 after, run side by side on a loaded machine (scratch runs, model). The tests in
+applied, and replayed on the plant of commit 2c196f1 and on that of 90f5a47. Both gave the recorded
+fb_half edges, lock_det flags and monitor outputs exactly, and the replay took 52.2 CPU-seconds
+before and 32.2 after, run side by side on a loaded machine (scratch runs, model). The tests in
 tests/model/test_cycle.py check each shortcut against the plain call.
 
 The plant's tests in tests/model/test_cycle.py run it without the RTL. Open loop, band 8 at 6.4 GHz
