@@ -29,11 +29,12 @@ NO_DELAY = 3
 
 class Stimulus:
     """The controller's inputs as writes at steps of simulated time, planned ahead
-    of the simulator and sent only when the harness reads the controller. Writes
-    to one input at one step keep the last, as cocotb's own writes in a step do,
-    and a step's writes all land before any flop samples them. Under the logic
-    bench's top the plan goes to its driver in one write; on hokan_ctrl alone it
-    is played through timers. One stimulus serves every harness on a top."""
+    of the simulator and sent only when the harness reads the controller. Of the
+    writes to one input at one step the last is kept, as with cocotb's own writes
+    in a step, and a step's writes all land before any flop samples them. Under
+    the logic bench's top the plan goes to the top's driver as words; on
+    hokan_ctrl alone it is played through timers. One stimulus serves every
+    harness on a top."""
 
     def __init__(self, dut):
         self.dut = dut

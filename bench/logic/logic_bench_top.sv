@@ -1,8 +1,3 @@
-// hokan_ctrl with its inputs played from a plan that model/cosim.py writes ahead. Each entry
-// of the plan is a delay in steps after the entry before it (bits 30:12), an input's code
-// (11:8, 15 for a wait alone) and its value (7:0); code 0 ends the plan. Entries with no delay
-// between them are applied by this one process before any flop samples, as the writes of one
-// simulator step would be.
 module logic_bench_top;
     timeunit 1ps;
     timeprecision 1ps;
@@ -31,10 +26,12 @@ module logic_bench_top;
     wire lock;
     wire cal_fail;
 
-    // go flips once a plan, after its entries are written, and the driver plays a plan when
-    // go differs from the last one played; a level wait also takes a plan written at time 0,
-    // before this process first runs
+    // the inputs as model/cosim.py plans them: each entry is a delay in steps after the entry
+    // before (bits 30:12), an input's code (11:8, 15 for a wait alone) and its value (7:0), and
+    // code 0 ends the plan
     logic [31:0] plan [SLOTS];
+    // flips once a plan, after its entries are written; the driver waits on its level, which
+    // also takes the plan written at time 0, before the driver first runs
     logic go;
     logic played = 1'b0;
     logic [31:0] entry;
@@ -63,6 +60,8 @@ module logic_bench_top;
         .cal_fail (cal_fail)
     );
 
+    // entries with no delay between them land before any flop samples them, as the writes of
+    // one simulator step would
     always begin
         wait (go === !played);
         played = go;
