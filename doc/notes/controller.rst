@@ -531,6 +531,10 @@ lost more to the load than before it, so runs made side by side are listed too.
      - 198.8
      - 98.2 (commit 86a3dbd)
      - 0.49
+   * - one after the other, alone, load average 3.3 to 3.8 after and 2.1 to 3.3 before
+     - 205.9
+     - 88.5 (commit 4b531cf)
+     - 0.43
    * - side by side, started together, load average 7
      - 225.2
      - 141.9 (commit 00c3b2a)
