@@ -1,6 +1,7 @@
 import bisect
 import math
 import random
+import weakref
 from dataclasses import dataclass, field
 
 from model import ModelError
@@ -30,6 +31,9 @@ TABLE_STEP_V = 0.002
 
 IDLE, UP, DOWN = 0, 1, -1
 
+# tables by curve, shared by every plant on the same curves
+TABLES = weakref.WeakKeyDictionary()
+
 
 def interpolate(xs, ys, x):
     """np.interp on lists: linear inside, the end value outside."""
@@ -56,7 +60,10 @@ class FastCurve:
         if position < 0.0 or i >= self.count:
             return self.curve.frequency(v)
         if self.values is None:
-            self.values = [self.curve.frequency(TABLE_LOW_V + k * TABLE_STEP_V) for k in range(self.count + 1)]
+            self.values = TABLES.get(self.curve)
+            if self.values is None:
+                self.values = [self.curve.frequency(TABLE_LOW_V + k * TABLE_STEP_V) for k in range(self.count + 1)]
+                TABLES[self.curve] = self.values
         low = self.values[i]
         return low + (self.values[i + 1] - low) * (position - i)
 
@@ -135,6 +142,28 @@ class FastFilter:
                 held = duration * math.expm1(z) / z
             result.append(math.exp(z) * mode + held * drive * current)
         return result
+
+    def advance_halves(self, modes, duration, current):
+        """advance() over half of duration and over all of it, as two calls would give."""
+        half = duration / 2.0
+        middle = []
+        end = []
+        exp = math.exp
+        expm1 = math.expm1
+        for rate, mode, drive in zip(self.rates, modes, self.drive):
+            z = -rate * half
+            if abs(z) < 1e-8:
+                held = half * (1.0 + z / 2.0)
+            else:
+                held = half * expm1(z) / z
+            middle.append(exp(z) * mode + held * drive * current)
+            z = -rate * duration
+            if abs(z) < 1e-8:
+                held = duration * (1.0 + z / 2.0)
+            else:
+                held = duration * expm1(z) / z
+            end.append(exp(z) * mode + held * drive * current)
+        return middle, end
 
     def impulse(self, modes, charge):
         return [mode + drive * charge for mode, drive in zip(modes, self.drive)]
@@ -266,6 +295,7 @@ class CyclePlant:
         self.filter = FastFilter(setup.loop_filter)
         self.pump = FastPump(setup.pump)
         self.ilfd = setup.ilfd
+        self.undrifted = {}
         self.substep = self.period / SUBSTEPS
 
         self.time = -0.5 * self.period
@@ -316,10 +346,29 @@ class CyclePlant:
         tank, which shares vctrl and follows the band, tracks."""
         scenario = self.scenario
         band = self.controls.band
-        f = self.curves[band].frequency(self.held(v)) + scenario.shifts.get(band, 0.0)
+        f = self.curves[band].frequency(min(max(v, scenario.clamp_low_v), scenario.clamp_high_v))
+        f += scenario.shifts.get(band, 0.0)
         if band in scenario.ceilings:
             f = min(f, scenario.ceilings[band])
         return f
+
+    def band_frequencies(self, voltages):
+        """band_frequency() at each of voltages."""
+        scenario = self.scenario
+        band = self.controls.band
+        curve = self.curves[band]
+        low = scenario.clamp_low_v
+        high = scenario.clamp_high_v
+        shift = scenario.shifts.get(band, 0.0)
+        ceiling = scenario.ceilings.get(band)
+        frequencies = []
+        for v in voltages:
+            f = curve.frequency(min(max(v, low), high))
+            f += shift
+            if ceiling is not None:
+                f = min(f, ceiling)
+            frequencies.append(f)
+        return frequencies
 
     def vco_frequency(self, v, t):
         return self.band_frequency(v) + self.scenario.drift(t)
@@ -406,11 +455,17 @@ class CyclePlant:
         frequency holds and the fb edges follow in closed form; declines when
         anything moves inside the step."""
         scenario = self.scenario
-        if self.settled is not True or start < self.relock_until <= stop or scenario.drift(start) != scenario.drift(stop):
+        if self.settled is not True or start < self.relock_until <= stop:
             return False
-        v = self.vctrl
-        f_vco = self.vco_frequency(v, start)
-        f_ilfd = f_vco / 2.0 if self.locked else self.ilfd_free(v)
+        if scenario.drift_hz == 0.0:
+            drift = 0.0
+        else:
+            drift = scenario.drift(start)
+            if drift != scenario.drift(stop):
+                return False
+        band = self.band_frequency(self.vctrl)
+        f_vco = band + drift
+        f_ilfd = f_vco / 2.0 if self.locked else self.ilfd.ratio(self.controls.offset) * band / 2.0
         duration = stop - start
         if self.next_fb is not None:
             while self.ilfd_phase + f_ilfd * duration >= self.next_fb:
@@ -447,8 +502,16 @@ class CyclePlant:
             return
         if t < self.relock_until:
             return
-        nominal = self.band_frequency(self.vctrl)
-        locks = self.ilfd.locks(self.controls.offset, (nominal + self.scenario.drift(t)) / nominal)
+        drift = self.scenario.drift(t)
+        if drift == 0.0:
+            # (f + 0) / f is exactly 1
+            code = self.controls.offset
+            locks = self.undrifted.get(code)
+            if locks is None:
+                locks = self.undrifted[code] = self.ilfd.locks(code, 1.0)
+        else:
+            nominal = self.band_frequency(self.vctrl)
+            locks = self.ilfd.locks(self.controls.offset, (nominal + drift) / nominal)
         if locks and not self.locked:
             self.locked = True
         elif not locks:
@@ -465,22 +528,27 @@ class CyclePlant:
         duration = t1 - t0
         current = self.current()
         preset = self.controls.preset
-        v0 = self.vctrl
+        network = self.filter
+        modes = self.modes
         if preset:
-            modes_mid, modes_end = self.modes, self.modes
+            modes_mid, modes_end = modes, modes
         else:
-            modes_mid = self.filter.advance(self.modes, duration / 2.0, current)
-            modes_end = self.filter.advance(self.modes, duration, current)
-        v_mid = self.filter.vctrl(modes_mid)
-        v_end = self.filter.vctrl(modes_end)
-        f0 = self.vco_frequency(v0, t0)
-        f_mid = self.vco_frequency(v_mid, t0 + duration / 2.0)
-        f1 = self.vco_frequency(v_end, t1)
+            modes_mid, modes_end = network.advance_halves(modes, duration, current)
+        row = network.to_nodes[2]
+        v0 = row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
+        v_mid = row[0] * modes_mid[0] + row[1] * modes_mid[1] + row[2] * modes_mid[2]
+        v_end = row[0] * modes_end[0] + row[1] * modes_end[1] + row[2] * modes_end[2]
+        band0, band_mid, band1 = self.band_frequencies((v0, v_mid, v_end))
+        drift = self.scenario.drift
+        f0 = band0 + drift(t0)
+        f_mid = band_mid + drift(t0 + duration / 2.0)
+        f1 = band1 + drift(t1)
         vco_step = duration / 6.0 * (f0 + 4.0 * f_mid + f1)
         if self.locked:
             ilfd_step = vco_step / 2.0
         else:
-            ilfd_step = duration / 6.0 * (self.ilfd_free(v0) + 4.0 * self.ilfd_free(v_mid) + self.ilfd_free(v_end))
+            ratio = self.ilfd.ratio(self.controls.offset)
+            ilfd_step = duration / 6.0 * (ratio * band0 / 2.0 + 4.0 * (ratio * band_mid / 2.0) + ratio * band1 / 2.0)
 
         if self.next_fb is not None and self.ilfd_phase + ilfd_step >= self.next_fb:
             fraction = (self.next_fb - self.ilfd_phase) / ilfd_step
