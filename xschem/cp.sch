@@ -84,7 +84,7 @@ T {5 pf, with cg2 and cc a loop of about 1 mhz} 640 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1270 0 1 {name=l41 lab=pgate}
 C {lab_pin.sym} 600 1330 0 1 {name=l42 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MPU l=0.26u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {up source, the buffer output stage; room for 0.5 ma at 0.9 v slow} 940 1230 0 0 0.2 0.2 {}
+T {up source; room for 0.5 ma at 0.9 v slow} 940 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1270 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 880 1300 0 0 {name=l44 lab=pgate}
 C {lab_pin.sym} 920 1330 0 1 {name=l45 lab=src_up}
@@ -114,8 +114,8 @@ C {lab_pin.sym} 880 1560 0 0 {name=l60 lab=dnb}
 C {lab_pin.sym} 920 1590 0 1 {name=l61 lab=snk_dn}
 C {lab_pin.sym} 920 1560 0 1 {name=l62 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1560 0 0 {name=CDUM1 model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
-T {6.7 pf, three cells hold vdum through a phase error} 1540 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 1530 0 1 {name=l63 lab=vdum}
+T {6.7 pf, three cells, the replica loop as the old dummy loop} 1540 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 1530 0 1 {name=l63 lab=vrep}
 C {lab_pin.sym} 1500 1590 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1820 0 0 {name=MNT l=2u w=10.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nmos pair tail, 50 ua from the sink bias} 340 1750 0 0 0.2 0.2 {}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 320 1820 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1820 0 0 {name=MNIP l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nmos pair, works from about 0.45 v up} 1540 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1790 0 1 {name=l69 lab=amp_a}
-C {lab_pin.sym} 1480 1820 0 0 {name=l70 lab=vdum}
+C {lab_pin.sym} 1480 1820 0 0 {name=l70 lab=vrep}
 C {lab_pin.sym} 1520 1850 0 1 {name=l71 lab=tail_n}
 C {lab_pin.sym} 1520 1820 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MNIM l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 20 2080 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2080 0 0 {name=MPIP l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pmos pair, ib_amp is its tail, works up to about 0.6 v} 340 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2050 0 1 {name=l77 lab=ib_amp}
-C {lab_pin.sym} 280 2080 0 0 {name=l78 lab=vdum}
+C {lab_pin.sym} 280 2080 0 0 {name=l78 lab=vrep}
 C {lab_pin.sym} 320 2110 0 1 {name=l79 lab=amp_c}
 C {lab_pin.sym} 320 2080 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2080 0 0 {name=MPIM l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 580 2340 0 0 {name=l106 lab=amp_d}
 C {lab_pin.sym} 620 2370 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 620 2340 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2340 0 0 {name=MPO l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output, an eighth of mpda: a slow loop} 940 2270 0 0 0.2 0.2 {}
+T {output, an eighth of mpda} 940 2270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2310 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 880 2340 0 0 {name=l110 lab=amp_a}
 C {lab_pin.sym} 920 2370 0 1 {name=l111 lab=pgate}
@@ -196,9 +196,9 @@ C {lab_pin.sym} 1180 2340 0 0 {name=l114 lab=amp_c}
 C {lab_pin.sym} 1220 2370 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 2340 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 2340 0 0 {name=CC model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-T {5 pf miller capacitor over the up source} 1540 2270 0 0 0.2 0.2 {}
+T {5 pf miller capacitor over the replica source} 1540 2270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 2310 0 1 {name=l117 lab=pgate}
-C {lab_pin.sym} 1500 2370 0 1 {name=l118 lab=vdum}
+C {lab_pin.sym} 1500 2370 0 1 {name=l118 lab=vrep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNPV l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {preset: vref holds vcp} 40 2530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2570 0 1 {name=l119 lab=vref}
@@ -245,11 +245,11 @@ C {lab_pin.sym} 0 3610 0 1 {name=l141 lab=pgate}
 C {lab_pin.sym} 0 3670 0 1 {name=l142 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 300 3640 0 0 {name=CDUM2 model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
 T {same as cdum1} 340 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 3610 0 1 {name=l143 lab=vdum}
+C {lab_pin.sym} 300 3610 0 1 {name=l143 lab=vrep}
 C {lab_pin.sym} 300 3670 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 3640 0 0 {name=CDUM3 model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
 T {same as cdum1} 640 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 3610 0 1 {name=l145 lab=vdum}
+C {lab_pin.sym} 600 3610 0 1 {name=l145 lab=vrep}
 C {lab_pin.sym} 600 3670 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 3640 0 0 {name=RG w=1u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5 kohm with the sink gates keeps steering kicks off the diode} 940 3570 0 0 0.2 0.2 {}
@@ -267,3 +267,127 @@ C {lab_pin.sym} 920 2570 0 1 {name=l153 lab=zero}
 C {lab_pin.sym} 880 2600 0 0 {name=l154 lab=preset_n}
 C {lab_pin.sym} 920 2630 0 1 {name=l155 lab=vref}
 C {lab_pin.sym} 920 2600 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPUR l=0.26u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of mpu} 40 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3870 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} -20 3900 0 0 {name=l158 lab=pgate}
+C {lab_pin.sym} 20 3930 0 1 {name=l159 lab=rep_up}
+C {lab_pin.sym} 20 3900 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3900 0 0 {name=MSUR l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of msu, always on, so mpur sees the drop of msu} 340 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3870 0 1 {name=l161 lab=rep_up}
+C {lab_pin.sym} 280 3900 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 320 3930 0 1 {name=l163 lab=vrep}
+C {lab_pin.sym} 320 3900 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MSDR l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of msd, always on} 640 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3870 0 1 {name=l165 lab=vrep}
+C {lab_pin.sym} 580 3900 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 620 3930 0 1 {name=l167 lab=rep_dn}
+C {lab_pin.sym} 620 3900 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3900 0 0 {name=MNSR l=2u w=28.5u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of mns} 940 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3870 0 1 {name=l169 lab=rep_dn}
+C {lab_pin.sym} 880 3900 0 0 {name=l170 lab=gate_c}
+C {lab_pin.sym} 920 3930 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 920 3900 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=MNSR0 l=2u w=10.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of mns0} 1240 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3870 0 1 {name=l173 lab=rep_seg0}
+C {lab_pin.sym} 1180 3900 0 0 {name=l174 lab=gate_c}
+C {lab_pin.sym} 1220 3930 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1220 3900 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNSR1 l=2u w=21u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of mns1} 1540 3830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3870 0 1 {name=l177 lab=rep_seg1}
+C {lab_pin.sym} 1480 3900 0 0 {name=l178 lab=gate_c}
+C {lab_pin.sym} 1520 3930 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1520 3900 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=MNSR2 l=2u w=42u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of mns2} 40 4090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4130 0 1 {name=l181 lab=rep_seg2}
+C {lab_pin.sym} -20 4160 0 0 {name=l182 lab=gate_c}
+C {lab_pin.sym} 20 4190 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 20 4160 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=MSWR0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of msw0, the same code} 340 4090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 4130 0 1 {name=l185 lab=rep_dn}
+C {lab_pin.sym} 280 4160 0 0 {name=l186 lab=icp0}
+C {lab_pin.sym} 320 4190 0 1 {name=l187 lab=rep_seg0}
+C {lab_pin.sym} 320 4160 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4160 0 0 {name=MSWR1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of msw1} 640 4090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 4130 0 1 {name=l189 lab=rep_dn}
+C {lab_pin.sym} 580 4160 0 0 {name=l190 lab=icp1}
+C {lab_pin.sym} 620 4190 0 1 {name=l191 lab=rep_seg1}
+C {lab_pin.sym} 620 4160 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4160 0 0 {name=MSWR2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of msw2} 940 4090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 4130 0 1 {name=l193 lab=rep_dn}
+C {lab_pin.sym} 880 4160 0 0 {name=l194 lab=icp2}
+C {lab_pin.sym} 920 4190 0 1 {name=l195 lab=rep_seg2}
+C {lab_pin.sym} 920 4160 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4420 0 0 {name=MNTB l=2u w=21u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer nmos tail, 100 ua} 40 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4390 0 1 {name=l197 lab=tail_b}
+C {lab_pin.sym} -20 4420 0 0 {name=l198 lab=gate_c}
+C {lab_pin.sym} 20 4450 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 20 4420 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4420 0 0 {name=MNBP l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer nmos pair, vcp on the diode side} 340 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 4390 0 1 {name=l201 lab=buf_p}
+C {lab_pin.sym} 280 4420 0 0 {name=l202 lab=vcp}
+C {lab_pin.sym} 320 4450 0 1 {name=l203 lab=tail_b}
+C {lab_pin.sym} 320 4420 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4420 0 0 {name=MNBM l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as mnbp} 640 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 4390 0 1 {name=l205 lab=vdum}
+C {lab_pin.sym} 580 4420 0 0 {name=l206 lab=vdum}
+C {lab_pin.sym} 620 4450 0 1 {name=l207 lab=tail_b}
+C {lab_pin.sym} 620 4420 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4420 0 0 {name=MPBD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, short for speed, wide for the low drop at 0.9 v} 940 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 4390 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 880 4420 0 0 {name=l210 lab=buf_p}
+C {lab_pin.sym} 920 4450 0 1 {name=l211 lab=buf_p}
+C {lab_pin.sym} 920 4420 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4420 0 0 {name=MPBO l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as mpbd} 1240 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 4390 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 1180 4420 0 0 {name=l214 lab=buf_p}
+C {lab_pin.sym} 1220 4450 0 1 {name=l215 lab=vdum}
+C {lab_pin.sym} 1220 4420 0 1 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4420 0 0 {name=MPTB l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {buffer pmos tail, a quarter of mpu} 1540 4350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 4390 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1480 4420 0 0 {name=l218 lab=pgate}
+C {lab_pin.sym} 1520 4450 0 1 {name=l219 lab=tail_p}
+C {lab_pin.sym} 1520 4420 0 1 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPBP l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {buffer pmos pair, vcp on the diode side} 40 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4650 0 1 {name=l221 lab=tail_p}
+C {lab_pin.sym} -20 4680 0 0 {name=l222 lab=vcp}
+C {lab_pin.sym} 20 4710 0 1 {name=l223 lab=buf_n}
+C {lab_pin.sym} 20 4680 0 1 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4680 0 0 {name=MPBM l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as mpbp} 340 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 4650 0 1 {name=l225 lab=tail_p}
+C {lab_pin.sym} 280 4680 0 0 {name=l226 lab=vdum}
+C {lab_pin.sym} 320 4710 0 1 {name=l227 lab=vdum}
+C {lab_pin.sym} 320 4680 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4680 0 0 {name=MNBD l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, short for speed} 640 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 4650 0 1 {name=l229 lab=buf_n}
+C {lab_pin.sym} 580 4680 0 0 {name=l230 lab=buf_n}
+C {lab_pin.sym} 620 4710 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 620 4680 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4680 0 0 {name=MNBO l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as mnbd} 940 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 4650 0 1 {name=l233 lab=vdum}
+C {lab_pin.sym} 880 4680 0 0 {name=l234 lab=buf_n}
+C {lab_pin.sym} 920 4710 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 920 4680 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 4680 0 0 {name=CDUM model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+T {3 pf, the buffer pole} 1240 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 4650 0 1 {name=l237 lab=vdum}
+C {lab_pin.sym} 1200 4710 0 1 {name=l238 lab=vss}
