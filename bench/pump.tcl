@@ -350,11 +350,20 @@ proc pump::cycle_figures {path cycles half} {
     return $figures
 }
 
-# mean offset of the dummy node from vcp over [from, to]
-proc pump::dummy_offset {path from to} {
-    set columns [data $path {time v(xcp.vdum) v(vcp)}]
-    set offset [lmap a [dict get $columns v(xcp.vdum)] b [dict get $columns v(vcp)] {expr {$a - $b}}]
+# mean offset of a pump node from vcp over [from, to]
+proc pump::node_offset {path node from to} {
+    set column "v(xcp.$node)"
+    set columns [data $path [list time $column v(vcp)]]
+    set offset [lmap a [dict get $columns $column] b [dict get $columns v(vcp)] {expr {$a - $b}}]
     return [measure::average [dict get $columns time] $offset $from $to]
+}
+
+proc pump::dummy_offset {path from to} {
+    return [node_offset $path vdum $from $to]
+}
+
+proc pump::replica_offset {path from to} {
+    return [node_offset $path vrep $from $to]
 }
 
 # the part of three cycles' charges that alternates from cycle to cycle, with the slope taken
@@ -383,8 +392,8 @@ proc pump::parity {phases charges} {
 
 # one cycle at each fb phase with the filter on vcp, one transient a control voltage, each
 # control voltage's fb edges moved by its shift (none if shifts is empty); returns for each
-# control voltage the cycles' phases and charges and the dummy node's offset at the operating
-# point
+# control voltage the cycles' phases and charges and the offsets of the dummy and replica
+# nodes at the operating point
 proc pump::sweep {controls phases {shifts {}}} {
     variable tail
     variable first_edge
@@ -403,7 +412,7 @@ proc pump::sweep {controls phases {shifts {}}} {
     set text [join [list [hokan::head "* pump sweep at [join $controls {, }] V"] \
         [circuit {*}[cycle_edges $phases] "vpreset preset 0 0" {{fb_shift}}] \
         ".param [join [lindex $settings 0]]" [filter {{control}}] \
-        [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(xcp.vdum) v(vcp)"]] \n]
+        [analyses $runs $stop "i(vsense) v(up) v(dn) v(ref) v(fb) v(xcp.vdum) v(xcp.vrep) v(vcp)"]] \n]
     run $name $text
     set half [expr {[hokan::need_env SIGNOFF_VDD] / 2}]
     set swept {}
@@ -414,7 +423,8 @@ proc pump::sweep {controls phases {shifts {}}} {
     foreach run $runs {
         set data [lindex $run 1]
         # before the first edge the pump idles at its operating point
-        lappend results [list [cycle_figures $data $swept $half] [dummy_offset $data 0 [expr {$first_edge - 0.2e-9}]]]
+        set idle [expr {$first_edge - 0.2e-9}]
+        lappend results [list [cycle_figures $data $swept $half] [dummy_offset $data 0 $idle] [replica_offset $data 0 $idle]]
     }
     return $results
 }
@@ -472,8 +482,8 @@ proc pump::shift_settings {controls shifts} {
     return [list $earliest $settings]
 }
 
-# static phase error, charge slope at it, dummy-node offset and the placement that centres the
-# zero at each control voltage; the three cycles are placed about guess (one for all or one a
+# static phase error, charge slope at it, dummy-node offset, the placement that centres the
+# zero and the replica node's offset at each control voltage; the three cycles are placed about guess (one for all or one a
 # control voltage), and a control voltage whose zero they miss or do not centre is run once
 # more about the zero
 proc pump::errors_at {controls {guess 0.0}} {
@@ -491,7 +501,7 @@ proc pump::errors_at {controls {guess 0.0}} {
                 error "the charge at $control V does not cross zero between the phases of its cycles"
             }
         }
-        lappend results [list $zero $slope [lindex $result 1] $centre]
+        lappend results [list $zero $slope [lindex $result 1] $centre [lindex $result 2]]
     }
     return $results
 }
@@ -531,8 +541,8 @@ proc pump::first_guess {process control {centre ""}} {
     return [expr {$centre + [dict get $zero_distance $process $control]}]
 }
 
-# static phase error, charge slope at it, dummy-node offset and the placement that centres the
-# zero at one control voltage
+# static phase error, charge slope at it, dummy-node offset, the placement that centres the
+# zero and the replica node's offset at one control voltage
 proc pump::error_at {control {guess 0.0}} {
     return [lindex [errors_at [list $control] $guess] 0]
 }
@@ -638,9 +648,9 @@ proc pump::main {} {
         set flop_delay [dict get $flop_guess $process]
     }
     lassign [held 0.6] reset up_current dn_current flop_delay vref
-    lassign [lindex [errors_at {0.6} [first_guess $process 0.6]] 0] mid mid_slope mid_dummy centre
+    set found [dict create 0.6 [lindex [errors_at {0.6} [first_guess $process 0.6]] 0]]
+    lassign [dict get $found 0.6] mid - - centre
     set others [lmap control $controls {expr {$control == 0.6 ? [continue] : $control}}]
-    set found [dict create 0.6 [list $mid $mid_slope $mid_dummy]]
     set guesses [lmap control $others {first_guess $process $control $centre}]
     foreach control $others result [errors_at $others $guesses] {
         dict set found $control $result
@@ -648,24 +658,28 @@ proc pump::main {} {
     set errors {}
     set slopes {}
     set dummies {}
+    set replicas {}
     foreach control $controls {
-        lassign [dict get $found $control] error slope dummy
+        lassign [dict get $found $control] error slope dummy - replica
         lappend errors $error
         lappend slopes $slope
         lappend dummies $dummy
+        lappend replicas $replica
     }
     # the filter starts at vref, as a preset held to the end would leave it
     lassign [release [format %.4f $vref] $mid] first last ripple
     set release_error [release_error $first $last [expr {0.5 * ($up_current + $dn_current)}]]
 
     puts [format "spe_ps = %.2f" [expr {[worst_magnitude $errors] * 1e12}]]
-    foreach name {low mid high} error $errors slope $slopes dummy $dummies {
+    foreach name {low mid high} error $errors slope $slopes dummy $dummies replica $replicas {
         puts [format "spe_%s_ps = %.2f" $name [expr {$error * 1e12}]]
         puts [format "slope_%s_ma = %.4f" $name [expr {$slope * 1e3}]]
         puts [format "dummy_%s_mv = %.2f" $name [expr {$dummy * 1e3}]]
+        puts [format "replica_%s_mv = %.2f" $name [expr {$replica * 1e3}]]
     }
     puts [format "slope_spread_pct = %.1f" [expr {[spread $slopes [lindex $slopes 1]] * 100}]]
     puts [format "dummy_mv = %.2f" [expr {[worst_magnitude $dummies] * 1e3}]]
+    puts [format "replica_mv = %.2f" [expr {[worst_magnitude $replicas] * 1e3}]]
     puts [format "ripple_mv = %.3f" [expr {$ripple * 1e3}]]
     puts [format "icp_up_ma = %.4f" [expr {$up_current * 1e3}]]
     puts [format "icp_dn_ma = %.4f" [expr {$dn_current * 1e3}]]

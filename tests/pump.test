@@ -221,6 +221,50 @@ test pump-dummy-missing {a file without the dummy node fails} -body {
     pump::dummy_offset [file join $pump_cases pump_sweep.dat] 0 1e-9
 } -returnCodes error -match glob -result {*has no column v(xcp.vdum)*}
 
+test pump-replica-known {the mean offset of the replica node from vcp, either sign} -body {
+    set high [pump_table pump_replica_high.dat [dict create v(xcp.vrep) {0 0.904 1e-9 0.904} v(xcp.vdum) {0 0.9 1e-9 0.9} v(vcp) {0 0.9 1e-9 0.9}]]
+    set low [pump_table pump_replica_low.dat [dict create v(xcp.vrep) {0 0.294 0.5e-9 0.298 1e-9 0.298} v(vcp) {0 0.3 1e-9 0.3}]]
+    set result [list [format %.3e [pump::replica_offset $high 0 1e-9]] [format %.3e [pump::replica_offset $low 0 1e-9]] \
+        [format %.3e [pump::dummy_offset $high 0 1e-9]]]
+    removeFile pump_replica_high.dat
+    removeFile pump_replica_low.dat
+    set result
+} -result {4.000e-03 -3.000e-03 0.000e+00}
+
+test pump-replica-missing {a file without the replica node fails} -body {
+    pump::replica_offset [file join $pump_cases pump_sweep.dat] 0 1e-9
+} -returnCodes error -match glob -result {*no column v(xcp.vrep)}
+
+# the lock detector's lines of pll_core, with vss as the decks' ground
+proc pump_lock_lines {} {
+    set fh [open [file join [file dirname [file dirname [file normalize [info script]]]] spice pll_core.spice]]
+    set text [read $fh]
+    close $fh
+    if {![regexp {\* lock detector\n(.*?)\n\n} $text - block]} {
+        error "pll_core.spice has no lock detector section"
+    }
+    return [lmap line [split $block \n] {regsub -all {\mvss\M} $line 0}]
+}
+
+test pump-lock-loads {the pump and model benches carry lock_det and its wires exactly as pll_core does} -setup {
+    set saved [expr {[info exists env(SIGNOFF_VDD)] ? [list $env(SIGNOFF_VDD)] : {}}]
+    set env(SIGNOFF_VDD) 1.2
+    source [file join [file dirname [file dirname [file normalize [info script]]]] bench model.tcl]
+} -body {
+    set wanted [pump_lock_lines]
+    set decks [list [pump::circuit {1e-9 6e-9} {1.01e-9 6.01e-9}] [model::pump_circuit 1 {1e-9 6e-9} 0.6 1.5e-12]]
+    list [llength $wanted] [lmap deck $decks {
+        set lines [split $deck \n]
+        llength [lmap line $wanted {expr {[lsearch -exact $lines $line] >= 0 ? $line : [continue]}}]
+    }]
+} -cleanup {
+    if {[llength $saved]} {
+        set env(SIGNOFF_VDD) [lindex $saved 0]
+    } else {
+        unset env(SIGNOFF_VDD)
+    }
+} -result {7 {7 7}}
+
 test pump-worst-orders {the largest magnitude over three voltages, in both orders and either sign} -body {
     list [pump::worst_magnitude {-30 10 20}] [pump::worst_magnitude {20 10 -30}] \
          [pump::worst_magnitude {12 -5 3}] [pump::worst_magnitude {3 -5 12}]
