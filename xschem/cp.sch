@@ -113,10 +113,6 @@ C {lab_pin.sym} 920 1530 0 1 {name=l59 lab=vdum}
 C {lab_pin.sym} 880 1560 0 0 {name=l60 lab=dnb}
 C {lab_pin.sym} 920 1590 0 1 {name=l61 lab=snk_dn}
 C {lab_pin.sym} 920 1560 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 1560 0 0 {name=CDUM1 model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
-T {6.7 pf, three cells, the replica loop as the old dummy loop} 1540 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 1530 0 1 {name=l63 lab=vrep}
-C {lab_pin.sym} 1500 1590 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1820 0 0 {name=MNT l=2u w=10.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nmos pair tail, 50 ua from the sink bias} 340 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1790 0 1 {name=l65 lab=tail_n}
@@ -132,7 +128,7 @@ C {lab_pin.sym} 1520 1820 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MNIM l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as mnip} 40 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2050 0 1 {name=l73 lab=amp_b}
-C {lab_pin.sym} -20 2080 0 0 {name=l74 lab=vcp}
+C {lab_pin.sym} -20 2080 0 0 {name=l74 lab=zero}
 C {lab_pin.sym} 20 2110 0 1 {name=l75 lab=tail_n}
 C {lab_pin.sym} 20 2080 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2080 0 0 {name=MPIP l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -144,7 +140,7 @@ C {lab_pin.sym} 320 2080 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2080 0 0 {name=MPIM l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as mpip} 640 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 2050 0 1 {name=l81 lab=ib_amp}
-C {lab_pin.sym} 580 2080 0 0 {name=l82 lab=vcp}
+C {lab_pin.sym} 580 2080 0 0 {name=l82 lab=zero}
 C {lab_pin.sym} 620 2110 0 1 {name=l83 lab=amp_d}
 C {lab_pin.sym} 620 2080 0 1 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2080 0 0 {name=MPDA l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -195,8 +191,8 @@ C {lab_pin.sym} 1220 2310 0 1 {name=l113 lab=pgate}
 C {lab_pin.sym} 1180 2340 0 0 {name=l114 lab=amp_c}
 C {lab_pin.sym} 1220 2370 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 2340 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 2340 0 0 {name=CC model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-T {5 pf miller capacitor over the replica source} 1540 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2340 0 0 {name=CC model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {2 pf miller capacitor over the replica source} 1540 2270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 2310 0 1 {name=l117 lab=pgate}
 C {lab_pin.sym} 1500 2370 0 1 {name=l118 lab=vrep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNPV l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -243,14 +239,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=CG2 model=cap_cmim w=57.7u l=57.7u m
 T {same as cg1} 40 3570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 3610 0 1 {name=l141 lab=pgate}
 C {lab_pin.sym} 0 3670 0 1 {name=l142 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 300 3640 0 0 {name=CDUM2 model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
-T {same as cdum1} 340 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 3610 0 1 {name=l143 lab=vrep}
-C {lab_pin.sym} 300 3670 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 3640 0 0 {name=CDUM3 model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
-T {same as cdum1} 640 3570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 3610 0 1 {name=l145 lab=vrep}
-C {lab_pin.sym} 600 3670 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 3640 0 0 {name=RG w=1u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5 kohm with the sink gates keeps steering kicks off the diode} 940 3570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 3610 0 1 {name=l147 lab=ib_cp}
