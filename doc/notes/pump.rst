@@ -3,10 +3,9 @@ Detector, charge pump and loop filter (pfd, cp, loop_filter)
 
 The detector compares ``ref`` with ``fb`` and drives a current-steering charge pump, which charges
 the third-order passive filter on ``vcp``. The filter's output ``vctrl`` tunes the VCO and the ILFD.
-The dummy node of the pump is held at ``vcp`` by an amplifier whose output stage is the pump's own up
-source, so the same loop buffers ``vcp`` onto the dummy node and matches the up current to the down
-current. Together the two cells hold 104 MOSFETs (72 in the detector and 32 in the pump), against
-141 in the first cut.
+A unity-gain buffer holds the pump's dummy node at ``vcp``, and a replica branch held at the filter's
+C1 node matches the up current to the down current. Together the two cells hold 124 MOSFETs (72 in
+the detector and 52 in the pump), against 141 in the first cut.
 
 Every figure below is a schematic figure from ngspice, and each names its run. The corners are those
 of the configuration: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, res and cap wcs) and fast (ff,
@@ -121,7 +120,9 @@ Charge pump (cp)
 The pump steers two currents. A PMOS source (MPU) feeds node ``src_up``, from which MSU passes it to
 ``vcp`` while ``upb`` is low and MSUD passes it to the dummy node ``vdum`` otherwise. An NMOS sink
 pulls node ``snk_dn`` through MSD from ``vcp`` while ``dn`` is high, and through MSDD from ``vdum``
-otherwise. Outside the pulses both currents flow through ``vdum``.
+otherwise. Outside the pulses both currents flow through ``vdum``. A unity-gain buffer holds
+``vdum`` at ``vcp``, and a replica branch, held at the filter's C1 node by an amplifier, sets the
+gate of MPU (``pgate``) so that the up current matches the down current.
 
 The sink is mirrored from ``ib_cp``. The diode MN0 takes the 50 uA in seven fingers of 1.5 um by
 2 um, and the sink is built from the same fingers: 19 for the base and 7, 14 and 28 for the three code
@@ -132,33 +133,82 @@ enough that the current at 0.3 V stays within 5 % of that at 0.6 V at typical, w
 finger leaves it saturated at 0.3 V on the slow corner. RG, 5 kOhm of rppd, with the sink gates keeps
 steering kicks off the diode.
 
-The amplifier compares ``vdum`` with ``vcp`` and drives the gate of MPU (``pgate``). Between pulses
-both currents flow through ``vdum``, so ``vdum`` integrates their difference, and the amplifier,
-MPU and the sink form a two-stage amplifier in unity-gain feedback whose output node is ``vdum``.
-It holds ``vdum`` at ``vcp``, and at that point the up current equals the down current at the output
-voltage. No replica branch is needed, so replica mismatch does not enter the static phase error. The
-amplifier has an NMOS pair with a 50 uA tail mirrored from the sink bias and a PMOS pair whose tail
-is the ``ib_amp`` current itself, so that its input works from 0.3 to 0.9 V at 1.14 V. Diode loads
-and two cross mirrors add the two pairs' currents, and an output stage at an eighth of the diodes
-drives ``pgate``.
+Matching
+~~~~~~~~
 
-The loop is slow on purpose. A phase error of one cycle leaves ``vdum`` with the opposite of the
-charge given to ``vcp``, and a fast loop answered by changing the up current within the next pulse,
-which raised the charge per cycle and carried it into the next cycle. With the output stage at an
-eighth, 5 pF of Miller capacitance (CC) from ``pgate`` to ``vdum``, 10 pF from ``pgate`` to vdd (CG1,
-CG2) and 20 pF on ``vdum`` (CDUM1 to CDUM3), a 20 ps phase error moves ``vdum`` by about 0.15 mV at
-code 0. From the output stage's transconductance and these capacitors the loop should cross near
-1 MHz, which was estimated and not simulated as a loop gain. CG also keeps the switching kicks of
-``src_up`` off the source gate, and it cuts the share of a ``vdum`` step that CC couples onto
-``pgate`` to a third.
+The replica branch repeats the up source, both steering switches in their on state and the switched
+sink with the same sizes: MPUR on ``pgate``, MSUR with its gate at vss, MSDR with its gate at vdd,
+and MNSR, MNSR0 to MNSR2 and MSWR0 to MSWR2 on ``gate_c`` and the code. The amplifier compares the
+replica's middle node ``vrep`` with the C1 node (port ``zero``) and drives ``pgate``, which MPU and
+MPUR share. At its balance the replica's up current equals its down current with ``vrep`` at the C1
+node, so MPU and the main sink, at the same gate voltages and drain voltages, carry equal currents
+too. This holds where MPU leaves saturation, at 0.9 V on the slow corner, because the replica then
+works at the same drain voltage.
+
+The replica follows the C1 node rather than ``vcp`` because ``vcp`` steps by up to a few hundred
+millivolts during a long pulse (the pump current into R1 and C2) and returns to the C1 node within a
+few nanoseconds after it (R1 C2 is 1.1 ns). The replica loop carries no charge of the detector's
+pulses, so ``pgate`` moves only with the C1 node, through the output conductance of the devices. For a
+step of 60 mV on ``vcp`` and the C1 node, ``pgate`` settles within 20 ns without ringing and moves by
+1.9 mV at slow, 2.0 mV at typ and 2.3 mV at fast (scratch transient deck, code 1, detector idle).
+
+The amplifier has an NMOS pair with a 50 uA tail mirrored from the sink bias and a PMOS pair whose
+tail is the ``ib_amp`` current itself, so that its input works from 0.3 to 0.9 V at 1.14 V. Diode
+loads and two cross mirrors add the two pairs' currents, and an output stage at an eighth of the
+diodes drives ``pgate``. ``vrep`` has no capacitor of its own. CC (2 pF) from ``pgate`` to ``vrep``
+splits the poles of the output stage and MPUR, and CG1 and CG2 (10 pF from ``pgate`` to vdd) keep
+the switching kicks of ``src_up`` off the source gate.
+
+Dummy buffer
+~~~~~~~~~~~~
+
+The buffer is a single-stage amplifier with an NMOS pair (MNBP, MNBM) and a PMOS pair (MPBP, MPBM),
+each with its own current mirror. ``vcp`` drives the diode side of both pairs, and the other sides'
+outputs join at ``vdum``, which is also their input, so the buffer follows ``vcp`` with unity gain
+from 0.3 to 0.9 V at 1.14 V. The NMOS tail (MNTB) takes 100 uA from the sink bias. The PMOS tail
+(MPTB) sits on ``pgate`` at a quarter of MPU, so its current follows the pump current. CDUM (3 pF)
+sets the buffer's pole and holds ``vdum`` at each steering edge. Between pulses the buffer sinks or
+sources the small difference of the two currents, and while one side is steered to ``vcp`` it supplies
+the current that side no longer carries.
+
+In the loop's settling run at slow, started 434 ps late, ``vdum`` stays within 29.4 mV of ``vcp``
+1 ns before each of the first 20 reference edges and within 2.4 mV from cycle 20 on, against 66 mV
+with the former dummy loop (see the design failures and Results).
+
+.. list-table:: Static offsets in mV and up less down current in uA (scratch dc deck, code 0, detector idle for the offsets and both switches on for the current, C1 node at ``vcp``)
+   :header-rows: 1
+
+   * - corner
+     - ``vdum`` - ``vcp`` at 0.3 / 0.6 / 0.9 V
+     - ``vrep`` - C1 node
+     - up - down current
+   * - typ
+     - 10.8 / -0.2 / -13.0
+     - 3.4 / 5.5 / 11.2
+     - 0.15 / 0.18 / 0.74
+   * - slow
+     - 12.0 / -2.6 / -20.2
+     - 4.6 / 5.7 / 12.3
+     - 0.29 / 0.13 / 1.17
+   * - fast
+     - 10.7 / 2.4 / -8.3
+     - 3.1 / 5.8 / 10.1
+     - 0.15 / 0.28 / 0.68
+
+At code 7 the up current exceeds the down current by at most 4.9 uA (slow, 0.9 V), 1.0 % of the
+0.48 mA there.
+
+Preset
+~~~~~~
 
 In preset the pump keeps running exactly as in use. The detector is held in reset, so both currents
 flow through the dummy node, and two pass gates tie the filter to ``vref``, which bias_gen makes.
 The small one (MNPV and MPPV) holds ``vcp``, and the wide one (MNPZ and MPPZ) charges C1 directly at
-the filter's ``zero`` node, so that C1 no longer charges through R1. When preset falls both pass
-gates open and the detector leaves reset, and the first edges meet a pump that is already balanced.
-Each pass gate has equal widths, so that its channel and overlap charges cancel at release. The wide
-gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
+the filter's ``zero`` node, so that C1 no longer charges through R1. The replica and the buffer
+follow both nodes to ``vref``. When preset falls both pass gates open and the detector leaves reset,
+and the first edges meet a pump that is already balanced. Each pass gate has equal widths, so that
+its channel and overlap charges cancel at release. The wide gate adds nothing to ``vcp``, whose pass
+gate stays at 8 um.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -192,9 +242,9 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
      - pump output to the loop filter
    * - zero
      - inout
-     - the filter's R1-C1 node, tied to ``vref`` in preset
+     - the filter's R1-C1 node, the replica loop's reference, tied to ``vref`` in preset
 
-.. list-table:: Sizes
+.. list-table:: Sizes (52 MOSFETs)
    :header-rows: 1
 
    * - devices
@@ -215,6 +265,12 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
    * - MSD, MSDD
      - 20 / 0.13
      - low drop at 0.3 V, where 12 um left the slope 14 % low at code 7 and slow with vcp held
+   * - MPUR, MSUR, MSDR
+     - as MPU, MSU and MSD
+     - replica of the up source and both switches when on
+   * - MNSR, MNSR0 to MNSR2, MSWR0 to MSWR2
+     - as MNS, MNS0 to MNS2 and MSW0 to MSW2
+     - replica of the switched sink, on the same code
    * - MNIP, MNIM
      - 4 / 0.5
      - NMOS pair, from about 0.45 V up
@@ -226,10 +282,28 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
      - diode loads and cross mirrors, long against mirror offset
    * - MPO, MNO
      - 4 / 2, 2 / 2
-     - an eighth of the diodes, the slow loop
-   * - CC, CG1 and CG2, CDUM1 to CDUM3
-     - 5 pF, 2 x 5 pF, 3 x 6.7 pF
-     - loop compensation and the dummy node's hold, each cell under 8 pF
+     - an eighth of the diodes
+   * - MNTB
+     - 14 fingers of 1.5 / 2
+     - buffer's NMOS tail, 100 uA
+   * - MNBP, MNBM
+     - 8 / 0.5
+     - buffer's NMOS pair
+   * - MPBD, MPBO
+     - 32 / 0.5
+     - mirror of the NMOS pair, short for speed and wide for the low drop at 0.9 V
+   * - MPTB
+     - 16 / 0.26
+     - buffer's PMOS tail, a quarter of MPU
+   * - MPBP, MPBM
+     - 16 / 0.5
+     - buffer's PMOS pair
+   * - MNBD, MNBO
+     - 8 / 0.5
+     - mirror of the PMOS pair
+   * - CC, CG1 and CG2, CDUM
+     - 2 pF, 2 x 5 pF, 3 pF
+     - replica loop compensation and the buffer's pole, each cell under 8 pF
    * - MNPV, MPPV
      - 8 / 0.13 each
      - preset pass gate on ``vcp``, 0.61 kOhm at typ and 4.8 kOhm at cold
@@ -240,8 +314,11 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
      - 1 / 0.5 (p / n)
      - ``preset_n`` for both pass gates
 
-The pump draws 0.235 mA from its supply at code 0 and 0.585 mA at code 7 (scratch deck, typ, vcp
-held at 0.6 V, 200 MHz), besides the two 50 uA bias inputs.
+The pump draws 0.50 mA from its supply at code 0 and 1.24 mA at code 7 at typ with ``vcp`` at
+0.6 V, within the plan's 1.6 mA, besides the two 50 uA bias inputs (scratch dc deck, detector idle).
+At 0.3 and 0.9 V it draws 0.35 and 0.46 mA at code 0 and 1.10 and 1.17 mA at code 7, and at fast, with
+1.26 V, at most 1.40 mA at code 7. The replica carries a second pump current, and the two
+amplifiers take 0.2 to 0.3 mA.
 
 Before the pass gate on C1, preset charged C1 through the pass gate on ``vcp`` and R1, with a time
 constant of 0.75 us at typ and 1.46 us at cold (4.8 kOhm plus 6.27 kOhm, times 132 pF). The preset
@@ -393,7 +470,9 @@ spice/pll_core.spice. ``ref`` is a 200 MHz piecewise-linear clock with 50 ps edg
 ``fb`` comes from the ``qb`` output of a tspc_div2 stage clocked at twice the reference by such a
 clock, as in the loop's divider chain, and it carries the detector's input, 8 fF of wire and the
 clock input of a second tspc_div2 (the fb/2 flop, its output on 12 fF). ``refb`` drives a third
-tspc_div2 (the ref/2 flop) and 4 fF of wire. The other bias outputs end in rppd resistors, and
+tspc_div2 (the ref/2 flop) and 4 fF of wire. lock_det loads ``ref``, ``fb``, ``up``, ``dn`` and
+``clk_logic`` with 3 fF of wire on each, and its ``phase_err`` output carries 12 fF, as in
+pll_core. The other bias outputs end in rppd resistors, and
 ``vctrl`` carries a 0.7 pF cap_cmim in place of the varactors. Initial conditions start the detector
 idle, the fb stage high and both logic flops in one state, so that every run starts alike. A 0 V
 source senses the pump output current into ``vcp``.
@@ -430,7 +509,8 @@ and 4.8, and 11.3 and -4.7 ps from them, against the table's 18 and 0, 22 and 3,
 (scratch runs at commit f065ae6).
 
 The dummy node's offset is the mean of ``vdum`` minus ``vcp`` from the start of each sweep to 0.2 ns
-before its first edge, where the pump idles at its operating point.
+before its first edge, where the pump idles at its operating point, and the replica node's offset is
+the mean of ``vrep`` minus ``vcp`` over the same span. ``vcp`` equals the C1 node there.
 
 A short run with ``vcp`` held at 0.6 V through 1 Ohm gives the pump currents, the reset pulse and the
 fb stage's delay: ``ref`` leads by 0.8 ns, and 1.2 ns later ``fb`` leads by 0.8 ns. The currents are
@@ -461,6 +541,8 @@ mean pump current. The ripple is the peak-to-peak of ``vctrl`` over the fifth cy
      - largest departure of the three slopes from the one at 0.6 V
    * - dummy_low_mv, dummy_mid_mv, dummy_high_mv, dummy_mv
      - offset of ``vdum`` from ``vcp`` at 0.3, 0.6 and 0.9 V, and the largest magnitude
+   * - replica_low_mv, replica_mid_mv, replica_high_mv, replica_mv
+     - offset of ``vrep`` from ``vcp`` at 0.3, 0.6 and 0.9 V, and the largest magnitude
    * - ripple_mv
      - peak-to-peak ``vctrl`` over the last free cycle at 0.6 V
    * - icp_up_ma, icp_dn_ma
@@ -1151,6 +1233,35 @@ Preset on the C1 node met these.
 - The release run first started from 0.6 V while ``vref`` was 0.597 V, so the filter moved during
   the five free cycles, and the release error at typ read -16.17 ps before the capacitors above.
   The run now starts at the ``vref`` that the held run measures.
+
+The replica and the dummy buffer met these.
+
+- The dummy loop of the former pump (the amplifier holding ``vdum`` through MPU, crossing near
+  1 MHz) left a slow tail in the loop. From the release at slow the loop bench's settling run starts
+  434 ps late, and its phase error overshot to -51 ps at cycle 24 and crept back to -11 ps at cycle
+  79, so the run read unsettled (81, row lock_corners). Its deck, rerun with the pump's nodes saved
+  (scratch run of the deck before this change), showed the cause 1 ns before the reference edges: ``vcp`` rose by 66 mV over
+  the first 6 cycles while ``vdum`` could not follow, so ``vdum`` sat 66 mV below ``vcp`` at cycle 6,
+  37 mV below at cycle 12 and 46 mV above at cycle 30. Each steering edge then shared charge with a
+  node far from ``vcp``, and ``pgate``, integrating that offset, went from 0.6368 to 0.6255 V and back
+  to 0.6398 V, which left the up current off the down current for tens of cycles. The dummy node now
+  has its own buffer and ``pgate`` its own replica loop.
+- The first replica kept the former compensation (20 pF on ``vrep``, 5 pF Miller) with the
+  amplifier on ``vcp``. The loop at slow then locked in 31 cycles, but its error still overshot to
+  -37 ps and crept back over about 15 cycles (loop bench, scratch run at commit c7bcadc). In the
+  rerun of its settling deck ``vdum`` stayed within 29 mV of ``vcp``, but ``vrep`` lagged ``vcp`` by
+  up to 48 mV, and to move 20 pF the replica loop moved ``pgate`` over 7.7 mV, which MPU followed. The
+  replica node lost its capacitors, CC went to 2 pF, and the amplifier now follows the C1 node, whose
+  voltage carries none of ``vcp``'s steps during a pulse. ``pgate`` then stays within 0.7 mV over
+  the whole run.
+- A buffer of twice the currents and widths with 10 pF on ``vdum`` lowered the charge slope at 0.6 V
+  and slow from 0.122 to 0.115 mA (pump bench, scratch runs with the first replica). Charge windows
+  of 4 ns in place of 1 ns, read from the same runs' data, gave back a third of the difference, so part
+  of it is charge that the buffer's input pairs hold on ``vcp`` past the window. The cause of the rest
+  was not looked into, and the buffer kept its single size with 3 pF.
+- A 16 um PMOS mirror in the buffer left ``vdum`` 23.5 mV below ``vcp`` at 0.9 V and slow, because
+  the output device has 0.24 V of drain voltage there (scratch dc deck). At 32 um it is 15 to 20 mV.
+  Longer mirrors (1 and 2 um) did not help, and at 2 um the output device left saturation (-40.8 mV).
 
 Not run
 -------
