@@ -12,14 +12,14 @@ namespace eval pump {
     # about the zero, because the charge is not a straight line over the three cycles
     variable centre_ps 8
     # placement of the middle cycle that centres the 0.6 V zero, by process, and the distance
-    # of the 0.3 and 0.9 V zeros from it (pump bench at commit 69d4ba6, seeds 1 to 10), only to
-    # place the first runs; a placement is the fb phase that the edges are built for, and the
-    # phase measured at the detector comes 1 to 5 ps later
-    variable centre_guess {tt -3e-12 ss -18e-12 ff 11e-12}
+    # of the 0.3 and 0.9 V zeros from it (pump bench at commit a0b00b0, seeds 1 to 10 at ss and
+    # ff, seed 0 at tt), only to place the first runs; a placement is the fb phase that the
+    # edges are built for, and the phase measured at the detector comes 1 to 5 ps later
+    variable centre_guess {tt -2e-12 ss -15e-12 ff 12e-12}
     variable zero_distance {
-        tt {0.3 18e-12 0.9 0}
-        ss {0.3 22e-12 0.9 3e-12}
-        ff {0.3 10e-12 0.9 -4e-12}
+        tt {0.3 9e-12 0.9 4e-12}
+        ss {0.3 12e-12 0.9 11e-12}
+        ff {0.3 5e-12 0.9 -2e-12}
     }
     variable code 0
     # charge windows run from before to tail about the reference edge

@@ -359,7 +359,7 @@ test pump-guess-known {the 0.6 V placement by process, and the others at a found
     list [format %.3e [pump::first_guess tt 0.6]] [format %.3e [pump::first_guess ss 0.6]] \
         [format %.3e [pump::first_guess ss 0.3]] [format %.3e [pump::first_guess ss 0.3 -12e-12]] \
         [format %.3e [pump::first_guess ff 0.9 13e-12]] [format %.3e [pump::first_guess tt 0.6 5e-12]]
-} -result {-3.000e-12 -1.800e-11 4.000e-12 1.000e-11 9.000e-12 5.000e-12}
+} -result {-2.000e-12 -1.500e-11 -3.000e-12 0.000e+00 1.100e-11 5.000e-12}
 
 test pump-guess-unknown {a process or control voltage without a guess starts at 0, or at the found centre} -body {
     list [pump::first_guess sf 0.6] [pump::first_guess sf 0.3 7e-12] [pump::first_guess tt 0.45 -3e-12]
