@@ -80,7 +80,7 @@ C {lab_pin.sym} 580 1040 0 0 {name=l38 lab=icp2}
 C {lab_pin.sym} 620 1070 0 1 {name=l39 lab=seg2}
 C {lab_pin.sym} 620 1040 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=CG1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-T {5 pf, with cg2 and cc a loop of about 1 mhz} 640 1230 0 0 0.2 0.2 {}
+T {5 pf, keeps the kicks of src_up off pgate} 640 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 1270 0 1 {name=l41 lab=pgate}
 C {lab_pin.sym} 600 1330 0 1 {name=l42 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MPU l=0.26u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1480 1820 0 0 {name=l70 lab=vrep}
 C {lab_pin.sym} 1520 1850 0 1 {name=l71 lab=tail_n}
 C {lab_pin.sym} 1520 1820 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MNIM l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as mnip} 40 2010 0 0 0.2 0.2 {}
+T {same as mnip, on the c1 node} 40 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2050 0 1 {name=l73 lab=amp_b}
 C {lab_pin.sym} -20 2080 0 0 {name=l74 lab=zero}
 C {lab_pin.sym} 20 2110 0 1 {name=l75 lab=tail_n}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 280 2080 0 0 {name=l78 lab=vrep}
 C {lab_pin.sym} 320 2110 0 1 {name=l79 lab=amp_c}
 C {lab_pin.sym} 320 2080 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2080 0 0 {name=MPIM l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {same as mpip} 640 2010 0 0 0.2 0.2 {}
+T {same as mpip, on the c1 node} 640 2010 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 2050 0 1 {name=l81 lab=ib_amp}
 C {lab_pin.sym} 580 2080 0 0 {name=l82 lab=zero}
 C {lab_pin.sym} 620 2110 0 1 {name=l83 lab=amp_d}

@@ -491,8 +491,8 @@ alternating part, and the zero and the slope come from the charges with that par
 control voltage whose zero lies more than 8 ps from its middle cycle, or outside its cycles, is run
 once more about the fitted zero, because the charge bends over the three cycles.
 
-The first placement comes from two tables by process, taken from the bench with seeds 1 to 10 at
-commit 69d4ba6. A placement is the phase for which the ``fb`` edges are built, and the phase
+The first placement comes from two tables by process, taken from the bench at commit a0b00b0 with
+seeds 1 to 10 at slow and fast and seed 0 at typ. A placement is the phase for which the ``fb`` edges are built, and the phase
 measured at the detector lies 2.3 ps later at typ, 4.9 ps at slow and 1.6 ps at fast. The first
 table (``pump::centre_guess``) gives the placement that centres the 0.6 V zero, and the 0.6 V run
 comes first at it. Its fit gives the placement that would have centred its own zero. The second
@@ -502,11 +502,10 @@ moves the whole curve moves them too. These two share one ngspice run through ``
 each delays the divider clock by its own shift (the source's ``td``). A process without an entry
 starts at 0 and places 0.3 and 0.9 V at the found centre. The tables only save second runs, since
 every phase is measured and a zero off centre is still run again. ``pump::error_at`` runs this sweep
-at any control voltage. The tables predate ``fb`` from ``qb`` and still fit it with the 3 um fb
-NMOS. Without mismatch the measured 0.6 V zeros are -3.0, -18.2 and 11.4 ps at typ, slow and fast,
-against guessed placements of -3, -18 and 11 ps, and the 0.3 and 0.9 V zeros lie 18.2 and 0.2, 20.6
-and 4.8, and 11.3 and -4.7 ps from them, against the table's 18 and 0, 22 and 3, and 10 and -4 ps
-(scratch runs at commit f065ae6).
+at any control voltage. Over the ten samples the 0.6 V zero averages -15.3 ps at slow and 12.1 ps at
+fast, and the 0.3 and 0.9 V zeros lie 12.2 and 10.8 ps (slow) and 4.8 and -2.1 ps (fast) from it.
+With the tables every sweep of the three runs without mismatch at commit 6c6aeb9 ran once, where
+the former tables had cost a second run at 0.3 V at typ and at 0.3 and 0.9 V at slow.
 
 The dummy node's offset is the mean of ``vdum`` minus ``vcp`` from the start of each sweep to 0.2 ns
 before its first edge, where the pump idles at its operating point, and the replica node's offset is
@@ -566,6 +565,211 @@ edge is a fixed charge, which weighs most against the smallest current.
 
 Results
 -------
+
+The figures of this part are of the replica pump (commit a0b00b0, placement tables of commit
+6c6aeb9). The tables after it are of the former pump, whose dummy loop ran through MPU, and name
+their commits.
+
+.. list-table:: Pump bench without mismatch: main before lock_det's loads (commit 2c196f1), the loads alone (commit 157d961) and the replica pump (commit 6c6aeb9), signoff sim with samples 0, schematic
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - spe low / mid / high (ps), main
+     - 15.24 / -3.00 / -2.82
+     - 2.35 / -18.19 / -13.36
+     - 22.60 / 11.26 / 6.66
+   * - the same, loads
+     - 10.79 / -4.36 / -4.98
+     - -1.64 / -19.15 / -15.89
+     - 17.73 / 9.96 / 4.87
+   * - the same, replica pump
+     - 6.88 / -2.22 / 1.19
+     - -4.88 / -16.35 / -5.48
+     - 15.53 / 11.08 / 9.61
+   * - slope low / mid / high (mA), main, loads, replica
+     - 0.159 / 0.171 / 0.165, 0.156 / 0.170 / 0.164, 0.155 / 0.167 / 0.167
+     - 0.126 / 0.141 / 0.129, 0.123 / 0.131 / 0.127, 0.119 / 0.130 / 0.127
+     - 0.177 / 0.201 / 0.199, 0.180 / 0.199 / 0.202, 0.177 / 0.196 / 0.200
+   * - slope_spread_pct, main, loads, replica
+     - 7.0, 8.4, 7.3
+     - 10.3, 6.2, 8.3
+     - 12.0, 9.5, 10.1
+   * - dummy_mv, main, loads, replica
+     - 11.17, 11.17, 10.68
+     - 12.28, 12.28, 14.93
+     - 10.11, 10.11, 10.03
+   * - replica_mv, replica
+     - 11.17
+     - 12.28
+     - 10.11
+   * - ripple_mv, main, loads, replica
+     - 1.53, 1.61, 1.53
+     - 1.11, 1.34, 1.31
+     - 2.41, 2.40, 2.26
+   * - release_signed_ps, main, loads, replica
+     - -5.33, -5.11, -4.91
+     - -3.32, -3.29, -3.72
+     - -6.88, -6.37, -7.13
+   * - cpu_seconds, main, loads, replica
+     - 36.6, 41.2, 35.8
+     - 40.2, 49.5, 57.4
+     - 39.3, 43.3, 39.8
+
+lock_det's loads alone move every zero earlier, by 1.0 to 4.9 ps, most at 0.3 V. The replica pump
+then moves the 0.9 V zeros later by 4.7 to 10.4 ps and the 0.3 V zeros earlier by 2.2 to 3.9 ps,
+and the worst magnitude without mismatch falls at every corner (typ 6.88, slow 16.35 and fast
+15.53 ps). The static offset of ``vdum`` is about that of the former pump, now from the buffer's
+mirrors rather than the dummy loop's, and the replica node carries the amplifier's former offsets to
+the digit. The slow run's 57.4 CPU-seconds came while other runs loaded the machine. Its sweeps ran
+once each, as those at typ and fast did.
+
+.. list-table:: Pump bench, ten mismatch samples (signoff sim at commit a0b00b0, schematic)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - spe_ps, worst sample
+     - 28.88 (sample 1, 0.6 V)
+     - 31.00 (sample 10, 0.3 V)
+   * - spe_ps, all samples
+     - 5.50 to 28.88
+     - 2.75 to 31.00
+   * - spe_low / mid / high_ps, signed
+     - -21.81 to 7.35 / -28.88 to -4.61 / -14.76 to 4.94
+     - -0.46 to 31.00 / 2.43 to 18.36 / 2.75 to 15.55
+   * - slope_low / mid / high_ma
+     - 0.114 to 0.125 / 0.128 to 0.138 / 0.124 to 0.133
+     - 0.152 to 0.191 / 0.186 to 0.208 / 0.185 to 0.218
+   * - slope_spread_pct
+     - 6.7 to 11.0
+     - 7.1 to 19.9
+   * - dummy_mv
+     - 12.3 to 21.8
+     - 8.7 to 15.5
+   * - replica_mv
+     - 4.3 to 23.0
+     - 3.4 to 18.0
+   * - release_ps
+     - 2.31 to 4.51
+     - 5.04 to 7.71
+   * - ripple_mv
+     - 0.95 to 1.75
+     - 1.84 to 2.61
+   * - icp_up_ma, icp_dn_ma
+     - 0.127 to 0.131, 0.127 to 0.132
+     - 0.149 to 0.157, 0.147 to 0.154
+   * - cpu_seconds
+     - 35.1 to 71.8
+     - 35.7 to 57.6
+
+The rows static_phase_error and pump_release are met at both corners and every sample, and the
+worst sample keeps 19.0 ps of margin against the 50 ps row (fast, sample 10, 0.3 V). Fast was taken
+as the second corner because it had the larger error without mismatch (15.53 against 6.88 ps at
+typ). The replica adds its own mismatch, so the samples spread the error at one control voltage
+over 13 to 32 ps, against 10 to 27 ps with the former pump, and the three control voltages move
+together. The
+twenty runs took 1004 CPU-seconds, with two runs side by side and other work on the machine.
+
+.. list-table:: Loop bench at slow from the release (signoff sim at commit a0b00b0) against main's pending record (commit 04c36ba with the 10 MOhm shunt)
+   :header-rows: 1
+
+   * - figure
+     - replica pump
+     - main
+   * - lock_cycles
+     - 18
+     - 81 (unsettled)
+   * - settling_settled_ps
+     - -12.28
+     - none
+   * - model_lock_cycles, model_settled_ps
+     - 19, -28.21
+     - 19
+   * - model_error_pct
+     - 3.67
+     - none
+   * - slips, correction_sign
+     - 0, 1
+     -
+   * - cpu_seconds
+     - 729.7
+     - 636 (CI run of commit 30fa99e)
+
+The rows lock_corners, count_corners, model_agreement and correction_corners are met at slow. The
+loop's error still creeps from -27 ps at cycle 28 to about -12 ps while ``pgate`` and ``vdum`` hold
+steady (table below), which points to the loop's slow pole near the filter's zero (R1 C1 is
+0.83 us at slow) rather than to the pump. That was not simulated apart. The model from the same
+start overshoots its settled value by 5 ps and creeps back by the same amount.
+
+.. list-table:: The settling run's deck at slow, rerun with the pump's nodes saved, 1 ns before each reference edge (scratch runs of the decks of commit a0b00b0 and of main before this change)
+   :header-rows: 1
+
+   * - cycle
+     - error (ps), replica / main
+     - ``vcp`` (V), replica / main
+     - ``vdum`` - ``vcp`` (mV), replica / main
+     - ``pgate`` (V), replica / main
+   * - 0
+     - 434.2 / 434.2
+     - 0.611 / 0.611
+     - -3.3 / 11.4
+     - 0.6382 / 0.6368
+   * - 6
+     - 281.8 / 273.5
+     - 0.672 / 0.677
+     - -16.2 / -65.8
+     - 0.6378 / 0.6288
+   * - 12
+     - 106.7 / 79.2
+     - 0.652 / 0.657
+     - -4.5 / -36.5
+     - 0.6380 / 0.6257
+   * - 21
+     - -9.5 / -41.4
+     - 0.620 / 0.618
+     - -0.4 / 26.5
+     - 0.6383 / 0.6308
+   * - 30
+     - -27.1 / -44.8
+     - 0.610 / 0.608
+     - -1.7 / 45.8
+     - 0.6383 / 0.6369
+   * - 45
+     - -16.6 / -19.3
+     - 0.610 / 0.609
+     - -2.1 / 34.6
+     - 0.6382 / 0.6396
+   * - 78
+     - -12.0 / -14.1
+     - 0.610 / 0.610
+     - -2.4 / 13.8
+     - 0.6382 / 0.6372
+
+Over the first 20 cycles the worst ``|vdum - vcp|`` 1 ns before a reference edge is 29.4 mV (cycle
+2), against 65.8 mV with the former pump, and over every time point of those cycles, inside the
+pulses as well, it is 169.9 mV against 183.8 mV, because no buffer follows ``vcp``'s steps within a
+pulse. From cycle 20 on it stays within 2.4 mV (former pump 46.1 mV). ``pgate`` stays within
+0.6378 to 0.6385 V over the run (former pump 0.6255 to 0.6398 V). The rerun took 165 CPU-seconds.
+
+.. list-table:: Model bench at typ (signoff sim at commit a0b00b0, 246.7 CPU-seconds)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - pm_deg (row phase_margin, at least 50)
+     - 65.38 (band 10, 0.6 V)
+   * - spur_dbc (row ref_spur, at most -42)
+     - -64.60
+   * - bandwidth_mhz, gain_spread
+     - 4.016, 1.590
+   * - pump_zero_low / mid / high_ps
+     - 4.90 / -4.94 / -3.08
+   * - pump_slope_low / mid / high_ma (code 1)
+     - 0.214 / 0.258 / 0.242
 
 .. list-table:: Pump bench, ten mismatch samples a corner (signoff sim at commit 4fbbb26, schematic)
    :header-rows: 1
@@ -1239,13 +1443,14 @@ The replica and the dummy buffer met these.
 - The dummy loop of the former pump (the amplifier holding ``vdum`` through MPU, crossing near
   1 MHz) left a slow tail in the loop. From the release at slow the loop bench's settling run starts
   434 ps late, and its phase error overshot to -51 ps at cycle 24 and crept back to -11 ps at cycle
-  79, so the run read unsettled (81, row lock_corners). Its deck, rerun with the pump's nodes saved
-  (scratch run of the deck before this change), showed the cause 1 ns before the reference edges: ``vcp`` rose by 66 mV over
-  the first 6 cycles while ``vdum`` could not follow, so ``vdum`` sat 66 mV below ``vcp`` at cycle 6,
-  37 mV below at cycle 12 and 46 mV above at cycle 30. Each steering edge then shared charge with a
-  node far from ``vcp``, and ``pgate``, integrating that offset, went from 0.6368 to 0.6255 V and back
-  to 0.6398 V, which left the up current off the down current for tens of cycles. The dummy node now
-  has its own buffer and ``pgate`` its own replica loop.
+  79, so the run read unsettled (81, row lock_corners). Its deck, rerun with the pump's nodes
+  saved (scratch run of the deck before this change), showed the cause 1 ns before the reference
+  edges: ``vcp`` rose by 66 mV over the first 6 cycles while ``vdum`` could not follow, so ``vdum``
+  sat 66 mV below ``vcp`` at cycle 6, 37 mV below at cycle 12 and 46 mV above at cycle 30. Each
+  steering edge then shared charge with a node far from ``vcp``, and ``pgate``, integrating that
+  offset, went from 0.6368 to 0.6255 V and back to 0.6398 V, which left the up current off the down
+  current for tens of cycles. The dummy node now has its own buffer and ``pgate`` its own replica
+  loop.
 - The first replica kept the former compensation (20 pF on ``vrep``, 5 pF Miller) with the
   amplifier on ``vcp``. The loop at slow then locked in 31 cycles, but its error still overshot to
   -37 ps and crept back over about 15 cycles (loop bench, scratch run at commit c7bcadc). In the
@@ -1266,17 +1471,19 @@ The replica and the dummy buffer met these.
 Not run
 -------
 
-The bench stands a capacitor in for the varactors on ``vctrl``. The loop's settled phase error was
-not compared with ``pump::error_at`` at the loop's own control voltage, and the loop bench was not
-run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
-not simulated, and the pump's supply current at cold and hot was not measured.
+The bench stands a capacitor in for the varactors on ``vctrl``. Noise was not simulated, and the
+pump's supply current at cold and hot was not measured.
 
-The preset bench ran with mismatch at slow only. The loop was not run with the new preset, whose
-deck the loop bench builds itself, nor with ``fb`` from ``qb`` and the 3 um fb NMOS, so the
-comparison with the loop above still stands for ``fb`` from ``q`` and the 2 um NMOS. The ten-sample
-figures in Results are those of commit 4fbbb26.
+With the replica pump the loop bench ran at slow alone. The whole transistor loop at typ (rows
+lock_typical, model_agreement at typ, lock_flag_tail and monitor_flag_tail) and the runs at fast
+were not made, so the loop's settled error at typ is not compared with the model bench's pump zero.
+The pump bench ran with ten samples at slow and fast and not at typ. The replica loop and the buffer
+were checked by step responses at code 1 in a scratch transient deck, not as loop gains and not at
+other codes.
 
-The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
-above is still that of commit 691f44a. All four ran again without mismatch with ``fb`` from ``qb``
-(Results), and none of them with mismatch. A crossing uses its process's table, and a zero that lies
-away from it costs a second sweep, not a wrong figure. The code sweep was not run again either.
+The crossings (cold, hot, ss_bcs and ff_wcs) and the code sweep were not run with the replica pump,
+so their tables above are those of the former pump (commits 691f44a and 4fbbb26). The preset bench
+ran with mismatch at slow only, with the former pump.
+
+The replica's and the buffer's nodes carry no wire loads yet, and the loads on ``pgate`` (now eight
+pins) and ``gate_c`` (now twelve) are still those of six and seven pins.
