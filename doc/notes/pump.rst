@@ -149,8 +149,9 @@ The replica follows the C1 node rather than ``vcp`` because ``vcp`` steps by up 
 millivolts during a long pulse (the pump current into R1 and C2) and returns to the C1 node within a
 few nanoseconds after it (R1 C2 is 1.1 ns). The replica loop carries no charge of the detector's
 pulses, so ``pgate`` moves only with the C1 node, through the output conductance of the devices. For a
-step of 60 mV on ``vcp`` and the C1 node, ``pgate`` settles within 20 ns without ringing and moves by
-1.9 mV at slow, 2.0 mV at typ and 2.3 mV at fast (scratch transient deck, code 1, detector idle).
+step of 60 mV on ``vcp`` and the C1 node, ``pgate`` moves by at most 1.8 mV at slow, 2.0 mV at typ and
+2.3 mV at fast and settles within 80 ns without ringing (scratch transient deck, code 1, detector
+idle).
 
 The amplifier has an NMOS pair with a 50 uA tail mirrored from the sink bias and a PMOS pair whose
 tail is the ``ib_amp`` current itself, so that its input works from 0.3 to 0.9 V at 1.14 V. Diode
@@ -754,6 +755,10 @@ Over the first 20 cycles the worst ``|vdum - vcp|`` 1 ns before a reference edge
 pulses as well, it is 169.9 mV against 183.8 mV, because no buffer follows ``vcp``'s steps within a
 pulse. From cycle 20 on it stays within 2.4 mV (former pump 46.1 mV). ``pgate`` stays within
 0.6378 to 0.6385 V over the run (former pump 0.6255 to 0.6398 V). The rerun took 165 CPU-seconds.
+
+The preset and vctrl_mon benches, which hold the pump, meet their rows at typ, slow and fast with
+the replica pump (signoff sim at commit 6c6aeb9). The preset time constants are 47.2, 66.9 and
+32.5 ns, within 0.1 ns of the former pump's, and out of power-down they are 77.3, 119.6 and 56.6 ns.
 
 .. list-table:: Model bench at typ (signoff sim at commit a0b00b0, 246.7 CPU-seconds)
    :header-rows: 1
