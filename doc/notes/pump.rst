@@ -675,7 +675,7 @@ over 13 to 32 ps, against 10 to 27 ps with the former pump, and the three contro
 together. The
 twenty runs took 1004 CPU-seconds, with two runs side by side and other work on the machine.
 
-.. list-table:: Loop bench from the release, replica pump (signoff sim at slow at commit a0b00b0 and at fast at commit 85f9543) against main's record at slow (commit 04c36ba with the 10 MOhm shunt)
+.. list-table:: Loop bench from the release, replica pump (signoff sim at slow at commit a0b00b0 and at fast at commit ccb2f07) against main's record at slow (commit 04c36ba with the 10 MOhm shunt)
    :header-rows: 1
 
    * - figure
