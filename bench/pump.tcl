@@ -483,9 +483,9 @@ proc pump::shift_settings {controls shifts} {
 }
 
 # static phase error, charge slope at it, dummy-node offset, the placement that centres the
-# zero and the replica node's offset at each control voltage; the three cycles are placed about guess (one for all or one a
-# control voltage), and a control voltage whose zero they miss or do not centre is run once
-# more about the zero
+# zero and the replica node's offset at each control voltage; the three cycles are placed
+# about guess (one for all or one a control voltage), and a control voltage whose zero they
+# miss or do not centre is run once more about the zero
 proc pump::errors_at {controls {guess 0.0}} {
     variable targets_ps
     set guesses [expr {[llength $guess] == 1 ? [lrepeat [llength $controls] $guess] : $guess}]
