@@ -711,6 +711,14 @@ twenty runs took 1004 CPU-seconds, with two runs side by side and other work on 
      - 636 (CI run of commit 30fa99e)
      - 820.5
 
+At typ the whole transistor loop (signoff sim at commit ccb2f07, 2203.2 CPU-seconds with other runs
+on the machine) locks in 13 cycles from -82.1 ps and settles at 20.79 ps, with no slip and both flag
+tails at 0, and draws 13.475 mW. The model from the same start locks in 12 cycles and settles at
+-12.51 ps, and model_error_pct reads 40.55 %, so the row model_agreement is missed at typ, as it was
+with the former pump (33.5 % from a settled 15.1 ps, CI run of commit 30fa99e). lock_det's loads
+moved the pump bench's zeros earlier by 1.0 to 4.9 ps, and the model bench's pump zero at typ now
+reads -4.94 ps at 0.6 V, so the loads do not close the gap of 33 ps between the two settled values.
+
 The rows lock_corners, count_corners, model_agreement and correction_corners are met at slow and
 fast. The fast run took its CPU time with other runs loading the machine. At fast the settled error
 of 40.05 ps lies 20 ps from the model's. The same settling deck with the former pump in place of the
@@ -1497,9 +1505,8 @@ Not run
 The bench stands a capacitor in for the varactors on ``vctrl``. Noise was not simulated, and the
 pump's supply current at cold and hot was not measured.
 
-With the replica pump the loop bench ran at slow and fast. The pump bench ran with ten samples at slow and fast and not at typ. The replica loop and the buffer
-were checked by step responses at code 1 in a scratch transient deck, not as loop gains and not at
-other codes.
+The pump bench ran with ten samples at slow and fast and not at typ. The replica loop and the buffer were checked by step responses at
+code 1 in a scratch transient deck, not as loop gains and not at other codes.
 
 The crossings (cold, hot, ss_bcs and ff_wcs) and the code sweep were not run with the replica pump,
 so their tables above are those of the former pump (commits 691f44a and 4fbbb26). The preset bench
