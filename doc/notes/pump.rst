@@ -724,8 +724,8 @@ fast. The fast run took its CPU time with other runs loading the machine. At fas
 of 40.05 ps lies 20 ps from the model's. The same settling deck with the former pump in place of the
 replica pump settles at 31.89 ps (scratch run), so 8 ps of it comes with the new pump, and the rest
 with the deck, which has changed since the former figure of 13.09 ps (loop notes, commit 530af44).
-The 10 MOhm shunt alone takes about 0.4 uA from the C1 node there, which the pump makes up with
-about 2 fC a cycle (scratch run with current probes).
+The cause of the rest was not found. With shunts of 1 GOhm in place of 10 MOhm both decks settle
+later still and have not settled by cycle 80 (scratch runs).
 
 At slow the loop's error still creeps from -27 ps at cycle 28 to about -12 ps while ``pgate`` and
 ``vdum`` hold steady (table below), which points to the loop's slow pole near the filter's zero (R1
