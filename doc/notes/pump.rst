@@ -176,7 +176,7 @@ In the loop's settling run at slow, started 434 ps late, ``vdum`` stays within 2
 1 ns before each of the first 20 reference edges and within 2.4 mV from cycle 20 on, against 66 mV
 with the former dummy loop (see the design failures and Results).
 
-.. list-table:: Static offsets in mV and up less down current in uA (scratch dc deck, code 0, detector idle for the offsets and both switches on for the current, C1 node at ``vcp``)
+.. list-table:: Static offsets in mV and up less down current in uA (scratch dc deck at commit a0b00b0, code 0, both steering switches on, C1 node at ``vcp``)
    :header-rows: 1
 
    * - corner
@@ -316,7 +316,8 @@ gate stays at 8 um.
      - ``preset_n`` for both pass gates
 
 The pump draws 0.50 mA from its supply at code 0 and 1.24 mA at code 7 at typ with ``vcp`` at
-0.6 V, within the plan's 1.6 mA, besides the two 50 uA bias inputs (scratch dc deck, detector idle).
+0.6 V, within the plan's 1.6 mA, besides the two 50 uA bias inputs (scratch dc deck at commit
+a0b00b0, both steering switches on).
 At 0.3 and 0.9 V it draws 0.35 and 0.46 mA at code 0 and 1.10 and 1.17 mA at code 7, and at fast, with
 1.26 V, at most 1.40 mA at code 7. The replica carries a second pump current, and the two
 amplifiers take 0.2 to 0.3 mA.
