@@ -3,10 +3,9 @@ Detector, charge pump and loop filter (pfd, cp, loop_filter)
 
 The detector compares ``ref`` with ``fb`` and drives a current-steering charge pump, which charges
 the third-order passive filter on ``vcp``. The filter's output ``vctrl`` tunes the VCO and the ILFD.
-The dummy node of the pump is held at ``vcp`` by an amplifier whose output stage is the pump's own up
-source, so the same loop buffers ``vcp`` onto the dummy node and matches the up current to the down
-current. Together the two cells hold 104 MOSFETs (72 in the detector and 32 in the pump), against
-141 in the first cut.
+A unity-gain buffer holds the pump's dummy node at ``vcp``, and a replica branch held at the filter's
+C1 node matches the up current to the down current. Together the two cells hold 124 MOSFETs (72 in
+the detector and 52 in the pump), against 141 in the first cut.
 
 Every figure below is a schematic figure from ngspice, and each names its run. The corners are those
 of the configuration: typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, res and cap wcs) and fast (ff,
@@ -121,7 +120,9 @@ Charge pump (cp)
 The pump steers two currents. A PMOS source (MPU) feeds node ``src_up``, from which MSU passes it to
 ``vcp`` while ``upb`` is low and MSUD passes it to the dummy node ``vdum`` otherwise. An NMOS sink
 pulls node ``snk_dn`` through MSD from ``vcp`` while ``dn`` is high, and through MSDD from ``vdum``
-otherwise. Outside the pulses both currents flow through ``vdum``.
+otherwise. Outside the pulses both currents flow through ``vdum``. A unity-gain buffer holds
+``vdum`` at ``vcp``, and a replica branch, held at the filter's C1 node by an amplifier, sets the
+gate of MPU (``pgate``) so that the up current matches the down current.
 
 The sink is mirrored from ``ib_cp``. The diode MN0 takes the 50 uA in seven fingers of 1.5 um by
 2 um, and the sink is built from the same fingers: 19 for the base and 7, 14 and 28 for the three code
@@ -132,33 +133,83 @@ enough that the current at 0.3 V stays within 5 % of that at 0.6 V at typical, w
 finger leaves it saturated at 0.3 V on the slow corner. RG, 5 kOhm of rppd, with the sink gates keeps
 steering kicks off the diode.
 
-The amplifier compares ``vdum`` with ``vcp`` and drives the gate of MPU (``pgate``). Between pulses
-both currents flow through ``vdum``, so ``vdum`` integrates their difference, and the amplifier,
-MPU and the sink form a two-stage amplifier in unity-gain feedback whose output node is ``vdum``.
-It holds ``vdum`` at ``vcp``, and at that point the up current equals the down current at the output
-voltage. No replica branch is needed, so replica mismatch does not enter the static phase error. The
-amplifier has an NMOS pair with a 50 uA tail mirrored from the sink bias and a PMOS pair whose tail
-is the ``ib_amp`` current itself, so that its input works from 0.3 to 0.9 V at 1.14 V. Diode loads
-and two cross mirrors add the two pairs' currents, and an output stage at an eighth of the diodes
-drives ``pgate``.
+Matching
+~~~~~~~~
 
-The loop is slow on purpose. A phase error of one cycle leaves ``vdum`` with the opposite of the
-charge given to ``vcp``, and a fast loop answered by changing the up current within the next pulse,
-which raised the charge per cycle and carried it into the next cycle. With the output stage at an
-eighth, 5 pF of Miller capacitance (CC) from ``pgate`` to ``vdum``, 10 pF from ``pgate`` to vdd (CG1,
-CG2) and 20 pF on ``vdum`` (CDUM1 to CDUM3), a 20 ps phase error moves ``vdum`` by about 0.15 mV at
-code 0. From the output stage's transconductance and these capacitors the loop should cross near
-1 MHz, which was estimated and not simulated as a loop gain. CG also keeps the switching kicks of
-``src_up`` off the source gate, and it cuts the share of a ``vdum`` step that CC couples onto
-``pgate`` to a third.
+The replica branch repeats the up source, both steering switches in their on state and the switched
+sink with the same sizes: MPUR on ``pgate``, MSUR with its gate at vss, MSDR with its gate at vdd,
+and MNSR, MNSR0 to MNSR2 and MSWR0 to MSWR2 on ``gate_c`` and the code. The amplifier compares the
+replica's middle node ``vrep`` with the C1 node (port ``zero``) and drives ``pgate``, which MPU and
+MPUR share. At its balance the replica's up current equals its down current with ``vrep`` at the C1
+node, so MPU and the main sink, at the same gate voltages and drain voltages, carry equal currents
+too. This holds where MPU leaves saturation, at 0.9 V on the slow corner, because the replica then
+works at the same drain voltage.
+
+The replica follows the C1 node rather than ``vcp`` because ``vcp`` steps by up to a few hundred
+millivolts during a long pulse (the pump current into R1 and C2) and returns to the C1 node within a
+few nanoseconds after it (R1 C2 is 1.1 ns). The replica loop carries no charge of the detector's
+pulses, so ``pgate`` moves only with the C1 node, through the output conductance of the devices. For a
+step of 60 mV on ``vcp`` and the C1 node, ``pgate`` moves by at most 1.8 mV at slow, 2.0 mV at typ and
+2.3 mV at fast and settles within 80 ns without ringing (scratch transient deck, code 1, detector
+idle).
+
+The amplifier has an NMOS pair with a 50 uA tail mirrored from the sink bias and a PMOS pair whose
+tail is the ``ib_amp`` current itself, so that its input works from 0.3 to 0.9 V at 1.14 V. Diode
+loads and two cross mirrors add the two pairs' currents, and an output stage at an eighth of the
+diodes drives ``pgate``. ``vrep`` has no capacitor of its own. CC (2 pF) from ``pgate`` to ``vrep``
+splits the poles of the output stage and MPUR, and CG1 and CG2 (10 pF from ``pgate`` to vdd) keep
+the switching kicks of ``src_up`` off the source gate.
+
+Dummy buffer
+~~~~~~~~~~~~
+
+The buffer is a single-stage amplifier with an NMOS pair (MNBP, MNBM) and a PMOS pair (MPBP, MPBM),
+each with its own current mirror. ``vcp`` drives the diode side of both pairs, and the other sides'
+outputs join at ``vdum``, which is also their input, so the buffer follows ``vcp`` with unity gain
+from 0.3 to 0.9 V at 1.14 V. The NMOS tail (MNTB) takes 100 uA from the sink bias. The PMOS tail
+(MPTB) sits on ``pgate`` at a quarter of MPU, so its current follows the pump current. CDUM (3 pF)
+sets the buffer's pole and holds ``vdum`` at each steering edge. Between pulses the buffer sinks or
+sources the small difference of the two currents, and while one side is steered to ``vcp`` it supplies
+the current that side no longer carries.
+
+In the loop's settling run at slow, started 434 ps late, ``vdum`` stays within 29.4 mV of ``vcp``
+1 ns before each of the first 20 reference edges and within 2.4 mV from cycle 20 on, against 66 mV
+with the former dummy loop (see the design failures and Results).
+
+.. list-table:: Static offsets in mV and up less down current in uA (scratch dc deck at commit a0b00b0, code 0, both steering switches on, C1 node at ``vcp``)
+   :header-rows: 1
+
+   * - corner
+     - ``vdum`` - ``vcp`` at 0.3 / 0.6 / 0.9 V
+     - ``vrep`` - C1 node
+     - up - down current
+   * - typ
+     - 10.8 / -0.2 / -13.0
+     - 3.4 / 5.5 / 11.2
+     - 0.15 / 0.18 / 0.74
+   * - slow
+     - 12.0 / -2.6 / -20.2
+     - 4.6 / 5.7 / 12.3
+     - 0.29 / 0.13 / 1.17
+   * - fast
+     - 10.7 / 2.4 / -8.3
+     - 3.1 / 5.8 / 10.1
+     - 0.15 / 0.28 / 0.68
+
+At code 7 the up current exceeds the down current by at most 4.9 uA (slow, 0.9 V), 1.0 % of the
+0.48 mA there.
+
+Preset
+~~~~~~
 
 In preset the pump keeps running exactly as in use. The detector is held in reset, so both currents
 flow through the dummy node, and two pass gates tie the filter to ``vref``, which bias_gen makes.
 The small one (MNPV and MPPV) holds ``vcp``, and the wide one (MNPZ and MPPZ) charges C1 directly at
-the filter's ``zero`` node, so that C1 no longer charges through R1. When preset falls both pass
-gates open and the detector leaves reset, and the first edges meet a pump that is already balanced.
-Each pass gate has equal widths, so that its channel and overlap charges cancel at release. The wide
-gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
+the filter's ``zero`` node, so that C1 no longer charges through R1. The replica and the buffer
+follow both nodes to ``vref``. When preset falls both pass gates open and the detector leaves reset,
+and the first edges meet a pump that is already balanced. Each pass gate has equal widths, so that
+its channel and overlap charges cancel at release. The wide gate adds nothing to ``vcp``, whose pass
+gate stays at 8 um.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -192,9 +243,9 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
      - pump output to the loop filter
    * - zero
      - inout
-     - the filter's R1-C1 node, tied to ``vref`` in preset
+     - the filter's R1-C1 node, the replica loop's reference, tied to ``vref`` in preset
 
-.. list-table:: Sizes
+.. list-table:: Sizes (52 MOSFETs)
    :header-rows: 1
 
    * - devices
@@ -215,6 +266,12 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
    * - MSD, MSDD
      - 20 / 0.13
      - low drop at 0.3 V, where 12 um left the slope 14 % low at code 7 and slow with vcp held
+   * - MPUR, MSUR, MSDR
+     - as MPU, MSU and MSD
+     - replica of the up source and both switches when on
+   * - MNSR, MNSR0 to MNSR2, MSWR0 to MSWR2
+     - as MNS, MNS0 to MNS2 and MSW0 to MSW2
+     - replica of the switched sink, on the same code
    * - MNIP, MNIM
      - 4 / 0.5
      - NMOS pair, from about 0.45 V up
@@ -226,10 +283,28 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
      - diode loads and cross mirrors, long against mirror offset
    * - MPO, MNO
      - 4 / 2, 2 / 2
-     - an eighth of the diodes, the slow loop
-   * - CC, CG1 and CG2, CDUM1 to CDUM3
-     - 5 pF, 2 x 5 pF, 3 x 6.7 pF
-     - loop compensation and the dummy node's hold, each cell under 8 pF
+     - an eighth of the diodes
+   * - MNTB
+     - 14 fingers of 1.5 / 2
+     - buffer's NMOS tail, 100 uA
+   * - MNBP, MNBM
+     - 8 / 0.5
+     - buffer's NMOS pair
+   * - MPBD, MPBO
+     - 32 / 0.5
+     - mirror of the NMOS pair, short for speed and wide for the low drop at 0.9 V
+   * - MPTB
+     - 16 / 0.26
+     - buffer's PMOS tail, a quarter of MPU
+   * - MPBP, MPBM
+     - 16 / 0.5
+     - buffer's PMOS pair
+   * - MNBD, MNBO
+     - 8 / 0.5
+     - mirror of the PMOS pair
+   * - CC, CG1 and CG2, CDUM
+     - 2 pF, 2 x 5 pF, 3 pF
+     - replica loop compensation and the buffer's pole, each cell under 8 pF
    * - MNPV, MPPV
      - 8 / 0.13 each
      - preset pass gate on ``vcp``, 0.61 kOhm at typ and 4.8 kOhm at cold
@@ -240,8 +315,12 @@ gate adds nothing to ``vcp``, whose pass gate stays at 8 um.
      - 1 / 0.5 (p / n)
      - ``preset_n`` for both pass gates
 
-The pump draws 0.235 mA from its supply at code 0 and 0.585 mA at code 7 (scratch deck, typ, vcp
-held at 0.6 V, 200 MHz), besides the two 50 uA bias inputs.
+The pump draws 0.50 mA from its supply at code 0 and 1.24 mA at code 7 at typ with ``vcp`` at
+0.6 V, within the plan's 1.6 mA, besides the two 50 uA bias inputs (scratch dc deck at commit
+a0b00b0, both steering switches on).
+At 0.3 and 0.9 V it draws 0.35 and 0.46 mA at code 0 and 1.10 and 1.17 mA at code 7, and at fast, with
+1.26 V, at most 1.40 mA at code 7. The replica carries a second pump current, and the two
+amplifiers take 0.2 to 0.3 mA.
 
 Before the pass gate on C1, preset charged C1 through the pass gate on ``vcp`` and R1, with a time
 constant of 0.75 us at typ and 1.46 us at cold (4.8 kOhm plus 6.27 kOhm, times 132 pF). The preset
@@ -393,7 +472,9 @@ spice/pll_core.spice. ``ref`` is a 200 MHz piecewise-linear clock with 50 ps edg
 ``fb`` comes from the ``qb`` output of a tspc_div2 stage clocked at twice the reference by such a
 clock, as in the loop's divider chain, and it carries the detector's input, 8 fF of wire and the
 clock input of a second tspc_div2 (the fb/2 flop, its output on 12 fF). ``refb`` drives a third
-tspc_div2 (the ref/2 flop) and 4 fF of wire. The other bias outputs end in rppd resistors, and
+tspc_div2 (the ref/2 flop) and 4 fF of wire. lock_det loads ``ref``, ``fb``, ``up``, ``dn`` and
+``clk_logic`` with 3 fF of wire on each, and its ``phase_err`` output carries 12 fF, as in
+pll_core. The other bias outputs end in rppd resistors, and
 ``vctrl`` carries a 0.7 pF cap_cmim in place of the varactors. Initial conditions start the detector
 idle, the fb stage high and both logic flops in one state, so that every run starts alike. A 0 V
 source senses the pump output current into ``vcp``.
@@ -412,8 +493,8 @@ alternating part, and the zero and the slope come from the charges with that par
 control voltage whose zero lies more than 8 ps from its middle cycle, or outside its cycles, is run
 once more about the fitted zero, because the charge bends over the three cycles.
 
-The first placement comes from two tables by process, taken from the bench with seeds 1 to 10 at
-commit 69d4ba6. A placement is the phase for which the ``fb`` edges are built, and the phase
+The first placement comes from two tables by process, taken from the bench at commit a0b00b0 with
+seeds 1 to 10 at slow and fast and seed 0 at typ. A placement is the phase for which the ``fb`` edges are built, and the phase
 measured at the detector lies 2.3 ps later at typ, 4.9 ps at slow and 1.6 ps at fast. The first
 table (``pump::centre_guess``) gives the placement that centres the 0.6 V zero, and the 0.6 V run
 comes first at it. Its fit gives the placement that would have centred its own zero. The second
@@ -423,14 +504,14 @@ moves the whole curve moves them too. These two share one ngspice run through ``
 each delays the divider clock by its own shift (the source's ``td``). A process without an entry
 starts at 0 and places 0.3 and 0.9 V at the found centre. The tables only save second runs, since
 every phase is measured and a zero off centre is still run again. ``pump::error_at`` runs this sweep
-at any control voltage. The tables predate ``fb`` from ``qb`` and still fit it with the 3 um fb
-NMOS. Without mismatch the measured 0.6 V zeros are -3.0, -18.2 and 11.4 ps at typ, slow and fast,
-against guessed placements of -3, -18 and 11 ps, and the 0.3 and 0.9 V zeros lie 18.2 and 0.2, 20.6
-and 4.8, and 11.3 and -4.7 ps from them, against the table's 18 and 0, 22 and 3, and 10 and -4 ps
-(scratch runs at commit f065ae6).
+at any control voltage. Over the ten samples the 0.6 V zero averages -15.3 ps at slow and 12.1 ps at
+fast, and the 0.3 and 0.9 V zeros lie 12.2 and 10.8 ps (slow) and 4.8 and -2.1 ps (fast) from it.
+With the tables every sweep of the three runs without mismatch at commit 6c6aeb9 ran once, where
+the former tables had cost a second run at 0.3 V at typ and at 0.3 and 0.9 V at slow.
 
 The dummy node's offset is the mean of ``vdum`` minus ``vcp`` from the start of each sweep to 0.2 ns
-before its first edge, where the pump idles at its operating point.
+before its first edge, where the pump idles at its operating point, and the replica node's offset is
+the mean of ``vrep`` minus ``vcp`` over the same span. ``vcp`` equals the C1 node there.
 
 A short run with ``vcp`` held at 0.6 V through 1 Ohm gives the pump currents, the reset pulse and the
 fb stage's delay: ``ref`` leads by 0.8 ns, and 1.2 ns later ``fb`` leads by 0.8 ns. The currents are
@@ -461,6 +542,8 @@ mean pump current. The ripple is the peak-to-peak of ``vctrl`` over the fifth cy
      - largest departure of the three slopes from the one at 0.6 V
    * - dummy_low_mv, dummy_mid_mv, dummy_high_mv, dummy_mv
      - offset of ``vdum`` from ``vcp`` at 0.3, 0.6 and 0.9 V, and the largest magnitude
+   * - replica_low_mv, replica_mid_mv, replica_high_mv, replica_mv
+     - offset of ``vrep`` from ``vcp`` at 0.3, 0.6 and 0.9 V, and the largest magnitude
    * - ripple_mv
      - peak-to-peak ``vctrl`` over the last free cycle at 0.6 V
    * - icp_up_ma, icp_dn_ma
@@ -484,6 +567,241 @@ edge is a fixed charge, which weighs most against the smallest current.
 
 Results
 -------
+
+The figures of this part are of the replica pump (commit a0b00b0, placement tables of commit
+6c6aeb9). The tables after it are of the former pump, whose dummy loop ran through MPU, and name
+their commits.
+
+.. list-table:: Pump bench without mismatch: main before lock_det's loads (commit 2c196f1), the loads alone (commit 157d961) and the replica pump (commit 6c6aeb9), signoff sim with samples 0, schematic
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - spe low / mid / high (ps), main
+     - 15.24 / -3.00 / -2.82
+     - 2.35 / -18.19 / -13.36
+     - 22.60 / 11.26 / 6.66
+   * - the same, loads
+     - 10.79 / -4.36 / -4.98
+     - -1.64 / -19.15 / -15.89
+     - 17.73 / 9.96 / 4.87
+   * - the same, replica pump
+     - 6.88 / -2.22 / 1.19
+     - -4.88 / -16.35 / -5.48
+     - 15.53 / 11.08 / 9.61
+   * - slope low / mid / high (mA), main, loads, replica
+     - 0.159 / 0.171 / 0.165, 0.156 / 0.170 / 0.164, 0.155 / 0.167 / 0.167
+     - 0.126 / 0.141 / 0.129, 0.123 / 0.131 / 0.127, 0.119 / 0.130 / 0.127
+     - 0.177 / 0.201 / 0.199, 0.180 / 0.199 / 0.202, 0.177 / 0.196 / 0.200
+   * - slope_spread_pct, main, loads, replica
+     - 7.0, 8.4, 7.3
+     - 10.3, 6.2, 8.3
+     - 12.0, 9.5, 10.1
+   * - dummy_mv, main, loads, replica
+     - 11.17, 11.17, 10.68
+     - 12.28, 12.28, 14.93
+     - 10.11, 10.11, 10.03
+   * - replica_mv, replica
+     - 11.17
+     - 12.28
+     - 10.11
+   * - ripple_mv, main, loads, replica
+     - 1.53, 1.61, 1.53
+     - 1.11, 1.34, 1.31
+     - 2.41, 2.40, 2.26
+   * - release_signed_ps, main, loads, replica
+     - -5.33, -5.11, -4.91
+     - -3.32, -3.29, -3.72
+     - -6.88, -6.37, -7.13
+   * - cpu_seconds, main, loads, replica
+     - 36.6, 41.2, 35.8
+     - 40.2, 49.5, 57.4
+     - 39.3, 43.3, 39.8
+
+lock_det's loads alone move every zero earlier, by 1.0 to 4.9 ps, most at 0.3 V. The replica pump
+then moves the 0.9 V zeros later by 4.7 to 10.4 ps and the 0.3 V zeros earlier by 2.2 to 3.9 ps,
+and the worst magnitude without mismatch falls at every corner (typ 6.88, slow 16.35 and fast
+15.53 ps). The static offset of ``vdum`` is about that of the former pump, now from the buffer's
+mirrors rather than the dummy loop's, and the replica node carries the amplifier's former offsets to
+the digit. The slow run's 57.4 CPU-seconds came while other runs loaded the machine. Its sweeps ran
+once each, as those at typ and fast did.
+
+.. list-table:: Pump bench, ten mismatch samples (signoff sim at commit a0b00b0, schematic)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - spe_ps, worst sample
+     - 28.88 (sample 1, 0.6 V)
+     - 31.00 (sample 10, 0.3 V)
+   * - spe_ps, all samples
+     - 5.50 to 28.88
+     - 2.75 to 31.00
+   * - spe_low / mid / high_ps, signed
+     - -21.81 to 7.35 / -28.88 to -4.61 / -14.76 to 4.94
+     - -0.46 to 31.00 / 2.43 to 18.36 / 2.75 to 15.55
+   * - slope_low / mid / high_ma
+     - 0.114 to 0.125 / 0.128 to 0.138 / 0.124 to 0.133
+     - 0.152 to 0.191 / 0.186 to 0.208 / 0.185 to 0.218
+   * - slope_spread_pct
+     - 6.7 to 11.0
+     - 7.1 to 19.9
+   * - dummy_mv
+     - 12.3 to 21.8
+     - 8.7 to 15.5
+   * - replica_mv
+     - 4.3 to 23.0
+     - 3.4 to 18.0
+   * - release_ps
+     - 2.31 to 4.51
+     - 5.04 to 7.71
+   * - ripple_mv
+     - 0.95 to 1.75
+     - 1.84 to 2.61
+   * - icp_up_ma, icp_dn_ma
+     - 0.127 to 0.131, 0.127 to 0.132
+     - 0.149 to 0.157, 0.147 to 0.154
+   * - cpu_seconds
+     - 35.1 to 71.8
+     - 35.7 to 57.6
+
+The rows static_phase_error and pump_release are met at both corners and every sample, and the
+worst sample keeps 19.0 ps of margin against the 50 ps row (fast, sample 10, 0.3 V). Fast was taken
+as the second corner because it had the larger error without mismatch (15.53 against 6.88 ps at
+typ). The replica adds its own mismatch, so the samples spread the error at one control voltage
+over 13 to 32 ps, against 10 to 27 ps with the former pump, and the three control voltages move
+together. The
+twenty runs took 1004 CPU-seconds, with two runs side by side and other work on the machine.
+
+.. list-table:: Loop bench from the release, replica pump (signoff sim at slow at commit a0b00b0 and at fast at commit ccb2f07) against main's record at slow (commit 04c36ba with the 10 MOhm shunt)
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - slow, main
+     - fast
+   * - lock_cycles
+     - 18
+     - 81 (unsettled)
+     - 21
+   * - settling_settled_ps
+     - -12.28
+     - none
+     - 40.05
+   * - model_lock_cycles, model_settled_ps
+     - 19, -28.21
+     - 19
+     - 19, 20.31
+   * - model_error_pct
+     - 3.67
+     - none
+     - 9.74
+   * - pump_zero_ps (code 1)
+     - -15.94
+     -
+     - 6.10
+   * - slips, correction_sign
+     - 0, 1
+     -
+     - 0, 1
+   * - cpu_seconds
+     - 729.7
+     - 636 (CI run of commit 30fa99e)
+     - 820.5
+
+At typ the whole transistor loop (signoff sim at commit ccb2f07, 2203.2 CPU-seconds with other runs
+on the machine) locks in 13 cycles from -82.1 ps and settles at 20.79 ps, with no slip and both flag
+tails at 0, and draws 13.475 mW. The model from the same start locks in 12 cycles and settles at
+-12.51 ps, and model_error_pct reads 40.55 %, so the row model_agreement is missed at typ, as it was
+with the former pump (33.5 % from a settled 15.1 ps, CI run of commit 30fa99e). lock_det's loads
+moved the pump bench's zeros earlier by 1.0 to 4.9 ps, and the model bench's pump zero at typ now
+reads -4.94 ps at 0.6 V, so the loads do not close the gap of 33 ps between the two settled values.
+
+The rows lock_corners, count_corners, model_agreement and correction_corners are met at slow and
+fast. The fast run took its CPU time with other runs loading the machine. At fast the settled error
+of 40.05 ps lies 20 ps from the model's. The same settling deck with the former pump in place of the
+replica pump settles at 31.89 ps (scratch run), so 8 ps of it comes with the new pump, and the rest
+with the deck, which has changed since the former figure of 13.09 ps (loop notes, commit 530af44).
+The cause of the rest was not found. With shunts of 1 GOhm in place of 10 MOhm both decks settle
+later still and have not settled by cycle 80 (scratch runs).
+
+At slow the loop's error still creeps from -27 ps at cycle 28 to about -12 ps while ``pgate`` and
+``vdum`` hold steady (table below), which points to the loop's slow pole near the filter's zero (R1
+C1 is 0.83 us at slow) rather than to the pump. That was not simulated apart. The model from the same
+start overshoots its settled value by 5 ps and creeps back by the same amount.
+
+.. list-table:: The settling run's deck at slow, rerun with the pump's nodes saved, 1 ns before each reference edge (scratch runs of the decks of commit a0b00b0 and of main before this change)
+   :header-rows: 1
+
+   * - cycle
+     - error (ps), replica / main
+     - ``vcp`` (V), replica / main
+     - ``vdum`` - ``vcp`` (mV), replica / main
+     - ``pgate`` (V), replica / main
+   * - 0
+     - 434.2 / 434.2
+     - 0.611 / 0.611
+     - -3.3 / 11.4
+     - 0.6382 / 0.6368
+   * - 6
+     - 281.8 / 273.5
+     - 0.672 / 0.677
+     - -16.2 / -65.8
+     - 0.6378 / 0.6288
+   * - 12
+     - 106.7 / 79.2
+     - 0.652 / 0.657
+     - -4.5 / -36.5
+     - 0.6380 / 0.6257
+   * - 21
+     - -9.5 / -41.4
+     - 0.620 / 0.618
+     - -0.4 / 26.5
+     - 0.6383 / 0.6308
+   * - 30
+     - -27.1 / -44.8
+     - 0.610 / 0.608
+     - -1.7 / 45.8
+     - 0.6383 / 0.6369
+   * - 45
+     - -16.6 / -19.3
+     - 0.610 / 0.609
+     - -2.1 / 34.6
+     - 0.6382 / 0.6396
+   * - 78
+     - -12.0 / -14.1
+     - 0.610 / 0.610
+     - -2.4 / 13.8
+     - 0.6382 / 0.6372
+
+Over the first 20 cycles the worst ``|vdum - vcp|`` 1 ns before a reference edge is 29.4 mV (cycle
+2), against 65.8 mV with the former pump, and over every time point of those cycles, inside the
+pulses as well, it is 169.9 mV against 183.8 mV, because no buffer follows ``vcp``'s steps within a
+pulse. From cycle 20 on it stays within 2.4 mV (former pump 46.1 mV). ``pgate`` stays within
+0.6378 to 0.6385 V over the run (former pump 0.6255 to 0.6398 V). The rerun took 165 CPU-seconds.
+
+The preset and vctrl_mon benches, which hold the pump, meet their rows at typ, slow and fast with
+the replica pump (signoff sim at commit 6c6aeb9). The preset time constants are 47.2, 66.9 and
+32.5 ns, within 0.1 ns of the former pump's, and out of power-down they are 77.3, 119.6 and 56.6 ns.
+
+.. list-table:: Model bench at typ (signoff sim at commit a0b00b0, 246.7 CPU-seconds)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - pm_deg (row phase_margin, at least 50)
+     - 65.38 (band 10, 0.6 V)
+   * - spur_dbc (row ref_spur, at most -42)
+     - -64.60
+   * - bandwidth_mhz, gain_spread
+     - 4.016, 1.590
+   * - pump_zero_low / mid / high_ps
+     - 4.90 / -4.94 / -3.08
+   * - pump_slope_low / mid / high_ma (code 1)
+     - 0.214 / 0.258 / 0.242
 
 .. list-table:: Pump bench, ten mismatch samples a corner (signoff sim at commit 4fbbb26, schematic)
    :header-rows: 1
@@ -1152,20 +1470,48 @@ Preset on the C1 node met these.
   the five free cycles, and the release error at typ read -16.17 ps before the capacitors above.
   The run now starts at the ``vref`` that the held run measures.
 
+The replica and the dummy buffer met these.
+
+- The dummy loop of the former pump (the amplifier holding ``vdum`` through MPU, crossing near
+  1 MHz) left a slow tail in the loop. From the release at slow the loop bench's settling run starts
+  434 ps late, and its phase error overshot to -51 ps at cycle 24 and crept back to -11 ps at cycle
+  79, so the run read unsettled (81, row lock_corners). Its deck, rerun with the pump's nodes
+  saved (scratch run of the deck before this change), showed the cause 1 ns before the reference
+  edges: ``vcp`` rose by 66 mV over the first 6 cycles while ``vdum`` could not follow, so ``vdum``
+  sat 66 mV below ``vcp`` at cycle 6, 37 mV below at cycle 12 and 46 mV above at cycle 30. Each
+  steering edge then shared charge with a node far from ``vcp``, and ``pgate``, integrating that
+  offset, went from 0.6368 to 0.6255 V and back to 0.6398 V, which left the up current off the down
+  current for tens of cycles. The dummy node now has its own buffer and ``pgate`` its own replica
+  loop.
+- The first replica kept the former compensation (20 pF on ``vrep``, 5 pF Miller) with the
+  amplifier on ``vcp``. The loop at slow then locked in 31 cycles, but its error still overshot to
+  -37 ps and crept back over about 15 cycles (loop bench, scratch run at commit c7bcadc). In the
+  rerun of its settling deck ``vdum`` stayed within 29 mV of ``vcp``, but ``vrep`` lagged ``vcp`` by
+  up to 48 mV, and to move 20 pF the replica loop moved ``pgate`` over 7.7 mV, which MPU followed. The
+  replica node lost its capacitors, CC went to 2 pF, and the amplifier now follows the C1 node, whose
+  voltage carries none of ``vcp``'s steps during a pulse. ``pgate`` then stays within 0.7 mV over
+  the whole run.
+- A buffer of twice the currents and widths with 10 pF on ``vdum`` lowered the charge slope at 0.6 V
+  and slow from 0.122 to 0.115 mA (pump bench, scratch runs with the first replica). Charge windows
+  of 4 ns in place of 1 ns, read from the same runs' data, gave back a third of the difference, so part
+  of it is charge that the buffer's input pairs hold on ``vcp`` past the window. The cause of the rest
+  was not looked into, and the buffer kept its single size with 3 pF.
+- A 16 um PMOS mirror in the buffer left ``vdum`` 23.5 mV below ``vcp`` at 0.9 V and slow, because
+  the output device has 0.24 V of drain voltage there (scratch dc deck). At 32 um it is 15 to 20 mV.
+  Longer mirrors (1 and 2 um) did not help, and at 2 um the output device left saturation (-40.8 mV).
+
 Not run
 -------
 
-The bench stands a capacitor in for the varactors on ``vctrl``. The loop's settled phase error was
-not compared with ``pump::error_at`` at the loop's own control voltage, and the loop bench was not
-run with this pump (its code choice assumes the first cut's 0.65 mA plus 0.1 mA a step). Noise was
-not simulated, and the pump's supply current at cold and hot was not measured.
+The bench stands a capacitor in for the varactors on ``vctrl``. Noise was not simulated, and the
+pump's supply current at cold and hot was not measured.
 
-The preset bench ran with mismatch at slow only. The loop was not run with the new preset, whose
-deck the loop bench builds itself, nor with ``fb`` from ``qb`` and the 3 um fb NMOS, so the
-comparison with the loop above still stands for ``fb`` from ``q`` and the 2 um NMOS. The ten-sample
-figures in Results are those of commit 4fbbb26.
+The pump bench ran with ten samples at slow and fast and not at typ. The replica loop and the buffer were checked by step responses at
+code 1 in a scratch transient deck, not as loop gains and not at other codes.
 
-The crossings (cold, hot, ss_bcs and ff_wcs) were not run with the placement tables, so their table
-above is still that of commit 691f44a. All four ran again without mismatch with ``fb`` from ``qb``
-(Results), and none of them with mismatch. A crossing uses its process's table, and a zero that lies
-away from it costs a second sweep, not a wrong figure. The code sweep was not run again either.
+The crossings (cold, hot, ss_bcs and ff_wcs) and the code sweep were not run with the replica pump,
+so their tables above are those of the former pump (commits 691f44a and 4fbbb26). The preset bench
+ran with mismatch at slow only, with the former pump.
+
+The replica's and the buffer's nodes carry no wire loads yet, and the loads on ``pgate`` (now eight
+pins) and ``gate_c`` (now twelve) are still those of six and seven pins.
