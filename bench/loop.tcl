@@ -670,7 +670,8 @@ proc loop::compare {point run frequency} {
             return
         }
     }
-    lassign [model_error $errors $model $start] percent cycle
+    lassign [model_error $errors $model] percent cycle
+    puts "model_offset_gap_ps = [format %.2f [expr {([settled_value $model] - [settled_value $errors]) * 1e12}]]"
     puts "model_error_pct = [format %.2f $percent]"
     puts "model_error_cycle = $cycle"
 }

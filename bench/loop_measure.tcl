@@ -136,17 +136,16 @@ proc loop::edge_gap {logic_edges fb2_edges} {
     return $gap
 }
 
-# largest gap between two runs' phase errors, each taken from its own settled value,
-# as a percentage of the start error; returns it with the cycle where it falls
-proc loop::model_error {transistor model start} {
+# largest gap between two runs' responses to their phase steps, each run's error taken
+# from its own settled value as a share of its own step (its first error less that value),
+# in percent; returns it with the cycle where it falls. Both runs start from the same
+# error, so a gap between their settled values gives them steps of unequal size, which
+# this compares at the same scale; the gap itself is printed apart
+proc loop::model_error {transistor model} {
     numbers "transistor errors" $transistor
     numbers "model errors" $model
-    numbers "start error" [list $start]
     if {[llength $transistor] != [llength $model]} {
         error "the transistor run holds [llength $transistor] cycles and the model [llength $model]"
-    }
-    if {$start == 0} {
-        error "a start error of zero gives no scale to the gap"
     }
     set transistor_settled [settled_value $transistor]
     set model_settled [settled_value $model]
@@ -155,17 +154,24 @@ proc loop::model_error {transistor model start} {
             error "the $name run is unsettled, so it has no settled value to compare from"
         }
     }
+    set transistor_step [expr {[lindex $transistor 0] - $transistor_settled}]
+    set model_step [expr {[lindex $model 0] - $model_settled}]
+    foreach {name step} [list transistor $transistor_step model $model_step] {
+        if {abs($step) < 1e-15} {
+            error "the $name run starts at its settled value, so it has no step to scale the gap"
+        }
+    }
     set worst -1.0
     set cycle 0
     foreach t $transistor m $model {
-        set gap [expr {abs(($t - $transistor_settled) - ($m - $model_settled))}]
+        set gap [expr {abs(($t - $transistor_settled) / $transistor_step - ($m - $model_settled) / $model_step)}]
         if {$gap > $worst} {
             set worst $gap
             set at $cycle
         }
         incr cycle
     }
-    return [list [expr {100.0 * $worst / abs($start)}] $at]
+    return [list [expr {100.0 * $worst}] $at]
 }
 
 # the start error and the two moves that the correction's sign reads: the phase error from the

@@ -137,36 +137,47 @@ proc bumped {list changes} {
 }
 
 test model-error-offset {runs that differ only in their settled values agree} -body {
-    lassign [loop::model_error [decay 250e-12 4 80] [decay 250e-12 4 80 -12e-12] 250e-12] percent
+    lassign [loop::model_error [decay 250e-12 4 80] [decay 250e-12 4 80 -12e-12]] percent
+    format %.3f $percent
+} -result 0.000
+
+test model-error-same-start {from the same start, settled values 12 ps apart give steps of unequal size and the same shape} -body {
+    lassign [loop::model_error [decay 250e-12 4 80] [decay 262e-12 4 80 -12e-12]] percent
     format %.3f $percent
 } -result 0.000
 
 test model-error-gap {a gap of 25 ps at cycle 3 is 10 % of a 250 ps step} -body {
     set transistor [decay 250e-12 4 80]
-    lassign [loop::model_error $transistor [bumped $transistor {3 25e-12}] 250e-12] percent cycle
+    lassign [loop::model_error $transistor [bumped $transistor {3 25e-12}]] percent cycle
     list [format %.2f $percent] $cycle
 } -result {10.00 3}
+
+test model-error-slower {a model twice as slow is 24.9 % off at its worst, at cycle 6} -body {
+    # exp(-k/8) - exp(-k/4) peaks at k = 8 ln 2 = 5.5: 0.2488 at cycle 5 and 0.2492 at 6
+    lassign [loop::model_error [decay 250e-12 4 80] [decay 250e-12 8 80]] percent cycle
+    list [format %.1f $percent] $cycle
+} -result {24.9 6}
 
 test model-error-worst {the larger of two gaps stands, in either order and either way round} -body {
     set transistor [decay 250e-12 4 80]
     set first [bumped $transistor {3 25e-12 10 -40e-12}]
     set second [bumped $transistor {3 -40e-12 10 25e-12}]
-    lmap pair [list [loop::model_error $transistor $first 250e-12] [loop::model_error $first $transistor 250e-12] \
-        [loop::model_error $transistor $second -250e-12] [loop::model_error $second $transistor 250e-12]] {
+    lmap pair [list [loop::model_error $transistor $first] [loop::model_error $first $transistor] \
+        [loop::model_error $transistor $second] [loop::model_error $second $transistor]] {
         format "%.1f %d" {*}$pair
     }
 } -result {{16.0 10} {16.0 10} {16.0 3} {16.0 3}}
 
 test model-error-unsettled {an unsettled run has nothing to compare from} -body {
-    loop::model_error [decay 250e-12 4 80] [decay 250e-12 33 80] 250e-12
+    loop::model_error [decay 250e-12 4 80] [decay 250e-12 33 80]
 } -returnCodes error -match glob -result {the model run is unsettled*}
 
-test model-error-garbled {unequal lengths, a non-number or a zero start fail} -body {
+test model-error-garbled {unequal lengths, a non-number or a run with no step fail} -body {
     set run [decay 250e-12 4 80]
-    list [catch {loop::model_error $run [lrange $run 0 end-1] 250e-12}] \
-        [catch {loop::model_error $run [lreplace $run 5 5 x] 250e-12}] \
-        [catch {loop::model_error $run $run 0}]
-} -result {1 1 1}
+    list [catch {loop::model_error $run [lrange $run 0 end-1]}] \
+        [catch {loop::model_error $run [lreplace $run 5 5 x]}] \
+        [catch {loop::model_error $run [lrepeat 80 5e-12]} message] $message
+} -result {1 1 1 {the model run starts at its settled value, so it has no step to scale the gap}}
 
 test correction-right {a late fb corrected by a rising vctrl and a falling error reads 1, and so does an early one mirrored} -body {
     list [loop::correction_sign 50e-12 -20e-12 3e-3] [loop::correction_sign -50e-12 20e-12 -3e-3]
