@@ -359,13 +359,15 @@ to the ILFD's layout and repairs, and stands in signoff/pending until then.
      - The dummy node was not driven, and the pump bench drove fb with ideal edges, so it judged
        a detector that the loop does not have (1.5 ps of margin at slow).
      - major
-     - The pump's amplifier holds the dummy node at vcp through the up source, within 11 mV
-       (23 mV with mismatch, pump bench, pump notes), which departs from a separate buffer (see the departures below).
-       The pump bench drives fb from a tspc_div2 stage loaded as in the loop. The worst of ten
-       seeds is 25.7, 21.4 and 35.9 ps at typ, slow and fast, at least 14 ps inside the limit.
-       With C2 at 0.2 pF the bench reads 21.6, 18.8 and 26.4 ps (signoff sim, commit 30279c8 with C2 at 0.8 pF) and 22.1 ps at typ (commit 2ae782c). The loop settles within 1.6, 4.8 and 8.7 ps of this bench at the same vctrl and code (pump and loop notes).
+     - A unity-gain buffer holds the dummy node at vcp, and a replica branch, held at the C1 node
+       by the pump's amplifier, matches the up current to the down current (pump notes). The pump
+       bench drives fb from a tspc_div2 stage and carries lock_det, loaded as in the loop. The worst
+       of ten seeds is 28.9 ps at slow and 31.0 ps at fast, at least 19 ps inside the limit (pump
+       bench, commit a0b00b0; typ not run with mismatch). The loop's settled error lies 23 ps
+       (typ) to 29 ps (fast) from this bench's zero at 0.6 V, and its cause is open (signoff/pending,
+       loop_offset).
      - pump bench at every corner and seed (static_phase_error, pump_release); the comparison
-       with the loop in the pump notes.
+       with the loop in the pump and loop notes.
    * - F3
      - CI took about 14,000 CPU-seconds, too long for a 2-core machine.
      - major
@@ -538,9 +540,11 @@ the project's answer.
      - The dummy branch is held by a slow loop through the up source rather than a separate
        buffer, and C3 is mostly MOS capacitance with C5 inside vco_core.
      - minor
-     - Recorded below as departures. The pump bench prints the dummy node's error against vcp
-       at 0.3, 0.6 and 0.9 V (dummy_mv).
-     - pump bench; signoff/pending (pump_dummy_buffer).
+     - The dummy branch now has its own unity-gain buffer and the up source a replica loop (see
+       Changes after the controller round). C3 stays a departure. The pump bench prints the dummy
+       node's and the replica node's offsets from vcp at 0.3, 0.6 and 0.9 V (dummy_mv,
+       replica_mv).
+     - pump bench.
    * - V10
      - The plan gave C1 as both 75 and 120 pF, the R3 C3 lag as 1 degree and the static phase
        error budget from a 150 ps reset pulse where the detector has 185 ps.
@@ -703,6 +707,35 @@ as a listed miss. The tuning curves of every corner rise through the whole contr
 of hokan-lo reaches its rail before it runs out of frequency, and the cases at the rail and of a
 drift to the rail pass.
 
+Changes after the controller round
+----------------------------------
+
+Four changes followed the controller round's CI run (commit 30fa99e). None changes the plan: the
+pump now follows the plan's cp row, and the rest are benches and rows. No new review was run on
+them.
+
+- The pump. From the release at slow the settling run started 434 ps late and did not settle in
+  80 cycles. The dummy node, held only by the former matching loop, fell 90 mV behind vcp during
+  the long up pulses and sat up to 47 mV off it for tens of cycles afterwards, so each steering edge
+  shared charge across that gap and the up source's gate drifted (the case that the reviewer of the
+  revised plan raised as the dummy loop's slow state after a one-sided acquisition). A unity-gain
+  buffer now holds the dummy node at vcp, and a replica branch of the up source, the two switches
+  and the switched sink, held at the C1 node by the amplifier, sets the up source's gate. The pump
+  grew from 32 to 52 MOSFETs and the loop then locks in 18 cycles at slow (pump notes).
+- The loop's run length. The whole loop and the settling run stop after 60 reference cycles when
+  those have settled by the bench's rule, and run on to 80 otherwise (loop notes). This saves
+  about a quarter of the whole loop's CPU at typ.
+- The model's agreement. From the release, the model and the transistors start from one phase
+  error but settle 30 ps apart at typ, where the start error is 82 ps, so their steps differ by
+  that much and the row's figure at the first cycle was the gap between the settled values over
+  the start error. The figure now takes each run's error as a share of its own step, and the gap
+  between the settled values is printed apart (model_offset_gap_ps) and listed
+  (signoff/pending, loop_offset).
+- The filter row. The filter bench prints the zero of R1 and C1, and the row filter_zero holds it
+  within a factor of two of its 0.24 MHz. The filter fault is now caught there, in under a
+  CPU-second a corner, where rerunning the model bench at every corner for the phase margin cost
+  about 870 CPU-seconds of the CI run.
+
 Departures from the specification's words
 -----------------------------------------
 
@@ -718,12 +751,6 @@ Departures from the specification's words
      - The PMOS step lies near 0.35 V of vctrl, and no bias moves it up, because its gate sits on
        the tank at vdd. An NMOS half steps near 0.85 V and flattens the local Kvco to 1.27 to 1.
        The kit's svaricap model stops transients above 50 C.
-   * - a current-steering charge pump with a unity-gain dummy branch
-     - the pump's amplifier holds the dummy node at vcp by setting the up source's gate, which
-       also matches the up current to the down current
-     - One amplifier does the work of the buffer and the replica loop, with 30 MOSFETs in the
-       pump against 57, and the dummy node stays within 11 mV of vcp (23 mV with mismatch, pump
-       notes).
    * - a third-order passive filter in rppd and cap_cmim
      - R1, C1, C2 and R3 are rppd and cap_cmim; C3 is the varactors and C5
      - C3 is the tuning capacitance at vctrl, as in the plan.

@@ -261,10 +261,14 @@ The bench runs ``python3 -m model step plant.json --start-error S --cycles N --v
 cycles that the transistor run used. At typ the
 whole loop's reference comes from the transistor VCO, so the model's VCO at that ``vctrl`` carries
 whatever small residual its tuning curve leaves against it. At typ the transistor
-run is the whole loop, and at slow and fast it is the settling run. ``model_error_pct`` is the
-largest gap over the N cycles between the two phase errors, each taken from its own settled value,
-as a share of the start error. When either run is unsettled the figure is not printed and the row
-reads as not measured.
+run is the whole loop, and at slow and fast it is the settling run. Each run's step is its first
+error less its own settled value. ``model_error_pct`` is the largest gap over the N cycles between
+the two runs' errors, each taken from its own settled value as a share of its own step.
+``model_offset_gap_ps`` is the model's settled value less the transistor run's. Both runs start
+from the same error, so where their settled values differ their steps differ by the same amount,
+and the shares compare the two responses at one scale. The gap between the settled values is the
+static part of the disagreement, and it is printed apart. When either run is unsettled neither
+figure is printed and the row reads as not measured.
 
 Figures
 ~~~~~~~
@@ -330,7 +334,10 @@ read at every corner.
      - the stepped model's own figures
    * - model_error_pct, model_error_cycle
      - model against the transistor run
-     - largest gap as a share of the start error, and the cycle where it falls
+     - largest gap, each run's error as a share of its own step, and the cycle where it falls
+   * - model_offset_gap_ps
+     - model against the transistor run
+     - the model's settled value less the transistor run's
    * - cpu_NAME_s, cpu_seconds
      - every run
      - CPU time of each run and of the whole bench (the settling run's holds its chain run)

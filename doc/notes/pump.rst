@@ -464,6 +464,40 @@ zero node and ``vctrl``.
      - 0.19
      - 0.29
 
+The filter bench (``tclsh bench/run.tcl filter``) fits R1, C1, C2 and R3 from one ac point at
+4 MHz, as the model bench does, and prints ``r1_kohm``, ``c1_pf``, ``c2_pf``, ``r3_kohm``, the
+zero of R1 and C1 (``zero_mhz``) and the pole of R1 with C1 and C2 in series (``pole_mhz``). The
+row filter_zero holds the zero within a factor of two of its design value, from 0.12 to 0.48 MHz.
+At 0.48 MHz the zero takes about 4 degrees of phase margin at a 3.5 MHz crossover against the
+slow corner's 62 degrees, and at 0.12 MHz it doubles the time constant of a phase step's slow tail.
+The bench takes under a CPU-second a corner, so the filter fault (R1 drawn with its length's
+decimal point one place to the left) is caught there rather than by rerunning the model bench at
+every corner for the phase margin, which cost about 870 CPU-seconds of the CI run of commit
+30fa99e. The phase margin row still judges the loop at every corner.
+
+.. list-table:: Filter bench, schematic (scratch runs of commit 03704da)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - r1_kohm, c1_pf
+     - 5.599, 120.23
+     - 6.270, 132.28
+     - 5.003, 108.20
+   * - c2_pf, r3_kohm
+     - 0.2248, 1.000
+     - 0.2449, 1.108
+     - 0.2048, 0.903
+   * - zero_mhz, pole_mhz
+     - 0.2364, 126.68
+     - 0.1919, 103.84
+     - 0.2940, 155.67
+
+With the filter fault applied the bench reads R1 0.623 kOhm and the zero at 2.1253 MHz at typ
+(scratch run), and the row is missed.
+
 Testbench
 ---------
 
