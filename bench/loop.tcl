@@ -529,13 +529,7 @@ cw_fb_half fb_half 0 12f
 xref_half vdd 0 refb 0 clk_logic clk_logicb tspc_div2
 cw_refb refb 0 4f
 cw_clk_logic clk_logic 0 12f
-xlock vdd 0 ref fb up dn clk_logic phase_err lock_det
-cw_lock_ref ref 0 3f
-cw_lock_fb fb 0 3f
-cw_lock_up up 0 3f
-cw_lock_dn dn 0 3f
-cw_lock_clk clk_logic 0 3f
-cw_phase_err phase_err 0 12f
+[join [hokan::lock_det_lines] \n]
 xmon vdd 0 pd_n zero vc_high vc_low vctrl_mon
 cw_mon_zero zero 0 3f
 cw_vc_high vc_high 0 12f

@@ -249,13 +249,7 @@ proc pump::circuit {ref_rises fb_rises {preset "vpreset preset 0 0"} {fb_shift 0
         "xref_half vdd 0 refb 0 clk_logic clk_logicb tspc_div2" \
         "cw_refb refb 0 4f" \
         "cw_clk_logic clk_logic 0 12f" \
-        "xlock vdd 0 ref fb up dn clk_logic phase_err lock_det" \
-        "cw_lock_ref ref 0 3f" \
-        "cw_lock_fb fb 0 3f" \
-        "cw_lock_up up 0 3f" \
-        "cw_lock_dn dn 0 3f" \
-        "cw_lock_clk clk_logic 0 3f" \
-        "cw_phase_err phase_err 0 12f" \
+        {*}[hokan::lock_det_lines] \
         "vcode2 icp2 0 [lindex $bits 0]" \
         "vcode1 icp1 0 [lindex $bits 1]" \
         "vcode0 icp0 0 [lindex $bits 2]" \

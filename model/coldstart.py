@@ -22,9 +22,8 @@ def rtl_sources(folder=None):
     return sorted(sources, key=lambda path: ("pkg" not in path.stem, path.name))
 
 
-def simulate(test_module, testcase, job, work, extra_env=None, name="cosim"):
-    """Build hokan_ctrl in Icarus and run cocotb tests against it; the tests read
-    their job from the JSON file that HOKAN_COSIM_JOB names."""
+def icarus_runner():
+    """cocotb's runner for Icarus, quiet, once the simulator and cocotb are found."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not on the path")
@@ -32,14 +31,19 @@ def simulate(test_module, testcase, job, work, extra_env=None, name="cosim"):
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise ModelError(f"cocotb cannot be imported ({error})") from None
+    logging.getLogger("cocotb").setLevel(logging.WARNING)
+    return get_runner("icarus")
 
+
+def simulate(test_module, testcase, job, work, extra_env=None, name="cosim"):
+    """Build hokan_ctrl in Icarus and run cocotb tests against it; the tests read
+    their job from the JSON file that HOKAN_COSIM_JOB names."""
+    runner = icarus_runner()
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     job_path = work / f"{name}.job.json"
     job_path.write_text(json.dumps(job))
 
-    logging.getLogger("cocotb").setLevel(logging.WARNING)
-    runner = get_runner("icarus")
     environment = {
         "HOKAN_COSIM_JOB": str(job_path), "COCOTB_ANSI_OUTPUT": "0", "PYTHONPATH": str(ROOT),
         "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",

@@ -251,6 +251,18 @@ proc hokan::pwl_clock {rises falls edge} {
     return "pwl([join $points { }])"
 }
 
+# lock_det with the wires that pll_core gives it, on the detector's own nets
+proc hokan::lock_det_lines {} {
+    return [list \
+        "xlock vdd 0 ref fb up dn clk_logic phase_err lock_det" \
+        "cw_lock_ref ref 0 3f" \
+        "cw_lock_fb fb 0 3f" \
+        "cw_lock_up up 0 3f" \
+        "cw_lock_dn dn 0 3f" \
+        "cw_lock_clk clk_logic 0 3f" \
+        "cw_phase_err phase_err 0 12f"]
+}
+
 # bias_gen with the bias inputs of the blocks that a bench leaves out loaded as in the loop
 proc hokan::bias_lines {} {
     return [list \

@@ -1,10 +1,8 @@
 import argparse
 import ast
 import json
-import logging
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -18,22 +16,13 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from model import ModelError
-from model.coldstart import TIMESCALE, rtl_sources
+from model.coldstart import TIMESCALE, icarus_runner, rtl_sources
 
 
 def simulate(tests, work, results_path):
     """Build hokan_ctrl under the bench's top in Icarus and run the tests of
     cases.py on it."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise ModelError(f"{tool} is not on the path")
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        raise ModelError(f"cocotb cannot be imported ({error})") from None
-
-    logging.getLogger("cocotb").setLevel(logging.WARNING)
-    runner = get_runner("icarus")
+    runner = icarus_runner()
     environment = {
         "HOKAN_LOGIC_RESULTS": str(results_path), "COCOTB_ANSI_OUTPUT": "0", "PYTHONPATH": str(ROOT),
         "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
