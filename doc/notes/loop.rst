@@ -435,6 +435,77 @@ CPU-seconds. The whole bench took 1529.5 CPU-seconds at typ and 680.6 at slow.
 Results
 -------
 
+With the replica pump
+~~~~~~~~~~~~~~~~~~~~~
+
+The pump's dummy node now has its own unity-gain buffer, and its up source a replica loop held at
+the C1 node (pump notes). The runs below are scratch runs of commit 03704da, one bench at each
+corner started together beside a model bench run, with the run length rule and the model's agreement
+taken on each run's own step. The slow corner, unsettled before, locks in 19 cycles.
+
+.. list-table:: Loop bench with the replica pump, schematic (model figures on the plant of the same run)
+   :header-rows: 1
+
+   * - figure
+     - typ (whole loop)
+     - slow (settling run)
+     - fast (settling run)
+   * - cycles run
+     - 60
+     - 60
+     - 80
+   * - start error (ps)
+     - -82.1
+     - 434.4
+     - -268.5
+   * - lock_cycles
+     - 13
+     - 19
+     - 21
+   * - settled value (ps)
+     - 18.83
+     - -16.67
+     - 40.06
+   * - model_lock_cycles, model_settled_ps
+     - 12, -13.87
+     - 20, -30.04
+     - 19, 20.31
+   * - model_offset_gap_ps
+     - -32.70
+     - -13.37
+     - -19.75
+   * - model_error_pct, model_error_cycle
+     - 11.23, 11
+     - 2.40, 7
+     - 5.04, 10
+   * - pump_zero_ps (model bench's plant, 0.6 V)
+     - -4.80
+     - -15.94
+     - 6.10
+   * - slips, correction_sign
+     - 0, -
+     - 0, 1
+     - 0, 1
+   * - power_mw
+     - 13.474
+     - 
+     - 
+   * - cpu_seconds (whole loop or settling, ten cycles)
+     - 1705.8 (1408.5)
+     - 728.3 (155.0, 279.3)
+     - 787.8 (198.6, 280.6)
+
+The loop still settles 13 to 33 ps from the model, later than the model bench's pump zero at every
+corner. At fast the settling run settles at +40 ps, 8 ps of it from the new pump against the same
+deck with the former pump, while the pump bench puts the zero at 0.6 V at +11.1 ps. lock_det's loads,
+added to the pump and model benches in this change, moved their zeros by 1 to 5 ps, and the 10 MOhm
+shunts do not account for the rest. A 400 ns rerun of the fast settling deck (scratch) held the
+error at 38 to 40 ps from cycle 30 to 160, with the replica node 11 mV above the C1 node and the
+dummy node within 3 mV of ``vcp``. The cause is open (signoff/pending, loop_offset).
+
+Before the replica pump
+~~~~~~~~~~~~~~~~~~~~~~~
+
 Every figure below is a schematic figure (ngspice on the leaves) from the loop bench, except the
 model's figures, which are model figures on the plant that the same run measured. The typ run was
 made at commit 3bd8dc8 with the 1 GOhm shunt, and the slow and fast runs at commit 530af44 with the
@@ -687,6 +758,17 @@ slow tail of the step, not a detector difference: from a start of zero the settl
 
 Design failures
 ---------------
+
+- The slow tail from the release. At slow the settling run started 434 ps late and crept from -50
+  to -11 ps over 50 cycles, unsettled at 80. Its deck rerun with the pump's nodes saved showed the
+  dummy node 90 mV behind ``vcp`` during the long up pulses and up to 47 mV off it for tens of cycles
+  after, with the up source's gate pulled off its balance. The fix is in the pump: a unity-gain
+  buffer on the dummy node and a replica loop for the up source. The slow run locks in 19 cycles.
+- The model's agreement from a small start. At typ the release leaves only 82 ps, and the model
+  settles about 30 ps from the transistors, so the former figure (both errors taken from their own
+  settled values, as a share of the start error) read the gap between the settled values over the
+  start, 33.5 % at its first cycle. Each run's error is now a share of its own step, and the gap
+  between the settled values is printed apart and listed.
 
 - With the reference at 200 MHz the start from the release missed the rows lock_typical and
   lock_corners: ``lock_cycles`` read 81 (unsettled) at typ and fast and 29 at slow (loop bench at
