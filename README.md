@@ -17,8 +17,8 @@ ref 200M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--+--> vco_core (band<3:0
 ```
 
 Every analog block is a transistor-level xschem leaf in xschem/. spice/pll_core.spice joins the
-leaves, the two coil pi models and the wire loads; the loop deck holds 351 MOSFETs (bias_gen 30,
-pfd 72, cp 32, vco_core 23, ilfd_core 52, six tspc_div2 of 15, cml_buf 7, lock_det 29, vctrl_mon
+leaves, the two coil pi models and the wire loads; the loop deck holds 371 MOSFETs (bias_gen 30,
+pfd 72, cp 52, vco_core 23, ilfd_core 52, six tspc_div2 of 15, cml_buf 7, lock_det 29, vctrl_mon
 16). bias_gen makes the preset level vref on chip, and preset ties vcp and the C1 node to it.
 lock_det flags a phase error of either sign above about 0.2 to 0.4 ns, and vctrl_mon flags vctrl
 outside a window that holds 0.3 to 0.9 V. model/ is the phase-domain model in Python, fitted at each
@@ -42,11 +42,11 @@ integration kit are not built yet. signoff/pending lists them with every row tha
 Figures marked schematic are from ngspice on the transistor leaves, and figures marked model are
 from the phase-domain model fitted at that corner to the model bench's block runs, or from the
 controller's RTL in Icarus around it. No figure is from an extracted layout yet. Every figure below
-is from `.ci/run` on a clean clone of commit 30fa99e ("Pending list: the loop at slow from the
-release reads unsettled ...", 2026-12-21), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN and took 164.4 CPU-minutes (50
-minutes on 8 cores), over the 150 that CI may use (signoff/pending, bench_cpu). Rows marked open are
-in signoff/pending.
+is from `.ci/run` on a clean clone of commit 0eadfbd ("Bench library: lock_det and its wires in one
+place ...", 2026-12-21), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C)
+and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open, and
+took 167.1 CPU-minutes (43 minutes on 8 cores), over the 150 that CI may use (signoff/pending,
+bench_cpu). Rows marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
@@ -64,34 +64,37 @@ in signoff/pending.
 | ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 2.75 and 3.0 % (slow, coil Q 10 and 12) | ilfd bench, schematic |
 | ilfd_tracking | least lock margin away from the trim point | at least 1 % | 4.0 / 2.0 / 4.5 % | ilfd bench, schematic |
 | ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.91 / 1.38 / 2.44 mW | ilfd bench, schematic |
-| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 25.5 / 26.5 / 32.1 ps | pump bench, schematic, 10 seeds a corner |
-| pump_release | release disturbance | at most 50 ps | 6.2 / 4.3 / 7.9 ps | pump bench, schematic, 10 seeds a corner |
+| static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 21.7 / 28.8 / 31.5 ps | pump bench, schematic, 10 seeds a corner |
+| pump_release | release disturbance | at most 50 ps | 6.5 / 4.5 / 7.8 ps | pump bench, schematic, 10 seeds a corner |
+| filter_zero | zero of R1 and C1 | 0.12 to 0.48 MHz | 0.236 / 0.192 / 0.294 MHz | filter bench, schematic |
 | lock_det_lead, lock_det_lag | smallest flagged fb lead and lag | 50 to 500 ps | 225, 272 / 234, 291 / 206, 244 ps | lock_det bench, schematic |
 | monitor_window, monitor_rail_high, monitor_rail_low | vctrl_mon's window outside 0.3 to 0.9 V, the pump's rails outside the window | at least 0 mV | 69, 185, 230 / 65, 175, 220 / 58, 195, 242 mV | vctrl_mon bench, schematic |
-| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 66.1 / 62.3 / 68.4 deg | model bench, model |
-| loop_bandwidth (stretch) | unity-gain frequency at 6.4 GHz and 0.6 V | about 4 MHz (plan) | 3.85 / 3.83 / 3.54 MHz | model bench, model |
-| ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -70.2 / -73.3 / -73.4 dBc | model bench, model |
+| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 65.4 / 62.8 / 66.9 deg | model bench, model |
+| loop_bandwidth (stretch) | unity-gain frequency at 6.4 GHz and 0.6 V | about 4 MHz (plan) | 4.02 / 3.73 / 3.96 MHz | model bench, model |
+| ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -64.6 / -65.2 / -69.6 dBc | model bench, model |
 | cold_start | power-up to lock at 195, 200 and 205 MHz, the worst | at most 25 us | 22.2 / 21.1 / 21.7 us | model bench, controller RTL against the model |
 | logic_bench, logic_reset | failed cases of 102 (one listed miss), unknown outputs after reset | 0 | 0, 0 | logic bench, controller RTL against the model |
-| lock_typical, lock_corners (open) | cycles to settle within 25 ps, from the release | at most 40 | 12 / 81 (unsettled) / 20 | loop bench, schematic (slow and fast: settling run) |
+| lock_typical, lock_corners | cycles to settle within 25 ps, from the release | at most 40 | 13 / 19 / 21 | loop bench, schematic (slow and fast: settling run) |
 | count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench, schematic (slow and fast: ten cycles) |
 | correction_corners | correction of the right sign | 1 | - / 1 / 1 | loop bench, schematic (ten cycles) |
-| model_agreement (open) | largest gap of model and transistors from the release | at most 20 % | 33.5 / none / 6.8 % | loop bench, model against schematic |
+| model_agreement | largest gap of model and transistors on the step from the release, each as a share of its own step | at most 20 % | 11.2 / 2.4 / 5.0 % | loop bench, model against schematic |
 | lock_flag_tail, monitor_flag_tail | lock_det's and vctrl_mon's flags over the last ten logic cycles | 0 | 0, 0 at typ | loop bench, schematic |
-| power | whole IP in lock, buffer included | at most 36 mW | 13.1 mW at typ | loop bench, schematic |
+| power | whole IP in lock, buffer included | at most 36 mW | 13.5 mW at typ | loop bench, schematic |
 | jitter (open) | | | not built yet | model |
 
-The pump code is 1 in every band (model/icp_table.txt). The loop starts from the release of preset
-and div_rst at a falling reference edge, with the reference at the oscillator's frequency at vref
-over 32 (199.57 MHz at typ), so it starts in frequency lock with its own phase error: -82 ps at typ,
-434 ps at slow and -269 ps at fast. At typ it settles at +15.1 ps within 12 cycles. At slow the
-settling run's tail leaves its last two 20-cycle means 6 ps apart, against the 5 ps rule, so the run
-reads unsettled, and the model agreement is not printed there. At typ the model settles at -12.4 ps,
-so the two differ by 27.5 ps at the first cycle, 33.5 % of the small start. The loop bench took
-1847, 636 and 647 CPU-seconds at typ, slow and fast, the ilfd bench 2284 in its five runs, the pump
-bench about 1060 in its thirty, the model bench 868, the vco bench 590, the drift bench 340, the
-logic bench 180, the lock_det bench 162 and the bias bench 39. doc/plots/lock_transient.png is a
-typ run of the loop bench with the model beside it (loop notes), and doc/plots/tuning_curves.png the
+The pump code is 1 in every band (model/icp_table.txt). The pump's dummy node is held at vcp by a
+unity-gain buffer and its up source by a replica loop at the C1 node (pump notes). The loop starts
+from the release of preset and div_rst at a falling reference edge, with the reference at the
+oscillator's frequency at vref over 32 (199.57 MHz at typ), so it starts in frequency lock with its
+own phase error: -82 ps at typ, 434 ps at slow and -269 ps at fast. It settles at +18.8, -16.7 and
++40.1 ps within 13, 19 and 21 cycles. The model on the same starts settles 32.7, 13.4 and 19.8 ps
+earlier (model_offset_gap_ps), a gap whose cause is open (signoff/pending, loop_offset), and its
+responses agree within 11.2 % once each is taken as a share of its own step. The loop bench took
+1730, 728 and 794 CPU-seconds at typ, slow and fast (the whole loop 1420 of them, in 60 cycles), the
+ilfd bench 2402 in its five runs, the pump bench 1596 in its thirty, the model bench 972, the vco
+bench 623, the drift bench 376, the lock_det bench 204, the logic bench 128 and signoff's faults
+check about 250. doc/plots/lock_transient.png is a typ run of the loop bench of an earlier commit,
+with the former pump, with the model beside it (loop notes), and doc/plots/tuning_curves.png the
 run of `make tuning-typ` of an earlier commit whose vco bench gave the same figures.
 
 ## Running it
@@ -108,7 +111,7 @@ list, which is not a sign-off.
 | `make test` | netlists the leaves and runs the tests of the measurements (`tclsh tests/all.tcl`, ends with `N passed, N failed`) and of the model (`make test-model`, Python unittest) |
 | `make signoff` | `signoff run signoff/hokan_lo.toml`, every bench at every corner, with the planted faults |
 | `signoff sim signoff/hokan_lo.toml BENCH --corner slow` | one bench at one corner; `--at temp=-40` (one value a `--at`, repeated for more) runs a crossing |
-| `make loop-typ` | the loop bench at typ (about 21 CPU-minutes) and doc/plots/lock_transient.png |
+| `make loop-typ` | the loop bench at typ (about 29 CPU-minutes) and doc/plots/lock_transient.png |
 | `make tuning-typ` | the vco bench at typ and doc/plots/tuning_curves.png |
 | `make logic` | the logic bench: the controller's cases in Icarus around the cycle plant, and the reset test |
 | `make logic-reset` | the controller's reset test in Icarus (`reset_unknowns = N`) |
