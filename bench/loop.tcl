@@ -155,8 +155,9 @@ proc loop::pll_circuit {band offset icp period ref_delay release divider_release
     return "[hokan::head {* loop bench whole loop} spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
 vdd vdd 0 {vdd}
 * the divider chain of dynamic flops has no operating point without a small
-* conductance on every node. 10 MOhm leaves even the 120 pF node a 1.2 ms time constant and
-* draws 60 nA at 0.6 V, about 2 ps of phase offset at code 1. 10 and 1 GOhm were too little at
+* conductance on every node. The shunt also sits on the devices' internal nodes, so at 0.6 V it
+* draws 1.3 uA from the C1 node and 0.5 uA from vcp, which the pump makes up with a phase
+* offset (signoff/pending, loop_offset). 10 and 1 GOhm were too little at
 * the slow corner once vctrl_mon joined pll_core, and 0.1 GOhm too once pfd's fb input widened
 .option rshunt=1e7 klu
 vref_src ref_src 0 pulse(0 {vdd} [format %.5e $ref_delay] 50p 50p [format %.5e [expr {$period / 2 - 50e-12}]] [format %.5e $period])

@@ -349,8 +349,15 @@ Every whole-loop run uses a 3.1 ps maximum step (50 steps a VCO period at 6.45 G
 solver. The divider chain of dynamic flops has no DC operating point on its own: ngspice's gmin and
 source stepping both failed on five tspc_div2 in a chain. A shunt of 10 MOhm on every node
 (``.option rshunt=1e7``) lets the operating point converge. It gives the 120 pF node of the filter
-a time constant of 1.2 ms, which is negligible over a 0.4 us run, and draws 60 nA from a node at
-0.6 V, which the pump makes up with a phase offset of about 2 ps at code 1. A 10 GOhm shunt served
+a time constant of 1.2 ms, which is negligible over a 0.4 us run. The shunt is placed on the
+devices' internal nodes too, not only on the nets, so it draws far more than the 60 nA of one
+10 MOhm resistor at 0.6 V. A dc deck of cp, loop_filter, vctrl_mon and bias_gen with ``vcp`` and the C1
+node held at 0.6 V and the detector idle drew 1.32 uA from the C1 node and 0.48 uA from ``vcp`` with
+the shunt, at typ and at fast, and under 0.1 nA without it (scratch decks, commit 0eadfbd). The pump
+must make that current up in lock with a late ``fb``, about 1.8 uA times 5 ns over its charge slope
+of about 0.17 fC/ps, which is tens of picoseconds. This fits the loop's settled error lying 13 to
+33 ps after the model's, whose pump runs use a 1 GOhm shunt (signoff/pending, loop_offset). It was
+earlier taken as about 2 ps. A 10 GOhm shunt served
 at typ but not at slow, 1 GOhm served at every corner until vctrl_mon joined pll_core, and 0.1 GOhm
 until pfd's fb input was widened to 3 um, when the whole loop's operating point at slow failed
 again with the timestep too small (scratch run of commit 04c36ba; see Design
@@ -498,8 +505,9 @@ taken on each run's own step. The slow corner, unsettled before, locks in 19 cyc
 The loop still settles 13 to 33 ps from the model, later than the model bench's pump zero at every
 corner. At fast the settling run settles at +40 ps, 8 ps of it from the new pump against the same
 deck with the former pump, while the pump bench puts the zero at 0.6 V at +11.1 ps. lock_det's loads,
-added to the pump and model benches in this change, moved their zeros by 1 to 5 ps, and the 10 MOhm
-shunts do not account for the rest. A 400 ns rerun of the fast settling deck (scratch) held the
+added to the pump and model benches in this change, moved their zeros by 1 to 5 ps. The 10 MOhm
+shunt draws about 1.8 uA from the filter's nodes (see the deck above), which would account for
+an offset of this size, but no run without it has been made yet. A 400 ns rerun of the fast settling deck (scratch) held the
 error at 38 to 40 ps from cycle 30 to 160, with the replica node 11 mV above the C1 node and the
 dummy node within 3 mV of ``vcp``. The cause is open (signoff/pending, loop_offset).
 
