@@ -357,7 +357,11 @@ the shunt, at typ and at fast, and under 0.1 nA without it (scratch decks, commi
 must make that current up in lock with a late ``fb``, about 1.8 uA times 5 ns over its charge slope
 of about 0.17 fC/ps, which is tens of picoseconds. This fits the loop's settled error lying 13 to
 33 ps after the model's, whose pump runs use a 1 GOhm shunt (signoff/pending, loop_offset). It was
-earlier taken as about 2 ps. A 10 GOhm shunt served
+earlier taken as about 2 ps. The shunt also moves ``vref``. The fast settling deck with 100 MOhm in
+place of 10 MOhm released at a ``vref`` of 0.5827 V against 0.5925 V, and the bias bench, which has
+no shunt, reads 0.5815 V. That run moved ``vctrl`` by about 10 mV after the release and was still
+falling through 28 ps at cycle 120, against 38 ps with 10 MOhm, so it gives no settled value
+(scratch 620 ns runs of the deck of commit 0eadfbd). A 10 GOhm shunt served
 at typ but not at slow, 1 GOhm served at every corner until vctrl_mon joined pll_core, and 0.1 GOhm
 until pfd's fb input was widened to 3 um, when the whole loop's operating point at slow failed
 again with the timestep too small (scratch run of commit 04c36ba; see Design
