@@ -213,6 +213,19 @@ proc loop::errors_from {data ref_name fb_name release count} {
     return [list $errors [lrange $ref 0 [expr {$count - 1}]] $fb]
 }
 
+# vctrl of the whole loop for scripts/plot_lock.py, which the session's window file does not name
+proc loop::write_trace {path times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a trace of [llength $times] times and [llength $values] values cannot be written"
+    }
+    set fh [open $path w]
+    puts $fh "time_ns,vctrl_v"
+    foreach t $times v $values {
+        puts $fh "[format %.5f [expr {$t * 1e9}]],[format %.6f $v]"
+    }
+    close $fh
+}
+
 proc loop::write_cycles {path refs errors} {
     set fh [open $path w]
     puts $fh "cycle,ref_ns,error_ps"
@@ -302,6 +315,7 @@ proc loop::whole_loop {point frequency} {
 .end" $vectors v(xpll.fb) $step $period $release] data count
     lassign [errors_from $data v(ref) v(xpll.fb) $release $count] errors refs fb
     write_cycles [file join [hokan::workdir] loop_cycles.csv] $refs $errors
+    write_trace [file join [hokan::workdir] loop_vctrl.csv] [dict get $data time] [dict get $data v(xpll.vctrl)]
     set time [dict get $data time]
     set tail_from [expr {[lindex $time end] - 20 * $period}]
     lassign [tail_figures $data $tail_from] power gap

@@ -28,16 +28,11 @@ def read_model(path):
 
 
 def read_vctrl(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        column = names.index("v(xpll.vctrl)")
-        times, values = [], []
-        for line in handle:
-            words = line.split()
-            if words:
-                times.append(float(words[0]) * 1e9)
-                values.append(float(words[column]))
-    return times, values
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) < 2:
+        raise SystemExit(f"{path} holds no vctrl trace")
+    return [float(row["time_ns"]) for row in rows], [float(row["vctrl_v"]) for row in rows]
 
 
 def window_means(times, values, width):
@@ -59,7 +54,7 @@ def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     cycles, errors = read_cycles(folder / "loop_cycles.csv")
     model_cycles, model_errors = read_model(folder / "model_cycles.csv")
-    times, vctrl = read_vctrl(folder / "loop.dat")
+    times, vctrl = read_vctrl(folder / "loop_vctrl.csv")
     times, vctrl = window_means(times, vctrl, 5.0)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=False)

@@ -451,3 +451,17 @@ test curve-reference-garbled {a vref off the curve, a curve outside the referenc
         [string match {*outside the reference range} $message] \
         [catch {loop::curve_reference $levels {6.35e9 x 6.41e9} 0.60 32}]
 } -result {1 1 1 1}
+
+test trace-written {a trace is written in ns and volts, one row a point} -body {
+    set path [file join [tcltest::temporaryDirectory] trace.csv]
+    loop::write_trace $path {0 1e-9 2.5e-9} {0.6 0.61 0.605}
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    string trim $text
+} -result "time_ns,vctrl_v\n0.00000,0.600000\n1.00000,0.610000\n2.50000,0.605000"
+
+test trace-garbled {unequal lengths or a single point fail} -body {
+    set path [file join [tcltest::temporaryDirectory] trace.csv]
+    list [catch {loop::write_trace $path {0 1e-9} {0.6}}] [catch {loop::write_trace $path {0} {0.6}}]
+} -result {1 1}

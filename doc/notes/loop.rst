@@ -515,6 +515,14 @@ an offset of this size, but no run without it has been made yet. A 400 ns rerun 
 error at 38 to 40 ps from cycle 30 to 160, with the replica node 11 mV above the C1 node and the
 dummy node within 3 mV of ``vcp``. The cause is open (signoff/pending, loop_offset).
 
+doc/plots/lock_transient.png, made by scripts/plot_lock.py, shows the typ run of the clean-clone CI
+run of commit 0eadfbd, whose figures are those of the table. The bench of that commit left the
+whole loop's vctrl only in the session's window file (loop.window.dat), so the plot's trace was taken
+from that file's column of ``v(xpll.vctrl)``; the bench now also writes it as loop_vctrl.csv, which
+the script reads. ``fb`` starts 82 ps early and crosses zero at cycle 13, and the error settles near
++19 ps while the model settles near -14 ps. ``vctrl`` falls to 0.586 V near 35 ns and returns to
+0.603 V by about 150 ns (5 ns means).
+
 Before the replica pump
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -662,8 +670,8 @@ zero at cycle 15, reaches -76 ps at cycle 26 and then alternates between -39.9 a
 cycle 60 on, from one cycle to the next. The model on the same start and reference locks in 19 cycles and settles
 at -44.10 ps, so it does not show the transistor run's slow tail.
 
-doc/plots/lock_transient.png, made by scripts/plot_lock.py from the typ run's folder, shows the
-whole loop at typ. The release leaves ``fb`` 77 ps early, and the loop pulls it in within 9 cycles
+The former doc/plots/lock_transient.png, made by scripts/plot_lock.py from that typ run's folder,
+showed the whole loop at typ. The release leaves ``fb`` 77 ps early, and the loop pulls it in within 9 cycles
 with almost no overshoot. ``vctrl`` falls to 0.583 V near 35 ns while the pump takes
 the phase back, and returns to ``vref`` (0.596 V) by about 150 ns, because the reference sits at the
 VCO's frequency there. ``vctrl`` carries about 100 mV peak to peak at twice the VCO frequency, the
@@ -776,6 +784,10 @@ Design failures
   dummy node 90 mV behind ``vcp`` during the long up pulses and up to 47 mV off it for tens of cycles
   after, with the up source's gate pulled off its balance. The fix is in the pump: a unity-gain
   buffer on the dummy node and a replica loop for the up source. The slow run locks in 19 cycles.
+- The lock plot after the session runs. Once the whole loop ran in an ngspice session, its data
+  went to the session's window file, and loop.dat held only the 12 ns preset run, so
+  scripts/plot_lock.py drew vctrl from two points. The bench now writes the whole loop's vctrl to
+  loop_vctrl.csv, and the script reads that file.
 - The model's agreement from a small start. At typ the release leaves only 82 ps, and the model
   settles about 30 ps from the transistors, so the former figure (both errors taken from their own
   settled values, as a share of the start error) read the gap between the settled values over the

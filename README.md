@@ -93,8 +93,8 @@ responses agree within 11.2 % once each is taken as a share of its own step. The
 1730, 728 and 794 CPU-seconds at typ, slow and fast (the whole loop 1420 of them, in 60 cycles), the
 ilfd bench 2402 in its five runs, the pump bench 1596 in its thirty, the model bench 972, the vco
 bench 623, the drift bench 376, the lock_det bench 204, the logic bench 128 and signoff's faults
-check about 250. doc/plots/lock_transient.png is a typ run of the loop bench of an earlier commit,
-with the former pump, with the model beside it (loop notes), and doc/plots/tuning_curves.png the
+check about 250. doc/plots/lock_transient.png is this CI run's loop bench at typ, with the model beside it (loop
+notes), and doc/plots/tuning_curves.png the
 run of `make tuning-typ` of an earlier commit whose vco bench gave the same figures.
 
 ## Running it
