@@ -374,7 +374,7 @@ to the ILFD's layout and repairs, and stands in signoff/pending until then.
      - The detector and pump shrank from 141 to 102 MOSFETs, the ilfd bench from about 1000 to
        262 to 314 CPU-seconds a run, the pump bench from about 72 to 23 to 27 a seed, and the
        whole loop runs at typ alone with the specification's two stand-in runs at slow and fast.
-       .ci/run prints the CPU of each stage and bench and the total. The loop bench takes 1248, 454 and 436 CPU-seconds at typ, slow and fast, the model bench 196 to 224 (signoff sim runs on this machine under load). The CI run of commit 94c00b7 on a clean clone took 127.6 CPU-minutes in all (40 minutes on 8 cores): the loop bench 1704, 478 and 493 CPU-seconds at typ, slow and fast, the ilfd bench 1672 in five runs, the pump bench 735 in thirty, the model bench 616, the vco bench 464, the drift bench 229, and the two faults with signoff's own work about 1220. A second clean-clone run, of commit 61b2613, gave the same figures in 171.2 CPU-minutes, because this virtual machine then ran about 1.6 times slower (the same bias bench deck took 7.5 and 12.8 CPU-seconds), and a third, of commit 34ec737, took 158.5 CPU-minutes, so the total is not held within 150 CPU-minutes with margin. The whole loop at typ stays over the 20 CPU-minutes of the plan, and the ilfd bench over its 4 (signoff/pending, bench_cpu). After the controller round the clean-clone run of commit 30fa99e took 164.4 CPU-minutes and that of commit 0eadfbd 167.1, with the whole loop cut to 60 cycles when settled, the logic bench halved and the filter fault moved to the filter bench, but the replica pump and lock_det adding half again to the pump bench (signoff/pending, bench_cpu).
+       .ci/run prints the CPU of each stage and bench and the total. The loop bench takes 1248, 454 and 436 CPU-seconds at typ, slow and fast, the model bench 196 to 224 (signoff sim runs on this machine under load). The CI run of commit 94c00b7 on a clean clone took 127.6 CPU-minutes in all (40 minutes on 8 cores): the loop bench 1704, 478 and 493 CPU-seconds at typ, slow and fast, the ilfd bench 1672 in five runs, the pump bench 735 in thirty, the model bench 616, the vco bench 464, the drift bench 229, and the two faults with signoff's own work about 1220. A second clean-clone run, of commit 61b2613, gave the same figures in 171.2 CPU-minutes, because this virtual machine then ran about 1.6 times slower (the same bias bench deck took 7.5 and 12.8 CPU-seconds), and a third, of commit 34ec737, took 158.5 CPU-minutes, so the total is not held within 150 CPU-minutes with margin. The whole loop at typ stays over the 20 CPU-minutes of the plan, and the ilfd bench over its 4 (signoff/pending, bench_cpu). After the controller round the clean-clone run of commit 30fa99e took 164.4 CPU-minutes, that of commit 0eadfbd 167.1 and that of commit 68c2ccf, with the same benches, 137.4 on a faster day, with the whole loop cut to 60 cycles when settled, the logic bench halved and the filter fault moved to the filter bench, but the replica pump and lock_det adding half again to the pump bench (signoff/pending, bench_cpu).
      - .ci/run's total; every bench's cpu_seconds.
    * - F4
      - Preset needs three time constants of R1 C1, vref comes from a bench source, and the

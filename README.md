@@ -45,8 +45,11 @@ controller's RTL in Icarus around it. No figure is from an extracted layout yet.
 is from `.ci/run` on a clean clone of commit 0eadfbd ("Bench library: lock_det and its wires in one
 place ...", 2026-12-21), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C)
 and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open, and
-took 167.1 CPU-minutes (43 minutes on 8 cores), over the 150 that CI may use (signoff/pending,
-bench_cpu). Rows marked open are in signoff/pending.
+took 167.1 CPU-minutes (43 minutes on 8 cores). A second clean-clone run, of commit 68c2ccf, gave
+the same figures and took 137.4 CPU-minutes (37 minutes), within the 150 that CI may use, on a
+faster day of this virtual machine (the bias bench's typ deck took 8.1 CPU-seconds against 15.2).
+The total is not held within 150 on every day (signoff/pending, bench_cpu). Rows marked open are in
+signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
@@ -89,7 +92,7 @@ oscillator's frequency at vref over 32 (199.57 MHz at typ), so it starts in freq
 own phase error: -82 ps at typ, 434 ps at slow and -269 ps at fast. It settles at +18.8, -16.7 and
 +40.1 ps within 13, 19 and 21 cycles. The model on the same starts settles 32.7, 13.4 and 19.8 ps
 earlier (model_offset_gap_ps), a gap whose cause is open (signoff/pending, loop_offset), and its
-responses agree within 11.2 % once each is taken as a share of its own step. The loop bench took
+responses agree within 11.2 % once each is taken as a share of its own step. In the run of 0eadfbd the loop bench took
 1730, 728 and 794 CPU-seconds at typ, slow and fast (the whole loop 1420 of them, in 60 cycles), the
 ilfd bench 2402 in its five runs, the pump bench 1596 in its thirty, the model bench 972, the vco
 bench 623, the drift bench 376, the lock_det bench 204, the logic bench 128 and signoff's faults
