@@ -36,6 +36,24 @@ namespace eval ilfd {
     variable ilfd_kick 0.5e-3
     variable horizon 2e-6
     variable session
+
+    # chain run: the first dividers behind the ilfd's buffer, as pll_osc joins them
+    variable chain_low 3.12e9
+    variable chain_high 3.28e9
+    variable chain_top_band 15
+    variable chain_top_control 0.9
+    variable chain_highest 7.5e9
+    variable chain_observe 5e-9
+    variable chain_jump_settle 12e-9
+    variable chain_control_settle 5e-9
+
+    # settling after one band step, by the highest band bit that changes: the vco's bank
+    # plates (vco bench) and 1.5 ns more for the ilfd to pull in again
+    variable chain_band_settles {2.1e-9 2.7e-9 4.0e-9 5.5e-9}
+
+    # settling after an offset change; a change of bit 3 or 4 closes a large switch slowly
+    variable chain_code_settle 3e-9
+    variable chain_carry_settle 8e-9
 }
 
 # bits of a code, most significant first
@@ -91,10 +109,14 @@ proc ilfd::divider_kick {} {
 
 # control voltage and code inputs through rppd, each a source that a session can alter
 proc ilfd::input_sources {band code control} {
-    set vdd [hokan::need_env SIGNOFF_VDD]
-    set text "vcontrol control 0 dc $control
+    return "vcontrol control 0 dc $control
 xrcontrol control vctrl 0 rppd w=1u l=3.62u m=1 b=0
-"
+[code_sources $band $code]"
+}
+
+proc ilfd::code_sources {band code} {
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set text ""
     foreach {pin value} [concat [pins band $band 4] [pins offset $code 5]] {
         append text "v$pin ${pin}_drive 0 pwl(0 [expr {$value * $vdd}])\n"
         append text "xr$pin ${pin}_drive $pin 0 rppd w=0.5u l=2u m=1 b=0\n"
@@ -145,6 +167,36 @@ rtank_n tank_n injb $source_ohms
 .end
 "
     return $text
+}
+
+# the oscillator section as pll_core builds it, the second and third flops of the chain,
+# and vctrl held at vref through R3 as in the band search; vcontrol adds to vref
+proc ilfd::chain_deck {title band code} {
+    variable kick
+    variable ilfd_kick
+    return "[hokan::head "* $title" spice/coil.spice spice/coil_vco.spice spice/coil_ilfd.spice spice/pll_core.spice]
+vsupply vdd 0 {vdd}
+[bias]
+cw_ib_vco ib_vco 0 17f
+cw_ib_ilfd ib_ilfd 0 17f
+cw_ib_buf ib_buf 0 17f
+cw_vref vref 0 10f
+vcontrol control vref dc 0
+xrcontrol control vctrl 0 rppd w=1u l=3.62u m=1 b=0
+cw_vctrl vctrl 0 15f
+[code_sources $band $code]
+vdiv_rst div_rst 0 0
+xosc vdd 0 vctrl band3 band2 band1 band0 offset4 offset3 offset2 offset1 offset0
++ ib_vco ib_ilfd ib_buf vdd div_rst lo_p lo_n tankp tankn itankp itankn iout div1b pll_osc
+xdiv2 vdd 0 div1b div_rst div2 div2b tspc_div2
+xdiv3 vdd 0 div2b div_rst div3 div3b tspc_div2
+cw_div2b div2b 0 3f
+cw_div3 div3 0 3f
+* start-up kicks on both tanks
+ikick tankp tankn pulse(0 $kick 10p 10p 10p 50p)
+ikick_ilfd itankp itankn pulse(0 $ilfd_kick 10p 10p 10p 100p)
+.end
+"
 }
 
 # sessions: ngspice held open on a pipe, so that one transient stops, takes new inputs and
@@ -919,6 +971,193 @@ proc ilfd::plateau_estimate {codes} {
     return [expr {int(round($codes * $code_step / $lock_grid))}]
 }
 
+# one chain window: the vco's frequency, whether the ilfd is locked at half of it, and
+# whether the first flop halves the ilfd output and the second flop halves the first. Edges
+# count only from below 20 % to above 80 % of the supply. A window in which the ilfd output
+# has too few such edges counts wrong, since the controller would count it so.
+proc ilfd::chain_judge {data} {
+    set vdd [hokan::need_env SIGNOFF_VDD]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set times [dict get $data time]
+    set from [lindex $times 0]
+    set difference [lmap p [dict get $data tankp] n [dict get $data tankn] {expr {$p - $n}}]
+    set frequency [measure::frequency $times $difference 0.0]
+    set clock [measure::rising_edges $times [dict get $data iout] $low $high]
+    set first [measure::rising_edges $times [dict get $data div1b] $low $high]
+    set second [measure::rising_edges $times [dict get $data div2b] $low $high]
+    set result [dict create frequency $frequency output 0.0 locked 0 first 0 second 0 counts 0]
+    if {[llength $clock] < 12} {
+        return $result
+    }
+    set lock [edge_lock $clock $frequency]
+    dict set result output [dict get $lock output]
+    dict set result locked [dict get $lock locked]
+    dict set result first [measure::halves $clock $first $from 5]
+    if {[dict get $result first] && [llength $first] >= 6} {
+        dict set result second [measure::halves $first $second $from 2]
+    }
+    dict set result counts [expr {[dict get $result locked] && [dict get $result first] && [dict get $result second]}]
+    return $result
+}
+
+# the bands whose ilfd output brackets low to high: the walk goes up from start until an
+# output reaches high, then down from below start until one reaches low; visit BAND returns
+# the output of a band. Returns the bands in the order visited; a range that the bands do not
+# reach at either end fails.
+proc ilfd::chain_walk {visit start low high last} {
+    if {$low >= $high} {
+        error "a bracket needs low < high"
+    }
+    set visited [list $start]
+    set output [{*}$visit $start]
+    set band $start
+    while {$output < $high} {
+        if {$band == $last} {
+            error "band $last gives [format %.4f [expr {$output / 1e9}]] GHz, below [format %.4f [expr {$high / 1e9}]] GHz"
+        }
+        incr band
+        lappend visited $band
+        set output [{*}$visit $band]
+    }
+    set band $start
+    set output [{*}$visit $start]
+    while {$output > $low} {
+        if {$band == 0} {
+            error "band 0 gives [format %.4f [expr {$output / 1e9}]] GHz, above [format %.4f [expr {$low / 1e9}]] GHz"
+        }
+        incr band -1
+        lappend visited $band
+        set output [{*}$visit $band]
+    }
+    return $visited
+}
+
+# settling time before a chain window, from the last window's band, code and control
+proc ilfd::chain_settle {from to} {
+    variable chain_jump_settle
+    variable chain_control_settle
+    variable chain_band_settles
+    variable chain_code_settle
+    variable chain_carry_settle
+    lassign $from band code above
+    lassign $to next_band next_code next_above
+    set settle 0.0
+    set step [expr {abs($next_band - $band)}]
+    if {$step > 1} {
+        set settle $chain_jump_settle
+    } elseif {$step == 1} {
+        set highest [expr {int(floor(log($band ^ $next_band) / log(2)))}]
+        set settle [lindex $chain_band_settles $highest]
+    }
+    if {$next_code != $code} {
+        set changed [expr {$code ^ $next_code}]
+        set settle [expr {max($settle, $changed >= 8 ? $chain_carry_settle : $chain_code_settle)}]
+    }
+    if {$next_above != $above} {
+        set settle [expr {max($settle, $chain_control_settle)}]
+    }
+    if {$settle == 0.0} {
+        error "a chain window repeats band $band, code $code"
+    }
+    return $settle
+}
+
+# one chain window at a band, an offset code and vctrl at vref plus above
+proc ilfd::chain_point {band code above} {
+    variable chain_state
+    variable chain_observe
+    variable chain_results
+    set key $band,$code,$above
+    if {[info exists chain_results($key)]} {
+        return $chain_results($key)
+    }
+    set settle [chain_settle $chain_state [list $band $code $above]]
+    lassign $chain_state last_band last_code last_above
+    if {$band != $last_band} {
+        session_pins chain band $band 4
+    }
+    if {$code != $last_code} {
+        session_pins chain offset $code 5
+    }
+    if {$above != $last_above} {
+        session_command chain "alter vcontrol = $above"
+    }
+    set chain_state [list $band $code $above]
+    session_run chain $settle
+    set from [session_mark chain]
+    session_run chain $chain_observe
+    set result [chain_judge [session_window chain $from {v(tankp) tankp v(tankn) tankn v(iout) iout v(div1b) div1b v(div2b) div2b}]]
+    set chain_results($key) $result
+    puts stderr "chain: band $band, code $code, vref [format %+.3f $above] V: vco [format %.4f [expr {[dict get $result frequency] / 1e9}]] GHz, ilfd output [format %.4f [expr {[dict get $result output] / 1e9}]] GHz, locked [dict get $result locked], first flop [dict get $result first], second flop [dict get $result second]"
+    return $result
+}
+
+# half the vco at a band at vref and the trimmed code, which places a band in the bracket
+# whether it counts or not
+proc ilfd::chain_output {code band} {
+    return [expr {[dict get [chain_point $band $code 0.0] frequency] / 2.0}]
+}
+
+# The chain at vref over the bands that bracket the ilfd output range, at the trimmed code and
+# at the codes on either side of it, since the trim's centre moves by a code with its windows
+# and its input; then at the top band at vref and at the top of the control range. The walk
+# at the trimmed code ends at the lowest band, so the codes below and above it walk the bracket
+# up and then down, one band at a time.
+proc ilfd::chain_run {code} {
+    variable trim_band
+    variable chain_low
+    variable chain_high
+    variable chain_top_band
+    variable chain_top_control
+    variable chain_highest
+    variable chain_state
+    variable chain_results
+    variable vco_start
+    variable chain_control_settle
+    variable codes
+    array unset chain_results
+    if {$code < 1 || $code > $codes - 2} {
+        error "the trimmed code $code has no code on each side"
+    }
+    set text [chain_deck "ilfd bench chain" $trim_band $code]
+    session_open chain $text [time_step $chain_highest] "v(tankp) v(tankn) v(iout) v(div1b) v(div2b) v(vref)" $trim_band $code
+    # the first window takes the control's settling time after the start-up
+    set chain_state [list $trim_band $code start]
+    session_run chain [expr {$vco_start - $chain_control_settle}]
+
+    set bands [lsort -integer [chain_walk [list ilfd::chain_output $code] $trim_band $chain_low $chain_high $chain_top_band]]
+    foreach band $bands {
+        chain_point $band [expr {$code - 1}] 0.0
+    }
+    foreach band [lreverse $bands] {
+        chain_point $band [expr {$code + 1}] 0.0
+    }
+    set miscounts 0
+    set outputs {}
+    foreach band $bands {
+        lappend outputs [chain_output $code $band]
+        foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+            if {![dict get [chain_point $band $neighbour 0.0] counts]} {
+                incr miscounts
+            }
+        }
+    }
+    set top [chain_point $chain_top_band $code 0.0]
+    set vref [session_value chain "v(vref)\[[session_mark chain]\]"]
+    puts "chain_vref_v = [format %.4f $vref]"
+    set highest [chain_point $chain_top_band $code [expr {$chain_top_control - $vref}]]
+    close_logged chain
+
+    puts "chain_bands = [llength $bands]"
+    puts "chain_windows = [expr {3 * [llength $bands]}]"
+    puts "chain_miscounts = $miscounts"
+    puts "chain_low_ghz = [format %.4f [expr {[measure::worst_low $outputs] / 1e9}]]"
+    puts "chain_high_ghz = [format %.4f [expr {[measure::worst_high $outputs] / 1e9}]]"
+    puts "chain_top_ghz = [format %.4f [expr {[dict get $highest frequency] / 2e9}]]"
+    puts "chain_top_counts = [expr {[dict get $top counts] && [dict get $highest counts]}]"
+}
+
 proc ilfd::main {} {
     try {
         measure_all
@@ -1027,6 +1266,9 @@ proc ilfd::measure_all {} {
         set margin [measure::worst_low $margins]
     }
     close_logged track
+
+    # the first dividers behind the buffer at the trimmed code
+    chain_run $centre
 
     puts "lock_pct = [format %.3f [expr {100 * min($low, $high)}]]"
     puts "lock_low_pct = [format %.3f [expr {100 * $low}]]"

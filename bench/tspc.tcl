@@ -61,66 +61,6 @@ wrdata $data v(clk) v(rst) v(q) v(qb) v(q2) ${probes}i(vdut) i(vclk)
 .end"
 }
 
-# rising edges that swing from below low to above high, timed where they cross the middle
-proc tspc::rising_edges {times values low high} {
-    measure::check_series $times $values
-    if {$high <= $low} {
-        error "rising edges need low < high"
-    }
-    set middle [expr {0.5 * ($low + $high)}]
-    set found {}
-    set armed 0
-    set pending {}
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t $times v $values {
-        if {$v < $low} {
-            set armed 1
-            set pending {}
-        } elseif {$armed} {
-            if {$pending eq "" && $v0 < $middle && $v >= $middle} {
-                set pending [expr {$t0 + ($t - $t0) * ($middle - $v0) / ($v - $v0)}]
-            }
-            if {$pending ne "" && $v > $high} {
-                lappend found $pending
-                set armed 0
-                set pending {}
-            }
-        }
-        set t0 $t
-        set v0 $v
-    }
-    return $found
-}
-
-# 1 when every q period after start holds exactly two clk periods, 0 otherwise;
-# a clock with too few edges is a broken run, not a failing divider
-proc tspc::halves {clk_edges q_edges start {periods 6}} {
-    set clk [lmap t $clk_edges {expr {$t >= $start ? $t : [continue]}}]
-    set q [lmap t $q_edges {expr {$t >= $start ? $t : [continue]}}]
-    if {[llength $clk] < 2 * $periods + 2} {
-        error "the clock has [llength $clk] edges after [format %.3g $start] s, too few to judge"
-    }
-    if {[llength $q] < $periods + 1} {
-        return 0
-    }
-    if {[lindex $q end] < [lindex $clk end-2]} {
-        return 0
-    }
-    foreach a [lrange $q 0 end-1] b [lrange $q 1 end] {
-        set count 0
-        foreach t $clk {
-            if {$t > $a && $t <= $b} {
-                incr count
-            }
-        }
-        if {$count != 2} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # 1 when values stay at or above level over [from, to], 0 otherwise
 proc tspc::held_high {times values level from to} {
     measure::check_series $times $values
@@ -183,11 +123,11 @@ proc tspc::trial {name frequency {cycles 0} {settle 0} {release 0} {idle 0}} {
     set time [dict get $data time]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set clk [rising_edges $time [dict get $data v(clk)] $low $high]
-    set q [rising_edges $time [dict get $data v(q)] $low $high]
-    set next [rising_edges $time [dict get $data v(q2)] $low $high]
+    set clk [measure::rising_edges $time [dict get $data v(clk)] $low $high]
+    set q [measure::rising_edges $time [dict get $data v(q)] $low $high]
+    set next [measure::rising_edges $time [dict get $data v(q2)] $low $high]
     set start [expr {$settle / $frequency}]
-    set ok [expr {[halves $clk $q $start] && [halves $q $next $start 3]}]
+    set ok [expr {[measure::halves $clk $q $start] && [measure::halves $q $next $start 3]}]
     return [list $ok $data $clk $q]
 }
 

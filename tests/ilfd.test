@@ -646,3 +646,124 @@ test ilfd-session-short {a run that stops short of its time fails} -setup {
 } -returnCodes error -match glob -result {ngspice standin did not reach 5.0 ns}
 
 file delete $standin
+
+# the chain behind the buffer: a window of the vco tank, the ilfd output and two flops
+proc chain_window {vco output first second {low 0.0} {high 1.2}} {
+    set stop 6.5e-9
+    set pi [expr {acos(-1)}]
+    set times {}
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 2e-12}]} {
+        lappend times $t
+    }
+    set data [dict create time $times]
+    dict set data tankp [lmap t $times {expr {1.2 + 0.4 * sin(2 * $pi * $vco * $t)}}]
+    dict set data tankn [lmap t $times {expr {1.2 - 0.4 * sin(2 * $pi * $vco * $t)}}]
+    foreach name {iout div1b div2b} rate [list $output $first $second] {
+        set period [expr {1.0 / $rate}]
+        set square [square [edge_train $period [expr {int($stop * $rate) + 2}]] $period $stop]
+        set values [resample $times $square]
+        if {$name eq "iout"} {
+            set values [lmap v $values {expr {$low + ($high - $low) * $v / 1.2}}]
+        }
+        dict set data $name $values
+    }
+    return $data
+}
+
+proc chain_summary {result} {
+    list [format %.4f [expr {[dict get $result frequency] / 1e9}]] [format %.4f [expr {[dict get $result output] / 1e9}]] \
+        [dict get $result locked] [dict get $result first] [dict get $result second] [dict get $result counts]
+}
+
+test ilfd-chain-counts {a locked ilfd output halved by both flops counts} -body {
+    with_vdd {chain_summary [ilfd::chain_judge [chain_window 6.4e9 3.2e9 1.6e9 0.8e9]]}
+} -result {6.4000 3.2000 1 1 1 1}
+
+test ilfd-chain-by-three {a first flop that divides by three does not count} -body {
+    with_vdd {chain_summary [ilfd::chain_judge [chain_window 6.4e9 3.2e9 [expr {3.2e9 / 3}] [expr {3.2e9 / 6}]]]}
+} -result {6.4000 3.2000 1 0 0 0}
+
+test ilfd-chain-by-one {a first flop at the clock's own rate does not count} -body {
+    with_vdd {chain_summary [ilfd::chain_judge [chain_window 6.4e9 3.2e9 3.2e9 1.6e9]]}
+} -result {6.4000 3.2000 1 0 0 0}
+
+test ilfd-chain-second-by-four {a second flop that divides by four does not count} -body {
+    with_vdd {chain_summary [ilfd::chain_judge [chain_window 6.4e9 3.2e9 1.6e9 0.4e9]]}
+} -result {6.4000 3.2000 1 1 0 0}
+
+test ilfd-chain-unlocked {an ilfd output 1 % off half the vco does not count, though both flops halve it} -body {
+    with_vdd {chain_summary [ilfd::chain_judge [chain_window 6.4e9 3.232e9 1.616e9 0.808e9]]}
+} -result {6.4000 3.2320 0 1 1 0}
+
+test ilfd-chain-runt {an ilfd output that reaches only 0.9 V of 1.2 V has no edges and does not count} -body {
+    with_vdd {chain_summary [ilfd::chain_judge [chain_window 6.4e9 3.2e9 1.6e9 0.8e9 0.1 0.9]]}
+} -result {6.4000 0.0000 0 0 0 0}
+
+test ilfd-chain-missing {a window without the second flop fails} -body {
+    with_vdd {ilfd::chain_judge [dict remove [chain_window 6.4e9 3.2e9 1.6e9 0.8e9] div2b]}
+} -returnCodes error -match glob -result {*div2b*}
+
+test ilfd-chain-garbled {a garbled sample of the first flop fails} -body {
+    with_vdd {
+        set data [chain_window 6.4e9 3.2e9 1.6e9 0.8e9]
+        dict set data div1b [lreplace [dict get $data div1b] 100 100 x]
+        ilfd::chain_judge $data
+    }
+} -returnCodes error -match glob -result {*non-number*}
+
+# the bands that bracket the output range: outputs in GHz by band
+proc chain_outputs {start step band} {
+    return [expr {($start + $step * $band) * 1e9}]
+}
+
+test ilfd-chain-walk-both {from band 8 the walk goes up to 3.30 GHz and down to 3.12 GHz} -body {
+    ilfd::chain_walk {chain_outputs 3.0 0.03} 8 3.12e9 3.28e9 15
+} -result {8 9 10 7 6 5 4}
+
+test ilfd-chain-walk-above {a start above the range only walks down} -body {
+    ilfd::chain_walk {chain_outputs 3.06 0.03} 8 3.12e9 3.28e9 15
+} -result {8 7 6 5 4 3 2}
+
+test ilfd-chain-walk-below {a start below the range only walks up} -body {
+    ilfd::chain_walk {chain_outputs 2.85 0.03} 8 3.12e9 3.28e9 15
+} -result {8 9 10 11 12 13 14 15}
+
+test ilfd-chain-walk-top {bands that stay below 3.28 GHz fail} -body {
+    ilfd::chain_walk {chain_outputs 2.8 0.02} 8 3.12e9 3.28e9 15
+} -returnCodes error -match glob -result {band 15 gives 3.1000 GHz, below 3.2800 GHz}
+
+test ilfd-chain-walk-bottom {bands that stay above 3.12 GHz fail} -body {
+    ilfd::chain_walk {chain_outputs 3.13 0.02} 8 3.12e9 3.28e9 15
+} -returnCodes error -match glob -result {band 0 gives 3.1300 GHz, above 3.1200 GHz}
+
+test ilfd-chain-walk-order {a range given high before low fails} -body {
+    ilfd::chain_walk {chain_outputs 3.0 0.03} 8 3.28e9 3.12e9 15
+} -returnCodes error -match glob -result {*low < high*}
+
+# settling before a chain window
+test ilfd-chain-settle-band {one band step settles by the highest band bit that changes} -body {
+    lmap from {{8 16 0.0} {7 16 0.0} {9 16 0.0}} to {{9 16 0.0} {8 16 0.0} {10 16 0.0}} {
+        format %.1f [expr {[ilfd::chain_settle $from $to] * 1e9}]
+    }
+} -result {2.1 5.5 2.7}
+
+test ilfd-chain-settle-code {a code step settles for 3 ns, or 8 ns where bit 3 or 4 moves, either way} -body {
+    lmap from {{8 16 0.0} {8 15 0.0} {8 16 0.0} {8 17 0.0}} to {{8 17 0.0} {8 16 0.0} {8 15 0.0} {8 16 0.0}} {
+        format %.1f [expr {[ilfd::chain_settle $from $to] * 1e9}]
+    }
+} -result {3.0 8.0 8.0 3.0}
+
+test ilfd-chain-settle-jump {a jump of several bands and a control step take their own times} -body {
+    list [format %.1f [expr {[ilfd::chain_settle {13 16 0.0} {7 16 0.0}] * 1e9}]] \
+        [format %.1f [expr {[ilfd::chain_settle {15 16 0.0} {15 16 0.3}] * 1e9}]] \
+        [format %.1f [expr {[ilfd::chain_settle {8 16 start} {8 16 0.0}] * 1e9}]]
+} -result {12.0 5.0 5.0}
+
+test ilfd-chain-settle-both {a band and a code step together take the longer} -body {
+    list [format %.1f [expr {[ilfd::chain_settle {8 15 0.0} {9 16 0.0}] * 1e9}]] \
+        [format %.1f [expr {[ilfd::chain_settle {8 16 0.0} {9 17 0.0}] * 1e9}]]
+} -result {8.0 3.0}
+
+test ilfd-chain-settle-repeat {a window at the last window's settings fails} -body {
+    ilfd::chain_settle {8 16 0.0} {8 16 0.0}
+} -returnCodes error -match glob -result {*repeats band 8, code 16*}

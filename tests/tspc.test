@@ -38,7 +38,7 @@ proc near {a b {tolerance 1e-15}} {
 
 test rising-edges-timed {rising edges are timed at the middle of a full swing} -body {
     lassign [square 1e-9 1.2 100e-12 2000 1e-12 0.2e-9] t v
-    set found [tspc::rising_edges $t $v 0.24 0.96]
+    set found [measure::rising_edges $t $v 0.24 0.96]
     set expected [edge_times 1e-9 0.2e-9 100e-12 2]
     list [llength $found] [near [lindex $found 0] [lindex $expected 0]] [near [lindex $found 1] [lindex $expected 1]]
 } -result {2 1 1}
@@ -46,49 +46,49 @@ test rising-edges-timed {rising edges are timed at the middle of a full swing} -
 test rising-edges-not-falling {a falling edge is never taken for a rising one} -body {
     lassign [square 1e-9 1.2 100e-12 1000 1e-12 0.2e-9] t v
     set inverted [lmap x $v {expr {1.2 - $x}}]
-    set found [tspc::rising_edges $t $inverted 0.24 0.96]
+    set found [measure::rising_edges $t $inverted 0.24 0.96]
     near [lindex $found 0] 0.75e-9
 } -result 1
 
 test rising-edges-short-swing {a wave that never reaches the high level has no edges} -body {
     lassign [square 1e-9 0.9 100e-12 3000 1e-12] t v
-    tspc::rising_edges $t $v 0.24 0.96
+    measure::rising_edges $t $v 0.24 0.96
 } -result {}
 
 test rising-edges-bad-levels {levels in the wrong order fail} -body {
-    tspc::rising_edges {0 1} {0 1} 0.9 0.2
+    measure::rising_edges {0 1} {0 1} 0.9 0.2
 } -returnCodes error -match glob -result {*low < high*}
 
 test rising-edges-garbled {a garbled sample fails} -body {
-    tspc::rising_edges {0 1 2} {0 x 1} 0.2 0.8
+    measure::rising_edges {0 1 2} {0 x 1} 0.2 0.8
 } -returnCodes error -match glob -result {*non-number*}
 
 test halves-by-two {q edges every two clock periods pass} -body {
     set clk [edge_times 1e-9 0 0 40]
     set q [edge_times 2e-9 0.1e-9 0 20]
-    tspc::halves $clk $q 4e-9
+    measure::halves $clk $q 4e-9
 } -result 1
 
 test halves-by-one {q at the clock frequency fails} -body {
-    tspc::halves [edge_times 1e-9 0 0 40] [edge_times 1e-9 0.1e-9 0 40] 4e-9
+    measure::halves [edge_times 1e-9 0 0 40] [edge_times 1e-9 0.1e-9 0 40] 4e-9
 } -result 0
 
 test halves-by-four {q at a quarter of the clock fails} -body {
-    tspc::halves [edge_times 1e-9 0 0 40] [edge_times 4e-9 0.1e-9 0 10] 4e-9
+    measure::halves [edge_times 1e-9 0 0 40] [edge_times 4e-9 0.1e-9 0 10] 4e-9
 } -result 0
 
 test halves-missed-edge {one q period of three clock periods fails} -body {
     set q [edge_times 2e-9 0.1e-9 0 20]
     set q [lreplace $q 8 8 [expr {[lindex $q 8] + 1e-9}]]
-    tspc::halves [edge_times 1e-9 0 0 40] $q 4e-9
+    measure::halves [edge_times 1e-9 0 0 40] $q 4e-9
 } -result 0
 
 test halves-stopped {q that stops toggling before the end fails} -body {
-    tspc::halves [edge_times 1e-9 0 0 40] [edge_times 2e-9 0.1e-9 0 12] 4e-9
+    measure::halves [edge_times 1e-9 0 0 40] [edge_times 2e-9 0.1e-9 0 12] 4e-9
 } -result 0
 
 test halves-short-clock {a clock with too few edges is an error, not a fail} -body {
-    tspc::halves [edge_times 1e-9 0 0 8] [edge_times 2e-9 0.1e-9 0 4] 0
+    measure::halves [edge_times 1e-9 0 0 8] [edge_times 2e-9 0.1e-9 0 4] 0
 } -returnCodes error -match glob -result {*too few*}
 
 test charge-pulses {positive current pulses of 10 fC each read 10 fC a period} -body {
