@@ -430,16 +430,16 @@ C {lab_pin.sym} 1520 2170 0 1 {name=l251 lab=cp}
 C {lab_pin.sym} 1480 2200 0 0 {name=l252 lab=bp}
 C {lab_pin.sym} 1520 2230 0 1 {name=l253 lab=vfoot}
 C {lab_pin.sym} 1520 2200 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2200 0 0 {name=M3PP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the divider clock} 1840 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2200 0 0 {name=M3PP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {self-biased last stage, full swing into the flop at slow} 1840 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2170 0 1 {name=l255 lab=vdd}
-C {lab_pin.sym} 1780 2200 0 0 {name=l256 lab=cp}
+C {lab_pin.sym} 1780 2200 0 0 {name=l256 lab=dp}
 C {lab_pin.sym} 1820 2230 0 1 {name=l257 lab=outn}
 C {lab_pin.sym} 1820 2200 0 1 {name=l258 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2200 0 0 {name=M3PN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives the divider clock} 2140 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2200 0 0 {name=M3PN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the pmos, trip point near mid-supply} 2140 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2170 0 1 {name=l259 lab=outn}
-C {lab_pin.sym} 2080 2200 0 0 {name=l260 lab=cp}
+C {lab_pin.sym} 2080 2200 0 0 {name=l260 lab=dp}
 C {lab_pin.sym} 2120 2230 0 1 {name=l261 lab=vfoot}
 C {lab_pin.sym} 2120 2200 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=M1NP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -466,20 +466,20 @@ C {lab_pin.sym} 920 2390 0 1 {name=l275 lab=cn}
 C {lab_pin.sym} 880 2420 0 0 {name=l276 lab=bn}
 C {lab_pin.sym} 920 2450 0 1 {name=l277 lab=vfoot}
 C {lab_pin.sym} 920 2420 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2420 0 0 {name=M3NP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the divider clock} 1240 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2420 0 0 {name=M3NP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as m3pp} 1240 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2390 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 1180 2420 0 0 {name=l280 lab=cn}
+C {lab_pin.sym} 1180 2420 0 0 {name=l280 lab=dn}
 C {lab_pin.sym} 1220 2450 0 1 {name=l281 lab=outp}
 C {lab_pin.sym} 1220 2420 0 1 {name=l282 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2420 0 0 {name=M3NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives the divider clock} 1540 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2420 0 0 {name=M3NN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as m3pn} 1540 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2390 0 1 {name=l283 lab=outp}
-C {lab_pin.sym} 1480 2420 0 0 {name=l284 lab=cn}
+C {lab_pin.sym} 1480 2420 0 0 {name=l284 lab=dn}
 C {lab_pin.sym} 1520 2450 0 1 {name=l285 lab=vfoot}
 C {lab_pin.sym} 1520 2420 0 1 {name=l286 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2420 0 0 {name=M11 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {buffer footer, off in power-down} 1840 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2420 0 0 {name=M11 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer footer, off in power-down, wide for the last stage} 1840 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2390 0 1 {name=l287 lab=vfoot}
 C {lab_pin.sym} 1780 2420 0 0 {name=l288 lab=pd_n}
 C {lab_pin.sym} 1820 2450 0 1 {name=l289 lab=vss}
@@ -540,3 +540,19 @@ C {lab_pin.sym} 1820 2610 0 1 {name=l307 lab=vctrl}
 C {lab_pin.sym} 1780 2640 0 0 {name=l308 lab=tankn}
 C {lab_pin.sym} 1820 2670 0 1 {name=l309 lab=vctrl}
 C {lab_pin.sym} 1820 2640 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 2860 0 0 {name=C6 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+T {coupling into the last stage, as c4} 40 2780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2830 0 1 {name=l311 lab=cp}
+C {lab_pin.sym} 0 2890 0 1 {name=l312 lab=dp}
+C {sg13g2_pr/cap_cmim.sym} 300 2860 0 0 {name=C7 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+T {as c6} 340 2780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 2830 0 1 {name=l313 lab=cn}
+C {lab_pin.sym} 300 2890 0 1 {name=l314 lab=dn}
+C {sg13g2_pr/rppd.sym} 600 2860 0 0 {name=R5 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {self-bias of the last stage, which holds its duty near half} 640 2780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 2830 0 1 {name=l315 lab=dp}
+C {lab_pin.sym} 600 2890 0 1 {name=l316 lab=outn}
+C {sg13g2_pr/rppd.sym} 900 2860 0 0 {name=R6 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {as r5} 940 2780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2830 0 1 {name=l317 lab=dn}
+C {lab_pin.sym} 900 2890 0 1 {name=l318 lab=outp}
