@@ -15,7 +15,7 @@ namespace eval tspc {
     variable rst_ohm 100
 }
 
-# clk comes from a pulse through an inverter sized as the ilfd output stage;
+# clk comes from a pulse through an inverter of 2 and 1 um;
 # q drives a second divider plus the detector's fb input and its wire. rst comes up with
 # the supply and falls at the clock's falling edge of cycle release; the second divider
 # shares it with its clock resting high, and with idle set a third flop with its clock tied low

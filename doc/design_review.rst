@@ -231,6 +231,12 @@ section is a schematic figure from ngspice, from the bench run named beside it.
        holds the local Kvco within 1.27 to 1, and the icp table is fitted to the measured slope.
      - model bench pm_deg over every band and control voltage at every corner (row phase_margin),
        as DR4.
+   * - B5
+     - At slow the ILFD's buffer held ``iout`` high for 64 % of its period, and the first
+       tspc_div2 divided by three above 3.22 GHz.
+     - critical
+     - Third buffer inverter AC-coupled, self-biased and widened.
+     - ilfd bench, row chain_count.
 
 Review of the changes
 ---------------------

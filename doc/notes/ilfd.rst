@@ -30,10 +30,13 @@ removes the pair of caps, in both banks, so a higher code raises the frequency. 
 VCO's structure: two cap_cmim in series with an NMOS switch, the switch nodes pulled to the bit
 through rppd (so an open switch sits at ``vdd``) and the gate driven by an inverter of the bit.
 
-The output buffer is AC-coupled (100 fF) into a self-biased inverter (rppd of 21 kOhm from output to
-input) followed by two more inverters, on each side. ``tankp`` drives ``outn`` and ``tankn`` drives
-``outp``. ``outp`` clocks the first tspc_div2. ``outn`` is unused in the loop and exists so that
-both tank nodes see the same buffer.
+The output buffer has three inverters on each side. The first is AC-coupled (100 fF) from the tank
+and self-biased at its trip point (rppd of 21 kOhm from output to input), and the second follows it
+directly. The third is AC-coupled again (100 fF) and self-biased in the same way, so the mean of its
+output sits at its own trip point and the clock that it gives the first tspc_div2 keeps a duty near
+half and swings nearly from rail to rail, whatever shape the first two stages leave. ``tankp``
+drives ``outn`` and ``tankn`` drives ``outp``. ``outp`` clocks the first tspc_div2. ``outn`` is
+unused in the loop and exists so that both tank nodes see the same buffer.
 
 ``pd_n`` low turns M8 on, which pulls the diode node to ``vss`` and stops the tail, and turns the
 buffer's footer M11 off.
@@ -128,12 +131,22 @@ vco_core's (0.5 um for the PMOS half and 1.5 um for the NMOS half).
    * - R3, R4
      - 0.5 by 40 um, 21 kOhm
      - self-bias at the trip point
-   * - buffer inverters
-     - 2 um NMOS, 4 um PMOS, three a side
+   * - first and second inverters
+     - 2 um NMOS, 4 um PMOS
      - gain at 3 GHz in the slow corner, where a smaller chain dropped edges (see below)
+   * - C6, C7
+     - 100 fF
+     - coupling into the third inverter, as C4
+   * - R5, R6
+     - 0.5 by 40 um, 21 kOhm
+     - self-bias of the third inverter, which sets its duty
+   * - third inverter (M3PP, M3PN, M3NP, M3NN)
+     - 4 um NMOS, 8 um PMOS
+     - drives the first tspc_div2's clock (about 14 fF and 4 fF of wire) with edges that leave its
+       precharge time at 3.45 GHz in the slow corner
    * - M11 (footer)
-     - 20 um
-     - 10 mV drop under the buffer's current
+     - 40 um
+     - keeps the third inverter's pull-down strong under the buffer's current
    * - M6 to M8
      - 1 and 0.5 um
      - power-down inverter and pull-down
@@ -177,9 +190,15 @@ with it, so the injection stays continuous. The bench makes three such runs.
      - ilfd_core injected at the VCO's frequency at each tracking point, ``outp`` on a tspc_div2
      - 50 steps a period of the highest point plus 8 %, at most 3 ps
      - the tracking margin
+   * - chain
+     - pll_osc as pll_core holds it (vco_core, cml_buf into 150 fF a side, ilfd_core, both coils,
+       the first tspc_div2 on ``iout`` and the wire loads), the second and third tspc_div2 of the
+       chain, bias_gen, and ``vctrl`` at ``vref`` through 1 kOhm of rppd
+     - 2.7 ps (50 steps of 7.5 GHz)
+     - the count behind the buffer
 
 A frequency that would get fewer than 50 steps a period stops the bench with an error. The bench
-runs in four steps.
+runs in five steps.
 
 1. VCO. After a 1 mA, 50 ps kick across the tank, the VCO runs for 8 ns at band 8 and 0.6 V with its
    ILFD load at code 16. The mean frequency of the tank difference over the last 3 ns is
@@ -216,6 +235,25 @@ runs in four steps.
    point's own frequency, and a step out from a locked one is taken straight. Windows are read as
    in step 3. When the least is 0, a point that does not lock at its own frequency gets a
    negative margin, its distance to the nearest lock (1 % steps, then bisection to 0.5 %).
+5. Chain. The VCO drives the ILFD as in the loop, and the first tspc_div2 is clocked by the
+   buffer's ``outp`` (``iout``), so the count is judged where the controller takes it. After the
+   kicks the run starts at band 8 and the trimmed code with ``vctrl`` at ``vref``. It walks up one
+   band at a time until the ILFD output (half the VCO) reaches 3.28 GHz, and then down from band 7
+   until it is at or below 3.12 GHz, so the bands visited bracket the specification's ILFD output
+   range. Every band of the bracket is then read at the codes one below and one above the trimmed
+   code as well, because the trim's centre moves by a code with its windows and its input. Last,
+   band 15 is read at
+   ``vref`` and with ``vctrl`` at 0.9 V, the top of the VCO's reach. A window is 5 ns long. It
+   starts 2.1 to 5.5 ns after a step of one band (by the highest band bit that changes, the VCO
+   bench's hold and 1.5 ns for the ILFD), 3 ns after a change of code, 8 ns after one that moves
+   offset bit 3 or 4, 5 ns after a step of the control and 12 ns after a jump of several bands.
+
+   A window counts when the ILFD is locked at half the VCO by the lock rule below, the first flop's
+   ``div1b`` holds exactly two ``iout`` periods in each of its periods, and the second flop's
+   ``div2b`` holds exactly two ``div1b`` periods in each of its own. An edge counts only when it
+   swings from below 20 % to above 80 % of the supply, as in the tspc bench, so a runt clock or a
+   runt ``div1b`` does not count. ``chain_miscounts`` is the number of windows of the bracket, at
+   the three codes, that do not count.
 
 Lock decision
 ~~~~~~~~~~~~~
@@ -283,15 +321,26 @@ counts 128 is no hole to the sequencer, and the bench lists it only in its log.
      - the VCO at band 8 and 0.6 V, and its single-ended tank amplitude
    * - cal_fail
      - 1 when the plateau rule fails
+   * - chain_miscounts
+     - windows of step 5's bracket, three codes a band, in which the first two tspc_div2 do not
+       halve the ILFD output exactly (row chain_count)
+   * - chain_bands, chain_windows
+     - the bands of the bracket and its windows
+   * - chain_low_ghz, chain_high_ghz
+     - the ILFD output at ``vref`` and the trimmed code in the bracket's lowest and highest band
+   * - chain_top_ghz, chain_top_counts
+     - the ILFD output at band 15 with ``vctrl`` at 0.9 V, and 1 when the chain counts there and at
+       band 15 at ``vref``
+   * - chain_vref_v
+     - ``vref`` from bias_gen in the chain run
 
 Results
 -------
 
-All figures are schematic, from the ilfd bench at commit 3cf8921 run by hand with
-``signoff sim signoff/hokan_lo.toml ilfd`` at the corner named (``--at coil_q=11`` at typ,
-``--at coil_q=12`` at fast, and ``--corner slow`` alone, which ran slow at Q 10 and Q 12 and the
-slow corner at its own Q of 10, two at a time). The slow corner gave the same figures as slow at
-Q 10.
+All figures are schematic, from the ilfd bench at commit 5f466d0 run by hand with
+``signoff sim signoff/hokan_lo.toml ilfd --corner`` typ, slow and fast, each of which also ran its
+corner at coil Q 10 and 12, twelve runs at once on 8 cores. The table gives each corner at its own
+Q and slow at Q 12. The slow corner gave the same figures as slow at Q 10.
 
 .. list-table:: ilfd bench, schematic
    :header-rows: 1
@@ -305,12 +354,12 @@ Q 10.
      - 4.50
      - 2.75
      - 3.00
-     - 5.00
+     - 5.25
    * - lock_low_pct
      - 4.50
      - 2.75
      - 3.00
-     - 5.00
+     - 5.25
    * - lock_high_pct
      - 4.75
      - 3.50
@@ -342,15 +391,15 @@ Q 10.
      - 2.0
      - 4.5
    * - power_mw
-     - 1.902
-     - 1.376
-     - 1.443
-     - 2.436
+     - 2.073
+     - 1.468
+     - 1.551
+     - 2.664
    * - f_trim_ghz
-     - 6.4663
+     - 6.4662
      - 6.2875
      - 6.3013
-     - 6.6140
+     - 6.6143
    * - amplitude_v
      - 0.433
      - 0.315
@@ -361,17 +410,45 @@ Q 10.
      - 0
      - 0
      - 0
+   * - chain_miscounts (of chain_windows)
+     - 0 (21)
+     - 0 (21)
+     - 0 (21)
+     - 0 (24)
+   * - chain_low_ghz, chain_high_ghz
+     - 3.1148, 3.2816
+     - 3.1052, 3.2955
+     - 3.1132, 3.3001
+     - 3.1184, 3.2932
+   * - chain_top_ghz, chain_top_counts
+     - 3.5375, 1
+     - 3.4553, 1
+     - 3.4539, 1
+     - 3.6047, 1
+   * - chain_vref_v
+     - 0.5958
+     - 0.6066
+     - 0.6066
+     - 0.5815
    * - cpu_seconds
-     - 313
-     - 312
-     - 308
-     - 314
+     - 462
+     - 447
+     - 458
+     - 475
 
 The specification's lock range of 2 % at slow is met with Q 10 and Q 12, by 0.75 % or more. The
-bands picked for tracking were 4 and 10 at typ, 7 and 12 at slow and 1 and 7 at fast. At typ the
-core draws 1.12 mA and the buffer 0.41 mA while locked at ``f_trim`` at code 17 (a scratch copy of a
-typ bench run at commit ebcdd70 at that code, with the coil tap on its own source), so the ILFD
-misses the stretch row's 1.2 mW.
+bands picked for tracking were 4 and 10 at typ, 7 and 12 at slow and 1 and 7 at fast. The ILFD
+misses the stretch row's 1.2 mW. Before the buffer's third inverter was self-biased, the core drew
+1.12 mA and the buffer 0.41 mA at typ while locked at ``f_trim`` at code 17 (a scratch copy of a typ
+bench run at commit ebcdd70 at that code, with the coil tap on its own source). The third
+inverter's wider devices raised power_mw from 1.902, 1.376 and 2.436 mW (commit 3cf8921) to 2.073,
+1.468 and 2.664 mW at typ, slow and fast.
+
+Behind the buffer the first two tspc_div2 count in every window of the chain run at every corner
+and Q, from the lowest band of the bracket (3.105 to 3.118 GHz at the flop) to band 15 with
+``vctrl`` at 0.9 V (3.455 GHz at slow, 5.3 % over the ILFD output range's 3.28 GHz, 3.538 GHz at
+typ and 3.605 GHz at fast). The VCO reaches no higher, so the flop's own limit behind the buffer was
+not searched. The same bench on the former buffer (commit a8ed8d1, slow) missed 7 of 21 windows.
 
 At the slow corner with Q 10, scratch copies of the bench's run at the trimmed code, with bias_gen
 replaced by a 35 or 65 uA source, locked at ``f_trim`` and 2 % either side of it, drawing 1.09 and
@@ -742,6 +819,9 @@ transistors and the slow passives (wcs, Q 10), each at its transistors' supply a
      - 413
      - 391
 
+These crossings were run with the former buffer, before its third inverter was self-biased
+(commit 5f466d0), and have not been run since.
+
 The bands picked for tracking were 3 and 9 (Q 12) and 2 and 9 (Q 10) at the hot crossing, 1 and 8
 with ss transistors and fast passives, and 10 and 15 with ff transistors and slow passives. At the
 hot crossing with Q 12 the previous bench gave the same lock edges, plateau, centre and tracking
@@ -755,6 +835,10 @@ ns, so the bench stops with "offset code 0: the ilfd output has 6 edges from 1.0
 offset sweep in the same way, and a scratch run at code 14 locked the ILFD with 0.15 V a side on its
 tank while ``outp`` swung only between 0 and about 0.5 V and tspc_div2 stopped (design review, F6;
 see the design notes).
+With the self-biased third inverter, scratch decks of pll_osc with bias_gen at this crossing
+(bands 8 and 12, code 16, ``vctrl`` at 0.6 V) swing ``iout`` from 0.10 to 0.92 V, where the former
+buffer left it between 0.80 and 1.18 V, but the first tspc_div2 divides it by about three, so the
+crossing still fails.
 
 Design notes
 ------------
@@ -840,17 +924,34 @@ With that rule the bench at typ (Q 11, NMOS body on ``vss``) reads lock_pct = 4.
 from 8 to 24, the trim at 16 and track_margin_pct = 4.0 % (313 CPU-seconds, ``signoff sim`` on
 commit 66530e5).
 
+The first flop miscounted behind the buffer at slow. With the VCO driving the ILFD through pll_osc
+at ``vref``, ``iout`` was high for about 64 % of its period, its low phase lasted about 108 ps and
+did not reach the rail, and the first tspc_div2 divided by three or four above about 3.22 GHz at
+code 15. The flop precharges ``b`` in the clock's low phase, which was too short and too shallow
+for it, so a rising edge did not always toggle it. The first stage's self-bias sets its own mean,
+but the second and third stages followed it directly, so the skewed shape of the first stage's
+output became the duty of ``iout``. The bench had clocked the flop only from its own 50 % driver,
+and read the trim and lock at ``f_trim`` on the tank, so nothing clocked the flop from this buffer
+near 3.28 GHz at slow. The third inverter is now AC-coupled and self-biased, so the mean of
+``iout`` sits at its own trip point, and it is widened to 8 and 4 um, with the footer at 40 um, to
+swing nearly from rail to rail into the flop. The chain run of the bench (step 5, row chain_count)
+clocks the flop from the buffer as pll_osc joins them. A third stage self-biased at 4 and 2 um
+still let the second flop divide by four at band 15, and at 6 and 3 um ``div1b`` reached only
+0.88 V at 3.45 GHz (scratch decks of pll_osc at slow, code 15).
+
 Open problems
 -------------
 
 - The slow and cold crossing fails in the buffer, as described above.
-- The ILFD draws 1.90 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
-  free-running start-up at slow with Q 10, and the buffer by gain at slow.
-- The bench takes 260 to 315 CPU-seconds a run on this machine (results table), against an aim
-  of 200 and the CI's 150 CPU-minutes for every bench. The 13 windows of the offset trim take
-  102 ns of simulation, each the lock rule's 5 ns after the settling that its decision needs, and
-  bias_gen is about a quarter of every ILFD run. No further cut was found that keeps the rules and
-  the figures.
+- The ILFD draws 2.07 mW at typ, against a stretch row of 1.2 mW. The tail current is set by
+  free-running start-up at slow with Q 10, and the buffer by gain and by the first flop's clock at
+  slow.
+- The bench takes 447 to 475 CPU-seconds a run (results table, twelve runs at once on 8 cores),
+  against an aim of 200 and the CI's 150 CPU-minutes for every bench. The chain run takes 212 to
+  227 of them (218 to 225 ns of simulation, scratch runs of it alone at commit 5f466d0), three
+  windows a band of the bracket. The 13 windows of the offset trim take 102 ns of simulation, each
+  the lock rule's 5 ns after the settling that its decision needs, and bias_gen is about a quarter
+  of every ILFD run. No further cut was found that keeps the rules and the figures.
 - The vco run reads each tracking point 3 ns after the step of ``vctrl``, before the VCO has
   settled. The one step measured (0.6 to 0.9 V at band 12, typ, see the CPU time above) read
   0.12 % low, a quarter of the tracking grid. It is likely larger after a step of 0.6 V, which
@@ -859,7 +960,7 @@ Open problems
 Not run
 -------
 
-Mismatch, an extracted view, power-down and the whole loop were not run with this cell. The present
-bench has not run in CI. The lock range was not measured with the VCO itself as the source. The
+Mismatch, an extracted view, power-down and the whole loop were not run with this cell in this
+bench. The lock range was not measured with the VCO itself as the source. The
 tracking points use the VCO's frequency at each band and control voltage, but the ILFD is injected
 by a sine at that frequency.

@@ -200,7 +200,7 @@ Testbench
 ---------
 
 The ``tspc`` command bench drives ``clk`` from a pulse (edges of 20 % of the period, at most 50 ps)
-through an inverter of W = 2 um and 1 um, the size of the ILFD's output stage. ``q`` is loaded by a
+through an inverter of W = 2 um and 1 um. ``q`` is loaded by a
 second tspc_div2, 5 fF for the detector's input buffer and 3 fF of route, and ``qb`` by 2 fF. A run
 passes when, after 12 settling clock periods, every ``q`` period holds exactly two ``clk`` periods
 and every period of the loading divider holds exactly two ``q`` periods. An edge counts only when
@@ -305,15 +305,21 @@ abbe6c2 gave the same figures at typ in 65.3 CPU-seconds.
      - 0.350
      - 89
 
-The first stage therefore has 26 % of margin over 3.28 GHz at the slow and cold crossing, as
-before the reset was added (4.13 GHz), and 28 % at slow. release_ns is half a 3.2 GHz period
+These toggle limits are the flop's own, with a 50 % clock from an inverter. In the loop the first
+flop is clocked by the ILFD's buffer, whose duty and edges take part of that margin. The ilfd
+bench's chain run clocks it so, as pll_osc joins them, and the first two flops count in every band
+that brackets the ILFD output range at the trimmed code and the codes on either side, and at band
+15 with ``vctrl`` at 0.9 V, which puts 3.538, 3.455 and 3.605 GHz on the flop at typ, slow and fast
+(ilfd bench at commit 5f466d0, ilfd notes). Behind the buffer the first stage therefore has at
+least 7.9, 5.3 and 9.9 % of margin over 3.28 GHz. The limit there was not searched, because the VCO
+reaches no higher, and at the slow and cold crossing the buffer does not clock the flop (ilfd
+notes, crossings). release_ns is half a 3.2 GHz period
 (156 ps) plus the delay from ``clk`` to ``q`` of the first toggle, so the first rising edge after the
 release always toggles the flop in the bench. The reset holds at every corner with the clock
 running, resting high and resting low.
 
 The sixth-edge chain of an earlier wiring (the second flop clocked from ``div1`` with ``div2`` on
-its ``qb``, and the third clocked from ``div2``) was run in a scratch deck at typ, slow and fast, with ``iout`` from an inverter of the ILFD output
-stage's size at 3.2 GHz, ``fb`` loaded by the detector, lock_det and the fb/2 flop, and ``div_rst``
+its ``qb``, and the third clocked from ``div2``) was run in a scratch deck at typ, slow and fast, with ``iout`` from an inverter of 2 and 1 um at 3.2 GHz, ``fb`` loaded by the detector, lock_det and the fb/2 flop, and ``div_rst``
 from a 50 ps edge through 100 Ohm. With the release 73 to 255 ps before an ``iout`` edge, its first
 ``fb`` edge came 2.35 to 2.51 ns after ``div_rst`` fell at typ, 2.78 to 2.94 ns at slow and 2.15 to
 2.31 ns at fast (commit 44225c1 cell). At slow an ``iout`` edge 93 ps after the release was too
@@ -370,6 +376,7 @@ stepping both failed), so the bench now ramps the supply from zero with ``uic``.
 Not run
 -------
 
-Mismatch, an extracted view and duty cycles other than 50 % were not run. The feedback chain with
+Mismatch and an extracted view were not run. This bench clocks the flop at 50 % only, and the ilfd
+bench's chain run clocks it from the ILFD's buffer. The feedback chain with
 the reset runs in pll_core, in the loop bench's whole loop at typ and in its chain run at slow and
 fast.
