@@ -241,8 +241,10 @@ runs in five steps.
    band at a time until the ILFD output (half the VCO) reaches 3.28 GHz, and then down from band 7
    until it is at or below 3.12 GHz, so the bands visited bracket the specification's ILFD output
    range. Every band of the bracket is then read at the codes one below and one above the trimmed
-   code as well, because the trim's centre moves by a code with its windows and its input. Last,
-   band 15 is read at
+   code as well, because the trim's centre moves with its windows and its input. In the CI run of
+   commit f7ffeed the model bench's trim took codes 18, 17 and 17 at typ, slow and fast where this
+   bench took 16, 16 and 17, so at typ, where the flop's own margin is largest, the loop's code lies
+   outside the three that this step reads. Last, band 15 is read at
    ``vref`` and with ``vctrl`` at 0.9 V, the top of the VCO's reach. A window is 5 ns long. It
    starts 2.1 to 5.5 ns after a step of one band (by the highest band bit that changes, the VCO
    bench's hold and 1.5 ns for the ILFD), 3 ns after a change of code, 8 ns after one that moves

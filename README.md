@@ -42,13 +42,13 @@ integration kit are not built yet. signoff/pending lists them with every row tha
 Figures marked schematic are from ngspice on the transistor leaves, and figures marked model are
 from the phase-domain model fitted at that corner to the model bench's block runs, or from the
 controller's RTL in Icarus around it. No figure is from an extracted layout yet. Every figure below
-is from `.ci/run` on a clean clone of commit 0eadfbd ("Bench library: lock_det and its wires in one
-place ...", 2026-12-21), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C)
-and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open, and
-took 167.1 CPU-minutes (43 minutes on 8 cores). A second clean-clone run, of commit 68c2ccf, gave
-the same figures and took 137.4 CPU-minutes (37 minutes), within the 150 that CI may use, on a
-faster day of this virtual machine (the bias bench's typ deck took 8.1 CPU-seconds against 15.2).
-The total is not held within 150 on every day (signoff/pending, bench_cpu). Rows marked open are in
+is from `.ci/run` on a clean clone of commit f7ffeed ("ILFD and TSPC notes, design review and
+pending list ...", 2026-12-22), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open,
+and took 92.8 CPU-minutes (22 minutes on 8 cores) on a fast day of this virtual machine (the bias
+bench's typ deck took 6.4 CPU-seconds, against 8.1 and 15.2 in the runs of commits 68c2ccf and
+0eadfbd, which took 137.4 and 167.1 CPU-minutes without the ilfd bench's chain run). The total is
+not held within 150 on every day (signoff/pending, bench_cpu). Rows marked open are in
 signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
@@ -57,7 +57,7 @@ signoff/pending.
 | band_overlap | least overlap of adjacent bands | at least 45 % | 441 / 373 / 507 % | vco bench, schematic |
 | band_reach | reach beyond half a step and a count | at least 0 MHz | 102.7 / 85.2 / 113.3 MHz | vco bench, schematic |
 | band_reach_cold, lo_swing_cold | reach and LO swing at ss, 1.14 V, -40 C | at least 0 MHz, 0.6 V pp | 95.3 MHz, 0.88 V (slow at -40 C) | vco bench, schematic |
-| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 6.038-6.928 / 5.842-6.767 / 6.208-7.054 GHz | vco bench, schematic |
+| cal_reach_low, cal_reach_high | channels calibration can reach | 6.24 and 6.56 GHz | 6.038-6.928 / 5.842-6.767 / 6.208-7.054 GHz | vco bench, schematic; the count behind the ILFD's buffer at band 15 from the ilfd bench's chain run |
 | lo_swing | LO swing into 150 fF a side | at least 0.6 V pp | 0.990 / 0.661 / 1.104 V | vco bench, schematic |
 | lo_common_low, lo_common_high | LO common mode | 0.7 to 1.1 V | 0.916-0.919 / 0.864-0.870 / 0.973-0.976 V | vco bench, schematic |
 | drift_reach | reach left after -40 to 125 C with the band held | at least 0 MHz | 65.1 / 52.4 / 69.7 MHz | drift bench, schematic |
@@ -66,13 +66,14 @@ signoff/pending.
 | preset_time (and at the crossings) | preset's time constant toward vref, bias_gen running | at most 0.1 us | 47 / 67 / 33 ns; 54 ns cold, 43 ns hot | preset bench, schematic |
 | ilfd_lock_range | lock range on the narrower side after trim | at least 2 % | 2.75 and 3.0 % (slow, coil Q 10 and 12) | ilfd bench, schematic |
 | ilfd_tracking | least lock margin away from the trim point | at least 1 % | 4.0 / 2.0 / 4.5 % | ilfd bench, schematic |
-| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 1.91 / 1.38 / 2.44 mW | ilfd bench, schematic |
+| chain_count | windows in which the first two tspc_div2, clocked by the ILFD's buffer with the VCO driving the ILFD at vref, do not halve exactly: the bands that bracket 3.12 to 3.28 GHz at the ILFD output, at the trimmed code and the codes on either side | 0 | 0 of 21 / 0 of 21 / 0 of 24 | ilfd bench, schematic |
+| ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 2.07 / 1.47 / 2.66 mW | ilfd bench, schematic |
 | static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 21.7 / 28.8 / 31.5 ps | pump bench, schematic, 10 seeds a corner |
 | pump_release | release disturbance | at most 50 ps | 6.5 / 4.5 / 7.8 ps | pump bench, schematic, 10 seeds a corner |
 | filter_zero | zero of R1 and C1 | 0.12 to 0.48 MHz | 0.236 / 0.192 / 0.294 MHz | filter bench, schematic |
 | lock_det_lead, lock_det_lag | smallest flagged fb lead and lag | 50 to 500 ps | 225, 272 / 234, 291 / 206, 244 ps | lock_det bench, schematic |
 | monitor_window, monitor_rail_high, monitor_rail_low | vctrl_mon's window outside 0.3 to 0.9 V, the pump's rails outside the window | at least 0 mV | 69, 185, 230 / 65, 175, 220 / 58, 195, 242 mV | vctrl_mon bench, schematic |
-| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 65.4 / 62.8 / 66.9 deg | model bench, model |
+| phase_margin | worst over every band and 0.3 to 0.9 V | at least 50 deg | 65.3 / 63.9 / 66.9 deg | model bench, model |
 | loop_bandwidth (stretch) | unity-gain frequency at 6.4 GHz and 0.6 V | about 4 MHz (plan) | 4.02 / 3.73 / 3.96 MHz | model bench, model |
 | ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -64.6 / -65.2 / -69.6 dBc | model bench, model |
 | cold_start | power-up to lock at 195, 200 and 205 MHz, the worst | at most 25 us | 22.2 / 21.1 / 21.7 us | model bench, controller RTL against the model |
@@ -80,24 +81,27 @@ signoff/pending.
 | lock_typical, lock_corners | cycles to settle within 25 ps, from the release | at most 40 | 13 / 19 / 21 | loop bench, schematic (slow and fast: settling run) |
 | count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench, schematic (slow and fast: ten cycles) |
 | correction_corners | correction of the right sign | 1 | - / 1 / 1 | loop bench, schematic (ten cycles) |
-| model_agreement | largest gap of model and transistors on the step from the release, each as a share of its own step | at most 20 % | 11.2 / 2.4 / 5.0 % | loop bench, model against schematic |
+| model_agreement | largest gap of model and transistors on the step from the release, each as a share of its own step | at most 20 % | 10.5 / 2.3 / 5.0 % | loop bench, model against schematic |
 | lock_flag_tail, monitor_flag_tail | lock_det's and vctrl_mon's flags over the last ten logic cycles | 0 | 0, 0 at typ | loop bench, schematic |
-| power | whole IP in lock, buffer included | at most 36 mW | 13.5 mW at typ | loop bench, schematic |
+| power | whole IP in lock, buffer included | at most 36 mW | 13.6 mW at typ | loop bench, schematic |
 | jitter (open) | | | not built yet | model |
 
 The pump code is 1 in every band (model/icp_table.txt). The pump's dummy node is held at vcp by a
 unity-gain buffer and its up source by a replica loop at the C1 node (pump notes). The loop starts
 from the release of preset and div_rst at a falling reference edge, with the reference at the
 oscillator's frequency at vref over 32 (199.57 MHz at typ), so it starts in frequency lock with its
-own phase error: -82 ps at typ, 434 ps at slow and -269 ps at fast. It settles at +18.8, -16.7 and
-+40.1 ps within 13, 19 and 21 cycles. The model on the same starts settles 32.7, 13.4 and 19.8 ps
+own phase error: -89 ps at typ, 435 ps at slow and -269 ps at fast. It settles at +19.0, -16.7 and
++40.0 ps within 13, 19 and 21 cycles. The model on the same starts settles 32.6, 13.4 and 19.7 ps
 earlier (model_offset_gap_ps), a gap whose cause is open (signoff/pending, loop_offset), and its
-responses agree within 11.2 % once each is taken as a share of its own step. In the run of 0eadfbd the loop bench took
-1730, 728 and 794 CPU-seconds at typ, slow and fast (the whole loop 1420 of them, in 60 cycles), the
-ilfd bench 2402 in its five runs, the pump bench 1596 in its thirty, the model bench 972, the vco
-bench 623, the drift bench 376, the lock_det bench 204, the logic bench 128 and signoff's faults
-check about 250. doc/plots/lock_transient.png is this CI run's loop bench at typ, with the model beside it (loop
-notes), and doc/plots/tuning_curves.png the
+responses agree within 10.5 % once each is taken as a share of its own step. The first tspc_div2 is
+clocked by the ILFD's buffer, whose self-biased last inverter holds its duty near half, and behind it
+the chain also counts at band 15, at vref and with vctrl at 0.9 V, which puts 3.538, 3.455 and
+3.605 GHz on the flop (ilfd bench, chain_top_ghz), above half of cal_reach_high. In this run the loop bench took
+775, 326 and 351 CPU-seconds at typ, slow and fast (the whole loop 646 of them, in 60 cycles), the
+ilfd bench 2174 in its five runs (its chain run 207 to 230 of each), the pump bench 690 in its
+thirty, the model bench 453, the vco bench 287, the drift bench 148, the lock_det bench 84, the logic
+bench 50 and signoff's faults check 65. doc/plots/lock_transient.png is the loop bench at typ of the
+CI run of commit 0eadfbd, with the model beside it (loop notes), and doc/plots/tuning_curves.png the
 run of `make tuning-typ` of an earlier commit whose vco bench gave the same figures.
 
 ## Running it
