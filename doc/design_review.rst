@@ -233,7 +233,7 @@ section is a schematic figure from ngspice, from the bench run named beside it.
        as DR4.
    * - B5
      - At slow the ILFD's buffer held ``iout`` high for 64 % of its period, and the first
-       tspc_div2 divided by three above 3.22 GHz.
+       tspc_div2 miscounted above 3.22 GHz (scratch decks, schematic).
      - critical
      - Third buffer inverter AC-coupled, self-biased and widened.
      - ilfd bench, row chain_count.

@@ -759,10 +759,11 @@ test ilfd-chain-settle-jump {a jump of several bands and a control step take the
         [format %.1f [expr {[ilfd::chain_settle {8 16 start} {8 16 0.0}] * 1e9}]]
 } -result {12.0 5.0 5.0}
 
-test ilfd-chain-settle-both {a band and a code step together take the longer} -body {
+test ilfd-chain-settle-both {a band and a code step together take the longer, whichever it is} -body {
     list [format %.1f [expr {[ilfd::chain_settle {8 15 0.0} {9 16 0.0}] * 1e9}]] \
-        [format %.1f [expr {[ilfd::chain_settle {8 16 0.0} {9 17 0.0}] * 1e9}]]
-} -result {8.0 3.0}
+        [format %.1f [expr {[ilfd::chain_settle {8 16 0.0} {9 17 0.0}] * 1e9}]] \
+        [format %.1f [expr {[ilfd::chain_settle {7 16 0.0} {8 17 0.0}] * 1e9}]]
+} -result {8.0 3.0 5.5}
 
 test ilfd-chain-settle-repeat {a window at the last window's settings fails} -body {
     ilfd::chain_settle {8 16 0.0} {8 16 0.0}

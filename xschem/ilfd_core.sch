@@ -541,7 +541,7 @@ C {lab_pin.sym} 1780 2640 0 0 {name=l308 lab=tankn}
 C {lab_pin.sym} 1820 2670 0 1 {name=l309 lab=vctrl}
 C {lab_pin.sym} 1820 2640 0 1 {name=l310 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 2860 0 0 {name=C6 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
-T {coupling into the last stage, as c4} 40 2780 0 0 0.2 0.2 {}
+T {coupling, about five times the last stage's gate} 40 2780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2830 0 1 {name=l311 lab=cp}
 C {lab_pin.sym} 0 2890 0 1 {name=l312 lab=dp}
 C {sg13g2_pr/cap_cmim.sym} 300 2860 0 0 {name=C7 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}

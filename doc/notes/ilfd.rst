@@ -136,7 +136,8 @@ vco_core's (0.5 um for the PMOS half and 1.5 um for the NMOS half).
      - gain at 3 GHz in the slow corner, where a smaller chain dropped edges (see below)
    * - C6, C7
      - 100 fF
-     - coupling into the third inverter, as C4
+     - coupling into the third inverter, about five times its gate (some 20 fF by its area), so
+       most of the second inverter's swing reaches it
    * - R5, R6
      - 0.5 by 40 um, 21 kOhm
      - self-bias of the third inverter, which sets its duty
@@ -444,10 +445,10 @@ misses the stretch row's 1.2 mW. Before the buffer's third inverter was self-bia
 1.12 mA and the buffer 0.41 mA at typ while locked at ``f_trim`` at code 17 (a scratch copy of a typ
 bench run at commit ebcdd70 at that code, with the coil tap on its own source). The third
 inverter's wider devices raised power_mw from 1.902, 1.376 and 2.436 mW (commit 3cf8921) to 2.073,
-1.468 and 2.664 mW at typ, slow and fast.
+1.468 and 2.664 mW at typ, slow and fast (results table, schematic).
 
 Behind the buffer the first two tspc_div2 count in every window of the chain run at every corner
-and Q, from the lowest band of the bracket (3.105 to 3.118 GHz at the flop) to band 15 with
+and Q (results table, schematic), from the lowest band of the bracket (3.105 to 3.118 GHz at the flop) to band 15 with
 ``vctrl`` at 0.9 V (3.455 GHz at slow, 5.3 % over the ILFD output range's 3.28 GHz, 3.538 GHz at
 typ and 3.605 GHz at fast). The VCO reaches no higher, so the flop's own limit behind the buffer was
 not searched. The same bench on the former buffer (commit a8ed8d1, slow) missed 7 of 21 windows.
@@ -838,7 +839,7 @@ offset sweep in the same way, and a scratch run at code 14 locked the ILFD with 
 tank while ``outp`` swung only between 0 and about 0.5 V and tspc_div2 stopped (design review, F6;
 see the design notes).
 With the self-biased third inverter, scratch decks of pll_osc with bias_gen at this crossing
-(bands 8 and 12, code 16, ``vctrl`` at 0.6 V) swing ``iout`` from 0.10 to 0.92 V, where the former
+(bands 8 and 12, code 16, ``vctrl`` at 0.6 V, schematic, commit 5f466d0) swing ``iout`` from 0.10 to 0.92 V, where the former
 buffer left it between 0.80 and 1.18 V, but the first tspc_div2 divides it by about three, so the
 crossing still fails.
 
@@ -927,9 +928,10 @@ from 8 to 24, the trim at 16 and track_margin_pct = 4.0 % (313 CPU-seconds, ``si
 commit 66530e5).
 
 The first flop miscounted behind the buffer at slow. With the VCO driving the ILFD through pll_osc
-at ``vref``, ``iout`` was high for about 64 % of its period, its low phase lasted about 108 ps and
-did not reach the rail, and the first tspc_div2 divided by three or four above about 3.22 GHz at
-code 15. The flop precharges ``b`` in the clock's low phase, which was too short and too shallow
+at ``vref``, ``iout`` was high for 63 % of its period at band 11 (3.225 GHz) and 62 to 66 % at band
+15, its low phase did not reach the rail (0.10 to 0.15 V), and the first tspc_div2 miscounted from
+band 11 up and divided by three at bands 13 and 15 (scratch decks of pll_osc with bias_gen at slow,
+code 15, schematic). The flop precharges ``b`` in the clock's low phase, which was too short and too shallow
 for it, so a rising edge did not always toggle it. The first stage's self-bias sets its own mean,
 but the second and third stages followed it directly, so the skewed shape of the first stage's
 output became the duty of ``iout``. The bench had clocked the flop only from its own 50 % driver,
@@ -939,7 +941,15 @@ near 3.28 GHz at slow. The third inverter is now AC-coupled and self-biased, so 
 swing nearly from rail to rail into the flop. The chain run of the bench (step 5, row chain_count)
 clocks the flop from the buffer as pll_osc joins them. A third stage self-biased at 4 and 2 um
 still let the second flop divide by four at band 15, and at 6 and 3 um ``div1b`` reached only
-0.88 V at 3.45 GHz (scratch decks of pll_osc at slow, code 15).
+0.88 V at 3.45 GHz (scratch decks of pll_osc at slow, code 15, schematic).
+
+The chain run's first cut read windows that had not settled. With 5 ns after every change, band 7
+read unlocked after the jump down from band 13 and band 15 miscounted after the jump up from band 7
+(slow, code 15, the buffer of commit 5f466d0), though both counted in 30 ns runs of their own
+(scratch decks, schematic). With 4 ns after a change of code, six of the seven bands read unlocked
+at typ at code 15 after the carry from code 16, where all five offset bits switch. A jump of several bands
+now gets 12 ns, a change of offset bit 3 or 4 gets 8 ns, and the codes below and above the trim are
+read in walks of their own, so that a band step and a carry do not come together.
 
 Open problems
 -------------

@@ -310,7 +310,7 @@ flop is clocked by the ILFD's buffer, whose duty and edges take part of that mar
 bench's chain run clocks it so, as pll_osc joins them, and the first two flops count in every band
 that brackets the ILFD output range at the trimmed code and the codes on either side, and at band
 15 with ``vctrl`` at 0.9 V, which puts 3.538, 3.455 and 3.605 GHz on the flop at typ, slow and fast
-(ilfd bench at commit 5f466d0, ilfd notes). Behind the buffer the first stage therefore has at
+(ilfd bench at commit 5f466d0, schematic, ilfd notes). Behind the buffer the first stage therefore has at
 least 7.9, 5.3 and 9.9 % of margin over 3.28 GHz. The limit there was not searched, because the VCO
 reaches no higher, and at the slow and cold crossing the buffer does not clock the flop (ilfd
 notes, crossings). release_ns is half a 3.2 GHz period

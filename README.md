@@ -96,7 +96,7 @@ earlier (model_offset_gap_ps), a gap whose cause is open (signoff/pending, loop_
 responses agree within 10.5 % once each is taken as a share of its own step. The first tspc_div2 is
 clocked by the ILFD's buffer, whose self-biased last inverter holds its duty near half, and behind it
 the chain also counts at band 15, at vref and with vctrl at 0.9 V, which puts 3.538, 3.455 and
-3.605 GHz on the flop (ilfd bench, chain_top_ghz), above half of cal_reach_high. In this run the loop bench took
+3.605 GHz on the flop (ilfd bench, chain_top_ghz, schematic), above half of cal_reach_high. In this run the loop bench took
 775, 326 and 351 CPU-seconds at typ, slow and fast (the whole loop 646 of them, in 60 cycles), the
 ilfd bench 2174 in its five runs (its chain run 207 to 230 of each), the pump bench 690 in its
 thirty, the model bench 453, the vco bench 287, the drift bench 148, the lock_det bench 84, the logic
