@@ -47,7 +47,9 @@ pending list ...", 2026-12-22), which ran every bench at typ (tt, 1.2 V, 27 C), 
 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open,
 and took 92.8 CPU-minutes (22 minutes on 8 cores) on a fast day of this virtual machine (the bias
 bench's typ deck took 6.4 CPU-seconds, against 8.1 and 15.2 in the runs of commits 68c2ccf and
-0eadfbd, which took 137.4 and 167.1 CPU-minutes without the ilfd bench's chain run). The total is
+0eadfbd, which took 137.4 and 167.1 CPU-minutes without the ilfd bench's chain run). A second
+clean-clone run, of commit 81df776, which changed only documents, a test and a schematic comment,
+gave the same figures in 88.9 CPU-minutes. The total is
 not held within 150 on every day (signoff/pending, bench_cpu). Rows marked open are in
 signoff/pending.
 
