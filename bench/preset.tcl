@@ -14,6 +14,24 @@ namespace eval preset {
     variable share [expr {1 - exp(-1)}]
     variable code 1
     variable nodes {zero vctrl}
+
+    # release out of power-down: preset and div_rst let go at the controller's own count
+    # of logic cycles after pd_n, taken at the fastest reference, where it is shortest
+    variable entry_fref 205e6
+    # the controller's flops launch pd_n and preset this long after a falling reference edge
+    variable flop_delay 0.3e-9
+    # pd_n rises after this many reference cycles
+    variable entry_start 4
+    # free cycles judged after the release, fb at the reference's phase; fb is then late
+    # by late in one more cycle, whose extra charge gives the pump current
+    variable free_cycles 5
+    variable late 0.5e-9
+    # ref and fb start this many cycles before the release: the detector, held in reset,
+    # passes no edge to the pump before it, and the quiet start lets the run take long steps
+    variable lead_cycles 4
+    # each cycle's charge window starts this long before its reference edge
+    variable before 0.5e-9
+    variable release_tmax 1e-9
 }
 
 # bias, pump with the detector held in reset, filter and the varactors as a capacitor; preset
@@ -152,6 +170,210 @@ proc preset::worst {runs} {
     return [list [measure::worst_high $taus] [measure::worst_high $settles]]
 }
 
+# the controller's entries from power-down in Icarus: what the testbench printed
+proc preset::controller_entries {} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH"
+        }
+    }
+    set sources [lsort [glob -nocomplain -directory [file join $hokan::root rtl] *.sv]]
+    if {[llength $sources] == 0} {
+        error "no SystemVerilog file in rtl/"
+    }
+    set image [file join [hokan::workdir] entry.vvp]
+    file delete -force $image
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources \
+            [file join $hokan::root rtl tb hokan_ctrl_entry_tb.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n $image 2>@1} output]} {
+        error "vvp failed: $output"
+    }
+    return $output
+}
+
+# the fewest logic cycles from pd_n to the release over the three entries that close the
+# loop from power-down, each printed once, with no error
+proc preset::entry_cycles {output} {
+    foreach line [split $output \n] {
+        if {[string match entry_error* $line] && ![regexp {^entry_errors = 0$} $line]} {
+            error "the entry testbench reports: [string trim $line]"
+        }
+    }
+    if {[llength [regexp -all -line -inline {^entry_errors = 0$} $output]] != 1} {
+        error "the entry testbench printed no error count of 0"
+    }
+    set counts {}
+    foreach name {locked band_hold overrides} {
+        set found [regexp -all -line -inline "^entry_cycles_$name = (.*)\$" $output]
+        if {[llength $found] != 2} {
+            error "the entry testbench printed [expr {[llength $found] / 2}] entry_cycles_$name lines, not one"
+        }
+        set value [string trim [lindex $found 1]]
+        if {![string is digit -strict $value] || $value == 0} {
+            error "entry_cycles_$name is not a count of cycles: $value"
+        }
+        lappend counts [scan $value %d]
+    }
+    return [measure::worst_low $counts]
+}
+
+# times of the power-up release run for a count of logic cycles: pd_n's edge, the release,
+# and the reference edges from the first free cycle's to the one after the late cycle
+proc preset::release_plan {cycles} {
+    variable entry_fref
+    variable flop_delay
+    variable entry_start
+    variable free_cycles
+    set period [expr {1.0 / $entry_fref}]
+    # a logic cycle is two reference periods, and the flops fire after a falling edge
+    set pd [expr {($entry_start + 0.5) * $period + $flop_delay}]
+    set release [expr {$pd + 2 * $cycles * $period}]
+    set first [expr {$entry_start + 2 * $cycles + 1}]
+    set edges {}
+    for {set k 0} {$k <= $free_cycles + 1} {incr k} {
+        lappend edges [expr {($first + $k) * $period}]
+    }
+    return [list $pd $release $edges]
+}
+
+# bias, detector, pump, filter and the varactors as a capacitor; with powerup set pd_n rises
+# at pd from 0 V on the filter, otherwise the IP runs from its operating point in preset
+proc preset::release_deck {powerup plan data} {
+    variable code
+    variable lead_cycles
+    variable free_cycles
+    variable late
+    variable release_tmax
+    lassign $plan pd release edges
+    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
+    set edge 50e-12
+    set bits [lmap bit {2 1 0} {expr {($code >> $bit) & 1 ? "{vdd}" : "0"}}]
+    set start [expr {[lindex $edges 0] - $lead_cycles * $period}]
+    set points [list 0 0]
+    for {set k -$lead_cycles} {$k <= $free_cycles + 1} {incr k} {
+        set rise [expr {[lindex $edges 0] + $k * $period + ($k == $free_cycles ? $late : 0.0)}]
+        set fall [expr {[lindex $edges 0] + ($k + 0.5) * $period}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge}]] {{vdd}} \
+            [format %.6e $fall] {{vdd}} [format %.6e [expr {$fall + $edge}]] 0
+    }
+    if {$powerup} {
+        set pd_source "pwl(0 0 [format %.6e $pd] 0 [format %.6e [expr {$pd + $edge}]] {vdd})"
+        set start_line ".ic v(vcp)=0 v(zero)=0 v(vctrl)=0"
+    } else {
+        set pd_source "{vdd}"
+        set start_line "* from the operating point, preset holding vcp and the c1 node at vref"
+    }
+    set stop [expr {[lindex $edges end] + 0.1e-9}]
+    set lines [list [hokan::head "* preset release [expr {$powerup ? "out of power-down" : "from the operating point"}]"]]
+    lappend lines \
+        "vdd vdd 0 {vdd}" \
+        "vpd pd_src 0 $pd_source" \
+        "rpd pd_src pd_n 1k" \
+        "xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
+        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
+        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
+        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
+        "cw_ib_cp ib_cp 0 22f" \
+        "cw_ib_amp ib_amp 0 22f" \
+        "cw_vref vref 0 20f" \
+        "vref_src ref_src 0 pulse(0 {vdd} [format %.6e $start] $edge $edge [format %.6e [expr {$period / 2 - $edge}]] [format %.6e $period])" \
+        "rref ref_src ref 100" \
+        "vfb_src fb_src 0 pwl([join $points])" \
+        "rfb fb_src fb 100" \
+        "vpreset preset_src 0 pwl(0 {vdd} [format %.6e $release] {vdd} [format %.6e [expr {$release + $edge}]] 0)" \
+        "rpreset preset_src preset 1k" \
+        "cw_preset preset 0 10f" \
+        "xpfd vdd 0 ref fb preset up upb dn dnb refb pfd" \
+        "cw_up up 0 4f" \
+        "cw_upb upb 0 4f" \
+        "cw_dn dn 0 4f" \
+        "cw_dnb dnb 0 4f" \
+        "cw_refb refb 0 4f" \
+        "vcode2 icp2 0 [lindex $bits 0]" \
+        "vcode1 icp1 0 [lindex $bits 1]" \
+        "vcode0 icp0 0 [lindex $bits 2]" \
+        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 preset vref ib_cp ib_amp vcp zero cp" \
+        "* the pump's charge into the filter" \
+        "vsense vcp vcp_filter 0" \
+        "xlf vcp_filter vctrl 0 zero loop_filter" \
+        "* c3: the varactors of the vco and ilfd and the vco's c5" \
+        "xc3 vctrl 0 cap_cmim w=31.6u l=31.6u m=1" \
+        "cw_vctrl vctrl 0 15f" \
+        $start_line \
+        ".tran 10p [format %.6e $stop] 0 [format %.4e $release_tmax]" \
+        ".control" "set num_threads=1" "run" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $data i(vsense) v(vcp) v(xcp.pgate) v(xcp.vdum)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# the pump's charge into the filter over each cycle: from before ahead of one reference
+# edge to before ahead of the next
+proc preset::cycle_charges {times currents edges before} {
+    measure::check_series $times $currents
+    if {[llength $edges] < 2} {
+        error "need two reference edges or more"
+    }
+    set charges {}
+    for {set k 1} {$k < [llength $edges]} {incr k} {
+        set from [expr {[lindex $edges $k-1] - $before}]
+        set to [expr {[lindex $edges $k] - $before}]
+        if {$to <= $from} {
+            error "reference edges must rise"
+        }
+        if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+            error "a charge window lies outside the run"
+        }
+        lappend charges [expr {[measure::average $times $currents $from $to] * ($to - $from)}]
+    }
+    return $charges
+}
+
+# the largest change that starting out of power-down makes to the charge of any free
+# cycle, against the run from the operating point, as a phase error at the pump current;
+# each list holds the free cycles' charges and then the late cycle's, and the held run's
+# late cycle less its last free cycle is the pump current times late
+proc preset::powerup_error {powered held late} {
+    if {[llength $powered] != [llength $held] || [llength $held] < 2} {
+        error "need the same count of cycles, two or more, from each run"
+    }
+    set current [expr {([lindex $held end] - [lindex $held end-1]) / $late}]
+    if {$current <= 0} {
+        error "the late cycle adds no charge: [format %.4g $current] A"
+    }
+    set errors [lmap a [lrange $powered 0 end-1] b [lrange $held 0 end-1] {expr {($a - $b) / $current}}]
+    set worst [lindex $errors 0]
+    foreach e $errors {
+        if {abs($e) > abs($worst)} {
+            set worst $e
+        }
+    }
+    return [list $worst $current $errors]
+}
+
+# one release run: its charges and, over the 10 ns before the release, pgate and vdum less vcp
+proc preset::release_run {name powerup plan} {
+    variable before
+    set file [file join [hokan::workdir] $name.dat]
+    file delete -force $file
+    hokan::run $name [release_deck $powerup $plan $file]
+    set data [hokan::columns $file]
+    foreach column {time i(vsense) v(vcp) v(xcp.pgate) v(xcp.vdum)} {
+        if {![dict exists $data $column]} {
+            error "$file has no column $column"
+        }
+    }
+    lassign $plan pd release edges
+    set times [dict get $data time]
+    set charges [cycle_charges $times [dict get $data i(vsense)] $edges $before]
+    set from [expr {$release - 10e-9}]
+    set pgate [measure::average $times [dict get $data v(xcp.pgate)] $from $release]
+    set dummy [expr {[measure::average $times [dict get $data v(xcp.vdum)] $from $release] \
+        - [measure::average $times [dict get $data v(vcp)] $from $release]}]
+    return [list $charges $pgate $dummy]
+}
+
 proc preset::main {} {
     variable starts
     set vdd [hokan::need_env SIGNOFF_VDD]
@@ -179,4 +401,21 @@ proc preset::main {} {
     lassign [measure_run $file $vdd v(pd_n)] tau settle
     puts [format "powerup_tau_us = %.4f" [expr {1e6 * $tau}]]
     puts [format "powerup_settle_us = %.4f" [expr {1e6 * $settle}]]
+
+    # the first free cycles out of power-down, released at the controller's own time,
+    # against the same release from the operating point
+    variable late
+    set cycles [entry_cycles [controller_entries]]
+    set plan [release_plan $cycles]
+    lassign [release_run powered 1 $plan] powered pgate dummy
+    lassign [release_run held 0 $plan] held pgate_held -
+    lassign [powerup_error $powered $held $late] worst current errors
+    puts "entry_cycles = $cycles"
+    puts [format "entry_release_us = %.4f" [expr {1e6 * ([lindex $plan 1] - [lindex $plan 0])}]]
+    puts [format "powerup_first_ps = %.2f" [expr {1e12 * [lindex $errors 0]}]]
+    puts [format "powerup_release_signed_ps = %.2f" [expr {1e12 * $worst}]]
+    puts [format "powerup_release_ps = %.2f" [expr {1e12 * abs($worst)}]]
+    puts [format "release_icp_ma = %.4f" [expr {1e3 * $current}]]
+    puts [format "powerup_pgate_mv = %.1f" [expr {1e3 * ($pgate - $pgate_held)}]]
+    puts [format "powerup_dummy_mv = %.1f" [expr {1e3 * $dummy}]]
 }

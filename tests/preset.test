@@ -148,6 +148,111 @@ test run-no-preset {a run in which preset never rises fails} -body {
     preset::measure_run $path 1.2
 } -returnCodes error -match glob -result {v(preset) rises 0 times*}
 
+# the release out of power-down
+
+# what the entry testbench prints, with three counts in the given order
+proc entry_output {locked band_hold overrides} {
+    return "entry_cycles_locked = $locked\nentry_cycles_band_hold = $band_hold\nentry_cycles_overrides = $overrides\nentry_errors = 0"
+}
+
+test entry-fewest {the fewest cycles of the three entries stand} -body {
+    preset::entry_cycles [entry_output 260 256 300]
+} -result 256
+
+test entry-fewest-other-order {the fewest stands in the other order too} -body {
+    preset::entry_cycles [entry_output 300 260 36]
+} -result 36
+
+test entry-missing {an entry the testbench did not print fails} -body {
+    preset::entry_cycles "entry_cycles_locked = 36\nentry_cycles_overrides = 36\nentry_errors = 0"
+} -returnCodes error -match glob -result {*0 entry_cycles_band_hold lines*}
+
+test entry-twice {an entry printed twice fails} -body {
+    preset::entry_cycles "[entry_output 36 36 36]\nentry_cycles_locked = 40"
+} -returnCodes error -match glob -result {*2 entry_cycles_locked lines*}
+
+test entry-garbled {a count that is not a number fails} -body {
+    preset::entry_cycles [entry_output 3x6 36 36]
+} -returnCodes error -match glob -result {entry_cycles_locked is not a count*}
+
+test entry-error {an error line of the testbench fails} -body {
+    preset::entry_cycles "entry_error locked: the release reads pd_n 1 preset 1 div_rst 0\n[entry_output 36 36 36]"
+} -returnCodes error -match glob -result {*reports: entry_error locked*}
+
+test entry-no-count {output without its error count fails} -body {
+    preset::entry_cycles "entry_cycles_locked = 36\nentry_cycles_band_hold = 36\nentry_cycles_overrides = 36"
+} -returnCodes error -match glob -result {*no error count*}
+
+test plan-known {36 logic cycles at 205 MHz put the release 351.2 ns after pd_n, and the first free edge half a period less the flop delay after it} -body {
+    lassign [preset::release_plan 36] pd release edges
+    list [format %.1f [expr {($release - $pd) * 1e9}]] \
+        [format %.3f [expr {([lindex $edges 0] - $release) * 1e9}]] \
+        [format %.3f [expr {([lindex $edges 1] - [lindex $edges 0]) * 1e9}]] [llength $edges]
+} -result {351.2 2.139 4.878 7}
+
+# a current of pulses of known charge, one 200 ps wide 100 ps after each edge
+proc pulse_current {edges charges} {
+    set times {0.0}
+    set values {0.0}
+    foreach edge $edges q $charges {
+        if {$q eq ""} {
+            continue
+        }
+        set i [expr {$q / 200e-12}]
+        lappend times [expr {$edge + 100e-12}] [expr {$edge + 101e-12}] [expr {$edge + 299e-12}] [expr {$edge + 300e-12}]
+        lappend values 0.0 $i $i 0.0
+    }
+    lappend times [expr {[lindex $edges end] + 1e-9}]
+    lappend values 0.0
+    return [list $times $values]
+}
+
+test charges-known {each window holds its own cycle's pulse, by sign and size} -body {
+    set edges {5e-9 10e-9 15e-9 20e-9}
+    lassign [pulse_current $edges {20e-15 -40e-15 60e-15}] t i
+    lmap q [preset::cycle_charges $t $i $edges 0.5e-9] {expr {round($q * 1e15)}}
+} -result {20 -40 60}
+
+test charges-window-ahead {a pulse 0.3 ns before the next edge falls in the next cycle's window} -body {
+    set edges {5e-9 10e-9 15e-9}
+    lassign [pulse_current {5e-9 9.6e-9 15e-9} {0 30e-15 ""}] t i
+    lmap q [preset::cycle_charges $t $i $edges 0.5e-9] {expr {round($q * 1e15)}}
+} -result {0 30}
+
+test charges-outside {a window past the end of the run fails} -body {
+    preset::cycle_charges {0 1e-9 2e-9} {0 0 0} {0.6e-9 1.6e-9 2.6e-9} 0.5e-9
+} -returnCodes error -match glob -result {*outside the run}
+
+test charges-one-edge {one edge makes no window} -body {
+    preset::cycle_charges {0 1e-9 2e-9} {0 0 0} {1e-9} 0.5e-9
+} -returnCodes error -match glob -result {need two*}
+
+test powerup-error-known {a 130 uA pump whose first cycle sinks 100 fC more reads -769 ps} -body {
+    set held {-4e-15 -4e-15 -4e-15 -4e-15 -4e-15 61e-15}
+    set powered {-104e-15 -50e-15 -10e-15 -4e-15 -4e-15 50e-15}
+    lassign [preset::powerup_error $powered $held 0.5e-9] worst current errors
+    list [format %.1f [expr {$worst * 1e12}]] [format %.1f [expr {$current * 1e6}]] \
+        [format %.1f [expr {[lindex $errors 1] * 1e12}]] [llength $errors]
+} -result {-769.2 130.0 -353.8 5}
+
+test powerup-error-worst-later {the largest magnitude stands when it comes later and rises} -body {
+    set held {0 0 0 0 0 65e-15}
+    lindex [preset::powerup_error {10e-15 -20e-15 30e-15 0 0 65e-15} $held 0.5e-9] 0
+} -result [expr {30e-15 / 130e-6}]
+
+test powerup-error-worst-first {the largest magnitude stands when it comes first} -body {
+    set held {0 0 0 0 0 65e-15}
+    lindex [preset::powerup_error {-30e-15 20e-15 10e-15 0 0 65e-15} $held 0.5e-9] 0
+} -result [expr {-30e-15 / 130e-6}]
+
+test powerup-error-no-current {a late cycle that adds no charge fails} -body {
+    preset::powerup_error {0 0 0} {0 5e-15 5e-15} 0.5e-9
+} -returnCodes error -match glob -result {the late cycle adds no charge*}
+
+test powerup-error-lengths {runs of unequal length fail} -body {
+    preset::powerup_error {0 0 0} {0 0 0 65e-15} 0.5e-9
+} -returnCodes error -match glob -result {need the same count*}
+
 foreach name {preset_a.dat preset_b.dat preset_c.dat preset_low.dat preset_high.dat preset_low2.dat
         preset_high2.dat preset_short.dat preset_flat.dat preset_powerup.dat} {
     removeFile $name
