@@ -74,10 +74,16 @@ module hokan_sequencer (
     // 32 cycles is 0.33 us at a 97.5 MHz logic clock
     localparam int PRESET_CYCLES = 32;
     localparam int CLOSE_CYCLES = 4;
+    // the pump's replica loop slews pgate on its compensation capacitors from where
+    // power-down left it, and balances 0.75 us after pd_n at slow; 256 cycles is 2.5 us
+    // at 102.5 MHz, so the loop never closes sooner after pd_n rises
+    localparam int POWER_UP_CYCLES = 256;
     // 5.3 us at 97.5 MHz, against about 1.3 us for the slowest healthy lock
     localparam int LOCK_TIMEOUT_CYCLES = 512;
 
     logic [5:0] timer;
+    logic [7:0] powered;
+    logic pump_ready;
     logic [9:0] lock_timer;
     logic calibrating;
     logic [3:0] stored_band;
@@ -101,6 +107,9 @@ module hokan_sequencer (
     assign enter_band = (enter_mode == CALIBRATE) ? 4'd8 : stored_band;
     assign enter_offset = (enter_mode == CALIBRATE) ? 5'd16 : stored_offset;
 
+    // the edge that lets go of preset comes POWER_UP_CYCLES or more after pd_n's
+    assign pump_ready = (powered == 8'(POWER_UP_CYCLES - 1));
+
     assign trim_enable = (step == TRIM);
     assign search_enable = (step == SEARCH);
     assign closed = (step == SETTLE) || (step == LOCKED);
@@ -111,6 +120,7 @@ module hokan_sequencer (
             mode <= POWER_DOWN;
             step <= IDLE;
             timer <= '0;
+            powered <= '0;
             lock_timer <= '0;
             calibrating <= 1'b0;
             entry_trim_log2 <= 4'd6;
@@ -130,6 +140,13 @@ module hokan_sequencer (
             cal_fail <= 1'b0;
         end else begin
             close <= 1'b0;
+
+            // logic cycles since pd_n rose, held at the count that readies the close
+            if (!pd_n) begin
+                powered <= '0;
+            end else if (!pump_ready) begin
+                powered <= powered + 1'b1;
+            end
 
             // mode entry, from the host or from a loss of lock with auto_recal; every code
             // takes a whole value here, so an abort leaves no half-searched code
@@ -217,7 +234,8 @@ module hokan_sequencer (
                         end
                     end
 
-                    // icp from the band, then preset and div_rst released on one edge
+                    // icp from the band, then preset and div_rst released on one edge, no
+                    // sooner than POWER_UP_CYCLES after pd_n rose
                     CLOSE: begin
                         icp <= icp_table[band];
                         lock_timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
@@ -227,7 +245,7 @@ module hokan_sequencer (
                         end
                         if (timer != 0) begin
                             timer <= timer - 1'b1;
-                        end else begin
+                        end else if (pump_ready) begin
                             preset <= 1'b0;
                             div_rst <= 1'b0;
                             close <= 1'b1;

@@ -479,6 +479,28 @@ module hokan_ctrl_directed_tb;
         #1;
         check("power-down", !pd_n && preset && div_rst && !lock && step_now() == 3'd0);
 
+        // out of power-down the loop closes 256 cycles after pd_n rises, and with the IP
+        // already powered after the 32 cycles of step 1 and the 4 of step 4
+        repeat (8) @(posedge clk_logic);
+        apb_write(4'd0, 8'd2);
+        cycles = 0;
+        while (preset && cycles < 1000) begin
+            @(posedge clk_logic);
+            #1;
+            cycles++;
+        end
+        $display("cycles from pd_n to the release out of power-down: %0d", cycles);
+        check("power-up wait before the close", pd_n && !preset && !div_rst && cycles == 256);
+        apb_write(4'd0, 8'd3);
+        cycles = 0;
+        while (preset && cycles < 1000) begin
+            @(posedge clk_logic);
+            #1;
+            cycles++;
+        end
+        check("no power-up wait with the IP powered", pd_n && !preset && !div_rst && cycles == 36);
+        apb_write(4'd0, 8'd0);
+
         $display("directed_listed = %0d", listed);
         $display("directed_checks = %0d", checks);
         $display("directed_failures = %0d", failures);
