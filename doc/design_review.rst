@@ -237,6 +237,12 @@ section is a schematic figure from ngspice, from the bench run named beside it.
      - critical
      - Third buffer inverter AC-coupled, self-biased and widened.
      - ilfd bench, row chain_count.
+   * - B6
+     - Out of power-down preset fell 36 logic cycles after pd_n, before the pump balanced: 820 ps
+       of extra charge at slow.
+     - major
+     - Step 4 waits 256 cycles from pd_n.
+     - preset bench, row powerup_release.
 
 Review of the changes
 ---------------------
@@ -297,9 +303,9 @@ simulated the project's circuits.
      - logic bench: every calibration that cannot succeed ends with preset asserted (row
        logic_bench). Directed bench: the reset state holds preset and div_rst, band hold enters
        through the 32-cycle preset step, and a failed calibration keeps preset. make logic-reset
-       reads reset_unknowns = 0 (row logic_reset). From power-down, band hold closes about 36 logic
-       cycles (0.37 us at 195 MHz) after pd_n rises, against a power-up time constant of up to
-       120 ns (signoff/pending, preset_powerup).
+       reads reset_unknowns = 0 (row logic_reset). From power-down, band hold closes 256 logic
+       cycles (2.50 us at 205 MHz) after pd_n rises, against a power-up time constant of up to
+       120 ns (signoff/pending, preset_powerup) and a pump that balances within about 0.75 us (B6).
    * - C5
      - The transistor tail that motivated B3 fits a C1 of about 40 pF in a linear loop, so 120 pF
        may act like about 60 pF, which would leave the fast corner unsettled.

@@ -132,8 +132,8 @@ adds two to three cycles of latency, and both readings of a window carry the sam
      - The search below runs with the offset held at the trimmed code.
    * - 4 close
      - The calibrated band and offset are stored, icp is loaded from the table entry of the band,
-       and ``div_rst`` is asserted. Four cycles later ``preset`` and ``div_rst`` are released on
-       the same edge.
+       and ``div_rst`` is asserted. Four cycles later, and no sooner than 256 cycles after ``pd_n``
+       rose, ``preset`` and ``div_rst`` are released on the same edge.
    * - 5 settle and lock wait
      - The loop runs closed until the lock rule below is met, for at most 512 cycles.
    * - 6 locked
@@ -232,9 +232,18 @@ Modes
      - the calibration sequence
    * - 2 locked
      - step 1 for 32 cycles on the stored codes, then steps 4 and 5, with ``div_rst`` held from
-       step 1 to the release
+       step 1 to the release; the release comes 36 cycles after the mode write with the IP
+       powered, and 256 cycles after ``pd_n`` rises out of power-down
    * - 3 band hold
      - the same entry as mode 2
+
+Out of power-down the pump's replica loop and dummy buffer settle within about 0.75 us of ``pd_n``
+at slow (pump notes), so step 4 holds ``preset`` and ``div_rst`` until 256 cycles have passed since
+``pd_n`` rose, 2.50 us at 102.5 MHz. The wait counts from ``pd_n`` and restarts whenever ``pd_n``
+falls. A calibration reaches step 4 later than that, and so does any entry with the IP already
+powered, so only locked mode, band hold and a calibration with both overrides set, entered from
+power-down, wait in step 4. The preset bench runs this RTL in Icarus for those three entries and
+releases its pump at their count (row powerup_release).
 
 The mode field of CTRL holds the mode that the host last wrote, and the hardware never changes it.
 The state is read from STATUS (the step field and ``lock``). A write to CTRL is a mode write when its
@@ -396,6 +405,9 @@ cycles and 3 cycles of handshake.
    * - 4 close
      - 4
      - 0.04
+   * - 1 and 4 out of power-down, without trim and search
+     - 256
+     - 2.63
    * - 5 lock with ``phase_err`` never high
      - 66
      - 0.68
@@ -435,7 +447,7 @@ design missing a part and on garbled output.
 ``rtl/tb/hokan_ctrl_directed_tb.sv`` is a directed bench on a toy plant (``directed_plant.sv``)
 with straight-line tuning curves, an ILFD with a lock range and an ideal closed loop. It is not the
 model plant, and the self-checking bench around the model plant is a separate part. The directed
-bench makes 95 checks and one listed check, and ``tests/logic_directed.test`` runs it. Its cases are
+bench makes 97 checks and one listed check, and ``tests/logic_directed.test`` runs it. Its cases are
 the reset state, a cold start at 200 MHz with the mode field reading the requested 1, the five
 plateau cases of the design review's DR2 and the narrow one, the plateau at exactly ±2 % on code 16,
 a hole at the centre code, a band search at every 0.5 MHz from 195 to 205 MHz (residual at most 41.5 MHz), a
@@ -445,7 +457,9 @@ flags read through STATUS and READ_DATA, flags held high through a calibration u
 a rail from the release in band hold, auto_recal after a vctrl flag with CTRL reading 0x0a throughout, a
 read-modify-write that clears auto_recal during a recovery, auto_recal set after a calibration, a
 WINDOW write in lock, a band that falls short and times out after 512 cycles in step 5 with cause 6,
-the overrides, an icp table entry and a longer trim window. Every check passes. The listed check,
+the overrides, an icp table entry, a longer trim window, and the release of a mode 2 entry 256 cycles
+after ``pd_n`` out of power-down and of a band hold entry 36 cycles after its write with the IP
+powered. Every check passes. The listed check,
 the plateau at exactly ±2 % on code 16, fails with cause 1 as the floor above says it must, and it
 is kept as a listed miss in ``tests/misses.txt``. The DR2 ranges in the list of plateau cases are
 0.1 % wider than the review's cases, so that no code sits on an edge there.
@@ -622,6 +636,11 @@ Design failures
   band hold write and falls 0.62 us later at the first run of ``phase_err``, while vctrl is still
   inside the monitor's window. The case is a listed miss. The cases with vctrl at the rail and with
   a drift to the rail keep lock low (logic bench).
+- Step 4 first released ``preset`` 36 cycles after ``pd_n`` rose in an entry from power-down that
+  skipped the trim and search, before the pump's replica loop had settled; the preset bench read up
+  to 820 ps of extra charge in the first free cycles at slow (pump notes). Step 4 now waits for
+  256 cycles from ``pd_n``, and the directed bench checks 256 cycles out of power-down and 36 with
+  the IP powered.
 - The logic bench top's driver first waited for a change of the plan. The plan of a run's first
   harness is written at time 0, before that process first runs, so it was never played and every
   case read ``pd_n`` as X. The driver now waits for the level of ``go`` to differ from the last plan

@@ -206,8 +206,15 @@ In preset the pump keeps running exactly as in use. The detector is held in rese
 flow through the dummy node, and two pass gates tie the filter to ``vref``, which bias_gen makes.
 The small one (MNPV and MPPV) holds ``vcp``, and the wide one (MNPZ and MPPZ) charges C1 directly at
 the filter's ``zero`` node, so that C1 no longer charges through R1. The replica and the buffer
-follow both nodes to ``vref``. When preset falls both pass gates open and the detector leaves reset,
-and the first edges meet a pump that is already balanced. Each pass gate has equal widths, so that
+follow both nodes to ``vref``. When preset falls both pass gates open and the detector leaves reset.
+Out of power-down the replica loop needs time first: ``pgate`` starts where power-down leaves it,
+1.07 V at slow, and slews on CG1, CG2 and CC, and the buffer's PMOS tail, which sits on ``pgate``, holds
+``vdum`` far below ``vcp`` until it has. At slow the pump balances about 0.75 us after ``pd_n``
+rises (scratch transient of bias_gen, cp and loop_filter from the operating point with ``pd_n``
+low, at commit cf1c032). The controller therefore lets go of preset no sooner than 256 logic cycles
+after ``pd_n`` rises (controller notes), 2.50 us at 205 MHz, and from then on the first edges meet a
+balanced pump, out of power-down as in every other entry (row powerup_release, see Preset below).
+Each pass gate has equal widths, so that
 its channel and overlap charges cancel at release. The wide gate adds nothing to ``vcp``, whose pass
 gate stays at 8 um.
 
@@ -1273,6 +1280,21 @@ bench fits at 1.47 to 1.54 pF. bias_gen runs from the operating point, with ``vc
 bias_gen off, and ``pd_n`` rises at 20 ns, as it does when the controller leaves power-down with
 preset already asserted.
 
+Two more runs add the detector and judge the release out of power-down. The bench first runs the
+controller's RTL in Icarus with ``rtl/tb/hokan_ctrl_entry_tb.sv``, which enters locked mode, band
+hold and a calibration with both overrides set, each from power-down, and prints the logic cycles
+from the rise of ``pd_n`` to the edge that lets go of preset and ``div_rst``. The fewest of the three
+place the release, at the 205 MHz reference, where that count is shortest in time, with ``pd_n``
+and preset 0.3 ns after a falling reference edge, as the controller's flops launch them. One run
+starts with ``pd_n`` low and 0 V on the filter, and one from the operating point in preset with
+``pd_n`` high. ``ref`` and ``fb`` (100 Ohm, 50 ps edges) start four cycles before the release, since
+the detector held in reset passes no edge to the pump, and the quiet start lets the run take steps
+of up to 1 ns. Five free cycles follow with ``fb`` at the reference's phase, then one with ``fb``
+0.5 ns late. A 0 V source between the pump and the filter gives each cycle's charge, from 0.5 ns
+before its reference edge to 0.5 ns before the next. The late cycle's extra charge in the run from
+the operating point gives the pump current, and powerup_release_ps is the largest change that the
+start out of power-down makes to a free cycle's charge, as a phase error at that current.
+
 The target is the mean of ``vref`` over the last 50 ns. The time constant of a node is the time
 from preset's crossing of vdd/2 (``pd_n``'s in the third run) until the node has covered 1 - 1/e of
 its step from its value at that crossing toward the target. The C1 node and ``vctrl`` are both
@@ -1296,8 +1318,19 @@ stops the bench, since the run would then be too short to read it.
      - time constant and settling of the third run, from the ``pd_n`` edge
    * - vref_v
      - the target
+   * - entry_cycles, entry_release_us
+     - the fewest logic cycles from ``pd_n`` to the release of the controller's three entries, and
+       their time at 205 MHz
+   * - powerup_release_ps, powerup_release_signed_ps, powerup_first_ps
+     - the largest change of a free cycle's charge out of power-down, as a phase error at the pump
+       current, its sign, and the first cycle's
+   * - release_icp_ma
+     - the pump current from the late cycle
+   * - powerup_pgate_mv, powerup_dummy_mv
+     - over the 10 ns before the release, ``pgate`` out of power-down less ``pgate`` from the
+       operating point, and ``vdum`` less ``vcp`` out of power-down
    * - cpu_seconds
-     - CPU time of the bench and its three ngspice runs
+     - CPU time of the bench, its five ngspice runs and the Icarus run
 
 .. list-table:: Preset bench (signoff sim at commit b760757, schematic; time constants and settling in ns)
    :header-rows: 1
@@ -1372,6 +1405,47 @@ cases, and misses it at slow (120 ns, 118 to 122 ns over the ten seeds) and at f
 125 C (106 ns). ``vctrl`` is within 2 mV of ``vref`` 0.52 us after ``pd_n`` rises in every case, so
 a preset step of 0.6 us from the ``pd_n`` edge covers every case above. The design review's B2 asked
 for 3.6 us with the old path through R1.
+
+.. list-table:: Release out of power-down (signoff sim of the preset bench at commit 131bab9, schematic, with the controller's RTL in Icarus)
+   :header-rows: 1
+
+   * - case
+     - entry_cycles, entry_release_us
+     - powerup_release_ps
+     - release_icp_ma
+     - powerup_pgate_mv, powerup_dummy_mv
+   * - typ
+     - 256, 2.498
+     - 0.00
+     - 0.180
+     - 0, -0.4
+   * - slow
+     - 256, 2.498
+     - 0.00
+     - 0.174
+     - 0, -2.9
+   * - fast
+     - 256, 2.498
+     - 0.00
+     - 0.188
+     - 0, +2.5
+   * - ss, 1.14 V, -40 C
+     - 256, 2.498
+     - 0.00
+     - 0.188
+     - 0, -2.4
+   * - ff, 1.14 V, 125 C
+     - 256, 2.498
+     - 0.00
+     - 0.189
+     - 0, +0.7
+
+At 256 cycles the free cycles' charges out of power-down equal those from the operating point to
+five decimals in fC (0.00001 fC is under 0.0001 ps at these currents), so the row powerup_release
+reads 0.00 ps against 50 at every corner and crossing, and the loop out of power-down starts as the
+loop bench's runs start. The test of the measure (tests/preset.test) reads -769 ps from a first
+cycle 100 fC short at 130 uA. The bench's runs at typ at -40 C and at 125 C and 1.14 V, which
+signoff sim runs with the typ corner's rows, read the same.
 
 Out of preset the wide pass gate sees 0.3 to 0.9 V on the C1 node against ``vref``, which reverse
 biases the gate of each device by at least 0.24 V. With the C1 node and ``vcp`` held at 0.3 and
@@ -1533,6 +1607,14 @@ The replica and the dummy buffer met these.
 - A 16 um PMOS mirror in the buffer left ``vdum`` 23.5 mV below ``vcp`` at 0.9 V and slow, because
   the output device has 0.24 V of drain voltage there (scratch dc deck). At 32 um it is 15 to 20 mV.
   Longer mirrors (1 and 2 um) did not help, and at 2 um the output device left saturation (-40.8 mV).
+
+- The controller first let go of preset 36 logic cycles after ``pd_n`` rose (0.351 us at 205 MHz)
+  in every entry from power-down that skips the trim and search. The replica loop had not yet
+  brought ``pgate`` down from near vdd, so the up current was short and ``vdum`` sat about 520 mV below
+  ``vcp``. The first free cycles carried 701 ps of extra charge at typ and 820 ps at slow against 50,
+  0.64 ps at fast (row powerup_release, preset bench at commit cf1c032), and the whole loop at slow
+  was reported taking 77 cycles to settle from such a start. The controller now waits 256 cycles
+  from ``pd_n`` before the release (controller notes).
 
 Not run
 -------

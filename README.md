@@ -72,6 +72,7 @@ signoff/pending.
 | ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 2.07 / 1.47 / 2.66 mW | ilfd bench, schematic |
 | static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 21.7 / 28.8 / 31.5 ps | pump bench, schematic, 10 seeds a corner |
 | pump_release | release disturbance | at most 50 ps | 6.5 / 4.5 / 7.8 ps | pump bench, schematic, 10 seeds a corner |
+| powerup_release | extra charge in the first five free cycles out of power-down, released at the controller's own count after pd_n (256 logic cycles, 2.50 us at 205 MHz), against a release from the operating point, as a phase error | at most 50 ps | 0.00 / 0.00 / 0.00 ps | preset bench, schematic, with the controller's RTL in Icarus (signoff sim at commit 131bab9) |
 | filter_zero | zero of R1 and C1 | 0.12 to 0.48 MHz | 0.236 / 0.192 / 0.294 MHz | filter bench, schematic |
 | lock_det_lead, lock_det_lag | smallest flagged fb lead and lag | 50 to 500 ps | 225, 272 / 234, 291 / 206, 244 ps | lock_det bench, schematic |
 | monitor_window, monitor_rail_high, monitor_rail_low | vctrl_mon's window outside 0.3 to 0.9 V, the pump's rails outside the window | at least 0 mV | 69, 185, 230 / 65, 175, 220 / 58, 195, 242 mV | vctrl_mon bench, schematic |
@@ -89,7 +90,12 @@ signoff/pending.
 | jitter (open) | | | not built yet | model |
 
 The pump code is 1 in every band (model/icp_table.txt). The pump's dummy node is held at vcp by a
-unity-gain buffer and its up source by a replica loop at the C1 node (pump notes). The loop starts
+unity-gain buffer and its up source by a replica loop at the C1 node (pump notes). Out of power-down
+the controller lets go of preset and div_rst no sooner than 256 logic cycles after pd_n rises, by
+when the replica loop and the buffer have balanced (about 0.75 us at slow), so that locked mode,
+band hold and a calibration with both overrides set close the loop on a balanced pump, as the loop
+bench's runs start; with the release at that count the first free cycles' charge equals that of a
+release from the operating point (row powerup_release, controller notes). The loop starts
 from the release of preset and div_rst at a falling reference edge, with the reference at the
 oscillator's frequency at vref over 32 (199.57 MHz at typ), so it starts in frequency lock with its
 own phase error: -89 ps at typ, 435 ps at slow and -269 ps at fast. It settles at +19.0, -16.7 and
