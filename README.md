@@ -81,7 +81,7 @@ signoff/pending.
 | ref_spur | reference spur from the ripple on vctrl | at most -42 dBc | -64.6 / -65.2 / -69.6 dBc | model bench, model |
 | cold_start | power-up to lock at 195, 200 and 205 MHz, the worst | at most 25 us | 22.2 / 21.1 / 21.7 us | model bench, controller RTL against the model |
 | logic_bench, logic_reset | failed cases of 102 (one listed miss), unknown outputs after reset | 0 | 0, 0 | logic bench, controller RTL against the model |
-| lock_typical, lock_corners | cycles to settle within 25 ps, from the release | at most 40 | 13 / 19 / 21 | loop bench, schematic (slow and fast: settling run) |
+| lock_typical, lock_corners | cycles to settle within 25 ps, from the release in frequency lock (reference at the VCO's frequency at vref over 32) | at most 40 | 13 / 19 / 21 | loop bench, schematic (slow and fast: settling run) |
 | count_typical, count_corners | slips | 0 | 0 / 0 / 0 | loop bench, schematic (slow and fast: ten cycles) |
 | correction_corners | correction of the right sign | 1 | - / 1 / 1 | loop bench, schematic (ten cycles) |
 | model_agreement | largest gap of model and transistors on the step from the release, each as a share of its own step | at most 20 % | 10.5 / 2.3 / 5.0 % | loop bench, model against schematic |
@@ -99,7 +99,9 @@ release from the operating point (row powerup_release, controller notes). The lo
 from the release of preset and div_rst at a falling reference edge, with the reference at the
 oscillator's frequency at vref over 32 (199.57 MHz at typ), so it starts in frequency lock with its
 own phase error: -89 ps at typ, 435 ps at slow and -269 ps at fast. It settles at +19.0, -16.7 and
-+40.0 ps within 13, 19 and 21 cycles. The model on the same starts settles 32.6, 13.4 and 19.7 ps
++40.0 ps within 13, 19 and 21 cycles. From a preset band at a channel's reference the loop was seen
+failing 40 cycles at typ and fast, because the band residual settles on the tail of R1 and C1 (loop
+notes, Design failures). The model on the same starts settles 32.6, 13.4 and 19.7 ps
 earlier (model_offset_gap_ps), a gap whose cause is open (signoff/pending, loop_offset), and its
 responses agree within 10.5 % once each is taken as a share of its own step. The first tspc_div2 is
 clocked by the ILFD's buffer, whose self-biased last inverter holds its duty near half, and behind it
