@@ -34,6 +34,21 @@ namespace eval preset {
     variable release_tmax 1e-9
 }
 
+# supply, pd_n from source through 1k, and bias_gen with its other outputs into rppd loads
+proc preset::bias_lines {source} {
+    return [list \
+        "vdd vdd 0 {vdd}" \
+        "vpd pd_src 0 $source" \
+        "rpd pd_src pd_n 1k" \
+        "xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
+        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
+        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
+        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
+        "cw_ib_cp ib_cp 0 22f" \
+        "cw_ib_amp ib_amp 0 22f" \
+        "cw_vref vref 0 20f"]
+}
+
 # bias, pump with the detector held in reset, filter and the varactors as a capacitor; preset
 # rises with bias_gen running, or with powerup set preset is high throughout and pd_n rises
 proc preset::deck {start data {powerup 0}} {
@@ -51,17 +66,7 @@ proc preset::deck {start data {powerup 0}} {
         set held $step
     }
     set lines [list [hokan::head "* preset from $start V"]]
-    lappend lines \
-        "vdd vdd 0 {vdd}" \
-        "vpd pd_src 0 $pd" \
-        "rpd pd_src pd_n 1k" \
-        "xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
-        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
-        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
-        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
-        "cw_ib_cp ib_cp 0 22f" \
-        "cw_ib_amp ib_amp 0 22f" \
-        "cw_vref vref 0 20f" \
+    lappend lines {*}[bias_lines "$pd"] \
         "vlow low 0 0" \
         "vhigh high 0 {vdd}" \
         "rup low up 1k" \
@@ -183,8 +188,9 @@ proc preset::controller_entries {} {
     }
     set image [file join [hokan::workdir] entry.vvp]
     file delete -force $image
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources \
-            [file join $hokan::root rtl tb hokan_ctrl_entry_tb.sv] 2>@1} message]} {
+    set tb [file join $hokan::root rtl tb]
+    if {[catch {exec iverilog -g2012 -I $tb -o $image {*}$sources \
+            [file join $tb hokan_ctrl_entry_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
     if {[catch {exec vvp -n $image 2>@1} output]} {
@@ -267,17 +273,7 @@ proc preset::release_deck {powerup plan data} {
     }
     set stop [expr {[lindex $edges end] + 0.1e-9}]
     set lines [list [hokan::head "* preset release [expr {$powerup ? "out of power-down" : "from the operating point"}]"]]
-    lappend lines \
-        "vdd vdd 0 {vdd}" \
-        "vpd pd_src 0 $pd_source" \
-        "rpd pd_src pd_n 1k" \
-        "xbias vdd 0 pd_n ib_cp ib_vco ib_ilfd ib_buf ib_amp vref bias_gen" \
-        "xrvco ib_vco 0 0 rppd w=1u l=38u b=0" \
-        "xrilfd ib_ilfd 0 0 rppd w=1u l=38u b=0" \
-        "xrbuf ib_buf 0 0 rppd w=1u l=38u b=0" \
-        "cw_ib_cp ib_cp 0 22f" \
-        "cw_ib_amp ib_amp 0 22f" \
-        "cw_vref vref 0 20f" \
+    lappend lines {*}[bias_lines "$pd_source"] \
         "vref_src ref_src 0 pulse(0 {vdd} [format %.6e $start] $edge $edge [format %.6e [expr {$period / 2 - $edge}]] [format %.6e $period])" \
         "rref ref_src ref 100" \
         "vfb_src fb_src 0 pwl([join $points])" \

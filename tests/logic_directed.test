@@ -9,7 +9,7 @@ proc directed_bench {root name sources minimum} {
     file mkdir $work
     set image [file join $work $name.vvp]
     file delete -force $image
-    exec iverilog -g2012 -o $image {*}$sources 2>@1
+    exec iverilog -g2012 -I [file join $root rtl tb] -o $image {*}$sources 2>@1
     set output [exec vvp -n $image 2>@1]
     if {![regexp -line "^${name}_checks = (\\d+)\$" $output -> checks] ||
         ![regexp -line "^${name}_failures = (\\d+)\$" $output -> failed]} {

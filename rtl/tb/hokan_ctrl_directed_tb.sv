@@ -57,23 +57,8 @@ module hokan_ctrl_directed_tb;
     endtask
 
     // apb
-    task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
-        @(posedge clk_logic);
-        #1;
-        psel = 1'b1;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        penable = 1'b0;
-        @(posedge clk_logic);
-        #1;
-        penable = 1'b1;
-        @(posedge clk_logic);
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
+`include "hokan_apb_write.svh"
+
 
     task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
         @(posedge clk_logic);
@@ -108,6 +93,16 @@ module hokan_ctrl_directed_tb;
         cycles = 0;
         while (step_now() != first && step_now() != second && cycles < limit) begin
             @(posedge clk_logic);
+            cycles++;
+        end
+    endtask
+
+    // cycles from now until preset reads low, or the limit of 1000
+    task automatic cycles_to_release(output int cycles);
+        cycles = 0;
+        while (preset && cycles < 1000) begin
+            @(posedge clk_logic);
+            #1;
             cycles++;
         end
     endtask
@@ -483,21 +478,11 @@ module hokan_ctrl_directed_tb;
         // already powered after the 32 cycles of step 1 and the 4 of step 4
         repeat (8) @(posedge clk_logic);
         apb_write(4'd0, 8'd2);
-        cycles = 0;
-        while (preset && cycles < 1000) begin
-            @(posedge clk_logic);
-            #1;
-            cycles++;
-        end
+        cycles_to_release(cycles);
         $display("cycles from pd_n to the release out of power-down: %0d", cycles);
         check("power-up wait before the close", pd_n && !preset && !div_rst && cycles == 256);
         apb_write(4'd0, 8'd3);
-        cycles = 0;
-        while (preset && cycles < 1000) begin
-            @(posedge clk_logic);
-            #1;
-            cycles++;
-        end
+        cycles_to_release(cycles);
         check("no power-up wait with the IP powered", pd_n && !preset && !div_rst && cycles == 36);
         apb_write(4'd0, 8'd0);
 

@@ -38,23 +38,7 @@ module hokan_ctrl_entry_tb;
         since_pd <= pd_n ? since_pd + 1 : 0;
     end
 
-    task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
-        @(posedge clk_logic);
-        #1;
-        psel = 1'b1;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        penable = 1'b0;
-        @(posedge clk_logic);
-        #1;
-        penable = 1'b1;
-        @(posedge clk_logic);
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
+`include "hokan_apb_write.svh"
 
     // power-down for 16 cycles, then the entry written to CTRL; prints the cycles from the
     // pd_n edge to the edge that lets go of preset, which must also let go of div_rst
