@@ -1627,7 +1627,10 @@ code 1 in a scratch transient deck, not as loop gains and not at other codes.
 
 The crossings (cold, hot, ss_bcs and ff_wcs) and the code sweep were not run with the replica pump,
 so their tables above are those of the former pump (commits 691f44a and 4fbbb26). The preset bench
-ran with mismatch at slow only, with the former pump.
+ran with mismatch at slow only, with the former pump. Its release runs out of power-down ran without
+mismatch, at 205 MHz alone, at pump code 1, and from the operating point with ``pd_n`` low, which
+leaves ``pgate`` where the leakage of power-down settles it; the whole loop was not run from
+power-down.
 
 The replica's and the buffer's nodes carry no wire loads yet, and the loads on ``pgate`` (now eight
 pins) and ``gate_c`` (now twelve) are still those of six and seven pins.
