@@ -42,16 +42,14 @@ integration kit are not built yet. signoff/pending lists them with every row tha
 Figures marked schematic are from ngspice on the transistor leaves, and figures marked model are
 from the phase-domain model fitted at that corner to the model bench's block runs, or from the
 controller's RTL in Icarus around it. No figure is from an extracted layout yet. Every figure below
-is from `.ci/run` on a clean clone of commit f7ffeed ("ILFD and TSPC notes, design review and
-pending list ...", 2026-12-22), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
-125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open,
-and took 92.8 CPU-minutes (22 minutes on 8 cores) on a fast day of this virtual machine (the bias
-bench's typ deck took 6.4 CPU-seconds, against 8.1 and 15.2 in the runs of commits 68c2ccf and
-0eadfbd, which took 137.4 and 167.1 CPU-minutes without the ilfd bench's chain run). A second
-clean-clone run, of commit 81df776, which changed only documents, a test and a schematic comment,
-gave the same figures in 88.9 CPU-minutes. The total is
-not held within 150 on every day (signoff/pending, bench_cpu). Rows marked open are in
-signoff/pending.
+is from `.ci/run` on a clean clone of commit 5d4c07c ("Pump notes: what the release runs out of
+power-down leave out", 2026-12-23), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
+1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow
+rows open, passed its three planted faults and 551 tests, and took 175.5 CPU-minutes (40 minutes on
+8 cores) on a slow day of this virtual machine (the bias bench's typ deck took 10.3 CPU-seconds,
+against 6.4 in the clean-clone run of commit f7ffeed, which gave every other figure the same in 92.8
+CPU-minutes). The total is not held within 150 on every day (signoff/pending, bench_cpu). Rows
+marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
 |---|---|---|---|---|
@@ -72,7 +70,7 @@ signoff/pending.
 | ilfd_power (stretch, open) | ILFD core and buffer | at most 1.2 mW | 2.07 / 1.47 / 2.66 mW | ilfd bench, schematic |
 | static_phase_error | worst over 0.3 to 0.9 V and 10 seeds | at most 50 ps | 21.7 / 28.8 / 31.5 ps | pump bench, schematic, 10 seeds a corner |
 | pump_release | release disturbance | at most 50 ps | 6.5 / 4.5 / 7.8 ps | pump bench, schematic, 10 seeds a corner |
-| powerup_release | extra charge in the first five free cycles out of power-down, released at the controller's own count after pd_n (256 logic cycles, 2.50 us at 205 MHz), against a release from the operating point, as a phase error | at most 50 ps | 0.00 / 0.00 / 0.00 ps | preset bench, schematic, with the controller's RTL in Icarus (signoff sim at commit 131bab9) |
+| powerup_release | extra charge in the first five free cycles out of power-down, released at the controller's own count after pd_n (256 logic cycles, 2.50 us at 205 MHz), against a release from the operating point, as a phase error | at most 50 ps | 0.00 / 0.00 / 0.00 ps | preset bench, schematic, with the controller's RTL in Icarus |
 | filter_zero | zero of R1 and C1 | 0.12 to 0.48 MHz | 0.236 / 0.192 / 0.294 MHz | filter bench, schematic |
 | lock_det_lead, lock_det_lag | smallest flagged fb lead and lag | 50 to 500 ps | 225, 272 / 234, 291 / 206, 244 ps | lock_det bench, schematic |
 | monitor_window, monitor_rail_high, monitor_rail_low | vctrl_mon's window outside 0.3 to 0.9 V, the pump's rails outside the window | at least 0 mV | 69, 185, 230 / 65, 175, 220 / 58, 195, 242 mV | vctrl_mon bench, schematic |
@@ -107,10 +105,11 @@ responses agree within 10.5 % once each is taken as a share of its own step. The
 clocked by the ILFD's buffer, whose self-biased last inverter holds its duty near half, and behind it
 the chain also counts at band 15, at vref and with vctrl at 0.9 V, which puts 3.538, 3.455 and
 3.605 GHz on the flop (ilfd bench, chain_top_ghz, schematic), above half of cal_reach_high. In this run the loop bench took
-775, 326 and 351 CPU-seconds at typ, slow and fast (the whole loop 646 of them, in 60 cycles), the
-ilfd bench 2174 in its five runs (its chain run 207 to 230 of each), the pump bench 690 in its
-thirty, the model bench 453, the vco bench 287, the drift bench 148, the lock_det bench 84, the logic
-bench 50 and signoff's faults check 65. doc/plots/lock_transient.png is the loop bench at typ of the
+1399, 612 and 645 CPU-seconds at typ, slow and fast (the whole loop 1152 of them, in 60 cycles), the
+ilfd bench 4069 in its five runs, the pump bench 1311 in its thirty, the model bench 759, the vco
+bench 554, the drift bench 285, the preset bench 199 in its five runs (each with its two release
+runs out of power-down), the lock_det bench 161, the logic bench 101 and signoff's faults check
+138. doc/plots/lock_transient.png is the loop bench at typ of the
 CI run of commit 0eadfbd, with the model beside it (loop notes), and doc/plots/tuning_curves.png the
 run of `make tuning-typ` of an earlier commit whose vco bench gave the same figures.
 
