@@ -253,6 +253,7 @@ proc preset::release_deck {powerup plan data} {
     variable late
     variable release_tmax
     lassign $plan pd release edges
+    set vdd [hokan::need_env SIGNOFF_VDD]
     set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
     set edge 50e-12
     set bits [lmap bit {2 1 0} {expr {($code >> $bit) & 1 ? "{vdd}" : "0"}}]
@@ -286,7 +287,17 @@ proc preset::release_deck {powerup plan data} {
         "cw_upb upb 0 4f" \
         "cw_dn dn 0 4f" \
         "cw_dnb dnb 0 4f" \
+        "* the loads of pll_core on the detector: the logic clock's flop, lock_det and the fb/2 flop" \
+        "xref_half vdd 0 refb 0 clk_logic clk_logicb tspc_div2" \
         "cw_refb refb 0 4f" \
+        "cw_clk_logic clk_logic 0 12f" \
+        {*}[hokan::lock_det_lines] \
+        "xfb_half vdd 0 fb 0 fb_half fb_halfb tspc_div2" \
+        "cw_fb fb 0 8f" \
+        "cw_fb_half fb_half 0 12f" \
+        "* the two flops start in one state, so that both runs start alike" \
+        ".ic v(xref_half.n3)=0 v(xref_half.a)=$vdd v(xref_half.b)=$vdd" \
+        ".ic v(xfb_half.n3)=0 v(xfb_half.a)=$vdd v(xfb_half.b)=$vdd" \
         "vcode2 icp2 0 [lindex $bits 0]" \
         "vcode1 icp1 0 [lindex $bits 1]" \
         "vcode0 icp0 0 [lindex $bits 2]" \
