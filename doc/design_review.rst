@@ -239,7 +239,7 @@ section is a schematic figure from ngspice, from the bench run named beside it.
      - ilfd bench, row chain_count.
    * - B6
      - Out of power-down preset fell 36 logic cycles after pd_n, before the pump balanced: 820 ps
-       of extra charge at slow.
+       extra charge at slow (preset bench, cf1c032, schematic).
      - major
      - Step 4 waits 256 cycles from pd_n.
      - preset bench, row powerup_release.
@@ -305,7 +305,8 @@ simulated the project's circuits.
        through the 32-cycle preset step, and a failed calibration keeps preset. make logic-reset
        reads reset_unknowns = 0 (row logic_reset). From power-down, band hold closes 256 logic
        cycles (2.50 us at 205 MHz) after pd_n rises, against a power-up time constant of up to
-       120 ns (signoff/pending, preset_powerup) and a pump that balances within about 0.75 us (B6).
+       120 ns (signoff/pending, preset_powerup) and a pump that balances within about 0.75 us at slow
+       (schematic, scratch transient, pump notes).
    * - C5
      - The transistor tail that motivated B3 fits a C1 of about 40 pF in a linear loop, so 120 pF
        may act like about 60 pF, which would leave the fast corner unsettled.

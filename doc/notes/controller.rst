@@ -238,7 +238,7 @@ Modes
      - the same entry as mode 2
 
 Out of power-down the pump's replica loop and dummy buffer settle within about 0.75 us of ``pd_n``
-at slow (pump notes), so step 4 holds ``preset`` and ``div_rst`` until 256 cycles have passed since
+at slow (schematic, a scratch transient in the pump notes), so step 4 holds ``preset`` and ``div_rst`` until 256 cycles have passed since
 ``pd_n`` rose, 2.50 us at 102.5 MHz. The wait counts from ``pd_n`` and restarts whenever ``pd_n``
 falls. A calibration reaches step 4 later than that, and so does any entry with the IP already
 powered, so only locked mode, band hold and a calibration with both overrides set, entered from
@@ -638,7 +638,8 @@ Design failures
   a drift to the rail keep lock low (logic bench).
 - Step 4 first released ``preset`` 36 cycles after ``pd_n`` rose in an entry from power-down that
   skipped the trim and search, before the pump's replica loop had settled; the preset bench read up
-  to 820 ps of extra charge in the first free cycles at slow (pump notes). Step 4 now waits for
+  to 820 ps of extra charge in the first free cycles at slow (schematic, preset bench at commit
+  cf1c032, pump notes). Step 4 now waits for
   256 cycles from ``pd_n``, and the directed bench checks 256 cycles out of power-down and 36 with
   the IP powered.
 - The logic bench top's driver first waited for a change of the plan. The plan of a run's first

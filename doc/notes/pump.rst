@@ -210,8 +210,8 @@ follow both nodes to ``vref``. When preset falls both pass gates open and the de
 Out of power-down the replica loop needs time first: ``pgate`` starts where power-down leaves it,
 1.07 V at slow, and slews on CG1, CG2 and CC, and the buffer's PMOS tail, which sits on ``pgate``, holds
 ``vdum`` far below ``vcp`` until it has. At slow the pump balances about 0.75 us after ``pd_n``
-rises (scratch transient of bias_gen, cp and loop_filter from the operating point with ``pd_n``
-low, at commit cf1c032). The controller therefore lets go of preset no sooner than 256 logic cycles
+rises (schematic, a scratch transient of the bias_gen, cp and loop_filter leaves of commit
+f4142f3 from the operating point with ``pd_n`` low, the detector's reset state through 1 kOhm). The controller therefore lets go of preset no sooner than 256 logic cycles
 after ``pd_n`` rises (controller notes), 2.50 us at 205 MHz, and from then on the first edges meet a
 balanced pump, out of power-down as in every other entry (row powerup_release, see Preset below).
 Each pass gate has equal widths, so that
@@ -1287,7 +1287,10 @@ from the rise of ``pd_n`` to the edge that lets go of preset and ``div_rst``. Th
 place the release, at the 205 MHz reference, where that count is shortest in time, with ``pd_n``
 and preset 0.3 ns after a falling reference edge, as the controller's flops launch them. One run
 starts with ``pd_n`` low and 0 V on the filter, and one from the operating point in preset with
-``pd_n`` high. ``ref`` and ``fb`` (100 Ohm, 50 ps edges) start four cycles before the release, since
+``pd_n`` high. The detector carries the loads that pll_core gives it: the logic clock's tspc_div2
+on ``refb``, lock_det on ``ref``, ``fb``, ``up`` and ``dn``, and the fb/2 flop on ``fb``. ``ref`` and
+``fb`` come from sources (100 Ohm, 50 ps edges), not from the divider, because the figure is the
+difference of two runs with the same edges. They start four cycles before the release, since
 the detector held in reset passes no edge to the pump, and the quiet start lets the run take steps
 of up to 1 ns. Five free cycles follow with ``fb`` at the reference's phase, then one with ``fb``
 0.5 ns late. A 0 V source between the pump and the filter gives each cycle's charge, from 0.5 ns
@@ -1406,7 +1409,7 @@ cases, and misses it at slow (120 ns, 118 to 122 ns over the ten seeds) and at f
 a preset step of 0.6 us from the ``pd_n`` edge covers every case above. The design review's B2 asked
 for 3.6 us with the old path through R1.
 
-.. list-table:: Release out of power-down (signoff sim of the preset bench at commit 131bab9, schematic, with the controller's RTL in Icarus)
+.. list-table:: Release out of power-down (signoff sim of the preset bench at commit 4302639, schematic, with the controller's RTL in Icarus)
    :header-rows: 1
 
    * - case
@@ -1417,33 +1420,35 @@ for 3.6 us with the old path through R1.
    * - typ
      - 256, 2.498
      - 0.00
-     - 0.180
+     - 0.183
      - 0, -0.4
    * - slow
      - 256, 2.498
      - 0.00
-     - 0.174
+     - 0.175
      - 0, -2.9
    * - fast
      - 256, 2.498
      - 0.00
-     - 0.188
+     - 0.189
      - 0, +2.5
    * - ss, 1.14 V, -40 C
      - 256, 2.498
      - 0.00
-     - 0.188
+     - 0.180
      - 0, -2.4
    * - ff, 1.14 V, 125 C
      - 256, 2.498
      - 0.00
-     - 0.189
+     - 0.187
      - 0, +0.7
 
 At 256 cycles the free cycles' charges out of power-down equal those from the operating point to
 five decimals in fC (0.00001 fC is under 0.0001 ps at these currents), so the row powerup_release
 reads 0.00 ps against 50 at every corner and crossing, and the loop out of power-down starts as the
-loop bench's runs start. The test of the measure (tests/preset.test) reads -769 ps from a first
+loop bench's runs start. The same deck with the sequencer of commit cf1c032, which let go 36 cycles
+after ``pd_n`` (0.351 us), reads 668 ps at typ and 775 ps at slow (scratch copies, schematic), so the
+row catches the fault. The test of the measure (tests/preset.test) reads -769 ps from a first
 cycle 100 fC short at 130 uA. The bench's runs at typ at -40 C and at 125 C and 1.14 V, which
 signoff sim runs with the typ corner's rows, read the same.
 
@@ -1612,7 +1617,7 @@ The replica and the dummy buffer met these.
   in every entry from power-down that skips the trim and search. The replica loop had not yet
   brought ``pgate`` down from near vdd, so the up current was short and ``vdum`` sat about 520 mV below
   ``vcp``. The first free cycles carried 701 ps of extra charge at typ and 820 ps at slow against 50,
-  0.64 ps at fast (row powerup_release, preset bench at commit cf1c032), and the whole loop at slow
+  0.64 ps at fast (row powerup_release, preset bench at commit cf1c032, schematic), and the whole loop at slow
   was reported taking 77 cycles to settle from such a start. The controller now waits 256 cycles
   from ``pd_n`` before the release (controller notes).
 

@@ -90,7 +90,8 @@ marked open are in signoff/pending.
 The pump code is 1 in every band (model/icp_table.txt). The pump's dummy node is held at vcp by a
 unity-gain buffer and its up source by a replica loop at the C1 node (pump notes). Out of power-down
 the controller lets go of preset and div_rst no sooner than 256 logic cycles after pd_n rises, by
-when the replica loop and the buffer have balanced (about 0.75 us at slow), so that locked mode,
+when the replica loop and the buffer have balanced (about 0.75 us at slow: schematic, a scratch
+transient in the pump notes), so that locked mode,
 band hold and a calibration with both overrides set close the loop on a balanced pump, as the loop
 bench's runs start; with the release at that count the first free cycles' charge equals that of a
 release from the operating point (row powerup_release, controller notes). The loop starts
