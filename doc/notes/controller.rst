@@ -232,17 +232,18 @@ Modes
      - the calibration sequence
    * - 2 locked
      - step 1 for 32 cycles on the stored codes, then steps 4 and 5, with ``div_rst`` held from
-       step 1 to the release; the release comes 36 cycles after the mode write with the IP
-       powered, and 256 cycles after ``pd_n`` rises out of power-down
+       step 1 to the release; the release comes 36 cycles after the mode write when ``pd_n`` has
+       been high for 256 cycles or more, and 256 cycles after ``pd_n`` rises out of power-down
    * - 3 band hold
      - the same entry as mode 2
 
 Out of power-down the pump's replica loop and dummy buffer settle within about 0.75 us of ``pd_n``
 at slow (schematic, a scratch transient in the pump notes), so step 4 holds ``preset`` and ``div_rst`` until 256 cycles have passed since
 ``pd_n`` rose, 2.50 us at 102.5 MHz. The wait counts from ``pd_n`` and restarts whenever ``pd_n``
-falls. A calibration reaches step 4 later than that, and so does any entry with the IP already
-powered, so only locked mode, band hold and a calibration with both overrides set, entered from
-power-down, wait in step 4. The preset bench runs this RTL in Icarus for those three entries and
+falls. A calibration that trims or searches reaches step 4 later than that, and an entry made
+once ``pd_n`` has been high for 256 cycles or more does not wait, so only locked mode, band hold and
+a calibration with both overrides set, entered from power-down or within 256 cycles of it, wait in
+step 4. The preset bench runs this RTL in Icarus for those three entries and
 releases its pump at their count (row powerup_release).
 
 The mode field of CTRL holds the mode that the host last wrote, and the hardware never changes it.
@@ -458,8 +459,8 @@ a rail from the release in band hold, auto_recal after a vctrl flag with CTRL re
 read-modify-write that clears auto_recal during a recovery, auto_recal set after a calibration, a
 WINDOW write in lock, a band that falls short and times out after 512 cycles in step 5 with cause 6,
 the overrides, an icp table entry, a longer trim window, and the release of a mode 2 entry 256 cycles
-after ``pd_n`` out of power-down and of a band hold entry 36 cycles after its write with the IP
-powered. Every check passes. The listed check,
+after ``pd_n`` out of power-down and of a band hold entry 36 cycles after its write once ``pd_n``
+has been high for far longer. Every check passes. The listed check,
 the plateau at exactly ±2 % on code 16, fails with cause 1 as the floor above says it must, and it
 is kept as a listed miss in ``tests/misses.txt``. The DR2 ranges in the list of plateau cases are
 0.1 % wider than the review's cases, so that no code sits on an edge there.
