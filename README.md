@@ -42,13 +42,12 @@ integration kit are not built yet. signoff/pending lists them with every row tha
 Figures marked schematic are from ngspice on the transistor leaves, and figures marked model are
 from the phase-domain model fitted at that corner to the model bench's block runs, or from the
 controller's RTL in Icarus around it. No figure is from an extracted layout yet. Every figure below
-is from `.ci/run` on a clean clone of commit 5d4c07c ("Pump notes: what the release runs out of
-power-down leave out", 2026-12-23), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow
-rows open, passed its three planted faults and 551 tests, and took 175.5 CPU-minutes (40 minutes on
-8 cores) on a slow day of this virtual machine (the bias bench's typ deck took 10.3 CPU-seconds,
-against 6.4 in the clean-clone run of commit f7ffeed, which gave every other figure the same in 92.8
-CPU-minutes). The total is not held within 150 on every day (signoff/pending, bench_cpu). Rows
+is from `.ci/run` on a clean clone of commit f68cf2f ("Controller notes: which entries wait in step
+4, ...", 2026-12-23), which ran every bench at typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and
+fast (ff, 1.26 V, -40 C), ended in SIGNOFF OPEN with only the jitter and flow rows open, passed its
+three planted faults and 551 tests, and took 194.0 CPU-minutes (50 minutes on 8 cores) on a slow day
+of this virtual machine (the bias bench's typ deck took 13.3 CPU-seconds, against 6.4 in the
+clean-clone run of commit f7ffeed, which gave every other figure the same in 92.8 CPU-minutes). The total is not held within 150 on every day (signoff/pending, bench_cpu). Rows
 marked open are in signoff/pending.
 
 | row | figure | limit | typ / slow / fast | source |
@@ -106,11 +105,11 @@ responses agree within 10.5 % once each is taken as a share of its own step. The
 clocked by the ILFD's buffer, whose self-biased last inverter holds its duty near half, and behind it
 the chain also counts at band 15, at vref and with vctrl at 0.9 V, which puts 3.538, 3.455 and
 3.605 GHz on the flop (ilfd bench, chain_top_ghz, schematic), above half of cal_reach_high. In this run the loop bench took
-1399, 612 and 645 CPU-seconds at typ, slow and fast (the whole loop 1152 of them, in 60 cycles), the
-ilfd bench 4069 in its five runs, the pump bench 1311 in its thirty, the model bench 759, the vco
-bench 554, the drift bench 285, the preset bench 199 in its five runs (each with its two release
-runs out of power-down), the lock_det bench 161, the logic bench 101 and signoff's faults check
-138. doc/plots/lock_transient.png is the loop bench at typ of the
+1697, 743 and 790 CPU-seconds at typ, slow and fast (the whole loop 1404 of them, in 60 cycles), the
+ilfd bench 4249 in its five runs, the pump bench 1335 in its thirty, the model bench 812, the vco
+bench 551, the drift bench 362, the preset bench 326 in its five runs (each with its two release
+runs out of power-down), the lock_det bench 195, the logic bench 128 and signoff's faults check
+139. doc/plots/lock_transient.png is the loop bench at typ of the
 CI run of commit 0eadfbd, with the model beside it (loop notes), and doc/plots/tuning_curves.png the
 run of `make tuning-typ` of an earlier commit whose vco bench gave the same figures.
 
